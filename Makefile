@@ -1,0 +1,47 @@
+PYTHON ?= .venv/bin/python
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CORNER ?= tt
+
+.PHONY: setup netlist test lane bench-lane plots channel signoff clean
+
+setup: .venv/done netlist
+
+.venv/done: requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install -q -r requirements.txt
+	touch $@
+
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o build/netlist $< >/dev/null
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "$@: a symbol is missing"; exit 1; }
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+lane: setup
+	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim signoff/tx.toml lane --corner $(CORNER)
+
+signoff: setup
+	PATH=$(CURDIR)/.venv/bin:$$PATH signoff run signoff/tx.toml
+
+clean:
+	rm -rf build
+
+# CPU seconds a simulated bit and peak memory of the tt lane, every ngspice run of the bench counted
+bench-lane: setup
+	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim signoff/tx.toml lane --corner tt
+	@grep -E '^(cpu_s_per_bit|peak_mem_mb|bits_simulated) = ' build/signoff/tx.sim.lane/spec/lane/tt/command.log | tee build/bench-lane.txt
+
+plots: setup
+	.venv/bin/python -m donbridge.channel --plot doc/img/channel_loss.png
+	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim signoff/tx.toml lane --corner tt
+	.venv/bin/python -m donbridge.plots --eye build/signoff/tx.sim.lane/spec/lane/tt/lane_waves.npz --output doc/img/eye_tt.png
+
+# bench/channel.spice is generated; this rewrites it from the RLGC model
+channel: setup
+	.venv/bin/python -m donbridge.channel --write bench/channel.spice

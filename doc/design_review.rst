@@ -1,0 +1,125 @@
+Design review
+=============
+
+The lane plan was reviewed before design work by reviewers who had only the requirements, the
+plan and the locked limits. Each finding below is a case that breaks the plan, worked step by step.
+The plan was corrected for every finding, and no limit was eased. A second reading of the plan
+added R11 to R14. The last column says what covers each finding today. Where nothing covers it
+yet, it says so and why, and the part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - 32 settling, 127 PRBS and 16 tail bits are 175 UI, but the far-end latency is about
+       35 UI, so only about 110 bits reach the slicer and the PRBS rows fail on a perfect lane.
+     - blocker
+     - A tail of at least 48 bits (the lane runs 208). The bench fails when the latency and
+       127 bits do not fit.
+     - The lane bench prints ``latency_ui`` beside ``bits_checked``. ``tests/test_measure.py``
+       has a window with a 16-bit tail that must fail and one with a 48-bit tail that must pass.
+   * - R2
+     - Stopping where both comparator polarities read "below" always lands low, by the offset
+       plus a step, which moves the impedance to 89 ohm and the common mode to 305 mV.
+     - blocker
+     - One sweep for each polarity, each to its own crossing, and the rounded mean of the two
+       codes. cal_swap also exchanges the ical legs. The trim is 6 bits of 1.25%.
+     - Nothing yet. The sequencer and zq_comp are not built, so the logic bench cases and the
+       mismatch rows are pending.
+   * - R3
+     - The lane top had neither cal_swap nor a strobe pin, so the sequencer could not see or
+       drive the swap.
+     - major
+     - cal_swap and cal_strobe are lane-top pins driven by tx_seq.
+     - Nothing yet. cal_swap is a lane pin. cal_strobe and cmp_out join the lane top with
+       zq_comp, which is pending.
+   * - R4
+     - With rext high or open, the first code already reads "below" and calibration stops
+       silently at 150 ohm.
+     - major
+     - A crossing counts only after a code that read "above". A first "below" ends in
+       cal_timeout with the default trim.
+     - Nothing yet. The logic bench with rext high, low and open is pending.
+   * - R5
+     - The common-mode load is 68 pF of open lines in the lane and 0.56 pF on a driver bench, so
+       a loop tuned on one bench rings or crawls on the other.
+     - major
+     - 20 pF from ctap to vss, and an OTA that sets the dominant pole, so the loop crosses at
+       1 MHz or less with PM of 60 degrees and GM of 10 dB for both loads.
+     - The cmfb bench, at every corner with both loads (rows ``cmfb_*``).
+   * - R6
+     - At ss the top stack has 167 mV, not the 175 mV planned, once ripple, common mode and
+       swing are counted.
+     - major
+     - The top stack works in 140 mV and the bottom in 180 mV at ss, or the default code drops to 7.
+     - The driver bench prints the saturation margin of the top and bottom sources at every
+       corner and supply end.
+   * - R7
+     - A termination switch beside the pad works at up to 482 mV and has 2 to 4 times the
+       resistance of a replica switch at ground, so the termination lands 6 to 10% high.
+     - major
+     - Every switch sits at the common-mode end of its leg, and ical times rext is 350 mV.
+     - The switches sit at ctap and rep in ``term`` and ``zq_replica``. The train bench that
+       prints the termination-to-replica ratio is not built yet.
+   * - R8
+     - With c2g from ck0, lane 3 captures the next half-word at tt and ff, and the line carries
+       d0 d1 d2 d7 d4 d5 d6 d3.
+     - blocker
+     - clkdiv runs from k1, and each mux41 lane is retimed on a phase with at least 40 ps of
+       margin on each side.
+     - The serializer bench at every corner prints each lane's handover margins and checks
+       the serial order of a known pattern (rows ``serializer_*``).
+   * - R9
+     - With every resistor scaled, rext, the channel and the far end move with the corner, so
+       the termination calibrates to 120 ohm at ss.
+     - major
+     - rspread and cspread apply inside the IP alone.
+     - ``tests/test_bench_parts.py`` fails if the channel, package or far end use a spread.
+       The lane bench's rext is a fixed 1 kohm.
+   * - R10
+     - A vcmref replica at 1 kohm draws 350 uA (0.245 mW), more than the whole bias budget.
+     - minor
+     - The vcmref replica is 10 kohm on 35 uA.
+     - The lane bench prints the energy of vdd and vddb apart.
+   * - R11
+     - With cal_swap high zq_comp exchanges its inputs, so its raw output means the opposite.
+       If both zq_comp and the RTL undo the inversion, or neither does, every good part ends in
+       cal_timeout, and a model-only logic bench cannot see it.
+     - major
+     - cmp_out = 1 always means rep above rext, and zq_comp undoes the inversion itself. The
+       transistor zq_comp is checked on both sides of the crossing in both swap states.
+     - Nothing yet. zq_comp is not built. The rule is part of its pending entry.
+   * - R12
+     - No timing is agreed between the gearbox's d0..d7 and mux84. A bench that drives data at
+       a phase of its own choosing passes while the joined path fails.
+     - major
+     - The window of d0..d7 after the clk2g edge at the lane pins is stated, becomes the flow's
+       output delay, and the serializer bench drives the data at both ends of it.
+     - The serializer bench prints ``window_early_ps`` and ``window_late_ps`` and runs the data
+       at both. The flow's output delays wait for the flow, which is pending.
+   * - R13
+     - clkdiv's synchronous reset holds c2g still while rstb is low, so no RTL flop with a
+       synchronous reset on clk2g sees an edge during reset.
+     - major
+     - The RTL resets asynchronously and releases synchronously, and its reset test runs with
+       clk2g stopped while rstb is low.
+     - Nothing yet. The RTL is not built. The rule is part of the pending logic rows.
+   * - R14
+     - The de-emphasis search steps codes without a handshake, so it can credit a code with a
+       metric measured at an earlier one and keep the wrong code.
+     - major
+     - A four-phase fe_req/fe_valid handshake. The far end measures only after fe_req, which
+       rises once the new code has settled, and holds fe_metric while fe_valid is high.
+     - Nothing yet. The sequencer is not built. The rule is part of the pending logic rows.
+
+Crossed corners
+---------------
+
+ss at 0 degC, ff at 100 degC with the low supply, and passives against transistors are not locked
+corners. They are run once, outside CI, when the corners are closed. Nothing has been run there yet.

@@ -1,0 +1,34 @@
+.subckt serializer ck0 ck90 ck180 ck270 rstb d0 d1 d2 d3 d4 d5 d6 d7 main mainb post postb clk2g vdd vss
+
+* CLOCKS
+xclkbuf ck0 ck90 ck180 ck270 k0 k1 k2 k3 kb0 kb1 kb2 kb3 vdd vss clkbuf
+xclkdiv k1 rstb clk2g c2gb vdd vss clkdiv
+
+* 8:4 STAGE
+xmux84 d0 d1 d2 d3 d4 d5 d6 d7 clk2g c2gb q0 q1 q2 q3 vdd vss mux84
+
+* WRAP-AROUND FLOP
+* Lane 0 of the post mux needs q3 from the previous 4-UI cycle, which no retiming phase
+* inside mux41 can give, so q3 is held here for one cycle. It samples on the rising k0
+* (kb2 with complement kb0), two UI after q3 changes.
+Nwrap1 wrap_pu1 q3 vdd vdd pmos_lvt l=20n nfin=2 m=1
+Nwrap2 wrap kb2 wrap_pu1 vdd pmos_lvt l=20n nfin=2 m=1
+Nwrap3 wrap kb0 wrap_pd1 vss nmos_lvt l=20n nfin=2 m=1
+Nwrap4 wrap_pd1 q3 vss vss nmos_lvt l=20n nfin=2 m=1
+Nwrap5 wrap_pu2 wrap vdd vdd pmos_lvt l=20n nfin=2 m=1
+Nwrap6 q3d kb0 wrap_pu2 vdd pmos_lvt l=20n nfin=2 m=1
+Nwrap7 q3d kb2 wrap_pd2 vss nmos_lvt l=20n nfin=2 m=1
+Nwrap8 wrap_pd2 wrap vss vss nmos_lvt l=20n nfin=2 m=1
+Cwrap1 wrap vss 'cwire*cspread'
+Cwrap2 q3d vss 'cwire*cspread'
+Cwrap3 wrap_pu1 vss 'cwire*cspread'
+Cwrap4 wrap_pd1 vss 'cwire*cspread'
+Cwrap5 wrap_pu2 vss 'cwire*cspread'
+Cwrap6 wrap_pd2 vss 'cwire*cspread'
+
+* 4:1 MAIN AND POST
+xmain q0 q1 q2 q3 k0 k1 k2 k3 kb0 kb1 kb2 kb3 main mainb vdd vss mux41
+* Inputs rotated by one lane, so post is main one UI later
+xpost q3d q0 q1 q2 k0 k1 k2 k3 kb0 kb1 kb2 kb3 post postb vdd vss mux41
+
+.ends serializer

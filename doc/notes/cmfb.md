@@ -1,0 +1,45 @@
+# Common-mode feedback
+
+The CMFB compares ctap with vcmref in a symmetrical OTA and drives vbn, the gate of the 32 bridge NMOS source stacks. ctap rising raises vbn through the directly mirrored side, which sinks more current from the bridge and pulls the common mode back down.
+
+## Loop
+
+The plant is the bridge: vbn moves the NMOS current, which flows into the common-mode node (the output resistance of all sources, ctap's 20 pF behind the two term halves, the pads and, in the lane, both open lines). The plant gain gm_N x R_cm is about 12, inferred from the measured crossover. The OTA output carries Cc = 40 pF to vss and sets the dominant pole, so the crossover is about gm_ota x 12 / (2 pi Cc), below the plant's pole with either load. The measured crossovers with the two loads differ by less than 3%.
+
+A Miller capacitor from vbn to ctap would need only about 2 pF, but by estimate it closes a local loop through the plant whose unity gain lies near gm_N / C_cm, about 100 MHz, among the line resonances of the lane. It was not built.
+
+## OTA
+
+| Device | Size | Current |
+|---|---|---|
+| input pair | 192 fins | 0.5 uA each |
+| diode loads | 16 fins over 200 kohm | 0.5 uA each |
+| output mirrors (PMOS and NMOS) | 4 fins over 800 kohm | 0.125 uA each, B = 1/4 |
+| tail | 4 fins, 1:1 from ibias | 1 uA |
+
+The resistors degenerate the mirrors by about 0.1 V, which cuts their share of the offset by (1 + gm R), about 3.8, and raises the output resistance to an estimated 20 Mohm. The ratio B = 1/4 keeps the crossover under 1 MHz at ff with a 40 pF capacitor. From the device areas (25 mV for one fin, over the square root of the fins) the input-referred random offset is about 7 mV, one sigma: 2.6 mV from the input pair and 3.7, 3.7 and 4.7 mV from the three mirror pairs. This is above the plan's 3 mV and was not simulated. Larger or longer mirror devices would bring it down.
+
+## Loop-gain bench
+
+donbridge/cmfb_bench.py runs the driver in data state 1 at the corner's calibrated trim code and breaks the loop at vbn with Middlebrook's double injection, both injections at one point as in Tian's method. A voltage source in series between vbn_ota (the OTA output with Cc) and vbn (the bridge gates) gives T_v = -v(vbn_ota) / v(vbn), and a current source into vbn_ota gives T_i = (1 - i) / i, with i the probe current towards vbn. The loop gain is (T_v T_i - 1) / (T_v + T_i + 2), computed in donbridge/loopgain.py, which also finds the first downward 0 dB crossing, the phase margin there (wrapped, so a loop that is positive at low frequency shows a negative margin) and the smallest gain margin at any later -180 degree crossing. The sweep runs from 1 Hz to 20 GHz, 20 points a decade. The two loads are the driver bench's (pads and 100 ohm floating) and the lane's (bench/channel.spice and bench/farend.spice at the pads).
+
+## What failed
+
+- The first OTA ran 0.125 uA a side with 64-fin stacked diode loads. At ss and 100 C the diodes had 39 mV across them, below the 4 kT/q that weak inversion needs, and the scratch operating point showed 13 mV between ctap and vcmref. The loads are now 16 fins at 0.5 uA with degeneration, and the pad common mode sits within 2.2 mV of vcmref at every corner and supply of the driver bench.
+- With Cc = 20 pF the loop crossed at 1.1 MHz at ff (scratch run). Cc is now 40 pF.
+- With the lane load at tt the operating point did not converge: dynamic gmin, true gmin and source stepping all failed and the run spent more than 15 minutes in the transient operating point. A 1 Tohm shunt on every node (rshunt) lets it converge in about 1200 iterations. Both benches set it.
+
+## Results
+
+Schematic, from `signoff sim signoff/tx.toml cmfb --corner C`.
+
+| Corner | Load | Crossover (MHz) | Phase margin (deg) | Gain margin (dB) |
+|---|---|---|---|---|
+| tt | driver | 0.41 | 87.9 | 60.5 |
+| tt | lane | 0.40 | 84.1 | 55.7 |
+| ss | driver | 0.14 | 89.6 | 68.6 |
+| ss | lane | 0.13 | 88.8 | 64.8 |
+| ff | driver | 0.58 | 87.2 | 59.4 |
+| ff | lane | 0.57 | 82.1 | 54.6 |
+
+The targets are a crossover of at most 1 MHz, 60 degrees of phase margin and 10 dB of gain margin with both loads.

@@ -1,0 +1,97 @@
+# Driver
+
+The driver is a segmented constant-current H-bridge of 32 bridged-switch current-source (BSCS) unit cells, each steered by its own predriver. A trimmed termination with a centre tap senses the output common mode, and a symmetrical OTA (cmfb) holds it at vcmref by moving the gate of the bridge's NMOS sources. The PMOS sources take their gate from a replica in bias_dac, which mirrors the bench reference current on the 4-bit bias code. The arrangement follows the BSCS driver with resistor-sensed common-mode feedback in "Characterization of SLVS driver and receiver in a 65 nm CMOS technology for High Energy Physics applications", sections 2 and 3.1.
+
+spice/driver.spice holds two levels. `driver_core` brings the CMFB loop out on two pins (vbn_ota from the OTA, vbn to the bridge), and `driver` joins them. The loop-gain bench puts its probe between the two pins, so both benches simulate the same netlist.
+
+## Cells
+
+| Cell | Transistors | Key sizes | Why |
+|---|---|---|---|
+| predrv | 26 | inputs 2 fins, rail gates 6, taper P4/N6, final P20/N12, pass P10/N5 | input load budget, and a final stage that overlaps each switch pair |
+| bridge_cell | 9 | PMOS source 2 x 192 fins, NMOS source 3 x 96, PMOS switch 64, NMOS switch 48 | 125 uA with the sources saturated at ss, about 30 mV per switch |
+| term | 12 | fixed 91.7 ohm, legs 4244 to 116 ohm, NMOS switches 185 to 741 fins at ctap, 20 pF | 108 x the replica ratio, switch share equal to the replica's |
+| cmfb | 10 | input pair 192 fins, degenerated mirrors, B = 1/4, Cc = 40 pF | offset, diodes saturated at ss, crossover under 1 MHz |
+| bias_dac | 51 | iref 25 uA, 1 fin per 0.25 mA step, vbp replica 1/256 of the bridge | code steps by fin count |
+| zq_replica | 6 | fixed 16.98 kohm, legs 786 to 21.5 kohm, switches 1 to 4 fins at rep | 200 x a 50 ohm half |
+| decap | 0 | 100 pF, and 200 pF with 1.3 ohm | 300 pF, die impedance peak near 445 MHz with Q 1.9 (tt), 1.5 (ss) and 2.6 (ff) behind bench/package.spice |
+| pad | 0 | 200 fF | pad and ESD |
+
+A lane carries 32 x (26 + 9) = 1120 transistors in the predrivers and bridge, and 79 in the rest of the driver.
+
+### Predriver
+
+The first stage is a static 2:1 multiplexer built from four 2-fin inverters on switched rails. Rails A (gated by sel low) feed the inverters of main and mainb, rails B (sel high) those of postb and post, so each input pin presents exactly one 2-fin NMOS and one 2-fin PMOS gate. Two inverters (P4/N6) taper the complementary outputs into the final stage.
+
+The final stage has two halves, one for the switches on txp (gp, gn) and one for txn (gpb, gnb). In each half the input inverter pulls gp down and gn up directly. The opposite edges pass through a gate device driven by the other half: gp can only rise once gpb is low, and gn can only fall once gnb is high. Each switch pair therefore turns its new switch on before the old one turns off, so neither source ever sees both of its switches open. Simulated gate crossings are 0.11 to 0.25 V for the PMOS pair and 0.52 to 0.69 V for the NMOS pair over tt, ss and ff, with 20-80% edges of at most 14 ps at ss.
+
+### Bridge cell
+
+Data 1 (gp and gn low, gpb and gnb high) steers the PMOS source into txp and the NMOS source out of txn, so current leaves txp through the load. The sources are stacks because the bridge's output resistance sits across the termination. A scratch run of one cell with single-device sources gave about 25 kohm at 125 uA, which across 32 cells would pull the differential impedance to about 89 ohm. The PMOS stack is wide so that its drain-side device stays saturated in the headroom left at ss (see driver_headroom.md).
+
+### Termination and vcmref replica
+
+Each term half is a fixed resistor and six binary legs, each leg's NMOS switch at the ctap end. zq_replica is the same network at 200 times a 50 ohm half with its switches at rep, and icm (35 uA) in it makes vcmref. Every term leg is exactly 1.08/200 of the replica leg, resistor and switch alike, so that both see the same switch share at every code. The 8% offset makes the term's own half 54 ohm when the replica is calibrated to 10 kohm, which puts the driver's differential impedance at 100 ohm with the bridge's output resistance in parallel (see driver_impedance.md).
+
+The mid code is 32, where the replica is 10.00 kohm at rspread = 1 and the term half 54.4 ohm. Every step adds the same conductance, 1.25% of that of 10 kohm, which is a step of 2.1% in resistance at code 0 and 0.9% at code 63. Codes 0 to 63 span 16.98 to 7.09 kohm at rspread = 1, so calibration can reach 10 kohm for a resistor spread of 0.59 to 1.41.
+
+### Bias
+
+The bench reference current is iref = 25 uA into a 25-fin stacked NMOS diode. NMOS legs of one fin per 0.25 mA step (8 fins always on, then 1, 2, 4 and 8 on b0 to b3) draw the replica current from a stacked PMOS diode of 24 fins, which is 1/256 of the 32 bridge PMOS stacks and sets vbp. A second NMOS leg (10 uA) feeds the PMOS diode vpb for icm (35 uA), ibias (1 uA) and the two calibration legs (350 uA each). The calibration legs are steered by two NAND gates: with cal_en high and cal_swap low leg A drives icala and leg B icalb, cal_swap high exchanges them, and cal_en low opens all four steering switches.
+
+| Port | Direction | Use |
+|---|---|---|
+| iref | in | bench reference current, 25 uA |
+| b0..b3 | in | bias code, 2.0 mA + 0.25 mA a step, default 8 |
+| cal_en, cal_swap | in | calibration currents on, legs exchanged |
+| vbp | out | gate of the bridge PMOS sources |
+| icala, icalb | out | 350 uA each while cal_en is high |
+| icm | out | 35 uA into the vcmref replica |
+| ibias | out | 1 uA OTA bias, a port added to the plan's list |
+| vdd, vss | supply | |
+
+Scratch operating points at tt give a bridge current of 2.15 mA at code 0, 3.87 mA at code 7, 4.11 mA at code 8 and 5.70 mA at code 15.
+
+In driver.spice icala goes to the rext pin and icalb goes to vss, until the 1 kohm calibration replica is added.
+
+## Testbench
+
+donbridge/driver_bench.py runs the driver with its two pads and a decap, supplied through bench/package.spice from a quiet {vdd}, into 100 ohm floating at the pads. main, mainb, post and postb come from PWL sources through BUFx4_ASAP7_75t_L on a separate bench supply, so the 32 predrivers load real buffers. The pattern is 1 from the operating point, 0 from 0.3 ns and 1 again from 0.65 ns. Each state is read over the last 150 ps of its span, and the bench fails if the pad still moves by more than 1% of the swing there. All tap pins are low and the bias code is 8.
+
+The trim code is the one that calibration would reach at the corner. A DC sweep of all 64 codes over zq_replica, with the common mode across it, picks the code nearest 10 kohm. This is code 32 at tt. The mid code cannot be used at ss and ff, because vcmref follows the trim by design and would sit near 420 mV and 280 mV there.
+
+The saturation margins are |Vds| - |Vdsat| of the drain-side device of every source stack in all 32 cells, in both data states, and the worst is printed. Vdsat is the model's own saturation voltage (the BSIM-CMG operating-point value vdssat), saved during the transient. The device at the supply end of each stack runs in the linear region by design, and its drop is counted in the headroom of the drain-side device.
+
+| Figure | Meaning |
+|---|---|
+| swing_mvppd | differential swing at the pads, settled 1 minus settled 0 |
+| vcm_mv | pad common mode in the state farther from 350 mV |
+| top_sat_margin_mv, bottom_sat_margin_mv | worst saturation margin of the PMOS and NMOS sources |
+| bridge_current_ma, bridge_current_step_pct | vddb current and its change between the data states |
+| vdd_current_ua | predrivers, bias, replica and OTA at rest |
+| top_stack_mv, bottom_stack_mv | die supply minus the high pad, and the low pad, the room for each stack |
+| vcmref_mv, trim_code, replica_kohm, term_half_ohm | the calibration state that the figures were taken at |
+
+## Results
+
+Schematic, from `signoff sim signoff/tx.toml driver --corner C --at vdd=V`.
+
+| Corner | vdd (V) | Swing (mVppd) | vcm (mV) | Top margin (mV) | Bottom margin (mV) | Bridge (mA) | Top stack (mV) | Bottom stack (mV) | Trim code |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.665 | 419 | 343.9 | 64 | 78 | 4.02 | 216 | 239 | 33 |
+| tt | 0.7 | 427 | 347.6 | 92 | 80 | 4.10 | 245 | 241 | 32 |
+| tt | 0.735 | 434 | 348.1 | 124 | 80 | 4.19 | 278 | 240 | 32 |
+| ss | 0.665 | 420 | 357.1 | 4 | 53 | 3.99 | 202 | 252 | 49 |
+| ss | 0.7 | 429 | 358.1 | 34 | 53 | 4.10 | 234 | 251 | 48 |
+| ss | 0.735 | 438 | 361.5 | 63 | 55 | 4.19 | 263 | 252 | 47 |
+| ff | 0.665 | 419 | 340.1 | 90 | 92 | 4.03 | 219 | 235 | 17 |
+| ff | 0.7 | 430 | 346.9 | 115 | 97 | 4.11 | 245 | 240 | 16 |
+| ff | 0.735 | 438 | 349.0 | 145 | 97 | 4.21 | 276 | 240 | 16 |
+
+The limits are a swing of at least 300 mVppd and a common mode of 325 to 375 mV. The bridge current changes by less than 0.07% between the two data states at every point, and vdd draws 66 to 75 uA at rest.
+
+## Open items
+
+- The top stack does not work in the 140 mV that the plan allows at ss (see driver_headroom.md). At ss and 0.665 V the bench gives it 202 mV and a margin of +4 mV.
+- The predrivers have 26 transistors against the 14 aimed for (see driver_predriver.md).
+- In scratch transients with an eight-UI pattern the bridge current, averaged over windows of one UI, moved by 3.1% at tt, 5.2% at ss and 3.2% at ff. The current rises by about 1 mA for 10 ps at each transition while both PMOS switches conduct. The lane's own measurement decides the row bridge_current.

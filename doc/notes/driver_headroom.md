@@ -1,0 +1,13 @@
+# Source headroom and the vbp replica
+
+## vbp replica gave twice the current
+
+The first vbp replica was a self-cascode: the 1/256 copy of the bridge's PMOS stack with a narrow third device below it, meant to hold the copy's drain near the bridge's. The narrow device took almost all of the gate voltage, so the copy ran with 37 mV across it. The scratch operating point at tt gave 7.8 mA in the bridge and 790 mVppd. The replica is now a plain stacked diode (two devices of 24 fins), whose 1/256 ratio gives 4.1 mA at tt and 4.0 mA at ss.
+
+## Top stack at ss
+
+The PMOS source stack was first 2 x 96 fins with 48-fin switches. The driver bench at ss and 0.665 V gave a top-source margin of -18.7 mV: of the 224 mV between the die supply and the high pad, the switch took 42 mV and the supply-side device 50 mV, leaving 132 mV for a drain-side device whose Vdsat is 151 mV at 100 C. A 64-fin switch brought the margin to -10 mV. At 100 C the PMOS Vdsat of the model does not fall below about 110 mV even in deep weak inversion, so only a lower current density helps. With 2 x 192 fins the same run gave +18.5 mV and 4.04 mA. The term ratio change in driver_impedance.md later made the pads swing 5% further, and the final run at this point has 202 mV of top stack and +4 mV of margin.
+
+## The 140 mV budget
+
+A scratch run of one cell at 125 uA, with the top stack (source and switch) given exactly 140 mV from 0.6475 V, does not saturate: the margin is -129 mV at ss and 100 C and -51 mV at ss and 0 C, with 51 mV in the switch. The bottom stack in 180 mV keeps +13 mV at 100 C and +59 mV at 0 C. Bias code 7 was not simulated here. It lowers the current by 6%, which moves a weak-inversion Vdsat by a few mV at most. The top stack needs about 200 mV at ss, since the bench's run at 0.665 V has 202 mV and 4 mV of margin. The budget of 140 mV is therefore not met, and the default code stays 8.
