@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from donbridge import measure, serializer_bench, spice, timing
+from donbridge import driver_bench, measure, serializer_bench, spice, timing
 from donbridge.prbs import prbs7
 
 UI = 62.5e-12
@@ -15,11 +15,12 @@ TAIL_BITS = 49
 WORD_BITS = 8
 
 # FIXED CODES
-# Bias code 8 is the default (4.0 mA). Trim code 32 is the termination's mid code.
+# Bias code 8 is the default (4.0 mA). The trim code is the one that calibration would reach,
+# from the driver bench's sweep of the vcmref replica, because the mid code (32) puts the
+# common mode near 425 mV at ss and 296 mV at ff.
 # Tap code 11 (10.1 dB) has the widest peak-distortion eye on the channel's pulse response
 # (python -m donbridge.deemph), until training sets it.
 BIAS_CODE = 8
-TRIM_CODE = 32
 TAP_CODE = 11
 IREF = 25e-6
 
@@ -60,11 +61,11 @@ def thermometer(tap_code):
     return [1 if cell < tap_code else 0 for cell in range(11)]
 
 
-def surroundings():
+def surroundings(trim):
     """Supplies, static codes, the lane's far side and its loads, as deck lines."""
     static = {}
     static.update({f"tap{i}": level for i, level in enumerate(thermometer(TAP_CODE))})
-    static.update({f"t{i}": level for i, level in enumerate(codes(TRIM_CODE, 6))})
+    static.update({f"t{i}": level for i, level in enumerate(codes(trim, 6))})
     static.update({f"b{i}": level for i, level in enumerate(codes(BIAS_CODE, 4))})
     static.update({"cal_en": 0, "cal_swap": 0})
     lines = ["* SUPPLIES",
@@ -88,11 +89,11 @@ def surroundings():
     return lines
 
 
-def operating_point(header, netlist, folder, levels):
+def operating_point(header, netlist, folder, levels, trim):
     """Node voltages of the lane at rest, as .ic lines for the driver, channel and supply."""
     stand_in = Path(folder) / "serializer_at_rest.spice"
     stand_in.write_text(SERIALIZER_AT_REST)
-    body = "\n".join(serializer_bench.clock_sources() + surroundings()
+    body = "\n".join(serializer_bench.clock_sources() + surroundings(trim)
                      + [".option klu", ".op", ".control", "run", "write op.raw all", ".endc"])
     includes = [stand_in] + [spice.ROOT / path for path in levels if not path.endswith("serializer.spice")]
     _, data = spice.run("lane_op", spice.deck("lane at rest", body, header, netlist, includes), folder, raw="op.raw")
@@ -126,13 +127,14 @@ def main(argv=None):
 
     # CLK2G PHASE AND OPERATING POINT
     first_edge, delays = serializer_bench.launch_timing(header, netlist, folder, vdd / 2)
-    held = operating_point(header, netlist, folder, options.levels)
+    trim, _, _ = driver_bench.calibrated_trim(header, netlist, folder, vdd)
+    held = operating_point(header, netlist, folder, options.levels, trim)
 
     # LANE
     first_launch = first_edge + LAUNCH
     tstop = first_launch + total_bits * UI
     data_lines = serializer_bench.data_sources(words, first_edge, [LAUNCH] * len(words), delays)
-    body = "\n".join(serializer_bench.clock_sources() + ["", "* DATA"] + data_lines + [""] + surroundings() + [
+    body = "\n".join(serializer_bench.clock_sources() + ["", "* DATA"] + data_lines + [""] + surroundings(trim) + [
         "* An unloaded kit-cell output has only its extracted femtofarads.",
         "cclk2g_tree clk2g_tree 0 2f",
         "",
@@ -177,6 +179,7 @@ def main(argv=None):
         "energy_vdd_pj": energy_vdd * 1e12,
         "energy_vddb_pj": energy_vddb * 1e12,
         "tap_code": TAP_CODE,
+        "trim_code": trim,
         "bits_simulated": total_bits,
         "clk2g_shift_ps": edges * 1e12,
         "cpu_s_per_bit": spice.usage["cpu_s"] / total_bits,
