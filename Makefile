@@ -24,7 +24,7 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 lane: setup
-	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim signoff/tx.toml lane --corner $(CORNER)
+	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim signoff/tx.toml lane --corner $(CORNER) --at wire_scale=1
 
 signoff: setup
 	PATH=$(CURDIR)/.venv/bin:$$PATH signoff run signoff/tx.toml
@@ -34,13 +34,13 @@ clean:
 
 # CPU seconds a simulated bit and peak memory of the tt lane, every ngspice run of the bench counted
 bench-lane: setup
-	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim signoff/tx.toml lane --corner tt
-	@grep -E '^(cpu_s_per_bit|peak_mem_mb|bits_simulated) = ' build/signoff/tx.sim.lane/spec/lane/tt/command.log | tee build/bench-lane.txt
+	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim signoff/tx.toml lane --corner tt --at wire_scale=1
+	@grep -E '^(cpu_s_per_bit|peak_mem_mb|bits_simulated) = ' build/signoff/tx.sim.lane/spec/lane/tt_wire_scale_1.0/command.log | tee build/bench-lane.txt
 
 plots: setup
 	.venv/bin/python -m donbridge.channel --plot doc/img/channel_loss.png
-	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim signoff/tx.toml lane --corner tt
-	.venv/bin/python -m donbridge.plots --eye build/signoff/tx.sim.lane/spec/lane/tt/lane_waves.npz --output doc/img/eye_tt.png
+	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim signoff/tx.toml lane --corner tt --at wire_scale=1
+	.venv/bin/python -m donbridge.plots --eye build/signoff/tx.sim.lane/spec/lane/tt_wire_scale_1.0/lane_waves.npz --output doc/img/eye_tt.png
 
 # bench/channel.spice is generated; this rewrites it from the RLGC model
 channel: setup

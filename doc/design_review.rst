@@ -59,7 +59,9 @@ yet, it says so and why, and the part stands in ``signoff/pending``.
      - major
      - The top stack works in 140 mV and the bottom in 180 mV at ss, or the default code drops to 7.
      - The driver bench prints the saturation margin of the top and bottom sources at every
-       corner and supply end.
+       corner (rows ``headroom_top`` and ``headroom_bottom``, at least 0 mV). The 140 mV budget
+       itself is not met: one cell needs about 200 mV, and the bench's worst point keeps 4 mV.
+       It stands in ``signoff/pending``.
    * - R7
      - A termination switch beside the pad works at up to 482 mV and has 2 to 4 times the
        resistance of a replica switch at ground, so the termination lands 6 to 10% high.
@@ -72,7 +74,8 @@ yet, it says so and why, and the part stands in ``signoff/pending``.
        d0 d1 d2 d7 d4 d5 d6 d3.
      - blocker
      - clkdiv runs from k1, and each mux41 lane is retimed on a phase with at least 40 ps of
-       margin on each side.
+       margin on each side. Simulation moved lanes 0 to 3 to k3, k0, k0 and k1, and the post
+       stream's wrap-around bit to a flop on k0.
      - The serializer bench at every corner prints each lane's handover margins and checks
        the serial order of a known pattern (rows ``serializer_*``).
    * - R9

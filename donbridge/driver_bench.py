@@ -30,8 +30,9 @@ MAX_STEP = 4e-12
 # Gear with an absolute current tolerance of 10 pA: at the default 1 pA the big switches
 # and the nanoampere OTA branches take four to five times as many Newton iterations.
 # The 1 Tohm shunt on every node lets the operating point converge with the lines of the
-# lane load attached, where gmin and source stepping both fail at tt. KLU halves the run time.
-OPTIONS = ".option method=gear abstol=1e-11 rshunt=1e12 klu"
+# lane load attached, where gmin and source stepping both fail at tt. KLU would halve the run
+# time, but with it the operating point fails at ff and at tt with 0.665 V.
+OPTIONS = ".option method=gear abstol=1e-11 rshunt=1e12"
 
 LEVELS = [spice.ROOT / "spice/driver.spice", spice.ROOT / "bench/package.spice"]
 

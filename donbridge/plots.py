@@ -22,7 +22,7 @@ def eye_plot(waves, output, title):
     position = ((time[keep] - first_launch) / UI - latency - phase + 1.0) % 2.0
     cuts = np.flatnonzero(np.diff(position) < 0) + 1
 
-    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=80)
     for segment_time, segment_volts in zip(np.split(position, cuts), np.split(diff[keep], cuts)):
         axes.plot((segment_time - 1.0) * UI * 1e12, segment_volts * 1e3, color="tab:blue", linewidth=0.5, alpha=0.5)
     axes.axvline(0, color="gray", linewidth=0.8, linestyle="--")

@@ -29,7 +29,39 @@ Every figure below comes from the transistor schematics in ngspice (no layout is
 ASAP7), from the run named in the last column. Limits are the specification's. Where a row is not
 met, or its bench is not built yet, it stands in `signoff/pending`.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| PRBS7 bits wrong at the far-end slicer | 0 | 0 | 0 | no figure (1) | schematic, run A |
+| PRBS7 bits compared | >= 127 | 143 | 143 | no figure (1) | schematic, run A |
+| Far-end eye height, tap code 11 (2) | >= 30 mV | 62.0 | 58.9 | no figure (1) | schematic, run A |
+| Far-end eye width, tap code 11 (2) | >= 0.45 UI | 0.76 | 0.58 | no figure (1) | schematic, run A |
+| Ripple on the die supply | <= 35 mVpp | 5.6 | 4.7 | no figure (1) | schematic, run A |
+| Bridge current, UI-average variation | <= 5% | 24.7 (unmet) | 21.1 (unmet) | no figure (1) | schematic, run A |
+| Energy, 8:4 stage to pad | <= 0.7 pJ/bit (stretch 0.5) | 0.263 | | | schematic, run A |
+| Swing at the pad, de-emphasis off | >= 300 mVppd | 427 | 420 | 438 | schematic, runs A and B |
+| Common mode, vdd 0.665 to 0.735 V | 325 to 375 mV | 347.6 to 348.1 (3) | 357.0 to 361.5 | 340.1 to 349.0 | schematic, runs A and B |
+| Serializer handover margin | >= 40 ps (design target) | 55.2 | 43.3 | 43.7 | schematic, run A |
+| CMFB crossover, driver / lane load | <= 1 MHz (design target) | 0.41 / 0.40 | 0.14 / 0.13 | 0.58 / 0.57 | schematic, run A |
+| CMFB phase margin, driver / lane load | >= 60 deg (design target) | 87.9 / 84.1 | 89.6 / 88.8 | 87.2 / 82.1 | schematic, run A |
+| Channel loss at 8 GHz | 14 dB | 14.0 | | | model |
+
+Run A is `signoff run signoff/tx.toml` on a clean clone of commit 3118069. Run B is
+`signoff sim signoff/tx.toml driver --corner ff` after the driver bench left KLU (its ff points
+had no operating point in run A). The lane bench simulates 208 bits of PRBS7 and compares 143 at
+the far end, which proves no error rate.
+
+1. The ff lane finds no operating point yet (see `signoff/pending`).
+2. The tap code is fixed at 11, the best peak-distortion eye on the channel's pulse response
+   (`doc/notes/deemphasis_code.md`), until the sequencer trains it.
+3. tt at 0.665 V had no operating point in run A; 0.70 and 0.735 V are shown.
+
+With the wire loads on the bridge and the predrivers doubled, the ss eye is 54.4 mV high and
+0.56 UI wide (run A). Energy splits into 0.094 pJ/bit on vdd and 0.169 pJ/bit on vddb at tt.
+One tt lane took 5.98 CPU seconds a simulated bit (all of its ngspice runs counted, the
+operating point included) and at most 554 MB, in run A on a loaded machine, against an aim of
+1.5 CPU seconds and 2 GB; `make bench-lane` records the same figures for a single tt lane.
+
+![far-end eye at tt](doc/img/eye_tt.png)
 
 ## Use
 

@@ -1,0 +1,104 @@
+# donbridge TX lane datasheet
+
+The lane is a 16 Gb/s NRZ transmitter on ASAP7 LVT FinFETs at 0.7 V. It takes eight bits per
+2 GHz cycle from the gearbox, serializes them on four 4 GHz phases and sends them through a
+32-cell constant-current BSCS bridge with a calibrated 100 ohm termination and de-emphasis on
+one post-cursor tap. Every figure here is marked with where it comes from: the transistor
+schematic in ngspice (schematic) or the Python model of the channel (model). Nothing is drawn on
+ASAP7, so no figure comes from an extracted layout.
+
+## Pins of the lane top
+
+| Pin | Direction | Function |
+|---|---|---|
+| ck0, ck90, ck180, ck270 | in | four 4 GHz clock phases |
+| rstb | in | synchronous reset of the clock divider, active low |
+| d0..d7 | in | eight data bits per 2 GHz cycle, d0 sent first, launched 0 to 200 ps after the rising clk2g |
+| tap0..tap10 | in | thermometer de-emphasis code, cells 0 to 10 on the inverted post tap |
+| t0..t5 | in | termination and replica trim code |
+| b0..b3 | in | bias code, 2.0 mA + 0.25 mA a step, default 8 (4.0 mA) |
+| cal_en, cal_swap | in | calibration currents on, and their legs exchanged |
+| iref | in | bench reference current, 25 uA |
+| rext | in/out | 1 kohm calibration reference (icala flows out here) |
+| clk2g | out | 2 GHz clock for the gearbox |
+| txp, txn | out | differential output with pads |
+| vdd, vddb, vss | supply | clocks, serializer, predrivers and bias on vdd, bridge on vddb |
+
+cal_strobe and cmp_out join the lane top with the calibration comparator, which is not built yet.
+
+## Operating conditions
+
+| Corner | Process | vdd | Temperature | Resistors | Capacitors |
+|---|---|---|---|---|---|
+| tt | tt | 0.70 V | 25 C | nominal | nominal |
+| ss | ss | 0.665 V | 100 C | +20% | +10% |
+| ff | ff | 0.735 V | 0 C | -20% | -10% |
+
+Every local net carries 0.15 fF of estimated wire, scaled with the capacitors. The channel,
+package, reference resistor and far end are bench parts and do not move with the corner.
+
+## Lane
+
+The lane bench sends 208 bits of PRBS7 (32 settling bits, one whole period of 127, and a tail
+that covers the far-end latency) through the package, the pads, the 250 mm channel and the far-end
+pads into 100 ohm floating, and slices the far-end difference at 0 V at its best phase. It runs
+at tap code 11, bias code 8 and the trim code that calibration would reach. These are simulated
+bit counts: a run of 143 bits proves no error rate.
+
+| Figure | tt | ss | ss, wire loads x2 | ff | Source |
+|---|---|---|---|---|---|
+| bits wrong / bits compared | 0 / 143 | 0 / 143 | 0 / 143 | no figure | schematic, run A |
+| latency from word launch (UI) | 33.48 | 33.50 | 33.55 | | schematic, run A |
+| eye height (mV) | 62.0 | 58.9 | 54.4 | | schematic, run A |
+| eye width (UI) | 0.76 | 0.58 | 0.56 | | schematic, run A |
+| ripple on the die supply (mVpp) | 5.6 | 4.7 | 5.0 | | schematic, run A |
+| bridge current, UI-average variation (%) | 24.7 | 21.1 | 21.8 | | schematic, run A |
+| energy, vdd + vddb (pJ/bit) | 0.094 + 0.169 = 0.263 | 0.080 + 0.170 = 0.250 | 0.256 | | schematic, run A |
+| trim code | 32 | 49 | 49 | | schematic, run A |
+
+Run A is `signoff run signoff/tx.toml` on a clean clone of commit 3118069. The ff lane found no
+operating point in that run, so it has no figure. The bridge-current row is not met: the UI
+averages of the bridge supply step between about 3.5 and 4.1 mA with the data.
+
+## Driver and common-mode loop
+
+| Figure | tt | ss | ff | Source |
+|---|---|---|---|---|
+| swing at the pad, de-emphasis off (mVppd) | 427 | 420 | 438 | schematic, runs A, A, B |
+| common mode at 0.665 / 0.70 / 0.735 V (mV) | no figure / 347.6 / 348.1 | 357.0 / 358.1 / 361.5 | 340.1 / 346.9 / 349.0 | schematic, runs A, A, B |
+| top source saturation margin (mV) | 92 | 4 | 145 | schematic, runs A, A, B |
+| bottom source saturation margin (mV) | 80 | 53 | 97 | schematic, runs A, A, B |
+| bridge current, default code (mA) | 4.10 | 3.99 | 4.21 | schematic, runs A, A, B |
+| CMFB crossover, driver / lane load (MHz) | 0.41 / 0.40 | 0.14 / 0.13 | 0.58 / 0.57 | schematic, run A |
+| CMFB phase margin, driver / lane load (deg) | 87.9 / 84.1 | 89.6 / 88.8 | 87.2 / 82.1 | schematic, run A |
+| CMFB gain margin, driver / lane load (dB) | 60.5 / 55.7 | 68.6 / 64.8 | 59.4 / 54.6 | schematic, run A |
+
+Run B is `signoff sim signoff/tx.toml driver --corner ff` after the driver bench left the KLU
+solver, under which the ff points and tt at 0.665 V had no operating point in run A. The ss
+margins are at 0.665 V, the worst supply.
+
+## Serializer
+
+| Figure | tt | ss | ff | Source |
+|---|---|---|---|---|
+| least handover margin (ps) | 55.2 | 43.3 | 43.7 | schematic, run A |
+| serial order, post and complement errors | 0 | 0 | 0 | schematic, run A |
+| mux41 20-80% edge into 32 predrivers (ps) | 10.1 | 14.1 | 8.2 | schematic, run A |
+| clock skew after clkbuf (ps) | 0.79 | 0.97 | 0.66 | schematic, run A |
+| latency, clk2g to d0 on main (UI) | 6.84 | 6.78 | 6.88 | schematic, run A |
+
+The data may be launched 0 to 200 ps after the rising clk2g at the lane pins, and the bench runs
+alternate words at both ends of that window.
+
+## Channel
+
+The channel is the project's own RLGC stripline model, 14.0 dB down at 8 GHz (model), with a
+16-section ladder and an ideal delay line behind it that match the exact line within 0.03 dB to
+16 GHz (model, `donbridge/channel.py`). Its loss is plotted in `img/channel_loss.png`. No
+compliance with a standard is claimed.
+
+## Not yet characterized
+
+De-emphasis range and steps on a driver bench, calibrated impedance and return loss, mismatch,
+the link model and its agreement with the lane, the RTL and its flow, and the calibration
+comparator are not built yet. They are listed in `signoff/pending`.
