@@ -32,14 +32,15 @@ signoff: setup
 clean:
 	rm -rf build
 
-# CPU seconds a simulated bit and peak memory of the tt lane, every ngspice run of the bench counted
+# CPU seconds a simulated bit and peak memory of the tt lane, every ngspice run of the bench counted.
+# signoff sim exits 1 while a row is missed, so the figures are read whatever its verdict.
 bench-lane: setup
-	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim signoff/tx.toml lane --corner tt --at wire_scale=1
+	-PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim signoff/tx.toml lane --corner tt --at wire_scale=1
 	@grep -E '^(cpu_s_per_bit|peak_mem_mb|bits_simulated) = ' build/signoff/tx.sim.lane/spec/lane/tt_wire_scale_1.0/command.log | tee build/bench-lane.txt
 
 plots: setup
 	.venv/bin/python -m donbridge.channel --plot doc/img/channel_loss.png
-	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim signoff/tx.toml lane --corner tt --at wire_scale=1
+	-PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim signoff/tx.toml lane --corner tt --at wire_scale=1
 	.venv/bin/python -m donbridge.plots --eye build/signoff/tx.sim.lane/spec/lane/tt_wire_scale_1.0/lane_waves.npz --output doc/img/eye_tt.png
 
 # bench/channel.spice is generated; this rewrites it from the RLGC model

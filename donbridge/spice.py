@@ -1,5 +1,3 @@
-"""Deck assembly and batch ngspice runs for the project's command benches."""
-
 import os
 import resource
 import subprocess

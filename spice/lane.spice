@@ -1,5 +1,5 @@
 * LANE TOP
-* Pins as the plan gives them, less cal_strobe and cmp_out, which arrive with zq_comp.
+* cal_strobe and cmp_out join the pins with zq_comp.
 .subckt lane ck0 ck90 ck180 ck270 rstb d0 d1 d2 d3 d4 d5 d6 d7
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 t0 t1 t2 t3 t4 t5 b0 b1 b2 b3
 + cal_en cal_swap iref rext clk2g txp txn vdd vddb vss

@@ -3,9 +3,10 @@
 donbridge is a 16 Gb/s NRZ transmitter lane on ASAP7 low-threshold FinFETs at 0.7 V, designed at
 transistor level. A 32-bit word at 500 MHz is serialized by an 8:4 latch-mux stage and two
 quarter-rate 4:1 muxes on four 4 GHz phases, and CMOS predrivers steer 32 unit cells of a
-segmented constant-current bridged-switch current-source (BSCS) bridge. The bridge draws the same
-current for every bit and every de-emphasis code, because a tap code only moves cells between the
-main and the inverted post-cursor stream. The termination is a trimmed 100 ohm pair whose centre
+segmented constant-current bridged-switch current-source (BSCS) bridge. Every unit cell steers its
+current all the time, and a de-emphasis code only moves cells between the main and the inverted
+post-cursor stream, so the bridge is built to draw the same current for every bit and every code.
+The lane does not show that yet within the specification's 5% (see the results). The termination is a trimmed 100 ohm pair whose centre
 tap closes a common-mode loop around a symmetrical OTA, and a bias DAC sets the bridge current
 from the bench reference. The lane is judged through a 14 dB stripline channel at a far-end slicer.
 
@@ -38,30 +39,32 @@ met, or its bench is not built yet, it stands in `signoff/pending`.
 | Ripple on the die supply | <= 35 mVpp | 5.6 | 4.7 | no figure (1) | schematic, run A |
 | Bridge current, UI-average variation | <= 5% | 24.7 (unmet) | 21.1 (unmet) | no figure (1) | schematic, run A |
 | Energy, 8:4 stage to pad | <= 0.7 pJ/bit (stretch 0.5) | 0.263 | | | schematic, run A |
-| Swing at the pad, de-emphasis off | >= 300 mVppd | 427 | 420 | 438 | schematic, runs A and B |
-| Common mode, vdd 0.665 to 0.735 V | 325 to 375 mV | 347.6 to 348.1 (3) | 357.0 to 361.5 | 340.1 to 349.0 | schematic, runs A and B |
+| Swing at the pad, de-emphasis off | >= 300 mVppd | 427 | 420 | 438 | schematic, run A |
+| Common mode, vdd 0.665 to 0.735 V | 325 to 375 mV | 343.9 to 348.1 | 357.0 to 361.5 | 340.1 to 349.0 | schematic, run A |
 | Serializer handover margin | >= 40 ps (design target) | 55.2 | 43.3 | 43.7 | schematic, run A |
 | CMFB crossover, driver / lane load | <= 1 MHz (design target) | 0.41 / 0.40 | 0.14 / 0.13 | 0.58 / 0.57 | schematic, run A |
 | CMFB phase margin, driver / lane load | >= 60 deg (design target) | 87.9 / 84.1 | 89.6 / 88.8 | 87.2 / 82.1 | schematic, run A |
 | Channel loss at 8 GHz | 14 dB | 14.0 | | | model |
 
-Run A is `signoff run signoff/tx.toml` on a clean clone of commit 3118069. Run B is
-`signoff sim signoff/tx.toml driver --corner ff` after the driver bench left KLU (its ff points
-had no operating point in run A). The lane bench simulates 208 bits of PRBS7 and compares 143 at
+Run A is `signoff run signoff/tx.toml`, run whole by `.ci/run` on a clean clone of commit
+4023ebc; it ended in SIGNOFF OPEN, with every miss listed in `signoff/pending`. The lane bench simulates 208 bits of PRBS7 and compares 143 at
 the far end, which proves no error rate.
 
 1. The ff lane finds no operating point yet (see `signoff/pending`).
 2. The tap code is fixed at 11, the best peak-distortion eye on the channel's pulse response
    (`doc/notes/deemphasis_code.md`), until the sequencer trains it.
-3. tt at 0.665 V had no operating point in run A; 0.70 and 0.735 V are shown.
 
 With the wire loads on the bridge and the predrivers doubled, the ss eye is 54.4 mV high and
 0.56 UI wide (run A). Energy splits into 0.094 pJ/bit on vdd and 0.169 pJ/bit on vddb at tt.
-One tt lane took 5.98 CPU seconds a simulated bit (all of its ngspice runs counted, the
-operating point included) and at most 554 MB, in run A on a loaded machine, against an aim of
-1.5 CPU seconds and 2 GB; `make bench-lane` records the same figures for a single tt lane.
+`make bench-lane` ran one tt lane in 6.07 CPU seconds a simulated bit (208 bits, every ngspice
+run of the bench counted, the ten-minute operating point included) with a peak of 554 MB, on this
+8-core machine while a sign-off ran beside it. The aim is 1.5 CPU seconds a bit and 2 GB, so the
+lane is four times too slow: the 32 predrivers of 26 transistors each are most of its devices.
 
 ![far-end eye at tt](doc/img/eye_tt.png)
+
+The eye above is the far end at tt, 143 bits at tap code 11, from the schematic lane of
+`signoff sim signoff/tx.toml lane --corner tt --at wire_scale=1`, whose figures equal run A's.
 
 ## Use
 

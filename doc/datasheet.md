@@ -56,7 +56,7 @@ bit counts: a run of 143 bits proves no error rate.
 | energy, vdd + vddb (pJ/bit) | 0.094 + 0.169 = 0.263 | 0.080 + 0.170 = 0.250 | 0.256 | | schematic, run A |
 | trim code | 32 | 49 | 49 | | schematic, run A |
 
-Run A is `signoff run signoff/tx.toml` on a clean clone of commit 3118069. The ff lane found no
+Run A is `signoff run signoff/tx.toml`, run whole by `.ci/run` on a clean clone of commit 4023ebc. The ff lane found no
 operating point in that run, so it has no figure. The bridge-current row is not met: the UI
 averages of the bridge supply step between about 3.5 and 4.1 mA with the data.
 
@@ -64,18 +64,17 @@ averages of the bridge supply step between about 3.5 and 4.1 mA with the data.
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| swing at the pad, de-emphasis off (mVppd) | 427 | 420 | 438 | schematic, runs A, A, B |
-| common mode at 0.665 / 0.70 / 0.735 V (mV) | no figure / 347.6 / 348.1 | 357.0 / 358.1 / 361.5 | 340.1 / 346.9 / 349.0 | schematic, runs A, A, B |
-| top source saturation margin (mV) | 92 | 4 | 145 | schematic, runs A, A, B |
-| bottom source saturation margin (mV) | 80 | 53 | 97 | schematic, runs A, A, B |
-| bridge current, default code (mA) | 4.10 | 3.99 | 4.21 | schematic, runs A, A, B |
+| swing at the pad, de-emphasis off (mVppd) | 427 | 420 | 438 | schematic, run A |
+| common mode at 0.665 / 0.735 V (mV) | 343.9 / 348.1 | 357.0 / 361.5 | 340.1 / 349.0 | schematic, run A |
+| top source saturation margin (mV) | 92 | 4 | 145 | schematic, run A |
+| bottom source saturation margin (mV) | 80 | 53 | 97 | schematic, run A |
+| bridge current, default code (mA) | 4.10 | 3.99 | 4.21 | schematic, run A |
 | CMFB crossover, driver / lane load (MHz) | 0.41 / 0.40 | 0.14 / 0.13 | 0.58 / 0.57 | schematic, run A |
 | CMFB phase margin, driver / lane load (deg) | 87.9 / 84.1 | 89.6 / 88.8 | 87.2 / 82.1 | schematic, run A |
 | CMFB gain margin, driver / lane load (dB) | 60.5 / 55.7 | 68.6 / 64.8 | 59.4 / 54.6 | schematic, run A |
 
-Run B is `signoff sim signoff/tx.toml driver --corner ff` after the driver bench left the KLU
-solver, under which the ff points and tt at 0.665 V had no operating point in run A. The ss
-margins are at 0.665 V, the worst supply.
+The nominal supply of each corner is given for the margins and the bridge current (ss at
+0.665 V is the worst point).
 
 ## Serializer
 
