@@ -21,4 +21,4 @@ The top node now stays within 0.42 to 0.52 V. The cost is 26 transistors a predr
 
 ## Simulation speed
 
-The same runs first took 13 to 20 Newton iterations a time step. The default absolute current tolerance of 1 pA cannot be met with switches of several hundred fins and OTA branches at a fraction of a microamp. With abstol = 10 pA and gear the full driver takes 2.6 iterations a step. Both benches set these options and the KLU solver, which halves the driver bench at tt (53 s to 27 s). The lane deck needs abstol = 10 pA as well.
+The same runs first took 13 to 20 Newton iterations a time step. The default absolute current tolerance of 1 pA cannot be met with switches of several hundred fins and OTA branches at a fraction of a microamp. With abstol = 10 pA and gear the full driver takes 2.6 iterations a step. Both benches set these options. KLU halved the driver bench at tt (53 s to 27 s), but under it the driver bench's operating point failed at ff, so that bench keeps the default solver (see klu_operating_point.md). The lane deck needs abstol = 10 pA as well.
