@@ -3,7 +3,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNER ?= tt
 
-.PHONY: setup netlist test lane bench-lane plots channel signoff clean
+.PHONY: setup netlist test lane bench-lane plots channel signoff crossed clean
 
 setup: .venv/done netlist
 
@@ -46,3 +46,22 @@ plots: setup
 # bench/channel.spice is generated; this rewrites it from the RLGC model
 channel: setup
 	.venv/bin/python -m donbridge.channel --write bench/channel.spice
+
+# CROSSED CORNERS
+# Crossings of the specification's ranges that are not locked corners, run on each block's
+# own bench outside CI. A bench that fails here leaves its log and goes on to the next.
+CROSSED_BENCHES := serializer cmfb driver
+CROSSINGS := ss_cold ff_hot_low ss_low_rc ff_high_rc
+crossing_ss_cold := --corner ss --at temp=0
+crossing_ff_hot_low := --corner ff --at temp=100 --at vdd=0.665
+crossing_ss_low_rc := --corner ss --at rspread=0.8 --at cspread=0.9
+crossing_ff_high_rc := --corner ff --at rspread=1.2 --at cspread=1.1
+CROSSED_RUNS := $(foreach bench,$(CROSSED_BENCHES),$(foreach crossing,$(CROSSINGS),build/crossed/$(bench).$(crossing).txt))
+
+crossed: setup $(CROSSED_RUNS)
+	@cat $(CROSSED_RUNS) | grep -E '^(row |.*: .*=|.*failed|.*error)' | tee build/crossed/summary.txt
+
+build/crossed/%.txt: netlist
+	@mkdir -p build/crossed
+	-PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim signoff/tx.toml $(word 1,$(subst ., ,$*)) \
+	  $(crossing_$(word 2,$(subst ., ,$*))) -j 1 --out build/crossed/$* > $@ 2>&1

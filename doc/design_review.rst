@@ -4,7 +4,9 @@ Design review
 The lane plan was reviewed before design work by reviewers who had only the requirements, the
 plan and the locked limits. Each finding below is a case that breaks the plan, worked step by step.
 The plan was corrected for every finding, and no limit was eased. A second reading of the plan
-added R11 to R14. The last column says what covers each finding today. Where nothing covers it
+added R11 to R14. The first transistor lane and the training plan were then reviewed in the same
+way, which added L1 to L7 (the lane) and T1 to T5 (training and the link model). The last column
+says what covers each finding today. Where nothing covers it
 yet, it says so and why, and the part stands in ``signoff/pending``.
 
 .. list-table::
@@ -120,9 +122,92 @@ yet, it says so and why, and the part stands in ``signoff/pending``.
      - A four-phase fe_req/fe_valid handshake. The far end measures only after fe_req, which
        rises once the new code has settled, and holds fe_metric while fe_valid is high.
      - Nothing yet. The sequencer is not built. The rule is part of the pending logic rows.
+   * - L1
+     - At tap code 11 the top nodes follow the data, the sources' gate-drain capacitance couples
+       the steps onto an undecoupled vbp, and UI averages of the vddb current step between 3.5 and
+       4.2 mA (24.7% in the lane). The driver bench ties every tap low and shows 0.07%.
+     - blocker
+     - The vbp replica on vddb, about 13 pF from vbp to vddb, more output resistance in the source
+       stack, and a driver-bench PRBS7 run at tap codes 0 and 11 at every corner.
+     - Nothing yet. The lane prints ``bridge_current_var_pct`` (row ``bridge_current``, unmet and
+       pending). The driver-bench PRBS run is not built.
+   * - L2
+     - The lane's operating point runs under KLU with the serializer's dynamic nodes floating, takes
+       about 10 CPU minutes at tt and fails at ff.
+     - major
+     - Operating points without KLU, a defined serializer state, KLU only in the transient.
+     - Nothing yet. The ff lane rows are pending.
+   * - L3
+     - No device has junction areas or perimeters, and the nets that span the 32 cells carry no
+       wire load in the lane, so return loss and the eye are optimistic.
+     - major
+     - Junction areas from the fin count by one stated rule, and a fan-out wire load on every net
+       that spans the cells, scaled by wire_scale on the bridge and predriver nets.
+     - Nothing yet. Listed in ``signoff/pending`` as ``junction_and_wire_loads``.
+   * - L4
+     - The pending list missed the 200 mV common-mode study, the return loss with doubled wire
+       loads and the idealised trim code, and said that nothing on ASAP7 has a layout.
+     - major
+     - List every part not built. The layout fault comes with the logic's flow.
+     - ``signoff/pending`` lists ``common_mode_200mv``, ``calibration_in_lane``,
+       ``return_loss_wire2x`` with the train bench, and ``fault_layout`` against the flow.
+   * - L5
+     - The serializer bench's margins, skew, post and complement counts have no tests, its launch
+       check passes when any one data pin toggles, and the de-emphasis pulse's factor of two is
+       not caught.
+     - minor
+     - A known-answer test for each that fails on the old code.
+     - Nothing yet.
+   * - L6
+     - The lane bench imports the serializer and driver benches, and the cmfb bench imports the
+       driver bench.
+     - minor
+     - One stimulus module that every bench uses, and the resistor stand-in as a file in bench/.
+     - Nothing yet.
+   * - L7
+     - vbp is made on vdd and used on vddb. Each mV between the rails moves the bridge current by
+       about 2.4%, and every bench joins both rails at one node.
+     - major
+     - The vbp replica on vddb.
+     - Nothing yet. Listed in ``signoff/pending`` as ``supply_split``.
+   * - T1
+     - Level steps of whole runs of bits couple 6.8 fC onto vbp, which moves a 1.2 pF vbp by
+       5.7 mV, 11% of the current at tt.
+     - blocker
+     - About 13 pF on vbp, and 1.5 times the stack's output resistance within the ss headroom, or
+       bridge_current carried as unmet after three recorded attempts.
+     - Nothing yet (see L1).
+   * - T2
+     - The lane measured 6.1 CPU seconds a bit, and two 10 ns driver runs in the train bench would
+       take 18 minutes.
+     - blocker
+     - Short block runs in the train bench, a budget from measured costs, and the lane's cost per
+       bit as the lever.
+     - ``make bench-lane`` records the lane's CPU seconds a bit. The train bench is not built.
+   * - T3
+     - A peak-distortion eye is not the lane's window eye, and the two pick different tap codes.
+     - major
+     - fe_metric, model_eye and the model side of model_error_pct apply the lane's own eye
+       measurement to the model's waveform.
+     - Nothing yet. The link model is pending.
+   * - T4
+     - A model comparator that follows the code continuously hides a sequencer that reads cmp_out
+       before the new decision.
+     - major
+     - The model decides on the rising cal_strobe after zq_comp's measured delay and holds it.
+     - Nothing yet. The link model, zq_comp and the logic bench are pending.
+   * - T5
+     - The mean of the two crossings rounded up can land a step beyond both.
+     - minor
+     - floor((cA + cB) / 2).
+     - Nothing yet. The sequencer and its bench are pending.
 
 Crossed corners
 ---------------
 
 ss at 0 degC, ff at 100 degC with the low supply, and passives against transistors are not locked
-corners. They are run once, outside CI, when the corners are closed. Nothing has been run there yet.
+corners. The serializer, cmfb and driver benches were run there once, outside CI, by
+``make crossed`` (``doc/notes/crossed_corners.md``). The serializer bench stopped at ff with slow
+passives on a numerical fault of the bench, which was mended, and two project rows
+(``serializer_*_ff_slow_passives``) hold that case in CI. Every other row was met at every crossing.
+The lane was not run at the crossings.

@@ -77,7 +77,8 @@ in `build/netlist`) and then run:
 | `make test` | runs the unit tests of the measurements, the channel, the de-emphasis choice and the timing |
 
 Other targets: `make signoff` runs the whole sign-off, `make bench-lane` records the CPU seconds
-per simulated bit and the peak memory of one tt lane, `make plots` remakes the PNG plots in
+per simulated bit and the peak memory of one tt lane, `make crossed` runs the serializer, cmfb and
+driver benches at the crossed corners (`doc/notes/crossed_corners.md`), `make plots` remakes the PNG plots in
 `doc/img`, and `make channel` regenerates `bench/channel.spice` from its RLGC model.
 
 The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with

@@ -89,6 +89,15 @@ The nominal supply of each corner is given for the margins and the bridge curren
 The data may be launched 0 to 200 ps after the rising clk2g at the lane pins, and the bench runs
 alternate words at both ends of that window.
 
+## Crossed corners
+
+Beyond the three locked corners, the serializer, cmfb and driver benches were run once at ss with
+0 C, at ff with 100 C and 0.665 V, and with the passives of the opposite corner on ss and on ff
+(schematic, run C in `notes/crossed_corners.md`). Every row of those benches was met there. The
+least figures were a handover margin of 46.3 ps (ff with slow passives), a top source margin of
+5.4 mV (ss with fast passives) and a common mode of 337.9 mV (ss at 0 C and 0.665 V). The lane
+was not run at the crossings.
+
 ## Channel
 
 The channel is the project's own RLGC stripline model, 14.0 dB down at 8 GHz (model), with a

@@ -1,0 +1,48 @@
+# Crossed corners
+
+The locked corners move process, supply, temperature and passives together. We also ran the crossings that the specification's ranges allow, once and outside CI, on the shortest bench of each block: the serializer bench (clkbuf, clkdiv, mux84, mux41), the cmfb loop-gain bench and the driver bench (predrv, bridge_cell, term, cmfb, bias_dac, zq_replica, decap, pad). `make crossed` runs them with `signoff sim` and `--at`, and collects the rows in `build/crossed/summary.txt`.
+
+| Crossing | Process | vdd (V) | Temperature (C) | rspread | cspread |
+|---|---|---|---|---|---|
+| ss_cold | ss | 0.665 (driver also 0.70 and 0.735) | 0 | 1.2 | 1.1 |
+| ff_hot_low | ff | 0.665 | 100 | 0.8 | 0.9 |
+| ss_low_rc | ss | 0.665 (driver also 0.70 and 0.735) | 100 | 0.8 | 0.9 |
+| ff_high_rc | ff | 0.735 (driver also 0.665 and 0.70) | 0 | 1.2 | 1.1 |
+
+## Serializer bench stopped at ff with slow passives
+
+The first pass stopped the serializer bench at ff_high_rc after 7.48 ns with "timestep too small" on the gate node of the kit buffer that drives ck0 on the bench. Every other crossing passed. The same deck ran to the end with `method=gear`, and also with reltol=1e-4, but not without KLU, so the cause is trapezoidal ringing on that node and not the serializer itself. The bench now integrates with gear. Its margins moved by about 0.5 ps at the crossings that had passed before (49.8 ps against 50.2 ps at ss_cold).
+
+The case is held in CI by two project rows, `serializer_margin_ff_slow_passives` and `serializer_order_ff_slow_passives`, which run the serializer bench at ff with rspread = 1.2 and cspread = 1.1.
+
+## Results
+
+Schematic, run C: `make -j 8 crossed` on the sources of the commit that added this note. Every row of the three benches was met at every crossing.
+
+| Serializer | ss_cold | ff_hot_low | ss_low_rc | ff_high_rc | Limit |
+|---|---|---|---|---|---|
+| least handover margin (ps) | 49.8 | 52.8 | 47.8 | 46.3 | >= 40 |
+| order, post and complement errors (bits, of 96) | 0 | 0 | 0 | 0 | 0 |
+| mux41 20-80% edge (ps) | 12.2 | 10.2 | 13.5 | 8.7 | <= 15 |
+| clock skew after clkbuf (ps) | 0.88 | 0.84 | 0.99 | 0.69 | <= 1.5 |
+
+| CMFB loop, driver / lane load | ss_cold | ff_hot_low | ss_low_rc | ff_high_rc | Limit |
+|---|---|---|---|---|---|
+| crossover (MHz) | 0.34 / 0.34 | 0.27 / 0.26 | 0.20 / 0.19 | 0.45 / 0.45 | <= 1 |
+| phase margin (deg) | 88.2 / 85.0 | 89.1 / 87.4 | 89.5 / 88.4 | 87.5 / 83.5 | >= 60 |
+| gain margin (dB) | 60.5 / 56.1 | 65.3 / 61.7 | 67.6 / 64.5 | 57.6 / 53.0 | >= 10 |
+
+| Driver | ss_cold | ff_hot_low | ss_low_rc | ff_high_rc | Limit |
+|---|---|---|---|---|---|
+| swing at 0.665 V (mVppd) | 412.8 | 432.2 | 418.8 | 419.2 | >= 300 |
+| common mode over the supplies run (mV) | 337.9 to 346.3 | 358.7 | 355.7 to 361.5 | 339.7 to 349.2 | 325 to 375 |
+| top source margin at 0.665 V (mV) | 66.0 | 32.5 | 5.4 | 90.3 | >= 0 |
+| bottom source margin at 0.665 V (mV) | 68.7 | 74.4 | 52.4 | 92.0 | >= 0 |
+| bridge current at 0.665 V (mA) | 3.96 | 4.14 | 3.99 | 4.03 | |
+| trim code at 0.665 V | 50 | 17 | 18 | 47 | 0 to 63 |
+
+The top source margin is smallest at ss with fast passives (5.4 mV), close to the 4 mV of the locked ss corner, because the headroom is set by the hot slow devices and the calibrated termination takes the resistor spread out. Cold slow devices have more room (66 mV). The lowest common mode is 337.9 mV at ss_cold and 0.665 V, 13 mV inside the limit. The trim codes stay 13 codes or more inside the ends of the range.
+
+## Not run
+
+The lane itself was not run at the crossings, since its ff operating point does not converge yet. The driver bench runs with every tap low, so these runs say nothing about the bridge current under PRBS at tap code 11. Fast devices at 100 C with the high supply were not run by any bench, and slow devices at 0 C with the high supply only by the driver bench.
