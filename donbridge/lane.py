@@ -132,7 +132,7 @@ def main(argv=None):
 
     # LANE
     first_launch = first_edge + LAUNCH
-    tstop = first_launch + total_bits * UI
+    tstop = stop_time(first_launch, total_bits)
     data_lines = serializer_bench.data_sources(words, first_edge, [LAUNCH] * len(words), delays)
     body = "\n".join(serializer_bench.clock_sources() + ["", "* DATA"] + data_lines + [""] + surroundings(trim) + [
         "* An unloaded kit-cell output has only its extracted femtofarads.",
@@ -143,7 +143,7 @@ def main(argv=None):
         "* KLU took an eighth of SPARSE's Newton iterations, and the kit cells' parasitic",
         "* nets need an abstol of 0.1 nA to converge.",
         ".option klu abstol=1e-10",
-        f".tran 1p {tstop:.6g} 0 {MAX_STEP:g}",
+        f".tran 1p {tstop * 1e12:.0f}p 0 {MAX_STEP:g}",
         ".control",
         "run",
         "write lane.raw v(farp) v(farn) v(txp) v(txn) v(die) v(clk2g) i(vmeas_vdd) i(vmeas_vddb)",
@@ -190,6 +190,14 @@ def main(argv=None):
     np.savez_compressed(Path(folder) / "lane_waves.npz", time=time, diff=diff, bits=bits,
                         first_launch=first_launch, latency=result["latency_ui_whole"], phase=result["phase_ui"])
     return 0
+
+
+def stop_time(first_launch, bits):
+    """End of the last bit, rounded up to a whole picosecond.
+
+    A stop time written with fewer digits can round down, and the run then ends short of the
+    time that spice.run checks."""
+    return np.ceil((first_launch + bits * UI) * 1e12 - 1e-6) * 1e-12
 
 
 def measure_edges(time, clk2g, half, first_edge):
