@@ -4,7 +4,7 @@ from donbridge.lane import UI, stop_time
 
 
 def test_stop_time_covers_every_bit():
-    # 1.537354e-08 s is written as 1.53735e-08 with six digits, which ends 4 fs short.
+    # 1.537354e-08 s is written as 1.53735e-08 with six digits, which ends 40 fs short.
     first_launch = 1.537354e-08 - 208 * UI
     stop = stop_time(first_launch, 208)
     assert stop >= 1.537354e-08

@@ -32,22 +32,22 @@ met, or its bench is not built yet, it stands in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| PRBS7 bits wrong at the far-end slicer | 0 | 0 | 0 | no figure (1) | schematic, run A |
-| PRBS7 bits compared | >= 127 | 143 | 143 | no figure (1) | schematic, run A |
-| Far-end eye height, tap code 11 (2) | >= 30 mV | 62.0 | 58.9 | no figure (1) | schematic, run A |
-| Far-end eye width, tap code 11 (2) | >= 0.45 UI | 0.76 | 0.58 | no figure (1) | schematic, run A |
-| Ripple on the die supply | <= 35 mVpp | 5.6 | 4.7 | no figure (1) | schematic, run A |
-| Bridge current, UI-average variation | <= 5% | 24.7 (unmet) | 21.1 (unmet) | no figure (1) | schematic, run A |
-| Energy, 8:4 stage to pad | <= 0.7 pJ/bit (stretch 0.5) | 0.263 | | | schematic, run A |
-| Swing at the pad, de-emphasis off | >= 300 mVppd | 427 | 420 | 438 | schematic, run A |
-| Common mode, vdd 0.665 to 0.735 V | 325 to 375 mV | 343.9 to 348.1 | 357.0 to 361.5 | 340.1 to 349.0 | schematic, run A |
-| Serializer handover margin | >= 40 ps (design target) | 55.2 | 43.3 | 43.7 | schematic, run A |
-| CMFB crossover, driver / lane load | <= 1 MHz (design target) | 0.41 / 0.40 | 0.14 / 0.13 | 0.58 / 0.57 | schematic, run A |
-| CMFB phase margin, driver / lane load | >= 60 deg (design target) | 87.9 / 84.1 | 89.6 / 88.8 | 87.2 / 82.1 | schematic, run A |
+| PRBS7 bits wrong at the far-end slicer | 0 | 0 | 0 | no figure (1) | schematic, run B |
+| PRBS7 bits compared | >= 127 | 143 | 143 | no figure (1) | schematic, run B |
+| Far-end eye height, tap code 11 (2) | >= 30 mV | 62.0 | 58.9 | no figure (1) | schematic, run B |
+| Far-end eye width, tap code 11 (2) | >= 0.45 UI | 0.76 | 0.58 | no figure (1) | schematic, run B |
+| Ripple on the die supply | <= 35 mVpp | 5.6 | 4.7 | no figure (1) | schematic, run B |
+| Bridge current, UI-average variation | <= 5% | 24.7 (unmet) | 21.1 (unmet) | no figure (1) | schematic, run B |
+| Energy, 8:4 stage to pad | <= 0.7 pJ/bit (stretch 0.5) | 0.263 | | | schematic, run B |
+| Swing at the pad, de-emphasis off | >= 300 mVppd | 427 | 420 | 438 | schematic, run B |
+| Common mode, vdd 0.665 to 0.735 V | 325 to 375 mV | 343.9 to 348.1 | 357.0 to 361.5 | 340.1 to 349.0 | schematic, run B |
+| Serializer handover margin | >= 40 ps (design target) | 55.7 | 42.9 | 44.2 | schematic, run B |
+| CMFB crossover, driver / lane load | <= 1 MHz (design target) | 0.41 / 0.40 | 0.14 / 0.13 | 0.58 / 0.57 | schematic, run B |
+| CMFB phase margin, driver / lane load | >= 60 deg (design target) | 87.9 / 84.1 | 89.6 / 88.8 | 87.2 / 82.1 | schematic, run B |
 | Channel loss at 8 GHz | 14 dB | 14.0 | | | model |
 
-Run A is `signoff run signoff/tx.toml`, run whole by `.ci/run` on a clean clone of commit
-4023ebc; it ended in SIGNOFF OPEN, with every miss listed in `signoff/pending`. The lane bench simulates 208 bits of PRBS7 and compares 143 at
+Run B is `signoff run signoff/tx.toml`, run whole by `.ci/run` on a clean clone of commit
+20d981f; it ended in SIGNOFF OPEN, with every miss listed in `signoff/pending`. The lane bench simulates 208 bits of PRBS7 and compares 143 at
 the far end, which proves no error rate.
 
 1. The ff lane finds no operating point yet (see `signoff/pending`).
@@ -55,7 +55,7 @@ the far end, which proves no error rate.
    (`doc/notes/deemphasis_code.md`), until the sequencer trains it.
 
 With the wire loads on the bridge and the predrivers doubled, the ss eye is 54.4 mV high and
-0.56 UI wide (run A). Energy splits into 0.094 pJ/bit on vdd and 0.169 pJ/bit on vddb at tt.
+0.56 UI wide (run B). Energy splits into 0.094 pJ/bit on vdd and 0.169 pJ/bit on vddb at tt.
 `make bench-lane` ran one tt lane in 6.07 CPU seconds a simulated bit (208 bits, every ngspice
 run of the bench counted, the ten-minute operating point included) with a peak of 554 MB, on this
 8-core machine while a sign-off ran beside it. The aim is 1.5 CPU seconds a bit and 2 GB, so the
@@ -64,7 +64,7 @@ lane is four times too slow: the 32 predrivers of 26 transistors each are most o
 ![far-end eye at tt](doc/img/eye_tt.png)
 
 The eye above is the far end at tt, 143 bits at tap code 11, from the schematic lane of
-`signoff sim signoff/tx.toml lane --corner tt --at wire_scale=1`, whose figures equal run A's.
+`signoff sim signoff/tx.toml lane --corner tt --at wire_scale=1`, whose figures equal run B's.
 
 ## Use
 

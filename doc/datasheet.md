@@ -47,16 +47,16 @@ bit counts: a run of 143 bits proves no error rate.
 
 | Figure | tt | ss | ss, wire loads x2 | ff | Source |
 |---|---|---|---|---|---|
-| bits wrong / bits compared | 0 / 143 | 0 / 143 | 0 / 143 | no figure | schematic, run A |
-| latency from word launch (UI) | 33.48 | 33.50 | 33.55 | | schematic, run A |
-| eye height (mV) | 62.0 | 58.9 | 54.4 | | schematic, run A |
-| eye width (UI) | 0.76 | 0.58 | 0.56 | | schematic, run A |
-| ripple on the die supply (mVpp) | 5.6 | 4.7 | 5.0 | | schematic, run A |
-| bridge current, UI-average variation (%) | 24.7 | 21.1 | 21.8 | | schematic, run A |
-| energy, vdd + vddb (pJ/bit) | 0.094 + 0.169 = 0.263 | 0.080 + 0.170 = 0.250 | 0.256 | | schematic, run A |
-| trim code | 32 | 49 | 49 | | schematic, run A |
+| bits wrong / bits compared | 0 / 143 | 0 / 143 | 0 / 143 | no figure | schematic, run B |
+| latency from word launch (UI) | 33.47 | 33.50 | 33.53 | | schematic, run B |
+| eye height (mV) | 62.0 | 58.9 | 54.4 | | schematic, run B |
+| eye width (UI) | 0.76 | 0.58 | 0.56 | | schematic, run B |
+| ripple on the die supply (mVpp) | 5.6 | 4.7 | 5.0 | | schematic, run B |
+| bridge current, UI-average variation (%) | 24.7 | 21.1 | 21.7 | | schematic, run B |
+| energy, vdd + vddb (pJ/bit) | 0.094 + 0.169 = 0.263 | 0.080 + 0.170 = 0.250 | 0.256 | | schematic, run B |
+| trim code | 32 | 49 | 49 | | schematic, run B |
 
-Run A is `signoff run signoff/tx.toml`, run whole by `.ci/run` on a clean clone of commit 4023ebc. The ff lane found no
+Run B is `signoff run signoff/tx.toml`, run whole by `.ci/run` on a clean clone of commit 20d981f. The ff lane found no
 operating point in that run, so it has no figure. The bridge-current row is not met: the UI
 averages of the bridge supply step between about 3.5 and 4.1 mA with the data.
 
@@ -64,14 +64,14 @@ averages of the bridge supply step between about 3.5 and 4.1 mA with the data.
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| swing at the pad, de-emphasis off (mVppd) | 427 | 420 | 438 | schematic, run A |
-| common mode at 0.665 / 0.735 V (mV) | 343.9 / 348.1 | 357.0 / 361.5 | 340.1 / 349.0 | schematic, run A |
-| top source saturation margin (mV) | 92 | 4 | 145 | schematic, run A |
-| bottom source saturation margin (mV) | 80 | 53 | 97 | schematic, run A |
-| bridge current, default code (mA) | 4.10 | 3.99 | 4.21 | schematic, run A |
-| CMFB crossover, driver / lane load (MHz) | 0.41 / 0.40 | 0.14 / 0.13 | 0.58 / 0.57 | schematic, run A |
-| CMFB phase margin, driver / lane load (deg) | 87.9 / 84.1 | 89.6 / 88.8 | 87.2 / 82.1 | schematic, run A |
-| CMFB gain margin, driver / lane load (dB) | 60.5 / 55.7 | 68.6 / 64.8 | 59.4 / 54.6 | schematic, run A |
+| swing at the pad, de-emphasis off (mVppd) | 427 | 420 | 438 | schematic, run B |
+| common mode at 0.665 / 0.735 V (mV) | 343.9 / 348.1 | 357.0 / 361.5 | 340.1 / 349.0 | schematic, run B |
+| top source saturation margin (mV) | 92 | 4 | 145 | schematic, run B |
+| bottom source saturation margin (mV) | 80 | 53 | 97 | schematic, run B |
+| bridge current, default code (mA) | 4.10 | 3.99 | 4.21 | schematic, run B |
+| CMFB crossover, driver / lane load (MHz) | 0.41 / 0.40 | 0.14 / 0.13 | 0.58 / 0.57 | schematic, run B |
+| CMFB phase margin, driver / lane load (deg) | 87.9 / 84.1 | 89.6 / 88.8 | 87.2 / 82.1 | schematic, run B |
+| CMFB gain margin, driver / lane load (dB) | 60.5 / 55.7 | 68.6 / 64.8 | 59.4 / 54.6 | schematic, run B |
 
 The nominal supply of each corner is given for the margins and the bridge current (ss at
 0.665 V is the worst point).
@@ -80,11 +80,11 @@ The nominal supply of each corner is given for the margins and the bridge curren
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| least handover margin (ps) | 55.2 | 43.3 | 43.7 | schematic, run A |
-| serial order, post and complement errors | 0 | 0 | 0 | schematic, run A |
-| mux41 20-80% edge into 32 predrivers (ps) | 10.1 | 14.1 | 8.2 | schematic, run A |
-| clock skew after clkbuf (ps) | 0.79 | 0.97 | 0.66 | schematic, run A |
-| latency, clk2g to d0 on main (UI) | 6.84 | 6.78 | 6.88 | schematic, run A |
+| least handover margin (ps) | 55.7 | 42.9 | 44.2 | schematic, run B |
+| serial order, post and complement errors | 0 | 0 | 0 | schematic, run B |
+| mux41 20-80% edge into 32 predrivers (ps) | 10.3 | 14.3 | 8.4 | schematic, run B |
+| clock skew after clkbuf (ps) | 0.82 | 0.99 | 0.69 | schematic, run B |
+| latency, clk2g to d0 on main (UI) | 6.84 | 6.78 | 6.88 | schematic, run B |
 
 The data may be launched 0 to 200 ps after the rising clk2g at the lane pins, and the bench runs
 alternate words at both ends of that window.

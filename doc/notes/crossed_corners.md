@@ -13,9 +13,9 @@ The locked corners move process, supply, temperature and passives together. We a
 
 The first pass stopped the serializer bench at ff_high_rc after 7.48 ns with "timestep too small" on the gate node of the kit buffer that drives ck0 on the bench. Every other crossing passed. The same deck ran to the end with `method=gear`, and also with reltol=1e-4, but not without KLU, so the cause is trapezoidal ringing on that node and not the serializer itself. The bench now integrates with gear. Its margins moved by about 0.5 ps at the crossings that had passed before (49.8 ps against 50.2 ps at ss_cold).
 
-The lane takes its clk2g phase from the serializer's launch run, so the change moved the lane's stop time by a fraction of a picosecond. At ss it then rounded down to 1.53735e-08 s in the deck (six digits), the run ended 4 fs before the stop time that the bench checks, and the sign-off run lost the ss lane. The lane now rounds its stop time up to a whole picosecond, as the serializer bench already did, and `tests/test_lane_stop.py` holds that case.
-
 The case is held in CI by two project rows, `serializer_margin_ff_slow_passives` and `serializer_order_ff_slow_passives`, which run the serializer bench at ff with rspread = 1.2 and cspread = 1.1.
+
+The lane takes its clk2g phase from the serializer's launch run, so the change moved the lane's stop time by a fraction of a picosecond. At ss it then rounded down to 1.53735e-08 s in the deck (six digits), the run ended more than the allowed part in a million before the stop time that the bench checks, and the sign-off run lost the ss lane. The lane now rounds its stop time up to a whole picosecond, as the serializer bench already did, and `tests/test_lane_stop.py` holds that case.
 
 ## Results
 
