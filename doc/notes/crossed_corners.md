@@ -15,7 +15,7 @@ The first pass stopped the serializer bench at ff_high_rc after 7.48 ns with "ti
 
 The case is held in CI by two project rows, `serializer_margin_ff_slow_passives` and `serializer_order_ff_slow_passives`, which run the serializer bench at ff with rspread = 1.2 and cspread = 1.1.
 
-The lane takes its clk2g phase from the serializer's launch run, so the change moved the lane's stop time by a fraction of a picosecond. At ss it then rounded down to 1.53735e-08 s in the deck (six digits), the run ended more than the allowed part in a million before the stop time that the bench checks, and the sign-off run lost the ss lane. The lane now rounds its stop time up to a whole picosecond, as the serializer bench already did, and `tests/test_lane_stop.py` holds that case.
+The lane takes its clk2g phase from the serializer's launch run, so the change moved the lane's stop time by a fraction of a picosecond. At ss it then rounded down to 1.53735e-08 s in the deck (six digits), the run ended more than the allowed part in a million before the stop time that the bench checks, and the sign-off run lost the ss lane. The lane now rounds its stop time up to a whole picosecond, as the serializer bench already did, and `tests/test_lane_stop.py` holds that case. That sign-off run still ended in SIGNOFF OPEN, because the lane's rows stand in `signoff/pending` for ff, and a pending row covers every corner of its row. The project rows `*_met_corners` now hold the lane's PRBS, eye and ripple figures at tt and ss alone, so a lost tt or ss lane fails CI.
 
 ## Results
 
