@@ -19,7 +19,7 @@ The lane takes its clk2g phase from the serializer's launch run, so the change m
 
 ## Results
 
-Schematic, run C: `make -j 8 crossed` on the sources of the commit that added this note. Every row of the three benches was met at every crossing.
+Schematic, run C: `make -j 8 crossed` on the sources of commit ad0fd4d. Every row of the three benches was met at every crossing.
 
 | Serializer | ss_cold | ff_hot_low | ss_low_rc | ff_high_rc | Limit |
 |---|---|---|---|---|---|
