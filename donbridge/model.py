@@ -42,7 +42,9 @@ class Parameters:
     corner: str
     cell_current: float            # A, one unit cell into the bench load
     edge: float                    # s, 0-100% of the raised-cosine current edge
-    output_resistance: float       # ohm, differential, driver with termination
+    output_resistance: float       # ohm, differential, driver with termination, at DC
+    output_resistance_hf: float    # ohm, differential, above the slow pole
+    output_time_constant: float    # s, of the slow pole between the two
     output_capacitance: float      # F, differential, driver and pads
     ripple: float                  # V peak-to-peak on the die supply during PRBS
     supply_sensitivity: float      # relative change of the output current per volt of die supply
@@ -51,7 +53,8 @@ class Parameters:
         if not isinstance(self.corner, str) or not self.corner:
             raise ModelError(f"corner must be a name, got {self.corner!r}")
         limits = {"cell_current": (1e-6, 1e-3), "edge": (0.1e-12, 200e-12),
-                  "output_resistance": (10.0, 1e4), "output_capacitance": (1e-15, 5e-12),
+                  "output_resistance": (10.0, 1e4), "output_resistance_hf": (10.0, 1e4),
+                  "output_time_constant": (1e-12, 1e-6), "output_capacitance": (1e-15, 5e-12),
                   "ripple": (0.0, 0.7), "supply_sensitivity": (-100.0, 100.0)}
         for name, (low, high) in limits.items():
             value = getattr(self, name)
@@ -90,18 +93,30 @@ class Parameters:
 
 # CHANNEL AND OUTPUT NETWORK
 
+def output_admittance(f, parameters):
+    """Differential output admittance of the driver and pads.
+
+    The bridge sources and the termination show one resistance at DC and a lower one
+    above a slow pole, beside the capacitance: Y = 1/R + (1/R_hf - 1/R) jwt / (1 + jwt) + jwC.
+    """
+    w = 2j * np.pi * np.asarray(f, dtype=float)
+    tau = parameters.output_time_constant
+    step = 1 / parameters.output_resistance_hf - 1 / parameters.output_resistance
+    return 1 / parameters.output_resistance + step * w * tau / (1 + w * tau) + w * parameters.output_capacitance
+
+
 def far_end_transfer(f, parameters):
     """Far-end differential volts per ampere of differential current from the bridge.
 
-    The odd-mode half circuit has the current into one pin, half the differential
-    output resistance and twice the differential capacitance to ground, one line of
+    The odd-mode half circuit has the current into one pin, twice the differential
+    output admittance to ground, one line of
     the channel (ABCD of the RLGC line from scikit-rf), and 50 ohm with the far pad.
     """
     f = np.asarray(f, dtype=float)
     line = channel.exact_line(f).a
     a, b, c, d = line[:, 0, 0], line[:, 0, 1], line[:, 1, 0], line[:, 1, 1]
     w = 2j * np.pi * f
-    near = 2 / parameters.output_resistance + w * 2 * parameters.output_capacitance
+    near = 2 * output_admittance(f, parameters)
     far = 2 / FAR_RESISTANCE + w * FAR_CAPACITANCE
     return 2 / ((a + b * far) * near + c + d * far)
 

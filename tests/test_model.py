@@ -12,8 +12,8 @@ STEP = UI / model.STEPS_PER_UI
 FLAT = 50.0                     # ohm, far-end volts per ampere of a flat test transfer
 BITS = prbs7(208)
 
-VALUES = dict(corner="tt", cell_current=125e-6, edge=20e-12, output_resistance=100.0,
-              output_capacitance=150e-15, ripple=5e-3, supply_sensitivity=0.5)
+VALUES = dict(corner="tt", cell_current=125e-6, edge=20e-12, output_resistance=100.0, output_resistance_hf=100.0,
+              output_time_constant=1e-9, output_capacitance=150e-15, ripple=5e-3, supply_sensitivity=0.5)
 
 
 def parameters(**changes):
@@ -90,6 +90,16 @@ def test_far_end_transfer_at_low_frequency():
     assert abs(value.imag) < 1e-3 * abs(value)
 
 
+def test_output_admittance_ends_and_pole():
+    p = parameters(output_resistance=95.0, output_resistance_hf=80.0, output_time_constant=1e-9,
+                   output_capacitance=200e-15)
+    low, pole, high = model.output_admittance(np.array([1e3, 1 / (2 * np.pi * 1e-9), 1e12]), p)
+    assert low.real == pytest.approx(1 / 95, rel=1e-4)
+    assert pole.real == pytest.approx((1 / 95 + 1 / 80) / 2, rel=1e-6)
+    assert high.real == pytest.approx(1 / 80, rel=1e-4)
+    assert high.imag == pytest.approx(2 * np.pi * 1e12 * 200e-15, rel=1e-3)
+
+
 def test_pulse_area_and_arrival():
     p = parameters()
     time, pulse = model.pulse_response(p)
@@ -137,8 +147,7 @@ def test_model_eye_on_the_lanes_window():
 
 def test_model_eye_known_ideal_pulse():
     # the ideal 2-tap pulse of the design review gives 86.7 mV at code 10
-    height = model.model_eye(parameters(edge=15e-12, output_resistance=100.0, output_capacitance=150e-15),
-                             BITS, 10)["height"]
+    height = model.model_eye(parameters(edge=15e-12, output_capacitance=150e-15), BITS, 10)["height"]
     assert height == pytest.approx(0.0867, abs=0.004)
 
 
