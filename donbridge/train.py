@@ -216,8 +216,9 @@ def fit_edge(time, diff, low, high, tau, window=EDGE_WINDOW):
     if not (math.isfinite(low) and math.isfinite(high)) or abs(high - low) <= 0:
         raise TrainError("the step has no swing")
     normal = (diff - low) / (high - low)
-    crossings = np.flatnonzero((normal[:-1] < 0.5) & (normal[1:] >= 0.5))
-    if len(crossings) != 1:
+    side = normal >= 0.5
+    crossings = np.flatnonzero(side[:-1] != side[1:])
+    if len(crossings) != 1 or side[0]:
         raise TrainError(f"the measured edge crosses half height {len(crossings)} times, not once")
     k = crossings[0]
     measured_half = time[k] + (0.5 - normal[k]) / (normal[k + 1] - normal[k]) * (time[k + 1] - time[k])

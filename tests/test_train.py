@@ -1,0 +1,214 @@
+import re
+
+import numpy as np
+import pytest
+
+from donbridge import train
+from donbridge.train import TrainError
+
+UI = train.UI
+
+
+# REPLICA SWEEP
+
+def sweep_output(volts, extra=()):
+    lines = ["Doing analysis at TEMP = 25.000000"]
+    lines += [f"replica {code} {value:.6g}" for code, value in enumerate(volts)]
+    return "\n".join(lines + list(extra))
+
+
+def falling_volts(start=0.59, stop=0.23):
+    return np.linspace(start, stop, 64)
+
+
+def test_replica_known_answer():
+    ohms = train.replica_ohms(sweep_output(falling_volts()))
+    assert len(ohms) == 64
+    # 0.59 V at 35 uA on the 10 kohm replica is 1686 ohm on the 1 kohm scale
+    assert ohms[0] == pytest.approx(0.59 / 35e-6 / 10, rel=1e-6)
+    assert ohms[-1] == pytest.approx(0.23 / 35e-6 / 10, rel=1e-6)
+
+
+@pytest.mark.parametrize("damage", ["drop", "repeat", "garble", "negative"])
+def test_replica_sweep_damage_fails(damage):
+    volts = falling_volts()
+    lines = sweep_output(volts).splitlines()
+    if damage == "drop":
+        del lines[20]
+    elif damage == "repeat":
+        lines.append(lines[20])
+    elif damage == "garble":
+        lines[20] = "replica 19 0.4x"
+    else:
+        lines[20] = "replica 19 -0.4"
+    with pytest.raises(TrainError):
+        train.replica_ohms("\n".join(lines))
+
+
+def test_term_ratio_known_answer():
+    replica = [1000.0] * 64
+    lines = [f"term {code} {-train.TERM_SWING / 50.0:.6g}" for code in range(64)]
+    lines[7] = f"term 7 {-train.TERM_SWING / 51.5:.6g}"
+    assert train.term_ratio_pct("\n".join(lines), replica) == pytest.approx(3.0, rel=1e-4)
+    lines[7] = f"term 7 {-train.TERM_SWING / 48.5:.6g}"
+    assert train.term_ratio_pct("\n".join(lines), replica) == pytest.approx(3.0, rel=1e-4)
+    with pytest.raises(TrainError):
+        train.term_ratio_pct("\n".join(lines[:-1]), replica)
+
+
+# CALIBRATION CODE
+
+def test_calibration_code_first_below_after_above():
+    replica = np.linspace(1500, 700, 64)
+    expected = int(np.flatnonzero(replica < 1000)[0])
+    assert train.calibration_code(replica) == expected
+    assert replica[expected - 1] > 1000 > replica[expected]
+
+
+def test_calibration_code_out_of_range_fails():
+    with pytest.raises(TrainError, match="already reads below"):
+        train.calibration_code(np.linspace(900, 500, 64))
+    with pytest.raises(TrainError, match="never falls"):
+        train.calibration_code(np.linspace(1900, 1100, 64))
+    with pytest.raises(TrainError):
+        train.calibration_code(np.linspace(1500, 700, 63))
+
+
+# OUTPUT NETWORK
+
+def network_impedance(frequency, resistance=95.0, resistance_hf=80.0, tau=1e-9, capacitance=200e-15, load=100.0):
+    w = 2j * np.pi * frequency
+    admittance = 1 / resistance + (1 / resistance_hf - 1 / resistance) * w * tau / (1 + w * tau) + w * capacitance
+    return 1 / (admittance + 1 / load)
+
+
+FREQUENCY = np.logspace(6, np.log10(20e9), 87)
+
+
+def test_output_network_known_answer():
+    result = train.output_network(FREQUENCY, network_impedance(FREQUENCY))
+    assert result["resistance"] == pytest.approx(95.0, rel=0.01)
+    assert result["resistance_hf"] == pytest.approx(80.0, rel=0.01)
+    assert result["time_constant"] == pytest.approx(1e-9, rel=0.1)
+    assert result["capacitance"] == pytest.approx(200e-15, rel=0.01)
+    assert result["zdiff"] == pytest.approx(95.0, rel=0.01)
+
+
+def test_return_loss_of_a_plain_resistor():
+    result = train.output_network(FREQUENCY, network_impedance(FREQUENCY, 80.0, 80.0, 1e-9, 1e-15))
+    # 80 ohm against 100 ohm: |gamma| = 20 / 180
+    assert result["rl_4g"] == pytest.approx(-20 * np.log10(20 / 180), abs=0.05)
+    assert result["rl_8g"] < result["rl_4g"]
+
+
+def test_return_loss_bands_take_their_worst():
+    result = train.output_network(FREQUENCY, network_impedance(FREQUENCY, 100.0, 100.0, 1e-9, 300e-15))
+    w4, w8 = 2 * np.pi * 4e9, 2 * np.pi * 8e9
+    gamma = lambda w: abs(1 / (1 + 1j * w * 100 * 300e-15) - 1) / abs(1 / (1 + 1j * w * 100 * 300e-15) + 1)
+    assert result["rl_4g"] == pytest.approx(-20 * np.log10(gamma(w4)), abs=0.2)
+    assert result["rl_8g"] == pytest.approx(-20 * np.log10(gamma(w8)), abs=0.2)
+
+
+def test_output_network_garbled_fails():
+    z = network_impedance(FREQUENCY)
+    with pytest.raises(TrainError):
+        train.output_network(FREQUENCY, z[:-1])
+    with pytest.raises(TrainError):
+        train.output_network(FREQUENCY, np.where(FREQUENCY > 1e9, np.nan, z))
+    with pytest.raises(TrainError):
+        train.output_network(FREQUENCY[FREQUENCY < 5e9], z[FREQUENCY < 5e9])
+    with pytest.raises(TrainError):
+        train.output_network(FREQUENCY, -z)
+
+
+# SUPPLY SENSITIVITY
+
+def test_supply_sensitivity_known_answer():
+    supply = np.array([0.6825, 0.70, 0.7175])
+    diff = 0.2 * (1 + 0.5 * (supply - 0.70))
+    assert train.supply_sensitivity(supply, diff) == pytest.approx(0.5, rel=1e-6)
+    assert train.supply_sensitivity(supply[::-1], diff[::-1]) == pytest.approx(0.5, rel=1e-6)
+    assert train.supply_sensitivity(supply, 0.2 * (1 - 0.5 * (supply - 0.70))) == pytest.approx(-0.5, rel=1e-6)
+
+
+def test_supply_sensitivity_garbled_fails():
+    with pytest.raises(TrainError):
+        train.supply_sensitivity([0.7, 0.7], [0.2, 0.2])
+    with pytest.raises(TrainError):
+        train.supply_sensitivity([0.68, 0.72], [0.2])
+    with pytest.raises(TrainError):
+        train.supply_sensitivity([0.68, 0.72], [-0.2, -0.2])
+    with pytest.raises(TrainError):
+        train.supply_sensitivity([0.68, np.nan], [0.2, 0.2])
+
+
+# STEP
+
+def test_cell_current_known_answer():
+    # 400 mVppd into 100 ohm || 100 ohm is 4 mA, 125 uA a cell
+    assert train.cell_current(0.4, 100.0) == pytest.approx(125e-6, rel=1e-9)
+    with pytest.raises(TrainError):
+        train.cell_current(-0.4, 100.0)
+
+
+def test_step_levels_known_answer():
+    time = np.linspace(0, 600e-12, 601)
+    diff = np.where(time < 300e-12, 0.2, -0.2)
+    assert train.step_levels(time, diff, (250e-12, 600e-12)) == pytest.approx([0.2, -0.2])
+    with pytest.raises(TrainError):
+        train.step_levels(time, diff, (1e-12,))
+
+
+def synthetic_edge(edge, tau, centre=200e-12, falling=False):
+    time = np.arange(0, 500e-12, 0.25e-12)
+    grid = np.arange(-200e-12, 200e-12, 0.1e-12)
+    shape = train.edge_step(grid, edge, tau)
+    half = np.interp(0.5, shape, grid)
+    normal = np.interp(time - centre + half, grid, shape, left=0.0, right=1.0)
+    volts = 0.2 * (2 * normal - 1)
+    return time, (-volts if falling else volts)
+
+
+@pytest.mark.parametrize("edge", [5e-12, 20e-12, 40e-12])
+def test_fit_edge_known_answer(edge):
+    tau = 8e-12
+    time, volts = synthetic_edge(edge, tau)
+    found, error = train.fit_edge(time, volts, -0.2, 0.2, tau)
+    assert found == pytest.approx(edge, abs=0.6e-12)
+    assert error < 0.005
+    time, volts = synthetic_edge(edge, tau, falling=True)
+    found, _ = train.fit_edge(time, -volts, -0.2, 0.2, tau)
+    assert found == pytest.approx(edge, abs=0.6e-12)
+
+
+def test_fit_edge_garbled_fails():
+    tau = 8e-12
+    time, volts = synthetic_edge(20e-12, tau)
+    with pytest.raises(TrainError, match="crosses"):
+        train.fit_edge(time, np.where(time > 350e-12, -0.2, volts), -0.2, 0.2, tau)
+    with pytest.raises(TrainError, match="swing"):
+        train.fit_edge(time, volts, 0.2, 0.2, tau)
+    with pytest.raises(TrainError, match="window"):
+        train.fit_edge(time[time > 170e-12], volts[time > 170e-12], -0.2, 0.2, tau)
+
+
+def test_worst_variation_both_orders():
+    assert train.worst_variation(3.0, 24.0) == 24.0
+    assert train.worst_variation(24.0, 3.0) == 24.0
+
+
+# STIMULUS
+
+def edges_of(line):
+    times = [float(value) * 1e-12 for value in re.findall(r"([0-9.]+)p", line)]
+    return [(times[k] + times[k + 1]) / 2 for k in range(1, len(times), 2)]
+
+
+def test_post_is_main_one_unit_interval_later():
+    bits = [1, 1, 0, 1, 0, 0, 1]
+    lines = train.pattern_lines(bits, 100e-12)
+    main = next(line for line in lines if line.startswith("v_main_src"))
+    post = next(line for line in lines if line.startswith("v_post_src"))
+    main_edges = edges_of(main)
+    assert main_edges == pytest.approx([100e-12 + k * UI for k in (2, 3, 4, 6)])
+    assert edges_of(post) == pytest.approx([edge + UI for edge in main_edges])
