@@ -3,7 +3,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNER ?= tt
 
-.PHONY: setup netlist test lane bench-lane plots channel signoff crossed clean
+.PHONY: setup netlist test lane bench-lane plots plants channel signoff crossed clean
 
 setup: .venv/done netlist
 
@@ -42,6 +42,25 @@ plots: setup
 	.venv/bin/python -m donbridge.channel --plot doc/img/channel_loss.png
 	-PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim signoff/tx.toml lane --corner tt --at wire_scale=1
 	.venv/bin/python -m donbridge.plots --eye build/signoff/tx.sim.lane/spec/lane/tt_wire_scale_1.0/lane_waves.npz --output doc/img/eye_tt.png
+
+# PLANTS FOR THE LOGIC BENCH
+# The train bench's block runs at each corner, kept as tests/cases/plant_CORNER.json. signoff sim
+# exits 1 while a row is missed, so the plant is taken whatever its verdict, and a missing
+# plant stops the target.
+PLANT_CORNERS := tt ss ff
+
+plants: setup $(PLANT_CORNERS:%=tests/cases/plant_%.json)
+
+tests/cases/plant_%.json: FORCE
+	@rm -rf build/plants/$*
+	@mkdir -p build/plants tests/cases
+	-PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim signoff/tx.toml train --corner $* --at wire_scale=1 -j 1 \
+	  --out build/plants/$* > build/plants/$*.log 2>&1
+	@found=$$(ls build/plants/$*/spec/train/*/plant.json 2>/dev/null); \
+	  test "$$(echo "$$found" | wc -w)" = 1 || { echo "plants: no single plant at $*; see build/plants/$*.log"; exit 1; }; \
+	  cp $$found $@
+
+FORCE:
 
 # bench/channel.spice is generated; this rewrites it from the RLGC model
 channel: setup

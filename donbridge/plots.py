@@ -1,4 +1,5 @@
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -35,16 +36,53 @@ def eye_plot(waves, output, title):
     figure.savefig(output)
 
 
+def training_plot(trace, output, title):
+    """Trim code of both calibration sweeps and tap code of the search against the clk500 cycle."""
+    rows = [tuple(row) for row in trace]
+    if not rows or any(len(row) != 3 for row in rows):
+        raise ValueError("a training trace is a list of (cycle, phase, code) rows")
+    phases = {"cal_a": ("trim, cal_swap low", "tab:blue"), "cal_b": ("trim, cal_swap high", "tab:orange"),
+              "search": ("tap code", "tab:green")}
+    unknown = sorted({row[1] for row in rows} - set(phases))
+    if unknown:
+        raise ValueError(f"unknown training phase: {', '.join(map(str, unknown))}")
+
+    figure, (trim_axes, tap_axes) = plt.subplots(2, 1, figsize=(6, 4), dpi=80, sharex=True)
+    for phase, (label, color) in phases.items():
+        cycles = [row[0] for row in rows if row[1] == phase]
+        codes = [row[2] for row in rows if row[1] == phase]
+        if cycles:
+            axes = tap_axes if phase == "search" else trim_axes
+            axes.step(cycles, codes, where="post", color=color, label=label)
+    trim_axes.set_ylabel("trim code")
+    tap_axes.set_ylabel("tap code")
+    tap_axes.set_xlabel("clk500 cycle")
+    trim_axes.set_title(title)
+    for axes in (trim_axes, tap_axes):
+        axes.grid(True, linewidth=0.3)
+        axes.legend(loc="best", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output, metadata={"Software": None})
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="donbridge.plots")
-    parser.add_argument("--eye", required=True, help="lane_waves.npz of a lane run")
+    source = parser.add_mutually_exclusive_group(required=True)
+    source.add_argument("--eye", help="lane_waves.npz of a lane run")
+    source.add_argument("--training", help="rtl/train.json of a train run")
     parser.add_argument("--output", required=True)
-    parser.add_argument("--title", default="far-end eye, tt, schematic lane")
+    parser.add_argument("--title")
     options = parser.parse_args(argv)
-    if not Path(options.eye).is_file():
-        print(f"plots: {options.eye} is missing; run the lane first", file=sys.stderr)
+    path = options.eye or options.training
+    if not Path(path).is_file():
+        print(f"plots: {path} is missing; run the bench first", file=sys.stderr)
         return 1
-    eye_plot(options.eye, options.output, options.title)
+    if options.eye:
+        eye_plot(options.eye, options.output, options.title or "far-end eye, tt, schematic lane")
+    else:
+        trace = json.loads(Path(path).read_text())["trace"]
+        training_plot(trace, options.output, options.title or "training on the link model, tt")
     return 0
 
 

@@ -27,9 +27,13 @@ REXT = 1000.0
 ICAL = 350e-6
 REPLICA_SCALE = 10.0
 ICAL_MISMATCH = 0.0
+
+# COMPARATOR
+# zq_comp is not built, so its offset is 0 and its decision delay a stated 400 ps. The replica
+# settle time is stated as ten time constants of 1 kohm with a 200 fF pad on rext.
 COMPARATOR_OFFSET = 0.0
-DECISION_DELAY_PS = 200.0
-REPLICA_SETTLE_PS = 1000.0
+DECISION_DELAY_PS = 400.0
+REPLICA_SETTLE_PS = 2000.0
 VCM = 0.350
 TERM_SWING = 0.1
 
@@ -474,14 +478,19 @@ def main(argv=None):
     replica, parameters, figures, network = blocks(header, netlist, folder, corner, vdd)
     parameters.save(Path(folder) / "model.json")
     bits = lane_bits()
-    command = f"python -m donbridge.train{' --lane' if options.lane else ''} at {corner}"
+    bench = "lane" if options.lane else "train"
+    command = (f"signoff sim signoff/tx.toml {bench} --corner {corner} "
+               f"(python -m donbridge.train{' --lane' if options.lane else ''})")
     values = plant(corner, command, replica, parameters, bits)
     plant_path = Path(folder) / "plant.json"
     plant_path.write_text(json.dumps(values, indent=1) + "\n")
 
     # TRAINING ON THE MODEL
     from donbridge import rtl
-    trained = rtl.train(plant_path, Path(folder) / "rtl")
+    try:
+        trained = rtl.train(plant_path, Path(folder) / "rtl")
+    except (rtl.RtlError, ValueError) as error:
+        raise TrainError(f"the RTL training failed: {error}") from None
     for key in ("trim_code", "tap_code", "cal_timeout", "seq_timeout"):
         if key not in trained:
             raise TrainError(f"the RTL training returned no {key}")
