@@ -56,7 +56,11 @@ PRBS_SETTLE = 8
 PRBS_START = 100e-12
 PRBS_TAPS = (0, 11)
 
+# The driver's transients take half the CPU time under KLU, but its operating point can fail
+# under KLU at some corners, so a transient that fails under KLU is run again with SPARSE.
 OPTIONS = ".option method=gear abstol=1e-11 rshunt=1e12"
+KLU_OPTIONS = ".option klu method=gear abstol=1e-11 rshunt=1e12"
+solver_retries = []
 LEVELS = [ROOT / "spice/driver.spice", ROOT / "bench/package.spice"]
 
 
@@ -89,19 +93,27 @@ def replica_ohms(output, current=ICAL / REPLICA_SCALE, scale=REPLICA_SCALE):
     return [found[code] for code in range(64)]
 
 
-def term_ratio_pct(output, replica, scale=20.0):
-    """Worst deviation of a term half from its replica, both at the common mode, in %."""
+def term_ratio_spread_pct(output, replica):
+    """Spread of the term half to replica ratio over the 64 codes, both at the common mode, in %.
+
+    The term legs are a fixed fraction of the replica legs, so calibration carries over to
+    the termination only while this ratio stays the same on every code.
+    """
     halves = {}
     for line in output.splitlines():
         fields = line.split()
         if fields and fields[0] == "term":
-            if len(fields) != 3:
+            try:
+                code, amps = int(fields[1]), float(fields[2])
+            except (IndexError, ValueError):
+                raise TrainError(f"term sweep: unreadable line {line!r}") from None
+            if len(fields) != 3 or code in halves or not math.isfinite(amps) or amps == 0:
                 raise TrainError(f"term sweep: unreadable line {line!r}")
-            halves[int(fields[1])] = abs(TERM_SWING / float(fields[2]))
+            halves[code] = abs(TERM_SWING / amps)
     if sorted(halves) != list(range(64)):
         raise TrainError(f"term sweep returned {len(halves)} of 64 codes")
-    ratios = np.array([halves[code] * scale / replica[code] for code in range(64)])
-    return float(np.max(np.abs(ratios - 1)) * 100)
+    ratios = np.array([halves[code] / replica[code] for code in range(64)])
+    return float((ratios.max() / ratios.min() - 1) * 100)
 
 
 def calibration_code(replica, rext=REXT, offset_ohm=0.0):
@@ -297,6 +309,20 @@ def pattern_lines(bits, start):
 
 # BLOCK RUNS
 
+def transient(name, title, lines, header, netlist, folder, stop):
+    """Run a driver transient under KLU, and under SPARSE if KLU fails."""
+    def attempt(options):
+        body = "\n".join(line if line != OPTIONS else options for line in lines)
+        text = spice.deck(title, body, header, netlist, LEVELS)
+        return spice.run(name, text, folder, tstop=stop, raw=f"{name}.raw")[1]
+
+    try:
+        return attempt(KLU_OPTIONS)
+    except SimulationError:
+        solver_retries.append(name)
+        return attempt(OPTIONS)
+
+
 def replica_run(header, netlist, folder, vdd):
     current = ICAL / REPLICA_SCALE
     lines = ["* REPLICA AT ICAL / 10, TERM HALF AT THE COMMON MODE", "vsupply vdd 0 {vdd}"]
@@ -310,7 +336,7 @@ def replica_run(header, netlist, folder, vdd):
     lines.append(".endc")
     output, _ = spice.run("replica", spice.deck("replica sweep", "\n".join(lines), header, netlist), folder)
     replica = replica_ohms(output)
-    return replica, term_ratio_pct(output, replica)
+    return replica, term_ratio_spread_pct(output, replica)
 
 
 def static_run(header, netlist, folder, vdd, trim):
@@ -336,8 +362,7 @@ def step_run(header, netlist, folder, vdd, trim):
     lines = supply_lines() + driver_lines(trim, 0) + edge_lines(vdd)
     lines += [f"rfar txp txn {FAR_LOAD:g}", OPTIONS, ".control", "save v(txp) v(txn)",
               f"tran 1p {STEP_STOP * 1e12:.0f}p 0 2p", "write step.raw v(txp) v(txn)", ".endc"]
-    text = spice.deck(f"driver step, trim {trim}", "\n".join(lines), header, netlist, LEVELS)
-    _, data = spice.run("step", text, folder, tstop=STEP_STOP, raw="step.raw")
+    data = transient("step", f"driver step, trim {trim}", lines, header, netlist, folder, STEP_STOP)
     return data["time"], data["v(txp)"] - data["v(txn)"]
 
 
@@ -361,8 +386,7 @@ def prbs_run(header, netlist, folder, trim, tap_code):
     lines = supply_lines() + driver_lines(trim, tap_code) + pattern_lines(bits, PRBS_START)
     lines += [f"rfar txp txn {FAR_LOAD:g}", OPTIONS, ".control", "save v(die) i(vmeas_vddb)",
               f"tran 1p {stop * 1e12:.0f}p 0 2p", f"write prbs{tap_code}.raw v(die) i(vmeas_vddb)", ".endc"]
-    text = spice.deck(f"driver PRBS7, tap code {tap_code}", "\n".join(lines), header, netlist, LEVELS)
-    _, data = spice.run(f"prbs{tap_code}", text, folder, tstop=stop, raw=f"prbs{tap_code}.raw")
+    data = transient(f"prbs{tap_code}", f"driver PRBS7, tap code {tap_code}", lines, header, netlist, folder, stop)
     start = PRBS_START + PRBS_SETTLE * UI
     time = data["time"]
     ripple = measure.ripple_pp(time, data["v(die)"], start, stop)
@@ -419,7 +443,7 @@ def plant(corner, command, replica, parameters, bits, decision_delay_ps=DECISION
 def blocks(header, netlist, folder, corner, vdd):
     """Every block run of the train bench, and the model built on them."""
     figures = {}
-    replica, figures["term_replica_dev_pct"] = replica_run(header, netlist, folder, vdd)
+    replica, figures["term_ratio_spread_pct"] = replica_run(header, netlist, folder, vdd)
     trim = calibration_code(replica)
     network = static_run(header, netlist, folder, vdd, trim)
     time, diff = step_run(header, netlist, folder, vdd, trim)
@@ -516,6 +540,7 @@ def main(argv=None):
         "zdiff_ohm": network["zdiff"],
         "rl_4g_db": network["rl_4g"],
         "rl_8g_db": network["rl_8g"],
+        "klu_retries": len(solver_retries),
         "cpu_s": spice.usage["cpu_s"],
     })
     for name, value in figures.items():

@@ -45,15 +45,24 @@ def test_replica_sweep_damage_fails(damage):
         train.replica_ohms("\n".join(lines))
 
 
-def test_term_ratio_known_answer():
+@pytest.mark.parametrize("other", [51.5, 48.5])
+def test_term_ratio_spread_known_answer(other):
     replica = [1000.0] * 64
-    lines = [f"term {code} {-train.TERM_SWING / 50.0:.6g}" for code in range(64)]
-    lines[7] = f"term 7 {-train.TERM_SWING / 51.5:.6g}"
-    assert train.term_ratio_pct("\n".join(lines), replica) == pytest.approx(3.0, rel=1e-4)
-    lines[7] = f"term 7 {-train.TERM_SWING / 48.5:.6g}"
-    assert train.term_ratio_pct("\n".join(lines), replica) == pytest.approx(3.0, rel=1e-4)
+    lines = [f"term {code} {-train.TERM_SWING / 54.0:.8g}" for code in range(64)]
+    lines[7] = f"term 7 {-train.TERM_SWING / other:.8g}"
+    expected = (max(54.0, other) / min(54.0, other) - 1) * 100
+    assert train.term_ratio_spread_pct("\n".join(lines), replica) == pytest.approx(expected, rel=1e-5)
+
+
+def test_term_ratio_spread_damage_fails():
+    replica = [1000.0] * 64
+    lines = [f"term {code} {-train.TERM_SWING / 54.0:.8g}" for code in range(64)]
     with pytest.raises(TrainError):
-        train.term_ratio_pct("\n".join(lines[:-1]), replica)
+        train.term_ratio_spread_pct("\n".join(lines[:-1]), replica)
+    with pytest.raises(TrainError):
+        train.term_ratio_spread_pct("\n".join(lines + ["term 3 0.001"]), replica)
+    with pytest.raises(TrainError):
+        train.term_ratio_spread_pct("\n".join(lines[:-1] + ["term 63 zero"]), replica)
 
 
 # CALIBRATION CODE
