@@ -14,11 +14,13 @@ setup: .venv/done netlist
 
 netlist: $(NETLISTS)
 
-build/netlist/%.spice: xschem/%.sch xschem/xschemrc
+# Junction areas and perimeters are added to every device from its fin count (donbridge/junctions.py).
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc donbridge/junctions.py
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o build/netlist $< >/dev/null
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "$@: a symbol is missing"; exit 1; }
+	python3 -m donbridge.junctions $@
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -3,9 +3,11 @@ import sys
 import numpy as np
 
 from donbridge import spice
-from donbridge.driver_bench import LEVELS, OPTIONS, calibrated_trim, driver_lines, supply_lines
-from donbridge.loopgain import LoopGainError, double_injection, margins
+from donbridge.loopgain import double_injection, margins
+from donbridge.measure import MeasureError
 from donbridge.spice import ROOT, SimulationError
+from donbridge.stimulus import (DRIVER_LEVELS as LEVELS, DRIVER_OPTIONS as OPTIONS, calibrated_trim, driver_lines,
+                                supply_lines)
 
 LANE_PARTS = [ROOT / "bench/channel.spice", ROOT / "bench/farend.spice"]
 START_HZ = 1.0
@@ -98,6 +100,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (SimulationError, LoopGainError) as error:
+    except (SimulationError, MeasureError) as error:
         print(f"cmfb: {error}", file=sys.stderr)
         sys.exit(1)

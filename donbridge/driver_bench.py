@@ -4,15 +4,8 @@ import numpy as np
 
 from donbridge import spice
 from donbridge.spice import SimulationError
-
-UI = 62.5e-12
-EDGE = 10e-12
-IREF = 25e-6
-BIAS_CODE = 8
-CELLS = 32
-VCM_TARGET = 0.350
-REPLICA_OHMS = 10e3
-CAL_SWING = 0.1
+from donbridge.stimulus import (CELLS, DRIVER_LEVELS as LEVELS, DRIVER_OPTIONS as OPTIONS, EDGE, UI, VCM_TARGET,
+                                calibrated_trim, driver_lines, supply_lines)
 
 # SLOW PATTERN
 # main is 1 from the operating point, 0 from FALL to RISE, then 1 again. Each state is read
@@ -26,104 +19,6 @@ SETTLED_SHARE = 0.01
 # The states are flat and only their levels are read, so the step may grow to 4 ps
 # between edges; the edges themselves are still cut by the truncation-error control.
 MAX_STEP = 4e-12
-
-# Gear with an absolute current tolerance of 10 pA: at the default 1 pA the big switches
-# and the nanoampere OTA branches take four to five times as many Newton iterations.
-# The 1 Tohm shunt on every node lets the operating point converge with the lines of the
-# lane load attached, where gmin and source stepping both fail at tt. KLU would halve the run
-# time, but with it the operating point fails at ff and at tt with 0.665 V.
-OPTIONS = ".option method=gear abstol=1e-11 rshunt=1e12"
-
-LEVELS = [spice.ROOT / "spice/driver.spice", spice.ROOT / "bench/package.spice"]
-
-
-def bits(value, width):
-    return [(value >> bit) & 1 for bit in range(width)]
-
-
-def trim_sweep_body(vdd, cm=VCM_TARGET, swing=CAL_SWING):
-    """DC sweep of every trim code over the vcmref replica and one term cell, both at the common mode."""
-    lines = ["* REPLICA AND TERM AT THE COMMON MODE"]
-    lines += [f"v_t{bit} t{bit} 0 0" for bit in range(6)]
-    lines += ["vsupply vdd 0 {vdd}", f"vrep rep 0 {cm:.4f}", "xreplica t0 t1 t2 t3 t4 t5 rep vdd 0 zq_replica"]
-    lines += [f"vhigh txp 0 {cm + swing:.4f}", f"vlow txn 0 {cm - swing:.4f}", f"vctap ctap 0 {cm:.4f}"]
-    lines += ["xterm t0 t1 t2 t3 t4 t5 txp txn ctap vdd 0 term"]
-    lines += [".control"]
-    for code in range(64):
-        for bit, level in enumerate(bits(code, 6)):
-            lines.append(f"alter v_t{bit} dc = {vdd * level:.4f}")
-        lines.append("op")
-        lines.append(f"echo trim {code} $&i(vrep) $&i(vhigh) $&i(vlow)")
-    lines += [".endc"]
-    return "\n".join(lines)
-
-
-def calibrated_trim(header, netlist, folder, vdd):
-    """Trim code that calibration would reach, with the replica and term-half resistance there.
-
-    Calibration trims the replicas to the reference resistor, so the code is the one whose
-    vcmref replica comes nearest 10 kohm with the common mode across it.
-    """
-    text = spice.deck("replica trim sweep", trim_sweep_body(vdd), header, netlist)
-    output, _ = spice.run("trim", text, folder)
-    replica, halves = {}, {}
-    for line in output.splitlines():
-        fields = line.split()
-        if len(fields) == 5 and fields[0] == "trim":
-            code, rep, high, low = int(fields[1]), float(fields[2]), float(fields[3]), float(fields[4])
-            if rep == 0 or high == 0 or low == 0:
-                raise SimulationError(f"trim sweep: no current at code {code}")
-            replica[code] = VCM_TARGET / abs(rep)
-            halves[code] = (CAL_SWING / abs(high) + CAL_SWING / abs(low)) / 2
-    code = choose_trim(replica, REPLICA_OHMS)
-    return code, replica[code], halves[code]
-
-
-def choose_trim(ohms_by_code, target):
-    """Nearest code to target; the sweep must bracket it and fall with the code."""
-    if sorted(ohms_by_code) != list(range(64)):
-        raise SimulationError(f"trim sweep returned {len(ohms_by_code)} of 64 codes")
-    ohms = np.array([ohms_by_code[code] for code in range(64)])
-    if not (ohms[0] > target > ohms[-1]):
-        raise SimulationError(f"trim range {ohms[-1]:.4g} to {ohms[0]:.4g} ohm does not bracket {target:.4g} ohm")
-    if np.any(np.diff(ohms) >= 0):
-        raise SimulationError("replica resistance is not monotonic in the trim code")
-    return int(np.argmin(np.abs(ohms - target)))
-
-
-def static_pins(trim, bias=BIAS_CODE):
-    levels = {f"t{bit}": level for bit, level in enumerate(bits(trim, 6))}
-    levels.update({f"b{bit}": level for bit, level in enumerate(bits(bias, 4))})
-    return levels
-
-
-def supply_lines():
-    return [
-        "* SUPPLIES",
-        "vquiet quiet 0 {vdd}",
-        "xpackage quiet die 0 package",
-        "xdecap die 0 decap",
-        "vmeas_vdd die vdd_pin 0",
-        "vmeas_vddb die vddb_pin 0",
-        "vbench bench 0 {vdd}",
-    ]
-
-
-def driver_lines(trim, instance="driver", vbn_pins=""):
-    """Static codes on bench rails, iref, rext and the driver; tap pins low, calibration off."""
-    lines = ["* STATIC CODES"]
-    for name, level in static_pins(trim).items():
-        lines.append(f"v_{name} {name} 0 {'{vdd}' if level else 0}")
-    lines.append(f"iref bench iref {IREF:g}")
-    lines.append("rext rext 0 1k")
-    taps = " ".join(["0"] * 11)
-    trims = " ".join(f"t{bit}" for bit in range(6))
-    biases = " ".join(f"b{bit}" for bit in range(4))
-    lines.append("* DRIVER AND PADS")
-    lines.append(f"xdrv main mainb post postb {taps} {trims} {biases} 0 0 iref rext txp txn {vbn_pins}"
-                 f"vdd_pin vddb_pin 0 {instance}")
-    lines += ["xpadp txp 0 pad", "xpadn txn 0 pad"]
-    return lines
 
 
 def probes():

@@ -1,36 +1,29 @@
-import argparse
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from donbridge import driver_bench, measure, serializer_bench, spice, timing
+from donbridge import measure, spice, stimulus, timing
 from donbridge.prbs import prbs7
+from donbridge.stimulus import BIAS_CODE, IREF, UI, bits, thermometer
 
-UI = 62.5e-12
-CLOCK_PERIOD = 4 * UI
 SETTLE_BITS = 32
 PRBS_BITS = 127
 TAIL_BITS = 49
 WORD_BITS = 8
 
-# FIXED CODES
-# Bias code 8 is the default (4.0 mA). The trim code is the one that calibration would reach,
-# from the driver bench's sweep of the vcmref replica, because the mid code (32) puts the
-# common mode near 425 mV at ss and 296 mV at ff.
+# FIXED TAP CODE
 # Tap code 11 (10.1 dB) has the widest peak-distortion eye on the channel's pulse response
 # (python -m donbridge.deemph), until training sets it.
-BIAS_CODE = 8
 TAP_CODE = 11
-IREF = 25e-6
 
 # Words leave the gearbox pins 100 ps after the rising clk2g, the middle of the serializer's
 # launch window (0 to 200 ps).
 LAUNCH = 100e-12
 MAX_STEP = 2e-12
 
-LEVELS = ["spice/serializer.spice", "spice/driver.spice", "spice/lane.spice",
-          "bench/package.spice", "bench/channel.spice", "bench/farend.spice"]
+LEVELS = [spice.ROOT / path for path in ("spice/serializer.spice", "spice/driver.spice", "spice/lane.spice",
+                                          "bench/package.spice", "bench/channel.spice", "bench/farend.spice")]
 PINS = (["ck0", "ck90", "ck180", "ck270", "rstb"] + [f"d{i}" for i in range(8)]
         + [f"tap{i}" for i in range(11)] + [f"t{i}" for i in range(6)] + [f"b{i}" for i in range(4)]
         + ["cal_en", "cal_swap", "iref", "rext", "clk2g", "txp", "txn", "vdd_pin", "vddb_pin", "0"])
@@ -39,34 +32,18 @@ HELD_NETS = {"txp", "txn", "farp", "farn", "die", "vdd_pin", "vddb_pin", "iref",
              "xlane.main", "xlane.mainb", "xlane.post", "xlane.postb"}
 
 # The serializer's dynamic nodes float at DC, and ngspice finds no operating point for the
-# whole lane in one step. The driver, channel and supply are first solved with this stand-in
-# in the serializer's place (main low, post low), and their voltages are then given as .ic
-# lines, so that the lane's own operating point only has to settle the serializer.
-SERIALIZER_AT_REST = """
-.subckt serializer ck0 ck90 ck180 ck270 rstb d0 d1 d2 d3 d4 d5 d6 d7 main mainb post postb clk2g vdd vss
-rmain main vss 1k
-rmainb mainb vdd 1k
-rpost post vss 1k
-rpostb postb vdd 1k
-rclk2g clk2g vss 1k
-.ends serializer
-"""
+# whole lane in one step. The driver, channel and supply are first solved with a stand-in in
+# the serializer's place, and their voltages are then given as .ic lines, so that the lane's
+# own operating point only has to settle the serializer.
+SERIALIZER_AT_REST = spice.ROOT / "bench/serializer_at_rest.spice"
 
 
-def codes(value, width):
-    return [(value >> bit) & 1 for bit in range(width)]
-
-
-def thermometer(tap_code):
-    return [1 if cell < tap_code else 0 for cell in range(11)]
-
-
-def surroundings(trim):
+def surroundings(trim, tap):
     """Supplies, static codes, the lane's far side and its loads, as deck lines."""
     static = {}
-    static.update({f"tap{i}": level for i, level in enumerate(thermometer(TAP_CODE))})
-    static.update({f"t{i}": level for i, level in enumerate(codes(trim, 6))})
-    static.update({f"b{i}": level for i, level in enumerate(codes(BIAS_CODE, 4))})
+    static.update({f"tap{i}": level for i, level in enumerate(thermometer(tap))})
+    static.update({f"t{i}": level for i, level in enumerate(bits(trim, 6))})
+    static.update({f"b{i}": level for i, level in enumerate(bits(BIAS_CODE, 4))})
     static.update({"cal_en": 0, "cal_swap": 0})
     lines = ["* SUPPLIES",
              "vquiet quiet 0 {vdd}",
@@ -89,13 +66,11 @@ def surroundings(trim):
     return lines
 
 
-def operating_point(header, netlist, folder, levels, trim):
+def operating_point(header, netlist, folder, trim, tap):
     """Node voltages of the lane at rest, as .ic lines for the driver, channel and supply."""
-    stand_in = Path(folder) / "serializer_at_rest.spice"
-    stand_in.write_text(SERIALIZER_AT_REST)
-    body = "\n".join(serializer_bench.clock_sources() + surroundings(trim)
+    body = "\n".join(stimulus.clock_sources() + surroundings(trim, tap)
                      + [".option klu", ".op", ".control", "run", "write op.raw all", ".endc"])
-    includes = [stand_in] + [spice.ROOT / path for path in levels if not path.endswith("serializer.spice")]
+    includes = [SERIALIZER_AT_REST] + [path for path in LEVELS if path.name != "serializer.spice"]
     _, data = spice.run("lane_op", spice.deck("lane at rest", body, header, netlist, includes), folder, raw="op.raw")
     held = []
     for name, values in data.items():
@@ -109,32 +84,26 @@ def operating_point(header, netlist, folder, levels, trim):
     return held
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="donbridge.lane")
-    parser.add_argument("--levels", nargs="*", default=LEVELS)
-    options = parser.parse_args(argv)
-
-    header, netlist, folder = spice.signoff_env()
-    vdd = spice.corner_param("vdd")
-    for path in options.levels:
-        if not (spice.ROOT / path).is_file():
+def run(header, netlist, folder, vdd, trim, tap):
+    """The whole transistor lane at the corner, PRBS7 at the given trim and tap codes."""
+    for path in LEVELS + [SERIALIZER_AT_REST]:
+        if not path.is_file():
             raise spice.SimulationError(f"{path} is missing")
 
     total_bits = SETTLE_BITS + PRBS_BITS + TAIL_BITS
     total_bits += -total_bits % WORD_BITS
-    bits = prbs7(total_bits)
-    words = bits.reshape(-1, WORD_BITS)
+    sent = prbs7(total_bits)
+    words = sent.reshape(-1, WORD_BITS)
 
     # CLK2G PHASE AND OPERATING POINT
-    first_edge, delays = serializer_bench.launch_timing(header, netlist, folder, vdd / 2)
-    trim, _, _ = driver_bench.calibrated_trim(header, netlist, folder, vdd)
-    held = operating_point(header, netlist, folder, options.levels, trim)
+    first_edge, delays = stimulus.launch_timing(header, netlist, folder, vdd / 2)
+    held = operating_point(header, netlist, folder, trim, tap)
 
     # LANE
     first_launch = first_edge + LAUNCH
     tstop = stop_time(first_launch, total_bits)
-    data_lines = serializer_bench.data_sources(words, first_edge, [LAUNCH] * len(words), delays)
-    body = "\n".join(serializer_bench.clock_sources() + ["", "* DATA"] + data_lines + [""] + surroundings(trim) + [
+    data_lines = stimulus.data_sources(words, first_edge, [LAUNCH] * len(words), delays)
+    body = "\n".join(stimulus.clock_sources() + ["", "* DATA"] + data_lines + [""] + surroundings(trim, tap) + [
         "* An unloaded kit-cell output has only its extracted femtofarads.",
         "cclk2g_tree clk2g_tree 0 2f",
         "",
@@ -148,14 +117,14 @@ def main(argv=None):
         "run",
         "write lane.raw v(farp) v(farn) v(txp) v(txn) v(die) v(clk2g) i(vmeas_vdd) i(vmeas_vddb)",
         ".endc"])
-    text = spice.deck("lane", body, header, netlist, [spice.ROOT / path for path in options.levels])
+    text = spice.deck("lane", body, header, netlist, LEVELS)
     _, data = spice.run("lane", text, folder, tstop=tstop, raw="lane.raw")
 
     time = data["time"]
     edges = measure_edges(time, data["v(clk2g)"], vdd / 2, first_edge)
     diff = data["v(farp)"] - data["v(farn)"]
-    result = measure.check_prbs(time, diff, bits, UI, first_launch, SETTLE_BITS)
-    eye = measure.eye(time, diff, bits, UI, first_launch, result["latency_ui_whole"],
+    result = measure.check_prbs(time, diff, sent, UI, first_launch, SETTLE_BITS)
+    eye = measure.eye(time, diff, sent, UI, first_launch, result["latency_ui_whole"],
                       result["first_bit"], result["last_bit"])
 
     # SUPPLY FIGURES OVER THE PRBS BITS AS THEY LEAVE THE DRIVER
@@ -178,18 +147,16 @@ def main(argv=None):
         "energy_pj": (energy_vdd + energy_vddb) * 1e12,
         "energy_vdd_pj": energy_vdd * 1e12,
         "energy_vddb_pj": energy_vddb * 1e12,
-        "tap_code": TAP_CODE,
+        "tap_code": tap,
         "trim_code": trim,
         "bits_simulated": total_bits,
         "clk2g_shift_ps": edges * 1e12,
         "cpu_s_per_bit": spice.usage["cpu_s"] / total_bits,
         "peak_mem_mb": spice.usage["peak_mb"],
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    np.savez_compressed(Path(folder) / "lane_waves.npz", time=time, diff=diff, bits=bits,
+    np.savez_compressed(Path(folder) / "lane_waves.npz", time=time, diff=diff, bits=sent,
                         first_launch=first_launch, latency=result["latency_ui_whole"], phase=result["phase_ui"])
-    return 0
+    return figures
 
 
 def stop_time(first_launch, bits):
@@ -209,9 +176,19 @@ def measure_edges(time, clk2g, half, first_edge):
     return shift
 
 
+def main():
+    header, netlist, folder = spice.signoff_env()
+    vdd = spice.corner_param("vdd")
+    trim, _, _ = stimulus.calibrated_trim(header, netlist, folder, vdd)
+    figures = run(header, netlist, folder, vdd, trim, TAP_CODE)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimulationError, measure.MeasureError, timing.MeasurementError, serializer_bench.BenchError) as error:
+    except (spice.SimulationError, measure.MeasureError) as error:
         print(f"lane: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,8 +1,6 @@
 import numpy as np
 
-
-class LoopGainError(ValueError):
-    pass
+from donbridge.measure import MeasureError
 
 
 def double_injection(voltage_ratio, current_ratio):
@@ -15,10 +13,10 @@ def double_injection(voltage_ratio, current_ratio):
     tv = _complex_array(voltage_ratio, "voltage ratio")
     ti = _complex_array(current_ratio, "current ratio")
     if tv.shape != ti.shape:
-        raise LoopGainError(f"voltage and current ratios differ in length ({tv.size} and {ti.size})")
+        raise MeasureError(f"voltage and current ratios differ in length ({tv.size} and {ti.size})")
     denominator = tv + ti + 2
     if np.any(np.abs(denominator) == 0):
-        raise LoopGainError("voltage and current ratios cancel; the injections are not at one break")
+        raise MeasureError("voltage and current ratios cancel; the injections are not at one break")
     return (tv * ti - 1) / denominator
 
 
@@ -33,14 +31,14 @@ def margins(frequency, loop):
     frequency = np.asarray(frequency, dtype=float)
     loop = _complex_array(loop, "loop gain")
     if frequency.ndim != 1 or frequency.shape != loop.shape:
-        raise LoopGainError("frequency and loop gain must be 1-D arrays of one length")
+        raise MeasureError("frequency and loop gain must be 1-D arrays of one length")
     if frequency.size < 3:
-        raise LoopGainError("too few frequency points")
+        raise MeasureError("too few frequency points")
     if not np.all(np.isfinite(frequency)) or np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
-        raise LoopGainError("frequency must be positive, finite and increasing")
+        raise MeasureError("frequency must be positive, finite and increasing")
     magnitude = np.abs(loop)
     if np.any(magnitude == 0):
-        raise LoopGainError("loop gain is zero at some frequency")
+        raise MeasureError("loop gain is zero at some frequency")
 
     decibel = 20 * np.log10(magnitude)
     phase = np.degrees(np.unwrap(np.angle(loop)))
@@ -48,10 +46,10 @@ def margins(frequency, loop):
     # CROSSOVER
     above = decibel > 0
     if not above[0]:
-        raise LoopGainError(f"loop gain is {decibel[0]:.1f} dB at {frequency[0]:.3g} Hz and never crosses 0 dB downward")
+        raise MeasureError(f"loop gain is {decibel[0]:.1f} dB at {frequency[0]:.3g} Hz and never crosses 0 dB downward")
     falling = np.where(above[:-1] & ~above[1:])[0]
     if falling.size == 0:
-        raise LoopGainError(f"loop gain stays above 0 dB up to {frequency[-1]:.3g} Hz")
+        raise MeasureError(f"loop gain stays above 0 dB up to {frequency[-1]:.3g} Hz")
     index = falling[0]
     crossover, phase_at_crossover = _interpolate_log(frequency, decibel, phase, index, 0.0)
     phase_margin = _wrap(180.0 + phase_at_crossover)
@@ -71,13 +69,13 @@ def margins(frequency, loop):
 def _complex_array(values, name):
     array = np.asarray(values)
     if array.ndim != 1 or array.size == 0:
-        raise LoopGainError(f"{name} must be a non-empty 1-D array")
+        raise MeasureError(f"{name} must be a non-empty 1-D array")
     try:
         array = array.astype(complex)
     except (TypeError, ValueError):
-        raise LoopGainError(f"{name} is not numeric") from None
+        raise MeasureError(f"{name} is not numeric") from None
     if not np.all(np.isfinite(array)):
-        raise LoopGainError(f"{name} holds NaN or infinite values")
+        raise MeasureError(f"{name} holds NaN or infinite values")
     return array
 
 

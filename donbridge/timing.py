@@ -1,9 +1,6 @@
 import numpy as np
 
-
-class MeasurementError(ValueError):
-    pass
-
+from donbridge.measure import MeasureError
 
 EDGES = ("rise", "fall", "both")
 
@@ -12,22 +9,22 @@ def _waveform(time, values):
     time = np.asarray(time, dtype=float)
     values = np.real(np.asarray(values)).astype(float)
     if time.ndim != 1 or values.ndim != 1 or len(time) != len(values):
-        raise MeasurementError("time and values must be one-dimensional and of equal length")
+        raise MeasureError("time and values must be one-dimensional and of equal length")
     if len(time) < 2:
-        raise MeasurementError("a waveform needs at least two points")
+        raise MeasureError("a waveform needs at least two points")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
-        raise MeasurementError("waveform holds NaN or infinite values")
+        raise MeasureError("waveform holds NaN or infinite values")
     if np.any(np.diff(time) <= 0):
-        raise MeasurementError("time is not strictly increasing")
+        raise MeasureError("time is not strictly increasing")
     return time, values
 
 
 def crossings(time, values, level, edge="rise", start=None, stop=None):
     """Times at which values cross level in the given direction, linearly interpolated."""
     if edge not in EDGES:
-        raise MeasurementError(f"edge must be one of {EDGES}, not {edge!r}")
+        raise MeasureError(f"edge must be one of {EDGES}, not {edge!r}")
     if not np.isfinite(level):
-        raise MeasurementError("level is not finite")
+        raise MeasureError("level is not finite")
     time, values = _waveform(time, values)
     above = values >= level
     rising = ~above[:-1] & above[1:]
@@ -41,23 +38,23 @@ def crossings(time, values, level, edge="rise", start=None, stop=None):
     if stop is not None:
         found = found[found <= stop]
     if len(found) == 0:
-        raise MeasurementError(f"level {level:.4g} is never crossed ({edge})")
+        raise MeasureError(f"level {level:.4g} is never crossed ({edge})")
     return found
 
 
 def edge_times(time, values, low, high, edge="rise", start=None, stop=None):
     """Duration of each complete edge between low and high (20-80% when given those levels)."""
     if edge not in ("rise", "fall"):
-        raise MeasurementError(f"edge must be 'rise' or 'fall', not {edge!r}")
+        raise MeasureError(f"edge must be 'rise' or 'fall', not {edge!r}")
     if not low < high:
-        raise MeasurementError("low must be below high")
+        raise MeasureError("low must be below high")
     time, values = _waveform(time, values)
     first, last = (low, high) if edge == "rise" else (high, low)
     try:
         begins = crossings(time, values, first, edge)
         ends = crossings(time, values, last, edge)
-    except MeasurementError:
-        raise MeasurementError(f"no complete {edge} edge between {low:.4g} and {high:.4g}") from None
+    except MeasureError:
+        raise MeasureError(f"no complete {edge} edge between {low:.4g} and {high:.4g}") from None
     durations = []
     for end in ends:
         if (start is not None and end < start) or (stop is not None and end > stop):
@@ -72,7 +69,7 @@ def edge_times(time, values, low, high, edge="rise", start=None, stop=None):
             continue
         durations.append(end - begin)
     if not durations:
-        raise MeasurementError(f"no complete {edge} edge between {low:.4g} and {high:.4g}")
+        raise MeasureError(f"no complete {edge} edge between {low:.4g} and {high:.4g}")
     return np.array(durations)
 
 
@@ -81,9 +78,9 @@ def slice_bits(time, values, at, level):
     time, values = _waveform(time, values)
     at = np.asarray(at, dtype=float)
     if at.size == 0 or not np.all(np.isfinite(at)):
-        raise MeasurementError("slice times are empty or not finite")
+        raise MeasureError("slice times are empty or not finite")
     if at.min() < time[0] or at.max() > time[-1]:
-        raise MeasurementError("a slice time lies outside the waveform")
+        raise MeasureError("a slice time lies outside the waveform")
     return (np.interp(at, time, values) > level).astype(int)
 
 
@@ -95,13 +92,13 @@ def setup_hold(changes, edges):
     changes = np.sort(np.asarray(changes, dtype=float))
     edges = np.asarray(edges, dtype=float)
     if changes.size == 0 or edges.size == 0:
-        raise MeasurementError("no data changes or no clock edges")
+        raise MeasureError("no data changes or no clock edges")
     if not (np.all(np.isfinite(changes)) and np.all(np.isfinite(edges))):
-        raise MeasurementError("change or edge times are not finite")
+        raise MeasureError("change or edge times are not finite")
     after = np.searchsorted(changes, edges, side="right")
     inside = (after > 0) & (after < len(changes))
     if not np.any(inside):
-        raise MeasurementError("no clock edge has a data change on both sides")
+        raise MeasureError("no clock edge has a data change on both sides")
     setup = edges[inside] - changes[after[inside] - 1]
     hold = changes[after[inside]] - edges[inside]
     return setup, hold
@@ -111,7 +108,7 @@ def worst(values, highest=False):
     """Worst of a set of figures: the smallest margin, or the largest when highest is set (edge times)."""
     values = np.asarray(values, dtype=float)
     if values.size == 0 or not np.all(np.isfinite(values)):
-        raise MeasurementError("no finite values to pick the worst from")
+        raise MeasureError("no finite values to pick the worst from")
     return float(values.max() if highest else values.min())
 
 
@@ -119,7 +116,7 @@ def spread(offsets):
     """Largest minus smallest of a set of timing offsets (skew)."""
     offsets = np.asarray(offsets, dtype=float)
     if offsets.size < 2 or not np.all(np.isfinite(offsets)):
-        raise MeasurementError("skew needs at least two finite offsets")
+        raise MeasureError("skew needs at least two finite offsets")
     return float(offsets.max() - offsets.min())
 
 
@@ -127,7 +124,7 @@ def grid_offset(times, origin, period):
     """Mean offset of edge times from the nearest points of the grid origin + n * period."""
     times = np.asarray(times, dtype=float)
     if times.size == 0 or period <= 0:
-        raise MeasurementError("no edge times or a period that is not positive")
+        raise MeasureError("no edge times or a period that is not positive")
     shift = (times - origin) / period
     offsets = (shift - np.round(shift)) * period
     return float(offsets.mean())
@@ -142,7 +139,7 @@ def align(received, sent, lags):
     received = np.asarray(received, dtype=int)
     sent = np.asarray(sent, dtype=int)
     if received.size == 0 or sent.size == 0:
-        raise MeasurementError("no bits to align")
+        raise MeasureError("no bits to align")
     results = []
     for lag in lags:
         if lag < 0 or lag + len(sent) > len(received):
@@ -150,9 +147,9 @@ def align(received, sent, lags):
         errors = int(np.count_nonzero(received[lag:lag + len(sent)] != sent))
         results.append((errors, lag))
     if not results:
-        raise MeasurementError("no lag fits the received bits")
+        raise MeasureError("no lag fits the received bits")
     results.sort()
     if len(results) > 1 and results[0][0] == results[1][0]:
-        raise MeasurementError(f"lags {results[0][1]} and {results[1][1]} fit equally well")
+        raise MeasureError(f"lags {results[0][1]} and {results[1][1]} fit equally well")
     errors, lag = results[0]
     return lag, errors, len(sent)

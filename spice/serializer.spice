@@ -11,14 +11,14 @@ xmux84 d0 d1 d2 d3 d4 d5 d6 d7 clk2g c2gb q0 q1 q2 q3 vdd vss mux84
 * Lane 0 of the post mux needs q3 from the previous 4-UI cycle, which no retiming phase
 * inside mux41 can give, so q3 is held here for one cycle. It samples on the rising k0
 * (kb2 with complement kb0), two UI after q3 changes.
-Nwrap1 wrap_pu1 q3 vdd vdd pmos_lvt l=20n nfin=2 m=1
-Nwrap2 wrap kb2 wrap_pu1 vdd pmos_lvt l=20n nfin=2 m=1
-Nwrap3 wrap kb0 wrap_pd1 vss nmos_lvt l=20n nfin=2 m=1
-Nwrap4 wrap_pd1 q3 vss vss nmos_lvt l=20n nfin=2 m=1
-Nwrap5 wrap_pu2 wrap vdd vdd pmos_lvt l=20n nfin=2 m=1
-Nwrap6 q3d kb0 wrap_pu2 vdd pmos_lvt l=20n nfin=2 m=1
-Nwrap7 q3d kb2 wrap_pd2 vss nmos_lvt l=20n nfin=2 m=1
-Nwrap8 wrap_pd2 wrap vss vss nmos_lvt l=20n nfin=2 m=1
+Nwrap1 wrap_pu1 q3 vdd vdd pmos_lvt l=20n nfin=2 m=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nwrap2 wrap kb2 wrap_pu1 vdd pmos_lvt l=20n nfin=2 m=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nwrap3 wrap kb0 wrap_pd1 vss nmos_lvt l=20n nfin=2 m=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nwrap4 wrap_pd1 q3 vss vss nmos_lvt l=20n nfin=2 m=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nwrap5 wrap_pu2 wrap vdd vdd pmos_lvt l=20n nfin=2 m=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nwrap6 q3d kb0 wrap_pu2 vdd pmos_lvt l=20n nfin=2 m=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nwrap7 q3d kb2 wrap_pd2 vss nmos_lvt l=20n nfin=2 m=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nwrap8 wrap_pd2 wrap vss vss nmos_lvt l=20n nfin=2 m=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
 Cwrap1 wrap vss 'cwire*cspread'
 Cwrap2 q3d vss 'cwire*cspread'
 Cwrap3 wrap_pu1 vss 'cwire*cspread'

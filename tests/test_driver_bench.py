@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from donbridge import driver_bench as bench
+from donbridge import stimulus
 from donbridge.spice import SimulationError
 
 TIME = np.linspace(0, bench.TSTOP, 1001)
@@ -19,7 +20,7 @@ def pads(one_diff, zero_diff, one_cm=0.35, zero_cm=0.35):
 
 def test_choose_trim_takes_the_nearest_code():
     ohms = {code: 17e3 - 150.0 * code for code in range(64)}
-    assert bench.choose_trim(ohms, 10e3) == round(7e3 / 150)
+    assert stimulus.choose_trim(ohms, 10e3) == round(7e3 / 150)
 
 
 @pytest.mark.parametrize("ohms", [
@@ -29,7 +30,7 @@ def test_choose_trim_takes_the_nearest_code():
 ])
 def test_choose_trim_rejects_a_bad_sweep(ohms):
     with pytest.raises(SimulationError):
-        bench.choose_trim(ohms, 10e3)
+        stimulus.choose_trim(ohms, 10e3)
 
 
 # SWING AND COMMON MODE

@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from donbridge.cmfb_bench import loop_gain
-from donbridge.loopgain import LoopGainError, double_injection, margins
+from donbridge.loopgain import double_injection, margins
+from donbridge.measure import MeasureError
 from donbridge.spice import SimulationError
 
 FREQUENCY = np.logspace(0, 10, 2001)
@@ -75,9 +76,9 @@ def test_positive_feedback_shows_negative_phase_margin():
 
 
 def test_no_crossing_raises():
-    with pytest.raises(LoopGainError):
+    with pytest.raises(MeasureError):
         margins(FREQUENCY, poles(0.5, 1e3))
-    with pytest.raises(LoopGainError):
+    with pytest.raises(MeasureError):
         margins(FREQUENCY, poles(1e20, 1e-3))
 
 
@@ -90,7 +91,7 @@ def test_no_crossing_raises():
     (-FREQUENCY, poles(100.0, 1e3)),
 ])
 def test_garbled_input_raises(frequency, loop):
-    with pytest.raises(LoopGainError):
+    with pytest.raises(MeasureError):
         margins(frequency, loop)
 
 
@@ -132,9 +133,9 @@ def test_double_injection_bilateral():
 
 
 def test_double_injection_rejects_mismatched_input():
-    with pytest.raises(LoopGainError):
+    with pytest.raises(MeasureError):
         double_injection(np.ones(3), np.ones(4))
-    with pytest.raises(LoopGainError):
+    with pytest.raises(MeasureError):
         double_injection(np.array([1.0, np.nan]), np.ones(2))
 
 

@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from donbridge import serializer_bench, timing
-from donbridge.timing import MeasurementError
+from donbridge import serializer_bench, stimulus, timing
+from donbridge.prbs import prbs7
+from donbridge.measure import MeasureError
 
 PS = 1e-12
 
@@ -50,7 +51,7 @@ def test_rising_and_falling_edges_are_told_apart():
 def test_window_limits_crossings():
     time, values = pulse(100 * PS, 300 * PS)
     assert len(timing.crossings(time, values, 0.35, "both", start=200 * PS)) == 1
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasureError):
         timing.crossings(time, values, 0.35, "rise", start=200 * PS)
 
 
@@ -71,7 +72,7 @@ def test_edge_time_shows_a_factor_of_two():
 def test_falling_edge_time():
     time, values = pulse(100 * PS, 300 * PS, width=20 * PS)
     assert abs(timing.edge_times(time, values, 0.14, 0.56, "fall")[0] - 12 * PS) < 0.1 * PS
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasureError):
         timing.edge_times(time, values, 0.56, 0.14, "fall")
 
 
@@ -85,9 +86,9 @@ def test_slice_reads_levels():
 
 def test_slice_outside_waveform_fails():
     time, values = pulse(100 * PS, 300 * PS)
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasureError):
         timing.slice_bits(time, values, [500 * PS], 0.35)
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasureError):
         timing.slice_bits(time, values, [], 0.35)
 
 
@@ -113,7 +114,7 @@ def test_setup_and_hold_swap_sign_of_offset():
 def test_edge_without_change_on_both_sides_is_skipped():
     setup, hold = timing.setup_hold(np.array([100, 200]) * PS, np.array([50, 150, 250]) * PS)
     assert np.allclose(setup, [50 * PS]) and np.allclose(hold, [50 * PS])
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasureError):
         timing.setup_hold([100 * PS], [150 * PS])
 
 
@@ -143,7 +144,7 @@ def test_grid_offset_is_signed():
 # ALIGNMENT
 
 def test_align_finds_lag_and_counts_errors():
-    sent = serializer_bench.prbs7(40)
+    sent = prbs7(40)
     received = np.concatenate([np.zeros(7, dtype=int), sent, np.zeros(5, dtype=int)])
     received[7 + 10] ^= 1
     lag, errors, compared = timing.align(received, sent, range(0, 12))
@@ -158,7 +159,7 @@ def test_align_prefers_fewer_errors_in_either_order():
 
 
 def test_align_tie_fails():
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasureError):
         timing.align([1, 1, 1, 1], [1, 1], [0, 1])
 
 
@@ -173,35 +174,35 @@ def test_align_tie_fails():
     ([0.0, 1.0], [0.0, 0.5, 1.0]),
 ])
 def test_garbled_waveform_fails(time, values):
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasureError):
         timing.crossings(time, values, 0.25, "rise")
 
 
 def test_level_never_crossed_fails():
     time, values = ramp(40 * PS, 60 * PS)
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasureError):
         timing.crossings(time, values, 0.9, "rise")
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasureError):
         timing.crossings(time, values, 0.35, "fall")
 
 
 def test_unknown_edge_fails():
     time, values = ramp(40 * PS, 60 * PS)
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasureError):
         timing.crossings(time, values, 0.35, "up")
 
 
 def test_worst_of_nothing_fails():
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasureError):
         timing.worst([])
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasureError):
         timing.worst([1.0, np.nan])
 
 
 # BENCH PATTERN AND SOURCES
 
 def test_prbs7_period_and_balance():
-    bits = serializer_bench.prbs7(254)
+    bits = prbs7(254)
     assert np.array_equal(bits[:127], bits[127:])
     assert bits[:127].sum() == 64
     assert not np.array_equal(bits[:126], bits[1:127])
@@ -210,7 +211,7 @@ def test_prbs7_period_and_balance():
 def test_data_edges_land_on_their_launch_times():
     words = np.array([[1, 0, 0, 0, 0, 0, 0, 0], [0, 0, 0, 0, 0, 0, 0, 0]])
     delays = {"rise": [20 * PS] * 8, "fall": [30 * PS] * 8}
-    lines = serializer_bench.data_sources(words, 1000 * PS, [10 * PS, 150 * PS], delays)
+    lines = stimulus.data_sources(words, 1000 * PS, [10 * PS, 150 * PS], delays)
     source = lines[0]
     # rise launched at 1000 + 10 ps, fall at 1500 + 150 ps, each centred on its 10 ps ramp
     assert "985.000p 0 995.000p {vdd}" in source
@@ -219,10 +220,10 @@ def test_data_edges_land_on_their_launch_times():
 
 
 def test_bit_grid_follows_the_transitions():
-    ui = serializer_bench.UI
+    ui = stimulus.UI
     offset = 17 * PS
-    bits = serializer_bench.prbs7(40)
-    start = serializer_bench.CLOCK_START + offset
+    bits = prbs7(40)
+    start = stimulus.CLOCK_START + offset
     corners = [0.0]
     levels = [float(bits[0])]
     for index in range(1, len(bits)):
@@ -232,7 +233,7 @@ def test_bit_grid_follows_the_transitions():
     time = np.arange(0, start + len(bits) * ui, 0.5 * PS)
     data = {"time": time, "main": np.interp(time, corners, levels)}
     grid = serializer_bench.bit_grid(data, 0.5, 1e-9, time[-1])
-    phase = (grid - serializer_bench.CLOCK_START) % ui
+    phase = (grid - stimulus.CLOCK_START) % ui
     assert np.allclose(phase, offset, atol=0.1 * PS)
     received = timing.slice_bits(time, data["main"], grid + ui / 2, 0.5)
     lag, errors, _ = timing.align(received, bits[20:30], range(0, len(received) - 10))
