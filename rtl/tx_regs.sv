@@ -1,0 +1,128 @@
+// Register port of the lane logic.
+module tx_regs #(
+  parameter logic [5:0] TRIM_RESET = 6'd32,
+  parameter logic [3:0] TAP_RESET  = 4'd9
+) (
+  input  logic       clk,              // clk500
+  input  logic       rst_n,
+  input  logic [3:0] addr,
+  input  logic [7:0] wdata,
+  input  logic       wen,
+  output logic [7:0] rdata,            // valid the cycle after addr
+  output logic       start,
+  output logic       pattern_sel,
+  output logic       chk_clear,
+  output logic       tap_write,
+  output logic [7:0] tap_wdata,
+  output logic [3:0] bias,
+  output logic [5:0] trim_default,
+  output logic [3:0] tap_default,
+  output logic [7:0] settle_count,
+  output logic [7:0] decide_count,
+  output logic [7:0] tap_settle_count,
+  output logic [7:0] cal_limit,
+  output logic [7:0] fe_limit,
+  output logic [7:0] pattern,
+  input  logic       cal_done,
+  input  logic       cal_timeout,
+  input  logic       seq_done,
+  input  logic       seq_timeout,
+  input  logic       busy,
+  input  logic       chk_locked,
+  input  logic [5:0] trim,
+  input  logic [3:0] tap_code,
+  input  logic [7:0] chk_errors,
+  input  logic [5:0] code_a,
+  input  logic [5:0] code_b
+);
+
+  // ADDRESSES
+  localparam logic [3:0] CONTROL      = 4'h0;
+  localparam logic [3:0] STATUS       = 4'h1;
+  localparam logic [3:0] TRIM         = 4'h2;
+  localparam logic [3:0] TAP          = 4'h3;
+  localparam logic [3:0] BIAS         = 4'h4;
+  localparam logic [3:0] TRIM_DEFAULT = 4'h5;
+  localparam logic [3:0] TAP_DEFAULT  = 4'h6;
+  localparam logic [3:0] SETTLE       = 4'h7;
+  localparam logic [3:0] DECIDE       = 4'h8;
+  localparam logic [3:0] TAP_SETTLE   = 4'h9;
+  localparam logic [3:0] CAL_LIMIT    = 4'hA;
+  localparam logic [3:0] FE_LIMIT     = 4'hB;
+  localparam logic [3:0] ERRORS       = 4'hC;
+  localparam logic [3:0] CODE_A       = 4'hD;
+  localparam logic [3:0] CODE_B       = 4'hE;
+  localparam logic [3:0] PATTERN      = 4'hF;
+
+  function automatic logic [3:0] clamp_tap(input logic [7:0] value);
+    return (value > 8'd11) ? 4'd11 : value[3:0];
+  endfunction
+
+  // WRITES
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      start            <= 1'b0;
+      pattern_sel      <= 1'b0;
+      chk_clear        <= 1'b0;
+      tap_write        <= 1'b0;
+      tap_wdata        <= 8'd0;
+      bias             <= 4'd8;
+      trim_default     <= TRIM_RESET;
+      tap_default      <= TAP_RESET;
+      settle_count     <= 8'd8;
+      decide_count     <= 8'd1;
+      tap_settle_count <= 8'd16;
+      cal_limit        <= 8'd32;
+      fe_limit         <= 8'd64;
+      pattern          <= 8'h55;
+    end else begin
+      start     <= wen && addr == CONTROL && wdata[0];
+      chk_clear <= wen && addr == CONTROL && wdata[2];
+      tap_write <= wen && addr == TAP;
+      if (wen) begin
+        case (addr)
+          CONTROL:      pattern_sel      <= wdata[1];
+          TAP:          tap_wdata        <= wdata;
+          BIAS:         bias             <= wdata[3:0];
+          TRIM_DEFAULT: trim_default     <= wdata[5:0];
+          TAP_DEFAULT:  tap_default      <= clamp_tap(wdata);
+          SETTLE:       settle_count     <= wdata;
+          DECIDE:       decide_count     <= wdata;
+          TAP_SETTLE:   tap_settle_count <= wdata;
+          CAL_LIMIT:    cal_limit        <= wdata;
+          FE_LIMIT:     fe_limit         <= wdata;
+          PATTERN:      pattern          <= wdata;
+          default: ;
+        endcase
+      end
+    end
+  end
+
+  // READS
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      rdata <= 8'd0;
+    end else begin
+      case (addr)
+        CONTROL:      rdata <= {6'd0, pattern_sel, 1'b0};
+        STATUS:       rdata <= {2'd0, chk_locked, busy, seq_timeout, seq_done, cal_timeout, cal_done};
+        TRIM:         rdata <= {2'd0, trim};
+        TAP:          rdata <= {4'd0, tap_code};
+        BIAS:         rdata <= {4'd0, bias};
+        TRIM_DEFAULT: rdata <= {2'd0, trim_default};
+        TAP_DEFAULT:  rdata <= {4'd0, tap_default};
+        SETTLE:       rdata <= settle_count;
+        DECIDE:       rdata <= decide_count;
+        TAP_SETTLE:   rdata <= tap_settle_count;
+        CAL_LIMIT:    rdata <= cal_limit;
+        FE_LIMIT:     rdata <= fe_limit;
+        ERRORS:       rdata <= chk_errors;
+        CODE_A:       rdata <= {2'd0, code_a};
+        CODE_B:       rdata <= {2'd0, code_b};
+        PATTERN:      rdata <= pattern;
+        default:      rdata <= 8'd0;
+      endcase
+    end
+  end
+
+endmodule
