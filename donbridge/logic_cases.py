@@ -1,0 +1,97 @@
+import math
+from dataclasses import replace
+from pathlib import Path
+
+from . import plant as plant_model
+
+ROOT = Path(__file__).resolve().parent.parent
+PLANT_FILES = ROOT / "tests" / "cases"
+
+# Decision delay assumed for zq_comp, which is not built yet, and twice it.
+DECISION_DELAY_PS = 400.0
+
+CROSSINGS = (20.1, 20.5, 20.6, 20.9)
+OFFSET_STEPS = (0.0, 0.45, -0.45, 3.0, -3.0)
+
+CORNERS = ("tt", "ss", "ff")
+
+# Registers written before start in every training case: TRIM_DEFAULT and TAP_DEFAULT keep
+# their reset values, so a time-out must leave exactly those.
+TRIM_DEFAULT = 32
+TAP_DEFAULT = 9
+
+SEARCH_TABLES = {
+    "search_best_inside": plant_model.REFERENCE_EYE_MV,
+    "search_best_at_0": (90.0, 80.0, 72.0, 65.0, 60.0, 52.0, 47.0, 40.0, 33.0, 25.0, 18.0, 10.0),
+    "search_best_at_11": (10.0, 18.0, 25.0, 33.0, 40.0, 47.0, 52.0, 60.0, 65.0, 72.0, 80.0, 90.0),
+    "search_tie": (40.0, 50.0, 60.0, 70.0, 80.0, 85.0, 88.0, 86.0, 88.0, 70.0, 60.0, 50.0),
+    "search_flat": (64.0,) * 12,
+    "search_saturated": (100.0, 150.0, 200.0, 260.0, 300.0, 255.0, 200.0, 150.0, 100.0, 50.0, 20.0, 0.0),
+    "search_rounding": (50.0, 60.0, 70.0, 87.4, 87.5, 86.0, 80.0, 70.0, 60.0, 50.0, 40.0, 30.0),
+    "search_closed_eyes": (-20.0, -10.0, -5.0, -1.0, -30.0, -40.0, -2.0, -3.0, -50.0, -60.0, -70.0, -80.0),
+}
+
+
+def _offset_name(crossing, steps):
+    sign = "p" if steps >= 0 else "m"
+    return f"offset_{crossing:.1f}_{sign}{abs(steps):.2f}".replace(".", "_")
+
+
+def build():
+    cases = []
+    for corner in CORNERS:
+        cases.append({"name": f"plant_{corner}", "kind": "training", "corner": corner, "expect": "bracket"})
+
+    for name, rext in (("rext_high", 1600.0), ("rext_low", 700.0), ("rext_open", None)):
+        cases.append({"name": name, "kind": "training", "rext_ohm": rext, "expect": "timeout",
+                      "out_of_range": True})
+    cases.append({"name": "cycle_limit", "kind": "training", "crossing": 20.6, "cal_limit": 1,
+                  "expect": "timeout"})
+
+    for crossing in CROSSINGS:
+        for steps in OFFSET_STEPS:
+            cases.append({"name": _offset_name(crossing, steps), "kind": "training", "crossing": crossing,
+                          "offset_steps": steps, "expect": "bracket"})
+
+    for name, mismatch in (("mismatch_plus", 0.015), ("mismatch_minus", -0.015)):
+        cases.append({"name": name, "kind": "training", "crossing": 20.6, "ical_mismatch": mismatch,
+                      "expect": "bracket"})
+
+    for factor in (1, 2):
+        delay = DECISION_DELAY_PS * factor
+        cases.append({"name": f"decision_delay_{delay:.0f}ps", "kind": "training", "crossing": 20.6,
+                      "offset_steps": 0.45, "decision_delay_ps": delay, "expect": "bracket"})
+
+    cases.append({"name": "fe_valid_missing", "kind": "training", "crossing": 20.5, "far_end": "silent",
+                  "expect": "bracket"})
+    for mode in ("early_pulse", "early_held"):
+        cases.append({"name": f"fe_valid_{mode}", "kind": "training", "crossing": 20.5, "far_end": mode,
+                      "eye_mv": SEARCH_TABLES["search_best_at_11"], "expect": "bracket"})
+    for name, table in SEARCH_TABLES.items():
+        cases.append({"name": name, "kind": "training", "crossing": 20.5, "eye_mv": table, "expect": "bracket"})
+
+    for name in ("prbs_generator", "gearbox_order", "gearbox_pattern", "prbs_checker_count",
+                 "prbs_checker_saturate", "registers_defaults", "registers_write_read", "tap_clamp"):
+        cases.append({"name": name, "kind": name})
+    return cases
+
+
+CASES = build()
+RESET_CASES = ("reset_clock_stopped", "reset_clock_stopped_after_run")
+
+
+def case_plant(case):
+    """The plant that a training case runs on; a corner case reads its file."""
+    if "corner" in case:
+        return plant_model.load(PLANT_FILES / f"plant_{case['corner']}.json")
+    base = plant_model.reference()
+    changes = {}
+    if "crossing" in case:
+        changes["rext_ohm"] = plant_model.rext_for_crossing(base, case["crossing"])
+        changes["comparator_offset_v"] = case.get("offset_steps", 0.0) * base.step_v(math.floor(case["crossing"]))
+    if "rext_ohm" in case:
+        changes["rext_ohm"] = case["rext_ohm"]
+    for key in ("ical_mismatch", "decision_delay_ps", "eye_mv"):
+        if key in case:
+            changes[key] = tuple(case[key]) if key == "eye_mv" else case[key]
+    return replace(base, **changes)
