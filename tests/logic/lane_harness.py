@@ -1,4 +1,5 @@
 import json
+import math
 import os
 
 import cocotb
@@ -157,7 +158,8 @@ class Comparator:
         decision, cal_en high at each strobe, and cal_swap low in sweep A and high in sweep B."""
         problems = []
         strobes = self.strobes
-        earliest = self.plant.decision_delay_ps + 2 * CLK500_PS
+        # the first flop takes the decision on the first edge after it, the second one edge later
+        earliest = (math.floor(self.plant.decision_delay_ps / CLK500_PS) + 3) * CLK500_PS
         previous_read = -1.0
         for number, read in enumerate(self.reads):
             before = [strobe for strobe in strobes if previous_read < strobe["time"] < read["time"]]
@@ -168,7 +170,7 @@ class Comparator:
             strobe = before[0]
             if read["time"] - strobe["time"] < earliest:
                 problems.append(f"read {number} came {read['time'] - strobe['time']:.0f} ps after its strobe, "
-                                f"less than the decision delay and two clk500 cycles ({earliest:.0f} ps)")
+                                f"before the decision could pass the two flops ({earliest:.0f} ps)")
             if read["value"] != strobe["decision"]:
                 problems.append(f"read {number} saw {read['value']} where the strobe decided {strobe['decision']}")
             if strobe["code"] != strobe["trim"]:
