@@ -9,6 +9,7 @@ PLANT_FILES = ROOT / "tests" / "cases"
 
 # Decision delay assumed for zq_comp, which is not built yet, and twice it.
 DECISION_DELAY_PS = 400.0
+LONGEST_DECISION_PS = 5900.0
 
 CROSSINGS = (20.1, 20.5, 20.6, 20.9)
 OFFSET_STEPS = (0.0, 0.45, -0.45, 3.0, -3.0)
@@ -57,8 +58,8 @@ def build():
         cases.append({"name": name, "kind": "training", "crossing": 20.6, "ical_mismatch": mismatch,
                       "expect": "bracket"})
 
-    for factor in (1, 2):
-        delay = DECISION_DELAY_PS * factor
+    # The last delay sits just inside the default wait, (DECIDE + 2) clk500 cycles after the strobe.
+    for delay in (DECISION_DELAY_PS, 2 * DECISION_DELAY_PS, LONGEST_DECISION_PS):
         cases.append({"name": f"decision_delay_{delay:.0f}ps", "kind": "training", "crossing": 20.6,
                       "offset_steps": 0.45, "decision_delay_ps": delay, "expect": "bracket"})
 
