@@ -171,7 +171,7 @@ async def prbs_checker_count(lane):
     masks[3] = 1
     masks[5] = 1 << 31
     masks[6] = 0b111
-    masks[9] = word_of([1 if index in generator.sample(range(32), 17) else 0 for index in range(32)])
+    masks[9] = sum(1 << index for index in generator.sample(range(32), 17))
     masks[12] = (1 << 32) - 1
     for index in range(20, 39, 3):
         masks[index] = 1 << generator.randrange(32)

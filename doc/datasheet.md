@@ -108,5 +108,30 @@ compliance with a standard is claimed.
 ## Not yet characterized
 
 De-emphasis range and steps on a driver bench, calibrated impedance and return loss, mismatch,
-the link model and its agreement with the lane, the RTL and its flow, and the calibration
+the link model and its agreement with the lane, the logic's flow, and the calibration
 comparator are not built yet. They are listed in `signoff/pending`.
+
+## Registers
+
+The lane logic has sixteen 8-bit registers on clk500 (clk2g / 4). A read returns the register one
+cycle after its address, and every register has the reset value below. The sequencer and the
+bench that checks it are described in `notes/logic.md`.
+
+| Address | Name | Access | Reset | Function |
+|---|---|---|---|---|
+| 0x0 | CONTROL | W, R | 0x00 | bit 0 starts training, bit 1 selects the pattern source over PRBS7, bit 2 clears the checker |
+| 0x1 | STATUS | R | 0x00 | bits 0 to 5: cal_done, cal_timeout, seq_done, seq_timeout, busy, checker locked |
+| 0x2 | TRIM | R | 32 | trim code in use |
+| 0x3 | TAP | R, W | 9 | tap code in use, clamped at 11, written only while training is idle |
+| 0x4 | BIAS | R, W | 8 | bias code, 2.0 mA + 0.25 mA a step |
+| 0x5 | TRIM_DEFAULT | R, W | 32 | trim code after a calibration time-out |
+| 0x6 | TAP_DEFAULT | R, W | 9 | tap code after a search time-out, clamped at 11 |
+| 0x7 | SETTLE | R, W | 8 | clk500 cycles after each trim code change |
+| 0x8 | DECIDE | R, W | 1 | clk500 cycles after the strobe, before the two synchroniser flops |
+| 0x9 | TAP_SETTLE | R, W | 16 | clk500 cycles after each tap code change |
+| 0xA | CAL_LIMIT | R, W | 32 | calibration limit, units of 256 clk500 cycles |
+| 0xB | FE_LIMIT | R, W | 64 | limit of each handshake phase, units of 16 clk500 cycles |
+| 0xC | ERRORS | R | 0 | PRBS7 checker errors, saturating at 255 |
+| 0xD | CODE_A | R | 0 | crossing code of the sweep with cal_swap low |
+| 0xE | CODE_B | R | 0 | crossing code of the sweep with cal_swap high |
+| 0xF | PATTERN | R, W | 0x55 | pattern byte, sent four times a word |
