@@ -49,11 +49,19 @@ def build(folder):
     return runner, build_dir
 
 
-def run(module, folder, env=None, runner=None):
+def run(module, folder, plant=None, env=None, runner=None):
     """Run every cocotb test of a module in tests/logic; returns {test name: (passed, message)}.
 
-    Cases also append their own records to folder/MODULE.records.jsonl (DONBRIDGE_RECORDS)."""
+    plant, a plant JSON file, reaches the tests as DONBRIDGE_PLANT. Cases also append their own
+    records to folder/MODULE.records.jsonl (DONBRIDGE_RECORDS)."""
     folder = Path(folder).resolve()
+    env = dict(env or {})
+    if plant is not None:
+        from . import plant as plant_model
+
+        plant = Path(plant).resolve()
+        plant_model.load(plant)
+        env["DONBRIDGE_PLANT"] = str(plant)
     if runner is None:
         runner, build_dir = build(folder)
     else:
@@ -62,7 +70,7 @@ def run(module, folder, env=None, runner=None):
     results = folder / f"{module}.results.xml"
     for path in (records, results):
         path.unlink(missing_ok=True)
-    extra_env = {"DONBRIDGE_RECORDS": str(records), "COCOTB_RANDOM_SEED": "1", **(env or {})}
+    extra_env = {"DONBRIDGE_RECORDS": str(records), "COCOTB_RANDOM_SEED": "1", **env}
     try:
         runner.test(test_module=module, hdl_toplevel=TOP, build_dir=build_dir, test_dir=folder,
                     results_xml=str(results), extra_env=extra_env, timescale=TIMESCALE,
@@ -113,14 +121,11 @@ def train(plant_path, folder):
 
     Returns trim_code, tap_code, cal_timeout, seq_timeout, code_a, code_b and trace, a list of
     (clk500 cycle, phase, code) rows with phase cal_a, cal_b or search; also folder/train.json."""
-    from . import plant as plant_model
-
     plant_path = Path(plant_path).resolve()
-    plant_model.load(plant_path)
     folder = Path(folder).resolve()
     output = folder / "train.json"
     output.unlink(missing_ok=True)
-    outcome = run("train_run", folder, {"DONBRIDGE_PLANT": str(plant_path), "DONBRIDGE_TRAIN_OUT": str(output)})
+    outcome = run("train_run", folder, plant=plant_path, env={"DONBRIDGE_TRAIN_OUT": str(output)})
     passed, message = outcome.get("train_run", (False, "no result"))
     if not passed or not output.is_file():
         raise RtlError(f"training on {plant_path} did not run to its end: {message}")

@@ -111,7 +111,6 @@ class Comparator:
         self.changes = [(-1.0, int(dut.trim.value))]
         self.strobes = []
         self.reads = []
-        self.errors = []
         dut.cmp_out.value = 0
 
     def start(self):
