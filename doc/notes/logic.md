@@ -100,7 +100,7 @@ The 5.9 ns delay sits just inside the default wait of 6 ns. At 6.1 ns the same c
 
 ## Results
 
-The logic bench (`signoff sim signoff/tx.toml logic --corner tt -j 1 --out build/logicsim`, commit bbf0ef2) ran the RTL in Icarus 13 under cocotb 2.1 on the plant model. It printed `failures = 3`, `cal_timeouts = 3` and `reset_unknown_bits = 0`. The three missed cases are plant_tt, plant_ss and plant_ff, because their plant files are not in the project yet. Every other case passed. The whole bench takes about 25 s of one core.
+The logic bench (`signoff sim signoff/tx.toml logic --corner tt -j 1 --out build/logicsim`, commit dae71b4) ran the RTL in Icarus 13 under cocotb 2.1 on the plant model. It printed `failures = 3`, `cal_timeouts = 3` and `reset_unknown_bits = 0`. The three missed cases are plant_tt, plant_ss and plant_ff, because their plant files are not in the project yet. Every other case passed. The three corner cases have run only on stand-in plant files kept outside the project, where they passed. The whole bench takes about 25 s of one core.
 
 The fault `tests/faults/cmp_read_early.patch` makes the sequencer read cmp_out right after the strobe pulse. In a copy of the same commit the bench then missed 43 of 53 cases, every training case among them, since each read returns the previous decision.
 
