@@ -16,8 +16,7 @@ OFFSET_STEPS = (0.0, 0.45, -0.45, 3.0, -3.0)
 
 CORNERS = ("tt", "ss", "ff")
 
-# Registers written before start in every training case: TRIM_DEFAULT and TAP_DEFAULT keep
-# their reset values, so a time-out must leave exactly those.
+# reset values of TRIM_DEFAULT and TAP_DEFAULT, which a time-out must leave
 TRIM_DEFAULT = 32
 TAP_DEFAULT = 9
 
