@@ -26,28 +26,32 @@ WRAP_CLOCK = "kb2"
 CLOCK_NETS = [f"k{j}" for j in range(4)] + [f"kb{j}" for j in range(4)]
 
 
-def clock_edges(data, name, level, start, stop, edge="rise"):
+def vector(data, name):
     try:
-        return timing.crossings(data["time"], data[name], level, edge, start=start, stop=stop)
+        return data[name]
     except KeyError:
         raise MeasureError(f"vector {name} is missing from the raw file") from None
 
 
+def clock_edges(data, name, level, start, stop, edge="rise"):
+    return timing.crossings(vector(data, "time"), vector(data, name), level, edge, start=start, stop=stop)
+
+
 def margins(data, half, start, stop):
     """Setup and hold of every mux41 lane (main and post) and of the wrap-around flop."""
-    time = data["time"]
+    time = vector(data, "time")
     result = {}
     for lane in range(4):
         clock = clock_edges(data, f"xser.{RETIME_CLOCK[lane]}", half, start, stop)
         setups, holds = [], []
         for source in (f"xser.q{lane}", f"xser.{POST_INPUTS[lane]}"):
-            changes = timing.crossings(time, data[source], half, "both", start=start - CLOCK_PERIOD)
+            changes = timing.crossings(time, vector(data, source), half, "both", start=start - CLOCK_PERIOD)
             setup, hold = timing.setup_hold(changes, clock)
             setups.append(timing.worst(setup))
             holds.append(timing.worst(hold))
         result[f"lane{lane}"] = (min(setups), min(holds))
     clock = clock_edges(data, f"xser.{WRAP_CLOCK}", half, start, stop)
-    changes = timing.crossings(time, data["xser.q3"], half, "both", start=start - CLOCK_PERIOD)
+    changes = timing.crossings(time, vector(data, "xser.q3"), half, "both", start=start - CLOCK_PERIOD)
     setup, hold = timing.setup_hold(changes, clock)
     result["wrap"] = (timing.worst(setup), timing.worst(hold))
     return result
@@ -95,7 +99,7 @@ def main_run(header, netlist, folder, vdd, words, early, late):
 
 def measure(data, first_edge, sent_words, early, late, vdd):
     half = vdd / 2
-    time = data["time"]
+    time = vector(data, "time")
     settled = first_edge + WORD_PERIOD / 2
     figures = {}
 
@@ -106,7 +110,7 @@ def measure(data, first_edge, sent_words, early, late, vdd):
     measured = {"early": [], "late": []}
     for bit in range(8):
         try:
-            changes = timing.crossings(time, data[f"d{bit}"], half, "both", start=first_edge)
+            changes = timing.crossings(time, vector(data, f"d{bit}"), half, "both", start=first_edge)
         except MeasureError:
             raise MeasureError(f"d{bit} never changes after the first clk2g edge, so its launch is not measured") from None
         for change in changes:
@@ -136,7 +140,7 @@ def measure(data, first_edge, sent_words, early, late, vdd):
     # SERIAL ORDER
     boundaries = bit_grid(data, half, settled, time[-1])
     middles = boundaries + UI / 2
-    received = timing.slice_bits(time, data["main"], middles, half)
+    received = timing.slice_bits(time, vector(data, "main"), middles, half)
     sent = sent_words.reshape(-1)
     earliest = int(np.searchsorted(boundaries, first_edge))
     lags = range(earliest, earliest + LATENCY_LIMIT_UI + 1)
@@ -150,12 +154,12 @@ def measure(data, first_edge, sent_words, early, late, vdd):
     figures["bits_checked"] = compared
     figures["latency_ui"] = (boundaries[lag] - first_edge) / UI
 
-    post = timing.slice_bits(time, data["post"], middles, half)
+    post = timing.slice_bits(time, vector(data, "post"), middles, half)
     span = slice(lag + 1, lag + compared)
     figures["post_errors"] = int(np.count_nonzero(post[span] != received[lag:lag + compared - 1]))
     complement = 0
     for reference, partner in ((received, "mainb"), (post, "postb")):
-        values = timing.slice_bits(time, data[partner], middles, half)
+        values = timing.slice_bits(time, vector(data, partner), middles, half)
         complement += int(np.count_nonzero(values[lag:lag + compared] == reference[lag:lag + compared]))
     figures["complement_errors"] = complement
 
@@ -163,7 +167,7 @@ def measure(data, first_edge, sent_words, early, late, vdd):
     slowest = []
     for net in OUTPUTS:
         for edge in ("rise", "fall"):
-            durations = timing.edge_times(time, data[net], 0.2 * vdd, 0.8 * vdd, edge, start=settled)
+            durations = timing.edge_times(time, vector(data, net), 0.2 * vdd, 0.8 * vdd, edge, start=settled)
             slowest.append(timing.worst(durations, highest=True))
     figures["edge_2080_ps"] = timing.worst(slowest, highest=True) * 1e12
     figures["clk_skew_ps"] = clock_skew(data, half, settled, time[-1]) * 1e12
