@@ -42,6 +42,48 @@ def test_tap_response_weights():
     assert post == pytest.approx(-8 / 32)
 
 
+@pytest.mark.parametrize("code", [0, 1, 5, 8, 11])
+def test_tap_cursors_of_a_known_pulse(code):
+    time, pulse = cursor_train([0.0, 0.5, 0.0])
+    shaped = deemph.tap_response(time, pulse, code)
+    cursors = np.interp((20 + np.arange(5)) * UI, time, shaped)
+    assert cursors == pytest.approx([0.0, 0.5 * (32 - code) / 32, -0.5 * code / 32, 0.0, 0.0], abs=1e-12)
+
+
+def test_transition_and_repeated_bits_match_the_table():
+    # a transition bit sees main and post add, a repeated bit sees them cancel
+    time, pulse = cursor_train([0.0, 1.0, 0.0])
+    _, table = deemph.choose()
+    for code, decibel, _ in table:
+        shaped = deemph.tap_response(time, pulse, code)
+        main, post = np.interp([21 * UI, 22 * UI], time, shaped)
+        assert main - post == pytest.approx(1.0)
+        assert 20 * np.log10((main - post) / (main + post)) == pytest.approx(decibel)
+
+
+@pytest.mark.parametrize("code", [0, 6, 11])
+def test_eye_of_a_lossless_pulse(code):
+    time, pulse = cursor_train([0.0, 1.0, 0.0])
+    height, _ = deemph.worst_eye(time, deemph.tap_response(time, pulse, code))
+    assert height == pytest.approx(2 * (32 - 2 * code) / 32, abs=1e-9)
+
+
+def test_pulse_carries_both_lines():
+    # the pulse area over one UI is the level of a long run: 4 mA into each line, in opposite directions
+    time, pulse = deemph.pulse_response()
+    level = np.sum(pulse) * (time[1] - time[0]) / UI
+    one_line = 32 * 125e-6 * 50 * 50 / (50 + 2.5 + 50)
+    assert level == pytest.approx(2 * one_line, rel=0.005)
+
+
+def test_eye_table_is_the_note():
+    # doc/notes/deemphasis_code.md
+    _, table = deemph.choose()
+    heights = {code: height * 1e3 for code, _, height in table}
+    for code, height in {0: -61.2, 5: 2.8, 7: 28.8, 8: 41.9, 9: 55.0, 10: 65.9, 11: 70.0}.items():
+        assert heights[code] == pytest.approx(height, abs=0.05)
+
+
 def test_low_frequency_swing():
     # at DC each line is the near 50 ohm against 2.5 ohm of line and the far 50 ohm
     transfer = deemph.far_end_transfer(np.array([1e3]))
