@@ -69,8 +69,13 @@ def run_load(header, netlist, folder, trim, load):
         if not path.is_file():
             raise SimulationError(f"{path.relative_to(ROOT)} is missing")
     text = spice.deck(f"cmfb loop gain, {load} load", bench_body(trim, load), header, netlist, includes)
-    spice.run(f"loop_{load}", text, folder)
+
+    # Raw files left by an earlier run in this folder must not pass for this run's.
     raws = [folder / f"voltage_{load}.raw", folder / f"current_{load}.raw"]
+    for path in raws:
+        path.unlink(missing_ok=True)
+    spice.run(f"loop_{load}", text, folder)
+
     for path in raws:
         if not path.is_file():
             raise SimulationError(f"{path.name} was not written; see loop_{load}.log")

@@ -1,0 +1,137 @@
+import numpy as np
+import pytest
+
+from donbridge import cmfb_bench, spice
+from donbridge.loopgain import margins
+from donbridge.spice import SimulationError
+
+FREQUENCY = np.logspace(0, 10, 201)
+POLE = 1e3
+
+
+def known_loop(gain):
+    """gain / (1 + jf / 1 kHz), with the second pole of the probe vectors at 1.6 THz."""
+    s = 2j * np.pi * FREQUENCY
+    return gain / (1 + s / (2 * np.pi * POLE)) / (1 + s * 1e-19 / 1e-6)
+
+
+def probe_vectors(gain):
+    """Probe vectors of a one-sided break whose loop gain is known_loop(gain)."""
+    s = 2j * np.pi * FREQUENCY
+    y11 = 1e-6
+    y12 = gain * y11 / (1 + s / (2 * np.pi * POLE))
+    y22 = s * 1e-19
+    total = y11 + y12 + y22
+    ota = -(y12 + y22) / total
+    voltage = {"v(vbn)": ota + 1, "v(vbn_ota)": ota}
+    current = {"i(vprobe)": -y22 / total}
+    return voltage, current
+
+
+def write_raw(path, vectors, points=None):
+    """An ngspice ascii raw file of an AC sweep over FREQUENCY."""
+    names = ["frequency"] + list(vectors)
+    columns = [FREQUENCY.astype(complex)] + [np.asarray(values, dtype=complex) for values in vectors.values()]
+    lines = ["Title: cmfb loop gain", "Date: none", "Plotname: AC Analysis", "Flags: complex",
+             f"No. Variables: {len(names)}", f"No. Points: {len(FREQUENCY) if points is None else points}",
+             "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'frequency' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for row in range(len(FREQUENCY)):
+        for index, column in enumerate(columns):
+            prefix = f" {row}" if index == 0 else ""
+            lines.append(f"{prefix}\t{column[row].real:.17e},{column[row].imag:.17e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def fake_run(written, gain=1000.0, points=None):
+    """Stands in for ngspice: writes the named raw files of a loop with the given gain, or none."""
+    def run(name, text, folder, **options):
+        voltage, current = probe_vectors(gain)
+        load = name.removeprefix("loop_")
+        if "voltage" in written:
+            write_raw(folder / f"voltage_{load}.raw", voltage, points)
+        if "current" in written:
+            write_raw(folder / f"current_{load}.raw", current, points)
+        return "", None
+    return run
+
+
+def leave_stale_files(folder, load, gain=100.0):
+    voltage, current = probe_vectors(gain)
+    write_raw(folder / f"voltage_{load}.raw", voltage)
+    write_raw(folder / f"current_{load}.raw", current)
+
+
+def run_load(folder, load):
+    return cmfb_bench.run_load(folder / "header.spice", folder / "cells.spice", folder, 32, load)
+
+
+# KNOWN LOOP
+
+@pytest.mark.parametrize("load", ["driver", "lane"])
+def test_margins_of_a_known_loop(tmp_path, monkeypatch, load):
+    monkeypatch.setattr(spice, "run", fake_run({"voltage", "current"}))
+    crossover, phase_margin, gain_margin = run_load(tmp_path, load)
+    assert crossover == pytest.approx(POLE * np.sqrt(1000.0 ** 2 - 1), rel=2e-3)
+    assert phase_margin == pytest.approx(180 - np.degrees(np.arctan(np.sqrt(1000.0 ** 2 - 1))), abs=0.2)
+    assert np.isinf(gain_margin)
+    saved = np.load(tmp_path / f"loop_{load}.npz")
+    assert np.allclose(saved["loop"], known_loop(1000.0), rtol=1e-9)
+
+
+def test_deck_writes_the_files_that_are_read():
+    for load in cmfb_bench.LOADS:
+        body = cmfb_bench.bench_body(32, load)
+        assert f"write voltage_{load}.raw v(vbn) v(vbn_ota)" in body
+        assert f"write current_{load}.raw i(vprobe)" in body
+
+
+# FILES OF AN EARLIER RUN
+
+def test_this_runs_files_are_read(tmp_path, monkeypatch):
+    leave_stale_files(tmp_path, "driver")
+    monkeypatch.setattr(spice, "run", fake_run({"voltage", "current"}))
+    crossover, _, _ = run_load(tmp_path, "driver")
+    assert crossover == pytest.approx(1e6, rel=2e-3)
+
+
+@pytest.mark.parametrize("written", [set(), {"voltage"}, {"current"}])
+def test_stale_files_are_never_read(tmp_path, monkeypatch, written):
+    leave_stale_files(tmp_path, "lane")
+    monkeypatch.setattr(spice, "run", fake_run(written))
+    with pytest.raises(SimulationError, match="was not written"):
+        run_load(tmp_path, "lane")
+
+
+def test_stale_files_of_the_other_load_are_not_read(tmp_path, monkeypatch):
+    leave_stale_files(tmp_path, "driver")
+    monkeypatch.setattr(spice, "run", fake_run(set()))
+    with pytest.raises(SimulationError):
+        run_load(tmp_path, "lane")
+    assert (tmp_path / "voltage_driver.raw").is_file()
+
+
+# GARBLED FILES
+
+def test_truncated_raw_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run", fake_run({"voltage", "current"}, points=len(FREQUENCY) + 5))
+    with pytest.raises(SimulationError):
+        run_load(tmp_path, "driver")
+
+
+def test_empty_raw_file_fails(tmp_path, monkeypatch):
+    def run(name, text, folder, **options):
+        fake_run({"voltage"})(name, text, folder)
+        (folder / "current_driver.raw").write_text("")
+        return "", None
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises((SimulationError, ValueError)):
+        run_load(tmp_path, "driver")
+
+
+def test_margins_agree_with_the_loop_read(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run", fake_run({"voltage", "current"}, gain=300.0))
+    found = run_load(tmp_path, "driver")
+    expected = margins(FREQUENCY, known_loop(300.0))
+    assert found == pytest.approx(expected, rel=1e-9)
