@@ -19,6 +19,9 @@ at the best of 64 phases. It is a model figure, not a simulation of the transist
 | 10 | 8.52 | 65.9 |
 | 11 | 10.10 | 70.0 |
 
+Run: `python -m donbridge.deemph` at 4680317, model. It prints every code from 0 to 11.
+
 The eye still grows at code 11, the clamp of the tap decoder, so the lane runs code 11. The
-plan's estimate of 55 mV at code 9 agrees with this table. A test (tests/test_deemph.py) fails if
-the lane's code and the choice drift apart.
+plan's estimate of 55 mV at code 9 agrees with this table. tests/test_deemph.py fails if the
+lane's code and the choice drift apart, or if an eye height leaves this table by more than
+0.05 mV.

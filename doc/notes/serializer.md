@@ -25,30 +25,34 @@ The post mux41 is the same cell with its q inputs rotated by one lane (q3d, q0, 
 
 ## Timing
 
-q changes a delay D after the rising k1 that made the c2g edge. Lane 0 samples on k3 and lane 3 on k1, so the setup of lane 0 is 125 ps minus D and the hold of lane 3 is D. Both are at least 40 ps only while D stays between 40 and 85 ps at every corner, and the delay chain in `clkdiv` puts D between 54 and 61 ps at tt. Lanes 1 and 2 sample on k0 and keep about two UI on each side.
+q changes a delay D after the rising k1 that made the c2g edge. Lane 0 samples on k3 and lane 3 on k1, so the setup of lane 0 is about 125 ps minus D and the hold of lane 3 is D. Both are at least 40 ps only while D stays between 40 and 85 ps at every corner. Lanes 1 and 2 sample on k0 and keep about two UI on each side.
 
 The gearbox may launch the data from 0 to 200 ps after the rising clk2g at the lane pins. The serializer bench runs every even word at 0 ps and every odd word at 200 ps, and the figures below come from those runs.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| margin_min_ps | 54.3 | 43.0 | 43.2 |
-| margin_setup_lane0_ps | 64.6 | 43.0 | 77.0 |
-| margin_hold_lane0_ps | 68.1 | 69.7 | 67.0 |
-| margin_setup_lane1_ps | 127.3 | 105.6 | 139.6 |
-| margin_hold_lane1_ps | 118.1 | 137.6 | 106.7 |
-| margin_setup_lane2_ps | 128.0 | 106.6 | 140.2 |
-| margin_hold_lane2_ps | 117.2 | 136.7 | 105.9 |
-| margin_setup_lane3_ps | 191.1 | 170.0 | 203.2 |
-| margin_hold_lane3_ps | 54.3 | 73.7 | 43.2 |
-| margin_setup_wrap_ps | 128.3 | 107.2 | 140.5 |
-| margin_hold_wrap_ps | 118.7 | 138.6 | 107.1 |
-| order_errors | 0 | 0 | 0 |
-| post_errors | 0 | 0 | 0 |
-| complement_errors | 0 | 0 | 0 |
+| margin_min_ps | 47.4 | 18.5 | 55.5 |
+| margin_setup_lane0_ps | 47.4 | 18.5 | 64.2 |
+| margin_hold_lane0_ps | 69.8 | 72.0 | 68.3 |
+| margin_setup_lane1_ps | 109.9 | 81.2 | 126.7 |
+| margin_hold_lane1_ps | 133.8 | 160.3 | 118.2 |
+| margin_setup_lane2_ps | 110.4 | 81.8 | 127.0 |
+| margin_hold_lane2_ps | 133.9 | 160.3 | 118.4 |
+| margin_setup_lane3_ps | 173.2 | 144.7 | 189.8 |
+| margin_hold_lane3_ps | 71.3 | 97.8 | 55.5 |
+| margin_setup_wrap_ps | 110.3 | 81.6 | 127.1 |
+| margin_hold_wrap_ps | 134.2 | 160.9 | 118.4 |
+| order_errors | 0 | 13 | 0 |
+| post_errors | 0 | 7 | 0 |
+| complement_errors | 0 | 2 | 0 |
 | bits_checked | 96 | 96 | 96 |
-| edge_2080_ps | 10.1 | 14.1 | 8.2 |
-| clk_skew_ps | 1.01 | 1.19 | 0.87 |
-| latency_ui | 6.83 | 6.77 | 6.87 |
+| edge_2080_ps | 11.4 | 15.9 | 9.2 |
+| clk_skew_ps | 0.76 | 0.90 | 0.63 |
+| latency_ui | 6.87 | 6.80 | 6.91 |
+
+Run: `signoff sim signoff/tx.toml serializer --corner C -j 1`, schematic, at 4680317 for tt, 91e8f96 for ss and 4368160 for ff. The two later commits change neither the deck nor any figure of this bench.
+
+The ss column misses the handover margin, the bit order, post, complement and the 15 ps edge. Read from the table, D runs from about 71 to 78 ps at tt, 98 to 107 ps at ss and 56 to 61 ps at ff, so ss lies beyond 85 ps. The junction areas of 4680317 brought this on, and serializer-junction-areas.md has the case. Before them, at 5546081, the bench of that commit gave a margin_min_ps of 54.3, 43.0 and 43.2 ps at tt, ss and ff, with no bit errors and edges of at most 14.1 ps.
 
 The latency runs from the rising clk2g at the pin to the start of d0 on main. In clock terms, d0 of a word launched on the clk2g edge that follows a rising k1 is sent in the UI that opens with the rising k0 seven UI after that k1 edge, plus the clock-to-output delay of mux41.
 
@@ -72,10 +76,10 @@ The four cells and the wrap-around flop hold 261 transistors: clkbuf 24, clkdiv 
 | clk_skew_ps | spread of the eight clkbuf outputs about their ideal phases |
 | window_early_ps, window_late_ps | launch window that the run used |
 
-A run takes about 160 CPU seconds at each corner, both transients included. The transient uses a maximum step of 2 ps, and at ss the figures moved by at most 0.25 ps against a 1 ps step.
+The transient uses a maximum step of 2 ps, which serializer-bench-convergence.md compares with a 1 ps step.
 
 ## Limits of this work
 
-- Mismatch was not run. With 3 ps left above 40 ps at ss and ff, the handover margins have no room for a threshold offset in the clkdiv delay chain or the mux84 stage.
-- The crossed corners were not run.
-- The launch window is stated with guard bands, and the bench does not run at the limits behind it. Those limits come from scratch decks and are listed in serializer-launch-window.md.
+- Mismatch was not run. The handover margins leave no room for a threshold offset in the clkdiv delay chain or the mux84 stage, and at ss they are below 40 ps without one.
+- The crossed corners were run at ad0fd4d, before the junction areas (crossed_corners.md), and not since.
+- The launch window is stated with guard bands, and the bench does not run at the limits behind it. Those limits came from scratch decks that are not in the repository (serializer-launch-window.md).
