@@ -4,7 +4,7 @@ The CMFB compares ctap with vcmref in a symmetrical OTA and drives vbn, the gate
 
 ## Loop
 
-The plant is the bridge: vbn moves the NMOS current, which flows into the common-mode node (the output resistance of all sources, ctap's 20 pF behind the two term halves, the pads and, in the lane, both open lines). The plant gain gm_N x R_cm is about 12, inferred from the measured crossover. The OTA output carries Cc = 40 pF to vss and sets the dominant pole, so the crossover is about gm_ota x 12 / (2 pi Cc), below the plant's pole with either load. The measured crossovers with the two loads differ by less than 3%.
+The plant is the bridge: vbn moves the NMOS current, which flows into the common-mode node (the output resistance of all sources, ctap's 20 pF behind the two term halves, the pads and, in the lane, both open lines). The plant gain gm_N x R_cm is about 12, inferred from the measured crossover. The OTA output carries Cc = 40 pF to vss and sets the dominant pole, so the crossover is about gm_ota x 12 / (2 pi Cc), below the plant's pole with either load. The measured crossovers with the two loads differ by less than 4%.
 
 A Miller capacitor from vbn to ctap would need only about 2 pF, but by estimate it closes a local loop through the plant whose unity gain lies near gm_N / C_cm, about 100 MHz, among the line resonances of the lane. It was not built.
 
@@ -25,21 +25,22 @@ donbridge/cmfb_bench.py runs the driver in data state 1 at the corner's calibrat
 
 ## What failed
 
-- The first OTA ran 0.125 uA a side with 64-fin stacked diode loads. At ss and 100 C the diodes had 39 mV across them, below the 4 kT/q that weak inversion needs, and the scratch operating point showed 13 mV between ctap and vcmref. The loads are now 16 fins at 0.5 uA with degeneration, and the pad common mode sits within 2.2 mV of vcmref at every corner and supply of the driver bench.
-- With Cc = 20 pF the loop crossed at 1.1 MHz at ff (scratch run). Cc is now 40 pF.
-- With the lane load at tt the operating point did not converge: dynamic gmin, true gmin and source stepping all failed and the run spent more than 15 minutes in the transient operating point. A 1 Tohm shunt on every node (rshunt) lets it converge in about 1200 iterations. Both benches set it.
+- The first OTA ran 0.125 uA a side with 64-fin stacked diode loads. At ss and 100 C a scratch operating point showed less than 4 kT/q across the diodes, too little for weak inversion, and an offset of several millivolts between ctap and vcmref. The loads are now 16 fins at 0.5 uA with degeneration.
+- With Cc = 20 pF a scratch run crossed over above 1 MHz at ff. Cc is now 40 pF.
+- With the lane load at tt the operating point did not converge: dynamic gmin, true gmin and source stepping all failed and the run stayed for many minutes in the transient operating point. A 1 Tohm shunt on every node (rshunt) lets it converge. Both benches set it.
+- None of these scratch runs is in the repository, so their figures are not given.
 
 ## Results
 
-Schematic, from `signoff sim signoff/tx.toml cmfb --corner C`.
-
 | Corner | Load | Crossover (MHz) | Phase margin (deg) | Gain margin (dB) |
 |---|---|---|---|---|
-| tt | driver | 0.41 | 87.9 | 60.5 |
-| tt | lane | 0.40 | 84.1 | 55.7 |
-| ss | driver | 0.14 | 89.6 | 68.6 |
-| ss | lane | 0.13 | 88.8 | 64.8 |
-| ff | driver | 0.58 | 87.2 | 59.4 |
-| ff | lane | 0.57 | 82.1 | 54.6 |
+| tt | driver | 0.41 | 87.7 | 49.8 |
+| tt | lane | 0.40 | 83.9 | 46.9 |
+| ss | driver | 0.14 | 89.5 | 59.4 |
+| ss | lane | 0.13 | 88.8 | 56.3 |
+| ff | driver | 0.58 | 86.9 | 48.8 |
+| ff | lane | 0.57 | 81.8 | 45.5 |
 
-The targets are a crossover of at most 1 MHz, 60 degrees of phase margin and 10 dB of gain margin with both loads.
+Run: `signoff sim signoff/tx.toml cmfb --corner C -j 1` at 4368160, schematic, with the junction areas of 4680317.
+
+The targets are a crossover of at most 1 MHz, 60 degrees of phase margin and 10 dB of gain margin with both loads. Before the junction areas, run B of doc/datasheet.md (`signoff run signoff/tx.toml` on a clean clone of 20d981f) gave the same crossovers, phase margins within 0.3 degrees and gain margins 8.5 to 10.7 dB higher (60.5, 68.6 and 59.4 dB with the driver load at tt, ss and ff).

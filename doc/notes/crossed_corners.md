@@ -13,13 +13,15 @@ The locked corners move process, supply, temperature and passives together. We a
 
 The first pass stopped the serializer bench at ff_high_rc after 7.48 ns with "timestep too small" on the gate node of the kit buffer that drives ck0 on the bench. Every other crossing passed. The same deck ran to the end with `method=gear`, and also with reltol=1e-4, but not without KLU, so the cause is trapezoidal ringing on that node and not the serializer itself. The bench now integrates with gear. Its margins moved by about 0.5 ps at the crossings that had passed before (49.8 ps against 50.2 ps at ss_cold).
 
+Run: `make crossed` on the sources of ad0fd4d without its gear option (the serializer bench of 783d53b) for the first pass, and run C below for the second, schematic.
+
 The case is held in CI by two project rows, `serializer_margin_ff_slow_passives` and `serializer_order_ff_slow_passives`, which run the serializer bench at ff with rspread = 1.2 and cspread = 1.1.
 
-The lane takes its clk2g phase from the serializer's launch run, so the change moved the lane's stop time by a fraction of a picosecond. At ss it then rounded down to 1.53735e-08 s in the deck (six digits), the run ended more than the allowed part in a million before the stop time that the bench checks, and the sign-off run lost the ss lane. The lane now rounds its stop time up to a whole picosecond, as the serializer bench already did, and `tests/test_lane_stop.py` holds that case. That sign-off run still ended in SIGNOFF OPEN, because the lane's rows stand in `signoff/pending` for ff, and a pending row covers every corner of its row. The project rows `*_met_corners` now hold the lane's PRBS, eye and ripple figures at tt and ss alone, so a lost tt or ss lane fails CI.
+The lane takes its clk2g phase from the serializer's launch run, so the change moved the lane's stop time by a fraction of a picosecond. At ss it then rounded down in the deck, which carries six digits, the run ended more than the allowed part in a million before the stop time that the bench checks, and the sign-off run lost the ss lane. The lane now rounds its stop time up to a whole picosecond, as the serializer bench already did, and `tests/test_lane_stop.py` holds that case. That sign-off run still ended in SIGNOFF OPEN, because the lane's rows stand in `signoff/pending` for ff, and a pending row covers every corner of its row. The project rows `*_met_corners` now hold the lane's PRBS, eye and ripple figures at tt and ss alone, so a lost tt or ss lane fails CI.
 
 ## Results
 
-Schematic, run C: `make -j 8 crossed` on the sources of commit ad0fd4d. Every row of the three benches was met at every crossing.
+Schematic, run C: `make -j 8 crossed` on the sources of commit ad0fd4d. Every row of the three benches was met at every crossing. Run C predates the junction areas of 4680317, with which the serializer already misses its rows at the locked ss corner (serializer-junction-areas.md), so these tables no longer hold for the current netlists.
 
 | Serializer | ss_cold | ff_hot_low | ss_low_rc | ff_high_rc | Limit |
 |---|---|---|---|---|---|
@@ -43,7 +45,7 @@ Schematic, run C: `make -j 8 crossed` on the sources of commit ad0fd4d. Every ro
 | bridge current at 0.665 V (mA) | 3.96 | 4.14 | 3.99 | 4.03 | |
 | trim code at 0.665 V | 50 | 17 | 18 | 47 | 0 to 63 |
 
-The top source margin is smallest at ss with fast passives (5.4 mV), close to the 4 mV of the locked ss corner, because the headroom is set by the hot slow devices and the calibrated termination takes the resistor spread out. Cold slow devices have more room (66 mV). The lowest common mode is 337.9 mV at ss_cold and 0.665 V, 13 mV inside the limit. The trim codes stay 13 codes or more inside the ends of the range.
+The top source margin is smallest at ss with fast passives (5.4 mV), close to the 4 mV of the locked ss corner in run B of doc/datasheet.md, because the headroom is set by the hot slow devices and the calibrated termination takes the resistor spread out. Cold slow devices have more room (66 mV). The lowest common mode is 337.9 mV at ss_cold and 0.665 V, 13 mV inside the limit. The trim codes stay 13 codes or more inside the ends of the range.
 
 ## Not run
 
