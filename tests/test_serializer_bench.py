@@ -197,6 +197,16 @@ def test_margins_leave_out_edges_before_the_window():
     assert found["lane0"][0] == pytest.approx(125 * PS - 58 * PS, abs=0.05 * PS)
 
 
+def test_least_margin_from_a_setup():
+    # q0 late enough that lane 0's setup (125 - 90 - 4 ps) falls below lane 3's hold
+    data, sent = serializer_run()
+    data.update(lanes(data["time"], {**LANE_DELAYS, "q0": 90 * PS}))
+    figures = run_measure(data, sent)
+    assert figures["margin_setup_lane0_ps"] == pytest.approx(31.0, abs=0.05)
+    assert figures["margin_hold_lane3_ps"] == pytest.approx(52.0, abs=0.05)
+    assert figures["margin_min_ps"] == pytest.approx(31.0, abs=0.05)
+
+
 @pytest.mark.parametrize("name", ["xser.q0", "xser.q3d", "xser.q3", "xser.k3", "xser.kb2", "time"])
 def test_margins_without_a_vector_fail(name):
     data = margin_data(LANE_DELAYS, WRAP_DELAY)
