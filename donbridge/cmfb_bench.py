@@ -3,9 +3,11 @@ import sys
 import numpy as np
 
 from donbridge import spice
-from donbridge.driver_bench import LEVELS, OPTIONS, calibrated_trim, driver_lines, supply_lines
-from donbridge.loopgain import LoopGainError, double_injection, margins
+from donbridge.loopgain import double_injection, margins
+from donbridge.measure import MeasureError
 from donbridge.spice import ROOT, SimulationError
+from donbridge.stimulus import (DRIVER_LEVELS as LEVELS, DRIVER_OPTIONS as OPTIONS, calibrated_trim, driver_lines,
+                                supply_lines)
 
 LANE_PARTS = [ROOT / "bench/channel.spice", ROOT / "bench/farend.spice"]
 START_HZ = 1.0
@@ -67,8 +69,13 @@ def run_load(header, netlist, folder, trim, load):
         if not path.is_file():
             raise SimulationError(f"{path.relative_to(ROOT)} is missing")
     text = spice.deck(f"cmfb loop gain, {load} load", bench_body(trim, load), header, netlist, includes)
-    spice.run(f"loop_{load}", text, folder)
+
+    # Raw files left by an earlier run in this folder must not pass for this run's.
     raws = [folder / f"voltage_{load}.raw", folder / f"current_{load}.raw"]
+    for path in raws:
+        path.unlink(missing_ok=True)
+    spice.run(f"loop_{load}", text, folder)
+
     for path in raws:
         if not path.is_file():
             raise SimulationError(f"{path.name} was not written; see loop_{load}.log")
@@ -98,6 +105,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (SimulationError, LoopGainError) as error:
+    except (SimulationError, MeasureError) as error:
         print(f"cmfb: {error}", file=sys.stderr)
         sys.exit(1)
