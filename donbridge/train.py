@@ -9,15 +9,10 @@ from pathlib import Path
 
 import numpy as np
 
-from donbridge import measure, model, spice
+from donbridge import measure, model, spice, stimulus
 from donbridge.prbs import prbs7
 from donbridge.spice import ROOT, SimulationError
-
-UI = model.UI
-CELLS = model.CELLS
-EDGE = 10e-12
-IREF = 25e-6
-BIAS_CODE = 8
+from donbridge.stimulus import CELLS, EDGE, TAP_CELLS, UI
 
 # CALIBRATION
 # The drawn zq_replica is the 10 kohm vcmref replica. The 1 kohm calibration replica is the
@@ -34,19 +29,20 @@ ICAL_MISMATCH = 0.0
 COMPARATOR_OFFSET = 0.0
 DECISION_DELAY_PS = 400.0
 REPLICA_SETTLE_PS = 2000.0
-VCM = 0.350
-TERM_SWING = 0.1
+VCM = stimulus.VCM_TARGET
+TERM_SWING = stimulus.CAL_SWING
 
 # STATIC RUN
 FAR_LOAD = 100.0
 AC_POINTS = "dec 20 1meg 20g"
 FIT_LIMIT = 0.15
-SUPPLY_STEP = 0.0175
+SUPPLY_FREQUENCY = 1e3
 
 # STEP RUN
 STEP_FALL = 150e-12
-STEP_RISE = 400e-12
-STEP_STOP = 650e-12
+STEP_BITS = 4
+STEP_RISE = STEP_FALL + STEP_BITS * UI
+STEP_STOP = STEP_RISE + 250e-12
 LEVEL_WINDOW = 50e-12
 EDGE_WINDOW = (-40e-12, 80e-12)
 
@@ -58,10 +54,10 @@ PRBS_TAPS = (0, 11)
 
 # The driver's transients take half the CPU time under KLU, but its operating point can fail
 # under KLU at some corners, so a transient that fails under KLU is run again with SPARSE.
-OPTIONS = ".option method=gear abstol=1e-11 rshunt=1e12"
-KLU_OPTIONS = ".option klu method=gear abstol=1e-11 rshunt=1e12"
+OPTIONS = stimulus.DRIVER_OPTIONS
+KLU_OPTIONS = OPTIONS.replace(".option", ".option klu", 1)
+LEVELS = stimulus.DRIVER_LEVELS
 solver_retries = []
-LEVELS = [ROOT / "spice/driver.spice", ROOT / "bench/package.spice"]
 
 
 class TrainError(RuntimeError):
@@ -176,17 +172,19 @@ def output_network(frequency, z_measured, load=FAR_LOAD):
                 rl_8g=float(return_loss[high].min()))
 
 
-def supply_sensitivity(supply, diff):
-    """Relative change of the static differential output per volt of die supply (slope over the sweep)."""
-    supply, diff = np.asarray(supply, dtype=float), np.asarray(diff, dtype=float)
-    if supply.ndim != 1 or supply.shape != diff.shape or len(supply) < 2:
-        raise TrainError("the supply sweep needs matching arrays of two points or more")
-    if not (np.all(np.isfinite(supply)) and np.all(np.isfinite(diff))) or np.ptp(supply) <= 0:
-        raise TrainError("the supply sweep holds a value that is not finite, or the supply does not move")
-    middle = np.mean(diff)
-    if middle <= 0:
-        raise TrainError(f"the static output is {middle * 1e3:.1f} mV; data 1 must drive txp above txn")
-    return float(np.polyfit(supply, diff, 1)[0] / middle)
+def supply_sensitivity(response, static):
+    """Relative change of the static differential output per volt of die supply.
+
+    response is the differential output for 1 V of AC on the quiet supply at low frequency.
+    """
+    response, static = complex(response), float(static)
+    if not (math.isfinite(abs(response)) and math.isfinite(static)):
+        raise TrainError("the supply response or the static output is not finite")
+    if static <= 0:
+        raise TrainError(f"the static output is {static * 1e3:.1f} mV; data 1 must drive txp above txn")
+    if abs(response.imag) > 0.1 * abs(response) + 1e-9:
+        raise TrainError(f"the supply response {response:.3g} is not quasi-static")
+    return response.real / static
 
 
 def step_levels(time, diff, ends, window=LEVEL_WINDOW):
@@ -263,46 +261,40 @@ def worst_variation(first, second):
 
 # DECK PIECES
 
-def bits_of(value, width):
-    return [(value >> bit) & 1 for bit in range(width)]
-
-
-def thermometer(tap_code):
-    return [1 if cell < tap_code else 0 for cell in range(11)]
-
-
-def supply_lines():
-    return ["* SUPPLIES", "vquiet quiet 0 {vdd}", "xpackage quiet die 0 package", "xdecap die 0 decap",
-            "vmeas_vdd die vdd_pin 0", "vmeas_vddb die vddb_pin 0", "vbench bench 0 {vdd}"]
-
-
 def driver_lines(trim, tap_code):
-    static = {f"tap{i}": level for i, level in enumerate(thermometer(tap_code))}
-    static.update({f"t{i}": level for i, level in enumerate(bits_of(trim, 6))})
-    static.update({f"b{i}": level for i, level in enumerate(bits_of(BIAS_CODE, 4))})
-    lines = ["* STATIC CODES"]
-    lines += [f"v_{name} {name} 0 {'{vdd}' if level else 0}" for name, level in static.items()]
-    lines += [f"iref bench iref {IREF:g}", "rext rext 0 1k", "* DRIVER AND PADS",
-              "xdrv main mainb post postb " + " ".join(static) + " 0 0 iref rext txp txn vdd_pin vddb_pin 0 driver",
-              "xpadp txp 0 pad", "xpadn txn 0 pad"]
-    return lines
+    """The shared driver instance, with its tap pins on static sources for the tap code."""
+    lines = stimulus.driver_lines(trim)
+    low = " ".join(["0"] * TAP_CELLS)
+    named = " ".join(f"tap{cell}" for cell in range(TAP_CELLS))
+    instances = [index for index, line in enumerate(lines) if line.startswith("xdrv ")]
+    if len(instances) != 1 or f"postb {low} " not in lines[instances[0]]:
+        raise SimulationError("the shared driver lines no longer tie the tap pins low in one instance")
+    index = instances[0]
+    lines[index] = lines[index].replace(f"postb {low} ", f"postb {named} ", 1)
+    taps = [f"v_tap{cell} tap{cell} 0 {'{vdd}' if level else 0}"
+            for cell, level in enumerate(stimulus.thermometer(tap_code))]
+    return lines[:index] + taps + lines[index:]
 
 
-def pattern_lines(bits, start):
-    """main, mainb, post and postb from PWL sources through kit buffers; post is main one UI later."""
+def pattern_lines(bits, start, rest):
+    """main, mainb, post and postb from PWL sources through kit buffers.
+
+    Bit k drives main from start + k UI, and post one UI later. Every line starts at rest,
+    the data bit before the first.
+    """
     lines = ["* DATA"]
+    stream = [rest] + [int(bit) for bit in bits]
     for name, delay, invert in (("main", 0, 0), ("mainb", 0, 1), ("post", UI, 0), ("postb", UI, 1)):
-        levels = [int(bit) ^ invert for bit in bits]
-        first = 1 ^ invert if name.startswith("main") else levels[0]
-        points = [(0.0, first)]
-        level = first
-        for k, value in enumerate(levels):
+        level = rest ^ invert
+        points = [(0.0, level)]
+        for k, bit in enumerate(stream[1:]):
+            value = bit ^ invert
             if value != level:
                 edge = start + delay + k * UI
                 points += [(edge - EDGE / 2, level), (edge + EDGE / 2, value)]
                 level = value
-        pairs = " ".join(f"{t * 1e12:.3f}p {'{vdd}' if v else 0}" for t, v in points)
-        lines.append(f"v_{name}_src {name}_src 0 pwl({pairs})")
+        levels = [(time, "{vdd}" if value else "0") for time, value in points]
+        lines.append(f"v_{name}_src {name}_src 0 {stimulus.pwl(levels)}")
         lines.append(f"x_{name}_buf 0 bench {name}_src {name} BUFx4_ASAP7_75t_L")
     return lines
 
@@ -331,7 +323,7 @@ def replica_run(header, netlist, folder, vdd):
               f"vhigh txp 0 {VCM + TERM_SWING:.4f}", f"vlow txn 0 {VCM - TERM_SWING:.4f}", f"vctap ctap 0 {VCM:.4f}",
               "xterm t0 t1 t2 t3 t4 t5 txp txn ctap vdd 0 term", ".control"]
     for code in range(64):
-        lines += [f"alter v_t{bit} dc = {vdd * level:.4f}" for bit, level in enumerate(bits_of(code, 6))]
+        lines += [f"alter v_t{bit} dc = {vdd * level:.4f}" for bit, level in enumerate(stimulus.bits(code, 6))]
         lines += ["op", f"echo replica {code} $&v(rep)", f"echo term {code} $&i(vhigh)"]
     lines.append(".endc")
     output, _ = spice.run("replica", spice.deck("replica sweep", "\n".join(lines), header, netlist), folder)
@@ -339,51 +331,52 @@ def replica_run(header, netlist, folder, vdd):
     return replica, term_ratio_spread_pct(output, replica)
 
 
-def static_run(header, netlist, folder, vdd, trim):
-    lines = supply_lines() + driver_lines(trim, 0) + pattern_lines([1], 0.0)
+def static_run(header, netlist, folder, trim):
+    lines = stimulus.supply_lines() + driver_lines(trim, 0) + pattern_lines([], 0.0, rest=1)
     lines += [f"rfar txp txn {FAR_LOAD:g}", "iac txn txp dc 0 ac 1", OPTIONS, ".control",
               "op", "echo static $&v(txp) $&v(txn)",
-              f"ac {AC_POINTS}", "write static_ac.raw v(txp) v(txn)",
-              f"dc vquiet {vdd - SUPPLY_STEP:.4f} {vdd + SUPPLY_STEP:.4f} {SUPPLY_STEP:.4f}",
-              "write static_dc.raw v(txp) v(txn) v(quiet)", ".endc"]
+              f"ac {AC_POINTS}", "write static.raw v(txp) v(txn)",
+              "alter @iac[acmag] = 0", "alter @vquiet[acmag] = 1",
+              f"ac lin 1 {SUPPLY_FREQUENCY:g} {SUPPLY_FREQUENCY:g}", "let supply_re = real(v(txp) - v(txn))",
+              "let supply_im = imag(v(txp) - v(txn))", "echo supply $&supply_re $&supply_im", ".endc"]
     text = spice.deck(f"driver static, trim {trim}", "\n".join(lines), header, netlist, LEVELS)
-    spice.run("static", text, folder)
-    ac = spice.read_raw(Path(folder) / "static_ac.raw")
-    dc = spice.read_raw(Path(folder) / "static_dc.raw")
+    output, ac = spice.run("static", text, folder, raw="static.raw")
+    static = echoed(output, "static", 2)
+    supply = echoed(output, "supply", 2)
     network = output_network(ac["frequency"], ac["v(txp)"] - ac["v(txn)"])
-    sweep = dc.get("v(quiet)", dc.get("v-sweep"))
-    if sweep is None:
-        raise TrainError("the supply sweep wrote no supply vector")
-    network["sensitivity"] = supply_sensitivity(np.real(sweep), np.real(dc["v(txp)"] - dc["v(txn)"]))
+    response = complex(supply[0], supply[1])
+    network["sensitivity"] = supply_sensitivity(response, static[0] - static[1])
     return network
 
 
-def step_run(header, netlist, folder, vdd, trim):
-    lines = supply_lines() + driver_lines(trim, 0) + edge_lines(vdd)
+def echoed(output, label, count):
+    """Numbers of the one echo line that starts with label."""
+    found = [line.split()[1:] for line in output.splitlines() if line.split()[:1] == [label]]
+    if len(found) != 1:
+        raise TrainError(f"the run echoed {len(found)} '{label}' lines, not one")
+    fields = found[0]
+    try:
+        values = [float(field) for field in fields]
+    except ValueError:
+        raise TrainError(f"unreadable '{label}' line: {' '.join(found[0])!r}") from None
+    if len(values) != count or not all(math.isfinite(value) for value in values):
+        raise TrainError(f"the '{label}' line holds {values}, not {count} finite numbers")
+    return values
+
+
+def step_run(header, netlist, folder, trim):
+    bits = [0] * STEP_BITS + [1] * 8
+    lines = stimulus.supply_lines() + driver_lines(trim, 0) + pattern_lines(bits, STEP_FALL, rest=1)
     lines += [f"rfar txp txn {FAR_LOAD:g}", OPTIONS, ".control", "save v(txp) v(txn)",
               f"tran 1p {STEP_STOP * 1e12:.0f}p 0 2p", "write step.raw v(txp) v(txn)", ".endc"]
     data = transient("step", f"driver step, trim {trim}", lines, header, netlist, folder, STEP_STOP)
     return data["time"], data["v(txp)"] - data["v(txn)"]
 
 
-def edge_lines(vdd):
-    """main high, low from STEP_FALL, high again from STEP_RISE; post follows one UI later."""
-    lines = ["* DATA"]
-    for name, delay, start in (("main", 0, 1), ("mainb", 0, 0), ("post", UI, 1), ("postb", UI, 0)):
-        points, level = [(0.0, start)], start
-        for edge in (STEP_FALL + delay, STEP_RISE + delay):
-            points += [(edge - EDGE / 2, level), (edge + EDGE / 2, 1 - level)]
-            level = 1 - level
-        pairs = " ".join(f"{t * 1e12:.3f}p {'{vdd}' if v else 0}" for t, v in points)
-        lines.append(f"v_{name}_src {name}_src 0 pwl({pairs})")
-        lines.append(f"x_{name}_buf 0 bench {name}_src {name} BUFx4_ASAP7_75t_L")
-    return lines
-
-
 def prbs_run(header, netlist, folder, trim, tap_code):
     bits = prbs7(PRBS_BITS)
     stop = PRBS_START + PRBS_BITS * UI
-    lines = supply_lines() + driver_lines(trim, tap_code) + pattern_lines(bits, PRBS_START)
+    lines = stimulus.supply_lines() + driver_lines(trim, tap_code) + pattern_lines(bits, PRBS_START, rest=0)
     lines += [f"rfar txp txn {FAR_LOAD:g}", OPTIONS, ".control", "save v(die) i(vmeas_vddb)",
               f"tran 1p {stop * 1e12:.0f}p 0 2p", f"write prbs{tap_code}.raw v(die) i(vmeas_vddb)", ".endc"]
     data = transient(f"prbs{tap_code}", f"driver PRBS7, tap code {tap_code}", lines, header, netlist, folder, stop)
@@ -440,50 +433,57 @@ def plant(corner, command, replica, parameters, bits, decision_delay_ps=DECISION
     }
 
 
-def blocks(header, netlist, folder, corner, vdd):
-    """Every block run of the train bench, and the model built on them."""
-    figures = {}
-    replica, figures["term_ratio_spread_pct"] = replica_run(header, netlist, folder, vdd)
-    trim = calibration_code(replica)
-    network = static_run(header, netlist, folder, vdd, trim)
-    time, diff = step_run(header, netlist, folder, vdd, trim)
-
+def driver_model(header, netlist, folder, trim):
+    """Output network, unit-cell current and current edges of the driver on one trim code."""
+    network = static_run(header, netlist, folder, trim)
+    time, diff = step_run(header, netlist, folder, trim)
     one, zero, again = step_levels(time, diff, (STEP_FALL, STEP_RISE, STEP_STOP))
-    swing = (one + again) / 2 - zero
-    current = cell_current(swing, network["resistance"])
+    current = cell_current((one + again) / 2 - zero, network["resistance"])
     tau = network["capacitance"] / (1 / network["resistance_hf"] + 1 / FAR_LOAD)
     fall_part = (time > STEP_FALL - LEVEL_WINDOW) & (time < STEP_RISE - LEVEL_WINDOW)
     rise_part = time > STEP_RISE - LEVEL_WINDOW
     fall, _ = fit_edge(time[fall_part], -diff[fall_part], -one, -zero, tau)
     rise, _ = fit_edge(time[rise_part], diff[rise_part], zero, again, tau)
+    return dict(network, current=current, rise=rise, fall=fall)
 
-    ripples, variations = {}, {}
-    for tap in PRBS_TAPS:
-        ripples[tap], variations[tap] = prbs_run(header, netlist, folder, trim, tap)
 
-    parameters = model.Parameters(corner=corner, cell_current=current, edge=(fall + rise) / 2,
-                                  output_resistance=network["resistance"],
-                                  output_resistance_hf=network["resistance_hf"],
-                                  output_time_constant=network["time_constant"],
-                                  output_capacitance=network["capacitance"],
-                                  ripple=max(ripples.values()), supply_sensitivity=network["sensitivity"])
-    figures.update({
-        "cell_current_ua": current * 1e6,
-        "edge_rise_ps": rise * 1e12,
-        "edge_fall_ps": fall * 1e12,
-        "rout_ohm": network["resistance"],
-        "rout_hf_ohm": network["resistance_hf"],
-        "rout_pole_mhz": 1e-6 / (2 * np.pi * network["time_constant"]),
-        "cout_ff": network["capacitance"] * 1e15,
-        "cout_fit_error_pct": network["fit_error_pct"],
-        "supply_sensitivity_pct_per_mv": network["sensitivity"] * 0.1,
-        "ripple_mvpp": parameters.ripple * 1e3,
-        "bridge_var_tap0_pct": variations[0],
-        "bridge_var_tap11_pct": variations[11],
-        "bridge_var_pct": worst_variation(variations[0], variations[11]),
-        "predicted_trim_code": trim,
-    })
-    return replica, parameters, figures, network
+def parameters_of(corner, driver, ripple, sensitivity):
+    return model.Parameters(corner=corner, cell_current=driver["current"], edge=(driver["fall"] + driver["rise"]) / 2,
+                            output_resistance=driver["resistance"], output_resistance_hf=driver["resistance_hf"],
+                            output_time_constant=driver["time_constant"], output_capacitance=driver["capacitance"],
+                            ripple=ripple, supply_sensitivity=sensitivity)
+
+
+def driver_figures(driver):
+    return {
+        "cell_current_ua": driver["current"] * 1e6,
+        "edge_rise_ps": driver["rise"] * 1e12,
+        "edge_fall_ps": driver["fall"] * 1e12,
+        "rout_ohm": driver["resistance"],
+        "rout_hf_ohm": driver["resistance_hf"],
+        "rout_pole_mhz": 1e-6 / (2 * np.pi * driver["time_constant"]),
+        "cout_ff": driver["capacitance"] * 1e15,
+        "cout_fit_error_pct": driver["fit_error_pct"],
+        "supply_sensitivity_pct_per_mv": driver["sensitivity"] * 0.1,
+        "zdiff_ohm": driver["zdiff"],
+        "rl_4g_db": driver["rl_4g"],
+        "rl_8g_db": driver["rl_8g"],
+    }
+
+
+def trained_codes(plant_path, folder):
+    from donbridge import rtl
+    try:
+        trained = rtl.train(plant_path, folder)
+    except (rtl.RtlError, ValueError) as error:
+        raise TrainError(f"the RTL training failed: {error}") from None
+    for key in ("trim_code", "tap_code", "cal_timeout", "seq_timeout"):
+        if key not in trained:
+            raise TrainError(f"the RTL training returned no {key}")
+    if trained["cal_timeout"] or trained["seq_timeout"]:
+        raise TrainError(f"the RTL training timed out (cal_timeout {trained['cal_timeout']}, "
+                         f"seq_timeout {trained['seq_timeout']})")
+    return int(trained["trim_code"]), int(trained["tap_code"])
 
 
 def main(argv=None):
@@ -498,51 +498,66 @@ def main(argv=None):
         if not path.is_file():
             raise SimulationError(f"{path} is missing")
 
-    # BLOCKS AND MODEL
-    replica, parameters, figures, network = blocks(header, netlist, folder, corner, vdd)
-    parameters.save(Path(folder) / "model.json")
+    # BLOCK RUNS
+    figures = {}
+    replica, figures["term_ratio_spread_pct"] = replica_run(header, netlist, folder, vdd)
+    predicted = calibration_code(replica)
+    driver = driver_model(header, netlist, folder, predicted)
+    ripples, variations = {}, {}
+    for tap in PRBS_TAPS:
+        ripples[tap], variations[tap] = prbs_run(header, netlist, folder, predicted, tap)
+    ripple = max(ripples.values())
+    figures.update({"ripple_mvpp": ripple * 1e3,
+                    "bridge_var_tap0_pct": variations[0],
+                    "bridge_var_tap11_pct": variations[11],
+                    "bridge_var_pct": worst_variation(variations[0], variations[11]),
+                    "comparator_offset_mv": COMPARATOR_OFFSET * 1e3,
+                    "predicted_trim_code": predicted})
+
+    # MODEL AND PLANT
+    parameters = parameters_of(corner, driver, ripple, driver["sensitivity"])
     bits = lane_bits()
     bench = "lane" if options.lane else "train"
     command = (f"signoff sim signoff/tx.toml {bench} --corner {corner} "
                f"(python -m donbridge.train{' --lane' if options.lane else ''})")
-    values = plant(corner, command, replica, parameters, bits)
     plant_path = Path(folder) / "plant.json"
-    plant_path.write_text(json.dumps(values, indent=1) + "\n")
+    plant_path.write_text(json.dumps(plant(corner, command, replica, parameters, bits), indent=1) + "\n")
 
     # TRAINING ON THE MODEL
-    from donbridge import rtl
-    try:
-        trained = rtl.train(plant_path, Path(folder) / "rtl")
-    except (rtl.RtlError, ValueError) as error:
-        raise TrainError(f"the RTL training failed: {error}") from None
-    for key in ("trim_code", "tap_code", "cal_timeout", "seq_timeout"):
-        if key not in trained:
-            raise TrainError(f"the RTL training returned no {key}")
-    if trained["cal_timeout"] or trained["seq_timeout"]:
-        raise TrainError(f"the RTL training timed out (cal_timeout {trained['cal_timeout']}, "
-                         f"seq_timeout {trained['seq_timeout']})")
-    trim, tap = int(trained["trim_code"]), int(trained["tap_code"])
-    if trim != figures["predicted_trim_code"]:
-        network = static_run(header, netlist, folder, vdd, trim)
-        parameters = replace(parameters, output_resistance=network["resistance"],
-                             output_resistance_hf=network["resistance_hf"],
-                             output_time_constant=network["time_constant"],
-                             output_capacitance=network["capacitance"])
+    trim, tap = trained_codes(plant_path, Path(folder) / "rtl")
+    if trim != predicted:
+        driver = driver_model(header, netlist, folder, trim)
+        parameters = parameters_of(corner, driver, ripple, driver["sensitivity"])
+    parameters.save(Path(folder) / "model.json")
     eye = model.model_eye(parameters, bits, tap)
     estimate = model.eye_at_ber(parameters, bits, tap)
-
+    figures.update(driver_figures(driver))
     figures.update({
         "trim_code": trim,
         "tap_code": tap,
         "model_eye_mv": eye["height"] * 1e3,
         "model_eye_width_ui": eye["width_ui"],
         "eye_1e12_mv": estimate["height"] * 1e3,
-        "zdiff_ohm": network["zdiff"],
-        "rl_4g_db": network["rl_4g"],
-        "rl_8g_db": network["rl_8g"],
         "klu_retries": len(solver_retries),
-        "cpu_s": spice.usage["cpu_s"],
+        "train_cpu_s": spice.usage["cpu_s"],
     })
+
+    # LANE AT THE TRAINED CODES
+    if options.lane:
+        from donbridge import lane
+        lane_figures = lane.run(header, netlist, folder, vdd, trim, tap)
+        waves = np.load(Path(folder) / "lane_waves.npz")
+        if not np.array_equal(waves["bits"], bits):
+            raise TrainError("the lane sent other bits than the model was given")
+        window = (lane.SETTLE_BITS, lane.SETTLE_BITS + int(lane_figures["bits_checked"]) - 1)
+        model_side = model.model_eye(parameters, bits, tap, window)
+        lane_figures["model_eye_lane_bits_mv"] = model_side["height"] * 1e3
+        lane_figures["model_error_pct"] = model.model_error_pct(model_side["height"],
+                                                                lane_figures["eye_height_mv"] / 1e3)
+        # the lane's own figures (ripple, codes) win over the block runs' figures of the same name
+        figures = {name: value for name, value in figures.items() if name not in lane_figures}
+        figures.update(lane_figures)
+
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -133,22 +133,31 @@ def test_output_network_garbled_fails():
 # SUPPLY SENSITIVITY
 
 def test_supply_sensitivity_known_answer():
-    supply = np.array([0.6825, 0.70, 0.7175])
-    diff = 0.2 * (1 + 0.5 * (supply - 0.70))
-    assert train.supply_sensitivity(supply, diff) == pytest.approx(0.5, rel=1e-6)
-    assert train.supply_sensitivity(supply[::-1], diff[::-1]) == pytest.approx(0.5, rel=1e-6)
-    assert train.supply_sensitivity(supply, 0.2 * (1 - 0.5 * (supply - 0.70))) == pytest.approx(-0.5, rel=1e-6)
+    assert train.supply_sensitivity(complex(0.1, 0.001), 0.2) == pytest.approx(0.5)
+    assert train.supply_sensitivity(complex(-0.1, 0.0), 0.2) == pytest.approx(-0.5)
 
 
 def test_supply_sensitivity_garbled_fails():
     with pytest.raises(TrainError):
-        train.supply_sensitivity([0.7, 0.7], [0.2, 0.2])
+        train.supply_sensitivity(complex(0.1, 0.0), -0.2)
     with pytest.raises(TrainError):
-        train.supply_sensitivity([0.68, 0.72], [0.2])
+        train.supply_sensitivity(complex(0.1, 0.1), 0.2)
     with pytest.raises(TrainError):
-        train.supply_sensitivity([0.68, 0.72], [-0.2, -0.2])
+        train.supply_sensitivity(complex(np.nan, 0.0), 0.2)
+
+
+def test_echoed_lines():
+    output = "Note: x\nstatic 0.45 0.25\nsupply 1e-3 -2e-6\n"
+    assert train.echoed(output, "static", 2) == [0.45, 0.25]
+    assert train.echoed(output, "supply", 2) == [1e-3, -2e-6]
     with pytest.raises(TrainError):
-        train.supply_sensitivity([0.68, np.nan], [0.2, 0.2])
+        train.echoed(output + "static 0.45 0.25\n", "static", 2)
+    with pytest.raises(TrainError):
+        train.echoed(output, "static", 3)
+    with pytest.raises(TrainError):
+        train.echoed("static 0.45 x\n", "static", 2)
+    with pytest.raises(TrainError):
+        train.echoed("", "static", 2)
 
 
 # STEP
@@ -213,11 +222,22 @@ def edges_of(line):
     return [(times[k] + times[k + 1]) / 2 for k in range(1, len(times), 2)]
 
 
-def test_post_is_main_one_unit_interval_later():
+@pytest.mark.parametrize("rest", [0, 1])
+def test_post_is_main_one_unit_interval_later(rest):
     bits = [1, 1, 0, 1, 0, 0, 1]
-    lines = train.pattern_lines(bits, 100e-12)
+    lines = train.pattern_lines(bits, 100e-12, rest)
     main = next(line for line in lines if line.startswith("v_main_src"))
     post = next(line for line in lines if line.startswith("v_post_src"))
-    main_edges = edges_of(main)
-    assert main_edges == pytest.approx([100e-12 + k * UI for k in (2, 3, 4, 6)])
-    assert edges_of(post) == pytest.approx([edge + UI for edge in main_edges])
+    stream = [rest] + bits
+    expected = [100e-12 + k * UI for k in range(len(bits)) if stream[k + 1] != stream[k]]
+    assert edges_of(main) == pytest.approx(expected)
+    assert edges_of(post) == pytest.approx([edge + UI for edge in expected])
+    assert main.split("pwl(")[1].startswith("0.000p " + ("{vdd}" if rest else "0"))
+
+
+def test_driver_lines_carry_the_tap_code():
+    lines = train.driver_lines(5, 3)
+    instance = next(line for line in lines if line.startswith("xdrv "))
+    assert " ".join(f"tap{cell}" for cell in range(11)) in instance
+    levels = {line.split()[0]: line.split()[3] for line in lines if line.startswith("v_tap")}
+    assert levels == {f"v_tap{cell}": "{vdd}" if cell < 3 else "0" for cell in range(11)}
