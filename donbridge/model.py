@@ -42,26 +42,41 @@ class Parameters:
     corner: str
     cell_current: float            # A, one unit cell into the bench load
     edge: float                    # s, 0-100% of the raised-cosine current edge
-    output_resistance: float       # ohm, differential, driver with termination, at DC
-    output_resistance_hf: float    # ohm, differential, above the slow pole
-    output_time_constant: float    # s, of the slow pole between the two
-    output_capacitance: float      # F, differential, driver and pads
+    frequency: tuple               # Hz, rising, of the measured output admittance
+    conductance: tuple             # S, differential, driver with termination and pads
+    capacitance: tuple             # F, differential, imaginary part over 2 pi f
+    capacitance_scale: float       # share of the small-signal capacitance that a full step sees
     ripple: float                  # V peak-to-peak on the die supply during PRBS
     supply_sensitivity: float      # relative change of the output current per volt of die supply
 
     def __post_init__(self):
         if not isinstance(self.corner, str) or not self.corner:
             raise ModelError(f"corner must be a name, got {self.corner!r}")
-        limits = {"cell_current": (1e-6, 1e-3), "edge": (0.1e-12, 200e-12),
-                  "output_resistance": (10.0, 1e4), "output_resistance_hf": (10.0, 1e4),
-                  "output_time_constant": (1e-12, 1e-6), "output_capacitance": (1e-15, 5e-12),
+        limits = {"cell_current": (1e-6, 1e-3), "edge": (0.1e-12, 200e-12), "capacitance_scale": (0.1, 3.0),
                   "ripple": (0.0, 0.7), "supply_sensitivity": (-100.0, 100.0)}
         for name, (low, high) in limits.items():
-            value = getattr(self, name)
-            if isinstance(value, bool) or not isinstance(value, (int, float)):
-                raise ModelError(f"parameter {name} is not a number: {value!r}")
-            if not math.isfinite(value) or not low <= value <= high:
-                raise ModelError(f"parameter {name} = {value!r} is outside {low:g} to {high:g}")
+            check_number(name, getattr(self, name), low, high)
+        lengths = {len(getattr(self, name)) if isinstance(getattr(self, name), (list, tuple)) else -1
+                   for name in ("frequency", "conductance", "capacitance")}
+        if len(lengths) != 1 or lengths.pop() < 2:
+            raise ModelError("parameters frequency, conductance and capacitance must be lists of one length, "
+                             "at least 2")
+        for f in self.frequency:
+            check_number("frequency", f, 1.0, 1e12)
+        for g in self.conductance:
+            check_number("conductance", g, 1e-5, 1.0)
+        for c in self.capacitance:
+            check_number("capacitance", c, -1e-9, 1e-9)
+        if any(later <= earlier for earlier, later in zip(self.frequency, self.frequency[1:])):
+            raise ModelError("parameter frequency must rise")
+        for name in ("frequency", "conductance", "capacitance"):
+            object.__setattr__(self, name, tuple(float(value) for value in getattr(self, name)))
+
+    def conductance_at(self, f):
+        return float(np.interp(np.log(f), np.log(self.frequency), self.conductance))
+
+    def capacitance_at(self, f):
+        return float(np.interp(np.log(f), np.log(self.frequency), self.capacitance))
 
     @classmethod
     def from_dict(cls, values):
@@ -91,18 +106,27 @@ class Parameters:
         Path(path).write_text(json.dumps(asdict(self), indent=1) + "\n")
 
 
+def check_number(name, value, low, high):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ModelError(f"parameter {name} is not a number: {value!r}")
+    if not math.isfinite(value) or not low <= value <= high:
+        raise ModelError(f"parameter {name} = {value!r} is outside {low:g} to {high:g}")
+
+
 # CHANNEL AND OUTPUT NETWORK
 
 def output_admittance(f, parameters):
-    """Differential output admittance of the driver and pads.
+    """Differential output admittance of the driver and pads, G(f) + j 2 pi f k C(f).
 
-    The bridge sources and the termination show one resistance at DC and a lower one
-    above a slow pole, beside the capacitance: Y = 1/R + (1/R_hf - 1/R) jwt / (1 + jwt) + jwC.
+    G and C are interpolated on log f between the measured points and held at the end
+    points outside them. k is the capacitance scale that the driver's full step shows.
     """
-    w = 2j * np.pi * np.asarray(f, dtype=float)
-    tau = parameters.output_time_constant
-    step = 1 / parameters.output_resistance_hf - 1 / parameters.output_resistance
-    return 1 / parameters.output_resistance + step * w * tau / (1 + w * tau) + w * parameters.output_capacitance
+    f = np.asarray(f, dtype=float)
+    position = np.log(np.maximum(f, 1e-3))
+    grid = np.log(parameters.frequency)
+    conductance = np.interp(position, grid, parameters.conductance)
+    capacitance = np.interp(position, grid, parameters.capacitance)
+    return conductance + 2j * np.pi * f * parameters.capacitance_scale * capacitance
 
 
 def far_end_transfer(f, parameters):

@@ -34,8 +34,7 @@ TERM_SWING = stimulus.CAL_SWING
 
 # STATIC RUN
 FAR_LOAD = 100.0
-AC_POINTS = "dec 20 1meg 20g"
-FIT_LIMIT = 0.15
+AC_POINTS = "dec 20 1meg 40g"
 SUPPLY_FREQUENCY = 1e3
 
 # STEP RUN
@@ -45,6 +44,8 @@ STEP_RISE = STEP_FALL + STEP_BITS * UI
 STEP_STOP = STEP_RISE + 250e-12
 LEVEL_WINDOW = 50e-12
 EDGE_WINDOW = (-40e-12, 80e-12)
+EDGES = np.arange(0.5e-12, 40.01e-12, 0.5e-12)
+CAPACITANCE_SCALES = np.arange(0.4, 1.201, 0.05)
 
 # PRBS RUN
 PRBS_BITS = 48
@@ -127,11 +128,10 @@ def calibration_code(replica, rext=REXT, offset_ohm=0.0):
 
 
 def output_network(frequency, z_measured, load=FAR_LOAD):
-    """Driver's differential output network, and its return loss bands, from an impedance sweep.
+    """Driver's differential output admittance, and its return loss bands, from an impedance sweep.
 
-    The ideal load is taken out of the measured impedance. The admittance left is fitted as
-    1/R + (1/R_hf - 1/R) jwt / (1 + jwt) + jwC: linear least squares for each t on a grid,
-    with every point weighted by its own magnitude.
+    The measured impedance holds the driver and the ideal load in parallel; the load is taken
+    out, and the admittance left is kept as G(f) and C(f) = B(f) / 2 pi f.
     """
     frequency = np.asarray(frequency, dtype=float)
     z_measured = np.asarray(z_measured, dtype=complex)
@@ -139,37 +139,24 @@ def output_network(frequency, z_measured, load=FAR_LOAD):
         raise TrainError("output impedance needs matching frequency and impedance arrays of 8 points or more")
     if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(z_measured)) and np.all(np.diff(frequency) > 0)):
         raise TrainError("output impedance holds a value that is not finite, or frequency does not rise")
-    if frequency[0] > 200e6 or frequency[-1] < 16e9:
-        raise TrainError("output impedance must cover 200 MHz down and 16 GHz up")
+    if frequency[0] > 10e6 or frequency[-1] < 16e9:
+        raise TrainError("output impedance must cover 10 MHz down and 16 GHz up")
     admittance = 1 / z_measured - 1 / load
+    conductance = admittance.real
+    if np.any(conductance <= 0):
+        raise TrainError(f"the driver shows a conductance of {conductance.min():.3g} S once the load is taken out")
     z_driver = 1 / admittance
-    w = 2 * np.pi * frequency
-    weight = 1 / np.abs(admittance)
-
-    best = None
-    for tau in np.logspace(-11, -7, 161):
-        pole = 1j * w * tau / (1 + 1j * w * tau)
-        basis = np.stack([np.ones_like(w), pole, 1j * w], axis=1) * weight[:, None]
-        target = admittance * weight
-        stacked = np.vstack([basis.real, basis.imag])
-        solution, *_ = np.linalg.lstsq(stacked, np.concatenate([target.real, target.imag]), rcond=None)
-        error = float(np.max(np.abs(basis @ solution - target)))
-        if best is None or error < best[0]:
-            best = (error, tau, solution)
-    error, tau, (conductance, step, capacitance) = best
-    if error > FIT_LIMIT:
-        raise TrainError(f"the output network fits the measured admittance only within {error * 100:.1f}%")
-    if conductance <= 0 or conductance + step <= 0 or capacitance <= 0:
-        raise TrainError(f"output admittance fit gave G = {conductance:.3g} S, G_hf = {conductance + step:.3g} S "
-                         f"and C = {capacitance:.3g} F")
 
     return_loss = -20 * np.log10(np.abs((z_driver - load) / (z_driver + load)))
     low = frequency <= 4e9
     high = (frequency >= 4e9) & (frequency <= 8e9)
-    return dict(resistance=float(1 / conductance), resistance_hf=float(1 / (conductance + step)),
-                time_constant=float(tau), capacitance=float(capacitance), fit_error_pct=error * 100,
-                zdiff=float(abs(z_driver[0])), rl_4g=float(return_loss[low].min()),
-                rl_8g=float(return_loss[high].min()))
+    at_8g = np.log(8e9)
+    capacitance = admittance.imag / (2 * np.pi * frequency)
+    return dict(frequency=frequency, conductance=conductance, capacitance=capacitance,
+                load_impedance=complex(z_measured[0]), zdiff=float(abs(z_driver[0])),
+                resistance_8g=float(1 / np.interp(at_8g, np.log(frequency), conductance)),
+                capacitance_8g=float(np.interp(at_8g, np.log(frequency), capacitance)),
+                rl_4g=float(return_loss[low].min()), rl_8g=float(return_loss[high].min()))
 
 
 def supply_sensitivity(response, static):
@@ -199,32 +186,41 @@ def step_levels(time, diff, ends, window=LEVEL_WINDOW):
     return levels
 
 
-def cell_current(swing, resistance, load=FAR_LOAD):
-    """Unit-cell current from the settled peak-to-peak swing into the load and the output resistance."""
-    if not (math.isfinite(swing) and swing > 0 and resistance > 0):
-        raise TrainError(f"no unit-cell current from a swing of {swing!r} V")
-    return swing / 2 / (resistance * load / (resistance + load)) / CELLS
+def cell_current(static, load_impedance):
+    """Unit-cell current from the static differential output and the impedance that it drives."""
+    static, load_impedance = float(static), complex(load_impedance)
+    if not (math.isfinite(static) and static > 0 and load_impedance.real > 0):
+        raise TrainError(f"no unit-cell current from {static!r} V across {load_impedance!r} ohm")
+    return static / load_impedance.real / CELLS
 
 
-def edge_step(time, edge, tau):
-    """Normalised step of a raised-cosine current edge (half height at 0) through one pole tau."""
-    phase = np.clip(time / edge + 0.5, 0, 1)
-    current = 0.5 - 0.5 * np.cos(np.pi * phase)
-    step = time[1] - time[0]
-    decay = np.exp(-step / tau)
-    out = np.empty_like(current)
-    level = 0.0
-    for k, value in enumerate(current):
-        level = value + (level - value) * decay
-        out[k] = level
-    return out
+def edge_step(edge, impedance, step=0.25e-12, count=8192):
+    """Response (V per A) to a raised-cosine current step of 0-100% duration edge through impedance(f).
+
+    The current is a square wave of period count * step, rising with its half height at
+    t = 0 of the returned time axis, which runs over the middle half of the period.
+    """
+    f = np.fft.rfftfreq(count, step)
+    f[0] = 1.0
+    period = count * step
+    square = period / 2 * np.sinc(f * period / 2) * np.exp(-1j * np.pi * f * period / 2)
+    spectrum = square * model.edge_spectrum(f, edge) * impedance(f)
+    spectrum[0] = period / 2 * impedance(np.array([1.0]))[0]
+    volts = np.fft.irfft(spectrum, count) / step
+    # half height of the rise at 0, the fall half a period later
+    time = (np.arange(count) - count // 4) * step
+    keep = slice(count // 8, count // 2)
+    return time[keep], np.roll(volts, count // 4)[keep]
 
 
-def fit_edge(time, diff, low, high, tau, window=EDGE_WINDOW):
-    """Raised-cosine current edge (0-100%, s) whose step through tau best fits one measured edge.
+def fit_edge(time, diff, low, high, impedance, settle, window=EDGE_WINDOW, level_window=LEVEL_WINDOW):
+    """Raised-cosine current edge (0-100%, s) and capacitance scale that best fit one measured edge.
 
-    diff goes from low to high (or high to low) through one crossing inside the data; the
-    fit aligns the half-height crossings and compares the normalised steps over window.
+    impedance(f, scale) is the near end with its capacitance scaled. diff goes from low to
+    high with one half-height crossing inside the data; low and high are the measured levels
+    just before the edge and over level_window before settle after it, and the model step is
+    scaled the same way. The fit aligns the half-height crossings and compares the
+    normalised steps over window. Returns (edge, scale, rms error).
     """
     time, diff = measure._series(time, diff)
     if not (math.isfinite(low) and math.isfinite(high)) or abs(high - low) <= 0:
@@ -239,20 +235,26 @@ def fit_edge(time, diff, low, high, tau, window=EDGE_WINDOW):
     if measured_half + window[0] < time[0] or measured_half + window[1] > time[-1]:
         raise TrainError("the fitting window runs outside the step record")
 
-    grid = np.arange(-200e-12, 200e-12, 0.1e-12)
-    target_time = measured_half + np.arange(window[0], window[1], 0.5e-12)
-    target = np.interp(target_time, time, normal)
+    offsets = np.arange(window[0], window[1], 0.5e-12)
+    target = np.interp(measured_half + offsets, time, normal)
     best, best_error = None, np.inf
-    for edge in np.arange(1e-12, 80.01e-12, 0.5e-12):
-        shape = edge_step(grid, edge, tau)
-        half = np.interp(0.5, shape, grid)
-        trial = np.interp(target_time - measured_half + half, grid, shape)
-        error = float(np.sqrt(np.mean((trial - target) ** 2)))
-        if error < best_error:
-            best, best_error = edge, error
-    if best_error > 0.05:
+    for scale in CAPACITANCE_SCALES:
+        for edge in EDGES:
+            grid, volts = edge_step(edge, lambda f: impedance(f, scale))
+            before = np.mean(volts[(grid > -edge / 2 - level_window) & (grid <= -edge / 2)])
+            after = np.mean(volts[(grid > settle - level_window) & (grid <= settle)])
+            shape = (volts - before) / (after - before)
+            rising = np.flatnonzero((shape[:-1] < 0.5) & (shape[1:] >= 0.5))
+            if len(rising) == 0:
+                continue
+            j = rising[0]
+            half = grid[j] + (0.5 - shape[j]) / (shape[j + 1] - shape[j]) * (grid[j + 1] - grid[j])
+            error = float(np.sqrt(np.mean((np.interp(half + offsets, grid, shape) - target) ** 2)))
+            if error < best_error:
+                best, best_error = (float(edge), float(scale)), error
+    if best is None or best_error > 0.05:
         raise TrainError(f"no raised-cosine edge fits the measured step (rms error {best_error:.3f})")
-    return float(best), best_error
+    return best[0], best[1], best_error
 
 
 def worst_variation(first, second):
@@ -346,7 +348,7 @@ def static_run(header, netlist, folder, trim):
     network = output_network(ac["frequency"], ac["v(txp)"] - ac["v(txn)"])
     response = complex(supply[0], supply[1])
     network["sensitivity"] = supply_sensitivity(response, static[0] - static[1])
-    return network
+    return network, static[0] - static[1]
 
 
 def echoed(output, label, count):
@@ -434,23 +436,40 @@ def plant(corner, command, replica, parameters, bits, decision_delay_ps=DECISION
 
 
 def driver_model(header, netlist, folder, trim):
-    """Output network, unit-cell current and current edges of the driver on one trim code."""
-    network = static_run(header, netlist, folder, trim)
+    """Output network, unit-cell current and current edges of the driver on one trim code.
+
+    The small-signal capacitance at the operating point is more than a full swing sees, so
+    the step fit also scales it.
+    """
+    network, static = static_run(header, netlist, folder, trim)
+    current = cell_current(static, network["load_impedance"])
+    measured = network_parameters(network)
+
+    def near(f, scale):
+        return 1 / (model.output_admittance(f, replace(measured, capacitance_scale=scale)) + 1 / FAR_LOAD)
+
     time, diff = step_run(header, netlist, folder, trim)
     one, zero, again = step_levels(time, diff, (STEP_FALL, STEP_RISE, STEP_STOP))
-    current = cell_current((one + again) / 2 - zero, network["resistance"])
-    tau = network["capacitance"] / (1 / network["resistance_hf"] + 1 / FAR_LOAD)
     fall_part = (time > STEP_FALL - LEVEL_WINDOW) & (time < STEP_RISE - LEVEL_WINDOW)
     rise_part = time > STEP_RISE - LEVEL_WINDOW
-    fall, _ = fit_edge(time[fall_part], -diff[fall_part], -one, -zero, tau)
-    rise, _ = fit_edge(time[rise_part], diff[rise_part], zero, again, tau)
-    return dict(network, current=current, rise=rise, fall=fall)
+    fall = fit_edge(time[fall_part], -diff[fall_part], -one, -zero, near, STEP_RISE - STEP_FALL)
+    rise = fit_edge(time[rise_part], diff[rise_part], zero, again, near, STEP_STOP - STEP_RISE)
+    return dict(network, current=current, fall=fall[0], rise=rise[0], scale=(fall[1] + rise[1]) / 2,
+                fit_error=max(fall[2], rise[2]))
+
+
+def network_parameters(network):
+    """A stand-in parameter set that carries only the measured output network."""
+    return model.Parameters(corner="network", cell_current=1e-4, edge=1e-12,
+                            frequency=tuple(network["frequency"]), conductance=tuple(network["conductance"]),
+                            capacitance=tuple(network["capacitance"]), capacitance_scale=1.0, ripple=0.0,
+                            supply_sensitivity=0.0)
 
 
 def parameters_of(corner, driver, ripple, sensitivity):
     return model.Parameters(corner=corner, cell_current=driver["current"], edge=(driver["fall"] + driver["rise"]) / 2,
-                            output_resistance=driver["resistance"], output_resistance_hf=driver["resistance_hf"],
-                            output_time_constant=driver["time_constant"], output_capacitance=driver["capacitance"],
+                            frequency=tuple(driver["frequency"]), conductance=tuple(driver["conductance"]),
+                            capacitance=tuple(driver["capacitance"]), capacitance_scale=driver["scale"],
                             ripple=ripple, supply_sensitivity=sensitivity)
 
 
@@ -459,11 +478,10 @@ def driver_figures(driver):
         "cell_current_ua": driver["current"] * 1e6,
         "edge_rise_ps": driver["rise"] * 1e12,
         "edge_fall_ps": driver["fall"] * 1e12,
-        "rout_ohm": driver["resistance"],
-        "rout_hf_ohm": driver["resistance_hf"],
-        "rout_pole_mhz": 1e-6 / (2 * np.pi * driver["time_constant"]),
-        "cout_ff": driver["capacitance"] * 1e15,
-        "cout_fit_error_pct": driver["fit_error_pct"],
+        "rout_8g_ohm": driver["resistance_8g"],
+        "cout_8g_ff": driver["capacitance_8g"] * 1e15,
+        "cout_step_scale": driver["scale"],
+        "edge_fit_error_pct": driver["fit_error"] * 100,
         "supply_sensitivity_pct_per_mv": driver["sensitivity"] * 0.1,
         "zdiff_ohm": driver["zdiff"],
         "rl_4g_db": driver["rl_4g"],

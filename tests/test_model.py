@@ -1,4 +1,5 @@
 import json
+from dataclasses import replace
 
 import numpy as np
 import pytest
@@ -12,8 +13,12 @@ STEP = UI / model.STEPS_PER_UI
 FLAT = 50.0                     # ohm, far-end volts per ampere of a flat test transfer
 BITS = prbs7(208)
 
-VALUES = dict(corner="tt", cell_current=125e-6, edge=20e-12, output_resistance=100.0, output_resistance_hf=100.0,
-              output_time_constant=1e-9, output_capacitance=150e-15, ripple=5e-3, supply_sensitivity=0.5)
+VALUES = dict(corner="tt", cell_current=125e-6, edge=20e-12, frequency=(1e6, 1e11), conductance=(0.01, 0.01),
+              capacitance=(150e-15, 150e-15), capacitance_scale=1.0, ripple=5e-3, supply_sensitivity=0.5)
+
+
+def network(resistance, capacitance):
+    return dict(conductance=(1 / resistance, 1 / resistance), capacitance=(capacitance, capacitance))
 
 
 def parameters(**changes):
@@ -85,19 +90,22 @@ def test_far_end_transfer_at_low_frequency():
     line = channel.DC_RESISTANCE * channel.LENGTH
     near = 50.0
     one_side = (near * (50 + line) / (near + 50 + line)) * 50 / (50 + line)
-    value = model.far_end_transfer(np.array([1e3]), parameters(output_resistance=100.0))[0]
+    value = model.far_end_transfer(np.array([1e3]), parameters(**network(100.0, 150e-15)))[0]
     assert value.real == pytest.approx(2 * one_side, rel=2e-3)
     assert abs(value.imag) < 1e-3 * abs(value)
 
 
-def test_output_admittance_ends_and_pole():
-    p = parameters(output_resistance=95.0, output_resistance_hf=80.0, output_time_constant=1e-9,
-                   output_capacitance=200e-15)
-    low, pole, high = model.output_admittance(np.array([1e3, 1 / (2 * np.pi * 1e-9), 1e12]), p)
-    assert low.real == pytest.approx(1 / 95, rel=1e-4)
-    assert pole.real == pytest.approx((1 / 95 + 1 / 80) / 2, rel=1e-6)
-    assert high.real == pytest.approx(1 / 80, rel=1e-4)
-    assert high.imag == pytest.approx(2 * np.pi * 1e12 * 200e-15, rel=1e-3)
+def test_output_admittance_interpolates_on_log_frequency():
+    p = parameters(frequency=(1e8, 1e10), conductance=(1 / 100, 1 / 80), capacitance=(400e-15, 200e-15))
+    low, middle, high = model.output_admittance(np.array([1e3, 1e9, 1e12]), p)
+    assert low.real == pytest.approx(1 / 100)
+    assert middle.real == pytest.approx((1 / 100 + 1 / 80) / 2)
+    assert middle.imag == pytest.approx(2 * np.pi * 1e9 * 300e-15)
+    assert high.real == pytest.approx(1 / 80)
+    assert high.imag == pytest.approx(2 * np.pi * 1e12 * 200e-15)
+    scaled = model.output_admittance(np.array([1e9]), replace(p, capacitance_scale=0.5))[0]
+    assert scaled.imag == pytest.approx(2 * np.pi * 1e9 * 150e-15)
+    assert scaled.real == pytest.approx(middle.real)
 
 
 def test_pulse_area_and_arrival():
@@ -111,8 +119,8 @@ def test_pulse_area_and_arrival():
 
 
 def test_more_capacitance_lowers_the_eye():
-    small = model.model_eye(parameters(output_capacitance=100e-15), BITS, 10)["height"]
-    large = model.model_eye(parameters(output_capacitance=400e-15), BITS, 10)["height"]
+    small = model.model_eye(parameters(**network(100.0, 100e-15)), BITS, 10)["height"]
+    large = model.model_eye(parameters(**network(100.0, 400e-15)), BITS, 10)["height"]
     assert large < small
 
 
@@ -147,7 +155,7 @@ def test_model_eye_on_the_lanes_window():
 
 def test_model_eye_known_ideal_pulse():
     # the ideal 2-tap pulse of the design review gives 86.7 mV at code 10
-    height = model.model_eye(parameters(edge=15e-12, output_capacitance=150e-15), BITS, 10)["height"]
+    height = model.model_eye(parameters(edge=15e-12, **network(100.0, 150e-15)), BITS, 10)["height"]
     assert height == pytest.approx(0.0867, abs=0.004)
 
 
@@ -255,6 +263,14 @@ def test_garbled_file_fails(tmp_path):
         Parameters.load(tmp_path / "absent.json")
     with pytest.raises(ModelError, match="unknown"):
         Parameters.from_dict(VALUES | {"cell_curent": 1e-4})
+
+
+@pytest.mark.parametrize("changes", [dict(frequency=(1e6,)), dict(frequency=(1e11, 1e6)),
+                                     dict(conductance=(0.01, float("nan"))), dict(conductance=(0.01, -0.01)),
+                                     dict(capacitance="150f"), dict(frequency=(1e6, "1e11"))])
+def test_garbled_network_fails(changes):
+    with pytest.raises(ModelError):
+        Parameters.from_dict(VALUES | changes)
 
 
 @pytest.mark.parametrize("code", [-1, 12, 5.5, "3", True])

@@ -85,37 +85,40 @@ def test_calibration_code_out_of_range_fails():
 
 # OUTPUT NETWORK
 
-def network_impedance(frequency, resistance=95.0, resistance_hf=80.0, tau=1e-9, capacitance=200e-15, load=100.0):
-    w = 2j * np.pi * frequency
-    admittance = 1 / resistance + (1 / resistance_hf - 1 / resistance) * w * tau / (1 + w * tau) + w * capacitance
-    return 1 / (admittance + 1 / load)
+def network_impedance(frequency, resistance=95.0, capacitance=200e-15, load=100.0):
+    return 1 / (1 / resistance + 2j * np.pi * frequency * capacitance + 1 / load)
 
 
-FREQUENCY = np.logspace(6, np.log10(20e9), 87)
+FREQUENCY = np.logspace(6, np.log10(40e9), 93)
 
 
 def test_output_network_known_answer():
     result = train.output_network(FREQUENCY, network_impedance(FREQUENCY))
-    assert result["resistance"] == pytest.approx(95.0, rel=0.01)
-    assert result["resistance_hf"] == pytest.approx(80.0, rel=0.01)
-    assert result["time_constant"] == pytest.approx(1e-9, rel=0.1)
-    assert result["capacitance"] == pytest.approx(200e-15, rel=0.01)
-    assert result["zdiff"] == pytest.approx(95.0, rel=0.01)
+    assert np.allclose(result["conductance"], 1 / 95.0, rtol=1e-9)
+    assert np.allclose(result["capacitance"], 200e-15, rtol=1e-9)
+    assert result["zdiff"] == pytest.approx(95.0, rel=1e-4)
+    assert result["resistance_8g"] == pytest.approx(95.0, rel=1e-9)
+    assert result["capacitance_8g"] == pytest.approx(200e-15, rel=1e-9)
+    assert result["load_impedance"].real == pytest.approx(95 * 100 / 195, rel=1e-4)
 
 
 def test_return_loss_of_a_plain_resistor():
-    result = train.output_network(FREQUENCY, network_impedance(FREQUENCY, 80.0, 80.0, 1e-9, 1e-15))
+    result = train.output_network(FREQUENCY, network_impedance(FREQUENCY, 80.0, 1e-18))
     # 80 ohm against 100 ohm: |gamma| = 20 / 180
-    assert result["rl_4g"] == pytest.approx(-20 * np.log10(20 / 180), abs=0.05)
-    assert result["rl_8g"] < result["rl_4g"]
+    assert result["rl_4g"] == pytest.approx(-20 * np.log10(20 / 180), abs=0.01)
+    assert result["rl_8g"] == pytest.approx(-20 * np.log10(20 / 180), abs=0.01)
 
 
 def test_return_loss_bands_take_their_worst():
-    result = train.output_network(FREQUENCY, network_impedance(FREQUENCY, 100.0, 100.0, 1e-9, 300e-15))
-    w4, w8 = 2 * np.pi * 4e9, 2 * np.pi * 8e9
-    gamma = lambda w: abs(1 / (1 + 1j * w * 100 * 300e-15) - 1) / abs(1 / (1 + 1j * w * 100 * 300e-15) + 1)
-    assert result["rl_4g"] == pytest.approx(-20 * np.log10(gamma(w4)), abs=0.2)
-    assert result["rl_8g"] == pytest.approx(-20 * np.log10(gamma(w8)), abs=0.2)
+    result = train.output_network(FREQUENCY, network_impedance(FREQUENCY, 100.0, 300e-15))
+
+    def loss(f):
+        z = 1 / (1 / 100 + 2j * np.pi * f * 300e-15)
+        return -20 * np.log10(abs((z - 100) / (z + 100)))
+
+    grid = FREQUENCY
+    assert result["rl_4g"] == pytest.approx(loss(grid[grid <= 4e9][-1]), rel=1e-6)
+    assert result["rl_8g"] == pytest.approx(loss(grid[grid <= 8e9][-1]), rel=1e-6)
 
 
 def test_output_network_garbled_fails():
@@ -163,10 +166,12 @@ def test_echoed_lines():
 # STEP
 
 def test_cell_current_known_answer():
-    # 400 mVppd into 100 ohm || 100 ohm is 4 mA, 125 uA a cell
-    assert train.cell_current(0.4, 100.0) == pytest.approx(125e-6, rel=1e-9)
+    # 200 mV across 100 ohm || 100 ohm is 4 mA, 125 uA a cell
+    assert train.cell_current(0.2, complex(50.0, 0.1)) == pytest.approx(125e-6, rel=1e-9)
     with pytest.raises(TrainError):
-        train.cell_current(-0.4, 100.0)
+        train.cell_current(-0.2, 50.0)
+    with pytest.raises(TrainError):
+        train.cell_current(0.2, -50.0)
 
 
 def test_step_levels_known_answer():
@@ -177,37 +182,51 @@ def test_step_levels_known_answer():
         train.step_levels(time, diff, (1e-12,))
 
 
-def synthetic_edge(edge, tau, centre=200e-12, falling=False):
+def near(f, scale=1.0, resistance=45.0, capacitance=300e-15):
+    return resistance / (1 + 2j * np.pi * np.asarray(f) * resistance * capacitance * scale)
+
+
+def synthetic_edge(edge, scale=1.0, centre=200e-12, falling=False):
+    grid, volts = train.edge_step(edge, lambda f: near(f, scale))
     time = np.arange(0, 500e-12, 0.25e-12)
-    grid = np.arange(-200e-12, 200e-12, 0.1e-12)
-    shape = train.edge_step(grid, edge, tau)
-    half = np.interp(0.5, shape, grid)
-    normal = np.interp(time - centre + half, grid, shape, left=0.0, right=1.0)
+    shifted = np.interp(time - centre, grid, volts)
+    before = np.interp(-edge / 2, grid, volts)
+    normal = (shifted - before) / (45.0 - before)
     volts = 0.2 * (2 * normal - 1)
     return time, (-volts if falling else volts)
 
 
-@pytest.mark.parametrize("edge", [5e-12, 20e-12, 40e-12])
-def test_fit_edge_known_answer(edge):
-    tau = 8e-12
-    time, volts = synthetic_edge(edge, tau)
-    found, error = train.fit_edge(time, volts, -0.2, 0.2, tau)
-    assert found == pytest.approx(edge, abs=0.6e-12)
-    assert error < 0.005
-    time, volts = synthetic_edge(edge, tau, falling=True)
-    found, _ = train.fit_edge(time, -volts, -0.2, 0.2, tau)
-    assert found == pytest.approx(edge, abs=0.6e-12)
+def test_edge_step_levels_and_timing():
+    grid, volts = train.edge_step(20e-12, near)
+    assert np.interp(0.5e-9, grid, volts) == pytest.approx(45.0, rel=1e-3)
+    assert np.interp(-0.2e-9, grid, volts) == pytest.approx(0.0, abs=0.05)
+    bare, current = train.edge_step(20e-12, lambda f: np.ones(len(f), dtype=complex))
+    assert np.interp(0.0, bare, current) == pytest.approx(0.5, abs=1e-3)
+    assert np.interp(-10e-12, bare, current) == pytest.approx(0.0, abs=1e-3)
+    assert np.interp(10e-12, bare, current) == pytest.approx(1.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("edge, scale", [(5e-12, 1.0), (20e-12, 0.7), (30e-12, 0.5)])
+def test_fit_edge_known_answer(edge, scale):
+    time, volts = synthetic_edge(edge, scale)
+    found, found_scale, error = train.fit_edge(time, volts, -0.2, 0.2, near, 250e-12)
+    assert found == pytest.approx(edge, abs=1.1e-12)
+    assert found_scale == pytest.approx(scale, abs=0.051)
+    assert error < 0.01
+    time, volts = synthetic_edge(edge, scale, falling=True)
+    found, found_scale, _ = train.fit_edge(time, -volts, -0.2, 0.2, near, 250e-12)
+    assert found == pytest.approx(edge, abs=1.1e-12)
+    assert found_scale == pytest.approx(scale, abs=0.051)
 
 
 def test_fit_edge_garbled_fails():
-    tau = 8e-12
-    time, volts = synthetic_edge(20e-12, tau)
+    time, volts = synthetic_edge(20e-12)
     with pytest.raises(TrainError, match="crosses"):
-        train.fit_edge(time, np.where(time > 350e-12, -0.2, volts), -0.2, 0.2, tau)
+        train.fit_edge(time, np.where(time > 350e-12, -0.2, volts), -0.2, 0.2, near, 250e-12)
     with pytest.raises(TrainError, match="swing"):
-        train.fit_edge(time, volts, 0.2, 0.2, tau)
+        train.fit_edge(time, volts, 0.2, 0.2, near, 250e-12)
     with pytest.raises(TrainError, match="window"):
-        train.fit_edge(time[time > 170e-12], volts[time > 170e-12], -0.2, 0.2, tau)
+        train.fit_edge(time[time > 170e-12], volts[time > 170e-12], -0.2, 0.2, near, 250e-12)
 
 
 def test_worst_variation_both_orders():
