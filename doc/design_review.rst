@@ -129,8 +129,9 @@ yet, it says so and why, and the part stands in ``signoff/pending``.
      - blocker
      - The vbp replica on vddb, about 13 pF from vbp to vddb, more output resistance in the source
        stack, and a driver-bench PRBS7 run at tap codes 0 and 11 at every corner.
-     - Nothing yet. The lane prints ``bridge_current_var_pct`` (row ``bridge_current``, unmet and
-       pending). The driver-bench PRBS run is not built.
+     - The train bench's 48-bit driver PRBS7 runs at tap codes 0 and 11 print
+       ``train.bridge_var_pct`` at every corner (project row ``bridge_current_driver``), and the
+       lane prints ``bridge_current_var_pct``. Both are unmet and pending.
    * - L2
      - The lane's operating point runs under KLU with the serializer's dynamic nodes floating, takes
        about 10 CPU minutes at tt and fails at ff.
@@ -176,20 +177,23 @@ yet, it says so and why, and the part stands in ``signoff/pending``.
      - blocker
      - About 13 pF on vbp, and 1.5 times the stack's output resistance within the ss headroom, or
        bridge_current carried as unmet after three recorded attempts.
-     - Nothing yet (see L1).
+     - The project row ``bridge_current_driver`` (train bench, tap codes 0 and 11, every corner),
+       unmet and pending (see L1).
    * - T2
      - The lane measured 6.1 CPU seconds a bit, and two 10 ns driver runs in the train bench would
        take 18 minutes.
      - blocker
      - Short block runs in the train bench, a budget from measured costs, and the lane's cost per
        bit as the lever.
-     - ``make bench-lane`` records the lane's CPU seconds a bit. The train bench is not built.
+     - ``make bench-lane`` records the lane's CPU seconds a bit. The train bench's block runs took
+       234, 244 and 374 CPU seconds at tt, ss and ff (``doc/notes/link_model.md``).
    * - T3
      - A peak-distortion eye is not the lane's window eye, and the two pick different tap codes.
      - major
      - fe_metric, model_eye and the model side of model_error_pct apply the lane's own eye
        measurement to the model's waveform.
-     - Nothing yet. The link model is pending.
+     - ``tests/test_model.py`` puts one model waveform through the model's eye and through
+       ``measure.check_prbs`` and ``measure.eye`` directly, and gets the same figure.
    * - T4
      - A model comparator that follows the code continuously hides a sequencer that reads cmp_out
        before the new decision.

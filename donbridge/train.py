@@ -390,6 +390,8 @@ def prbs_run(header, netlist, folder, trim, tap_code):
 
 
 # MODEL AND PLANT
+# A plant names its commit, and says so when a file that its figures depend on had local changes.
+SOURCES = ["donbridge", "spice", "bench", "xschem", "signoff/tx.toml", "Makefile", "requirements.txt"]
 
 def corner_name():
     name = os.environ.get("SIGNOFF_CORNER", "")
@@ -402,7 +404,7 @@ def source(command):
     try:
         commit = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True,
                                 check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", *SOURCES], cwd=ROOT,
                                capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError) as error:
         raise TrainError(f"no commit to name in the plant's source: {error}") from None
@@ -533,6 +535,8 @@ def main(argv=None):
                     "predicted_trim_code": predicted})
 
     # MODEL AND PLANT
+# A plant names its commit, and says so when a file that its figures depend on had local changes.
+SOURCES = ["donbridge", "spice", "bench", "xschem", "signoff/tx.toml", "Makefile", "requirements.txt"]
     parameters = parameters_of(corner, driver, ripple, driver["sensitivity"])
     bits = lane_bits()
     bench = "lane" if options.lane else "train"

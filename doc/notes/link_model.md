@@ -1,0 +1,114 @@
+# Link model
+
+The link model gives the far-end differential voltage of the lane bit by bit, from a few figures
+that the train bench measures on the transistors at the same corner. The RTL trains on it, the
+model_eye rows read it, and the lane bench compares it with the transistor lane. The code is
+`donbridge/model.py`, and the block runs that feed it are in `donbridge/train.py`.
+
+## Equations
+
+For tap code n and bits b(k) = +-1,
+
+    y(t) = sum over k of I_cell * w(k) * p(t - kT),    w(k) = (32 - n) * b(k) - n * b(k - 1),    T = 62.5 ps
+
+- p(t) is the far-end difference in volts per ampere for a one-UI pulse of differential current.
+  Its spectrum is T sinc(fT) E(f) H(f), with E(f) the spectrum of a raised-cosine edge of
+  duration t_e, taken by an inverse FFT on a 0.98 ps grid over 32 ns.
+- H(f) is the odd-mode half circuit: the current into one pin, twice the driver's differential
+  output admittance Y_out(f) to ground, one line of the channel, and 50 ohm with the 200 fF far
+  pad. With the line's ABCD matrix, H = 2 / ((A + B Y_far) 2 Y_out + C + D Y_far).
+- The line is `channel.exact_line`, the scikit-rf network of the same RLGC line that the deck's
+  ladder (bench/channel.spice) is fitted to.
+- Y_out(f) = G(f) + j 2 pi f k C(f). G and C come from the measured AC impedance at the pads
+  (interpolated on log f, held outside 1 MHz to 40 GHz), and k is the share of that small-signal
+  capacitance that a full data step sees.
+- The bits before the first are 512 zeros, which is the lane's start from rest with main low.
+
+The eye of the model is the lane's own measurement: `measure.check_prbs` and then `measure.eye`
+on y(t), with the lane's 208 PRBS7 bits from state 0x7F, its 32 settling bits, the 0 V threshold
+and the same phase grids. In the train bench the compared bits are those that the model's own
+latency leaves (bits 32 to 179). In the lane bench the model's eye is taken over exactly the
+bits that the lane compared, and that figure enters model_error_pct.
+
+## Parameters
+
+Every parameter comes from a block run of the train bench at the corner. A missing or garbled
+value stops the bench with an error.
+
+| Parameter | tt | Block run |
+|---|---|---|
+| I_cell | 133.5 uA | static run: differential output at data 1 over the measured impedance at 1 MHz, over 32 |
+| G(f), C(f) | 100.4 ohm at 1 MHz, 75.2 ohm and 346 fF at 8 GHz | static run: AC current into the pads with the 100 ohm load, which is then taken out |
+| t_e | 8.0 ps | step run: fit of the pad step into 100 ohm through Y_out (rms error 1.2%) |
+| k | 0.70 | step run, fitted with t_e |
+| ripple | 5.8 mVpp | PRBS runs at tap codes 0 and 11, the larger of the two |
+| supply sensitivity | 0.057 %/mV | static run: AC on the quiet supply at 1 kHz over the static output |
+
+The static and step runs use the driver with its pads, the package and decap, and 100 ohm
+between the pads, at the trim code that calibration reaches. The PRBS runs drive 48 bits of
+PRBS7 on main and post from kit buffers and measure the die supply and the vddb current over
+bits 8 to 47. The transients run under KLU and are repeated with SPARSE if KLU fails.
+
+The small-signal capacitance at the operating point is more than a full swing sees, so C alone
+makes the pad step slower than the simulated one even with an ideal current edge (best fit at the
+0.5 ps bound with 3.9% rms error at tt). Scaling C by k = 0.70 and fitting t_e together bring the
+error to 1.2%.
+
+## Calibration plant
+
+The train bench writes the plant file for the RTL. Two of its parts are not drawn yet:
+
+- The 1 kohm calibration replica is not drawn. The train bench sweeps the drawn 10 kohm vcmref
+  replica (zq_replica) on every code with ical / 10 = 35 uA into it, which puts rep at the common
+  mode, and divides its resistance by ten for the comparison with the 1 kohm rext at 350 uA.
+- zq_comp is not built. The comparator offset is 0, the decision delay is a stated 400 ps, and
+  the replica settle time a stated 2 ns (ten time constants of 1 kohm with a 200 fF pad on rext).
+
+## Ripple and jitter at 1e-12
+
+`train.eye_1e12_mv` is an estimate from the model, with 300 fs rms random jitter and the measured
+ripple. At every phase of the eye's grid each sample is moved against its decision by
+
+- a bounded supply term, |s| * ripple / 2 * |y|, since the die supply can sit half its
+  peak-to-peak away from the level at which the cell current was measured, and every level scales
+  with the measured supply sensitivity s of the output, and
+- a Gaussian jitter term, Q * 300 fs * |dy/dt|, with Q = 7.03 for 1e-12.
+
+The worst one and the worst zero set the height at each phase, and the best phase is kept.
+Supply-induced delay is not included. ngspice adds no device noise in a transient, so the
+estimate holds no amplitude noise beyond these two terms.
+
+## Figures
+
+The block runs and the model at each corner, from `make plants` (signoff sim of the train bench
+with wire_scale 1) at commit b892bb1. Model figures are marked (model), the rest come from
+the schematic.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| trim code (RTL on the model) | 32 | 50 | 17 |
+| tap code (RTL on the model) | 10 | 10 | 10 |
+| model eye at the trained codes (model) | 74.4 mV | 74.4 mV | 75.5 mV |
+| model eye width (model) | 0.82 UI | 0.82 UI | 0.82 UI |
+| eye at 1e-12 (model estimate) | 74.2 mV | 74.2 mV | 75.1 mV |
+| unit-cell current | 133.5 uA | 133.2 uA | 137.3 uA |
+| current edge t_e, rise / fall | 8.0 / 8.0 ps | 13.0 / 13.5 ps | 6.5 / 7.5 ps |
+| capacitance scale k | 0.70 | 0.75 | 0.65 |
+| differential output impedance at 1 MHz | 100.4 ohm | 96.7 ohm | 98.5 ohm |
+| least return loss to 4 GHz | 8.3 dB | 8.7 dB | 8.1 dB |
+| least return loss 4 to 8 GHz | 4.3 dB | 4.6 dB | 4.2 dB |
+| die ripple, driver PRBS | 5.8 mVpp | 5.1 mVpp | 6.7 mVpp |
+| vddb UI-average variation, tap 0 / 11 | 6.6 / 24.8% | 7.8 / 21.4% | 5.9 / 25.8% |
+| term-to-replica ratio spread over the codes | 6.3% | 11.4% | 2.7% |
+| CPU seconds of the train bench | 234 | 244 | 374 |
+
+The model picks code 10 at every corner, where codes 10 and 11 lie within 0.1 mV of each
+other and the RTL keeps the lower code on a tie of its rounded metric.
+
+## What the model leaves out
+
+- The bridge current is held at I_cell. In the driver's own PRBS run at tap code 11 the UI
+  averages of the vddb current vary by about 25%, so the transistor eye at codes near 11 is
+  expected below the model's until that is fixed.
+- Serializer jitter, mux mismatch, predriver duty-cycle error and supply-induced delay.
+- The frequency dependence of k: one scale serves every frequency.
