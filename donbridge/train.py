@@ -393,6 +393,7 @@ def prbs_run(header, netlist, folder, trim, tap_code):
 # A plant names its commit, and says so when a file that its figures depend on had local changes.
 SOURCES = ["donbridge", "spice", "bench", "xschem", "signoff/tx.toml", "Makefile", "requirements.txt"]
 
+
 def corner_name():
     name = os.environ.get("SIGNOFF_CORNER", "")
     if not name:
@@ -535,8 +536,6 @@ def main(argv=None):
                     "predicted_trim_code": predicted})
 
     # MODEL AND PLANT
-# A plant names its commit, and says so when a file that its figures depend on had local changes.
-SOURCES = ["donbridge", "spice", "bench", "xschem", "signoff/tx.toml", "Makefile", "requirements.txt"]
     parameters = parameters_of(corner, driver, ripple, driver["sensitivity"])
     bits = lane_bits()
     bench = "lane" if options.lane else "train"

@@ -260,3 +260,9 @@ def test_driver_lines_carry_the_tap_code():
     assert " ".join(f"tap{cell}" for cell in range(11)) in instance
     levels = {line.split()[0]: line.split()[3] for line in lines if line.startswith("v_tap")}
     assert levels == {f"v_tap{cell}": "{vdd}" if cell < 3 else "0" for cell in range(11)}
+
+
+def test_source_names_the_commit():
+    text = train.source("make plants")
+    assert text.startswith("make plants at ")
+    assert re.search(r" at [0-9a-f]{40}", text)
