@@ -186,7 +186,7 @@ yet, it says so and why, and the part stands in ``signoff/pending``.
      - Short block runs in the train bench, a budget from measured costs, and the lane's cost per
        bit as the lever.
      - ``make bench-lane`` records the lane's CPU seconds a bit. The train bench's block runs took
-       234, 244 and 374 CPU seconds at tt, ss and ff (``doc/notes/link_model.md``).
+       233, 220 and 353 CPU seconds at tt, ss and ff (``doc/notes/link_model.md``).
    * - T3
      - A peak-distortion eye is not the lane's window eye, and the two pick different tap codes.
      - major

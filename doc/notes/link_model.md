@@ -81,7 +81,7 @@ estimate holds no amplitude noise beyond these two terms.
 ## Figures
 
 The block runs and the model at each corner, from `make plants` (signoff sim of the train bench
-with wire_scale 1) at commit b892bb1. Model figures are marked (model), the rest come from
+with wire_scale 1) at commit 4a91f38. Model figures are marked (model), the rest come from
 the schematic.
 
 | Figure | tt | ss | ff |
@@ -100,10 +100,37 @@ the schematic.
 | die ripple, driver PRBS | 5.8 mVpp | 5.1 mVpp | 6.7 mVpp |
 | vddb UI-average variation, tap 0 / 11 | 6.6 / 24.8% | 7.8 / 21.4% | 5.9 / 25.8% |
 | term-to-replica ratio spread over the codes | 6.3% | 11.4% | 2.7% |
-| CPU seconds of the train bench | 234 | 244 | 374 |
+| CPU seconds of the train bench | 233 | 220 | 353 |
 
 The model picks code 10 at every corner, where codes 10 and 11 lie within 0.1 mV of each
-other and the RTL keeps the lower code on a tie of its rounded metric.
+other and the RTL keeps the lower code on a tie of its rounded metric. The training trace at tt
+(both calibration sweeps and the tap search) is in `img/training_tt.png`, drawn by
+`python -m donbridge.plots --training` from the lane run below.
+
+## Agreement with the lane
+
+The lane bench (`python -m donbridge.train --lane`) repeats the block runs and the training, and
+then runs the whole transistor lane at the trained codes. It was run once, at tt, with
+`signoff sim signoff/tx.toml lane --corner tt --at wire_scale=1 -j 1` at commit b892bb1.
+
+| Figure | Lane (schematic) | Model |
+|---|---|---|
+| trim and tap code | 32 and 10 | |
+| bit errors | 1 in 143 bits | |
+| eye height | 14.2 mV | 74.4 mV over the same bits |
+| eye width | 0 UI | |
+| model_error_pct | 424% | |
+| vddb UI-average variation | 54.6% | |
+| die ripple | 7.4 mVpp | |
+| energy | 0.26 pJ/bit | |
+| CPU seconds a bit, every run of the bench | 7.8 | |
+
+The model is far from the lane here. In the lane the UI averages of the vddb current fall from
+about 3.7 mA to 1.6 mA over the 208 bits, on top of the steps with the data, so the swing at the
+far end shrinks through the run. The driver-only PRBS runs of the train bench start from a full
+operating point and show the steps (24.8% at tap code 11) but no such fall. The lane starts from
+.ic lines of an operating point found with a stand-in serializer, and this is the first lane run
+with the junction areas, so the fall is not yet traced to either.
 
 ## What the model leaves out
 
