@@ -33,7 +33,8 @@ bits that the lane compared, and that figure enters model_error_pct.
 ## Parameters
 
 Every parameter comes from a block run of the train bench at the corner. A missing or garbled
-value stops the bench with an error.
+value stops the bench with an error. The tt values below are from the `make plants` run listed
+under Figures.
 
 | Parameter | tt | Block run |
 |---|---|---|
@@ -49,10 +50,9 @@ between the pads, at the trim code that calibration reaches. The PRBS runs drive
 PRBS7 on main and post from kit buffers and measure the die supply and the vddb current over
 bits 8 to 47. The transients run under KLU and are repeated with SPARSE if KLU fails.
 
-The small-signal capacitance at the operating point is more than a full swing sees, so C alone
-makes the pad step slower than the simulated one even with an ideal current edge (best fit at the
-0.5 ps bound with 3.9% rms error at tt). Scaling C by k = 0.70 and fitting t_e together bring the
-error to 1.2%.
+The small-signal capacitance at the operating point is more than a full swing sees, and with C
+alone the modelled pad step stays slower than the simulated one even for an ideal current edge.
+The step fit therefore scales C by k and fits t_e with it, which leaves an rms error of 1.2% at tt.
 
 ## Calibration plant
 
