@@ -1,4 +1,3 @@
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -11,11 +10,6 @@ SETTLE_BITS = 32
 PRBS_BITS = 127
 TAIL_BITS = 49
 WORD_BITS = 8
-
-# FIXED TAP CODE
-# Tap code 11 (10.1 dB) has the widest peak-distortion eye on the channel's pulse response
-# (python -m donbridge.deemph), until training sets it.
-TAP_CODE = 11
 
 # Words leave the gearbox pins 100 ps after the rising clk2g, the middle of the serializer's
 # launch window (0 to 200 ps).
@@ -174,21 +168,3 @@ def measure_edges(time, clk2g, half, first_edge):
     if abs(shift) > 5e-12:
         raise spice.SimulationError(f"clk2g moved {shift * 1e12:.1f} ps against the launch run, so the data missed its window")
     return shift
-
-
-def main():
-    header, netlist, folder = spice.signoff_env()
-    vdd = spice.corner_param("vdd")
-    trim, _, _ = stimulus.calibrated_trim(header, netlist, folder, vdd)
-    figures = run(header, netlist, folder, vdd, trim, TAP_CODE)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, measure.MeasureError) as error:
-        print(f"lane: {error}", file=sys.stderr)
-        sys.exit(1)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from donbridge import deemph, lane
+from donbridge import deemph
 
 UI = deemph.UI
 STEP = UI / 16
@@ -90,9 +90,8 @@ def test_low_frequency_swing():
     assert 2 * 4e-3 * abs(transfer[0]) == pytest.approx(2 * 4e-3 * 50 * 50 / (50 + 52.5), rel=0.01)
 
 
-def test_lane_uses_the_chosen_code():
-    code, table = deemph.choose()
-    assert lane.TAP_CODE == code
+def test_choice_covers_every_code():
+    _, table = deemph.choose()
     assert [row[0] for row in table] == list(range(12))
 
 

@@ -73,13 +73,15 @@ in `build/netlist`) and then run:
 
 | Command | What it does |
 |---|---|
-| `make lane` | runs the whole lane at tt (`CORNER=ss` or `ff` for the others) and prints its figures |
+| `make lane` | runs the block runs, the link model and the RTL's training, then the whole lane at the trained codes at tt (`CORNER=ss` or `ff` for the others), and prints its figures |
 | `make test` | runs the unit tests of the measurements, the channel, the de-emphasis choice and the timing |
 
 Other targets: `make signoff` runs the whole sign-off, `make bench-lane` records the CPU seconds
 per simulated bit and the peak memory of one tt lane, `make crossed` runs the serializer, cmfb and
 driver benches at the crossed corners (`doc/notes/crossed_corners.md`), `make plots` remakes the PNG plots in
-`doc/img`, and `make channel` regenerates `bench/channel.spice` from its RLGC model.
+`doc/img`, `make plants` reruns the train bench's block runs at tt, ss and ff and rewrites the
+logic bench's plant files `tests/cases/plant_*.json`, and `make channel` regenerates
+`bench/channel.spice` from its RLGC model.
 
 The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with
 OSDI, xschem, GNU make and Python 3.11, with the ASAP7 kit in `$PDK_ROOT/asap7`. The Python

@@ -21,7 +21,9 @@ at the best of 64 phases. It is a model figure, not a simulation of the transist
 
 Run: `python -m donbridge.deemph` at 4680317, model. It prints every code from 0 to 11.
 
-The eye still grows at code 11, the clamp of the tap decoder, so the lane runs code 11. The
-plan's estimate of 55 mV at code 9 agrees with this table. tests/test_deemph.py fails if the
-lane's code and the choice drift apart, or if an eye height leaves this table by more than
-0.05 mV.
+The eye still grows at code 11, the clamp of the tap decoder, so the lane ran code 11. The
+plan's estimate of 55 mV at code 9 agrees with this table. tests/test_deemph.py fails if an eye
+height leaves this table by more than 0.05 mV.
+
+The lane now runs at the tap code that the RTL's training finds on the link model, whose eye is
+the lane's own window eye and not this peak-distortion figure (`doc/notes/link_model.md`).
