@@ -1,11 +1,14 @@
+import argparse
 import sys
 
 import numpy as np
 
-from donbridge import spice
+from donbridge import measure, spice
+from donbridge.prbs import prbs7
 from donbridge.spice import SimulationError
 from donbridge.stimulus import (CELLS, DRIVER_LEVELS as LEVELS, DRIVER_OPTIONS as OPTIONS, EDGE, UI, VCM_TARGET,
-                                calibrated_trim, driver_lines, supply_lines)
+                                calibrated_trim, driver_lines, serial_data_lines, split_supply_lines, supply_lines,
+                                tapped_driver_lines)
 
 # SLOW PATTERN
 # main is 1 from the operating point, 0 from FALL to RISE, then 1 again. Each state is read
@@ -19,6 +22,18 @@ SETTLED_SHARE = 0.01
 # The states are flat and only their levels are read, so the step may grow to 4 ps
 # between edges; the edges themselves are still cut by the truncation-error control.
 MAX_STEP = 4e-12
+
+# PRBS RUN
+# The operating point holds main at 1, which is also the state of the run of seven ones that
+# PRBS7 starts with, so two bits settle the pattern. The windows of the UI averages are
+# slid across one UI in PHASES steps and the worst is kept, because the bit boundary at the
+# bridge lags the source by the buffer and predriver delays.
+PRBS_TAPS = (0, 11)
+PRBS_SETTLE_BITS = 2
+PRBS_BITS = 48
+PRBS_START = 50e-12
+PRBS_MAX_STEP = 2e-12
+PHASES = 8
 
 
 def probes():
@@ -46,8 +61,8 @@ def data_lines(vdd):
     return lines
 
 
-def bench_body(trim, vdd):
-    lines = supply_lines()
+def bench_body(trim, vdd, split=0.0):
+    lines = split_supply_lines(split) if split else supply_lines()
     lines += driver_lines(trim)
     lines.append("rfar txp txn 100")
     lines.append("* DATA")
@@ -119,16 +134,100 @@ def saturation_margins(time, data, ends):
     return top, bottom
 
 
-def main():
+# PRBS
+
+def prbs_window():
+    """Start of the measured bits, and the stop time that leaves room for the last window phase."""
+    start = PRBS_START + PRBS_SETTLE_BITS * UI
+    return start, start + (PRBS_BITS + 1) * UI
+
+
+def prbs_body(trim, tap_code, vdd, split=0.0):
+    _, tstop = prbs_window()
+    sent = prbs7(PRBS_SETTLE_BITS + PRBS_BITS + 2)
+    lines = split_supply_lines(split) if split else supply_lines()
+    lines += tapped_driver_lines(trim, tap_code)
+    lines.append("rfar txp txn 100")
+    lines.append("* DATA")
+    lines += serial_data_lines(sent, PRBS_START, vdd)
+    lines.append(OPTIONS)
+    lines.append(".control")
+    vectors = ["v(txp)", "v(txn)", "v(die)", "v(xdrv.xcore.vbp)", "i(vmeas_vddb)"]
+    lines.append("save " + " ".join(vectors))
+    lines.append(f"tran 1p {tstop:.6g} 0 {PRBS_MAX_STEP:.4g}")
+    lines.append(f"write prbs_tap{tap_code}.raw " + " ".join(vectors))
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+def worst_phase_variation(time, amps, start, bits, phases=PHASES):
+    """Largest UI-average variation (% of the mean) of amps over bits whole UI from start.
+
+    The windows start at start + k * UI / phases for k = 0 to phases - 1."""
+    if int(phases) != phases or phases < 1:
+        raise measure.MeasureError(f"phases must be a whole number >= 1, got {phases!r}")
+    worst = -np.inf
+    for step in range(int(phases)):
+        begin = start + step * UI / phases
+        worst = max(worst, measure.ui_average_variation_pct(time, amps, UI, begin, begin + bits * UI))
+    return float(worst)
+
+
+def prbs_figures(results):
+    """Figures of the PRBS runs by tap code, and the worst of them."""
+    if not results:
+        raise SimulationError("no PRBS run gave figures")
+    figures = {}
+    for tap_code, result in sorted(results.items()):
+        figures[f"bridge_var_tap{tap_code}_pct"] = result["variation"]
+        figures[f"ripple_tap{tap_code}_mvpp"] = result["ripple"] * 1e3
+        figures[f"vbp_tap{tap_code}_mvpp"] = result["vbp"] * 1e3
+        figures[f"bridge_prbs_tap{tap_code}_ma"] = result["current"] * 1e3
+    figures["bridge_var_pct"] = max(result["variation"] for result in results.values())
+    figures["ripple_mvpp"] = max(result["ripple"] for result in results.values()) * 1e3
+    return figures
+
+
+def prbs_run(header, netlist, folder, trim, tap_code, vdd, split=0.0):
+    start, tstop = prbs_window()
+    text = spice.deck(f"driver prbs at tap code {tap_code}", prbs_body(trim, tap_code, vdd, split),
+                      header, netlist, LEVELS)
+    _, data = spice.run(f"prbs_tap{tap_code}", text, folder, tstop=tstop, raw=f"prbs_tap{tap_code}.raw")
+    for name in ("time", "i(vmeas_vddb)", "v(die)", "v(xdrv.xcore.vbp)"):
+        if name not in data:
+            raise SimulationError(f"{name} is missing from the PRBS run at tap code {tap_code}")
+    time = data["time"]
+    stop = start + PRBS_BITS * UI
+    amps = data["i(vmeas_vddb)"]
+    mask = (time >= start) & (time <= stop)
+    mean = np.trapezoid(amps[mask], time[mask]) / (time[mask][-1] - time[mask][0])
+    return {
+        "variation": worst_phase_variation(time, amps, start, PRBS_BITS),
+        "ripple": measure.ripple_pp(time, data["v(die)"], start, stop),
+        "vbp": measure.ripple_pp(time, data["v(xdrv.xcore.vbp)"], start, stop),
+        "current": float(mean),
+    }
+
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(prog="donbridge.driver_bench")
+    parser.add_argument("--prbs", action="store_true",
+                        help="also run PRBS7 at tap codes 0 and 11 for the bridge current and the ripple")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    options = arguments(argv)
     header, netlist, folder = spice.signoff_env()
     vdd = spice.corner_param("vdd")
+    split = spice.corner_param("vddb_split", 0.0)
     for path in LEVELS:
         if not path.is_file():
             raise SimulationError(f"{path} is missing")
 
     trim, replica, half = calibrated_trim(header, netlist, folder, vdd)
 
-    text = spice.deck("driver bench", bench_body(trim, vdd), header, netlist, LEVELS)
+    text = spice.deck("driver bench", bench_body(trim, vdd, split), header, netlist, LEVELS)
     _, data = spice.run("driver", text, folder, tstop=TSTOP, raw="driver.raw")
     time = data["time"]
 
@@ -153,13 +252,21 @@ def main():
         "bridge_current_ma": np.mean(bridge) * 1e3,
         "bridge_current_step_pct": abs(bridge[0] - bridge[1]) / np.mean(bridge) * 100,
         "vdd_current_ua": np.mean(bias) * 1e6,
-        "top_stack_mv": min(d - h for d, h in zip(die, high)) * 1e3,
+        "top_stack_mv": min(d + split - h for d, h in zip(die, high)) * 1e3,
         "bottom_stack_mv": min(low) * 1e3,
         "vcmref_mv": vcmref * 1e3,
         "trim_code": trim,
         "replica_kohm": replica / 1e3,
         "term_half_ohm": half,
+        "vddb_split_mv": split * 1e3,
     }
+
+    if options.prbs:
+        before = spice.usage["cpu_s"]
+        results = {tap_code: prbs_run(header, netlist, folder, trim, tap_code, vdd, split) for tap_code in PRBS_TAPS}
+        figures.update(prbs_figures(results))
+        figures["prbs_cpu_s"] = spice.usage["cpu_s"] - before
+
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
@@ -168,6 +275,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except SimulationError as error:
+    except (SimulationError, measure.MeasureError) as error:
         print(f"driver: {error}", file=sys.stderr)
         sys.exit(1)

@@ -257,3 +257,61 @@ def choose_trim(ohms_by_code, target):
     if np.any(np.diff(ohms) >= 0):
         raise SimulationError("replica resistance is not monotonic in the trim code")
     return int(np.argmin(np.abs(ohms - target)))
+
+
+# DRIVER WITH DATA AND TAPS
+
+def split_supply_lines(split):
+    """Supplies with vddb held split volts above the die rail that feeds vdd (below for a negative split)."""
+    lines = supply_lines()
+    index = lines.index("vmeas_vddb die vddb_pin 0")
+    lines[index] = f"vmeas_vddb die vddb_pin dc {-split:.6g}"
+    return lines
+
+
+def tapped_driver_lines(trim, tap_code, instance="driver"):
+    """Static codes with the tap pins set by the thermometer code, iref, rext, the driver and its pads."""
+    lines = ["* STATIC CODES"]
+    levels = static_pins(trim)
+    levels.update({f"tap{cell}": level for cell, level in enumerate(thermometer(tap_code))})
+    for name, level in levels.items():
+        lines.append(f"v_{name} {name} 0 {'{vdd}' if level else 0}")
+    lines.append(f"iref bench iref {IREF:g}")
+    lines.append("rext rext 0 1k")
+    taps = " ".join(f"tap{cell}" for cell in range(TAP_CELLS))
+    trims = " ".join(f"t{bit}" for bit in range(6))
+    biases = " ".join(f"b{bit}" for bit in range(4))
+    lines.append("* DRIVER AND PADS")
+    lines.append(f"xdrv main mainb post postb {taps} {trims} {biases} 0 0 iref rext txp txn "
+                 f"vdd_pin vddb_pin 0 {instance}")
+    lines += ["xpadp txp 0 pad", "xpadn txn 0 pad"]
+    return lines
+
+
+def bit_stream_points(sent, start, vdd):
+    """PWL points of one data line that holds bit k from start + k * UI on, and bit 0 from time zero."""
+    points = [(0.0, sent[0] * vdd)]
+    for index in range(1, len(sent)):
+        if sent[index] != sent[index - 1]:
+            edge = start + index * UI
+            points += [(edge, sent[index - 1] * vdd), (edge + EDGE, sent[index] * vdd)]
+    return points
+
+
+def serial_data_lines(sent, start, vdd):
+    """main, mainb, post and postb for a bit stream, each from a PWL source through a kit buffer.
+
+    post carries the bit before main's, the one-UI delay that the second mux41 makes."""
+    sent = [int(bit) for bit in sent]
+    if not sent or any(bit not in (0, 1) for bit in sent):
+        raise SimulationError("the bit stream must hold at least one bit, every bit 0 or 1")
+    delayed = [sent[0]] + sent[:-1]
+    streams = {"main": sent, "mainb": [1 - bit for bit in sent],
+               "post": delayed, "postb": [1 - bit for bit in delayed]}
+    lines = []
+    for name, stream in streams.items():
+        points = bit_stream_points(stream, start, vdd)
+        pairs = " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+        lines.append(f"v_{name}_src {name}_src 0 pwl({pairs})")
+        lines.append(f"x_{name}_buf 0 bench {name}_src {name} BUFx4_ASAP7_75t_L")
+    return lines

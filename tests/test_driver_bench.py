@@ -102,3 +102,137 @@ def test_missing_device_vector_fails():
     del data["v(@n.xdrv.xcore.xcell7.nmsrcnb[vdssat])"]
     with pytest.raises(SimulationError):
         bench.saturation_margins(TIME, data, [bench.TSTOP])
+
+
+# PRBS BRIDGE CURRENT
+
+UI = stimulus.UI
+START = 0.2e-9
+PRBS_TIME = np.linspace(0, START + 50 * UI, 50 * 400 + 1)
+
+
+def bridge(*pulses, base=4e-3):
+    """vddb current: base plus (first UI, length in UI, amps) pulses, measured from START."""
+    amps = np.full(PRBS_TIME.shape, base)
+    for first, length, height in pulses:
+        begin = START + first * UI
+        amps[(PRBS_TIME >= begin) & (PRBS_TIME < begin + length * UI)] += height
+    return amps
+
+
+def test_aligned_pulse_gives_its_share_of_the_mean():
+    amps = bridge((5, 1, 0.4e-3))
+    expected = 0.4e-3 / (4e-3 + 0.4e-3 / 48) * 100
+    assert bench.worst_phase_variation(PRBS_TIME, amps, START, 48) == pytest.approx(expected, rel=2e-3)
+
+
+def test_pulse_across_a_window_edge_is_found_by_sliding():
+    amps = bridge((5.5, 1, 0.4e-3))
+    aligned = bench.measure.ui_average_variation_pct(PRBS_TIME, amps, UI, START, START + 48 * UI)
+    worst = bench.worst_phase_variation(PRBS_TIME, amps, START, 48)
+    assert aligned == pytest.approx(5.0, rel=0.01)
+    assert worst == pytest.approx(10.0, rel=0.01)
+
+
+@pytest.mark.parametrize("rise, dip", [(3, 10), (10, 3)])
+def test_rise_and_dip_add_in_either_order(rise, dip):
+    amps = bridge((rise, 1, 0.2e-3), (dip, 1, -0.2e-3))
+    assert bench.worst_phase_variation(PRBS_TIME, amps, START, 48) == pytest.approx(10.0, rel=2e-3)
+
+
+def test_constant_current_has_no_variation():
+    assert bench.worst_phase_variation(PRBS_TIME, bridge(), START, 48) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "phases"])
+def test_garbled_bridge_current_fails(garble):
+    amps = bridge((5, 1, 0.4e-3))
+    time, bits, phases = PRBS_TIME, 48, 8
+    if garble == "nan":
+        amps[300] = np.nan
+    elif garble == "short":
+        bits = 60
+    else:
+        phases = 0
+    with pytest.raises(bench.measure.MeasureError):
+        bench.worst_phase_variation(time, amps, START, bits, phases)
+
+
+def result(variation, ripple):
+    return {"variation": variation, "ripple": ripple, "vbp": 1e-4, "current": 4e-3}
+
+
+@pytest.mark.parametrize("tap0, tap11", [(1.0, 3.0), (3.0, 1.0)])
+def test_prbs_figures_keep_the_worst_tap_code(tap0, tap11):
+    figures = bench.prbs_figures({0: result(tap0, tap0 * 1e-3), 11: result(tap11, tap11 * 1e-3)})
+    assert figures["bridge_var_pct"] == pytest.approx(3.0)
+    assert figures["ripple_mvpp"] == pytest.approx(3.0)
+    assert figures["bridge_var_tap0_pct"] == pytest.approx(tap0)
+    assert figures["bridge_var_tap11_pct"] == pytest.approx(tap11)
+
+
+def test_prbs_figures_need_a_run():
+    with pytest.raises(SimulationError):
+        bench.prbs_figures({})
+
+
+# PRBS STIMULUS
+
+def edges(points):
+    """Mid-point times and new levels of the ramps in a list of PWL points."""
+    found = []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if v0 != v1:
+            found.append(((t0 + t1) / 2, v1))
+    return found
+
+
+def test_bit_k_is_held_from_start_plus_k_ui():
+    points = stimulus.bit_stream_points([1, 0, 0, 1], START, 0.7)
+    assert points[0] == (0.0, 0.7)
+    got = edges(points)
+    want = [(START + 1 * UI + stimulus.EDGE / 2, 0.0), (START + 3 * UI + stimulus.EDGE / 2, 0.7)]
+    assert [time for time, _ in got] == pytest.approx([time for time, _ in want], abs=1e-15)
+    assert [level for _, level in got] == [level for _, level in want]
+
+
+def pwl_points(line):
+    values = [float(token) for token in line[line.index("pwl(") + 4:-1].split()]
+    return list(zip(values[0::2], values[1::2]))
+
+
+def test_post_is_main_one_ui_later_and_the_complements_invert():
+    lines = stimulus.serial_data_lines([1, 0, 0, 1, 1, 0], START, 0.7)
+    sources = {line.split()[0]: pwl_points(line) for line in lines if line.startswith("v_")}
+    main = edges(sources["v_main_src"])
+    post = edges(sources["v_post_src"])
+    assert [time + UI for time, _ in main[:-1]] == pytest.approx([time for time, _ in post], abs=1e-15)
+    assert [level for _, level in main[:-1]] == [level for _, level in post]
+    for name in ("main", "post"):
+        true, complement = sources[f"v_{name}_src"], sources[f"v_{name}b_src"]
+        assert [t for t, _ in true] == [t for t, _ in complement]
+        assert all(a + b == pytest.approx(0.7) for (_, a), (_, b) in zip(true, complement))
+
+
+@pytest.mark.parametrize("sent", [[], [1, 2, 0]])
+def test_bad_bit_stream_fails(sent):
+    with pytest.raises(SimulationError):
+        stimulus.serial_data_lines(sent, START, 0.7)
+
+
+@pytest.mark.parametrize("split", [0.035, -0.035])
+def test_split_puts_vddb_split_volts_above_the_die(split):
+    lines = stimulus.split_supply_lines(split)
+    fields = next(line for line in lines if line.startswith("vmeas_vddb")).split()
+    plus, minus, value = fields[1], fields[2], float(fields[-1])
+    assert (plus, minus) == ("die", "vddb_pin")
+    assert -value == pytest.approx(split)
+
+
+def test_tap_pins_follow_the_thermometer_code():
+    lines = stimulus.tapped_driver_lines(32, 3)
+    levels = {line.split()[1]: line.split()[3] for line in lines if line.startswith("v_tap")}
+    assert [levels[f"tap{cell}"] for cell in range(11)] == ["{vdd}"] * 3 + ["0"] * 8
+    assert any(line.startswith("xdrv") and " tap0 tap1 " in line for line in lines)
+    with pytest.raises(SimulationError):
+        stimulus.tapped_driver_lines(32, 12)
