@@ -79,7 +79,7 @@ Xvcmref t0 t1 t2 t3 t4 t5 vcmref vdd vss zq_replica
 
 * bias
 * icalb is returned to vss until the 1 kohm calibration replica is added.
-Xbias iref b0 b1 b2 b3 cal_en cal_swap vbp rext vss vcmref ibias vdd vss bias_dac
+Xbias iref b0 b1 b2 b3 cal_en cal_swap vbp rext vss vcmref ibias vdd vddb vss bias_dac
 .ends
 
 * DRIVER

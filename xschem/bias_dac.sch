@@ -17,7 +17,8 @@ C {devices/opin.sym} -200 360 0 0 {name=p10 lab=icalb}
 C {devices/opin.sym} -200 400 0 0 {name=p11 lab=icm}
 C {devices/opin.sym} -200 440 0 0 {name=p12 lab=ibias}
 C {devices/iopin.sym} -200 480 0 0 {name=p13 lab=vdd}
-C {devices/iopin.sym} -200 520 0 0 {name=p14 lab=vss}
+C {devices/iopin.sym} -200 520 0 0 {name=p15 lab=vddb}
+C {devices/iopin.sym} -200 560 0 0 {name=p14 lab=vss}
 C {devices/nmos4.sym} 120 60 0 0 {name=Mref model=nmos_lvt w=1 l=20n extra="nfin=25" m=1}
 T {25 fins, iref 25 uA, 1 uA a fin} 180 15 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 140 30 0 1 {name=l1 lab=iref}
@@ -128,16 +129,16 @@ C {devices/lab_pin.sym} 560 730 0 1 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 560 700 0 1 {name=l72 lab=vss}
 C {devices/pmos4.sym} 960 700 0 0 {name=Mrepa model=pmos_lvt w=1 l=20n extra="nfin=24" m=1}
 T {24 fins, 1/256 of the bridge stack} 1020 655 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 980 670 0 1 {name=l73 lab=vdd}
+C {devices/lab_pin.sym} 980 670 0 1 {name=l73 lab=vddb}
 C {devices/lab_pin.sym} 940 700 0 0 {name=l74 lab=vbp}
 C {devices/lab_pin.sym} 980 730 0 1 {name=l75 lab=x1}
-C {devices/lab_pin.sym} 980 700 0 1 {name=l76 lab=vdd}
+C {devices/lab_pin.sym} 980 700 0 1 {name=l76 lab=vddb}
 C {devices/pmos4.sym} 1380 700 0 0 {name=Mrepb model=pmos_lvt w=1 l=20n extra="nfin=24" m=1}
 T {24 fins, 1/256 of the bridge stack} 1440 655 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1400 670 0 1 {name=l77 lab=x1}
 C {devices/lab_pin.sym} 1360 700 0 0 {name=l78 lab=vbp}
 C {devices/lab_pin.sym} 1400 730 0 1 {name=l79 lab=vbp}
-C {devices/lab_pin.sym} 1400 700 0 1 {name=l80 lab=vdd}
+C {devices/lab_pin.sym} 1400 700 0 1 {name=l80 lab=vddb}
 C {devices/nmos4.sym} 120 860 0 0 {name=Mlegm model=nmos_lvt w=1 l=20n extra="nfin=20" m=1}
 T {20 fins, 10 uA for the P mirrors} 180 815 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 140 830 0 1 {name=l81 lab=vpb}
@@ -472,3 +473,7 @@ C {devices/capa.sym} 1380 3420 0 0 {name=Cw_lb3 value="'cwire*cspread'" m=1}
 T {wire load} 1440 3375 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1380 3390 0 0 {name=l277 lab=lb3}
 C {devices/lab_pin.sym} 1380 3450 0 0 {name=l278 lab=vss}
+C {devices/capa.sym} 120 3580 0 0 {name=Cvbp value="'16p*cspread'" m=1}
+T {holds vbp against the top-node level steps} 180 3535 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 120 3550 0 0 {name=l279 lab=vddb}
+C {devices/lab_pin.sym} 120 3610 0 0 {name=l280 lab=vbp}
