@@ -80,6 +80,28 @@ Xvcmref t0 t1 t2 t3 t4 t5 vcmref vdd vss zq_replica
 * bias
 * icalb is returned to vss until the 1 kohm calibration replica is added.
 Xbias iref b0 b1 b2 b3 cal_en cal_swap vbp rext vss vcmref ibias vdd vddb vss bias_dac
+
+* WIRE LOADS
+* Nets that span the 32 cells carry 0.15 fF for each device that they reach.
+Cw_main main vss '64*cwire*cspread*wire_scale'
+Cw_mainb mainb vss '64*cwire*cspread*wire_scale'
+Cw_post post vss '64*cwire*cspread*wire_scale'
+Cw_postb postb vss '64*cwire*cspread*wire_scale'
+Cw_tap0 tap0 vss '4*cwire*cspread*wire_scale'
+Cw_tap1 tap1 vss '4*cwire*cspread*wire_scale'
+Cw_tap2 tap2 vss '4*cwire*cspread*wire_scale'
+Cw_tap3 tap3 vss '4*cwire*cspread*wire_scale'
+Cw_tap4 tap4 vss '4*cwire*cspread*wire_scale'
+Cw_tap5 tap5 vss '4*cwire*cspread*wire_scale'
+Cw_tap6 tap6 vss '4*cwire*cspread*wire_scale'
+Cw_tap7 tap7 vss '4*cwire*cspread*wire_scale'
+Cw_tap8 tap8 vss '4*cwire*cspread*wire_scale'
+Cw_tap9 tap9 vss '4*cwire*cspread*wire_scale'
+Cw_tap10 tap10 vss '4*cwire*cspread*wire_scale'
+Cw_vbp vbp vss '64*cwire*cspread*wire_scale'
+Cw_vbn vbn vss '96*cwire*cspread*wire_scale'
+Cw_txp txp vss '64*cwire*cspread*wire_scale'
+Cw_txn txn vss '64*cwire*cspread*wire_scale'
 .ends
 
 * DRIVER
