@@ -181,7 +181,7 @@ def prbs_figures(results):
     for tap_code, result in sorted(results.items()):
         figures[f"bridge_var_tap{tap_code}_pct"] = result["variation"]
         figures[f"ripple_tap{tap_code}_mvpp"] = result["ripple"] * 1e3
-        figures[f"vbp_tap{tap_code}_mvpp"] = result["vbp"] * 1e3
+        figures[f"vsg_tap{tap_code}_mvpp"] = result["gate"] * 1e3
         figures[f"bridge_prbs_tap{tap_code}_ma"] = result["current"] * 1e3
     figures["bridge_var_pct"] = max(result["variation"] for result in results.values())
     figures["ripple_mvpp"] = max(result["ripple"] for result in results.values()) * 1e3
@@ -204,7 +204,7 @@ def prbs_run(header, netlist, folder, trim, tap_code, vdd, split=0.0):
     return {
         "variation": worst_phase_variation(time, amps, start, PRBS_BITS),
         "ripple": measure.ripple_pp(time, data["v(die)"], start, stop),
-        "vbp": measure.ripple_pp(time, data["v(xdrv.xcore.vbp)"], start, stop),
+        "gate": measure.ripple_pp(time, data["v(die)"] - data["v(xdrv.xcore.vbp)"], start, stop),
         "current": float(mean),
     }
 

@@ -159,7 +159,7 @@ def test_garbled_bridge_current_fails(garble):
 
 
 def result(variation, ripple):
-    return {"variation": variation, "ripple": ripple, "vbp": 1e-4, "current": 4e-3}
+    return {"variation": variation, "ripple": ripple, "gate": 1e-4, "current": 4e-3}
 
 
 @pytest.mark.parametrize("tap0, tap11", [(1.0, 3.0), (3.0, 1.0)])

@@ -133,8 +133,8 @@ C {devices/lab_pin.sym} 980 670 0 1 {name=l73 lab=vddb}
 C {devices/lab_pin.sym} 940 700 0 0 {name=l74 lab=vbp}
 C {devices/lab_pin.sym} 980 730 0 1 {name=l75 lab=x1}
 C {devices/lab_pin.sym} 980 700 0 1 {name=l76 lab=vddb}
-C {devices/pmos4.sym} 1380 700 0 0 {name=Mrepb model=pmos_lvt w=1 l=20n extra="nfin=12" m=1}
-T {12 fins, 1/256 of the bridge stack} 1440 655 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 1380 700 0 0 {name=Mrepb model=pmos_lvt w=1 l=20n extra="nfin=24" m=1}
+T {24 fins, 1/256 of the bridge stack} 1440 655 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1400 670 0 1 {name=l77 lab=x2}
 C {devices/lab_pin.sym} 1360 700 0 0 {name=l78 lab=vbp}
 C {devices/lab_pin.sym} 1400 730 0 1 {name=l79 lab=vbp}

@@ -20,8 +20,8 @@ C {devices/lab_pin.sym} 140 30 0 1 {name=l1 lab=vddb}
 C {devices/lab_pin.sym} 100 60 0 0 {name=l2 lab=vbp}
 C {devices/lab_pin.sym} 140 90 0 1 {name=l3 lab=pm}
 C {devices/lab_pin.sym} 140 60 0 1 {name=l4 lab=vddb}
-C {devices/pmos4.sym} 540 60 0 0 {name=Msrcpb model=pmos_lvt w=1 l=20n extra="nfin=96" m=1}
-T {96 fins, drain side, half width for less junction on top} 600 15 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 540 60 0 0 {name=Msrcpb model=pmos_lvt w=1 l=20n extra="nfin=192" m=1}
+T {192 fins, drain side, wide for a low Vdsat at ss} 600 15 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 560 30 0 1 {name=l5 lab=ps}
 C {devices/lab_pin.sym} 520 60 0 0 {name=l6 lab=vbp}
 C {devices/lab_pin.sym} 560 90 0 1 {name=l7 lab=top}
@@ -106,7 +106,7 @@ C {devices/capa.sym} 540 700 0 0 {name=Cw_pm value="'cwire*cspread*wire_scale'" 
 T {wire load} 600 655 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 540 670 0 0 {name=l55 lab=pm}
 C {devices/lab_pin.sym} 540 730 0 0 {name=l56 lab=vss}
-C {devices/capa.sym} 960 700 0 0 {name=Cbal value="'9f*cspread'" m=1}
+C {devices/capa.sym} 960 700 0 0 {name=Cbal value="'12f*cspread'" m=1}
 T {bot steps against top, so its charge from vddb cancels the top junctions'} 1020 655 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 960 670 0 0 {name=l57 lab=vddb}
 C {devices/lab_pin.sym} 960 730 0 0 {name=l58 lab=bot}
