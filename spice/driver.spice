@@ -98,7 +98,7 @@ Cw_tap7 tap7 vss '4*cwire*cspread*wire_scale'
 Cw_tap8 tap8 vss '4*cwire*cspread*wire_scale'
 Cw_tap9 tap9 vss '4*cwire*cspread*wire_scale'
 Cw_tap10 tap10 vss '4*cwire*cspread*wire_scale'
-Cw_vbp vbp vss '96*cwire*cspread*wire_scale'
+Cw_vbp vbp vss '64*cwire*cspread*wire_scale'
 Cw_vbn vbn vss '96*cwire*cspread*wire_scale'
 Cw_txp txp vss '64*cwire*cspread*wire_scale'
 Cw_txn txn vss '64*cwire*cspread*wire_scale'

@@ -135,7 +135,7 @@ C {devices/lab_pin.sym} 980 730 0 1 {name=l75 lab=x1}
 C {devices/lab_pin.sym} 980 700 0 1 {name=l76 lab=vddb}
 C {devices/pmos4.sym} 1380 700 0 0 {name=Mrepb model=pmos_lvt w=1 l=20n extra="nfin=24" m=1}
 T {24 fins, 1/256 of the bridge stack} 1440 655 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1400 670 0 1 {name=l77 lab=x2}
+C {devices/lab_pin.sym} 1400 670 0 1 {name=l77 lab=x1}
 C {devices/lab_pin.sym} 1360 700 0 0 {name=l78 lab=vbp}
 C {devices/lab_pin.sym} 1400 730 0 1 {name=l79 lab=vbp}
 C {devices/lab_pin.sym} 1400 700 0 1 {name=l80 lab=vddb}
@@ -477,13 +477,3 @@ C {devices/capa.sym} 120 3580 0 0 {name=Cvbp value="'16p*cspread'" m=1}
 T {holds vbp against the top-node level steps} 180 3535 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 120 3550 0 0 {name=l279 lab=vddb}
 C {devices/lab_pin.sym} 120 3610 0 0 {name=l280 lab=vbp}
-C {devices/pmos4.sym} 540 3580 0 0 {name=Mrepm model=pmos_lvt w=1 l=20n extra="nfin=24" m=1}
-T {24 fins, 1/256 of the bridge stack} 600 3535 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 560 3550 0 1 {name=l281 lab=x1}
-C {devices/lab_pin.sym} 520 3580 0 0 {name=l282 lab=vbp}
-C {devices/lab_pin.sym} 560 3610 0 1 {name=l283 lab=x2}
-C {devices/lab_pin.sym} 560 3580 0 1 {name=l284 lab=vddb}
-C {devices/capa.sym} 960 3580 0 0 {name=Cw_x2 value="'cwire*cspread'" m=1}
-T {wire load} 1020 3535 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 960 3550 0 0 {name=l285 lab=x2}
-C {devices/lab_pin.sym} 960 3610 0 0 {name=l286 lab=vss}

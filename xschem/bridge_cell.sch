@@ -18,7 +18,7 @@ C {devices/pmos4.sym} 120 60 0 0 {name=Msrcpa model=pmos_lvt w=1 l=20n extra="nf
 T {192 fins, stacked for output resistance} 180 15 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 140 30 0 1 {name=l1 lab=vddb}
 C {devices/lab_pin.sym} 100 60 0 0 {name=l2 lab=vbp}
-C {devices/lab_pin.sym} 140 90 0 1 {name=l3 lab=pm}
+C {devices/lab_pin.sym} 140 90 0 1 {name=l3 lab=ps}
 C {devices/lab_pin.sym} 140 60 0 1 {name=l4 lab=vddb}
 C {devices/pmos4.sym} 540 60 0 0 {name=Msrcpb model=pmos_lvt w=1 l=20n extra="nfin=192" m=1}
 T {192 fins, drain side, wide for a low Vdsat at ss} 600 15 0 0 0.2 0.2 {}
@@ -96,16 +96,6 @@ C {devices/capa.sym} 1380 540 0 0 {name=Cw_txn value="'cwire*cspread*wire_scale'
 T {wire load} 1440 495 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1380 510 0 0 {name=l49 lab=txn}
 C {devices/lab_pin.sym} 1380 570 0 0 {name=l50 lab=vss}
-C {devices/pmos4.sym} 120 700 0 0 {name=Msrcpm model=pmos_lvt w=1 l=20n extra="nfin=192" m=1}
-T {192 fins, stacked for output resistance} 180 655 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 140 670 0 1 {name=l51 lab=pm}
-C {devices/lab_pin.sym} 100 700 0 0 {name=l52 lab=vbp}
-C {devices/lab_pin.sym} 140 730 0 1 {name=l53 lab=ps}
-C {devices/lab_pin.sym} 140 700 0 1 {name=l54 lab=vddb}
-C {devices/capa.sym} 540 700 0 0 {name=Cw_pm value="'cwire*cspread*wire_scale'" m=1}
-T {wire load} 600 655 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 540 670 0 0 {name=l55 lab=pm}
-C {devices/lab_pin.sym} 540 730 0 0 {name=l56 lab=vss}
 C {devices/capa.sym} 960 700 0 0 {name=Cbal value="'12f*cspread'" m=1}
 T {bot steps against top, so its charge from vddb cancels the top junctions'} 1020 655 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 960 670 0 0 {name=l57 lab=vddb}
