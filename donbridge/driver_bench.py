@@ -160,17 +160,15 @@ def prbs_body(trim, tap_code, vdd, split=0.0):
     return "\n".join(lines)
 
 
-def worst_phase_variation(time, amps, start, bits, phases=PHASES):
-    """Largest UI-average variation (% of the mean) of amps over bits whole UI from start.
-
-    The windows start at start + k * UI / phases for k = 0 to phases - 1."""
+def phase_variations(time, amps, start, bits, phases=PHASES):
+    """UI-average variation (% of the mean) of amps over bits whole UI from start + k * UI / phases."""
     if int(phases) != phases or phases < 1:
         raise measure.MeasureError(f"phases must be a whole number >= 1, got {phases!r}")
-    worst = -np.inf
+    variations = []
     for step in range(int(phases)):
         begin = start + step * UI / phases
-        worst = max(worst, measure.ui_average_variation_pct(time, amps, UI, begin, begin + bits * UI))
-    return float(worst)
+        variations.append(measure.ui_average_variation_pct(time, amps, UI, begin, begin + bits * UI))
+    return variations
 
 
 def prbs_figures(results):
@@ -180,6 +178,7 @@ def prbs_figures(results):
     figures = {}
     for tap_code, result in sorted(results.items()):
         figures[f"bridge_var_tap{tap_code}_pct"] = result["variation"]
+        figures[f"bridge_var_tap{tap_code}_best_phase_pct"] = result["best_phase"]
         figures[f"ripple_tap{tap_code}_mvpp"] = result["ripple"] * 1e3
         figures[f"vsg_tap{tap_code}_mvpp"] = result["gate"] * 1e3
         figures[f"bridge_prbs_tap{tap_code}_ma"] = result["current"] * 1e3
@@ -201,8 +200,10 @@ def prbs_run(header, netlist, folder, trim, tap_code, vdd, split=0.0):
     amps = data["i(vmeas_vddb)"]
     mask = (time >= start) & (time <= stop)
     mean = np.trapezoid(amps[mask], time[mask]) / (time[mask][-1] - time[mask][0])
+    variations = phase_variations(time, amps, start, PRBS_BITS)
     return {
-        "variation": worst_phase_variation(time, amps, start, PRBS_BITS),
+        "variation": max(variations),
+        "best_phase": min(variations),
         "ripple": measure.ripple_pp(time, data["v(die)"], start, stop),
         "gate": measure.ripple_pp(time, data["v(die)"] - data["v(xdrv.xcore.vbp)"], start, stop),
         "current": float(mean),

@@ -123,25 +123,25 @@ def bridge(*pulses, base=4e-3):
 def test_aligned_pulse_gives_its_share_of_the_mean():
     amps = bridge((5, 1, 0.4e-3))
     expected = 0.4e-3 / (4e-3 + 0.4e-3 / 48) * 100
-    assert bench.worst_phase_variation(PRBS_TIME, amps, START, 48) == pytest.approx(expected, rel=2e-3)
+    assert max(bench.phase_variations(PRBS_TIME, amps, START, 48)) == pytest.approx(expected, rel=2e-3)
 
 
 def test_pulse_across_a_window_edge_is_found_by_sliding():
     amps = bridge((5.5, 1, 0.4e-3))
-    aligned = bench.measure.ui_average_variation_pct(PRBS_TIME, amps, UI, START, START + 48 * UI)
-    worst = bench.worst_phase_variation(PRBS_TIME, amps, START, 48)
-    assert aligned == pytest.approx(5.0, rel=0.01)
-    assert worst == pytest.approx(10.0, rel=0.01)
+    variations = bench.phase_variations(PRBS_TIME, amps, START, 48)
+    assert variations[0] == pytest.approx(5.0, rel=0.01)
+    assert variations[4] == pytest.approx(10.0, rel=0.01)
+    assert max(bench.phase_variations(PRBS_TIME, amps, START, 48)) == pytest.approx(10.0, rel=0.01)
 
 
 @pytest.mark.parametrize("rise, dip", [(3, 10), (10, 3)])
 def test_rise_and_dip_add_in_either_order(rise, dip):
     amps = bridge((rise, 1, 0.2e-3), (dip, 1, -0.2e-3))
-    assert bench.worst_phase_variation(PRBS_TIME, amps, START, 48) == pytest.approx(10.0, rel=2e-3)
+    assert max(bench.phase_variations(PRBS_TIME, amps, START, 48)) == pytest.approx(10.0, rel=2e-3)
 
 
 def test_constant_current_has_no_variation():
-    assert bench.worst_phase_variation(PRBS_TIME, bridge(), START, 48) == pytest.approx(0.0, abs=1e-9)
+    assert max(bench.phase_variations(PRBS_TIME, bridge(), START, 48)) == pytest.approx(0.0, abs=1e-9)
 
 
 @pytest.mark.parametrize("garble", ["nan", "short", "phases"])
@@ -155,11 +155,11 @@ def test_garbled_bridge_current_fails(garble):
     else:
         phases = 0
     with pytest.raises(bench.measure.MeasureError):
-        bench.worst_phase_variation(time, amps, START, bits, phases)
+        bench.phase_variations(time, amps, START, bits, phases)
 
 
 def result(variation, ripple):
-    return {"variation": variation, "ripple": ripple, "gate": 1e-4, "current": 4e-3}
+    return {"variation": variation, "best_phase": variation / 2, "ripple": ripple, "gate": 1e-4, "current": 4e-3}
 
 
 @pytest.mark.parametrize("tap0, tap11", [(1.0, 3.0), (3.0, 1.0)])
@@ -169,6 +169,7 @@ def test_prbs_figures_keep_the_worst_tap_code(tap0, tap11):
     assert figures["ripple_mvpp"] == pytest.approx(3.0)
     assert figures["bridge_var_tap0_pct"] == pytest.approx(tap0)
     assert figures["bridge_var_tap11_pct"] == pytest.approx(tap11)
+    assert figures["bridge_var_tap11_best_phase_pct"] == pytest.approx(tap11 / 2)
 
 
 def test_prbs_figures_need_a_run():
