@@ -9,10 +9,10 @@ spice/driver.spice holds two levels. `driver_core` brings the CMFB loop out on t
 | Cell | Transistors | Key sizes | Why |
 |---|---|---|---|
 | predrv | 26 | inputs 2 fins, rail gates 6, taper P4/N6, final P20/N12, pass P10/N5 | input load budget, and a final stage that overlaps each switch pair |
-| bridge_cell | 9 | PMOS source 2 x 192 fins, NMOS source 3 x 96, PMOS switch 64, NMOS switch 48 | 125 uA with the sources saturated at ss, about 30 mV per switch |
+| bridge_cell | 9 | PMOS source 2 x 192 fins, NMOS source 3 x 96, PMOS switch 64, NMOS switch 48, Cbal 6 fF from bot to vddb | 125 uA with the sources saturated at ss, about 30 mV per switch, vddb charge of the top node balanced |
 | term | 12 | fixed 91.7 ohm, legs 4244 to 116 ohm, NMOS switches 185 to 741 fins at ctap, 20 pF | 108 x the replica ratio, switch share equal to the replica's |
 | cmfb | 10 | input pair 192 fins, degenerated mirrors, B = 1/4, Cc = 40 pF | offset, diodes saturated at ss, crossover under 1 MHz |
-| bias_dac | 51 | iref 25 uA, 1 fin per 0.25 mA step, vbp replica 1/256 of the bridge | code steps by fin count |
+| bias_dac | 51 | iref 25 uA, 1 fin per 0.25 mA step, vbp replica 1/256 of the bridge on vddb, 16 pF from vbp to vddb | code steps by fin count, vbp held against the top-node steps |
 | zq_replica | 6 | fixed 16.98 kohm, legs 786 to 21.5 kohm, switches 1 to 4 fins at rep | 200 x a 50 ohm half |
 | decap | 0 | 100 pF, and 200 pF with 1.3 ohm | 300 pF, die impedance peak near 445 MHz with Q 1.9 (tt), 1.5 (ss) and 2.6 (ff) behind bench/package.spice |
 | pad | 0 | 200 fF | pad and ESD |
@@ -29,6 +29,8 @@ The final stage has two halves, one for the switches on txp (gp, gn) and one for
 
 Data 1 (gp and gn low, gpb and gnb high) steers the PMOS source into txp and the NMOS source out of txn, so current leaves txp through the load. The sources are stacks because the bridge's output resistance sits across the termination. A scratch run of one cell with single-device sources gave about 25 kohm at 125 uA, which across 32 cells would pull the differential impedance to about 89 ohm. The PMOS stack is wide so that its drain-side device stays saturated in the headroom left at ss (see driver_headroom.md).
 
+Cbal (6 fF from bot to vddb) balances the displacement current that the top node's junctions draw from vddb. The bot node moves against the top node when the pads step, so the two currents cancel at tap code 11 (see bridge_current.md). It loads the low pad through the NMOS switches, about 0.19 pF over the 32 cells.
+
 ### Termination and vcmref replica
 
 Each term half is a fixed resistor and six binary legs, each leg's NMOS switch at the ctap end. zq_replica is the same network at 200 times a 50 ohm half with its switches at rep, and icm (35 uA) in it makes vcmref. Every term leg is exactly 1.08/200 of the replica leg, resistor and switch alike, so that both see the same switch share at every code. The 8% offset makes the term's own half 54 ohm when the replica is calibrated to 10 kohm, which puts the driver's differential impedance at 100 ohm with the bridge's output resistance in parallel (see driver_impedance.md).
@@ -37,7 +39,7 @@ The mid code is 32, where the replica is 10.00 kohm at rspread = 1 and the term 
 
 ### Bias
 
-The bench reference current is iref = 25 uA into a 25-fin stacked NMOS diode. NMOS legs of one fin per 0.25 mA step (8 fins always on, then 1, 2, 4 and 8 on b0 to b3) draw the replica current from a stacked PMOS diode of 24 fins, which is 1/256 of the 32 bridge PMOS stacks and sets vbp. A second NMOS leg (10 uA) feeds the PMOS diode vpb for icm (35 uA), ibias (1 uA) and the two calibration legs (350 uA each). The calibration legs are steered by two NAND gates: with cal_en high and cal_swap low leg A drives icala and leg B icalb, cal_swap high exchanges them, and cal_en low opens all four steering switches.
+The bench reference current is iref = 25 uA into a 25-fin stacked NMOS diode. NMOS legs of one fin per 0.25 mA step (8 fins always on, then 1, 2, 4 and 8 on b0 to b3) draw the replica current from a stacked PMOS diode of 24 fins, which is 1/256 of the 32 bridge PMOS stacks and sets vbp. The replica sits on vddb, the rail of the sources that it biases, so a difference between vdd and vddb does not move the bridge current. Cvbp (16 pF) holds vbp to vddb against the charge that the sources' gate-drain capacitance couples from the top nodes. It was sized from 6.8 fC a level step for about 0.5 mV, which is 1% of the current. A second NMOS leg (10 uA) feeds the PMOS diode vpb for icm (35 uA), ibias (1 uA) and the two calibration legs (350 uA each). The calibration legs are steered by two NAND gates: with cal_en high and cal_swap low leg A drives icala and leg B icalb, cal_swap high exchanges them, and cal_en low opens all four steering switches.
 
 | Port | Direction | Use |
 |---|---|---|
@@ -49,14 +51,19 @@ The bench reference current is iref = 25 uA into a 25-fin stacked NMOS diode. NM
 | icm | out | 35 uA into the vcmref replica |
 | ibias | out | 1 uA OTA bias, a port added to the plan's list |
 | vdd, vss | supply | |
+| vddb | supply | the vbp replica and Cvbp, a port added to the plan's list |
 
-Scratch operating points at tt give a bridge current of 2.15 mA at code 0, 3.87 mA at code 7, 4.11 mA at code 8 and 5.70 mA at code 15.
+Scratch operating points at tt give a bridge current of 2.15 mA at code 0, 3.87 mA at code 7, 4.11 mA at code 8 and 5.70 mA at code 15 (before the replica moved to vddb). The replica's 15.6 uA is now drawn from vddb, so the bench's vddb current includes it.
 
 In driver.spice icala goes to the rext pin and icalb goes to vss, until the 1 kohm calibration replica is added.
 
 ## Testbench
 
 donbridge/driver_bench.py runs the driver with its two pads and a decap, supplied through bench/package.spice from a quiet {vdd}, into 100 ohm floating at the pads. main, mainb, post and postb come from PWL sources through BUFx4_ASAP7_75t_L on a separate bench supply, so the 32 predrivers load real buffers. The pattern is 1 from the operating point, 0 from 0.3 ns and 1 again from 0.65 ns. Each state is read over the last 150 ps of its span, and the bench fails if the pad still moves by more than 1% of the swing there. All tap pins are low and the bias code is 8.
+
+With `--prbs` the bench also runs PRBS7 at tap codes 0 and 11 and prints the UI-average variation of the vddb current and the die ripple (see bridge_current.md). The signoff configuration runs the bench without it.
+
+The corner parameter vddb_split (SIGNOFF_VDDB_SPLIT, 0 when unset) holds vddb that many volts above the die rail that feeds vdd, through the series source of the vddb current probe. The rows swing_supply_split, common_mode_supply_split and bridge_current_supply_split run it at -35 and +35 mV at every corner, and top_stack_mv then counts from vddb.
 
 The trim code is the one that calibration would reach at the corner. A DC sweep of all 64 codes over zq_replica, with the common mode across it, picks the code nearest 10 kohm. This is code 32 at tt. The mid code cannot be used at ss and ff, because vcmref follows the trim by design and would sit near 420 mV and 280 mV there.
 
@@ -71,27 +78,58 @@ The saturation margins are |Vds| - |Vdsat| of the drain-side device of every sou
 | vdd_current_ua | predrivers, bias, replica and OTA at rest |
 | top_stack_mv, bottom_stack_mv | die supply minus the high pad, and the low pad, the room for each stack |
 | vcmref_mv, trim_code, replica_kohm, term_half_ohm | the calibration state that the figures were taken at |
+| vddb_split_mv | vddb minus the die rail of vdd |
 
 ## Results
 
-Schematic, from `signoff sim signoff/tx.toml driver --corner C --at vdd=V`.
+Schematic, from `signoff sim signoff/tx.toml driver --corner C` at commit 97eb611, which runs every supply point and both supply splits of the corner. The split is vddb minus vdd.
 
-| Corner | vdd (V) | Swing (mVppd) | vcm (mV) | Top margin (mV) | Bottom margin (mV) | Bridge (mA) | Top stack (mV) | Bottom stack (mV) | Trim code |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.665 | 419 | 343.9 | 64 | 78 | 4.02 | 216 | 239 | 33 |
-| tt | 0.7 | 427 | 347.6 | 92 | 80 | 4.10 | 245 | 241 | 32 |
-| tt | 0.735 | 434 | 348.1 | 124 | 80 | 4.19 | 278 | 240 | 32 |
-| ss | 0.665 | 420 | 357.1 | 4 | 53 | 3.99 | 202 | 252 | 49 |
-| ss | 0.7 | 429 | 358.1 | 34 | 53 | 4.10 | 234 | 251 | 48 |
-| ss | 0.735 | 438 | 361.5 | 63 | 55 | 4.19 | 263 | 252 | 47 |
-| ff | 0.665 | 419 | 340.1 | 90 | 92 | 4.03 | 219 | 235 | 17 |
-| ff | 0.7 | 430 | 346.9 | 115 | 97 | 4.11 | 245 | 240 | 16 |
-| ff | 0.735 | 438 | 349.0 | 145 | 97 | 4.21 | 276 | 240 | 16 |
+| Corner | vdd (V) | Split (mV) | Swing (mVppd) | vcm (mV) | Top margin (mV) | Bottom margin (mV) | Bridge (mA) | Top stack (mV) | Bottom stack (mV) | Trim code |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.665 | 0 | 419 | 344.0 | 63 | 78 | 4.04 | 215 | 239 | 33 |
+| tt | 0.7 | 0 | 428 | 347.8 | 92 | 80 | 4.13 | 244 | 241 | 32 |
+| tt | 0.735 | 0 | 434 | 348.2 | 123 | 80 | 4.21 | 277 | 240 | 32 |
+| tt | 0.7 | -35 | 418 | 347.7 | 60 | 84 | 4.04 | 212 | 243 | 32 |
+| tt | 0.7 | +35 | 436 | 347.8 | 123 | 77 | 4.21 | 277 | 239 | 32 |
+| ss | 0.665 | 0 | 420 | 357.0 | 4 | 53 | 4.02 | 202 | 252 | 49 |
+| ss | 0.7 | 0 | 429 | 358.1 | 34 | 53 | 4.13 | 234 | 251 | 48 |
+| ss | 0.735 | 0 | 438 | 361.5 | 62 | 55 | 4.22 | 263 | 252 | 47 |
+| ss | 0.665 | -35 | 404 | 357.0 | -25 | 59 | 3.86 | 171 | 256 | 49 |
+| ss | 0.665 | +35 | 432 | 357.0 | 34 | 48 | 4.13 | 234 | 249 | 49 |
+| ff | 0.665 | 0 | 419 | 340.2 | 90 | 92 | 4.05 | 219 | 235 | 17 |
+| ff | 0.7 | 0 | 430 | 347.0 | 115 | 97 | 4.14 | 245 | 240 | 16 |
+| ff | 0.735 | 0 | 438 | 349.1 | 144 | 97 | 4.23 | 275 | 240 | 16 |
+| ff | 0.735 | -35 | 428 | 349.1 | 113 | 101 | 4.14 | 243 | 242 | 16 |
+| ff | 0.735 | +35 | 448 | 349.2 | 176 | 94 | 4.33 | 308 | 237 | 16 |
 
-The limits are a swing of at least 300 mVppd and a common mode of 325 to 375 mV. The bridge current changes by less than 0.07% between the two data states at every point, and vdd draws 66 to 75 uA at rest.
+The limits are a swing of at least 300 mVppd and a common mode of 325 to 375 mV. The bridge current changes by less than 0.07% between the two data states at every point, and vdd draws 56 to 68 uA at rest.
+
+With the replica on vddb a split moves the bridge current by 2 to 4% for 35 mV, through the sources' output conductance, where the replica on vdd moved it by about 2.4% for each mV. At ss with vddb 35 mV below vdd the top stack has 171 mV and the drain-side PMOS source leaves saturation (margin -25 mV), so the current falls by 3.9% and the swing to 404 mVppd. No row holds the saturation margin at a split.
+
+## Wire loads
+
+Nets that span the 32 cells carry 0.15 fF for each device that they reach, written in driver.spice as N x cwire x cspread x wire_scale. The nets inside a cell keep their own single cwire.
+
+| Net | Devices reached | Load at tt |
+|---|---|---|
+| main, mainb, post, postb | 64, a 2-fin NMOS and PMOS gate in each predriver | 9.6 fF |
+| tap0 to tap10 | 4, the select inverter and two rail gates of one predriver | 0.6 fF |
+| vbp | 64, both PMOS sources of each cell | 9.6 fF |
+| vbn | 96, the three NMOS sources of each cell | 14.4 fF |
+| txp, txn | 64, one PMOS and one NMOS switch of each cell | 9.6 fF |
+
+The driver bench before the loads (commit 4680317) and with them (commit eb1364b, which also moved the vbp replica to vddb and added Cvbp) gave:
+
+| Corner | vdd (V) | Swing before (mVppd) | Swing with loads (mVppd) | vddb current before (mA) | vddb current with loads (mA) | vdd current before (uA) | vdd current with loads (uA) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.7 | 427.3 | 427.7 | 4.100 | 4.127 | 72.8 | 57.6 |
+| ss | 0.665 | 419.9 | 420.2 | 3.988 | 4.014 | 80.1 | 66.9 |
+
+The loads carry no DC current, so the settled figures hardly move. The replica's 15.6 uA now counts in vddb and no longer in vdd, which accounts for about 60% of the rise in the vddb current. The remaining 0.3% was not traced.
 
 ## Open items
 
 - The top stack does not work in the 140 mV that the plan allows at ss (see driver_headroom.md). At ss and 0.665 V the bench gives it 202 mV and a margin of +4 mV.
 - The predrivers have 26 transistors against the 14 aimed for (see driver_predriver.md).
-- In scratch transients with an eight-UI pattern the bridge current, averaged over windows of one UI, moved by 3.1% at tt, 5.2% at ss and 3.2% at ff. The current rises by about 1 mA for 10 ps at each transition while both PMOS switches conduct. The lane's own measurement decides the row bridge_current.
+- The UI-average variation of the vddb current during PRBS is above 5% at the worst window phase at every corner (see bridge_current.md).
+- Cbal and the junctions of the top and bot nodes load the pads beyond the 80 fF a side of the return-loss budget. The return loss is measured by the train bench, which is not built yet.

@@ -11,3 +11,19 @@ The PMOS source stack was first 2 x 96 fins with 48-fin switches. The driver ben
 ## The 140 mV budget
 
 A scratch run of one cell at 125 uA, with the top stack (source and switch) given exactly 140 mV from 0.6475 V, does not saturate: the margin is -129 mV at ss and 100 C and -51 mV at ss and 0 C, with 51 mV in the switch. The bottom stack in 180 mV keeps +13 mV at 100 C and +59 mV at 0 C. Bias code 7 was not simulated here. It lowers the current by 6%, which moves a weak-inversion Vdsat by a few mV at most. The top stack needs about 200 mV at ss, since the bench's run at 0.665 V has 202 mV and 4 mV of margin. The budget of 140 mV is therefore not met, and the default code stays 8.
+
+## Three-device source stacks
+
+Two stacks of three devices were tried for more output resistance (see bridge_current.md). Both left the drain-side source out of saturation at ss and 0.665 V, with the same 202 mV of top stack, because the two devices above it take more of the drop:
+
+| Stack (fins, supply end first) | Output resistance at ss, drain at 0.45 V | Top margin at ss, 0.665 V |
+|---|---|---|
+| 192, 192 | 16.5 kohm | +4 mV |
+| 192, 192, 96 | 12.3 kohm | -24 mV |
+| 192, 192, 192 | 18.3 kohm | -23 mV |
+
+The output resistance is from a scratch DC sweep of one stack fed by its own 1/8 replica, and the margins from the driver bench at commits 54878e7 and 3666701. The stack stays at two devices of 192 fins.
+
+## Supply split
+
+With vddb 35 mV below vdd at ss and 0.665 V, the top stack has 171 mV and the margin is -25 mV, so the bridge current falls by 3.9% (driver.md). The plan joins vdd and vddb behind the package, so the split is a test of the replica's rail and not an operating point, and no row holds the margin there.
