@@ -22,14 +22,14 @@ The vddb current contains the PMOS sources, the vbp replica, and the displacemen
 
 ## Causes
 
-- vbp coupling (design-review L1 and T1). The drain-side source's gate-drain capacitance couples the top-node level steps onto vbp. With the replica on vdd and no decoupling, vddb minus vbp moved by several mV during PRBS, and near weak inversion 1 mV is about 2% of the current. The fix is the replica on vddb and 16 pF from vbp to vddb (14.4 pF at ff), sized from the 6.8 fC a level step couples. vddb minus vbp now moves by 0.3 to 0.6 mV pp at every corner.
+- vbp coupling (design-review L1 and T1). The drain-side source's gate-drain capacitance couples the top-node level steps onto vbp. With the replica on vdd and no decoupling, vddb minus vbp moved by 15.6 mV pp during PRBS at tap code 11 and 9.6 mV at tap code 0 (start row below, tt), and near weak inversion 1 mV is about 2% of the current. The fix is the replica on vddb and 16 pF from vbp to vddb (14.4 pF at ff), sized from the 6.8 fC a level step couples. vddb minus vbp now moves by 0.3 to 0.6 mV pp at every corner.
 - Top-node junctions. With the junction rule, the drain of the 192-fin drain-side source (10.4 um of perimeter) and the sources of the two 64-fin switches give about 9 fF per cell from top to the n-well, which is vddb. At tap code 11 the top nodes step by 74 mV (main cells) and 140 mV (post cells) between run bits and transition bits, so about 25 fC moves through vddb in one UI. That is 0.4 mA, 10% of the mean.
 - Transition events. At each data edge the top node first rises by about 25 mV while the old PMOS switch turns off, then falls by 35 to 60 mV as the pads cross, and recovers over about 80 ps. Through the same junctions the vddb current dips to about 2 mA and peaks near 6 mA within 20 ps. A window boundary that falls inside the event splits its two lobes between two UI averages. This sets the worst window phase at both tap codes.
-- Output conductance. One 2 x 192-fin stack has 20 kohm at tt and 16.5 kohm at ss with its drain at 0.45 V (scratch DC sweep of one stack fed by its own 1/8 replica). At tap code 11 the mean top level changes by about 97 mV, which is 3 to 4% of the current.
+- Output conductance. One 2 x 192-fin stack has 20 kohm at tt and 16.5 kohm at ss with its drain at 0.45 V. This is from a scratch ngspice DC sweep of one stack's drain from 0.30 to 0.55 V, its gate taken from a 1/8-size replica carrying 15.6 uA, with the headers of the driver bench's runs. At tap code 11 the mean top level changes by about 97 mV, which is 4% of the current at tt and 5% at ss.
 
 ## Charge balance on bot
 
-The bot node of each cell mirrors its top node. At tap code 11 bot rises when top falls and by the same amount, because the pads move symmetrically about the common mode. A capacitor from bot to vddb therefore draws the opposite displacement current. Scratch runs at tt, tap code 11, on the netlist of attempt 1 with a capacitor Cbal added in every cell gave:
+The bot node of each cell mirrors its top node. At tap code 11 bot rises when top falls and by the same amount, because the pads move symmetrically about the common mode. A capacitor from bot to vddb therefore draws the opposite displacement current. Scratch runs of the PRBS deck of attempt 1 at tt and tap code 11, with a capacitor Cbal added to every cell in the run's netlist, gave:
 
 | Cbal per cell | Worst phase (%) | Best phase (%) |
 |---|---|---|
@@ -71,6 +71,8 @@ The start row was run from a copy of 4680317 with this bench. Attempt 2 made the
 The design keeps attempt 5, whose worst case over the corners is the lowest of the attempts that hold the ss headroom. Its bridge_var_pct is 12.4% at tt, 13.9% at ss and 13.5% at ff, against 21.3% and 18.3% (tt and ss) for attempt 1 and 29.0% (tt) at the start. The row stays unmet at the worst window phase. At the most favourable phase every corner is within 5.0%, so a lane whose windows happen to fall well can pass while the same lane at another launch phase fails.
 
 Each PRBS run (both tap codes) took 236 CPU seconds at tt, 212 at ss and 239 at ff.
+
+With vddb 35 mV below and above vdd at ss and 0.665 V (the same command with `--at vddb_split=-0.035` and `0.035`), the figure is 14.9% and 13.4%, and vddb minus vbp still moves by less than 0.4 mV pp. The mean current during PRBS is 3.89 and 4.15 mA at tap code 0.
 
 What limits it is the junction charge of the top nodes at each transition, not vbp (now held to 0.6 mV) and not the output conductance. A larger source stack raises the output resistance but adds junction on top and costs the ss headroom, so the two fixes that the plan named pull against each other here. What is left to try:
 

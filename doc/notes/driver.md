@@ -29,7 +29,7 @@ The final stage has two halves, one for the switches on txp (gp, gn) and one for
 
 Data 1 (gp and gn low, gpb and gnb high) steers the PMOS source into txp and the NMOS source out of txn, so current leaves txp through the load. The sources are stacks because the bridge's output resistance sits across the termination. A scratch run of one cell with single-device sources gave about 25 kohm at 125 uA, which across 32 cells would pull the differential impedance to about 89 ohm. The PMOS stack is wide so that its drain-side device stays saturated in the headroom left at ss (see driver_headroom.md).
 
-Cbal (6 fF from bot to vddb) balances the displacement current that the top node's junctions draw from vddb. The bot node moves against the top node when the pads step, so the two currents cancel at tap code 11 (see bridge_current.md). It loads the low pad through the NMOS switches, about 0.19 pF over the 32 cells.
+Cbal (6 fF from bot to vddb) balances the displacement current that the top node's junctions draw from vddb. The bot node moves against the top node when the pads step, so the two currents partly cancel at tap code 11 (see bridge_current.md). It loads the low pad through the NMOS switches, about 0.19 pF over the 32 cells.
 
 ### Termination and vcmref replica
 
@@ -39,7 +39,7 @@ The mid code is 32, where the replica is 10.00 kohm at rspread = 1 and the term 
 
 ### Bias
 
-The bench reference current is iref = 25 uA into a 25-fin stacked NMOS diode. NMOS legs of one fin per 0.25 mA step (8 fins always on, then 1, 2, 4 and 8 on b0 to b3) draw the replica current from a stacked PMOS diode of 24 fins, which is 1/256 of the 32 bridge PMOS stacks and sets vbp. The replica sits on vddb, the rail of the sources that it biases, so a difference between vdd and vddb does not move the bridge current. Cvbp (16 pF) holds vbp to vddb against the charge that the sources' gate-drain capacitance couples from the top nodes. It was sized from 6.8 fC a level step for about 0.5 mV, which is 1% of the current. A second NMOS leg (10 uA) feeds the PMOS diode vpb for icm (35 uA), ibias (1 uA) and the two calibration legs (350 uA each). The calibration legs are steered by two NAND gates: with cal_en high and cal_swap low leg A drives icala and leg B icalb, cal_swap high exchanges them, and cal_en low opens all four steering switches.
+The bench reference current is iref = 25 uA into a 25-fin stacked NMOS diode. NMOS legs of one fin per 0.25 mA step (8 fins always on, then 1, 2, 4 and 8 on b0 to b3) draw the replica current from a stacked PMOS diode of 24 fins, which is 1/256 of the 32 bridge PMOS stacks and sets vbp. The replica sits on vddb, the rail of the sources that it biases, so a difference between vdd and vddb does not move the bridge current. Cvbp (16 pF) holds vbp to vddb against the charge that the sources' gate-drain capacitance couples from the top nodes. It was sized from 6.8 fC a level step for about 0.5 mV, which is 1% of the current, and keeps 14.4 pF at ff. A second NMOS leg (10 uA) feeds the PMOS diode vpb for icm (35 uA), ibias (1 uA) and the two calibration legs (350 uA each). The calibration legs are steered by two NAND gates: with cal_en high and cal_swap low leg A drives icala and leg B icalb, cal_swap high exchanges them, and cal_en low opens all four steering switches.
 
 | Port | Direction | Use |
 |---|---|---|
@@ -105,6 +105,17 @@ Schematic, from `signoff sim signoff/tx.toml driver --corner C` at commit 97eb61
 The limits are a swing of at least 300 mVppd and a common mode of 325 to 375 mV. The bridge current changes by less than 0.07% between the two data states at every point, and vdd draws 56 to 68 uA at rest.
 
 With the replica on vddb a split moves the bridge current by 2 to 4% for 35 mV, through the sources' output conductance, where the replica on vdd moved it by about 2.4% for each mV. At ss with vddb 35 mV below vdd the top stack has 171 mV and the drain-side PMOS source leaves saturation (margin -25 mV), so the current falls by 3.9% and the swing to 404 mVppd. No row holds the saturation margin at a split.
+
+The common-mode loop with the wire loads and Cbal in place, from `signoff sim signoff/tx.toml cmfb --corner C` at commit 97eb611 (schematic):
+
+| Corner | Load | Crossover (MHz) | Phase margin (deg) | Gain margin (dB) |
+|---|---|---|---|---|
+| tt | driver | 0.410 | 87.7 | 48.1 |
+| tt | lane | 0.402 | 83.9 | 46.2 |
+| ss | driver | 0.137 | 89.5 | 57.4 |
+| ss | lane | 0.132 | 88.8 | 55.2 |
+| ff | driver | 0.578 | 87.0 | 46.6 |
+| ff | lane | 0.568 | 81.9 | 44.7 |
 
 ## Wire loads
 
