@@ -97,6 +97,6 @@ T {wire load} 1440 495 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1380 510 0 0 {name=l49 lab=txn}
 C {devices/lab_pin.sym} 1380 570 0 0 {name=l50 lab=vss}
 C {devices/capa.sym} 960 700 0 0 {name=Cbal value="'6f*cspread'" m=1}
-T {bot steps against top, so its charge from vddb cancels the top junctions'} 1020 655 0 0 0.2 0.2 {}
+T {bot steps against top, so its vddb charge offsets part of the top junctions'} 1020 655 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 960 670 0 0 {name=l57 lab=vddb}
 C {devices/lab_pin.sym} 960 730 0 0 {name=l58 lab=bot}
