@@ -74,6 +74,8 @@ Each PRBS run (both tap codes) took 236 CPU seconds at tt, 212 at ss and 239 at 
 
 With vddb 35 mV below and above vdd at ss and 0.665 V (the same command with `--at vddb_split=-0.035` and `0.035`), the figure is 14.9% and 13.4%, and vddb minus vbp still moves by less than 0.4 mV pp. The mean current during PRBS is 3.89 and 4.15 mA at tap code 0.
 
+One lane at ss on attempt 5 (`signoff sim signoff/tx.toml lane --corner ss --at wire_scale=1`, commit 2c0bcbc) read 15.0% for bridge_current_var_pct and 7.9 mVpp of ripple, against 21.1% before. That lane had 29 of 143 bits wrong, already at the pads, where zeros that follow a run of ones stay high. So its bridge saw a pattern other than PRBS7, and the figure is not a clean reading of the row.
+
 What limits it is the junction charge of the top nodes at each transition, not vbp (now held to 0.6 mV) and not the output conductance. A larger source stack raises the output resistance but adds junction on top and costs the ss headroom, so the two fixes that the plan named pull against each other here. What is left to try:
 
 - a predriver that turns the new PMOS switch on before the old one starts to turn off, which removes the first lobe of the transition event;
