@@ -5,7 +5,7 @@ import numpy as np
 
 from donbridge import measure, spice, stimulus, timing
 from donbridge.prbs import prbs7
-from donbridge.stimulus import BIAS_CODE, IREF, UI, bits, thermometer
+from donbridge.stimulus import BIAS_CODE, CLOCK_PERIOD, IREF, UI, bits, thermometer
 
 SETTLE_BITS = 32
 PRBS_BITS = 127
@@ -27,15 +27,26 @@ LEVELS = [spice.ROOT / path for path in ("spice/serializer.spice", "spice/driver
 PINS = (["ck0", "ck90", "ck180", "ck270", "rstb"] + [f"d{i}" for i in range(8)]
         + [f"tap{i}" for i in range(11)] + [f"t{i}" for i in range(6)] + [f"b{i}" for i in range(4)]
         + ["cal_en", "cal_swap", "iref", "rext", "clk2g", "txp", "txn", "vdd_pin", "vddb_pin", "0"])
-HELD = ("xlane.xdriver.", "xlane.xpad", "xlane.xdecap.", "xchannel.", "xfarend.", "xpackage.")
-HELD_NETS = {"txp", "txn", "farp", "farn", "die", "vdd_pin", "vddb_pin", "iref", "rext",
-             "xlane.main", "xlane.mainb", "xlane.post", "xlane.postb"}
 
-# The serializer's dynamic nodes float at DC, and ngspice finds no operating point for the
-# whole lane in one step. The driver, channel and supply are first solved with a stand-in in
-# the serializer's place, and their voltages are then given as .ic lines, so that the lane's
-# own operating point only has to settle the serializer.
-SERIALIZER_AT_REST = spice.ROOT / "bench/serializer_at_rest.spice"
+# START FROM RESET
+# The serializer's dynamic nodes float at DC in one clock phase or the other, so no operating
+# point of the whole lane is well posed. A short serializer run under reset gives their state at
+# a moment whose clock levels are those of the lane at t = 0, and the lane's operating point
+# holds them there while ngspice solves the rest.
+RESET_STOP = 5 * CLOCK_PERIOD
+CLOCK_NETS = [f"k{j}" for j in range(4)] + [f"kb{j}" for j in range(4)]
+SETTLED = 0.02
+QUIET_GRID = 0.5e-12
+QUIET_SPAN = 10e-12
+
+# KLU cannot add a diagonal entry for an .ic on a net joined only to sources and inductors
+# (quiet, for one), so the transient holds the lane's own nets and these pins.
+HELD_PINS = ("txp", "txn", "clk2g", "iref", "rext", "vdd_pin", "vddb_pin")
+USAGE = "time trantime totiter traniter tranpoints accept rejected"
+
+# Newton from zero fails on this deck in both solvers, so both operating points go straight to
+# gmin stepping. Source stepping fails at tt.
+OP_OPTIONS = ".option abstol=1e-10 noopiter"
 
 
 def surroundings(trim, tap):
@@ -66,27 +77,127 @@ def surroundings(trim, tap):
     return lines
 
 
-def operating_point(header, netlist, folder, trim, tap):
-    """Node voltages of the lane at rest, as .ic lines for the driver, channel and supply."""
-    body = "\n".join(stimulus.clock_sources() + surroundings(trim, tap)
-                     + [".option klu", ".op", ".control", "run", "write op.raw all", ".endc"])
-    includes = [SERIALIZER_AT_REST] + [path for path in LEVELS if path.name != "serializer.spice"]
-    _, data = spice.run("lane_op", spice.deck("lane at rest", body, header, netlist, includes), folder, raw="op.raw")
-    held = []
+def start_levels():
+    """Level of every clkbuf output at t = 0 (True for high), from the phases' sources."""
+    high = []
+    for j in range(4):
+        rise = stimulus.CLOCK_START + j * UI
+        high.append((-rise) % CLOCK_PERIOD < CLOCK_PERIOD / 2)
+    levels = {f"k{j}": high[j] for j in range(4)}
+    levels.update({f"kb{j}": high[(j + 2) % 4] for j in range(4)})
+    return levels
+
+
+def quietest(time, nodes, clocks, levels, vdd, start):
+    """Time after start at which every clock net sits at its t = 0 rail and the nodes move least.
+
+    Each moment is scored by the fastest slope of any node within QUIET_SPAN either side, so
+    that the choice keeps clear of the next clock edge."""
+    grid = np.arange(start, time[-1], QUIET_GRID)
+    if len(grid) < 4 * QUIET_SPAN / QUIET_GRID:
+        raise spice.SimulationError("the reset run is too short to choose a starting moment")
+    inside = np.ones(len(grid), dtype=bool)
+    for net, high in levels.items():
+        inside &= np.abs(np.interp(grid, time, clocks[net]) - (vdd if high else 0.0)) < SETTLED * vdd
+    rate = np.zeros(len(grid) - 1)
+    for values in nodes:
+        rate = np.maximum(rate, np.abs(np.diff(np.interp(grid, time, values))) / QUIET_GRID)
+    reach = int(round(QUIET_SPAN / QUIET_GRID))
+    padded = np.concatenate([np.full(reach, np.inf), rate, np.full(reach + 1, np.inf)])
+    score = np.lib.stride_tricks.sliding_window_view(padded, 2 * reach + 1).max(axis=1)
+    score[~inside] = np.inf
+    if not np.isfinite(score).any():
+        raise spice.SimulationError("no moment of the reset run has every clock at its starting level")
+    return grid[int(np.argmin(score))]
+
+
+def reset_state(header, netlist, folder, vdd):
+    """Serializer node voltages under reset with the data low, as the lane's net names."""
+    data_lines = []
+    for bit in range(8):
+        data_lines.append(f"vd{bit} src_d{bit} 0 0")
+        data_lines.append(f"xbufd{bit} 0 vbench src_d{bit} d{bit} BUFx4_ASAP7_75t_L")
+    title, body = stimulus.serializer_deck("serializer under reset", data_lines, RESET_STOP, [], "reset.raw")
+    text = spice.deck(title, body, header, netlist, [spice.ROOT / "spice/serializer.spice"])
+    _, data = spice.run("reset", text, folder, tstop=RESET_STOP, raw="reset.raw")
+    time = data["time"]
+    nets = {name[len("v(xser."):-1]: np.real(values) for name, values in data.items()
+            if name.startswith("v(xser.") and "#" not in name}
+    missing = [net for net in CLOCK_NETS if net not in nets]
+    if missing:
+        raise spice.SimulationError(f"the reset run gave no voltage for {', '.join(missing)}")
+    moment = quietest(time, list(nets.values()), nets, start_levels(), vdd, RESET_STOP - CLOCK_PERIOD)
+    return {f"xlane.xserializer.{net}": float(np.interp(moment, time, values)) for net, values in nets.items()}
+
+
+def operating_point(header, netlist, folder, lane_lines, state):
+    """Node voltages of the lane at t = 0, solved with the default solver around the serializer's reset state."""
+    # Sources hold the serializer's nodes. An .ic line would do the same, but ngspice scans
+    # the whole matrix row of every .ic node on each Newton iteration of an operating point.
+    holders = [f"vhold{index} {net} 0 {value:.9g}" for index, (net, value) in enumerate(sorted(state.items()))]
+    body = "\n".join(lane_lines + ["", "* SERIALIZER HELD AT ITS RESET STATE"] + holders
+                     + [OP_OPTIONS, ".control", "op", "write op.raw all", f"rusage {USAGE}", ".endc"])
+    text = spice.deck("lane operating point", body, header, netlist, LEVELS)
+    output, data = spice.run("lane_op", text, folder, raw="op.raw")
+    initial = {}
     for name, values in data.items():
-        if not (name.startswith("v(") and name.endswith(")")) or "#" in name:
-            continue
-        net = name[2:-1]
-        if net in HELD_NETS or net.startswith(HELD):
-            held.append(f".ic v({net})={float(np.real(values[0])):.6g}")
-    if len(held) < 20:
-        raise spice.SimulationError(f"the operating point gave only {len(held)} driver nets")
-    return held
+        if name.startswith("v(") and name.endswith(")") and "#" not in name and "%" not in name:
+            initial[name[2:-1]] = float(np.real(values[0]))
+    if len(initial) < len(state) + 100:
+        raise spice.SimulationError(f"the operating point gave only {len(initial)} nets")
+    return initial, analysis_times(output, transient=False)
+
+
+def analysis_times(output, transient=True):
+    """Analysis time and Newton iterations of a run, from ngspice's rusage report, op and transient apart."""
+    wanted = {"Total analysis time (seconds)": "total_s", "Transient analysis time": "tran_s",
+              "Total iterations": "total_iterations", "Transient iterations": "tran_iterations"}
+    found = {}
+    for line in output.splitlines():
+        key, _, value = line.partition("=")
+        key = key.strip()
+        if key in wanted:
+            try:
+                found[wanted[key]] = float(value)
+            except ValueError:
+                raise spice.SimulationError(f"unreadable rusage line: {line.strip()}") from None
+    missing = [key for key, name in wanted.items() if name not in found]
+    if missing:
+        raise spice.SimulationError(f"rusage gave no {', '.join(missing)}")
+    if found["total_s"] <= 0 or found["total_iterations"] <= 0:
+        raise spice.SimulationError("rusage gave no analysis time or no iterations")
+    if found["tran_s"] > found["total_s"] or found["tran_iterations"] > found["total_iterations"]:
+        raise spice.SimulationError("rusage gave a transient larger than the whole analysis")
+    if transient != (found["tran_iterations"] > 0):
+        raise spice.SimulationError("rusage " + ("shows no transient" if transient else "shows a transient in an operating point"))
+    return {"op_s": found["total_s"] - found["tran_s"], "tran_s": found["tran_s"],
+            "op_iterations": found["total_iterations"] - found["tran_iterations"],
+            "tran_iterations": found["tran_iterations"]}
+
+
+def transient_body(lane_lines, initial, state, tstop):
+    # Every lane net is held at the operating point above and the serializer at its reset
+    # state, so the transient's own operating point under KLU only settles the devices'
+    # internal nodes, the bench buffers and the channel.
+    held = {net: value for net, value in initial.items() if net.startswith("xlane.") or net in HELD_PINS}
+    held.update(state)
+    return "\n".join(lane_lines + [
+        "* START",
+        *[f".ic v({net})={value:.9g}" for net, value in sorted(held.items())],
+        "* KLU took an eighth of SPARSE's Newton iterations, and the kit cells' parasitic",
+        "* nets need an abstol of 0.1 nA to converge.",
+        ".option klu abstol=1e-10 noopiter",
+        f".tran 1p {tstop * 1e12:.0f}p 0 {MAX_STEP:g}",
+        ".control",
+        "run",
+        "write lane.raw v(farp) v(farn) v(txp) v(txn) v(die) v(clk2g) i(vmeas_vdd) i(vmeas_vddb)",
+        f"rusage {USAGE}",
+        ".endc"])
 
 
 def run(header, netlist, folder, vdd, trim, tap):
     """The whole transistor lane at the corner, PRBS7 at the given trim and tap codes."""
-    for path in LEVELS + [SERIALIZER_AT_REST]:
+    for path in LEVELS:
         if not path.is_file():
             raise spice.SimulationError(f"{path} is missing")
 
@@ -95,30 +206,30 @@ def run(header, netlist, folder, vdd, trim, tap):
     sent = prbs7(total_bits)
     words = sent.reshape(-1, WORD_BITS)
 
-    # CLK2G PHASE AND OPERATING POINT
+    # CLK2G PHASE
     first_edge, delays = stimulus.launch_timing(header, netlist, folder, vdd / 2)
-    held = operating_point(header, netlist, folder, trim, tap)
-
-    # LANE
     first_launch = first_edge + LAUNCH
     tstop = stop_time(first_launch, total_bits)
     data_lines = stimulus.data_sources(words, first_edge, [LAUNCH] * len(words), delays)
-    body = "\n".join(stimulus.clock_sources() + ["", "* DATA"] + data_lines + [""] + surroundings(trim, tap) + [
+    lane_lines = stimulus.clock_sources() + ["", "* DATA"] + data_lines + [""] + surroundings(trim, tap) + [
         "* An unloaded kit-cell output has only its extracted femtofarads.",
         "cclk2g_tree clk2g_tree 0 2f",
-        "",
-        "* START",
-        *held,
-        "* KLU took an eighth of SPARSE's Newton iterations, and the kit cells' parasitic",
-        "* nets need an abstol of 0.1 nA to converge.",
-        ".option klu abstol=1e-10",
-        f".tran 1p {tstop * 1e12:.0f}p 0 {MAX_STEP:g}",
-        ".control",
-        "run",
-        "write lane.raw v(farp) v(farn) v(txp) v(txn) v(die) v(clk2g) i(vmeas_vdd) i(vmeas_vddb)",
-        ".endc"])
-    text = spice.deck("lane", body, header, netlist, LEVELS)
-    _, data = spice.run("lane", text, folder, tstop=tstop, raw="lane.raw")
+        ""]
+
+    # OPERATING POINT
+    before = spice.usage["cpu_s"]
+    state = reset_state(header, netlist, folder, vdd)
+    initial, op_times = operating_point(header, netlist, folder, lane_lines, state)
+    op_cpu = spice.usage["cpu_s"] - before
+
+    # LANE
+    text = spice.deck("lane", transient_body(lane_lines, initial, state, tstop), header, netlist, LEVELS)
+    before = spice.usage["cpu_s"]
+    output, data = spice.run("lane", text, folder, tstop=tstop, raw="lane.raw")
+    times = analysis_times(output)
+    # ngspice times its operating point and transient apart, so the lane run's CPU seconds
+    # are split between them in that ratio.
+    op_cpu += (spice.usage["cpu_s"] - before) * times["op_s"] / (times["op_s"] + times["tran_s"])
 
     time = data["time"]
     edges = measure_edges(time, data["v(clk2g)"], vdd / 2, first_edge)
@@ -152,6 +263,9 @@ def run(header, netlist, folder, vdd, trim, tap):
         "bits_simulated": total_bits,
         "clk2g_shift_ps": edges * 1e12,
         "cpu_s_per_bit": spice.usage["cpu_s"] / total_bits,
+        "op_cpu_s": op_cpu,
+        "op_iterations": op_times["op_iterations"] + times["op_iterations"],
+        "tran_iterations": times["tran_iterations"],
         "peak_mem_mb": spice.usage["peak_mb"],
     }
     np.savez_compressed(Path(folder) / "lane_waves.npz", time=time, diff=diff, bits=sent,

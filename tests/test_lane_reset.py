@@ -1,0 +1,45 @@
+import numpy as np
+import pytest
+
+from donbridge.lane import quietest, start_levels
+from donbridge.spice import SimulationError
+
+VDD = 0.7
+
+
+def ramp(time, at, rising, width=10e-12):
+    level = np.clip((time - at) / width, 0, 1)
+    return VDD * (level if rising else 1 - level)
+
+
+def test_start_levels_are_two_high_and_complements():
+    levels = start_levels()
+    assert sum(levels[f"k{j}"] for j in range(4)) == 2
+    for j in range(4):
+        assert levels[f"kb{j}"] == levels[f"k{(j + 2) % 4}"]
+
+
+def test_picks_the_still_moment_with_the_right_clocks():
+    time = np.linspace(0, 200e-12, 2001)
+    clocks = {"k0": ramp(time, 20e-12, False), "k1": ramp(time, 150e-12, False)}
+    levels = {"k0": False, "k1": True}
+    # A node that settles by 100 ps; k1 leaves its level at 150 ps.
+    node = VDD * np.exp(-time / 10e-12)
+    moment = quietest(time, [node, clocks["k0"], clocks["k1"]], clocks, levels, VDD, 0.0)
+    assert 100e-12 < moment <= 140e-12
+    # The same moment when the node list comes in the other order
+    assert quietest(time, [clocks["k1"], clocks["k0"], node], clocks, levels, VDD, 0.0) == moment
+
+
+def test_wrong_clock_levels_fail():
+    time = np.linspace(0, 200e-12, 201)
+    clocks = {"k0": np.full_like(time, VDD)}
+    with pytest.raises(SimulationError):
+        quietest(time, [clocks["k0"]], clocks, {"k0": False}, VDD, 0.0)
+
+
+def test_start_time_is_kept():
+    time = np.linspace(0, 200e-12, 2001)
+    clocks = {"k0": np.zeros_like(time)}
+    node = VDD * np.exp(-time / 10e-12)
+    assert quietest(time, [node], clocks, {"k0": False}, VDD, 50e-12) >= 50e-12
