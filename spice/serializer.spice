@@ -31,4 +31,23 @@ xmain q0 q1 q2 q3 k0 k1 k2 k3 kb0 kb1 kb2 kb3 main mainb vdd vss mux41
 * Inputs rotated by one lane, so post is main one UI later
 xpost q3d q0 q1 q2 k0 k1 k2 k3 kb0 kb1 kb2 kb3 post postb vdd vss mux41
 
+* FAN-OUT WIRE LOADS
+* 0.15 fF (cwire) for every device that a net between the cells reaches, drivers included.
+* tests/test_serializer_loads.py counts them again from the cell netlists.
+Cfan_k0 k0 vss '10*cwire*cspread'
+Cfan_k1 k1 vss '14*cwire*cspread'
+Cfan_k2 k2 vss '10*cwire*cspread'
+Cfan_k3 k3 vss '10*cwire*cspread'
+Cfan_kb0 kb0 vss '12*cwire*cspread'
+Cfan_kb1 kb1 vss '10*cwire*cspread'
+Cfan_kb2 kb2 vss '12*cwire*cspread'
+Cfan_kb3 kb3 vss '10*cwire*cspread'
+Cfan_clk2g clk2g vss '18*cwire*cspread'
+Cfan_c2gb c2gb vss '18*cwire*cspread'
+Cfan_q0 q0 vss '8*cwire*cspread'
+Cfan_q1 q1 vss '8*cwire*cspread'
+Cfan_q2 q2 vss '8*cwire*cspread'
+Cfan_q3 q3 vss '8*cwire*cspread'
+Cfan_q3d q3d vss '4*cwire*cspread'
+
 .ends serializer
