@@ -31,17 +31,45 @@ xmain q0 q1 q2 q3 k0 k1 k2 k3 kb0 kb1 kb2 kb3 main mainb vdd vss mux41
 * Inputs rotated by one lane, so post is main one UI later
 xpost q3d q0 q1 q2 k0 k1 k2 k3 kb0 kb1 kb2 kb3 post postb vdd vss mux41
 
+* CLOCK LOAD MATCHING
+* k1 also clocks clkdiv, and kb0 and kb2 the wrap-around flop. Dummy gates of the same size
+* give every clkbuf output the same 14 devices, so that the fan-out loads keep the phases aligned.
+Ndummy_k0p0 vdd k0 vdd vdd pmos_lvt l=20n nfin=2 m=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Ndummy_k0n0 vss k0 vss vss nmos_lvt l=20n nfin=2 m=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Ndummy_k0p1 vdd k0 vdd vdd pmos_lvt l=20n nfin=2 m=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Ndummy_k0n1 vss k0 vss vss nmos_lvt l=20n nfin=2 m=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Ndummy_k2p0 vdd k2 vdd vdd pmos_lvt l=20n nfin=2 m=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Ndummy_k2n0 vss k2 vss vss nmos_lvt l=20n nfin=2 m=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Ndummy_k2p1 vdd k2 vdd vdd pmos_lvt l=20n nfin=2 m=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Ndummy_k2n1 vss k2 vss vss nmos_lvt l=20n nfin=2 m=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Ndummy_k3p0 vdd k3 vdd vdd pmos_lvt l=20n nfin=2 m=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Ndummy_k3n0 vss k3 vss vss nmos_lvt l=20n nfin=2 m=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Ndummy_k3p1 vdd k3 vdd vdd pmos_lvt l=20n nfin=2 m=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Ndummy_k3n1 vss k3 vss vss nmos_lvt l=20n nfin=2 m=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Ndummy_kb1p0 vdd kb1 vdd vdd pmos_lvt l=20n nfin=2 m=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Ndummy_kb1n0 vss kb1 vss vss nmos_lvt l=20n nfin=2 m=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Ndummy_kb1p1 vdd kb1 vdd vdd pmos_lvt l=20n nfin=2 m=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Ndummy_kb1n1 vss kb1 vss vss nmos_lvt l=20n nfin=2 m=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Ndummy_kb3p0 vdd kb3 vdd vdd pmos_lvt l=20n nfin=2 m=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Ndummy_kb3n0 vss kb3 vss vss nmos_lvt l=20n nfin=2 m=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Ndummy_kb3p1 vdd kb3 vdd vdd pmos_lvt l=20n nfin=2 m=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Ndummy_kb3n1 vss kb3 vss vss nmos_lvt l=20n nfin=2 m=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Ndummy_kb0p0 vdd kb0 vdd vdd pmos_lvt l=20n nfin=2 m=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Ndummy_kb0n0 vss kb0 vss vss nmos_lvt l=20n nfin=2 m=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Ndummy_kb2p0 vdd kb2 vdd vdd pmos_lvt l=20n nfin=2 m=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Ndummy_kb2n0 vss kb2 vss vss nmos_lvt l=20n nfin=2 m=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+
 * FAN-OUT WIRE LOADS
 * 0.15 fF (cwire) for every device that a net between the cells reaches, drivers included.
 * tests/test_serializer_loads.py counts them again from the cell netlists.
-Cfan_k0 k0 vss '10*cwire*cspread'
+Cfan_k0 k0 vss '14*cwire*cspread'
 Cfan_k1 k1 vss '14*cwire*cspread'
-Cfan_k2 k2 vss '10*cwire*cspread'
-Cfan_k3 k3 vss '10*cwire*cspread'
-Cfan_kb0 kb0 vss '12*cwire*cspread'
-Cfan_kb1 kb1 vss '10*cwire*cspread'
-Cfan_kb2 kb2 vss '12*cwire*cspread'
-Cfan_kb3 kb3 vss '10*cwire*cspread'
+Cfan_k2 k2 vss '14*cwire*cspread'
+Cfan_k3 k3 vss '14*cwire*cspread'
+Cfan_kb0 kb0 vss '14*cwire*cspread'
+Cfan_kb1 kb1 vss '14*cwire*cspread'
+Cfan_kb2 kb2 vss '14*cwire*cspread'
+Cfan_kb3 kb3 vss '14*cwire*cspread'
 Cfan_clk2g clk2g vss '18*cwire*cspread'
 Cfan_c2gb c2gb vss '18*cwire*cspread'
 Cfan_q0 q0 vss '8*cwire*cspread'

@@ -46,24 +46,24 @@ C {devices/lab_pin.sym} 800 580 0 0 {name=l22 lab=k1}
 C {devices/lab_pin.sym} 840 550 0 1 {name=l23 lab=vdd}
 C {devices/lab_pin.sym} 840 580 0 1 {name=l24 lab=vdd}
 T {2 fins, precharges stage 2 while k1 is low} 880 510 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1340 580 0 0 {name=Mb2 model=nmos_lvt w=1 l=20n extra="nfin=2" m=1}
+C {devices/nmos4.sym} 1340 580 0 0 {name=Mb2 model=nmos_lvt w=1 l=20n extra="nfin=3" m=1}
 C {devices/lab_pin.sym} 1360 550 0 1 {name=l25 lab=stage2}
 C {devices/lab_pin.sym} 1320 580 0 0 {name=l26 lab=stage1}
 C {devices/lab_pin.sym} 1360 610 0 1 {name=l27 lab=eval2}
 C {devices/lab_pin.sym} 1360 580 0 1 {name=l28 lab=vss}
-T {2 fins, discharges stage 2 while k1 is high} 1400 510 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1860 580 0 0 {name=Mb3 model=nmos_lvt w=1 l=20n extra="nfin=2" m=1}
+T {3 fins, stage 2 pull-down, sized so that the rising state keeps up with the falling one} 1400 510 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1860 580 0 0 {name=Mb3 model=nmos_lvt w=1 l=20n extra="nfin=3" m=1}
 C {devices/lab_pin.sym} 1880 550 0 1 {name=l29 lab=eval2}
 C {devices/lab_pin.sym} 1840 580 0 0 {name=l30 lab=k1}
 C {devices/lab_pin.sym} 1880 610 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 1880 580 0 1 {name=l32 lab=vss}
-T {2 fins, clocked foot of stage 2} 1920 510 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 300 800 0 0 {name=Mc1 model=pmos_lvt w=1 l=20n extra="nfin=2" m=1}
+T {3 fins, clocked foot of stage 2} 1920 510 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 300 800 0 0 {name=Mc1 model=pmos_lvt w=1 l=20n extra="nfin=4" m=1}
 C {devices/lab_pin.sym} 320 830 0 1 {name=l33 lab=state}
 C {devices/lab_pin.sym} 280 800 0 0 {name=l34 lab=stage2}
 C {devices/lab_pin.sym} 320 770 0 1 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 320 800 0 1 {name=l36 lab=vdd}
-T {2 fins, state pull-up, drives only the delay chain} 360 730 0 0 0.2 0.2 {}
+T {4 fins, state pull-up, drives the phase splitter directly} 360 730 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 820 800 0 0 {name=Mc2 model=nmos_lvt w=1 l=20n extra="nfin=2" m=1}
 C {devices/lab_pin.sym} 840 770 0 1 {name=l37 lab=state}
 C {devices/lab_pin.sym} 800 800 0 0 {name=l38 lab=k1}
@@ -76,114 +76,54 @@ C {devices/lab_pin.sym} 1320 800 0 0 {name=l42 lab=stage2}
 C {devices/lab_pin.sym} 1360 830 0 1 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 1360 800 0 1 {name=l44 lab=vss}
 T {2 fins, state pull-down, enabled while stage 2 is high} 1400 730 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 1860 800 0 0 {name=Mf1 model=pmos_lvt w=1 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 1880 830 0 1 {name=l45 lab=late1}
-C {devices/lab_pin.sym} 1840 800 0 0 {name=l46 lab=state}
-C {devices/lab_pin.sym} 1880 770 0 1 {name=l47 lab=f1_pu}
-C {devices/lab_pin.sym} 1880 800 0 1 {name=l48 lab=vdd}
-T {1 fin in a stack of two, slows the early c2g edge to square up the c2g duty cycle} 1920 730 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 300 1020 0 0 {name=Mf2 model=pmos_lvt w=1 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 320 1050 0 1 {name=l49 lab=f1_pu}
-C {devices/lab_pin.sym} 280 1020 0 0 {name=l50 lab=state}
-C {devices/lab_pin.sym} 320 990 0 1 {name=l51 lab=vdd}
-C {devices/lab_pin.sym} 320 1020 0 1 {name=l52 lab=vdd}
-T {1 fin in a stack of two} 360 950 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 820 1020 0 0 {name=Mf3 model=nmos_lvt w=1 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 840 990 0 1 {name=l53 lab=late1}
-C {devices/lab_pin.sym} 800 1020 0 0 {name=l54 lab=state}
-C {devices/lab_pin.sym} 840 1050 0 1 {name=l55 lab=vss}
-C {devices/lab_pin.sym} 840 1020 0 1 {name=l56 lab=vss}
-T {1 fin, unstacked pull-down for the late c2g edge} 880 950 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 1340 1020 0 0 {name=Mf4 model=pmos_lvt w=1 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 1360 1050 0 1 {name=l57 lab=late2}
-C {devices/lab_pin.sym} 1320 1020 0 0 {name=l58 lab=late1}
-C {devices/lab_pin.sym} 1360 990 0 1 {name=l59 lab=vdd}
-C {devices/lab_pin.sym} 1360 1020 0 1 {name=l60 lab=vdd}
-T {1 fin, unstacked pull-up for the late c2g edge} 1400 950 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1860 1020 0 0 {name=Mf5 model=nmos_lvt w=1 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 1880 990 0 1 {name=l61 lab=late2}
-C {devices/lab_pin.sym} 1840 1020 0 0 {name=l62 lab=late1}
-C {devices/lab_pin.sym} 1880 1050 0 1 {name=l63 lab=f5_pd}
-C {devices/lab_pin.sym} 1880 1020 0 1 {name=l64 lab=vss}
-T {1 fin in a stack of two, slows the early c2g edge} 1920 950 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 300 1240 0 0 {name=Mf6 model=nmos_lvt w=1 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 320 1210 0 1 {name=l65 lab=f5_pd}
-C {devices/lab_pin.sym} 280 1240 0 0 {name=l66 lab=late1}
-C {devices/lab_pin.sym} 320 1270 0 1 {name=l67 lab=vss}
-C {devices/lab_pin.sym} 320 1240 0 1 {name=l68 lab=vss}
-T {1 fin in a stack of two} 360 1170 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 820 1240 0 0 {name=Mf7n model=nmos_lvt w=1 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 840 1210 0 1 {name=l69 lab=late3}
-C {devices/lab_pin.sym} 800 1240 0 0 {name=l70 lab=late2}
-C {devices/lab_pin.sym} 840 1270 0 1 {name=l71 lab=vss}
-C {devices/lab_pin.sym} 840 1240 0 1 {name=l72 lab=vss}
-T {1/1 fins, delay stage} 880 1170 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 1340 1240 0 0 {name=Mf7p model=pmos_lvt w=1 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 1360 1270 0 1 {name=l73 lab=late3}
-C {devices/lab_pin.sym} 1320 1240 0 0 {name=l74 lab=late2}
-C {devices/lab_pin.sym} 1360 1210 0 1 {name=l75 lab=vdd}
-C {devices/lab_pin.sym} 1360 1240 0 1 {name=l76 lab=vdd}
-T {1/1 fins, delay stage} 1400 1170 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1860 1240 0 0 {name=Mf8n model=nmos_lvt w=1 l=20n extra="nfin=2" m=1}
-C {devices/lab_pin.sym} 1880 1210 0 1 {name=l77 lab=late}
-C {devices/lab_pin.sym} 1840 1240 0 0 {name=l78 lab=late3}
-C {devices/lab_pin.sym} 1880 1270 0 1 {name=l79 lab=vss}
-C {devices/lab_pin.sym} 1880 1240 0 1 {name=l80 lab=vss}
-T {2/2 fins, last delay stage, drives the phase splitter} 1920 1170 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 300 1460 0 0 {name=Mf8p model=pmos_lvt w=1 l=20n extra="nfin=2" m=1}
-C {devices/lab_pin.sym} 320 1490 0 1 {name=l81 lab=late}
-C {devices/lab_pin.sym} 280 1460 0 0 {name=l82 lab=late3}
-C {devices/lab_pin.sym} 320 1430 0 1 {name=l83 lab=vdd}
-C {devices/lab_pin.sym} 320 1460 0 1 {name=l84 lab=vdd}
-T {2/2 fins, last delay stage, drives the phase splitter} 360 1390 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 820 1460 0 0 {name=Md1n model=nmos_lvt w=1 l=20n extra="nfin=3" m=1}
 C {devices/lab_pin.sym} 840 1430 0 1 {name=l85 lab=stateb}
-C {devices/lab_pin.sym} 800 1460 0 0 {name=l86 lab=late}
+C {devices/lab_pin.sym} 800 1460 0 0 {name=l86 lab=state}
 C {devices/lab_pin.sym} 840 1490 0 1 {name=l87 lab=vss}
 C {devices/lab_pin.sym} 840 1460 0 1 {name=l88 lab=vss}
-T {3/3 fins, inverting branch of the phase splitter} 880 1390 0 0 0.2 0.2 {}
+T {3/3 fins, inverting branch of the phase splitter, driven by the state node} 880 1390 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 1340 1460 0 0 {name=Md1p model=pmos_lvt w=1 l=20n extra="nfin=3" m=1}
 C {devices/lab_pin.sym} 1360 1490 0 1 {name=l89 lab=stateb}
-C {devices/lab_pin.sym} 1320 1460 0 0 {name=l90 lab=late}
+C {devices/lab_pin.sym} 1320 1460 0 0 {name=l90 lab=state}
 C {devices/lab_pin.sym} 1360 1430 0 1 {name=l91 lab=vdd}
 C {devices/lab_pin.sym} 1360 1460 0 1 {name=l92 lab=vdd}
-T {3/3 fins, inverting branch of the phase splitter} 1400 1390 0 0 0.2 0.2 {}
+T {3/3 fins, inverting branch of the phase splitter, driven by the state node} 1400 1390 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 1860 1460 0 0 {name=Md2 model=nmos_lvt w=1 l=20n extra="nfin=2" m=1}
 C {devices/lab_pin.sym} 1880 1430 0 1 {name=l93 lab=state_d}
 C {devices/lab_pin.sym} 1840 1460 0 0 {name=l94 lab=vdd}
-C {devices/lab_pin.sym} 1880 1490 0 1 {name=l95 lab=late}
+C {devices/lab_pin.sym} 1880 1490 0 1 {name=l95 lab=state}
 C {devices/lab_pin.sym} 1880 1460 0 1 {name=l96 lab=vss}
 T {2 fins, pass gate with the delay of d1, keeps c2g and c2gb aligned} 1920 1390 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 300 1680 0 0 {name=Md3 model=pmos_lvt w=1 l=20n extra="nfin=2" m=1}
 C {devices/lab_pin.sym} 320 1710 0 1 {name=l97 lab=state_d}
 C {devices/lab_pin.sym} 280 1680 0 0 {name=l98 lab=vss}
-C {devices/lab_pin.sym} 320 1650 0 1 {name=l99 lab=late}
+C {devices/lab_pin.sym} 320 1650 0 1 {name=l99 lab=state}
 C {devices/lab_pin.sym} 320 1680 0 1 {name=l100 lab=vdd}
 T {2 fins, pass gate with the delay of d1, keeps c2g and c2gb aligned} 360 1610 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 820 1680 0 0 {name=Me1n model=nmos_lvt w=1 l=20n extra="nfin=5" m=1}
+C {devices/nmos4.sym} 820 1680 0 0 {name=Me1n model=nmos_lvt w=1 l=20n extra="nfin=4" m=1}
 C {devices/lab_pin.sym} 840 1650 0 1 {name=l101 lab=c2g}
 C {devices/lab_pin.sym} 800 1680 0 0 {name=l102 lab=state_d}
 C {devices/lab_pin.sym} 840 1710 0 1 {name=l103 lab=vss}
 C {devices/lab_pin.sym} 840 1680 0 1 {name=l104 lab=vss}
-T {5/6 fins, drives 16 mux84 gates and the clk2g pin} 880 1610 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 1340 1680 0 0 {name=Me1p model=pmos_lvt w=1 l=20n extra="nfin=6" m=1}
+T {4/8 fins, c2g driver; the narrow pull-down holds the falling c2g back to the rising one} 880 1610 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 1340 1680 0 0 {name=Me1p model=pmos_lvt w=1 l=20n extra="nfin=8" m=1}
 C {devices/lab_pin.sym} 1360 1710 0 1 {name=l105 lab=c2g}
 C {devices/lab_pin.sym} 1320 1680 0 0 {name=l106 lab=state_d}
 C {devices/lab_pin.sym} 1360 1650 0 1 {name=l107 lab=vdd}
 C {devices/lab_pin.sym} 1360 1680 0 1 {name=l108 lab=vdd}
-T {5/6 fins, drives 16 mux84 gates and the clk2g pin} 1400 1610 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1860 1680 0 0 {name=Me2n model=nmos_lvt w=1 l=20n extra="nfin=5" m=1}
+T {4/8 fins, c2g driver for 18 mux84 gates, their wire load and the clk2g pin} 1400 1610 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1860 1680 0 0 {name=Me2n model=nmos_lvt w=1 l=20n extra="nfin=6" m=1}
 C {devices/lab_pin.sym} 1880 1650 0 1 {name=l109 lab=c2gb}
 C {devices/lab_pin.sym} 1840 1680 0 0 {name=l110 lab=stateb}
 C {devices/lab_pin.sym} 1880 1710 0 1 {name=l111 lab=vss}
 C {devices/lab_pin.sym} 1880 1680 0 1 {name=l112 lab=vss}
-T {5/6 fins, drives 16 mux84 gates} 1920 1610 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 300 1900 0 0 {name=Me2p model=pmos_lvt w=1 l=20n extra="nfin=6" m=1}
+T {6/5 fins, c2gb driver; the narrow pull-up holds the rising c2gb back to the falling one} 1920 1610 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 300 1900 0 0 {name=Me2p model=pmos_lvt w=1 l=20n extra="nfin=5" m=1}
 C {devices/lab_pin.sym} 320 1930 0 1 {name=l113 lab=c2gb}
 C {devices/lab_pin.sym} 280 1900 0 0 {name=l114 lab=stateb}
 C {devices/lab_pin.sym} 320 1870 0 1 {name=l115 lab=vdd}
 C {devices/lab_pin.sym} 320 1900 0 1 {name=l116 lab=vdd}
-T {5/6 fins, drives 16 mux84 gates} 360 1830 0 0 0.2 0.2 {}
+T {6/5 fins, c2gb driver for 18 mux84 gates and their wire load} 360 1830 0 0 0.2 0.2 {}
 C {devices/capa.sym} 300 2240 0 0 {name=Cw1 value="'cwire*cspread'" m=1}
 C {devices/lab_pin.sym} 300 2210 0 0 {name=l117 lab=nand_pu}
 C {devices/lab_pin.sym} 300 2270 0 0 {name=l118 lab=vss}
@@ -205,24 +145,6 @@ C {devices/lab_pin.sym} 1600 2270 0 0 {name=l128 lab=vss}
 C {devices/capa.sym} 1860 2240 0 0 {name=Cw7 value="'cwire*cspread'" m=1}
 C {devices/lab_pin.sym} 1860 2210 0 0 {name=l129 lab=eval3}
 C {devices/lab_pin.sym} 1860 2270 0 0 {name=l130 lab=vss}
-C {devices/capa.sym} 2120 2240 0 0 {name=Cw8 value="'cwire*cspread'" m=1}
-C {devices/lab_pin.sym} 2120 2210 0 0 {name=l131 lab=late1}
-C {devices/lab_pin.sym} 2120 2270 0 0 {name=l132 lab=vss}
-C {devices/capa.sym} 300 2440 0 0 {name=Cw9 value="'cwire*cspread'" m=1}
-C {devices/lab_pin.sym} 300 2410 0 0 {name=l133 lab=f1_pu}
-C {devices/lab_pin.sym} 300 2470 0 0 {name=l134 lab=vss}
-C {devices/capa.sym} 560 2440 0 0 {name=Cw10 value="'cwire*cspread'" m=1}
-C {devices/lab_pin.sym} 560 2410 0 0 {name=l135 lab=late2}
-C {devices/lab_pin.sym} 560 2470 0 0 {name=l136 lab=vss}
-C {devices/capa.sym} 820 2440 0 0 {name=Cw11 value="'cwire*cspread'" m=1}
-C {devices/lab_pin.sym} 820 2410 0 0 {name=l137 lab=f5_pd}
-C {devices/lab_pin.sym} 820 2470 0 0 {name=l138 lab=vss}
-C {devices/capa.sym} 1080 2440 0 0 {name=Cw12 value="'cwire*cspread'" m=1}
-C {devices/lab_pin.sym} 1080 2410 0 0 {name=l139 lab=late3}
-C {devices/lab_pin.sym} 1080 2470 0 0 {name=l140 lab=vss}
-C {devices/capa.sym} 1340 2440 0 0 {name=Cw13 value="'cwire*cspread'" m=1}
-C {devices/lab_pin.sym} 1340 2410 0 0 {name=l141 lab=late}
-C {devices/lab_pin.sym} 1340 2470 0 0 {name=l142 lab=vss}
 C {devices/capa.sym} 1600 2440 0 0 {name=Cw14 value="'cwire*cspread'" m=1}
 C {devices/lab_pin.sym} 1600 2410 0 0 {name=l143 lab=stateb}
 C {devices/lab_pin.sym} 1600 2470 0 0 {name=l144 lab=vss}

@@ -68,54 +68,54 @@ C {devices/lab_pin.sym} 1840 980 0 0 {name=l30 lab=d4}
 C {devices/lab_pin.sym} 1880 1010 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 1880 980 0 1 {name=l32 lab=vss}
 T {2 fins, latch for d4, open while c2g is low} 1920 910 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 300 1200 0 0 {name=Mc01 model=pmos_lvt w=1 l=20n extra="nfin=3" m=1}
+C {devices/pmos4.sym} 300 1200 0 0 {name=Mc01 model=pmos_lvt w=1 l=20n extra="nfin=4" m=1}
 C {devices/lab_pin.sym} 320 1230 0 1 {name=l33 lab=c0_pu}
 C {devices/lab_pin.sym} 280 1200 0 0 {name=l34 lab=first0}
 C {devices/lab_pin.sym} 320 1170 0 1 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 320 1200 0 1 {name=l36 lab=vdd}
-T {2/3 fins, passes d0 while its latch holds, PMOS wider for equal q edges} 360 1130 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 820 1200 0 0 {name=Mc02 model=pmos_lvt w=1 l=20n extra="nfin=3" m=1}
+T {3/4 fins, passes d0 while its latch holds, PMOS wider for equal q edges} 360 1130 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 820 1200 0 0 {name=Mc02 model=pmos_lvt w=1 l=20n extra="nfin=4" m=1}
 C {devices/lab_pin.sym} 840 1230 0 1 {name=l37 lab=q0}
 C {devices/lab_pin.sym} 800 1200 0 0 {name=l38 lab=c2g}
 C {devices/lab_pin.sym} 840 1170 0 1 {name=l39 lab=c0_pu}
 C {devices/lab_pin.sym} 840 1200 0 1 {name=l40 lab=vdd}
-T {2/3 fins, passes d0 while its latch holds, PMOS wider for equal q edges} 880 1130 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1340 1200 0 0 {name=Mc03 model=nmos_lvt w=1 l=20n extra="nfin=2" m=1}
+T {3/4 fins, passes d0 while its latch holds, PMOS wider for equal q edges} 880 1130 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1340 1200 0 0 {name=Mc03 model=nmos_lvt w=1 l=20n extra="nfin=3" m=1}
 C {devices/lab_pin.sym} 1360 1170 0 1 {name=l41 lab=q0}
 C {devices/lab_pin.sym} 1320 1200 0 0 {name=l42 lab=c2gb}
 C {devices/lab_pin.sym} 1360 1230 0 1 {name=l43 lab=c0_pd}
 C {devices/lab_pin.sym} 1360 1200 0 1 {name=l44 lab=vss}
-T {2/3 fins, passes d0 while its latch holds, PMOS wider for equal q edges} 1400 1130 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1860 1200 0 0 {name=Mc04 model=nmos_lvt w=1 l=20n extra="nfin=2" m=1}
+T {3/4 fins, passes d0 while its latch holds, PMOS wider for equal q edges} 1400 1130 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1860 1200 0 0 {name=Mc04 model=nmos_lvt w=1 l=20n extra="nfin=3" m=1}
 C {devices/lab_pin.sym} 1880 1170 0 1 {name=l45 lab=c0_pd}
 C {devices/lab_pin.sym} 1840 1200 0 0 {name=l46 lab=first0}
 C {devices/lab_pin.sym} 1880 1230 0 1 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 1880 1200 0 1 {name=l48 lab=vss}
-T {2/3 fins, passes d0 while its latch holds, PMOS wider for equal q edges} 1920 1130 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 300 1420 0 0 {name=Me01 model=pmos_lvt w=1 l=20n extra="nfin=3" m=1}
+T {3/4 fins, passes d0 while its latch holds, PMOS wider for equal q edges} 1920 1130 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 300 1420 0 0 {name=Me01 model=pmos_lvt w=1 l=20n extra="nfin=4" m=1}
 C {devices/lab_pin.sym} 320 1450 0 1 {name=l49 lab=e0_pu}
 C {devices/lab_pin.sym} 280 1420 0 0 {name=l50 lab=second0}
 C {devices/lab_pin.sym} 320 1390 0 1 {name=l51 lab=vdd}
 C {devices/lab_pin.sym} 320 1420 0 1 {name=l52 lab=vdd}
-T {2/3 fins, passes d4 while its latch holds, PMOS wider for equal q edges} 360 1350 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 820 1420 0 0 {name=Me02 model=pmos_lvt w=1 l=20n extra="nfin=3" m=1}
+T {3/4 fins, passes d4 while its latch holds, PMOS wider for equal q edges} 360 1350 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 820 1420 0 0 {name=Me02 model=pmos_lvt w=1 l=20n extra="nfin=4" m=1}
 C {devices/lab_pin.sym} 840 1450 0 1 {name=l53 lab=q0}
 C {devices/lab_pin.sym} 800 1420 0 0 {name=l54 lab=c2gb}
 C {devices/lab_pin.sym} 840 1390 0 1 {name=l55 lab=e0_pu}
 C {devices/lab_pin.sym} 840 1420 0 1 {name=l56 lab=vdd}
-T {2/3 fins, passes d4 while its latch holds, PMOS wider for equal q edges} 880 1350 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1340 1420 0 0 {name=Me03 model=nmos_lvt w=1 l=20n extra="nfin=2" m=1}
+T {3/4 fins, passes d4 while its latch holds, PMOS wider for equal q edges} 880 1350 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1340 1420 0 0 {name=Me03 model=nmos_lvt w=1 l=20n extra="nfin=3" m=1}
 C {devices/lab_pin.sym} 1360 1390 0 1 {name=l57 lab=q0}
 C {devices/lab_pin.sym} 1320 1420 0 0 {name=l58 lab=c2g}
 C {devices/lab_pin.sym} 1360 1450 0 1 {name=l59 lab=e0_pd}
 C {devices/lab_pin.sym} 1360 1420 0 1 {name=l60 lab=vss}
-T {2/3 fins, passes d4 while its latch holds, PMOS wider for equal q edges} 1400 1350 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1860 1420 0 0 {name=Me04 model=nmos_lvt w=1 l=20n extra="nfin=2" m=1}
+T {3/4 fins, passes d4 while its latch holds, PMOS wider for equal q edges} 1400 1350 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1860 1420 0 0 {name=Me04 model=nmos_lvt w=1 l=20n extra="nfin=3" m=1}
 C {devices/lab_pin.sym} 1880 1390 0 1 {name=l61 lab=e0_pd}
 C {devices/lab_pin.sym} 1840 1420 0 0 {name=l62 lab=second0}
 C {devices/lab_pin.sym} 1880 1450 0 1 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 1880 1420 0 1 {name=l64 lab=vss}
-T {2/3 fins, passes d4 while its latch holds, PMOS wider for equal q edges} 1920 1350 0 0 0.2 0.2 {}
+T {3/4 fins, passes d4 while its latch holds, PMOS wider for equal q edges} 1920 1350 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 300 1640 0 0 {name=Ma11 model=pmos_lvt w=1 l=20n extra="nfin=2" m=1}
 C {devices/lab_pin.sym} 320 1670 0 1 {name=l65 lab=a1_pu}
 C {devices/lab_pin.sym} 280 1640 0 0 {name=l66 lab=d1}
@@ -164,54 +164,54 @@ C {devices/lab_pin.sym} 1840 1860 0 0 {name=l94 lab=d5}
 C {devices/lab_pin.sym} 1880 1890 0 1 {name=l95 lab=vss}
 C {devices/lab_pin.sym} 1880 1860 0 1 {name=l96 lab=vss}
 T {2 fins, latch for d5, open while c2g is low} 1920 1790 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 300 2080 0 0 {name=Mc11 model=pmos_lvt w=1 l=20n extra="nfin=3" m=1}
+C {devices/pmos4.sym} 300 2080 0 0 {name=Mc11 model=pmos_lvt w=1 l=20n extra="nfin=4" m=1}
 C {devices/lab_pin.sym} 320 2110 0 1 {name=l97 lab=c1_pu}
 C {devices/lab_pin.sym} 280 2080 0 0 {name=l98 lab=first1}
 C {devices/lab_pin.sym} 320 2050 0 1 {name=l99 lab=vdd}
 C {devices/lab_pin.sym} 320 2080 0 1 {name=l100 lab=vdd}
-T {2/3 fins, passes d1 while its latch holds, PMOS wider for equal q edges} 360 2010 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 820 2080 0 0 {name=Mc12 model=pmos_lvt w=1 l=20n extra="nfin=3" m=1}
+T {3/4 fins, passes d1 while its latch holds, PMOS wider for equal q edges} 360 2010 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 820 2080 0 0 {name=Mc12 model=pmos_lvt w=1 l=20n extra="nfin=4" m=1}
 C {devices/lab_pin.sym} 840 2110 0 1 {name=l101 lab=q1}
 C {devices/lab_pin.sym} 800 2080 0 0 {name=l102 lab=c2g}
 C {devices/lab_pin.sym} 840 2050 0 1 {name=l103 lab=c1_pu}
 C {devices/lab_pin.sym} 840 2080 0 1 {name=l104 lab=vdd}
-T {2/3 fins, passes d1 while its latch holds, PMOS wider for equal q edges} 880 2010 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1340 2080 0 0 {name=Mc13 model=nmos_lvt w=1 l=20n extra="nfin=2" m=1}
+T {3/4 fins, passes d1 while its latch holds, PMOS wider for equal q edges} 880 2010 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1340 2080 0 0 {name=Mc13 model=nmos_lvt w=1 l=20n extra="nfin=3" m=1}
 C {devices/lab_pin.sym} 1360 2050 0 1 {name=l105 lab=q1}
 C {devices/lab_pin.sym} 1320 2080 0 0 {name=l106 lab=c2gb}
 C {devices/lab_pin.sym} 1360 2110 0 1 {name=l107 lab=c1_pd}
 C {devices/lab_pin.sym} 1360 2080 0 1 {name=l108 lab=vss}
-T {2/3 fins, passes d1 while its latch holds, PMOS wider for equal q edges} 1400 2010 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1860 2080 0 0 {name=Mc14 model=nmos_lvt w=1 l=20n extra="nfin=2" m=1}
+T {3/4 fins, passes d1 while its latch holds, PMOS wider for equal q edges} 1400 2010 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1860 2080 0 0 {name=Mc14 model=nmos_lvt w=1 l=20n extra="nfin=3" m=1}
 C {devices/lab_pin.sym} 1880 2050 0 1 {name=l109 lab=c1_pd}
 C {devices/lab_pin.sym} 1840 2080 0 0 {name=l110 lab=first1}
 C {devices/lab_pin.sym} 1880 2110 0 1 {name=l111 lab=vss}
 C {devices/lab_pin.sym} 1880 2080 0 1 {name=l112 lab=vss}
-T {2/3 fins, passes d1 while its latch holds, PMOS wider for equal q edges} 1920 2010 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 300 2300 0 0 {name=Me11 model=pmos_lvt w=1 l=20n extra="nfin=3" m=1}
+T {3/4 fins, passes d1 while its latch holds, PMOS wider for equal q edges} 1920 2010 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 300 2300 0 0 {name=Me11 model=pmos_lvt w=1 l=20n extra="nfin=4" m=1}
 C {devices/lab_pin.sym} 320 2330 0 1 {name=l113 lab=e1_pu}
 C {devices/lab_pin.sym} 280 2300 0 0 {name=l114 lab=second1}
 C {devices/lab_pin.sym} 320 2270 0 1 {name=l115 lab=vdd}
 C {devices/lab_pin.sym} 320 2300 0 1 {name=l116 lab=vdd}
-T {2/3 fins, passes d5 while its latch holds, PMOS wider for equal q edges} 360 2230 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 820 2300 0 0 {name=Me12 model=pmos_lvt w=1 l=20n extra="nfin=3" m=1}
+T {3/4 fins, passes d5 while its latch holds, PMOS wider for equal q edges} 360 2230 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 820 2300 0 0 {name=Me12 model=pmos_lvt w=1 l=20n extra="nfin=4" m=1}
 C {devices/lab_pin.sym} 840 2330 0 1 {name=l117 lab=q1}
 C {devices/lab_pin.sym} 800 2300 0 0 {name=l118 lab=c2gb}
 C {devices/lab_pin.sym} 840 2270 0 1 {name=l119 lab=e1_pu}
 C {devices/lab_pin.sym} 840 2300 0 1 {name=l120 lab=vdd}
-T {2/3 fins, passes d5 while its latch holds, PMOS wider for equal q edges} 880 2230 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1340 2300 0 0 {name=Me13 model=nmos_lvt w=1 l=20n extra="nfin=2" m=1}
+T {3/4 fins, passes d5 while its latch holds, PMOS wider for equal q edges} 880 2230 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1340 2300 0 0 {name=Me13 model=nmos_lvt w=1 l=20n extra="nfin=3" m=1}
 C {devices/lab_pin.sym} 1360 2270 0 1 {name=l121 lab=q1}
 C {devices/lab_pin.sym} 1320 2300 0 0 {name=l122 lab=c2g}
 C {devices/lab_pin.sym} 1360 2330 0 1 {name=l123 lab=e1_pd}
 C {devices/lab_pin.sym} 1360 2300 0 1 {name=l124 lab=vss}
-T {2/3 fins, passes d5 while its latch holds, PMOS wider for equal q edges} 1400 2230 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1860 2300 0 0 {name=Me14 model=nmos_lvt w=1 l=20n extra="nfin=2" m=1}
+T {3/4 fins, passes d5 while its latch holds, PMOS wider for equal q edges} 1400 2230 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1860 2300 0 0 {name=Me14 model=nmos_lvt w=1 l=20n extra="nfin=3" m=1}
 C {devices/lab_pin.sym} 1880 2270 0 1 {name=l125 lab=e1_pd}
 C {devices/lab_pin.sym} 1840 2300 0 0 {name=l126 lab=second1}
 C {devices/lab_pin.sym} 1880 2330 0 1 {name=l127 lab=vss}
 C {devices/lab_pin.sym} 1880 2300 0 1 {name=l128 lab=vss}
-T {2/3 fins, passes d5 while its latch holds, PMOS wider for equal q edges} 1920 2230 0 0 0.2 0.2 {}
+T {3/4 fins, passes d5 while its latch holds, PMOS wider for equal q edges} 1920 2230 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 300 2520 0 0 {name=Ma21 model=pmos_lvt w=1 l=20n extra="nfin=2" m=1}
 C {devices/lab_pin.sym} 320 2550 0 1 {name=l129 lab=a2_pu}
 C {devices/lab_pin.sym} 280 2520 0 0 {name=l130 lab=d2}
@@ -260,54 +260,54 @@ C {devices/lab_pin.sym} 1840 2740 0 0 {name=l158 lab=d6}
 C {devices/lab_pin.sym} 1880 2770 0 1 {name=l159 lab=vss}
 C {devices/lab_pin.sym} 1880 2740 0 1 {name=l160 lab=vss}
 T {2 fins, latch for d6, open while c2g is low} 1920 2670 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 300 2960 0 0 {name=Mc21 model=pmos_lvt w=1 l=20n extra="nfin=3" m=1}
+C {devices/pmos4.sym} 300 2960 0 0 {name=Mc21 model=pmos_lvt w=1 l=20n extra="nfin=4" m=1}
 C {devices/lab_pin.sym} 320 2990 0 1 {name=l161 lab=c2_pu}
 C {devices/lab_pin.sym} 280 2960 0 0 {name=l162 lab=first2}
 C {devices/lab_pin.sym} 320 2930 0 1 {name=l163 lab=vdd}
 C {devices/lab_pin.sym} 320 2960 0 1 {name=l164 lab=vdd}
-T {2/3 fins, passes d2 while its latch holds, PMOS wider for equal q edges} 360 2890 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 820 2960 0 0 {name=Mc22 model=pmos_lvt w=1 l=20n extra="nfin=3" m=1}
+T {3/4 fins, passes d2 while its latch holds, PMOS wider for equal q edges} 360 2890 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 820 2960 0 0 {name=Mc22 model=pmos_lvt w=1 l=20n extra="nfin=4" m=1}
 C {devices/lab_pin.sym} 840 2990 0 1 {name=l165 lab=q2}
 C {devices/lab_pin.sym} 800 2960 0 0 {name=l166 lab=c2g}
 C {devices/lab_pin.sym} 840 2930 0 1 {name=l167 lab=c2_pu}
 C {devices/lab_pin.sym} 840 2960 0 1 {name=l168 lab=vdd}
-T {2/3 fins, passes d2 while its latch holds, PMOS wider for equal q edges} 880 2890 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1340 2960 0 0 {name=Mc23 model=nmos_lvt w=1 l=20n extra="nfin=2" m=1}
+T {3/4 fins, passes d2 while its latch holds, PMOS wider for equal q edges} 880 2890 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1340 2960 0 0 {name=Mc23 model=nmos_lvt w=1 l=20n extra="nfin=3" m=1}
 C {devices/lab_pin.sym} 1360 2930 0 1 {name=l169 lab=q2}
 C {devices/lab_pin.sym} 1320 2960 0 0 {name=l170 lab=c2gb}
 C {devices/lab_pin.sym} 1360 2990 0 1 {name=l171 lab=c2_pd}
 C {devices/lab_pin.sym} 1360 2960 0 1 {name=l172 lab=vss}
-T {2/3 fins, passes d2 while its latch holds, PMOS wider for equal q edges} 1400 2890 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1860 2960 0 0 {name=Mc24 model=nmos_lvt w=1 l=20n extra="nfin=2" m=1}
+T {3/4 fins, passes d2 while its latch holds, PMOS wider for equal q edges} 1400 2890 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1860 2960 0 0 {name=Mc24 model=nmos_lvt w=1 l=20n extra="nfin=3" m=1}
 C {devices/lab_pin.sym} 1880 2930 0 1 {name=l173 lab=c2_pd}
 C {devices/lab_pin.sym} 1840 2960 0 0 {name=l174 lab=first2}
 C {devices/lab_pin.sym} 1880 2990 0 1 {name=l175 lab=vss}
 C {devices/lab_pin.sym} 1880 2960 0 1 {name=l176 lab=vss}
-T {2/3 fins, passes d2 while its latch holds, PMOS wider for equal q edges} 1920 2890 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 300 3180 0 0 {name=Me21 model=pmos_lvt w=1 l=20n extra="nfin=3" m=1}
+T {3/4 fins, passes d2 while its latch holds, PMOS wider for equal q edges} 1920 2890 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 300 3180 0 0 {name=Me21 model=pmos_lvt w=1 l=20n extra="nfin=4" m=1}
 C {devices/lab_pin.sym} 320 3210 0 1 {name=l177 lab=e2_pu}
 C {devices/lab_pin.sym} 280 3180 0 0 {name=l178 lab=second2}
 C {devices/lab_pin.sym} 320 3150 0 1 {name=l179 lab=vdd}
 C {devices/lab_pin.sym} 320 3180 0 1 {name=l180 lab=vdd}
-T {2/3 fins, passes d6 while its latch holds, PMOS wider for equal q edges} 360 3110 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 820 3180 0 0 {name=Me22 model=pmos_lvt w=1 l=20n extra="nfin=3" m=1}
+T {3/4 fins, passes d6 while its latch holds, PMOS wider for equal q edges} 360 3110 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 820 3180 0 0 {name=Me22 model=pmos_lvt w=1 l=20n extra="nfin=4" m=1}
 C {devices/lab_pin.sym} 840 3210 0 1 {name=l181 lab=q2}
 C {devices/lab_pin.sym} 800 3180 0 0 {name=l182 lab=c2gb}
 C {devices/lab_pin.sym} 840 3150 0 1 {name=l183 lab=e2_pu}
 C {devices/lab_pin.sym} 840 3180 0 1 {name=l184 lab=vdd}
-T {2/3 fins, passes d6 while its latch holds, PMOS wider for equal q edges} 880 3110 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1340 3180 0 0 {name=Me23 model=nmos_lvt w=1 l=20n extra="nfin=2" m=1}
+T {3/4 fins, passes d6 while its latch holds, PMOS wider for equal q edges} 880 3110 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1340 3180 0 0 {name=Me23 model=nmos_lvt w=1 l=20n extra="nfin=3" m=1}
 C {devices/lab_pin.sym} 1360 3150 0 1 {name=l185 lab=q2}
 C {devices/lab_pin.sym} 1320 3180 0 0 {name=l186 lab=c2g}
 C {devices/lab_pin.sym} 1360 3210 0 1 {name=l187 lab=e2_pd}
 C {devices/lab_pin.sym} 1360 3180 0 1 {name=l188 lab=vss}
-T {2/3 fins, passes d6 while its latch holds, PMOS wider for equal q edges} 1400 3110 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1860 3180 0 0 {name=Me24 model=nmos_lvt w=1 l=20n extra="nfin=2" m=1}
+T {3/4 fins, passes d6 while its latch holds, PMOS wider for equal q edges} 1400 3110 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1860 3180 0 0 {name=Me24 model=nmos_lvt w=1 l=20n extra="nfin=3" m=1}
 C {devices/lab_pin.sym} 1880 3150 0 1 {name=l189 lab=e2_pd}
 C {devices/lab_pin.sym} 1840 3180 0 0 {name=l190 lab=second2}
 C {devices/lab_pin.sym} 1880 3210 0 1 {name=l191 lab=vss}
 C {devices/lab_pin.sym} 1880 3180 0 1 {name=l192 lab=vss}
-T {2/3 fins, passes d6 while its latch holds, PMOS wider for equal q edges} 1920 3110 0 0 0.2 0.2 {}
+T {3/4 fins, passes d6 while its latch holds, PMOS wider for equal q edges} 1920 3110 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 300 3400 0 0 {name=Ma31 model=pmos_lvt w=1 l=20n extra="nfin=2" m=1}
 C {devices/lab_pin.sym} 320 3430 0 1 {name=l193 lab=a3_pu}
 C {devices/lab_pin.sym} 280 3400 0 0 {name=l194 lab=d3}
@@ -356,54 +356,54 @@ C {devices/lab_pin.sym} 1840 3620 0 0 {name=l222 lab=d7}
 C {devices/lab_pin.sym} 1880 3650 0 1 {name=l223 lab=vss}
 C {devices/lab_pin.sym} 1880 3620 0 1 {name=l224 lab=vss}
 T {2 fins, latch for d7, open while c2g is low} 1920 3550 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 300 3840 0 0 {name=Mc31 model=pmos_lvt w=1 l=20n extra="nfin=3" m=1}
+C {devices/pmos4.sym} 300 3840 0 0 {name=Mc31 model=pmos_lvt w=1 l=20n extra="nfin=4" m=1}
 C {devices/lab_pin.sym} 320 3870 0 1 {name=l225 lab=c3_pu}
 C {devices/lab_pin.sym} 280 3840 0 0 {name=l226 lab=first3}
 C {devices/lab_pin.sym} 320 3810 0 1 {name=l227 lab=vdd}
 C {devices/lab_pin.sym} 320 3840 0 1 {name=l228 lab=vdd}
-T {2/3 fins, passes d3 while its latch holds, PMOS wider for equal q edges} 360 3770 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 820 3840 0 0 {name=Mc32 model=pmos_lvt w=1 l=20n extra="nfin=3" m=1}
+T {3/4 fins, passes d3 while its latch holds, PMOS wider for equal q edges} 360 3770 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 820 3840 0 0 {name=Mc32 model=pmos_lvt w=1 l=20n extra="nfin=4" m=1}
 C {devices/lab_pin.sym} 840 3870 0 1 {name=l229 lab=q3}
 C {devices/lab_pin.sym} 800 3840 0 0 {name=l230 lab=c2g}
 C {devices/lab_pin.sym} 840 3810 0 1 {name=l231 lab=c3_pu}
 C {devices/lab_pin.sym} 840 3840 0 1 {name=l232 lab=vdd}
-T {2/3 fins, passes d3 while its latch holds, PMOS wider for equal q edges} 880 3770 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1340 3840 0 0 {name=Mc33 model=nmos_lvt w=1 l=20n extra="nfin=2" m=1}
+T {3/4 fins, passes d3 while its latch holds, PMOS wider for equal q edges} 880 3770 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1340 3840 0 0 {name=Mc33 model=nmos_lvt w=1 l=20n extra="nfin=3" m=1}
 C {devices/lab_pin.sym} 1360 3810 0 1 {name=l233 lab=q3}
 C {devices/lab_pin.sym} 1320 3840 0 0 {name=l234 lab=c2gb}
 C {devices/lab_pin.sym} 1360 3870 0 1 {name=l235 lab=c3_pd}
 C {devices/lab_pin.sym} 1360 3840 0 1 {name=l236 lab=vss}
-T {2/3 fins, passes d3 while its latch holds, PMOS wider for equal q edges} 1400 3770 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1860 3840 0 0 {name=Mc34 model=nmos_lvt w=1 l=20n extra="nfin=2" m=1}
+T {3/4 fins, passes d3 while its latch holds, PMOS wider for equal q edges} 1400 3770 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1860 3840 0 0 {name=Mc34 model=nmos_lvt w=1 l=20n extra="nfin=3" m=1}
 C {devices/lab_pin.sym} 1880 3810 0 1 {name=l237 lab=c3_pd}
 C {devices/lab_pin.sym} 1840 3840 0 0 {name=l238 lab=first3}
 C {devices/lab_pin.sym} 1880 3870 0 1 {name=l239 lab=vss}
 C {devices/lab_pin.sym} 1880 3840 0 1 {name=l240 lab=vss}
-T {2/3 fins, passes d3 while its latch holds, PMOS wider for equal q edges} 1920 3770 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 300 4060 0 0 {name=Me31 model=pmos_lvt w=1 l=20n extra="nfin=3" m=1}
+T {3/4 fins, passes d3 while its latch holds, PMOS wider for equal q edges} 1920 3770 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 300 4060 0 0 {name=Me31 model=pmos_lvt w=1 l=20n extra="nfin=4" m=1}
 C {devices/lab_pin.sym} 320 4090 0 1 {name=l241 lab=e3_pu}
 C {devices/lab_pin.sym} 280 4060 0 0 {name=l242 lab=second3}
 C {devices/lab_pin.sym} 320 4030 0 1 {name=l243 lab=vdd}
 C {devices/lab_pin.sym} 320 4060 0 1 {name=l244 lab=vdd}
-T {2/3 fins, passes d7 while its latch holds, PMOS wider for equal q edges} 360 3990 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 820 4060 0 0 {name=Me32 model=pmos_lvt w=1 l=20n extra="nfin=3" m=1}
+T {3/4 fins, passes d7 while its latch holds, PMOS wider for equal q edges} 360 3990 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 820 4060 0 0 {name=Me32 model=pmos_lvt w=1 l=20n extra="nfin=4" m=1}
 C {devices/lab_pin.sym} 840 4090 0 1 {name=l245 lab=q3}
 C {devices/lab_pin.sym} 800 4060 0 0 {name=l246 lab=c2gb}
 C {devices/lab_pin.sym} 840 4030 0 1 {name=l247 lab=e3_pu}
 C {devices/lab_pin.sym} 840 4060 0 1 {name=l248 lab=vdd}
-T {2/3 fins, passes d7 while its latch holds, PMOS wider for equal q edges} 880 3990 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1340 4060 0 0 {name=Me33 model=nmos_lvt w=1 l=20n extra="nfin=2" m=1}
+T {3/4 fins, passes d7 while its latch holds, PMOS wider for equal q edges} 880 3990 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1340 4060 0 0 {name=Me33 model=nmos_lvt w=1 l=20n extra="nfin=3" m=1}
 C {devices/lab_pin.sym} 1360 4030 0 1 {name=l249 lab=q3}
 C {devices/lab_pin.sym} 1320 4060 0 0 {name=l250 lab=c2g}
 C {devices/lab_pin.sym} 1360 4090 0 1 {name=l251 lab=e3_pd}
 C {devices/lab_pin.sym} 1360 4060 0 1 {name=l252 lab=vss}
-T {2/3 fins, passes d7 while its latch holds, PMOS wider for equal q edges} 1400 3990 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1860 4060 0 0 {name=Me34 model=nmos_lvt w=1 l=20n extra="nfin=2" m=1}
+T {3/4 fins, passes d7 while its latch holds, PMOS wider for equal q edges} 1400 3990 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1860 4060 0 0 {name=Me34 model=nmos_lvt w=1 l=20n extra="nfin=3" m=1}
 C {devices/lab_pin.sym} 1880 4030 0 1 {name=l253 lab=e3_pd}
 C {devices/lab_pin.sym} 1840 4060 0 0 {name=l254 lab=second3}
 C {devices/lab_pin.sym} 1880 4090 0 1 {name=l255 lab=vss}
 C {devices/lab_pin.sym} 1880 4060 0 1 {name=l256 lab=vss}
-T {2/3 fins, passes d7 while its latch holds, PMOS wider for equal q edges} 1920 3990 0 0 0.2 0.2 {}
+T {3/4 fins, passes d7 while its latch holds, PMOS wider for equal q edges} 1920 3990 0 0 0.2 0.2 {}
 C {devices/capa.sym} 300 4400 0 0 {name=Cw1 value="'cwire*cspread'" m=1}
 C {devices/lab_pin.sym} 300 4370 0 0 {name=l257 lab=a0_pu}
 C {devices/lab_pin.sym} 300 4430 0 0 {name=l258 lab=vss}
