@@ -1,5 +1,7 @@
 # Lane start-up
 
+## First start: `uic` with the driver's voltages
+
 The first transistor lane started with `uic` and `.ic` lines for every driver net, taken from an
 operating point with the serializer replaced by resistors. At tt it matched every bit, but the
 eye was 2 mV high, the bridge drew 1.3 mA on average, and its UI-average current moved by 294%.
@@ -9,9 +11,60 @@ initial condition, so they start at 0 V, and the first step drew 1.45 A from vdd
 threw vbp from 0.415 V to 1.01 V, and the bias took about 10 ns to pull it back, which is most of
 the run.
 
-The lane now starts from a true operating point. The `.ic` lines stay, but without `uic`, so
-ngspice holds the driver, channel and supply at their values while it finds the serializer's
-state. gmin and source stepping fail on the serializer's dynamic nodes, and the transient
-operating point then converges at tt and ss in about 10 CPU minutes. At ff it still fails under
-KLU, which is listed in `signoff/pending`. With this start the tt eye is 62 mV high and the
-bridge draws 3.9 mA.
+## Second start: the transient's operating point under KLU
+
+The `.ic` lines then stayed without `uic`, so that ngspice held the driver, channel and supply
+while it looked for the serializer's state. Direct Newton, gmin stepping and source stepping all
+failed on the serializer's dynamic nodes, which float at DC in one clock phase or the other, and
+the transient operating point converged at tt and ss after about 10 CPU minutes. At ff it stopped
+with "timestep too small" at xbufck0.n_m0_g, the gate node of a bench clock buffer, so the ff lane
+gave no figure.
+
+Two things made it slow. The floating nodes left Newton without a well-posed problem, and `.ic`
+lines are dear in an operating point. On a lane deck whose 168 serializer nodes were held by
+`.ic` lines, the operating point took 170 s for 1088 iterations, 158 s of it in matrix load, while
+a transient iteration of the same deck loads in about 15 ms. With voltage sources in place of the
+`.ic` lines it took 25 s for 998 iterations. ngspice clears the matrix row of every held node on
+each load, which is the likely cost, and the old deck held 1200 driver nets.
+
+The tt lane of commit 4680317 (junction areas, old start) gave the figures below. Its bridge
+current moved by 70% between UI averages, which we read as the same kind of start-up upset as
+the first one, and its eye is not comparable with later runs.
+
+## Present start: the serializer from reset
+
+The lane now starts in three runs.
+
+1. A serializer run of 1.25 ns under reset with every data pin low (`reset`, KLU, `uic`). The
+   clocks run, so every dynamic node is driven at least once in each 250 ps cycle. In the last
+   cycle we take the moment at which all eight clkbuf outputs sit at their t = 0 levels and no
+   serializer node moves fast within 10 ps either side, and read every serializer node there.
+   With the cells of 6bef7c4 this was 1042, 1052 and 1038 ps at tt, ss and ff.
+2. The lane's operating point with the default solver (`lane_op`, SPARSE). A voltage source
+   holds each of the 168 serializer nodes at its reset value, so the dynamic nodes are defined
+   and no `.ic` lines are scanned. Direct Newton fails within a few iterations, so the run goes
+   straight to gmin stepping (`noopiter`). Source stepping fails at tt.
+3. The lane transient under KLU (`lane`). Every lane net and driver pin gets an `.ic` line from
+   run 2, and the serializer nodes get their reset values again. The transient's own operating
+   point then solves only the devices' internal nodes, the bench buffers and the channel, in
+   about 35 iterations.
+
+KLU cannot add a diagonal entry for an `.ic` or `.nodeset` on a net that only sources and
+inductors reach (quiet, at the package), and ngspice stops with "out of memory" after the
+warning. The held nets are therefore the lane's own nets and the pins txp, txn, clk2g, iref,
+rext, vdd_pin and vddb_pin. Nodesets instead of `.ic` lines on the same nets left the KLU
+operating point at 447 iterations (tt), against 136 with `.ic` and 35 with `.ic` and `noopiter`.
+
+The lane prints op_cpu_s: the CPU seconds of runs 1 and 2, plus the share of run 3 that
+ngspice's own timer gives its operating point. op_iterations adds the Newton iterations of both
+operating points.
+
+## Figures
+
+Schematic runs of `signoff sim signoff/tx.toml lane --corner C --at wire_scale=1 -j 1` at the
+commit named (the old start without `--at`, its first point), tap code 11, 208 bits simulated.
+
+| Run | Commit | Corner | Errors (bits) | Eye (mV) | Width (UI) | Ripple (mVpp) | Bridge current variation (%) | Energy (pJ/bit) | op_cpu_s | CPU s/bit | Peak memory (MB) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| old start | 4680317 | tt | 0 of 143 | 16.7 | 0.39 | 7.37 | 70.3 | 0.251 | about 600 (not printed) | 6.89 | 552 |
+| reset start, first serializer loads | 6bef7c4 | tt | 0 of 143 | 43.0 | 0.60 | 6.86 | 26.2 | 0.301 | 37.3 | 3.33 | 551 |

@@ -12,3 +12,22 @@ at a few picoseconds of simulated time. Two causes were found, one at a time, on
   3,062 iterations and 8.6 s. The lane deck sets `.option klu`.
 
 With these fixed, the stand-in lane ran 208 bits at 0.6 CPU seconds a bit.
+
+## Transistor lane
+
+The first transistor lane measured 6.1 CPU seconds a simulated bit at tt, and 6.89 at commit
+4680317 with junction areas (`signoff sim signoff/tx.toml lane --corner tt -j 1`), about 10
+minutes of it in the operating point. With the start from the serializer's reset state
+(lane_operating_point.md) the same lane took 3.33 CPU seconds a bit at commit 6bef7c4
+(`signoff sim signoff/tx.toml lane --corner tt --at wire_scale=1 -j 1`). Of its 694 CPU
+seconds, the operating point took 37 s and the transient about 620 s.
+
+That transient has 10268 time points in 15.36 ns, with none rejected, and 35009 Newton
+iterations, 3.4 a point. The 2 ps maximum step alone asks for 7680 points, so most points are
+set by the step limit and not by the edges.
+
+We tried one tolerance on a 4.5 ns lane run at tt from the same operating point (scratch runs,
+serializer before the cell changes). vntol = 10 uV took 9128 iterations against 9484 at the
+default 1 uV, and the same CPU time, so the lane keeps the default. The maximum step stays at
+2 ps, since the kit may need 1 ps or less and the serializer bench found 2 ps within 0.25 ps of
+1 ps at ss.
