@@ -68,3 +68,11 @@ commit named (the old start without `--at`, its first point), tap code 11, 208 b
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | old start | 4680317 | tt | 0 of 143 | 16.7 | 0.39 | 7.37 | 70.3 | 0.251 | about 600 (not printed) | 6.89 | 552 |
 | reset start, first serializer loads | 6bef7c4 | tt | 0 of 143 | 43.0 | 0.60 | 6.86 | 26.2 | 0.301 | 37.3 | 3.33 | 551 |
+| serializer cells resized | d61e0c4 | tt | 0 of 142 | 44.2 | 0.59 | 6.74 | 31.0 | 0.303 | 37.6 | 3.41 | 549 |
+| serializer cells resized | d61e0c4 | ss | 5 of 142 | -78.4 | 0 | 6.17 | 20.3 | 0.271 | 70.8 | 3.40 | 548 |
+| serializer cells resized | d61e0c4 | ff | 0 of 143 | 51.1 | 0.61 | 8.15 | 36.8 | 0.341 | 42.0 | 3.38 | 551 |
+
+Every corner now prints every figure, and the operating point takes 38 to 71 CPU seconds. At
+d61e0c4 the two operating points took 824, 2570 and 1010 Newton iterations at tt, ss and ff.
+The ss lane misses 5 bits: the serializer's outputs carry pulses of 22 to 50 ps at ss (see
+serializer-junctions-and-loads.md), and the driver passes them to the line.

@@ -61,12 +61,30 @@ second tt and ss points are the project rows' fast-device, slow-passive point at
 | clk_skew_ps | 0.13 | 0.12 | 0.17 | 0.12 | <= 1.5 |
 | latency_ui | 7.32 | 7.32 | 7.43 | 7.26 | |
 
-## Open
+## Open: the mux41 line at ss
+
+The bench's order check slices main at mid-UI, and it passes at ss while main carries 12 pulses
+shorter than 50 ps (the shortest 22 ps) and post 13. At tt and ff main has 2 such pulses, the
+shortest 45 and 49 ps. The ss lane receives them and misses 5 bits (lane_operating_point.md).
+
+A scratch run of the ss bench deck that wrote every node shows the cause. The mux41 line swings
+only between about 0.05 and 0.54 V at ss (vdd 0.665 V) and ramps for 60 ps on each change, so
+the inverter behind it switches late or not at all whenever a bit differs from its neighbours.
+The line is driven through three stacked devices and loaded by the drain junctions of all eight
+stacks, so wider stacks add about as much load as drive.
+
+The clock edges doubled with the fan-out loads and dummy gates (k1 20-80% at ss from 7.9 to
+14.7 ps), but that is not the cause. With the clkbuf output inverters at 9/10 fins (k1 12.4 ps)
+and at 12/14 fins behind 4/5-fin input inverters (10.3 ps), main still carried 12 short pulses,
+and the second gave one order error. Neither change was kept.
+
+The line needs a different select structure, for example fewer devices on the shared node or a
+line that is precharged, and the order check should also count pulses shorter than a UI.
+
+## Other open points
 
 - The ss edge misses its row: 16.3 ps at worst, while the median edges of main, mainb, post and
-  postb are 11.2 to 14.0 ps. The slow edges are data dependent, and the transitions on main at ss
-  spread over about 0.4 UI about their mean phase, so the serializer's own jitter reaches the
-  lane's eye.
+  postb are 11.2 to 14.0 ps. The slow edges are those that follow a partial line swing.
 - The margins at ss (lane 0 setup) and ff (lane 3 hold) are within 1.5 ps of 40 ps, which leaves
   nothing for mismatch.
 - At ff with rspread 1.2 and cspread 1.1 (rows `serializer_*_ff_slow_passives`) the bench stops
