@@ -39,8 +39,8 @@ SETTLED = 0.02
 QUIET_GRID = 0.5e-12
 QUIET_SPAN = 10e-12
 
-# KLU cannot add a diagonal entry for an .ic on a net joined only to sources and inductors
-# (quiet, for one), so the transient holds the lane's own nets and these pins.
+# KLU refuses a .nodeset on a net with no diagonal matrix entry, such as quiet, which only a
+# source and an inductor reach, so the transient holds the lane's own nets and these pins alone.
 HELD_PINS = ("txp", "txn", "clk2g", "iref", "rext", "vdd_pin", "vddb_pin")
 USAGE = "time trantime totiter traniter tranpoints accept rejected"
 

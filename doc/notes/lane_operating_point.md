@@ -49,9 +49,9 @@ The lane now starts in three runs.
    point then solves only the devices' internal nodes, the bench buffers and the channel, in
    about 35 iterations.
 
-KLU cannot add a diagonal entry for an `.ic` or `.nodeset` on a net that only sources and
-inductors reach (quiet, at the package), and ngspice stops with "out of memory" after the
-warning. The held nets are therefore the lane's own nets and the pins txp, txn, clk2g, iref,
+KLU refused a `.nodeset` on a net with no diagonal matrix entry, and ngspice stopped with "out
+of memory" after the warning. The warning names no net; quiet, which only a source and the
+package inductor reach, is one such net. The held nets are therefore the lane's own nets and the pins txp, txn, clk2g, iref,
 rext, vdd_pin and vddb_pin. Nodesets instead of `.ic` lines on the same nets left the KLU
 operating point at 447 iterations (tt), against 136 with `.ic` and 35 with `.ic` and `noopiter`.
 
