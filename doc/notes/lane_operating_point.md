@@ -41,8 +41,8 @@ The lane now starts in three runs.
    serializer node moves fast within 10 ps either side, and read every serializer node there.
    With the cells of 6bef7c4 this was 1042, 1052 and 1038 ps at tt, ss and ff.
 2. The lane's operating point with the default solver (`lane_op`, SPARSE). A voltage source
-   holds each of the 168 serializer nodes at its reset value, so the dynamic nodes are defined
-   and no `.ic` lines are scanned. Direct Newton fails within a few iterations, so the run goes
+   holds each serializer node at its reset value, so the dynamic nodes are defined without any
+   `.ic` line. Direct Newton fails within a few iterations, so the run goes
    straight to gmin stepping (`noopiter`). Source stepping fails at tt.
 3. The lane transient under KLU (`lane`). Every lane net and driver pin gets an `.ic` line from
    run 2, and the serializer nodes get their reset values again. The transient's own operating
@@ -51,8 +51,8 @@ The lane now starts in three runs.
 
 KLU refused a `.nodeset` on a net with no diagonal matrix entry, and ngspice stopped with "out
 of memory" after the warning. The warning names no net; quiet, which only a source and the
-package inductor reach, is one such net. The held nets are therefore the lane's own nets and the pins txp, txn, clk2g, iref,
-rext, vdd_pin and vddb_pin. Nodesets instead of `.ic` lines on the same nets left the KLU
+package inductor reach, is one such net. The held nets are therefore the lane's own nets and
+the pins txp, txn, clk2g, iref, rext, vdd_pin and vddb_pin. Nodesets instead of `.ic` lines on the same nets left the KLU
 operating point at 447 iterations (tt), against 136 with `.ic` and 35 with `.ic` and `noopiter`.
 
 The lane prints op_cpu_s: the CPU seconds of runs 1 and 2, plus the share of run 3 that
@@ -66,7 +66,7 @@ commit named (the old start without `--at`, its first point), tap code 11, 208 b
 
 | Run | Commit | Corner | Errors (bits) | Eye (mV) | Width (UI) | Ripple (mVpp) | Bridge current variation (%) | Energy (pJ/bit) | op_cpu_s | CPU s/bit | Peak memory (MB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| old start | 4680317 | tt | 0 of 143 | 16.7 | 0.39 | 7.37 | 70.3 | 0.251 | about 600 (not printed) | 6.89 | 552 |
+| old start | 4680317 | tt | 0 of 143 | 16.7 | 0.39 | 7.37 | 70.3 | 0.251 | not printed | 6.89 | 552 |
 | reset start, first serializer loads | 6bef7c4 | tt | 0 of 143 | 43.0 | 0.60 | 6.86 | 26.2 | 0.301 | 37.3 | 3.33 | 551 |
 | serializer cells resized | d61e0c4 | tt | 0 of 142 | 44.2 | 0.59 | 6.74 | 31.0 | 0.303 | 37.6 | 3.41 | 549 |
 | serializer cells resized | d61e0c4 | ss | 5 of 142 | -78.4 | 0 | 6.17 | 20.3 | 0.271 | 70.8 | 3.40 | 548 |
@@ -75,4 +75,4 @@ commit named (the old start without `--at`, its first point), tap code 11, 208 b
 Every corner now prints every figure, and the operating point takes 38 to 71 CPU seconds. At
 d61e0c4 the two operating points took 824, 2570 and 1010 Newton iterations at tt, ss and ff.
 The ss lane misses 5 bits: the serializer's outputs carry pulses of 22 to 50 ps at ss (see
-serializer-junctions-and-loads.md), and the driver passes them to the line.
+serializer-junctions-and-loads.md), and the driver passes them to the channel.
