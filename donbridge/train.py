@@ -12,7 +12,7 @@ import numpy as np
 from donbridge import measure, model, spice, stimulus
 from donbridge.prbs import prbs7
 from donbridge.spice import ROOT, SimulationError
-from donbridge.stimulus import CELLS, EDGE, TAP_CELLS, UI
+from donbridge.stimulus import CELLS, EDGE, UI
 
 # CALIBRATION
 # The drawn zq_replica is the 10 kohm vcmref replica. The 1 kohm calibration replica is the
@@ -261,46 +261,6 @@ def worst_variation(first, second):
     return max(float(first), float(second))
 
 
-# DECK PIECES
-
-def driver_lines(trim, tap_code):
-    """The shared driver instance, with its tap pins on static sources for the tap code."""
-    lines = stimulus.driver_lines(trim)
-    low = " ".join(["0"] * TAP_CELLS)
-    named = " ".join(f"tap{cell}" for cell in range(TAP_CELLS))
-    instances = [index for index, line in enumerate(lines) if line.startswith("xdrv ")]
-    if len(instances) != 1 or f"postb {low} " not in lines[instances[0]]:
-        raise SimulationError("the shared driver lines no longer tie the tap pins low in one instance")
-    index = instances[0]
-    lines[index] = lines[index].replace(f"postb {low} ", f"postb {named} ", 1)
-    taps = [f"v_tap{cell} tap{cell} 0 {'{vdd}' if level else 0}"
-            for cell, level in enumerate(stimulus.thermometer(tap_code))]
-    return lines[:index] + taps + lines[index:]
-
-
-def pattern_lines(bits, start, rest):
-    """main, mainb, post and postb from PWL sources through kit buffers.
-
-    Bit k drives main from start + k UI, and post one UI later. Every line starts at rest,
-    the data bit before the first.
-    """
-    lines = ["* DATA"]
-    stream = [rest] + [int(bit) for bit in bits]
-    for name, delay, invert in (("main", 0, 0), ("mainb", 0, 1), ("post", UI, 0), ("postb", UI, 1)):
-        level = rest ^ invert
-        points = [(0.0, level)]
-        for k, bit in enumerate(stream[1:]):
-            value = bit ^ invert
-            if value != level:
-                edge = start + delay + k * UI
-                points += [(edge - EDGE / 2, level), (edge + EDGE / 2, value)]
-                level = value
-        levels = [(time, "{vdd}" if value else "0") for time, value in points]
-        lines.append(f"v_{name}_src {name}_src 0 {stimulus.pwl(levels)}")
-        lines.append(f"x_{name}_buf 0 bench {name}_src {name} BUFx4_ASAP7_75t_L")
-    return lines
-
-
 # BLOCK RUNS
 
 def transient(name, title, lines, header, netlist, folder, stop):
@@ -334,7 +294,8 @@ def replica_run(header, netlist, folder, vdd):
 
 
 def static_run(header, netlist, folder, trim):
-    lines = stimulus.supply_lines() + driver_lines(trim, 0) + pattern_lines([], 0.0, rest=1)
+    lines = (stimulus.supply_lines() + stimulus.tapped_driver_lines(trim, 0)
+             + stimulus.serial_data_lines([1], 0.0, spice.corner_param("vdd")))
     lines += [f"rfar txp txn {FAR_LOAD:g}", "iac txn txp dc 0 ac 1", OPTIONS, ".control",
               "op", "echo static $&v(txp) $&v(txn)",
               f"ac {AC_POINTS}", "write static.raw v(txp) v(txn)",
@@ -367,8 +328,9 @@ def echoed(output, label, count):
 
 
 def step_run(header, netlist, folder, trim):
-    bits = [0] * STEP_BITS + [1] * 8
-    lines = stimulus.supply_lines() + driver_lines(trim, 0) + pattern_lines(bits, STEP_FALL, rest=1)
+    bits = [1] + [0] * STEP_BITS + [1] * 8
+    lines = (stimulus.supply_lines() + stimulus.tapped_driver_lines(trim, 0)
+             + stimulus.serial_data_lines(bits, STEP_FALL - UI - EDGE / 2, spice.corner_param("vdd")))
     lines += [f"rfar txp txn {FAR_LOAD:g}", OPTIONS, ".control", "save v(txp) v(txn)",
               f"tran 1p {STEP_STOP * 1e12:.0f}p 0 2p", "write step.raw v(txp) v(txn)", ".endc"]
     data = transient("step", f"driver step, trim {trim}", lines, header, netlist, folder, STEP_STOP)
@@ -378,7 +340,8 @@ def step_run(header, netlist, folder, trim):
 def prbs_run(header, netlist, folder, trim, tap_code):
     bits = prbs7(PRBS_BITS)
     stop = PRBS_START + PRBS_BITS * UI
-    lines = stimulus.supply_lines() + driver_lines(trim, tap_code) + pattern_lines(bits, PRBS_START, rest=0)
+    lines = (stimulus.supply_lines() + stimulus.tapped_driver_lines(trim, tap_code)
+             + stimulus.serial_data_lines(bits, PRBS_START, spice.corner_param("vdd")))
     lines += [f"rfar txp txn {FAR_LOAD:g}", OPTIONS, ".control", "save v(die) i(vmeas_vddb)",
               f"tran 1p {stop * 1e12:.0f}p 0 2p", f"write prbs{tap_code}.raw v(die) i(vmeas_vddb)", ".endc"]
     data = transient(f"prbs{tap_code}", f"driver PRBS7, tap code {tap_code}", lines, header, netlist, folder, stop)

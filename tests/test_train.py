@@ -234,34 +234,6 @@ def test_worst_variation_both_orders():
     assert train.worst_variation(24.0, 3.0) == 24.0
 
 
-# STIMULUS
-
-def edges_of(line):
-    times = [float(value) * 1e-12 for value in re.findall(r"([0-9.]+)p", line)]
-    return [(times[k] + times[k + 1]) / 2 for k in range(1, len(times), 2)]
-
-
-@pytest.mark.parametrize("rest", [0, 1])
-def test_post_is_main_one_unit_interval_later(rest):
-    bits = [1, 1, 0, 1, 0, 0, 1]
-    lines = train.pattern_lines(bits, 100e-12, rest)
-    main = next(line for line in lines if line.startswith("v_main_src"))
-    post = next(line for line in lines if line.startswith("v_post_src"))
-    stream = [rest] + bits
-    expected = [100e-12 + k * UI for k in range(len(bits)) if stream[k + 1] != stream[k]]
-    assert edges_of(main) == pytest.approx(expected)
-    assert edges_of(post) == pytest.approx([edge + UI for edge in expected])
-    assert main.split("pwl(")[1].startswith("0.000p " + ("{vdd}" if rest else "0"))
-
-
-def test_driver_lines_carry_the_tap_code():
-    lines = train.driver_lines(5, 3)
-    instance = next(line for line in lines if line.startswith("xdrv "))
-    assert " ".join(f"tap{cell}" for cell in range(11)) in instance
-    levels = {line.split()[0]: line.split()[3] for line in lines if line.startswith("v_tap")}
-    assert levels == {f"v_tap{cell}": "{vdd}" if cell < 3 else "0" for cell in range(11)}
-
-
 def test_source_names_the_commit():
     text = train.source("make plants")
     assert text.startswith("make plants at ")
