@@ -39,10 +39,10 @@ under Figures.
 | Parameter | tt | Block run |
 |---|---|---|
 | I_cell | 133.5 uA | static run: differential output at data 1 over the measured impedance at 1 MHz, over 32 |
-| G(f), C(f) | 100.4 ohm at 1 MHz, 75.2 ohm and 346 fF at 8 GHz | static run: AC current into the pads with the 100 ohm load, which is then taken out |
-| t_e | 8.0 ps | step run: fit of the pad step into 100 ohm through Y_out (rms error 1.2%) |
-| k | 0.70 | step run, fitted with t_e |
-| ripple | 5.8 mVpp | PRBS runs at tap codes 0 and 11, the larger of the two |
+| G(f), C(f) | 100.3 ohm at 1 MHz, 86.4 ohm and 408 fF at 8 GHz | static run: AC current into the pads with the 100 ohm load, which is then taken out |
+| t_e | 4.5 ps rising, 5.0 ps falling | step run: fit of the pad step into 100 ohm through Y_out (rms error 2.2%) |
+| k | 0.60 | step run, fitted with t_e |
+| ripple | 6.2 mVpp | PRBS runs at tap codes 0 and 11, the larger of the two |
 | supply sensitivity | 0.057 %/mV | static run: AC on the quiet supply at 1 kHz over the static output |
 
 The static and step runs use the driver with its pads, the package and decap, and 100 ohm
@@ -52,7 +52,7 @@ bits 8 to 47. The transients run under KLU and are repeated with SPARSE if KLU f
 
 The small-signal capacitance at the operating point is more than a full swing sees, and with C
 alone the modelled pad step stays slower than the simulated one even for an ideal current edge.
-The step fit therefore scales C by k and fits t_e with it, which leaves an rms error of 1.2% at tt.
+The step fit therefore scales C by k and fits t_e with it, which leaves an rms error of 2.2% at tt.
 
 ## Calibration plant
 
@@ -81,61 +81,65 @@ estimate holds no amplitude noise beyond these two terms.
 ## Figures
 
 The block runs and the model at each corner, from `make plants` (signoff sim of the train bench
-with wire_scale 1) at commit 4a91f38. Model figures are marked (model), the rest come from
-the schematic.
+with wire_scale 1) at commit a94a8df, on the driver with its vbp replica on vddb. Model figures
+are marked (model), the rest come from the schematic.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | trim code (RTL on the model) | 32 | 50 | 17 |
-| tap code (RTL on the model) | 10 | 10 | 10 |
-| model eye at the trained codes (model) | 74.4 mV | 74.4 mV | 75.5 mV |
-| model eye width (model) | 0.82 UI | 0.82 UI | 0.82 UI |
-| eye at 1e-12 (model estimate) | 74.2 mV | 74.2 mV | 75.1 mV |
-| unit-cell current | 133.5 uA | 133.2 uA | 137.3 uA |
-| current edge t_e, rise / fall | 8.0 / 8.0 ps | 13.0 / 13.5 ps | 6.5 / 7.5 ps |
-| capacitance scale k | 0.70 | 0.75 | 0.65 |
-| differential output impedance at 1 MHz | 100.4 ohm | 96.7 ohm | 98.5 ohm |
-| least return loss to 4 GHz | 8.3 dB | 8.7 dB | 8.1 dB |
-| least return loss 4 to 8 GHz | 4.3 dB | 4.6 dB | 4.2 dB |
-| die ripple, driver PRBS | 5.8 mVpp | 5.1 mVpp | 6.7 mVpp |
-| vddb UI-average variation, tap 0 / 11 | 6.6 / 24.8% | 7.8 / 21.4% | 5.9 / 25.8% |
+| tap code (RTL on the model) | 11 | 11 | 11 |
+| model eye at the trained codes (model) | 81.0 mV | 78.0 mV | 84.5 mV |
+| model eye width (model) | 0.83 UI | 0.83 UI | 0.83 UI |
+| eye at 1e-12 (model estimate) | 79.1 mV | 76.6 mV | 82.0 mV |
+| unit-cell current | 133.5 uA | 133.3 uA | 137.4 uA |
+| current edge t_e, rise / fall | 4.5 / 5.0 ps | 12.0 / 13.0 ps | 2.0 / 3.0 ps |
+| capacitance scale k | 0.60 | 0.65 | 0.55 |
+| differential output impedance at 1 MHz | 100.3 ohm | 96.6 ohm | 98.4 ohm |
+| least return loss to 4 GHz | 6.9 dB | 7.2 dB | 6.8 dB |
+| least return loss 4 to 8 GHz | 3.2 dB | 3.5 dB | 3.1 dB |
+| die ripple, driver PRBS | 6.2 mVpp | 5.3 mVpp | 7.5 mVpp |
+| vddb UI-average variation, tap 0 / 11 | 8.1 / 12.0% | 2.5 / 4.7% | 11.7 / 9.5% |
 | term-to-replica ratio spread over the codes | 6.3% | 11.4% | 2.7% |
-| CPU seconds of the train bench | 233 | 220 | 353 |
+| CPU seconds of the train bench | 219 | 227 | 364 |
 
-The model picks code 10 at every corner, where codes 10 and 11 lie within 0.1 mV of each
-other and the RTL keeps the lower code on a tie of its rounded metric. The training trace at tt
-(both calibration sweeps and the tap search) is in `img/training_tt.png`, drawn by
-`python -m donbridge.plots --training` from the lane run below.
+The vddb variation here is read with one window phase, from bit 8 of the run, as the lane reads
+it. The training trace at tt (both calibration sweeps and the tap search) is in
+`img/training_tt.png`, drawn by `python -m donbridge.plots --training` from the lane run below.
 
 ## Agreement with the lane
 
 The lane bench (`python -m donbridge.train --lane`) repeats the block runs and the training, and
-then runs the whole transistor lane at the trained codes. It was run once, at tt, with
-`signoff sim signoff/tx.toml lane --corner tt --at wire_scale=1 -j 1` at commit b892bb1.
+then runs the whole transistor lane at the trained codes. It was run at tt with
+`signoff sim signoff/tx.toml lane --corner tt --at wire_scale=1 -j 1` at commit a94a8df.
 
 | Figure | Lane (schematic) | Model |
 |---|---|---|
-| trim and tap code | 32 and 10 | |
-| bit errors | 1 in 143 bits | |
-| eye height | 14.2 mV | 74.4 mV over the same bits |
-| eye width | 0 UI | |
-| model_error_pct | 424% | |
-| vddb UI-average variation | 54.6% | |
-| die ripple | 7.4 mVpp | |
-| energy | 0.26 pJ/bit | |
-| CPU seconds a bit, every run of the bench | 7.8 | |
+| trim and tap code | 32 and 11 | |
+| bit errors | 0 in 142 bits | |
+| eye height | 41.5 mV | 81.0 mV over the same bits |
+| eye width | 0.56 UI | 0.83 UI |
+| model_error_pct | 95% | |
+| vddb UI-average variation | 10.6% | |
+| die ripple | 7.9 mVpp | |
+| energy | 0.31 pJ/bit | |
+| CPU seconds a bit, every run of the bench | 4.5 | |
 
-The model is far from the lane here. In the lane the UI averages of the vddb current fall from
-about 3.7 mA to 1.6 mA over the 208 bits, on top of the steps with the data, so the swing at the
-far end shrinks through the run. The driver-only PRBS runs of the train bench start from a full
-operating point and show the steps (24.8% at tap code 11) but no such fall. The lane starts from
-.ic lines of an operating point found with a stand-in serializer, and this is the first lane run
-with the junction areas, so the fall is not yet traced to either.
+The model misses the 20% agreement by far. Sampled at each one's best phase, the bits that
+repeat the bit before sit where the model puts them (a one after a one averages 51.8 mV in the
+lane and 50.0 mV in the model), but the bits after a transition spread much further in the lane
+(a one after a zero from 15.6 to 63.0 mV, against 38.4 to 57.1 mV in the model). The lane's
+edges therefore arrive with a data-dependent timing that the model, fed by kit buffers on main
+and post, does not hold. The serializer's share of it is not yet traced. This comparison is a
+scratch analysis of the lane_waves.npz of the run above.
+
+An earlier tt lane at b892bb1, before the vbp replica moved to vddb, gave 14.2 mV and 1 error at
+trim 32 and tap 10, with the vddb current falling from about 3.7 to 1.6 mA over the run. The
+present lane shows no such fall.
 
 ## What the model leaves out
 
-- The bridge current is held at I_cell. In the driver's own PRBS run at tap code 11 the UI
-  averages of the vddb current vary by about 25%, so the transistor eye at codes near 11 is
-  expected below the model's until that is fixed.
-- Serializer jitter, mux mismatch, predriver duty-cycle error and supply-induced delay.
+- The bridge current is held at I_cell. In the driver's own PRBS run the UI averages of the vddb
+  current still vary by up to 12% at tt.
+- Serializer jitter, mux mismatch, predriver duty-cycle error and supply-induced delay, which
+  the lane comparison above points to.
 - The frequency dependence of k: one scale serves every frequency.
