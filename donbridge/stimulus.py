@@ -122,9 +122,10 @@ xclktree 0 vbench clk2g clk2g_tree BUFx4_ASAP7_75t_L
 
 * The dynamic nodes float at DC and the operating point fails at some corners, so the
 * run starts from zero and settles during the reset. Newton stalls on the parasitic nets
-* of the kit buffers at the default abstol of 1 pA. Trapezoidal steps ring on the gate node
-* of a bench clock buffer at ff with slow passives and stop the run, so the run uses gear.
-.option klu method=gear abstol=1e-10
+* of the kit buffers at the default abstol of 1 pA. At ff the step collapsed ("timestep too
+* small") on the gate node of a bench clock buffer with trapezoidal and gear steps, with and
+* without KLU, and it ran through with a reltol of 1e-4 in each case tried.
+.option method=gear abstol=1e-10 reltol=1e-4
 .tran 1p {tstop * 1e12:.0f}p 0 {SERIALIZER_MAX_STEP * 1e12:g}p uic
 .control
 run

@@ -94,48 +94,24 @@ C {devices/lab_pin.sym} 800 1020 0 0 {name=l54 lab=state}
 C {devices/lab_pin.sym} 840 1050 0 1 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 840 1020 0 1 {name=l56 lab=vss}
 T {1 fin, unstacked pull-down for the late c2g edge} 880 950 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 1340 1020 0 0 {name=Mf4 model=pmos_lvt w=1 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 1360 1050 0 1 {name=l57 lab=late2}
+C {devices/pmos4.sym} 1340 1020 0 0 {name=Mf4 model=pmos_lvt w=1 l=20n extra="nfin=2" m=1}
+C {devices/lab_pin.sym} 1360 1050 0 1 {name=l57 lab=late}
 C {devices/lab_pin.sym} 1320 1020 0 0 {name=l58 lab=late1}
 C {devices/lab_pin.sym} 1360 990 0 1 {name=l59 lab=vdd}
 C {devices/lab_pin.sym} 1360 1020 0 1 {name=l60 lab=vdd}
 T {1 fin, unstacked pull-up for the late c2g edge} 1400 950 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1860 1020 0 0 {name=Mf5 model=nmos_lvt w=1 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 1880 990 0 1 {name=l61 lab=late2}
+C {devices/nmos4.sym} 1860 1020 0 0 {name=Mf5 model=nmos_lvt w=1 l=20n extra="nfin=2" m=1}
+C {devices/lab_pin.sym} 1880 990 0 1 {name=l61 lab=late}
 C {devices/lab_pin.sym} 1840 1020 0 0 {name=l62 lab=late1}
 C {devices/lab_pin.sym} 1880 1050 0 1 {name=l63 lab=f5_pd}
 C {devices/lab_pin.sym} 1880 1020 0 1 {name=l64 lab=vss}
 T {1 fin in a stack of two, slows the early c2g edge} 1920 950 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 300 1240 0 0 {name=Mf6 model=nmos_lvt w=1 l=20n extra="nfin=1" m=1}
+C {devices/nmos4.sym} 300 1240 0 0 {name=Mf6 model=nmos_lvt w=1 l=20n extra="nfin=2" m=1}
 C {devices/lab_pin.sym} 320 1210 0 1 {name=l65 lab=f5_pd}
 C {devices/lab_pin.sym} 280 1240 0 0 {name=l66 lab=late1}
 C {devices/lab_pin.sym} 320 1270 0 1 {name=l67 lab=vss}
 C {devices/lab_pin.sym} 320 1240 0 1 {name=l68 lab=vss}
 T {1 fin in a stack of two} 360 1170 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 820 1240 0 0 {name=Mf7n model=nmos_lvt w=1 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 840 1210 0 1 {name=l69 lab=late3}
-C {devices/lab_pin.sym} 800 1240 0 0 {name=l70 lab=late2}
-C {devices/lab_pin.sym} 840 1270 0 1 {name=l71 lab=vss}
-C {devices/lab_pin.sym} 840 1240 0 1 {name=l72 lab=vss}
-T {1/1 fins, delay stage} 880 1170 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 1340 1240 0 0 {name=Mf7p model=pmos_lvt w=1 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 1360 1270 0 1 {name=l73 lab=late3}
-C {devices/lab_pin.sym} 1320 1240 0 0 {name=l74 lab=late2}
-C {devices/lab_pin.sym} 1360 1210 0 1 {name=l75 lab=vdd}
-C {devices/lab_pin.sym} 1360 1240 0 1 {name=l76 lab=vdd}
-T {1/1 fins, delay stage} 1400 1170 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1860 1240 0 0 {name=Mf8n model=nmos_lvt w=1 l=20n extra="nfin=2" m=1}
-C {devices/lab_pin.sym} 1880 1210 0 1 {name=l77 lab=late}
-C {devices/lab_pin.sym} 1840 1240 0 0 {name=l78 lab=late3}
-C {devices/lab_pin.sym} 1880 1270 0 1 {name=l79 lab=vss}
-C {devices/lab_pin.sym} 1880 1240 0 1 {name=l80 lab=vss}
-T {2/2 fins, last delay stage, drives the phase splitter} 1920 1170 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 300 1460 0 0 {name=Mf8p model=pmos_lvt w=1 l=20n extra="nfin=2" m=1}
-C {devices/lab_pin.sym} 320 1490 0 1 {name=l81 lab=late}
-C {devices/lab_pin.sym} 280 1460 0 0 {name=l82 lab=late3}
-C {devices/lab_pin.sym} 320 1430 0 1 {name=l83 lab=vdd}
-C {devices/lab_pin.sym} 320 1460 0 1 {name=l84 lab=vdd}
-T {2/2 fins, last delay stage, drives the phase splitter} 360 1390 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 820 1460 0 0 {name=Md1n model=nmos_lvt w=1 l=20n extra="nfin=3" m=1}
 C {devices/lab_pin.sym} 840 1430 0 1 {name=l85 lab=stateb}
 C {devices/lab_pin.sym} 800 1460 0 0 {name=l86 lab=late}
@@ -211,15 +187,9 @@ C {devices/lab_pin.sym} 2120 2270 0 0 {name=l132 lab=vss}
 C {devices/capa.sym} 300 2440 0 0 {name=Cw9 value="'cwire*cspread'" m=1}
 C {devices/lab_pin.sym} 300 2410 0 0 {name=l133 lab=f1_pu}
 C {devices/lab_pin.sym} 300 2470 0 0 {name=l134 lab=vss}
-C {devices/capa.sym} 560 2440 0 0 {name=Cw10 value="'cwire*cspread'" m=1}
-C {devices/lab_pin.sym} 560 2410 0 0 {name=l135 lab=late2}
-C {devices/lab_pin.sym} 560 2470 0 0 {name=l136 lab=vss}
 C {devices/capa.sym} 820 2440 0 0 {name=Cw11 value="'cwire*cspread'" m=1}
 C {devices/lab_pin.sym} 820 2410 0 0 {name=l137 lab=f5_pd}
 C {devices/lab_pin.sym} 820 2470 0 0 {name=l138 lab=vss}
-C {devices/capa.sym} 1080 2440 0 0 {name=Cw12 value="'cwire*cspread'" m=1}
-C {devices/lab_pin.sym} 1080 2410 0 0 {name=l139 lab=late3}
-C {devices/lab_pin.sym} 1080 2470 0 0 {name=l140 lab=vss}
 C {devices/capa.sym} 1340 2440 0 0 {name=Cw13 value="'cwire*cspread'" m=1}
 C {devices/lab_pin.sym} 1340 2410 0 0 {name=l141 lab=late}
 C {devices/lab_pin.sym} 1340 2470 0 0 {name=l142 lab=vss}
