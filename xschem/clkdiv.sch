@@ -76,64 +76,28 @@ C {devices/lab_pin.sym} 1320 800 0 0 {name=l42 lab=stage2}
 C {devices/lab_pin.sym} 1360 830 0 1 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 1360 800 0 1 {name=l44 lab=vss}
 T {2 fins, state pull-down, enabled while stage 2 is high} 1400 730 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 1860 800 0 0 {name=Mf1 model=pmos_lvt w=1 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 1880 830 0 1 {name=l45 lab=late1}
-C {devices/lab_pin.sym} 1840 800 0 0 {name=l46 lab=state}
-C {devices/lab_pin.sym} 1880 770 0 1 {name=l47 lab=f1_pu}
-C {devices/lab_pin.sym} 1880 800 0 1 {name=l48 lab=vdd}
-T {1 fin in a stack of two, slows the early c2g edge to square up the c2g duty cycle} 1920 730 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 300 1020 0 0 {name=Mf2 model=pmos_lvt w=1 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 320 1050 0 1 {name=l49 lab=f1_pu}
-C {devices/lab_pin.sym} 280 1020 0 0 {name=l50 lab=state}
-C {devices/lab_pin.sym} 320 990 0 1 {name=l51 lab=vdd}
-C {devices/lab_pin.sym} 320 1020 0 1 {name=l52 lab=vdd}
-T {1 fin in a stack of two} 360 950 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 820 1020 0 0 {name=Mf3 model=nmos_lvt w=1 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 840 990 0 1 {name=l53 lab=late1}
-C {devices/lab_pin.sym} 800 1020 0 0 {name=l54 lab=state}
-C {devices/lab_pin.sym} 840 1050 0 1 {name=l55 lab=vss}
-C {devices/lab_pin.sym} 840 1020 0 1 {name=l56 lab=vss}
-T {1 fin, unstacked pull-down for the late c2g edge} 880 950 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 1340 1020 0 0 {name=Mf4 model=pmos_lvt w=1 l=20n extra="nfin=2" m=1}
-C {devices/lab_pin.sym} 1360 1050 0 1 {name=l57 lab=late}
-C {devices/lab_pin.sym} 1320 1020 0 0 {name=l58 lab=late1}
-C {devices/lab_pin.sym} 1360 990 0 1 {name=l59 lab=vdd}
-C {devices/lab_pin.sym} 1360 1020 0 1 {name=l60 lab=vdd}
-T {1 fin, unstacked pull-up for the late c2g edge} 1400 950 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1860 1020 0 0 {name=Mf5 model=nmos_lvt w=1 l=20n extra="nfin=2" m=1}
-C {devices/lab_pin.sym} 1880 990 0 1 {name=l61 lab=late}
-C {devices/lab_pin.sym} 1840 1020 0 0 {name=l62 lab=late1}
-C {devices/lab_pin.sym} 1880 1050 0 1 {name=l63 lab=f5_pd}
-C {devices/lab_pin.sym} 1880 1020 0 1 {name=l64 lab=vss}
-T {1 fin in a stack of two, slows the early c2g edge} 1920 950 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 300 1240 0 0 {name=Mf6 model=nmos_lvt w=1 l=20n extra="nfin=2" m=1}
-C {devices/lab_pin.sym} 320 1210 0 1 {name=l65 lab=f5_pd}
-C {devices/lab_pin.sym} 280 1240 0 0 {name=l66 lab=late1}
-C {devices/lab_pin.sym} 320 1270 0 1 {name=l67 lab=vss}
-C {devices/lab_pin.sym} 320 1240 0 1 {name=l68 lab=vss}
-T {1 fin in a stack of two} 360 1170 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 820 1460 0 0 {name=Md1n model=nmos_lvt w=1 l=20n extra="nfin=3" m=1}
 C {devices/lab_pin.sym} 840 1430 0 1 {name=l85 lab=stateb}
-C {devices/lab_pin.sym} 800 1460 0 0 {name=l86 lab=late}
+C {devices/lab_pin.sym} 800 1460 0 0 {name=l86 lab=state}
 C {devices/lab_pin.sym} 840 1490 0 1 {name=l87 lab=vss}
 C {devices/lab_pin.sym} 840 1460 0 1 {name=l88 lab=vss}
 T {3/3 fins, inverting branch of the phase splitter} 880 1390 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 1340 1460 0 0 {name=Md1p model=pmos_lvt w=1 l=20n extra="nfin=3" m=1}
 C {devices/lab_pin.sym} 1360 1490 0 1 {name=l89 lab=stateb}
-C {devices/lab_pin.sym} 1320 1460 0 0 {name=l90 lab=late}
+C {devices/lab_pin.sym} 1320 1460 0 0 {name=l90 lab=state}
 C {devices/lab_pin.sym} 1360 1430 0 1 {name=l91 lab=vdd}
 C {devices/lab_pin.sym} 1360 1460 0 1 {name=l92 lab=vdd}
 T {3/3 fins, inverting branch of the phase splitter} 1400 1390 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 1860 1460 0 0 {name=Md2 model=nmos_lvt w=1 l=20n extra="nfin=2" m=1}
 C {devices/lab_pin.sym} 1880 1430 0 1 {name=l93 lab=state_d}
 C {devices/lab_pin.sym} 1840 1460 0 0 {name=l94 lab=vdd}
-C {devices/lab_pin.sym} 1880 1490 0 1 {name=l95 lab=late}
+C {devices/lab_pin.sym} 1880 1490 0 1 {name=l95 lab=state}
 C {devices/lab_pin.sym} 1880 1460 0 1 {name=l96 lab=vss}
 T {2 fins, pass gate with the delay of d1, keeps c2g and c2gb aligned} 1920 1390 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 300 1680 0 0 {name=Md3 model=pmos_lvt w=1 l=20n extra="nfin=2" m=1}
 C {devices/lab_pin.sym} 320 1710 0 1 {name=l97 lab=state_d}
 C {devices/lab_pin.sym} 280 1680 0 0 {name=l98 lab=vss}
-C {devices/lab_pin.sym} 320 1650 0 1 {name=l99 lab=late}
+C {devices/lab_pin.sym} 320 1650 0 1 {name=l99 lab=state}
 C {devices/lab_pin.sym} 320 1680 0 1 {name=l100 lab=vdd}
 T {2 fins, pass gate with the delay of d1, keeps c2g and c2gb aligned} 360 1610 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 820 1680 0 0 {name=Me1n model=nmos_lvt w=1 l=20n extra="nfin=5" m=1}
@@ -181,18 +145,6 @@ C {devices/lab_pin.sym} 1600 2270 0 0 {name=l128 lab=vss}
 C {devices/capa.sym} 1860 2240 0 0 {name=Cw7 value="'cwire*cspread'" m=1}
 C {devices/lab_pin.sym} 1860 2210 0 0 {name=l129 lab=eval3}
 C {devices/lab_pin.sym} 1860 2270 0 0 {name=l130 lab=vss}
-C {devices/capa.sym} 2120 2240 0 0 {name=Cw8 value="'cwire*cspread'" m=1}
-C {devices/lab_pin.sym} 2120 2210 0 0 {name=l131 lab=late1}
-C {devices/lab_pin.sym} 2120 2270 0 0 {name=l132 lab=vss}
-C {devices/capa.sym} 300 2440 0 0 {name=Cw9 value="'cwire*cspread'" m=1}
-C {devices/lab_pin.sym} 300 2410 0 0 {name=l133 lab=f1_pu}
-C {devices/lab_pin.sym} 300 2470 0 0 {name=l134 lab=vss}
-C {devices/capa.sym} 820 2440 0 0 {name=Cw11 value="'cwire*cspread'" m=1}
-C {devices/lab_pin.sym} 820 2410 0 0 {name=l137 lab=f5_pd}
-C {devices/lab_pin.sym} 820 2470 0 0 {name=l138 lab=vss}
-C {devices/capa.sym} 1340 2440 0 0 {name=Cw13 value="'cwire*cspread'" m=1}
-C {devices/lab_pin.sym} 1340 2410 0 0 {name=l141 lab=late}
-C {devices/lab_pin.sym} 1340 2470 0 0 {name=l142 lab=vss}
 C {devices/capa.sym} 1600 2440 0 0 {name=Cw14 value="'cwire*cspread'" m=1}
 C {devices/lab_pin.sym} 1600 2410 0 0 {name=l143 lab=stateb}
 C {devices/lab_pin.sym} 1600 2470 0 0 {name=l144 lab=vss}

@@ -363,13 +363,13 @@ C {devices/lab_pin.sym} 320 3810 0 1 {name=l227 lab=vdd}
 C {devices/lab_pin.sym} 320 3840 0 1 {name=l228 lab=vdd}
 T {2/3 fins, passes d3 while its latch holds, PMOS wider for equal q edges} 360 3770 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 820 3840 0 0 {name=Mc32 model=pmos_lvt w=1 l=20n extra="nfin=3" m=1}
-C {devices/lab_pin.sym} 840 3870 0 1 {name=l229 lab=q3}
+C {devices/lab_pin.sym} 840 3870 0 1 {name=l229 lab=q3_mux}
 C {devices/lab_pin.sym} 800 3840 0 0 {name=l230 lab=c2g}
 C {devices/lab_pin.sym} 840 3810 0 1 {name=l231 lab=c3_pu}
 C {devices/lab_pin.sym} 840 3840 0 1 {name=l232 lab=vdd}
 T {2/3 fins, passes d3 while its latch holds, PMOS wider for equal q edges} 880 3770 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 1340 3840 0 0 {name=Mc33 model=nmos_lvt w=1 l=20n extra="nfin=2" m=1}
-C {devices/lab_pin.sym} 1360 3810 0 1 {name=l233 lab=q3}
+C {devices/lab_pin.sym} 1360 3810 0 1 {name=l233 lab=q3_mux}
 C {devices/lab_pin.sym} 1320 3840 0 0 {name=l234 lab=c2gb}
 C {devices/lab_pin.sym} 1360 3870 0 1 {name=l235 lab=c3_pd}
 C {devices/lab_pin.sym} 1360 3840 0 1 {name=l236 lab=vss}
@@ -387,13 +387,13 @@ C {devices/lab_pin.sym} 320 4030 0 1 {name=l243 lab=vdd}
 C {devices/lab_pin.sym} 320 4060 0 1 {name=l244 lab=vdd}
 T {2/3 fins, passes d7 while its latch holds, PMOS wider for equal q edges} 360 3990 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 820 4060 0 0 {name=Me32 model=pmos_lvt w=1 l=20n extra="nfin=3" m=1}
-C {devices/lab_pin.sym} 840 4090 0 1 {name=l245 lab=q3}
+C {devices/lab_pin.sym} 840 4090 0 1 {name=l245 lab=q3_mux}
 C {devices/lab_pin.sym} 800 4060 0 0 {name=l246 lab=c2gb}
 C {devices/lab_pin.sym} 840 4030 0 1 {name=l247 lab=e3_pu}
 C {devices/lab_pin.sym} 840 4060 0 1 {name=l248 lab=vdd}
 T {2/3 fins, passes d7 while its latch holds, PMOS wider for equal q edges} 880 3990 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 1340 4060 0 0 {name=Me33 model=nmos_lvt w=1 l=20n extra="nfin=2" m=1}
-C {devices/lab_pin.sym} 1360 4030 0 1 {name=l249 lab=q3}
+C {devices/lab_pin.sym} 1360 4030 0 1 {name=l249 lab=q3_mux}
 C {devices/lab_pin.sym} 1320 4060 0 0 {name=l250 lab=c2g}
 C {devices/lab_pin.sym} 1360 4090 0 1 {name=l251 lab=e3_pd}
 C {devices/lab_pin.sym} 1360 4060 0 1 {name=l252 lab=vss}
@@ -525,7 +525,7 @@ C {devices/capa.sym} 2120 5200 0 0 {name=Cw40 value="'cwire*cspread'" m=1}
 C {devices/lab_pin.sym} 2120 5170 0 0 {name=l335 lab=c3_pu}
 C {devices/lab_pin.sym} 2120 5230 0 0 {name=l336 lab=vss}
 C {devices/capa.sym} 300 5400 0 0 {name=Cw41 value="'cwire*cspread'" m=1}
-C {devices/lab_pin.sym} 300 5370 0 0 {name=l337 lab=q3}
+C {devices/lab_pin.sym} 300 5370 0 0 {name=l337 lab=q3_mux}
 C {devices/lab_pin.sym} 300 5430 0 0 {name=l338 lab=vss}
 C {devices/capa.sym} 560 5400 0 0 {name=Cw42 value="'cwire*cspread'" m=1}
 C {devices/lab_pin.sym} 560 5370 0 0 {name=l339 lab=c3_pd}
@@ -536,3 +536,55 @@ C {devices/lab_pin.sym} 820 5430 0 0 {name=l342 lab=vss}
 C {devices/capa.sym} 1080 5400 0 0 {name=Cw44 value="'cwire*cspread'" m=1}
 C {devices/lab_pin.sym} 1080 5370 0 0 {name=l343 lab=e3_pd}
 C {devices/lab_pin.sym} 1080 5430 0 0 {name=l344 lab=vss}
+T {LANE 3 DELAY} 100 5580 0 0 0.4 0.4 {}
+T {q3 leaves through four inverters and changes later than q0 to q2. Its hold at the k1 retime} 100 5620 0 0 0.2 0.2 {}
+T {in mux41 sets a lower bound on the delay, where lane 0's setup at k3 sets an upper one.} 100 5650 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 300 5700 0 0 {name=Mq3d0n model=nmos_lvt w=1 l=20n extra="nfin=2" m=1}
+C {devices/lab_pin.sym} 320 5670 0 1 {name=l400 lab=q3_d1}
+C {devices/lab_pin.sym} 280 5700 0 0 {name=l401 lab=q3_mux}
+C {devices/lab_pin.sym} 320 5730 0 1 {name=l402 lab=vss}
+C {devices/lab_pin.sym} 320 5700 0 1 {name=l403 lab=vss}
+C {devices/pmos4.sym} 820 5700 0 0 {name=Mq3d0p model=pmos_lvt w=1 l=20n extra="nfin=3" m=1}
+C {devices/lab_pin.sym} 840 5730 0 1 {name=l404 lab=q3_d1}
+C {devices/lab_pin.sym} 800 5700 0 0 {name=l405 lab=q3_mux}
+C {devices/lab_pin.sym} 840 5670 0 1 {name=l406 lab=vdd}
+C {devices/lab_pin.sym} 840 5700 0 1 {name=l407 lab=vdd}
+C {devices/capa.sym} 1340 5700 0 0 {name=Cwq3d0 value="'cwire*cspread'" m=1}
+C {devices/lab_pin.sym} 1340 5670 0 0 {name=l408 lab=q3_d1}
+C {devices/lab_pin.sym} 1340 5730 0 0 {name=l409 lab=vss}
+C {devices/nmos4.sym} 300 5920 0 0 {name=Mq3d1n model=nmos_lvt w=1 l=20n extra="nfin=2" m=1}
+C {devices/lab_pin.sym} 320 5890 0 1 {name=l410 lab=q3_d2}
+C {devices/lab_pin.sym} 280 5920 0 0 {name=l411 lab=q3_d1}
+C {devices/lab_pin.sym} 320 5950 0 1 {name=l412 lab=vss}
+C {devices/lab_pin.sym} 320 5920 0 1 {name=l413 lab=vss}
+C {devices/pmos4.sym} 820 5920 0 0 {name=Mq3d1p model=pmos_lvt w=1 l=20n extra="nfin=3" m=1}
+C {devices/lab_pin.sym} 840 5950 0 1 {name=l414 lab=q3_d2}
+C {devices/lab_pin.sym} 800 5920 0 0 {name=l415 lab=q3_d1}
+C {devices/lab_pin.sym} 840 5890 0 1 {name=l416 lab=vdd}
+C {devices/lab_pin.sym} 840 5920 0 1 {name=l417 lab=vdd}
+C {devices/capa.sym} 1340 5920 0 0 {name=Cwq3d1 value="'cwire*cspread'" m=1}
+C {devices/lab_pin.sym} 1340 5890 0 0 {name=l418 lab=q3_d2}
+C {devices/lab_pin.sym} 1340 5950 0 0 {name=l419 lab=vss}
+C {devices/nmos4.sym} 300 6140 0 0 {name=Mq3d2n model=nmos_lvt w=1 l=20n extra="nfin=2" m=1}
+C {devices/lab_pin.sym} 320 6110 0 1 {name=l420 lab=q3_d3}
+C {devices/lab_pin.sym} 280 6140 0 0 {name=l421 lab=q3_d2}
+C {devices/lab_pin.sym} 320 6170 0 1 {name=l422 lab=vss}
+C {devices/lab_pin.sym} 320 6140 0 1 {name=l423 lab=vss}
+C {devices/pmos4.sym} 820 6140 0 0 {name=Mq3d2p model=pmos_lvt w=1 l=20n extra="nfin=3" m=1}
+C {devices/lab_pin.sym} 840 6170 0 1 {name=l424 lab=q3_d3}
+C {devices/lab_pin.sym} 800 6140 0 0 {name=l425 lab=q3_d2}
+C {devices/lab_pin.sym} 840 6110 0 1 {name=l426 lab=vdd}
+C {devices/lab_pin.sym} 840 6140 0 1 {name=l427 lab=vdd}
+C {devices/capa.sym} 1340 6140 0 0 {name=Cwq3d2 value="'cwire*cspread'" m=1}
+C {devices/lab_pin.sym} 1340 6110 0 0 {name=l428 lab=q3_d3}
+C {devices/lab_pin.sym} 1340 6170 0 0 {name=l429 lab=vss}
+C {devices/nmos4.sym} 300 6360 0 0 {name=Mq3d3n model=nmos_lvt w=1 l=20n extra="nfin=3" m=1}
+C {devices/lab_pin.sym} 320 6330 0 1 {name=l430 lab=q3}
+C {devices/lab_pin.sym} 280 6360 0 0 {name=l431 lab=q3_d3}
+C {devices/lab_pin.sym} 320 6390 0 1 {name=l432 lab=vss}
+C {devices/lab_pin.sym} 320 6360 0 1 {name=l433 lab=vss}
+C {devices/pmos4.sym} 820 6360 0 0 {name=Mq3d3p model=pmos_lvt w=1 l=20n extra="nfin=4" m=1}
+C {devices/lab_pin.sym} 840 6390 0 1 {name=l434 lab=q3}
+C {devices/lab_pin.sym} 800 6360 0 0 {name=l435 lab=q3_d3}
+C {devices/lab_pin.sym} 840 6330 0 1 {name=l436 lab=vdd}
+C {devices/lab_pin.sym} 840 6360 0 1 {name=l437 lab=vdd}
