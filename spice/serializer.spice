@@ -46,8 +46,8 @@ Cfan_clk2g clk2g vss '18*cwire*cspread'
 Cfan_c2gb c2gb vss '18*cwire*cspread'
 Cfan_q0 q0 vss '8*cwire*cspread'
 Cfan_q1 q1 vss '8*cwire*cspread'
-Cfan_q2 q2 vss '8*cwire*cspread'
-Cfan_q3 q3 vss '8*cwire*cspread'
+Cfan_q2 q2 vss '6*cwire*cspread'
+Cfan_q3 q3 vss '6*cwire*cspread'
 Cfan_q3d q3d vss '4*cwire*cspread'
 
 .ends serializer

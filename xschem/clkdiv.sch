@@ -46,84 +46,84 @@ C {devices/lab_pin.sym} 800 580 0 0 {name=l22 lab=k1}
 C {devices/lab_pin.sym} 840 550 0 1 {name=l23 lab=vdd}
 C {devices/lab_pin.sym} 840 580 0 1 {name=l24 lab=vdd}
 T {2 fins, precharges stage 2 while k1 is low} 880 510 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1340 580 0 0 {name=Mb2 model=nmos_lvt w=1 l=20n extra="nfin=2" m=1}
+C {devices/nmos4.sym} 1340 580 0 0 {name=Mb2 model=nmos_lvt w=1 l=20n extra="nfin=4" m=1}
 C {devices/lab_pin.sym} 1360 550 0 1 {name=l25 lab=stage2}
 C {devices/lab_pin.sym} 1320 580 0 0 {name=l26 lab=stage1}
 C {devices/lab_pin.sym} 1360 610 0 1 {name=l27 lab=eval2}
 C {devices/lab_pin.sym} 1360 580 0 1 {name=l28 lab=vss}
-T {2 fins, discharges stage 2 while k1 is high} 1400 510 0 0 0.2 0.2 {}
+T {4 fins, discharges stage 2 while k1 is high, on the path of the late c2g edge} 1400 510 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 1860 580 0 0 {name=Mb3 model=nmos_lvt w=1 l=20n extra="nfin=2" m=1}
 C {devices/lab_pin.sym} 1880 550 0 1 {name=l29 lab=eval2}
 C {devices/lab_pin.sym} 1840 580 0 0 {name=l30 lab=k1}
 C {devices/lab_pin.sym} 1880 610 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 1880 580 0 1 {name=l32 lab=vss}
-T {2 fins, clocked foot of stage 2} 1920 510 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 300 800 0 0 {name=Mc1 model=pmos_lvt w=1 l=20n extra="nfin=2" m=1}
+T {2 fins, clocked foot of stage 2, light load on k1} 1920 510 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 300 800 0 0 {name=Mc1 model=pmos_lvt w=1 l=20n extra="nfin=4" m=1}
 C {devices/lab_pin.sym} 320 830 0 1 {name=l33 lab=state}
 C {devices/lab_pin.sym} 280 800 0 0 {name=l34 lab=stage2}
 C {devices/lab_pin.sym} 320 770 0 1 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 320 800 0 1 {name=l36 lab=vdd}
-T {2 fins, state pull-up, drives only the delay chain} 360 730 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 820 800 0 0 {name=Mc2 model=nmos_lvt w=1 l=20n extra="nfin=2" m=1}
+T {4 fins, state pull-up, on the path of the late c2g edge} 360 730 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 820 800 0 0 {name=Mc2 model=nmos_lvt w=1 l=20n extra="nfin=3" m=1}
 C {devices/lab_pin.sym} 840 770 0 1 {name=l37 lab=state}
 C {devices/lab_pin.sym} 800 800 0 0 {name=l38 lab=k1}
 C {devices/lab_pin.sym} 840 830 0 1 {name=l39 lab=eval3}
 C {devices/lab_pin.sym} 840 800 0 1 {name=l40 lab=vss}
-T {2 fins, clocked pull-down, state falls on the rising k1} 880 730 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1340 800 0 0 {name=Mc3 model=nmos_lvt w=1 l=20n extra="nfin=2" m=1}
+T {3 fins, clocked pull-down, state falls on the rising k1} 880 730 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1340 800 0 0 {name=Mc3 model=nmos_lvt w=1 l=20n extra="nfin=3" m=1}
 C {devices/lab_pin.sym} 1360 770 0 1 {name=l41 lab=eval3}
 C {devices/lab_pin.sym} 1320 800 0 0 {name=l42 lab=stage2}
 C {devices/lab_pin.sym} 1360 830 0 1 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 1360 800 0 1 {name=l44 lab=vss}
-T {2 fins, state pull-down, enabled while stage 2 is high} 1400 730 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 820 1460 0 0 {name=Md1n model=nmos_lvt w=1 l=20n extra="nfin=3" m=1}
+T {3 fins, state pull-down, enabled while stage 2 is high} 1400 730 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 820 1460 0 0 {name=Md1n model=nmos_lvt w=1 l=20n extra="nfin=4" m=1}
 C {devices/lab_pin.sym} 840 1430 0 1 {name=l85 lab=stateb}
 C {devices/lab_pin.sym} 800 1460 0 0 {name=l86 lab=state}
 C {devices/lab_pin.sym} 840 1490 0 1 {name=l87 lab=vss}
 C {devices/lab_pin.sym} 840 1460 0 1 {name=l88 lab=vss}
-T {3/3 fins, inverting branch of the phase splitter} 880 1390 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 1340 1460 0 0 {name=Md1p model=pmos_lvt w=1 l=20n extra="nfin=3" m=1}
+T {4/4 fins, inverting branch of the phase splitter} 880 1390 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 1340 1460 0 0 {name=Md1p model=pmos_lvt w=1 l=20n extra="nfin=4" m=1}
 C {devices/lab_pin.sym} 1360 1490 0 1 {name=l89 lab=stateb}
 C {devices/lab_pin.sym} 1320 1460 0 0 {name=l90 lab=state}
 C {devices/lab_pin.sym} 1360 1430 0 1 {name=l91 lab=vdd}
 C {devices/lab_pin.sym} 1360 1460 0 1 {name=l92 lab=vdd}
-T {3/3 fins, inverting branch of the phase splitter} 1400 1390 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1860 1460 0 0 {name=Md2 model=nmos_lvt w=1 l=20n extra="nfin=2" m=1}
+T {4/4 fins, inverting branch of the phase splitter} 1400 1390 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1860 1460 0 0 {name=Md2 model=nmos_lvt w=1 l=20n extra="nfin=3" m=1}
 C {devices/lab_pin.sym} 1880 1430 0 1 {name=l93 lab=state_d}
 C {devices/lab_pin.sym} 1840 1460 0 0 {name=l94 lab=vdd}
 C {devices/lab_pin.sym} 1880 1490 0 1 {name=l95 lab=state}
 C {devices/lab_pin.sym} 1880 1460 0 1 {name=l96 lab=vss}
-T {2 fins, pass gate with the delay of d1, keeps c2g and c2gb aligned} 1920 1390 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 300 1680 0 0 {name=Md3 model=pmos_lvt w=1 l=20n extra="nfin=2" m=1}
+T {3 fins, pass gate with the delay of d1, keeps c2g and c2gb aligned} 1920 1390 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 300 1680 0 0 {name=Md3 model=pmos_lvt w=1 l=20n extra="nfin=3" m=1}
 C {devices/lab_pin.sym} 320 1710 0 1 {name=l97 lab=state_d}
 C {devices/lab_pin.sym} 280 1680 0 0 {name=l98 lab=vss}
 C {devices/lab_pin.sym} 320 1650 0 1 {name=l99 lab=state}
 C {devices/lab_pin.sym} 320 1680 0 1 {name=l100 lab=vdd}
-T {2 fins, pass gate with the delay of d1, keeps c2g and c2gb aligned} 360 1610 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 820 1680 0 0 {name=Me1n model=nmos_lvt w=1 l=20n extra="nfin=5" m=1}
+T {3 fins, pass gate with the delay of d1, keeps c2g and c2gb aligned} 360 1610 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 820 1680 0 0 {name=Me1n model=nmos_lvt w=1 l=20n extra="nfin=8" m=1}
 C {devices/lab_pin.sym} 840 1650 0 1 {name=l101 lab=c2g}
 C {devices/lab_pin.sym} 800 1680 0 0 {name=l102 lab=state_d}
 C {devices/lab_pin.sym} 840 1710 0 1 {name=l103 lab=vss}
 C {devices/lab_pin.sym} 840 1680 0 1 {name=l104 lab=vss}
-T {5/6 fins, drives 16 mux84 gates and the clk2g pin} 880 1610 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 1340 1680 0 0 {name=Me1p model=pmos_lvt w=1 l=20n extra="nfin=6" m=1}
+T {8/10 fins, drives 16 mux84 gates and the clk2g pin} 880 1610 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 1340 1680 0 0 {name=Me1p model=pmos_lvt w=1 l=20n extra="nfin=10" m=1}
 C {devices/lab_pin.sym} 1360 1710 0 1 {name=l105 lab=c2g}
 C {devices/lab_pin.sym} 1320 1680 0 0 {name=l106 lab=state_d}
 C {devices/lab_pin.sym} 1360 1650 0 1 {name=l107 lab=vdd}
 C {devices/lab_pin.sym} 1360 1680 0 1 {name=l108 lab=vdd}
-T {5/6 fins, drives 16 mux84 gates and the clk2g pin} 1400 1610 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1860 1680 0 0 {name=Me2n model=nmos_lvt w=1 l=20n extra="nfin=5" m=1}
+T {8/10 fins, drives 16 mux84 gates and the clk2g pin} 1400 1610 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1860 1680 0 0 {name=Me2n model=nmos_lvt w=1 l=20n extra="nfin=8" m=1}
 C {devices/lab_pin.sym} 1880 1650 0 1 {name=l109 lab=c2gb}
 C {devices/lab_pin.sym} 1840 1680 0 0 {name=l110 lab=stateb}
 C {devices/lab_pin.sym} 1880 1710 0 1 {name=l111 lab=vss}
 C {devices/lab_pin.sym} 1880 1680 0 1 {name=l112 lab=vss}
-T {5/6 fins, drives 16 mux84 gates} 1920 1610 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 300 1900 0 0 {name=Me2p model=pmos_lvt w=1 l=20n extra="nfin=6" m=1}
+T {8/10 fins, drives 16 mux84 gates} 1920 1610 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 300 1900 0 0 {name=Me2p model=pmos_lvt w=1 l=20n extra="nfin=10" m=1}
 C {devices/lab_pin.sym} 320 1930 0 1 {name=l113 lab=c2gb}
 C {devices/lab_pin.sym} 280 1900 0 0 {name=l114 lab=stateb}
 C {devices/lab_pin.sym} 320 1870 0 1 {name=l115 lab=vdd}
 C {devices/lab_pin.sym} 320 1900 0 1 {name=l116 lab=vdd}
-T {5/6 fins, drives 16 mux84 gates} 360 1830 0 0 0.2 0.2 {}
+T {8/10 fins, drives 16 mux84 gates} 360 1830 0 0 0.2 0.2 {}
 C {devices/capa.sym} 300 2240 0 0 {name=Cw1 value="'cwire*cspread'" m=1}
 C {devices/lab_pin.sym} 300 2210 0 0 {name=l117 lab=nand_pu}
 C {devices/lab_pin.sym} 300 2270 0 0 {name=l118 lab=vss}

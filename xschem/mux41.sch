@@ -217,145 +217,145 @@ C {devices/lab_pin.sym} 320 2550 0 1 {name=l129 lab=sel0_pu1}
 C {devices/lab_pin.sym} 280 2520 0 0 {name=l130 lab=retimed0}
 C {devices/lab_pin.sym} 320 2490 0 1 {name=l131 lab=vdd}
 C {devices/lab_pin.sym} 320 2520 0 1 {name=l132 lab=vdd}
-T {3 fins in a stack of three, lane 0 drives the line while k0 is high and k1 is low} 360 2450 0 0 0.2 0.2 {}
+T {8 fins in a stack of three, lane 0 drives the line while k0 is high and k1 is low} 360 2450 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 820 2520 0 0 {name=Mt02 model=pmos_lvt w=1 l=20n extra="nfin=8" m=1}
 C {devices/lab_pin.sym} 840 2550 0 1 {name=l133 lab=sel0_pu2}
 C {devices/lab_pin.sym} 800 2520 0 0 {name=l134 lab=k1}
 C {devices/lab_pin.sym} 840 2490 0 1 {name=l135 lab=sel0_pu1}
 C {devices/lab_pin.sym} 840 2520 0 1 {name=l136 lab=vdd}
-T {3 fins in a stack of three, lane 0 drives the line while k0 is high and k1 is low} 880 2450 0 0 0.2 0.2 {}
+T {8 fins in a stack of three, lane 0 drives the line while k0 is high and k1 is low} 880 2450 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 1340 2520 0 0 {name=Mt03 model=pmos_lvt w=1 l=20n extra="nfin=8" m=1}
 C {devices/lab_pin.sym} 1360 2550 0 1 {name=l137 lab=line}
 C {devices/lab_pin.sym} 1320 2520 0 0 {name=l138 lab=kb0}
 C {devices/lab_pin.sym} 1360 2490 0 1 {name=l139 lab=sel0_pu2}
 C {devices/lab_pin.sym} 1360 2520 0 1 {name=l140 lab=vdd}
-T {3 fins in a stack of three, lane 0 drives the line while k0 is high and k1 is low} 1400 2450 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1860 2520 0 0 {name=Mt04 model=nmos_lvt w=1 l=20n extra="nfin=4" m=1}
+T {8 fins in a stack of three, lane 0 drives the line while k0 is high and k1 is low} 1400 2450 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1860 2520 0 0 {name=Mt04 model=nmos_lvt w=1 l=20n extra="nfin=6" m=1}
 C {devices/lab_pin.sym} 1880 2490 0 1 {name=l141 lab=line}
 C {devices/lab_pin.sym} 1840 2520 0 0 {name=l142 lab=k0}
 C {devices/lab_pin.sym} 1880 2550 0 1 {name=l143 lab=sel0_pd2}
 C {devices/lab_pin.sym} 1880 2520 0 1 {name=l144 lab=vss}
-T {3 fins in a stack of three, lane 0 drives the line while k0 is high and k1 is low} 1920 2450 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 300 2740 0 0 {name=Mt05 model=nmos_lvt w=1 l=20n extra="nfin=4" m=1}
+T {6 fins in a stack of three, lane 0 drives the line while k0 is high and k1 is low} 1920 2450 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 300 2740 0 0 {name=Mt05 model=nmos_lvt w=1 l=20n extra="nfin=6" m=1}
 C {devices/lab_pin.sym} 320 2710 0 1 {name=l145 lab=sel0_pd2}
 C {devices/lab_pin.sym} 280 2740 0 0 {name=l146 lab=kb1}
 C {devices/lab_pin.sym} 320 2770 0 1 {name=l147 lab=sel0_pd1}
 C {devices/lab_pin.sym} 320 2740 0 1 {name=l148 lab=vss}
-T {3 fins in a stack of three, lane 0 drives the line while k0 is high and k1 is low} 360 2670 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 820 2740 0 0 {name=Mt06 model=nmos_lvt w=1 l=20n extra="nfin=4" m=1}
+T {6 fins in a stack of three, lane 0 drives the line while k0 is high and k1 is low} 360 2670 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 820 2740 0 0 {name=Mt06 model=nmos_lvt w=1 l=20n extra="nfin=6" m=1}
 C {devices/lab_pin.sym} 840 2710 0 1 {name=l149 lab=sel0_pd1}
 C {devices/lab_pin.sym} 800 2740 0 0 {name=l150 lab=retimed0}
 C {devices/lab_pin.sym} 840 2770 0 1 {name=l151 lab=vss}
 C {devices/lab_pin.sym} 840 2740 0 1 {name=l152 lab=vss}
-T {3 fins in a stack of three, lane 0 drives the line while k0 is high and k1 is low} 880 2670 0 0 0.2 0.2 {}
+T {6 fins in a stack of three, lane 0 drives the line while k0 is high and k1 is low} 880 2670 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 1340 2740 0 0 {name=Mt11 model=pmos_lvt w=1 l=20n extra="nfin=8" m=1}
 C {devices/lab_pin.sym} 1360 2770 0 1 {name=l153 lab=sel1_pu1}
 C {devices/lab_pin.sym} 1320 2740 0 0 {name=l154 lab=retimed1}
 C {devices/lab_pin.sym} 1360 2710 0 1 {name=l155 lab=vdd}
 C {devices/lab_pin.sym} 1360 2740 0 1 {name=l156 lab=vdd}
-T {3 fins in a stack of three, lane 1 drives the line while k1 is high and k2 is low} 1400 2670 0 0 0.2 0.2 {}
+T {8 fins in a stack of three, lane 1 drives the line while k1 is high and k2 is low} 1400 2670 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 1860 2740 0 0 {name=Mt12 model=pmos_lvt w=1 l=20n extra="nfin=8" m=1}
 C {devices/lab_pin.sym} 1880 2770 0 1 {name=l157 lab=sel1_pu2}
 C {devices/lab_pin.sym} 1840 2740 0 0 {name=l158 lab=k2}
 C {devices/lab_pin.sym} 1880 2710 0 1 {name=l159 lab=sel1_pu1}
 C {devices/lab_pin.sym} 1880 2740 0 1 {name=l160 lab=vdd}
-T {3 fins in a stack of three, lane 1 drives the line while k1 is high and k2 is low} 1920 2670 0 0 0.2 0.2 {}
+T {8 fins in a stack of three, lane 1 drives the line while k1 is high and k2 is low} 1920 2670 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 300 2960 0 0 {name=Mt13 model=pmos_lvt w=1 l=20n extra="nfin=8" m=1}
 C {devices/lab_pin.sym} 320 2990 0 1 {name=l161 lab=line}
 C {devices/lab_pin.sym} 280 2960 0 0 {name=l162 lab=kb1}
 C {devices/lab_pin.sym} 320 2930 0 1 {name=l163 lab=sel1_pu2}
 C {devices/lab_pin.sym} 320 2960 0 1 {name=l164 lab=vdd}
-T {3 fins in a stack of three, lane 1 drives the line while k1 is high and k2 is low} 360 2890 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 820 2960 0 0 {name=Mt14 model=nmos_lvt w=1 l=20n extra="nfin=4" m=1}
+T {8 fins in a stack of three, lane 1 drives the line while k1 is high and k2 is low} 360 2890 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 820 2960 0 0 {name=Mt14 model=nmos_lvt w=1 l=20n extra="nfin=6" m=1}
 C {devices/lab_pin.sym} 840 2930 0 1 {name=l165 lab=line}
 C {devices/lab_pin.sym} 800 2960 0 0 {name=l166 lab=k1}
 C {devices/lab_pin.sym} 840 2990 0 1 {name=l167 lab=sel1_pd2}
 C {devices/lab_pin.sym} 840 2960 0 1 {name=l168 lab=vss}
-T {3 fins in a stack of three, lane 1 drives the line while k1 is high and k2 is low} 880 2890 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1340 2960 0 0 {name=Mt15 model=nmos_lvt w=1 l=20n extra="nfin=4" m=1}
+T {6 fins in a stack of three, lane 1 drives the line while k1 is high and k2 is low} 880 2890 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1340 2960 0 0 {name=Mt15 model=nmos_lvt w=1 l=20n extra="nfin=6" m=1}
 C {devices/lab_pin.sym} 1360 2930 0 1 {name=l169 lab=sel1_pd2}
 C {devices/lab_pin.sym} 1320 2960 0 0 {name=l170 lab=kb2}
 C {devices/lab_pin.sym} 1360 2990 0 1 {name=l171 lab=sel1_pd1}
 C {devices/lab_pin.sym} 1360 2960 0 1 {name=l172 lab=vss}
-T {3 fins in a stack of three, lane 1 drives the line while k1 is high and k2 is low} 1400 2890 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1860 2960 0 0 {name=Mt16 model=nmos_lvt w=1 l=20n extra="nfin=4" m=1}
+T {6 fins in a stack of three, lane 1 drives the line while k1 is high and k2 is low} 1400 2890 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1860 2960 0 0 {name=Mt16 model=nmos_lvt w=1 l=20n extra="nfin=6" m=1}
 C {devices/lab_pin.sym} 1880 2930 0 1 {name=l173 lab=sel1_pd1}
 C {devices/lab_pin.sym} 1840 2960 0 0 {name=l174 lab=retimed1}
 C {devices/lab_pin.sym} 1880 2990 0 1 {name=l175 lab=vss}
 C {devices/lab_pin.sym} 1880 2960 0 1 {name=l176 lab=vss}
-T {3 fins in a stack of three, lane 1 drives the line while k1 is high and k2 is low} 1920 2890 0 0 0.2 0.2 {}
+T {6 fins in a stack of three, lane 1 drives the line while k1 is high and k2 is low} 1920 2890 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 300 3180 0 0 {name=Mt21 model=pmos_lvt w=1 l=20n extra="nfin=8" m=1}
 C {devices/lab_pin.sym} 320 3210 0 1 {name=l177 lab=sel2_pu1}
 C {devices/lab_pin.sym} 280 3180 0 0 {name=l178 lab=retimed2}
 C {devices/lab_pin.sym} 320 3150 0 1 {name=l179 lab=vdd}
 C {devices/lab_pin.sym} 320 3180 0 1 {name=l180 lab=vdd}
-T {3 fins in a stack of three, lane 2 drives the line while k2 is high and k3 is low} 360 3110 0 0 0.2 0.2 {}
+T {8 fins in a stack of three, lane 2 drives the line while k2 is high and k3 is low} 360 3110 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 820 3180 0 0 {name=Mt22 model=pmos_lvt w=1 l=20n extra="nfin=8" m=1}
 C {devices/lab_pin.sym} 840 3210 0 1 {name=l181 lab=sel2_pu2}
 C {devices/lab_pin.sym} 800 3180 0 0 {name=l182 lab=k3}
 C {devices/lab_pin.sym} 840 3150 0 1 {name=l183 lab=sel2_pu1}
 C {devices/lab_pin.sym} 840 3180 0 1 {name=l184 lab=vdd}
-T {3 fins in a stack of three, lane 2 drives the line while k2 is high and k3 is low} 880 3110 0 0 0.2 0.2 {}
+T {8 fins in a stack of three, lane 2 drives the line while k2 is high and k3 is low} 880 3110 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 1340 3180 0 0 {name=Mt23 model=pmos_lvt w=1 l=20n extra="nfin=8" m=1}
 C {devices/lab_pin.sym} 1360 3210 0 1 {name=l185 lab=line}
 C {devices/lab_pin.sym} 1320 3180 0 0 {name=l186 lab=kb2}
 C {devices/lab_pin.sym} 1360 3150 0 1 {name=l187 lab=sel2_pu2}
 C {devices/lab_pin.sym} 1360 3180 0 1 {name=l188 lab=vdd}
-T {3 fins in a stack of three, lane 2 drives the line while k2 is high and k3 is low} 1400 3110 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1860 3180 0 0 {name=Mt24 model=nmos_lvt w=1 l=20n extra="nfin=4" m=1}
+T {8 fins in a stack of three, lane 2 drives the line while k2 is high and k3 is low} 1400 3110 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1860 3180 0 0 {name=Mt24 model=nmos_lvt w=1 l=20n extra="nfin=6" m=1}
 C {devices/lab_pin.sym} 1880 3150 0 1 {name=l189 lab=line}
 C {devices/lab_pin.sym} 1840 3180 0 0 {name=l190 lab=k2}
 C {devices/lab_pin.sym} 1880 3210 0 1 {name=l191 lab=sel2_pd2}
 C {devices/lab_pin.sym} 1880 3180 0 1 {name=l192 lab=vss}
-T {3 fins in a stack of three, lane 2 drives the line while k2 is high and k3 is low} 1920 3110 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 300 3400 0 0 {name=Mt25 model=nmos_lvt w=1 l=20n extra="nfin=4" m=1}
+T {6 fins in a stack of three, lane 2 drives the line while k2 is high and k3 is low} 1920 3110 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 300 3400 0 0 {name=Mt25 model=nmos_lvt w=1 l=20n extra="nfin=6" m=1}
 C {devices/lab_pin.sym} 320 3370 0 1 {name=l193 lab=sel2_pd2}
 C {devices/lab_pin.sym} 280 3400 0 0 {name=l194 lab=kb3}
 C {devices/lab_pin.sym} 320 3430 0 1 {name=l195 lab=sel2_pd1}
 C {devices/lab_pin.sym} 320 3400 0 1 {name=l196 lab=vss}
-T {3 fins in a stack of three, lane 2 drives the line while k2 is high and k3 is low} 360 3330 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 820 3400 0 0 {name=Mt26 model=nmos_lvt w=1 l=20n extra="nfin=4" m=1}
+T {6 fins in a stack of three, lane 2 drives the line while k2 is high and k3 is low} 360 3330 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 820 3400 0 0 {name=Mt26 model=nmos_lvt w=1 l=20n extra="nfin=6" m=1}
 C {devices/lab_pin.sym} 840 3370 0 1 {name=l197 lab=sel2_pd1}
 C {devices/lab_pin.sym} 800 3400 0 0 {name=l198 lab=retimed2}
 C {devices/lab_pin.sym} 840 3430 0 1 {name=l199 lab=vss}
 C {devices/lab_pin.sym} 840 3400 0 1 {name=l200 lab=vss}
-T {3 fins in a stack of three, lane 2 drives the line while k2 is high and k3 is low} 880 3330 0 0 0.2 0.2 {}
+T {6 fins in a stack of three, lane 2 drives the line while k2 is high and k3 is low} 880 3330 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 1340 3400 0 0 {name=Mt31 model=pmos_lvt w=1 l=20n extra="nfin=8" m=1}
 C {devices/lab_pin.sym} 1360 3430 0 1 {name=l201 lab=sel3_pu1}
 C {devices/lab_pin.sym} 1320 3400 0 0 {name=l202 lab=retimed3}
 C {devices/lab_pin.sym} 1360 3370 0 1 {name=l203 lab=vdd}
 C {devices/lab_pin.sym} 1360 3400 0 1 {name=l204 lab=vdd}
-T {3 fins in a stack of three, lane 3 drives the line while k3 is high and k0 is low} 1400 3330 0 0 0.2 0.2 {}
+T {8 fins in a stack of three, lane 3 drives the line while k3 is high and k0 is low} 1400 3330 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 1860 3400 0 0 {name=Mt32 model=pmos_lvt w=1 l=20n extra="nfin=8" m=1}
 C {devices/lab_pin.sym} 1880 3430 0 1 {name=l205 lab=sel3_pu2}
 C {devices/lab_pin.sym} 1840 3400 0 0 {name=l206 lab=k0}
 C {devices/lab_pin.sym} 1880 3370 0 1 {name=l207 lab=sel3_pu1}
 C {devices/lab_pin.sym} 1880 3400 0 1 {name=l208 lab=vdd}
-T {3 fins in a stack of three, lane 3 drives the line while k3 is high and k0 is low} 1920 3330 0 0 0.2 0.2 {}
+T {8 fins in a stack of three, lane 3 drives the line while k3 is high and k0 is low} 1920 3330 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 300 3620 0 0 {name=Mt33 model=pmos_lvt w=1 l=20n extra="nfin=8" m=1}
 C {devices/lab_pin.sym} 320 3650 0 1 {name=l209 lab=line}
 C {devices/lab_pin.sym} 280 3620 0 0 {name=l210 lab=kb3}
 C {devices/lab_pin.sym} 320 3590 0 1 {name=l211 lab=sel3_pu2}
 C {devices/lab_pin.sym} 320 3620 0 1 {name=l212 lab=vdd}
-T {3 fins in a stack of three, lane 3 drives the line while k3 is high and k0 is low} 360 3550 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 820 3620 0 0 {name=Mt34 model=nmos_lvt w=1 l=20n extra="nfin=4" m=1}
+T {8 fins in a stack of three, lane 3 drives the line while k3 is high and k0 is low} 360 3550 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 820 3620 0 0 {name=Mt34 model=nmos_lvt w=1 l=20n extra="nfin=6" m=1}
 C {devices/lab_pin.sym} 840 3590 0 1 {name=l213 lab=line}
 C {devices/lab_pin.sym} 800 3620 0 0 {name=l214 lab=k3}
 C {devices/lab_pin.sym} 840 3650 0 1 {name=l215 lab=sel3_pd2}
 C {devices/lab_pin.sym} 840 3620 0 1 {name=l216 lab=vss}
-T {3 fins in a stack of three, lane 3 drives the line while k3 is high and k0 is low} 880 3550 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1340 3620 0 0 {name=Mt35 model=nmos_lvt w=1 l=20n extra="nfin=4" m=1}
+T {6 fins in a stack of three, lane 3 drives the line while k3 is high and k0 is low} 880 3550 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1340 3620 0 0 {name=Mt35 model=nmos_lvt w=1 l=20n extra="nfin=6" m=1}
 C {devices/lab_pin.sym} 1360 3590 0 1 {name=l217 lab=sel3_pd2}
 C {devices/lab_pin.sym} 1320 3620 0 0 {name=l218 lab=kb0}
 C {devices/lab_pin.sym} 1360 3650 0 1 {name=l219 lab=sel3_pd1}
 C {devices/lab_pin.sym} 1360 3620 0 1 {name=l220 lab=vss}
-T {3 fins in a stack of three, lane 3 drives the line while k3 is high and k0 is low} 1400 3550 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1860 3620 0 0 {name=Mt36 model=nmos_lvt w=1 l=20n extra="nfin=4" m=1}
+T {6 fins in a stack of three, lane 3 drives the line while k3 is high and k0 is low} 1400 3550 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1860 3620 0 0 {name=Mt36 model=nmos_lvt w=1 l=20n extra="nfin=6" m=1}
 C {devices/lab_pin.sym} 1880 3590 0 1 {name=l221 lab=sel3_pd1}
 C {devices/lab_pin.sym} 1840 3620 0 0 {name=l222 lab=retimed3}
 C {devices/lab_pin.sym} 1880 3650 0 1 {name=l223 lab=vss}
 C {devices/lab_pin.sym} 1880 3620 0 1 {name=l224 lab=vss}
-T {3 fins in a stack of three, lane 3 drives the line while k3 is high and k0 is low} 1920 3550 0 0 0.2 0.2 {}
+T {6 fins in a stack of three, lane 3 drives the line while k3 is high and k0 is low} 1920 3550 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 300 3840 0 0 {name=Mu1n model=nmos_lvt w=1 l=20n extra="nfin=3" m=1}
 C {devices/lab_pin.sym} 320 3810 0 1 {name=l225 lab=data}
 C {devices/lab_pin.sym} 280 3840 0 0 {name=l226 lab=line}
@@ -373,61 +373,61 @@ C {devices/lab_pin.sym} 1360 3810 0 1 {name=l233 lab=datab}
 C {devices/lab_pin.sym} 1320 3840 0 0 {name=l234 lab=data}
 C {devices/lab_pin.sym} 1360 3870 0 1 {name=l235 lab=vss}
 C {devices/lab_pin.sym} 1360 3840 0 1 {name=l236 lab=vss}
-T {8/9 fins, drives the pass gate and u3} 1400 3770 0 0 0.2 0.2 {}
+T {10/11 fins, drives the pass gate and u3} 1400 3770 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 1860 3840 0 0 {name=Mu2p model=pmos_lvt w=1 l=20n extra="nfin=11" m=1}
 C {devices/lab_pin.sym} 1880 3870 0 1 {name=l237 lab=datab}
 C {devices/lab_pin.sym} 1840 3840 0 0 {name=l238 lab=data}
 C {devices/lab_pin.sym} 1880 3810 0 1 {name=l239 lab=vdd}
 C {devices/lab_pin.sym} 1880 3840 0 1 {name=l240 lab=vdd}
-T {8/9 fins, drives the pass gate and u3} 1920 3770 0 0 0.2 0.2 {}
+T {10/11 fins, drives the pass gate and u3} 1920 3770 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 300 4060 0 0 {name=Mu3n model=nmos_lvt w=1 l=20n extra="nfin=9" m=1}
 C {devices/lab_pin.sym} 320 4030 0 1 {name=l241 lab=data_late}
 C {devices/lab_pin.sym} 280 4060 0 0 {name=l242 lab=datab}
 C {devices/lab_pin.sym} 320 4090 0 1 {name=l243 lab=vss}
 C {devices/lab_pin.sym} 320 4060 0 1 {name=l244 lab=vss}
-T {7/8 fins, drives the outb stage} 360 3990 0 0 0.2 0.2 {}
+T {9/10 fins, drives the outb stage} 360 3990 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 820 4060 0 0 {name=Mu3p model=pmos_lvt w=1 l=20n extra="nfin=10" m=1}
 C {devices/lab_pin.sym} 840 4090 0 1 {name=l245 lab=data_late}
 C {devices/lab_pin.sym} 800 4060 0 0 {name=l246 lab=datab}
 C {devices/lab_pin.sym} 840 4030 0 1 {name=l247 lab=vdd}
 C {devices/lab_pin.sym} 840 4060 0 1 {name=l248 lab=vdd}
-T {7/8 fins, drives the outb stage} 880 3990 0 0 0.2 0.2 {}
+T {9/10 fins, drives the outb stage} 880 3990 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 1340 4060 0 0 {name=Mu4 model=nmos_lvt w=1 l=20n extra="nfin=10" m=1}
 C {devices/lab_pin.sym} 1360 4030 0 1 {name=l249 lab=datab_late}
 C {devices/lab_pin.sym} 1320 4060 0 0 {name=l250 lab=vdd}
 C {devices/lab_pin.sym} 1360 4090 0 1 {name=l251 lab=datab}
 C {devices/lab_pin.sym} 1360 4060 0 1 {name=l252 lab=vss}
-T {8 fins, pass gate with the delay of u3, aligns out and outb} 1400 3990 0 0 0.2 0.2 {}
+T {10 fins, pass gate with the delay of u3, aligns out and outb} 1400 3990 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 1860 4060 0 0 {name=Mu5 model=pmos_lvt w=1 l=20n extra="nfin=10" m=1}
 C {devices/lab_pin.sym} 1880 4090 0 1 {name=l253 lab=datab_late}
 C {devices/lab_pin.sym} 1840 4060 0 0 {name=l254 lab=vss}
 C {devices/lab_pin.sym} 1880 4030 0 1 {name=l255 lab=datab}
 C {devices/lab_pin.sym} 1880 4060 0 1 {name=l256 lab=vdd}
-T {8 fins, pass gate with the delay of u3, aligns out and outb} 1920 3990 0 0 0.2 0.2 {}
+T {10 fins, pass gate with the delay of u3, aligns out and outb} 1920 3990 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 300 4280 0 0 {name=Mv1n model=nmos_lvt w=1 l=20n extra="nfin=30" m=1}
 C {devices/lab_pin.sym} 320 4250 0 1 {name=l257 lab=out}
 C {devices/lab_pin.sym} 280 4280 0 0 {name=l258 lab=datab_late}
 C {devices/lab_pin.sym} 320 4310 0 1 {name=l259 lab=vss}
 C {devices/lab_pin.sym} 320 4280 0 1 {name=l260 lab=vss}
-T {24/28 fins, 32 predriver inputs with 20-80% edges within 15 ps at ss} 360 4210 0 0 0.2 0.2 {}
+T {30/35 fins, 32 predriver inputs with 20-80% edges within 15 ps at ss} 360 4210 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 820 4280 0 0 {name=Mv1p model=pmos_lvt w=1 l=20n extra="nfin=35" m=1}
 C {devices/lab_pin.sym} 840 4310 0 1 {name=l261 lab=out}
 C {devices/lab_pin.sym} 800 4280 0 0 {name=l262 lab=datab_late}
 C {devices/lab_pin.sym} 840 4250 0 1 {name=l263 lab=vdd}
 C {devices/lab_pin.sym} 840 4280 0 1 {name=l264 lab=vdd}
-T {24/28 fins, 32 predriver inputs with 20-80% edges within 15 ps at ss} 880 4210 0 0 0.2 0.2 {}
+T {30/35 fins, 32 predriver inputs with 20-80% edges within 15 ps at ss} 880 4210 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 1340 4280 0 0 {name=Mv2n model=nmos_lvt w=1 l=20n extra="nfin=30" m=1}
 C {devices/lab_pin.sym} 1360 4250 0 1 {name=l265 lab=outb}
 C {devices/lab_pin.sym} 1320 4280 0 0 {name=l266 lab=data_late}
 C {devices/lab_pin.sym} 1360 4310 0 1 {name=l267 lab=vss}
 C {devices/lab_pin.sym} 1360 4280 0 1 {name=l268 lab=vss}
-T {24/28 fins, 32 predriver inputs with 20-80% edges within 15 ps at ss} 1400 4210 0 0 0.2 0.2 {}
+T {30/35 fins, 32 predriver inputs with 20-80% edges within 15 ps at ss} 1400 4210 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 1860 4280 0 0 {name=Mv2p model=pmos_lvt w=1 l=20n extra="nfin=35" m=1}
 C {devices/lab_pin.sym} 1880 4310 0 1 {name=l269 lab=outb}
 C {devices/lab_pin.sym} 1840 4280 0 0 {name=l270 lab=data_late}
 C {devices/lab_pin.sym} 1880 4250 0 1 {name=l271 lab=vdd}
 C {devices/lab_pin.sym} 1880 4280 0 1 {name=l272 lab=vdd}
-T {24/28 fins, 32 predriver inputs with 20-80% edges within 15 ps at ss} 1920 4210 0 0 0.2 0.2 {}
+T {30/35 fins, 32 predriver inputs with 20-80% edges within 15 ps at ss} 1920 4210 0 0 0.2 0.2 {}
 C {devices/capa.sym} 300 4620 0 0 {name=Cw1 value="'cwire*cspread'" m=1}
 C {devices/lab_pin.sym} 300 4590 0 0 {name=l273 lab=m0_pu}
 C {devices/lab_pin.sym} 300 4650 0 0 {name=l274 lab=vss}

@@ -68,54 +68,54 @@ C {devices/lab_pin.sym} 1840 980 0 0 {name=l30 lab=d4}
 C {devices/lab_pin.sym} 1880 1010 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 1880 980 0 1 {name=l32 lab=vss}
 T {2 fins, latch for d4, open while c2g is low} 1920 910 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 300 1200 0 0 {name=Mc01 model=pmos_lvt w=1 l=20n extra="nfin=3" m=1}
+C {devices/pmos4.sym} 300 1200 0 0 {name=Mc01 model=pmos_lvt w=1 l=20n extra="nfin=4" m=1}
 C {devices/lab_pin.sym} 320 1230 0 1 {name=l33 lab=c0_pu}
 C {devices/lab_pin.sym} 280 1200 0 0 {name=l34 lab=first0}
 C {devices/lab_pin.sym} 320 1170 0 1 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 320 1200 0 1 {name=l36 lab=vdd}
-T {2/3 fins, passes d0 while its latch holds, PMOS wider for equal q edges} 360 1130 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 820 1200 0 0 {name=Mc02 model=pmos_lvt w=1 l=20n extra="nfin=3" m=1}
+T {3/4 fins, passes d0 while its latch holds, q0 is not delayed} 360 1130 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 820 1200 0 0 {name=Mc02 model=pmos_lvt w=1 l=20n extra="nfin=4" m=1}
 C {devices/lab_pin.sym} 840 1230 0 1 {name=l37 lab=q0}
 C {devices/lab_pin.sym} 800 1200 0 0 {name=l38 lab=c2g}
 C {devices/lab_pin.sym} 840 1170 0 1 {name=l39 lab=c0_pu}
 C {devices/lab_pin.sym} 840 1200 0 1 {name=l40 lab=vdd}
-T {2/3 fins, passes d0 while its latch holds, PMOS wider for equal q edges} 880 1130 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1340 1200 0 0 {name=Mc03 model=nmos_lvt w=1 l=20n extra="nfin=2" m=1}
+T {3/4 fins, passes d0 while its latch holds, q0 is not delayed} 880 1130 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1340 1200 0 0 {name=Mc03 model=nmos_lvt w=1 l=20n extra="nfin=3" m=1}
 C {devices/lab_pin.sym} 1360 1170 0 1 {name=l41 lab=q0}
 C {devices/lab_pin.sym} 1320 1200 0 0 {name=l42 lab=c2gb}
 C {devices/lab_pin.sym} 1360 1230 0 1 {name=l43 lab=c0_pd}
 C {devices/lab_pin.sym} 1360 1200 0 1 {name=l44 lab=vss}
-T {2/3 fins, passes d0 while its latch holds, PMOS wider for equal q edges} 1400 1130 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1860 1200 0 0 {name=Mc04 model=nmos_lvt w=1 l=20n extra="nfin=2" m=1}
+T {3/4 fins, passes d0 while its latch holds, q0 is not delayed} 1400 1130 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1860 1200 0 0 {name=Mc04 model=nmos_lvt w=1 l=20n extra="nfin=3" m=1}
 C {devices/lab_pin.sym} 1880 1170 0 1 {name=l45 lab=c0_pd}
 C {devices/lab_pin.sym} 1840 1200 0 0 {name=l46 lab=first0}
 C {devices/lab_pin.sym} 1880 1230 0 1 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 1880 1200 0 1 {name=l48 lab=vss}
-T {2/3 fins, passes d0 while its latch holds, PMOS wider for equal q edges} 1920 1130 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 300 1420 0 0 {name=Me01 model=pmos_lvt w=1 l=20n extra="nfin=3" m=1}
+T {3/4 fins, passes d0 while its latch holds, q0 is not delayed} 1920 1130 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 300 1420 0 0 {name=Me01 model=pmos_lvt w=1 l=20n extra="nfin=4" m=1}
 C {devices/lab_pin.sym} 320 1450 0 1 {name=l49 lab=e0_pu}
 C {devices/lab_pin.sym} 280 1420 0 0 {name=l50 lab=second0}
 C {devices/lab_pin.sym} 320 1390 0 1 {name=l51 lab=vdd}
 C {devices/lab_pin.sym} 320 1420 0 1 {name=l52 lab=vdd}
-T {2/3 fins, passes d4 while its latch holds, PMOS wider for equal q edges} 360 1350 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 820 1420 0 0 {name=Me02 model=pmos_lvt w=1 l=20n extra="nfin=3" m=1}
+T {3/4 fins, passes d4 while its latch holds, q0 is not delayed} 360 1350 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 820 1420 0 0 {name=Me02 model=pmos_lvt w=1 l=20n extra="nfin=4" m=1}
 C {devices/lab_pin.sym} 840 1450 0 1 {name=l53 lab=q0}
 C {devices/lab_pin.sym} 800 1420 0 0 {name=l54 lab=c2gb}
 C {devices/lab_pin.sym} 840 1390 0 1 {name=l55 lab=e0_pu}
 C {devices/lab_pin.sym} 840 1420 0 1 {name=l56 lab=vdd}
-T {2/3 fins, passes d4 while its latch holds, PMOS wider for equal q edges} 880 1350 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1340 1420 0 0 {name=Me03 model=nmos_lvt w=1 l=20n extra="nfin=2" m=1}
+T {3/4 fins, passes d4 while its latch holds, q0 is not delayed} 880 1350 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1340 1420 0 0 {name=Me03 model=nmos_lvt w=1 l=20n extra="nfin=3" m=1}
 C {devices/lab_pin.sym} 1360 1390 0 1 {name=l57 lab=q0}
 C {devices/lab_pin.sym} 1320 1420 0 0 {name=l58 lab=c2g}
 C {devices/lab_pin.sym} 1360 1450 0 1 {name=l59 lab=e0_pd}
 C {devices/lab_pin.sym} 1360 1420 0 1 {name=l60 lab=vss}
-T {2/3 fins, passes d4 while its latch holds, PMOS wider for equal q edges} 1400 1350 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1860 1420 0 0 {name=Me04 model=nmos_lvt w=1 l=20n extra="nfin=2" m=1}
+T {3/4 fins, passes d4 while its latch holds, q0 is not delayed} 1400 1350 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1860 1420 0 0 {name=Me04 model=nmos_lvt w=1 l=20n extra="nfin=3" m=1}
 C {devices/lab_pin.sym} 1880 1390 0 1 {name=l61 lab=e0_pd}
 C {devices/lab_pin.sym} 1840 1420 0 0 {name=l62 lab=second0}
 C {devices/lab_pin.sym} 1880 1450 0 1 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 1880 1420 0 1 {name=l64 lab=vss}
-T {2/3 fins, passes d4 while its latch holds, PMOS wider for equal q edges} 1920 1350 0 0 0.2 0.2 {}
+T {3/4 fins, passes d4 while its latch holds, q0 is not delayed} 1920 1350 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 300 1640 0 0 {name=Ma11 model=pmos_lvt w=1 l=20n extra="nfin=2" m=1}
 C {devices/lab_pin.sym} 320 1670 0 1 {name=l65 lab=a1_pu}
 C {devices/lab_pin.sym} 280 1640 0 0 {name=l66 lab=d1}
@@ -164,54 +164,54 @@ C {devices/lab_pin.sym} 1840 1860 0 0 {name=l94 lab=d5}
 C {devices/lab_pin.sym} 1880 1890 0 1 {name=l95 lab=vss}
 C {devices/lab_pin.sym} 1880 1860 0 1 {name=l96 lab=vss}
 T {2 fins, latch for d5, open while c2g is low} 1920 1790 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 300 2080 0 0 {name=Mc11 model=pmos_lvt w=1 l=20n extra="nfin=3" m=1}
+C {devices/pmos4.sym} 300 2080 0 0 {name=Mc11 model=pmos_lvt w=1 l=20n extra="nfin=4" m=1}
 C {devices/lab_pin.sym} 320 2110 0 1 {name=l97 lab=c1_pu}
 C {devices/lab_pin.sym} 280 2080 0 0 {name=l98 lab=first1}
 C {devices/lab_pin.sym} 320 2050 0 1 {name=l99 lab=vdd}
 C {devices/lab_pin.sym} 320 2080 0 1 {name=l100 lab=vdd}
-T {2/3 fins, passes d1 while its latch holds, PMOS wider for equal q edges} 360 2010 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 820 2080 0 0 {name=Mc12 model=pmos_lvt w=1 l=20n extra="nfin=3" m=1}
+T {3/4 fins, passes d1 while its latch holds, q1 is not delayed} 360 2010 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 820 2080 0 0 {name=Mc12 model=pmos_lvt w=1 l=20n extra="nfin=4" m=1}
 C {devices/lab_pin.sym} 840 2110 0 1 {name=l101 lab=q1}
 C {devices/lab_pin.sym} 800 2080 0 0 {name=l102 lab=c2g}
 C {devices/lab_pin.sym} 840 2050 0 1 {name=l103 lab=c1_pu}
 C {devices/lab_pin.sym} 840 2080 0 1 {name=l104 lab=vdd}
-T {2/3 fins, passes d1 while its latch holds, PMOS wider for equal q edges} 880 2010 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1340 2080 0 0 {name=Mc13 model=nmos_lvt w=1 l=20n extra="nfin=2" m=1}
+T {3/4 fins, passes d1 while its latch holds, q1 is not delayed} 880 2010 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1340 2080 0 0 {name=Mc13 model=nmos_lvt w=1 l=20n extra="nfin=3" m=1}
 C {devices/lab_pin.sym} 1360 2050 0 1 {name=l105 lab=q1}
 C {devices/lab_pin.sym} 1320 2080 0 0 {name=l106 lab=c2gb}
 C {devices/lab_pin.sym} 1360 2110 0 1 {name=l107 lab=c1_pd}
 C {devices/lab_pin.sym} 1360 2080 0 1 {name=l108 lab=vss}
-T {2/3 fins, passes d1 while its latch holds, PMOS wider for equal q edges} 1400 2010 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1860 2080 0 0 {name=Mc14 model=nmos_lvt w=1 l=20n extra="nfin=2" m=1}
+T {3/4 fins, passes d1 while its latch holds, q1 is not delayed} 1400 2010 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1860 2080 0 0 {name=Mc14 model=nmos_lvt w=1 l=20n extra="nfin=3" m=1}
 C {devices/lab_pin.sym} 1880 2050 0 1 {name=l109 lab=c1_pd}
 C {devices/lab_pin.sym} 1840 2080 0 0 {name=l110 lab=first1}
 C {devices/lab_pin.sym} 1880 2110 0 1 {name=l111 lab=vss}
 C {devices/lab_pin.sym} 1880 2080 0 1 {name=l112 lab=vss}
-T {2/3 fins, passes d1 while its latch holds, PMOS wider for equal q edges} 1920 2010 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 300 2300 0 0 {name=Me11 model=pmos_lvt w=1 l=20n extra="nfin=3" m=1}
+T {3/4 fins, passes d1 while its latch holds, q1 is not delayed} 1920 2010 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 300 2300 0 0 {name=Me11 model=pmos_lvt w=1 l=20n extra="nfin=4" m=1}
 C {devices/lab_pin.sym} 320 2330 0 1 {name=l113 lab=e1_pu}
 C {devices/lab_pin.sym} 280 2300 0 0 {name=l114 lab=second1}
 C {devices/lab_pin.sym} 320 2270 0 1 {name=l115 lab=vdd}
 C {devices/lab_pin.sym} 320 2300 0 1 {name=l116 lab=vdd}
-T {2/3 fins, passes d5 while its latch holds, PMOS wider for equal q edges} 360 2230 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 820 2300 0 0 {name=Me12 model=pmos_lvt w=1 l=20n extra="nfin=3" m=1}
+T {3/4 fins, passes d5 while its latch holds, q1 is not delayed} 360 2230 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 820 2300 0 0 {name=Me12 model=pmos_lvt w=1 l=20n extra="nfin=4" m=1}
 C {devices/lab_pin.sym} 840 2330 0 1 {name=l117 lab=q1}
 C {devices/lab_pin.sym} 800 2300 0 0 {name=l118 lab=c2gb}
 C {devices/lab_pin.sym} 840 2270 0 1 {name=l119 lab=e1_pu}
 C {devices/lab_pin.sym} 840 2300 0 1 {name=l120 lab=vdd}
-T {2/3 fins, passes d5 while its latch holds, PMOS wider for equal q edges} 880 2230 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1340 2300 0 0 {name=Me13 model=nmos_lvt w=1 l=20n extra="nfin=2" m=1}
+T {3/4 fins, passes d5 while its latch holds, q1 is not delayed} 880 2230 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1340 2300 0 0 {name=Me13 model=nmos_lvt w=1 l=20n extra="nfin=3" m=1}
 C {devices/lab_pin.sym} 1360 2270 0 1 {name=l121 lab=q1}
 C {devices/lab_pin.sym} 1320 2300 0 0 {name=l122 lab=c2g}
 C {devices/lab_pin.sym} 1360 2330 0 1 {name=l123 lab=e1_pd}
 C {devices/lab_pin.sym} 1360 2300 0 1 {name=l124 lab=vss}
-T {2/3 fins, passes d5 while its latch holds, PMOS wider for equal q edges} 1400 2230 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1860 2300 0 0 {name=Me14 model=nmos_lvt w=1 l=20n extra="nfin=2" m=1}
+T {3/4 fins, passes d5 while its latch holds, q1 is not delayed} 1400 2230 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1860 2300 0 0 {name=Me14 model=nmos_lvt w=1 l=20n extra="nfin=3" m=1}
 C {devices/lab_pin.sym} 1880 2270 0 1 {name=l125 lab=e1_pd}
 C {devices/lab_pin.sym} 1840 2300 0 0 {name=l126 lab=second1}
 C {devices/lab_pin.sym} 1880 2330 0 1 {name=l127 lab=vss}
 C {devices/lab_pin.sym} 1880 2300 0 1 {name=l128 lab=vss}
-T {2/3 fins, passes d5 while its latch holds, PMOS wider for equal q edges} 1920 2230 0 0 0.2 0.2 {}
+T {3/4 fins, passes d5 while its latch holds, q1 is not delayed} 1920 2230 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 300 2520 0 0 {name=Ma21 model=pmos_lvt w=1 l=20n extra="nfin=2" m=1}
 C {devices/lab_pin.sym} 320 2550 0 1 {name=l129 lab=a2_pu}
 C {devices/lab_pin.sym} 280 2520 0 0 {name=l130 lab=d2}
@@ -267,13 +267,13 @@ C {devices/lab_pin.sym} 320 2930 0 1 {name=l163 lab=vdd}
 C {devices/lab_pin.sym} 320 2960 0 1 {name=l164 lab=vdd}
 T {2/3 fins, passes d2 while its latch holds, PMOS wider for equal q edges} 360 2890 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 820 2960 0 0 {name=Mc22 model=pmos_lvt w=1 l=20n extra="nfin=3" m=1}
-C {devices/lab_pin.sym} 840 2990 0 1 {name=l165 lab=q2}
+C {devices/lab_pin.sym} 840 2990 0 1 {name=l165 lab=q2_mux}
 C {devices/lab_pin.sym} 800 2960 0 0 {name=l166 lab=c2g}
 C {devices/lab_pin.sym} 840 2930 0 1 {name=l167 lab=c2_pu}
 C {devices/lab_pin.sym} 840 2960 0 1 {name=l168 lab=vdd}
 T {2/3 fins, passes d2 while its latch holds, PMOS wider for equal q edges} 880 2890 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 1340 2960 0 0 {name=Mc23 model=nmos_lvt w=1 l=20n extra="nfin=2" m=1}
-C {devices/lab_pin.sym} 1360 2930 0 1 {name=l169 lab=q2}
+C {devices/lab_pin.sym} 1360 2930 0 1 {name=l169 lab=q2_mux}
 C {devices/lab_pin.sym} 1320 2960 0 0 {name=l170 lab=c2gb}
 C {devices/lab_pin.sym} 1360 2990 0 1 {name=l171 lab=c2_pd}
 C {devices/lab_pin.sym} 1360 2960 0 1 {name=l172 lab=vss}
@@ -291,13 +291,13 @@ C {devices/lab_pin.sym} 320 3150 0 1 {name=l179 lab=vdd}
 C {devices/lab_pin.sym} 320 3180 0 1 {name=l180 lab=vdd}
 T {2/3 fins, passes d6 while its latch holds, PMOS wider for equal q edges} 360 3110 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 820 3180 0 0 {name=Me22 model=pmos_lvt w=1 l=20n extra="nfin=3" m=1}
-C {devices/lab_pin.sym} 840 3210 0 1 {name=l181 lab=q2}
+C {devices/lab_pin.sym} 840 3210 0 1 {name=l181 lab=q2_mux}
 C {devices/lab_pin.sym} 800 3180 0 0 {name=l182 lab=c2gb}
 C {devices/lab_pin.sym} 840 3150 0 1 {name=l183 lab=e2_pu}
 C {devices/lab_pin.sym} 840 3180 0 1 {name=l184 lab=vdd}
 T {2/3 fins, passes d6 while its latch holds, PMOS wider for equal q edges} 880 3110 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 1340 3180 0 0 {name=Me23 model=nmos_lvt w=1 l=20n extra="nfin=2" m=1}
-C {devices/lab_pin.sym} 1360 3150 0 1 {name=l185 lab=q2}
+C {devices/lab_pin.sym} 1360 3150 0 1 {name=l185 lab=q2_mux}
 C {devices/lab_pin.sym} 1320 3180 0 0 {name=l186 lab=c2g}
 C {devices/lab_pin.sym} 1360 3210 0 1 {name=l187 lab=e2_pd}
 C {devices/lab_pin.sym} 1360 3180 0 1 {name=l188 lab=vss}
@@ -492,7 +492,7 @@ C {devices/capa.sym} 1340 5000 0 0 {name=Cw29 value="'cwire*cspread'" m=1}
 C {devices/lab_pin.sym} 1340 4970 0 0 {name=l313 lab=c2_pu}
 C {devices/lab_pin.sym} 1340 5030 0 0 {name=l314 lab=vss}
 C {devices/capa.sym} 1600 5000 0 0 {name=Cw30 value="'cwire*cspread'" m=1}
-C {devices/lab_pin.sym} 1600 4970 0 0 {name=l315 lab=q2}
+C {devices/lab_pin.sym} 1600 4970 0 0 {name=l315 lab=q2_mux}
 C {devices/lab_pin.sym} 1600 5030 0 0 {name=l316 lab=vss}
 C {devices/capa.sym} 1860 5000 0 0 {name=Cw31 value="'cwire*cspread'" m=1}
 C {devices/lab_pin.sym} 1860 4970 0 0 {name=l317 lab=c2_pd}
@@ -588,3 +588,60 @@ C {devices/lab_pin.sym} 840 6390 0 1 {name=l434 lab=q3}
 C {devices/lab_pin.sym} 800 6360 0 0 {name=l435 lab=q3_d3}
 C {devices/lab_pin.sym} 840 6330 0 1 {name=l436 lab=vdd}
 C {devices/lab_pin.sym} 840 6360 0 1 {name=l437 lab=vdd}
+C {devices/nmos4.sym} 300 6600 0 0 {name=Mq2d0n model=nmos_lvt w=1 l=20n extra="nfin=2" m=1}
+C {devices/lab_pin.sym} 320 6570 0 1 {name=l438 lab=q2_d1}
+C {devices/lab_pin.sym} 280 6600 0 0 {name=l439 lab=q2_mux}
+C {devices/lab_pin.sym} 320 6630 0 1 {name=l440 lab=vss}
+C {devices/lab_pin.sym} 320 6600 0 1 {name=l441 lab=vss}
+T {2/3 fins, lane 2 delay stage 1 of 4} 360 6530 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 820 6600 0 0 {name=Mq2d0p model=pmos_lvt w=1 l=20n extra="nfin=3" m=1}
+C {devices/lab_pin.sym} 840 6570 0 1 {name=l442 lab=vdd}
+C {devices/lab_pin.sym} 800 6600 0 0 {name=l443 lab=q2_mux}
+C {devices/lab_pin.sym} 840 6630 0 1 {name=l444 lab=q2_d1}
+C {devices/lab_pin.sym} 840 6600 0 1 {name=l445 lab=vdd}
+T {2/3 fins, lane 2 delay stage 1 of 4} 880 6530 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1340 6600 0 0 {name=Cwq2d0 value="'cwire*cspread'" m=1}
+C {devices/lab_pin.sym} 1340 6570 0 0 {name=l446 lab=q2_d1}
+C {devices/lab_pin.sym} 1340 6630 0 0 {name=l447 lab=vss}
+C {devices/nmos4.sym} 300 6820 0 0 {name=Mq2d1n model=nmos_lvt w=1 l=20n extra="nfin=2" m=1}
+C {devices/lab_pin.sym} 320 6790 0 1 {name=l448 lab=q2_d2}
+C {devices/lab_pin.sym} 280 6820 0 0 {name=l449 lab=q2_d1}
+C {devices/lab_pin.sym} 320 6850 0 1 {name=l450 lab=vss}
+C {devices/lab_pin.sym} 320 6820 0 1 {name=l451 lab=vss}
+T {2/3 fins, lane 2 delay stage 2 of 4} 360 6750 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 820 6820 0 0 {name=Mq2d1p model=pmos_lvt w=1 l=20n extra="nfin=3" m=1}
+C {devices/lab_pin.sym} 840 6790 0 1 {name=l452 lab=vdd}
+C {devices/lab_pin.sym} 800 6820 0 0 {name=l453 lab=q2_d1}
+C {devices/lab_pin.sym} 840 6850 0 1 {name=l454 lab=q2_d2}
+C {devices/lab_pin.sym} 840 6820 0 1 {name=l455 lab=vdd}
+T {2/3 fins, lane 2 delay stage 2 of 4} 880 6750 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1340 6820 0 0 {name=Cwq2d1 value="'cwire*cspread'" m=1}
+C {devices/lab_pin.sym} 1340 6790 0 0 {name=l456 lab=q2_d2}
+C {devices/lab_pin.sym} 1340 6850 0 0 {name=l457 lab=vss}
+C {devices/nmos4.sym} 300 7040 0 0 {name=Mq2d2n model=nmos_lvt w=1 l=20n extra="nfin=2" m=1}
+C {devices/lab_pin.sym} 320 7010 0 1 {name=l458 lab=q2_d3}
+C {devices/lab_pin.sym} 280 7040 0 0 {name=l459 lab=q2_d2}
+C {devices/lab_pin.sym} 320 7070 0 1 {name=l460 lab=vss}
+C {devices/lab_pin.sym} 320 7040 0 1 {name=l461 lab=vss}
+T {2/3 fins, lane 2 delay stage 3 of 4} 360 6970 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 820 7040 0 0 {name=Mq2d2p model=pmos_lvt w=1 l=20n extra="nfin=3" m=1}
+C {devices/lab_pin.sym} 840 7010 0 1 {name=l462 lab=vdd}
+C {devices/lab_pin.sym} 800 7040 0 0 {name=l463 lab=q2_d2}
+C {devices/lab_pin.sym} 840 7070 0 1 {name=l464 lab=q2_d3}
+C {devices/lab_pin.sym} 840 7040 0 1 {name=l465 lab=vdd}
+T {2/3 fins, lane 2 delay stage 3 of 4} 880 6970 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1340 7040 0 0 {name=Cwq2d2 value="'cwire*cspread'" m=1}
+C {devices/lab_pin.sym} 1340 7010 0 0 {name=l466 lab=q2_d3}
+C {devices/lab_pin.sym} 1340 7070 0 0 {name=l467 lab=vss}
+C {devices/nmos4.sym} 300 7260 0 0 {name=Mq2d3n model=nmos_lvt w=1 l=20n extra="nfin=3" m=1}
+C {devices/lab_pin.sym} 320 7230 0 1 {name=l468 lab=q2}
+C {devices/lab_pin.sym} 280 7260 0 0 {name=l469 lab=q2_d3}
+C {devices/lab_pin.sym} 320 7290 0 1 {name=l470 lab=vss}
+C {devices/lab_pin.sym} 320 7260 0 1 {name=l471 lab=vss}
+T {3/4 fins, lane 2 delay stage 4 of 4} 360 7190 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 820 7260 0 0 {name=Mq2d3p model=pmos_lvt w=1 l=20n extra="nfin=4" m=1}
+C {devices/lab_pin.sym} 840 7230 0 1 {name=l472 lab=vdd}
+C {devices/lab_pin.sym} 800 7260 0 0 {name=l473 lab=q2_d3}
+C {devices/lab_pin.sym} 840 7290 0 1 {name=l474 lab=q2}
+C {devices/lab_pin.sym} 840 7260 0 1 {name=l475 lab=vdd}
+T {3/4 fins, lane 2 delay stage 4 of 4} 880 7190 0 0 0.2 0.2 {}
