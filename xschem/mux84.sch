@@ -73,49 +73,49 @@ C {devices/lab_pin.sym} 320 1230 0 1 {name=l33 lab=c0_pu}
 C {devices/lab_pin.sym} 280 1200 0 0 {name=l34 lab=first0}
 C {devices/lab_pin.sym} 320 1170 0 1 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 320 1200 0 1 {name=l36 lab=vdd}
-T {3/4 fins, passes d0 while its latch holds, q0 is not delayed} 360 1130 0 0 0.2 0.2 {}
+T {3/4 fins, passes d0 while its latch holds, drives q0 directly for the lane 0 setup} 360 1130 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 820 1200 0 0 {name=Mc02 model=pmos_lvt w=1 l=20n extra="nfin=4" m=1}
 C {devices/lab_pin.sym} 840 1230 0 1 {name=l37 lab=q0}
 C {devices/lab_pin.sym} 800 1200 0 0 {name=l38 lab=c2g}
 C {devices/lab_pin.sym} 840 1170 0 1 {name=l39 lab=c0_pu}
 C {devices/lab_pin.sym} 840 1200 0 1 {name=l40 lab=vdd}
-T {3/4 fins, passes d0 while its latch holds, q0 is not delayed} 880 1130 0 0 0.2 0.2 {}
+T {3/4 fins, passes d0 while its latch holds, drives q0 directly for the lane 0 setup} 880 1130 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 1340 1200 0 0 {name=Mc03 model=nmos_lvt w=1 l=20n extra="nfin=3" m=1}
 C {devices/lab_pin.sym} 1360 1170 0 1 {name=l41 lab=q0}
 C {devices/lab_pin.sym} 1320 1200 0 0 {name=l42 lab=c2gb}
 C {devices/lab_pin.sym} 1360 1230 0 1 {name=l43 lab=c0_pd}
 C {devices/lab_pin.sym} 1360 1200 0 1 {name=l44 lab=vss}
-T {3/4 fins, passes d0 while its latch holds, q0 is not delayed} 1400 1130 0 0 0.2 0.2 {}
+T {3/4 fins, passes d0 while its latch holds, drives q0 directly for the lane 0 setup} 1400 1130 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 1860 1200 0 0 {name=Mc04 model=nmos_lvt w=1 l=20n extra="nfin=3" m=1}
 C {devices/lab_pin.sym} 1880 1170 0 1 {name=l45 lab=c0_pd}
 C {devices/lab_pin.sym} 1840 1200 0 0 {name=l46 lab=first0}
 C {devices/lab_pin.sym} 1880 1230 0 1 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 1880 1200 0 1 {name=l48 lab=vss}
-T {3/4 fins, passes d0 while its latch holds, q0 is not delayed} 1920 1130 0 0 0.2 0.2 {}
+T {3/4 fins, passes d0 while its latch holds, drives q0 directly for the lane 0 setup} 1920 1130 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 300 1420 0 0 {name=Me01 model=pmos_lvt w=1 l=20n extra="nfin=4" m=1}
 C {devices/lab_pin.sym} 320 1450 0 1 {name=l49 lab=e0_pu}
 C {devices/lab_pin.sym} 280 1420 0 0 {name=l50 lab=second0}
 C {devices/lab_pin.sym} 320 1390 0 1 {name=l51 lab=vdd}
 C {devices/lab_pin.sym} 320 1420 0 1 {name=l52 lab=vdd}
-T {3/4 fins, passes d4 while its latch holds, q0 is not delayed} 360 1350 0 0 0.2 0.2 {}
+T {3/4 fins, passes d4 while its latch holds, drives q0 directly for the lane 0 setup} 360 1350 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 820 1420 0 0 {name=Me02 model=pmos_lvt w=1 l=20n extra="nfin=4" m=1}
 C {devices/lab_pin.sym} 840 1450 0 1 {name=l53 lab=q0}
 C {devices/lab_pin.sym} 800 1420 0 0 {name=l54 lab=c2gb}
 C {devices/lab_pin.sym} 840 1390 0 1 {name=l55 lab=e0_pu}
 C {devices/lab_pin.sym} 840 1420 0 1 {name=l56 lab=vdd}
-T {3/4 fins, passes d4 while its latch holds, q0 is not delayed} 880 1350 0 0 0.2 0.2 {}
+T {3/4 fins, passes d4 while its latch holds, drives q0 directly for the lane 0 setup} 880 1350 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 1340 1420 0 0 {name=Me03 model=nmos_lvt w=1 l=20n extra="nfin=3" m=1}
 C {devices/lab_pin.sym} 1360 1390 0 1 {name=l57 lab=q0}
 C {devices/lab_pin.sym} 1320 1420 0 0 {name=l58 lab=c2g}
 C {devices/lab_pin.sym} 1360 1450 0 1 {name=l59 lab=e0_pd}
 C {devices/lab_pin.sym} 1360 1420 0 1 {name=l60 lab=vss}
-T {3/4 fins, passes d4 while its latch holds, q0 is not delayed} 1400 1350 0 0 0.2 0.2 {}
+T {3/4 fins, passes d4 while its latch holds, drives q0 directly for the lane 0 setup} 1400 1350 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 1860 1420 0 0 {name=Me04 model=nmos_lvt w=1 l=20n extra="nfin=3" m=1}
 C {devices/lab_pin.sym} 1880 1390 0 1 {name=l61 lab=e0_pd}
 C {devices/lab_pin.sym} 1840 1420 0 0 {name=l62 lab=second0}
 C {devices/lab_pin.sym} 1880 1450 0 1 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 1880 1420 0 1 {name=l64 lab=vss}
-T {3/4 fins, passes d4 while its latch holds, q0 is not delayed} 1920 1350 0 0 0.2 0.2 {}
+T {3/4 fins, passes d4 while its latch holds, drives q0 directly for the lane 0 setup} 1920 1350 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 300 1640 0 0 {name=Ma11 model=pmos_lvt w=1 l=20n extra="nfin=2" m=1}
 C {devices/lab_pin.sym} 320 1670 0 1 {name=l65 lab=a1_pu}
 C {devices/lab_pin.sym} 280 1640 0 0 {name=l66 lab=d1}
@@ -169,49 +169,49 @@ C {devices/lab_pin.sym} 320 2110 0 1 {name=l97 lab=c1_pu}
 C {devices/lab_pin.sym} 280 2080 0 0 {name=l98 lab=first1}
 C {devices/lab_pin.sym} 320 2050 0 1 {name=l99 lab=vdd}
 C {devices/lab_pin.sym} 320 2080 0 1 {name=l100 lab=vdd}
-T {3/4 fins, passes d1 while its latch holds, q1 is not delayed} 360 2010 0 0 0.2 0.2 {}
+T {3/4 fins, passes d1 while its latch holds, drives q1 directly} 360 2010 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 820 2080 0 0 {name=Mc12 model=pmos_lvt w=1 l=20n extra="nfin=4" m=1}
 C {devices/lab_pin.sym} 840 2110 0 1 {name=l101 lab=q1}
 C {devices/lab_pin.sym} 800 2080 0 0 {name=l102 lab=c2g}
 C {devices/lab_pin.sym} 840 2050 0 1 {name=l103 lab=c1_pu}
 C {devices/lab_pin.sym} 840 2080 0 1 {name=l104 lab=vdd}
-T {3/4 fins, passes d1 while its latch holds, q1 is not delayed} 880 2010 0 0 0.2 0.2 {}
+T {3/4 fins, passes d1 while its latch holds, drives q1 directly} 880 2010 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 1340 2080 0 0 {name=Mc13 model=nmos_lvt w=1 l=20n extra="nfin=3" m=1}
 C {devices/lab_pin.sym} 1360 2050 0 1 {name=l105 lab=q1}
 C {devices/lab_pin.sym} 1320 2080 0 0 {name=l106 lab=c2gb}
 C {devices/lab_pin.sym} 1360 2110 0 1 {name=l107 lab=c1_pd}
 C {devices/lab_pin.sym} 1360 2080 0 1 {name=l108 lab=vss}
-T {3/4 fins, passes d1 while its latch holds, q1 is not delayed} 1400 2010 0 0 0.2 0.2 {}
+T {3/4 fins, passes d1 while its latch holds, drives q1 directly} 1400 2010 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 1860 2080 0 0 {name=Mc14 model=nmos_lvt w=1 l=20n extra="nfin=3" m=1}
 C {devices/lab_pin.sym} 1880 2050 0 1 {name=l109 lab=c1_pd}
 C {devices/lab_pin.sym} 1840 2080 0 0 {name=l110 lab=first1}
 C {devices/lab_pin.sym} 1880 2110 0 1 {name=l111 lab=vss}
 C {devices/lab_pin.sym} 1880 2080 0 1 {name=l112 lab=vss}
-T {3/4 fins, passes d1 while its latch holds, q1 is not delayed} 1920 2010 0 0 0.2 0.2 {}
+T {3/4 fins, passes d1 while its latch holds, drives q1 directly} 1920 2010 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 300 2300 0 0 {name=Me11 model=pmos_lvt w=1 l=20n extra="nfin=4" m=1}
 C {devices/lab_pin.sym} 320 2330 0 1 {name=l113 lab=e1_pu}
 C {devices/lab_pin.sym} 280 2300 0 0 {name=l114 lab=second1}
 C {devices/lab_pin.sym} 320 2270 0 1 {name=l115 lab=vdd}
 C {devices/lab_pin.sym} 320 2300 0 1 {name=l116 lab=vdd}
-T {3/4 fins, passes d5 while its latch holds, q1 is not delayed} 360 2230 0 0 0.2 0.2 {}
+T {3/4 fins, passes d5 while its latch holds, drives q1 directly} 360 2230 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 820 2300 0 0 {name=Me12 model=pmos_lvt w=1 l=20n extra="nfin=4" m=1}
 C {devices/lab_pin.sym} 840 2330 0 1 {name=l117 lab=q1}
 C {devices/lab_pin.sym} 800 2300 0 0 {name=l118 lab=c2gb}
 C {devices/lab_pin.sym} 840 2270 0 1 {name=l119 lab=e1_pu}
 C {devices/lab_pin.sym} 840 2300 0 1 {name=l120 lab=vdd}
-T {3/4 fins, passes d5 while its latch holds, q1 is not delayed} 880 2230 0 0 0.2 0.2 {}
+T {3/4 fins, passes d5 while its latch holds, drives q1 directly} 880 2230 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 1340 2300 0 0 {name=Me13 model=nmos_lvt w=1 l=20n extra="nfin=3" m=1}
 C {devices/lab_pin.sym} 1360 2270 0 1 {name=l121 lab=q1}
 C {devices/lab_pin.sym} 1320 2300 0 0 {name=l122 lab=c2g}
 C {devices/lab_pin.sym} 1360 2330 0 1 {name=l123 lab=e1_pd}
 C {devices/lab_pin.sym} 1360 2300 0 1 {name=l124 lab=vss}
-T {3/4 fins, passes d5 while its latch holds, q1 is not delayed} 1400 2230 0 0 0.2 0.2 {}
+T {3/4 fins, passes d5 while its latch holds, drives q1 directly} 1400 2230 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 1860 2300 0 0 {name=Me14 model=nmos_lvt w=1 l=20n extra="nfin=3" m=1}
 C {devices/lab_pin.sym} 1880 2270 0 1 {name=l125 lab=e1_pd}
 C {devices/lab_pin.sym} 1840 2300 0 0 {name=l126 lab=second1}
 C {devices/lab_pin.sym} 1880 2330 0 1 {name=l127 lab=vss}
 C {devices/lab_pin.sym} 1880 2300 0 1 {name=l128 lab=vss}
-T {3/4 fins, passes d5 while its latch holds, q1 is not delayed} 1920 2230 0 0 0.2 0.2 {}
+T {3/4 fins, passes d5 while its latch holds, drives q1 directly} 1920 2230 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 300 2520 0 0 {name=Ma21 model=pmos_lvt w=1 l=20n extra="nfin=2" m=1}
 C {devices/lab_pin.sym} 320 2550 0 1 {name=l129 lab=a2_pu}
 C {devices/lab_pin.sym} 280 2520 0 0 {name=l130 lab=d2}
@@ -536,9 +536,9 @@ C {devices/lab_pin.sym} 820 5430 0 0 {name=l342 lab=vss}
 C {devices/capa.sym} 1080 5400 0 0 {name=Cw44 value="'cwire*cspread'" m=1}
 C {devices/lab_pin.sym} 1080 5370 0 0 {name=l343 lab=e3_pd}
 C {devices/lab_pin.sym} 1080 5430 0 0 {name=l344 lab=vss}
-T {LANE 3 DELAY} 100 5580 0 0 0.4 0.4 {}
-T {q3 leaves through four inverters and changes later than q0 to q2. Its hold at the k1 retime} 100 5620 0 0 0.2 0.2 {}
-T {in mux41 sets a lower bound on the delay, where lane 0's setup at k3 sets an upper one.} 100 5650 0 0 0.2 0.2 {}
+T {LANE 2 AND 3 DELAY} 100 5580 0 0 0.4 0.4 {}
+T {q2 and q3 leave through four inverters each and change later than q0 and q1. Lane 3 of mux41 retimes} 100 5620 0 0 0.2 0.2 {}
+T {on k1 (q3 in main, q2 in post), so their hold sets a lower bound, where lane 0's setup at k3 sets an upper one.} 100 5650 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 300 5700 0 0 {name=Mq3d0n model=nmos_lvt w=1 l=20n extra="nfin=2" m=1}
 C {devices/lab_pin.sym} 320 5670 0 1 {name=l400 lab=q3_d1}
 C {devices/lab_pin.sym} 280 5700 0 0 {name=l401 lab=q3_mux}

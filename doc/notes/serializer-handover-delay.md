@@ -13,3 +13,7 @@ With four plain delay stages the four-word bench gave a lane 3 hold of 45.7 ps a
 We stacked two 1-fin devices in the first two delay stages on the path of the early edge, and widened the PMOS of the mux84 output mux to 3 fins. Three stacks overshot in a scratch deck of clkdiv and mux84 (c2g rose 56.3 ps and fell 49.5 ps after k1 at tt), and two put the edges within 0.6 ps of each other. The c2gb edges lagged c2g by about 3 ps through the phase splitter, and widening its inverter to 3/3 fins brought them within 1.5 ps.
 
 After these changes the serializer bench gives a worst lane 0 setup of 43.0 ps at ss and a worst lane 3 hold of 43.2 ps at ff.
+
+## Later change
+
+With junction areas the ratio of D between ss and ff grew to about 2, and no single D kept both margins. The delay chain left clkdiv, and q2 and q3 now take their delay in mux84 (serializer-junction-areas.md).

@@ -1,18 +1,18 @@
 # Serializer
 
-The serializer turns the eight bits that the gearbox hands over in each 2 GHz cycle into the main and post-cursor streams at 16 Gb/s. It is built from four leaf cells in xschem (`clkbuf`, `clkdiv`, `mux84`, `mux41`) and the hand-written level `spice/serializer.spice`, which also holds the wrap-around flop of the post stream.
+The serializer turns the eight bits that the gearbox hands over in each 2 GHz cycle into the main and post-cursor streams at 16 Gb/s. It is built from four leaf cells in xschem (`clkbuf`, `clkdiv`, `mux84`, `mux41`) and the hand-written level `spice/serializer.spice`, which also holds the wrap-around flop of the post stream and the fan-out wire loads of the nets between the cells.
 
 ## Clocks
 
-`clkbuf` buffers the four bench phases with two inverters on every path. Each phase first drives an isolating inverter (3/4 fins), which drives two output inverters (6/7 fins): one for k(j) and one for kb(j+2), which has the same phase. All eight outputs therefore pass through the same two stages into loads that differ by at most a few gates.
+`clkbuf` buffers the four bench phases with two inverters on every path. Each phase first drives an isolating inverter (5/6 fins), which drives two output inverters: one for k(j) and one for kb(j+2), which has the same phase. The output inverters are 10/12 fins, except where a net carries more than the two mux41 cells. k1 also clocks `clkdiv` and has a 12/14-fin stage, and kb0 and kb2 also clock the wrap-around flop and have 11/13-fin stages. With equal stages these three phases ran 0.6 to 1.5 ps late at ss.
 
-`clkdiv` divides k1 by two in a true single-phase clock flop whose input stage is a clocked NAND of the state and rstb. While rstb is low every rising k1 sets the state high, so c2g is held low and the bench knows the phase. A delay chain of four small inverters follows the state node, then a phase splitter (an inverter against a pass gate) and two 5/6-fin drivers for c2g and c2gb. c2g leaves the lane as clk2g.
+`clkdiv` divides k1 by two in a true single-phase clock flop whose input stage is a clocked NAND of the state and rstb. While rstb is low every rising k1 sets the state high, so c2g is held low and the bench knows the phase. The state node drives a phase splitter (a 4/4-fin inverter against a 3-fin pass gate) and two 8/10-fin drivers for c2g and c2gb. c2g leaves the lane as clk2g. A rising state waits for stage 2 to discharge and is the late edge, so the devices on that path (stage 2 pull-down and state pull-up) are 4 fins. The two devices of the state pull-down, which make the other edge, are 3 fins.
 
 ## Data path
 
-`mux84` holds two C2MOS latches and a clocked-inverter 2:1 mux per lane. Lane i latches d(i) while c2g is high and d(i+4) while c2g is low, and the mux passes each latch while it holds. A word launched after the rising clk2g therefore appears on q(i) as d(i) during the following low half of c2g and as d(i+4) during the high half after it, and all four lanes change together.
+`mux84` holds two C2MOS latches and a clocked-inverter 2:1 mux per lane. Lane i latches d(i) while c2g is high and d(i+4) while c2g is low, and the mux passes each latch while it holds. A word launched after the rising clk2g therefore appears on q(i) as d(i) during the following low half of c2g and as d(i+4) during the high half after it. q0 and q1 leave the mux directly (3/4 fins). q2 and q3 leave through four inverters each, so they change about 20 ps later than q0 and q1 at tt.
 
-`mux41` retimes each lane in a C2MOS master-slave flop, then selects lane k through a three-high stack while k(k) is high and k(k+1) is low. The shared line drives a tapered output (3/3, 8/9, then 7/8 against an 8-fin pass gate, then 24/28 fins) that gives out and outb with matched delay.
+`mux41` retimes each lane in a C2MOS master-slave flop, then selects lane k through a three-high stack (8-fin PMOS, 6-fin NMOS) while k(k) is high and k(k+1) is low. The shared line drives a tapered output (3/3, 10/11, then 9/10 against a 10-fin pass gate, then 30/35 fins) that gives out and outb with matched delay.
 
 | Lane | Retiming clock (pin) | Phase (degrees) | Window |
 |---|---|---|---|
@@ -25,34 +25,41 @@ The post mux41 is the same cell with its q inputs rotated by one lane (q3d, q0, 
 
 ## Timing
 
-q changes a delay D after the rising k1 that made the c2g edge. Lane 0 samples on k3 and lane 3 on k1, so the setup of lane 0 is 125 ps minus D and the hold of lane 3 is D. Both are at least 40 ps only while D stays between 40 and 85 ps at every corner, and the delay chain in `clkdiv` puts D between 54 and 61 ps at tt. Lanes 1 and 2 sample on k0 and keep about two UI on each side.
+Each q lane changes a delay D(i) after the rising k1 that made the c2g edge. Two lanes have one-UI margins:
 
-The gearbox may launch the data from 0 to 200 ps after the rising clk2g at the lane pins. The serializer bench runs every even word at 0 ps and every odd word at 200 ps, and the figures below come from those runs.
+- Lane 0 of main samples q0 on k3, so its setup is 125 ps minus D(0). D(0) must stay below 85 ps at ss.
+- Lane 3 samples on k1, and its hold is the delay of its input. That input is q3 in main and q2 in post, so D(2) and D(3) must both stay above 40 ps at ff.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| margin_min_ps | 54.3 | 43.0 | 43.2 |
-| margin_setup_lane0_ps | 64.6 | 43.0 | 77.0 |
-| margin_hold_lane0_ps | 68.1 | 69.7 | 67.0 |
-| margin_setup_lane1_ps | 127.3 | 105.6 | 139.6 |
-| margin_hold_lane1_ps | 118.1 | 137.6 | 106.7 |
-| margin_setup_lane2_ps | 128.0 | 106.6 | 140.2 |
-| margin_hold_lane2_ps | 117.2 | 136.7 | 105.9 |
-| margin_setup_lane3_ps | 191.1 | 170.0 | 203.2 |
-| margin_hold_lane3_ps | 54.3 | 73.7 | 43.2 |
-| margin_setup_wrap_ps | 128.3 | 107.2 | 140.5 |
-| margin_hold_wrap_ps | 118.7 | 138.6 | 107.1 |
-| order_errors | 0 | 0 | 0 |
-| post_errors | 0 | 0 | 0 |
-| complement_errors | 0 | 0 | 0 |
-| bits_checked | 96 | 96 | 96 |
-| edge_2080_ps | 10.1 | 14.1 | 8.2 |
-| clk_skew_ps | 1.01 | 1.19 | 0.87 |
-| latency_ui | 6.83 | 6.77 | 6.87 |
+Lanes 1 and 2 sample at phase 0 and keep about two UI on each side. Post lane 0 samples q3d on k3, and q3d changes after the next rising k0, so that hold is one UI plus the clock-to-output delay of the wrap-around flop. The four inverters on q2 and q3 separate the two bounds: they add delay where only the ff hold needs it and leave q0 fast for the ss setup.
 
-The latency runs from the rising clk2g at the pin to the start of d0 on main. In clock terms, d0 of a word launched on the clk2g edge that follows a rising k1 is sent in the UI that opens with the rising k0 seven UI after that k1 edge, plus the clock-to-output delay of mux41.
+The gearbox may launch the data from 0 to 200 ps after the rising clk2g at the lane pins. The serializer bench runs every even word at 0 ps and every odd word at 200 ps. The table gives the schematic figures of `signoff sim signoff/tx.toml serializer --corner tt|ss|ff -j 1` at commit 71df7d7. The ss corner already uses rspread 1.2 and cspread 1.1, so its crossed point repeats the ss figures.
 
-The four cells and the wrap-around flop hold 261 transistors: clkbuf 24, clkdiv 29, mux84 64, two mux41 of 68 and the flop 8.
+| Figure | tt | ss | ff | ff, rspread 1.2, cspread 1.1 |
+|---|---|---|---|---|
+| margin_min_ps | 64.3 | 47.5 | 50.4 | 52.5 |
+| margin_setup_lane0_ps | 69.8 | 47.5 | 83.0 | 80.4 |
+| margin_hold_lane0_ps | 75.2 | 80.8 | 71.9 | 73.0 |
+| margin_setup_lane1_ps | 132.5 | 110.2 | 145.7 | 143.1 |
+| margin_hold_lane1_ps | 109.8 | 127.3 | 99.3 | 101.6 |
+| margin_setup_lane2_ps | 114.6 | 86.6 | 131.3 | 128.5 |
+| margin_hold_lane2_ps | 109.7 | 127.1 | 99.2 | 101.5 |
+| margin_setup_lane3_ps | 177.4 | 149.6 | 193.9 | 191.2 |
+| margin_hold_lane3_ps | 64.3 | 86.9 | 50.4 | 52.5 |
+| margin_setup_wrap_ps | 114.6 | 86.6 | 131.3 | 128.6 |
+| margin_hold_wrap_ps | 127.3 | 150.1 | 113.3 | 115.4 |
+| order_errors | 0 | 0 | 0 | 0 |
+| post_errors | 0 | 0 | 0 | 0 |
+| complement_errors | 0 | 0 | 0 | 0 |
+| bits_checked | 96 | 96 | 96 | 96 |
+| edge_2080_ps | 10.0 | 14.0 | 8.0 | 8.2 |
+| clk_skew_ps | 0.96 | 1.32 | 0.70 | 0.73 |
+| latency_ui | 7.33 | 7.45 | 7.26 | 7.25 |
+
+At ss, D(0) spans 65 to 76 ps and D(2) and D(3) 87 to 100 ps. At ff, D(2) and D(3) start at 50.4 ps.
+
+The latency runs from the rising clk2g at the pin to the start of d0 on main. In clock terms, d0 of a word launched on the clk2g edge that follows a rising k1 is sent in the UI that opens with the rising k0 seven UI after that k1 edge, plus the clock-to-output delay of mux41 (72 ps at ss, 53 ps at tt). clk2g now rises 0.41 to 0.69 UI after k1, earlier than with the former delay chain in clkdiv, so latency_ui reads 0.4 to 0.7 UI more than before while d0 leaves in the same UI.
+
+The four cells and the wrap-around flop hold 267 transistors: clkbuf 24, clkdiv 19, mux84 80, two mux41 of 68 and the flop 8.
 
 ## Testbench
 
@@ -72,10 +79,10 @@ The four cells and the wrap-around flop hold 261 transistors: clkbuf 24, clkdiv 
 | clk_skew_ps | spread of the eight clkbuf outputs about their ideal phases |
 | window_early_ps, window_late_ps | launch window that the run used |
 
-A run takes about 160 CPU seconds at each corner, both transients included. The transient uses a maximum step of 2 ps, and at ss the figures moved by at most 0.25 ps against a 1 ps step.
+The transient uses gear integration with a maximum step of 2 ps and a reltol of 1e-4. At ff the default reltol stopped the run with "timestep too small" on the gate node of a bench clock buffer (see serializer-junction-areas.md).
 
 ## Limits of this work
 
-- Mismatch was not run. With 3 ps left above 40 ps at ss and ff, the handover margins have no room for a threshold offset in the clkdiv delay chain or the mux84 stage.
-- The crossed corners were not run.
-- The launch window is stated with guard bands, and the bench does not run at the limits behind it. Those limits come from scratch decks and are listed in serializer-launch-window.md.
+- Mismatch was not run. A threshold offset in clkdiv or in a mux84 output stage moves D(0) and D(2) directly.
+- The ss setup margin of lane 0 is 7.5 ps above its 40 ps target and is the smallest margin at any corner.
+- The launch window is stated with guard bands, and the bench does not run at the limits behind it. Those limits come from scratch decks of the earlier cells and are listed in serializer-launch-window.md. They were not measured again with junction areas.

@@ -1,0 +1,100 @@
+# Serializer: junction areas and fan-out wire loads
+
+Junction areas on every device (`donbridge/junctions.py`, commit 4680317) and the fan-out wire loads on the clock phases, clk2g, c2gb and the q lanes (`spice/serializer.spice`, commit 6bef7c4) slowed every node of the serializer. The handover at ss and the serial order at ss failed, and the ff runs stopped in the bench's clock buffers. At 4680317 the ss run gave a lane 0 setup of 18.5 ps, 13 order errors, 7 post errors, 2 complement errors and 20-80% edges of 15.9 ps. This note follows the serializer from there through commit ba2cc24, which held the earlier attempts, to the cells of commit 71df7d7.
+
+## Runs behind the figures
+
+- Commits 4680317 (ss only), ba2cc24 and 71df7d7 were run with `signoff sim signoff/tx.toml serializer --corner tt|ss|ff -j 1` (schematic, every device with junction areas).
+- Variants A to H were run with `python -m donbridge.serializer_bench` from the bench code of ba2cc24, with the header of its ss run and its converted cells, changed by a script as listed. Variant F was also run at tt and ff the same way. It is the design of 71df7d7, except that q2 and q3 still carried fan-out loads for 8 devices instead of 6 and q2 one more internal wire load.
+- Internal nodes come from the ss deck of ba2cc24, rerun in ngspice with v(xser.xmain.line), the retimed and master nodes and the q lanes written out.
+
+## ff runs stopped
+
+With junction areas the ff transient stopped with "timestep too small" on the gate node of a bench clock buffer (xbufck0.n_m0_g). Earlier runs on this branch saw it with trapezoidal and gear steps, with and without KLU, and a reltol of 1e-4 ran through in each case tried. The deck uses gear with abstol 1e-10 and reltol 1e-4 without KLU, and every run in this note went through with it.
+
+## Lane 3 hold was set by q2
+
+Main lane 3 samples q3 on k1, and so does post lane 3, which takes q2. The hold of lane 3 is therefore the smaller of D(2) and D(3), the delays from the rising k1 to the q changes. The attempt in ba2cc24 delayed q3 alone through four inverters, and the ff hold of 44.9 ps that it printed was q2's own delay. Both q2 and q3 now leave mux84 through four inverters.
+
+| Delay after the rising k1 (ps), ba2cc24 | ss | ff |
+|---|---|---|
+| clk2g rising | 51.2 to 52.4 | 29.5 to 30.6 |
+| clk2g falling | 62.9 | 33.7 to 34.4 |
+| q0 and q1 | 75.9 to 94.3 | 42.3 to 49.9 |
+| q2 | 81.4 to 94.9 | 44.9 to 50.2 |
+| q3 | 98.1 to 114.8 | 55.8 to 62.2 |
+
+With D(2) and D(3) delayed, lane 0 alone bounds D(0) at ss, and q0 can be made as fast as the cells allow.
+
+## What slowed D(0) at ss
+
+Two changes came in just before ba2cc24, and the lane 0 setup at ss fell with them: the fan-out wire loads and the select PMOS of mux41 at 8 fins instead of 3. Each was taken back alone on the cells of ba2cc24.
+
+| Variant | Change against ba2cc24 | clk2g after k1 at ss (ps) | D(0) at ss (ps) | Lane 0 setup (ps) | Order errors |
+|---|---|---|---|---|---|
+| ba2cc24 | none | 51.2 to 62.9 | 75.9 to 94.3 | 28.8 | 4 |
+| G | select stacks of mux41 at 3/3 fins | 51.1 to 62.8 | 75.8 to 94.2 | 28.9 | 11 |
+| H | no fan-out wire loads | 38.7 to 52.3 | 51.2 to 67.6 | 56.4 | 2 |
+
+The wire loads (3.0 fF on clk2g and c2gb and 1.3 fF on each q lane at ss) added 12 ps to clk2g and 26 ps to D(0). The select PMOS width did not move D(0), and narrowing it made the serial order worse. The wire loads are an estimate that the lane needs, so we kept them and made the path faster instead.
+
+## Order errors at ss
+
+The ss run of ba2cc24 gave 4 order errors and 4 post errors. Its internal nodes show two causes, each behind two of the order errors.
+
+- Lane 0 setup. q0 fell at 3052 ps and k3 rose at 3082 ps. The master of the lane 0 flop had reached only 0.31 V when k3 closed it, and the C2MOS slave then held retimed0 between 0.52 and 0.55 V for two UI (the second error, at 6.6 ns, is the same with 0.32 V and 0.45 to 0.5 V). A C2MOS flop does not regenerate, so a late input leaves a mid-rail select, which opens the PMOS of the stack only weakly. The bit on main was wrong. This is the same setup that margin_setup_lane0_ps reported (28.8 ps).
+- Slow line. In the lane 1 window that opened with k1 at 3459 ps, the 4-fin pull-down stack took the line to mid-rail at 3501 ps, 41 ps into the 61 ps window, and the bit was lost. The line carries the drain junctions of all four lanes (48 fins with 8-fin PMOS and 4-fin NMOS), so a wider stack also loads its own line.
+
+The errors of B (margin 41.8 ps) were of the second kind. Widening the pull-down stack to 6 fins (D) removed them.
+
+## Attempts at ss
+
+| Variant | Change | Lane 0 setup (ps) | Lane 3 hold (ps) | Order errors | Post errors | edge_2080_ps | clk_skew_ps |
+|---|---|---|---|---|---|---|---|
+| ba2cc24 | as committed | 28.8 | 81.4 | 4 | 4 | 14.23 | 1.49 |
+| A | q2 through four inverters; clkdiv stage 2 pull-down 4/4 fins, state pull-up 4, splitter 4/4, pass gate 3, drivers 8/10 | 34.5 | 88.2 | 2 | 2 | 14.24 | 1.58 |
+| B | A, and the q0 and q1 output stages of mux84 at 3/4 fins | 41.8 | 88.5 | 2 | 2 | 14.24 | 1.58 |
+| C | B, and two-high select stacks (6/5 fins) gated by NAND and NOR window pulses | 41.1 | 88.7 | 0 | 0 | 13.84 | 1.84 |
+| D | B, and the select pull-down at 6 fins | 41.6 | 88.6 | 0 | 0 | 14.00 | 1.59 |
+| E | C, and the state pull-down of clkdiv at 3/3 fins | 52.2 | 89.2 | 0 | 0 | 13.84 | 1.87 |
+| F | D, with the state pull-down at 3/3, the stage 2 foot back at 2, clkbuf k1 at 12/14 and kb0, kb2 at 11/13 | 47.5 | 88.2 | 0 | 0 | 13.99 | 1.32 |
+
+The wider clkdiv devices moved D(0) at ss from 76 to 94 ps down to 65 to 76 ps. The falling c2g had been the late edge (62.9 ps at ss). With the state pull-up and stage 2 at 4 fins the rising edge became the late one, and the 3-fin state pull-down took another 10 ps off it.
+
+The pulse-gated stacks of C and E gave no fewer errors than D, needed 16 more devices in each mux41, and raised the skew to 1.84 ps, so they were dropped.
+
+The clkbuf outputs were 10/12 fins everywhere in A to E. k1 carries clkdiv as well as the two mux41 cells, and it ran 1.5 ps behind k0, k2 and k3 (kb0 and kb2, with the wrap-around flop, 0.6 ps). The skew exceeded 1.5 ps once the stage 2 foot on k1 was 4 fins. The k1 stage is 12/14 fins and the kb0 and kb2 stages 11/13, and the skew fell to 1.32 ps at ss.
+
+## Fix
+
+| Cell | Devices | ba2cc24 (fins) | 71df7d7 (fins) | Reason |
+|---|---|---|---|---|
+| mux84 | q2 output | direct | four inverters, 2/3, 2/3, 2/3, 3/4 | post lane 3 hold at ff |
+| mux84 | q0 and q1 output stages | 2/3 | 3/4 | D(0) at ss |
+| clkdiv | stage 2 pull-down (Mb2) | 2 | 4 | late c2g edge |
+| clkdiv | state pull-up (Mc1) | 2 | 4 | late c2g edge |
+| clkdiv | state pull-down (Mc2, Mc3) | 2 | 3 | the other c2g edge |
+| clkdiv | phase splitter, pass gate | 3/3, 2 | 4/4, 3 | drives the wider drivers |
+| clkdiv | c2g and c2gb drivers | 5/6 | 8/10 | 3.0 fF of wire load each at ss |
+| mux41 | select pull-down stack | 4 | 6 | line too slow at ss |
+| clkbuf | k1 stage | 10/12 | 12/14 | skew |
+| clkbuf | kb0 and kb2 stages | 10/12 | 11/13 | skew |
+
+The fan-out loads of q2 and q3 in `spice/serializer.spice` count 6 devices now, since each is driven by one inverter.
+
+The clkbuf stages (5/6 and 10/12 fins), the select PMOS at 8 fins and the mux41 output chain (10/11, 9/10, a 10-fin pass gate, 30/35) came with ba2cc24 and were kept. G shows that the PMOS width does not set D(0) and that 3-fin stacks lose more bits. The clkbuf and output chain were not run at smaller sizes. With them edge_2080_ps is 14.0 ps at ss, against 15.9 ps at 4680317.
+
+## Result
+
+| Figure | tt | ss | ff | ff, rspread 1.2, cspread 1.1 |
+|---|---|---|---|---|
+| margin_min_ps | 64.3 | 47.5 | 50.4 | 52.5 |
+| margin_setup_lane0_ps | 69.8 | 47.5 | 83.0 | 80.4 |
+| margin_hold_lane3_ps | 64.3 | 86.9 | 50.4 | 52.5 |
+| order_errors | 0 | 0 | 0 | 0 |
+| post_errors | 0 | 0 | 0 | 0 |
+| complement_errors | 0 | 0 | 0 | 0 |
+| edge_2080_ps | 10.0 | 14.0 | 8.0 | 8.2 |
+| clk_skew_ps | 0.96 | 1.32 | 0.70 | 0.73 |
+
+These are schematic figures of commit 71df7d7. serializer.md has the full table.
