@@ -71,97 +71,97 @@ C {devices/lab_pin.sym} 320 1090 0 1 {name=l33 lab=k0}
 C {devices/lab_pin.sym} 280 1120 0 0 {name=l34 lab=ck0b}
 C {devices/lab_pin.sym} 320 1150 0 1 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 320 1120 0 1 {name=l36 lab=vss}
-T {10/12 fins, the output stage of every phase} 360 1050 0 0 0.2 0.2 {}
+T {10/12 fins, same stage on all eight outputs, whose loads are matched in the serializer level} 360 1050 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 820 1120 0 0 {name=Mk0p model=pmos_lvt w=1 l=20n extra="nfin=12" m=1}
 C {devices/lab_pin.sym} 840 1150 0 1 {name=l37 lab=k0}
 C {devices/lab_pin.sym} 800 1120 0 0 {name=l38 lab=ck0b}
 C {devices/lab_pin.sym} 840 1090 0 1 {name=l39 lab=vdd}
 C {devices/lab_pin.sym} 840 1120 0 1 {name=l40 lab=vdd}
-T {10/12 fins, the output stage of every phase} 880 1050 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1340 1120 0 0 {name=Mkb0n model=nmos_lvt w=1 l=20n extra="nfin=11" m=1}
+T {10/12 fins, same stage on all eight outputs, whose loads are matched in the serializer level} 880 1050 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1340 1120 0 0 {name=Mkb0n model=nmos_lvt w=1 l=20n extra="nfin=10" m=1}
 C {devices/lab_pin.sym} 1360 1090 0 1 {name=l41 lab=kb0}
 C {devices/lab_pin.sym} 1320 1120 0 0 {name=l42 lab=ck180b}
 C {devices/lab_pin.sym} 1360 1150 0 1 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 1360 1120 0 1 {name=l44 lab=vss}
-T {11/13 fins, kb0 and kb2 also clock the wrap-around flop} 1400 1050 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 1860 1120 0 0 {name=Mkb0p model=pmos_lvt w=1 l=20n extra="nfin=13" m=1}
+T {10/12 fins, same stage on all eight outputs, whose loads are matched in the serializer level} 1400 1050 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 1860 1120 0 0 {name=Mkb0p model=pmos_lvt w=1 l=20n extra="nfin=12" m=1}
 C {devices/lab_pin.sym} 1880 1150 0 1 {name=l45 lab=kb0}
 C {devices/lab_pin.sym} 1840 1120 0 0 {name=l46 lab=ck180b}
 C {devices/lab_pin.sym} 1880 1090 0 1 {name=l47 lab=vdd}
 C {devices/lab_pin.sym} 1880 1120 0 1 {name=l48 lab=vdd}
-T {11/13 fins, kb0 and kb2 also clock the wrap-around flop} 1920 1050 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 300 1340 0 0 {name=Mk1n model=nmos_lvt w=1 l=20n extra="nfin=12" m=1}
+T {10/12 fins, same stage on all eight outputs, whose loads are matched in the serializer level} 1920 1050 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 300 1340 0 0 {name=Mk1n model=nmos_lvt w=1 l=20n extra="nfin=10" m=1}
 C {devices/lab_pin.sym} 320 1310 0 1 {name=l49 lab=k1}
 C {devices/lab_pin.sym} 280 1340 0 0 {name=l50 lab=ck90b}
 C {devices/lab_pin.sym} 320 1370 0 1 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 320 1340 0 1 {name=l52 lab=vss}
-T {12/14 fins, k1 also clocks clkdiv, so its stage is wider to match the others} 360 1270 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 820 1340 0 0 {name=Mk1p model=pmos_lvt w=1 l=20n extra="nfin=14" m=1}
+T {10/12 fins, same stage on all eight outputs, whose loads are matched in the serializer level} 360 1270 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 820 1340 0 0 {name=Mk1p model=pmos_lvt w=1 l=20n extra="nfin=12" m=1}
 C {devices/lab_pin.sym} 840 1370 0 1 {name=l53 lab=k1}
 C {devices/lab_pin.sym} 800 1340 0 0 {name=l54 lab=ck90b}
 C {devices/lab_pin.sym} 840 1310 0 1 {name=l55 lab=vdd}
 C {devices/lab_pin.sym} 840 1340 0 1 {name=l56 lab=vdd}
-T {12/14 fins, k1 also clocks clkdiv, so its stage is wider to match the others} 880 1270 0 0 0.2 0.2 {}
+T {10/12 fins, same stage on all eight outputs, whose loads are matched in the serializer level} 880 1270 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 1340 1340 0 0 {name=Mkb1n model=nmos_lvt w=1 l=20n extra="nfin=10" m=1}
 C {devices/lab_pin.sym} 1360 1310 0 1 {name=l57 lab=kb1}
 C {devices/lab_pin.sym} 1320 1340 0 0 {name=l58 lab=ck270b}
 C {devices/lab_pin.sym} 1360 1370 0 1 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 1360 1340 0 1 {name=l60 lab=vss}
-T {10/12 fins, the output stage of every phase} 1400 1270 0 0 0.2 0.2 {}
+T {10/12 fins, same stage on all eight outputs, whose loads are matched in the serializer level} 1400 1270 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 1860 1340 0 0 {name=Mkb1p model=pmos_lvt w=1 l=20n extra="nfin=12" m=1}
 C {devices/lab_pin.sym} 1880 1370 0 1 {name=l61 lab=kb1}
 C {devices/lab_pin.sym} 1840 1340 0 0 {name=l62 lab=ck270b}
 C {devices/lab_pin.sym} 1880 1310 0 1 {name=l63 lab=vdd}
 C {devices/lab_pin.sym} 1880 1340 0 1 {name=l64 lab=vdd}
-T {10/12 fins, the output stage of every phase} 1920 1270 0 0 0.2 0.2 {}
+T {10/12 fins, same stage on all eight outputs, whose loads are matched in the serializer level} 1920 1270 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 300 1560 0 0 {name=Mk2n model=nmos_lvt w=1 l=20n extra="nfin=10" m=1}
 C {devices/lab_pin.sym} 320 1530 0 1 {name=l65 lab=k2}
 C {devices/lab_pin.sym} 280 1560 0 0 {name=l66 lab=ck180b}
 C {devices/lab_pin.sym} 320 1590 0 1 {name=l67 lab=vss}
 C {devices/lab_pin.sym} 320 1560 0 1 {name=l68 lab=vss}
-T {10/12 fins, the output stage of every phase} 360 1490 0 0 0.2 0.2 {}
+T {10/12 fins, same stage on all eight outputs, whose loads are matched in the serializer level} 360 1490 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 820 1560 0 0 {name=Mk2p model=pmos_lvt w=1 l=20n extra="nfin=12" m=1}
 C {devices/lab_pin.sym} 840 1590 0 1 {name=l69 lab=k2}
 C {devices/lab_pin.sym} 800 1560 0 0 {name=l70 lab=ck180b}
 C {devices/lab_pin.sym} 840 1530 0 1 {name=l71 lab=vdd}
 C {devices/lab_pin.sym} 840 1560 0 1 {name=l72 lab=vdd}
-T {10/12 fins, the output stage of every phase} 880 1490 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1340 1560 0 0 {name=Mkb2n model=nmos_lvt w=1 l=20n extra="nfin=11" m=1}
+T {10/12 fins, same stage on all eight outputs, whose loads are matched in the serializer level} 880 1490 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1340 1560 0 0 {name=Mkb2n model=nmos_lvt w=1 l=20n extra="nfin=10" m=1}
 C {devices/lab_pin.sym} 1360 1530 0 1 {name=l73 lab=kb2}
 C {devices/lab_pin.sym} 1320 1560 0 0 {name=l74 lab=ck0b}
 C {devices/lab_pin.sym} 1360 1590 0 1 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 1360 1560 0 1 {name=l76 lab=vss}
-T {11/13 fins, kb0 and kb2 also clock the wrap-around flop} 1400 1490 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 1860 1560 0 0 {name=Mkb2p model=pmos_lvt w=1 l=20n extra="nfin=13" m=1}
+T {10/12 fins, same stage on all eight outputs, whose loads are matched in the serializer level} 1400 1490 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 1860 1560 0 0 {name=Mkb2p model=pmos_lvt w=1 l=20n extra="nfin=12" m=1}
 C {devices/lab_pin.sym} 1880 1590 0 1 {name=l77 lab=kb2}
 C {devices/lab_pin.sym} 1840 1560 0 0 {name=l78 lab=ck0b}
 C {devices/lab_pin.sym} 1880 1530 0 1 {name=l79 lab=vdd}
 C {devices/lab_pin.sym} 1880 1560 0 1 {name=l80 lab=vdd}
-T {11/13 fins, kb0 and kb2 also clock the wrap-around flop} 1920 1490 0 0 0.2 0.2 {}
+T {10/12 fins, same stage on all eight outputs, whose loads are matched in the serializer level} 1920 1490 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 300 1780 0 0 {name=Mk3n model=nmos_lvt w=1 l=20n extra="nfin=10" m=1}
 C {devices/lab_pin.sym} 320 1750 0 1 {name=l81 lab=k3}
 C {devices/lab_pin.sym} 280 1780 0 0 {name=l82 lab=ck270b}
 C {devices/lab_pin.sym} 320 1810 0 1 {name=l83 lab=vss}
 C {devices/lab_pin.sym} 320 1780 0 1 {name=l84 lab=vss}
-T {10/12 fins, the output stage of every phase} 360 1710 0 0 0.2 0.2 {}
+T {10/12 fins, same stage on all eight outputs, whose loads are matched in the serializer level} 360 1710 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 820 1780 0 0 {name=Mk3p model=pmos_lvt w=1 l=20n extra="nfin=12" m=1}
 C {devices/lab_pin.sym} 840 1810 0 1 {name=l85 lab=k3}
 C {devices/lab_pin.sym} 800 1780 0 0 {name=l86 lab=ck270b}
 C {devices/lab_pin.sym} 840 1750 0 1 {name=l87 lab=vdd}
 C {devices/lab_pin.sym} 840 1780 0 1 {name=l88 lab=vdd}
-T {10/12 fins, the output stage of every phase} 880 1710 0 0 0.2 0.2 {}
+T {10/12 fins, same stage on all eight outputs, whose loads are matched in the serializer level} 880 1710 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 1340 1780 0 0 {name=Mkb3n model=nmos_lvt w=1 l=20n extra="nfin=10" m=1}
 C {devices/lab_pin.sym} 1360 1750 0 1 {name=l89 lab=kb3}
 C {devices/lab_pin.sym} 1320 1780 0 0 {name=l90 lab=ck90b}
 C {devices/lab_pin.sym} 1360 1810 0 1 {name=l91 lab=vss}
 C {devices/lab_pin.sym} 1360 1780 0 1 {name=l92 lab=vss}
-T {10/12 fins, the output stage of every phase} 1400 1710 0 0 0.2 0.2 {}
+T {10/12 fins, same stage on all eight outputs, whose loads are matched in the serializer level} 1400 1710 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 1860 1780 0 0 {name=Mkb3p model=pmos_lvt w=1 l=20n extra="nfin=12" m=1}
 C {devices/lab_pin.sym} 1880 1810 0 1 {name=l93 lab=kb3}
 C {devices/lab_pin.sym} 1840 1780 0 0 {name=l94 lab=ck90b}
 C {devices/lab_pin.sym} 1880 1750 0 1 {name=l95 lab=vdd}
 C {devices/lab_pin.sym} 1880 1780 0 1 {name=l96 lab=vdd}
-T {10/12 fins, the output stage of every phase} 1920 1710 0 0 0.2 0.2 {}
+T {10/12 fins, same stage on all eight outputs, whose loads are matched in the serializer level} 1920 1710 0 0 0.2 0.2 {}
 C {devices/capa.sym} 300 2120 0 0 {name=Cw1 value="'cwire*cspread'" m=1}
 C {devices/lab_pin.sym} 300 2090 0 0 {name=l97 lab=ck0b}
 C {devices/lab_pin.sym} 300 2150 0 0 {name=l98 lab=vss}
