@@ -1,11 +1,11 @@
 # Serializer: junction areas and fan-out wire loads
 
-Junction areas on every device (`donbridge/junctions.py`, commit 4680317) and the fan-out wire loads on the clock phases, clk2g, c2gb and the q lanes (`spice/serializer.spice`, commit 6bef7c4) slowed every node of the serializer. The handover at ss and the serial order at ss failed, and the ff runs stopped in the bench's clock buffers. At 4680317 the ss run gave a lane 0 setup of 18.5 ps, 13 order errors, 7 post errors, 2 complement errors and 20-80% edges of 15.9 ps. This note follows the serializer from there through commit ba2cc24, which held the earlier attempts, to the cells of commit 71df7d7.
+Junction areas on every device (`donbridge/junctions.py`, commit 4680317) and the fan-out wire loads on the clock phases, clk2g, c2gb and the q lanes (`spice/serializer.spice`, commit 6bef7c4) slowed every node of the serializer. The handover at ss and the serial order at ss failed, and the ff runs stopped in the bench's clock buffers. At 4680317 the ss run gave a lane 0 setup of 18.5 ps, 13 order errors, 7 post errors, 2 complement errors and 20-80% edges of 15.9 ps. This note follows the serializer from there through commit ba2cc24, which held the earlier attempts, to commit 1011d41.
 
 ## Runs behind the figures
 
-- Commits 4680317 (ss only), ba2cc24 and 71df7d7 were run with `signoff sim signoff/tx.toml serializer --corner tt|ss|ff -j 1` (schematic, every device with junction areas).
-- Variants A to H were run with `python -m donbridge.serializer_bench` from the bench code of ba2cc24, with the header of its ss run and its converted cells, changed by a script as listed. Variant F was also run at tt and ff the same way. It is the design of 71df7d7, except that q2 and q3 still carried fan-out loads for 8 devices instead of 6 and q2 one more internal wire load.
+- Commits 4680317 (ss only), ba2cc24, 71df7d7 and 1011d41 were run with `signoff sim signoff/tx.toml serializer --corner tt|ss|ff -j 1` (schematic, every device with junction areas).
+- Variants A to I were run with `python -m donbridge.serializer_bench` from the bench code of ba2cc24, with the header of its ss run and its converted cells, changed by a script as listed. Variants F and I were also run at tt and ff the same way. F is the design of 71df7d7, except that q2 and q3 still carried fan-out loads for 8 devices instead of 6 and q2 one more internal wire load. I is the design of 1011d41.
 - Internal nodes come from the ss deck of ba2cc24, rerun in ngspice with v(xser.xmain.line), the retimed and master nodes and the q lanes written out.
 
 ## ff runs stopped
@@ -58,16 +58,19 @@ The errors of B (margin 41.8 ps) were of the second kind. Widening the pull-down
 | D | B, and the select pull-down at 6 fins | 41.6 | 88.6 | 0 | 0 | 14.00 | 1.59 |
 | E | C, and the state pull-down of clkdiv at 3/3 fins | 52.2 | 89.2 | 0 | 0 | 13.84 | 1.87 |
 | F | D, with the state pull-down at 3/3, the stage 2 foot back at 2, clkbuf k1 at 12/14 and kb0, kb2 at 11/13 | 47.5 | 88.2 | 0 | 0 | 13.99 | 1.32 |
+| I | F, with every clkbuf output at 10/12 and dummy gates that give each clock phase 14 devices | 48.4 | 87.3 | 0 | 0 | 14.00 | 0.16 |
 
 The wider clkdiv devices moved D(0) at ss from 76 to 94 ps down to 65 to 76 ps. The falling c2g had been the late edge (62.9 ps at ss). With the state pull-up and stage 2 at 4 fins the rising edge became the late one, and the 3-fin state pull-down took another 10 ps off it.
 
+Commit 71df7d7 (F) under `signoff sim` gave a least margin of 64.3 ps at tt, 47.5 ps at ss, 50.4 ps at ff and 52.5 ps at the ff crossed point, every error count 0, and a skew of 1.32 ps at ss.
+
 The pulse-gated stacks of C and E gave no fewer errors than D, needed 16 more devices in each mux41, and raised the skew to 1.84 ps, so they were dropped.
 
-The clkbuf outputs were 10/12 fins everywhere in A to E. k1 carries clkdiv as well as the two mux41 cells, and it ran 1.5 ps behind k0, k2 and k3 (kb0 and kb2, with the wrap-around flop, 0.6 ps). The skew exceeded 1.5 ps once the stage 2 foot on k1 was 4 fins. The k1 stage is 12/14 fins and the kb0 and kb2 stages 11/13, and the skew fell to 1.32 ps at ss.
+The clkbuf outputs were 10/12 fins everywhere in A to E. k1 carries clkdiv as well as the two mux41 cells, and it ran 1.5 ps behind k0, k2 and k3 (kb0 and kb2, with the wrap-around flop, 0.6 ps). In A to D, with the stage 2 foot on k1 at 4 fins, the skew was 1.58 ps or more. With the k1 stage at 12/14 fins and the kb0 and kb2 stages at 11/13 (F) the skew fell to 1.32 ps at ss. Commit d61e0c4 on another branch reworked the same cells and matched the clock loads instead, with dummy gates (2-fin pairs with source and drain on their own rail) in `spice/serializer.spice` that give every clkbuf output the same 14 devices. Its own run missed the ss edge row (16.3 ps) and stopped at the ff crossed point (serializer-junctions-and-loads.md). The merge kept the clkdiv, mux84 and mux41 of this note and the dummy gates, and clkbuf went back to one 10/12-fin stage for every phase (I). The skew fell to 0.16 ps and the lane 0 setup at ss rose by 0.9 ps.
 
 ## Fix
 
-| Cell | Devices | ba2cc24 (fins) | 71df7d7 (fins) | Reason |
+| Cell | Devices | ba2cc24 (fins) | 1011d41 (fins) | Reason |
 |---|---|---|---|---|
 | mux84 | q2 output | direct | four inverters, 2/3, 2/3, 2/3, 3/4 | post lane 3 hold at ff |
 | mux84 | q0 and q1 output stages | 2/3 | 3/4 | D(0) at ss |
@@ -77,8 +80,7 @@ The clkbuf outputs were 10/12 fins everywhere in A to E. k1 carries clkdiv as we
 | clkdiv | phase splitter, pass gate | 3/3, 2 | 4/4, 3 | drives the wider drivers |
 | clkdiv | c2g and c2gb drivers | 5/6 | 8/10 | 3.0 fF of wire load each at ss |
 | mux41 | select pull-down stack | 4 | 6 | line too slow at ss |
-| clkbuf | k1 stage | 10/12 | 12/14 | skew |
-| clkbuf | kb0 and kb2 stages | 10/12 | 11/13 | skew |
+| serializer level | dummy gates on k0, k2, k3, kb0 to kb3 | none | 2-fin pairs, 14 devices on every phase | skew |
 
 The fan-out loads of q2 and q3 in `spice/serializer.spice` count 6 devices now, since each is driven by one inverter.
 
@@ -88,13 +90,13 @@ The clkbuf stages (5/6 and 10/12 fins), the select PMOS at 8 fins and the mux41 
 
 | Figure | tt | ss | ff | ff, rspread 1.2, cspread 1.1 |
 |---|---|---|---|---|
-| margin_min_ps | 64.3 | 47.5 | 50.4 | 52.5 |
-| margin_setup_lane0_ps | 69.8 | 47.5 | 83.0 | 80.4 |
-| margin_hold_lane3_ps | 64.3 | 86.9 | 50.4 | 52.5 |
+| margin_min_ps | 64.5 | 48.4 | 50.6 | 52.7 |
+| margin_setup_lane0_ps | 70.5 | 48.4 | 83.7 | 81.1 |
+| margin_hold_lane3_ps | 64.5 | 87.3 | 50.6 | 52.7 |
 | order_errors | 0 | 0 | 0 | 0 |
 | post_errors | 0 | 0 | 0 | 0 |
 | complement_errors | 0 | 0 | 0 | 0 |
 | edge_2080_ps | 10.0 | 14.0 | 8.0 | 8.2 |
-| clk_skew_ps | 0.96 | 1.32 | 0.70 | 0.73 |
+| clk_skew_ps | 0.17 | 0.16 | 0.14 | 0.14 |
 
-These are schematic figures of commit 71df7d7. serializer.md has the full table.
+These are schematic figures of commit 1011d41. serializer.md has the full table.
