@@ -5,7 +5,7 @@ Junction areas on every device (`donbridge/junctions.py`, commit 4680317) and th
 ## Runs behind the figures
 
 - Commits 4680317 (ss only), ba2cc24, 71df7d7 and 1011d41 were run with `signoff sim signoff/tx.toml serializer --corner tt|ss|ff -j 1` (schematic, every device with junction areas).
-- Variants A to I were run with `python -m donbridge.serializer_bench` from the bench code of ba2cc24, with the header of its ss run and its converted cells, changed by a script as listed. Variants F and I were also run at tt and ff the same way. F is the design of 71df7d7, except that q2 and q3 still carried fan-out loads for 8 devices instead of 6 and q2 one more internal wire load. I is the design of 1011d41.
+- Variants A to I were run with `python -m donbridge.serializer_bench` from the bench code of ba2cc24, with the headers of its runs and its converted cells, changed by a script as listed. Variants F and I were also run at tt and ff the same way. F is the design of 71df7d7, except that q2 and q3 still carried fan-out loads for 8 devices instead of 6 and q2 one more internal wire load. I is the design of 1011d41.
 - Internal nodes come from the ss deck of ba2cc24, rerun in ngspice with v(xser.xmain.line), the retimed and master nodes and the q lanes written out.
 
 ## ff runs stopped
@@ -45,14 +45,14 @@ The ss run of ba2cc24 gave 4 order errors and 4 post errors. Its internal nodes 
 - Lane 0 setup. q0 fell at 3052 ps and k3 rose at 3082 ps. The master of the lane 0 flop had reached only 0.31 V when k3 closed it, and the C2MOS slave then held retimed0 between 0.52 and 0.55 V for two UI (the second error, at 6.6 ns, is the same with 0.32 V and 0.45 to 0.5 V). A C2MOS flop does not regenerate, so a late input leaves a mid-rail select, which opens the PMOS of the stack only weakly. The bit on main was wrong. This is the same setup that margin_setup_lane0_ps reported (28.8 ps).
 - Slow line. In the lane 1 window that opened with k1 at 3459 ps, the 4-fin pull-down stack took the line to mid-rail at 3501 ps, 41 ps into the 61 ps window, and the bit was lost. The line carries the drain junctions of all four lanes (48 fins with 8-fin PMOS and 4-fin NMOS), so a wider stack also loads its own line.
 
-The errors of B (margin 41.8 ps) were of the second kind. Widening the pull-down stack to 6 fins (D) removed them.
+B still put 2 bits out of order with a lane 0 setup of 41.8 ps, and widening the pull-down stack to 6 fins (D) removed them. We take them to be of the second kind, but the internal nodes of B were not written out.
 
 ## Attempts at ss
 
 | Variant | Change | Lane 0 setup (ps) | Lane 3 hold (ps) | Order errors | Post errors | edge_2080_ps | clk_skew_ps |
 |---|---|---|---|---|---|---|---|
 | ba2cc24 | as committed | 28.8 | 81.4 | 4 | 4 | 14.23 | 1.49 |
-| A | q2 through four inverters; clkdiv stage 2 pull-down 4/4 fins, state pull-up 4, splitter 4/4, pass gate 3, drivers 8/10 | 34.5 | 88.2 | 2 | 2 | 14.24 | 1.58 |
+| A | q2 through four inverters, and in clkdiv the stage 2 pull-down and the state pull-up at 4 fins, splitter 4/4, pass gate 3, drivers 8/10 | 34.5 | 88.2 | 2 | 2 | 14.24 | 1.58 |
 | B | A, and the q0 and q1 output stages of mux84 at 3/4 fins | 41.8 | 88.5 | 2 | 2 | 14.24 | 1.58 |
 | C | B, and two-high select stacks (6/5 fins) gated by NAND and NOR window pulses | 41.1 | 88.7 | 0 | 0 | 13.84 | 1.84 |
 | D | B, and the select pull-down at 6 fins | 41.6 | 88.6 | 0 | 0 | 14.00 | 1.59 |
@@ -60,7 +60,7 @@ The errors of B (margin 41.8 ps) were of the second kind. Widening the pull-down
 | F | D, with the state pull-down at 3/3, the stage 2 foot back at 2, clkbuf k1 at 12/14 and kb0, kb2 at 11/13 | 47.5 | 88.2 | 0 | 0 | 13.99 | 1.32 |
 | I | F, with every clkbuf output at 10/12 and dummy gates that give each clock phase 14 devices | 48.4 | 87.3 | 0 | 0 | 14.00 | 0.16 |
 
-The wider clkdiv devices moved D(0) at ss from 76 to 94 ps down to 65 to 76 ps. The falling c2g had been the late edge (62.9 ps at ss). With the state pull-up and stage 2 at 4 fins the rising edge became the late one, and the 3-fin state pull-down took another 10 ps off it.
+D(0) at ss fell from a span of 76 to 94 ps (ba2cc24) to one of 65 to 76 ps (F). The falling c2g had been the late edge (62.9 ps at ss). With the state pull-up and stage 2 at 4 fins the rising edge became the late one, and the 3-fin state pull-down took another 10 ps off it.
 
 Commit 71df7d7 (F) under `signoff sim` gave a least margin of 64.3 ps at tt, 47.5 ps at ss, 50.4 ps at ff and 52.5 ps at the ff crossed point, every error count 0, and a skew of 1.32 ps at ss.
 
