@@ -33,7 +33,7 @@ xpost q3d q0 q1 q2 k0 k1 k2 k3 kb0 kb1 kb2 kb3 post postb vdd vss mux41
 
 * CLOCK LOAD MATCHING
 * k1 also clocks clkdiv, and kb0 and kb2 the wrap-around flop. Dummy gates of the same size
-* give every clkbuf output the same 14 devices, so that the fan-out loads keep the phases aligned.
+* give every clkbuf output the same 18 devices, so that the fan-out loads keep the phases aligned.
 Ndummy_k0p0 vdd k0 vdd vdd pmos_lvt l=20n nfin=2 m=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
 Ndummy_k0n0 vss k0 vss vss nmos_lvt l=20n nfin=2 m=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
 Ndummy_k0p1 vdd k0 vdd vdd pmos_lvt l=20n nfin=2 m=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
@@ -62,14 +62,14 @@ Ndummy_kb2n0 vss kb2 vss vss nmos_lvt l=20n nfin=2 m=1 asej=1.458e-15 adej=1.458
 * FAN-OUT WIRE LOADS
 * 0.15 fF (cwire) for every device that a net between the cells reaches, drivers included.
 * tests/test_serializer_loads.py counts them again from the cell netlists.
-Cfan_k0 k0 vss '14*cwire*cspread'
-Cfan_k1 k1 vss '14*cwire*cspread'
-Cfan_k2 k2 vss '14*cwire*cspread'
-Cfan_k3 k3 vss '14*cwire*cspread'
-Cfan_kb0 kb0 vss '14*cwire*cspread'
-Cfan_kb1 kb1 vss '14*cwire*cspread'
-Cfan_kb2 kb2 vss '14*cwire*cspread'
-Cfan_kb3 kb3 vss '14*cwire*cspread'
+Cfan_k0 k0 vss '18*cwire*cspread'
+Cfan_k1 k1 vss '18*cwire*cspread'
+Cfan_k2 k2 vss '18*cwire*cspread'
+Cfan_k3 k3 vss '18*cwire*cspread'
+Cfan_kb0 kb0 vss '18*cwire*cspread'
+Cfan_kb1 kb1 vss '18*cwire*cspread'
+Cfan_kb2 kb2 vss '18*cwire*cspread'
+Cfan_kb3 kb3 vss '18*cwire*cspread'
 Cfan_clk2g clk2g vss '18*cwire*cspread'
 Cfan_c2gb c2gb vss '18*cwire*cspread'
 Cfan_q0 q0 vss '8*cwire*cspread'
