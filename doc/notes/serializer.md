@@ -86,5 +86,5 @@ The transient uses gear integration with a maximum step of 2 ps and a reltol of 
 - Mismatch was not run. A threshold offset in clkdiv or in a mux84 output stage moves D(0) and D(2) directly.
 - The order check slices main at mid-UI and does not count short pulses. Read from the raw files of the runs above, the shortest pulse on main is 51.9 ps at ss, 56.4 ps at tt and 58.7 ps at ff (serializer-junction-areas.md). The bench prints no such figure.
 - The ss setup margin of lane 0 is 7.9 ps above its 40 ps target and is the smallest margin at any corner.
-- The crossings of `make crossed` other than ff_high_rc were run once, on commit 71df7d7 before the dummy gates and the two-high select stacks, with `signoff sim signoff/tx.toml serializer --corner ss --at temp=0` (and `--at rspread=0.8 --at cspread=0.9`, and `--corner ff --at temp=100 --at vdd=0.665`). The least margin was 54.0 ps at ss_cold, 52.6 ps at ss_low_rc and 59.8 ps at ff_hot_low, with no errors, edges of 13.4 ps or less and a skew of 1.23 ps or less. They were not run on the final cells.
+- The crossings of `make crossed` other than ff_high_rc were run once on commit c30d47d with `signoff sim signoff/tx.toml serializer -j 1` and `--corner ss --at temp=0` (ss_cold), `--corner ss --at rspread=0.8 --at cspread=0.9` (ss_low_rc) and `--corner ff --at temp=100 --at vdd=0.665` (ff_hot_low). The least margin was 54.3 ps, 52.9 ps and 60.6 ps, with no errors, edges of 13.3 ps or less and a skew of 0.39 ps or less. ff_high_rc is the crossed point of the table.
 - The launch window is stated with guard bands, and the bench does not run at the limits behind it. Those limits come from scratch decks of the earlier cells and are listed in serializer-launch-window.md. They were not measured again with junction areas.
