@@ -21,7 +21,8 @@ REPLICA_OHMS = 10e3
 CAL_SWING = 0.1
 
 # SERIALIZER LOADS
-# One device line with m=32 stands for the 32 predriver inputs on each output.
+# One device line with m=32 stands for the 32 predriver inputs on each output, and the wire
+# load is the driver's own on that net (spice/driver.spice): two devices in each predriver.
 SERIALIZER_OUTPUTS = ["main", "mainb", "post", "postb"]
 SERIALIZER_LOADS = 32
 SERIALIZER_MAX_STEP = 2e-12
@@ -101,7 +102,7 @@ def serializer_deck(title, data_lines, tstop, vectors, raw):
     for net in SERIALIZER_OUTPUTS:
         loads.append(f"Nload_{net}n sink_{net} {net} 0 0 nmos_lvt l=20n nfin=2 m={SERIALIZER_LOADS}")
         loads.append(f"Nload_{net}p sink_{net} {net} vdd vdd pmos_lvt l=20n nfin=2 m={SERIALIZER_LOADS}")
-        loads.append(f"Cload_{net} {net} 0 '{SERIALIZER_LOADS}*cwire*cspread'")
+        loads.append(f"Cload_{net} {net} 0 '{2 * SERIALIZER_LOADS}*cwire*cspread*wire_scale'")
     body = f"""
 * SUPPLIES
 vsupply vdd 0 {{vdd}}
