@@ -21,7 +21,8 @@ REPLICA_OHMS = 10e3
 CAL_SWING = 0.1
 
 # SERIALIZER LOADS
-# One device line with m=32 stands for the 32 predriver inputs on each output.
+# One device line with m=32 stands for the 32 predriver inputs on each output, and the wire
+# load is the driver's own on that net (spice/driver.spice): two devices in each predriver.
 SERIALIZER_OUTPUTS = ["main", "mainb", "post", "postb"]
 SERIALIZER_LOADS = 32
 SERIALIZER_MAX_STEP = 2e-12
@@ -101,7 +102,7 @@ def serializer_deck(title, data_lines, tstop, vectors, raw):
     for net in SERIALIZER_OUTPUTS:
         loads.append(f"Nload_{net}n sink_{net} {net} 0 0 nmos_lvt l=20n nfin=2 m={SERIALIZER_LOADS}")
         loads.append(f"Nload_{net}p sink_{net} {net} vdd vdd pmos_lvt l=20n nfin=2 m={SERIALIZER_LOADS}")
-        loads.append(f"Cload_{net} {net} 0 '{SERIALIZER_LOADS}*cwire*cspread'")
+        loads.append(f"Cload_{net} {net} 0 '{2 * SERIALIZER_LOADS}*cwire*cspread*wire_scale'")
     body = f"""
 * SUPPLIES
 vsupply vdd 0 {{vdd}}
@@ -122,9 +123,10 @@ xclktree 0 vbench clk2g clk2g_tree BUFx4_ASAP7_75t_L
 
 * The dynamic nodes float at DC and the operating point fails at some corners, so the
 * run starts from zero and settles during the reset. Newton stalls on the parasitic nets
-* of the kit buffers at the default abstol of 1 pA. Trapezoidal steps ring on the gate node
-* of a bench clock buffer at ff with slow passives and stop the run, so the run uses gear.
-.option klu method=gear abstol=1e-10
+* of the kit buffers at the default abstol of 1 pA. At ff the step collapsed ("timestep too
+* small") on the gate node of a bench clock buffer with trapezoidal and gear steps, with and
+* without KLU, and it ran through with a reltol of 1e-4 in each case tried.
+.option method=gear abstol=1e-10 reltol=1e-4
 .tran 1p {tstop * 1e12:.0f}p 0 {SERIALIZER_MAX_STEP * 1e12:g}p uic
 .control
 run
