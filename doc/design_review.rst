@@ -32,22 +32,25 @@ yet, it says so and why, and the part stands in ``signoff/pending``.
      - blocker
      - One sweep for each polarity, each to its own crossing, and the rounded mean of the two
        codes. cal_swap also exchanges the ical legs. The trim is 6 bits of 1.25%.
-     - Nothing yet. The sequencer and zq_comp are not built, so the logic bench cases and the
-       mismatch rows are pending.
+     - The logic bench (row ``logic_bench``) sweeps comparator offsets of 0, +-0.45 and +-3 trim
+       steps at crossings of 20.1, 20.5, 20.6 and 20.9 codes, and each must land on one of the two
+       codes that bracket the crossing. zq_comp and the mismatch rows are still pending.
    * - R3
      - The lane top had neither cal_swap nor a strobe pin, so the sequencer could not see or
        drive the swap.
      - major
      - cal_swap and cal_strobe are lane-top pins driven by tx_seq.
-     - Nothing yet. cal_swap is a lane pin. cal_strobe and cmp_out join the lane top with
-       zq_comp, which is pending.
+     - The logic bench checks that cal_swap differs between the two sweeps and that a strobe
+       precedes every sample of cmp_out. cal_strobe and cmp_out join the lane top with zq_comp,
+       which is pending.
    * - R4
      - With rext high or open, the first code already reads "below" and calibration stops
        silently at 150 ohm.
      - major
      - A crossing counts only after a code that read "above". A first "below" ends in
        cal_timeout with the default trim.
-     - Nothing yet. The logic bench with rext high, low and open is pending.
+     - The logic bench runs rext high, low and open, and each must end in cal_timeout with the
+       trim at its default (row ``logic_timeout`` counts them).
    * - R5
      - The common-mode load is 68 pF of open lines in the lane and 0.56 pF on a driver bench, so
        a loop tuned on one bench rings or crawls on the other.
@@ -99,7 +102,9 @@ yet, it says so and why, and the part stands in ``signoff/pending``.
      - major
      - cmp_out = 1 always means rep above rext, and zq_comp undoes the inversion itself. The
        transistor zq_comp is checked on both sides of the crossing in both swap states.
-     - Nothing yet. zq_comp is not built. The rule is part of its pending entry.
+     - The logic bench's plant undoes the swap as zq_comp must, so cmp_out = 1 means rep above
+       rext in both states. The transistor zq_comp is not built, and the rule is part of its
+       pending entry.
    * - R12
      - No timing is agreed between the gearbox's d0..d7 and mux84. A bench that drives data at
        a phase of its own choosing passes while the joined path fails.
@@ -114,14 +119,16 @@ yet, it says so and why, and the part stands in ``signoff/pending``.
      - major
      - The RTL resets asynchronously and releases synchronously, and its reset test runs with
        clk2g stopped while rstb is low.
-     - Nothing yet. The RTL is not built. The rule is part of the pending logic rows.
+     - The reset test in Icarus holds rstb low with clk2g stopped and fails on any unknown bit of
+       any output (row ``logic_reset``).
    * - R14
      - The de-emphasis search steps codes without a handshake, so it can credit a code with a
        metric measured at an earlier one and keep the wrong code.
      - major
      - A four-phase fe_req/fe_valid handshake. The far end measures only after fe_req, which
        rises once the new code has settled, and holds fe_metric while fe_valid is high.
-     - Nothing yet. The sequencer is not built. The rule is part of the pending logic rows.
+     - The logic bench answers fe_req with fe_valid after a delay, never, or early (fe_valid high
+       before fe_req while a code settles), and checks the code that the search keeps.
    * - L1
      - At tap code 11 the top nodes follow the data, the sources' gate-drain capacitance couples
        the steps onto an undecoupled vbp, and UI averages of the vddb current step between 3.5 and
@@ -137,14 +144,20 @@ yet, it says so and why, and the part stands in ``signoff/pending``.
        about 10 CPU minutes at tt and fails at ff.
      - major
      - Operating points without KLU, a defined serializer state, KLU only in the transient.
-     - Nothing yet. The ff lane rows are pending.
+     - The lane starts from a short serializer run under reset, solves its operating point
+       without KLU with the serializer held there, and runs its transient under KLU
+       (``doc/notes/lane_operating_point.md``). The ff lane prints every figure, and the lane prints
+       ``op_cpu_s``.
    * - L3
      - No device has junction areas or perimeters, and the nets that span the 32 cells carry no
        wire load in the lane, so return loss and the eye are optimistic.
      - major
      - Junction areas from the fin count by one stated rule, and a fan-out wire load on every net
        that spans the cells, scaled by wire_scale on the bridge and predriver nets.
-     - Nothing yet. Listed in ``signoff/pending`` as ``junction_and_wire_loads``.
+     - ``donbridge/junctions.py`` adds the four junction parameters to every device when the
+       netlists are made, and ``tests/test_junctions.py`` checks every device against the rule.
+       The fan-out loads are in ``spice/driver.spice`` and ``spice/serializer.spice``, and
+       ``tests/test_serializer_loads.py`` recounts the serializer's from the cell netlists.
    * - L4
      - The pending list missed the 200 mV common-mode study, the return loss with doubled wire
        loads and the idealised trim code, and said that nothing on ASAP7 has a layout.
@@ -158,19 +171,25 @@ yet, it says so and why, and the part stands in ``signoff/pending``.
        not caught.
      - minor
      - A known-answer test for each that fails on the old code.
-     - Nothing yet.
+     - ``tests/test_serializer_bench.py`` (known answers for every measurement, a data pin that
+       never toggles), ``tests/test_deemph.py`` (the pulse's level and cursors) and
+       ``tests/test_cmfb_bench.py`` (raw files left by an earlier run).
    * - L6
      - The lane bench imports the serializer and driver benches, and the cmfb bench imports the
        driver bench.
      - minor
      - One stimulus module that every bench uses, and the resistor stand-in as a file in bench/.
-     - Nothing yet.
+     - ``donbridge/stimulus.py`` holds the shared deck pieces and constants, and no bench imports
+       another. The lane no longer needs the stand-in, since it starts from the serializer's reset
+       state. ``measure.MeasureError`` is the one measurement error.
    * - L7
      - vbp is made on vdd and used on vddb. Each mV between the rails moves the bridge current by
        about 2.4%, and every bench joins both rails at one node.
      - major
      - The vbp replica on vddb.
-     - Nothing yet. Listed in ``signoff/pending`` as ``supply_split``.
+     - The vbp replica sits on vddb. The driver bench runs with vddb 35 mV below and above vdd
+       (rows ``swing_supply_split``, ``common_mode_supply_split`` and
+       ``bridge_current_supply_split``).
    * - T1
      - Level steps of whole runs of bits couple 6.8 fC onto vbp, which moves a 1.2 pF vbp by
        5.7 mV, 11% of the current at tt.
@@ -199,12 +218,16 @@ yet, it says so and why, and the part stands in ``signoff/pending``.
        before the new decision.
      - major
      - The model decides on the rising cal_strobe after zq_comp's measured delay and holds it.
-     - Nothing yet. The link model, zq_comp and the logic bench are pending.
+     - The logic bench's comparator decides on the rising cal_strobe after a stated 400 ps and
+       holds its decision, and cases at 400 ps, 800 ps and 5.9 ns must pass. The planted fault
+       ``cmp_read_early`` reads cmp_out one cycle after the strobe and fails the bench. The
+       measured delay waits for zq_comp.
    * - T5
      - The mean of the two crossings rounded up can land a step beyond both.
      - minor
      - floor((cA + cB) / 2).
-     - Nothing yet. The sequencer and its bench are pending.
+     - The sequencer takes floor((cA + cB) / 2), and the logic bench's offset cases check that
+       the result brackets the crossing.
 
 Crossed corners
 ---------------
