@@ -38,9 +38,18 @@ QUIET_SPAN = 10e-12
 HELD_PINS = ("txp", "txn", "clk2g", "iref", "rext", "vdd_pin", "vddb_pin")
 USAGE = "time trantime totiter traniter tranpoints accept rejected"
 
-# Newton from zero fails on this deck in both solvers, so both operating points go straight to
-# gmin stepping. Source stepping fails at tt.
-OP_OPTIONS = ".option abstol=1e-10 noopiter"
+# OPERATING POINT ATTEMPTS
+# gmin stepping converges on this deck from one start and not from another, corner by corner.
+# Straight to gmin stepping worked at tt and ff and failed at ss, and a Newton start with a
+# 1 Tohm shunt on every node worked at ss and failed at tt and ff. When gmin and source stepping
+# fail, ngspice goes on to a transient operating point, which took more than ten CPU minutes here,
+# so each attempt cuts that fallback to 2 ps (optran) and counts as failed if it started, and the
+# next attempt runs. The first three optran flags replace noopiter, gmin and source stepping.
+OP_ATTEMPTS = (
+    (".option abstol=1e-10", "optran 0 1 1 1p 2p 0"),
+    (".option abstol=1e-10 rshunt=1e12", "optran 1 1 1 1p 2p 0"),
+)
+FALLBACK = "Transient op started"
 
 
 def surroundings(trim, tap):
@@ -129,17 +138,22 @@ def operating_point(header, netlist, folder, lane_lines, state):
     # Sources hold the serializer's nodes. With .ic lines in their place the operating point
     # took about seven times as long for the same number of iterations.
     holders = [f"vhold{index} {net} 0 {value:.9g}" for index, (net, value) in enumerate(sorted(state.items()))]
-    body = "\n".join(lane_lines + ["", "* SERIALIZER HELD AT ITS RESET STATE"] + holders
-                     + [OP_OPTIONS, ".control", "op", "write op.raw all", f"rusage {USAGE}", ".endc"])
-    text = spice.deck("lane operating point", body, header, netlist, LEVELS)
-    output, data = spice.run("lane_op", text, folder, raw="op.raw")
+    for attempt, (options, optran) in enumerate(OP_ATTEMPTS, start=1):
+        body = "\n".join(lane_lines + ["", "* SERIALIZER HELD AT ITS RESET STATE"] + holders
+                         + [options, ".control", optran, "op", f"write op{attempt}.raw all", f"rusage {USAGE}", ".endc"])
+        text = spice.deck("lane operating point", body, header, netlist, LEVELS)
+        output, data = spice.run(f"lane_op{attempt}", text, folder, raw=f"op{attempt}.raw")
+        if FALLBACK not in output:
+            break
+    else:
+        raise spice.SimulationError(f"gmin and source stepping failed in all {len(OP_ATTEMPTS)} operating point attempts")
     initial = {}
     for name, values in data.items():
         if name.startswith("v(") and name.endswith(")") and "#" not in name and "%" not in name:
             initial[name[2:-1]] = float(np.real(values[0]))
     if len(initial) < len(state) + 100:
         raise spice.SimulationError(f"the operating point gave only {len(initial)} nets")
-    return initial, analysis_times(output, transient=False)
+    return initial, dict(analysis_times(output, transient=False), op_attempts=attempt)
 
 
 def analysis_times(output, transient=True):
@@ -259,6 +273,7 @@ def run(header, netlist, folder, vdd, trim, tap):
         "cpu_s_per_bit": spice.usage["cpu_s"] / total_bits,
         "op_cpu_s": op_cpu,
         "op_iterations": op_times["op_iterations"] + times["op_iterations"],
+        "op_attempts": op_times["op_attempts"],
         "tran_iterations": times["tran_iterations"],
         "peak_mem_mb": spice.usage["peak_mb"],
     }
