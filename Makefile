@@ -38,7 +38,7 @@ clean:
 # signoff sim exits 1 while a row is missed, so the figures are read whatever its verdict.
 bench-lane: setup
 	-PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim signoff/tx.toml lane --corner tt --at wire_scale=1
-	@grep -E '^(cpu_s_per_bit|peak_mem_mb|bits_simulated) = ' build/signoff/tx.sim.lane/spec/lane/tt_wire_scale_1.0/command.log | tee build/bench-lane.txt
+	@grep -E '^(cpu_s_per_bit|op_cpu_s|peak_mem_mb|bits_simulated) = ' build/signoff/tx.sim.lane/spec/lane/tt_wire_scale_1.0/command.log | tee build/bench-lane.txt
 
 plots: setup
 	.venv/bin/python -m donbridge.channel --plot doc/img/channel_loss.png

@@ -38,8 +38,10 @@ AC_POINTS = "dec 20 1meg 40g"
 SUPPLY_FREQUENCY = 1e3
 
 # STEP RUN
+# Eight zeros between the edges leave room for the predriver delay at ss with doubled wire
+# loads, where four left the falling edge too late for its fitting window.
 STEP_FALL = 150e-12
-STEP_BITS = 4
+STEP_BITS = 8
 STEP_RISE = STEP_FALL + STEP_BITS * UI
 STEP_STOP = STEP_RISE + 250e-12
 LEVEL_WINDOW = 50e-12

@@ -136,6 +136,25 @@ An earlier tt lane at b892bb1, before the vbp replica moved to vddb, gave 14.2 m
 trim 32 and tap 10, with the vddb current falling from about 3.7 to 1.6 mA over the run. The
 present lane shows no such fall.
 
+## Attempts on the agreement
+
+The row model_agreement (at most 20%) is not met. Three recorded lane runs at tt, each with the
+model's eye over the lane's own compared bits, tracked it while the lane and the model were
+repaired. All three are `signoff sim signoff/tx.toml lane --corner tt --at wire_scale=1 -j 1`.
+
+| Attempt | Commit | What changed | Model | Lane | model_error_pct |
+|---|---|---|---|---|---|
+| 1 | b892bb1 | the model with the measured output admittance and its fitted capacitance scale, first run against the lane | 74.4 mV | 14.2 mV | 424% |
+| 2 | a94a8df | the driver's vbp replica on vddb with 16 pF of decap, and the lane started from the serializer's reset state | 81.0 mV | 41.5 mV | 95% |
+| 3 | efe1baa | the serializer's select stacks are two high, so main and post carry no pulses shorter than 50 ps at ss | 81.0 mV | 59.4 mV | 36% |
+
+donbridge/model.py has not changed since attempt 1 (its model eye moved with the driver's
+measured figures). Each step closed the gap from the lane's side,
+by removing a lane fault that the model rightly did not hold. What is left, 36% at tt (and 36%
+at ff, model 84.5 mV and lane 62.0 mV at efe1baa), is the data-dependent timing of the edges
+described above, with the bridge current variation, which the model leaves out. The next step is
+a model pulse taken from the driver driven by the serializer's own outputs, not by kit buffers.
+
 ## What the model leaves out
 
 - The bridge current is held at I_cell. In the driver's own PRBS run the UI averages of the vddb
