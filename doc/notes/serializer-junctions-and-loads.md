@@ -61,7 +61,7 @@ second tt and ss points are the project rows' fast-device, slow-passive point at
 | clk_skew_ps | 0.13 | 0.12 | 0.17 | 0.12 | <= 1.5 |
 | latency_ui | 7.32 | 7.32 | 7.43 | 7.26 | |
 
-## Open: the mux41 line at ss
+## The mux41 line at ss
 
 The bench's order check slices main at mid-UI, and it passes at ss while main carries 12 pulses
 shorter than 50 ps (the shortest 22 ps) and post 13. At tt and ff main has 2 such pulses, the
@@ -90,3 +90,12 @@ line that is precharged, and the order check should also count pulses shorter th
 - At ff with rspread 1.2 and cspread 1.1 (rows `serializer_*_ff_slow_passives`) the bench stops
   at 5.06 ns with "timestep too small" at xbufck0.n_m0_g, the bench clock buffer, under gear.
 - `doc/notes/serializer.md` still describes the delay chain and the old sizes.
+
+## Outcome
+
+These cells are not the ones in the tree. A second rework, made at the same time from the same
+starting point, replaced the three-high select stacks with two-high stacks opened by a NAND and a
+NOR of the phases, delayed q2 and q3 in mux84 instead of holding back the c2g edges, and kept the
+dummy gates. It meets every serializer row at tt, ss and ff, and its runs and figures are in
+`serializer-junction-areas.md` and `serializer.md`. The figures above stay as the record of this
+attempt.
