@@ -147,7 +147,8 @@ yet, it says so and why, and the part stands in ``signoff/pending``.
      - The lane starts from a short serializer run under reset, solves its operating point
        without KLU with the serializer held there, and runs its transient under KLU
        (``doc/notes/lane_operating_point.md``). The ff lane prints every figure, and the lane prints
-       ``op_cpu_s``.
+       ``op_cpu_s``: 54, 43 and 121 CPU seconds at tt, ss and ff in the sign-off run of 5542e8d,
+       so ff is a second over the 2 minutes aimed at (its first of two starts failed).
    * - L3
      - No device has junction areas or perimeters, and the nets that span the 32 cells carry no
        wire load in the lane, so return loss and the eye are optimistic.
@@ -204,8 +205,9 @@ yet, it says so and why, and the part stands in ``signoff/pending``.
      - blocker
      - Short block runs in the train bench, a budget from measured costs, and the lane's cost per
        bit as the lever.
-     - ``make bench-lane`` records the lane's CPU seconds a bit. The train bench's block runs took
-       233, 220 and 353 CPU seconds at tt, ss and ff (``doc/notes/link_model.md``).
+     - ``make bench-lane`` records the lane's CPU seconds a bit: 4.99 at tt in the sign-off run of
+       5542e8d, every run of the bench counted, of which the train bench's block runs are about 1.4.
+       That run took 139.9 CPU minutes in all (README).
    * - T3
      - A peak-distortion eye is not the lane's window eye, and the two pick different tap codes.
      - major

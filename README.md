@@ -1,93 +1,107 @@
 # donbridge
 
 donbridge is a 16 Gb/s NRZ transmitter lane on ASAP7 low-threshold FinFETs at 0.7 V, designed at
-transistor level. A 32-bit word at 500 MHz is serialized by an 8:4 latch-mux stage and two
-quarter-rate 4:1 muxes on four 4 GHz phases, and CMOS predrivers steer 32 unit cells of a
-segmented constant-current bridged-switch current-source (BSCS) bridge. Every unit cell steers its
-current all the time, and a de-emphasis code only moves cells between the main and the inverted
-post-cursor stream, so the bridge is built to draw the same current for every bit and every code.
-The lane does not show that yet within the specification's 5% (see the results). The termination is a trimmed 100 ohm pair whose centre
+transistor level. A 32-bit word at 500 MHz enters an RTL gearbox, which hands eight bits per 2 GHz
+cycle to an 8:4 latch-mux stage and two quarter-rate 4:1 muxes on four 4 GHz phases. CMOS
+predrivers steer 32 unit cells of a segmented constant-current bridged-switch current-source
+(BSCS) bridge. Every unit cell steers its current all the time, and a de-emphasis code only moves
+cells between the main and the inverted post-cursor stream, so the bridge is built to draw the
+same current for every bit and every code. The lane does not show that yet within the
+specification's 5% (see the results). The termination is a trimmed 100 ohm pair whose centre
 tap closes a common-mode loop around a symmetrical OTA, and a bias DAC sets the bridge current
-from the bench reference. The lane is judged through a 14 dB stripline channel at a far-end slicer.
+from the bench reference. The RTL sequencer calibrates the trim and trains the de-emphasis code
+on a bit-by-bit link model fed by transistor block runs, and the transistor lane then runs at
+the codes it found, through a 14 dB stripline channel to a far-end slicer.
 
 ```
- d0..d7 (from the gearbox, 2 GHz)
-      |          c2g                main, post                gp gpb gn gnb
-      v           |                    |                            |
-  +-------+ q0..q3 +---------------+   |   +-----------------+      |    +-----------------+  txp
-  | mux84 |------->| mux41 (main)  |---+-->| 32 x predrv     |------+--->| 32 x bridge_cell|--+--> pad --> channel --> far end
-  +-------+        | mux41 (post)  |       +-----------------+  tap0..10 +-----------------+  +--> pad --> channel --> slicer
-      ^            +---------------+                                      vbp ^     vbn ^   txn
-      |                 ^ k0..k3, kb0..kb3                                    |         |
-  clkdiv <--- k1 --- clkbuf <--- ck0 ck90 ck180 ck270 (4 GHz)           bias_dac    cmfb <-- ctap (term, trim t0..t5)
-      |                                                                   b0..b3       ^
-      +--> clk2g (to the gearbox)                                                      vcmref <-- zq_replica (icm)
+ word[31:0] +-----------+ d0..d7   +-------+ q0..q3 +---------------+ main, post +-------------+ gp gpb gn gnb +------------------+  txp
+ 500 MHz -->| tx_gearbox|--------->| mux84 |------->| mux41 (main)  |----------->| 32 x predrv |-------------->| 32 x bridge_cell |--+--> pad --> channel --> far end
+            |  (RTL)    | 2 GHz    +-------+        | mux41 (post)  |            +-------------+   tap0..10    +------------------+  +--> pad --> channel --> slicer
+            +-----------+              ^ c2g        +---------------+                   ^                    vbp ^     vbn ^          txn
+                 ^ clk2g               |                ^ k0..k3, kb0..kb3              | tap code            |         |
+  ck0..ck270 --> clkbuf --> clkdiv ----+----------------+                  tx_seq, tx_regs, tx_prbs      bias_dac    cmfb <-- ctap (term, trim t0..t5)
+  (4 GHz)                                                                  (RTL): trim, tap, bias        b0..b3       ^
+                                                                                                                     vcmref <-- zq_replica (icm)
 ```
 
 ## Results
 
 Every figure below comes from the transistor schematics in ngspice (no layout is extracted on
-ASAP7), from the run named in the last column. Limits are the specification's. Where a row is not
-met, or its bench is not built yet, it stands in `signoff/pending`.
+ASAP7), except those marked model, which come from the link model fed by transistor block runs
+at the same corner. Limits are the specification's. Where a row is not met, or its bench is not
+built yet, it stands in `signoff/pending`. All figures are from run D (below).
 
-| Row | Limit | tt | ss | ff | Source |
-|---|---|---|---|---|---|
-| PRBS7 bits wrong at the far-end slicer | 0 | 0 | 0 | no figure (1) | schematic, run B |
-| PRBS7 bits compared | >= 127 | 143 | 143 | no figure (1) | schematic, run B |
-| Far-end eye height, tap code 11 (2) | >= 30 mV | 62.0 | 58.9 | no figure (1) | schematic, run B |
-| Far-end eye width, tap code 11 (2) | >= 0.45 UI | 0.76 | 0.58 | no figure (1) | schematic, run B |
-| Ripple on the die supply | <= 35 mVpp | 5.6 | 4.7 | no figure (1) | schematic, run B |
-| Bridge current, UI-average variation | <= 5% | 24.7 (unmet) | 21.1 (unmet) | no figure (1) | schematic, run B |
-| Energy, 8:4 stage to pad | <= 0.7 pJ/bit (stretch 0.5) | 0.263 | | | schematic, run B |
-| Swing at the pad, de-emphasis off | >= 300 mVppd | 427 | 420 | 438 | schematic, run B |
-| Common mode, vdd 0.665 to 0.735 V | 325 to 375 mV | 343.9 to 348.1 | 357.0 to 361.5 | 340.1 to 349.0 | schematic, run B |
-| Serializer handover margin | >= 40 ps (design target) | 55.7 | 42.9 | 44.2 | schematic, run B |
-| CMFB crossover, driver / lane load | <= 1 MHz (design target) | 0.41 / 0.40 | 0.14 / 0.13 | 0.58 / 0.57 | schematic, run B |
-| CMFB phase margin, driver / lane load | >= 60 deg (design target) | 87.9 / 84.1 | 89.6 / 88.8 | 87.2 / 82.1 | schematic, run B |
-| Channel loss at 8 GHz | 14 dB | 14.0 | | | model |
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| PRBS7 bits wrong / bits compared at the far-end slicer | 0 / >= 127 | 0 / 142 | 0 / 142 | 0 / 143 |
+| Far-end eye height at the trained codes | >= 30 mV | 59.6 | 52.9 | 62.0 |
+| Far-end eye width at the trained codes | >= 0.45 UI | 0.65 | 0.57 | 0.68 |
+| Ripple on the die supply | <= 35 mVpp | 8.0 | 7.0 | 10.0 |
+| Bridge current, UI-average variation in the lane | <= 5% | 11.8 (unmet) | 6.0 (unmet) | 16.5 (unmet) |
+| Bridge current, driver PRBS7 at tap codes 0 and 11 (project row) | <= 5% | 12.0 (unmet) | 4.8 | 11.7 (unmet) |
+| Energy, 8:4 stage to pad | <= 0.7 pJ/bit (stretch 0.5) | 0.314 | 0.285 | 0.353 |
+| Swing at the pad, de-emphasis off | >= 300 mVppd | 428 | 420 | 438 |
+| Common mode, vdd 0.665 to 0.735 V | 325 to 375 mV | 344.0 to 348.2 | 357.0 to 361.5 | 340.2 to 349.1 |
+| Differential impedance after calibration | 90 to 110 ohm | 100.3 | 96.6 | 98.4 |
+| Return loss to 4 GHz / 4 to 8 GHz | >= 10 / >= 7 dB | 6.9 / 3.2 (unmet) | 7.2 / 3.5 (unmet) | 6.8 / 3.1 (unmet) |
+| Trim and tap codes found by the RTL on the model | | 32, 11 | 50, 11 | 17, 11 |
+| Far-end eye height, model, at the trained codes | >= 30 mV | 81.0 | 78.0 | 84.4 |
+| Eye height at 1e-12, model estimate | >= 20 mV (stretch) | 79.1 | 76.6 | 82.1 |
+| Model against lane, eye height | <= 20% | 35.8 (unmet) | 47.5 (unmet) | 36.3 (unmet) |
+| Serializer handover margin | >= 40 ps (design target) | 65.2 | 47.9 | 50.9 |
+| CMFB phase margin, driver / lane load | >= 60 deg (design target) | 87.7 / 83.9 | 89.5 / 88.8 | 87.0 / 81.9 |
+| Logic bench: failed cases, rext cases in cal_timeout, unknown bits after reset | 0, >= 1, 0 | 0 of 53, 3, 0 | | |
+| Channel loss at 8 GHz (model) | 14 dB | 14.0 | | |
 
-Run B is `signoff run signoff/tx.toml`, run whole by `.ci/run` on a clean clone of commit
-20d981f; it ended in SIGNOFF OPEN, with every miss listed in `signoff/pending`. The lane bench simulates 208 bits of PRBS7 and compares 143 at
-the far end, which proves no error rate.
+Run D is `signoff run signoff/tx.toml`, run whole by `.ci/run` on a clean clone of commit
+5542e8d; it ended in SIGNOFF OPEN, with every miss listed in `signoff/pending`. The signoff
+run took 26.7 minutes of wall time on this 8-core machine and 139.9 CPU minutes summed over
+every bench and fault (from `/usr/bin/time`, which `.ci/run` prints). The lane bench simulates 208
+bits of PRBS7 and compares 142 or 143 at the far end, which proves no error rate, and the model's
+1e-12 figure is an estimate with 300 fs rms random jitter and the measured ripple as a bounded
+supply term (`doc/notes/link_model.md`).
 
-1. The ff lane finds no operating point yet (see `signoff/pending`).
-2. The tap code is fixed at 11, the best peak-distortion eye on the channel's pulse response
-   (`doc/notes/deemphasis_code.md`), until the sequencer trains it.
-
-With the wire loads on the bridge and the predrivers doubled, the ss eye is 54.4 mV high and
-0.56 UI wide (run B). Energy splits into 0.094 pJ/bit on vdd and 0.169 pJ/bit on vddb at tt.
-`make bench-lane` ran one tt lane in 6.07 CPU seconds a simulated bit (208 bits, every ngspice
-run of the bench counted, the ten-minute operating point included) with a peak of 554 MB, on this
-8-core machine while a sign-off ran beside it. The aim is 1.5 CPU seconds a bit and 2 GB, so the
-lane is four times too slow: the 32 predrivers of 26 transistors each are most of its devices.
+The logic bench runs once, in Icarus, with no transistor corner. With the wire loads on the
+bridge and the predrivers doubled, the ss lane keeps every bit with an eye of 44.4 mV and 0.48 UI,
+and its return loss from 4 to 8 GHz is 3.4 dB (`doc/notes/junction_and_wire_loads.md` has the
+rule for the loads). Energy splits into 0.130 pJ/bit on vdd and 0.184 pJ/bit on vddb at tt. The
+tt lane bench (block runs, training and lane, every ngspice run counted) took 4.99 CPU seconds a
+simulated bit over 208 bits with a peak of 562 MB, its operating point 54 CPU seconds (121 at ff,
+where the first of its two starts failed), while the whole sign-off shared the machine. The
+aim of 3 CPU seconds a bit is not met: the lane transient alone takes about 3.3, and the train
+bench's block runs, which the lane bench repeats, add about 1.4.
 
 ![far-end eye at tt](doc/img/eye_tt.png)
 
-The eye above is the far end at tt, 143 bits at tap code 11, from the schematic lane of
-`signoff sim signoff/tx.toml lane --corner tt --at wire_scale=1`, whose figures equal run B's.
+The eye above is the far end at tt at the trained codes (trim 32, tap 11), 142 bits, from the
+schematic lane of `signoff sim signoff/tx.toml lane --corner tt --at wire_scale=1` at commit
+efe1baa (eye 59.4 mV, 0.65 UI). The training trace of the same run (both calibration sweeps and
+the tap search on the model) is in `doc/img/training_tt.png`.
 
 ## Use
 
-Two commands do all the set-up on a fresh machine (a Python venv in `.venv`, the xschem netlists
-in `build/netlist`) and then run:
+Two commands do all the set-up on a fresh machine (a Python venv in `.venv` with the packages of
+`requirements.txt`, the xschem netlists with junction areas in `build/netlist`) and then run:
 
 | Command | What it does |
 |---|---|
 | `make lane` | runs the block runs, the link model and the RTL's training, then the whole lane at the trained codes at tt (`CORNER=ss` or `ff` for the others), and prints its figures |
-| `make test` | runs the unit tests of the measurements, the channel, the de-emphasis choice and the timing |
+| `make test` | runs the unit tests of the measurements, the model, the channel, the plant, the de-emphasis choice and the timing |
 
 Other targets: `make signoff` runs the whole sign-off, `make bench-lane` records the CPU seconds
-per simulated bit and the peak memory of one tt lane, `make crossed` runs the serializer, cmfb and
-driver benches at the crossed corners (`doc/notes/crossed_corners.md`), `make plots` remakes the PNG plots in
-`doc/img`, `make plants` reruns the train bench's block runs at tt, ss and ff and rewrites the
-logic bench's plant files `tests/cases/plant_*.json`, and `make channel` regenerates
-`bench/channel.spice` from its RLGC model.
+per simulated bit, the operating point's CPU seconds and the peak memory of one tt lane,
+`make crossed` runs the serializer, cmfb and driver benches at the crossed corners
+(`doc/notes/crossed_corners.md`), `make plots` remakes the PNG plots in `doc/img`, `make plants`
+reruns the train bench's block runs at tt, ss and ff and rewrites the logic bench's plant files
+`tests/cases/plant_*.json`, and `make channel` regenerates `bench/channel.spice` from its RLGC
+model.
 
 The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with
-OSDI, xschem, GNU make and Python 3.11, with the ASAP7 kit in `$PDK_ROOT/asap7`. The Python
-packages (numpy, scipy, scikit-rf, matplotlib, pytest) are installed into `.venv` by `make setup`.
-`signoff run signoff/tx.toml` ends in one verdict line, and only `SIGNOFF PASS` is signed off.
-`SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+OSDI, xschem, Icarus Verilog 13, GNU make and Python 3.11, with the ASAP7 kit in
+`$PDK_ROOT/asap7`. The Python packages (numpy, scipy, scikit-rf, matplotlib, pytest, cocotb) are
+installed into `.venv` by `make setup`. `signoff run signoff/tx.toml` ends in one verdict line,
+and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed
+in `signoff/pending`.
 
 ## Repository
 
@@ -95,8 +109,9 @@ packages (numpy, scipy, scikit-rf, matplotlib, pytest) are installed into `.venv
 |---|---|
 | `xschem/` | leaf cells (clkbuf, clkdiv, mux84, mux41, predrv, bridge_cell, term, cmfb, bias_dac, zq_replica, decap, pad) |
 | `spice/` | hand-written levels: serializer, driver and the lane top |
+| `rtl/` | the logic: tx_gearbox, tx_prbs, tx_seq, tx_regs and tx_top |
 | `bench/` | channel (generated by `donbridge/channel.py`), package and far end |
-| `donbridge/` | benches, measurements, the channel model and the de-emphasis choice |
+| `donbridge/` | benches, measurements, the link model, the stimulus pieces, the channel model and the RTL runner |
 | `signoff/` | `tx.toml`, the locked `tx.limits.toml` and `pending` |
 | `doc/` | datasheet, design review, design notes and plots |
-| `tests/` | unit tests |
+| `tests/` | unit tests, the cocotb cases of the logic (`tests/logic`), plant files (`tests/cases`) and planted faults (`tests/faults`) |

@@ -25,6 +25,7 @@ ASAP7, so no figure comes from an extracted layout.
 | vdd, vddb, vss | supply | clocks, serializer, predrivers and bias on vdd, bridge on vddb |
 
 cal_strobe and cmp_out join the lane top with the calibration comparator, which is not built yet.
+The bias DAC's vbp replica sits on vddb, the rail of the sources it biases.
 
 ## Operating conditions
 
@@ -34,69 +35,113 @@ cal_strobe and cmp_out join the lane top with the calibration comparator, which 
 | ss | ss | 0.665 V | 100 C | +20% | +10% |
 | ff | ff | 0.735 V | 0 C | -20% | -10% |
 
-Every local net carries 0.15 fF of estimated wire, scaled with the capacitors. The channel,
+Every local net carries 0.15 fF of estimated wire, scaled with the capacitors, and nets that
+span the cells carry 0.15 fF for each device they reach. The channel,
 package, reference resistor and far end are bench parts and do not move with the corner.
 
 ## Lane
 
-The lane bench sends 208 bits of PRBS7 (32 settling bits, one whole period of 127, and a tail
-that covers the far-end latency) through the package, the pads, the 250 mm channel and the far-end
-pads into 100 ohm floating, and slices the far-end difference at 0 V at its best phase. It runs
-at tap code 11, bias code 8 and the trim code that calibration would reach. These are simulated
-bit counts: a run of 143 bits proves no error rate.
+The lane bench first repeats the train bench's block runs and the RTL's training on the link
+model at the corner, and then sends 208 bits of PRBS7 (32 settling bits, one whole period of 127,
+and a tail that covers the far-end latency) through the package, the pads, the 250 mm channel and
+the far-end pads into 100 ohm floating, at the trim and tap codes that the RTL found and bias code
+8. It slices the far-end difference at 0 V at its best phase. These are simulated bit counts: a
+run of 142 bits proves no error rate.
 
 | Figure | tt | ss | ss, wire loads x2 | ff | Source |
 |---|---|---|---|---|---|
-| bits wrong / bits compared | 0 / 143 | 0 / 143 | 0 / 143 | no figure | schematic, run B |
-| latency from word launch (UI) | 33.47 | 33.50 | 33.53 | | schematic, run B |
-| eye height (mV) | 62.0 | 58.9 | 54.4 | | schematic, run B |
-| eye width (UI) | 0.76 | 0.58 | 0.56 | | schematic, run B |
-| ripple on the die supply (mVpp) | 5.6 | 4.7 | 5.0 | | schematic, run B |
-| bridge current, UI-average variation (%) | 24.7 | 21.1 | 21.7 | | schematic, run B |
-| energy, vdd + vddb (pJ/bit) | 0.094 + 0.169 = 0.263 | 0.080 + 0.170 = 0.250 | 0.256 | | schematic, run B |
-| trim code | 32 | 49 | 49 | | schematic, run B |
+| trim and tap code, from the RTL on the model | 32, 11 | 50, 11 | 50, 11 | 17, 11 | model, run D |
+| bits wrong / bits compared | 0 / 142 | 0 / 142 | 0 / 142 | 0 / 143 | schematic, run D |
+| latency from word launch (UI) | 34.05 | 34.34 | 34.47 | 33.88 | schematic, run D |
+| eye height (mV) | 59.6 | 52.9 | 44.4 | 62.0 | schematic, run D |
+| eye width (UI) | 0.65 | 0.57 | 0.48 | 0.68 | schematic, run D |
+| ripple on the die supply (mVpp) | 8.0 | 7.0 | 7.6 | 10.0 | schematic, run D |
+| bridge current, UI-average variation (%) | 11.8 | 6.0 | 4.9 | 16.5 | schematic, run D |
+| energy, vdd + vddb (pJ/bit) | 0.130 + 0.184 = 0.314 | 0.113 + 0.172 = 0.285 | 0.294 | 0.155 + 0.198 = 0.353 | schematic, run D |
+| model eye over the lane's bits (mV) | 81.0 | 78.0 | 75.5 | 84.4 | model, run D |
+| model against lane (%) | 35.8 | 47.5 | 70.0 | 36.3 | model and schematic, run D |
+| operating point (CPU s) | 54 | 43 | 37 | 121 | run D |
+| CPU seconds a simulated bit, every run of the bench | 4.99 | 4.77 | 4.65 | 5.73 | run D |
 
-Run B is `signoff run signoff/tx.toml`, run whole by `.ci/run` on a clean clone of commit 20d981f. The ff lane found no
-operating point in that run, so it has no figure. The bridge-current row is not met: the UI
-averages of the bridge supply step between about 3.5 and 4.1 mA with the data.
+Run D is `signoff run signoff/tx.toml`, run whole by `.ci/run` on a clean clone of commit
+5542e8d, on this 8-core machine with every bench of the sign-off sharing it. The bridge-current
+row is not met at any corner (`notes/bridge_current.md`), and neither is the model's agreement
+with the lane (`notes/link_model.md`). The peak memory of a lane bench is 562 MB.
+
+## Training and the link model
+
+The train bench measures the driver at the corner (unit-cell current, output admittance and edge,
+supply sensitivity, the replica on every trim code, and PRBS7 runs at tap codes 0 and 11), builds
+the bit-by-bit link model on the channel's own RLGC line, runs the RTL sequencer on it in Icarus,
+and prints the codes it found with the model's eye (`notes/link_model.md`). The training trace at
+tt is in `img/training_tt.png`.
+
+| Figure | tt | ss | ff | Source |
+|---|---|---|---|---|
+| unit-cell current (uA) | 133.5 | 133.3 | 137.4 | schematic, run D |
+| current edge, rise / fall (ps) | 4.5 / 5.0 | 12.5 / 13.0 | 2.5 / 3.0 | schematic, run D |
+| differential impedance after calibration (ohm) | 100.3 | 96.6 | 98.4 | schematic, run D |
+| return loss to 4 GHz / 4 to 8 GHz (dB) | 6.9 / 3.2 | 7.2 / 3.5 | 6.8 / 3.1 | schematic, run D |
+| termination-to-replica ratio, spread over the codes (%) | 6.3 | 11.4 | 2.7 | schematic, run D |
+| die ripple, driver PRBS7 (mVpp) | 6.2 | 5.3 | 7.5 | schematic, run D |
+| bridge current variation, driver PRBS7 at tap 0 / 11 (%) | 8.1 / 12.0 | 2.5 / 4.8 | 11.7 / 9.5 | schematic, run D |
+| model eye at the trained codes (mV) | 81.0 | 78.0 | 84.4 | model, run D |
+| eye at 1e-12 with 300 fs rms jitter and the ripple (mV) | 79.1 | 76.6 | 82.1 | model estimate, run D |
+| CPU seconds of the bench | 277 | 257 | 347 | run D |
+
+The comparator offset in the model is 0 and its decision delay a stated 400 ps until zq_comp is
+built, and the 1 kohm calibration replica is modelled by the 10 kohm vcmref replica at a tenth of
+the current. At ss with the wire loads doubled the return loss from 4 to 8 GHz is 3.4 dB. The
+return loss misses the specification at every corner: the driver and pads show about 408 fF
+differential at 8 GHz at tt.
 
 ## Driver and common-mode loop
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| swing at the pad, de-emphasis off (mVppd) | 427 | 420 | 438 | schematic, run B |
-| common mode at 0.665 / 0.735 V (mV) | 343.9 / 348.1 | 357.0 / 361.5 | 340.1 / 349.0 | schematic, run B |
-| top source saturation margin (mV) | 92 | 4 | 145 | schematic, run B |
-| bottom source saturation margin (mV) | 80 | 53 | 97 | schematic, run B |
-| bridge current, default code (mA) | 4.10 | 3.99 | 4.21 | schematic, run B |
-| CMFB crossover, driver / lane load (MHz) | 0.41 / 0.40 | 0.14 / 0.13 | 0.58 / 0.57 | schematic, run B |
-| CMFB phase margin, driver / lane load (deg) | 87.9 / 84.1 | 89.6 / 88.8 | 87.2 / 82.1 | schematic, run B |
-| CMFB gain margin, driver / lane load (dB) | 60.5 / 55.7 | 68.6 / 64.8 | 59.4 / 54.6 | schematic, run B |
+| swing at the pad, de-emphasis off (mVppd) | 428 | 420 | 438 | schematic, run D |
+| common mode at 0.665 / 0.735 V (mV) | 344.0 / 348.2 | 357.0 / 361.5 | 340.2 / 349.1 | schematic, run D |
+| top source saturation margin (mV) | 92 | 4.0 | 144 | schematic, run D |
+| bottom source saturation margin (mV) | 80 | 53 | 97 | schematic, run D |
+| bridge current, default code (mA) | 4.13 | 4.02 | 4.24 | schematic, run D |
+| swing with vddb 35 mV below / above vdd (mVppd) | 418 / 436 | 404 / 432 | 428 / 448 | schematic, run D |
+| bridge current with vddb 35 mV below / above vdd (mA) | 4.04 / 4.21 | 3.86 / 4.13 | 4.14 / 4.33 | schematic, run D |
+| CMFB crossover, driver / lane load (MHz) | 0.41 / 0.40 | 0.14 / 0.13 | 0.58 / 0.57 | schematic, run D |
+| CMFB phase margin, driver / lane load (deg) | 87.7 / 83.9 | 89.5 / 88.8 | 87.0 / 81.9 | schematic, run D |
+| CMFB gain margin, driver / lane load (dB) | 48.1 / 46.2 | 57.4 / 55.2 | 46.6 / 44.7 | schematic, run D |
 
 The nominal supply of each corner is given for the margins and the bridge current (ss at
-0.665 V is the worst point).
+0.665 V is the worst point). With vddb 35 mV below vdd at ss the top source's margin is -24.7 mV,
+and no row holds that margin.
 
 ## Serializer
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| least handover margin (ps) | 55.7 | 42.9 | 44.2 | schematic, run B |
-| serial order, post and complement errors | 0 | 0 | 0 | schematic, run B |
-| mux41 20-80% edge into 32 predrivers (ps) | 10.3 | 14.3 | 8.4 | schematic, run B |
-| clock skew after clkbuf (ps) | 0.82 | 0.99 | 0.69 | schematic, run B |
-| latency, clk2g to d0 on main (UI) | 6.84 | 6.78 | 6.88 | schematic, run B |
+| least handover margin (ps) | 65.2 | 47.9 | 50.9 | schematic, run D |
+| serial order, post and complement errors | 0 | 0 | 0 | schematic, run D |
+| mux41 20-80% edge into 32 predrivers and their wire load (ps) | 10.1 | 14.2 | 7.8 | schematic, run D |
+| clock skew after clkbuf (ps) | 0.37 | 0.39 | 0.37 | schematic, run D |
+| latency, clk2g to d0 on main (UI) | 7.30 | 7.43 | 7.23 | schematic, run D |
 
 The data may be launched 0 to 200 ps after the rising clk2g at the lane pins, and the bench runs
-alternate words at both ends of that window.
+alternate words at both ends of that window. At ff with the slow corner's passives the least
+margin is 53.3 ps.
 
 ## Crossed corners
 
-Beyond the three locked corners, the serializer, cmfb and driver benches were run once at ss with
-0 C, at ff with 100 C and 0.665 V, and with the passives of the opposite corner on ss and on ff
-(schematic, run C in `notes/crossed_corners.md`). Every row of those benches was met there. The
-least figures were a handover margin of 46.3 ps (ff with slow passives), a top source margin of
-5.4 mV (ss with fast passives) and a common mode of 337.9 mV (ss at 0 C and 0.665 V). The lane
-was not run at the crossings.
+Beyond the three locked corners, the serializer bench was run once on the present cells at ss
+with 0 C, at ff with 100 C and 0.665 V, and at ss with fast passives (schematic, commit c30d47d,
+`notes/serializer.md`): the least margins were 54.3, 60.6 and 52.9 ps with no errors. The cmfb
+and driver benches were last run at the crossings before the junction areas and the present
+driver (run C in `notes/crossed_corners.md`), and the lane was not run at the crossings.
+
+## Wire loads
+
+Every device carries junction areas from its fin count, and every net that spans the cells
+carries 0.15 fF for each device it reaches (`notes/junction_and_wire_loads.md`). Doubling the
+wire loads on the bridge and the predrivers at ss moves the far-end eye from 52.9 to 44.4 mV and
+the return loss from 4 to 8 GHz from 3.5 to 3.4 dB (run D).
 
 ## Channel
 
@@ -105,11 +150,17 @@ The channel is the project's own RLGC stripline model, 14.0 dB down at 8 GHz (mo
 16 GHz (model, `donbridge/channel.py`). Its loss is plotted in `img/channel_loss.png`. No
 compliance with a standard is claimed.
 
+## Cost of a sign-off
+
+Run D took 26.7 minutes of wall time for `signoff run` and 139.9 CPU minutes summed over every
+bench and fault, as `/usr/bin/time` counts them. The four lane benches (tt, ss, ff and ss with
+doubled wire loads) are the largest part.
+
 ## Not yet characterized
 
-De-emphasis range and steps on a driver bench, calibrated impedance and return loss, mismatch,
-the link model and its agreement with the lane, the logic's flow, and the calibration
-comparator are not built yet. They are listed in `signoff/pending`.
+The de-emphasis bench on the driver, the mismatch bench, the calibration comparator zq_comp,
+the 200 mV common-mode study and the logic's flow are not built yet. They are listed in
+`signoff/pending`, with the rows above that are not met.
 
 ## Registers
 

@@ -76,3 +76,25 @@ Every corner now prints every figure, and the operating point takes 38 to 71 CPU
 d61e0c4 the two operating points took 824, 2570 and 1010 Newton iterations at tt, ss and ff.
 The ss lane misses 5 bits: the serializer's outputs carry pulses of 22 to 50 ps at ss (see
 serializer-junctions-and-loads.md), and the driver passes them to the channel.
+
+## Two starts for gmin stepping
+
+With the serializer cells of c30d47d the operating point run of step 2 failed at ss: gmin and
+source stepping both failed, and ngspice fell back to its transient operating point, which had
+run for more than ten CPU minutes when it was stopped. On the same decks, going straight to gmin
+stepping worked at tt and ff and failed at ss, and a Newton start with a 1 Tohm shunt on every
+node worked at ss and failed at tt and ff. The lane now tries the two starts in that order. Each
+cuts ngspice's transient fallback to 2 ps (`optran`), and a run whose log shows that the fallback
+started counts as failed, so the next start runs. The lane prints op_attempts.
+
+| Corner | op_attempts | op_cpu_s |
+|---|---|---|
+| tt | 1 | 54 |
+| ss | 1 | 43 |
+| ss, wire loads x2 | 1 | 37 |
+| ff | 2 | 121 |
+
+From the sign-off run of 5542e8d (`.ci/run` on a clean clone). In a run of 290f2d3 the ss lane
+needed both starts (126 CPU seconds), so which corner needs the second start moves with small
+changes to the decks. The first start's failure costs about 80 CPU seconds, which puts ff a
+second over the 2 minutes aimed at.
