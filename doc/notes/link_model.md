@@ -162,3 +162,12 @@ a model pulse taken from the driver driven by the serializer's own outputs, not 
 - Serializer jitter, mux mismatch, predriver duty-cycle error and supply-induced delay, which
   the lane comparison above points to.
 - The frequency dependence of k: one scale serves every frequency.
+
+## The step run at ss with doubled wire loads
+
+The first sign-off attempt's lane at ss with wire_scale 2 stopped in the train bench with "the
+fitting window runs outside the step record": four zero bits between the falling and the rising
+edge of the step run left 250 ps, and with the predriver delay of that point the falling edge
+crossed half height too late for the window of -40 to +80 ps around it. The step run now has
+eight zero bits (5542e8d). The train bench at ss with wire_scale 2 then fitted both edges
+(21.5 and 20.5 ps, rms error 1.5%), and the tt figures did not move (model eye 81.0 mV).

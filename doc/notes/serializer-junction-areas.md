@@ -117,3 +117,13 @@ The clkbuf stages (5/6 and 10/12 fins) and the mux41 output chain (10/11, 9/10, 
 | clk_skew_ps | 0.35 | 0.39 | 0.36 | 0.36 |
 
 These are schematic figures of commit c30d47d. serializer.md has the full table.
+
+## The bench's output load
+
+The bench loaded main, mainb, post and postb with 32 wire loads, while the driver level gives each
+of those nets 64 (two devices in each of the 32 predrivers, `spice/driver.spice`). With the
+driver's own load in the bench (efe1baa) the ss edge_2080_ps was 16.7 ps against 15 ps. The
+mux41 output chain went from 10/11, 9/10, a 10-fin pass gate and 30/35 fins to 13/14, 12/13,
+13 and 40/46 fins, and the ss edge came to 14.2 ps with the margin unchanged at 47.9 ps
+(`signoff sim signoff/tx.toml serializer --corner ss` on a copy of efe1baa with those sizes,
+schematic; the sign-off run of 5542e8d gives the same figures at every corner, see the datasheet).

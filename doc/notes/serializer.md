@@ -12,7 +12,7 @@ The serializer turns the eight bits that the gearbox hands over in each 2 GHz cy
 
 `mux84` holds two C2MOS latches and a clocked-inverter 2:1 mux per lane. Lane i latches d(i) while c2g is high and d(i+4) while c2g is low, and the mux passes each latch while it holds. A word launched after the rising clk2g therefore appears on q(i) as d(i) during the following low half of c2g and as d(i+4) during the high half after it. q0 and q1 leave the mux directly (3/4 fins). q2 and q3 leave through four inverters each, so they change about 20 ps later than q0 and q1 at tt.
 
-`mux41` retimes each lane in a C2MOS master-slave flop, then drives the shared line from lane k through a two-high stack (6-fin PMOS, 5-fin NMOS) while k(k) is high and k(k+1) is low. A NAND (4/2 fins) of k(k) and kb(k+1) opens the PMOS half, and a NOR (2/4 fins) of kb(k) and k(k+1) opens the NMOS half, so both halves open one gate delay after the clock edge. The line drives a tapered output (3/3, 10/11, then 9/10 against a 10-fin pass gate, then 30/35 fins) that gives out and outb with matched delay.
+`mux41` retimes each lane in a C2MOS master-slave flop, then drives the shared line from lane k through a two-high stack (6-fin PMOS, 5-fin NMOS) while k(k) is high and k(k+1) is low. A NAND (4/2 fins) of k(k) and kb(k+1) opens the PMOS half, and a NOR (2/4 fins) of kb(k) and k(k+1) opens the NMOS half, so both halves open one gate delay after the clock edge. The line drives a tapered output (3/3, 13/14, then 12/13 against a 13-fin pass gate, then 40/46 fins) that gives out and outb with matched delay.
 
 | Lane | Retiming clock (pin) | Phase (degrees) | Window |
 |---|---|---|---|
