@@ -2,9 +2,9 @@ from pathlib import Path
 
 import numpy as np
 
-from donbridge import measure, spice, stimulus, timing
+from donbridge import measure, segments, spice, stimulus, timing
 from donbridge.prbs import prbs7
-from donbridge.stimulus import BIAS_CODE, CLOCK_PERIOD, IREF, UI, bits, thermometer
+from donbridge.stimulus import BIAS_CODE, CLOCK_PERIOD, IREF, UI, bits, tap_levels
 
 SETTLE_BITS = 32
 PRBS_BITS = 127
@@ -18,6 +18,8 @@ MAX_STEP = 2e-12
 
 LEVELS = [spice.ROOT / path for path in ("spice/serializer.spice", "spice/driver.spice", "spice/lane.spice",
                                           "bench/package.spice", "bench/channel.spice", "bench/farend.spice")]
+# The operating point runs the serializer's stand-in in its place.
+AT_REST = spice.ROOT / "bench/serializer_at_rest.spice"
 PINS = (["ck0", "ck90", "ck180", "ck270", "rstb"] + [f"d{i}" for i in range(8)]
         + [f"tap{i}" for i in range(11)] + [f"t{i}" for i in range(6)] + [f"b{i}" for i in range(4)]
         + ["cal_en", "cal_swap", "iref", "rext", "clk2g", "txp", "txn", "vdd_pin", "vddb_pin", "0"])
@@ -25,10 +27,13 @@ PINS = (["ck0", "ck90", "ck180", "ck270", "rstb"] + [f"d{i}" for i in range(8)]
 # START FROM RESET
 # The serializer's dynamic nodes float at DC in one clock phase or the other, so no operating
 # point of the whole lane is well posed. A short serializer run under reset gives their state at
-# a moment whose clock levels are those of the lane at t = 0, and the lane's operating point
-# holds them there while ngspice solves the rest.
+# a moment whose clock levels are those of the lane at t = 0. The driver, channel and supply find
+# their operating point with the serializer's stand-in in its place, whose outputs sit at the
+# levels that the reset run shows (main and post low, clk2g low), and the transient starts
+# from both.
 RESET_STOP = 5 * CLOCK_PERIOD
 CLOCK_NETS = [f"k{j}" for j in range(4)] + [f"kb{j}" for j in range(4)]
+AT_REST_LEVELS = {"main": False, "mainb": True, "post": False, "postb": True, "clk2g": False}
 SETTLED = 0.02
 QUIET_GRID = 0.5e-12
 QUIET_SPAN = 10e-12
@@ -39,12 +44,12 @@ HELD_PINS = ("txp", "txn", "clk2g", "iref", "rext", "vdd_pin", "vddb_pin")
 USAGE = "time trantime totiter traniter tranpoints accept rejected"
 
 # OPERATING POINT ATTEMPTS
-# gmin stepping converges on this deck from one start and not from another, corner by corner.
-# Straight to gmin stepping worked at tt and ff and failed at ss, and a Newton start with a
-# 1 Tohm shunt on every node worked at ss and failed at tt and ff. When gmin and source stepping
-# fail, ngspice goes on to a transient operating point, which took more than ten CPU minutes here,
-# so each attempt cuts that fallback to 2 ps (optran) and counts as failed if it started, and the
-# next attempt runs. The first three optran flags replace noopiter, gmin and source stepping.
+# With the serializer's devices in the deck, held at their reset state, gmin stepping converged
+# from one start and not from another, corner by corner, and a failed start cost 80 CPU seconds.
+# With the stand-in, the first start converged at tt, ss and ff in 14 to 24 CPU seconds; the
+# second stays as a fallback. When gmin and source stepping fail, ngspice goes on to a transient
+# operating point, so each attempt cuts that fallback to 2 ps (optran) and counts as failed if
+# it started. The first three optran flags replace noopiter, gmin and source stepping.
 OP_ATTEMPTS = (
     (".option abstol=1e-10", "optran 0 1 1 1p 2p 0"),
     (".option abstol=1e-10 rshunt=1e12", "optran 1 1 1 1p 2p 0"),
@@ -55,7 +60,7 @@ FALLBACK = "Transient op started"
 def surroundings(trim, tap):
     """Supplies, static codes, the lane's far side and its loads, as deck lines."""
     static = {}
-    static.update({f"tap{i}": level for i, level in enumerate(thermometer(tap))})
+    static.update(tap_levels(tap))
     static.update({f"t{i}": level for i, level in enumerate(bits(trim, 6))})
     static.update({f"b{i}": level for i, level in enumerate(bits(BIAS_CODE, 4))})
     static.update({"cal_en": 0, "cal_swap": 0})
@@ -130,18 +135,29 @@ def reset_state(header, netlist, folder, vdd):
     if missing:
         raise spice.SimulationError(f"the reset run gave no voltage for {', '.join(missing)}")
     moment = quietest(time, list(nets.values()), nets, start_levels(), vdd, RESET_STOP - CLOCK_PERIOD)
+    check_at_rest(time, data, moment, vdd)
     return {f"xlane.xserializer.{net}": float(np.interp(moment, time, values)) for net, values in nets.items()}
 
 
-def operating_point(header, netlist, folder, lane_lines, state):
-    """Node voltages of the lane at t = 0, solved with the default solver around the serializer's reset state."""
-    # Sources hold the serializer's nodes. With .ic lines in their place the operating point
-    # took about seven times as long for the same number of iterations.
-    holders = [f"vhold{index} {net} 0 {value:.9g}" for index, (net, value) in enumerate(sorted(state.items()))]
+def check_at_rest(time, data, moment, vdd, levels=AT_REST_LEVELS):
+    """The serializer's outputs at the starting moment sit where its stand-in holds them."""
+    for net, high in levels.items():
+        name = f"v({net})"
+        if name not in data:
+            raise spice.SimulationError(f"the reset run gave no voltage for {net}")
+        value = float(np.interp(moment, time, np.real(data[name])))
+        if abs(value - (vdd if high else 0.0)) > SETTLED * vdd:
+            raise spice.SimulationError(f"{net} sits at {value * 1e3:.0f} mV at the starting moment, "
+                                        f"not {'high' if high else 'low'} as the serializer's stand-in holds it")
+
+
+def operating_point(header, netlist, folder, lane_lines, levels):
+    """Node voltages of the lane at t = 0, solved with the default solver and the serializer's stand-in."""
+    levels = [AT_REST if path.name == "serializer.spice" else path for path in levels]
     for attempt, (options, optran) in enumerate(OP_ATTEMPTS, start=1):
-        body = "\n".join(lane_lines + ["", "* SERIALIZER HELD AT ITS RESET STATE"] + holders
-                         + [options, ".control", optran, "op", f"write op{attempt}.raw all", f"rusage {USAGE}", ".endc"])
-        text = spice.deck("lane operating point", body, header, netlist, LEVELS)
+        body = "\n".join(lane_lines + [options, ".control", optran, "op", f"write op{attempt}.raw all",
+                                       f"rusage {USAGE}", ".endc"])
+        text = spice.deck("lane operating point", body, header, netlist, levels)
         output, data = spice.run(f"lane_op{attempt}", text, folder, raw=f"op{attempt}.raw")
         if FALLBACK not in output:
             break
@@ -151,7 +167,7 @@ def operating_point(header, netlist, folder, lane_lines, state):
     for name, values in data.items():
         if name.startswith("v(") and name.endswith(")") and "#" not in name and "%" not in name:
             initial[name[2:-1]] = float(np.real(values[0]))
-    if len(initial) < len(state) + 100:
+    if len([net for net in initial if net.startswith("xlane.xdriver.")]) < 100:
         raise spice.SimulationError(f"the operating point gave only {len(initial)} nets")
     return initial, dict(analysis_times(output, transient=False), op_attempts=attempt)
 
@@ -205,7 +221,7 @@ def transient_body(lane_lines, initial, state, tstop):
 
 def run(header, netlist, folder, vdd, trim, tap):
     """The whole transistor lane at the corner, PRBS7 at the given trim and tap codes."""
-    for path in LEVELS:
+    for path in LEVELS + [AT_REST]:
         if not path.is_file():
             raise spice.SimulationError(f"{path} is missing")
 
@@ -224,14 +240,18 @@ def run(header, netlist, folder, vdd, trim, tap):
         "cclk2g_tree clk2g_tree 0 2f",
         ""]
 
+    # The driver's segments at one tap level run as one, each device multiplied (donbridge/segments.py).
+    merged, groups = segments.write(folder, netlist, tap_levels(tap), f"driver_tap{tap}.spice")
+    levels = [merged if path == segments.DRIVER else path for path in LEVELS]
+
     # OPERATING POINT
     before = spice.usage["cpu_s"]
     state = reset_state(header, netlist, folder, vdd)
-    initial, op_times = operating_point(header, netlist, folder, lane_lines, state)
+    initial, op_times = operating_point(header, netlist, folder, lane_lines, levels)
     op_cpu = spice.usage["cpu_s"] - before
 
     # LANE
-    text = spice.deck("lane", transient_body(lane_lines, initial, state, tstop), header, netlist, LEVELS)
+    text = spice.deck("lane", transient_body(lane_lines, initial, state, tstop), header, netlist, levels)
     before = spice.usage["cpu_s"]
     output, data = spice.run("lane", text, folder, tstop=tstop, raw="lane.raw")
     times = analysis_times(output)
@@ -269,6 +289,7 @@ def run(header, netlist, folder, vdd, trim, tap):
         "tap_code": tap,
         "trim_code": trim,
         "bits_simulated": total_bits,
+        "segment_groups": len(groups),
         "clk2g_shift_ps": edges * 1e12,
         "cpu_s_per_bit": spice.usage["cpu_s"] / total_bits,
         "op_cpu_s": op_cpu,

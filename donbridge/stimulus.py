@@ -47,6 +47,11 @@ def thermometer(tap_code):
     return [1 if cell < tap_code else 0 for cell in range(TAP_CELLS)]
 
 
+def tap_levels(tap_code):
+    """Level of each tap pin at a tap code."""
+    return {f"tap{cell}": level for cell, level in enumerate(thermometer(tap_code))}
+
+
 def pwl(points):
     return "pwl(" + " ".join(f"{t * 1e12:.3f}p {v}" for t, v in points) + ")"
 
@@ -275,7 +280,7 @@ def tapped_driver_lines(trim, tap_code, instance="driver"):
     """Static codes with the tap pins set by the thermometer code, iref, rext, the driver and its pads."""
     lines = ["* STATIC CODES"]
     levels = static_pins(trim)
-    levels.update({f"tap{cell}": level for cell, level in enumerate(thermometer(tap_code))})
+    levels.update(tap_levels(tap_code))
     for name, level in levels.items():
         lines.append(f"v_{name} {name} 0 {'{vdd}' if level else 0}")
     lines.append(f"iref bench iref {IREF:g}")

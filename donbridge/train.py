@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from donbridge import measure, model, spice, stimulus
+from donbridge import measure, model, segments, spice, stimulus
 from donbridge.prbs import prbs7
 from donbridge.spice import ROOT, SimulationError
 from donbridge.stimulus import CELLS, EDGE, UI
@@ -265,11 +265,19 @@ def worst_variation(first, second):
 
 # BLOCK RUNS
 
-def transient(name, title, lines, header, netlist, folder, stop):
+def driver_levels(folder, netlist, tap_code):
+    """The driver with its equal segments merged at this tap code, and the package, as deck includes."""
+    merged, _ = segments.write(folder, netlist, stimulus.tap_levels(tap_code), f"driver_tap{tap_code}.spice")
+    return [merged] + [path for path in LEVELS if path != segments.DRIVER]
+
+
+def transient(name, title, lines, header, netlist, folder, stop, tap_code):
     """Run a driver transient under KLU, and under SPARSE if KLU fails."""
+    includes = driver_levels(folder, netlist, tap_code)
+
     def attempt(options):
         body = "\n".join(line if line != OPTIONS else options for line in lines)
-        text = spice.deck(title, body, header, netlist, LEVELS)
+        text = spice.deck(title, body, header, netlist, includes)
         return spice.run(name, text, folder, tstop=stop, raw=f"{name}.raw")[1]
 
     try:
@@ -304,7 +312,7 @@ def static_run(header, netlist, folder, trim):
               "alter @iac[acmag] = 0", "alter @vquiet[acmag] = 1",
               f"ac lin 1 {SUPPLY_FREQUENCY:g} {SUPPLY_FREQUENCY:g}", "let supply_re = real(v(txp) - v(txn))",
               "let supply_im = imag(v(txp) - v(txn))", "echo supply $&supply_re $&supply_im", ".endc"]
-    text = spice.deck(f"driver static, trim {trim}", "\n".join(lines), header, netlist, LEVELS)
+    text = spice.deck(f"driver static, trim {trim}", "\n".join(lines), header, netlist, driver_levels(folder, netlist, 0))
     output, ac = spice.run("static", text, folder, raw="static.raw")
     static = echoed(output, "static", 2)
     supply = echoed(output, "supply", 2)
@@ -335,7 +343,7 @@ def step_run(header, netlist, folder, trim):
              + stimulus.serial_data_lines(bits, STEP_FALL - UI - EDGE / 2, spice.corner_param("vdd")))
     lines += [f"rfar txp txn {FAR_LOAD:g}", OPTIONS, ".control", "save v(txp) v(txn)",
               f"tran 1p {STEP_STOP * 1e12:.0f}p 0 2p", "write step.raw v(txp) v(txn)", ".endc"]
-    data = transient("step", f"driver step, trim {trim}", lines, header, netlist, folder, STEP_STOP)
+    data = transient("step", f"driver step, trim {trim}", lines, header, netlist, folder, STEP_STOP, 0)
     return data["time"], data["v(txp)"] - data["v(txn)"]
 
 
@@ -346,7 +354,8 @@ def prbs_run(header, netlist, folder, trim, tap_code):
              + stimulus.serial_data_lines(bits, PRBS_START, spice.corner_param("vdd")))
     lines += [f"rfar txp txn {FAR_LOAD:g}", OPTIONS, ".control", "save v(die) i(vmeas_vddb)",
               f"tran 1p {stop * 1e12:.0f}p 0 2p", f"write prbs{tap_code}.raw v(die) i(vmeas_vddb)", ".endc"]
-    data = transient(f"prbs{tap_code}", f"driver PRBS7, tap code {tap_code}", lines, header, netlist, folder, stop)
+    data = transient(f"prbs{tap_code}", f"driver PRBS7, tap code {tap_code}", lines, header, netlist, folder, stop,
+                     tap_code)
     start = PRBS_START + PRBS_SETTLE * UI
     time = data["time"]
     ripple = measure.ripple_pp(time, data["v(die)"], start, stop)
@@ -485,23 +494,26 @@ def main(argv=None):
             raise SimulationError(f"{path} is missing")
 
     # BLOCK RUNS
+    # The lane bench leaves out the driver's PRBS runs: it measures the ripple and the bridge
+    # current on the lane itself, and the ripple enters only the 1e-12 estimate, after the lane.
     figures = {}
     replica, figures["term_ratio_spread_pct"] = replica_run(header, netlist, folder, vdd)
     predicted = calibration_code(replica)
     driver = driver_model(header, netlist, folder, predicted)
-    ripples, variations = {}, {}
-    for tap in PRBS_TAPS:
-        ripples[tap], variations[tap] = prbs_run(header, netlist, folder, predicted, tap)
-    ripple = max(ripples.values())
-    figures.update({"ripple_mvpp": ripple * 1e3,
-                    "bridge_var_tap0_pct": variations[0],
-                    "bridge_var_tap11_pct": variations[11],
-                    "bridge_var_pct": worst_variation(variations[0], variations[11]),
-                    "comparator_offset_mv": COMPARATOR_OFFSET * 1e3,
-                    "predicted_trim_code": predicted})
+    if not options.lane:
+        ripples, variations = {}, {}
+        for tap in PRBS_TAPS:
+            ripples[tap], variations[tap] = prbs_run(header, netlist, folder, predicted, tap)
+        ripple = max(ripples.values())
+        figures.update({"ripple_mvpp": ripple * 1e3,
+                        "bridge_var_tap0_pct": variations[0],
+                        "bridge_var_tap11_pct": variations[11],
+                        "bridge_var_pct": worst_variation(variations[0], variations[11])})
+    figures.update({"comparator_offset_mv": COMPARATOR_OFFSET * 1e3, "predicted_trim_code": predicted})
 
     # MODEL AND PLANT
-    parameters = parameters_of(corner, driver, ripple, driver["sensitivity"])
+    # The plant's eyes hold no ripple, so training needs none.
+    parameters = parameters_of(corner, driver, 0.0, driver["sensitivity"])
     bits = lane_bits()
     bench = "lane" if options.lane else "train"
     command = (f"signoff sim signoff/tx.toml {bench} --corner {corner} "
@@ -513,17 +525,14 @@ def main(argv=None):
     trim, tap = trained_codes(plant_path, Path(folder) / "rtl")
     if trim != predicted:
         driver = driver_model(header, netlist, folder, trim)
-        parameters = parameters_of(corner, driver, ripple, driver["sensitivity"])
-    parameters.save(Path(folder) / "model.json")
+        parameters = parameters_of(corner, driver, 0.0, driver["sensitivity"])
     eye = model.model_eye(parameters, bits, tap)
-    estimate = model.eye_at_ber(parameters, bits, tap)
     figures.update(driver_figures(driver))
     figures.update({
         "trim_code": trim,
         "tap_code": tap,
         "model_eye_mv": eye["height"] * 1e3,
         "model_eye_width_ui": eye["width_ui"],
-        "eye_1e12_mv": estimate["height"] * 1e3,
         "klu_retries": len(solver_retries),
         "train_cpu_s": spice.usage["cpu_s"],
     })
@@ -532,6 +541,7 @@ def main(argv=None):
     if options.lane:
         from donbridge import lane
         lane_figures = lane.run(header, netlist, folder, vdd, trim, tap)
+        ripple = lane_figures["ripple_mvpp"] / 1e3
         waves = np.load(Path(folder) / "lane_waves.npz")
         if not np.array_equal(waves["bits"], bits):
             raise TrainError("the lane sent other bits than the model was given")
@@ -543,6 +553,11 @@ def main(argv=None):
         # the lane's own figures (ripple, codes) win over the block runs' figures of the same name
         figures = {name: value for name, value in figures.items() if name not in lane_figures}
         figures.update(lane_figures)
+
+    # 1e-12 ESTIMATE WITH THE RIPPLE
+    parameters = replace(parameters, ripple=ripple)
+    parameters.save(Path(folder) / "model.json")
+    figures["eye_1e12_mv"] = model.eye_at_ber(parameters, bits, tap)["height"] * 1e3
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

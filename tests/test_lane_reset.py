@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from donbridge.lane import quietest, start_levels
+from donbridge.lane import AT_REST_LEVELS, check_at_rest, quietest, start_levels
 from donbridge.spice import SimulationError
 
 VDD = 0.7
@@ -43,3 +43,38 @@ def test_start_time_is_kept():
     clocks = {"k0": np.zeros_like(time)}
     node = VDD * np.exp(-time / 10e-12)
     assert quietest(time, [node], clocks, {"k0": False}, VDD, 50e-12) >= 50e-12
+
+
+def outputs_at_rest(time):
+    return {f"v({net})": np.full_like(time, VDD if high else 0.0) for net, high in AT_REST_LEVELS.items()}
+
+
+def test_outputs_where_the_stand_in_holds_them_pass():
+    time = np.linspace(0, 200e-12, 201)
+    check_at_rest(time, outputs_at_rest(time), 100e-12, VDD)
+
+
+@pytest.mark.parametrize("net", sorted(AT_REST_LEVELS))
+def test_an_output_at_the_other_rail_fails(net):
+    time = np.linspace(0, 200e-12, 201)
+    data = outputs_at_rest(time)
+    data[f"v({net})"] = VDD - data[f"v({net})"]
+    with pytest.raises(SimulationError):
+        check_at_rest(time, data, 100e-12, VDD)
+
+
+def test_an_output_that_moves_away_after_the_moment_passes_and_before_it_fails():
+    time = np.linspace(0, 200e-12, 2001)
+    data = outputs_at_rest(time)
+    data["v(clk2g)"] = ramp(time, 150e-12, True)
+    check_at_rest(time, data, 100e-12, VDD)
+    with pytest.raises(SimulationError):
+        check_at_rest(time, data, 190e-12, VDD)
+
+
+def test_a_missing_output_fails():
+    time = np.linspace(0, 200e-12, 201)
+    data = outputs_at_rest(time)
+    del data["v(post)"]
+    with pytest.raises(SimulationError):
+        check_at_rest(time, data, 100e-12, VDD)
