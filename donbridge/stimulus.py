@@ -201,12 +201,16 @@ def supply_lines():
 
 def driver_lines(trim, instance="driver", vbn_pins=""):
     """Static codes on bench rails, iref, rext and the driver; tap pins low, calibration off."""
+    return static_driver_lines(static_pins(trim), " ".join(["0"] * TAP_CELLS), instance, vbn_pins)
+
+
+def static_driver_lines(levels, taps, instance, vbn_pins=""):
+    """Sources for the static pins at their levels, iref, rext, the driver with these tap nets, and its pads."""
     lines = ["* STATIC CODES"]
-    for name, level in static_pins(trim).items():
+    for name, level in levels.items():
         lines.append(f"v_{name} {name} 0 {'{vdd}' if level else 0}")
     lines.append(f"iref bench iref {IREF:g}")
     lines.append("rext rext 0 1k")
-    taps = " ".join(["0"] * TAP_CELLS)
     trims = " ".join(f"t{bit}" for bit in range(6))
     biases = " ".join(f"b{bit}" for bit in range(4))
     lines.append("* DRIVER AND PADS")
@@ -278,21 +282,9 @@ def split_supply_lines(split):
 
 def tapped_driver_lines(trim, tap_code, instance="driver"):
     """Static codes with the tap pins set by the thermometer code, iref, rext, the driver and its pads."""
-    lines = ["* STATIC CODES"]
     levels = static_pins(trim)
     levels.update(tap_levels(tap_code))
-    for name, level in levels.items():
-        lines.append(f"v_{name} {name} 0 {'{vdd}' if level else 0}")
-    lines.append(f"iref bench iref {IREF:g}")
-    lines.append("rext rext 0 1k")
-    taps = " ".join(f"tap{cell}" for cell in range(TAP_CELLS))
-    trims = " ".join(f"t{bit}" for bit in range(6))
-    biases = " ".join(f"b{bit}" for bit in range(4))
-    lines.append("* DRIVER AND PADS")
-    lines.append(f"xdrv main mainb post postb {taps} {trims} {biases} 0 0 iref rext txp txn "
-                 f"vdd_pin vddb_pin 0 {instance}")
-    lines += ["xpadp txp 0 pad", "xpadn txn 0 pad"]
-    return lines
+    return static_driver_lines(levels, " ".join(f"tap{cell}" for cell in range(TAP_CELLS)), instance)
 
 
 def bit_stream_points(sent, start, vdd):
