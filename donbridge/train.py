@@ -55,10 +55,14 @@ PRBS_SETTLE = 8
 PRBS_START = 100e-12
 PRBS_TAPS = (0, 11)
 
+# SOLVER ATTEMPTS
 # The driver's transients take half the CPU time under KLU, but its operating point can fail
-# under KLU at some corners, so a transient that fails under KLU is run again with SPARSE.
+# under KLU at some corners, so a transient that fails under KLU runs again with SPARSE. With
+# the segments merged, gmin and source stepping failed at ss with the 1 Tohm shunt on every node
+# and converged without it, so each run has a last attempt without the shunt.
 OPTIONS = stimulus.DRIVER_OPTIONS
 KLU_OPTIONS = OPTIONS.replace(".option", ".option klu", 1)
+UNSHUNTED_OPTIONS = OPTIONS.replace(" rshunt=1e12", "")
 LEVELS = stimulus.DRIVER_LEVELS
 solver_retries = []
 
@@ -271,20 +275,24 @@ def driver_levels(folder, netlist, tap_code):
     return [merged] + [path for path in LEVELS if path != segments.DRIVER]
 
 
-def transient(name, title, lines, header, netlist, folder, stop, tap_code):
-    """Run a driver transient under KLU, and under SPARSE if KLU fails."""
+def attempts(name, title, lines, header, netlist, folder, tap_code, options, stop=None, raw=None):
+    """Run a driver deck with each options line in turn in place of OPTIONS, until one runs through."""
     includes = driver_levels(folder, netlist, tap_code)
-
-    def attempt(options):
-        body = "\n".join(line if line != OPTIONS else options for line in lines)
+    for index, option in enumerate(options):
+        body = "\n".join(line if line != OPTIONS else option for line in lines)
         text = spice.deck(title, body, header, netlist, includes)
-        return spice.run(name, text, folder, tstop=stop, raw=f"{name}.raw")[1]
+        try:
+            return spice.run(name, text, folder, tstop=stop, raw=raw)
+        except SimulationError:
+            if index == len(options) - 1:
+                raise
+            solver_retries.append(name)
 
-    try:
-        return attempt(KLU_OPTIONS)
-    except SimulationError:
-        solver_retries.append(name)
-        return attempt(OPTIONS)
+
+def transient(name, title, lines, header, netlist, folder, stop, tap_code):
+    """A driver transient under KLU, then SPARSE, then SPARSE without the shunt."""
+    return attempts(name, title, lines, header, netlist, folder, tap_code,
+                    (KLU_OPTIONS, OPTIONS, UNSHUNTED_OPTIONS), stop, f"{name}.raw")[1]
 
 
 def replica_run(header, netlist, folder, vdd):
@@ -312,8 +320,8 @@ def static_run(header, netlist, folder, trim):
               "alter @iac[acmag] = 0", "alter @vquiet[acmag] = 1",
               f"ac lin 1 {SUPPLY_FREQUENCY:g} {SUPPLY_FREQUENCY:g}", "let supply_re = real(v(txp) - v(txn))",
               "let supply_im = imag(v(txp) - v(txn))", "echo supply $&supply_re $&supply_im", ".endc"]
-    text = spice.deck(f"driver static, trim {trim}", "\n".join(lines), header, netlist, driver_levels(folder, netlist, 0))
-    output, ac = spice.run("static", text, folder, raw="static.raw")
+    output, ac = attempts("static", f"driver static, trim {trim}", lines, header, netlist, folder, 0,
+                          (OPTIONS, UNSHUNTED_OPTIONS), raw="static.raw")
     static = echoed(output, "static", 2)
     supply = echoed(output, "supply", 2)
     network = output_network(ac["frequency"], ac["v(txp)"] - ac["v(txn)"])
@@ -533,7 +541,7 @@ def main(argv=None):
         "tap_code": tap,
         "model_eye_mv": eye["height"] * 1e3,
         "model_eye_width_ui": eye["width_ui"],
-        "klu_retries": len(solver_retries),
+        "solver_retries": len(solver_retries),
         "train_cpu_s": spice.usage["cpu_s"],
     })
 

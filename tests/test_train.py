@@ -238,3 +238,35 @@ def test_source_names_the_commit():
     text = train.source("make plants")
     assert text.startswith("make plants at ")
     assert re.search(r" at [0-9a-f]{40}", text)
+
+
+def test_the_last_attempt_drops_only_the_shunt():
+    assert "rshunt" in train.OPTIONS and "rshunt" not in train.UNSHUNTED_OPTIONS
+    assert train.UNSHUNTED_OPTIONS.split() == [word for word in train.OPTIONS.split() if not word.startswith("rshunt")]
+    assert train.KLU_OPTIONS.split()[1] == "klu"
+
+
+def test_attempts_go_on_until_one_runs_and_fail_after_the_last(monkeypatch, tmp_path):
+    tried = []
+
+    def fake_run(name, text, folder, tstop=None, raw=None):
+        option = next(line for line in text.splitlines() if line.startswith(".option"))
+        tried.append(option)
+        if option != train.UNSHUNTED_OPTIONS:
+            raise train.SimulationError("no operating point")
+        return "output", {"time": [0.0]}
+
+    monkeypatch.setattr(train.spice, "run", fake_run)
+    monkeypatch.setattr(train, "driver_levels", lambda folder, netlist, tap_code: [])
+    monkeypatch.setattr(train, "solver_retries", [])
+    lines = ["* deck", train.OPTIONS, ".tran 1p 10p"]
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    result = train.attempts("run", "title", lines, header, netlist, tmp_path, 0,
+                            (train.KLU_OPTIONS, train.OPTIONS, train.UNSHUNTED_OPTIONS))
+    assert result[0] == "output"
+    assert tried == [train.KLU_OPTIONS, train.OPTIONS, train.UNSHUNTED_OPTIONS]
+    assert train.solver_retries == ["run", "run"]
+    tried.clear()
+    with pytest.raises(train.SimulationError):
+        train.attempts("run", "title", lines, header, netlist, tmp_path, 0, (train.KLU_OPTIONS, train.OPTIONS))
+    assert tried == [train.KLU_OPTIONS, train.OPTIONS]
