@@ -58,8 +58,9 @@ PRBS_TAPS = (0, 11)
 # SOLVER ATTEMPTS
 # The driver's transients take half the CPU time under KLU, but its operating point can fail
 # under KLU at some corners, so a transient that fails under KLU runs again with SPARSE. With
-# the segments merged, gmin and source stepping failed at ss with the 1 Tohm shunt on every node
-# and converged without it, so each run has a last attempt without the shunt.
+# the segments merged, the static run's gmin and source stepping failed at ss with the 1 Tohm
+# shunt on every node, after about 100 CPU seconds, and converged without it at tt, ss and ff.
+# The static run therefore starts without the shunt, and every run has a second set of options.
 OPTIONS = stimulus.DRIVER_OPTIONS
 KLU_OPTIONS = OPTIONS.replace(".option", ".option klu", 1)
 UNSHUNTED_OPTIONS = OPTIONS.replace(" rshunt=1e12", "")
@@ -321,7 +322,7 @@ def static_run(header, netlist, folder, trim):
               f"ac lin 1 {SUPPLY_FREQUENCY:g} {SUPPLY_FREQUENCY:g}", "let supply_re = real(v(txp) - v(txn))",
               "let supply_im = imag(v(txp) - v(txn))", "echo supply $&supply_re $&supply_im", ".endc"]
     output, ac = attempts("static", f"driver static, trim {trim}", lines, header, netlist, folder, 0,
-                          (OPTIONS, UNSHUNTED_OPTIONS), raw="static.raw")
+                          (UNSHUNTED_OPTIONS, OPTIONS), raw="static.raw")
     static = echoed(output, "static", 2)
     supply = echoed(output, "supply", 2)
     network = output_network(ac["frequency"], ac["v(txp)"] - ac["v(txn)"])
