@@ -145,10 +145,10 @@ yet, it says so and why, and the part stands in ``signoff/pending``.
      - major
      - Operating points without KLU, a defined serializer state, KLU only in the transient.
      - The lane starts from a short serializer run under reset, solves its operating point
-       without KLU with the serializer held there, and runs its transient under KLU
-       (``doc/notes/lane_operating_point.md``). The ff lane prints every figure, and the lane prints
-       ``op_cpu_s``: 54, 43 and 121 CPU seconds at tt, ss and ff in the sign-off run of 5542e8d,
-       so ff is a second over the 2 minutes aimed at (its first of two starts failed).
+       without KLU with the serializer's stand-in (``bench/serializer_at_rest.spice``) at the reset
+       levels, and runs its transient under KLU from both (``doc/notes/lane_operating_point.md``).
+       The ff lane prints every figure, and the lane prints ``op_cpu_s``: 35 and 26 CPU seconds at
+       tt and ff, one start each, in ``signoff sim`` runs of ea7500b.
    * - L3
      - No device has junction areas or perimeters, and the nets that span the 32 cells carry no
        wire load in the lane, so return loss and the eye are optimistic.
@@ -181,8 +181,8 @@ yet, it says so and why, and the part stands in ``signoff/pending``.
      - minor
      - One stimulus module that every bench uses, and the resistor stand-in as a file in bench/.
      - ``donbridge/stimulus.py`` holds the shared deck pieces and constants, and no bench imports
-       another. The lane no longer needs the stand-in, since it starts from the serializer's reset
-       state. ``measure.MeasureError`` is the one measurement error.
+       another. The stand-in is ``bench/serializer_at_rest.spice``, which the lane's operating
+       point runs in the serializer's place. ``measure.MeasureError`` is the one measurement error.
    * - L7
      - vbp is made on vdd and used on vddb. Each mV between the rails moves the bridge current by
        about 2.4%, and every bench joins both rails at one node.

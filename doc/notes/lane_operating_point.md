@@ -98,3 +98,31 @@ From the sign-off run of 5542e8d (`.ci/run` on a clean clone). In a run of 290f2
 needed both starts (126 CPU seconds), so which corner needs the second start moves with small
 changes to the decks. The first start's failure costs about 80 CPU seconds, which puts ff a
 second over the 2 minutes aimed at.
+
+## The serializer's stand-in in the operating point
+
+In the operating point of step 2 the serializer's devices stay in the deck even though a source
+holds every one of their nets. ngspice reports singular matrices at their internal nodes, such as
+the thermal node `#t` of mux84's devices and the internal drain `#di` of the dummy clock loads,
+and gmin stepping converges from one start and not from another. We did not find why these
+nodes go singular. The driver alone, with its inputs on static sources, reaches an operating
+point at every corner in the driver and train benches.
+
+Step 2 now runs `bench/serializer_at_rest.spice` in the serializer's place: main and post low,
+mainb and postb high, clk2g low, through 1 kohm. The reset run must show these levels at the
+starting moment, or the lane stops (`lane.check_at_rest`). Step 3 is unchanged: the serializer's
+nets take their reset values, and the driver's nets the values of step 2. On the decks of the
+sign-off run of 7417d4a, with the serializer's sources removed and the stand-in included, the
+first start converged at every corner:
+
+| Corner | CPU s | Newton iterations |
+|---|---|---|
+| tt | 17.0 | 987 |
+| ss | 17.4 | 897 |
+| ss, wire loads x2 | 13.5 | 897 |
+| ff | 23.7 | 1203 |
+
+With the driver's segments merged as well (ngspice_lane_speed.md), `signoff sim signoff/tx.toml
+lane` at ea7500b gave op_cpu_s of 35.3 at tt and 25.7 at ff, one start each, against 54 and 121
+in the sign-off run of 5542e8d. The lane's figures at tt did not move (ngspice_lane_speed.md,
+Merged segments).

@@ -43,3 +43,60 @@ circuit differs slightly from the first two. None of the three is worth its loss
 and the lane keeps the defaults. The maximum step stays at 2 ps, since the kit may need 1 ps or
 less and the serializer bench found 2 ps within 0.25 ps of 1 ps at ss. A lane below 3 CPU
 seconds a bit would need a longer step or fewer bits.
+
+## Longer maximum step
+
+The tt lane deck of the sign-off run of 7417d4a ran again outside signoff with its maximum step
+at 2, 4 and 6 ps, the three runs at once, and the lane's own measurements read each waveform.
+
+| Maximum step | Time points | Transient CPU s | Eye (mV) | Width (UI) | Bridge current variation (%) | Energy (pJ/bit) |
+|---|---|---|---|---|---|---|
+| 2 ps | 10195 | 817 | 59.63 | 0.648 | 11.83 | 0.3139 |
+| 4 ps | 6436 | 562 | 59.01 | 0.648 | 11.11 | 0.3143 |
+| 6 ps | 5555 | 454 | 58.13 | 0.656 | 10.82 | 0.3147 |
+
+The bridge current variation falls as the step grows, toward its limit, because the current's
+spikes at the data edges are sampled more coarsely. A step that moves an unmet figure in its
+favour is not a cure, so the step stays at 2 ps.
+
+## Merged segments
+
+Most of the lane's devices are in the 32 predrivers and bridge cells. With no mismatch in a run,
+the cells whose tap pins sit at one level see the same inputs, so the lane and the train bench
+now run each such group as one predriver and one bridge cell with every element's m multiplied
+by the group's size (donbridge/segments.py): one group at tap code 0, two (11 and 21 cells) at
+tap code 11. ngspice does not pass an instance's m to the OSDI devices inside it (a predriver
+instance with m=2 drew 0.53 times the charge of two instances), so the scaled copies are written
+out element by element. A cell whose line differs from the others stays in a group of its own.
+The driver and cmfb benches still run all 32 cells, since they read each cell's margins.
+
+The same tt runs with all 32 cells (sign-off run of 7417d4a) and with merged segments (`signoff
+sim signoff/tx.toml lane --corner tt` and `train --corner tt` on the code of ea7500b):
+
+| Figure | 32 cells | Merged |
+|---|---|---|
+| lane errors | 0 of 142 | 0 of 142 |
+| lane eye (mV) | 59.6348 | 59.6348 |
+| lane width (UI) | 0.648438 | 0.648438 |
+| lane ripple (mVpp) | 8.00981 | 8.00992 |
+| lane bridge current variation (%) | 11.8328 | 11.8329 |
+| lane energy (pJ/bit) | 0.313867 | 0.313867 |
+| lane latency (UI) | 34.0469 | 34.047 |
+| train bridge current variation, tap 0 and 11 (%) | 8.055, 12.009 | 8.004, 12.022 |
+| train zdiff (ohm), rl 4 GHz, rl 8 GHz (dB) | 100.317, 6.876, 3.225 | 100.317, 6.876, 3.225 |
+| train model eye (mV) | 80.9849 | 80.9849 |
+| lane transient CPU s | 871 | 301 |
+| lane bench CPU s a bit | 6.12 | 1.90 |
+| train bench CPU s of block runs | 328 | 47 |
+
+The CPU figures are not measured alike: the sign-off run had up to eight runs at once, the merged
+runs two, and the same 32-cell transient took 817 CPU s in the step runs above.
+The train bench's PRBS runs differ in the third digit because their operating points took
+different paths (gmin stepping with 32 cells, source stepping merged). At ff (`lane --corner ff
+--at wire_scale=1` at ea7500b against the sign-off run of 7417d4a) the lane matched as closely
+(eye 61.946 and 61.947 mV, 0 errors), but the step run's fitted current edges moved from 2.5 and
+3 ps to 0.5 and 1 ps. The two step waveforms differ by at most 6.9 mV of a 232 mV swing, at the
+rising edge, and the fit's minimum is shallow at ff, where the output capacitance sets the edge:
+its rms error was 2.46 and 2.50%, and the model eye 84.40 and 84.42 mV. The lane bench also no
+longer repeats the train bench's two driver PRBS runs, whose ripple and bridge current it
+measures on the lane itself.
