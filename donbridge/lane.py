@@ -46,8 +46,8 @@ USAGE = "time trantime totiter traniter tranpoints accept rejected"
 # OPERATING POINT ATTEMPTS
 # With the serializer's devices in the deck, held at their reset state, gmin stepping converged
 # from one start and not from another, corner by corner, and a failed start cost 80 CPU seconds.
-# With the stand-in, the first start converged at tt, ss and ff in 14 to 24 CPU seconds; the
-# second stays as a fallback. When gmin and source stepping fail, ngspice goes on to a transient
+# With the stand-in, the first start converged at tt, ss and ff, in 14 to 24 CPU seconds with
+# all 32 driver segments and in 4 to 8 with them merged; the second stays as a fallback. When gmin and source stepping fail, ngspice goes on to a transient
 # operating point, so each attempt cuts that fallback to 2 ps (optran) and counts as failed if
 # it started. The first three optran flags replace noopiter, gmin and source stepping.
 OP_ATTEMPTS = (
