@@ -147,8 +147,8 @@ yet, it says so and why, and the part stands in ``signoff/pending``.
      - The lane starts from a short serializer run under reset, solves its operating point
        without KLU with the serializer's stand-in (``bench/serializer_at_rest.spice``) at the reset
        levels, and runs its transient under KLU from both (``doc/notes/lane_operating_point.md``).
-       The ff lane prints every figure, and the lane prints ``op_cpu_s``: 35 and 26 CPU seconds at
-       tt and ff, one start each, in ``signoff sim`` runs of ea7500b.
+       The ff lane prints every figure, and the lane prints ``op_cpu_s``: 19, 18 and 22 CPU seconds
+       at tt, ss and ff, one start each, in the sign-off run of 31703e6 (run F in the README).
    * - L3
      - No device has junction areas or perimeters, and the nets that span the 32 cells carry no
        wire load in the lane, so return loss and the eye are optimistic.
@@ -205,9 +205,10 @@ yet, it says so and why, and the part stands in ``signoff/pending``.
      - blocker
      - Short block runs in the train bench, a budget from measured costs, and the lane's cost per
        bit as the lever.
-     - ``make bench-lane`` records the lane's CPU seconds a bit: 4.99 at tt in the sign-off run of
-       5542e8d, every run of the bench counted, of which the train bench's block runs are about 1.4.
-       That run took 139.9 CPU minutes in all (README).
+     - ``make bench-lane`` records the lane's CPU seconds a bit: 1.54 at tt in the sign-off run of
+       31703e6, every run of the bench counted. The lane and train benches run the driver's equal
+       segments merged, and the lane bench leaves out the train bench's driver PRBS runs
+       (``doc/notes/ngspice_lane_speed.md``). That run took 59.9 CPU minutes in all (README).
    * - T3
      - A peak-distortion eye is not the lane's window eye, and the two pick different tap codes.
      - major

@@ -29,16 +29,16 @@ the codes it found, through a 14 dB stripline channel to a far-end slicer.
 Every figure below comes from the transistor schematics in ngspice (no layout is extracted on
 ASAP7), except those marked model, which come from the link model fed by transistor block runs
 at the same corner. Limits are the specification's. Where a row is not met, or its bench is not
-built yet, it stands in `signoff/pending`. All figures are from run D (below).
+built yet, it stands in `signoff/pending`. All figures are from run F (below).
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | PRBS7 bits wrong / bits compared at the far-end slicer | 0 / >= 127 | 0 / 142 | 0 / 142 | 0 / 143 |
-| Far-end eye height at the trained codes | >= 30 mV | 59.6 | 52.9 | 62.0 |
+| Far-end eye height at the trained codes | >= 30 mV | 59.6 | 52.9 | 61.9 |
 | Far-end eye width at the trained codes | >= 0.45 UI | 0.65 | 0.57 | 0.68 |
 | Ripple on the die supply | <= 35 mVpp | 8.0 | 7.0 | 10.0 |
 | Bridge current, UI-average variation in the lane | <= 5% | 11.8 (unmet) | 6.0 (unmet) | 16.5 (unmet) |
-| Bridge current, driver PRBS7 at tap codes 0 and 11 (project row) | <= 5% | 12.0 (unmet) | 4.8 | 11.7 (unmet) |
+| Bridge current, driver PRBS7 at tap codes 0 and 11 (project row) | <= 5% | 12.0 (unmet) | 4.7 | 11.3 (unmet) |
 | Energy, 8:4 stage to pad | <= 0.7 pJ/bit (stretch 0.5) | 0.314 | 0.285 | 0.353 |
 | Swing at the pad, de-emphasis off | >= 300 mVppd | 428 | 420 | 438 |
 | Common mode, vdd 0.665 to 0.735 V | 325 to 375 mV | 344.0 to 348.2 | 357.0 to 361.5 | 340.2 to 349.1 |
@@ -53,9 +53,9 @@ built yet, it stands in `signoff/pending`. All figures are from run D (below).
 | Logic bench: failed cases, rext cases in cal_timeout, unknown bits after reset | 0, >= 1, 0 | 0 of 53, 3, 0 | | |
 | Channel loss at 8 GHz (model) | 14 dB | 14.0 | | |
 
-Run D is `signoff run signoff/tx.toml`, run whole by `.ci/run` on a clean clone of commit
-5542e8d; it ended in SIGNOFF OPEN, with every miss listed in `signoff/pending`. The signoff
-run took 26.7 minutes of wall time on this 8-core machine and 139.9 CPU minutes summed over
+Run F is `signoff run signoff/tx.toml`, run whole by `.ci/run` on a clean clone of commit
+31703e6; it ended in SIGNOFF OPEN, with every miss listed in `signoff/pending`. The signoff
+run took 9.6 minutes of wall time on this 8-core machine and 59.9 CPU minutes summed over
 every bench and fault (from `/usr/bin/time`, which `.ci/run` prints). The lane bench simulates 208
 bits of PRBS7 and compares 142 or 143 at the far end, which proves no error rate, and the model's
 1e-12 figure is an estimate with 300 fs rms random jitter and the measured ripple as a bounded
@@ -65,18 +65,21 @@ The logic bench runs once, in Icarus, with no transistor corner. With the wire l
 bridge and the predrivers doubled, the ss lane keeps every bit with an eye of 44.4 mV and 0.48 UI,
 and its return loss from 4 to 8 GHz is 3.4 dB (`doc/notes/junction_and_wire_loads.md` has the
 rule for the loads). Energy splits into 0.130 pJ/bit on vdd and 0.184 pJ/bit on vddb at tt. The
-tt lane bench (block runs, training and lane, every ngspice run counted) took 4.99 CPU seconds a
-simulated bit over 208 bits with a peak of 562 MB, its operating point 54 CPU seconds (121 at ff,
-where the first of its two starts failed), while the whole sign-off shared the machine. The
-aim of 3 CPU seconds a bit is not met: the lane transient alone takes about 3.3, and the train
-bench's block runs, which the lane bench repeats, add about 1.4.
+tt lane bench (block runs, training and lane, every ngspice run counted) took 1.54 CPU seconds a
+simulated bit over 208 bits with a peak of 344 MB, and its operating point 19 CPU seconds (18 to
+25 at the other corners), while the whole sign-off shared the machine. The lane and train
+benches run the driver's 32 segments as one group for each tap level, every device multiplied
+by the group's size; with all 32 the tt lane gave the same eye, ripple, current variation and
+energy to four digits, and its transient took about three times the CPU time
+(`doc/notes/ngspice_lane_speed.md`). The driver and
+cmfb benches run all 32 segments.
 
 ![far-end eye at tt](doc/img/eye_tt.png)
 
 The eye above is the far end at tt at the trained codes (trim 32, tap 11), 142 bits, from the
-schematic lane of `signoff sim signoff/tx.toml lane --corner tt --at wire_scale=1` at commit
-efe1baa (eye 59.4 mV, 0.65 UI). The training trace of the same run (both calibration sweeps and
-the tap search on the model) is in `doc/img/training_tt.png`.
+schematic lane of `signoff sim signoff/tx.toml lane --corner tt --at wire_scale=1` (`make plots`)
+at commit 017c79f (eye 59.6 mV, 0.65 UI). The training trace of the same run (both calibration
+sweeps and the tap search on the model) is in `doc/img/training_tt.png`.
 
 ## Use
 
@@ -110,8 +113,8 @@ in `signoff/pending`.
 | `xschem/` | leaf cells (clkbuf, clkdiv, mux84, mux41, predrv, bridge_cell, term, cmfb, bias_dac, zq_replica, decap, pad) |
 | `spice/` | hand-written levels: serializer, driver and the lane top |
 | `rtl/` | the logic: tx_gearbox, tx_prbs, tx_seq, tx_regs and tx_top |
-| `bench/` | channel (generated by `donbridge/channel.py`), package and far end |
-| `donbridge/` | benches, measurements, the link model, the stimulus pieces, the channel model and the RTL runner |
+| `bench/` | channel (generated by `donbridge/channel.py`), package, far end, and the serializer's stand-in for the lane's operating point |
+| `donbridge/` | benches, measurements, the link model, the stimulus pieces, the merged-segment driver netlist, the channel model and the RTL runner |
 | `signoff/` | `tx.toml`, the locked `tx.limits.toml` and `pending` |
 | `doc/` | datasheet, design review, design notes and plots |
 | `tests/` | unit tests, the cocotb cases of the logic (`tests/logic`), plant files (`tests/cases`) and planted faults (`tests/faults`) |

@@ -41,8 +41,8 @@ package, reference resistor and far end are bench parts and do not move with the
 
 ## Lane
 
-The lane bench first repeats the train bench's block runs and the RTL's training on the link
-model at the corner, and then sends 208 bits of PRBS7 (32 settling bits, one whole period of 127,
+The lane bench first repeats the train bench's block runs, except its driver PRBS runs, and the
+RTL's training on the link model at the corner, and then sends 208 bits of PRBS7 (32 settling bits, one whole period of 127,
 and a tail that covers the far-end latency) through the package, the pads, the 250 mm channel and
 the far-end pads into 100 ohm floating, at the trim and tap codes that the RTL found and bias code
 8. It slices the far-end difference at 0 V at its best phase. These are simulated bit counts: a
@@ -50,23 +50,26 @@ run of 142 bits proves no error rate.
 
 | Figure | tt | ss | ss, wire loads x2 | ff | Source |
 |---|---|---|---|---|---|
-| trim and tap code, from the RTL on the model | 32, 11 | 50, 11 | 50, 11 | 17, 11 | model, run D |
-| bits wrong / bits compared | 0 / 142 | 0 / 142 | 0 / 142 | 0 / 143 | schematic, run D |
-| latency from word launch (UI) | 34.05 | 34.34 | 34.47 | 33.88 | schematic, run D |
-| eye height (mV) | 59.6 | 52.9 | 44.4 | 62.0 | schematic, run D |
-| eye width (UI) | 0.65 | 0.57 | 0.48 | 0.68 | schematic, run D |
-| ripple on the die supply (mVpp) | 8.0 | 7.0 | 7.6 | 10.0 | schematic, run D |
-| bridge current, UI-average variation (%) | 11.8 | 6.0 | 4.9 | 16.5 | schematic, run D |
-| energy, vdd + vddb (pJ/bit) | 0.130 + 0.184 = 0.314 | 0.113 + 0.172 = 0.285 | 0.294 | 0.155 + 0.198 = 0.353 | schematic, run D |
-| model eye over the lane's bits (mV) | 81.0 | 78.0 | 75.5 | 84.4 | model, run D |
-| model against lane (%) | 35.8 | 47.5 | 70.0 | 36.3 | model and schematic, run D |
-| operating point (CPU s) | 54 | 43 | 37 | 121 | run D |
-| CPU seconds a simulated bit, every run of the bench | 4.99 | 4.77 | 4.65 | 5.73 | run D |
+| trim and tap code, from the RTL on the model | 32, 11 | 50, 11 | 50, 11 | 17, 11 | model, run F |
+| bits wrong / bits compared | 0 / 142 | 0 / 142 | 0 / 142 | 0 / 143 | schematic, run F |
+| latency from word launch (UI) | 34.05 | 34.34 | 34.47 | 33.88 | schematic, run F |
+| eye height (mV) | 59.6 | 52.9 | 44.4 | 61.9 | schematic, run F |
+| eye width (UI) | 0.65 | 0.57 | 0.48 | 0.68 | schematic, run F |
+| ripple on the die supply (mVpp) | 8.0 | 7.0 | 7.6 | 10.0 | schematic, run F |
+| bridge current, UI-average variation (%) | 11.8 | 6.0 | 4.9 | 16.5 | schematic, run F |
+| energy, vdd + vddb (pJ/bit) | 0.130 + 0.184 = 0.314 | 0.113 + 0.172 = 0.285 | 0.294 | 0.155 + 0.198 = 0.353 | schematic, run F |
+| model eye over the lane's bits (mV) | 81.0 | 78.0 | 75.5 | 84.4 | model, run F |
+| model against lane (%) | 35.8 | 47.5 | 70.0 | 36.3 | model and schematic, run F |
+| operating point (CPU s) | 19 | 18 | 25 | 22 | run F |
+| CPU seconds a simulated bit, every run of the bench | 1.54 | 1.64 | 1.76 | 1.66 | run F |
 
-Run D is `signoff run signoff/tx.toml`, run whole by `.ci/run` on a clean clone of commit
-5542e8d, on this 8-core machine with every bench of the sign-off sharing it. The bridge-current
+Run F is `signoff run signoff/tx.toml`, run whole by `.ci/run` on a clean clone of commit
+31703e6, on this 8-core machine with every bench of the sign-off sharing it. The lane and train
+benches run the driver's segments merged: the cells at one tap level run as one, with every
+device multiplied by their number (`notes/ngspice_lane_speed.md`, where the tt lane with all 32
+cells gives the same figures). The bridge-current
 row is not met at any corner (`notes/bridge_current.md`), and neither is the model's agreement
-with the lane (`notes/link_model.md`). The peak memory of a lane bench is 562 MB.
+with the lane (`notes/link_model.md`). The peak memory of a lane bench is 344 MB.
 
 ## Training and the link model
 
@@ -78,16 +81,16 @@ tt is in `img/training_tt.png`.
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| unit-cell current (uA) | 133.5 | 133.3 | 137.4 | schematic, run D |
-| current edge, rise / fall (ps) | 4.5 / 5.0 | 12.5 / 13.0 | 2.5 / 3.0 | schematic, run D |
-| differential impedance after calibration (ohm) | 100.3 | 96.6 | 98.4 | schematic, run D |
-| return loss to 4 GHz / 4 to 8 GHz (dB) | 6.9 / 3.2 | 7.2 / 3.5 | 6.8 / 3.1 | schematic, run D |
-| termination-to-replica ratio, spread over the codes (%) | 6.3 | 11.4 | 2.7 | schematic, run D |
-| die ripple, driver PRBS7 (mVpp) | 6.2 | 5.3 | 7.5 | schematic, run D |
-| bridge current variation, driver PRBS7 at tap 0 / 11 (%) | 8.1 / 12.0 | 2.5 / 4.8 | 11.7 / 9.5 | schematic, run D |
-| model eye at the trained codes (mV) | 81.0 | 78.0 | 84.4 | model, run D |
-| eye at 1e-12 with 300 fs rms jitter and the ripple (mV) | 79.1 | 76.6 | 82.1 | model estimate, run D |
-| CPU seconds of the bench | 277 | 257 | 347 | run D |
+| unit-cell current (uA) | 133.5 | 133.3 | 137.4 | schematic, run F |
+| current edge, rise / fall (ps) | 4.5 / 5.0 | 12.5 / 13.0 | 0.5 / 1.0 | schematic, run F |
+| differential impedance after calibration (ohm) | 100.3 | 96.6 | 98.4 | schematic, run F |
+| return loss to 4 GHz / 4 to 8 GHz (dB) | 6.9 / 3.2 | 7.2 / 3.5 | 6.8 / 3.1 | schematic, run F |
+| termination-to-replica ratio, spread over the codes (%) | 6.3 | 11.4 | 2.7 | schematic, run F |
+| die ripple, driver PRBS7 (mVpp) | 6.2 | 5.3 | 7.5 | schematic, run F |
+| bridge current variation, driver PRBS7 at tap 0 / 11 (%) | 8.0 / 12.0 | 2.5 / 4.7 | 11.3 / 9.4 | schematic, run F |
+| model eye at the trained codes (mV) | 81.0 | 78.0 | 84.4 | model, run F |
+| eye at 1e-12 with 300 fs rms jitter and the ripple (mV) | 79.1 | 76.6 | 82.1 | model estimate, run F |
+| CPU seconds of the bench's ngspice runs | 35 | 42 | 56 | run F |
 
 The comparator offset in the model is 0 and its decision delay a stated 400 ps until zq_comp is
 built, and the 1 kohm calibration replica is modelled by the 10 kohm vcmref replica at a tenth of
@@ -99,16 +102,16 @@ differential at 8 GHz at tt.
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| swing at the pad, de-emphasis off (mVppd) | 428 | 420 | 438 | schematic, run D |
-| common mode at 0.665 / 0.735 V (mV) | 344.0 / 348.2 | 357.0 / 361.5 | 340.2 / 349.1 | schematic, run D |
-| top source saturation margin (mV) | 92 | 4.0 | 144 | schematic, run D |
-| bottom source saturation margin (mV) | 80 | 53 | 97 | schematic, run D |
-| bridge current, default code (mA) | 4.13 | 4.02 | 4.24 | schematic, run D |
-| swing with vddb 35 mV below / above vdd (mVppd) | 418 / 436 | 404 / 432 | 428 / 448 | schematic, run D |
-| bridge current with vddb 35 mV below / above vdd (mA) | 4.04 / 4.21 | 3.86 / 4.13 | 4.14 / 4.33 | schematic, run D |
-| CMFB crossover, driver / lane load (MHz) | 0.41 / 0.40 | 0.14 / 0.13 | 0.58 / 0.57 | schematic, run D |
-| CMFB phase margin, driver / lane load (deg) | 87.7 / 83.9 | 89.5 / 88.8 | 87.0 / 81.9 | schematic, run D |
-| CMFB gain margin, driver / lane load (dB) | 48.1 / 46.2 | 57.4 / 55.2 | 46.6 / 44.7 | schematic, run D |
+| swing at the pad, de-emphasis off (mVppd) | 428 | 420 | 438 | schematic, run F |
+| common mode at 0.665 / 0.735 V (mV) | 344.0 / 348.2 | 357.0 / 361.5 | 340.2 / 349.1 | schematic, run F |
+| top source saturation margin (mV) | 92 | 4.0 | 144 | schematic, run F |
+| bottom source saturation margin (mV) | 80 | 53 | 97 | schematic, run F |
+| bridge current, default code (mA) | 4.13 | 4.02 | 4.24 | schematic, run F |
+| swing with vddb 35 mV below / above vdd (mVppd) | 418 / 436 | 404 / 432 | 428 / 448 | schematic, run F |
+| bridge current with vddb 35 mV below / above vdd (mA) | 4.04 / 4.21 | 3.86 / 4.13 | 4.14 / 4.33 | schematic, run F |
+| CMFB crossover, driver / lane load (MHz) | 0.41 / 0.40 | 0.14 / 0.13 | 0.58 / 0.57 | schematic, run F |
+| CMFB phase margin, driver / lane load (deg) | 87.7 / 83.9 | 89.5 / 88.8 | 87.0 / 81.9 | schematic, run F |
+| CMFB gain margin, driver / lane load (dB) | 48.1 / 46.2 | 57.4 / 55.2 | 46.6 / 44.7 | schematic, run F |
 
 The nominal supply of each corner is given for the margins and the bridge current (ss at
 0.665 V is the worst point). With vddb 35 mV below vdd at ss the top source's margin is -24.7 mV,
@@ -118,11 +121,11 @@ and no row holds that margin.
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| least handover margin (ps) | 65.2 | 47.9 | 50.9 | schematic, run D |
-| serial order, post and complement errors | 0 | 0 | 0 | schematic, run D |
-| mux41 20-80% edge into 32 predrivers and their wire load (ps) | 10.1 | 14.2 | 7.8 | schematic, run D |
-| clock skew after clkbuf (ps) | 0.37 | 0.39 | 0.37 | schematic, run D |
-| latency, clk2g to d0 on main (UI) | 7.30 | 7.43 | 7.23 | schematic, run D |
+| least handover margin (ps) | 65.2 | 47.9 | 50.9 | schematic, run F |
+| serial order, post and complement errors | 0 | 0 | 0 | schematic, run F |
+| mux41 20-80% edge into 32 predrivers and their wire load (ps) | 10.1 | 14.2 | 7.8 | schematic, run F |
+| clock skew after clkbuf (ps) | 0.37 | 0.39 | 0.37 | schematic, run F |
+| latency, clk2g to d0 on main (UI) | 7.30 | 7.43 | 7.23 | schematic, run F |
 
 The data may be launched 0 to 200 ps after the rising clk2g at the lane pins, and the bench runs
 alternate words at both ends of that window. At ff with the slow corner's passives the least
@@ -141,7 +144,7 @@ driver (run C in `notes/crossed_corners.md`), and the lane was not run at the cr
 Every device carries junction areas from its fin count, and every net that spans the cells
 carries 0.15 fF for each device it reaches (`notes/junction_and_wire_loads.md`). Doubling the
 wire loads on the bridge and the predrivers at ss moves the far-end eye from 52.9 to 44.4 mV and
-the return loss from 4 to 8 GHz from 3.5 to 3.4 dB (run D).
+the return loss from 4 to 8 GHz from 3.5 to 3.4 dB (run F).
 
 ## Channel
 
@@ -152,9 +155,11 @@ compliance with a standard is claimed.
 
 ## Cost of a sign-off
 
-Run D took 26.7 minutes of wall time for `signoff run` and 139.9 CPU minutes summed over every
-bench and fault, as `/usr/bin/time` counts them. The four lane benches (tt, ss, ff and ss with
-doubled wire loads) are the largest part.
+Run F took 9.6 minutes of wall time for `signoff run` and 59.9 CPU minutes summed over every
+bench and fault, as `/usr/bin/time` counts them. By the times of their ngspice runs, the four
+lane benches (tt, ss, ff and ss with doubled wire loads) took about 23 CPU minutes, the
+serializer bench 13, the driver bench 12, the cmfb bench 3, the train bench 3 and the planted
+fault replica_fins 2.5. Run D of commit 5542e8d, before the segments were merged, took 139.9.
 
 ## Not yet characterized
 

@@ -125,4 +125,5 @@ first start converged at every corner:
 With the driver's segments merged as well (ngspice_lane_speed.md), `signoff sim signoff/tx.toml
 lane` at ea7500b gave op_cpu_s of 35.3 at tt and 25.7 at ff, one start each, against 54 and 121
 in the sign-off run of 5542e8d. The lane's figures at tt did not move (ngspice_lane_speed.md,
-Merged segments).
+Merged segments). In the sign-off run of 31703e6 the lane printed op_cpu_s of 19.4, 17.7, 24.9 and
+21.9 at tt, ss, ss with doubled wire loads and ff, one start each.

@@ -97,6 +97,9 @@ different paths (gmin stepping with 32 cells, source stepping merged). At ff (`l
 (eye 61.946 and 61.947 mV, 0 errors), but the step run's fitted current edges moved from 2.5 and
 3 ps to 0.5 and 1 ps. The two step waveforms differ by at most 6.9 mV of a 232 mV swing, at the
 rising edge, and the fit's minimum is shallow at ff, where the output capacitance sets the edge:
-its rms error was 2.46 and 2.50%, and the model eye 84.40 and 84.42 mV. The lane bench also no
+its rms error was 2.46 and 2.50%, and the model eye 84.40 and 84.42 mV. The train bench's driver
+PRBS7 runs at ff moved most: 11.7 and 9.5% at tap codes 0 and 11 with 32 cells (sign-off run of
+5542e8d) against 11.3 and 9.4% merged (sign-off run of 31703e6). The merged ff bench printed
+solver_retries = 2: two of its runs went on to their second set of solver options. The lane bench also no
 longer repeats the train bench's two driver PRBS runs, whose ripple and bridge current it
 measures on the lane itself.
