@@ -91,6 +91,7 @@ sim signoff/tx.toml lane --corner tt` and `train --corner tt` on the code of ea7
 
 The CPU figures are not measured alike: the sign-off run had up to eight runs at once, the merged
 runs two, and the same 32-cell transient took 817 CPU s in the step runs above.
+
 The train bench's PRBS runs differ in the third digit because their operating points took
 different paths (gmin stepping with 32 cells, source stepping merged). At ff (`lane --corner ff
 --at wire_scale=1` at ea7500b against the sign-off run of 7417d4a) the lane matched as closely
@@ -100,6 +101,13 @@ rising edge, and the fit's minimum is shallow at ff, where the output capacitanc
 its rms error was 2.46 and 2.50%, and the model eye 84.40 and 84.42 mV. The train bench's driver
 PRBS7 runs at ff moved most: 11.7 and 9.5% at tap codes 0 and 11 with 32 cells (sign-off run of
 5542e8d) against 11.3 and 9.4% merged (sign-off run of 31703e6). The merged ff bench printed
-solver_retries = 2: two of its runs went on to their second set of solver options. The lane bench also no
-longer repeats the train bench's two driver PRBS runs, whose ripple and bridge current it
+solver_retries = 2: two of its runs went on to their second set of solver options. The lane
+bench also no longer repeats the train bench's two driver PRBS runs, whose ripple and bridge current it
 measures on the lane itself.
+
+The merge cost one failure on the way. `make plants` at 3932641 stopped at ss: the train bench's
+static run, with the segments merged, failed its operating point (gmin stepping, source stepping
+and the transient operating point, "timestep too small" at xpackage.mid). The same deck
+converged without the 1 Tohm shunt on every node (2775 iterations, 3.9 CPU s), and without it at
+tt and ff too. The static run now starts without the shunt, and every driver run of the train
+bench has a second set of options (train.attempts, at 177559f).
