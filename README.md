@@ -56,7 +56,9 @@ built yet, it stands in `signoff/pending`. All figures are from run F (below).
 Run F is `signoff run signoff/tx.toml`, run whole by `.ci/run` on a clean clone of commit
 31703e6; it ended in SIGNOFF OPEN, with every miss listed in `signoff/pending`. The signoff
 run took 9.6 minutes of wall time on this 8-core machine and 59.9 CPU minutes summed over
-every bench and fault (from `/usr/bin/time`, which `.ci/run` prints). The lane bench simulates 208
+every bench and fault (from `/usr/bin/time`, which `.ci/run` prints). Two later runs of `.ci/run`
+with the same figures, on clean clones of 26c4e54 and 3600a29, took 62.7 and 70.4 CPU minutes on
+the same machine, so the sum moves by about a sixth from run to run. The lane bench simulates 208
 bits of PRBS7 and compares 142 or 143 at the far end, which proves no error rate, and the model's
 1e-12 figure is an estimate with 300 fs rms random jitter and the measured ripple as a bounded
 supply term (`doc/notes/link_model.md`).

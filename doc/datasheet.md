@@ -159,7 +159,8 @@ Run F took 9.6 minutes of wall time for `signoff run` and 59.9 CPU minutes summe
 bench and fault, as `/usr/bin/time` counts them. By the times of their ngspice runs, the four
 lane benches (tt, ss, ff and ss with doubled wire loads) took about 23 CPU minutes, the
 serializer bench 13, the driver bench 12, the cmfb bench 3, the train bench 3 and the planted
-fault replica_fins 2.5. Run D of commit 5542e8d, before the segments were merged, took 139.9.
+fault replica_fins 2.5. Two later runs of the same code took 62.7 and 70.4 CPU minutes. Run D of
+commit 5542e8d, before the segments were merged, took 139.9.
 
 ## Not yet characterized
 
