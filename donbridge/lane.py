@@ -241,8 +241,7 @@ def run(header, netlist, folder, vdd, trim, tap):
         ""]
 
     # The driver's segments at one tap level run as one, each device multiplied (donbridge/segments.py).
-    merged, groups = segments.write(folder, netlist, tap_levels(tap), f"driver_tap{tap}.spice")
-    levels = [merged if path == segments.DRIVER else path for path in LEVELS]
+    levels, groups = segments.includes(folder, netlist, tap, LEVELS)
 
     # OPERATING POINT
     before = spice.usage["cpu_s"]

@@ -3,6 +3,7 @@ from collections import defaultdict
 from pathlib import Path
 
 from donbridge.spice import ROOT, SimulationError
+from donbridge.stimulus import tap_levels
 
 # MERGED SEGMENTS
 # With no mismatch in a run, the 32 predriver and bridge-cell pairs whose tap pins sit at one
@@ -150,9 +151,13 @@ def merged_driver(cells_text, levels, driver_text=None):
     return "\n".join(merged) + "\n", [members for members, _, _ in found]
 
 
-def write(folder, cells_path, levels, name="driver_merged.spice"):
-    """Write the merged driver into folder; returns its path and the groups' segment indices."""
-    path = Path(folder) / name
-    text, found = merged_driver(Path(cells_path).read_text(), levels)
+def includes(folder, cells_path, tap_code, levels):
+    """A deck's include list with spice/driver.spice replaced by the driver merged at this tap code.
+
+    The merged netlist is written into folder. Returns the list and the groups' segment indices."""
+    if DRIVER not in levels:
+        raise SegmentError(f"the includes hold no {DRIVER.name} to merge")
+    text, found = merged_driver(Path(cells_path).read_text(), tap_levels(tap_code))
+    path = Path(folder) / f"driver_tap{tap_code}.spice"
     path.write_text(text)
-    return path, found
+    return [path if level == DRIVER else level for level in levels], found

@@ -270,15 +270,9 @@ def worst_variation(first, second):
 
 # BLOCK RUNS
 
-def driver_levels(folder, netlist, tap_code):
-    """The driver with its equal segments merged at this tap code, and the package, as deck includes."""
-    merged, _ = segments.write(folder, netlist, stimulus.tap_levels(tap_code), f"driver_tap{tap_code}.spice")
-    return [merged] + [path for path in LEVELS if path != segments.DRIVER]
-
-
 def attempts(name, title, lines, header, netlist, folder, tap_code, options, stop=None, raw=None):
     """Run a driver deck with each options line in turn in place of OPTIONS, until one runs through."""
-    includes = driver_levels(folder, netlist, tap_code)
+    includes, _ = segments.includes(folder, netlist, tap_code, LEVELS)
     for index, option in enumerate(options):
         body = "\n".join(line if line != OPTIONS else option for line in lines)
         text = spice.deck(title, body, header, netlist, includes)

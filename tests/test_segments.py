@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from donbridge.segments import DRIVER, SegmentError, groups, merged_driver, scaled, subckt
+from donbridge.segments import DRIVER, SegmentError, groups, includes, merged_driver, scaled, subckt
 from donbridge.stimulus import tap_levels
 
 CELLS = """.subckt predrv main mainb post postb sel gp gpb gn gnb vdd vss
@@ -105,3 +105,15 @@ NMs txp gp top vddb pmos_lvt l=20n nfin=64 m=1
             fins += sum(float(re.search(r"nfin=(\S+)", device).group(1)) * float(re.search(r"m=(\S+)", device).group(1))
                         for device in body[1:-1])
     assert fins == 32 * 2
+
+
+def test_includes_swap_the_driver_for_the_merged_one(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(CELLS)
+    other = tmp_path / "package.spice"
+    levels, found = includes(tmp_path, cells, 11, [DRIVER, other])
+    assert levels == [tmp_path / "driver_tap11.spice", other]
+    assert sorted(len(indices) for indices in found) == [11, 21]
+    assert "predrv_x21" in levels[0].read_text()
+    with pytest.raises(SegmentError):
+        includes(tmp_path, cells, 11, [other])

@@ -257,7 +257,7 @@ def test_attempts_go_on_until_one_runs_and_fail_after_the_last(monkeypatch, tmp_
         return "output", {"time": [0.0]}
 
     monkeypatch.setattr(train.spice, "run", fake_run)
-    monkeypatch.setattr(train, "driver_levels", lambda folder, netlist, tap_code: [])
+    monkeypatch.setattr(train.segments, "includes", lambda folder, netlist, tap_code, levels: ([], []))
     monkeypatch.setattr(train, "solver_retries", [])
     lines = ["* deck", train.OPTIONS, ".tran 1p 10p"]
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
