@@ -109,7 +109,7 @@ def signature(pre, cell, counts, levels):
             if counts[net] == 2 and net in pre and net in cell:
                 row.append(own.setdefault(net, f"own{len(own)}"))
             elif net in levels:
-                row.append(f"level{int(levels[net])}")
+                row.append(f"level{levels[net]}")
             elif net in LOW_PINS:
                 row.append("level0")
             else:
@@ -151,13 +151,21 @@ def merged_driver(cells_text, levels, driver_text=None):
     return "\n".join(merged) + "\n", [members for members, _, _ in found]
 
 
-def includes(folder, cells_path, tap_code, levels):
+def includes(folder, cells_path, tap_code, levels, switching=()):
     """A deck's include list with spice/driver.spice replaced by the driver merged at this tap code.
 
-    The merged netlist is written into folder. Returns the list and the groups' segment indices."""
+    Tap pins named in switching change level during the run, all together, so their segments
+    form a group of their own. The merged netlist is written into folder. Returns the list and
+    the groups' segment indices."""
     if DRIVER not in levels:
         raise SegmentError(f"the includes hold no {DRIVER.name} to merge")
-    text, found = merged_driver(Path(cells_path).read_text(), tap_levels(tap_code))
-    path = Path(folder) / f"driver_tap{tap_code}.spice"
+    pins = tap_levels(tap_code)
+    unknown = sorted(set(switching) - set(pins))
+    if unknown:
+        raise SegmentError(f"no tap pin {', '.join(unknown)} to switch")
+    pins.update({pin: "switching" for pin in switching})
+    text, found = merged_driver(Path(cells_path).read_text(), pins)
+    name = f"driver_tap{tap_code}" + "".join(f"_{pin}" for pin in sorted(switching, key=lambda pin: int(pin[3:])))
+    path = Path(folder) / f"{name}.spice"
     path.write_text(text)
     return [path if level == DRIVER else level for level in levels], found

@@ -117,3 +117,15 @@ def test_includes_swap_the_driver_for_the_merged_one(tmp_path):
     assert "predrv_x21" in levels[0].read_text()
     with pytest.raises(SegmentError):
         includes(tmp_path, cells, 11, [other])
+
+
+def test_switching_tap_pins_form_their_own_group(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(CELLS)
+    switching = ["tap7", "tap8", "tap9", "tap10"]
+    levels, found = includes(tmp_path, cells, 7, [DRIVER], switching)
+    assert sorted(sorted(indices) for indices in found) == [list(range(7)), [7, 8, 9, 10], list(range(11, 32))]
+    assert levels == [tmp_path / "driver_tap7_tap7_tap8_tap9_tap10.spice"]
+    assert "bridge_cell_x4" in levels[0].read_text()
+    with pytest.raises(SegmentError):
+        includes(tmp_path, cells, 7, [DRIVER], ["tap11"])
