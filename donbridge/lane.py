@@ -41,6 +41,8 @@ QUIET_SPAN = 10e-12
 # KLU refuses a .nodeset on a net with no diagonal matrix entry, such as quiet, which only a
 # source and an inductor reach, so the transient holds the lane's own nets and these pins alone.
 HELD_PINS = ("txp", "txn", "clk2g", "iref", "rext", "vdd_pin", "vddb_pin")
+FAR_SIDE = ("xchannel txp txn farp farn 0 channel", "xfarend farp farn 0 farend")
+LANE_VECTORS = "v(farp) v(farn) v(txp) v(txn) v(die) v(clk2g) i(vmeas_vdd) i(vmeas_vddb)"
 USAGE = "time trantime totiter traniter tranpoints accept rejected"
 
 # OPERATING POINT ATTEMPTS
@@ -57,8 +59,10 @@ OP_ATTEMPTS = (
 FALLBACK = "Transient op started"
 
 
-def surroundings(trim, tap):
-    """Supplies, static codes, the lane's far side and its loads, as deck lines."""
+def surroundings(trim, tap, far_side=FAR_SIDE, driven=()):
+    """Supplies, static codes, the lane's far side and its loads, as deck lines.
+
+    Pins named in driven get no rail, as the caller drives them."""
     static = {}
     static.update(tap_levels(tap))
     static.update({f"t{i}": level for i, level in enumerate(bits(trim, 6))})
@@ -73,16 +77,14 @@ def surroundings(trim, tap):
              "",
              "* STATIC CODES",
              "* Register outputs hold still for the whole run, so they sit on the bench rails."]
-    lines += [f"v_{name} {name} 0 {'{vdd}' if level else 0}" for name, level in static.items()]
+    lines += [f"v_{name} {name} 0 {'{vdd}' if level else 0}" for name, level in static.items() if name not in driven]
     lines += [f"iref vbench iref {IREF:g}",
               "rext rext 0 1k",
               "",
-              "* LANE AND CHANNEL",
+              "* LANE AND FAR SIDE",
               "xlane " + " ".join(PINS) + " lane",
-              "xclk2g_load 0 vbench clk2g clk2g_tree BUFx4_ASAP7_75t_L",
-              "xchannel txp txn farp farn 0 channel",
-              "xfarend farp farn 0 farend"]
-    return lines
+              "xclk2g_load 0 vbench clk2g clk2g_tree BUFx4_ASAP7_75t_L"]
+    return lines + list(far_side)
 
 
 def start_levels():
@@ -151,14 +153,14 @@ def check_at_rest(time, data, moment, vdd, levels=AT_REST_LEVELS):
                                         f"not {'high' if high else 'low'} as the serializer's stand-in holds it")
 
 
-def operating_point(header, netlist, folder, lane_lines, levels):
+def operating_point(header, netlist, folder, lane_lines, levels, name="lane"):
     """Node voltages of the lane at t = 0, solved with the default solver and the serializer's stand-in."""
     levels = [AT_REST if path.name == "serializer.spice" else path for path in levels]
     for attempt, (options, optran) in enumerate(OP_ATTEMPTS, start=1):
-        body = "\n".join(lane_lines + [options, ".control", optran, "op", f"write op{attempt}.raw all",
+        body = "\n".join(lane_lines + [options, ".control", optran, "op", f"write {name}_op{attempt}.raw all",
                                        f"rusage {USAGE}", ".endc"])
-        text = spice.deck("lane operating point", body, header, netlist, levels)
-        output, data = spice.run(f"lane_op{attempt}", text, folder, raw=f"op{attempt}.raw")
+        text = spice.deck(f"{name} operating point", body, header, netlist, levels)
+        output, data = spice.run(f"{name}_op{attempt}", text, folder, raw=f"{name}_op{attempt}.raw")
         if FALLBACK not in output:
             break
     else:
@@ -199,7 +201,7 @@ def analysis_times(output, transient=True):
             "tran_iterations": found["tran_iterations"]}
 
 
-def transient_body(lane_lines, initial, state, tstop):
+def transient_body(lane_lines, initial, state, tstop, raw="lane.raw", vectors=LANE_VECTORS):
     # Every lane net is held at the operating point above and the serializer at its reset
     # state, so the transient's own operating point under KLU only settles the devices'
     # internal nodes, the bench buffers and the channel.
@@ -214,7 +216,7 @@ def transient_body(lane_lines, initial, state, tstop):
         f".tran 1p {tstop * 1e12:.0f}p 0 {MAX_STEP:g}",
         ".control",
         "run",
-        "write lane.raw v(farp) v(farn) v(txp) v(txn) v(die) v(clk2g) i(vmeas_vdd) i(vmeas_vddb)",
+        f"write {raw} {vectors}",
         f"rusage {USAGE}",
         ".endc"])
 
@@ -317,3 +319,87 @@ def measure_edges(time, clk2g, half, first_edge):
     if abs(shift) > 5e-12:
         raise spice.SimulationError(f"clk2g moved {shift * 1e12:.1f} ps against the launch run, so the data missed its window")
     return shift
+
+
+# PAD RUN
+# The lane top with 100 ohm across its pads in place of the channel and far end, for the link
+# model's pad fit (donbridge/padfit.py). Its tap code steps once, from the first of PAD_CODES to
+# the second, so that one operating point serves a fit at each. The tap pins that step sit on
+# bench rails switched once with a 10 ps edge, as the register outputs that they stand for
+# change once. With kit buffers on these pins gmin stepping failed from both starts at tt,
+# and converged with the rails. Their segments run as a merged group of their own.
+PAD_CODES = (7, 11)
+PAD_LOAD = 100.0
+PAD_SETTLE_BITS = 8
+PAD_FIT_BITS = 56
+PAD_GAP_BITS = 16
+PAD_TAIL_BITS = 8
+PAD_VECTORS = "v(txp) v(txn) v(clk2g)"
+# A bit reaches the pads about 6 UI after its launch at the gearbox pins (385 ps at tt), and a
+# tap pin within a few ps, so the tap pins step 14 UI after the gap's first launch, which puts
+# the step at the pads in the middle of the gap. The bench checks the fitted latency against it.
+PAD_SWITCH_UI = 14
+
+
+def pad_layout(codes=PAD_CODES):
+    """Bits sent in the pad run, and each fit window as (first bit, last bit, tap code)."""
+    low, high = codes
+    if not 0 <= low < high <= stimulus.TAP_CELLS:
+        raise spice.SimulationError(f"the pad run steps from tap code {low} to {high}, not upward within 0 to "
+                                    f"{stimulus.TAP_CELLS}")
+    first = PAD_SETTLE_BITS
+    second = first + PAD_FIT_BITS + PAD_GAP_BITS
+    total = second + PAD_FIT_BITS + PAD_TAIL_BITS
+    total += -total % WORD_BITS
+    windows = [(first, first + PAD_FIT_BITS - 1, low), (second, second + PAD_FIT_BITS - 1, high)]
+    return prbs7(total), windows
+
+
+def pad_switch(windows):
+    """Launch-referred time, in UI after the first launch, at which the pad run's tap pins step."""
+    return windows[0][1] + 1 + PAD_SWITCH_UI
+
+
+def pad_run(header, netlist, folder, vdd, trim, codes=PAD_CODES):
+    """Serializer-fed driver into 100 ohm, PRBS7 with the tap code stepped once.
+
+    Returns the pads' difference, the bits, the first launch, the fit windows and the run's
+    CPU seconds."""
+    levels_needed = [path for path in LEVELS if path.name not in ("channel.spice", "farend.spice")]
+    for path in levels_needed + [AT_REST]:
+        if not path.is_file():
+            raise spice.SimulationError(f"{path} is missing")
+    before = spice.usage["cpu_s"]
+    sent, windows = pad_layout(codes)
+    words = sent.reshape(-1, WORD_BITS)
+
+    # CLOCKS, DATA AND THE TAP STEP
+    first_edge, delays = stimulus.launch_timing(header, netlist, folder, vdd / 2)
+    first_launch = first_edge + LAUNCH
+    tstop = stop_time(first_launch, len(sent))
+    data_lines = stimulus.data_sources(words, first_edge, [LAUNCH] * len(words), delays)
+    switched = [f"tap{cell}" for cell in range(codes[0], codes[1])]
+    step = first_launch + pad_switch(windows) * UI
+    tap_lines = ["* TAP STEP"]
+    for pin in switched:
+        tap_lines.append(f"v_{pin} {pin} 0 {stimulus.pwl([(0.0, '0'), (step, '0'), (step + stimulus.EDGE, '{vdd}')])}")
+    load = [f"rload txp txn {PAD_LOAD:g}"]
+    lines = (stimulus.clock_sources() + ["", "* DATA"] + data_lines + [""] + tap_lines + [""]
+             + surroundings(trim, codes[0], load, switched)
+             + ["* An unloaded kit-cell output has only its extracted femtofarads.", "cclk2g_tree clk2g_tree 0 2f", ""])
+    levels, groups = segments.includes(folder, netlist, codes[0], levels_needed, switched)
+
+    # OPERATING POINT AND TRANSIENT
+    state = reset_state(header, netlist, folder, vdd)
+    initial, _ = operating_point(header, netlist, folder, lines, levels, name="pad")
+    body = transient_body(lines, initial, state, tstop, raw="pad.raw", vectors=PAD_VECTORS)
+    output, data = spice.run("pad", spice.deck("pad run", body, header, netlist, levels), folder, tstop=tstop,
+                             raw="pad.raw")
+    for vector in ("v(txp)", "v(txn)", "v(clk2g)"):
+        if vector not in data:
+            raise spice.SimulationError(f"the pad run wrote no {vector}")
+    analysis_times(output)
+    measure_edges(data["time"], data["v(clk2g)"], vdd / 2, first_edge)
+    return dict(time=data["time"], diff=np.real(data["v(txp)"] - data["v(txn)"]), bits=sent,
+                first_launch=first_launch, windows=windows, groups=len(groups),
+                cpu_s=spice.usage["cpu_s"] - before)

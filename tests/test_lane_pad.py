@@ -1,0 +1,76 @@
+import numpy as np
+import pytest
+
+from donbridge import lane
+from donbridge.spice import SimulationError
+
+UI = lane.UI
+
+
+def test_pad_layout_known_answer():
+    bits, windows = lane.pad_layout()
+    assert windows == [(8, 63, 7), (80, 135, 11)]
+    assert len(bits) == 144 and len(bits) % lane.WORD_BITS == 0
+    assert np.array_equal(bits, lane.prbs7(144))
+    # the step sits in the gap between the windows, 6 UI of latency included
+    assert windows[0][1] + 1 + 6 < lane.pad_switch(windows) < windows[1][0] + 6
+
+
+@pytest.mark.parametrize("codes", [(11, 7), (7, 7), (7, 12), (-1, 11)])
+def test_pad_codes_must_rise_within_range(codes):
+    with pytest.raises(SimulationError):
+        lane.pad_layout(codes)
+
+
+def fake_lane(monkeypatch, vectors):
+    decks = []
+
+    def run(name, text, folder, tstop=None, raw=None):
+        decks.append(text)
+        time = np.linspace(0, tstop, 50)
+        data = {"time": time}
+        data.update({vector: np.zeros(50) for vector in vectors})
+        return "Total iterations = 10\nTransient iterations = 8\nTotal analysis time (seconds) = 2\n" \
+               "Transient analysis time = 1\n", data
+
+    delays = {"rise": [5e-12] * 8, "fall": [5e-12] * 8}
+    monkeypatch.setattr(lane.stimulus, "launch_timing", lambda *args: (2.3e-9, delays))
+    monkeypatch.setattr(lane, "reset_state", lambda *args: {})
+    monkeypatch.setattr(lane, "operating_point", lambda *args, **options: ({}, {}))
+    monkeypatch.setattr(lane.segments, "includes", lambda *args: ([], [[0], [1], [2]]))
+    monkeypatch.setattr(lane, "measure_edges", lambda *args: 0.0)
+    monkeypatch.setattr(lane.spice, "run", run)
+    return decks
+
+
+def test_pad_run_deck(monkeypatch, tmp_path):
+    decks = fake_lane(monkeypatch, ["v(txp)", "v(txn)", "v(clk2g)"])
+    result = lane.pad_run("header", "netlist", tmp_path, 0.7, 32)
+    text = decks[0]
+    assert "rload txp txn 100" in text and "xchannel" not in text and "xfarend" not in text
+    for cell in range(7):
+        assert f"v_tap{cell} tap{cell} 0 {{vdd}}" in text
+    step = (2.3e-9 + lane.LAUNCH + lane.pad_switch(result["windows"]) * UI) * 1e12
+    for cell in range(7, 11):
+        assert f"v_tap{cell} tap{cell} 0 pwl(0.000p 0 {step:.3f}p 0 {step + 10:.3f}p {{vdd}})" in text
+    assert result["windows"] == [(8, 63, 7), (80, 135, 11)]
+
+
+@pytest.mark.parametrize("missing", ["v(txp)", "v(txn)", "v(clk2g)"])
+def test_pad_run_without_a_vector_fails(monkeypatch, tmp_path, missing):
+    fake_lane(monkeypatch, [vector for vector in ("v(txp)", "v(txn)", "v(clk2g)") if vector != missing])
+    with pytest.raises(SimulationError, match=missing.replace("(", r"\(").replace(")", r"\)")):
+        lane.pad_run("header", "netlist", tmp_path, 0.7, 32)
+
+
+def test_pad_run_with_an_unreadable_report_fails(monkeypatch, tmp_path):
+    fake_lane(monkeypatch, ["v(txp)", "v(txn)", "v(clk2g)"])
+    run = lane.spice.run
+
+    def garbled(*args, **options):
+        output, data = run(*args, **options)
+        return output.replace("= 2", "= two"), data
+
+    monkeypatch.setattr(lane.spice, "run", garbled)
+    with pytest.raises(SimulationError, match="rusage"):
+        lane.pad_run("header", "netlist", tmp_path, 0.7, 32)
