@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from donbridge import measure, model, segments, spice, stimulus
+from donbridge import lane, measure, model, padfit, segments, spice, stimulus
 from donbridge.prbs import prbs7
 from donbridge.spice import ROOT, SimulationError
 from donbridge.stimulus import CELLS, EDGE, UI
@@ -33,21 +33,29 @@ VCM = stimulus.VCM_TARGET
 TERM_SWING = stimulus.CAL_SWING
 
 # STATIC RUN
-FAR_LOAD = 100.0
+FAR_LOAD = model.PAD_LOAD
 AC_POINTS = "dec 20 1meg 40g"
 SUPPLY_FREQUENCY = 1e3
 
+# BRIDGE-TO-PAD TRANSFER
+# A second AC current goes in at the bridge's own nets of the static run's driver instance,
+# and the pads' difference per ampere is the transfer that the pad fit and the far end share.
+# It runs to 200 GHz, since the fit sees the pads' fastest edges.
+BRIDGE_NETS = ("txp", "txn")
+BRIDGE_POINTS = "dec 40 1meg 200g"
+
+# PAD RUN
+# The tap step's own settling must stay out of both fit windows.
+PAD_STEP_CLEARANCE = 3
+
 # STEP RUN
 # Eight zeros between the edges leave room for the predriver delay at ss with doubled wire
-# loads, where four left the falling edge too late for its fitting window.
+# loads. The levels give the model's code-0 levels.
 STEP_FALL = 150e-12
 STEP_BITS = 8
 STEP_RISE = STEP_FALL + STEP_BITS * UI
 STEP_STOP = STEP_RISE + 250e-12
 LEVEL_WINDOW = 50e-12
-EDGE_WINDOW = (-40e-12, 80e-12)
-EDGES = np.arange(0.5e-12, 40.01e-12, 0.5e-12)
-CAPACITANCE_SCALES = np.arange(0.4, 1.201, 0.05)
 
 # PRBS RUN
 PRBS_BITS = 48
@@ -201,69 +209,6 @@ def cell_current(static, load_impedance):
     return static / load_impedance.real / CELLS
 
 
-def edge_step(edge, impedance, step=0.25e-12, count=8192):
-    """Response (V per A) to a raised-cosine current step of 0-100% duration edge through impedance(f).
-
-    The current is a square wave of period count * step, rising with its half height at
-    t = 0 of the returned time axis, which runs over the middle half of the period.
-    """
-    f = np.fft.rfftfreq(count, step)
-    f[0] = 1.0
-    period = count * step
-    square = period / 2 * np.sinc(f * period / 2) * np.exp(-1j * np.pi * f * period / 2)
-    spectrum = square * model.edge_spectrum(f, edge) * impedance(f)
-    spectrum[0] = period / 2 * impedance(np.array([1.0]))[0]
-    volts = np.fft.irfft(spectrum, count) / step
-    # half height of the rise at 0, the fall half a period later
-    time = (np.arange(count) - count // 4) * step
-    keep = slice(count // 8, count // 2)
-    return time[keep], np.roll(volts, count // 4)[keep]
-
-
-def fit_edge(time, diff, low, high, impedance, settle, window=EDGE_WINDOW, level_window=LEVEL_WINDOW):
-    """Raised-cosine current edge (0-100%, s) and capacitance scale that best fit one measured edge.
-
-    impedance(f, scale) is the near end with its capacitance scaled. diff goes from low to
-    high with one half-height crossing inside the data; low and high are the measured levels
-    just before the edge and over level_window before settle after it, and the model step is
-    scaled the same way. The fit aligns the half-height crossings and compares the
-    normalised steps over window. Returns (edge, scale, rms error).
-    """
-    time, diff = measure._series(time, diff)
-    if not (math.isfinite(low) and math.isfinite(high)) or abs(high - low) <= 0:
-        raise TrainError("the step has no swing")
-    normal = (diff - low) / (high - low)
-    side = normal >= 0.5
-    crossings = np.flatnonzero(side[:-1] != side[1:])
-    if len(crossings) != 1 or side[0]:
-        raise TrainError(f"the measured edge crosses half height {len(crossings)} times, not once")
-    k = crossings[0]
-    measured_half = time[k] + (0.5 - normal[k]) / (normal[k + 1] - normal[k]) * (time[k + 1] - time[k])
-    if measured_half + window[0] < time[0] or measured_half + window[1] > time[-1]:
-        raise TrainError("the fitting window runs outside the step record")
-
-    offsets = np.arange(window[0], window[1], 0.5e-12)
-    target = np.interp(measured_half + offsets, time, normal)
-    best, best_error = None, np.inf
-    for scale in CAPACITANCE_SCALES:
-        for edge in EDGES:
-            grid, volts = edge_step(edge, lambda f: impedance(f, scale))
-            before = np.mean(volts[(grid > -edge / 2 - level_window) & (grid <= -edge / 2)])
-            after = np.mean(volts[(grid > settle - level_window) & (grid <= settle)])
-            shape = (volts - before) / (after - before)
-            rising = np.flatnonzero((shape[:-1] < 0.5) & (shape[1:] >= 0.5))
-            if len(rising) == 0:
-                continue
-            j = rising[0]
-            half = grid[j] + (0.5 - shape[j]) / (shape[j + 1] - shape[j]) * (grid[j + 1] - grid[j])
-            error = float(np.sqrt(np.mean((np.interp(half + offsets, grid, shape) - target) ** 2)))
-            if error < best_error:
-                best, best_error = (float(edge), float(scale)), error
-    if best is None or best_error > 0.05:
-        raise TrainError(f"no raised-cosine edge fits the measured step (rms error {best_error:.3f})")
-    return best[0], best[1], best_error
-
-
 def worst_variation(first, second):
     return max(float(first), float(second))
 
@@ -309,12 +254,16 @@ def replica_run(header, netlist, folder, vdd):
 def static_run(header, netlist, folder, trim):
     lines = (stimulus.supply_lines() + stimulus.tapped_driver_lines(trim, 0)
              + stimulus.serial_data_lines([1], 0.0, spice.corner_param("vdd")))
-    lines += [f"rfar txp txn {FAR_LOAD:g}", "iac txn txp dc 0 ac 1", OPTIONS, ".control",
+    lines += [f"rfar txp txn {FAR_LOAD:g}", "iac txn txp dc 0 ac 1",
+              f"ibridge {BRIDGE_NETS[1]} {BRIDGE_NETS[0]} dc 0 ac 0", OPTIONS, ".control",
               "op", "echo static $&v(txp) $&v(txn)",
               f"ac {AC_POINTS}", "write static.raw v(txp) v(txn)",
               "alter @iac[acmag] = 0", "alter @vquiet[acmag] = 1",
               f"ac lin 1 {SUPPLY_FREQUENCY:g} {SUPPLY_FREQUENCY:g}", "let supply_re = real(v(txp) - v(txn))",
-              "let supply_im = imag(v(txp) - v(txn))", "echo supply $&supply_re $&supply_im", ".endc"]
+              "let supply_im = imag(v(txp) - v(txn))", "echo supply $&supply_re $&supply_im",
+              "alter @vquiet[acmag] = 0", "alter @ibridge[acmag] = 1",
+              f"ac {BRIDGE_POINTS}", f"write bridge.raw {' '.join(bridge_vectors())}", ".endc"]
+    (Path(folder) / "bridge.raw").unlink(missing_ok=True)
     output, ac = attempts("static", f"driver static, trim {trim}", lines, header, netlist, folder, 0,
                           (UNSHUNTED_OPTIONS, OPTIONS), raw="static.raw")
     static = echoed(output, "static", 2)
@@ -322,7 +271,39 @@ def static_run(header, netlist, folder, trim):
     network = output_network(ac["frequency"], ac["v(txp)"] - ac["v(txn)"])
     response = complex(supply[0], supply[1])
     network["sensitivity"] = supply_sensitivity(response, static[0] - static[1])
+    network.update(bridge_network(Path(folder) / "bridge.raw"))
     return network, static[0] - static[1]
+
+
+def bridge_vectors():
+    return list(dict.fromkeys(["v(txp)", "v(txn)"] + [f"v({net})" for net in BRIDGE_NETS]))
+
+
+def bridge_network(path):
+    """Bridge-to-pad transfer and the bridge nets' own impedance, per ampere into those nets.
+
+    Both come from the static run's second AC sweep, with the pad load across the pads."""
+    if not Path(path).is_file():
+        raise TrainError(f"{path} was not written")
+    data = spice.read_raw(path)
+    for vector in ["frequency"] + bridge_vectors():
+        if vector not in data:
+            raise TrainError(f"{Path(path).name} holds no {vector}")
+    frequency = np.asarray(data["frequency"], dtype=float)
+    found = {}
+    for label, (plus, minus) in (("transfer", ("txp", "txn")), ("impedance", BRIDGE_NETS)):
+        found[label] = np.asarray(data[f"v({plus})"] - data[f"v({minus})"], dtype=complex)
+        if not np.all(np.isfinite(found[label])):
+            raise TrainError(f"the bridge {label} holds a value that is not finite")
+        first = found[label][0]
+        if first.real <= 0 or abs(first.imag) > 0.01 * abs(first):
+            raise TrainError(f"the bridge {label} at {frequency[0]:.3g} Hz is {first:.4g} ohm, not a positive "
+                             f"resistance")
+    if len(frequency) < 8 or not np.all(np.diff(frequency) > 0):
+        raise TrainError(f"{Path(path).name} holds no rising sweep")
+    if frequency[0] > 10e6 or frequency[-1] < 100e9:
+        raise TrainError("the bridge sweep must cover 10 MHz down and 100 GHz up")
+    return dict(bridge_frequency=frequency, bridge_transfer=found["transfer"], bridge_impedance=found["impedance"])
 
 
 def echoed(output, label, count):
@@ -390,7 +371,6 @@ def source(command):
 
 
 def lane_bits():
-    from donbridge import lane
     total = lane.SETTLE_BITS + lane.PRBS_BITS + lane.TAIL_BITS
     total += -total % lane.WORD_BITS
     return prbs7(total)
@@ -416,57 +396,116 @@ def plant(corner, command, replica, parameters, bits, decision_delay_ps=DECISION
 
 
 def driver_model(header, netlist, folder, trim):
-    """Output network, unit-cell current and current edges of the driver on one trim code.
+    """Output network, bridge-to-pad transfer, unit-cell current and code-0 levels on one trim code.
 
-    The small-signal capacitance at the operating point is more than a full swing sees, so
-    the step fit also scales it.
-    """
+    The step run's settled levels, over the bridge transfer at its lowest frequency, are the
+    bridge current's levels at tap code 0, where a level depends on the present bit alone."""
     network, static = static_run(header, netlist, folder, trim)
     current = cell_current(static, network["load_impedance"])
-    measured = network_parameters(network)
-
-    def near(f, scale):
-        return 1 / (model.output_admittance(f, replace(measured, capacitance_scale=scale)) + 1 / FAR_LOAD)
-
     time, diff = step_run(header, netlist, folder, trim)
-    one, zero, again = step_levels(time, diff, (STEP_FALL, STEP_RISE, STEP_STOP))
-    fall_part = (time > STEP_FALL - LEVEL_WINDOW) & (time < STEP_RISE - LEVEL_WINDOW)
-    rise_part = time > STEP_RISE - LEVEL_WINDOW
-    fall = fit_edge(time[fall_part], -diff[fall_part], -one, -zero, near, STEP_RISE - STEP_FALL)
-    rise = fit_edge(time[rise_part], diff[rise_part], zero, again, near, STEP_STOP - STEP_RISE)
-    return dict(network, current=current, fall=fall[0], rise=rise[0], scale=(fall[1] + rise[1]) / 2,
-                fit_error=max(fall[2], rise[2]))
+    one, zero, _ = step_levels(time, diff, (STEP_FALL, STEP_RISE, STEP_STOP))
+    if not zero < 0 < one:
+        raise TrainError(f"the step run's levels are {one * 1e3:.1f} and {zero * 1e3:.1f} mV; data 1 must drive "
+                         f"txp above txn")
+    resistance = network["bridge_transfer"][0].real
+    high, low = one / resistance, zero / resistance
+    return dict(network, current=current, code0_levels=(low, high, low, high))
 
 
-def network_parameters(network):
-    """A stand-in parameter set that carries only the measured output network."""
-    return model.Parameters(corner="network", cell_current=1e-4, edge=1e-12,
-                            frequency=tuple(network["frequency"]), conductance=tuple(network["conductance"]),
-                            capacitance=tuple(network["capacitance"]), capacitance_scale=1.0, ripple=0.0,
-                            supply_sensitivity=0.0)
+def bridge_parts(driver):
+    """Magnitude and unwrapped phase of the bridge transfer and of the bridge nets' impedance."""
+    return {label: (np.abs(driver[f"bridge_{label}"]), np.unwrap(np.angle(driver[f"bridge_{label}"])))
+            for label in ("transfer", "impedance")}
 
 
-def parameters_of(corner, driver, ripple, sensitivity):
-    return model.Parameters(corner=corner, cell_current=driver["current"], edge=(driver["fall"] + driver["rise"]) / 2,
-                            frequency=tuple(driver["frequency"]), conductance=tuple(driver["conductance"]),
-                            capacitance=tuple(driver["capacitance"]), capacitance_scale=driver["scale"],
-                            ripple=ripple, supply_sensitivity=sensitivity)
+def pad_network(driver):
+    """The bridge-to-pad transfer and the bridge nets' impedance, interpolated as the model does."""
+    frequency = driver["bridge_frequency"]
+    parts = bridge_parts(driver)
+    return [lambda f, part=parts[label]: model.interpolated(f, frequency, *part) for label in ("transfer", "impedance")]
+
+
+def pad_model(header, netlist, folder, vdd, trim, driver):
+    """Bridge current terms at each code of the pad run, fitted through the bridge-to-pad transfer.
+
+    Returns {code: (terms, rms volts)} and the pad run's CPU seconds."""
+    run = lane.pad_run(header, netlist, folder, vdd, trim)
+    transfer, impedance = pad_network(driver)
+    fits = {}
+    for first, last, code in run["windows"]:
+        try:
+            fits[code] = padfit.fit(run["time"], run["diff"], run["bits"], run["first_launch"], first, last, transfer,
+                                    impedance)
+        except measure.MeasureError as error:
+            raise TrainError(f"pad fit at tap code {code}: {error}") from None
+    np.savez_compressed(Path(folder) / "pad_waves.npz", time=run["time"], diff=run["diff"], bits=run["bits"],
+                        first_launch=run["first_launch"], windows=np.array(run["windows"]))
+    check_tap_step(run["windows"], {code: terms for code, (terms, _) in fits.items()})
+    return fits, run["cpu_s"]
+
+
+def check_tap_step(windows, terms, clearance=PAD_STEP_CLEARANCE):
+    """The tap step must reach the pads at least clearance UI from either window's edges."""
+    step = lane.pad_switch(windows)
+    (_, last, low), (first, _, high) = windows
+    ends = (last + 1 + max(terms[low].delays) / UI, first + min(terms[high].delays) / UI)
+    if step - ends[0] < clearance or ends[1] - step < clearance:
+        raise TrainError(f"the tap step at {step} UI falls within {clearance} UI of a fit window, which reaches the "
+                         f"pads from {ends[0]:.1f} to {ends[1]:.1f} UI")
+
+
+def relative_delays(terms):
+    """Edge delays less their mean over the patterns that move the main tap at every code."""
+    reference = np.mean([terms.delays[model.MOVING.index(pattern)] for pattern in model.MAIN_TAP])
+    return tuple(delay - reference for delay in terms.delays)
+
+
+def parameters_of(corner, driver, fits, ripple, sensitivity):
+    codes = sorted(fits)
+    terms = [fits[code][0] for code in codes]
+    parts = bridge_parts(driver)
+    return model.Parameters(
+        corner=corner, level_codes=(0, *codes), levels=(driver["code0_levels"], *[t.levels for t in terms]),
+        fit_codes=tuple(codes), delays=tuple(relative_delays(t) for t in terms),
+        slow_shares=tuple(t.slow_shares for t in terms), edges=tuple(t.edge for t in terms),
+        slow_times=tuple(t.slow_time for t in terms), excess_capacitances=tuple(t.excess_capacitance for t in terms),
+        frequency=tuple(driver["frequency"]), conductance=tuple(driver["conductance"]),
+        capacitance=tuple(driver["capacitance"]), bridge_frequency=tuple(driver["bridge_frequency"]),
+        bridge_magnitude=tuple(parts["transfer"][0]), bridge_phase=tuple(parts["transfer"][1]),
+        bridge_impedance_magnitude=tuple(parts["impedance"][0]), bridge_impedance_phase=tuple(parts["impedance"][1]),
+        ripple=ripple, supply_sensitivity=sensitivity)
 
 
 def driver_figures(driver):
     return {
         "cell_current_ua": driver["current"] * 1e6,
-        "edge_rise_ps": driver["rise"] * 1e12,
-        "edge_fall_ps": driver["fall"] * 1e12,
         "rout_8g_ohm": driver["resistance_8g"],
         "cout_8g_ff": driver["capacitance_8g"] * 1e15,
-        "cout_step_scale": driver["scale"],
-        "edge_fit_error_pct": driver["fit_error"] * 100,
         "supply_sensitivity_pct_per_mv": driver["sensitivity"] * 0.1,
         "zdiff_ohm": driver["zdiff"],
         "rl_4g_db": driver["rl_4g"],
         "rl_8g_db": driver["rl_8g"],
+        "bridge_transfer_ohm": driver["bridge_transfer"][0].real,
     }
+
+
+def fit_figures(parameters, fits):
+    """The fitted terms, delays relative as the model holds them, and each fit's rms error."""
+    figures = {f"tap0_level_{key[0]}{key[1]}_ua": level * 1e6
+               for key, level in zip(model.LEVEL_KEYS, parameters.levels[0])}
+    for row, code in enumerate(parameters.fit_codes):
+        prefix = f"tap{code}_"
+        figures.update({f"{prefix}level_{key[0]}{key[1]}_ua": level * 1e6
+                        for key, level in zip(model.LEVEL_KEYS, parameters.levels[row + 1])})
+        figures.update({f"{prefix}delay_{model.name(pattern)}_ps": delay * 1e12
+                        for pattern, delay in zip(model.MOVING, parameters.delays[row])})
+        figures.update({f"{prefix}slow_{model.name(pattern)}_pct": share * 100
+                        for pattern, share in zip(model.MOVING, parameters.slow_shares[row])})
+        figures[f"{prefix}edge_ps"] = parameters.edges[row] * 1e12
+        figures[f"{prefix}slow_time_ps"] = parameters.slow_times[row] * 1e12
+        figures[f"{prefix}excess_capacitance_ff"] = parameters.excess_capacitances[row] * 1e15
+        figures[f"{prefix}fit_rms_mv"] = fits[code][1] * 1e3
+    return figures
 
 
 def trained_codes(plant_path, folder):
@@ -503,6 +542,7 @@ def main(argv=None):
     replica, figures["term_ratio_spread_pct"] = replica_run(header, netlist, folder, vdd)
     predicted = calibration_code(replica)
     driver = driver_model(header, netlist, folder, predicted)
+    fits, pad_cpu = pad_model(header, netlist, folder, vdd, predicted, driver)
     if not options.lane:
         ripples, variations = {}, {}
         for tap in PRBS_TAPS:
@@ -516,7 +556,7 @@ def main(argv=None):
 
     # MODEL AND PLANT
     # The plant's eyes hold no ripple, so training needs none.
-    parameters = parameters_of(corner, driver, 0.0, driver["sensitivity"])
+    parameters = parameters_of(corner, driver, fits, 0.0, driver["sensitivity"])
     bits = lane_bits()
     bench = "lane" if options.lane else "train"
     command = (f"signoff sim signoff/tx.toml {bench} --corner {corner} "
@@ -528,10 +568,13 @@ def main(argv=None):
     trim, tap = trained_codes(plant_path, Path(folder) / "rtl")
     if trim != predicted:
         driver = driver_model(header, netlist, folder, trim)
-        parameters = parameters_of(corner, driver, 0.0, driver["sensitivity"])
+        fits, pad_cpu = pad_model(header, netlist, folder, vdd, trim, driver)
+        parameters = parameters_of(corner, driver, fits, 0.0, driver["sensitivity"])
     eye = model.model_eye(parameters, bits, tap)
     figures.update(driver_figures(driver))
+    figures.update(fit_figures(parameters, fits))
     figures.update({
+        "pad_run_cpu_s": pad_cpu,
         "trim_code": trim,
         "tap_code": tap,
         "model_eye_mv": eye["height"] * 1e3,
@@ -542,7 +585,6 @@ def main(argv=None):
 
     # LANE AT THE TRAINED CODES
     if options.lane:
-        from donbridge import lane
         lane_figures = lane.run(header, netlist, folder, vdd, trim, tap)
         ripple = lane_figures["ripple_mvpp"] / 1e3
         waves = np.load(Path(folder) / "lane_waves.npz")

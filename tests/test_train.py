@@ -1,4 +1,5 @@
 import re
+from dataclasses import replace
 
 import numpy as np
 import pytest
@@ -182,51 +183,164 @@ def test_step_levels_known_answer():
         train.step_levels(time, diff, (1e-12,))
 
 
-def near(f, scale=1.0, resistance=45.0, capacitance=300e-15):
-    return resistance / (1 + 2j * np.pi * np.asarray(f) * resistance * capacitance * scale)
+def test_code0_levels_from_the_step_over_the_bridge_transfer(monkeypatch, tmp_path):
+    network = dict(load_impedance=complex(50.0, 0.0), bridge_transfer=np.array([40.0 + 0j, 30.0 - 1j]))
+    monkeypatch.setattr(train, "static_run", lambda *args: (network, 0.4))
+    time = np.linspace(0, train.STEP_STOP, 2001)
+    diff = np.where((time > train.STEP_FALL) & (time < train.STEP_RISE), -0.18, 0.2)
+    monkeypatch.setattr(train, "step_run", lambda *args: (time, diff))
+    driver = train.driver_model("header", "netlist", tmp_path, 32)
+    assert driver["code0_levels"] == pytest.approx((-0.18 / 40, 0.2 / 40, -0.18 / 40, 0.2 / 40))
+    assert driver["current"] == pytest.approx(0.4 / 50 / 32)
+    monkeypatch.setattr(train, "step_run", lambda *args: (time, -diff))
+    with pytest.raises(TrainError, match="data 1"):
+        train.driver_model("header", "netlist", tmp_path, 32)
 
 
-def synthetic_edge(edge, scale=1.0, centre=200e-12, falling=False):
-    grid, volts = train.edge_step(edge, lambda f: near(f, scale))
-    time = np.arange(0, 500e-12, 0.25e-12)
-    shifted = np.interp(time - centre, grid, volts)
-    before = np.interp(-edge / 2, grid, volts)
-    normal = (shifted - before) / (45.0 - before)
-    volts = 0.2 * (2 * normal - 1)
-    return time, (-volts if falling else volts)
+# BRIDGE-TO-PAD TRANSFER
+
+def write_raw(path, frequency, vectors):
+    lines = ["Title: test", "Date: now", "Plotname: AC Analysis", "Flags: complex",
+             f"No. Variables: {len(vectors) + 1}", f"No. Points: {len(frequency)}", "Variables:",
+             "\t0\tfrequency\tfrequency"]
+    lines += [f"\t{index + 1}\t{name}\tvoltage" for index, name in enumerate(vectors)]
+    lines.append("Values:")
+    for row, f in enumerate(frequency):
+        lines.append(f"{row}\t{f:.12e},0")
+        lines += [f"\t{value[row].real:.12e},{value[row].imag:.12e}" for value in vectors.values()]
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
-def test_edge_step_levels_and_timing():
-    grid, volts = train.edge_step(20e-12, near)
-    assert np.interp(0.5e-9, grid, volts) == pytest.approx(45.0, rel=1e-3)
-    assert np.interp(-0.2e-9, grid, volts) == pytest.approx(0.0, abs=0.05)
-    bare, current = train.edge_step(20e-12, lambda f: np.ones(len(f), dtype=complex))
-    assert np.interp(0.0, bare, current) == pytest.approx(0.5, abs=1e-3)
-    assert np.interp(-10e-12, bare, current) == pytest.approx(0.0, abs=1e-3)
-    assert np.interp(10e-12, bare, current) == pytest.approx(1.0, abs=1e-3)
+SWEEP = np.logspace(6, np.log10(200e9), 200)
 
 
-@pytest.mark.parametrize("edge, scale", [(5e-12, 1.0), (20e-12, 0.7), (30e-12, 0.5)])
-def test_fit_edge_known_answer(edge, scale):
-    time, volts = synthetic_edge(edge, scale)
-    found, found_scale, error = train.fit_edge(time, volts, -0.2, 0.2, near, 250e-12)
-    assert found == pytest.approx(edge, abs=1.1e-12)
-    assert found_scale == pytest.approx(scale, abs=0.051)
-    assert error < 0.01
-    time, volts = synthetic_edge(edge, scale, falling=True)
-    found, found_scale, _ = train.fit_edge(time, -volts, -0.2, 0.2, near, 250e-12)
-    assert found == pytest.approx(edge, abs=1.1e-12)
-    assert found_scale == pytest.approx(scale, abs=0.051)
+def pads(f, resistance=50.0, capacitance=300e-15):
+    return 1 / (1 / resistance + 2j * np.pi * f * capacitance)
 
 
-def test_fit_edge_garbled_fails():
-    time, volts = synthetic_edge(20e-12)
-    with pytest.raises(TrainError, match="crosses"):
-        train.fit_edge(time, np.where(time > 350e-12, -0.2, volts), -0.2, 0.2, near, 250e-12)
-    with pytest.raises(TrainError, match="swing"):
-        train.fit_edge(time, volts, 0.2, 0.2, near, 250e-12)
-    with pytest.raises(TrainError, match="window"):
-        train.fit_edge(time[time > 170e-12], volts[time > 170e-12], -0.2, 0.2, near, 250e-12)
+def test_bridge_network_known_answer(tmp_path):
+    transfer = pads(SWEEP)
+    path = write_raw(tmp_path / "bridge.raw", SWEEP, {"v(txp)": transfer / 2, "v(txn)": -transfer / 2})
+    found = train.bridge_network(path)
+    assert found["bridge_transfer"] == pytest.approx(transfer, rel=1e-9)
+    assert found["bridge_impedance"] == pytest.approx(transfer, rel=1e-9)
+    assert found["bridge_frequency"] == pytest.approx(SWEEP)
+
+
+def test_bridge_impedance_is_read_at_the_bridge_nets(tmp_path, monkeypatch):
+    monkeypatch.setattr(train, "BRIDGE_NETS", ("ctrp", "ctrn"))
+    transfer, inside = pads(SWEEP), pads(SWEEP, 60.0, 200e-15)
+    path = write_raw(tmp_path / "bridge.raw", SWEEP, {"v(txp)": transfer, "v(txn)": 0 * transfer,
+                                                      "v(ctrp)": inside / 2, "v(ctrn)": -inside / 2})
+    found = train.bridge_network(path)
+    assert found["bridge_transfer"] == pytest.approx(transfer, rel=1e-9)
+    assert found["bridge_impedance"] == pytest.approx(inside, rel=1e-9)
+
+
+@pytest.mark.parametrize("damage", ["missing", "no_txn", "short_sweep", "negative", "nan"])
+def test_bridge_network_garbled_fails(tmp_path, damage):
+    transfer = pads(SWEEP)
+    vectors = {"v(txp)": transfer, "v(txn)": 0 * transfer}
+    sweep = SWEEP
+    if damage == "missing":
+        with pytest.raises(TrainError, match="not written"):
+            train.bridge_network(tmp_path / "bridge.raw")
+        return
+    if damage == "no_txn":
+        del vectors["v(txn)"]
+    elif damage == "short_sweep":
+        sweep = SWEEP[SWEEP < 40e9]
+        vectors = {name: value[SWEEP < 40e9] for name, value in vectors.items()}
+    elif damage == "negative":
+        vectors["v(txp)"] = -transfer
+    else:
+        vectors["v(txp)"] = np.where(SWEEP > 1e9, np.nan, transfer)
+    with pytest.raises((TrainError, train.SimulationError)):
+        train.bridge_network(write_raw(tmp_path / "bridge.raw", sweep, vectors))
+
+
+# PAD FIT IN THE BENCH
+
+def pad_driver():
+    transfer = pads(SWEEP)
+    return dict(bridge_frequency=SWEEP, bridge_transfer=transfer, bridge_impedance=transfer,
+                code0_levels=(-4e-3, 4e-3, -4e-3, 4e-3), frequency=SWEEP[::10], conductance=np.full(20, 0.01),
+                capacitance=np.full(20, 300e-15))
+
+
+def pad_run_of(terms_by_code):
+    from donbridge import lane, model
+    bits, windows = lane.pad_layout()
+    transfer = pad_driver()["bridge_transfer"]
+    volts = np.zeros(len(bits) * model.STEPS_PER_UI + 1 + 600)
+    for first, last, code in windows:
+        terms = terms_by_code[code]
+        through = lambda f: (model.interpolated(f, SWEEP, np.abs(transfer), np.unwrap(np.angle(transfer)))
+                             * model.swing_current(f, terms.excess_capacitance,
+                                                   model.interpolated(f, SWEEP, np.abs(transfer),
+                                                                      np.unwrap(np.angle(transfer)))))
+        wave = model.bridge_waveform(terms, bits, through, 8e-9, len(volts))
+        # the second code takes over in the middle of the gap as the pads see it
+        start = 0 if code == windows[0][2] else lane.pad_switch(windows) * model.STEPS_PER_UI
+        volts[start:] = wave[start:]
+    time = np.arange(len(volts)) * model.STEP
+    return dict(time=time, diff=volts, bits=bits, first_launch=0.0, windows=windows, groups=3, cpu_s=150.0)
+
+
+def known_terms(code):
+    from donbridge import model
+    shift = 0.0 if code == 7 else 1e-12
+    return model.Terms(levels=(-2.4e-3, 5.2e-3, -5.1e-3, 2.4e-3) if code == 7 else (-1.3e-3, 4.7e-3, -4.8e-3, 1.3e-3),
+                       delays=tuple(380e-12 + shift + delay for delay in (4.5e-12, -0.7e-12, 7e-12, 1e-12, -3e-12, -1e-12)),
+                       slow_shares=(0.32, 0.31, 0.37, 0.36, 0.33, 0.32) if code == 7 else (0.38, 0.39, 0.26, 0.25, 0.31, 0.3),
+                       edge=13e-12, slow_time=70e-12 if code == 7 else 45e-12,
+                       excess_capacitance=300e-15 if code == 7 else 330e-15)
+
+
+def test_pad_model_fits_each_window_at_its_code(monkeypatch, tmp_path):
+    run = pad_run_of({7: known_terms(7), 11: known_terms(11)})
+    monkeypatch.setattr(train.lane, "pad_run", lambda *args: run)
+    fits, cpu = train.pad_model("header", "netlist", tmp_path, 0.7, 32, pad_driver())
+    assert cpu == 150.0 and sorted(fits) == [7, 11]
+    for code in (7, 11):
+        terms, rms = fits[code]
+        assert terms.levels == pytest.approx(known_terms(code).levels, rel=0.03)
+        assert terms.slow_shares == pytest.approx(known_terms(code).slow_shares, abs=0.03)
+        assert rms < 1e-3
+    assert (tmp_path / "pad_waves.npz").is_file()
+
+
+def test_pad_model_with_too_few_bits_fails(monkeypatch, tmp_path):
+    run = pad_run_of({7: known_terms(7), 11: known_terms(11)})
+    run["windows"] = [(8, 30, 7), run["windows"][1]]
+    monkeypatch.setattr(train.lane, "pad_run", lambda *args: run)
+    with pytest.raises(TrainError, match="tap code 7"):
+        train.pad_model("header", "netlist", tmp_path, 0.7, 32, pad_driver())
+
+
+def test_relative_delays_known_answer():
+    from donbridge import model
+    terms = model.Terms(levels=(0.0,) * 4, delays=(10e-12, 20e-12, 99e-12, -50e-12, 30e-12, 40e-12), slow_shares=(0.0,) * 6,
+                        edge=10e-12, slow_time=50e-12)
+    # the mean of 001, 110, 010 and 101 is 25 ps
+    assert train.relative_delays(terms) == pytest.approx((-15e-12, -5e-12, 74e-12, -75e-12, 5e-12, 15e-12))
+
+
+def test_parameters_and_figures_of_the_fits():
+    fits = {7: (known_terms(7), 1e-3), 11: (known_terms(11), 2e-3)}
+    p = train.parameters_of("tt", pad_driver(), fits, 0.0, 0.5)
+    assert p.level_codes == (0, 7, 11) and p.fit_codes == (7, 11)
+    assert p.levels[0] == pytest.approx((-4e-3, 4e-3, -4e-3, 4e-3))
+    assert p.levels[2] == pytest.approx(known_terms(11).levels)
+    assert p.terms(11).slow_shares == pytest.approx(known_terms(11).slow_shares)
+    assert p.terms(7).excess_capacitance == pytest.approx(300e-15)
+    figures = train.fit_figures(p, fits)
+    assert figures["tap11_level_01_ua"] == pytest.approx(4700.0)
+    assert figures["tap7_delay_011_ps"] == pytest.approx(7.05)
+    assert figures["tap11_slow_100_pct"] == pytest.approx(25.0)
+    assert figures["tap11_fit_rms_mv"] == pytest.approx(2.0)
+    assert figures["tap0_level_10_ua"] == pytest.approx(-4000.0)
 
 
 def test_worst_variation_both_orders():
@@ -270,3 +384,16 @@ def test_attempts_go_on_until_one_runs_and_fail_after_the_last(monkeypatch, tmp_
     with pytest.raises(train.SimulationError):
         train.attempts("run", "title", lines, header, netlist, tmp_path, 0, (train.KLU_OPTIONS, train.OPTIONS))
     assert tried == [train.KLU_OPTIONS, train.OPTIONS]
+
+
+def test_a_tap_step_inside_a_window_fails():
+    from donbridge import lane
+    _, windows = lane.pad_layout()
+    terms = {7: known_terms(7), 11: known_terms(11)}
+    train.check_tap_step(windows, terms)
+    late = {code: replace(term, delays=tuple(delay + 10 * UI for delay in term.delays)) for code, term in terms.items()}
+    with pytest.raises(TrainError, match="tap step"):
+        train.check_tap_step(windows, late)
+    early = {code: replace(term, delays=tuple(delay - 5.5 * UI for delay in term.delays)) for code, term in terms.items()}
+    with pytest.raises(TrainError, match="tap step"):
+        train.check_tap_step(windows, early)
