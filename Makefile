@@ -25,8 +25,13 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc donbridge/junctions.py
 test: setup
 	$(PYTHON) -m pytest -q tests
 
+# Each ngspice run shows as it starts and ends, and the last line names the rows missed.
+# The exit status is signoff's: 0 when every row of the lane at this corner is met.
 lane: setup
-	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim signoff/tx.toml lane --corner $(CORNER) --at wire_scale=1
+	@mkdir -p build/lane
+	PATH=$(CURDIR)/.venv/bin:$$PATH $(PYTHON) -m donbridge.follow --label "lane at $(CORNER)" \
+	  --progress build/lane/progress.txt --log build/lane/signoff.log -- \
+	  signoff sim signoff/tx.toml lane --corner $(CORNER) --at wire_scale=1
 
 signoff: setup
 	PATH=$(CURDIR)/.venv/bin:$$PATH signoff run signoff/tx.toml

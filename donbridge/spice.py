@@ -55,6 +55,18 @@ def deck(title, body, header, netlist, includes=()):
 
 usage = {"cpu_s": 0.0, "peak_mb": 0.0}
 
+# PROGRESS
+# signoff keeps a bench's output until the bench ends, so a run started by `make lane` names a
+# file in DONBRIDGE_PROGRESS, and each step is appended to it as it starts and ends.
+PROGRESS = "DONBRIDGE_PROGRESS"
+
+
+def progress(text):
+    path = os.environ.get(PROGRESS)
+    if path:
+        with open(path, "a") as stream:
+            stream.write(text.rstrip() + "\n")
+
 
 def run(name, text, folder, tstop=None, raw=None, minutes=60, models=True):
     """Run one deck in folder; fail on any error, an abort, or a transient that stopped short.
@@ -69,6 +81,7 @@ def run(name, text, folder, tstop=None, raw=None, minutes=60, models=True):
     path.write_text(text)
     log = folder / f"{name}.log"
     environment = os.environ | {"OMP_NUM_THREADS": "1"}
+    progress(f"{name}: ngspice started")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
@@ -80,6 +93,7 @@ def run(name, text, folder, tstop=None, raw=None, minutes=60, models=True):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     usage["cpu_s"] += after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     usage["peak_mb"] = max(usage["peak_mb"], after.ru_maxrss / 1024)
+    progress(f"{name}: ngspice ended after {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.0f} CPU s")
     output = log.read_text(errors="replace")
     fatal = [line for line in output.splitlines()
              if any(word in line.lower() for word in ("error", "aborted", "timestep too small", "singular matrix", "no such"))

@@ -93,6 +93,13 @@ Two commands do all the set-up on a fresh machine (a Python venv in `.venv` with
 | `make lane` | runs the block runs, the link model and the RTL's training, then the whole lane at the trained codes at tt (`CORNER=ss` or `ff` for the others), and prints its figures |
 | `make test` | runs the unit tests of the measurements, the model, the channel, the plant, the de-emphasis choice and the timing |
 
+`make lane` takes about 5 minutes of wall time at tt. Each ngspice run is shown as it starts and
+ends, the bench's figures and signoff's verdict on each row follow, and the last line says whether
+the lane ran to the end and names the rows that it missed, with how many of them stand in
+`signoff/pending`. Its exit status is signoff's: 0 when every row of the lane at that corner is
+met, and 1 when a row is missed or the bench stopped with an error, so a lane whose only misses
+are the listed ones still exits 1.
+
 Other targets: `make signoff` runs the whole sign-off, `make bench-lane` records the CPU seconds
 per simulated bit, the operating point's CPU seconds and the peak memory of one tt lane,
 `make crossed` runs the serializer, cmfb and driver benches at the crossed corners
