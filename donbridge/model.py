@@ -284,7 +284,7 @@ def bridge_transfer(f, parameters):
     """Pad volts per ampere of differential bridge current, with PAD_LOAD across the pads.
 
     The magnitude is interpolated on log f and the unwrapped phase on f. Below the first point
-    both hold; above the last the magnitude falls as 1/f, as a capacitive pad does, and the
+    both hold. Above the last the magnitude falls as 1/f, as a capacitive pad does, and the
     phase holds."""
     return interpolated(f, parameters.bridge_frequency, parameters.bridge_magnitude, parameters.bridge_phase)
 

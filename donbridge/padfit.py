@@ -36,8 +36,8 @@ class PadFitError(measure.MeasureError):
 def latency(time, diff, bits, t_first, first, last, steps=16):
     """Common delay (s) from each bit's launch to the middle of its pad edge.
 
-    The pads' difference is sliced at 0 V on a grid of phases, and the delay whose samples
-    match the most bits, then lie furthest from 0 V, is taken; the edge sits half a UI before
+    The pads' difference is sliced at 0 V on a grid of phases. The delay whose samples match
+    the most bits, and then lie furthest from 0 V, is taken, with the edge half a UI before
     that sample."""
     shifts = np.arange(0, int(MAX_LATENCY / UI * steps)) / steps
     index = np.arange(first, last + 1)

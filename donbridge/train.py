@@ -405,7 +405,7 @@ def driver_model(header, netlist, folder, trim):
     time, diff = step_run(header, netlist, folder, trim)
     one, zero, _ = step_levels(time, diff, (STEP_FALL, STEP_RISE, STEP_STOP))
     if not zero < 0 < one:
-        raise TrainError(f"the step run's levels are {one * 1e3:.1f} and {zero * 1e3:.1f} mV; data 1 must drive "
+        raise TrainError(f"the step run's levels are {one * 1e3:.1f} and {zero * 1e3:.1f} mV, and data 1 must drive "
                          f"txp above txn")
     resistance = network["bridge_transfer"][0].real
     high, low = one / resistance, zero / resistance
