@@ -1,58 +1,204 @@
 # Link model
 
-The link model gives the far-end differential voltage of the lane bit by bit, from a few figures
-that the train bench measures on the transistors at the same corner. The RTL trains on it, the
+The link model gives the far-end differential voltage of the lane bit by bit. It builds the
+driver's differential bridge current from pattern-keyed terms that a fit finds on a transistor
+run of the serializer-fed driver into 100 ohm, and puts that current through the measured
+bridge-to-pad transfer, the pads' output admittance and the channel. The RTL trains on it, the
 model_eye rows read it, and the lane bench compares it with the transistor lane. The code is
-`donbridge/model.py`, and the block runs that feed it are in `donbridge/train.py`.
+`donbridge/model.py`, the fit `donbridge/padfit.py`, the pad run `lane.pad_run` (pad_run.md)
+and the other block runs `donbridge/train.py`.
 
 ## Equations
 
-For tap code n and bits b(k) = +-1,
+For tap code n and bits b(k) in {0, 1}, the far end is
 
-    y(t) = sum over k of I_cell * w(k) * p(t - kT),    w(k) = (32 - n) * b(k) - n * b(k - 1),    T = 62.5 ps
+    y(t) = L(b0, b1) H(0) + sum over k of [L(b(k-1), b(k)) - L(b(k-2), b(k-1))] s_p(t - kT),
+    p = (b(k-2), b(k-1), b(k)),    T = 62.5 ps
 
-- p(t) is the far-end difference in volts per ampere for a one-UI pulse of differential current.
-  Its spectrum is T sinc(fT) E(f) H(f), with E(f) the spectrum of a raised-cosine edge of
-  duration t_e, taken by an inverse FFT on a 0.98 ps grid over 32 ns.
-- H(f) is the odd-mode half circuit: the current into one pin, twice the driver's differential
-  output admittance Y_out(f) to ground, one line of the channel, and 50 ohm with the 200 fF far
-  pad. With the line's ABCD matrix, H = 2 / ((A + B Y_far) 2 Y_out + C + D Y_far).
-- The line is `channel.exact_line`, the scikit-rf network of the same RLGC line that the deck's
-  ladder (bench/channel.spice) is fitted to.
-- Y_out(f) = G(f) + j 2 pi f k C(f). G and C come from the measured AC impedance at the pads
-  (interpolated on log f, held outside 1 MHz to 40 GHz), and k is the share of that small-signal
-  capacitance that a full data step sees.
-- The bits before the first are 512 zeros, which is the lane's start from rest with main low.
+- L(b(k-1), b(k)) are four levels of bridge current (A), one for each pair of the bit before
+  and the present bit. With the ideal two-tap weights they would be
+  I_cell ((32 - n)(2b(k) - 1) - n(2b(k-1) - 1)).
+- s_p(t) is the far-end response to a unit step of bridge current at an edge of pattern p. Its
+  derivative has the spectrum
 
-The eye of the model is the lane's own measurement: `measure.check_prbs` and then `measure.eye`
-on y(t), with the lane's 208 PRBS7 bits from state 0x7F, its 32 settling bits, the 0 V threshold
-and the same phase grids. In the train bench the compared bits are those that the model's own
-latency leaves (bits 32 to 179). In the lane bench the model's eye is taken over exactly the
-bits that the lane compared, and that figure enters model_error_pct.
+      E(f) [(1 - sigma_p) + sigma_p / (1 + j 2 pi f T_s)] exp(-j 2 pi f tau_p) X(f) H(f)
+
+  with E the spectrum of a raised-cosine edge of duration t_e, sigma_p the slow share of the
+  edge, T_s the slow part's time constant and tau_p the pattern's delay. 000 and 111 move
+  nothing, so six patterns carry delays and slow shares.
+- X(f) = 1 / (1 - j 2 pi f C_x Z_b(f)) gives the swing back the charge of C_x, the part of the
+  small-signal capacitance at the bridge nets that a full swing does not see. Z_b is the
+  driving-point impedance at the bridge nets with 100 ohm across the pads.
+- H(f) = N(f) H_line(f). N = T (Y_out + 1/100) is the Norton current at the pads per ampere of
+  bridge current, with T the pads' voltage per ampere into the bridge nets with 100 ohm across
+  the pads and Y_out the differential output admittance at the pads. H_line is the odd-mode half
+  circuit: that current into one pin, 2 Y_out to ground, one line of the channel
+  (`channel.exact_line`, the scikit-rf network of the RLGC line that bench/channel.spice is fitted
+  to), and 50 ohm with the 200 fF far pad, so H_line = 2 / ((A + B Y_far) 2 Y_out + C + D Y_far).
+- The steps are computed by FFT on a 0.98 ps grid over 32 ns. Two zeros go before the first
+  bit, so the far end starts at rest at L(0, 0), as the lane starts with main and post low.
+
+The top-node charge that an edge moves, per volt of its own swing, depends on the pattern:
+
+| Pattern | Taps that move | Top-node charge (cell-units a volt) |
+|---|---|---|
+| 001, 110 | main only | 2n |
+| 011, 100 | post only | 64 - 2n |
+| 010, 101 | both | 0 |
+
+The model's eye is the lane's own measurement (`measure.check_prbs`, then `measure.eye`) on
+y(t), with the lane's 208 PRBS7 bits from state 0x7F, its 32 settling bits, the 0 V threshold
+and the same phase grids. In the lane bench it is taken over exactly the bits that the lane
+compared, and that figure enters model_error_pct.
 
 ## Parameters
 
-Every parameter comes from a block run of the train bench at the corner. A missing or garbled
-value stops the bench with an error. The tt values below are from the `make plants` run listed
-under Figures.
+| Parameter | Block run |
+|---|---|
+| T(f), Z_b(f) | static run: a second AC current into the bridge nets (`train.BRIDGE_NETS`), 1 MHz to 200 GHz, with the existing AC current at the pads switched off |
+| Y_out(f) | static run: the existing AC current into the pads, with the 100 ohm load taken out |
+| L at code 0 | step run: the settled one and zero levels over T at 1 MHz |
+| L, tau_p, sigma_p, t_e, T_s, C_x at codes 7 and 11 | pad run, fitted |
+| ripple | driver PRBS runs at tap codes 0 and 11 (the lane's own ripple in the lane bench) |
+| supply sensitivity | static run: AC on the quiet supply at 1 kHz over the static output |
 
-| Parameter | tt | Block run |
-|---|---|---|
-| I_cell | 133.5 uA | static run: differential output at data 1 over the measured impedance at 1 MHz, over 32 |
-| G(f), C(f) | 100.3 ohm at 1 MHz, 86.4 ohm and 408 fF at 8 GHz | static run: AC current into the pads with the 100 ohm load, which is then taken out |
-| t_e | 4.5 ps rising, 5.0 ps falling | step run: fit of the pad step into 100 ohm through Y_out (rms error 2.2%) |
-| k | 0.60 | step run, fitted with t_e |
-| ripple | 6.2 mVpp | PRBS runs at tap codes 0 and 11, the larger of the two |
-| supply sensitivity | 0.057 %/mV | static run: AC on the quiet supply at 1 kHz over the static output |
+The static run's first AC sweep and its return-loss figures are unchanged. Until the T-coil is
+in the driver, the bridge nets are the pads themselves, so T equals the pads' impedance,
+N = 1 and Z_b = T.
 
-The static and step runs use the driver with its pads, the package and decap, and 100 ohm
-between the pads, at the trim code that calibration reaches. The PRBS runs drive 48 bits of
-PRBS7 on main and post from kit buffers and measure the die supply and the vddb current over
-bits 8 to 47. The transients run under KLU and are repeated with SPARSE if KLU fails.
+## Fit
 
-The small-signal capacitance at the operating point is more than a full swing sees, and with C
-alone the modelled pad step stays slower than the simulated one even for an ideal current edge.
-The step fit therefore scales C by k and fits t_e with it, which leaves an rms error of 2.2% at tt.
+`padfit.fit` takes each 56-bit window of the pad run. A coarse latency from launch to pad comes
+first, from the phase at which the pads' difference slices every bit. The fit then moves the
+six delays (within half a UI of that latency), six slow shares, t_e, T_s and C_x by least
+squares (scipy `least_squares`), and solves the four levels linearly at every trial. The model
+of a window holds the six bits before it and the two after it.
+
+The fitted terms are the bridge current itself. The fit passes it through X and T into the pad
+run's own 100 ohm, and the far end passes it through X and N into the line. Both use the one
+measured T, so no pad-referred term passes through the output network twice.
+
+A fit stops the bench when its window holds fewer than 32 bits or fewer than three edges of any
+pattern, when no latency up to 16 UI slices every bit, when the window runs outside the record,
+or when the rms error exceeds 5% of the pads' swing. A missing vector in the pad run's or the
+bridge sweep's raw file, or an unreadable rusage report, stops it too.
+
+A negative slow share with a time constant of a few ps speeds the edge much as a smaller
+capacitance does, and the two fit the pads about equally well. At tt, code 11, the fit with
+shares free reached 7.09 mV rms with shares of -0.24 to -0.9 at T_s = 5.8 ps and C_x = 78 fF,
+against 7.20 mV rms with shares of 0.24 to 0.37 at T_s = 45 ps and C_x = 319 fF, and both gave
+the same far-end eye within 1.3 mV (a scratch analysis of the first tt pad run). The shares are
+therefore held at 0 to 0.9 and T_s at 20 to 500 ps, which leaves the speed-up to C_x. On the tt
+and ss pad runs of the train benches below, four starting points (shares 0.02 to 0.5, T_s 25
+to 200 ps, C_x 0 to 500 fF) each led to the same fit at both codes.
+
+## Interpolation in the code
+
+Training visits every code from 0 to 11, and the terms are known at codes 0 (levels only), 7
+and 11.
+
+- Levels are interpolated linearly between codes 0, 7 and 11, which is exact for linear
+  weights.
+- Delays, t_e, T_s and C_x are interpolated linearly between 7 and 11 and hold their code-7
+  values below it. The delays are taken relative to the mean of the four patterns that move the
+  main tap (001, 110, 010, 101), since a common delay does not change the eye. The kit-fed step
+  run's edge timing is not used, because kit buffers time the edges otherwise than the
+  serializer does.
+- The slow share of 010 and 101, which move no top-node charge, is the base of every pattern's
+  share, interpolated linearly and held below code 7. What a main-only or post-only pattern has
+  above that base is interpolated per unit of its top-node charge (2n or 64 - 2n) and scaled by
+  the charge at the code. A main-only edge therefore has the base share alone at code 0, where
+  it is the same full edge as 010 and 101, and the post-only part follows 64 - 2n rather than a
+  straight line from code 0, which would put it 25% low at code 9.
+
+## Fitted figures
+
+From the train bench at each corner, `make plants` (signoff sim of the train bench with
+wire_scale 1 and -j 1) at commit 70f3846. The terms are fits of the schematic's pad run.
+Levels are totals of the 32 cells, delays relative as the model holds them.
+
+| Term | tt, code 7 | tt, code 11 | ss, code 7 | ss, code 11 | ff, code 7 | ff, code 11 |
+|---|---|---|---|---|---|---|
+| L(0,0) (uA) | -2442 | -1342 | -2459 | -1374 | -2531 | -1441 |
+| L(0,1) (uA) | 5150 | 4639 | 5013 | 5748 | 5113 | 4674 |
+| L(1,0) (uA) | -5108 | -4773 | -5146 | -6505 | -5077 | -4816 |
+| L(1,1) (uA) | 2433 | 1336 | 2510 | 1395 | 2495 | 1370 |
+| tau 001 / 110 (ps) | 4.8 / -0.8 | 4.2 / -0.6 | 6.9 / -0.9 | 6.1 / -1.0 | 4.0 / -0.5 | 3.8 / 0.0 |
+| tau 011 / 100 (ps) | 7.7 / 1.4 | 6.9 / 0.7 | 9.6 / 1.0 | 8.0 / 0.8 | 6.2 / 0.2 | 5.3 / -0.2 |
+| tau 010 / 101 (ps) | -3.3 / -0.7 | -2.5 / -1.1 | -5.1 / -0.9 | -3.5 / -1.5 | -2.8 / -0.6 | -2.5 / -1.3 |
+| sigma 001 / 110 (%) | 31.6 / 31.1 | 37.0 / 39.6 | 21.2 / 24.5 | 33.5 / 42.7 | 34.0 / 33.3 | 41.3 / 43.9 |
+| sigma 011 / 100 (%) | 36.3 / 34.1 | 23.2 / 23.8 | 26.5 / 32.2 | 32.9 / 43.3 | 35.6 / 27.2 | 26.5 / 15.7 |
+| sigma 010 / 101 (%) | 31.8 / 31.3 | 30.9 / 28.3 | 25.9 / 23.6 | 40.2 / 36.7 | 31.4 / 31.4 | 32.1 / 29.7 |
+| t_e (ps) | 13.2 | 13.4 | 20.2 | 22.1 | 9.4 | 10.1 |
+| T_s (ps) | 68 | 41 | 103 | 154 | 53 | 35 |
+| C_x (fF) | 305 | 337 | 214 | 231 | 322 | 354 |
+| fit rms error (mV) | 6.59 | 6.55 | 7.83 | 7.70 | 5.84 | 5.73 |
+
+The code-0 levels are +-4274 uA at tt, +-4265 uA at ss and +-4396 uA at ff, and T at 1 MHz is
+50.1, 49.2 and 49.6 ohm. The rms error is about 2% of the pads' swing and sits almost wholly at
+the edges, in glitches of about 10 mV against the edge's direction as the switches turn, which
+the terms do not hold and the channel mostly filters. At tt and ff the main-only shares rise
+from code 7 to 11 and the post-only shares fall, as the top-node charge does, on a base of about
+31%. At ss the code-11 fit trades a longer T_s for larger shares and transition levels, which
+its code-7 fit does not, and the interpolation carries both.
+
+## Agreement with the lane
+
+The lane bench (`python -m donbridge.train --lane`) repeats the block runs, the pad run and the
+training, and then runs the whole transistor lane at the trained codes. Each row is
+`signoff sim signoff/tx.toml lane --corner C --at wire_scale=W -j 1` at commit 70f3846, on the
+driver without the T-coil. The lane figures are the schematic's, the others the model's.
+
+| Corner | Trained codes | Bits compared | Lane eye (schematic) | Model eye, same bits | model_error_pct |
+|---|---|---|---|---|---|
+| tt | 32, 11 | 142 | 59.6 mV | 63.1 mV | 5.8% |
+| ss | 50, 11 | 142 | 52.9 mV | 55.4 mV | 4.6% |
+| ff | 17, 11 | 143 | 61.9 mV | 63.7 mV | 2.9% |
+| ss, wire loads x2 | 50, 11 | 142 | 44.4 mV | 47.2 mV | 6.2% |
+
+Every lane matched all its compared bits. The model stays optimistic by 1.8 to 3.5 mV. At ss
+with doubled wire loads the pad fit found t_e of 20.7 and 22.6 ps, T_s of 103 and 158 ps and
+C_x of 202 and 230 fF at codes 7 and 11, with rms errors of 8.1 and 7.6 mV.
+
+The model eyes of the train bench at the trained codes are 63.1, 55.4 and 63.7 mV at tt, ss and
+ff, and the estimates at 1e-12 are 63.0, 55.1 and 63.5 mV (model, 300 fs rms random jitter and
+the measured ripple). Over the codes the model's eye rises to code 11 at every corner
+(tt: -66.2 mV at code 0, 34.7 at 8, 44.1 at 9, 53.7 at 10, 63.1 at 11), so training still picks
+the top code.
+
+With replica_fins applied to a scratch copy of 70f3846 (`git apply
+tests/faults/replica_fins.patch`, `make netlist`, the train bench at tt), the unit-cell current
+fell to 35.0 uA and model_eye to 14.2 mV, below the 30 mV of the row. Its pad fit held (3.7 and
+3.4 mV rms).
+
+In a scratch analysis of the tt lane above, the model's pads, through the line in place of the
+100 ohm, follow the lane's own pads within 8.1 mV rms, and the mid-bit means of each level key
+agree within 2.3 mV. Most of the difference is in the glitches at the edges named above.
+
+## Attempts on the agreement
+
+| Attempt | Commit | What changed | Model | Lane | model_error_pct |
+|---|---|---|---|---|---|
+| 1 | b892bb1 | the model with the measured output admittance and its fitted capacitance scale, first run against the lane | 74.4 mV | 14.2 mV | 424% |
+| 2 | a94a8df | the driver's vbp replica on vddb with 16 pF of decap, and the lane started from the serializer's reset state | 81.0 mV | 41.5 mV | 95% |
+| 3 | efe1baa | the serializer's select stacks are two high, so main and post carry no pulses shorter than 50 ps at ss | 81.0 mV | 59.4 mV | 36% |
+| 4 | 70f3846 | the model's bridge current from pattern-keyed levels, delays and slow parts fitted on the pad run | 63.1 mV | 59.6 mV | 5.8% |
+
+Attempts 1 to 3 are tt lanes. The first three closed the gap from the lane's side by removing
+lane faults that the model rightly did not hold. The fourth changed the model. The old model
+took its pulse from a kit-fed tap-0 step and linear main and post weights, so it held neither
+the levels and edge timing that depend on the bit pattern at tap code 11 nor the slow part of
+the edges.
+
+## CPU time
+
+The pad run took 209, 200 and 245 CPU seconds at tt, ss and ff in the train benches above
+(`pad_run_cpu_s`: the serializer runs for launch timing and reset, the operating point and the
+transient), and 249, 199, 279 and 266 CPU seconds in the lane benches at tt, ss, ff and ss with
+doubled wire loads. Each train bench's ngspice runs then add up to 245, 236 and 312 CPU seconds,
+against about 50 before, and the lane benches' to 2.6, 2.6, 3.0 and 2.8 CPU seconds a simulated
+bit over 208 bits (1.5 before). The two fits add about 20 CPU seconds of Python. These figures
+were taken with up to eight ngspice runs sharing the machine's eight cores.
 
 ## Calibration plant
 
@@ -78,96 +224,20 @@ The worst one and the worst zero set the height at each phase, and the best phas
 Supply-induced delay is not included. ngspice adds no device noise in a transient, so the
 estimate holds no amplitude noise beyond these two terms.
 
-## Figures
-
-The block runs and the model at each corner, from `make plants` (signoff sim of the train bench
-with wire_scale 1) at commit a94a8df, on the driver with its vbp replica on vddb. Model figures
-are marked (model), the rest come from the schematic.
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| trim code (RTL on the model) | 32 | 50 | 17 |
-| tap code (RTL on the model) | 11 | 11 | 11 |
-| model eye at the trained codes (model) | 81.0 mV | 78.0 mV | 84.5 mV |
-| model eye width (model) | 0.83 UI | 0.83 UI | 0.83 UI |
-| eye at 1e-12 (model estimate) | 79.1 mV | 76.6 mV | 82.0 mV |
-| unit-cell current | 133.5 uA | 133.3 uA | 137.4 uA |
-| current edge t_e, rise / fall | 4.5 / 5.0 ps | 12.0 / 13.0 ps | 2.0 / 3.0 ps |
-| capacitance scale k | 0.60 | 0.65 | 0.55 |
-| differential output impedance at 1 MHz | 100.3 ohm | 96.6 ohm | 98.4 ohm |
-| least return loss to 4 GHz | 6.9 dB | 7.2 dB | 6.8 dB |
-| least return loss 4 to 8 GHz | 3.2 dB | 3.5 dB | 3.1 dB |
-| die ripple, driver PRBS | 6.2 mVpp | 5.3 mVpp | 7.5 mVpp |
-| vddb UI-average variation, tap 0 / 11 | 8.1 / 12.0% | 2.5 / 4.7% | 11.7 / 9.5% |
-| term-to-replica ratio spread over the codes | 6.3% | 11.4% | 2.7% |
-| CPU seconds of the train bench | 219 | 227 | 364 |
-
-The vddb variation here is read with one window phase, from bit 8 of the run, as the lane reads
-it. The training trace at tt (both calibration sweeps and the tap search) is in
-`img/training_tt.png`, drawn by `python -m donbridge.plots --training` from the lane run below.
-
-## Agreement with the lane
-
-The lane bench (`python -m donbridge.train --lane`) repeats the block runs and the training, and
-then runs the whole transistor lane at the trained codes. It was run at tt with
-`signoff sim signoff/tx.toml lane --corner tt --at wire_scale=1 -j 1` at commit a94a8df.
-
-| Figure | Lane (schematic) | Model |
-|---|---|---|
-| trim and tap code | 32 and 11 | |
-| bit errors | 0 in 142 bits | |
-| eye height | 41.5 mV | 81.0 mV over the same bits |
-| eye width | 0.56 UI | 0.83 UI |
-| model_error_pct | 95% | |
-| vddb UI-average variation | 10.6% | |
-| die ripple | 7.9 mVpp | |
-| energy | 0.31 pJ/bit | |
-| CPU seconds a bit, every run of the bench | 4.5 | |
-
-The model misses the 20% agreement by far. Sampled at each one's best phase, the bits that
-repeat the bit before sit where the model puts them (a one after a one averages 51.8 mV in the
-lane and 50.0 mV in the model), but the bits after a transition spread much further in the lane
-(a one after a zero from 15.6 to 63.0 mV, against 38.4 to 57.1 mV in the model). The lane's
-edges therefore arrive with a data-dependent timing that the model, fed by kit buffers on main
-and post, does not hold. The serializer's share of it is not yet traced. This comparison is a
-scratch analysis of the lane_waves.npz of the run above.
-
-An earlier tt lane at b892bb1, before the vbp replica moved to vddb, gave 14.2 mV and 1 error at
-trim 32 and tap 10, with the vddb current falling from about 3.7 to 1.6 mA over the run. The
-present lane shows no such fall.
-
-## Attempts on the agreement
-
-The row model_agreement (at most 20%) is not met. Three recorded lane runs at tt, each with the
-model's eye over the lane's own compared bits, tracked it while the lane and the model were
-repaired. All three are `signoff sim signoff/tx.toml lane --corner tt --at wire_scale=1 -j 1`.
-
-| Attempt | Commit | What changed | Model | Lane | model_error_pct |
-|---|---|---|---|---|---|
-| 1 | b892bb1 | the model with the measured output admittance and its fitted capacitance scale, first run against the lane | 74.4 mV | 14.2 mV | 424% |
-| 2 | a94a8df | the driver's vbp replica on vddb with 16 pF of decap, and the lane started from the serializer's reset state | 81.0 mV | 41.5 mV | 95% |
-| 3 | efe1baa | the serializer's select stacks are two high, so main and post carry no pulses shorter than 50 ps at ss | 81.0 mV | 59.4 mV | 36% |
-
-donbridge/model.py has not changed since attempt 1 (its model eye moved with the driver's
-measured figures). Each step closed the gap from the lane's side,
-by removing a lane fault that the model rightly did not hold. What is left, 36% at tt (and 36%
-at ff, model 84.5 mV and lane 62.0 mV at efe1baa), is the data-dependent timing of the edges
-described above, with the bridge current variation, which the model leaves out. The next step is
-a model pulse taken from the driver driven by the serializer's own outputs, not by kit buffers.
-
 ## What the model leaves out
 
-- The bridge current is held at I_cell. In the driver's own PRBS run the UI averages of the vddb
-  current still vary by up to 12% at tt.
-- Serializer jitter, mux mismatch, predriver duty-cycle error and supply-induced delay, which
-  the lane comparison above points to.
-- The frequency dependence of k: one scale serves every frequency.
+- The glitches at each edge as the switches turn, which make up most of the pad fit's error.
+- The bridge current's slow variation with the pattern beyond the slow part's T_s. In the
+  driver's own PRBS run the UI averages of the vddb current still vary by up to 12% at tt.
+- Random serializer jitter and supply-induced delay. The pad run is fed by the serializer, so
+  its systematic edge timing is in the delays.
+- Terms between codes 7 and 11 other than by interpolation, and below code 7 any delay or time
+  constant other than code 7's.
 
-## The step run at ss with doubled wire loads
+## Earlier failure: the step run at ss with doubled wire loads
 
 The first sign-off attempt's lane at ss with wire_scale 2 stopped in the train bench with "the
 fitting window runs outside the step record": four zero bits between the falling and the rising
-edge of the step run left 250 ps, and with the predriver delay of that point the falling edge
-crossed half height too late for the window of -40 to +80 ps around it. The step run now has
-eight zero bits (5542e8d). The train bench at ss with wire_scale 2 then fitted both edges
-(21.5 and 20.5 ps, rms error 1.5%), and the tt figures did not move (model eye 81.0 mV).
+edge of the step run left 250 ps, and the falling edge crossed half height too late for the
+fitting window of that time. The step run has had eight zero bits since 5542e8d. It now gives
+the model only its code-0 levels.
