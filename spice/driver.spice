@@ -39,41 +39,47 @@ Xpre30 main mainb post postb vss gp30 gpb30 gn30 gnb30 vdd vss predrv
 Xpre31 main mainb post postb vss gp31 gpb31 gn31 gnb31 vdd vss predrv
 
 * bridge
-Xcell0 gp0 gpb0 gn0 gnb0 vbp vbn txp txn vddb vss bridge_cell
-Xcell1 gp1 gpb1 gn1 gnb1 vbp vbn txp txn vddb vss bridge_cell
-Xcell2 gp2 gpb2 gn2 gnb2 vbp vbn txp txn vddb vss bridge_cell
-Xcell3 gp3 gpb3 gn3 gnb3 vbp vbn txp txn vddb vss bridge_cell
-Xcell4 gp4 gpb4 gn4 gnb4 vbp vbn txp txn vddb vss bridge_cell
-Xcell5 gp5 gpb5 gn5 gnb5 vbp vbn txp txn vddb vss bridge_cell
-Xcell6 gp6 gpb6 gn6 gnb6 vbp vbn txp txn vddb vss bridge_cell
-Xcell7 gp7 gpb7 gn7 gnb7 vbp vbn txp txn vddb vss bridge_cell
-Xcell8 gp8 gpb8 gn8 gnb8 vbp vbn txp txn vddb vss bridge_cell
-Xcell9 gp9 gpb9 gn9 gnb9 vbp vbn txp txn vddb vss bridge_cell
-Xcell10 gp10 gpb10 gn10 gnb10 vbp vbn txp txn vddb vss bridge_cell
-Xcell11 gp11 gpb11 gn11 gnb11 vbp vbn txp txn vddb vss bridge_cell
-Xcell12 gp12 gpb12 gn12 gnb12 vbp vbn txp txn vddb vss bridge_cell
-Xcell13 gp13 gpb13 gn13 gnb13 vbp vbn txp txn vddb vss bridge_cell
-Xcell14 gp14 gpb14 gn14 gnb14 vbp vbn txp txn vddb vss bridge_cell
-Xcell15 gp15 gpb15 gn15 gnb15 vbp vbn txp txn vddb vss bridge_cell
-Xcell16 gp16 gpb16 gn16 gnb16 vbp vbn txp txn vddb vss bridge_cell
-Xcell17 gp17 gpb17 gn17 gnb17 vbp vbn txp txn vddb vss bridge_cell
-Xcell18 gp18 gpb18 gn18 gnb18 vbp vbn txp txn vddb vss bridge_cell
-Xcell19 gp19 gpb19 gn19 gnb19 vbp vbn txp txn vddb vss bridge_cell
-Xcell20 gp20 gpb20 gn20 gnb20 vbp vbn txp txn vddb vss bridge_cell
-Xcell21 gp21 gpb21 gn21 gnb21 vbp vbn txp txn vddb vss bridge_cell
-Xcell22 gp22 gpb22 gn22 gnb22 vbp vbn txp txn vddb vss bridge_cell
-Xcell23 gp23 gpb23 gn23 gnb23 vbp vbn txp txn vddb vss bridge_cell
-Xcell24 gp24 gpb24 gn24 gnb24 vbp vbn txp txn vddb vss bridge_cell
-Xcell25 gp25 gpb25 gn25 gnb25 vbp vbn txp txn vddb vss bridge_cell
-Xcell26 gp26 gpb26 gn26 gnb26 vbp vbn txp txn vddb vss bridge_cell
-Xcell27 gp27 gpb27 gn27 gnb27 vbp vbn txp txn vddb vss bridge_cell
-Xcell28 gp28 gpb28 gn28 gnb28 vbp vbn txp txn vddb vss bridge_cell
-Xcell29 gp29 gpb29 gn29 gnb29 vbp vbn txp txn vddb vss bridge_cell
-Xcell30 gp30 gpb30 gn30 gnb30 vbp vbn txp txn vddb vss bridge_cell
-Xcell31 gp31 gpb31 gn31 gnb31 vbp vbn txp txn vddb vss bridge_cell
+Xcell0 gp0 gpb0 gn0 gnb0 vbp vbn ctrp ctrn vddb vss bridge_cell
+Xcell1 gp1 gpb1 gn1 gnb1 vbp vbn ctrp ctrn vddb vss bridge_cell
+Xcell2 gp2 gpb2 gn2 gnb2 vbp vbn ctrp ctrn vddb vss bridge_cell
+Xcell3 gp3 gpb3 gn3 gnb3 vbp vbn ctrp ctrn vddb vss bridge_cell
+Xcell4 gp4 gpb4 gn4 gnb4 vbp vbn ctrp ctrn vddb vss bridge_cell
+Xcell5 gp5 gpb5 gn5 gnb5 vbp vbn ctrp ctrn vddb vss bridge_cell
+Xcell6 gp6 gpb6 gn6 gnb6 vbp vbn ctrp ctrn vddb vss bridge_cell
+Xcell7 gp7 gpb7 gn7 gnb7 vbp vbn ctrp ctrn vddb vss bridge_cell
+Xcell8 gp8 gpb8 gn8 gnb8 vbp vbn ctrp ctrn vddb vss bridge_cell
+Xcell9 gp9 gpb9 gn9 gnb9 vbp vbn ctrp ctrn vddb vss bridge_cell
+Xcell10 gp10 gpb10 gn10 gnb10 vbp vbn ctrp ctrn vddb vss bridge_cell
+Xcell11 gp11 gpb11 gn11 gnb11 vbp vbn ctrp ctrn vddb vss bridge_cell
+Xcell12 gp12 gpb12 gn12 gnb12 vbp vbn ctrp ctrn vddb vss bridge_cell
+Xcell13 gp13 gpb13 gn13 gnb13 vbp vbn ctrp ctrn vddb vss bridge_cell
+Xcell14 gp14 gpb14 gn14 gnb14 vbp vbn ctrp ctrn vddb vss bridge_cell
+Xcell15 gp15 gpb15 gn15 gnb15 vbp vbn ctrp ctrn vddb vss bridge_cell
+Xcell16 gp16 gpb16 gn16 gnb16 vbp vbn ctrp ctrn vddb vss bridge_cell
+Xcell17 gp17 gpb17 gn17 gnb17 vbp vbn ctrp ctrn vddb vss bridge_cell
+Xcell18 gp18 gpb18 gn18 gnb18 vbp vbn ctrp ctrn vddb vss bridge_cell
+Xcell19 gp19 gpb19 gn19 gnb19 vbp vbn ctrp ctrn vddb vss bridge_cell
+Xcell20 gp20 gpb20 gn20 gnb20 vbp vbn ctrp ctrn vddb vss bridge_cell
+Xcell21 gp21 gpb21 gn21 gnb21 vbp vbn ctrp ctrn vddb vss bridge_cell
+Xcell22 gp22 gpb22 gn22 gnb22 vbp vbn ctrp ctrn vddb vss bridge_cell
+Xcell23 gp23 gpb23 gn23 gnb23 vbp vbn ctrp ctrn vddb vss bridge_cell
+Xcell24 gp24 gpb24 gn24 gnb24 vbp vbn ctrp ctrn vddb vss bridge_cell
+Xcell25 gp25 gpb25 gn25 gnb25 vbp vbn ctrp ctrn vddb vss bridge_cell
+Xcell26 gp26 gpb26 gn26 gnb26 vbp vbn ctrp ctrn vddb vss bridge_cell
+Xcell27 gp27 gpb27 gn27 gnb27 vbp vbn ctrp ctrn vddb vss bridge_cell
+Xcell28 gp28 gpb28 gn28 gnb28 vbp vbn ctrp ctrn vddb vss bridge_cell
+Xcell29 gp29 gpb29 gn29 gnb29 vbp vbn ctrp ctrn vddb vss bridge_cell
+Xcell30 gp30 gpb30 gn30 gnb30 vbp vbn ctrp ctrn vddb vss bridge_cell
+Xcell31 gp31 gpb31 gn31 gnb31 vbp vbn ctrp ctrn vddb vss bridge_cell
+
+* output coils, ESD at their taps
+Xcoilp txp ctrp termp vss tcoil
+Xcoiln txn ctrn termn vss tcoil
+Xesdp ctrp vss esd
+Xesdn ctrn vss esd
 
 * termination and common mode
-Xterm t0 t1 t2 t3 t4 t5 txp txn ctap vdd vss term
+Xterm t0 t1 t2 t3 t4 t5 termp termn ctap vdd vss term
 Xcmfb ctap vcmref ibias vbn_ota vdd vss cmfb
 Xvcmref t0 t1 t2 t3 t4 t5 vcmref vdd vss zq_replica
 
@@ -100,8 +106,8 @@ Cw_tap9 tap9 vss '4*cwire*cspread*wire_scale'
 Cw_tap10 tap10 vss '4*cwire*cspread*wire_scale'
 Cw_vbp vbp vss '64*cwire*cspread*wire_scale'
 Cw_vbn vbn vss '96*cwire*cspread*wire_scale'
-Cw_txp txp vss '64*cwire*cspread*wire_scale'
-Cw_txn txn vss '64*cwire*cspread*wire_scale'
+Cw_ctrp ctrp vss '64*cwire*cspread*wire_scale'
+Cw_ctrn ctrn vss '64*cwire*cspread*wire_scale'
 .ends
 
 * DRIVER

@@ -6,7 +6,7 @@ import pytest
 from donbridge.spice import ROOT
 
 PARTS = [ROOT / "bench" / name for name in ("channel.spice", "package.spice", "farend.spice")]
-SPREADS = ("rspread", "cspread", "cwire", "wire_scale")
+SPREADS = ("rspread", "cspread", "lspread", "cwire", "wire_scale")
 SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?", re.IGNORECASE)
 
@@ -75,10 +75,12 @@ def test_part_has_no_corner_spread(path):
     read_part(path)
 
 
-def test_spread_is_caught(tmp_path):
+@pytest.mark.parametrize("line, spread", [("Rterm inp inn '100*rspread'", "rspread"),
+                                          ("Lpackage quiet mid '0.5n*lspread'", "lspread")])
+def test_spread_is_caught(tmp_path, line, spread):
     path = tmp_path / "spread.spice"
-    path.write_text(".subckt farend inp inn vss\nRterm inp inn '100*rspread'\n.ends farend\n")
-    with pytest.raises(AssertionError, match="rspread"):
+    path.write_text(f".subckt farend inp inn vss\n{line}\n.ends farend\n")
+    with pytest.raises(AssertionError, match=spread):
         read_part(path)
 
 

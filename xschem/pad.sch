@@ -6,7 +6,7 @@ S {}
 E {}
 C {devices/iopin.sym} -200 0 0 0 {name=p1 lab=p}
 C {devices/iopin.sym} -200 40 0 0 {name=p2 lab=vss}
-C {devices/capa.sym} 120 60 0 0 {name=Cpad value="'200f*cspread'" m=1}
-T {pad and ESD} 180 15 0 0 0.2 0.2 {}
+C {devices/capa.sym} 120 60 0 0 {name=Cpad value="'50f*cspread'" m=1}
+T {bond pad; the ESD sits at the T-coil's centre tap (esd)} 180 15 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 120 30 0 0 {name=l1 lab=p}
 C {devices/lab_pin.sym} 120 90 0 0 {name=l2 lab=vss}
