@@ -23,6 +23,16 @@ SETTLED_SHARE = 0.01
 # between edges; the edges themselves are still cut by the truncation-error control.
 MAX_STEP = 4e-12
 
+# TAP ADMITTANCE
+# A differential AC current into the coils' centre taps, after the transient and at its
+# operating point (data state 1). The coils' branch currents are taken out of the injected
+# current, so what is left is the admittance of what sits at the taps alone.
+TAP = "xdrv.xcore"
+TAP_AC = "ac dec 20 100meg 20g"
+TAP_FREQUENCIES = (4e9, 8e9)
+TAP_VECTORS = [f"v({TAP}.ctrp)", f"v({TAP}.ctrn)"] + [f"i(l.{TAP}.xcoil{side}.l{half})" for side in "pn"
+                                                      for half in (1, 2)]
+
 # PRBS RUN
 # The operating point holds main at 1, which is also the state of the run of seven ones that
 # PRBS7 starts with, so two bits settle the pattern. The windows of the UI averages are
@@ -69,11 +79,28 @@ def bench_body(trim, vdd, split=0.0):
     lines += data_lines(vdd)
     lines.append(OPTIONS)
     lines.append(".control")
-    vectors = ["v(txp)", "v(txn)", "v(die)", "v(xdrv.xcore.vcmref)", "i(vmeas_vdd)", "i(vmeas_vddb)"] + probes()
+    vectors = ["v(txp)", "v(txn)", f"v({TAP}.ctrp)", f"v({TAP}.ctrn)", "v(die)", "v(xdrv.xcore.vcmref)",
+               "i(vmeas_vdd)", "i(vmeas_vddb)"] + probes()
     lines.append("save " + " ".join(vectors))
     lines.append(f"tran 1p {TSTOP:.4g} 0 {MAX_STEP:.4g}")
     lines.append("write driver.raw " + " ".join(vectors))
     lines.append(".endc")
+    return "\n".join(lines)
+
+
+def tap_body(trim, vdd, split=0.0):
+    """The bench's driver at its operating point (data state 1) with the tap injection, for AC alone.
+
+    An AC run after the transient in one deck lost its operating point (gmin and source
+    stepping failed where the transient's had converged), so the tap has a deck of its own."""
+    lines = split_supply_lines(split) if split else supply_lines()
+    lines += driver_lines(trim)
+    lines.append("rfar txp txn 100")
+    lines.append("* DATA")
+    lines += data_lines(vdd)
+    lines.append(OPTIONS)
+    lines.append(f"iac_tap {TAP}.ctrn {TAP}.ctrp dc 0 ac 1")
+    lines += [".control", "save " + " ".join(TAP_VECTORS), TAP_AC, "write tap.raw " + " ".join(TAP_VECTORS), ".endc"]
     return "\n".join(lines)
 
 
@@ -132,6 +159,56 @@ def saturation_margins(time, data, ends):
             top = min(top, vds_p - vdsat_p)
             bottom = min(bottom, vds_n - vdsat_n)
     return top, bottom
+
+
+def stack_headroom(die, taps, split=0.0):
+    """Top and bottom stack voltages, worst over the states: die + split above the higher tap, and the lower tap.
+
+    die holds the die supply in each state and taps the (ctrp, ctrn) levels in the same states."""
+    if len(die) == 0 or len(die) != len(taps) or any(len(pair) != 2 for pair in taps):
+        raise SimulationError("the stack headroom needs the die supply and both tap levels in every state")
+    values = [float(value) for value in die] + [float(level) for pair in taps for level in pair]
+    if not all(np.isfinite(values)):
+        raise SimulationError("a die or tap level is not finite")
+    top = min(supply + split - max(pair) for supply, pair in zip(die, taps))
+    bottom = min(min(pair) for pair in taps)
+    return top, bottom
+
+
+def tap_capacitance(data, frequencies=TAP_FREQUENCIES):
+    """Capacitance of each centre tap to ground, for the differential mode, at each frequency.
+
+    The run injects 1 A into ctrp and out of ctrn. At each tap the coil brings in L1's current
+    (pad half, pad to tap) and takes out L2's (term half, tap to term); the rest flows into what
+    sits at the tap. Half the difference of the two taps' currents over their voltage difference
+    is the differential admittance, and one tap carries twice its susceptance over omega."""
+    missing = [name for name in ["frequency"] + TAP_VECTORS if name not in data]
+    if missing:
+        raise SimulationError(f"the tap run gave no {', '.join(missing)}")
+    frequency = np.real(np.asarray(data["frequency"]))
+    if frequency.ndim != 1 or len(frequency) < 2 or not np.all(np.diff(frequency) > 0):
+        raise SimulationError("the tap run's frequencies do not rise")
+    volts = {side: np.asarray(data[f"v({TAP}.ctr{side})"], dtype=complex) for side in "pn"}
+    injected = {"p": 1.0, "n": -1.0}
+    load = {}
+    for side in "pn":
+        pad_half = np.asarray(data[f"i(l.{TAP}.xcoil{side}.l1)"], dtype=complex)
+        term_half = np.asarray(data[f"i(l.{TAP}.xcoil{side}.l2)"], dtype=complex)
+        load[side] = injected[side] + pad_half - term_half
+    arrays = [frequency] + list(volts.values()) + list(load.values())
+    if not all(np.all(np.isfinite(array)) for array in arrays):
+        raise SimulationError("the tap run holds a value that is not finite")
+    difference = volts["p"] - volts["n"]
+    if np.any(np.abs(difference) == 0):
+        raise SimulationError("the taps show no differential voltage")
+    admittance = (load["p"] - load["n"]) / 2 / difference
+    capacitance = 2 * admittance.imag / (2 * np.pi * frequency)
+    found = {}
+    for point in frequencies:
+        if not frequency[0] <= point <= frequency[-1]:
+            raise SimulationError(f"the tap run does not reach {point / 1e9:g} GHz")
+        found[point] = float(np.interp(np.log(point), np.log(frequency), capacitance))
+    return found
 
 
 # PRBS
@@ -238,12 +315,14 @@ def main(argv=None):
     top_margin, bottom_margin = saturation_margins(time, data, ends)
 
     die = [window_mean(time, data["v(die)"], end, "die supply")[0] for end in ends]
-    pads = [[window_mean(time, data[name], end, name)[0] for name in ("v(txp)", "v(txn)")] for end in ends]
-    high = [max(pair) for pair in pads]
-    low = [min(pair) for pair in pads]
+    taps = [[window_mean(time, data[f"v({TAP}.ctr{side})"], end, f"tap {side}")[0] for side in "pn"] for end in ends]
+    top_stack, bottom_stack = stack_headroom(die, taps, split)
     bridge = [window_mean(time, data["i(vmeas_vddb)"], end, "bridge current")[0] for end in ends]
     bias = [window_mean(time, data["i(vmeas_vdd)"], end, "vdd current")[0] for end in ends]
     vcmref = window_mean(time, data["v(xdrv.xcore.vcmref)"], ends[0], "vcmref")[0]
+
+    text = spice.deck("driver tap admittance", tap_body(trim, vdd, split), header, netlist, LEVELS)
+    tap = tap_capacitance(spice.run("tap", text, folder, raw="tap.raw")[1])
 
     figures = {
         "swing_mvppd": swing * 1e3,
@@ -253,14 +332,15 @@ def main(argv=None):
         "bridge_current_ma": np.mean(bridge) * 1e3,
         "bridge_current_step_pct": abs(bridge[0] - bridge[1]) / np.mean(bridge) * 100,
         "vdd_current_ua": np.mean(bias) * 1e6,
-        "top_stack_mv": min(d + split - h for d, h in zip(die, high)) * 1e3,
-        "bottom_stack_mv": min(low) * 1e3,
+        "top_stack_mv": top_stack * 1e3,
+        "bottom_stack_mv": bottom_stack * 1e3,
         "vcmref_mv": vcmref * 1e3,
         "trim_code": trim,
         "replica_kohm": replica / 1e3,
         "term_half_ohm": half,
         "vddb_split_mv": split * 1e3,
     }
+    figures.update({f"tap_cap_{point / 1e9:g}g_ff": value * 1e15 for point, value in tap.items()})
 
     if options.prbs:
         before = spice.usage["cpu_s"]

@@ -237,3 +237,90 @@ def test_tap_pins_follow_the_thermometer_code():
     assert any(line.startswith("xdrv") and " tap0 tap1 " in line for line in lines)
     with pytest.raises(SimulationError):
         stimulus.tapped_driver_lines(32, 12)
+
+
+# STACK HEADROOM AT THE TAPS
+
+@pytest.mark.parametrize("die, taps", [([0.70, 0.68], [(0.45, 0.25), (0.26, 0.44)]),
+                                       ([0.68, 0.70], [(0.26, 0.44), (0.45, 0.25)])])
+def test_stacks_take_the_worst_state(die, taps):
+    top, bottom = bench.stack_headroom(die, taps)
+    assert top == pytest.approx(0.24, abs=1e-12)
+    assert bottom == pytest.approx(0.25, abs=1e-12)
+
+
+@pytest.mark.parametrize("split", [0.035, -0.035])
+def test_top_stack_follows_the_split(split):
+    top, bottom = bench.stack_headroom([0.70], [(0.45, 0.25)], split)
+    assert top == pytest.approx(0.25 + split, abs=1e-12)
+    assert bottom == pytest.approx(0.25, abs=1e-12)
+
+
+@pytest.mark.parametrize("die, taps", [([], []), ([0.7, 0.7], [(0.45, 0.25)]), ([0.7], [(0.45,)]),
+                                       ([0.7], [(float("nan"), 0.25)])])
+def test_garbled_stack_levels_fail(die, taps):
+    with pytest.raises(SimulationError):
+        bench.stack_headroom(die, taps)
+
+
+# TAP CAPACITANCE
+
+TAP_FREQUENCY = np.logspace(8, np.log10(20e9), 60)
+
+
+def tap_run(c_p, c_n, frequency=TAP_FREQUENCY):
+    """Tap vectors for 1 A into ctrp and out of ctrn, with c_p and c_n to ground at the taps.
+
+    The taps swing equal and opposite, and the coils carry arbitrary currents that KCL balances."""
+    omega = 2 * np.pi * frequency
+    v_p = (0.8 - 0.3j) * np.ones_like(frequency)
+    v_n = -v_p
+    pad_p, pad_n = 0.3 + 0.1j * frequency / 1e9, -0.2 + 0.05j
+    data = {"frequency": frequency, f"v({bench.TAP}.ctrp)": v_p, f"v({bench.TAP}.ctrn)": v_n,
+            f"i(l.{bench.TAP}.xcoilp.l1)": pad_p * np.ones_like(frequency),
+            f"i(l.{bench.TAP}.xcoiln.l1)": pad_n * np.ones_like(frequency)}
+    data[f"i(l.{bench.TAP}.xcoilp.l2)"] = 1.0 + pad_p - 1j * omega * c_p * v_p
+    data[f"i(l.{bench.TAP}.xcoiln.l2)"] = -1.0 + pad_n - 1j * omega * c_n * v_n
+    return data
+
+
+def test_tap_capacitance_known_answer():
+    found = bench.tap_capacitance(tap_run(730e-15, 730e-15))
+    assert sorted(found) == [4e9, 8e9]
+    assert [found[point] for point in (4e9, 8e9)] == pytest.approx([730e-15, 730e-15], rel=1e-6)
+
+
+@pytest.mark.parametrize("c_p, c_n", [(700e-15, 760e-15), (760e-15, 700e-15)])
+def test_unequal_taps_give_their_mean(c_p, c_n):
+    found = bench.tap_capacitance(tap_run(c_p, c_n))
+    assert found[8e9] == pytest.approx(730e-15, rel=1e-6)
+
+
+def test_swapped_coil_current_is_caught():
+    data = tap_run(730e-15, 730e-15)
+    for side in "pn":
+        data[f"i(l.{bench.TAP}.xcoil{side}.l2)"] = -data[f"i(l.{bench.TAP}.xcoil{side}.l2)"]
+    assert bench.tap_capacitance(data)[8e9] != pytest.approx(730e-15, rel=0.1)
+
+
+@pytest.mark.parametrize("garble", ["missing", "nan", "short", "flat"])
+def test_garbled_tap_run_fails(garble):
+    data = tap_run(730e-15, 730e-15)
+    if garble == "missing":
+        del data[f"i(l.{bench.TAP}.xcoiln.l1)"]
+    elif garble == "nan":
+        data[f"v({bench.TAP}.ctrp)"] = data[f"v({bench.TAP}.ctrp)"].copy()
+        data[f"v({bench.TAP}.ctrp)"][10] = np.nan
+    elif garble == "short":
+        data = tap_run(730e-15, 730e-15, np.logspace(8, 9.5, 20))
+    else:
+        data[f"v({bench.TAP}.ctrn)"] = data[f"v({bench.TAP}.ctrp)"]
+    with pytest.raises(SimulationError):
+        bench.tap_capacitance(data)
+
+
+def test_deck_injects_at_the_taps_and_saves_the_coil_currents():
+    body = bench.tap_body(32, 0.7)
+    assert f"iac_tap {bench.TAP}.ctrn {bench.TAP}.ctrp dc 0 ac 1" in body
+    written = next(line for line in body.splitlines() if line.startswith("write tap.raw"))
+    assert written.split()[2:] == bench.TAP_VECTORS
