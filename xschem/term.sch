@@ -15,130 +15,131 @@ C {devices/opin.sym} -200 280 0 0 {name=p8 lab=txn}
 C {devices/opin.sym} -200 320 0 0 {name=p9 lab=ctap}
 C {devices/iopin.sym} -200 360 0 0 {name=p10 lab=vdd}
 C {devices/iopin.sym} -200 400 0 0 {name=p11 lab=vss}
-C {devices/res.sym} 120 60 0 0 {name=Rpfix value="'91.7*rspread'" m=1}
+T {every leg is 0.93/200 of its zq_replica leg and every switch 200/0.93 times as wide, so that with the coils' 3.5 ohm halves the pads read 100 ohm} -200 -60 0 0 0.2 0.2 {}
+C {devices/res.sym} 120 60 0 0 {name=Rpfix value="'78.96*rspread'" m=1}
 T {fixed part, code 0 end} 180 15 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 120 30 0 0 {name=l1 lab=txp}
 C {devices/lab_pin.sym} 120 90 0 0 {name=l2 lab=ctap}
-C {devices/res.sym} 540 60 0 0 {name=Rp0 value="'4244.4*rspread'" m=1}
+C {devices/res.sym} 540 60 0 0 {name=Rp0 value="'3654.9*rspread'" m=1}
 T {bit 0 leg} 600 15 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 540 30 0 0 {name=l3 lab=txp}
 C {devices/lab_pin.sym} 540 90 0 0 {name=l4 lab=p0}
-C {devices/nmos4.sym} 960 60 0 0 {name=Mp0 model=nmos_lvt w=1 l=20n extra="nfin=185" m=1}
-T {185 fins, 185 x the replica switch} 1020 15 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 960 60 0 0 {name=Mp0 model=nmos_lvt w=1 l=20n extra="nfin=215" m=1}
+T {215 fins, 215 x the replica switch} 1020 15 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 980 30 0 1 {name=l5 lab=p0}
 C {devices/lab_pin.sym} 940 60 0 0 {name=l6 lab=t0}
 C {devices/lab_pin.sym} 980 90 0 1 {name=l7 lab=ctap}
 C {devices/lab_pin.sym} 980 60 0 1 {name=l8 lab=vss}
-C {devices/res.sym} 1380 60 0 0 {name=Rp1 value="'2084.4*rspread'" m=1}
+C {devices/res.sym} 1380 60 0 0 {name=Rp1 value="'1794.9*rspread'" m=1}
 T {bit 1 leg} 1440 15 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1380 30 0 0 {name=l9 lab=txp}
 C {devices/lab_pin.sym} 1380 90 0 0 {name=l10 lab=p1}
-C {devices/nmos4.sym} 1800 60 0 0 {name=Mp1 model=nmos_lvt w=1 l=20n extra="nfin=185" m=1}
-T {185 fins, 185 x the replica switch} 1860 15 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1800 60 0 0 {name=Mp1 model=nmos_lvt w=1 l=20n extra="nfin=215" m=1}
+T {215 fins, 215 x the replica switch} 1860 15 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l11 lab=p1}
 C {devices/lab_pin.sym} 1780 60 0 0 {name=l12 lab=t1}
 C {devices/lab_pin.sym} 1820 90 0 1 {name=l13 lab=ctap}
 C {devices/lab_pin.sym} 1820 60 0 1 {name=l14 lab=vss}
-C {devices/res.sym} 120 220 0 0 {name=Rp2 value="'1004.4*rspread'" m=1}
+C {devices/res.sym} 120 220 0 0 {name=Rp2 value="'864.9*rspread'" m=1}
 T {bit 2 leg} 180 175 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 120 190 0 0 {name=l15 lab=txp}
 C {devices/lab_pin.sym} 120 250 0 0 {name=l16 lab=p2}
-C {devices/nmos4.sym} 540 220 0 0 {name=Mp2 model=nmos_lvt w=1 l=20n extra="nfin=185" m=1}
-T {185 fins, 185 x the replica switch} 600 175 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 540 220 0 0 {name=Mp2 model=nmos_lvt w=1 l=20n extra="nfin=215" m=1}
+T {215 fins, 215 x the replica switch} 600 175 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 560 190 0 1 {name=l17 lab=p2}
 C {devices/lab_pin.sym} 520 220 0 0 {name=l18 lab=t2}
 C {devices/lab_pin.sym} 560 250 0 1 {name=l19 lab=ctap}
 C {devices/lab_pin.sym} 560 220 0 1 {name=l20 lab=vss}
-C {devices/res.sym} 960 220 0 0 {name=Rp3 value="'464.4*rspread'" m=1}
+C {devices/res.sym} 960 220 0 0 {name=Rp3 value="'399.9*rspread'" m=1}
 T {bit 3 leg} 1020 175 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 960 190 0 0 {name=l21 lab=txp}
 C {devices/lab_pin.sym} 960 250 0 0 {name=l22 lab=p3}
-C {devices/nmos4.sym} 1380 220 0 0 {name=Mp3 model=nmos_lvt w=1 l=20n extra="nfin=185" m=1}
-T {185 fins, 185 x the replica switch} 1440 175 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1380 220 0 0 {name=Mp3 model=nmos_lvt w=1 l=20n extra="nfin=215" m=1}
+T {215 fins, 215 x the replica switch} 1440 175 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1400 190 0 1 {name=l23 lab=p3}
 C {devices/lab_pin.sym} 1360 220 0 0 {name=l24 lab=t3}
 C {devices/lab_pin.sym} 1400 250 0 1 {name=l25 lab=ctap}
 C {devices/lab_pin.sym} 1400 220 0 1 {name=l26 lab=vss}
-C {devices/res.sym} 1800 220 0 0 {name=Rp4 value="'232.2*rspread'" m=1}
+C {devices/res.sym} 1800 220 0 0 {name=Rp4 value="'199.95*rspread'" m=1}
 T {bit 4 leg} 1860 175 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1800 190 0 0 {name=l27 lab=txp}
 C {devices/lab_pin.sym} 1800 250 0 0 {name=l28 lab=p4}
-C {devices/nmos4.sym} 120 380 0 0 {name=Mp4 model=nmos_lvt w=1 l=20n extra="nfin=370" m=1}
-T {370 fins, 185 x the replica switch} 180 335 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 120 380 0 0 {name=Mp4 model=nmos_lvt w=1 l=20n extra="nfin=430" m=1}
+T {430 fins, 215 x the replica switch} 180 335 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 140 350 0 1 {name=l29 lab=p4}
 C {devices/lab_pin.sym} 100 380 0 0 {name=l30 lab=t4}
 C {devices/lab_pin.sym} 140 410 0 1 {name=l31 lab=ctap}
 C {devices/lab_pin.sym} 140 380 0 1 {name=l32 lab=vss}
-C {devices/res.sym} 540 380 0 0 {name=Rp5 value="'116.1*rspread'" m=1}
+C {devices/res.sym} 540 380 0 0 {name=Rp5 value="'99.98*rspread'" m=1}
 T {bit 5 leg} 600 335 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 540 350 0 0 {name=l33 lab=txp}
 C {devices/lab_pin.sym} 540 410 0 0 {name=l34 lab=p5}
-C {devices/nmos4.sym} 960 380 0 0 {name=Mp5 model=nmos_lvt w=1 l=20n extra="nfin=741" m=1}
-T {741 fins, 185 x the replica switch} 1020 335 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 960 380 0 0 {name=Mp5 model=nmos_lvt w=1 l=20n extra="nfin=860" m=1}
+T {860 fins, 215 x the replica switch} 1020 335 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 980 350 0 1 {name=l35 lab=p5}
 C {devices/lab_pin.sym} 940 380 0 0 {name=l36 lab=t5}
 C {devices/lab_pin.sym} 980 410 0 1 {name=l37 lab=ctap}
 C {devices/lab_pin.sym} 980 380 0 1 {name=l38 lab=vss}
-C {devices/res.sym} 1380 380 0 0 {name=Rnfix value="'91.7*rspread'" m=1}
+C {devices/res.sym} 1380 380 0 0 {name=Rnfix value="'78.96*rspread'" m=1}
 T {fixed part, code 0 end} 1440 335 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1380 350 0 0 {name=l39 lab=txn}
 C {devices/lab_pin.sym} 1380 410 0 0 {name=l40 lab=ctap}
-C {devices/res.sym} 1800 380 0 0 {name=Rn0 value="'4244.4*rspread'" m=1}
+C {devices/res.sym} 1800 380 0 0 {name=Rn0 value="'3654.9*rspread'" m=1}
 T {bit 0 leg} 1860 335 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1800 350 0 0 {name=l41 lab=txn}
 C {devices/lab_pin.sym} 1800 410 0 0 {name=l42 lab=n0}
-C {devices/nmos4.sym} 120 540 0 0 {name=Mn0 model=nmos_lvt w=1 l=20n extra="nfin=185" m=1}
-T {185 fins, 185 x the replica switch} 180 495 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 120 540 0 0 {name=Mn0 model=nmos_lvt w=1 l=20n extra="nfin=215" m=1}
+T {215 fins, 215 x the replica switch} 180 495 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 140 510 0 1 {name=l43 lab=n0}
 C {devices/lab_pin.sym} 100 540 0 0 {name=l44 lab=t0}
 C {devices/lab_pin.sym} 140 570 0 1 {name=l45 lab=ctap}
 C {devices/lab_pin.sym} 140 540 0 1 {name=l46 lab=vss}
-C {devices/res.sym} 540 540 0 0 {name=Rn1 value="'2084.4*rspread'" m=1}
+C {devices/res.sym} 540 540 0 0 {name=Rn1 value="'1794.9*rspread'" m=1}
 T {bit 1 leg} 600 495 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 540 510 0 0 {name=l47 lab=txn}
 C {devices/lab_pin.sym} 540 570 0 0 {name=l48 lab=n1}
-C {devices/nmos4.sym} 960 540 0 0 {name=Mn1 model=nmos_lvt w=1 l=20n extra="nfin=185" m=1}
-T {185 fins, 185 x the replica switch} 1020 495 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 960 540 0 0 {name=Mn1 model=nmos_lvt w=1 l=20n extra="nfin=215" m=1}
+T {215 fins, 215 x the replica switch} 1020 495 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 980 510 0 1 {name=l49 lab=n1}
 C {devices/lab_pin.sym} 940 540 0 0 {name=l50 lab=t1}
 C {devices/lab_pin.sym} 980 570 0 1 {name=l51 lab=ctap}
 C {devices/lab_pin.sym} 980 540 0 1 {name=l52 lab=vss}
-C {devices/res.sym} 1380 540 0 0 {name=Rn2 value="'1004.4*rspread'" m=1}
+C {devices/res.sym} 1380 540 0 0 {name=Rn2 value="'864.9*rspread'" m=1}
 T {bit 2 leg} 1440 495 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1380 510 0 0 {name=l53 lab=txn}
 C {devices/lab_pin.sym} 1380 570 0 0 {name=l54 lab=n2}
-C {devices/nmos4.sym} 1800 540 0 0 {name=Mn2 model=nmos_lvt w=1 l=20n extra="nfin=185" m=1}
-T {185 fins, 185 x the replica switch} 1860 495 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1800 540 0 0 {name=Mn2 model=nmos_lvt w=1 l=20n extra="nfin=215" m=1}
+T {215 fins, 215 x the replica switch} 1860 495 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1820 510 0 1 {name=l55 lab=n2}
 C {devices/lab_pin.sym} 1780 540 0 0 {name=l56 lab=t2}
 C {devices/lab_pin.sym} 1820 570 0 1 {name=l57 lab=ctap}
 C {devices/lab_pin.sym} 1820 540 0 1 {name=l58 lab=vss}
-C {devices/res.sym} 120 700 0 0 {name=Rn3 value="'464.4*rspread'" m=1}
+C {devices/res.sym} 120 700 0 0 {name=Rn3 value="'399.9*rspread'" m=1}
 T {bit 3 leg} 180 655 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 120 670 0 0 {name=l59 lab=txn}
 C {devices/lab_pin.sym} 120 730 0 0 {name=l60 lab=n3}
-C {devices/nmos4.sym} 540 700 0 0 {name=Mn3 model=nmos_lvt w=1 l=20n extra="nfin=185" m=1}
-T {185 fins, 185 x the replica switch} 600 655 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 540 700 0 0 {name=Mn3 model=nmos_lvt w=1 l=20n extra="nfin=215" m=1}
+T {215 fins, 215 x the replica switch} 600 655 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 560 670 0 1 {name=l61 lab=n3}
 C {devices/lab_pin.sym} 520 700 0 0 {name=l62 lab=t3}
 C {devices/lab_pin.sym} 560 730 0 1 {name=l63 lab=ctap}
 C {devices/lab_pin.sym} 560 700 0 1 {name=l64 lab=vss}
-C {devices/res.sym} 960 700 0 0 {name=Rn4 value="'232.2*rspread'" m=1}
+C {devices/res.sym} 960 700 0 0 {name=Rn4 value="'199.95*rspread'" m=1}
 T {bit 4 leg} 1020 655 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 960 670 0 0 {name=l65 lab=txn}
 C {devices/lab_pin.sym} 960 730 0 0 {name=l66 lab=n4}
-C {devices/nmos4.sym} 1380 700 0 0 {name=Mn4 model=nmos_lvt w=1 l=20n extra="nfin=370" m=1}
-T {370 fins, 185 x the replica switch} 1440 655 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1380 700 0 0 {name=Mn4 model=nmos_lvt w=1 l=20n extra="nfin=430" m=1}
+T {430 fins, 215 x the replica switch} 1440 655 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1400 670 0 1 {name=l67 lab=n4}
 C {devices/lab_pin.sym} 1360 700 0 0 {name=l68 lab=t4}
 C {devices/lab_pin.sym} 1400 730 0 1 {name=l69 lab=ctap}
 C {devices/lab_pin.sym} 1400 700 0 1 {name=l70 lab=vss}
-C {devices/res.sym} 1800 700 0 0 {name=Rn5 value="'116.1*rspread'" m=1}
+C {devices/res.sym} 1800 700 0 0 {name=Rn5 value="'99.98*rspread'" m=1}
 T {bit 5 leg} 1860 655 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1800 670 0 0 {name=l71 lab=txn}
 C {devices/lab_pin.sym} 1800 730 0 0 {name=l72 lab=n5}
-C {devices/nmos4.sym} 120 860 0 0 {name=Mn5 model=nmos_lvt w=1 l=20n extra="nfin=741" m=1}
-T {741 fins, 185 x the replica switch} 180 815 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 120 860 0 0 {name=Mn5 model=nmos_lvt w=1 l=20n extra="nfin=860" m=1}
+T {860 fins, 215 x the replica switch} 180 815 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 140 830 0 1 {name=l73 lab=n5}
 C {devices/lab_pin.sym} 100 860 0 0 {name=l74 lab=t5}
 C {devices/lab_pin.sym} 140 890 0 1 {name=l75 lab=ctap}
