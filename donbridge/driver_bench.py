@@ -24,10 +24,14 @@ SETTLED_SHARE = 0.01
 MAX_STEP = 4e-12
 
 # TAP ADMITTANCE
-# A differential AC current into the coils' centre taps, after the transient and at its
-# operating point (data state 1). The coils' branch currents are taken out of the injected
-# current, so what is left is the admittance of what sits at the taps alone.
+# A differential AC current into the coils' centre taps at the operating point (data state 1).
+# The coils' branch currents are taken out of the injected current, so what is left is the
+# admittance of what sits at the taps alone. With the 1 Tohm shunt the tap deck's operating
+# point failed gmin and source stepping at tt with vddb 35 mV above vdd, and fell back to a
+# transient operating point of many minutes; without it, it converged. The deck therefore
+# starts without the shunt and keeps it for a second attempt.
 TAP = "xdrv.xcore"
+TAP_OPTIONS = (OPTIONS.replace(" rshunt=1e12", ""), OPTIONS)
 TAP_AC = "ac dec 20 100meg 20g"
 TAP_FREQUENCIES = (4e9, 8e9)
 TAP_VECTORS = [f"v({TAP}.ctrp)", f"v({TAP}.ctrn)"] + [f"i(l.{TAP}.xcoil{side}.l{half})" for side in "pn"
@@ -88,7 +92,7 @@ def bench_body(trim, vdd, split=0.0):
     return "\n".join(lines)
 
 
-def tap_body(trim, vdd, split=0.0):
+def tap_body(trim, vdd, split=0.0, options=TAP_OPTIONS[0]):
     """The bench's driver at its operating point (data state 1) with the tap injection, for AC alone.
 
     An AC run after the transient in one deck lost its operating point (gmin and source
@@ -98,7 +102,7 @@ def tap_body(trim, vdd, split=0.0):
     lines.append("rfar txp txn 100")
     lines.append("* DATA")
     lines += data_lines(vdd)
-    lines.append(OPTIONS)
+    lines.append(options)
     lines.append(f"iac_tap {TAP}.ctrn {TAP}.ctrp dc 0 ac 1")
     lines += [".control", "save " + " ".join(TAP_VECTORS), TAP_AC, "write tap.raw " + " ".join(TAP_VECTORS), ".endc"]
     return "\n".join(lines)
@@ -211,6 +215,16 @@ def tap_capacitance(data, frequencies=TAP_FREQUENCIES):
     return found
 
 
+def tap_run(header, netlist, folder, trim, vdd, split):
+    for index, options in enumerate(TAP_OPTIONS):
+        text = spice.deck("driver tap admittance", tap_body(trim, vdd, split, options), header, netlist, LEVELS)
+        try:
+            return spice.run("tap", text, folder, raw="tap.raw")[1]
+        except SimulationError:
+            if index == len(TAP_OPTIONS) - 1:
+                raise
+
+
 # PRBS
 
 def prbs_window():
@@ -320,9 +334,7 @@ def main(argv=None):
     bridge = [window_mean(time, data["i(vmeas_vddb)"], end, "bridge current")[0] for end in ends]
     bias = [window_mean(time, data["i(vmeas_vdd)"], end, "vdd current")[0] for end in ends]
     vcmref = window_mean(time, data["v(xdrv.xcore.vcmref)"], ends[0], "vcmref")[0]
-
-    text = spice.deck("driver tap admittance", tap_body(trim, vdd, split), header, netlist, LEVELS)
-    tap = tap_capacitance(spice.run("tap", text, folder, raw="tap.raw")[1])
+    tap = tap_capacitance(tap_run(header, netlist, folder, trim, vdd, split))
 
     figures = {
         "swing_mvppd": swing * 1e3,

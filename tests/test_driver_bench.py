@@ -324,3 +324,4 @@ def test_deck_injects_at_the_taps_and_saves_the_coil_currents():
     assert f"iac_tap {bench.TAP}.ctrn {bench.TAP}.ctrp dc 0 ac 1" in body
     written = next(line for line in body.splitlines() if line.startswith("write tap.raw"))
     assert written.split()[2:] == bench.TAP_VECTORS
+    assert "rshunt" not in body and "rshunt=1e12" in bench.tap_body(32, 0.7, options=bench.TAP_OPTIONS[1])

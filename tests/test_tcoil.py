@@ -232,6 +232,29 @@ def test_ideal_coil_is_matched():
     assert return_loss(nodal_input_impedance(frequency, coil, tap, R0)).min() > 30
 
 
+def test_coil_capacitance_to_the_substrate_costs_little():
+    """The cell leaves the coil's own capacitance to the substrate out; up to 40 fF of it, a
+    quarter at each end and half at the tap, must not lower the return loss by 0.5 dB or more."""
+    _, elements = read_cell("tcoil")
+    coil = coil_values(elements)
+    tap = (coil["L1"] + coil["L2"] + 2 * coil["k"] * coil["L1"]) / R0 ** 2
+    frequency = np.linspace(0.1e9, 8e9, 80)
+
+    def worst(substrate):
+        losses = []
+        for f in frequency:
+            s = 2j * np.pi * f
+            load = 1 / (1 / (R0 - coil["R1"] - coil["R2"]) + s * substrate / 4)
+            inner = nodal_input_impedance([f], coil, tap + substrate / 2, load)[0]
+            losses.append(return_loss(1 / (1 / inner + s * (50e-15 + substrate / 4))))
+        losses = np.array(losses)
+        return losses[frequency <= 4e9].min(), losses[frequency >= 4e9].min()
+
+    bare = worst(0.0)
+    for substrate in (20e-15, 40e-15):
+        assert np.subtract(worst(substrate), bare).min() > -0.5
+
+
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(SimulationError):
         simulated_input_impedance(tmp_path, "* no cell here", {name: 1.0 for name in SPREADS}, 700e-15, R0)
