@@ -10,12 +10,14 @@ spice/driver.spice holds two levels. `driver_core` brings the CMFB loop out on t
 |---|---|---|---|
 | predrv | 26 | inputs 2 fins, rail gates 6, taper P4/N6, final P20/N12, pass P10/N5 | input load budget, and a final stage that overlaps each switch pair |
 | bridge_cell | 9 | PMOS source 2 x 192 fins, NMOS source 3 x 96, PMOS switch 64, NMOS switch 48, Cbal 6 fF from bot to vddb | 125 uA with the sources saturated at ss, about 30 mV per switch, vddb charge of the top node balanced |
-| term | 12 | fixed 91.7 ohm, legs 4244 to 116 ohm, NMOS switches 185 to 741 fins at ctap, 20 pF | 108 x the replica ratio, switch share equal to the replica's |
+| term | 12 | fixed 78.96 ohm, legs 3655 to 100 ohm, NMOS switches 215 to 860 fins at ctap, 20 pF | 0.93/200 of the replica, switch share equal to the replica's |
 | cmfb | 10 | input pair 192 fins, degenerated mirrors, B = 1/4, Cc = 40 pF | offset, diodes saturated at ss, crossover under 1 MHz |
 | bias_dac | 51 | iref 25 uA, 1 fin per 0.25 mA step, vbp replica 1/256 of the bridge on vddb, 16 pF from vbp to vddb | code steps by fin count, vbp held against the top-node steps |
 | zq_replica | 6 | fixed 16.98 kohm, legs 786 to 21.5 kohm, switches 1 to 4 fins at rep | 200 x a 50 ohm half |
 | decap | 0 | 100 pF, and 200 pF with 1.3 ohm | 300 pF, die impedance peak near 445 MHz with Q 1.9 (tt), 1.5 (ss) and 2.6 (ff) behind bench/package.spice |
-| pad | 0 | 200 fF | pad and ESD |
+| tcoil | 0 | L1 = L2 = 0.69 nH, k = 1/3, Cb = 92 fF, 3.5 ohm a half | constant-resistance coil for the tap's 735 fF (tcoil.md) |
+| esd | 0 | 150 fF | ESD at the coil's centre tap |
+| pad | 0 | 50 fF | bond pad at the pin |
 
 A lane carries 32 x (26 + 9) = 1120 transistors in the predrivers and bridge, and 79 in the rest of the driver.
 
@@ -27,15 +29,15 @@ The final stage has two halves, one for the switches on txp (gp, gn) and one for
 
 ### Bridge cell
 
-Data 1 (gp and gn low, gpb and gnb high) steers the PMOS source into txp and the NMOS source out of txn, so current leaves txp through the load. The sources are stacks because the bridge's output resistance sits across the termination. A scratch run of one cell with single-device sources gave about 25 kohm at 125 uA, which across 32 cells would pull the differential impedance to about 89 ohm. The PMOS stack is wide so that its drain-side device stays saturated in the headroom left at ss (see driver_headroom.md).
+Data 1 (gp and gn low, gpb and gnb high) steers the PMOS source into ctrp and the NMOS source out of ctrn, so current leaves txp through the load. The cells' outputs are the centre taps of the two output coils (tcoil.md). The sources are stacks because the bridge's output resistance sits across the termination. A scratch run of one cell with single-device sources gave about 25 kohm at 125 uA, which across 32 cells would pull the differential impedance to about 89 ohm. The PMOS stack is wide so that its drain-side device stays saturated in the headroom left at ss (see driver_headroom.md).
 
 Cbal (6 fF from bot to vddb) balances the displacement current that the top node's junctions draw from vddb. The bot node moves against the top node when the pads step, so the two currents partly cancel at tap code 11 (see bridge_current.md). It loads the low pad through the NMOS switches, about 0.19 pF over the 32 cells.
 
 ### Termination and vcmref replica
 
-Each term half is a fixed resistor and six binary legs, each leg's NMOS switch at the ctap end. zq_replica is the same network at 200 times a 50 ohm half with its switches at rep, and icm (35 uA) in it makes vcmref. Every term leg is exactly 1.08/200 of the replica leg, resistor and switch alike, so that both see the same switch share at every code. The 8% offset makes the term's own half 54 ohm when the replica is calibrated to 10 kohm, which puts the driver's differential impedance at 100 ohm with the bridge's output resistance in parallel (see driver_impedance.md).
+Each term half is a fixed resistor and six binary legs, each leg's NMOS switch at the ctap end. zq_replica is the same network at 200 times a 50 ohm half with its switches at rep, and icm (35 uA) in it makes vcmref. Every term leg is exactly 0.93/200 of the replica leg, resistor and switch alike, so that both see the same switch share at every code. The term's own half is 46.5 ohm when the replica is calibrated to 10 kohm, which puts the driver's differential impedance at 100 ohm with the coils' series resistance and the bridge's output resistance (see driver_impedance.md and tcoil.md).
 
-The mid code is 32, where the replica is 10.00 kohm at rspread = 1 and the term half 54.4 ohm. Every step adds the same conductance, 1.25% of that of 10 kohm, which is a step of 2.1% in resistance at code 0 and 0.9% at code 63. Codes 0 to 63 span 16.98 to 7.09 kohm at rspread = 1, so calibration can reach 10 kohm for a resistor spread of 0.59 to 1.41.
+The mid code is 32, where the replica is 10.00 kohm at rspread = 1 and the term half 46.8 ohm. Every step adds the same conductance, 1.25% of that of 10 kohm, which is a step of 2.1% in resistance at code 0 and 0.9% at code 63. Codes 0 to 63 span 16.98 to 7.09 kohm at rspread = 1, so calibration can reach 10 kohm for a resistor spread of 0.59 to 1.41.
 
 ### Bias
 
@@ -127,7 +129,7 @@ Nets that span the 32 cells carry 0.15 fF for each device that they reach, writt
 | tap0 to tap10 | 4, the select inverter and two rail gates of one predriver | 0.6 fF |
 | vbp | 64, both PMOS sources of each cell | 9.6 fF |
 | vbn | 96, the three NMOS sources of each cell | 14.4 fF |
-| txp, txn | 64, one PMOS and one NMOS switch of each cell | 9.6 fF |
+| ctrp, ctrn | 64, one PMOS and one NMOS switch of each cell | 9.6 fF |
 
 The driver bench before the loads (commit 4680317) and with them (commit eb1364b, which also moved the vbp replica to vddb and added Cvbp) gave:
 

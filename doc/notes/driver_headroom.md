@@ -24,6 +24,8 @@ Two stacks of three devices were tried for more output resistance (see bridge_cu
 
 The output resistance is from a scratch DC sweep of one stack fed by its own 1/8 replica, and the margins from the driver bench at commits 54878e7 and 3666701. The stack stays at two devices of 192 fins.
 
+With the output T-coils the bridge sits at the coils' centre taps, which lie above the pads by the drop across the coils' series resistance. The driver bench now reads the stack voltages at the taps. With the term ratio of 0.93 (tcoil.md) the top stack at ss and 0.665 V is 201.4 mV and the margin +3.4 mV (`signoff sim signoff/tx.toml driver --corner ss --at wire_scale=1 -j 1` at 0e5be5f, schematic).
+
 ## Supply split
 
 With vddb 35 mV below vdd at ss and 0.665 V, the top stack has 171 mV and the margin is -25 mV, so the bridge current falls by 3.9% (driver.md). The plan joins vdd and vddb behind the package, so the split is a test of the replica's rail and not an operating point, and no row holds the margin there.

@@ -15,3 +15,7 @@ Every term leg is now 1.08/200 of the matching zq_replica leg, so the term half 
 ## Measuring it
 
 The driver's impedance must be measured with its DC load in place. Without the 100 ohm far end the whole 4 mA runs through the termination, the pads swing twice as far, the sources leave saturation, and the same run reads 82 ohm.
+
+## With the T-coil
+
+The output coils add 3.5 ohm a half in series, which calibration does not see, and the bridge now sits at the coils' centre taps. With the 1.08 ratio the train bench read 113.0 ohm at tt. Every term leg is now 0.93/200 of its replica leg, and the train bench reads 100.4 ohm at tt, 99.6 ohm at ss and 96.1 ohm at ff. The derivation and the runs are in tcoil.md.

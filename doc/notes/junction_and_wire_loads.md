@@ -23,7 +23,7 @@ The wire load is 0.15 fF (cwire) for each device that a net reaches, scaled by c
 | Nets | Devices reached | Scaled by wire_scale |
 |---|---|---|
 | main, mainb, post, postb | 64 | yes |
-| vbp, txp, txn | 64 | yes |
+| vbp, ctrp, ctrn | 64 | yes |
 | vbn | 96 | yes |
 | tap0 to tap10 | 4 | yes |
 | k0 to k3, kb0 to kb3, clk2g, c2gb | 18 | no |
