@@ -76,8 +76,8 @@ CROSSED_BENCHES := serializer cmfb driver
 CROSSINGS := ss_cold ff_hot_low ss_low_rc ff_high_rc
 crossing_ss_cold := --corner ss --at temp=0
 crossing_ff_hot_low := --corner ff --at temp=100 --at vdd=0.665
-crossing_ss_low_rc := --corner ss --at rspread=0.8 --at cspread=0.9
-crossing_ff_high_rc := --corner ff --at rspread=1.2 --at cspread=1.1
+crossing_ss_low_rc := --corner ss --at rspread=0.8 --at cspread=0.9 --at lspread=0.9
+crossing_ff_high_rc := --corner ff --at rspread=1.2 --at cspread=1.1 --at lspread=1.1
 CROSSED_RUNS := $(foreach bench,$(CROSSED_BENCHES),$(foreach crossing,$(CROSSINGS),build/crossed/$(bench).$(crossing).txt))
 
 crossed: setup $(CROSSED_RUNS)

@@ -1,6 +1,6 @@
 # Crossed corners
 
-The locked corners move process, supply, temperature and passives together. We also ran the crossings that the specification's ranges allow, once and outside CI, on the shortest bench of each block: the serializer bench (clkbuf, clkdiv, mux84, mux41), the cmfb loop-gain bench and the driver bench (predrv, bridge_cell, term, cmfb, bias_dac, zq_replica, decap, pad). `make crossed` runs them with `signoff sim` and `--at`, and collects the rows in `build/crossed/summary.txt`.
+The locked corners move process, supply, temperature and passives together. We also ran the crossings that the specification's ranges allow, once and outside CI, on the shortest bench of each block: the serializer bench (clkbuf, clkdiv, mux84, mux41), the cmfb loop-gain bench and the driver bench (predrv, bridge_cell, term, cmfb, bias_dac, zq_replica, decap, pad, and since the T-coil esd and tcoil). `make crossed` runs them with `signoff sim` and `--at`, and collects the rows in `build/crossed/summary.txt`.
 
 | Crossing | Process | vdd (V) | Temperature (C) | rspread | cspread |
 |---|---|---|---|---|---|
@@ -8,6 +8,8 @@ The locked corners move process, supply, temperature and passives together. We a
 | ff_hot_low | ff | 0.665 | 100 | 0.8 | 0.9 |
 | ss_low_rc | ss | 0.665 (driver also 0.70 and 0.735) | 100 | 0.8 | 0.9 |
 | ff_high_rc | ff | 0.735 (driver also 0.665 and 0.70) | 0 | 1.2 | 1.1 |
+
+Since the output T-coils (tcoil.md), ss_low_rc and ff_high_rc also put the inductors at the other end of their spread (lspread 0.9 and 1.1). The results below predate that.
 
 ## Serializer bench stopped at ff with slow passives
 

@@ -73,6 +73,8 @@ The transistor lane at tt (`signoff sim signoff/tx.toml lane --corner tt --at wi
 
 With every wire load on the bridge and the predrivers doubled, the ss return loss is 29.0 dB to 4 GHz and 17.3 dB from 4 to 8 GHz, against 26.8 and 16.4 dB with the loads as drawn (train bench at 0e5be5f and 4986d24). We take the cause to be the doubled loads' capacitance at the taps, which brings the ss tap's 718 fF nearer the 735 fF that the coil is sized for. The tap capacitance was not measured with the doubled loads.
 
+With the inductors at the other end of their spread, the train bench gives 29.9 dB to 4 GHz and 24.4 dB from 4 to 8 GHz at ss with lspread 0.9, and 27.5 and 20.3 dB at ff with lspread 1.1 (`signoff sim signoff/tx.toml train --corner C --at wire_scale=1 --at lspread=L -j 1` at 0e5be5f, schematic). The locked ss corner stays the worst case of those run, since its tap capacitance is the lowest and its inductance the highest. `make crossed` now crosses lspread with the passives too, on the serializer, cmfb and driver benches.
+
 The driver PRBS runs of the train bench give a larger bridge current variation with the coil: 14.2%, 7.5% and 10.1% at tt, ss and ff (4986d24), against 12.0%, 4.7% and 11.3% in run F. The cause was not traced.
 
 ## What failed
