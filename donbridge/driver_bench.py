@@ -334,7 +334,9 @@ def main(argv=None):
     bridge = [window_mean(time, data["i(vmeas_vddb)"], end, "bridge current")[0] for end in ends]
     bias = [window_mean(time, data["i(vmeas_vdd)"], end, "vdd current")[0] for end in ends]
     vcmref = window_mean(time, data["v(xdrv.xcore.vcmref)"], ends[0], "vcmref")[0]
-    tap = tap_capacitance(tap_run(header, netlist, folder, trim, vdd, split))
+    # The split runs test the vbp replica's rail and leave the tap's run out, which costs about
+    # as much CPU time as the transient.
+    tap = {} if split else tap_capacitance(tap_run(header, netlist, folder, trim, vdd, split))
 
     figures = {
         "swing_mvppd": swing * 1e3,
