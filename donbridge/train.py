@@ -39,9 +39,10 @@ SUPPLY_FREQUENCY = 1e3
 
 # BRIDGE-TO-PAD TRANSFER
 # A second AC current goes in at the bridge's own nets of the static run's driver instance,
-# and the pads' difference per ampere is the transfer that the pad fit and the far end share.
-# It runs to 200 GHz, since the fit sees the pads' fastest edges.
-BRIDGE_NETS = ("txp", "txn")
+# the centre taps of the output coils, and the pads' difference per ampere is the transfer that
+# the pad fit and the far end share. It runs to 200 GHz, since the fit sees the pads' fastest
+# edges.
+BRIDGE_NETS = ("xdrv.xcore.ctrp", "xdrv.xcore.ctrn")
 BRIDGE_POINTS = "dec 40 1meg 200g"
 
 # PAD RUN

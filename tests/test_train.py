@@ -219,7 +219,9 @@ def pads(f, resistance=50.0, capacitance=300e-15):
     return 1 / (1 / resistance + 2j * np.pi * f * capacitance)
 
 
-def test_bridge_network_known_answer(tmp_path):
+def test_bridge_network_known_answer(tmp_path, monkeypatch):
+    # with the bridge on the pads, as before the output coils, both are the pads' impedance
+    monkeypatch.setattr(train, "BRIDGE_NETS", ("txp", "txn"))
     transfer = pads(SWEEP)
     path = write_raw(tmp_path / "bridge.raw", SWEEP, {"v(txp)": transfer / 2, "v(txn)": -transfer / 2})
     found = train.bridge_network(path)
@@ -238,10 +240,18 @@ def test_bridge_impedance_is_read_at_the_bridge_nets(tmp_path, monkeypatch):
     assert found["bridge_impedance"] == pytest.approx(inside, rel=1e-9)
 
 
-@pytest.mark.parametrize("damage", ["missing", "no_txn", "short_sweep", "negative", "nan"])
+def test_the_bridge_nets_are_the_coils_centre_taps():
+    assert train.BRIDGE_NETS == ("xdrv.xcore.ctrp", "xdrv.xcore.ctrn")
+    assert train.bridge_vectors() == ["v(txp)", "v(txn)", "v(xdrv.xcore.ctrp)", "v(xdrv.xcore.ctrn)"]
+    core = (train.ROOT / "spice/driver.spice").read_text()
+    assert "Xcoilp txp ctrp termp vss tcoil" in core and "Xcoiln txn ctrn termn vss tcoil" in core
+
+
+@pytest.mark.parametrize("damage", ["missing", "no_txn", "no_centre_tap", "short_sweep", "negative", "nan"])
 def test_bridge_network_garbled_fails(tmp_path, damage):
     transfer = pads(SWEEP)
-    vectors = {"v(txp)": transfer, "v(txn)": 0 * transfer}
+    vectors = {"v(txp)": transfer, "v(txn)": 0 * transfer, "v(xdrv.xcore.ctrp)": transfer,
+               "v(xdrv.xcore.ctrn)": 0 * transfer}
     sweep = SWEEP
     if damage == "missing":
         with pytest.raises(TrainError, match="not written"):
@@ -249,6 +259,8 @@ def test_bridge_network_garbled_fails(tmp_path, damage):
         return
     if damage == "no_txn":
         del vectors["v(txn)"]
+    elif damage == "no_centre_tap":
+        del vectors["v(xdrv.xcore.ctrn)"]
     elif damage == "short_sweep":
         sweep = SWEEP[SWEEP < 40e9]
         vectors = {name: value[SWEEP < 40e9] for name, value in vectors.items()}
