@@ -62,9 +62,9 @@ compared, and that figure enters model_error_pct.
 | ripple | driver PRBS runs at tap codes 0 and 11 (the lane's own ripple in the lane bench) |
 | supply sensitivity | static run: AC on the quiet supply at 1 kHz over the static output |
 
-The static run's first AC sweep and its return-loss figures are unchanged. Until the T-coil is
-in the driver, the bridge nets are the pads themselves, so T equals the pads' impedance,
-N = 1 and Z_b = T.
+The static run's first AC sweep and its return-loss figures are unchanged. With the T-coil the
+bridge nets are the coils' centre taps (ctrp and ctrn in driver_core). Without it they were the
+pads themselves, so T was the pads' impedance, N = 1 and Z_b = T.
 
 ## Fit
 
@@ -114,40 +114,70 @@ and 11.
 ## Fitted figures
 
 From the train bench at each corner, `make plants` (signoff sim of the train bench with
-wire_scale 1 and -j 1) at commit 70f3846. The terms are fits of the schematic's pad run.
-Levels are totals of the 32 cells, delays relative as the model holds them.
+wire_scale 1 and -j 1) at commit 881c0a9, with the T-coil at each output. The terms are fits of
+the schematic's pad run. Levels are totals of the 32 cells, delays relative as the model holds
+them.
 
 | Term | tt, code 7 | tt, code 11 | ss, code 7 | ss, code 11 | ff, code 7 | ff, code 11 |
 |---|---|---|---|---|---|---|
-| L(0,0) (uA) | -2442 | -1342 | -2459 | -1374 | -2531 | -1441 |
-| L(0,1) (uA) | 5150 | 4639 | 5013 | 5748 | 5113 | 4674 |
-| L(1,0) (uA) | -5108 | -4773 | -5146 | -6505 | -5077 | -4816 |
-| L(1,1) (uA) | 2433 | 1336 | 2510 | 1395 | 2495 | 1370 |
-| tau 001 / 110 (ps) | 4.8 / -0.8 | 4.2 / -0.6 | 6.9 / -0.9 | 6.1 / -1.0 | 4.0 / -0.5 | 3.8 / 0.0 |
-| tau 011 / 100 (ps) | 7.7 / 1.4 | 6.9 / 0.7 | 9.6 / 1.0 | 8.0 / 0.8 | 6.2 / 0.2 | 5.3 / -0.2 |
-| tau 010 / 101 (ps) | -3.3 / -0.7 | -2.5 / -1.1 | -5.1 / -0.9 | -3.5 / -1.5 | -2.8 / -0.6 | -2.5 / -1.3 |
-| sigma 001 / 110 (%) | 31.6 / 31.1 | 37.0 / 39.6 | 21.2 / 24.5 | 33.5 / 42.7 | 34.0 / 33.3 | 41.3 / 43.9 |
-| sigma 011 / 100 (%) | 36.3 / 34.1 | 23.2 / 23.8 | 26.5 / 32.2 | 32.9 / 43.3 | 35.6 / 27.2 | 26.5 / 15.7 |
-| sigma 010 / 101 (%) | 31.8 / 31.3 | 30.9 / 28.3 | 25.9 / 23.6 | 40.2 / 36.7 | 31.4 / 31.4 | 32.1 / 29.7 |
-| t_e (ps) | 13.2 | 13.4 | 20.2 | 22.1 | 9.4 | 10.1 |
-| T_s (ps) | 68 | 41 | 103 | 154 | 53 | 35 |
-| C_x (fF) | 305 | 337 | 214 | 231 | 322 | 354 |
-| fit rms error (mV) | 6.59 | 6.55 | 7.83 | 7.70 | 5.84 | 5.73 |
+| L(0,0) (uA) | -2454 | -1337 | -2478 | -1507 | -2525 | -1312 |
+| L(0,1) (uA) | 4826 | 4550 | 4886 | 5955 | 4801 | 4551 |
+| L(1,0) (uA) | -4834 | -4655 | -4975 | -6774 | -4854 | -4646 |
+| L(1,1) (uA) | 2442 | 1339 | 2514 | 1436 | 2494 | 1372 |
+| tau 001 / 110 (ps) | 5.0 / -0.4 | 4.7 / -0.3 | 7.1 / -0.7 | 6.6 / -0.6 | 4.0 / -0.1 | 4.1 / 0.0 |
+| tau 011 / 100 (ps) | 7.6 / 1.2 | 6.8 / 0.7 | 9.5 / 1.0 | 7.5 / 0.5 | 6.0 / -0.3 | 5.5 / -0.7 |
+| tau 010 / 101 (ps) | -3.6 / -1.0 | -2.8 / -1.5 | -5.4 / -1.1 | -4.0 / -2.0 | -2.9 / -1.0 | -2.6 / -1.5 |
+| sigma 001 / 110 (%) | 17.4 / 18.3 | 24.2 / 28.7 | 14.5 / 17.5 | 32.4 / 41.2 | 20.0 / 22.9 | 31.9 / 39.4 |
+| sigma 011 / 100 (%) | 11.6 / 9.3 | 0.0 / 0.0 | 9.4 / 14.7 | 26.2 / 36.2 | 9.8 / 0.0 | 2.1 / 0.0 |
+| sigma 010 / 101 (%) | 15.7 / 14.9 | 15.5 / 13.0 | 16.6 / 14.5 | 37.3 / 34.0 | 16.4 / 15.0 | 18.2 / 15.3 |
+| t_e (ps) | 8.7 | 14.1 | 15.8 | 21.8 | 9.6 | 12.9 |
+| T_s (ps) | 59 | 30 | 92 | 170 | 38 | 20 |
+| C_x (fF) | 157 | 174 | 118 | 143 | 182 | 200 |
+| fit rms error (mV) | 5.77 | 6.01 | 7.53 | 7.63 | 4.60 | 4.75 |
 
-The code-0 levels are +-4274 uA at tt, +-4265 uA at ss and +-4396 uA at ff, and T at 1 MHz is
-50.1, 49.2 and 49.6 ohm. The rms error is about 2% of the pads' swing and sits almost wholly at
+The code-0 levels are +-4272 uA at tt, +-4266 uA at ss and +-4395 uA at ff, and T at 1 MHz is
+46.6, 45.7 and 46.2 ohm. The rms error is about 2% of the pads' swing and sits almost wholly at
 the edges, in glitches of about 10 mV against the edge's direction as the switches turn, which
 the terms do not hold and the channel mostly filters. At tt and ff the main-only shares rise
 from code 7 to 11 and the post-only shares fall, as the top-node charge does, on a base of about
-31%. At ss the code-11 fit trades a longer T_s for larger shares and transition levels, which
-its code-7 fit does not, and the interpolation carries both.
+15%, and at code 11 the post-only shares reach the bound of 0. At ff, code 11, T_s sits on its
+lower bound of 20 ps. At ss the code-11 fit trades a longer T_s for larger shares and
+transition levels, which its code-7 fit does not, and the interpolation carries both.
 
 ## Agreement with the lane
 
 The lane bench (`python -m donbridge.train --lane`) repeats the block runs, the pad run and the
 training, and then runs the whole transistor lane at the trained codes. Each row is
-`signoff sim signoff/tx.toml lane --corner C --at wire_scale=W -j 1` at commit 70f3846, on the
-driver without the T-coil. The lane figures are the schematic's, the others the model's.
+`signoff sim signoff/tx.toml lane --corner C --at wire_scale=W -j 1` at commit 881c0a9, on the
+driver with the T-coil at each output. The lane figures are the schematic's, the others the
+model's.
+
+| Corner | Trained codes | Bits compared | Lane eye (schematic) | Model eye, same bits | model_error_pct |
+|---|---|---|---|---|---|
+| tt | 32, 11 | 142 | 73.9 mV | 76.2 mV | 3.1% |
+| ss | 50, 11 | 142 | 66.7 mV | 67.7 mV | 1.6% |
+| ff | 17, 11 | 143 | 75.9 mV | 77.5 mV | 2.2% |
+| ss, wire loads x2 | 50, 11 | 142 | 58.0 mV | 60.6 mV | 4.5% |
+
+Every lane matched all its compared bits. The model stays optimistic, by 1.0 to 2.6 mV. At ss
+with doubled wire loads the pad fit found t_e of 15.8 and 21.6 ps, T_s of 95 and 177 ps and C_x
+of 116 and 143 fF at codes 7 and 11, with rms errors of 7.9 and 7.6 mV.
+
+The model eyes of the train bench at the trained codes are 76.2, 67.7 and 77.5 mV at tt, ss and
+ff, and the estimates at 1e-12 are 74.8, 66.5 and 76.0 mV (model, 300 fs rms random jitter and
+the measured ripple). Over the codes the model's eye rises to code 11 at every corner
+(tt: -28.4 mV at code 0, 51.9 at 8, 59.7 at 9, 68.0 at 10, 76.2 at 11), so training picks the top
+code. The earlier model, which took the coil's pad admittance as G + j 2 pi f C, picked code 10
+at tt in the coil's first lane run (0e5be5f), where the lane gave 66.6 mV (tcoil.md).
+
+With replica_fins applied to a scratch copy of 881c0a9 (`git apply
+tests/faults/replica_fins.patch`, `make netlist`, the train bench at tt), the unit-cell current
+fell to 32.7 uA and model_eye to 18.6 mV, below the 30 mV of the row, and the estimate at 1e-12
+to 18.6 mV. Its pad fits held (2.6 and 2.5 mV rms).
+
+### Before the T-coil
+
+The same runs at commit 70f3846, on the driver without the coils, gave these figures.
 
 | Corner | Trained codes | Bits compared | Lane eye (schematic) | Model eye, same bits | model_error_pct |
 |---|---|---|---|---|---|
@@ -156,24 +186,13 @@ driver without the T-coil. The lane figures are the schematic's, the others the 
 | ff | 17, 11 | 143 | 61.9 mV | 63.7 mV | 2.9% |
 | ss, wire loads x2 | 50, 11 | 142 | 44.4 mV | 47.2 mV | 6.2% |
 
-Every lane matched all its compared bits. The model stays optimistic by 1.8 to 3.5 mV. At ss
-with doubled wire loads the pad fit found t_e of 20.7 and 22.6 ps, T_s of 103 and 158 ps and
-C_x of 202 and 230 fF at codes 7 and 11, with rms errors of 8.1 and 7.6 mV.
+Their fits had a base slow share of about 31% and C_x of 200 to 350 fF. The train benches of
+`make plants` at 70f3846 gave model eyes of 63.1, 55.4 and 63.7 mV at tt, ss and ff. With replica_fins applied to a scratch copy of
+70f3846, the unit-cell current fell to 35.0 uA and model_eye to 14.2 mV.
 
-The model eyes of the train bench at the trained codes are 63.1, 55.4 and 63.7 mV at tt, ss and
-ff, and the estimates at 1e-12 are 63.0, 55.1 and 63.5 mV (model, 300 fs rms random jitter and
-the measured ripple). Over the codes the model's eye rises to code 11 at every corner
-(tt: -66.2 mV at code 0, 34.7 at 8, 44.1 at 9, 53.7 at 10, 63.1 at 11), so training still picks
-the top code.
-
-With replica_fins applied to a scratch copy of 70f3846 (`git apply
-tests/faults/replica_fins.patch`, `make netlist`, the train bench at tt), the unit-cell current
-fell to 35.0 uA and model_eye to 14.2 mV, below the 30 mV of the row. Its pad fit held (3.7 and
-3.4 mV rms).
-
-In a scratch analysis of the tt lane above, the model's pads, through the line in place of the
-100 ohm, follow the lane's own pads within 8.1 mV rms, and the mid-bit means of each level key
-agree within 2.3 mV. Most of the difference is in the glitches at the edges named above.
+In a scratch analysis of the tt lane at 70f3846, the model's pads, through the line in place of
+the 100 ohm, follow the lane's own pads within 8.1 mV rms, and the mid-bit means of each level
+key agree within 2.3 mV. Most of the difference is in the glitches at the edges named above.
 
 ## Attempts on the agreement
 
@@ -183,22 +202,33 @@ agree within 2.3 mV. Most of the difference is in the glitches at the edges name
 | 2 | a94a8df | the driver's vbp replica on vddb with 16 pF of decap, and the lane started from the serializer's reset state | 81.0 mV | 41.5 mV | 95% |
 | 3 | efe1baa | the serializer's select stacks are two high, so main and post carry no pulses shorter than 50 ps at ss | 81.0 mV | 59.4 mV | 36% |
 | 4 | 70f3846 | the model's bridge current from pattern-keyed levels, delays and slow parts fitted on the pad run | 63.1 mV | 59.6 mV | 5.8% |
+| 5 | 881c0a9 | the T-coil at each output, its transfer from the bridge current to the pads in the model | 76.2 mV | 73.9 mV | 3.1% |
 
-Attempts 1 to 3 are tt lanes. The first three closed the gap from the lane's side by removing
-lane faults that the model rightly did not hold. The fourth changed the model. The old model
-took its pulse from a kit-fed tap-0 step and linear main and post weights, so it held neither
-the levels and edge timing that depend on the bit pattern at tap code 11 nor the slow part of
-the edges.
+All are tt lanes. The first three closed the gap from the lane's side by removing lane faults
+that the model rightly did not hold. The fourth changed the model. The old model took its pulse
+from a kit-fed tap-0 step and linear main and post weights, so it held neither the levels and
+edge timing that depend on the bit pattern at tap code 11 nor the slow part of the edges.
 
 ## CPU time
 
-The pad run took 209, 200 and 245 CPU seconds at tt, ss and ff in the train benches above
-(`pad_run_cpu_s`: the serializer runs for launch timing and reset, the operating point and the
-transient), and 249, 199, 279 and 266 CPU seconds in the lane benches at tt, ss, ff and ss with
-doubled wire loads. Each train bench's ngspice runs then add up to 245, 236 and 312 CPU seconds,
-against about 50 before, and the lane benches' to 2.6, 2.6, 3.0 and 2.8 CPU seconds a simulated
-bit over 208 bits (1.5 before). The two fits add about 20 CPU seconds of Python. These figures
-were taken with up to eight ngspice runs sharing the machine's eight cores.
+The pad run (`pad_run_cpu_s`: the serializer runs for launch timing and reset, the operating
+point and the transient) took these CPU seconds at 881c0a9, with the T-coil.
+
+| Bench | tt | ss | ff | ss, wire loads x2 |
+|---|---|---|---|---|
+| train (make plants) | 271 | 249 | 230 | |
+| lane | 277 | 263 | 233 | 223 |
+
+That is 3.7 to 4.6 CPU minutes a corner, against the 2 to 4 planned. With the ngspice runs of
+the other block runs, the train benches took 535, 291 and 310 CPU seconds at tt, ss and ff,
+against about 50 before the pad run. At tt, and at ff in the train bench, the static run's first
+operating point (without the 1 Tohm shunt) fails with the coils and the run goes on to its
+second set of options (solver_retries 1 and 3). The failing start fails in the same way without
+the bridge's AC source (a scratch run of the tt static deck, 38460 Newton iterations either
+way). The lane benches took 4.2, 2.6, 2.7 and 2.6 CPU seconds a simulated bit over 208 bits
+(1.5 at tt before the pad run). The two fits add about 20 CPU seconds of Python. All of these
+were taken with up to eight ngspice runs sharing the machine's eight cores. Without the coils
+the same tt pad run took 209 and 249 CPU seconds in two benches.
 
 ## Calibration plant
 
