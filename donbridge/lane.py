@@ -21,8 +21,10 @@ LEVELS = [spice.ROOT / path for path in ("spice/serializer.spice", "spice/driver
 # The operating point runs the serializer's stand-in in its place.
 AT_REST = spice.ROOT / "bench/serializer_at_rest.spice"
 PINS = (["ck0", "ck90", "ck180", "ck270", "rstb"] + [f"d{i}" for i in range(8)]
-        + [f"tap{i}" for i in range(11)] + [f"t{i}" for i in range(6)] + [f"b{i}" for i in range(4)]
-        + ["cal_en", "cal_swap", "iref", "rext", "clk2g", "txp", "txn", "vdd_pin", "vddb_pin", "0"])
+        + [f"tap{i}" for i in range(11)] + [f"t{i}" for i in range(6)] + [f"tc{i}" for i in range(6)]
+        + [f"b{i}" for i in range(4)]
+        + ["cal_en", "cal_swap", "cal_strobe", "iref", "rext", "clk2g", "cmp_out", "txp", "txn", "vdd_pin",
+           "vddb_pin", "0"])
 
 # START FROM RESET
 # The serializer's dynamic nodes float at DC in one clock phase or the other, so no operating
@@ -63,7 +65,8 @@ def surroundings(trim, tap):
     static.update(tap_levels(tap))
     static.update({f"t{i}": level for i, level in enumerate(bits(trim, 6))})
     static.update({f"b{i}": level for i, level in enumerate(bits(BIAS_CODE, 4))})
-    static.update({"cal_en": 0, "cal_swap": 0})
+    static.update({f"tc{i}": 0 for i in range(6)})
+    static.update({"cal_en": 0, "cal_swap": 0, "cal_strobe": 0})
     lines = ["* SUPPLIES",
              "vquiet quiet 0 {vdd}",
              "xpackage quiet die 0 package",
@@ -80,6 +83,7 @@ def surroundings(trim, tap):
               "* LANE AND CHANNEL",
               "xlane " + " ".join(PINS) + " lane",
               "xclk2g_load 0 vbench clk2g clk2g_tree BUFx4_ASAP7_75t_L",
+              "xcmp_load 0 vbench cmp_out cmp_sync BUFx4_ASAP7_75t_L",
               "xchannel txp txn farp farn 0 channel",
               "xfarend farp farn 0 farend"]
     return lines

@@ -204,8 +204,11 @@ def driver_lines(trim, instance="driver", vbn_pins=""):
     return static_driver_lines(static_pins(trim), " ".join(["0"] * TAP_CELLS), instance, vbn_pins)
 
 
-def static_driver_lines(levels, taps, instance, vbn_pins=""):
-    """Sources for the static pins at their levels, iref, rext, the driver with these tap nets, and its pads."""
+def static_driver_lines(levels, taps, instance, vbn_pins="", calibration_nets=False):
+    """Sources for the static pins at their levels, iref, rext, the driver with these tap nets, and its pads.
+
+    With calibration_nets the calibration pins are the nets tc0..tc5, cal_en, cal_swap and
+    cal_strobe, which the caller drives; otherwise they idle low as after reset."""
     lines = ["* STATIC CODES"]
     for name, level in levels.items():
         lines.append(f"v_{name} {name} 0 {'{vdd}' if level else 0}")
@@ -213,9 +216,13 @@ def static_driver_lines(levels, taps, instance, vbn_pins=""):
     lines.append("rext rext 0 1k")
     trims = " ".join(f"t{bit}" for bit in range(6))
     biases = " ".join(f"b{bit}" for bit in range(4))
+    if calibration_nets:
+        codes, controls = " ".join(f"tc{bit}" for bit in range(6)), "cal_en cal_swap cal_strobe"
+    else:
+        codes, controls = " ".join(["0"] * 6), "0 0 0"
     lines.append("* DRIVER AND PADS")
-    lines.append(f"xdrv main mainb post postb {taps} {trims} {biases} 0 0 iref rext txp txn {vbn_pins}"
-                 f"vdd_pin vddb_pin 0 {instance}")
+    lines.append(f"xdrv main mainb post postb {taps} {trims} {codes} {biases} {controls} iref rext cmp_out "
+                 f"txp txn {vbn_pins}vdd_pin vddb_pin 0 {instance}")
     lines += ["xpadp txp 0 pad", "xpadn txn 0 pad"]
     return lines
 

@@ -2,7 +2,8 @@
 * The CMFB loop leaves the core on two pins, vbn_ota from the OTA and vbn to the bridge.
 * driver joins them, and the loop-gain bench puts its probe between them.
 .subckt driver_core main mainb post postb tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10
-+ t0 t1 t2 t3 t4 t5 b0 b1 b2 b3 cal_en cal_swap iref rext txp txn vbn_ota vbn vdd vddb vss
++ t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 tc4 tc5 b0 b1 b2 b3 cal_en cal_swap cal_strobe iref rext cmp_out
++ txp txn vbn_ota vbn vdd vddb vss
 
 * predrivers, cells 0 to 10 can join the post tap
 Xpre0 main mainb post postb tap0 gp0 gpb0 gn0 gnb0 vdd vss predrv
@@ -78,8 +79,13 @@ Xcmfb ctap vcmref ibias vbn_ota vdd vss cmfb
 Xvcmref t0 t1 t2 t3 t4 t5 vcmref vdd vss zq_replica
 
 * bias
-* icalb is returned to vss until the 1 kohm calibration replica is added.
-Xbias iref b0 b1 b2 b3 cal_en cal_swap vbp rext vss vcmref ibias vdd vddb vss bias_dac
+Xbias iref b0 b1 b2 b3 cal_en cal_swap vbp rep rext vcmref ibias vdd vddb vss bias_dac
+
+* calibration
+* bias_dac exchanges its two ical sources between rep and rext with cal_swap, and zq_comp
+* exchanges its inputs with the same signal and undoes that at cmp_out.
+Xcalrep tc0 tc1 tc2 tc3 tc4 tc5 rep vdd vss cal_replica
+Xcomp rep rext cal_swap cal_strobe cmp_out vdd vss zq_comp
 
 * WIRE LOADS
 * Nets that span the 32 cells carry 0.15 fF for each device that they reach.
@@ -106,7 +112,9 @@ Cw_txn txn vss '64*cwire*cspread*wire_scale'
 
 * DRIVER
 .subckt driver main mainb post postb tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10
-+ t0 t1 t2 t3 t4 t5 b0 b1 b2 b3 cal_en cal_swap iref rext txp txn vdd vddb vss
++ t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 tc4 tc5 b0 b1 b2 b3 cal_en cal_swap cal_strobe iref rext cmp_out
++ txp txn vdd vddb vss
 Xcore main mainb post postb tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10
-+ t0 t1 t2 t3 t4 t5 b0 b1 b2 b3 cal_en cal_swap iref rext txp txn vbn vbn vdd vddb vss driver_core
++ t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 tc4 tc5 b0 b1 b2 b3 cal_en cal_swap cal_strobe iref rext cmp_out
++ txp txn vbn vbn vdd vddb vss driver_core
 .ends
