@@ -1,0 +1,254 @@
+import itertools
+import math
+
+import numpy as np
+
+from donbridge import spice, timing
+from donbridge.measure import MeasureError
+from donbridge.spice import SimulationError
+
+# BENCH PARTS
+# rep is the calibration replica's 1 kohm fed by a current source, with the replica's switch
+# drains and the icala leg on it; rext is the bench's 1 kohm with the pin's pad and ESD.
+ICAL = 350e-6
+REXT = 1000.0
+TRIM_STEP = 0.0125
+REP_CAP = 15e-15
+PIN_CAP = 200e-15
+
+# STROBES
+# One clk500 cycle high, as the sequencer sends it. Inputs and cal_swap change LEAD before
+# each strobe, less than the sequencer's own settle time of nine cycles.
+STROBE_HIGH = 2e-9
+PERIOD = 16e-9
+LEAD = 12e-9
+FIRST = 2e-9
+EDGE = 10e-12
+READ = 3.5e-9
+
+# Each check decides the other way from the decision that zq_comp holds, so cmp_out moves at
+# every strobe and every strobe gives a delay. The start state (0) precedes the first.
+CHECKS = ((0, 1), (0, -1), (1, -1), (1, 1))
+
+OFFSET_RANGE = 20e-3
+OFFSET_STEPS = 11
+
+# A decision takes about 20 ps after the strobe's edge. With ngspice's default truncation
+# tolerance the steps across it were long enough to turn a 2 mV input into a wrong decision
+# (a trip point 0.48 mV off on a bare latch); trtol=1 brings that to about 10 uV.
+# Near the trip point the latch regenerates slowly, and a run can still stop on "timestep too
+# small". Any of the other settings below ran such a deck through, so a run that stops is
+# repeated with the next one, and the repeats are counted.
+OPTIONS = (
+    ".option method=gear reltol=1e-4 abstol=1e-10 trtol=1",
+    ".option method=gear reltol=1e-4 abstol=1e-10 trtol=1 chgtol=1e-16",
+    ".option method=trap reltol=1e-4 abstol=1e-10 trtol=1",
+)
+MAX_STEP = "20p"
+retries = []
+
+
+class ComparatorError(MeasureError):
+    pass
+
+
+def half_step(rspread):
+    """Half a trim step at the 1 kohm crossing, in volts at ical: the step shrinks as the resistors grow."""
+    rspread = float(rspread)
+    if not math.isfinite(rspread) or rspread <= 0:
+        raise ComparatorError(f"rspread must be a positive number, got {rspread!r}")
+    return 0.5 * TRIM_STEP * ICAL * REXT / rspread
+
+
+# DECK
+
+def pwl(points, scale="{vdd}"):
+    """PWL text of (time, level) pairs; levels are 0 or 1 times scale, or volts/amps when scale is None."""
+    fields = []
+    for time, level in points:
+        value = f"{level:.9g}" if scale is None else (scale if level else "0")
+        fields.append(f"{time * 1e12:.3f}p {value}")
+    return "pwl(" + " ".join(fields) + ")"
+
+
+def schedule(checks, first=FIRST, period=PERIOD):
+    """Strobe times for a list of (swap, rep minus rext in volts)."""
+    if not checks:
+        raise ComparatorError("the schedule holds no strobe")
+    for swap, delta in checks:
+        if swap not in (0, 1) or not math.isfinite(delta):
+            raise ComparatorError(f"unreadable check ({swap!r}, {delta!r})")
+    return [first + index * period for index in range(len(checks))]
+
+
+def deck_body(checks, name):
+    """zq_comp between the two 1 kohm nodes, strobed once for each (swap, volts) check."""
+    times = schedule(checks)
+    rep, swap, strobe = [(0.0, ICAL + checks[0][1] / REXT)], [(0.0, checks[0][0])], [(0.0, 0)]
+    for index, (time, (state, delta)) in enumerate(zip(times, checks)):
+        if index:
+            change = time - LEAD
+            rep += [(change, rep[-1][1]), (change + EDGE, ICAL + delta / REXT)]
+            swap += [(change, swap[-1][1]), (change + EDGE, state)]
+        strobe += [(time, 0), (time + EDGE, 1), (time + STROBE_HIGH, 1), (time + STROBE_HIGH + EDGE, 0)]
+    stop = times[-1] + READ + 0.5e-9
+    lines = [
+        "* SUPPLIES",
+        "vsupply vdd 0 {vdd}",
+        "vbench bench 0 {vdd}",
+        "* REP AND REXT",
+        f"irep 0 rep {pwl(rep, None)}",
+        f"rrep rep 0 {REXT:g}",
+        f"crep rep 0 {REP_CAP:g}",
+        f"irext 0 rext {ICAL:g}",
+        f"rrext rext 0 {REXT:g}",
+        f"crext rext 0 {PIN_CAP:g}",
+        "* SWAP AND STROBE THROUGH KIT BUFFERS",
+        f"v_swap swap_src 0 {pwl(swap)}",
+        "x_swap_buf 0 bench swap_src cal_swap BUFx4_ASAP7_75t_L",
+        f"v_strobe strobe_src 0 {pwl(strobe)}",
+        "x_strobe_buf 0 bench strobe_src cal_strobe BUFx4_ASAP7_75t_L",
+        "* COMPARATOR AND ITS LOAD",
+        "xcomp rep rext cal_swap cal_strobe cmp_out vdd 0 zq_comp",
+        "x_load 0 bench cmp_out cmp_load BUFx4_ASAP7_75t_L",
+        OPTIONS[0],
+        ".control",
+        f"tran 10p {stop * 1e12:.0f}p 0 {MAX_STEP}",
+        f"write {name}.raw v(cal_strobe) v(cmp_out) v(rep) v(rext)",
+        ".endc",
+    ]
+    return "\n".join(lines), stop
+
+
+# MEASUREMENTS
+
+def strobe_results(time, strobe, out, vdd, times):
+    """Decision (1 when cmp_out is high) READ after each strobe time, and its delay.
+
+    The delay runs from the strobe's rising mid-rail crossing to cmp_out's last mid-rail
+    crossing before the read, and is None when cmp_out did not move."""
+    vdd = float(vdd)
+    if not math.isfinite(vdd) or vdd <= 0:
+        raise ComparatorError(f"vdd must be positive, got {vdd!r}")
+    half = vdd / 2
+    results = []
+    for start in times:
+        try:
+            edges = timing.crossings(time, strobe, half, "rise", start - 0.5e-9, start + 0.5e-9)
+        except MeasureError:
+            edges = []
+        if len(edges) != 1:
+            raise ComparatorError(f"{len(edges)} strobe edges near {start * 1e9:.1f} ns, not one")
+        edge, read = edges[0], start + READ
+        if read > time[-1]:
+            raise ComparatorError(f"the run ends before the read at {read * 1e9:.1f} ns")
+        before = np.interp(edge, time, out) > half
+        after = np.interp(read, time, out) > half
+        delay = None
+        if after != before:
+            moves = timing.crossings(time, out, half, "both", edge, read)
+            delay = float(moves[-1] - edge)
+        results.append((int(after), delay))
+    return results
+
+
+def start_state(time, out, vdd, first):
+    """cmp_out before the first strobe (1 when high anywhere from the start), to be 0."""
+    time, out = timing._waveform(time, out)
+    early = time < first
+    if not np.any(early):
+        raise ComparatorError("the run holds no point before the first strobe")
+    return int(np.any(out[early] > vdd / 2))
+
+
+def wrong_decisions(checks, results):
+    """Decisions that differ from the sign of rep minus rext."""
+    if len(checks) != len(results):
+        raise ComparatorError(f"{len(results)} results for {len(checks)} checks")
+    return sum(int(decision != (delta > 0)) for (_, delta), (decision, _) in zip(checks, results))
+
+
+def worst_delay(results):
+    delays = [delay for _, delay in results if delay is not None]
+    if not delays:
+        raise ComparatorError("no strobe moved cmp_out, so no decision delay")
+    return timing.worst(delays, highest=True)
+
+
+def bisect(decide, low, high, steps):
+    """Input at which decide(volts) turns from False to True, by a fixed count of halvings.
+
+    Both ends are tried first, and a trip point outside them fails."""
+    if not (math.isfinite(low) and math.isfinite(high) and low < high):
+        raise ComparatorError(f"bisection range {low!r} to {high!r} is empty")
+    if isinstance(steps, bool) or not isinstance(steps, int) or steps < 1:
+        raise ComparatorError(f"steps must be a whole number above 0, got {steps!r}")
+    if decide(low) or not decide(high):
+        raise ComparatorError(f"the trip point lies outside {low * 1e3:.1f} to {high * 1e3:.1f} mV")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if decide(middle):
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+def offsets(trip_low, trip_high):
+    """Offset and residual from the trip points (rep minus rext) with cal_swap low and high.
+
+    With swap low the comparator reads above when rep - rext + offset > 0, with swap high
+    when rep - rext - offset > 0, so the trips sit at -offset and +offset. What both share
+    is the residual, which the sequencer's mean does not cancel."""
+    trip_low, trip_high = float(trip_low), float(trip_high)
+    if not (math.isfinite(trip_low) and math.isfinite(trip_high)):
+        raise ComparatorError("a trip point is not finite")
+    return (trip_high - trip_low) / 2, (trip_low + trip_high) / 2
+
+
+# RUNS
+
+def run_checks(name, checks, header, netlist, folder, vdd):
+    body, stop = deck_body(checks, name)
+    for index, option in enumerate(OPTIONS):
+        text = spice.deck(f"zq_comp, {len(checks)} strobes", body.replace(OPTIONS[0], option), header, netlist)
+        try:
+            _, data = spice.run(name, text, folder, tstop=stop, raw=f"{name}.raw")
+            break
+        except SimulationError as error:
+            if index == len(OPTIONS) - 1 or "timestep too small" not in str(error).lower():
+                raise
+            retries.append(name)
+    for vector in ("v(cal_strobe)", "v(cmp_out)"):
+        if vector not in data:
+            raise SimulationError(f"{name}: {vector} is missing from the raw file")
+    times = schedule(checks)
+    time, strobe, out = data["time"], data["v(cal_strobe)"], data["v(cmp_out)"]
+    return strobe_results(time, strobe, out, vdd, times), start_state(time, out, vdd, times[0])
+
+
+def measure(header, netlist, folder, vdd, rspread):
+    """Decisions at half a trim step either side in both swap states, delay, offset and residual."""
+    half = half_step(rspread)
+    checks = [(swap, sign * half) for swap, sign in CHECKS]
+    results, start = run_checks("zq_checks", checks, header, netlist, folder, vdd)
+    counter = itertools.count()
+
+    def reads_above(swap):
+        def decide(delta):
+            found, _ = run_checks(f"zq_trip{swap}_{next(counter)}", [(swap, delta)], header, netlist, folder, vdd)
+            return bool(found[0][0])
+        return decide
+
+    trips = [bisect(reads_above(swap), -OFFSET_RANGE, OFFSET_RANGE, OFFSET_STEPS) for swap in (0, 1)]
+    offset, residual = offsets(*trips)
+    return {
+        "wrong_decisions": wrong_decisions(checks, results),
+        "start_state": start,
+        "decision_delay": worst_delay(results),
+        "offset": offset,
+        "residual": residual,
+        "half_step": half,
+        "trip_swap_low": trips[0],
+        "trip_swap_high": trips[1],
+    }
