@@ -7,9 +7,15 @@ from . import plant as plant_model
 ROOT = Path(__file__).resolve().parent.parent
 PLANT_FILES = ROOT / "tests" / "cases"
 
-# Decision delay assumed for zq_comp, which is not built yet, and twice it.
-DECISION_DELAY_PS = 400.0
+# zq_comp's decision delay at half a trim step, measured at ss (the slowest corner) by the
+# zqcomp bench, and twice it; the longest sits just inside the default wait.
+DECISION_DELAY_PS = plant_model.REFERENCE_DECISION_DELAY_PS
 LONGEST_DECISION_PS = 5900.0
+
+# Common-mode recovery after cal_done, measured at ss (the slowest corner) by the cmfb bench,
+# and one just inside the default CM_WAIT of 32 x 256 clk500 cycles (16.38 us).
+CM_RECOVERY_PS = plant_model.REFERENCE_CM_RECOVERY_PS
+LONGEST_RECOVERY_PS = 16.0e6
 
 CROSSINGS = (20.1, 20.5, 20.6, 20.9)
 OFFSET_STEPS = (0.0, 0.45, -0.45, 3.0, -3.0)
@@ -62,6 +68,10 @@ def build():
         cases.append({"name": f"decision_delay_{delay:.0f}ps", "kind": "training", "crossing": 20.6,
                       "offset_steps": 0.45, "decision_delay_ps": delay, "expect": "bracket"})
 
+    for name, recovery in (("cm_recovery_measured", CM_RECOVERY_PS), ("cm_recovery_longest", LONGEST_RECOVERY_PS)):
+        cases.append({"name": name, "kind": "training", "crossing": 20.6, "cm_recovery_ps": recovery,
+                      "eye_mv": SEARCH_TABLES["search_best_at_0"], "expect": "bracket"})
+
     cases.append({"name": "fe_valid_missing", "kind": "training", "crossing": 20.5, "far_end": "silent",
                   "expect": "bracket"})
     for mode in ("early_pulse", "early_held"):
@@ -91,7 +101,7 @@ def case_plant(case):
         changes["comparator_offset_v"] = case.get("offset_steps", 0.0) * base.step_v(math.floor(case["crossing"]))
     if "rext_ohm" in case:
         changes["rext_ohm"] = case["rext_ohm"]
-    for key in ("ical_mismatch", "decision_delay_ps", "eye_mv"):
+    for key in ("ical_mismatch", "decision_delay_ps", "cm_recovery_ps", "eye_mv"):
         if key in case:
             changes[key] = tuple(case[key]) if key == "eye_mv" else case[key]
     return replace(base, **changes)

@@ -7,7 +7,7 @@ TRIM_CODES = 64
 TAP_CODES = 12
 
 KEYS = ("corner", "source", "replica_ohm", "rext_ohm", "ical_a", "ical_mismatch",
-        "comparator_offset_v", "decision_delay_ps", "replica_settle_ps", "eye_mv")
+        "comparator_offset_v", "decision_delay_ps", "replica_settle_ps", "cm_recovery_ps", "eye_mv")
 
 
 class PlantError(ValueError):
@@ -26,10 +26,11 @@ class Plant:
     comparator_offset_v: float
     decision_delay_ps: float
     replica_settle_ps: float
+    cm_recovery_ps: float
     eye_mv: tuple
 
     def decide(self, code, swap):
-        """cmp_out for the replica on trim code `code`: True when rep is above rext.
+        """cmp_out for the calibration replica on code `code`: True when rep is above rext.
 
         With cal_swap high the two ical legs and the comparator's inputs are exchanged, and
         zq_comp undoes the input swap, so the offset enters with the other sign.
@@ -140,13 +141,14 @@ def parse(data):
         raise PlantError("ical_mismatch must be above -1")
     delay = _number(data, "decision_delay_ps")
     settle = _number(data, "replica_settle_ps")
-    if delay < 0 or settle < 0:
-        raise PlantError("decision_delay_ps and replica_settle_ps must not be negative")
+    recovery = _number(data, "cm_recovery_ps")
+    if delay < 0 or settle < 0 or recovery < 0:
+        raise PlantError("decision_delay_ps, replica_settle_ps and cm_recovery_ps must not be negative")
 
     return Plant(corner=data["corner"], source=data["source"], replica_ohm=replica, rext_ohm=rext,
                  ical_a=ical, ical_mismatch=mismatch,
                  comparator_offset_v=_number(data, "comparator_offset_v"),
-                 decision_delay_ps=delay, replica_settle_ps=settle,
+                 decision_delay_ps=delay, replica_settle_ps=settle, cm_recovery_ps=recovery,
                  eye_mv=_numbers(data, "eye_mv", TAP_CODES))
 
 
@@ -171,15 +173,19 @@ def dump(plant, path):
 # REFERENCE PLANT
 # An ideal replica for the bench's own sweeps: leg conductance rises 1.25% of the code-0
 # conductance a code, so 1 kohm sits at code 32, and nothing comes from a transistor run.
+# Its comparator delay and common-mode recovery are the zqcomp and cmfb benches' figures at ss.
 
 REFERENCE_EYE_MV = (41.0, 47.5, 53.0, 58.2, 62.9, 66.8, 70.1, 72.6, 74.4, 75.1, 73.8, 70.9)
+REFERENCE_DECISION_DELAY_PS = 123.0
+REFERENCE_CM_RECOVERY_PS = 7.9e6
 
 
 def reference(**changes):
     ladder = tuple(1400.0 / (1 + 0.0125 * code) for code in range(TRIM_CODES))
     plant = Plant(corner="reference", source="donbridge.plant.reference (an ideal ladder, no simulation)",
                   replica_ohm=ladder, rext_ohm=1000.0, ical_a=350e-6, ical_mismatch=0.0,
-                  comparator_offset_v=0.0, decision_delay_ps=400.0, replica_settle_ps=5000.0,
+                  comparator_offset_v=0.0, decision_delay_ps=REFERENCE_DECISION_DELAY_PS, replica_settle_ps=5000.0,
+                  cm_recovery_ps=REFERENCE_CM_RECOVERY_PS,
                   eye_mv=REFERENCE_EYE_MV)
     return replace(plant, **changes)
 

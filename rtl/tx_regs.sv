@@ -1,11 +1,12 @@
 // Register port of the lane logic.
 module tx_regs #(
-  parameter logic [5:0] TRIM_RESET = 6'd32,
-  parameter logic [3:0] TAP_RESET  = 4'd9
+  parameter logic [5:0] TRIM_RESET    = 6'd32,
+  parameter logic [3:0] TAP_RESET     = 4'd9,
+  parameter logic [7:0] CM_WAIT_RESET = 8'd32
 ) (
   input  logic       clk,              // clk500
   input  logic       rst_n,
-  input  logic [3:0] addr,
+  input  logic [4:0] addr,
   input  logic [7:0] wdata,
   input  logic       wen,
   output logic [7:0] rdata,            // valid the cycle after addr
@@ -22,6 +23,7 @@ module tx_regs #(
   output logic [7:0] tap_settle_count,
   output logic [7:0] cal_limit,
   output logic [7:0] fe_limit,
+  output logic [7:0] cm_wait,
   output logic [7:0] pattern,
   input  logic       cal_done,
   input  logic       cal_timeout,
@@ -37,22 +39,23 @@ module tx_regs #(
 );
 
   // ADDRESSES
-  localparam logic [3:0] CONTROL      = 4'h0;
-  localparam logic [3:0] STATUS       = 4'h1;
-  localparam logic [3:0] TRIM         = 4'h2;
-  localparam logic [3:0] TAP          = 4'h3;
-  localparam logic [3:0] BIAS         = 4'h4;
-  localparam logic [3:0] TRIM_DEFAULT = 4'h5;
-  localparam logic [3:0] TAP_DEFAULT  = 4'h6;
-  localparam logic [3:0] SETTLE       = 4'h7;
-  localparam logic [3:0] DECIDE       = 4'h8;
-  localparam logic [3:0] TAP_SETTLE   = 4'h9;
-  localparam logic [3:0] CAL_LIMIT    = 4'hA;
-  localparam logic [3:0] FE_LIMIT     = 4'hB;
-  localparam logic [3:0] ERRORS       = 4'hC;
-  localparam logic [3:0] CODE_A       = 4'hD;
-  localparam logic [3:0] CODE_B       = 4'hE;
-  localparam logic [3:0] PATTERN      = 4'hF;
+  localparam logic [4:0] CONTROL      = 5'h00;
+  localparam logic [4:0] STATUS       = 5'h01;
+  localparam logic [4:0] TRIM         = 5'h02;
+  localparam logic [4:0] TAP          = 5'h03;
+  localparam logic [4:0] BIAS         = 5'h04;
+  localparam logic [4:0] TRIM_DEFAULT = 5'h05;
+  localparam logic [4:0] TAP_DEFAULT  = 5'h06;
+  localparam logic [4:0] SETTLE       = 5'h07;
+  localparam logic [4:0] DECIDE       = 5'h08;
+  localparam logic [4:0] TAP_SETTLE   = 5'h09;
+  localparam logic [4:0] CAL_LIMIT    = 5'h0A;
+  localparam logic [4:0] FE_LIMIT     = 5'h0B;
+  localparam logic [4:0] ERRORS       = 5'h0C;
+  localparam logic [4:0] CODE_A       = 5'h0D;
+  localparam logic [4:0] CODE_B       = 5'h0E;
+  localparam logic [4:0] PATTERN      = 5'h0F;
+  localparam logic [4:0] CM_WAIT      = 5'h10;
 
   function automatic logic [3:0] clamp_tap(input logic [7:0] value);
     return (value > 8'd11) ? 4'd11 : value[3:0];
@@ -74,6 +77,7 @@ module tx_regs #(
       tap_settle_count <= 8'd16;
       cal_limit        <= 8'd32;
       fe_limit         <= 8'd64;
+      cm_wait          <= CM_WAIT_RESET;
       pattern          <= 8'h55;
     end else begin
       start     <= wen && addr == CONTROL && wdata[0];
@@ -92,6 +96,7 @@ module tx_regs #(
           CAL_LIMIT:    cal_limit        <= wdata;
           FE_LIMIT:     fe_limit         <= wdata;
           PATTERN:      pattern          <= wdata;
+          CM_WAIT:      cm_wait          <= wdata;
           default: ;
         endcase
       end
@@ -120,6 +125,7 @@ module tx_regs #(
         CODE_A:       rdata <= {2'd0, code_a};
         CODE_B:       rdata <= {2'd0, code_b};
         PATTERN:      rdata <= pattern;
+        CM_WAIT:      rdata <= cm_wait;
         default:      rdata <= 8'd0;
       endcase
     end

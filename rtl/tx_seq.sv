@@ -6,11 +6,12 @@ module tx_seq #(
   input  logic       clk,              // clk500
   input  logic       rst_n,
   input  logic       start,
-  input  logic [7:0] settle_count,     // cycles after a trim code change
+  input  logic [7:0] settle_count,     // cycles after a tc change
   input  logic [7:0] decide_count,     // cycles after the strobe, before the synchroniser's two
   input  logic [7:0] tap_settle_count, // cycles after a tap code change
   input  logic [7:0] cal_limit,        // calibration limit in units of 256 cycles
   input  logic [7:0] fe_limit,         // handshake limit in units of 16 cycles
+  input  logic [7:0] cm_wait,          // common-mode recovery after calibration, units of 256 cycles
   input  logic [5:0] trim_default,
   input  logic [3:0] tap_default,
   input  logic       tap_write,
@@ -19,6 +20,7 @@ module tx_seq #(
   input  logic       fe_valid,         // asynchronous
   input  logic [7:0] fe_metric,        // held while fe_valid is high
   output logic [5:0] trim,
+  output logic [5:0] tc,               // calibration replica code, swept
   output logic [3:0] tap_code,
   output logic       cal_en,
   output logic       cal_swap,
@@ -41,6 +43,7 @@ module tx_seq #(
     CAL_SETTLE,
     CAL_STROBE,
     CAL_DECIDE,
+    CM_RECOVER,
     SEARCH_SETTLE,
     SEARCH_IDLE,
     SEARCH_WAIT,
@@ -76,6 +79,7 @@ module tx_seq #(
   logic        sweep_b;
   logic        above;
   logic [15:0] cal_cycles;
+  logic [15:0] recover;
   logic [11:0] fe_cycles;
   logic [7:0]  metric;
   logic [7:0]  best;
@@ -111,11 +115,13 @@ module tx_seq #(
       sweep_b     <= 1'b0;
       above       <= 1'b0;
       cal_cycles  <= 16'd0;
+      recover     <= 16'd0;
       fe_cycles   <= 12'd0;
       metric      <= 8'd0;
       best        <= 8'd0;
       best_code   <= 4'd0;
       trim        <= TRIM_RESET;
+      tc          <= 6'd0;
       tap_code    <= TAP_RESET;
       cal_en      <= 1'b0;
       cal_swap    <= 1'b0;
@@ -145,7 +151,7 @@ module tx_seq #(
             sweep_b     <= 1'b0;
             above       <= 1'b0;
             code        <= 6'd0;
-            trim        <= 6'd0;
+            tc          <= 6'd0;
             cal_cycles  <= 16'd0;
             count       <= {1'b0, settle_count};
             state       <= CAL_SETTLE;
@@ -155,6 +161,8 @@ module tx_seq #(
         end
 
         // CALIBRATION
+        // The sweep moves only tc. trim, which the termination and the vcmref replica take,
+        // keeps its value until the result.
         CAL_SETTLE, CAL_STROBE, CAL_DECIDE: begin
           cal_cycles <= cal_cycles + 16'd1;
           if (cal_fail || cal_pass) begin
@@ -166,9 +174,10 @@ module tx_seq #(
             cal_swap    <= 1'b0;
             cal_strobe  <= 1'b0;
             code        <= 6'd0;
+            tc          <= 6'd0;
             tap_code    <= 4'd0;
-            count       <= {1'b0, tap_settle_count};
-            state       <= SEARCH_SETTLE;
+            recover     <= {cm_wait, 8'd0};
+            state       <= CM_RECOVER;
           end else if (state == CAL_SETTLE) begin
             if (count == 9'd0) begin
               cal_strobe <= 1'b1;
@@ -185,7 +194,7 @@ module tx_seq #(
           end else if (cmp_sync) begin
             above <= 1'b1;
             code  <= code + 6'd1;
-            trim  <= code + 6'd1;
+            tc    <= code + 6'd1;
             count <= {1'b0, settle_count};
             state <= CAL_SETTLE;
           end else begin
@@ -194,9 +203,21 @@ module tx_seq #(
             cal_swap <= 1'b1;
             above    <= 1'b0;
             code     <= 6'd0;
-            trim     <= 6'd0;
+            tc       <= 6'd0;
             count    <= {1'b0, settle_count};
             state    <= CAL_SETTLE;
+          end
+        end
+
+        // COMMON-MODE RECOVERY
+        // vcmref steps with the new trim, and the common-mode loop needs microseconds to follow,
+        // so the search waits before it ranks any eye.
+        CM_RECOVER: begin
+          if (recover == 16'd0) begin
+            count <= {1'b0, tap_settle_count};
+            state <= SEARCH_SETTLE;
+          end else begin
+            recover <= recover - 16'd1;
           end
         end
 

@@ -9,6 +9,7 @@ module tx_top (
   input  logic [31:0] chk_word,    // words into the PRBS checker, on clk500
   output logic [10:0] tap,         // cells 0..n-1 join the post tap
   output logic [5:0]  trim,
+  output logic [5:0]  tc,          // calibration replica code
   output logic [3:0]  bias,
   output logic        cal_en,
   output logic        cal_swap,
@@ -21,7 +22,7 @@ module tx_top (
   output logic        cal_timeout,
   output logic        seq_done,
   output logic        seq_timeout,
-  input  logic [3:0]  addr,
+  input  logic [4:0]  addr,
   input  logic [7:0]  wdata,
   input  logic        wen,
   output logic [7:0]  rdata
@@ -63,7 +64,7 @@ module tx_top (
   logic [7:0] tap_wdata;
   logic [5:0] trim_default;
   logic [3:0] tap_default;
-  logic [7:0] settle_count, decide_count, tap_settle_count, cal_limit, fe_limit, pattern;
+  logic [7:0] settle_count, decide_count, tap_settle_count, cal_limit, fe_limit, cm_wait, pattern;
   logic       busy, chk_locked;
   logic [3:0] tap_code;
   logic [7:0] chk_errors;
@@ -74,7 +75,7 @@ module tx_top (
     .addr, .wdata, .wen, .rdata,
     .start, .pattern_sel, .chk_clear, .tap_write, .tap_wdata,
     .bias, .trim_default, .tap_default,
-    .settle_count, .decide_count, .tap_settle_count, .cal_limit, .fe_limit, .pattern,
+    .settle_count, .decide_count, .tap_settle_count, .cal_limit, .fe_limit, .cm_wait, .pattern,
     .cal_done, .cal_timeout, .seq_done, .seq_timeout, .busy, .chk_locked,
     .trim, .tap_code, .chk_errors, .code_a, .code_b
   );
@@ -82,10 +83,10 @@ module tx_top (
   // SEQUENCER
   tx_seq #(.TRIM_RESET(TRIM_RESET), .TAP_RESET(TAP_RESET)) u_seq (
     .clk(clk500), .rst_n(rst_n_500),
-    .start, .settle_count, .decide_count, .tap_settle_count, .cal_limit, .fe_limit,
+    .start, .settle_count, .decide_count, .tap_settle_count, .cal_limit, .fe_limit, .cm_wait,
     .trim_default, .tap_default, .tap_write, .tap_wdata,
     .cmp_out, .fe_valid, .fe_metric,
-    .trim, .tap_code, .cal_en, .cal_swap, .cal_strobe, .fe_req,
+    .trim, .tc, .tap_code, .cal_en, .cal_swap, .cal_strobe, .fe_req,
     .busy, .cal_done, .cal_timeout, .seq_done, .seq_timeout, .code_a, .code_b
   );
 

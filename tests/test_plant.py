@@ -111,7 +111,7 @@ def test_missing_key_fails(tmp_path, key):
 @pytest.mark.parametrize("key, value", [
     ("ical_a", None), ("ical_a", "350e-6"), ("comparator_offset_v", True), ("corner", 3),
     ("eye_mv", [50.0] * 11), ("replica_ohm", list(range(1, 65))), ("decision_delay_ps", -1.0),
-    ("rext_ohm", 0.0),
+    ("rext_ohm", 0.0), ("cm_recovery_ps", -1.0), ("cm_recovery_ps", "8 us"), ("cm_recovery_ps", None),
 ])
 def test_unparsable_value_fails(tmp_path, key, value):
     data = plant_model.reference().to_dict()

@@ -14,16 +14,17 @@ CLK500_PS = 4 * CLK2G_PS
 FE_LATENCY_PS = 40_000
 FE_DROP_PS = 10_000
 FE_IDLE_METRIC = 0xA5    # driven while fe_valid is low, so a read outside the handshake shows
+CM_RECOVER_STATE = 4     # tx_seq's state_t value of CM_RECOVER
 
 ADDRESS = {
     "CONTROL": 0x0, "STATUS": 0x1, "TRIM": 0x2, "TAP": 0x3, "BIAS": 0x4, "TRIM_DEFAULT": 0x5,
     "TAP_DEFAULT": 0x6, "SETTLE": 0x7, "DECIDE": 0x8, "TAP_SETTLE": 0x9, "CAL_LIMIT": 0xA,
-    "FE_LIMIT": 0xB, "ERRORS": 0xC, "CODE_A": 0xD, "CODE_B": 0xE, "PATTERN": 0xF,
+    "FE_LIMIT": 0xB, "ERRORS": 0xC, "CODE_A": 0xD, "CODE_B": 0xE, "PATTERN": 0xF, "CM_WAIT": 0x10,
 }
 RESET_VALUES = {
     "CONTROL": 0x00, "STATUS": 0x00, "TRIM": 32, "TAP": 9, "BIAS": 8, "TRIM_DEFAULT": 32,
     "TAP_DEFAULT": 9, "SETTLE": 8, "DECIDE": 1, "TAP_SETTLE": 16, "CAL_LIMIT": 32,
-    "FE_LIMIT": 64, "ERRORS": 0, "CODE_A": 0, "CODE_B": 0, "PATTERN": 0x55,
+    "FE_LIMIT": 64, "ERRORS": 0, "CODE_A": 0, "CODE_B": 0, "PATTERN": 0x55, "CM_WAIT": 32,
 }
 
 STATUS_BITS = {"cal_done": 0, "cal_timeout": 1, "seq_done": 2, "seq_timeout": 3, "busy": 4, "chk_locked": 5}
@@ -102,19 +103,20 @@ class Lane:
 # COMPARATOR
 
 class Comparator:
-    """zq_comp and the replica on the plant: decides on the rising cal_strobe after the delay,
-    holds the decision, starts at 0. The replica follows a trim code replica_settle_ps late."""
+    """zq_comp and the calibration replica on the plant: decides on the rising cal_strobe after
+    the delay, holds the decision, starts at 0. The replica follows tc replica_settle_ps late."""
 
     def __init__(self, dut, plant):
         self.dut = dut
         self.plant = plant
-        self.changes = [(-1.0, int(dut.trim.value))]
+        self.changes = [(-1.0, int(dut.tc.value))]
         self.strobes = []
         self.reads = []
         dut.cmp_out.value = 0
+        self.trim_before = int(dut.trim.value)
 
     def start(self):
-        cocotb.start_soon(self._follow_trim())
+        cocotb.start_soon(self._follow_code())
         cocotb.start_soon(self._strobes())
         cocotb.start_soon(self._reads())
 
@@ -125,10 +127,10 @@ class Comparator:
                 code = value
         return code
 
-    async def _follow_trim(self):
+    async def _follow_code(self):
         while True:
-            await Edge(self.dut.trim)
-            self.changes.append((now_ps(), int(self.dut.trim.value)))
+            await Edge(self.dut.tc)
+            self.changes.append((now_ps(), int(self.dut.tc.value)))
 
     async def _strobes(self):
         while True:
@@ -138,7 +140,8 @@ class Comparator:
             swap = int(self.dut.cal_swap.value)
             decision = self.plant.decide(code, swap)
             self.strobes.append({"time": time, "swap": swap, "code": code, "decision": int(decision),
-                                 "trim": int(self.dut.trim.value), "cal_en": int(self.dut.cal_en.value)})
+                                 "tc": int(self.dut.tc.value), "trim": int(self.dut.trim.value),
+                                 "cal_en": int(self.dut.cal_en.value)})
             cocotb.start_soon(self._decide(decision))
 
     async def _decide(self, decision):
@@ -148,6 +151,7 @@ class Comparator:
     async def _reads(self):
         # cmp_read is the sequencer's own read enable, high in the cycle before the edge that uses cmp_sync
         while True:
+            await RisingEdge(self.dut.u_seq.cmp_read)
             await FallingEdge(self.dut.clk500)
             if int(self.dut.u_seq.cmp_read.value):
                 self.reads.append({"time": now_ps() + CLK500_PS // 2, "value": int(self.dut.u_seq.cmp_sync.value)})
@@ -172,9 +176,11 @@ class Comparator:
                                 f"before the decision could pass the two flops ({earliest:.0f} ps)")
             if read["value"] != strobe["decision"]:
                 problems.append(f"read {number} saw {read['value']} where the strobe decided {strobe['decision']}")
-            if strobe["code"] != strobe["trim"]:
+            if strobe["code"] != strobe["tc"]:
                 problems.append(f"strobe at {strobe['time']} ps found the replica still settling "
-                                f"(trim {strobe['trim']}, replica at {strobe['code']})")
+                                f"(tc {strobe['tc']}, replica at {strobe['code']})")
+            if strobe["trim"] != self.trim_before:
+                problems.append(f"trim moved to {strobe['trim']} within calibration, from {self.trim_before}")
             previous_read = read["time"]
         if any(not strobe["cal_en"] for strobe in strobes):
             problems.append("a strobe came with cal_en low")
@@ -190,7 +196,10 @@ class Comparator:
 # FAR END
 
 class FarEnd:
-    """The far end's eye metric behind a four-phase handshake."""
+    """The far end's eye metric behind a four-phase handshake.
+
+    The eye stays closed (metric 0) until cm_recovery_ps after cal_en falls, as the driver's
+    common-mode loop follows the vcmref step that the new trim code makes."""
 
     def __init__(self, dut, plant, mode="normal"):
         self.dut = dut
@@ -198,11 +207,14 @@ class FarEnd:
         self.mode = mode
         self.requests = []
         self.errors = []
+        self.closed = []
+        self.calibration_end = None
         dut.fe_valid.value = 0
         dut.fe_metric.value = FE_IDLE_METRIC
 
     def start(self):
         cocotb.start_soon(self._serve())
+        cocotb.start_soon(self._calibration_end())
         if self.mode in ("early_pulse", "early_held"):
             cocotb.start_soon(self._early())
 
@@ -225,12 +237,21 @@ class FarEnd:
                 continue
             if plant_model.tap_code(int(dut.tap.value)) != code:
                 self.errors.append(f"tap code moved from {code} during the handshake")
-            dut.fe_metric.value = self.plant.metric(code)
+            recovered = (self.calibration_end is not None
+                         and now_ps() >= self.calibration_end + self.plant.cm_recovery_ps)
+            if not recovered:
+                self.closed.append(code)
+            dut.fe_metric.value = self.plant.metric(code) if recovered else 0
             dut.fe_valid.value = 1
             await FallingEdge(dut.fe_req)
             await delay_ps(FE_DROP_PS)
             dut.fe_valid.value = 0
             dut.fe_metric.value = FE_IDLE_METRIC
+
+    async def _calibration_end(self):
+        while True:
+            await FallingEdge(self.dut.cal_en)
+            self.calibration_end = now_ps()
 
     async def _early(self):
         # A false answer with the best possible metric while the new code settles.
@@ -267,12 +288,19 @@ async def train(lane, plant, far_end_mode="normal", writes=(), cycle_limit=40_00
     trace = []
     phase = None
     finished = False
-    for cycle in range(cycle_limit):
-        await RisingEdge(lane.dut.clk500)
+    cycle = 0
+    while cycle < cycle_limit:
         dut = lane.dut
+        # The common-mode wait holds every output still for thousands of cycles, so the loop
+        # sleeps until the state moves on.
+        if int(dut.u_seq.state.value) == CM_RECOVER_STATE:
+            await Edge(dut.u_seq.state)
+        else:
+            await RisingEdge(dut.clk500)
+        cycle = round((now_ps() - start) / CLK500_PS)
         if int(dut.cal_en.value):
             phase = "cal_b" if int(dut.cal_swap.value) else "cal_a"
-            code = int(dut.trim.value)
+            code = int(dut.tc.value)
         elif int(dut.u_seq.busy.value) and (int(dut.cal_done.value) or int(dut.cal_timeout.value)):
             phase = "search"
             code = plant_model.tap_code(int(dut.tap.value))
@@ -299,6 +327,7 @@ async def train(lane, plant, far_end_mode="normal", writes=(), cycle_limit=40_00
         "trace": trace,
         "requests": far_end.requests,
         "far_end_errors": far_end.errors,
+        "closed_eyes": far_end.closed,
         "protocol": comparator.check_protocol(),
         "swaps": comparator.sweep_swaps(),
         "strobes": len(comparator.strobes),

@@ -17,6 +17,7 @@ async def train_run(dut):
         "plant_source": plant.source,
         "trim_code": outcome["trim_code"],
         "tap_code": outcome["tap_code"],
+        "cal_done": outcome["cal_done"],
         "cal_timeout": outcome["cal_timeout"],
         "seq_timeout": outcome["seq_timeout"],
         "code_a": outcome["code_a"] if found_a else None,

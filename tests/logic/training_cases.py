@@ -67,6 +67,9 @@ def judge_training(case, plant, outcome):
         if outcome["requests"] != list(range(plant_model.TAP_CODES)):
             problems.append(f"fe_req came at tap codes {outcome['requests']}, not 0 to 11 once each")
 
+    if outcome["closed_eyes"]:
+        problems.append(f"the search ranked tap codes {outcome['closed_eyes']} before the common mode "
+                        f"had recovered ({plant.cm_recovery_ps / 1e3:.1f} us after calibration)")
     problems += outcome["protocol"] + outcome["far_end_errors"]
     return problems
 
@@ -215,7 +218,7 @@ async def registers_defaults(lane):
         got = await lane.read(name)
         if got != value:
             problems.append(f"{name} reads {got:#04x} after reset, not {value:#04x}")
-    ports = {"bias": 8, "trim": 32, "tap": 0x1FF, "cal_en": 0, "cal_swap": 0, "cal_strobe": 0, "fe_req": 0,
+    ports = {"bias": 8, "trim": 32, "tc": 0, "tap": 0x1FF, "cal_en": 0, "cal_swap": 0, "cal_strobe": 0, "fe_req": 0,
              "cal_done": 0, "cal_timeout": 0, "seq_done": 0, "seq_timeout": 0}
     for name, value in ports.items():
         got = int(getattr(dut, name).value)
@@ -230,6 +233,7 @@ async def registers_write_read(lane):
     writable = {"BIAS": (0xF3, 0x3), "TRIM_DEFAULT": (0xE9, 0x29), "TAP_DEFAULT": (0x07, 0x07),
                 "SETTLE": (0xC4, 0xC4), "DECIDE": (0x3B, 0x3B), "TAP_SETTLE": (0x81, 0x81),
                 "CAL_LIMIT": (0x5A, 0x5A), "FE_LIMIT": (0xA5, 0xA5), "PATTERN": (0x96, 0x96),
+                "CM_WAIT": (0x5C, 0x5C),
                 "CONTROL": (0x02, 0x02)}
     for name, (value, expected) in writable.items():
         await lane.write(name, value)
