@@ -2,12 +2,12 @@ import sys
 
 import numpy as np
 
-from donbridge import spice
+from donbridge import segments, spice
 from donbridge.loopgain import double_injection, margins
-from donbridge.measure import MeasureError
+from donbridge.measure import MeasureError, settling_time
 from donbridge.spice import ROOT, SimulationError
-from donbridge.stimulus import (DRIVER_LEVELS as LEVELS, DRIVER_OPTIONS as OPTIONS, calibrated_trim, driver_lines,
-                                supply_lines)
+from donbridge.stimulus import (BIAS_CODE, DRIVER_LEVELS as LEVELS, DRIVER_OPTIONS as OPTIONS, EDGE, bits,
+                                calibrated_trim, driver_lines, static_driver_lines, supply_lines)
 
 LANE_PARTS = [ROOT / "bench/channel.spice", ROOT / "bench/farend.spice"]
 START_HZ = 1.0
@@ -85,6 +85,65 @@ def run_load(header, netlist, folder, trim, load):
     return margins(frequency, loop)
 
 
+# COMMON-MODE RECOVERY
+# At cal_done the trim code steps from the reset code to the calibrated one, so vcmref, the
+# vcmref replica's voltage on that code, steps with it, while cal_en, cal_swap and tc fall.
+# Data stays in state 1, which lets the run take long steps, and the 32 segments, all at tap
+# code 0, run merged. Recovery ends when ctap stays within CM_TOLERANCE and the bridge current
+# within CURRENT_SHARE of their final values.
+RESET_TRIM = 32
+STEP_AT = 0.2e-6
+RECOVERY_STOP = 40e-6
+RECOVERY_MAX_STEP = 5e-9
+FINAL_WINDOW = 4e-6
+CM_TOLERANCE = 2e-3
+CURRENT_SHARE = 0.01
+
+
+def stepped_pin(name, before, after):
+    """A register output that changes at STEP_AT, from a PWL source through a kit buffer."""
+    start = STEP_AT * 1e12
+    levels = ["{vdd}" if level else "0" for level in (before, after)]
+    return [f"v_{name}_src {name}_src 0 pwl(0 {levels[0]} {start:.0f}p {levels[0]} "
+            f"{start + EDGE * 1e12:.0f}p {levels[1]})",
+            f"x_{name}_buf 0 bench {name}_src {name} BUFx4_ASAP7_75t_L"]
+
+
+def recovery_body(trim):
+    lines = supply_lines()
+    lines.append("* DATA STATE 1")
+    lines += ["v_main main 0 {vdd}", "v_mainb mainb 0 0", "v_post post 0 0", "v_postb postb 0 {vdd}"]
+    lines += static_driver_lines({f"b{bit}": level for bit, level in enumerate(bits(BIAS_CODE, 4))},
+                                 " ".join(["0"] * 11), "driver", calibration_nets=True)
+    lines.append("* CAL_DONE: TRIM FROM THE RESET CODE, CALIBRATION OFF")
+    for bit, (before, after) in enumerate(zip(bits(RESET_TRIM, 6), bits(trim, 6))):
+        lines += stepped_pin(f"t{bit}", before, after)
+    for bit, level in enumerate(bits(trim, 6)):
+        lines += stepped_pin(f"tc{bit}", level, 0)
+    lines += stepped_pin("cal_en", 1, 0) + stepped_pin("cal_swap", 1, 0)
+    lines.append("v_cal_strobe cal_strobe 0 0")
+    lines += ["rfar txp txn 100", OPTIONS, ".control",
+              f"tran 10p {RECOVERY_STOP * 1e12:.0f}p 0 {RECOVERY_MAX_STEP * 1e12:.0f}p",
+              "write recovery.raw v(xdrv.xcore.ctap) v(xdrv.xcore.vcmref) i(vmeas_vddb)", ".endc"]
+    return "\n".join(lines)
+
+
+def recovery(header, netlist, folder, trim):
+    """Time from cal_done until ctap and the bridge current have settled, and the vcmref step."""
+    includes, _ = segments.includes(folder, netlist, 0, LEVELS)
+    text = spice.deck(f"cmfb recovery, trim {RESET_TRIM} to {trim}", recovery_body(trim), header, netlist, includes)
+    _, data = spice.run("recovery", text, folder, tstop=RECOVERY_STOP, raw="recovery.raw")
+    time, ctap, vcmref = data["time"], data["v(xdrv.xcore.ctap)"], data["v(xdrv.xcore.vcmref)"]
+    current = data["i(vmeas_vddb)"]
+    final_current = float(np.mean(current[time >= time[-1] - FINAL_WINDOW]))
+    if final_current <= 0:
+        raise SimulationError(f"the bridge draws {final_current:.4g} A at the end of the recovery run")
+    settle = settling_time(time, [(ctap, CM_TOLERANCE), (current, CURRENT_SHARE * final_current)], STEP_AT,
+                           FINAL_WINDOW)
+    before = float(np.interp(STEP_AT, time, vcmref))
+    return settle, before - float(vcmref[-1])
+
+
 def main():
     header, netlist, folder = spice.signoff_env()
     vdd = spice.corner_param("vdd")
@@ -96,6 +155,9 @@ def main():
         figures[f"crossover_mhz_{load}"] = crossover / 1e6
         figures[f"pm_deg_{load}"] = phase_margin
         figures[f"gm_db_{load}"] = gain_margin
+    settle, vcmref_step = recovery(header, netlist, folder, trim)
+    figures["recovery_us"] = settle * 1e6
+    figures["vcmref_step_mv"] = vcmref_step * 1e3
     figures["trim_code"] = trim
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

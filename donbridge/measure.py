@@ -306,3 +306,39 @@ def ui_average_variation_pct(time, amps, ui, t_start, t_stop):
     if mean <= 0:
         raise MeasureError(f"mean current {mean:.4g} A is not above 0; is amps drawn (positive) or returned?")
     return float((averages.max() - averages.min()) / mean * 100)
+
+
+# SETTLING
+
+def settling_time(time, signals, t_step, final_window):
+    """Time after t_step from which every signal stays within its tolerance of its final value.
+
+    signals is a list of (values, tolerance); a signal's final value is its mean over the last
+    final_window of the run, and that window must itself lie within the tolerance, or the
+    run ended before the signal settled. The slowest signal sets the time."""
+    time = np.asarray(time, dtype=float)
+    t_step = _number("t_step", t_step)
+    final_window = _number("final_window", final_window, positive=True)
+    if not signals:
+        raise MeasureError("no signal to settle")
+    if not time[0] <= t_step < time[-1] - final_window:
+        raise MeasureError(f"the step at {t_step:.4g} s leaves no final window before the end ({time[-1]:.4g} s)")
+    worst = 0.0
+    for values, tolerance in signals:
+        series_time, values = _series(time, values)
+        tolerance = _number("tolerance", tolerance, positive=True)
+        final_part = series_time >= series_time[-1] - final_window
+        final = float(np.mean(values[final_part]))
+        if np.max(np.abs(values[final_part] - final)) > tolerance:
+            raise MeasureError(f"a signal still moves by more than {tolerance:.4g} over the last "
+                               f"{final_window:.4g} s, so the run ended before it settled")
+        outside = np.flatnonzero((series_time > t_step) & (np.abs(values - final) > tolerance))
+        if len(outside):
+            index = outside[-1]
+            # the crossing back inside lies between this point and the next
+            after = index + 1
+            span = abs(values[after] - values[index])
+            fraction = 0.0 if span == 0 else (abs(values[index] - final) - tolerance) / span
+            worst = max(worst, series_time[index] + min(max(fraction, 0.0), 1.0)
+                        * (series_time[after] - series_time[index]) - t_step)
+    return float(worst)

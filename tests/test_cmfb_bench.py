@@ -135,3 +135,56 @@ def test_margins_agree_with_the_loop_read(tmp_path, monkeypatch):
     found = run_load(tmp_path, "driver")
     expected = margins(FREQUENCY, known_loop(300.0))
     assert found == pytest.approx(expected, rel=1e-9)
+
+
+# COMMON-MODE RECOVERY
+
+def pwl_levels(body, name):
+    line = next(line for line in body.splitlines() if line.startswith(f"v_{name}_src "))
+    fields = line.split("pwl(")[1].rstrip(")").split()
+    return fields[1], fields[-1]
+
+
+@pytest.mark.parametrize("trim", [49, 17])
+def test_recovery_steps_the_trim_from_the_reset_code(trim):
+    body = cmfb_bench.recovery_body(trim)
+    for bit in range(6):
+        before = "{vdd}" if (cmfb_bench.RESET_TRIM >> bit) & 1 else "0"
+        after = "{vdd}" if (trim >> bit) & 1 else "0"
+        assert pwl_levels(body, f"t{bit}") == (before, after)
+        assert pwl_levels(body, f"tc{bit}") == (after, "0")
+    assert pwl_levels(body, "cal_en") == ("{vdd}", "0")
+    assert pwl_levels(body, "cal_swap") == ("{vdd}", "0")
+    drive = next(line for line in body.splitlines() if line.startswith("xdrv "))
+    assert " t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 tc4 tc5 " in drive
+    assert " cal_en cal_swap cal_strobe iref rext cmp_out " in drive
+    assert "write recovery.raw v(xdrv.xcore.ctap) v(xdrv.xcore.vcmref) i(vmeas_vddb)" in body
+
+
+def recovery_data(tau, stop):
+    time = np.linspace(0, stop, 20001)
+    after = time >= cmfb_bench.STEP_AT
+    ctap = np.where(after, 0.356 + 0.085 * np.exp(-(time - cmfb_bench.STEP_AT) / tau), 0.441)
+    current = np.where(after, 4.0e-3 - 0.6e-3 * np.exp(-(time - cmfb_bench.STEP_AT) / tau), 3.4e-3)
+    vcmref = np.where(time > cmfb_bench.STEP_AT + 1e-9, 0.355, 0.440)
+    return {"time": time, "v(xdrv.xcore.ctap)": ctap, "v(xdrv.xcore.vcmref)": vcmref, "i(vmeas_vddb)": current}
+
+
+def test_recovery_known_answer(tmp_path, monkeypatch):
+    # ctap's 2 mV of 85 mV comes after the current's 1% (40 uA of 600 uA)
+    data = recovery_data(2e-6, cmfb_bench.RECOVERY_STOP)
+    monkeypatch.setattr(spice, "run", lambda *args, **kwargs: ("", data))
+    monkeypatch.setattr(cmfb_bench.segments, "includes", lambda *args: (cmfb_bench.LEVELS, []))
+    settle, step = cmfb_bench.recovery(spice.ROOT / "no_header", spice.ROOT / "no_cells", tmp_path, 49)
+    assert settle == pytest.approx(2e-6 * np.log(85 / 2), rel=2e-3)
+    assert step == pytest.approx(0.085, rel=1e-6)
+
+
+def test_recovery_that_never_settles_fails(tmp_path, monkeypatch):
+    # ctap still slews at 3 mV/us when the run ends
+    data = recovery_data(2e-6, cmfb_bench.RECOVERY_STOP)
+    data["v(xdrv.xcore.ctap)"] = 0.441 - 3e3 * np.clip(data["time"] - cmfb_bench.STEP_AT, 0, None)
+    monkeypatch.setattr(spice, "run", lambda *args, **kwargs: ("", data))
+    monkeypatch.setattr(cmfb_bench.segments, "includes", lambda *args: (cmfb_bench.LEVELS, []))
+    with pytest.raises(Exception, match="before it settled"):
+        cmfb_bench.recovery(spice.ROOT / "no_header", spice.ROOT / "no_cells", tmp_path, 49)

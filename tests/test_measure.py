@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from donbridge import measure
 from donbridge.measure import (MeasureError, check_prbs, energy_per_bit, eye, ripple_pp,
                                ui_average_variation_pct)
 from donbridge.prbs import prbs7
@@ -360,3 +361,56 @@ GARBLED = [
 def test_garbled_input_fails(case, function, inputs):
     with pytest.raises(MeasureError):
         function(**inputs)
+
+
+# SETTLING
+
+def exponential(tau, amplitude, final, step_at=1e-6, stop=30e-6):
+    time = np.linspace(0, stop, 30001)
+    values = np.where(time < step_at, final + amplitude, final + amplitude * np.exp(-(time - step_at) / tau))
+    return time, values
+
+
+def test_settling_time_known_answer():
+    # 80 mV decaying with 2 us reaches 2 mV after 2 us x ln(40)
+    time, values = exponential(2e-6, 80e-3, 0.35)
+    found = measure.settling_time(time, [(values, 2e-3)], 1e-6, 4e-6)
+    assert found == pytest.approx(2e-6 * np.log(40), rel=2e-3)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_settling_time_takes_the_slowest_signal_in_either_order(order):
+    time, fast = exponential(1e-6, 80e-3, 0.35)
+    _, slow = exponential(3e-6, -0.4e-3, 4e-3)
+    signals = [(fast, 2e-3), (slow, 0.04e-3)]
+    if order:
+        signals.reverse()
+    assert measure.settling_time(time, signals, 1e-6, 4e-6) == pytest.approx(3e-6 * np.log(10), rel=2e-3)
+
+
+def test_settling_time_ignores_the_level_before_the_step():
+    time, values = exponential(2e-6, 80e-3, 0.35)
+    values[time < 1e-6] = 0.0
+    assert measure.settling_time(time, [(values, 2e-3)], 1e-6, 4e-6) == pytest.approx(2e-6 * np.log(40), rel=2e-3)
+
+
+def test_settling_time_of_a_run_that_ended_too_soon_fails():
+    time, values = exponential(20e-6, 80e-3, 0.35)
+    with pytest.raises(MeasureError, match="before it settled"):
+        measure.settling_time(time, [(values, 2e-3)], 1e-6, 4e-6)
+
+
+def test_settling_time_garbled_inputs_fail():
+    time, values = exponential(2e-6, 80e-3, 0.35)
+    with pytest.raises(MeasureError):
+        measure.settling_time(time, [], 1e-6, 4e-6)
+    with pytest.raises(MeasureError):
+        measure.settling_time(time, [(values[:-1], 2e-3)], 1e-6, 4e-6)
+    broken = values.copy()
+    broken[500] = np.nan
+    with pytest.raises(MeasureError):
+        measure.settling_time(time, [(broken, 2e-3)], 1e-6, 4e-6)
+    with pytest.raises(MeasureError):
+        measure.settling_time(time, [(values, 0.0)], 1e-6, 4e-6)
+    with pytest.raises(MeasureError):
+        measure.settling_time(time, [(values, 2e-3)], 28e-6, 4e-6)
