@@ -9,26 +9,25 @@ from pathlib import Path
 
 import numpy as np
 
-from donbridge import measure, model, segments, spice, stimulus
+from donbridge import comparator, measure, model, segments, spice, stimulus
 from donbridge.prbs import prbs7
 from donbridge.spice import ROOT, SimulationError
 from donbridge.stimulus import CELLS, EDGE, UI
 
 # CALIBRATION
-# The drawn zq_replica is the 10 kohm vcmref replica. The 1 kohm calibration replica is the
-# same leg set scaled twenty times, so the sweep runs the 10 kohm replica at ical / 10 and
-# divides its resistance by ten for the comparison with rext.
-REXT = 1000.0
-ICAL = 350e-6
-REPLICA_SCALE = 10.0
+# The sweep runs the 1 kohm calibration replica (cal_replica) at ical, as zq_comp sees it. A
+# termination half is a twentieth of it, and the ratio of the two over the codes shows how
+# well calibration carries over to the termination.
+REXT = comparator.REXT
+ICAL = comparator.ICAL
+HALF_SCALE = 20.0
 ICAL_MISMATCH = 0.0
 
-# COMPARATOR
-# zq_comp is not built, so its offset is 0 and its decision delay a stated 400 ps. The replica
-# settle time is stated as ten time constants of 1 kohm with a 200 fF pad on rext.
-COMPARATOR_OFFSET = 0.0
-DECISION_DELAY_PS = 400.0
+# The replica settle time is stated as ten time constants of 1 kohm with a 200 fF pad on rext.
+# The common-mode recovery after cal_done is the cmfb bench's figure at ss, the slowest corner,
+# stated here because no bench reads another's results.
 REPLICA_SETTLE_PS = 2000.0
+CM_RECOVERY_PS = 7.9e6
 VCM = stimulus.VCM_TARGET
 TERM_SWING = stimulus.CAL_SWING
 
@@ -74,7 +73,7 @@ class TrainError(RuntimeError):
 
 # MEASUREMENTS
 
-def replica_ohms(output, current=ICAL / REPLICA_SCALE, scale=REPLICA_SCALE):
+def replica_ohms(output, current=ICAL):
     """Calibration replica resistance by code from the sweep's 'replica CODE VOLTS' lines."""
     found = {}
     for line in output.splitlines():
@@ -91,14 +90,14 @@ def replica_ohms(output, current=ICAL / REPLICA_SCALE, scale=REPLICA_SCALE):
             raise TrainError(f"replica sweep: code {code} is repeated or out of range")
         if not math.isfinite(volts) or volts <= 0:
             raise TrainError(f"replica sweep: code {code} gave {volts!r} V")
-        found[code] = volts / current / scale
+        found[code] = volts / current
     if sorted(found) != list(range(64)):
         raise TrainError(f"replica sweep returned {len(found)} of 64 codes")
     return [found[code] for code in range(64)]
 
 
-def term_ratio_spread_pct(output, replica):
-    """Spread of the term half to replica ratio over the 64 codes, both at the common mode, in %.
+def term_ratios(output, replica):
+    """A term half against the calibration replica over 20, for each of the 64 codes, both at the common mode.
 
     The term legs are a fixed fraction of the replica legs, so calibration carries over to
     the termination only while this ratio stays the same on every code.
@@ -116,7 +115,12 @@ def term_ratio_spread_pct(output, replica):
             halves[code] = abs(TERM_SWING / amps)
     if sorted(halves) != list(range(64)):
         raise TrainError(f"term sweep returned {len(halves)} of 64 codes")
-    ratios = np.array([halves[code] / replica[code] for code in range(64)])
+    return np.array([halves[code] * HALF_SCALE / replica[code] for code in range(64)])
+
+
+def term_ratio_spread_pct(output, replica):
+    """Spread of term_ratios over the 64 codes, largest over smallest, in %."""
+    ratios = term_ratios(output, replica)
     return float((ratios.max() / ratios.min() - 1) * 100)
 
 
@@ -291,10 +295,10 @@ def transient(name, title, lines, header, netlist, folder, stop, tap_code):
 
 
 def replica_run(header, netlist, folder, vdd):
-    current = ICAL / REPLICA_SCALE
-    lines = ["* REPLICA AT ICAL / 10, TERM HALF AT THE COMMON MODE", "vsupply vdd 0 {vdd}"]
+    """Calibration replica by code, and the term half to replica ratio by code."""
+    lines = ["* CALIBRATION REPLICA AT ICAL, TERM HALF AT THE COMMON MODE", "vsupply vdd 0 {vdd}"]
     lines += [f"v_t{bit} t{bit} 0 0" for bit in range(6)]
-    lines += [f"ical 0 rep {current:g}", "xreplica t0 t1 t2 t3 t4 t5 rep vdd 0 zq_replica",
+    lines += [f"ical 0 rep {ICAL:g}", "xreplica t0 t1 t2 t3 t4 t5 rep vdd 0 cal_replica",
               f"vhigh txp 0 {VCM + TERM_SWING:.4f}", f"vlow txn 0 {VCM - TERM_SWING:.4f}", f"vctap ctap 0 {VCM:.4f}",
               "xterm t0 t1 t2 t3 t4 t5 txp txn ctap vdd 0 term", ".control"]
     for code in range(64):
@@ -303,7 +307,7 @@ def replica_run(header, netlist, folder, vdd):
     lines.append(".endc")
     output, _ = spice.run("replica", spice.deck("replica sweep", "\n".join(lines), header, netlist), folder)
     replica = replica_ohms(output)
-    return replica, term_ratio_spread_pct(output, replica)
+    return replica, term_ratios(output, replica)
 
 
 def static_run(header, netlist, folder, trim):
@@ -400,7 +404,7 @@ def model_eyes(parameters, bits):
     return [model.model_eye(parameters, bits, code)["height"] for code in model.TAP_CODES]
 
 
-def plant(corner, command, replica, parameters, bits, decision_delay_ps=DECISION_DELAY_PS):
+def plant(corner, command, replica, parameters, bits, offset_v, decision_delay_ps):
     return {
         "corner": corner,
         "source": source(command),
@@ -408,9 +412,10 @@ def plant(corner, command, replica, parameters, bits, decision_delay_ps=DECISION
         "rext_ohm": REXT,
         "ical_a": ICAL,
         "ical_mismatch": ICAL_MISMATCH,
-        "comparator_offset_v": COMPARATOR_OFFSET,
+        "comparator_offset_v": offset_v,
         "decision_delay_ps": decision_delay_ps,
         "replica_settle_ps": REPLICA_SETTLE_PS,
+        "cm_recovery_ps": CM_RECOVERY_PS,
         "eye_mv": [height * 1e3 for height in model_eyes(parameters, bits)],
     }
 
@@ -469,19 +474,32 @@ def driver_figures(driver):
     }
 
 
+FLAGS = ("cal_done", "cal_timeout", "seq_timeout")
+
+
 def trained_codes(plant_path, folder):
+    """Trim and tap codes that the RTL finds on the plant, and the sequencer's flags."""
     from donbridge import rtl
     try:
         trained = rtl.train(plant_path, folder)
     except (rtl.RtlError, ValueError) as error:
         raise TrainError(f"the RTL training failed: {error}") from None
-    for key in ("trim_code", "tap_code", "cal_timeout", "seq_timeout"):
+    for key in ("trim_code", "tap_code") + FLAGS:
         if key not in trained:
             raise TrainError(f"the RTL training returned no {key}")
-    if trained["cal_timeout"] or trained["seq_timeout"]:
-        raise TrainError(f"the RTL training timed out (cal_timeout {trained['cal_timeout']}, "
-                         f"seq_timeout {trained['seq_timeout']})")
-    return int(trained["trim_code"]), int(trained["tap_code"])
+    flags = {}
+    for key in FLAGS:
+        if trained[key] not in (0, 1):
+            raise TrainError(f"the RTL training returned {key} = {trained[key]!r}")
+        flags[key] = int(trained[key])
+    return int(trained["trim_code"]), int(trained["tap_code"]), flags
+
+
+def check_flags(flags):
+    """A locked corner must calibrate and search to the end: a time-out stops the bench."""
+    if flags["cal_timeout"] or flags["seq_timeout"] or not flags["cal_done"]:
+        raise TrainError(f"the RTL training timed out (cal_done {flags['cal_done']}, cal_timeout "
+                         f"{flags['cal_timeout']}, seq_timeout {flags['seq_timeout']})")
 
 
 def main(argv=None):
@@ -500,8 +518,13 @@ def main(argv=None):
     # The lane bench leaves out the driver's PRBS runs: it measures the ripple and the bridge
     # current on the lane itself, and the ripple enters only the 1e-12 estimate, after the lane.
     figures = {}
-    replica, figures["term_ratio_spread_pct"] = replica_run(header, netlist, folder, vdd)
+    replica, ratios = replica_run(header, netlist, folder, vdd)
+    figures["term_ratio_spread_pct"] = float((ratios.max() / ratios.min() - 1) * 100)
     predicted = calibration_code(replica)
+    found = comparator.measure(header, netlist, folder, vdd, spice.corner_param("rspread"))
+    if found["wrong_decisions"] or found["start_state"]:
+        raise TrainError(f"zq_comp made {found['wrong_decisions']} wrong decisions at half a trim step and "
+                         f"started at {found['start_state']}")
     driver = driver_model(header, netlist, folder, predicted)
     if not options.lane:
         ripples, variations = {}, {}
@@ -512,7 +535,10 @@ def main(argv=None):
                         "bridge_var_tap0_pct": variations[0],
                         "bridge_var_tap11_pct": variations[11],
                         "bridge_var_pct": worst_variation(variations[0], variations[11])})
-    figures.update({"comparator_offset_mv": COMPARATOR_OFFSET * 1e3, "predicted_trim_code": predicted})
+    figures.update({"comparator_offset_mv": found["offset"] * 1e3,
+                    "comparator_residual_mv": found["residual"] * 1e3,
+                    "decision_delay_ps": found["decision_delay"] * 1e12,
+                    "predicted_trim_code": predicted})
 
     # MODEL AND PLANT
     # The plant's eyes hold no ripple, so training needs none.
@@ -522,10 +548,15 @@ def main(argv=None):
     command = (f"signoff sim signoff/tx.toml {bench} --corner {corner} "
                f"(python -m donbridge.train{' --lane' if options.lane else ''})")
     plant_path = Path(folder) / "plant.json"
-    plant_path.write_text(json.dumps(plant(corner, command, replica, parameters, bits), indent=1) + "\n")
+    plant_path.write_text(json.dumps(plant(corner, command, replica, parameters, bits, found["offset"],
+                                           found["decision_delay"] * 1e12), indent=1) + "\n")
 
     # TRAINING ON THE MODEL
-    trim, tap = trained_codes(plant_path, Path(folder) / "rtl")
+    trim, tap, flags = trained_codes(plant_path, Path(folder) / "rtl")
+    for name, value in flags.items():
+        print(f"{name} = {value}")
+    check_flags(flags)
+    figures["term_ratio"] = float(ratios[trim])
     if trim != predicted:
         driver = driver_model(header, netlist, folder, trim)
         parameters = parameters_of(corner, driver, 0.0, driver["sensitivity"])
@@ -536,7 +567,7 @@ def main(argv=None):
         "tap_code": tap,
         "model_eye_mv": eye["height"] * 1e3,
         "model_eye_width_ui": eye["width_ui"],
-        "solver_retries": len(solver_retries),
+        "solver_retries": len(solver_retries) + len(comparator.retries),
         "train_cpu_s": spice.usage["cpu_s"],
     })
 

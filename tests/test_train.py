@@ -24,9 +24,9 @@ def falling_volts(start=0.59, stop=0.23):
 def test_replica_known_answer():
     ohms = train.replica_ohms(sweep_output(falling_volts()))
     assert len(ohms) == 64
-    # 0.59 V at 35 uA on the 10 kohm replica is 1686 ohm on the 1 kohm scale
-    assert ohms[0] == pytest.approx(0.59 / 35e-6 / 10, rel=1e-6)
-    assert ohms[-1] == pytest.approx(0.23 / 35e-6 / 10, rel=1e-6)
+    # 0.59 V at 350 uA on the 1 kohm calibration replica is 1686 ohm
+    assert ohms[0] == pytest.approx(1685.714, rel=1e-6)
+    assert ohms[-1] == pytest.approx(0.23 / 350e-6, rel=1e-6)
 
 
 @pytest.mark.parametrize("damage", ["drop", "repeat", "garble", "negative"])
@@ -52,6 +52,15 @@ def test_term_ratio_spread_known_answer(other):
     lines[7] = f"term 7 {-train.TERM_SWING / other:.8g}"
     expected = (max(54.0, other) / min(54.0, other) - 1) * 100
     assert train.term_ratio_spread_pct("\n".join(lines), replica) == pytest.approx(expected, rel=1e-5)
+
+
+def test_term_ratios_are_the_half_against_a_twentieth_of_the_replica():
+    replica = [1000.0] * 64
+    replica[9] = 1100.0
+    lines = [f"term {code} {-train.TERM_SWING / 54.0:.8g}" for code in range(64)]
+    ratios = train.term_ratios("\n".join(lines), replica)
+    assert ratios[0] == pytest.approx(1.08, rel=1e-6)
+    assert ratios[9] == pytest.approx(54.0 / 55.0, rel=1e-6)
 
 
 def test_term_ratio_spread_damage_fails():
@@ -270,3 +279,40 @@ def test_attempts_go_on_until_one_runs_and_fail_after_the_last(monkeypatch, tmp_
     with pytest.raises(train.SimulationError):
         train.attempts("run", "title", lines, header, netlist, tmp_path, 0, (train.KLU_OPTIONS, train.OPTIONS))
     assert tried == [train.KLU_OPTIONS, train.OPTIONS]
+
+
+# SEQUENCER FLAGS
+
+def test_a_clean_training_passes_its_flags():
+    train.check_flags({"cal_done": 1, "cal_timeout": 0, "seq_timeout": 0})
+
+
+@pytest.mark.parametrize("flags", [
+    {"cal_done": 0, "cal_timeout": 1, "seq_timeout": 0},
+    {"cal_done": 1, "cal_timeout": 0, "seq_timeout": 1},
+    {"cal_done": 0, "cal_timeout": 0, "seq_timeout": 0},
+])
+def test_a_time_out_stops_the_bench(flags):
+    with pytest.raises(TrainError, match="timed out"):
+        train.check_flags(flags)
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled"])
+def test_trained_codes_need_every_flag(monkeypatch, tmp_path, damage):
+    from donbridge import rtl
+    result = {"trim_code": 33, "tap_code": 10, "cal_done": 1, "cal_timeout": 0, "seq_timeout": 0}
+    if damage == "missing":
+        del result["cal_done"]
+    else:
+        result["seq_timeout"] = "no"
+    monkeypatch.setattr(rtl, "train", lambda plant, folder: dict(result))
+    with pytest.raises(TrainError):
+        train.trained_codes(tmp_path / "plant.json", tmp_path)
+
+
+def test_trained_codes_return_the_flags(monkeypatch, tmp_path):
+    from donbridge import rtl
+    result = {"trim_code": 33, "tap_code": 10, "cal_done": 1, "cal_timeout": 0, "seq_timeout": 0}
+    monkeypatch.setattr(rtl, "train", lambda plant, folder: dict(result))
+    assert train.trained_codes(tmp_path / "plant.json", tmp_path) == (
+        33, 10, {"cal_done": 1, "cal_timeout": 0, "seq_timeout": 0})
