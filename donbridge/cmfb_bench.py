@@ -99,6 +99,11 @@ FINAL_WINDOW = 4e-6
 CM_TOLERANCE = 2e-3
 CURRENT_SHARE = 0.01
 
+# With 5 ns steps the run stopped at tt on "timestep too small" 49 ps after the code edge, in
+# the package; a tighter truncation tolerance ran it through, so it is the second attempt.
+RECOVERY_OPTIONS = (OPTIONS, OPTIONS + " trtol=1")
+retries = []
+
 
 def stepped_pin(name, before, after):
     """A register output that changes at STEP_AT, from a PWL source through a kit buffer."""
@@ -131,8 +136,17 @@ def recovery_body(trim):
 def recovery(header, netlist, folder, trim):
     """Time from cal_done until ctap and the bridge current have settled, and the vcmref step."""
     includes, _ = segments.includes(folder, netlist, 0, LEVELS)
-    text = spice.deck(f"cmfb recovery, trim {RESET_TRIM} to {trim}", recovery_body(trim), header, netlist, includes)
-    _, data = spice.run("recovery", text, folder, tstop=RECOVERY_STOP, raw="recovery.raw")
+    body = recovery_body(trim)
+    for index, option in enumerate(RECOVERY_OPTIONS):
+        text = spice.deck(f"cmfb recovery, trim {RESET_TRIM} to {trim}", body.replace(OPTIONS, option), header,
+                          netlist, includes)
+        try:
+            _, data = spice.run("recovery", text, folder, tstop=RECOVERY_STOP, raw="recovery.raw")
+            break
+        except SimulationError as error:
+            if index == len(RECOVERY_OPTIONS) - 1 or "timestep too small" not in str(error).lower():
+                raise
+            retries.append("recovery")
     time, ctap, vcmref = data["time"], data["v(xdrv.xcore.ctap)"], data["v(xdrv.xcore.vcmref)"]
     current = data["i(vmeas_vddb)"]
     final_current = float(np.mean(current[time >= time[-1] - FINAL_WINDOW]))
@@ -158,6 +172,7 @@ def main():
     settle, vcmref_step = recovery(header, netlist, folder, trim)
     figures["recovery_us"] = settle * 1e6
     figures["vcmref_step_mv"] = vcmref_step * 1e3
+    figures["solver_retries"] = len(retries)
     figures["trim_code"] = trim
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

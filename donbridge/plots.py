@@ -37,11 +37,11 @@ def eye_plot(waves, output, title):
 
 
 def training_plot(trace, output, title):
-    """Trim code of both calibration sweeps and tap code of the search against the clk500 cycle."""
+    """Calibration replica code (tc) of both sweeps and tap code of the search against the clk500 cycle."""
     rows = [tuple(row) for row in trace]
     if not rows or any(len(row) != 3 for row in rows):
         raise ValueError("a training trace is a list of (cycle, phase, code) rows")
-    phases = {"cal_a": ("trim, cal_swap low", "tab:blue"), "cal_b": ("trim, cal_swap high", "tab:orange"),
+    phases = {"cal_a": ("tc, cal_swap low", "tab:blue"), "cal_b": ("tc, cal_swap high", "tab:orange"),
               "search": ("tap code", "tab:green")}
     unknown = sorted({row[1] for row in rows} - set(phases))
     if unknown:
@@ -54,7 +54,7 @@ def training_plot(trace, output, title):
         if cycles:
             axes = tap_axes if phase == "search" else trim_axes
             axes.step(cycles, codes, where="post", color=color, label=label)
-    trim_axes.set_ylabel("trim code")
+    trim_axes.set_ylabel("tc")
     tap_axes.set_ylabel("tap code")
     tap_axes.set_xlabel("clk500 cycle")
     trim_axes.set_title(title)

@@ -188,3 +188,29 @@ def test_recovery_that_never_settles_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(cmfb_bench.segments, "includes", lambda *args: (cmfb_bench.LEVELS, []))
     with pytest.raises(Exception, match="before it settled"):
         cmfb_bench.recovery(spice.ROOT / "no_header", spice.ROOT / "no_cells", tmp_path, 49)
+
+
+def test_recovery_runs_again_with_the_tighter_tolerance(tmp_path, monkeypatch):
+    data = recovery_data(2e-6, cmfb_bench.RECOVERY_STOP)
+    seen = []
+
+    def run(name, text, *args, **kwargs):
+        seen.append(next(line for line in text.splitlines() if line.startswith(".option")))
+        if len(seen) == 1:
+            raise SimulationError("recovery: doAnalyses: TRAN:  Timestep too small; time = 2.00049e-07")
+        return "", data
+
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(cmfb_bench.segments, "includes", lambda *args: (cmfb_bench.LEVELS, []))
+    cmfb_bench.recovery(spice.ROOT / "no_header", spice.ROOT / "no_cells", tmp_path, 49)
+    assert seen == list(cmfb_bench.RECOVERY_OPTIONS)
+
+
+def test_recovery_fails_on_other_errors(tmp_path, monkeypatch):
+    def run(*args, **kwargs):
+        raise SimulationError("recovery: singular matrix")
+
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(cmfb_bench.segments, "includes", lambda *args: (cmfb_bench.LEVELS, []))
+    with pytest.raises(SimulationError, match="singular"):
+        cmfb_bench.recovery(spice.ROOT / "no_header", spice.ROOT / "no_cells", tmp_path, 49)

@@ -26,13 +26,14 @@ The word is PRBS7 with bit 0 the earliest bit, the same sequence as `donbridge/p
 | d8[7:0] | out | d0..d7 to the serializer |
 | chk_word[31:0], chk_valid | in | words into the PRBS checker, on clk500 |
 | tap[10:0] | out | thermometer, cells 0 to n-1 join the post tap |
-| trim[5:0], bias[3:0] | out | termination trim code, bias code |
+| trim[5:0], bias[3:0] | out | trim code of the termination and the vcmref replica, bias code |
+| tc[5:0] | out | code of the calibration replica, which the sweep drives |
 | cal_en, cal_swap, cal_strobe | out | calibration currents on, legs and comparator inputs exchanged, comparator strobe |
 | cmp_out | in | asynchronous, 1 when rep is above rext in both swap states |
 | fe_req | out | request for the far end's eye metric |
 | fe_valid, fe_metric[7:0] | in | answer from the far end, metric held while fe_valid is high |
 | cal_done, cal_timeout, seq_done, seq_timeout | out | training status |
-| addr[3:0], wdata[7:0], wen, rdata[7:0] | in, out | register port |
+| addr[4:0], wdata[7:0], wen, rdata[7:0] | in, out | register port |
 
 ## Registers
 
@@ -54,31 +55,37 @@ The word is PRBS7 with bit 0 the earliest bit, the same sequence as `donbridge/p
 | 0xD | CODE_A | R | 0 | crossing of the sweep with cal_swap low |
 | 0xE | CODE_B | R | 0 | crossing of the sweep with cal_swap high |
 | 0xF | PATTERN | R, W | 0x55 | pattern byte, sent as a 32-bit word of four copies |
+| 0x10 | CM_WAIT | R, W | 32 | common-mode recovery after calibration in units of 256 clk500 cycles |
 
-Writes to the read-only registers are ignored. Writes take one clk500 cycle, and a read returns the register one cycle after its address.
+Writes to the read-only registers are ignored, and addresses 0x11 to 0x1F read 0. Writes take one clk500 cycle, and a read returns the register one cycle after its address.
 
 ## Sequencer
 
 Writing 1 to CONTROL bit 0 clears the status and starts calibration with cal_en high.
 
-- Each sweep starts at trim code 0, the highest resistance, and steps the code up by one. The first sweep runs with cal_swap low and the second with cal_swap high.
+- The sweeps drive tc, the code of the 1 kohm calibration replica. trim, which the termination and the vcmref replica take, keeps its value through calibration and takes the result only at its end, so vcmref does not ride the sweep.
+- Each sweep starts at tc = 0, the highest resistance, and steps the code up by one. The first sweep runs with cal_swap low and the second with cal_swap high.
 - At every code the sequencer waits SETTLE + 1 cycles, raises cal_strobe for one cycle, then waits DECIDE + 2 cycles and one more before it uses the synchronised cmp_out. cmp_out passes two flops, so the comparator has (DECIDE + 2) clk500 cycles from the rising strobe to decide, 6 ns with the reset values. The previous decision is never read. One code takes SETTLE + DECIDE + 5 cycles, 14 with the reset values.
 - A crossing is the first code that reads below (0) after a code that read above (1). The result is floor((CODE_A + CODE_B) / 2), which always lands on one of the two codes that bracket the offset-free crossing. Rounding up can land a step beyond them.
 - A first code that already reads below (rext high or open), a sweep that reaches code 63 still above (rext low), or CAL_LIMIT × 256 cycles since the start ends calibration with cal_timeout and TRIM_DEFAULT on trim. Two full sweeps take 1792 cycles with the reset values, against a limit of 8192. A larger SETTLE needs a larger CAL_LIMIT.
+- tc returns to 0 at either ending.
 
-The search follows either ending of calibration. For each tap code from 0 to 11 it sets the code and waits TAP_SETTLE + 1 cycles. It then waits until both flops of the fe_valid synchroniser read low, so that an answer still standing from the settling code is never taken, and raises fe_req. It samples fe_metric while the synchronised fe_valid is high, drops fe_req, and waits for fe_valid to fall. Each of the three waits has its own limit of FE_LIMIT × 16 cycles. A missed limit ends the search with seq_timeout, fe_req low and TAP_DEFAULT on the tap. Otherwise the highest metric wins, and a tie keeps the lower code, which has the larger main cursor. The tap code is clamped at 11 at every write (TAP, TAP_DEFAULT and the search), and the decoder turns it into tap[10:0].
+vcmref steps with trim at the end of calibration (from about 440 to 355 mV at ss), and the common-mode loop takes microseconds to follow. The search therefore starts CM_WAIT × 256 cycles after either ending of calibration, 16.4 us with the reset value, about twice the recovery that the cmfb bench measures at ss (`doc/notes/calibration.md`).
+
+The search follows the wait. For each tap code from 0 to 11 it sets the code and waits TAP_SETTLE + 1 cycles. It then waits until both flops of the fe_valid synchroniser read low, so that an answer still standing from the settling code is never taken, and raises fe_req. It samples fe_metric while the synchronised fe_valid is high, drops fe_req, and waits for fe_valid to fall. Each of the three waits has its own limit of FE_LIMIT × 16 cycles. A missed limit ends the search with seq_timeout, fe_req low and TAP_DEFAULT on the tap. Otherwise the highest metric wins, and a tie keeps the lower code, which has the larger main cursor. The tap code is clamped at 11 at every write (TAP, TAP_DEFAULT and the search), and the decoder turns it into tap[10:0].
 
 ## Bench
 
 The cocotb bench in `tests/logic/` runs the RTL in Icarus with the link model's plant at both ends of the loops. `donbridge/plant.py` reads a plant file and models zq_comp and the far end as follows.
 
 - The comparator decides only on the rising cal_strobe, decision_delay_ps later, holds the decision, and starts at 0 from reset.
-- The replica follows a new trim code replica_settle_ps late.
+- The calibration replica follows a new tc replica_settle_ps late.
+- The far end answers 0 (a closed eye) until cm_recovery_ps after cal_en falls, as the driver's common mode recovers from the vcmref step.
 - The far end answers each fe_req 40 ns later with fe_metric = min(255, eye rounded half up), and drops fe_valid 10 ns after fe_req falls. Between answers it drives 0xA5 on fe_metric, so a read outside the handshake shows.
 
-Every calibration case also checks R3 and T4. cal_swap must be low at every strobe of the first sweep and high at every strobe of the second, and cal_en must be high at each strobe. Exactly one strobe must come between two reads of cmp_out, the read must be late enough for that strobe's decision to pass both flops, and the value read must be that decision.
+Every calibration case also checks R3 and T4, and that trim holds still through calibration. cal_swap must be low at every strobe of the first sweep and high at every strobe of the second, and cal_en must be high at each strobe. Exactly one strobe must come between two reads of cmp_out, the read must be late enough for that strobe's decision to pass both flops, and the value read must be that decision.
 
-The corner cases read `tests/cases/plant_tt.json`, `plant_ss.json` and `plant_ff.json` from the link model. The other calibration cases run on a reference plant made in `donbridge/plant.py` (an ideal ladder with 1 kohm at code 32 and no simulation behind it), with rext placed so that the offset-free crossing sits at a chosen fractional code. A comparator offset of n steps is n times the replica's voltage step at the crossing. zq_comp is not built, so its decision delay is assumed to be 400 ps.
+The corner cases read `tests/cases/plant_tt.json`, `plant_ss.json` and `plant_ff.json` from the link model. The other calibration cases run on a reference plant made in `donbridge/plant.py` (an ideal ladder with 1 kohm at code 32 and no simulation behind it), with rext placed so that the offset-free crossing sits at a chosen fractional code. A comparator offset of n steps is n times the replica's voltage step at the crossing. The reference plant takes zq_comp's decision delay (123 ps) and the common-mode recovery (7.9 us) measured at ss, and every search case fails if a metric was taken before the recovery had passed.
 
 | Cases | Count | Pass when |
 |---|---|---|
@@ -87,13 +94,14 @@ The corner cases read `tests/cases/plant_tt.json`, `plant_ss.json` and `plant_ff
 | cycle_limit (CAL_LIMIT = 1) | 1 | cal_timeout, trim 32 |
 | crossing at 20.1, 20.5, 20.6, 20.9 with offsets 0, ±0.45 and ±3 steps | 20 | trim is one of the two bracketing codes |
 | ical mismatch of ±1.5% at 20.6 | 2 | as above |
-| decision delay of 400 ps, 800 ps and 5.9 ns at 20.6 with +0.45 step | 3 | as above |
+| decision delay of 123 ps (measured at ss), 246 ps and 5.9 ns at 20.6 with +0.45 step | 3 | as above |
+| common-mode recovery of 7.9 us (measured at ss) and 16.0 us, eye best at code 0 | 2 | tap is the plant's best, no metric taken before the recovery |
 | fe_valid never comes | 1 | seq_timeout, tap 9 |
 | fe_valid with metric 255 during the tap settle, as a short pulse and held past it | 2 | tap is the plant's best |
 | eye tables: best inside, at 0, at 11, a tie, flat, saturated, rounding, closed | 8 | tap is the plant's best, lowest code on a tie |
 | PRBS7 words, gearbox order, pattern source | 3 | words and serial bits follow PRBS7 from a word's bit 0 |
 | checker with 61 injected errors, then 320 errors and a clear | 2 | count exactly 61, then 255, then 0 |
-| register reset values, writes and reads, tap clamp | 3 | every register and port as the map says |
+| register reset values, writes and reads, tap clamp | 3 | every register and port as the map says, tc 0 after reset |
 | reset with clk2g never started, and with clk2g stopped after a run | 2 | no unknown output bit, reset values back |
 
 The 5.9 ns delay sits just inside the default wait of 6 ns. At 6.1 ns the same case times out, so the case stresses the wait.
