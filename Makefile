@@ -72,7 +72,7 @@ channel: setup
 # CROSSED CORNERS
 # Crossings of the specification's ranges that are not locked corners, run on each block's
 # own bench outside CI. A bench that fails here leaves its log and goes on to the next.
-CROSSED_BENCHES := serializer cmfb driver
+CROSSED_BENCHES := serializer cmfb driver zqcomp
 CROSSINGS := ss_cold ff_hot_low ss_low_rc ff_high_rc
 crossing_ss_cold := --corner ss --at temp=0
 crossing_ff_hot_low := --corner ff --at temp=100 --at vdd=0.665

@@ -23,6 +23,10 @@ The resistors degenerate the mirrors by about 0.1 V, which cuts their share of t
 
 donbridge/cmfb_bench.py runs the driver in data state 1 at the corner's calibrated trim code and breaks the loop at vbn with Middlebrook's double injection, both injections at one point as in Tian's method. A voltage source in series between vbn_ota (the OTA output with Cc) and vbn (the bridge gates) gives T_v = -v(vbn_ota) / v(vbn), and a current source into vbn_ota gives T_i = (1 - i) / i, with i the probe current towards vbn. The loop gain is (T_v T_i - 1) / (T_v + T_i + 2), computed in donbridge/loopgain.py, which also finds the first downward 0 dB crossing, the phase margin there (wrapped, so a loop that is positive at low frequency shows a negative margin) and the smallest gain margin at any later -180 degree crossing. The sweep runs from 1 Hz to 20 GHz, 20 points a decade. The two loads are the driver bench's (pads and 100 ohm floating) and the lane's (bench/channel.spice and bench/farend.spice at the pads).
 
+## Recovery after calibration
+
+At cal_done the trim code steps from the reset code (32) to the calibrated one, and vcmref steps with it, by 86 mV at ss. The loop crosses over at 0.14 MHz at ss, so it takes microseconds to bring ctap and the bridge current back. The cmfb bench runs that step as a 40 us transient with the data held still and reports the recovery time, 7.9 us at ss. The sequencer waits CM_WAIT × 256 clk500 cycles (16.4 us at reset) before the tap search, and the row cmfb_recovery holds the recovery under that wait at every corner. The run, its criterion and its figures are in `doc/notes/calibration.md`.
+
 ## What failed
 
 - The first OTA ran 0.125 uA a side with 64-fin stacked diode loads. At ss and 100 C a scratch operating point showed less than 4 kT/q across the diodes, too little for weak inversion, and an offset of several millivolts between ctap and vcmref. The loads are now 16 fins at 0.5 uA with degeneration.

@@ -1,6 +1,6 @@
 # Crossed corners
 
-The locked corners move process, supply, temperature and passives together. We also ran the crossings that the specification's ranges allow, once and outside CI, on the shortest bench of each block: the serializer bench (clkbuf, clkdiv, mux84, mux41), the cmfb loop-gain bench and the driver bench (predrv, bridge_cell, term, cmfb, bias_dac, zq_replica, decap, pad). `make crossed` runs them with `signoff sim` and `--at`, and collects the rows in `build/crossed/summary.txt`.
+The locked corners move process, supply, temperature and passives together. We also ran the crossings that the specification's ranges allow, once and outside CI, on the shortest bench of each block: the serializer bench (clkbuf, clkdiv, mux84, mux41), the cmfb loop-gain bench and the driver bench (predrv, bridge_cell, term, cmfb, bias_dac, zq_replica, decap, pad). `make crossed` runs them with `signoff sim` and `--at`, and collects the rows in `build/crossed/summary.txt`. The zqcomp bench (zq_comp) joined the set later.
 
 | Crossing | Process | vdd (V) | Temperature (C) | rspread | cspread |
 |---|---|---|---|---|---|

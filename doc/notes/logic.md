@@ -108,8 +108,8 @@ The 5.9 ns delay sits just inside the default wait of 6 ns. At 6.1 ns the same c
 
 ## Results
 
-The logic bench (`signoff sim signoff/tx.toml logic --corner tt -j 1 --out build/logicsim`, commit dae71b4) ran the RTL in Icarus 13 under cocotb 2.1 on the plant model. It printed `failures = 3`, `cal_timeouts = 3` and `reset_unknown_bits = 0`. The three missed cases are plant_tt, plant_ss and plant_ff, because their plant files are not in the project yet. Every other case passed. The three corner cases have run only on stand-in plant files kept outside the project, where they passed. The whole bench takes about 25 s of one core.
+The logic bench (`signoff sim signoff/tx.toml logic --corner tt -j 1`, commit 41bb895) ran the RTL in Icarus 13 under cocotb 2.1 on the plant model. It printed `failures = 3`, `cal_timeouts = 3` and `reset_unknown_bits = 0` over 55 cases. The three missed cases are plant_tt, plant_ss and plant_ff, whose committed plant files predate the key cm_recovery_ps and fail to load until `make plants` remakes them. Every other case passed. In a copy of the same commit whose plant_tt.json and plant_ss.json were the train bench's own plants of 41bb895 at tt and ss, both corner cases passed as well. The bench takes about 150 s of one core, most of it in the 16.4 us common-mode wait of each training case.
 
-The fault `tests/faults/cmp_read_early.patch` makes the sequencer read cmp_out right after the strobe pulse. In a copy of the same commit the bench then missed 43 of 53 cases, every training case among them, since each read returns the previous decision.
+The fault `tests/faults/cmp_read_early.patch` makes the sequencer read cmp_out right after the strobe pulse. In a copy of ef1d03b (the same RTL and bench) the bench then missed 45 of 55 cases, since each read returns the previous decision.
 
 Yosys 0.69 (`read_slang` of the five files, `synth -top tx_top`) reads and synthesises every module and infers no latch. Its only warning is ABC's remark that one network is combinational. We have not run the OpenROAD flow.
