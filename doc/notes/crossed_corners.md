@@ -1,6 +1,6 @@
 # Crossed corners
 
-The locked corners move process, supply, temperature and passives together. We also ran the crossings that the specification's ranges allow, once and outside CI, on the shortest bench of each block: the serializer bench (clkbuf, clkdiv, mux84, mux41), the cmfb loop-gain bench and the driver bench (predrv, bridge_cell, term, cmfb, bias_dac, zq_replica, decap, pad). `make crossed` runs them with `signoff sim` and `--at`, and collects the rows in `build/crossed/summary.txt`. The zqcomp bench (zq_comp) joined the set later.
+The locked corners move process, supply, temperature and passives together. We also ran the crossings that the specification's ranges allow, once and outside CI, on the shortest bench of each block: the serializer bench (clkbuf, clkdiv, mux84, mux41), the cmfb loop-gain bench and the driver bench (predrv, bridge_cell, term, cmfb, bias_dac, zq_replica, decap, pad). `make crossed` runs them with `signoff sim` and `--at`, and collects the rows in `build/crossed/summary.txt`. The zqcomp bench (zq_comp) joined the set later. At ss_cold and ff_hot_low it made no wrong decision at half a trim step, started low, and took 120.4 and 83.0 ps to decide, with offsets and residuals within the bisection's 20 uV (`signoff sim signoff/tx.toml zqcomp` with the crossings' `--at` values at 90cb3d0, schematic). Its other two crossings were not run.
 
 | Crossing | Process | vdd (V) | Temperature (C) | rspread | cspread |
 |---|---|---|---|---|---|
