@@ -39,7 +39,7 @@ The cmfb bench adds a transient of cal_done: the trim code steps from 32 to the 
 
 ## Results
 
-All figures are schematic, from ngspice at commit 41bb895 with `signoff sim signoff/tx.toml BENCH --corner C --at wire_scale=1 -j 1`, except the trained codes, which the RTL found on the link model fed by the train bench's own block runs.
+All figures are schematic, from ngspice at commit 41bb895 (the cmfb run at ff at 90cb3d0, with the same sources) with `signoff sim signoff/tx.toml BENCH --corner C --at wire_scale=1 -j 1`, except the trained codes, which the RTL found on the link model fed by the train bench's own block runs.
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
@@ -49,8 +49,8 @@ All figures are schematic, from ngspice at commit 41bb895 with `signoff sim sign
 | decision delay at half a trim step (ps) | 94.0 | 123.1 | 74.5 | zqcomp |
 | offset (mV) | -0.264 | 0.000 | 0.010 | zqcomp |
 | residual offset (mV) | 0.000 | 0.010 | 0.000 | zqcomp |
-| vcmref step at cal_done (mV) | 0.0 | 85.8 | | cmfb |
-| common-mode recovery (us) | 0 | 7.86 | | cmfb |
+| vcmref before minus after cal_done (mV) | 0.0 | 85.8 | -70.8 | cmfb |
+| common-mode recovery (us) | 0 | 7.86 | 1.08 | cmfb |
 | trained trim and tap codes (model) | 32, 11 | 50, 11 | | train |
 | differential impedance at the trained code (ohm) | 100.3 | 96.6 | | train |
 | term half against replica / 20 at the trained code | 1.090 | 1.107 | | train |
@@ -59,7 +59,7 @@ All figures are schematic, from ngspice at commit 41bb895 with `signoff sim sign
 
 The offset and delay are the same in the train bench's runs at tt and ss. The bisection's resolution is 20 uV, so offsets of 0 and 0.01 mV mean below it.
 
-The cmfb runs step the trim to the code whose vcmref replica is nearest 10 kohm (32 at tt, 49 at ss), not to the code that the RTL finds, which is one code apart at ss (`signoff/pending`, calibration_in_lane). ss is the slowest corner, and CM_WAIT's reset value of 32 (16.4 us) is about twice its recovery. The row cmfb_recovery holds every corner to that wait. At tt the calibrated code is the reset code, so vcmref does not step and the recovery is 0. Before cal_done at ss, the reset code's vcmref of 441 mV holds ctap at 443 mV, where the bridge draws 3.4 mA, and the bridge is back at 4.0 mA once ctap has followed vcmref to 356 mV.
+The cmfb runs step the trim to the code whose vcmref replica is nearest 10 kohm (32 at tt, 49 at ss, 16 at ff), not to the code that the RTL finds, which is one code apart at ss (`signoff/pending`, calibration_in_lane). ss is the slowest corner, and CM_WAIT's reset value of 32 (16.4 us) is about twice its recovery. The row cmfb_recovery holds every corner to that wait. At tt the calibrated code is the reset code, so vcmref does not step and the recovery is 0. Before cal_done at ss, the reset code's vcmref of 441 mV holds ctap at 443 mV, where the bridge draws 3.4 mA, and the bridge is back at 4.0 mA once ctap has followed vcmref to 356 mV.
 
 ## What failed
 
