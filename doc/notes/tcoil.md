@@ -82,4 +82,4 @@ The driver PRBS runs of the train bench give a larger bridge current variation w
 - The coil's resistance escaped calibration. With the old term ratio of 1.08 the pads read 113.0 ohm at tt (train bench at 642a118). The ratio is now 0.93, derived above, and the pads read 100.4 ohm at tt, 99.6 ohm at ss and 96.1 ohm at ff.
 - An AC run of the tap placed after the transient in the driver bench's own deck lost its operating point. At tt with vddb 35 mV below vdd, gmin and source stepping failed where the transient's had converged, and ngspice fell back to a transient operating point of several minutes. The tap now has a deck of its own.
 - That deck, with the 1 Tohm shunt on every node, failed gmin and source stepping in the same way at tt with vddb 35 mV above vdd, where the transient deck had converged by source stepping. Without the shunt it converged at once (as the train bench's static run had found with the segments merged). The tap deck starts without the shunt and keeps it for a second attempt.
-- The link model's step fit lands on the edge of its search grid with the coil in place: a 40 ps edge (the largest tried) and a capacitance scale of 0.4 (the smallest) at tt, ss and ff, with the measured capacitance at 8 GHz at 9.3 fF, 21.8 fF and −10.8 fF (train bench at 4986d24). The model takes the driver as an admittance G + jωC at the pad, which the coil makes far from a capacitor. The fix is the model's own: the T-coil's transfer from the bridge current to the pad, measured by AC. It is not made here, so the model figures of these runs (model_eye 93.5, 96.5 and 91.0 mV at tt, ss and ff, trained tap code 10) rest on that fit.
+- The link model's step fit lands on the edge of its search grid with the coil in place: a 40 ps edge (the largest tried) and a capacitance scale of 0.4 (the smallest) at tt, ss and ff, with the measured capacitance at 8 GHz at 9.3 fF, 21.8 fF and −10.8 fF (train bench at 4986d24). The model takes the driver as an admittance G + jωC at the pad, which the coil makes far from a capacitor. The fix is the model's own: the T-coil's transfer from the bridge current to the pad, measured by AC. It is not made here, so the model figures of these runs (model_eye 93.5, 96.5 and 91.0 mV at tt, ss and ff, trained tap code 10) rest on that fit. The link model has since taken the coil's transfer from an AC run at the centre taps, and its figures with the coil are in link_model.md.
