@@ -163,6 +163,15 @@ Every lane matched all its compared bits. The model stays optimistic, by 1.0 to 
 with doubled wire loads the pad fit found t_e of 15.8 and 21.6 ps, T_s of 95 and 177 ps and C_x
 of 116 and 143 fF at codes 7 and 11, with rms errors of 7.9 and 7.6 mV.
 
+After the calibration comparator and its replica joined the lane (merge commit e209011), the
+same lane benches gave 3.2% at tt (model 76.2 mV, lane 73.9 mV), 1.6% at ss (67.7 and 66.7 mV),
+2.2% at ff (77.5 and 75.9 mV) and 4.5% at ss with doubled wire loads (60.6 and 58.0 mV), over
+the same bit counts and at the same trained codes. `make plants` at e209011 fitted every term
+within 21 uA, 0.03 ps, 0.5 percentage points of share, 1.5 ps of T_s and 1.2 fF of the table
+above, and gave model eyes of 76.2, 67.7 and 77.5 mV. Its pad runs took 220, 236 and 269 CPU
+seconds, and the lane benches' 220, 248, 272 and 250 at tt, ss, ff and ss with doubled wire
+loads.
+
 The model eyes of the train bench at the trained codes are 76.2, 67.7 and 77.5 mV at tt, ss and
 ff, and the estimates at 1e-12 are 74.8, 66.5 and 76.0 mV (model, 300 fs rms random jitter and
 the measured ripple). Over the codes the model's eye rises to code 11 at every corner
