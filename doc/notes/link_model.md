@@ -88,9 +88,12 @@ capacitance does, and the two fit the pads about equally well. At tt, code 11, t
 shares free reached 7.09 mV rms with shares of -0.24 to -0.9 at T_s = 5.8 ps and C_x = 78 fF,
 against 7.20 mV rms with shares of 0.24 to 0.37 at T_s = 45 ps and C_x = 319 fF, and both gave
 the same far-end eye within 1.3 mV (a scratch analysis of the first tt pad run). The shares are
-therefore held at 0 to 0.9 and T_s at 20 to 500 ps, which leaves the speed-up to C_x. On the tt
-and ss pad runs of the train benches below, four starting points (shares 0.02 to 0.5, T_s 25
-to 200 ps, C_x 0 to 500 fF) each led to the same fit at both codes.
+therefore held at 0 to 0.9 and T_s at 20 to 500 ps, which leaves the speed-up to C_x. Four
+starting points (shares 0.02 to 0.5, T_s 25 to 200 ps, C_x 0 to 500 fF) led to the same fit at
+both codes on the tt and ss pad runs without the coils (70f3846) and on the ff pad run with them
+(e209011). On the tt pad run with the coils they reached the same rms error at code 11 with T_s
+from 28 to 32 ps, shares within 1.3 percentage points and levels within 1%, a flat valley where
+the post-only shares sit on their bound of 0, and the same fit at code 7.
 
 ## Interpolation in the code
 
