@@ -185,7 +185,8 @@ at tt in the coil's first lane run (0e5be5f), where the lane gave 66.6 mV (tcoil
 With replica_fins applied to a scratch copy of 881c0a9 (`git apply
 tests/faults/replica_fins.patch`, `make netlist`, the train bench at tt), the unit-cell current
 fell to 32.7 uA and model_eye to 18.6 mV, below the 30 mV of the row, and the estimate at 1e-12
-to 18.6 mV. Its pad fits held (2.6 and 2.5 mV rms).
+to 18.6 mV. Its pad fits held (2.6 and 2.5 mV rms). The same check at ef7a147, after the merge
+with the calibration comparator, gave the same 18.6 mV.
 
 ### Before the T-coil
 
