@@ -593,7 +593,9 @@ def main(argv=None):
                                            found["decision_delay"] * 1e12), indent=1) + "\n")
 
     # TRAINING ON THE MODEL
+    spice.progress("training: the RTL in Icarus against the link model")
     trim, tap, flags = trained_codes(plant_path, Path(folder) / "rtl")
+    spice.progress(f"training: trim code {trim}, tap code {tap}")
     for name, value in flags.items():
         print(f"{name} = {value}")
     check_flags(flags)
@@ -617,6 +619,7 @@ def main(argv=None):
 
     # LANE AT THE TRAINED CODES
     if options.lane:
+        spice.progress("lane: PRBS7 through the channel at the trained codes")
         lane_figures = lane.run(header, netlist, folder, vdd, trim, tap)
         ripple = lane_figures["ripple_mvpp"] / 1e3
         waves = np.load(Path(folder) / "lane_waves.npz")
