@@ -5,8 +5,9 @@ The lane plan was reviewed before design work by reviewers who had only the requ
 plan and the locked limits. Each finding below is a case that breaks the plan, worked step by step.
 The plan was corrected for every finding, and no limit was eased. A second reading of the plan
 added R11 to R14. The first transistor lane and the training plan were then reviewed in the same
-way, which added L1 to L7 (the lane) and T1 to T5 (training and the link model). The last column
-says what covers each finding today. Where nothing covers it
+way, which added L1 to L7 (the lane) and T1 to T5 (training and the link model). The trained
+lane at three corners added V1 to V9, and the plan change that answered them added W1 to W5.
+The last column says what covers each finding today. Where nothing covers it
 yet, it says so and why, and the part stands in ``signoff/pending``.
 
 .. list-table::
@@ -34,15 +35,17 @@ yet, it says so and why, and the part stands in ``signoff/pending``.
        codes. cal_swap also exchanges the ical legs. The trim is 6 bits of 1.25%.
      - The logic bench (row ``logic_bench``) sweeps comparator offsets of 0, +-0.45 and +-3 trim
        steps at crossings of 20.1, 20.5, 20.6 and 20.9 codes, and each must land on one of the two
-       codes that bracket the crossing. zq_comp and the mismatch rows are still pending.
+       codes that bracket the crossing. The zqcomp bench measures the transistor comparator's
+       offset at every corner, and the train bench writes it into the plant. The mismatch rows
+       are still pending.
    * - R3
      - The lane top had neither cal_swap nor a strobe pin, so the sequencer could not see or
        drive the swap.
      - major
      - cal_swap and cal_strobe are lane-top pins driven by tx_seq.
      - The logic bench checks that cal_swap differs between the two sweeps and that a strobe
-       precedes every sample of cmp_out. cal_strobe and cmp_out join the lane top with zq_comp,
-       which is pending.
+       precedes every sample of cmp_out. cal_strobe, cmp_out and tc0..tc5 are pins of the lane
+       top.
    * - R4
      - With rext high or open, the first code already reads "below" and calibration stops
        silently at 150 ohm.
@@ -65,15 +68,18 @@ yet, it says so and why, and the part stands in ``signoff/pending``.
      - The top stack works in 140 mV and the bottom in 180 mV at ss, or the default code drops to 7.
      - The driver bench prints the saturation margin of the top and bottom sources at every
        corner (rows ``headroom_top`` and ``headroom_bottom``, at least 0 mV). The 140 mV budget
-       itself is not met: one cell needs about 200 mV, and the bench's worst point keeps 4 mV.
-       It stands in ``signoff/pending``.
+       itself is not met: one cell needs about 200 mV, and the bench's worst point keeps 3.4 mV
+       with the T-coils, read at the coils' taps. It stands in ``signoff/pending``.
    * - R7
      - A termination switch beside the pad works at up to 482 mV and has 2 to 4 times the
        resistance of a replica switch at ground, so the termination lands 6 to 10% high.
      - major
      - Every switch sits at the common-mode end of its leg, and ical times rext is 350 mV.
-     - The switches sit at ctap and rep in ``term`` and ``zq_replica``. The train bench that
-       prints the termination-to-replica ratio is not built yet.
+     - The switches sit at ctap and rep in ``term``, ``zq_replica`` and ``cal_replica``. The
+       train bench prints the ratio of a termination half to the calibration replica over 20 at
+       the trained code (``term_ratio``) and its spread over the 64 codes
+       (``term_ratio_spread_pct``). The spread is 6.3% at tt, not the 2% asked for, and stands
+       in ``signoff/pending`` (``term_ratio_spread``).
    * - R8
      - With c2g from ck0, lane 3 captures the next half-word at tt and ff, and the line carries
        d0 d1 d2 d7 d4 d5 d6 d3.
@@ -102,9 +108,9 @@ yet, it says so and why, and the part stands in ``signoff/pending``.
      - major
      - cmp_out = 1 always means rep above rext, and zq_comp undoes the inversion itself. The
        transistor zq_comp is checked on both sides of the crossing in both swap states.
-     - The logic bench's plant undoes the swap as zq_comp must, so cmp_out = 1 means rep above
-       rext in both states. The transistor zq_comp is not built, and the rule is part of its
-       pending entry.
+     - ``zq_comp`` undoes its input exchange at cmp_out. The zqcomp bench decides at half a trim
+       step above and below rext in both cal_swap states at every corner (row
+       ``zqcomp_wrong_decisions``), and the logic bench's plant undoes the swap in the same way.
    * - R12
      - No timing is agreed between the gearbox's d0..d7 and mux84. A bench that drives data at
        a phase of its own choosing passes while the joined path fails.
@@ -147,8 +153,8 @@ yet, it says so and why, and the part stands in ``signoff/pending``.
      - The lane starts from a short serializer run under reset, solves its operating point
        without KLU with the serializer's stand-in (``bench/serializer_at_rest.spice``) at the reset
        levels, and runs its transient under KLU from both (``doc/notes/lane_operating_point.md``).
-       The ff lane prints every figure, and the lane prints ``op_cpu_s``: 19, 18 and 22 CPU seconds
-       at tt, ss and ff, one start each, in the sign-off run of 31703e6 (run F in the README).
+       The ff lane prints every figure, and the lane prints ``op_cpu_s``: 30, 34 and 35 CPU seconds
+       at tt, ss and ff, one start each, in the sign-off run of 99e77bb (run G in the README).
    * - L3
      - No device has junction areas or perimeters, and the nets that span the 32 cells carry no
        wire load in the lane, so return loss and the eye are optimistic.
@@ -164,8 +170,9 @@ yet, it says so and why, and the part stands in ``signoff/pending``.
        loads and the idealised trim code, and said that nothing on ASAP7 has a layout.
      - major
      - List every part not built. The layout fault comes with the logic's flow.
-     - ``signoff/pending`` lists ``common_mode_200mv``, ``calibration_in_lane``,
-       ``return_loss_wire2x`` with the train bench, and ``fault_layout`` against the flow.
+     - ``signoff/pending`` lists ``common_mode_200mv``, ``calibration_in_lane`` and
+       ``fault_layout`` against the flow. The return loss with doubled wire loads is the row
+       ``return_loss_8g_wire2x`` of the train bench.
    * - L5
      - The serializer bench's margins, skew, post and complement counts have no tests, its launch
        check passes when any one data pin toggles, and the de-emphasis pulse's factor of two is
@@ -205,10 +212,11 @@ yet, it says so and why, and the part stands in ``signoff/pending``.
      - blocker
      - Short block runs in the train bench, a budget from measured costs, and the lane's cost per
        bit as the lever.
-     - ``make bench-lane`` records the lane's CPU seconds a bit: 1.54 at tt in the sign-off run of
-       31703e6, every run of the bench counted. The lane and train benches run the driver's equal
-       segments merged, and the lane bench leaves out the train bench's driver PRBS runs
-       (``doc/notes/ngspice_lane_speed.md``). That run took 59.9 CPU minutes in all (README).
+     - ``make bench-lane`` records the lane's CPU seconds a bit: 3.7 at tt in run G, every run of
+       the bench counted, the pad run's 4.3 CPU minutes among them (1.54 in the run of 31703e6,
+       before the pad run). The lane and train benches run the driver's equal segments merged, and
+       the lane bench leaves out the train bench's driver PRBS runs
+       (``doc/notes/ngspice_lane_speed.md``). Run G took 142.3 CPU minutes in all (README).
    * - T3
      - A peak-distortion eye is not the lane's window eye, and the two pick different tap codes.
      - major
@@ -221,16 +229,136 @@ yet, it says so and why, and the part stands in ``signoff/pending``.
        before the new decision.
      - major
      - The model decides on the rising cal_strobe after zq_comp's measured delay and holds it.
-     - The logic bench's comparator decides on the rising cal_strobe after a stated 400 ps and
-       holds its decision, and cases at 400 ps, 800 ps and 5.9 ns must pass. The planted fault
-       ``cmp_read_early`` reads cmp_out one cycle after the strobe and fails the bench. The
-       measured delay waits for zq_comp.
+     - The logic bench's comparator decides on the rising cal_strobe after zq_comp's decision
+       delay measured at ss (123 ps), twice that, and 5.9 ns, and holds its decision. The train
+       bench's plant takes the delay that its own zq_comp run measures at the corner. The planted
+       fault ``cmp_read_early`` reads cmp_out one cycle after the strobe and fails the bench.
    * - T5
      - The mean of the two crossings rounded up can land a step beyond both.
      - minor
      - floor((cA + cB) / 2).
      - The sequencer takes floor((cA + cB) / 2), and the logic bench's offset cases check that
        the result brackets the crossing.
+   * - V1
+     - Each pin carries 816 fF (pad and ESD, the bridge's top and bottom nodes behind the on
+       switches, switch drains and gates, trim switches and wire), where 7 dB at 8 GHz allows
+       about 400 fF. Return loss is 6.9 / 3.2 dB at tt.
+     - blocker
+     - A constant-resistance T-coil at each pin with the bridge and the ESD at its centre tap, the
+       termination at its far end and the bond pad at its input, sized from the driver's own tap
+       capacitance.
+     - ``tcoil`` and ``esd`` (``doc/notes/tcoil.md``). The train bench reads return_loss_4g,
+       return_loss_8g and impedance at tt, ss and ff, and return_loss_8g_wire2x at ss with
+       doubled wire loads, all met in run G (the sign-off run of 99e77bb, README). The train bench with the inductance at the other end
+       of its spread (ss with lspread 0.9, ff with 1.1) gave 24.4 and 20.3 dB from 4 to 8 GHz,
+       once, outside CI. ``tests/test_tcoil.py`` checks the netlisted coil against a nodal
+       calculation and fails with the coupling's sign reversed.
+   * - V2
+     - The link model is 36 to 48% optimistic because the pads' levels, edge delays and slow edge
+       parts depend on the bit pattern at tap code 11, which the model does not hold.
+     - major
+     - Four pad levels, six edge delays and six slow parts keyed by the three-bit pattern, fitted
+       on a serializer-fed driver run into 100 ohm at codes 7 and 11, and the coil's measured
+       transfer from bridge current to pad.
+     - Row model_agreement at tt, ss and ff (lane bench), met in run G, and at ss with doubled
+       wire loads. ``tests/test_padfit.py`` fits a synthetic pad waveform with known levels,
+       delays and slow parts and recovers them, and a garbled or missing run fails. The circuit
+       fault replica_fins still moves model_eye.
+   * - V3
+     - Training ends at the top tap code (11) at every corner, so the search cannot show an
+       optimum, and the lane's own best code has never been measured.
+     - major
+     - Run the tt lane at the trained code and one and two codes below it, and extend the range
+       by one cell where the 2 dB step allows it if the best code lies at the clamp.
+     - Open. The corrected model's eye still rises to code 11 at every corner
+       (``doc/notes/link_model.md``), and the lane has not been run at lower codes. It stands in
+       ``signoff/pending`` (``trained_tap_at_clamp``). The training trace plots the metric of
+       every code.
+   * - V4
+     - A calibration that ends in a time-out at tt leaves the reset code 32, which is also the
+       trained code, and no bench prints the sequencer's status.
+     - minor
+     - The train and lane benches print cal_done, cal_timeout and seq_timeout, and a time-out
+       at a locked corner stops the bench.
+     - The train and lane benches print ``cal_done``, ``cal_timeout`` and ``seq_timeout`` at every
+       corner and stop with an error on a time-out (``tests/test_train.py`` checks the stop).
+   * - V5
+     - The PRBS checker locks onto an all-zero stream and never re-acquires after an errored
+       seed word.
+     - major
+     - Seed only from a non-zero window, lock after several clean words, re-seed while unlocked.
+     - Open, with the logic's repairs in ``signoff/pending`` (``prbs_checker_lock``).
+   * - V6
+     - Holding cal_en or fe_req high after training passes every training case.
+     - major
+     - Every training case ends by checking that cal_en, cal_swap, cal_strobe, fe_req and busy
+       are low, and logic_timeout asks for all three out-of-range cases that passed.
+     - Open (``training_ports_idle`` in ``signoff/pending``). The locked row logic_timeout now
+       asks for three cases, and the bench counts three.
+   * - V7
+     - The logic has no input for the user's 32-bit word, so the IP cannot send data.
+     - blocker
+     - A data input at clk500 with a select between it, the PRBS generator and the pattern.
+     - Open (``user_data_input`` in ``signoff/pending``).
+   * - V8
+     - The flow's stock synthesis reads the RTL with a front end that stops at a ``return`` in a
+       function.
+     - major
+     - SYNTH_HDL_FRONTEND = slang, clk500 as a generated clock and the word-to-gearbox path as a
+       multicycle path.
+     - Open, with the flow's rows setup_slack, hold_slack and route_violations in
+       ``signoff/pending``.
+   * - V9
+     - ``make lane`` shows nothing for minutes and ends in make's "Error 1" when a listed row is
+       missed.
+     - minor
+     - Progress lines for each step and a last line that names the missed rows. The README says
+       what the exit status means.
+     - ``make lane`` (``donbridge/follow.py``) shows each ngspice run as it starts and ends and the
+       training step, and ends with a line that names the missed rows and how many stand in
+       ``signoff/pending``. ``tests/test_follow.py`` checks the summary. It was run from a fresh
+       clone of 99e77bb at tt and ended with a line naming bridge_current (README).
+   * - W1
+     - Calibration never sees the coil's series resistance, so the pads read 112.7 ohm at tt and
+       the ss top stack leaves saturation.
+     - blocker
+     - The coil's resistance is a stated rspread resistor in ``tcoil``, the term-to-replica ratio
+       is derived again with it, and the top stack is measured at the tap.
+     - ``tcoil`` has 3.5 ohm a half. The term legs are 0.93/200 of the replica legs
+       (``tests/test_term_ratio.py``), which put the pads at 100.4 ohm at tt. Rows impedance and
+       headroom_top at tt, ss and ff, with the stacks read at the coils' taps.
+   * - W2
+     - The sweep drags vcmref to 594 mV at tt and 713 mV at ss and saturates the common-mode loop,
+       while the search starts 0.5 us after cal_done.
+     - major
+     - The sweep drives only the calibration replica on tc, the termination and vcmref take the
+       result at cal_done, and the sequencer waits a recovery time measured at ss.
+     - ``cal_replica`` on tc0..tc5 and the sequencer's CM_WAIT (16.4 us at reset). The cmfb bench
+       steps the trim at cal_done at every corner and holds the recovery within that wait (row
+       cmfb_recovery, 7.9 us at ss). Logic-bench plants whose far end gives no eye until 7.9 or
+       16.0 us after cal_done must still train to the right code.
+   * - W3
+     - The slow part of an edge depends on the pattern's top-node charge, so a line from code 0
+       to code 11 puts the post-only slow part 25% low at code 9.
+     - major
+     - Key the slow part by pattern, fit at code 7 and at the top code, and keep the code-0 run
+       for ripple and bridge current.
+     - The pad run switches from code 7 to 11 halfway, and the slow shares above the base are
+       interpolated per unit of top-node charge (``doc/notes/link_model.md``). Row model_agreement
+       at the trained code. The lane at one and two codes below it is open with V3.
+   * - W4
+     - With all 200 fF at the coil's input the bridge has no local clamp, and the 200 fF stays
+       uncompensated.
+     - major
+     - 50 fF of bond pad at the input and 150 fF of ESD at the centre tap.
+     - ``pad`` and ``esd`` and the return-loss rows (see V1).
+   * - W5
+     - The serializer-fed fit runs add about 25 CPU minutes to a sign-off that took 42 to 71.
+     - minor
+     - One fit transient that switches the code halfway, and CI's CPU minutes recorded against
+       the 150 allowed.
+     - The pad run has one operating point for both codes (3.7 to 4.6 CPU minutes a corner).
+       Run G took 142.3 CPU minutes and 22.2 minutes of wall time (README).
 
 Crossed corners
 ---------------

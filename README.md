@@ -7,21 +7,24 @@ predrivers steer 32 unit cells of a segmented constant-current bridged-switch cu
 (BSCS) bridge. Every unit cell steers its current all the time, and a de-emphasis code only moves
 cells between the main and the inverted post-cursor stream, so the bridge is built to draw the
 same current for every bit and every code. The lane does not show that yet within the
-specification's 5% (see the results). The termination is a trimmed 100 ohm pair whose centre
-tap closes a common-mode loop around a symmetrical OTA, and a bias DAC sets the bridge current
-from the bench reference. The RTL sequencer calibrates the trim and trains the de-emphasis code
-on a bit-by-bit link model fed by transistor block runs, and the transistor lane then runs at
-the codes it found, through a 14 dB stripline channel to a far-end slicer.
+specification's 5% (see the results). Each output reaches its pin through a T-coil, with the
+bridge and the ESD at the coil's centre tap and one half of the trimmed 100 ohm termination at
+its far end. The termination's centre tap closes a common-mode loop around a symmetrical OTA, and
+a bias DAC sets the bridge current from the bench reference. The RTL sequencer calibrates the
+trim against a transistor comparator and a 1 kohm replica, and trains the de-emphasis code on a
+bit-by-bit link model fitted to transistor runs of the driver's pads. The transistor lane then
+runs at the codes it found, through a 14 dB stripline channel to a far-end slicer.
 
 ```
- word[31:0] +-----------+ d0..d7   +-------+ q0..q3 +---------------+ main, post +-------------+ gp gpb gn gnb +------------------+  txp
- 500 MHz -->| tx_gearbox|--------->| mux84 |------->| mux41 (main)  |----------->| 32 x predrv |-------------->| 32 x bridge_cell |--+--> pad --> channel --> far end
-            |  (RTL)    | 2 GHz    +-------+        | mux41 (post)  |            +-------------+   tap0..10    +------------------+  +--> pad --> channel --> slicer
-            +-----------+              ^ c2g        +---------------+                   ^                    vbp ^     vbn ^          txn
-                 ^ clk2g               |                ^ k0..k3, kb0..kb3              | tap code            |         |
-  ck0..ck270 --> clkbuf --> clkdiv ----+----------------+                  tx_seq, tx_regs, tx_prbs      bias_dac    cmfb <-- ctap (term, trim t0..t5)
-  (4 GHz)                                                                  (RTL): trim, tap, bias        b0..b3       ^
-                                                                                                                     vcmref <-- zq_replica (icm)
+ word[31:0] +-----------+ d0..d7   +-------+ q0..q3 +---------------+ main, post +-------------+ gp gpb gn gnb +------------------+ ctrp  +-------+  txp
+ 500 MHz -->| tx_gearbox|--------->| mux84 |------->| mux41 (main)  |----------->| 32 x predrv |-------------->| 32 x bridge_cell |------>| tcoil |--> pad --> channel --> far end
+            |  (RTL)    | 2 GHz    +-------+        | mux41 (post)  |            +-------------+   tap0..10    +------------------+------>| tcoil |--> pad --> channel --> slicer
+            +-----------+              ^ c2g        +---------------+                   ^                    vbp ^     vbn ^     ctrn  +-------+  txn
+                 ^ clk2g               |                ^ k0..k3, kb0..kb3              | tap code            |         |      (esd)      | termp, termn
+  ck0..ck270 --> clkbuf --> clkdiv ----+----------------+                  tx_seq, tx_regs, tx_prbs      bias_dac    cmfb <-- ctap <-- term (trim t0..t5)
+  (4 GHz)                                                                  (RTL): trim, tc, tap, bias    b0..b3       ^
+                                                                                ^ cmp_out                    |        vcmref <-- zq_replica (icm, t0..t5)
+                                                                                +------ zq_comp <-- rep <-- cal_replica (tc0..tc5), rext pin
 ```
 
 ## Results
@@ -29,59 +32,59 @@ the codes it found, through a 14 dB stripline channel to a far-end slicer.
 Every figure below comes from the transistor schematics in ngspice (no layout is extracted on
 ASAP7), except those marked model, which come from the link model fed by transistor block runs
 at the same corner. Limits are the specification's. Where a row is not met, or its bench is not
-built yet, it stands in `signoff/pending`. All figures are from run F (below).
+built yet, it stands in `signoff/pending`. All figures are from run G (below).
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | PRBS7 bits wrong / bits compared at the far-end slicer | 0 / >= 127 | 0 / 142 | 0 / 142 | 0 / 143 |
-| Far-end eye height at the trained codes | >= 30 mV | 59.6 | 52.9 | 61.9 |
-| Far-end eye width at the trained codes | >= 0.45 UI | 0.65 | 0.57 | 0.68 |
+| Far-end eye height at the trained codes | >= 30 mV | 73.9 | 66.7 | 75.9 |
+| Far-end eye width at the trained codes | >= 0.45 UI | 0.71 | 0.65 | 0.75 |
 | Ripple on the die supply | <= 35 mVpp | 8.0 | 7.0 | 10.0 |
-| Bridge current, UI-average variation in the lane | <= 5% | 11.8 (unmet) | 6.0 (unmet) | 16.5 (unmet) |
-| Bridge current, driver PRBS7 at tap codes 0 and 11 (project row) | <= 5% | 12.0 (unmet) | 4.7 | 11.3 (unmet) |
+| Bridge current, UI-average variation in the lane | <= 5% | 13.8 (unmet) | 8.7 (unmet) | 16.7 (unmet) |
+| Bridge current, driver PRBS7 at tap codes 0 and 11 (project row) | <= 5% | 14.2 (unmet) | 7.5 (unmet) | 10.1 (unmet) |
 | Energy, 8:4 stage to pad | <= 0.7 pJ/bit (stretch 0.5) | 0.314 | 0.285 | 0.353 |
-| Swing at the pad, de-emphasis off | >= 300 mVppd | 428 | 420 | 438 |
-| Common mode, vdd 0.665 to 0.735 V | 325 to 375 mV | 344.0 to 348.2 | 357.0 to 361.5 | 340.2 to 349.1 |
-| Differential impedance after calibration | 90 to 110 ohm | 100.3 | 96.6 | 98.4 |
-| Return loss to 4 GHz / 4 to 8 GHz | >= 10 / >= 7 dB | 6.9 / 3.2 (unmet) | 7.2 / 3.5 (unmet) | 6.8 / 3.1 (unmet) |
-| Trim and tap codes found by the RTL on the model | | 32, 11 | 50, 11 | 17, 11 |
-| Far-end eye height, model, at the trained codes | >= 30 mV | 81.0 | 78.0 | 84.4 |
-| Eye height at 1e-12, model estimate | >= 20 mV (stretch) | 79.1 | 76.6 | 82.1 |
-| Model against lane, eye height | <= 20% | 35.8 (unmet) | 47.5 (unmet) | 36.3 (unmet) |
+| Swing at the pad, de-emphasis off | >= 300 mVppd | 398 | 391 | 408 |
+| Common mode, vdd 0.665 to 0.735 V | 325 to 375 mV | 343.8 to 348.1 | 356.6 to 361.3 | 340.1 to 349.0 |
+| Differential impedance after calibration | 90 to 110 ohm | 100.4 | 99.6 | 96.1 |
+| Return loss to 4 GHz / 4 to 8 GHz | >= 10 / >= 7 dB | 39.4 / 21.4 | 26.8 / 16.4 | 25.1 / 25.0 |
+| Trim and tap codes found by the RTL against zq_comp and the model | | 32, 11 | 50, 11 | 17, 11 |
+| Far-end eye height, model, at the trained codes | >= 30 mV | 76.2 | 67.7 | 77.5 |
+| Eye height at 1e-12, model estimate | >= 20 mV (stretch) | 74.7 | 66.4 | 75.9 |
+| Model against lane, eye height | <= 20% | 3.2 | 1.6 | 2.2 |
 | Serializer handover margin | >= 40 ps (design target) | 65.2 | 47.9 | 50.9 |
-| CMFB phase margin, driver / lane load | >= 60 deg (design target) | 87.7 / 83.9 | 89.5 / 88.8 | 87.0 / 81.9 |
-| Logic bench: failed cases, rext cases in cal_timeout, unknown bits after reset | 0, >= 1, 0 | 0 of 53, 3, 0 | | |
+| CMFB phase margin, driver / lane load | >= 60 deg (design target) | 87.7 / 83.9 | 89.5 / 88.8 | 86.9 / 81.8 |
+| Common-mode recovery after cal_done | <= 16.4 us (CM_WAIT) | 0 | 7.9 | 1.1 |
+| zq_comp decision delay / offset | <= 3 ns / 10 mV | 94 ps / -0.26 mV | 123 ps / 0.00 mV | 74 ps / 0.01 mV |
+| Logic bench: failed cases, rext cases in cal_timeout, unknown bits after reset | 0, >= 3, 0 | 0 of 55, 3, 0 | | |
 | Channel loss at 8 GHz (model) | 14 dB | 14.0 | | |
 
-Run F is `signoff run signoff/tx.toml`, run whole by `.ci/run` on a clean clone of commit
-31703e6; it ended in SIGNOFF OPEN, with every miss listed in `signoff/pending`. The signoff
-run took 9.6 minutes of wall time on this 8-core machine and 59.9 CPU minutes summed over
-every bench and fault (from `/usr/bin/time`, which `.ci/run` prints). Two later runs of `.ci/run`
-with the same figures, on clean clones of 26c4e54 and 3600a29, took 62.7 and 70.4 CPU minutes on
-the same machine, so the sum moves by about a sixth from run to run. The lane bench simulates 208
-bits of PRBS7 and compares 142 or 143 at the far end, which proves no error rate, and the model's
-1e-12 figure is an estimate with 300 fs rms random jitter and the measured ripple as a bounded
-supply term (`doc/notes/link_model.md`).
+Run G is `signoff run signoff/tx.toml`, run whole by `.ci/run` on a clean clone of commit
+99e77bb; it ended in SIGNOFF OPEN, with every miss listed in `signoff/pending`. The signoff
+run took 22.2 minutes of wall time on this 8-core machine and 142.3 CPU minutes summed over every
+bench and fault (from `/usr/bin/time`, which `.ci/run` prints), against 59.9 CPU minutes for run F
+of 31703e6 before the T-coil, zq_comp and the pad run. The lane bench simulates 208 bits of PRBS7
+and compares 142 or 143 at the far end, which proves no error rate, and the model's 1e-12 figure
+is an estimate with 300 fs rms random jitter and the measured ripple as a bounded supply term
+(`doc/notes/link_model.md`).
 
 The logic bench runs once, in Icarus, with no transistor corner. With the wire loads on the
-bridge and the predrivers doubled, the ss lane keeps every bit with an eye of 44.4 mV and 0.48 UI,
-and its return loss from 4 to 8 GHz is 3.4 dB (`doc/notes/junction_and_wire_loads.md` has the
-rule for the loads). Energy splits into 0.130 pJ/bit on vdd and 0.184 pJ/bit on vddb at tt. The
-tt lane bench (block runs, training and lane, every ngspice run counted) took 1.54 CPU seconds a
-simulated bit over 208 bits with a peak of 344 MB, and its operating point 19 CPU seconds (18 to
-25 at the other corners), while the whole sign-off shared the machine. The lane and train
-benches run the driver's 32 segments as one group for each tap level, every device multiplied
-by the group's size; with all 32 the tt lane gave the same eye, ripple, current variation and
-energy to four digits, and its transient took about three times the CPU time
-(`doc/notes/ngspice_lane_speed.md`). The driver and
-cmfb benches run all 32 segments.
+bridge and the predrivers doubled, the ss lane keeps every bit with an eye of 58.0 mV and 0.57 UI,
+and its return loss from 4 to 8 GHz is 17.3 dB (`doc/notes/junction_and_wire_loads.md` has the
+rule for the loads). Energy splits into 0.131 pJ/bit on vdd and 0.183 pJ/bit on vddb at tt. The
+tt lane bench (block runs, the pad run, training and lane, every ngspice run counted) took 3.7 CPU
+seconds a simulated bit over 208 bits with a peak of 367 MB, and its operating point 30 CPU
+seconds (29 to 35 at the other corners), while the whole sign-off shared the machine. The pad
+run that the model is fitted on took 4.3 to 5.3 CPU minutes in each train and lane bench. The lane and
+train benches run the driver's 32 segments as one group for each tap level, every device
+multiplied by the group's size (`doc/notes/ngspice_lane_speed.md`). The driver and cmfb benches
+run all 32 segments.
 
 ![far-end eye at tt](doc/img/eye_tt.png)
 
 The eye above is the far end at tt at the trained codes (trim 32, tap 11), 142 bits, from the
 schematic lane of `signoff sim signoff/tx.toml lane --corner tt --at wire_scale=1` (`make plots`)
-at commit 017c79f (eye 59.6 mV, 0.65 UI). The training trace of the same run (both calibration
-sweeps and the tap search on the model) is in `doc/img/training_tt.png`.
+at commit 99e77bb (eye 73.9 mV, 0.71 UI). The training trace of the same run (both calibration sweeps and
+the tap search on the model) is in `doc/img/training_tt.png`.
 
 ## Use
 
@@ -90,19 +93,21 @@ Two commands do all the set-up on a fresh machine (a Python venv in `.venv` with
 
 | Command | What it does |
 |---|---|
-| `make lane` | runs the block runs, the link model and the RTL's training, then the whole lane at the trained codes at tt (`CORNER=ss` or `ff` for the others), and prints its figures |
+| `make lane` | runs the block runs, the pad run and the link model, the RTL's calibration and training, then the whole lane at the trained codes at tt (`CORNER=ss` or `ff` for the others), and prints its figures |
 | `make test` | runs the unit tests of the measurements, the model, the channel, the plant, the de-emphasis choice and the timing |
 
-`make lane` takes about 5 minutes of wall time at tt. Each ngspice run is shown as it starts and
-ends, the bench's figures and signoff's verdict on each row follow, and the last line says whether
-the lane ran to the end and names the rows that it missed, with how many of them stand in
-`signoff/pending`. Its exit status is signoff's: 0 when every row of the lane at that corner is
-met, and 1 when a row is missed or the bench stopped with an error, so a lane whose only misses
-are the listed ones still exits 1.
+`make lane` took 11 minutes of wall time at tt after the set-up, from a fresh clone of 99e77bb.
+Each ngspice run is shown as it starts and ends, and so is the training step. The bench's figures
+and signoff's verdict on each row follow, and the last line of its own says whether the lane ran
+to the end and names the rows that it missed, with how many of them stand in `signoff/pending`
+(at 99e77bb: "lane at tt ran and missed 1 of 12 rows, 1 of them listed in signoff/pending:
+bridge_current"). `make lane` exits 0 when every row of the lane at that corner is met. When a
+row is missed or the bench stopped with an error, `signoff sim` exits 1, make adds its own error
+line and exits 2, so a lane whose only misses are the listed ones still fails.
 
 Other targets: `make signoff` runs the whole sign-off, `make bench-lane` records the CPU seconds
 per simulated bit, the operating point's CPU seconds and the peak memory of one tt lane,
-`make crossed` runs the serializer, cmfb and driver benches at the crossed corners
+`make crossed` runs the serializer, cmfb, driver and zqcomp benches at the crossed corners
 (`doc/notes/crossed_corners.md`), `make plots` remakes the PNG plots in `doc/img`, `make plants`
 reruns the train bench's block runs at tt, ss and ff and rewrites the logic bench's plant files
 `tests/cases/plant_*.json`, and `make channel` regenerates `bench/channel.spice` from its RLGC
@@ -119,7 +124,7 @@ in `signoff/pending`.
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells (clkbuf, clkdiv, mux84, mux41, predrv, bridge_cell, term, cmfb, bias_dac, zq_replica, decap, pad) |
+| `xschem/` | leaf cells (clkbuf, clkdiv, mux84, mux41, predrv, bridge_cell, tcoil, esd, pad, term, cmfb, bias_dac, zq_replica, cal_replica, zq_comp, decap) |
 | `spice/` | hand-written levels: serializer, driver and the lane top |
 | `rtl/` | the logic: tx_gearbox, tx_prbs, tx_seq, tx_regs and tx_top |
 | `bench/` | channel (generated by `donbridge/channel.py`), package, far end, and the serializer's stand-in for the lane's operating point |

@@ -15,117 +15,166 @@ ASAP7, so no figure comes from an extracted layout.
 | rstb | in | synchronous reset of the clock divider, active low |
 | d0..d7 | in | eight data bits per 2 GHz cycle, d0 sent first, launched 0 to 200 ps after the rising clk2g |
 | tap0..tap10 | in | thermometer de-emphasis code, cells 0 to 10 on the inverted post tap |
-| t0..t5 | in | termination and replica trim code |
+| t0..t5 | in | trim code of the termination and the vcmref replica, changed only at the end of calibration |
+| tc0..tc5 | in | trim code of the 1 kohm calibration replica, swept during calibration |
 | b0..b3 | in | bias code, 2.0 mA + 0.25 mA a step, default 8 (4.0 mA) |
-| cal_en, cal_swap | in | calibration currents on, and their legs exchanged |
+| cal_en, cal_swap | in | calibration currents on, and their legs and the comparator's inputs exchanged |
+| cal_strobe | in | the comparator decides on its rising edge and holds the decision until the next |
 | iref | in | bench reference current, 25 uA |
-| rext | in/out | 1 kohm calibration reference (icala flows out here) |
+| rext | in/out | 1 kohm calibration reference (one ical of 350 uA flows out here during calibration) |
 | clk2g | out | 2 GHz clock for the gearbox |
-| txp, txn | out | differential output with pads |
-| vdd, vddb, vss | supply | clocks, serializer, predrivers and bias on vdd, bridge on vddb |
+| cmp_out | out | 1 when the calibration replica is above rext, in both cal_swap states |
+| txp, txn | out | differential output, each through a T-coil to its 50 fF bond pad |
+| vdd, vddb, vss | supply | clocks, serializer, predrivers, bias and comparator on vdd, bridge on vddb |
 
-cal_strobe and cmp_out join the lane top with the calibration comparator, which is not built yet.
 The bias DAC's vbp replica sits on vddb, the rail of the sources it biases.
 
 ## Operating conditions
 
-| Corner | Process | vdd | Temperature | Resistors | Capacitors |
-|---|---|---|---|---|---|
-| tt | tt | 0.70 V | 25 C | nominal | nominal |
-| ss | ss | 0.665 V | 100 C | +20% | +10% |
-| ff | ff | 0.735 V | 0 C | -20% | -10% |
+| Corner | Process | vdd | Temperature | Resistors | Capacitors | Inductors |
+|---|---|---|---|---|---|---|
+| tt | tt | 0.70 V | 25 C | nominal | nominal | nominal |
+| ss | ss | 0.665 V | 100 C | +20% | +10% | +10% |
+| ff | ff | 0.735 V | 0 C | -20% | -10% | -10% |
 
 Every local net carries 0.15 fF of estimated wire, scaled with the capacitors, and nets that
-span the cells carry 0.15 fF for each device they reach. The channel,
-package, reference resistor and far end are bench parts and do not move with the corner.
+span the cells carry 0.15 fF for each device they reach. The channel, package, reference
+resistor and far end are bench parts and do not move with the corner.
+
+## Output network
+
+Each output has a symmetric T-coil (`tcoil`): 0.69 nH from the pin to the centre tap and 0.69 nH
+on to one termination half, coupled at k = 1/3, with 92 fF bridging the pair and 3.5 ohm of
+series resistance in each half. The 32 bridge cells and 150 fF of ESD (`esd`) sit at the centre
+tap and 50 fF of bond pad (`pad`) at the pin. The coil is sized by the constant-resistance design
+for 50 ohm from the driver's own tap capacitance, 735 fF at 8 GHz at tt (`notes/tcoil.md`). Each
+termination leg is 0.93/200 of its vcmref replica leg, which puts the pins at 100 ohm at tt with
+the coil's resistance in the path.
+
+| Figure | tt | ss | ff | Source |
+|---|---|---|---|---|
+| tap capacitance at 8 GHz, one side (fF) | 732 | 718 | 746 | schematic, run G |
+| differential impedance after calibration (ohm) | 100.4 | 99.6 | 96.1 | schematic, run G |
+| return loss to 4 GHz / 4 to 8 GHz (dB) | 39.4 / 21.4 | 26.8 / 16.4 | 25.1 / 25.0 | schematic, run G |
+
+With the inductance at the other end of its spread the return loss from 4 to 8 GHz was 24.4 dB
+at ss (lspread 0.9) and 20.3 dB at ff (lspread 1.1), in single train-bench runs outside CI at
+0e5be5f (`notes/tcoil.md`).
 
 ## Lane
 
 The lane bench first repeats the train bench's block runs, except its driver PRBS runs, and the
-RTL's training on the link model at the corner, and then sends 208 bits of PRBS7 (32 settling bits, one whole period of 127,
-and a tail that covers the far-end latency) through the package, the pads, the 250 mm channel and
-the far-end pads into 100 ohm floating, at the trim and tap codes that the RTL found and bias code
-8. It slices the far-end difference at 0 V at its best phase. These are simulated bit counts: a
-run of 142 bits proves no error rate.
+RTL's training on the link model at the corner, and then sends 208 bits of PRBS7 (32 settling
+bits, one whole period of 127, and a tail that covers the far-end latency) through the package,
+the T-coils, the pads, the 250 mm channel and the far-end pads into 100 ohm floating, at the trim
+and tap codes that the RTL found and bias code 8. It slices the far-end difference at 0 V at its
+best phase. These are simulated bit counts: a run of 142 bits proves no error rate.
 
 | Figure | tt | ss | ss, wire loads x2 | ff | Source |
 |---|---|---|---|---|---|
-| trim and tap code, from the RTL on the model | 32, 11 | 50, 11 | 50, 11 | 17, 11 | model, run F |
-| bits wrong / bits compared | 0 / 142 | 0 / 142 | 0 / 142 | 0 / 143 | schematic, run F |
-| latency from word launch (UI) | 34.05 | 34.34 | 34.47 | 33.88 | schematic, run F |
-| eye height (mV) | 59.6 | 52.9 | 44.4 | 61.9 | schematic, run F |
-| eye width (UI) | 0.65 | 0.57 | 0.48 | 0.68 | schematic, run F |
-| ripple on the die supply (mVpp) | 8.0 | 7.0 | 7.6 | 10.0 | schematic, run F |
-| bridge current, UI-average variation (%) | 11.8 | 6.0 | 4.9 | 16.5 | schematic, run F |
-| energy, vdd + vddb (pJ/bit) | 0.130 + 0.184 = 0.314 | 0.113 + 0.172 = 0.285 | 0.294 | 0.155 + 0.198 = 0.353 | schematic, run F |
-| model eye over the lane's bits (mV) | 81.0 | 78.0 | 75.5 | 84.4 | model, run F |
-| model against lane (%) | 35.8 | 47.5 | 70.0 | 36.3 | model and schematic, run F |
-| operating point (CPU s) | 19 | 18 | 25 | 22 | run F |
-| CPU seconds a simulated bit, every run of the bench | 1.54 | 1.64 | 1.76 | 1.66 | run F |
+| trim and tap code, from the RTL against zq_comp and the model | 32, 11 | 50, 11 | 50, 11 | 17, 11 | model, run G |
+| bits wrong / bits compared | 0 / 142 | 0 / 142 | 0 / 142 | 0 / 143 | schematic, run G |
+| latency from word launch (UI) | 34.11 | 34.42 | 34.56 | 33.94 | schematic, run G |
+| eye height (mV) | 73.9 | 66.7 | 58.0 | 75.9 | schematic, run G |
+| eye width (UI) | 0.71 | 0.65 | 0.57 | 0.75 | schematic, run G |
+| ripple on the die supply (mVpp) | 8.0 | 7.0 | 7.5 | 10.0 | schematic, run G |
+| bridge current, UI-average variation (%) | 13.8 | 8.7 | 7.0 | 16.7 | schematic, run G |
+| energy, vdd + vddb (pJ/bit) | 0.131 + 0.183 = 0.314 | 0.114 + 0.171 = 0.285 | 0.294 | 0.155 + 0.198 = 0.353 | schematic, run G |
+| model eye over the lane's bits (mV) | 76.2 | 67.7 | 60.6 | 77.5 | model, run G |
+| model against lane (%) | 3.2 | 1.6 | 4.5 | 2.2 | model and schematic, run G |
+| eye at 1e-12 with 300 fs rms jitter and the lane's ripple (mV) | 74.7 | 66.4 | 60.3 | 75.9 | model estimate, run G |
+| operating point (CPU s) | 30 | 34 | 29 | 35 | run G |
+| CPU seconds a simulated bit, every run of the bench | 3.7 | 3.5 | 3.4 | 3.7 | run G |
 
-Run F is `signoff run signoff/tx.toml`, run whole by `.ci/run` on a clean clone of commit
-31703e6, on this 8-core machine with every bench of the sign-off sharing it. The lane and train
+Run G is `signoff run signoff/tx.toml`, run whole by `.ci/run` on a clean clone of commit
+99e77bb, on this 8-core machine with every bench of the sign-off sharing it. The lane and train
 benches run the driver's segments merged: the cells at one tap level run as one, with every
-device multiplied by their number (`notes/ngspice_lane_speed.md`, where the tt lane with all 32
-cells gives the same figures). The bridge-current
-row is not met at any corner (`notes/bridge_current.md`), and neither is the model's agreement
-with the lane (`notes/link_model.md`). The peak memory of a lane bench is 344 MB.
+device multiplied by their number (`notes/ngspice_lane_speed.md`). The bridge-current row is not
+met at any corner (`notes/bridge_current.md`). The peak memory of a lane bench is 368 MB.
 
 ## Training and the link model
 
-The train bench measures the driver at the corner (unit-cell current, output admittance and edge,
-supply sensitivity, the replica on every trim code, and PRBS7 runs at tap codes 0 and 11), builds
-the bit-by-bit link model on the channel's own RLGC line, runs the RTL sequencer on it in Icarus,
-and prints the codes it found with the model's eye (`notes/link_model.md`). The training trace at
-tt is in `img/training_tt.png`.
+The train bench measures the driver at the corner (the output admittance at the pins and the
+coil's transfer from the bridge current to the pins, the code-0 levels, supply sensitivity, the
+calibration replica on every code of tc, zq_comp's offset and decision delay, and PRBS7 runs at
+tap codes 0 and 11), and fits the pattern-keyed levels, edge delays and slow edge parts of the
+bridge current on a serializer-fed run of the lane top into 100 ohm that switches from tap code 7
+to 11 halfway (the pad run). It builds the bit-by-bit link model on the channel's own RLGC line,
+runs the RTL sequencer on it in Icarus, and prints the codes it found with the model's eye and
+the sequencer's flags (`notes/link_model.md`, `notes/calibration.md`). The training trace at tt
+is in `img/training_tt.png`.
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| unit-cell current (uA) | 133.5 | 133.3 | 137.4 | schematic, run F |
-| current edge, rise / fall (ps) | 4.5 / 5.0 | 12.5 / 13.0 | 0.5 / 1.0 | schematic, run F |
-| differential impedance after calibration (ohm) | 100.3 | 96.6 | 98.4 | schematic, run F |
-| return loss to 4 GHz / 4 to 8 GHz (dB) | 6.9 / 3.2 | 7.2 / 3.5 | 6.8 / 3.1 | schematic, run F |
-| termination-to-replica ratio, spread over the codes (%) | 6.3 | 11.4 | 2.7 | schematic, run F |
-| die ripple, driver PRBS7 (mVpp) | 6.2 | 5.3 | 7.5 | schematic, run F |
-| bridge current variation, driver PRBS7 at tap 0 / 11 (%) | 8.0 / 12.0 | 2.5 / 4.7 | 11.3 / 9.4 | schematic, run F |
-| model eye at the trained codes (mV) | 81.0 | 78.0 | 84.4 | model, run F |
-| eye at 1e-12 with 300 fs rms jitter and the ripple (mV) | 79.1 | 76.6 | 82.1 | model estimate, run F |
-| CPU seconds of the bench's ngspice runs | 35 | 42 | 56 | run F |
+| cal_done, cal_timeout, seq_timeout | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 | model, run G |
+| bridge current at code 0, both states (uA) | 4272 | 4266 | 4395 | schematic, run G |
+| levels at code 11, L(0,0) / L(0,1) (uA) | -1345 / 4563 | -1507 / 5955 | -1312 / 4551 | fit of the schematic, run G |
+| edge t_e at code 7 / 11 (ps) | 8.7 / 14.1 | 15.8 / 21.8 | 9.6 / 12.9 | fit of the schematic, run G |
+| pad fit rms error at code 7 / 11 (mV) | 5.8 / 6.0 | 7.5 / 7.6 | 4.6 / 4.8 | fit of the schematic, run G |
+| termination half against the calibration replica / 20, at the trained code | 0.939 | 0.953 | 0.933 | schematic, run G |
+| that ratio's spread over the 64 codes (%) | 6.3 | 11.4 | 2.7 | schematic, run G |
+| die ripple, driver PRBS7 (mVpp) | 6.1 | 5.2 | 7.4 | schematic, run G |
+| bridge current variation, driver PRBS7 at tap 0 / 11 (%) | 9.5 / 14.2 | 1.6 / 7.5 | 8.3 / 10.1 | schematic, run G |
+| model eye at the trained codes (mV) | 76.2 | 67.7 | 77.5 | model, run G |
+| eye at 1e-12 with 300 fs rms jitter and the ripple (mV) | 74.8 | 66.5 | 76.0 | model estimate, run G |
+| CPU seconds of the bench's ngspice runs | 418 | 390 | 477 | run G |
 
-The comparator offset in the model is 0 and its decision delay a stated 400 ps until zq_comp is
-built, and the 1 kohm calibration replica is modelled by the 10 kohm vcmref replica at a tenth of
-the current. At ss with the wire loads doubled the return loss from 4 to 8 GHz is 3.4 dB. The
-return loss misses the specification at every corner: the driver and pads show about 408 fF
-differential at 8 GHz at tt.
+The ratio's spread over the codes is not within the 2% that the termination's tracking budget
+assumes, and stands in `signoff/pending`. Near the codes that calibration reaches it moves the
+impedance by the figures above.
+
+## Calibration
+
+A 1 kohm calibration replica (`cal_replica`, whose every leg is 20/0.93 times a termination
+half's) on its own code tc is compared with rext by `zq_comp`, a StrongARM latch behind an input exchange, with
+a hold latch and an output that undoes the exchange. The sequencer sweeps tc once in each
+cal_swap state and keeps floor((CODE_A + CODE_B) / 2), which the termination and the vcmref
+replica take at cal_done. vcmref then steps from the reset code's level to the calibrated one,
+and the sequencer waits CM_WAIT x 256 clk500 cycles (16.4 us at reset) before the tap search
+(`notes/calibration.md`).
+
+| Figure | tt | ss | ff | Source |
+|---|---|---|---|---|
+| wrong decisions at half a trim step, both cal_swap states | 0 | 0 | 0 | schematic, run G |
+| decision delay at half a trim step (ps) | 94 | 123 | 74 | schematic, run G |
+| offset / residual after the exchange (mV) | -0.26 / 0.00 | 0.00 / 0.01 | 0.01 / 0.00 | schematic, run G |
+| vcmref step at cal_done (mV) | 0 | 86 | -71 | schematic, run G |
+| common-mode recovery after cal_done (us) | 0 | 7.9 | 1.1 | schematic, run G |
+
+The cmfb bench steps the trim to the code whose vcmref replica is nearest 10 kohm (32, 49 and 16
+at tt, ss and ff), which differs from the calibrated code by one at ss and ff. The input pair's
+random offset is an estimate (no mismatch model in the kit), about 8.8 mV at one sigma, and the
+exchange cancels it in the mean.
 
 ## Driver and common-mode loop
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| swing at the pad, de-emphasis off (mVppd) | 428 | 420 | 438 | schematic, run F |
-| common mode at 0.665 / 0.735 V (mV) | 344.0 / 348.2 | 357.0 / 361.5 | 340.2 / 349.1 | schematic, run F |
-| top source saturation margin (mV) | 92 | 4.0 | 144 | schematic, run F |
-| bottom source saturation margin (mV) | 80 | 53 | 97 | schematic, run F |
-| bridge current, default code (mA) | 4.13 | 4.02 | 4.24 | schematic, run F |
-| swing with vddb 35 mV below / above vdd (mVppd) | 418 / 436 | 404 / 432 | 428 / 448 | schematic, run F |
-| bridge current with vddb 35 mV below / above vdd (mA) | 4.04 / 4.21 | 3.86 / 4.13 | 4.14 / 4.33 | schematic, run F |
-| CMFB crossover, driver / lane load (MHz) | 0.41 / 0.40 | 0.14 / 0.13 | 0.58 / 0.57 | schematic, run F |
-| CMFB phase margin, driver / lane load (deg) | 87.7 / 83.9 | 89.5 / 88.8 | 87.0 / 81.9 | schematic, run F |
-| CMFB gain margin, driver / lane load (dB) | 48.1 / 46.2 | 57.4 / 55.2 | 46.6 / 44.7 | schematic, run F |
+| swing at the pad, de-emphasis off (mVppd) | 398 | 391 | 408 | schematic, run G |
+| common mode at 0.665 / 0.735 V (mV) | 343.8 / 348.1 | 356.6 / 361.3 | 340.1 / 349.0 | schematic, run G |
+| top source saturation margin (mV) | 92 | 3.4 | 146 | schematic, run G |
+| bottom source saturation margin (mV) | 81 | 52 | 99 | schematic, run G |
+| top and bottom stack at the coils' taps (mV) | 245 / 241 | 201 / 251 | 277 / 241 | schematic, run G |
+| bridge current, default code (mA) | 4.13 | 4.02 | 4.24 | schematic, run G |
+| swing with vddb 35 mV below / above vdd (mVppd) | 389 / 406 | 375 / 402 | 399 / 417 | schematic, run G |
+| bridge current with vddb 35 mV below / above vdd (mA) | 4.04 / 4.21 | 3.86 / 4.13 | 4.14 / 4.33 | schematic, run G |
+| CMFB crossover, driver / lane load (MHz) | 0.41 / 0.40 | 0.14 / 0.13 | 0.58 / 0.57 | schematic, run G |
+| CMFB phase margin, driver / lane load (deg) | 87.7 / 83.9 | 89.5 / 88.8 | 86.9 / 81.8 | schematic, run G |
+| CMFB gain margin, driver / lane load (dB) | 48.1 / 46.7 | 57.5 / 55.8 | 46.6 / 45.2 | schematic, run G |
 
 The nominal supply of each corner is given for the margins and the bridge current (ss at
-0.665 V is the worst point). With vddb 35 mV below vdd at ss the top source's margin is -24.7 mV,
+0.665 V is the worst point). With vddb 35 mV below vdd at ss the top source's margin is -25.2 mV,
 and no row holds that margin.
 
 ## Serializer
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| least handover margin (ps) | 65.2 | 47.9 | 50.9 | schematic, run F |
-| serial order, post and complement errors | 0 | 0 | 0 | schematic, run F |
-| mux41 20-80% edge into 32 predrivers and their wire load (ps) | 10.1 | 14.2 | 7.8 | schematic, run F |
-| clock skew after clkbuf (ps) | 0.37 | 0.39 | 0.37 | schematic, run F |
-| latency, clk2g to d0 on main (UI) | 7.30 | 7.43 | 7.23 | schematic, run F |
+| least handover margin (ps) | 65.2 | 47.9 | 50.9 | schematic, run G |
+| serial order, post and complement errors | 0 | 0 | 0 | schematic, run G |
+| mux41 20-80% edge into 32 predrivers and their wire load (ps) | 10.1 | 14.2 | 7.8 | schematic, run G |
+| clock skew after clkbuf (ps) | 0.37 | 0.39 | 0.37 | schematic, run G |
+| latency, clk2g to d0 on main (UI) | 7.30 | 7.43 | 7.23 | schematic, run G |
 
 The data may be launched 0 to 200 ps after the rising clk2g at the lane pins, and the bench runs
 alternate words at both ends of that window. At ff with the slow corner's passives the least
@@ -133,18 +182,19 @@ margin is 53.3 ps.
 
 ## Crossed corners
 
-Beyond the three locked corners, the serializer bench was run once on the present cells at ss
-with 0 C, at ff with 100 C and 0.665 V, and at ss with fast passives (schematic, commit c30d47d,
-`notes/serializer.md`): the least margins were 54.3, 60.6 and 52.9 ps with no errors. The cmfb
-and driver benches were last run at the crossings before the junction areas and the present
-driver (run C in `notes/crossed_corners.md`), and the lane was not run at the crossings.
+Beyond the three locked corners, the serializer bench was run once at ss with 0 C, at ff with
+100 C and 0.665 V, and at ss with fast passives (schematic, commit c30d47d, `notes/serializer.md`):
+the least margins were 54.3, 60.6 and 52.9 ps with no errors. zq_comp was run at ss with 0 C and
+at ff with 100 C and 0.665 V (schematic, 90cb3d0) with no wrong decision. The cmfb and driver
+benches were last run at the crossings before the junction areas and the present driver (run C in
+`notes/crossed_corners.md`), and the lane was not run at the crossings.
 
 ## Wire loads
 
 Every device carries junction areas from its fin count, and every net that spans the cells
 carries 0.15 fF for each device it reaches (`notes/junction_and_wire_loads.md`). Doubling the
-wire loads on the bridge and the predrivers at ss moves the far-end eye from 52.9 to 44.4 mV and
-the return loss from 4 to 8 GHz from 3.5 to 3.4 dB (run F).
+wire loads on the bridge and the predrivers at ss moves the far-end eye from 66.7 to 58.0 mV and
+the return loss from 4 to 8 GHz from 16.4 to 17.3 dB (run G).
 
 ## Channel
 
@@ -155,22 +205,23 @@ compliance with a standard is claimed.
 
 ## Cost of a sign-off
 
-Run F took 9.6 minutes of wall time for `signoff run` and 59.9 CPU minutes summed over every
-bench and fault, as `/usr/bin/time` counts them. By the times of their ngspice runs, the four
-lane benches (tt, ss, ff and ss with doubled wire loads) took about 23 CPU minutes, the
-serializer bench 13, the driver bench 12, the cmfb bench 3, the train bench 3 and the planted
-fault replica_fins 2.5. Two later runs of the same code took 62.7 and 70.4 CPU minutes. Run D of
-commit 5542e8d, before the segments were merged, took 139.9.
+Run G took 22.2 minutes of wall time for `signoff run` and 142.3 CPU minutes summed over every
+bench and fault, as `/usr/bin/time` counts them, against 150 allowed. The four lane benches (tt,
+ss, ff and ss with doubled wire loads) took 3.4 to 3.7 CPU seconds a simulated bit over 208 bits,
+about 50 CPU minutes in all, and the four train benches 6.5 to 8.0 CPU minutes each by their
+ngspice runs. The pad run takes 4.3 to 5.3 CPU minutes of each train and lane bench, and the
+planted fault replica_fins reruns the train bench at three corners. Run F of 31703e6, before the
+T-coil, zq_comp and the pad run, took 59.9 CPU minutes.
 
 ## Not yet characterized
 
-The de-emphasis bench on the driver, the mismatch bench, the calibration comparator zq_comp,
-the 200 mV common-mode study and the logic's flow are not built yet. They are listed in
-`signoff/pending`, with the rows above that are not met.
+The de-emphasis bench on the driver, the mismatch bench, the 200 mV common-mode study and the
+logic's flow are not built yet. They are listed in `signoff/pending`, with the rows above that
+are not met.
 
 ## Registers
 
-The lane logic has sixteen 8-bit registers on clk500 (clk2g / 4). A read returns the register one
+The lane logic has seventeen 8-bit registers on clk500 (clk2g / 4), on a 5-bit address. A read returns the register one
 cycle after its address, and every register has the reset value below. The sequencer and the
 bench that checks it are described in `notes/logic.md`.
 
@@ -192,3 +243,4 @@ bench that checks it are described in `notes/logic.md`.
 | 0xD | CODE_A | R | 0 | crossing code of the sweep with cal_swap low |
 | 0xE | CODE_B | R | 0 | crossing code of the sweep with cal_swap high |
 | 0xF | PATTERN | R, W | 0x55 | pattern byte, sent four times a word |
+| 0x10 | CM_WAIT | R, W | 32 | wait after calibration before the tap search, units of 256 clk500 cycles |

@@ -245,13 +245,10 @@ the same tt pad run took 209 and 249 CPU seconds in two benches.
 
 ## Calibration plant
 
-The train bench writes the plant file for the RTL. Two of its parts are not drawn yet:
-
-- The 1 kohm calibration replica is not drawn. The train bench sweeps the drawn 10 kohm vcmref
-  replica (zq_replica) on every code with ical / 10 = 35 uA into it, which puts rep at the common
-  mode, and divides its resistance by ten for the comparison with the 1 kohm rext at 350 uA.
-- zq_comp is not built. The comparator offset is 0, the decision delay is a stated 400 ps, and
-  the replica settle time a stated 2 ns (ten time constants of 1 kohm with a 200 fF pad on rext).
+The train bench writes the plant file for the RTL. Its replica is the 1 kohm calibration replica
+swept at ical on every code of tc, and its comparator offset and decision delay are those of
+zq_comp, measured by the train bench's own runs at the same corner (calibration.md). Its
+common-mode recovery time is the one that the cmfb bench measured at ss, stated in train.py.
 
 ## Ripple and jitter at 1e-12
 
