@@ -83,4 +83,4 @@ What limits it is the junction charge of the top nodes at each transition, not v
 
 ## With the output T-coils
 
-The T-coils put the bridge at each coil's centre tap (tcoil.md). In the sign-off run of 99e77bb (run G in the README, schematic) the lane reads 13.8% at tt, 8.7% at ss and 16.7% at ff at the trained codes, and the train bench's driver PRBS runs 14.2%, 7.5% and 10.1%, against 11.8%, 6.0% and 16.5% and 12.0%, 4.7% and 11.3% in the run of 31703e6 without the coils. The ss corner, which met the driver row before, now misses it too. The cause of the rise was not traced. One suspect is that the tap now swings more than the pad at each edge, since the coil's L1 and R1 sit between them, so the top nodes behind the on switches move further.
+The T-coils put the bridge at each coil's centre tap (tcoil.md). In the sign-off run of 99e77bb (run G in the README, schematic) the lane reads 13.8% at tt, 8.7% at ss and 16.7% at ff at the trained codes, and the train bench's driver PRBS runs 14.2%, 7.5% and 10.1%, against 11.8%, 6.0% and 16.5% and 12.0%, 4.7% and 11.3% in the run of 31703e6 without the coils. The ss corner, which met the driver row before, now misses it too. The cause of the rise was not traced.
