@@ -75,12 +75,17 @@ def data_lines(vdd):
     return lines
 
 
-def bench_body(trim, vdd, split=0.0):
+def driven_lines(trim, vdd, split=0.0):
+    """Supplies, the driver into 100 ohm and its slow data pattern, shared by the transient and tap decks."""
     lines = split_supply_lines(split) if split else supply_lines()
     lines += driver_lines(trim)
     lines.append("rfar txp txn 100")
     lines.append("* DATA")
-    lines += data_lines(vdd)
+    return lines + data_lines(vdd)
+
+
+def bench_body(trim, vdd, split=0.0):
+    lines = driven_lines(trim, vdd, split)
     lines.append(OPTIONS)
     lines.append(".control")
     vectors = ["v(txp)", "v(txn)", f"v({TAP}.ctrp)", f"v({TAP}.ctrn)", "v(die)", "v(xdrv.xcore.vcmref)",
@@ -97,11 +102,7 @@ def tap_body(trim, vdd, split=0.0, options=TAP_OPTIONS[0]):
 
     An AC run after the transient in one deck lost its operating point (gmin and source
     stepping failed where the transient's had converged), so the tap has a deck of its own."""
-    lines = split_supply_lines(split) if split else supply_lines()
-    lines += driver_lines(trim)
-    lines.append("rfar txp txn 100")
-    lines.append("* DATA")
-    lines += data_lines(vdd)
+    lines = driven_lines(trim, vdd, split)
     lines.append(options)
     lines.append(f"iac_tap {TAP}.ctrn {TAP}.ctrp dc 0 ac 1")
     lines += [".control", "save " + " ".join(TAP_VECTORS), TAP_AC, "write tap.raw " + " ".join(TAP_VECTORS), ".endc"]
