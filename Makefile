@@ -50,6 +50,8 @@ plots: setup
 	-PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim signoff/tx.toml lane --corner tt --at wire_scale=1
 	.venv/bin/python -m donbridge.plots --eye build/signoff/tx.sim.lane/spec/lane/tt_wire_scale_1.0/lane_waves.npz --output doc/img/eye_tt.png
 	.venv/bin/python -m donbridge.plots --training build/signoff/tx.sim.lane/spec/lane/tt_wire_scale_1.0/rtl/train.json --output doc/img/training_tt.png
+	.venv/bin/python -m donbridge.plots --margin build/signoff/tx/spec/lane/ss/model.json --output doc/img/margin_ss.png \
+	  --title "margin scan at ss, link model of the sign-off run's lane bench"
 
 # PLANTS FOR THE LOGIC BENCH
 # The train bench's block runs at each corner, kept as tests/cases/plant_CORNER.json. signoff sim

@@ -437,13 +437,13 @@ def model_eye(parameters, bits, tap_code, window=None):
     return lane_eye(time, volts, bits, window)
 
 
-def statistical_eye(time, volts, bits, latency_ui_whole, first_bit, last_bit, ripple_share,
-                    jitter=RANDOM_JITTER, ber=TARGET_BER, steps=128):
-    """Eye height (V) at a bit error ratio, on the phase grid of measure.eye.
+def statistical_heights(time, volts, bits, latency_ui_whole, first_bit, last_bit, ripple_share,
+                        jitter=RANDOM_JITTER, ber=TARGET_BER, steps=128):
+    """Eye height (V) at a bit error ratio against the sampling phase (UI), on the phase grid of measure.eye.
 
     Each sample keeps a bounded supply term of ripple_share times its own level, and a
     Gaussian term of its slope times the rms jitter, taken Q(ber) deep. The worst one and
-    the worst zero set the height at each phase, and the best phase is returned.
+    the worst zero set the height at each phase.
     """
     time, volts = measure._series(time, volts)
     bits = measure._bits(bits)
@@ -475,8 +475,30 @@ def statistical_eye(time, volts, bits, latency_ui_whole, first_bit, last_bit, ri
     highest_zero = np.where(valid & ~ones, samples + spread, -np.inf).max(axis=1)
     height = lowest_one - highest_zero
     height[~np.isfinite(height)] = -np.inf
+    return phases, height, depth
+
+
+def statistical_eye(time, volts, bits, latency_ui_whole, first_bit, last_bit, ripple_share,
+                    jitter=RANDOM_JITTER, ber=TARGET_BER, steps=128):
+    """Eye height (V) at a bit error ratio at the best phase of statistical_heights."""
+    phases, height, depth = statistical_heights(time, volts, bits, latency_ui_whole, first_bit, last_bit,
+                                                ripple_share, jitter, ber, steps)
     best = int(np.argmax(height))
     return dict(height=float(height[best]), phase_ui=float(phases[best]), depth=float(depth))
+
+
+def margin_scan(parameters, bits, tap_code, window=None, steps=128):
+    """Far-end eye height against the sampling phase, bare and at 1e-12 with jitter and the ripple.
+
+    The 1e-12 curve carries the terms of eye_at_ber. Phases are in UI from the lane's slicing
+    grid, as in measure.eye."""
+    time, volts = waveform(parameters, bits, tap_code)
+    eye = lane_eye(time, volts, bits, window)
+    where = (time, volts, bits, eye["latency_ui_whole"], eye["first_bit"], eye["last_bit"])
+    share = abs(parameters.supply_sensitivity) * parameters.ripple / 2
+    phases, bare, _ = statistical_heights(*where, 0.0, jitter=0.0, steps=steps)
+    _, at_ber, depth = statistical_heights(*where, share, steps=steps)
+    return dict(phase_ui=phases, bare=bare, at_ber=at_ber, depth=depth, ripple_share=share)
 
 
 def eye_at_ber(parameters, bits, tap_code, window=None):

@@ -66,19 +66,61 @@ def training_plot(trace, output, title):
     plt.close(figure)
 
 
+def margin_plot(scan, output, title):
+    """Eye height against the sampling phase, bare and at 1e-12, from model.margin_scan."""
+    phases = np.asarray(scan["phase_ui"], dtype=float)
+    curves = {"bare eye": np.asarray(scan["bare"], dtype=float), "1e-12, 300 fs rms and ripple": np.asarray(scan["at_ber"], dtype=float)}
+    if phases.ndim != 1 or len(phases) < 2 or any(curve.shape != phases.shape for curve in curves.values()):
+        raise ValueError("a margin scan needs one height for every phase")
+    if not np.isfinite(curves["bare eye"]).any():
+        raise ValueError("the margin scan has no open phase")
+
+    # phase from the bare eye's best, one UI either side
+    centre = phases[np.argmax(curves["bare eye"])]
+    top = np.nanmax(curves["bare eye"][np.isfinite(curves["bare eye"])]) * 1e3
+
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=80)
+    for (label, curve), color in zip(curves.items(), ("tab:blue", "tab:red")):
+        shown = np.where(np.isfinite(curve), curve, np.nan)
+        axes.plot(phases - centre, shown * 1e3, color=color, label=label)
+    axes.axhline(0, color="gray", linewidth=0.8, linestyle="--")
+    axes.set_xlim(-1.0, 1.0)
+    axes.set_ylim(-0.5 * abs(top), 1.2 * abs(top))
+    axes.set_xlabel("sampling phase from the best (UI)")
+    axes.set_ylabel("far-end eye height (mV)")
+    axes.set_title(title)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(loc="best", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output, metadata={"Software": None})
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="donbridge.plots")
     source = parser.add_mutually_exclusive_group(required=True)
     source.add_argument("--eye", help="lane_waves.npz of a lane run")
     source.add_argument("--training", help="rtl/train.json of a train run")
+    source.add_argument("--margin", help="model.json of a train run; its rtl/train.json gives the tap code")
     parser.add_argument("--output", required=True)
     parser.add_argument("--title")
     options = parser.parse_args(argv)
-    path = options.eye or options.training
+    path = options.eye or options.training or options.margin
     if not Path(path).is_file():
         print(f"plots: {path} is missing; run the bench first", file=sys.stderr)
         return 1
-    if options.eye:
+    if options.margin:
+        from donbridge import model, train
+
+        trained = Path(path).parent / "rtl" / "train.json"
+        if not trained.is_file():
+            print(f"plots: {trained} is missing; run the bench first", file=sys.stderr)
+            return 1
+        parameters = model.Parameters.load(path)
+        tap = json.loads(trained.read_text())["tap_code"]
+        scan = model.margin_scan(parameters, train.lane_bits(), tap)
+        margin_plot(scan, options.output, options.title or f"margin scan, link model, tap code {tap}")
+    elif options.eye:
         eye_plot(options.eye, options.output, options.title or "far-end eye, tt, schematic lane")
     else:
         trace = json.loads(Path(path).read_text())["trace"]

@@ -357,6 +357,27 @@ def test_estimate_at_1e12_is_below_the_eye():
     assert 0.9 * eye < estimate < eye
 
 
+def test_heights_fall_off_the_flat_top_by_the_slope_term():
+    bits = prbs7(60)
+    slope = 10e-3 / 1e-12
+    time, volts = square_levels(bits, 0.1, slope)
+    phases, height, depth = model.statistical_heights(time, volts, bits, 0, 5, 50, 0.0, jitter=300e-15)
+    bare = model.statistical_heights(time, volts, bits, 0, 5, 50, 0.0, jitter=0.0)[1]
+    inside = (phases > 0.05) & (phases < 0.95)
+    # both curves are flat inside the UI with the ramp, and the jitter takes the same slope term everywhere
+    assert np.allclose(bare[inside] - height[inside], 2 * depth * 300e-15 * slope, rtol=2e-3)
+    assert model.statistical_eye(time, volts, bits, 0, 5, 50, 0.0, jitter=300e-15)["height"] == pytest.approx(height.max())
+
+
+def test_margin_scan_bare_top_is_the_model_eye():
+    scan = model.margin_scan(replace(parameters(), ripple=0.01, supply_sensitivity=0.5), BITS, 11)
+    eye = model.model_eye(parameters(), BITS, 11)
+    assert scan["bare"].max() == pytest.approx(eye["height"], abs=2e-4)
+    assert np.all(scan["at_ber"] <= scan["bare"] + 1e-12)
+    assert scan["ripple_share"] == pytest.approx(0.0025)
+    assert scan["at_ber"].max() < scan["bare"].max() - 0.0025 * 0.1
+
+
 # AGREEMENT
 
 @pytest.mark.parametrize("model_height, lane_height, expected", [(0.05, 0.04, 25.0), (0.04, 0.05, 20.0)])
