@@ -86,6 +86,13 @@ crossing_ff_hot_low := --corner ff --at temp=100 --at vdd=0.665
 crossing_ss_low_rc := --corner ss --at rspread=0.8 --at cspread=0.9 --at lspread=0.9
 crossing_ff_high_rc := --corner ff --at rspread=1.2 --at cspread=1.1 --at lspread=1.1
 CROSSED_RUNS := $(foreach bench,$(CROSSED_BENCHES),$(foreach crossing,$(CROSSINGS),build/crossed/$(bench).$(crossing).txt))
+# The T-coils against the capacitors they compensate: inductors at the other end of their spread
+# from every capacitor, on the benches that carry the coils (train for the return loss).
+COIL_BENCHES := driver cmfb train
+COIL_CROSSINGS := ss_short_coil ff_long_coil
+crossing_ss_short_coil := --corner ss --at lspread=0.9
+crossing_ff_long_coil := --corner ff --at lspread=1.1
+CROSSED_RUNS += $(foreach bench,$(COIL_BENCHES),$(foreach crossing,$(COIL_CROSSINGS),build/crossed/$(bench).$(crossing).txt))
 
 crossed: setup $(CROSSED_RUNS)
 	@cat $(CROSSED_RUNS) | grep -E '^(row |.*: .*=|.*failed|.*error)' | tee build/crossed/summary.txt
