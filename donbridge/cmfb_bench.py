@@ -6,7 +6,7 @@ from donbridge import segments, spice
 from donbridge.loopgain import double_injection, margins
 from donbridge.measure import MeasureError, settling_time
 from donbridge.spice import ROOT, SimulationError
-from donbridge.stimulus import (BIAS_CODE, DRIVER_LEVELS as LEVELS, DRIVER_OPTIONS as OPTIONS, EDGE, bits,
+from donbridge.stimulus import (BIAS_CODE, DRIVER_LEVELS as LEVELS, DRIVER_OPTIONS as OPTIONS, EDGE, TAP_CELLS, bits,
                                 calibrated_trim, driver_lines, static_driver_lines, supply_lines)
 
 LANE_PARTS = [ROOT / "bench/channel.spice", ROOT / "bench/farend.spice"]
@@ -119,7 +119,7 @@ def recovery_body(trim):
     lines.append("* DATA STATE 1")
     lines += ["v_main main 0 {vdd}", "v_mainb mainb 0 0", "v_post post 0 0", "v_postb postb 0 {vdd}"]
     lines += static_driver_lines({f"b{bit}": level for bit, level in enumerate(bits(BIAS_CODE, 4))},
-                                 " ".join(["0"] * 11), "driver", calibration_nets=True)
+                                 " ".join(["0"] * TAP_CELLS), "driver", calibration_nets=True)
     lines.append("* CAL_DONE: TRIM FROM THE RESET CODE, CALIBRATION OFF")
     for bit, (before, after) in enumerate(zip(bits(RESET_TRIM, 6), bits(trim, 6))):
         lines += stepped_pin(f"t{bit}", before, after)

@@ -1,11 +1,11 @@
 * DRIVER CORE
 * The CMFB loop leaves the core on two pins, vbn_ota from the OTA and vbn to the bridge.
 * driver joins them, and the loop-gain bench puts its probe between them.
-.subckt driver_core main mainb post postb tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10
+.subckt driver_core main mainb post postb tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11
 + t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 tc4 tc5 b0 b1 b2 b3 cal_en cal_swap cal_strobe iref rext cmp_out
 + txp txn vbn_ota vbn vdd vddb vss
 
-* predrivers, cells 0 to 10 can join the post tap
+* predrivers, cells 0 to 11 can join the post tap
 Xpre0 main mainb post postb tap0 gp0 gpb0 gn0 gnb0 vdd vss predrv
 Xpre1 main mainb post postb tap1 gp1 gpb1 gn1 gnb1 vdd vss predrv
 Xpre2 main mainb post postb tap2 gp2 gpb2 gn2 gnb2 vdd vss predrv
@@ -17,7 +17,7 @@ Xpre7 main mainb post postb tap7 gp7 gpb7 gn7 gnb7 vdd vss predrv
 Xpre8 main mainb post postb tap8 gp8 gpb8 gn8 gnb8 vdd vss predrv
 Xpre9 main mainb post postb tap9 gp9 gpb9 gn9 gnb9 vdd vss predrv
 Xpre10 main mainb post postb tap10 gp10 gpb10 gn10 gnb10 vdd vss predrv
-Xpre11 main mainb post postb vss gp11 gpb11 gn11 gnb11 vdd vss predrv
+Xpre11 main mainb post postb tap11 gp11 gpb11 gn11 gnb11 vdd vss predrv
 Xpre12 main mainb post postb vss gp12 gpb12 gn12 gnb12 vdd vss predrv
 Xpre13 main mainb post postb vss gp13 gpb13 gn13 gnb13 vdd vss predrv
 Xpre14 main mainb post postb vss gp14 gpb14 gn14 gnb14 vdd vss predrv
@@ -110,6 +110,7 @@ Cw_tap7 tap7 vss '4*cwire*cspread*wire_scale'
 Cw_tap8 tap8 vss '4*cwire*cspread*wire_scale'
 Cw_tap9 tap9 vss '4*cwire*cspread*wire_scale'
 Cw_tap10 tap10 vss '4*cwire*cspread*wire_scale'
+Cw_tap11 tap11 vss '4*cwire*cspread*wire_scale'
 Cw_vbp vbp vss '64*cwire*cspread*wire_scale'
 Cw_vbn vbn vss '96*cwire*cspread*wire_scale'
 Cw_ctrp ctrp vss '64*cwire*cspread*wire_scale'
@@ -117,10 +118,10 @@ Cw_ctrn ctrn vss '64*cwire*cspread*wire_scale'
 .ends
 
 * DRIVER
-.subckt driver main mainb post postb tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10
+.subckt driver main mainb post postb tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11
 + t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 tc4 tc5 b0 b1 b2 b3 cal_en cal_swap cal_strobe iref rext cmp_out
 + txp txn vdd vddb vss
-Xcore main mainb post postb tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10
+Xcore main mainb post postb tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11
 + t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 tc4 tc5 b0 b1 b2 b3 cal_en cal_swap cal_strobe iref rext cmp_out
 + txp txn vbn vbn vdd vddb vss driver_core
 .ends
