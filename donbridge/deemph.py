@@ -12,7 +12,7 @@ TERMINATION = 50.0      # ohm, each half of the near and the far 100 ohm
 NEAR_CAPACITANCE = 300e-15   # pad 200 fF and driver 100 fF
 FAR_CAPACITANCE = 200e-15
 EDGE = 15e-12
-CODES = range(12)
+CODES = range(13)
 
 
 def far_end_transfer(f):

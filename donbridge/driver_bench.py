@@ -42,7 +42,7 @@ TAP_VECTORS = [f"v({TAP}.ctrp)", f"v({TAP}.ctrn)"] + [f"i(l.{TAP}.xcoil{side}.l{
 # PRBS7 starts with, so two bits settle the pattern. The windows of the UI averages are
 # slid across one UI in PHASES steps and the worst is kept, because the bit boundary at the
 # bridge lags the source by the buffer and predriver delays.
-PRBS_TAPS = (0, 11)
+PRBS_TAPS = (0, 12)
 PRBS_SETTLE_BITS = 2
 PRBS_BITS = 48
 PRBS_START = 50e-12
@@ -305,7 +305,7 @@ def prbs_run(header, netlist, folder, trim, tap_code, vdd, split=0.0):
 def arguments(argv):
     parser = argparse.ArgumentParser(prog="donbridge.driver_bench")
     parser.add_argument("--prbs", action="store_true",
-                        help="also run PRBS7 at tap codes 0 and 11 for the bridge current and the ripple")
+                        help="also run PRBS7 at tap codes 0 and 12 for the bridge current and the ripple")
     return parser.parse_args(argv)
 
 

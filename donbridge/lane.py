@@ -21,7 +21,7 @@ LEVELS = [spice.ROOT / path for path in ("spice/serializer.spice", "spice/driver
 # The operating point runs the serializer's stand-in in its place.
 AT_REST = spice.ROOT / "bench/serializer_at_rest.spice"
 PINS = (["ck0", "ck90", "ck180", "ck270", "rstb"] + [f"d{i}" for i in range(8)]
-        + [f"tap{i}" for i in range(11)] + [f"t{i}" for i in range(6)] + [f"tc{i}" for i in range(6)]
+        + [f"tap{i}" for i in range(stimulus.TAP_CELLS)] + [f"t{i}" for i in range(6)] + [f"tc{i}" for i in range(6)]
         + [f"b{i}" for i in range(4)]
         + ["cal_en", "cal_swap", "cal_strobe", "iref", "rext", "clk2g", "cmp_out", "txp", "txn", "vdd_pin",
            "vddb_pin", "0"])
@@ -332,7 +332,7 @@ def measure_edges(time, clk2g, half, first_edge):
 # bench rails switched once with a 10 ps edge, as the register outputs that they stand for
 # change once. With kit buffers on these pins gmin stepping failed from both starts at tt,
 # and converged with the rails. Their segments run as a merged group of their own.
-PAD_CODES = (7, 11)
+PAD_CODES = (8, 12)
 PAD_LOAD = 100.0
 PAD_SETTLE_BITS = 8
 PAD_FIT_BITS = 56

@@ -28,13 +28,14 @@ TAP_DEFAULT = 9
 
 SEARCH_TABLES = {
     "search_best_inside": plant_model.REFERENCE_EYE_MV,
-    "search_best_at_0": (90.0, 80.0, 72.0, 65.0, 60.0, 52.0, 47.0, 40.0, 33.0, 25.0, 18.0, 10.0),
-    "search_best_at_11": (10.0, 18.0, 25.0, 33.0, 40.0, 47.0, 52.0, 60.0, 65.0, 72.0, 80.0, 90.0),
-    "search_tie": (40.0, 50.0, 60.0, 70.0, 80.0, 85.0, 88.0, 86.0, 88.0, 70.0, 60.0, 50.0),
-    "search_flat": (64.0,) * 12,
-    "search_saturated": (100.0, 150.0, 200.0, 260.0, 300.0, 255.0, 200.0, 150.0, 100.0, 50.0, 20.0, 0.0),
-    "search_rounding": (50.0, 60.0, 70.0, 87.4, 87.5, 86.0, 80.0, 70.0, 60.0, 50.0, 40.0, 30.0),
-    "search_closed_eyes": (-20.0, -10.0, -5.0, -1.0, -30.0, -40.0, -2.0, -3.0, -50.0, -60.0, -70.0, -80.0),
+    "search_best_at_0": (90.0, 80.0, 72.0, 65.0, 60.0, 52.0, 47.0, 40.0, 33.0, 25.0, 18.0, 10.0, 5.0),
+    "search_best_at_11": (10.0, 18.0, 25.0, 33.0, 40.0, 47.0, 52.0, 60.0, 65.0, 72.0, 80.0, 90.0, 86.0),
+    "search_best_at_12": (10.0, 18.0, 25.0, 33.0, 40.0, 47.0, 52.0, 60.0, 65.0, 72.0, 80.0, 90.0, 91.0),
+    "search_tie": (40.0, 50.0, 60.0, 70.0, 80.0, 85.0, 88.0, 86.0, 88.0, 70.0, 60.0, 50.0, 40.0),
+    "search_flat": (64.0,) * 13,
+    "search_saturated": (100.0, 150.0, 200.0, 260.0, 300.0, 255.0, 200.0, 150.0, 100.0, 50.0, 20.0, 0.0, 0.0),
+    "search_rounding": (50.0, 60.0, 70.0, 87.4, 87.5, 86.0, 80.0, 70.0, 60.0, 50.0, 40.0, 30.0, 20.0),
+    "search_closed_eyes": (-20.0, -10.0, -5.0, -1.0, -30.0, -40.0, -2.0, -3.0, -50.0, -60.0, -70.0, -80.0, -90.0),
 }
 
 
@@ -76,7 +77,7 @@ def build():
                   "expect": "bracket"})
     for mode in ("early_pulse", "early_held"):
         cases.append({"name": f"fe_valid_{mode}", "kind": "training", "crossing": 20.5, "far_end": mode,
-                      "eye_mv": SEARCH_TABLES["search_best_at_11"], "expect": "bracket"})
+                      "eye_mv": SEARCH_TABLES["search_best_at_12"], "expect": "bracket"})
     for name, table in SEARCH_TABLES.items():
         cases.append({"name": name, "kind": "training", "crossing": 20.5, "eye_mv": table, "expect": "bracket"})
 

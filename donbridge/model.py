@@ -11,7 +11,7 @@ from donbridge import channel, measure
 
 UI = 62.5e-12
 CELLS = 32
-TAP_CODES = range(12)
+TAP_CODES = range(13)
 
 # LANE EYE DEFINITION
 # The lane's own slicer and eye, with the lane's bit pattern and settling bits.
@@ -103,7 +103,7 @@ def linear_terms(cell_current, code, edge, slow_time=50e-12):
 
 def check_code(code):
     if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or code not in TAP_CODES:
-        raise ModelError(f"tap code must be a whole number 0 to 11, got {code!r}")
+        raise ModelError(f"tap code must be a whole number 0 to {TAP_CODES[-1]}, got {code!r}")
     return int(code)
 
 

@@ -4,7 +4,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 TRIM_CODES = 64
-TAP_CODES = 12
+TAP_CODES = 13
 
 KEYS = ("corner", "source", "replica_ohm", "rext_ohm", "ical_a", "ical_mismatch",
         "comparator_offset_v", "decision_delay_ps", "replica_settle_ps", "cm_recovery_ps", "eye_mv")
@@ -175,7 +175,7 @@ def dump(plant, path):
 # conductance a code, so 1 kohm sits at code 32, and nothing comes from a transistor run.
 # Its comparator delay and common-mode recovery are the zqcomp and cmfb benches' figures at ss.
 
-REFERENCE_EYE_MV = (41.0, 47.5, 53.0, 58.2, 62.9, 66.8, 70.1, 72.6, 74.4, 75.1, 73.8, 70.9)
+REFERENCE_EYE_MV = (41.0, 47.5, 53.0, 58.2, 62.9, 66.8, 70.1, 72.6, 74.4, 75.1, 73.8, 70.9, 66.4)
 REFERENCE_DECISION_DELAY_PS = 123.0
 REFERENCE_CM_RECOVERY_PS = 7.9e6
 
@@ -199,7 +199,7 @@ def rext_for_crossing(plant, crossing):
 
 
 def tap_code(bits):
-    """Tap code from the thermometer tap[10:0] (bit i is cell i); None if not a thermometer."""
+    """Tap code from the thermometer tap[11:0] (bit i is cell i); None if not a thermometer."""
     code = 0
     while code < TAP_CODES - 1 and (bits >> code) & 1:
         code += 1

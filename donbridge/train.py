@@ -61,7 +61,7 @@ LEVEL_WINDOW = 50e-12
 PRBS_BITS = 48
 PRBS_SETTLE = 8
 PRBS_START = 100e-12
-PRBS_TAPS = (0, 11)
+PRBS_TAPS = (0, 12)
 
 # SOLVER ATTEMPTS
 # The driver's transients take half the CPU time under KLU, but its operating point can fail
@@ -572,10 +572,11 @@ def main(argv=None):
         for tap in PRBS_TAPS:
             ripples[tap], variations[tap] = prbs_run(header, netlist, folder, predicted, tap)
         ripple = max(ripples.values())
+        low, high = PRBS_TAPS
         figures.update({"ripple_mvpp": ripple * 1e3,
-                        "bridge_var_tap0_pct": variations[0],
-                        "bridge_var_tap11_pct": variations[11],
-                        "bridge_var_pct": worst_variation(variations[0], variations[11])})
+                        f"bridge_var_tap{low}_pct": variations[low],
+                        f"bridge_var_tap{high}_pct": variations[high],
+                        "bridge_var_pct": worst_variation(variations[low], variations[high])})
     figures.update({"comparator_offset_mv": found["offset"] * 1e3,
                     "comparator_residual_mv": found["residual"] * 1e3,
                     "decision_delay_ps": found["decision_delay"] * 1e12,

@@ -58,7 +58,7 @@ module tx_regs #(
   localparam logic [4:0] CM_WAIT      = 5'h10;
 
   function automatic logic [3:0] clamp_tap(input logic [7:0] value);
-    return (value > 8'd11) ? 4'd11 : value[3:0];
+    return (value > 8'd12) ? 4'd12 : value[3:0];
   endfunction
 
   // WRITES

@@ -36,7 +36,7 @@ module tx_seq #(
 );
 
   localparam logic [5:0] TRIM_LAST = 6'd63;
-  localparam logic [5:0] TAP_LAST  = 6'd11;
+  localparam logic [5:0] TAP_LAST  = 6'd12;
 
   typedef enum logic [3:0] {
     IDLE,
@@ -51,7 +51,7 @@ module tx_seq #(
   } state_t;
 
   function automatic logic [3:0] clamp_tap(input logic [7:0] value);
-    return (value > 8'd11) ? 4'd11 : value[3:0];
+    return (value > 8'd12) ? 4'd12 : value[3:0];
   endfunction
 
   // SYNCHRONISERS

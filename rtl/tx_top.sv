@@ -7,7 +7,7 @@ module tx_top (
   output logic [7:0]  d8,          // d0..d7 to the serializer
   input  logic        chk_valid,
   input  logic [31:0] chk_word,    // words into the PRBS checker, on clk500
-  output logic [10:0] tap,         // cells 0..n-1 join the post tap
+  output logic [11:0] tap,         // cells 0..n-1 join the post tap
   output logic [5:0]  trim,
   output logic [5:0]  tc,          // calibration replica code
   output logic [3:0]  bias,
@@ -90,10 +90,10 @@ module tx_top (
     .busy, .cal_done, .cal_timeout, .seq_done, .seq_timeout, .code_a, .code_b
   );
 
-  logic [11:0] tap_mask;
+  logic [12:0] tap_mask;
 
-  assign tap_mask = (12'd1 << tap_code) - 12'd1;
-  assign tap      = tap_mask[10:0];
+  assign tap_mask = (13'd1 << tap_code) - 13'd1;
+  assign tap      = tap_mask[11:0];
 
   // DATA PATH
   logic [31:0] prbs_word;

@@ -42,7 +42,7 @@ def test_tap_response_weights():
     assert post == pytest.approx(-8 / 32)
 
 
-@pytest.mark.parametrize("code", [0, 1, 5, 8, 11])
+@pytest.mark.parametrize("code", [0, 1, 5, 8, 11, 12])
 def test_tap_cursors_of_a_known_pulse(code):
     time, pulse = cursor_train([0.0, 0.5, 0.0])
     shaped = deemph.tap_response(time, pulse, code)
@@ -61,7 +61,7 @@ def test_transition_and_repeated_bits_match_the_table():
         assert 20 * np.log10((main - post) / (main + post)) == pytest.approx(decibel)
 
 
-@pytest.mark.parametrize("code", [0, 6, 11])
+@pytest.mark.parametrize("code", [0, 6, 12])
 def test_eye_of_a_lossless_pulse(code):
     time, pulse = cursor_train([0.0, 1.0, 0.0])
     height, _ = deemph.worst_eye(time, deemph.tap_response(time, pulse, code))
@@ -80,7 +80,7 @@ def test_eye_table_is_the_note():
     # doc/notes/deemphasis_code.md
     _, table = deemph.choose()
     heights = {code: height * 1e3 for code, _, height in table}
-    for code, height in {0: -61.2, 5: 2.8, 7: 28.8, 8: 41.9, 9: 55.0, 10: 65.9, 11: 70.0}.items():
+    for code, height in {0: -61.2, 5: 2.8, 7: 28.8, 8: 41.9, 9: 55.0, 10: 65.9, 11: 70.0, 12: 64.9}.items():
         assert heights[code] == pytest.approx(height, abs=0.05)
 
 
@@ -92,7 +92,7 @@ def test_low_frequency_swing():
 
 def test_choice_covers_every_code():
     _, table = deemph.choose()
-    assert [row[0] for row in table] == list(range(12))
+    assert [row[0] for row in table] == list(range(13))
 
 
 @pytest.mark.parametrize("case", ["empty", "nan", "backwards", "short", "dead"])

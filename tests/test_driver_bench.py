@@ -162,14 +162,14 @@ def result(variation, ripple):
     return {"variation": variation, "best_phase": variation / 2, "ripple": ripple, "gate": 1e-4, "current": 4e-3}
 
 
-@pytest.mark.parametrize("tap0, tap11", [(1.0, 3.0), (3.0, 1.0)])
-def test_prbs_figures_keep_the_worst_tap_code(tap0, tap11):
-    figures = bench.prbs_figures({0: result(tap0, tap0 * 1e-3), 11: result(tap11, tap11 * 1e-3)})
+@pytest.mark.parametrize("tap0, tap12", [(1.0, 3.0), (3.0, 1.0)])
+def test_prbs_figures_keep_the_worst_tap_code(tap0, tap12):
+    figures = bench.prbs_figures({0: result(tap0, tap0 * 1e-3), 12: result(tap12, tap12 * 1e-3)})
     assert figures["bridge_var_pct"] == pytest.approx(3.0)
     assert figures["ripple_mvpp"] == pytest.approx(3.0)
     assert figures["bridge_var_tap0_pct"] == pytest.approx(tap0)
-    assert figures["bridge_var_tap11_pct"] == pytest.approx(tap11)
-    assert figures["bridge_var_tap11_best_phase_pct"] == pytest.approx(tap11 / 2)
+    assert figures["bridge_var_tap12_pct"] == pytest.approx(tap12)
+    assert figures["bridge_var_tap12_best_phase_pct"] == pytest.approx(tap12 / 2)
 
 
 def test_prbs_figures_need_a_run():
@@ -233,10 +233,10 @@ def test_split_puts_vddb_split_volts_above_the_die(split):
 def test_tap_pins_follow_the_thermometer_code():
     lines = stimulus.tapped_driver_lines(32, 3)
     levels = {line.split()[1]: line.split()[3] for line in lines if line.startswith("v_tap")}
-    assert [levels[f"tap{cell}"] for cell in range(11)] == ["{vdd}"] * 3 + ["0"] * 8
+    assert [levels[f"tap{cell}"] for cell in range(12)] == ["{vdd}"] * 3 + ["0"] * 9
     assert any(line.startswith("xdrv") and " tap0 tap1 " in line for line in lines)
     with pytest.raises(SimulationError):
-        stimulus.tapped_driver_lines(32, 12)
+        stimulus.tapped_driver_lines(32, 13)
 
 
 # STACK HEADROOM AT THE TAPS

@@ -9,14 +9,14 @@ UI = lane.UI
 
 def test_pad_layout_known_answer():
     bits, windows = lane.pad_layout()
-    assert windows == [(8, 63, 7), (80, 135, 11)]
+    assert windows == [(8, 63, 8), (80, 135, 12)]
     assert len(bits) == 144 and len(bits) % lane.WORD_BITS == 0
     assert np.array_equal(bits, lane.prbs7(144))
     # the step sits in the gap between the windows, 6 UI of latency included
     assert windows[0][1] + 1 + 6 < lane.pad_switch(windows) < windows[1][0] + 6
 
 
-@pytest.mark.parametrize("codes", [(11, 7), (7, 7), (7, 12), (-1, 11)])
+@pytest.mark.parametrize("codes", [(12, 8), (8, 8), (8, 13), (-1, 12)])
 def test_pad_codes_must_rise_within_range(codes):
     with pytest.raises(SimulationError):
         lane.pad_layout(codes)
@@ -48,12 +48,12 @@ def test_pad_run_deck(monkeypatch, tmp_path):
     result = lane.pad_run("header", "netlist", tmp_path, 0.7, 32)
     text = decks[0]
     assert "rload txp txn 100" in text and "xchannel" not in text and "xfarend" not in text
-    for cell in range(7):
+    for cell in range(8):
         assert f"v_tap{cell} tap{cell} 0 {{vdd}}" in text
     step = (2.3e-9 + lane.LAUNCH + lane.pad_switch(result["windows"]) * UI) * 1e12
-    for cell in range(7, 11):
+    for cell in range(8, 12):
         assert f"v_tap{cell} tap{cell} 0 pwl(0.000p 0 {step:.3f}p 0 {step + 10:.3f}p {{vdd}})" in text
-    assert result["windows"] == [(8, 63, 7), (80, 135, 11)]
+    assert result["windows"] == [(8, 63, 8), (80, 135, 12)]
 
 
 @pytest.mark.parametrize("missing", ["v(txp)", "v(txn)", "v(clk2g)"])

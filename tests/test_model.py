@@ -56,7 +56,7 @@ def sample(bits, term, at):
 
 # LEVELS
 
-@pytest.mark.parametrize("code", [0, 4, 11])
+@pytest.mark.parametrize("code", [0, 4, 11, 12])
 def test_linear_levels_of_runs_and_transitions(code):
     bits = np.array([0, 0, 0, 1, 1, 1, 1, 0, 1, 0, 0, 0])
     term = model.linear_terms(125e-6, code, 10e-12)
@@ -152,7 +152,9 @@ def test_levels_interpolate_between_their_codes():
 
 
 def test_linear_levels_stay_linear_at_every_code():
-    p = parameters()
+    top = model.TAP_CODES[-1]
+    levels = tuple(model.linear_terms(125e-6, code, 20e-12).levels for code in (0, 7, top))
+    p = parameters(level_codes=(0, 7, top), levels=levels, fit_codes=(7, top))
     for code in model.TAP_CODES:
         assert p.terms(code).levels == pytest.approx(model.linear_terms(125e-6, code, 20e-12).levels, rel=1e-9)
 
@@ -420,7 +422,7 @@ def test_garbled_parameters_fail(changes):
         Parameters.from_dict(values() | changes)
 
 
-@pytest.mark.parametrize("code", [-1, 12, 5.5, "3", True])
+@pytest.mark.parametrize("code", [-1, 13, 5.5, "3", True])
 def test_tap_code_out_of_range_fails(code):
     with pytest.raises(ModelError):
         parameters().terms(code)

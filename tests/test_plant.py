@@ -65,22 +65,23 @@ def test_code_outside_the_trim_range_fails():
 # FAR END
 
 def test_metric_rounds_half_up_and_saturates():
-    eye = (87.5, 87.4, 300.0, 255.4, -3.0, 0.49, 0.5, 10.0, 10.0, 10.0, 10.0, 10.0)
+    eye = (87.5, 87.4, 300.0, 255.4, -3.0, 0.49, 0.5, 10.0, 10.0, 10.0, 10.0, 10.0, 10.0)
     plant = plant_model.reference(eye_mv=eye)
     assert [plant.metric(tap) for tap in range(7)] == [88, 87, 255, 255, 0, 0, 1]
 
 
 @pytest.mark.parametrize("eye, best", [
-    ((1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12), 11),
-    ((12, 11, 10, 9, 8, 7, 6, 5, 4, 3, 2, 1), 0),
-    ((1, 5, 1, 1, 1, 1, 1, 1, 5, 1, 1, 1), 1),
-    ((1, 1, 1, 1, 1, 1, 1, 1, 5, 1, 5.4, 1), 8),
+    ((1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13), 12),
+    ((13, 12, 11, 10, 9, 8, 7, 6, 5, 4, 3, 2, 1), 0),
+    ((1, 5, 1, 1, 1, 1, 1, 1, 5, 1, 1, 1, 5), 1),
+    ((1, 1, 1, 1, 1, 1, 1, 1, 5, 1, 5.4, 1, 1), 8),
+    ((1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 4, 5), 12),
 ])
 def test_best_tap_takes_the_lowest_code_of_a_tie(eye, best):
     assert plant_model.reference(eye_mv=tuple(float(value) for value in eye)).best_tap() == best
 
 
-@pytest.mark.parametrize("bits, code", [(0, 0), (0x1, 1), (0x1FF, 9), (0x7FF, 11), (0b101, None), (0x2, None)])
+@pytest.mark.parametrize("bits, code", [(0, 0), (0x1, 1), (0x1FF, 9), (0x7FF, 11), (0xFFF, 12), (0b101, None), (0x2, None), (0x1FFF, None)])
 def test_tap_code_from_thermometer(bits, code):
     assert plant_model.tap_code(bits) == code
 
@@ -110,7 +111,7 @@ def test_missing_key_fails(tmp_path, key):
 
 @pytest.mark.parametrize("key, value", [
     ("ical_a", None), ("ical_a", "350e-6"), ("comparator_offset_v", True), ("corner", 3),
-    ("eye_mv", [50.0] * 11), ("replica_ohm", list(range(1, 65))), ("decision_delay_ps", -1.0),
+    ("eye_mv", [50.0] * 12), ("replica_ohm", list(range(1, 65))), ("decision_delay_ps", -1.0),
     ("rext_ohm", 0.0), ("cm_recovery_ps", -1.0), ("cm_recovery_ps", "8 us"), ("cm_recovery_ps", None),
 ])
 def test_unparsable_value_fails(tmp_path, key, value):

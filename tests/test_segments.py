@@ -80,7 +80,7 @@ def test_a_missing_cell_definition_fails():
         merged_driver(CELLS.replace(".subckt bridge_cell", ".subckt other_cell"), {}, core(["vss"]))
 
 
-@pytest.mark.parametrize("tap_code, sizes", [(0, [32]), (5, [5, 27]), (11, [11, 21])])
+@pytest.mark.parametrize("tap_code, sizes", [(0, [32]), (5, [5, 27]), (11, [11, 21]), (12, [12, 20])])
 def test_the_driver_at_tap_codes(tap_code, sizes):
     driver = DRIVER.read_text()
     found = groups([line for line in driver.splitlines()], tap_levels(tap_code))
@@ -128,4 +128,4 @@ def test_switching_tap_pins_form_their_own_group(tmp_path):
     assert levels == [tmp_path / "driver_tap7_tap7_tap8_tap9_tap10.spice"]
     assert "bridge_cell_x4" in levels[0].read_text()
     with pytest.raises(SegmentError):
-        includes(tmp_path, cells, 7, [DRIVER], ["tap11"])
+        includes(tmp_path, cells, 7, [DRIVER], ["tap12"])

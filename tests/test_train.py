@@ -4,10 +4,11 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from donbridge import train
+from donbridge import lane, train
 from donbridge.train import TrainError
 
 UI = train.UI
+LOW, HIGH = lane.PAD_CODES
 
 
 # REPLICA SWEEP
@@ -291,7 +292,7 @@ def pad_driver():
 
 
 def pad_run_of(terms_by_code):
-    from donbridge import lane, model
+    from donbridge import model
     bits, windows = lane.pad_layout()
     transfer = pad_driver()["bridge_transfer"]
     volts = np.zeros(len(bits) * model.STEPS_PER_UI + 1 + 600)
@@ -311,20 +312,21 @@ def pad_run_of(terms_by_code):
 
 def known_terms(code):
     from donbridge import model
-    shift = 0.0 if code == 7 else 1e-12
-    return model.Terms(levels=(-2.4e-3, 5.2e-3, -5.1e-3, 2.4e-3) if code == 7 else (-1.3e-3, 4.7e-3, -4.8e-3, 1.3e-3),
+    low = code == LOW
+    shift = 0.0 if low else 1e-12
+    return model.Terms(levels=(-2.4e-3, 5.2e-3, -5.1e-3, 2.4e-3) if low else (-1.3e-3, 4.7e-3, -4.8e-3, 1.3e-3),
                        delays=tuple(380e-12 + shift + delay for delay in (4.5e-12, -0.7e-12, 7e-12, 1e-12, -3e-12, -1e-12)),
-                       slow_shares=(0.32, 0.31, 0.37, 0.36, 0.33, 0.32) if code == 7 else (0.38, 0.39, 0.26, 0.25, 0.31, 0.3),
-                       edge=13e-12, slow_time=70e-12 if code == 7 else 45e-12,
-                       excess_capacitance=300e-15 if code == 7 else 330e-15)
+                       slow_shares=(0.32, 0.31, 0.37, 0.36, 0.33, 0.32) if low else (0.38, 0.39, 0.26, 0.25, 0.31, 0.3),
+                       edge=13e-12, slow_time=70e-12 if low else 45e-12,
+                       excess_capacitance=300e-15 if low else 330e-15)
 
 
 def test_pad_model_fits_each_window_at_its_code(monkeypatch, tmp_path):
-    run = pad_run_of({7: known_terms(7), 11: known_terms(11)})
+    run = pad_run_of({LOW: known_terms(LOW), HIGH: known_terms(HIGH)})
     monkeypatch.setattr(train.lane, "pad_run", lambda *args: run)
     fits, cpu = train.pad_model("header", "netlist", tmp_path, 0.7, 32, pad_driver())
-    assert cpu == 150.0 and sorted(fits) == [7, 11]
-    for code in (7, 11):
+    assert cpu == 150.0 and sorted(fits) == [LOW, HIGH]
+    for code in (LOW, HIGH):
         terms, rms = fits[code]
         assert terms.levels == pytest.approx(known_terms(code).levels, rel=0.03)
         assert terms.slow_shares == pytest.approx(known_terms(code).slow_shares, abs=0.03)
@@ -333,10 +335,10 @@ def test_pad_model_fits_each_window_at_its_code(monkeypatch, tmp_path):
 
 
 def test_pad_model_with_too_few_bits_fails(monkeypatch, tmp_path):
-    run = pad_run_of({7: known_terms(7), 11: known_terms(11)})
-    run["windows"] = [(8, 30, 7), run["windows"][1]]
+    run = pad_run_of({LOW: known_terms(LOW), HIGH: known_terms(HIGH)})
+    run["windows"] = [(8, 30, LOW), run["windows"][1]]
     monkeypatch.setattr(train.lane, "pad_run", lambda *args: run)
-    with pytest.raises(TrainError, match="tap code 7"):
+    with pytest.raises(TrainError, match=f"tap code {LOW}"):
         train.pad_model("header", "netlist", tmp_path, 0.7, 32, pad_driver())
 
 
@@ -349,18 +351,18 @@ def test_relative_delays_known_answer():
 
 
 def test_parameters_and_figures_of_the_fits():
-    fits = {7: (known_terms(7), 1e-3), 11: (known_terms(11), 2e-3)}
+    fits = {LOW: (known_terms(LOW), 1e-3), HIGH: (known_terms(HIGH), 2e-3)}
     p = train.parameters_of("tt", pad_driver(), fits, 0.0, 0.5)
-    assert p.level_codes == (0, 7, 11) and p.fit_codes == (7, 11)
+    assert p.level_codes == (0, LOW, HIGH) and p.fit_codes == (LOW, HIGH)
     assert p.levels[0] == pytest.approx((-4e-3, 4e-3, -4e-3, 4e-3))
-    assert p.levels[2] == pytest.approx(known_terms(11).levels)
-    assert p.terms(11).slow_shares == pytest.approx(known_terms(11).slow_shares)
-    assert p.terms(7).excess_capacitance == pytest.approx(300e-15)
+    assert p.levels[2] == pytest.approx(known_terms(HIGH).levels)
+    assert p.terms(HIGH).slow_shares == pytest.approx(known_terms(HIGH).slow_shares)
+    assert p.terms(LOW).excess_capacitance == pytest.approx(300e-15)
     figures = train.fit_figures(p, fits)
-    assert figures["tap11_level_01_ua"] == pytest.approx(4700.0)
-    assert figures["tap7_delay_011_ps"] == pytest.approx(7.05)
-    assert figures["tap11_slow_100_pct"] == pytest.approx(25.0)
-    assert figures["tap11_fit_rms_mv"] == pytest.approx(2.0)
+    assert figures[f"tap{HIGH}_level_01_ua"] == pytest.approx(4700.0)
+    assert figures[f"tap{LOW}_delay_011_ps"] == pytest.approx(7.05)
+    assert figures[f"tap{HIGH}_slow_100_pct"] == pytest.approx(25.0)
+    assert figures[f"tap{HIGH}_fit_rms_mv"] == pytest.approx(2.0)
     assert figures["tap0_level_10_ua"] == pytest.approx(-4000.0)
 
 
@@ -408,9 +410,8 @@ def test_attempts_go_on_until_one_runs_and_fail_after_the_last(monkeypatch, tmp_
 
 
 def test_a_tap_step_inside_a_window_fails():
-    from donbridge import lane
     _, windows = lane.pad_layout()
-    terms = {7: known_terms(7), 11: known_terms(11)}
+    terms = {LOW: known_terms(LOW), HIGH: known_terms(HIGH)}
     train.check_tap_step(windows, terms)
     late = {code: replace(term, delays=tuple(delay + 10 * UI for delay in term.delays)) for code, term in terms.items()}
     with pytest.raises(TrainError, match="tap step"):

@@ -227,7 +227,7 @@ class FarEnd:
             code = plant_model.tap_code(int(dut.tap.value))
             self.requests.append(code)
             if code is None:
-                self.errors.append(f"tap {int(dut.tap.value):011b} is no thermometer code")
+                self.errors.append(f"tap {int(dut.tap.value):012b} is no thermometer code")
                 continue
             if self.mode == "silent":
                 continue

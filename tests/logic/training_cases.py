@@ -65,7 +65,8 @@ def judge_training(case, plant, outcome):
         if outcome["tap_code"] != best or outcome["tap_port"] != best:
             problems.append(f"tap {outcome['tap_code']} (port {outcome['tap_port']}), the plant's best is {best}")
         if outcome["requests"] != list(range(plant_model.TAP_CODES)):
-            problems.append(f"fe_req came at tap codes {outcome['requests']}, not 0 to 11 once each")
+            problems.append(f"fe_req came at tap codes {outcome['requests']}, not 0 to "
+                            f"{plant_model.TAP_CODES - 1} once each")
 
     if outcome["closed_eyes"]:
         problems.append(f"the search ranked tap codes {outcome['closed_eyes']} before the common mode "
@@ -259,14 +260,14 @@ async def registers_write_read(lane):
 async def tap_clamp(lane):
     dut = lane.dut
     problems = []
-    for value, expected in ((5, 5), (0, 0), (11, 11), (12, 11), (15, 11), (0xFF, 11), (0x13, 11)):
+    for value, expected in ((5, 5), (0, 0), (11, 11), (12, 12), (13, 12), (15, 12), (0xFF, 12), (0x13, 12)):
         await lane.write("TAP", value)
         await lane.cycles(2)
         got = await lane.read("TAP")
         port = plant_model.tap_code(int(dut.tap.value))
         if got != expected or port != expected:
             problems.append(f"TAP write {value:#04x} reads {got}, port code {port}, not {expected}")
-    for value, expected in ((3, 3), (12, 11), (0xF0, 11)):
+    for value, expected in ((3, 3), (12, 12), (13, 12), (0xF0, 12)):
         await lane.write("TAP_DEFAULT", value)
         got = await lane.read("TAP_DEFAULT")
         if got != expected:
