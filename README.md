@@ -18,7 +18,7 @@ runs at the codes it found, through a 14 dB stripline channel to a far-end slice
 ```
  word[31:0] +-----------+ d0..d7   +-------+ q0..q3 +---------------+ main, post +-------------+ gp gpb gn gnb +------------------+ ctrp  +-------+  txp
  500 MHz -->| tx_gearbox|--------->| mux84 |------->| mux41 (main)  |----------->| 32 x predrv |-------------->| 32 x bridge_cell |------>| tcoil |--> pad --> channel --> far end
-            |  (RTL)    | 2 GHz    +-------+        | mux41 (post)  |            +-------------+   tap0..10    +------------------+------>| tcoil |--> pad --> channel --> slicer
+            |  (RTL)    | 2 GHz    +-------+        | mux41 (post)  |            +-------------+   tap0..11    +------------------+------>| tcoil |--> pad --> channel --> slicer
             +-----------+              ^ c2g        +---------------+                   ^                    vbp ^     vbn ^     ctrn  +-------+  txn
                  ^ clk2g               |                ^ k0..k3, kb0..kb3              | tap code            |         |      (esd)      | termp, termn
   ck0..ck270 --> clkbuf --> clkdiv ----+----------------+                  tx_seq, tx_regs, tx_prbs      bias_dac    cmfb <-- ctap <-- term (trim t0..t5)

@@ -14,7 +14,7 @@ ASAP7, so no figure comes from an extracted layout.
 | ck0, ck90, ck180, ck270 | in | four 4 GHz clock phases |
 | rstb | in | synchronous reset of the clock divider, active low |
 | d0..d7 | in | eight data bits per 2 GHz cycle, d0 sent first, launched 0 to 200 ps after the rising clk2g |
-| tap0..tap10 | in | thermometer de-emphasis code, cells 0 to 10 on the inverted post tap |
+| tap0..tap11 | in | thermometer de-emphasis code, cells 0 to 11 on the inverted post tap |
 | t0..t5 | in | trim code of the termination and the vcmref replica, changed only at the end of calibration |
 | tc0..tc5 | in | trim code of the 1 kohm calibration replica, swept during calibration |
 | b0..b3 | in | bias code, 2.0 mA + 0.25 mA a step, default 8 (4.0 mA) |
@@ -97,9 +97,9 @@ met at any corner (`notes/bridge_current.md`). The peak memory of a lane bench i
 The train bench measures the driver at the corner (the output admittance at the pins and the
 coil's transfer from the bridge current to the pins, the code-0 levels, supply sensitivity, the
 calibration replica on every code of tc, zq_comp's offset and decision delay, and PRBS7 runs at
-tap codes 0 and 11), and fits the pattern-keyed levels, edge delays and slow edge parts of the
-bridge current on a serializer-fed run of the lane top into 100 ohm that switches from tap code 7
-to 11 halfway (the pad run). It builds the bit-by-bit link model on the channel's own RLGC line,
+tap codes 0 and 12), and fits the pattern-keyed levels, edge delays and slow edge parts of the
+bridge current on a serializer-fed run of the lane top into 100 ohm that switches from tap code 8
+to 12 halfway (the pad run). It builds the bit-by-bit link model on the channel's own RLGC line,
 runs the RTL sequencer on it in Icarus, and prints the codes it found with the model's eye and
 the sequencer's flags (`notes/link_model.md`, `notes/calibration.md`). The training trace at tt
 is in `img/training_tt.png`.
@@ -230,10 +230,10 @@ bench that checks it are described in `notes/logic.md`.
 | 0x0 | CONTROL | W, R | 0x00 | bit 0 starts training, bit 1 selects the pattern source over PRBS7, bit 2 clears the checker |
 | 0x1 | STATUS | R | 0x00 | bits 0 to 5: cal_done, cal_timeout, seq_done, seq_timeout, busy, checker locked |
 | 0x2 | TRIM | R | 32 | trim code in use |
-| 0x3 | TAP | R, W | 9 | tap code in use, clamped at 11, written only while training is idle |
+| 0x3 | TAP | R, W | 9 | tap code in use, clamped at 12, written only while training is idle |
 | 0x4 | BIAS | R, W | 8 | bias code, 2.0 mA + 0.25 mA a step |
 | 0x5 | TRIM_DEFAULT | R, W | 32 | trim code after a calibration time-out |
-| 0x6 | TAP_DEFAULT | R, W | 9 | tap code after a search time-out, clamped at 11 |
+| 0x6 | TAP_DEFAULT | R, W | 9 | tap code after a search time-out, clamped at 12 |
 | 0x7 | SETTLE | R, W | 8 | clk500 cycles after each trim code change |
 | 0x8 | DECIDE | R, W | 1 | clk500 cycles after the strobe, before the two synchroniser flops |
 | 0x9 | TAP_SETTLE | R, W | 16 | clk500 cycles after each tap code change |

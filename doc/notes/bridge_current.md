@@ -1,19 +1,19 @@
 # Bridge current during PRBS
 
-Every bridge cell steers its 125 uA all the time, so the vddb current should not depend on the data or on the tap code. The specification's bridge_current row holds the peak-to-peak of the vddb current averaged over each UI within 5% of its mean during PRBS. The lane reads it at its own window phase. The driver bench reads it on the driver alone, at tap codes 0 and 11, at every window phase.
+Every bridge cell steers its 125 uA all the time, so the vddb current should not depend on the data or on the tap code. The specification's bridge_current row holds the peak-to-peak of the vddb current averaged over each UI within 5% of its mean during PRBS. The lane reads it at its own window phase. The driver bench reads it on the driver alone, at tap codes 0 and 12 (0 and 11 before the tap range reached 12, see tap_range.md), at every window phase.
 
 ## Driver PRBS run
 
-`python -m donbridge.driver_bench --prbs` adds two transients to the driver bench, one at tap code 0 and one at tap code 11, with the tap pins set by the thermometer code. PRBS7 drives main, and post carries the same stream one UI later, each from a PWL source through a kit buffer. The run starts from the operating point with main at 1, which is also the state of the run of seven ones that PRBS7 begins with, so two bits settle it and the next 48 bits are measured. The load is the bench's 100 ohm at the pads, and the supply comes through the package onto the decap.
+`python -m donbridge.driver_bench --prbs` adds two transients to the driver bench, one at tap code 0 and one at the top code, 12, with the tap pins set by the thermometer code. PRBS7 drives main, and post carries the same stream one UI later, each from a PWL source through a kit buffer. The run starts from the operating point with main at 1, which is also the state of the run of seven ones that PRBS7 begins with, so two bits settle it and the next 48 bits are measured. The load is the bench's 100 ohm at the pads, and the supply comes through the package onto the decap.
 
 | Figure | Meaning |
 |---|---|
-| bridge_var_tap0_pct, bridge_var_tap11_pct | peak-to-peak of the UI averages of the vddb current in % of the mean, worst window phase |
+| bridge_var_tap0_pct, bridge_var_tap12_pct | peak-to-peak of the UI averages of the vddb current in % of the mean, worst window phase |
 | bridge_var_pct | the worse of the two tap codes |
-| bridge_var_tap0_best_phase_pct, bridge_var_tap11_best_phase_pct | the same at the most favourable window phase |
-| ripple_tap0_mvpp, ripple_tap11_mvpp, ripple_mvpp | peak-to-peak of the die supply over the measured bits |
-| vsg_tap0_mvpp, vsg_tap11_mvpp | peak-to-peak of vddb minus vbp, the gate drive of the PMOS sources |
-| bridge_prbs_tap0_ma, bridge_prbs_tap11_ma | mean vddb current over the measured bits |
+| bridge_var_tap0_best_phase_pct, bridge_var_tap12_best_phase_pct | the same at the most favourable window phase |
+| ripple_tap0_mvpp, ripple_tap12_mvpp, ripple_mvpp | peak-to-peak of the die supply over the measured bits |
+| vsg_tap0_mvpp, vsg_tap12_mvpp | peak-to-peak of vddb minus vbp, the gate drive of the PMOS sources |
+| bridge_prbs_tap0_ma, bridge_prbs_tap12_ma | mean vddb current over the measured bits |
 | prbs_cpu_s | CPU seconds of both transients |
 
 The UI averages come from measure.ui_average_variation_pct. The window start is moved across one UI in eight steps and the worst result is kept. A fixed phase would be arbitrary, because the bit boundary at the bridge lags the source by the buffer and predriver delays and the lane's windows are placed by its launch time. The spread between the phases turned out to be the largest effect of all (see below).

@@ -18,12 +18,14 @@ at the best of 64 phases. It is a model figure, not a simulation of the transist
 | 9 | 7.18 | 55.0 |
 | 10 | 8.52 | 65.9 |
 | 11 | 10.10 | 70.0 |
+| 12 | 12.04 | 64.9 |
 
-Run: `python -m donbridge.deemph` at 4680317, model. It prints every code from 0 to 11.
+Run: `python -m donbridge.deemph`, model, at 4680317 for codes 0 to 11 and at f73e86a for code
+12, after the tap range reached 12 (tap_range.md). It prints every code from 0 to 12.
 
-The eye still grows at code 11, the clamp of the tap decoder, so the lane ran code 11. The
-plan's estimate of 55 mV at code 9 agrees with this table. tests/test_deemph.py fails if an eye
-height leaves this table by more than 0.05 mV.
+The eye still grew at code 11, then the clamp of the tap decoder, so the lane ran code 11. On
+this ideal pulse it falls at code 12. The plan's estimate of 55 mV at code 9 agrees with this
+table. tests/test_deemph.py fails if an eye height leaves this table by more than 0.05 mV.
 
 The lane now runs at the tap code that the RTL's training finds on the link model, whose eye is
 the lane's own window eye and not this peak-distortion figure (`doc/notes/link_model.md`).

@@ -63,7 +63,7 @@ In driver.spice icala goes to the rext pin and icalb goes to vss, until the 1 ko
 
 donbridge/driver_bench.py runs the driver with its two pads and a decap, supplied through bench/package.spice from a quiet {vdd}, into 100 ohm floating at the pads. main, mainb, post and postb come from PWL sources through BUFx4_ASAP7_75t_L on a separate bench supply, so the 32 predrivers load real buffers. The pattern is 1 from the operating point, 0 from 0.3 ns and 1 again from 0.65 ns. Each state is read over the last 150 ps of its span, and the bench fails if the pad still moves by more than 1% of the swing there. All tap pins are low and the bias code is 8.
 
-With `--prbs` the bench also runs PRBS7 at tap codes 0 and 11 and prints the UI-average variation of the vddb current and the die ripple (see bridge_current.md). The signoff configuration runs the bench without it.
+With `--prbs` the bench also runs PRBS7 at tap codes 0 and 12 and prints the UI-average variation of the vddb current and the die ripple (see bridge_current.md). The signoff configuration runs the bench without it.
 
 The corner parameter vddb_split (SIGNOFF_VDDB_SPLIT, 0 when unset) holds vddb that many volts above the die rail that feeds vdd, through the series source of the vddb current probe. The rows swing_supply_split, common_mode_supply_split and bridge_current_supply_split run it at -35 and +35 mV at every corner, and top_stack_mv then counts from vddb.
 
@@ -126,7 +126,7 @@ Nets that span the 32 cells carry 0.15 fF for each device that they reach, writt
 | Net | Devices reached | Load at tt |
 |---|---|---|
 | main, mainb, post, postb | 64, a 2-fin NMOS and PMOS gate in each predriver | 9.6 fF |
-| tap0 to tap10 | 4, the select inverter and two rail gates of one predriver | 0.6 fF |
+| tap0 to tap11 | 4, the select inverter and two rail gates of one predriver | 0.6 fF |
 | vbp | 64, both PMOS sources of each cell | 9.6 fF |
 | vbn | 96, the three NMOS sources of each cell | 14.4 fF |
 | ctrp, ctrn | 64, one PMOS and one NMOS switch of each cell | 9.6 fF |

@@ -25,7 +25,7 @@ The wire load is 0.15 fF (cwire) for each device that a net reaches, scaled by c
 | main, mainb, post, postb | 64 | yes |
 | vbp, ctrp, ctrn | 64 | yes |
 | vbn | 96 | yes |
-| tap0 to tap10 | 4 | yes |
+| tap0 to tap11 | 4 | yes |
 | k0 to k3, kb0 to kb3, clk2g, c2gb | 18 | no |
 | q0 to q3, q3d | counted in `tests/test_serializer_loads.py` | no |
 

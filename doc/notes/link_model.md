@@ -58,8 +58,8 @@ compared, and that figure enters model_error_pct.
 | T(f), Z_b(f) | static run: a second AC current into the bridge nets (`train.BRIDGE_NETS`), 1 MHz to 200 GHz, with the existing AC current at the pads switched off |
 | Y_out(f) | static run: the existing AC current into the pads, with the 100 ohm load taken out |
 | L at code 0 | step run: the settled one and zero levels over T at 1 MHz |
-| L, tau_p, sigma_p, t_e, T_s, C_x at codes 7 and 11 | pad run, fitted |
-| ripple | driver PRBS runs at tap codes 0 and 11 (the lane's own ripple in the lane bench) |
+| L, tau_p, sigma_p, t_e, T_s, C_x at codes 8 and 12 | pad run, fitted |
+| ripple | driver PRBS runs at tap codes 0 and 12 (the lane's own ripple in the lane bench) |
 | supply sensitivity | static run: AC on the quiet supply at 1 kHz over the static output |
 
 The static run's first AC sweep and its return-loss figures are unchanged. With the T-coil the
@@ -97,22 +97,27 @@ the post-only shares sit on their bound of 0, and the same fit at code 7.
 
 ## Interpolation in the code
 
-Training visits every code from 0 to 11, and the terms are known at codes 0 (levels only), 7
-and 11.
+Training visits every code from 0 to 12, and the terms are known at codes 0 (levels only), 8
+and 12.
 
-- Levels are interpolated linearly between codes 0, 7 and 11, which is exact for linear
+- Levels are interpolated linearly between codes 0, 8 and 12, which is exact for linear
   weights.
-- Delays, t_e, T_s and C_x are interpolated linearly between 7 and 11 and hold their code-7
+- Delays, t_e, T_s and C_x are interpolated linearly between 8 and 12 and hold their code-8
   values below it. The delays are taken relative to the mean of the four patterns that move the
   main tap (001, 110, 010, 101), since a common delay does not change the eye. The kit-fed step
   run's edge timing is not used, because kit buffers time the edges otherwise than the
   serializer does.
 - The slow share of 010 and 101, which move no top-node charge, is the base of every pattern's
-  share, interpolated linearly and held below code 7. What a main-only or post-only pattern has
+  share, interpolated linearly and held below code 8. What a main-only or post-only pattern has
   above that base is interpolated per unit of its top-node charge (2n or 64 - 2n) and scaled by
   the charge at the code. A main-only edge therefore has the base share alone at code 0, where
   it is the same full edge as 010 and 101, and the post-only part follows 64 - 2n rather than a
-  straight line from code 0, which would put it 25% low at code 9.
+  straight line from code 0, which put it 25% low at code 9 when the range ended at 11.
+
+The pad run's codes were 7 and 11 until the tap range reached 12 (tap_range.md). They are now 8
+and 12: the span stays four codes, as it was when the fits and the interpolation were checked
+against the lane, and it brackets the trained code and the two codes below it whenever training
+ends at 10 or above, as it has at every corner. The figures below were taken at 7 and 11.
 
 ## Fitted figures
 
@@ -271,8 +276,8 @@ estimate holds no amplitude noise beyond these two terms.
   driver's own PRBS run the UI averages of the vddb current still vary by up to 12% at tt.
 - Random serializer jitter and supply-induced delay. The pad run is fed by the serializer, so
   its systematic edge timing is in the delays.
-- Terms between codes 7 and 11 other than by interpolation, and below code 7 any delay or time
-  constant other than code 7's.
+- Terms between codes 8 and 12 other than by interpolation, and below code 8 any delay or time
+  constant other than code 8's.
 
 ## Earlier failure: the step run at ss with doubled wire loads
 

@@ -25,7 +25,7 @@ The word is PRBS7 with bit 0 the earliest bit, the same sequence as `donbridge/p
 | word[31:0] | out | word into the gearbox |
 | d8[7:0] | out | d0..d7 to the serializer |
 | chk_word[31:0], chk_valid | in | words into the PRBS checker, on clk500 |
-| tap[10:0] | out | thermometer, cells 0 to n-1 join the post tap |
+| tap[11:0] | out | thermometer, cells 0 to n-1 join the post tap |
 | trim[5:0], bias[3:0] | out | trim code of the termination and the vcmref replica, bias code |
 | tc[5:0] | out | code of the calibration replica, which the sweep drives |
 | cal_en, cal_swap, cal_strobe | out | calibration currents on, legs and comparator inputs exchanged, comparator strobe |
@@ -42,10 +42,10 @@ The word is PRBS7 with bit 0 the earliest bit, the same sequence as `donbridge/p
 | 0x0 | CONTROL | W, R | 0x00 | 0 start training (pulse, reads 0), 1 pattern source, 2 clear the checker (pulse, reads 0) |
 | 0x1 | STATUS | R | 0x00 | 0 cal_done, 1 cal_timeout, 2 seq_done, 3 seq_timeout, 4 busy, 5 checker locked |
 | 0x2 | TRIM | R | 32 | trim code in use |
-| 0x3 | TAP | R, W | 9 | tap code in use; a write takes effect while training is idle and is clamped at 11 |
+| 0x3 | TAP | R, W | 9 | tap code in use; a write takes effect while training is idle and is clamped at 12 |
 | 0x4 | BIAS | R, W | 8 | bias code [3:0] |
 | 0x5 | TRIM_DEFAULT | R, W | 32 | trim code after a calibration time-out [5:0] |
-| 0x6 | TAP_DEFAULT | R, W | 9 | tap code after a search time-out, clamped at 11 |
+| 0x6 | TAP_DEFAULT | R, W | 9 | tap code after a search time-out, clamped at 12 |
 | 0x7 | SETTLE | R, W | 8 | clk500 cycles after each trim code change |
 | 0x8 | DECIDE | R, W | 1 | clk500 cycles after the strobe, before the synchroniser's two |
 | 0x9 | TAP_SETTLE | R, W | 16 | clk500 cycles after each tap code change |
@@ -72,7 +72,7 @@ Writing 1 to CONTROL bit 0 clears the status and starts calibration with cal_en 
 
 vcmref steps with trim at the end of calibration (from about 440 to 355 mV at ss), and the common-mode loop takes microseconds to follow. The search therefore starts CM_WAIT × 256 cycles after either ending of calibration, 16.4 us with the reset value, about twice the recovery that the cmfb bench measures at ss (`doc/notes/calibration.md`).
 
-The search follows the wait. For each tap code from 0 to 11 it sets the code and waits TAP_SETTLE + 1 cycles. It then waits until both flops of the fe_valid synchroniser read low, so that an answer still standing from the settling code is never taken, and raises fe_req. It samples fe_metric while the synchronised fe_valid is high, drops fe_req, and waits for fe_valid to fall. Each of the three waits has its own limit of FE_LIMIT × 16 cycles. A missed limit ends the search with seq_timeout, fe_req low and TAP_DEFAULT on the tap. Otherwise the highest metric wins, and a tie keeps the lower code, which has the larger main cursor. The tap code is clamped at 11 at every write (TAP, TAP_DEFAULT and the search), and the decoder turns it into tap[10:0].
+The search follows the wait. For each tap code from 0 to 12 it sets the code and waits TAP_SETTLE + 1 cycles. It then waits until both flops of the fe_valid synchroniser read low, so that an answer still standing from the settling code is never taken, and raises fe_req. It samples fe_metric while the synchronised fe_valid is high, drops fe_req, and waits for fe_valid to fall. Each of the three waits has its own limit of FE_LIMIT × 16 cycles. A missed limit ends the search with seq_timeout, fe_req low and TAP_DEFAULT on the tap. Otherwise the highest metric wins, and a tie keeps the lower code, which has the larger main cursor. The tap code is clamped at 12 at every write (TAP, TAP_DEFAULT and the search), and the decoder turns it into tap[11:0].
 
 ## Bench
 
@@ -98,7 +98,7 @@ The corner cases read `tests/cases/plant_tt.json`, `plant_ss.json` and `plant_ff
 | common-mode recovery of 7.9 us (measured at ss) and 16.0 us, eye best at code 0 | 2 | tap is the plant's best, no metric taken before the recovery |
 | fe_valid never comes | 1 | seq_timeout, tap 9 |
 | fe_valid with metric 255 during the tap settle, as a short pulse and held past it | 2 | tap is the plant's best |
-| eye tables: best inside, at 0, at 11, a tie, flat, saturated, rounding, closed | 8 | tap is the plant's best, lowest code on a tie |
+| eye tables: best inside, at 0, at 11, at 12 (the top), a tie, flat, saturated, rounding, closed | 9 | tap is the plant's best, lowest code on a tie |
 | PRBS7 words, gearbox order, pattern source | 3 | words and serial bits follow PRBS7 from a word's bit 0 |
 | checker with 61 injected errors, then 320 errors and a clear | 2 | count exactly 61, then 255, then 0 |
 | register reset values, writes and reads, tap clamp | 3 | every register and port as the map says, tc 0 after reset |

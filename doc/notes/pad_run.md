@@ -10,13 +10,15 @@ a group of their own (three groups in all).
 
 | Bits | Tap code | Use |
 |---|---|---|
-| 0 to 7 | 7 | settling and the first window's history |
-| 8 to 63 | 7 | first fit window, 56 bits |
-| 64 to 79 | 7, then 11 | gap, with the tap step in its middle as the pads see it |
-| 80 to 135 | 11 | second fit window, 56 bits |
-| 136 to 143 | 11 | tail |
+| 0 to 7 | 8 | settling and the first window's history |
+| 8 to 63 | 8 | first fit window, 56 bits |
+| 64 to 79 | 8, then 12 | gap, with the tap step in its middle as the pads see it |
+| 80 to 135 | 12 | second fit window, 56 bits |
+| 136 to 143 | 12 | tail |
 
-The bits are the first 144 of the lane's PRBS7. Every moving pattern (001, 110, 011, 100, 010,
+The codes are `lane.PAD_CODES`. The upper one is the top of the tap range, and the lower one
+sits four codes below it, so the run steps the same four tap pins' worth of cells as it did from
+7 to 11 before the range reached 12 (tap_range.md). The bits are the first 144 of the lane's PRBS7. Every moving pattern (001, 110, 011, 100, 010,
 101) occurs at least three times in each window, and the fit stops the bench if one does not.
 
 ## Two failures on the way
