@@ -17,8 +17,8 @@ a group of their own (three groups in all).
 | 136 to 143 | 12 | tail |
 
 The codes are `lane.PAD_CODES`. The upper one is the top of the tap range, and the lower one
-sits four codes below it, so the run steps the same four tap pins' worth of cells as it did from
-7 to 11 before the range reached 12 (tap_range.md). The bits are the first 144 of the lane's PRBS7. Every moving pattern (001, 110, 011, 100, 010,
+sits four codes below it, so the run steps four tap pins, as it did from 7 to 11 before the range
+reached 12 (tap_range.md). The bits are the first 144 of the lane's PRBS7. Every moving pattern (001, 110, 011, 100, 010,
 101) occurs at least three times in each window, and the fit stops the bench if one does not.
 
 ## Two failures on the way
