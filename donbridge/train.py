@@ -542,6 +542,21 @@ def check_flags(flags):
                          f"{flags['cal_timeout']}, seq_timeout {flags['seq_timeout']})")
 
 
+TAP_BELOW = "DONBRIDGE_TAP_BELOW"
+
+
+def tap_below(text, trained):
+    """Codes below the trained tap code at which the lane runs, from the study's variable."""
+    if text is None or text == "":
+        return 0
+    if not text.isdigit():
+        raise TrainError(f"{TAP_BELOW} must be a whole number of codes, got {text!r}")
+    below = int(text)
+    if below > trained:
+        raise TrainError(f"{TAP_BELOW}={below} is below tap code 0 from the trained code {trained}")
+    return below
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m donbridge.train")
     parser.add_argument("--lane", action="store_true", help="go on to the transistor lane at the trained codes")
@@ -601,6 +616,14 @@ def main(argv=None):
         print(f"{name} = {value}")
     check_flags(flags)
     figures["term_ratio"] = float(ratios[trim])
+
+    # A study of the tap code (make tapscan) runs the lane below the trained code; CI never sets it.
+    below = tap_below(os.environ.get(TAP_BELOW), tap)
+    if below:
+        if not options.lane:
+            raise TrainError(f"{TAP_BELOW} moves the lane's code and the train bench runs no lane")
+        figures.update({"trained_tap_code": tap, "tap_below_trained": below})
+        tap -= below
     if trim != predicted:
         driver = driver_model(header, netlist, folder, trim)
         fits, pad_cpu = pad_model(header, netlist, folder, vdd, trim, driver)
