@@ -36,8 +36,9 @@ def eye_plot(waves, output, title):
     figure.savefig(output)
 
 
-def training_plot(trace, output, title):
-    """Calibration replica code (tc) of both sweeps and tap code of the search against the clk500 cycle."""
+def training_plot(trace, output, title, answers=()):
+    """Calibration replica code (tc) of both sweeps and tap code of the search against the clk500
+    cycle, and beside them the far end's fe_metric at each tap code that the search asked for."""
     rows = [tuple(row) for row in trace]
     if not rows or any(len(row) != 3 for row in rows):
         raise ValueError("a training trace is a list of (cycle, phase, code) rows")
@@ -46,21 +47,36 @@ def training_plot(trace, output, title):
     unknown = sorted({row[1] for row in rows} - set(phases))
     if unknown:
         raise ValueError(f"unknown training phase: {', '.join(map(str, unknown))}")
+    answers = [tuple(row) for row in answers]
+    if any(len(row) != 2 or not all(isinstance(value, int) for value in row) for row in answers):
+        raise ValueError("far-end answers are (tap code, fe_metric) pairs of whole numbers")
 
-    figure, (trim_axes, tap_axes) = plt.subplots(2, 1, figsize=(6, 4), dpi=80, sharex=True)
+    figure, panels = plt.subplot_mosaic([["trim", "trim"], ["tap", "metric"]], figsize=(7, 4.5), dpi=80)
     for phase, (label, color) in phases.items():
         cycles = [row[0] for row in rows if row[1] == phase]
         codes = [row[2] for row in rows if row[1] == phase]
         if cycles:
-            axes = tap_axes if phase == "search" else trim_axes
+            axes = panels["tap"] if phase == "search" else panels["trim"]
             axes.step(cycles, codes, where="post", color=color, label=label)
-    trim_axes.set_ylabel("tc")
-    tap_axes.set_ylabel("tap code")
-    tap_axes.set_xlabel("clk500 cycle")
-    trim_axes.set_title(title)
-    for axes in (trim_axes, tap_axes):
-        axes.grid(True, linewidth=0.3)
+    panels["trim"].set_ylabel("tc")
+    panels["trim"].set_xlabel("clk500 cycle")
+    panels["tap"].set_ylabel("tap code")
+    panels["tap"].set_xlabel("clk500 cycle")
+    panels["trim"].set_title(title)
+    for axes in (panels["trim"], panels["tap"]):
         axes.legend(loc="best", fontsize=8)
+
+    metric = panels["metric"]
+    if answers:
+        codes, metrics = zip(*answers)
+        metric.plot(codes, metrics, marker="o", color="tab:green", label="fe_metric")
+        best = max(answers, key=lambda row: row[1])
+        metric.axvline(best[0], color="gray", linewidth=0.8, linestyle="--")
+        metric.legend(loc="best", fontsize=8)
+    metric.set_xlabel("tap code")
+    metric.set_ylabel("fe_metric (mV)")
+    for axes in panels.values():
+        axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(output, metadata={"Software": None})
     plt.close(figure)
@@ -123,8 +139,12 @@ def main(argv=None):
     elif options.eye:
         eye_plot(options.eye, options.output, options.title or "far-end eye, tt, schematic lane")
     else:
-        trace = json.loads(Path(path).read_text())["trace"]
-        training_plot(trace, options.output, options.title or "training on the link model, tt")
+        trained = json.loads(Path(path).read_text())
+        if "answers" not in trained:
+            print(f"plots: {path} holds no far-end answers", file=sys.stderr)
+            return 1
+        training_plot(trained["trace"], options.output, options.title or "training on the link model, tt",
+                      trained["answers"])
     return 0
 
 

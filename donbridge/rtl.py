@@ -119,8 +119,9 @@ def read_records(path):
 def train(plant_path, folder):
     """Full training (calibration, then the tap search) of the RTL on one plant file.
 
-    Returns trim_code, tap_code, cal_timeout, seq_timeout, code_a, code_b and trace, a list of
-    (clk500 cycle, phase, code) rows with phase cal_a, cal_b or search; also folder/train.json."""
+    Returns trim_code, tap_code, cal_timeout, seq_timeout, code_a, code_b, trace, a list of
+    (clk500 cycle, phase, code) rows with phase cal_a, cal_b or search, and answers, the far end's
+    (tap code, fe_metric) in the order asked; also folder/train.json."""
     plant_path = Path(plant_path).resolve()
     folder = Path(folder).resolve()
     output = folder / "train.json"
@@ -131,6 +132,7 @@ def train(plant_path, folder):
         raise RtlError(f"training on {plant_path} did not run to its end: {message}")
     result = json.loads(output.read_text())
     result["trace"] = [tuple(row) for row in result["trace"]]
+    result["answers"] = [tuple(row) for row in result["answers"]]
     return result
 
 
@@ -138,6 +140,6 @@ if __name__ == "__main__":
     if len(sys.argv) != 3:
         sys.exit("usage: python -m donbridge.rtl PLANT.json FOLDER")
     try:
-        print(json.dumps({key: value for key, value in train(sys.argv[1], sys.argv[2]).items() if key != "trace"}))
+        print(json.dumps({key: value for key, value in train(sys.argv[1], sys.argv[2]).items() if key not in ("trace", "answers")}))
     except (RtlError, ValueError) as error:
         sys.exit(f"rtl: {error}")

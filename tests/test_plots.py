@@ -8,8 +8,14 @@ TRACE = [(4, "cal_a", 0), (8, "cal_a", 1), (12, "cal_b", 0), (16, "cal_b", 1), (
 
 def test_training_plot_writes_a_png(tmp_path):
     output = tmp_path / "training.png"
-    plots.training_plot(TRACE, output, "training")
+    plots.training_plot(TRACE, output, "training", [(0, 10), (1, 25)])
     assert output.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+@pytest.mark.parametrize("answers", [[(0, 10, 3)], [(0, "10")], [(0.5, 10)]])
+def test_training_plot_rejects_garbled_answers(answers, tmp_path):
+    with pytest.raises(ValueError):
+        plots.training_plot(TRACE, tmp_path / "training.png", "training", answers)
 
 
 @pytest.mark.parametrize("trace", [[], [(4, "cal_a")], [(4, "cal_c", 3)]])

@@ -208,6 +208,7 @@ class FarEnd:
         self.requests = []
         self.errors = []
         self.closed = []
+        self.answers = []
         self.calibration_end = None
         dut.fe_valid.value = 0
         dut.fe_metric.value = FE_IDLE_METRIC
@@ -241,7 +242,9 @@ class FarEnd:
                          and now_ps() >= self.calibration_end + self.plant.cm_recovery_ps)
             if not recovered:
                 self.closed.append(code)
-            dut.fe_metric.value = self.plant.metric(code) if recovered else 0
+            metric = self.plant.metric(code) if recovered else 0
+            self.answers.append((code, metric))
+            dut.fe_metric.value = metric
             dut.fe_valid.value = 1
             await FallingEdge(dut.fe_req)
             await delay_ps(FE_DROP_PS)
@@ -326,6 +329,7 @@ async def train(lane, plant, far_end_mode="normal", writes=(), cycle_limit=40_00
         "cycles": round((now_ps() - start) / CLK500_PS),
         "trace": trace,
         "requests": far_end.requests,
+        "answers": far_end.answers,
         "far_end_errors": far_end.errors,
         "closed_eyes": far_end.closed,
         "protocol": comparator.check_protocol(),

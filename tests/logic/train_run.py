@@ -23,6 +23,7 @@ async def train_run(dut):
         "code_a": outcome["code_a"] if found_a else None,
         "code_b": outcome["code_b"] if outcome["cal_done"] else None,
         "trace": outcome["trace"],
+        "answers": outcome["answers"],
         "protocol": outcome["protocol"] + outcome["far_end_errors"],
     }
     with open(os.environ["DONBRIDGE_TRAIN_OUT"], "w") as handle:
