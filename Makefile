@@ -103,14 +103,14 @@ build/crossed/%.txt: netlist
 	  $(crossing_$(word 2,$(subst ., ,$*))) -j 1 --out build/crossed/$* > $@ 2>&1
 
 # TAP CODE AGAINST THE LANE
-# The tt lane at the trained tap code and at one and two codes below it, with the model's eye at
-# each (design-review V3 and W3). Each run trains as the lane bench does and then moves the code.
-TAPSCAN_BELOW := 0 1 2
+# The tt lane at the trained tap code, one code above it and one and two below, with the model's
+# eye at each (design-review V3 and W3). Each run trains as the lane bench does and then moves the code.
+TAPSCAN_OFFSETS := 1 0 -1 -2
 
-tapscan: setup $(TAPSCAN_BELOW:%=build/tapscan/below_%.txt)
-	.venv/bin/python -m donbridge.tapscan $(TAPSCAN_BELOW:%=build/tapscan/below_%) | tee build/tapscan/summary.txt
+tapscan: setup $(TAPSCAN_OFFSETS:%=build/tapscan/offset_%.txt)
+	.venv/bin/python -m donbridge.tapscan $(TAPSCAN_OFFSETS:%=build/tapscan/offset_%) | tee build/tapscan/summary.txt
 
-build/tapscan/below_%.txt: netlist
+build/tapscan/offset_%.txt: netlist
 	@mkdir -p build/tapscan
-	-DONBRIDGE_TAP_BELOW=$* PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim signoff/tx.toml lane --corner tt \
-	  --at wire_scale=1 -j 1 --out build/tapscan/below_$* > $@ 2>&1
+	-DONBRIDGE_TAP_OFFSET=$* PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim signoff/tx.toml lane --corner tt \
+	  --at wire_scale=1 -j 1 --out build/tapscan/offset_$* > $@ 2>&1

@@ -542,19 +542,20 @@ def check_flags(flags):
                          f"{flags['cal_timeout']}, seq_timeout {flags['seq_timeout']})")
 
 
-TAP_BELOW = "DONBRIDGE_TAP_BELOW"
+TAP_OFFSET = "DONBRIDGE_TAP_OFFSET"
 
 
-def tap_below(text, trained):
-    """Codes below the trained tap code at which the lane runs, from the study's variable."""
+def tap_offset(text, trained):
+    """Codes from the trained tap code to the one the lane runs, from the study's variable."""
     if text is None or text == "":
         return 0
-    if not text.isdigit():
-        raise TrainError(f"{TAP_BELOW} must be a whole number of codes, got {text!r}")
-    below = int(text)
-    if below > trained:
-        raise TrainError(f"{TAP_BELOW}={below} is below tap code 0 from the trained code {trained}")
-    return below
+    try:
+        offset = int(text)
+    except ValueError:
+        raise TrainError(f"{TAP_OFFSET} must be a whole number of codes, got {text!r}") from None
+    if trained + offset not in model.TAP_CODES:
+        raise TrainError(f"{TAP_OFFSET}={offset} moves the trained code {trained} out of the tap range")
+    return offset
 
 
 def main(argv=None):
@@ -617,13 +618,13 @@ def main(argv=None):
     check_flags(flags)
     figures["term_ratio"] = float(ratios[trim])
 
-    # A study of the tap code (make tapscan) runs the lane below the trained code; CI never sets it.
-    below = tap_below(os.environ.get(TAP_BELOW), tap)
-    if below:
+    # A study of the tap code (make tapscan) runs the lane away from the trained code; CI never sets it.
+    offset = tap_offset(os.environ.get(TAP_OFFSET), tap)
+    if offset:
         if not options.lane:
-            raise TrainError(f"{TAP_BELOW} moves the lane's code and the train bench runs no lane")
-        figures.update({"trained_tap_code": tap, "tap_below_trained": below})
-        tap -= below
+            raise TrainError(f"{TAP_OFFSET} moves the lane's code and the train bench runs no lane")
+        figures.update({"trained_tap_code": tap, "tap_offset": offset})
+        tap += offset
     if trim != predicted:
         driver = driver_model(header, netlist, folder, trim)
         fits, pad_cpu = pad_model(header, netlist, folder, vdd, trim, driver)

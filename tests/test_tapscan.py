@@ -8,7 +8,7 @@ def log(folder, tap, eye, model_eye, trained=None):
              "bits_checked = 142", f"model_eye_lane_bits_mv = {model_eye}",
              f"model_error_pct = {abs(model_eye - eye) / eye * 100}"]
     if trained is not None:
-        lines += [f"trained_tap_code = {trained}", f"tap_below_trained = {trained - tap}"]
+        lines += [f"trained_tap_code = {trained}", f"tap_offset = {tap - trained}"]
     path = folder / "spec" / "lane" / "tt_wire_scale_1.0"
     path.mkdir(parents=True)
     (path / "command.log").write_text("\n".join(lines) + "\n")
@@ -52,12 +52,12 @@ def test_runs_of_different_trainings_are_not_compared(tmp_path):
         tapscan.summary(rows)
 
 
-@pytest.mark.parametrize("text, expected", [(None, 0), ("", 0), ("2", 2)])
-def test_tap_below(text, expected):
-    assert train.tap_below(text, 11) == expected
+@pytest.mark.parametrize("text, expected", [(None, 0), ("", 0), ("-2", -2), ("1", 1)])
+def test_tap_offset(text, expected):
+    assert train.tap_offset(text, 11) == expected
 
 
-@pytest.mark.parametrize("text", ["-1", "one", "12"])
-def test_tap_below_rejects(text):
+@pytest.mark.parametrize("text", ["2", "-12", "one", "1.5"])
+def test_tap_offset_rejects(text):
     with pytest.raises(train.TrainError):
-        train.tap_below(text, 11)
+        train.tap_offset(text, 11)
