@@ -488,7 +488,8 @@ def attempts(name, title, body, header, netlist, folder, options, raw=None):
             solver_retries.append(name)
 
 
-def operating_point(state, header, netlist, folder, vdd, label, drawn=None, trim=TRIM_RESET):
+def operating_point(state, header, netlist, folder, vdd, label, drawn=None, trim=TRIM_RESET,
+                    options=(KLU, stimulus.DRIVER_OPTIONS, UNSHUNTED)):
     """Operating point from scratch in one data state: every node voltage, and the source margins' vectors."""
     lines = driver_lines(state, vdd) + ["OPTIONS", ".control"]
     if drawn is not None:
@@ -496,8 +497,8 @@ def operating_point(state, header, netlist, folder, vdd, label, drawn=None, trim
     lines += trim_alters(trim, vdd)
     name = f"point_{label}_{state}"
     lines += ["op", f"write {name}.raw", f"write {name}_margins.raw {' '.join(driver_bench.probes())}", ".endc"]
-    attempts(name, f"driver operating point, data {state}", "\n".join(lines), header, netlist, folder,
-             (KLU, stimulus.DRIVER_OPTIONS, UNSHUNTED), raw=f"{name}.raw")
+    attempts(name, f"driver operating point, data {state}", "\n".join(lines), header, netlist, folder, options,
+             raw=f"{name}.raw")
     nodes = spice.read_raw(Path(folder) / f"{name}.raw")
     margins = spice.read_raw(Path(folder) / f"{name}_margins.raw")
     return nodes, margins
@@ -697,7 +698,10 @@ def slow_corner(name, drawn, header, netlist, folder):
     trim = trim_code(*codes)
     common, margins = [], []
     for state in (1, 0):
-        nodes, probes = operating_point(state, path, netlist, folder, vdd, f"ss_{name}", drawn, trim)
+        # Under KLU the seed's operating point at ss failed every solver step, after about as long
+        # as the SPARSE run that converged.
+        nodes, probes = operating_point(state, path, netlist, folder, vdd, f"ss_{name}", drawn, trim,
+                                        (stimulus.DRIVER_OPTIONS, UNSHUNTED))
         common.append(float(np.real(nodes["v(txp)"][0] + nodes["v(txn)"][0])) / 2)
         margins.append(top_margin(probes))
     return {"trim": trim, "vcm": farthest(common, stimulus.VCM_TARGET), "top_margin": lowest(margins)}
