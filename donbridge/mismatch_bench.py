@@ -318,8 +318,14 @@ def trip_estimate(rep, rext, code):
 # which took four times as long, so each state has its own run.
 # Between strobes the nodes only settle, so the step may grow to 300 ps; the strobe edges are
 # source breakpoints.
+# The comparator's operating point is fragile: with its nominal devices and one seed's levels at
+# cal_swap 1 it failed every solver step under the zqcomp bench's options, and went through when
+# plain Newton was skipped (noopiter). Those options follow the bench's own.
 WALK_LIMIT = 16
 WALK_MAX_STEP = "300p"
+WALK_OPTIONS = comparator.OPTIONS + tuple(option.replace(".option", ".option noopiter", 1)
+                                          for option in comparator.OPTIONS)
+UNSOLVED = ("solution failed", "could not be simulated")
 WALK_VECTORS = ("v(cal_strobe)", "v(cmp_out)")
 
 
@@ -425,14 +431,17 @@ def comparator_walk(name, drawn, levels, header, netlist, folder, vdd):
         # reversed, falls.
         start = first_below(*levels[swap], -trip)
         run = f"walk_{name}_{swap}"
-        for index, options in enumerate(comparator.OPTIONS):
+        for index, options in enumerate(WALK_OPTIONS):
             body = walk_body(levels[swap], start, swap, drawn, vdd, run, options)
             text = spice.deck(f"zq_comp walk, {name}, cal_swap {swap}", body, header, netlist)
             try:
                 output, data = spice.run(run, text, folder, raw=f"{run}.raw")
+                unsolved = [line for line in output.splitlines() if any(words in line.lower() for words in UNSOLVED)]
+                if unsolved:
+                    raise SimulationError(f"{run}: {unsolved[0].strip()}")
                 break
-            except SimulationError as error:
-                if index == len(comparator.OPTIONS) - 1 or "timestep too small" not in str(error).lower():
+            except SimulationError:
+                if index == len(WALK_OPTIONS) - 1:
                     raise
                 comparator.retries.append(run)
         found = walk_decisions(output, swap)

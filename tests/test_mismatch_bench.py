@@ -411,3 +411,9 @@ def test_a_corner_it_cannot_build_fails():
         bench.corner_header(HEADER, corner)
     with pytest.raises(MismatchError, match="model files"):
         bench.corner_header(HEADER.replace("7nm_TT.pm", "models.lib"), bench.corner_table("ss"))
+
+
+def test_walk_options_keep_the_comparator_benchs_accuracy():
+    assert bench.WALK_OPTIONS[:len(comparator.OPTIONS)] == comparator.OPTIONS
+    assert all("trtol=1" in option for option in bench.WALK_OPTIONS)
+    assert len(set(bench.WALK_OPTIONS)) == len(bench.WALK_OPTIONS)
