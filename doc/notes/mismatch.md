@@ -1,0 +1,117 @@
+# Mismatch
+
+ASAP7 has no mismatch models, so the mismatch bench (`donbridge/mismatch_bench.py`) gives every transistor of the driver its own threshold offset and runs 20 fixed seeds at tt. Each seed is calibrated as the sequencer would calibrate it, with its own replica and its own comparator, and the driver is then run at that trim code. The rows common_mode_mismatch, impedance_mismatch and swing_mismatch take the worst seed.
+
+## Offsets
+
+- The device list comes from the netlist that signoff hands the bench and from spice/driver.spice. The bench walks the hierarchy below `xdrv` depth first, in netlist order, and finds 1251 transistors (1120 in the predrivers and bridge cells). An element it has no rule for, a model other than nmos_lvt or pmos_lvt, a device without nfin, or any m other than 1 stops the bench, since one offset must stand for exactly one device.
+- Each device gets delvtrand = z × vt_sigma / √nfin, with vt_sigma from SIGNOFF_VT_SIGMA (0.025 V for the rows) and z a normal draw of numpy's `default_rng` seeded with the seed and a key made from the device's path. A device therefore keeps its offset when others are added, removed or resized.
+- The seeds are seed01 to seed20 (1 to 20) in tests/cases/mismatch_seeds.toml. A file with another count, a repeated seed or a name that cannot name a figure stops the bench.
+- The offsets are set with `alter @n.PATH[delvtrand]`. A scratch operating point of one 2-fin nmos_lvt and one 2-fin pmos_lvt at tt showed that delvtrand = +20 mV gives exactly the drain current of 20 mV more |Vgs|, so it is a threshold offset of that size. Its sign does not matter for a symmetric draw.
+- All 32 segments run on their own. Merged segments would give one offset to several cells and were not used.
+
+## Calibration of a seed
+
+The sequencer sweeps tc up from 0 in each cal_swap state and keeps the first code that reads below after at least one that read above, then takes floor((CODE_A + CODE_B) / 2) (doc/notes/calibration.md). The bench reproduces this in three steps.
+
+1. Replica sweep. bias_dac, cal_replica and the vcmref replica run with the bench's iref and rext, cal_en high and the seed's offsets in all three blocks. A DC sweep of a code source drives tc through one behavioural bit source a pin and gives rep and rext at all 64 codes in both cal_swap states. zq_comp's inputs draw no DC current and are left out of this deck.
+2. Comparator walk. zq_comp with the seed's offsets runs in the zqcomp bench's deck and strobe timing (16 ns a strobe, inputs changed 12.5 ns before it), with rep and rext driven to the seed's levels from the sweep. The deck reads cmp_out after each strobe and moves one code up or down until two neighbouring codes read differently, starting where rep first falls below rext (cal_swap 0) or where the first state's trip point, reversed, falls (cal_swap 1). The bench checks every decision against cmp_out in the raw file, that the decisions fall with the code, and that no lower code lies closer to rext than the last code that read above, since the sweep from 0 could stop there first.
+3. The trim is the floor of the mean of the two codes. The comparator offset in the table below is half the difference of the two trip points, each taken at the middle of its bracket, so its resolution is about half a trim step (2.2 mV at tt).
+
+## Driver figures
+
+The driver runs with its pads into 100 ohm, data held at 1 and at 0 from DC sources through kit buffers, de-emphasis off and bias code 8. An AC run at 1 MHz with a differential current at the pads gives the impedance, with the 100 ohm taken out, and an operating point gives the pads.
+
+| Figure | Meaning |
+|---|---|
+| vcm_mv | pad common mode, the state farther from 350 mV, worst seed |
+| zdiff_ohm | differential impedance, the state farther from 100 ohm, worst seed |
+| swing_mvppd | differential pad voltage in state 1 minus state 0, lowest seed |
+| SEED_code_a, SEED_code_b, SEED_trim | codes of the two sweeps and the trim |
+| SEED_offset_mv, SEED_vcm_mv, SEED_zdiff_ohm, SEED_swing_mvppd | the seed's comparator offset and figures |
+| vcm_nominal_mv, top_sat_margin_nominal_mv | the driver without mismatch at trim 32 |
+| top_sat_margin_ss_mv, vcm_ss_mv, trim_ss, ss_seed | the seed with the highest common mode, calibrated and run at ss |
+| sweep_cpu_s, walk_cpu_s, driver_cpu_s, ss_cpu_s, mismatch_cpu_s | CPU seconds of each part and of the whole bench |
+
+For the slow corner the bench writes a header of its own from $SIGNOFF_HEADER and the ss corner of signoff/tx.limits.toml. The model file 7nm_TT.pm is replaced by the file of the corner's process (7nm_SS.pm), .temp by its temperature, and vdd, rspread, cspread, lspread, cwire and wire_scale by its values. Every other line is kept. The seed with the highest common mode at tt is the one that leaves the top stack the least headroom. It is calibrated again at ss with the same offsets and run in both data states, and the worst |Vds| - |Vdsat| of the 32 drain-side PMOS sources is printed.
+
+## Results
+
+Schematic, `signoff sim signoff/tx.toml mismatch --corner tt --at vt_sigma=0.025 -j 1` at 39f4a44. The bench took 186.9 CPU seconds: 11.6 for the replica sweeps, 63.4 for 40 comparator walks (109 strobes), 50.5 for the driver and 61.5 for the slow corner.
+
+| Seed | Code A | Code B | Trim | Comparator offset (mV) | Common mode (mV) | Impedance (ohm) | Swing (mVppd) |
+|---|---|---|---|---|---|---|---|
+| seed01 | 29 | 38 | 33 | -9.7 | 380.1 | 98.3 | 437.7 |
+| seed02 | 33 | 35 | 34 | -9.0 | 393.6 | 97.4 | 427.4 |
+| seed03 | 31 | 35 | 33 | -22.2 | 392.0 | 99.6 | 400.1 |
+| seed04 | 31 | 35 | 33 | -7.3 | 392.0 | 100.5 | 366.5 |
+| seed05 | 33 | 33 | 33 | -0.6 | 364.7 | 100.9 | 336.5 |
+| seed06 | 31 | 35 | 33 | -7.8 | 354.2 | 99.7 | 383.1 |
+| seed07 | 33 | 31 | 32 | 5.3 | 283.9 | 99.7 | 363.6 |
+| seed08 | 31 | 35 | 33 | 8.0 | 359.5 | 98.5 | 430.8 |
+| seed09 | 34 | 37 | 35 | 1.7 | 407.3 | 96.6 | 406.2 |
+| seed10 | 36 | 29 | 32 | 10.7 | 330.5 | 100.8 | 372.5 |
+| seed11 | 37 | 27 | 32 | 20.4 | 259.6 | 98.9 | 360.2 |
+| seed12 | 40 | 25 | 32 | 14.0 | 336.9 | 99.7 | 415.7 |
+| seed13 | 32 | 32 | 32 | -1.0 | 280.7 | 100.2 | 337.2 |
+| seed14 | 35 | 30 | 32 | -0.6 | 331.1 | 100.8 | 367.5 |
+| seed15 | 33 | 30 | 31 | -0.9 | 252.5 | 99.0 | 387.2 |
+| seed16 | 29 | 35 | 32 | -7.5 | 297.9 | 99.4 | 388.8 |
+| seed17 | 32 | 33 | 32 | -4.8 | 346.2 | 100.8 | 377.5 |
+| seed18 | 32 | 33 | 32 | -1.5 | 351.8 | 100.9 | 386.7 |
+| seed19 | 35 | 31 | 33 | -2.4 | 365.7 | 100.7 | 360.5 |
+| seed20 | 36 | 30 | 33 | -11.1 | 278.3 | 96.4 | 421.9 |
+
+| Row | Worst seed | Figure | Limit | Result |
+|---|---|---|---|---|
+| common_mode_mismatch | seed15 | 252.5 mV | 325 to 375 mV | missed (11 of 20 seeds outside) |
+| impedance_mismatch | seed20 | 96.4 ohm | 90 to 110 ohm | met |
+| swing_mismatch | seed05 | 336.5 mVppd | at least 300 mVppd | met |
+
+- Over the seeds the common mode has a mean of 337.9 mV and a standard deviation of 47.5 mV. The impedance stays within 96.4 to 100.9 ohm, and the swing has a mean of 386 mVppd and a standard deviation of 30 mVppd.
+- The comparator offsets have a standard deviation of 9.7 mV, near the 8.8 mV that calibration.md estimates for the input pair alone. Five seeds lie beyond the ±10 mV of the zqcomp_offset row, which the exchange cancels: codes A and B lie up to 15 codes apart, and every trim lies between 31 and 35.
+- Without mismatch the bench gives 347.7 mV and a top-source margin of +92.9 mV at tt from its operating points. The driver bench's transient at e8aa503 gives 347.6 mV and +92.3 mV.
+- At ss, seed09 (407.3 mV at tt) calibrates to trim 53 and sits at 376.7 mV, where the top-source margin is -18.9 mV. The driver bench's worst ss point without mismatch keeps +3.4 mV (driver_headroom.md), so this seed's top sources leave saturation at ss.
+
+## Why the common mode misses
+
+vcmref is icm (35 uA) in the 10 kohm replica. Calibration trims the replica against rext, and cal_swap cancels the ratio of the two ical legs, but nothing trims icm itself. icm is iref mirrored twice, into the 10 uA leg (Mref and Mref2 of 25 fins against Mlegm to Mlegm4 of 20) and then from the PMOS diode (Mpda and Mpdb of 10 fins) to Micma to Micmd (70 fins). These devices run near weak inversion, where by estimate each millivolt of threshold difference moves icm by about 2.5%.
+
+A scratch run of the bench's driver deck at 93e8745, in state 1 at each seed's trim, kept the offsets in one group of devices at a time. The standard deviations of the common mode over the 20 seeds were:
+
+| Offsets kept in | Standard deviation (mV) |
+|---|---|
+| Mref, Mref2, Mrefsw | 23.5 |
+| Mlegm to Mlegm4, Mswm | 15.7 |
+| Mpda, Mpdb | 28.4 |
+| Micma to Micmd | 9.1 |
+| cmfb | 9.2 |
+| vcmref replica | 3.8 |
+| every other device | 4.1 |
+| all devices | 46.3 |
+
+## Attempts
+
+Each attempt changed the fin counts in a copy of the project, kept every mirror ratio and current, and ran the whole bench with the command above. These changes are not in the design.
+
+| Attempt | What was changed | Worst common mode (mV) | Mean, standard deviation (mV) | Seeds outside | Without mismatch (mV) | Top margin at ss (mV) |
+|---|---|---|---|---|---|---|
+| 1 (d40bd60) | Mpda and Mpdb 10 to 40 fins, Mlegm to Mlegm4 20 to 80 and Mswm 40 to 160, so the vpb diode takes 40 uA | 275.2 | 338.8, 36.6 | 11 | 347.7 | -38.1 (seed03) |
+| 2 (d40bd60) | 1, and every NMOS device that mirrors iref four times wider again (Mref and Mref2 100, Mrefsw 200, bias legs 4 to 32, Mlegm 320) | 283.9 | 336.8, 28.8 | 7 | 345.0 | -28.1 (seed03) |
+| 3 (39f4a44) | 2, and every PMOS mirror from vpb four times wider (Mpda and Mpdb 160, Micm 280, Mibs 4, Mcala and Mcalb 1400), and in cmfb Mld1 and Mld2 64 fins, Mmr, Moutp, Mdn and Moutn 16 | 395.1 | 348.3, 24.8 | 6 | 356.1 | -40.4 (seed03) |
+
+The spread fell from 47.5 to 36.6, 28.8 and 24.8 mV, less than 1/√area predicts from the table above for the widened groups (about 32, 24 and 17 mV, taking half the cmfb share for its wider mirrors in attempt 3). The specification's ±25 mV over 20 seeds needs a standard deviation near 10 mV. Going by these attempts, the iref, vpb and icm mirrors would need far more than 16 times their area, and the OTA a smaller offset. Attempt 3 also moved the common mode without mismatch by 8 mV. The row stays missed. A vcmref that does not rest on a mirrored copy of iref, or a trim of icm against rext, would remove the largest terms.
+
+## What failed on the way
+
+These are properties of the circuit that the bench met, not of the bench.
+
+- The hold latch of zq_comp is bistable at DC, and the 1-fin start device holds it low only in part. With 5 mV on Mqp2 alone the operating point put q high, and cmp_out with it, which is the start state that the zqcomp_start row rejects. With seed08's offsets every solver step of the operating point failed. The walk therefore starts without offsets and sets them 1 ps into the run, 2 ns before the first strobe.
+- At ss, seed09's calibration replica rises by 0.35 mV from code 31 to code 32 (0.27 mV with cal_swap high), which is a non-monotonic step at the MSB. Its crossing lies near code 50, so calibration does not meet it. A seed whose crossing lies at the MSB would stop the bench there, by the check in step 2.
+
+## Bench notes
+
+- An operating point of the driver from scratch takes dynamic gmin stepping, about 17 CPU seconds under SPARSE and 9 under KLU at tt. From nodesets of the operating point without mismatch, on every net including those inside the kit buffers, each seed's AC run and operating point took about 0.4 CPU seconds each. Without the buffers' nets every one fell back to gmin stepping, and so did an AC run that followed an operating point.
+- Under KLU the seed's operating point at ss failed every solver step, so the slow corner starts under SPARSE.
+- An operating point for every code of the calibration network took gmin stepping each time (about 0.25 CPU seconds a code). The DC sweep of a code source starts each point from the last.
+- In the walk, a DC source altered while the run was stopped stepped at once and stopped the run on "timestep too small". The walk writes each new level into the source's PWL with its edge still ahead. A cal_swap edge in the same run also stopped it, so each state has its own run. Nodesets made the run stop at its first resume. With one seed's levels at cal_swap 1, the comparator's operating point without offsets failed under the zqcomp bench's options and converged with noopiter, which the walk tries next.
