@@ -270,10 +270,12 @@ yet, it says so and why, and the part stands in ``signoff/pending``.
      - major
      - Run the tt lane at the trained code and one and two codes below it, and extend the range
        by one cell where the 2 dB step allows it if the best code lies at the clamp.
-     - Open. The corrected model's eye still rises to code 11 at every corner
-       (``doc/notes/link_model.md``), and the lane has not been run at lower codes. It stands in
-       ``signoff/pending`` (``trained_tap_at_clamp``). The training trace plots the metric of
-       every code.
+     - The range now runs to code 12 (cell 11 joins the post tap). The step from 11 to 12 is
+       1.93 dB on the driver at tt, ss and ff (``doc/notes/tap_range.md``), and the deemph bench
+       holds it in the row deemph_step. Training picks 11, where the model's eye turns over.
+       ``make tapscan`` ran the tt lane at codes 12, 11, 10 and 9, and the lane's eye is largest
+       at the trained code (``doc/notes/tap_scan.md``). The training plot shows fe_metric against
+       the tap code.
    * - V4
      - A calibration that ends in a time-out at tt leaves the reset code 32, which is also the
        trained code, and no bench prints the sequencer's status.
@@ -343,9 +345,10 @@ yet, it says so and why, and the part stands in ``signoff/pending``.
      - major
      - Key the slow part by pattern, fit at code 7 and at the top code, and keep the code-0 run
        for ripple and bridge current.
-     - The pad run switches from code 7 to 11 halfway, and the slow shares above the base are
-       interpolated per unit of top-node charge (``doc/notes/link_model.md``). Row model_agreement
-       at the trained code. The lane at one and two codes below it is open with V3.
+     - The pad run switches from code 8 to the top code 12 halfway, and the slow shares above the
+       base are interpolated per unit of top-node charge (``doc/notes/link_model.md``). Row
+       model_agreement at the trained code, and ``make tapscan``: 0.3 to 1.9% at the
+       interpolated codes 9 to 11 on the tt lane (``doc/notes/tap_scan.md``).
    * - W4
      - With all 200 fF at the coil's input the bridge has no local clamp, and the 200 fF stays
        uncompensated.
