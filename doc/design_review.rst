@@ -36,8 +36,10 @@ yet, it says so and why, and the part stands in ``signoff/pending``.
      - The logic bench (row ``logic_bench``) sweeps comparator offsets of 0, +-0.45 and +-3 trim
        steps at crossings of 20.1, 20.5, 20.6 and 20.9 codes, and each must land on one of the two
        codes that bracket the crossing. The zqcomp bench measures the transistor comparator's
-       offset at every corner, and the train bench writes it into the plant. The mismatch rows
-       are still pending.
+       offset at every corner, and the train bench writes it into the plant. The mismatch bench
+       calibrates each of 20 seeds with its own comparator (offsets of sigma 9.7 mV) and meets
+       impedance_mismatch and swing_mismatch. common_mode_mismatch is unmet and pending, for a
+       cause outside the calibration (``doc/notes/mismatch.md``).
    * - R3
      - The lane top had neither cal_swap nor a strobe pin, so the sequencer could not see or
        drive the swap.
