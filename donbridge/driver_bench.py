@@ -1,5 +1,7 @@
 import argparse
+import os
 import sys
+import tomllib
 
 import numpy as np
 
@@ -30,6 +32,9 @@ MAX_STEP = 4e-12
 # point failed gmin and source stepping at tt with vddb 35 mV above vdd, and fell back to a
 # transient operating point of many minutes; without it, it converged. The deck therefore
 # starts without the shunt and keeps it for a second attempt.
+# No row reads the tap capacitance, so it runs only at the corner's own supply as the limits
+# file gives it, with no supply split, and not at the other supply points of the corner.
+LIMITS = spice.ROOT / "signoff/tx.limits.toml"
 TAP = "xdrv.xcore"
 TAP_OPTIONS = (OPTIONS.replace(" rshunt=1e12", ""), OPTIONS)
 TAP_AC = "ac dec 20 100meg 20g"
@@ -216,6 +221,23 @@ def tap_capacitance(data, frequencies=TAP_FREQUENCIES):
     return found
 
 
+def corner_supply(corner, limits=LIMITS):
+    """The corner's own supply in volts, from the [[corner]] tables of the limits file."""
+    try:
+        tables = tomllib.loads(limits.read_text()).get("corner", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SimulationError(f"no corner supply from {limits}: {error}") from None
+    found = [table.get("vdd") for table in tables if table.get("name") == corner]
+    if len(found) != 1 or isinstance(found[0], bool) or not isinstance(found[0], (int, float)):
+        raise SimulationError(f"{limits} gives no single supply for corner {corner!r}")
+    return float(found[0])
+
+
+def runs_tap(vdd, split, own_supply):
+    """Whether this point runs the tap's AC: the corner's own supply with no split."""
+    return split == 0 and abs(vdd - own_supply) < 1e-6
+
+
 def tap_run(header, netlist, folder, trim, vdd, split):
     for index, options in enumerate(TAP_OPTIONS):
         text = spice.deck("driver tap admittance", tap_body(trim, vdd, split, options), header, netlist, LEVELS)
@@ -335,9 +357,9 @@ def main(argv=None):
     bridge = [window_mean(time, data["i(vmeas_vddb)"], end, "bridge current")[0] for end in ends]
     bias = [window_mean(time, data["i(vmeas_vdd)"], end, "vdd current")[0] for end in ends]
     vcmref = window_mean(time, data["v(xdrv.xcore.vcmref)"], ends[0], "vcmref")[0]
-    # The split runs test the vbp replica's rail and leave the tap's run out, which costs about
-    # as much CPU time as the transient.
-    tap = {} if split else tap_capacitance(tap_run(header, netlist, folder, trim, vdd, split))
+    tap = {}
+    if runs_tap(vdd, split, corner_supply(os.environ.get("SIGNOFF_CORNER", ""))):
+        tap = tap_capacitance(tap_run(header, netlist, folder, trim, vdd, split))
 
     figures = {
         "swing_mvppd": swing * 1e3,

@@ -33,7 +33,11 @@ PINS = (["ck0", "ck90", "ck180", "ck270", "rstb"] + [f"d{i}" for i in range(8)]
 # their operating point with the serializer's stand-in in its place, whose outputs sit at the
 # levels that the reset run shows (main and post low, clk2g low), and the transient starts
 # from both.
+# The same run gives the launch timing. Its data pins stay low until RESET_STOP, the end of the
+# span that the starting moment is taken from, and toggle after it, still under reset.
 RESET_STOP = 5 * CLOCK_PERIOD
+START_RISE = RESET_STOP + 0.1e-9
+START_FALL = RESET_STOP + 0.45e-9
 CLOCK_NETS = [f"k{j}" for j in range(4)] + [f"kb{j}" for j in range(4)]
 AT_REST_LEVELS = {"main": False, "mainb": True, "post": False, "postb": True, "clk2g": False}
 SETTLED = 0.02
@@ -125,17 +129,26 @@ def quietest(time, nodes, clocks, levels, vdd, start):
     return grid[int(np.argmin(score))]
 
 
-def reset_state(header, netlist, folder, vdd):
-    """Serializer node voltages under reset with the data low, as the lane's net names."""
-    data_lines = []
-    for bit in range(8):
-        data_lines.append(f"vd{bit} src_d{bit} 0 0")
-        data_lines.append(f"xbufd{bit} 0 vbench src_d{bit} d{bit} BUFx4_ASAP7_75t_L")
-    title, body = stimulus.serializer_deck("serializer under reset", data_lines, RESET_STOP, [], "reset.raw")
-    text = spice.deck(title, body, header, netlist, [spice.ROOT / "spice/serializer.spice"])
-    _, data = spice.run("reset", text, folder, tstop=RESET_STOP, raw="reset.raw")
-    time = data["time"]
-    nets = {name[len("v(xser."):-1]: np.real(values) for name, values in data.items()
+def serializer_start(header, netlist, folder, vdd):
+    """clk2g's first rising edge after reset, the data buffers' delays, and the serializer's state under reset.
+
+    The state holds every serializer node with the data low, under the lane's net names."""
+    text, tstop = stimulus.launch_deck(header, netlist, START_RISE, START_FALL, "start.raw", every_net=True)
+    _, data = spice.run("start", text, folder, tstop=tstop, raw="start.raw")
+    pins = {name[2:-1] if name.startswith("v(") else name: values for name, values in data.items()}
+    first_edge, delays = stimulus.launch_delays(pins, vdd / 2, START_RISE, START_FALL)
+    return first_edge, delays, reset_state(data, vdd)
+
+
+def reset_state(data, vdd):
+    """Serializer node voltages at the quietest moment of the last clock period before RESET_STOP."""
+    time = np.real(data["time"])
+    inside = time <= RESET_STOP
+    if time[0] > 0 or time[-1] < RESET_STOP:
+        raise spice.SimulationError(f"the serializer run does not cover 0 to {RESET_STOP * 1e9:.2f} ns")
+    time = time[inside]
+    data = {name: np.real(values)[inside] for name, values in data.items() if name != "time"}
+    nets = {name[len("v(xser."):-1]: values for name, values in data.items()
             if name.startswith("v(xser.") and "#" not in name}
     missing = [net for net in CLOCK_NETS if net not in nets]
     if missing:
@@ -225,8 +238,10 @@ def transient_body(lane_lines, initial, state, tstop, raw="lane.raw", vectors=LA
         ".endc"])
 
 
-def run(header, netlist, folder, vdd, trim, tap):
-    """The whole transistor lane at the corner, PRBS7 at the given trim and tap codes."""
+def run(header, netlist, folder, vdd, trim, tap, start=None):
+    """The whole transistor lane at the corner, PRBS7 at the given trim and tap codes.
+
+    start is the serializer_start of the same corner, when the bench has it already."""
     for path in LEVELS + [AT_REST]:
         if not path.is_file():
             raise spice.SimulationError(f"{path} is missing")
@@ -236,8 +251,8 @@ def run(header, netlist, folder, vdd, trim, tap):
     sent = prbs7(total_bits)
     words = sent.reshape(-1, WORD_BITS)
 
-    # CLK2G PHASE
-    first_edge, delays = stimulus.launch_timing(header, netlist, folder, vdd / 2)
+    # CLK2G PHASE AND RESET STATE
+    first_edge, delays, state = start or serializer_start(header, netlist, folder, vdd)
     first_launch = first_edge + LAUNCH
     tstop = stop_time(first_launch, total_bits)
     data_lines = stimulus.data_sources(words, first_edge, [LAUNCH] * len(words), delays)
@@ -251,7 +266,6 @@ def run(header, netlist, folder, vdd, trim, tap):
 
     # OPERATING POINT
     before = spice.usage["cpu_s"]
-    state = reset_state(header, netlist, folder, vdd)
     initial, op_times = operating_point(header, netlist, folder, lane_lines, levels)
     op_cpu = spice.usage["cpu_s"] - before
 
@@ -335,9 +349,13 @@ def measure_edges(time, clk2g, half, first_edge):
 PAD_CODES = (7, 11)
 PAD_LOAD = 100.0
 PAD_SETTLE_BITS = 8
-PAD_FIT_BITS = 56
+PAD_FIT_BITS = 40
 PAD_GAP_BITS = 16
 PAD_TAIL_BITS = 8
+# PRBS7 from this state is the lane's sequence from its bit 38. It starts with three zeros, the
+# pads' level at rest, and gives each 40-bit window at least four edges of every moving
+# pattern, a run of five ones in the first and the runs of seven ones and six zeros in the second.
+PAD_STATE = 0x0B
 PAD_VECTORS = "v(txp) v(txn) v(clk2g)"
 # A bit reaches the pads about 6 UI after its launch at the gearbox pins (385 ps at tt), and a
 # tap pin within a few ps, so the tap pins step 14 UI after the gap's first launch, which puts
@@ -356,7 +374,7 @@ def pad_layout(codes=PAD_CODES):
     total = second + PAD_FIT_BITS + PAD_TAIL_BITS
     total += -total % WORD_BITS
     windows = [(first, first + PAD_FIT_BITS - 1, low), (second, second + PAD_FIT_BITS - 1, high)]
-    return prbs7(total), windows
+    return prbs7(total, PAD_STATE), windows
 
 
 def pad_switch(windows):
@@ -364,11 +382,11 @@ def pad_switch(windows):
     return windows[0][1] + 1 + PAD_SWITCH_UI
 
 
-def pad_run(header, netlist, folder, vdd, trim, codes=PAD_CODES):
+def pad_run(header, netlist, folder, vdd, trim, codes=PAD_CODES, start=None):
     """Serializer-fed driver into 100 ohm, PRBS7 with the tap code stepped once.
 
-    Returns the pads' difference, the bits, the first launch, the fit windows and the run's
-    CPU seconds."""
+    Returns the pads' difference, the bits, the first launch, the fit windows, the run's CPU
+    seconds and the serializer_start that it ran from, for the lane to reuse."""
     levels_needed = [path for path in LEVELS if path.name not in ("channel.spice", "farend.spice")]
     for path in levels_needed + [AT_REST]:
         if not path.is_file():
@@ -378,7 +396,8 @@ def pad_run(header, netlist, folder, vdd, trim, codes=PAD_CODES):
     words = sent.reshape(-1, WORD_BITS)
 
     # CLOCKS, DATA AND THE TAP STEP
-    first_edge, delays = stimulus.launch_timing(header, netlist, folder, vdd / 2)
+    start = start or serializer_start(header, netlist, folder, vdd)
+    first_edge, delays, state = start
     first_launch = first_edge + LAUNCH
     tstop = stop_time(first_launch, len(sent))
     data_lines = stimulus.data_sources(words, first_edge, [LAUNCH] * len(words), delays)
@@ -394,7 +413,6 @@ def pad_run(header, netlist, folder, vdd, trim, codes=PAD_CODES):
     levels, groups = segments.includes(folder, netlist, codes[0], levels_needed, switched)
 
     # OPERATING POINT AND TRANSIENT
-    state = reset_state(header, netlist, folder, vdd)
     initial, _ = operating_point(header, netlist, folder, lines, levels, name="pad")
     body = transient_body(lines, initial, state, tstop, raw="pad.raw", vectors=PAD_VECTORS)
     output, data = spice.run("pad", spice.deck("pad run", body, header, netlist, levels), folder, tstop=tstop,
@@ -406,4 +424,4 @@ def pad_run(header, netlist, folder, vdd, trim, codes=PAD_CODES):
     measure_edges(data["time"], data["v(clk2g)"], vdd / 2, first_edge)
     return dict(time=data["time"], diff=np.real(data["v(txp)"] - data["v(txn)"]), bits=sent,
                 first_launch=first_launch, windows=windows, groups=len(groups),
-                cpu_s=spice.usage["cpu_s"] - before)
+                cpu_s=spice.usage["cpu_s"] - before, start=start)

@@ -10,6 +10,8 @@ WORD_PERIOD = 8 * UI
 EDGE = 10e-12
 CLOCK_START = 100e-12
 RESET_END = 2e-9
+LAUNCH_RISE = 0.6e-9
+LAUNCH_FALL = 1.2e-9
 PHASES = ["ck0", "ck90", "ck180", "ck270"]
 
 IREF = 25e-6
@@ -147,22 +149,29 @@ def simulate(name, text, folder, tstop):
     return {key[2:-1] if key.startswith("v(") else key: values for key, values in data.items()}
 
 
-def launch_timing(header, netlist, folder, half):
-    """Short serializer run: clk2g's first rising edge after reset and the delay of each data buffer.
+def launch_deck(header, netlist, rise=LAUNCH_RISE, fall=LAUNCH_FALL, raw="launch.raw", every_net=False):
+    """Serializer under reset to the first clk2g edge after it, every data pin toggled once up and once down.
 
-    Every data pin toggles once up and once down, and each must cross mid-rail on both edges."""
+    Returns the deck and its stop time. The raw file holds clk2g and the data pins, or every
+    net with every_net."""
     tstop = RESET_END + 0.7e-9
-    rise, fall = 0.6e-9, 1.2e-9
     toggle = [(0.0, "0"), (rise, "0"), (rise + EDGE, "{vdd}"), (fall, "{vdd}"), (fall + EDGE, "0")]
     data_lines = []
     for bit in range(8):
         data_lines.append(f"vd{bit} src_d{bit} 0 {pwl(toggle)}")
         data_lines.append(f"xbufd{bit} 0 vbench src_d{bit} d{bit} BUFx4_ASAP7_75t_L")
-    vectors = ["clk2g"] + [f"d{bit}" for bit in range(8)]
-    title, body = serializer_deck("serializer launch timing", data_lines, tstop, vectors, "launch.raw")
-    text = spice.deck(title, body, header, netlist, [ROOT / "spice/serializer.spice"])
+    vectors = [] if every_net else ["clk2g"] + [f"d{bit}" for bit in range(8)]
+    title, body = serializer_deck("serializer launch timing", data_lines, tstop, vectors, raw)
+    return spice.deck(title, body, header, netlist, [ROOT / "spice/serializer.spice"]), tstop
+
+
+def launch_timing(header, netlist, folder, half):
+    """Short serializer run: clk2g's first rising edge after reset and the delay of each data buffer.
+
+    Every data pin toggles once up and once down, and each must cross mid-rail on both edges."""
+    text, tstop = launch_deck(header, netlist)
     data = simulate("launch", text, folder, tstop)
-    return launch_delays(data, half, rise, fall)
+    return launch_delays(data, half, LAUNCH_RISE, LAUNCH_FALL)
 
 
 def launch_delays(data, half, rise, fall):

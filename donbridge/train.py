@@ -74,6 +74,9 @@ KLU_OPTIONS = OPTIONS.replace(".option", ".option klu", 1)
 UNSHUNTED_OPTIONS = OPTIONS.replace(" rshunt=1e12", "")
 LEVELS = stimulus.DRIVER_LEVELS
 solver_retries = []
+# A set of options that failed once is not tried first again in the same bench, as the later
+# runs fail the same way (KLU at ff took about 7 CPU seconds to fail in each driver transient).
+failed_options = set()
 
 
 class TrainError(RuntimeError):
@@ -223,12 +226,14 @@ def worst_variation(first, second):
 def attempts(name, title, lines, header, netlist, folder, tap_code, options, stop=None, raw=None):
     """Run a driver deck with each options line in turn in place of OPTIONS, until one runs through."""
     includes, _ = segments.includes(folder, netlist, tap_code, LEVELS)
+    options = [option for option in options[:-1] if option not in failed_options] + [options[-1]]
     for index, option in enumerate(options):
         body = "\n".join(line if line != OPTIONS else option for line in lines)
         text = spice.deck(title, body, header, netlist, includes)
         try:
             return spice.run(name, text, folder, tstop=stop, raw=raw)
         except SimulationError:
+            failed_options.add(option)
             if index == len(options) - 1:
                 raise
             solver_retries.append(name)
@@ -259,10 +264,12 @@ def replica_run(header, netlist, folder, vdd):
 def static_run(header, netlist, folder, trim):
     lines = (stimulus.supply_lines() + stimulus.tapped_driver_lines(trim, 0)
              + stimulus.serial_data_lines([1], 0.0, spice.corner_param("vdd")))
+    # Every analysis solves the operating point again, about 3000 Newton iterations of gmin
+    # stepping each, so the static levels are read from the one that the first sweep keeps
+    # (keepopinfo) and not from an op analysis of their own.
     lines += [f"rfar txp txn {FAR_LOAD:g}", "iac txn txp dc 0 ac 1",
-              f"ibridge {BRIDGE_NETS[1]} {BRIDGE_NETS[0]} dc 0 ac 0", OPTIONS, ".control",
-              "op", "echo static $&v(txp) $&v(txn)",
-              f"ac {AC_POINTS}", "write static.raw v(txp) v(txn)",
+              f"ibridge {BRIDGE_NETS[1]} {BRIDGE_NETS[0]} dc 0 ac 0", OPTIONS, ".option keepopinfo", ".control",
+              f"ac {AC_POINTS}", "write static.raw v(txp) v(txn)", "echo static $&op1.v(txp) $&op1.v(txn)",
               "alter @iac[acmag] = 0", "alter @vquiet[acmag] = 1",
               f"ac lin 1 {SUPPLY_FREQUENCY:g} {SUPPLY_FREQUENCY:g}", "let supply_re = real(v(txp) - v(txn))",
               "let supply_im = imag(v(txp) - v(txn))", "echo supply $&supply_re $&supply_im",
@@ -431,11 +438,12 @@ def pad_network(driver):
     return [lambda f, part=parts[label]: model.interpolated(f, frequency, *part) for label in ("transfer", "impedance")]
 
 
-def pad_model(header, netlist, folder, vdd, trim, driver):
+def pad_model(header, netlist, folder, vdd, trim, driver, start=None):
     """Bridge current terms at each code of the pad run, fitted through the bridge-to-pad transfer.
 
-    Returns {code: (terms, rms volts)} and the pad run's CPU seconds."""
-    run = lane.pad_run(header, netlist, folder, vdd, trim)
+    Returns {code: (terms, rms volts)}, the pad run's CPU seconds and the serializer start that
+    it ran from."""
+    run = lane.pad_run(header, netlist, folder, vdd, trim, start=start)
     transfer, impedance = pad_network(driver)
     fits = {}
     for first, last, code in run["windows"]:
@@ -447,7 +455,7 @@ def pad_model(header, netlist, folder, vdd, trim, driver):
     np.savez_compressed(Path(folder) / "pad_waves.npz", time=run["time"], diff=run["diff"], bits=run["bits"],
                         first_launch=run["first_launch"], windows=np.array(run["windows"]))
     check_tap_step(run["windows"], {code: terms for code, (terms, _) in fits.items()})
-    return fits, run["cpu_s"]
+    return fits, run["cpu_s"], run["start"]
 
 
 def check_tap_step(windows, terms, clearance=PAD_STEP_CLEARANCE):
@@ -566,7 +574,7 @@ def main(argv=None):
         raise TrainError(f"zq_comp made {found['wrong_decisions']} wrong decisions at half a trim step and "
                          f"started at {found['start_state']}")
     driver = driver_model(header, netlist, folder, predicted)
-    fits, pad_cpu = pad_model(header, netlist, folder, vdd, predicted, driver)
+    fits, pad_cpu, start = pad_model(header, netlist, folder, vdd, predicted, driver)
     if not options.lane:
         ripples, variations = {}, {}
         for tap in PRBS_TAPS:
@@ -602,7 +610,7 @@ def main(argv=None):
     figures["term_ratio"] = float(ratios[trim])
     if trim != predicted:
         driver = driver_model(header, netlist, folder, trim)
-        fits, pad_cpu = pad_model(header, netlist, folder, vdd, trim, driver)
+        fits, pad_cpu, _ = pad_model(header, netlist, folder, vdd, trim, driver, start)
         parameters = parameters_of(corner, driver, fits, 0.0, driver["sensitivity"])
     eye = model.model_eye(parameters, bits, tap)
     figures.update(driver_figures(driver))
@@ -620,7 +628,8 @@ def main(argv=None):
     # LANE AT THE TRAINED CODES
     if options.lane:
         spice.progress("lane: PRBS7 through the channel at the trained codes")
-        lane_figures = lane.run(header, netlist, folder, vdd, trim, tap)
+        # The serializer's start does not depend on the codes, so the pad run's serves the lane.
+        lane_figures = lane.run(header, netlist, folder, vdd, trim, tap, start)
         ripple = lane_figures["ripple_mvpp"] / 1e3
         waves = np.load(Path(folder) / "lane_waves.npz")
         if not np.array_equal(waves["bits"], bits):

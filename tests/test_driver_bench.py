@@ -325,3 +325,52 @@ def test_deck_injects_at_the_taps_and_saves_the_coil_currents():
     written = next(line for line in body.splitlines() if line.startswith("write tap.raw"))
     assert written.split()[2:] == bench.TAP_VECTORS
     assert "rshunt" not in body and "rshunt=1e12" in bench.tap_body(32, 0.7, options=bench.TAP_OPTIONS[1])
+
+
+# TAP RUN ONCE A CORNER
+
+LIMITS_TEXT = """
+[[corner]]
+name = "tt"
+vdd = 0.70
+
+[[corner]]
+name = "ss"
+vdd = 0.665
+"""
+
+
+def test_corner_supply_known_answer(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(LIMITS_TEXT)
+    assert bench.corner_supply("tt", limits) == pytest.approx(0.70)
+    assert bench.corner_supply("ss", limits) == pytest.approx(0.665)
+
+
+@pytest.mark.parametrize("corner, text", [
+    ("ff", LIMITS_TEXT),
+    ("", LIMITS_TEXT),
+    ("tt", LIMITS_TEXT + '\n[[corner]]\nname = "tt"\nvdd = 0.72\n'),
+    ("tt", LIMITS_TEXT.replace("vdd = 0.70", 'vdd = "0.70"')),
+    ("tt", LIMITS_TEXT.replace("[[corner]]", "[[corner]", 1)),
+])
+def test_corner_supply_missing_or_garbled_fails(tmp_path, corner, text):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(text)
+    with pytest.raises(SimulationError):
+        bench.corner_supply(corner, limits)
+
+
+def test_corner_supply_without_a_file_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        bench.corner_supply("tt", tmp_path / "none.toml")
+
+
+def test_the_project_limits_give_every_corner():
+    assert [bench.corner_supply(corner) for corner in ("tt", "ss", "ff")] == pytest.approx([0.70, 0.665, 0.735])
+
+
+@pytest.mark.parametrize("vdd, split, runs", [(0.70, 0.0, True), (0.665, 0.0, False), (0.735, 0.0, False),
+                                              (0.70, 0.035, False), (0.70, -0.035, False)])
+def test_tap_runs_at_the_own_supply_alone(vdd, split, runs):
+    assert bench.runs_tap(vdd, split, 0.70) is runs

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from donbridge import lane
+from donbridge import lane, model, padfit
 from donbridge.spice import SimulationError
 
 UI = lane.UI
@@ -9,11 +9,32 @@ UI = lane.UI
 
 def test_pad_layout_known_answer():
     bits, windows = lane.pad_layout()
-    assert windows == [(8, 63, 7), (80, 135, 11)]
-    assert len(bits) == 144 and len(bits) % lane.WORD_BITS == 0
-    assert np.array_equal(bits, lane.prbs7(144))
+    assert windows == [(8, 47, 7), (64, 103, 11)]
+    assert len(bits) == 112 and len(bits) % lane.WORD_BITS == 0
+    # the lane's PRBS7 from its bit 38
+    assert np.array_equal(bits, lane.prbs7(150)[38:])
+    assert list(bits[:3]) == [0, 0, 0]
     # the step sits in the gap between the windows, 6 UI of latency included
     assert windows[0][1] + 1 + 6 < lane.pad_switch(windows) < windows[1][0] + 6
+
+
+def test_every_moving_pattern_fills_each_window():
+    bits, windows = lane.pad_layout()
+    for first, last, _ in windows:
+        window = [tuple(bits[k - 2:k + 1]) for k in range(first, last + 1)]
+        for pattern in model.MOVING:
+            assert window.count(pattern) >= padfit.LEAST_EDGES + 1
+        assert last - first + 1 >= padfit.LEAST_BITS
+    assert len(bits) >= windows[1][1] + 1 + padfit.FUTURE_BITS and windows[0][0] >= padfit.HISTORY_BITS + 2
+
+
+@pytest.mark.parametrize("codes", [(0, 4), (3, 8), (7, 11)])
+def test_pad_layout_is_the_same_for_any_rising_codes(codes):
+    bits, windows = lane.pad_layout(codes)
+    reference, expected = lane.pad_layout()
+    assert np.array_equal(bits, reference)
+    assert [(first, last) for first, last, _ in windows] == [(first, last) for first, last, _ in expected]
+    assert [code for _, _, code in windows] == list(codes)
 
 
 @pytest.mark.parametrize("codes", [(11, 7), (7, 7), (7, 12), (-1, 11)])
@@ -34,8 +55,7 @@ def fake_lane(monkeypatch, vectors):
                "Transient analysis time = 1\n", data
 
     delays = {"rise": [5e-12] * 8, "fall": [5e-12] * 8}
-    monkeypatch.setattr(lane.stimulus, "launch_timing", lambda *args: (2.3e-9, delays))
-    monkeypatch.setattr(lane, "reset_state", lambda *args: {})
+    monkeypatch.setattr(lane, "serializer_start", lambda *args: (2.3e-9, delays, {}))
     monkeypatch.setattr(lane, "operating_point", lambda *args, **options: ({}, {}))
     monkeypatch.setattr(lane.segments, "includes", lambda *args: ([], [[0], [1], [2]]))
     monkeypatch.setattr(lane, "measure_edges", lambda *args: 0.0)
@@ -53,7 +73,7 @@ def test_pad_run_deck(monkeypatch, tmp_path):
     step = (2.3e-9 + lane.LAUNCH + lane.pad_switch(result["windows"]) * UI) * 1e12
     for cell in range(7, 11):
         assert f"v_tap{cell} tap{cell} 0 pwl(0.000p 0 {step:.3f}p 0 {step + 10:.3f}p {{vdd}})" in text
-    assert result["windows"] == [(8, 63, 7), (80, 135, 11)]
+    assert result["windows"] == [(8, 47, 7), (64, 103, 11)]
 
 
 @pytest.mark.parametrize("missing", ["v(txp)", "v(txn)", "v(clk2g)"])
@@ -74,3 +94,15 @@ def test_pad_run_with_an_unreadable_report_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(lane.spice, "run", garbled)
     with pytest.raises(SimulationError, match="rusage"):
         lane.pad_run("header", "netlist", tmp_path, 0.7, 32)
+
+
+def test_pad_run_reuses_a_given_start(monkeypatch, tmp_path):
+    fake_lane(monkeypatch, ["v(txp)", "v(txn)", "v(clk2g)"])
+    given = lane.serializer_start()
+
+    def again(*args):
+        raise AssertionError("the serializer ran again")
+
+    monkeypatch.setattr(lane, "serializer_start", again)
+    result = lane.pad_run("header", "netlist", tmp_path, 0.7, 32, start=given)
+    assert result["start"] is given

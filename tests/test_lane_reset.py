@@ -78,3 +78,39 @@ def test_a_missing_output_fails():
     del data["v(post)"]
     with pytest.raises(SimulationError):
         check_at_rest(time, data, 100e-12, VDD)
+
+
+# STATE FROM THE SERIALIZER RUN
+
+def serializer_run(stop=2.7e-9):
+    from donbridge.lane import RESET_STOP
+    time = np.linspace(0, stop, int(stop / 0.5e-12) + 1)
+    data = {"time": time}
+    data.update({f"v(xser.{net})": np.full_like(time, VDD if high else 0.0) for net, high in start_levels().items()})
+    data.update(outputs_at_rest(time))
+    # a node that holds 0.3 V through the reset span and moves when the data toggle after it
+    data["v(xser.q0)"] = np.where(time <= RESET_STOP + 50e-12, 0.3, 0.6)
+    data["v(xser.xmux.n1#internal)"] = np.zeros_like(time)
+    return data
+
+
+def test_reset_state_ignores_what_follows_the_reset_span():
+    from donbridge.lane import reset_state
+    state = reset_state(serializer_run(), VDD)
+    assert state["xlane.xserializer.q0"] == pytest.approx(0.3)
+    assert state["xlane.xserializer.k0"] == pytest.approx(VDD if start_levels()["k0"] else 0.0)
+    assert not any("#" in net for net in state)
+
+
+def test_a_serializer_run_short_of_the_reset_span_fails():
+    from donbridge.lane import RESET_STOP, reset_state
+    with pytest.raises(SimulationError):
+        reset_state(serializer_run(stop=RESET_STOP - 20e-12), VDD)
+
+
+def test_a_serializer_run_without_a_clock_fails():
+    from donbridge.lane import reset_state
+    data = serializer_run()
+    del data["v(xser.kb2)"]
+    with pytest.raises(SimulationError, match="kb2"):
+        reset_state(data, VDD)

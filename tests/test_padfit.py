@@ -109,7 +109,7 @@ def test_a_waveform_that_stops_early_fails():
     time, volts = pads(known(), BITS)
     short = time < 100 * UI
     with pytest.raises(PadFitError, match="outside the pad record|every bit"):
-        padfit.fit(time[short], volts[short], BITS, 0.0, 72, 127, transfer, transfer)
+        padfit.fit(time[short], volts[short], BITS, 0.0, *WINDOWS[1][:2], transfer, transfer)
 
 
 def test_a_pattern_that_never_occurs_fails():
@@ -122,14 +122,14 @@ def test_a_pattern_that_never_occurs_fails():
 def test_inverted_pads_fail():
     time, volts = pads(known(), BITS)
     with pytest.raises(PadFitError, match="every bit"):
-        padfit.fit(time, -volts, BITS, 0.0, 72, 127, transfer, transfer)
+        padfit.fit(time, -volts, BITS, 0.0, *WINDOWS[1][:2], transfer, transfer)
 
 
 def test_pads_that_do_not_match_the_terms_fail():
     time, volts = pads(known(), BITS)
     ringing = 0.04 * np.sin(2 * np.pi * 2.3e9 * time)
     with pytest.raises(PadFitError, match="rms"):
-        padfit.fit(time, volts + ringing, BITS, 0.0, 72, 127, transfer, transfer)
+        padfit.fit(time, volts + ringing, BITS, 0.0, *WINDOWS[1][:2], transfer, transfer)
 
 
 @pytest.mark.parametrize("damage", ["nan", "short", "backwards"])
@@ -142,7 +142,7 @@ def test_garbled_waveform_fails(damage):
     else:
         time = time[::-1]
     with pytest.raises(padfit.measure.MeasureError):
-        padfit.fit(time, volts, BITS, 0.0, 72, 127, transfer, transfer)
+        padfit.fit(time, volts, BITS, 0.0, *WINDOWS[1][:2], transfer, transfer)
 
 
 def test_every_moving_pattern_is_in_each_window():

@@ -306,7 +306,8 @@ def pad_run_of(terms_by_code):
         start = 0 if code == windows[0][2] else lane.pad_switch(windows) * model.STEPS_PER_UI
         volts[start:] = wave[start:]
     time = np.arange(len(volts)) * model.STEP
-    return dict(time=time, diff=volts, bits=bits, first_launch=0.0, windows=windows, groups=3, cpu_s=150.0)
+    return dict(time=time, diff=volts, bits=bits, first_launch=0.0, windows=windows, groups=3, cpu_s=150.0,
+                start=(2.3e-9, {}, {}))
 
 
 def known_terms(code):
@@ -321,9 +322,9 @@ def known_terms(code):
 
 def test_pad_model_fits_each_window_at_its_code(monkeypatch, tmp_path):
     run = pad_run_of({7: known_terms(7), 11: known_terms(11)})
-    monkeypatch.setattr(train.lane, "pad_run", lambda *args: run)
-    fits, cpu = train.pad_model("header", "netlist", tmp_path, 0.7, 32, pad_driver())
-    assert cpu == 150.0 and sorted(fits) == [7, 11]
+    monkeypatch.setattr(train.lane, "pad_run", lambda *args, **options: run)
+    fits, cpu, start = train.pad_model("header", "netlist", tmp_path, 0.7, 32, pad_driver())
+    assert cpu == 150.0 and sorted(fits) == [7, 11] and start == run["start"]
     for code in (7, 11):
         terms, rms = fits[code]
         assert terms.levels == pytest.approx(known_terms(code).levels, rel=0.03)
@@ -335,7 +336,7 @@ def test_pad_model_fits_each_window_at_its_code(monkeypatch, tmp_path):
 def test_pad_model_with_too_few_bits_fails(monkeypatch, tmp_path):
     run = pad_run_of({7: known_terms(7), 11: known_terms(11)})
     run["windows"] = [(8, 30, 7), run["windows"][1]]
-    monkeypatch.setattr(train.lane, "pad_run", lambda *args: run)
+    monkeypatch.setattr(train.lane, "pad_run", lambda *args, **options: run)
     with pytest.raises(TrainError, match="tap code 7"):
         train.pad_model("header", "netlist", tmp_path, 0.7, 32, pad_driver())
 
@@ -394,6 +395,7 @@ def test_attempts_go_on_until_one_runs_and_fail_after_the_last(monkeypatch, tmp_
     monkeypatch.setattr(train.spice, "run", fake_run)
     monkeypatch.setattr(train.segments, "includes", lambda folder, netlist, tap_code, levels: ([], []))
     monkeypatch.setattr(train, "solver_retries", [])
+    monkeypatch.setattr(train, "failed_options", set())
     lines = ["* deck", train.OPTIONS, ".tran 1p 10p"]
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
     result = train.attempts("run", "title", lines, header, netlist, tmp_path, 0,
@@ -401,10 +403,32 @@ def test_attempts_go_on_until_one_runs_and_fail_after_the_last(monkeypatch, tmp_
     assert result[0] == "output"
     assert tried == [train.KLU_OPTIONS, train.OPTIONS, train.UNSHUNTED_OPTIONS]
     assert train.solver_retries == ["run", "run"]
+    # options that failed before are left out, except the last, which is always tried
     tried.clear()
     with pytest.raises(train.SimulationError):
         train.attempts("run", "title", lines, header, netlist, tmp_path, 0, (train.KLU_OPTIONS, train.OPTIONS))
-    assert tried == [train.KLU_OPTIONS, train.OPTIONS]
+    assert tried == [train.OPTIONS]
+    tried.clear()
+    train.attempts("run", "title", lines, header, netlist, tmp_path, 0,
+                   (train.KLU_OPTIONS, train.OPTIONS, train.UNSHUNTED_OPTIONS))
+    assert tried == [train.UNSHUNTED_OPTIONS]
+
+
+def test_attempts_keep_their_order_until_one_fails(monkeypatch, tmp_path):
+    tried = []
+
+    def fake_run(name, text, folder, tstop=None, raw=None):
+        tried.append(next(line for line in text.splitlines() if line.startswith(".option")))
+        return "output", {"time": [0.0]}
+
+    monkeypatch.setattr(train.spice, "run", fake_run)
+    monkeypatch.setattr(train.segments, "includes", lambda folder, netlist, tap_code, levels: ([], []))
+    monkeypatch.setattr(train, "failed_options", set())
+    lines = ["* deck", train.OPTIONS, ".tran 1p 10p"]
+    for _ in range(2):
+        train.attempts("run", "title", lines, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 0,
+                       (train.KLU_OPTIONS, train.OPTIONS))
+    assert tried == [train.KLU_OPTIONS, train.KLU_OPTIONS]
 
 
 def test_a_tap_step_inside_a_window_fails():
