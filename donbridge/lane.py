@@ -144,8 +144,9 @@ def reset_state(data, vdd):
     """Serializer node voltages at the quietest moment of the last clock period before RESET_STOP."""
     time = np.real(data["time"])
     inside = time <= RESET_STOP
-    if time[0] > 0 or time[-1] < RESET_STOP:
-        raise spice.SimulationError(f"the serializer run does not cover 0 to {RESET_STOP * 1e9:.2f} ns")
+    if time[0] > RESET_STOP - CLOCK_PERIOD or time[-1] < RESET_STOP:
+        raise spice.SimulationError(f"the serializer run does not cover {(RESET_STOP - CLOCK_PERIOD) * 1e9:.2f} to "
+                                    f"{RESET_STOP * 1e9:.2f} ns")
     time = time[inside]
     data = {name: np.real(values)[inside] for name, values in data.items() if name != "time"}
     nets = {name[len("v(xser."):-1]: values for name, values in data.items()

@@ -106,6 +106,11 @@ def test_a_serializer_run_short_of_the_reset_span_fails():
     from donbridge.lane import RESET_STOP, reset_state
     with pytest.raises(SimulationError):
         reset_state(serializer_run(stop=RESET_STOP - 20e-12), VDD)
+    late = {name: values[200:] for name, values in serializer_run(stop=RESET_STOP).items()}
+    assert late["time"][0] > 0
+    reset_state(late, VDD)
+    with pytest.raises(SimulationError):
+        reset_state({name: values[2200:] for name, values in serializer_run().items()}, VDD)
 
 
 def test_a_serializer_run_without_a_clock_fails():
