@@ -32,6 +32,7 @@ CHECKS = ((0, 1), (0, -1), (1, -1), (1, 1))
 
 OFFSET_RANGE = 20e-3
 OFFSET_STEPS = 11
+RESOLUTION = 2 * OFFSET_RANGE / 2 ** OFFSET_STEPS
 
 # A decision takes about 20 ps after the strobe's edge. With ngspice's default truncation
 # tolerance the steps across it were long enough to turn a 2 mV input into a wrong decision
@@ -227,8 +228,18 @@ def run_checks(name, checks, header, netlist, folder, vdd):
     return strobe_results(time, strobe, out, vdd, times), start_state(time, out, vdd, times[0])
 
 
-def measure(header, netlist, folder, vdd, rspread):
-    """Decisions at half a trim step either side in both swap states, delay, offset and residual."""
+def halvings(search, resolution=RESOLUTION):
+    """Bisection steps that bring a search of +-search volts down to the resolution or finer."""
+    search = float(search)
+    if not math.isfinite(search) or search <= 0:
+        raise ComparatorError(f"the search must be a positive number of volts, got {search!r}")
+    return max(1, math.ceil(math.log2(2 * search / resolution) - 1e-9))
+
+
+def measure(header, netlist, folder, vdd, rspread, search=OFFSET_RANGE):
+    """Decisions at half a trim step either side in both swap states, delay, offset and residual.
+
+    The trip points are sought within +-search volts, to the same resolution at any search."""
     half = half_step(rspread)
     checks = [(swap, sign * half) for swap, sign in CHECKS]
     results, start = run_checks("zq_checks", checks, header, netlist, folder, vdd)
@@ -240,7 +251,7 @@ def measure(header, netlist, folder, vdd, rspread):
             return bool(found[0][0])
         return decide
 
-    trips = [bisect(reads_above(swap), -OFFSET_RANGE, OFFSET_RANGE, OFFSET_STEPS) for swap in (0, 1)]
+    trips = [bisect(reads_above(swap), -search, search, halvings(search)) for swap in (0, 1)]
     offset, residual = offsets(*trips)
     return {
         "wrong_decisions": wrong_decisions(checks, results),

@@ -569,7 +569,11 @@ def main(argv=None):
     replica, ratios = replica_run(header, netlist, folder, vdd)
     figures["term_ratio_spread_pct"] = float((ratios.max() / ratios.min() - 1) * 100)
     predicted = calibration_code(replica)
-    found = comparator.measure(header, netlist, folder, vdd, spice.corner_param("rspread"))
+    # A wrong decision at half a trim step stops the bench, so the trip points lie within half a
+    # step, and the bisection searches only there, to the same resolution (10 or 11 runs a swap
+    # state in place of 13).
+    rspread = spice.corner_param("rspread")
+    found = comparator.measure(header, netlist, folder, vdd, rspread, comparator.half_step(rspread))
     if found["wrong_decisions"] or found["start_state"]:
         raise TrainError(f"zq_comp made {found['wrong_decisions']} wrong decisions at half a trim step and "
                          f"started at {found['start_state']}")

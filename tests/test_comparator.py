@@ -180,3 +180,21 @@ def test_empty_or_garbled_schedule_fails():
         comparator.schedule([])
     with pytest.raises(ComparatorError):
         comparator.schedule([(2, 1e-3)])
+
+
+# BISECTION STEPS
+
+def test_halvings_keep_the_resolution():
+    assert comparator.halvings(comparator.OFFSET_RANGE) == comparator.OFFSET_STEPS
+    for rspread in (0.8, 1.0, 1.2):
+        search = comparator.half_step(rspread)
+        steps = comparator.halvings(search)
+        assert 2 * search / 2 ** steps <= comparator.RESOLUTION < 2 * search / 2 ** (steps - 1)
+    assert comparator.halvings(comparator.half_step(1.0)) == 8
+    assert comparator.halvings(comparator.half_step(0.8)) == 9
+
+
+@pytest.mark.parametrize("search", [0.0, -1e-3, float("nan")])
+def test_halvings_of_an_empty_search_fail(search):
+    with pytest.raises(comparator.ComparatorError):
+        comparator.halvings(search)

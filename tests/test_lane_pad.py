@@ -9,10 +9,10 @@ UI = lane.UI
 
 def test_pad_layout_known_answer():
     bits, windows = lane.pad_layout()
-    assert windows == [(8, 47, 7), (64, 103, 11)]
-    assert len(bits) == 112 and len(bits) % lane.WORD_BITS == 0
-    # the lane's PRBS7 from its bit 38
-    assert np.array_equal(bits, lane.prbs7(150)[38:])
+    assert windows == [(8, 47, 7), (64, 111, 11)]
+    assert len(bits) == 120 and len(bits) % lane.WORD_BITS == 0
+    # the lane's PRBS7 from its bit 16
+    assert np.array_equal(bits, lane.prbs7(136)[16:])
     assert list(bits[:3]) == [0, 0, 0]
     # the step sits in the gap between the windows, 6 UI of latency included
     assert windows[0][1] + 1 + 6 < lane.pad_switch(windows) < windows[1][0] + 6
@@ -73,7 +73,7 @@ def test_pad_run_deck(monkeypatch, tmp_path):
     step = (2.3e-9 + lane.LAUNCH + lane.pad_switch(result["windows"]) * UI) * 1e12
     for cell in range(7, 11):
         assert f"v_tap{cell} tap{cell} 0 pwl(0.000p 0 {step:.3f}p 0 {step + 10:.3f}p {{vdd}})" in text
-    assert result["windows"] == [(8, 47, 7), (64, 103, 11)]
+    assert result["windows"] == [(8, 47, 7), (64, 111, 11)]
 
 
 @pytest.mark.parametrize("missing", ["v(txp)", "v(txn)", "v(clk2g)"])
