@@ -360,6 +360,11 @@ PAD_WINDOW_BITS = (40, 48)
 # pads' level at rest, and puts at least four edges of every moving pattern in each window.
 PAD_STATE = 0x0C
 PAD_VECTORS = "v(txp) v(txn) v(clk2g)"
+# The run starts, as the lane does, with the serializer in its reset state and the driver at its
+# operating point, so it holds the reset for 1 ns in place of the lane's 2 ns, and the data start
+# 1 ns earlier. The difference is four clock periods, so clk2g keeps its phase and its first edge
+# comes exactly that much earlier, which the run checks.
+PAD_RESET_END = 1e-9
 # A bit reaches the pads about 6 UI after its launch at the gearbox pins (385 ps at tt), and a
 # tap pin within a few ps, so the tap pins step 14 UI after the gap's first launch, which puts
 # the step at the pads in the middle of the gap. The bench checks the fitted latency against it.
@@ -378,6 +383,15 @@ def pad_layout(codes=PAD_CODES):
     total += -total % WORD_BITS
     windows = [(first, first + PAD_WINDOW_BITS[0] - 1, low), (second, second + PAD_WINDOW_BITS[1] - 1, high)]
     return prbs7(total, PAD_STATE), windows
+
+
+def reset_shift(reset_end=PAD_RESET_END):
+    """How much earlier than the lane's the pad run releases its reset, a whole number of clk2g periods."""
+    shift = stimulus.RESET_END - reset_end
+    periods = shift / (2 * CLOCK_PERIOD)
+    if not 0 <= shift < stimulus.RESET_END or abs(periods - round(periods)) > 1e-6:
+        raise spice.SimulationError(f"a reset that ends at {reset_end * 1e9:g} ns moves clk2g's phase")
+    return shift
 
 
 def pad_switch(windows):
@@ -401,6 +415,7 @@ def pad_run(header, netlist, folder, vdd, trim, codes=PAD_CODES, start=None):
     # CLOCKS, DATA AND THE TAP STEP
     start = start or serializer_start(header, netlist, folder, vdd)
     first_edge, delays, state = start
+    first_edge -= reset_shift()
     first_launch = first_edge + LAUNCH
     tstop = stop_time(first_launch, len(sent))
     data_lines = stimulus.data_sources(words, first_edge, [LAUNCH] * len(words), delays)
@@ -410,7 +425,7 @@ def pad_run(header, netlist, folder, vdd, trim, codes=PAD_CODES, start=None):
     for pin in switched:
         tap_lines.append(f"v_{pin} {pin} 0 {stimulus.pwl([(0.0, '0'), (step, '0'), (step + stimulus.EDGE, '{vdd}')])}")
     load = [f"rload txp txn {PAD_LOAD:g}"]
-    lines = (stimulus.clock_sources() + ["", "* DATA"] + data_lines + [""] + tap_lines + [""]
+    lines = (stimulus.clock_sources(PAD_RESET_END) + ["", "* DATA"] + data_lines + [""] + tap_lines + [""]
              + surroundings(trim, codes[0], load, switched)
              + ["* An unloaded kit-cell output has only its extracted femtofarads.", "cclk2g_tree clk2g_tree 0 2f", ""])
     levels, groups = segments.includes(folder, netlist, codes[0], levels_needed, switched)

@@ -65,7 +65,7 @@ def pattern(words):
 
 # CLOCKS AND DATA
 
-def clock_sources():
+def clock_sources(reset_end=RESET_END):
     """The four 4 GHz phases and rstb from PWL and pulse sources, each through a kit buffer."""
     lines = []
     for j, phase in enumerate(PHASES):
@@ -79,7 +79,7 @@ def clock_sources():
         lines.append(f"vck{j} src_{phase} 0 pulse({levels} {first * 1e12:.3f}p {EDGE * 1e12:.0f}p "
                      f"{EDGE * 1e12:.0f}p {(CLOCK_PERIOD / 2 - EDGE) * 1e12:.3f}p {CLOCK_PERIOD * 1e12:.0f}p)")
         lines.append(f"xbuf{phase} 0 vbench src_{phase} {phase} BUFx4_ASAP7_75t_L")
-    lines.append(f"vrstb src_rstb 0 pwl(0 0 {RESET_END * 1e12:.0f}p 0 {(RESET_END + EDGE) * 1e12:.0f}p {{vdd}})")
+    lines.append(f"vrstb src_rstb 0 pwl(0 0 {reset_end * 1e12:.0f}p 0 {(reset_end + EDGE) * 1e12:.0f}p {{vdd}})")
     lines.append("xbufrstb 0 vbench src_rstb rstb BUFx4_ASAP7_75t_L")
     return lines
 

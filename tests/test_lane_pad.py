@@ -70,10 +70,20 @@ def test_pad_run_deck(monkeypatch, tmp_path):
     assert "rload txp txn 100" in text and "xchannel" not in text and "xfarend" not in text
     for cell in range(7):
         assert f"v_tap{cell} tap{cell} 0 {{vdd}}" in text
-    step = (2.3e-9 + lane.LAUNCH + lane.pad_switch(result["windows"]) * UI) * 1e12
+    step = (2.3e-9 - 1e-9 + lane.LAUNCH + lane.pad_switch(result["windows"]) * UI) * 1e12
     for cell in range(7, 11):
         assert f"v_tap{cell} tap{cell} 0 pwl(0.000p 0 {step:.3f}p 0 {step + 10:.3f}p {{vdd}})" in text
     assert result["windows"] == [(8, 47, 7), (64, 111, 11)]
+    assert "vrstb src_rstb 0 pwl(0 0 1000p 0 1010p {vdd})" in text
+    assert result["first_launch"] == pytest.approx(2.3e-9 - 1e-9 + lane.LAUNCH)
+
+
+def test_reset_shift_keeps_the_clk2g_phase():
+    assert lane.reset_shift() == pytest.approx(1e-9)
+    assert lane.reset_shift(lane.stimulus.RESET_END) == 0
+    for reset_end in (1.25e-9, 1.1e-9, 2.5e-9, -1e-9):
+        with pytest.raises(SimulationError):
+            lane.reset_shift(reset_end)
 
 
 @pytest.mark.parametrize("missing", ["v(txp)", "v(txn)", "v(clk2g)"])
