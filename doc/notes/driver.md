@@ -65,6 +65,8 @@ donbridge/driver_bench.py runs the driver with its two pads and a decap, supplie
 
 With `--prbs` the bench also runs PRBS7 at tap codes 0 and 11 and prints the UI-average variation of the vddb current and the die ripple (see bridge_current.md). The signoff configuration runs the bench without it.
 
+At the corner's own supply, as signoff/tx.limits.toml gives it, and with no supply split, the bench ends with an AC run of the driver at its operating point that gives the capacitance at each coil's centre tap (tcoil.md). No row reads it, so the other supply points and the splits leave it out. Until bb6e2ca it ran at every point but the splits, 12 of the 18 points of a sign-off run. signoff runs the corner's own supply twice, once for the rows without a supply list and once as a point of the common_mode row, so the tap run now runs at 6 of the 18. In `signoff sim signoff/tx.toml driver --corner tt -j 1` at 7aa2283 it took 16 and 18 CPU seconds at those two points, and the bench's six points took 206 CPU seconds in all, with every figure as in the sign-off run of 99e77bb.
+
 The corner parameter vddb_split (SIGNOFF_VDDB_SPLIT, 0 when unset) holds vddb that many volts above the die rail that feeds vdd, through the series source of the vddb current probe. The rows swing_supply_split, common_mode_supply_split and bridge_current_supply_split run it at -35 and +35 mV at every corner, and top_stack_mv then counts from vddb.
 
 The trim code is the one that calibration would reach at the corner. A DC sweep of all 64 codes over zq_replica, with the common mode across it, picks the code nearest 10 kohm. This is code 32 at tt. The mid code cannot be used at ss and ff, because vcmref follows the trim by design and would sit near 420 mV and 280 mV there.
@@ -80,6 +82,7 @@ The saturation margins are |Vds| - |Vdsat| of the drain-side device of every sou
 | vdd_current_ua | predrivers, bias, replica and OTA at rest |
 | top_stack_mv, bottom_stack_mv | die supply minus the high pad, and the low pad, the room for each stack |
 | vcmref_mv, trim_code, replica_kohm, term_half_ohm | the calibration state that the figures were taken at |
+| tap_cap_4g_ff, tap_cap_8g_ff | capacitance of one coil's centre tap to ground, at the corner's own supply alone |
 | vddb_split_mv | vddb minus the die rail of vdd |
 
 ## Results

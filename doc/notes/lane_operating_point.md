@@ -35,11 +35,15 @@ the first one, and its eye is not comparable with later runs.
 
 The lane now starts in three runs.
 
-1. A serializer run of 1.25 ns under reset with every data pin low (`reset`, KLU, `uic`). The
-   clocks run, so every dynamic node is driven at least once in each 250 ps cycle. In the last
-   cycle we take the moment at which all eight clkbuf outputs sit at their t = 0 levels and no
-   serializer node moves fast within 10 ps either side, and read every serializer node there.
-   With the cells of 6bef7c4 this was 1042, 1052 and 1038 ps at tt, ss and ff.
+1. A serializer run under reset with every data pin low for its first 1.25 ns (`start`,
+   `uic`). The clocks run, so every dynamic node is driven at least once in each 250 ps cycle.
+   In the last cycle of those 1.25 ns we take the moment at which all eight clkbuf outputs sit
+   at their t = 0 levels and no serializer node moves fast within 10 ps either side, and read
+   every serializer node there. With the cells of 6bef7c4 this was 1042, 1052 and 1038 ps at tt,
+   ss and ff. The data pins then toggle once up and once down, and the run goes on to clk2g's
+   first edge after the reset, which gives the launch timing. Until 892e8f7 the reset state and
+   the launch timing came from two runs (`reset` and `launch`). The lane bench's lane takes this
+   run from its pad run (pad_run.md).
 2. The lane's operating point with the default solver (`lane_op`, SPARSE). A voltage source
    holds each serializer node at its reset value, so the dynamic nodes are defined without any
    `.ic` line. Direct Newton fails within a few iterations, so the run goes
@@ -55,8 +59,9 @@ package inductor reach, is one such net. The held nets are therefore the lane's 
 the pins txp, txn, clk2g, iref, rext, vdd_pin and vddb_pin. Nodesets instead of `.ic` lines on the same nets left the KLU
 operating point at 447 iterations (tt), against 136 with `.ic` and 35 with `.ic` and `noopiter`.
 
-The lane prints op_cpu_s: the CPU seconds of runs 1 and 2, plus the share of run 3 that
-ngspice's own timer gives its operating point. op_iterations adds the Newton iterations of both
+The lane prints op_cpu_s: the CPU seconds of run 2, plus the share of run 3 that ngspice's own
+timer gives its operating point. Until 892e8f7 it counted the reset run as well, about 14 CPU
+seconds at tt. op_iterations adds the Newton iterations of both
 operating points.
 
 ## Figures

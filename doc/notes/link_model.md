@@ -68,7 +68,7 @@ pads themselves, so T was the pads' impedance, N = 1 and Z_b = T.
 
 ## Fit
 
-`padfit.fit` takes each 56-bit window of the pad run. A coarse latency from launch to pad comes
+`padfit.fit` takes each window of the pad run (40 bits at the low code and 48 at the top, pad_run.md). A coarse latency from launch to pad comes
 first, from the phase at which the pads' difference slices every bit. The fit then moves the
 six delays (within half a UI of that latency), six slow shares, t_e, T_s and C_x by least
 squares (scipy `least_squares`), and solves the four levels linearly at every trial. The model

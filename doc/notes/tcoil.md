@@ -20,7 +20,7 @@ In spice/driver.spice the bridge cells, the esd cells and the wire loads of the 
 
 For a termination R and a capacitance C at the tap, the constant-resistance coil with damping ζ has L1 + L2 + 2M = R²C, k = (4ζ² − 1)/(4ζ² + 1) and Cb = C (1 − k) / (4 (1 + k)). We use ζ = 1/√2 for a maximally flat response, which gives k = 1/3 and Cb = C/8, and L1 = L2 = 3R²C/8.
 
-C is the driver's own capacitance at the tap. The driver bench now ends with an AC run of the driver at its operating point (calibrated trim code, data state 1, every point but the supply-split ones), with 1 A of differential current into ctrp and out of ctrn. The coil's two branch currents are taken out of the injected current at each tap, which leaves the admittance of what sits at the tap alone (bridge cells, ESD and wire), and twice its differential susceptance over ω is the capacitance of one tap (`driver_bench.tap_capacitance`).
+C is the driver's own capacitance at the tap. The driver bench now ends with an AC run of the driver at its operating point (calibrated trim code, data state 1, at the corner's own supply with no supply split), with 1 A of differential current into ctrp and out of ctrn. The coil's two branch currents are taken out of the injected current at each tap, which leaves the admittance of what sits at the tap alone (bridge cells, ESD and wire), and twice its differential susceptance over ω is the capacitance of one tap (`driver_bench.tap_capacitance`).
 
 | Corner | Tap capacitance at 4 GHz | at 8 GHz | Commit |
 |---|---|---|---|
