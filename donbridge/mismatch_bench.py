@@ -170,12 +170,12 @@ def alter_lines(drawn, below, instance):
 
 
 # CALIBRATION SWEEP
-# bias_dac, cal_replica and the vcmref replica, with the bench's iref and rext, calibrating.
+# bias_dac and cal_replica, with the bench's iref and rext, calibrating.
 # tc comes from a code source through one behavioural bit source a pin, so that a DC sweep steps
 # the code and each point starts from the last; an operating point for every code took gmin
 # stepping each time. zq_comp's inputs are gates and transmission gates, which draw no DC
 # current, so the comparator is left out of this deck.
-CAL_BLOCKS = ("xbias", "xcalrep", "xvcmref")
+CAL_BLOCKS = ("xbias", "xcalrep")
 CORE = "xdrv.xcore"
 CODES = 64
 TRIM_RESET = 32
@@ -191,9 +191,8 @@ def calibration_body(runs, vdd):
     lines += [f"v_{pin} {pin} 0 {'{vdd}' if level else 0}" for pin, level in levels.items()]
     lines += ["v_cal_en cal_en 0 {vdd}", "v_cal_swap cal_swap 0 0"]
     lines += ["* CALIBRATION",
-              "xbias iref b0 b1 b2 b3 cal_en cal_swap vbp rep rext vcmref ibias vdd vdd 0 bias_dac",
+              "xbias iref b0 b1 b2 b3 cal_en cal_swap vbp rep rext ibias vdd vdd 0 bias_dac",
               "xcalrep tc0 tc1 tc2 tc3 tc4 tc5 rep vdd 0 cal_replica",
-              "xvcmref t0 t1 t2 t3 t4 t5 vcmref vdd 0 zq_replica",
               "n_ota_bias ibias ibias 0 0 nmos_lvt l=20n nfin=4"]
     lines += [".option method=gear abstol=1e-11", ".control"]
     for name, drawn in runs:

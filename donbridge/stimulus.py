@@ -228,7 +228,7 @@ def static_driver_lines(levels, taps, instance, vbn_pins="", calibration_nets=Fa
 
 
 def trim_sweep_body(vdd, cm=VCM_TARGET, swing=CAL_SWING):
-    """DC sweep of every trim code over the vcmref replica and one term cell, both at the common mode."""
+    """DC sweep of every trim code over zq_replica and one term cell, both at the common mode."""
     lines = ["* REPLICA AND TERM AT THE COMMON MODE"]
     lines += [f"v_t{bit} t{bit} 0 0" for bit in range(6)]
     lines += ["vsupply vdd 0 {vdd}", f"vrep rep 0 {cm:.4f}", "xreplica t0 t1 t2 t3 t4 t5 rep vdd 0 zq_replica"]
@@ -248,7 +248,7 @@ def calibrated_trim(header, netlist, folder, vdd):
     """Trim code that calibration would reach, with the replica and term-half resistance there.
 
     Calibration trims the replicas to the reference resistor, so the code is the one whose
-    vcmref replica comes nearest 10 kohm with the common mode across it.
+    zq_replica leg comes nearest 10 kohm with the common mode across it.
     """
     text = spice.deck("replica trim sweep", trim_sweep_body(vdd), header, netlist)
     output, _ = spice.run("trim", text, folder)

@@ -82,10 +82,10 @@ Xesdn ctrn vss esd
 * termination and common mode
 Xterm t0 t1 t2 t3 t4 t5 termp termn ctap vdd vss term
 Xcmfb ctap vcmref ibias vbn_ota vdd vss cmfb
-Xvcmref t0 t1 t2 t3 t4 t5 vcmref vdd vss zq_replica
+Xvcmref vcmref vdd vss vcm_divider
 
 * bias
-Xbias iref b0 b1 b2 b3 cal_en cal_swap vbp rep rext vcmref ibias vdd vddb vss bias_dac
+Xbias iref b0 b1 b2 b3 cal_en cal_swap vbp rep rext ibias vdd vddb vss bias_dac
 
 * calibration
 * bias_dac exchanges its two ical sources between rep and rext with cal_swap, and zq_comp

@@ -95,7 +95,7 @@ def test_the_driver_netlist_gives_every_device():
         pytest.fail("build/netlist is missing; run make netlist")
     # signoff renames M devices to N and drops w, as here
     text = "\n".join(re.sub(r"^M", "NM", (netlist / f"{cell}.spice").read_text(), flags=re.M).replace(" w=1 ", " ")
-                     for cell in ("predrv", "bridge_cell", "term", "cmfb", "bias_dac", "zq_replica", "cal_replica",
+                     for cell in ("predrv", "bridge_cell", "term", "cmfb", "vcm_divider", "bias_dac", "zq_replica", "cal_replica",
                                   "zq_comp", "esd", "tcoil"))
     devices = bench.device_list(text + "\n" + (ROOT / "spice/driver.spice").read_text())
     cells = [device for device in devices if ".xcell" in device.path]

@@ -14,7 +14,6 @@ C {devices/ipin.sym} -200 240 0 0 {name=p7 lab=cal_swap}
 C {devices/opin.sym} -200 280 0 0 {name=p8 lab=vbp}
 C {devices/opin.sym} -200 320 0 0 {name=p9 lab=icala}
 C {devices/opin.sym} -200 360 0 0 {name=p10 lab=icalb}
-C {devices/opin.sym} -200 400 0 0 {name=p11 lab=icm}
 C {devices/opin.sym} -200 440 0 0 {name=p12 lab=ibias}
 C {devices/iopin.sym} -200 480 0 0 {name=p13 lab=vdd}
 C {devices/iopin.sym} -200 520 0 0 {name=p15 lab=vddb}
@@ -181,30 +180,6 @@ C {devices/lab_pin.sym} 980 990 0 1 {name=l105 lab=pd}
 C {devices/lab_pin.sym} 940 1020 0 0 {name=l106 lab=vpb}
 C {devices/lab_pin.sym} 980 1050 0 1 {name=l107 lab=vpb}
 C {devices/lab_pin.sym} 980 1020 0 1 {name=l108 lab=vdd}
-C {devices/pmos4.sym} 1380 1020 0 0 {name=Micma model=pmos_lvt w=1 l=20n extra="nfin=70" m=1}
-T {70 fins, 35 uA} 1440 975 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1400 990 0 1 {name=l109 lab=vdd}
-C {devices/lab_pin.sym} 1360 1020 0 0 {name=l110 lab=vpb}
-C {devices/lab_pin.sym} 1400 1050 0 1 {name=l111 lab=cm1}
-C {devices/lab_pin.sym} 1400 1020 0 1 {name=l112 lab=vdd}
-C {devices/pmos4.sym} 120 1180 0 0 {name=Micmb model=pmos_lvt w=1 l=20n extra="nfin=70" m=1}
-T {70 fins, four in series against supply steps} 180 1135 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 140 1150 0 1 {name=l113 lab=cm1}
-C {devices/lab_pin.sym} 100 1180 0 0 {name=l114 lab=vpb}
-C {devices/lab_pin.sym} 140 1210 0 1 {name=l115 lab=cm2}
-C {devices/lab_pin.sym} 140 1180 0 1 {name=l116 lab=vdd}
-C {devices/pmos4.sym} 540 1180 0 0 {name=Micmc model=pmos_lvt w=1 l=20n extra="nfin=70" m=1}
-T {70 fins, four in series against supply steps} 600 1135 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 560 1150 0 1 {name=l117 lab=cm2}
-C {devices/lab_pin.sym} 520 1180 0 0 {name=l118 lab=vpb}
-C {devices/lab_pin.sym} 560 1210 0 1 {name=l119 lab=cm3}
-C {devices/lab_pin.sym} 560 1180 0 1 {name=l120 lab=vdd}
-C {devices/pmos4.sym} 960 1180 0 0 {name=Micmd model=pmos_lvt w=1 l=20n extra="nfin=70" m=1}
-T {70 fins, four in series against supply steps} 1020 1135 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 980 1150 0 1 {name=l121 lab=cm3}
-C {devices/lab_pin.sym} 940 1180 0 0 {name=l122 lab=vpb}
-C {devices/lab_pin.sym} 980 1210 0 1 {name=l123 lab=icm}
-C {devices/lab_pin.sym} 980 1180 0 1 {name=l124 lab=vdd}
 C {devices/pmos4.sym} 1380 1180 0 0 {name=Mibsa model=pmos_lvt w=1 l=20n extra="nfin=1" m=1}
 T {1 fin, OTA bias} 1440 1135 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1400 1150 0 1 {name=l125 lab=vdd}
@@ -365,22 +340,6 @@ C {devices/capa.sym} 120 2460 0 0 {name=Cw_pd value="'cwire*cspread'" m=1}
 T {wire load} 180 2415 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 120 2430 0 0 {name=l223 lab=pd}
 C {devices/lab_pin.sym} 120 2490 0 0 {name=l224 lab=vss}
-C {devices/capa.sym} 540 2460 0 0 {name=Cw_cm1 value="'cwire*cspread'" m=1}
-T {wire load} 600 2415 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 540 2430 0 0 {name=l225 lab=cm1}
-C {devices/lab_pin.sym} 540 2490 0 0 {name=l226 lab=vss}
-C {devices/capa.sym} 960 2460 0 0 {name=Cw_cm2 value="'cwire*cspread'" m=1}
-T {wire load} 1020 2415 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 960 2430 0 0 {name=l227 lab=cm2}
-C {devices/lab_pin.sym} 960 2490 0 0 {name=l228 lab=vss}
-C {devices/capa.sym} 1380 2460 0 0 {name=Cw_cm3 value="'cwire*cspread'" m=1}
-T {wire load} 1440 2415 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1380 2430 0 0 {name=l229 lab=cm3}
-C {devices/lab_pin.sym} 1380 2490 0 0 {name=l230 lab=vss}
-C {devices/capa.sym} 120 2620 0 0 {name=Cw_icm value="'cwire*cspread'" m=1}
-T {wire load} 180 2575 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 120 2590 0 0 {name=l231 lab=icm}
-C {devices/lab_pin.sym} 120 2650 0 0 {name=l232 lab=vss}
 C {devices/capa.sym} 540 2620 0 0 {name=Cw_bs1 value="'cwire*cspread'" m=1}
 T {wire load} 600 2575 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 540 2590 0 0 {name=l233 lab=bs1}

@@ -18,7 +18,7 @@ T {fixed part, code 0 end} 180 15 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 120 30 0 0 {name=l1 lab=rep}
 C {devices/lab_pin.sym} 120 90 0 0 {name=l2 lab=vss}
 C {devices/nmos4.sym} 540 60 0 0 {name=Msw0 model=nmos_lvt w=1 l=20n extra="nfin=10" m=1}
-T {10 fins, at the rep end, 10 x the vcmref replica} 600 15 0 0 0.2 0.2 {}
+T {10 fins, at the rep end, 10 x zq_replica} 600 15 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 560 30 0 1 {name=l3 lab=rep}
 C {devices/lab_pin.sym} 520 60 0 0 {name=l4 lab=tc0}
 C {devices/lab_pin.sym} 560 90 0 1 {name=l5 lab=r0}
@@ -28,7 +28,7 @@ T {bit 0 leg, 20 x a 50 ohm half} 1020 15 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 960 30 0 0 {name=l7 lab=r0}
 C {devices/lab_pin.sym} 960 90 0 0 {name=l8 lab=vss}
 C {devices/nmos4.sym} 1380 60 0 0 {name=Msw1 model=nmos_lvt w=1 l=20n extra="nfin=10" m=1}
-T {10 fins, at the rep end, 10 x the vcmref replica} 1440 15 0 0 0.2 0.2 {}
+T {10 fins, at the rep end, 10 x zq_replica} 1440 15 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1400 30 0 1 {name=l9 lab=rep}
 C {devices/lab_pin.sym} 1360 60 0 0 {name=l10 lab=tc1}
 C {devices/lab_pin.sym} 1400 90 0 1 {name=l11 lab=r1}
@@ -38,7 +38,7 @@ T {bit 1 leg, 20 x a 50 ohm half} 180 175 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 120 190 0 0 {name=l13 lab=r1}
 C {devices/lab_pin.sym} 120 250 0 0 {name=l14 lab=vss}
 C {devices/nmos4.sym} 540 220 0 0 {name=Msw2 model=nmos_lvt w=1 l=20n extra="nfin=10" m=1}
-T {10 fins, at the rep end, 10 x the vcmref replica} 600 175 0 0 0.2 0.2 {}
+T {10 fins, at the rep end, 10 x zq_replica} 600 175 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 560 190 0 1 {name=l15 lab=rep}
 C {devices/lab_pin.sym} 520 220 0 0 {name=l16 lab=tc2}
 C {devices/lab_pin.sym} 560 250 0 1 {name=l17 lab=r2}
@@ -48,7 +48,7 @@ T {bit 2 leg, 20 x a 50 ohm half} 1020 175 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 960 190 0 0 {name=l19 lab=r2}
 C {devices/lab_pin.sym} 960 250 0 0 {name=l20 lab=vss}
 C {devices/nmos4.sym} 1380 220 0 0 {name=Msw3 model=nmos_lvt w=1 l=20n extra="nfin=10" m=1}
-T {10 fins, at the rep end, 10 x the vcmref replica} 1440 175 0 0 0.2 0.2 {}
+T {10 fins, at the rep end, 10 x zq_replica} 1440 175 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1400 190 0 1 {name=l21 lab=rep}
 C {devices/lab_pin.sym} 1360 220 0 0 {name=l22 lab=tc3}
 C {devices/lab_pin.sym} 1400 250 0 1 {name=l23 lab=r3}
@@ -58,7 +58,7 @@ T {bit 3 leg, 20 x a 50 ohm half} 180 335 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 120 350 0 0 {name=l25 lab=r3}
 C {devices/lab_pin.sym} 120 410 0 0 {name=l26 lab=vss}
 C {devices/nmos4.sym} 540 380 0 0 {name=Msw4 model=nmos_lvt w=1 l=20n extra="nfin=20" m=1}
-T {20 fins, at the rep end, 10 x the vcmref replica} 600 335 0 0 0.2 0.2 {}
+T {20 fins, at the rep end, 10 x zq_replica} 600 335 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 560 350 0 1 {name=l27 lab=rep}
 C {devices/lab_pin.sym} 520 380 0 0 {name=l28 lab=tc4}
 C {devices/lab_pin.sym} 560 410 0 1 {name=l29 lab=r4}
@@ -68,7 +68,7 @@ T {bit 4 leg, 20 x a 50 ohm half} 1020 335 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 960 350 0 0 {name=l31 lab=r4}
 C {devices/lab_pin.sym} 960 410 0 0 {name=l32 lab=vss}
 C {devices/nmos4.sym} 1380 380 0 0 {name=Msw5 model=nmos_lvt w=1 l=20n extra="nfin=40" m=1}
-T {40 fins, at the rep end, 10 x the vcmref replica} 1440 335 0 0 0.2 0.2 {}
+T {40 fins, at the rep end, 10 x zq_replica} 1440 335 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1400 350 0 1 {name=l33 lab=rep}
 C {devices/lab_pin.sym} 1360 380 0 0 {name=l34 lab=tc5}
 C {devices/lab_pin.sym} 1400 410 0 1 {name=l35 lab=r5}

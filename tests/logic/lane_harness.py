@@ -199,7 +199,7 @@ class FarEnd:
     """The far end's eye metric behind a four-phase handshake.
 
     The eye stays closed (metric 0) until cm_recovery_ps after cal_en falls, as the driver's
-    common-mode loop follows the vcmref step that the new trim code makes."""
+    common-mode loop settles after the new trim code steps the term."""
 
     def __init__(self, dut, plant, mode="normal"):
         self.dut = dut

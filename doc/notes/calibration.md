@@ -1,12 +1,12 @@
 # Impedance calibration
 
-Calibration trims a 1 kohm replica of the termination against the bench's 1 kohm reference resistor on pin rext. During calibration (cal_en high) `bias_dac` sends one ical of 350 uA into the replica's node rep and another into rext, so both sit near the 350 mV common mode and the replica's switches work where the termination's do. `zq_comp` compares rep with rext on every cal_strobe, and the sequencer sweeps the replica's code tc[5:0] until the comparison turns. The termination and the vcmref replica take trim[5:0], which keeps its value through the sweeps and takes the result at cal_done.
+Calibration trims a 1 kohm replica of the termination against the bench's 1 kohm reference resistor on pin rext. During calibration (cal_en high) `bias_dac` sends one ical of 350 uA into the replica's node rep and another into rext, so both sit near the 350 mV common mode and the replica's switches work where the termination's do. `zq_comp` compares rep with rext on every cal_strobe, and the sequencer sweeps the replica's code tc[5:0] until the comparison turns. The termination takes trim[5:0], which keeps its value through the sweeps and takes the result at cal_done.
 
 cal_swap exchanges the two ical sources inside `bias_dac` and the two inputs of `zq_comp`, which undoes the exchange at its output. cmp_out = 1 therefore means rep above rext in both states, while the comparator's offset and the ical mismatch change sign. The sequencer sweeps once in each state and keeps floor((CODE_A + CODE_B) / 2) (`doc/notes/logic.md`).
 
 ## Calibration replica
 
-`cal_replica` is `zq_replica` (the 10 kohm vcmref replica) with every resistor divided by 10 and every switch ten times wider, so it is 20 times a termination half. Its legs are 78.6, 38.6, 18.6, 8.6, 4.3 and 2.15 kohm on 10, 10, 10, 10, 20 and 40 fins, beside a fixed 1698 ohm, all resistors times rspread. Each switch sits at the rep end. Its ratio to a termination half is set in `term` alone.
+`cal_replica` is `zq_replica` (the 10 kohm reference leg) with every resistor divided by 10 and every switch ten times wider, so it is 20 times a termination half. Its legs are 78.6, 38.6, 18.6, 8.6, 4.3 and 2.15 kohm on 10, 10, 10, 10, 20 and 40 fins, beside a fixed 1698 ohm, all resistors times rspread. Each switch sits at the rep end. Its ratio to a termination half is set in `term` alone.
 
 The two replicas have the same shape, so the calibration replica's sweep at ical equals the 10 kohm replica's at ical / 10 divided by ten. The train bench at tt gave the same 64 resistances as the plant file made from the old sweep, to five digits.
 

@@ -12,14 +12,15 @@ spice/driver.spice holds two levels. `driver_core` brings the CMFB loop out on t
 | bridge_cell | 9 | PMOS source 2 x 192 fins, NMOS source 3 x 96, PMOS switch 64, NMOS switch 48, Cbal 6 fF from bot to vddb | 125 uA with the sources saturated at ss, about 30 mV per switch, vddb charge of the top node balanced |
 | term | 12 | fixed 78.96 ohm, legs 3655 to 100 ohm, NMOS switches 215 to 860 fins at ctap, 20 pF | 0.93/200 of the replica, switch share equal to the replica's |
 | cmfb | 10 | input pair 192 fins, degenerated mirrors, B = 1/4, Cc = 40 pF | offset, diodes saturated at ss, crossover under 1 MHz |
-| bias_dac | 51 | iref 25 uA, 1 fin per 0.25 mA step, vbp replica 1/256 of the bridge on vddb, 16 pF from vbp to vddb | code steps by fin count, vbp held against the top-node steps |
-| zq_replica | 6 | fixed 16.98 kohm, legs 786 to 21.5 kohm, switches 1 to 4 fins at rep | 200 x a 50 ohm half |
+| bias_dac | 47 | iref 25 uA, 1 fin per 0.25 mA step, vbp replica 1/256 of the bridge on vddb, 16 pF from vbp to vddb | code steps by fin count, vbp held against the top-node steps |
+| zq_replica | 6 | fixed 16.98 kohm, legs 786 to 21.5 kohm, switches 1 to 4 fins at rep | 200 x a 50 ohm half, the reference leg for term and cal_replica, not placed in the driver |
+| vcm_divider | 0 | 2 x 100 kohm from vdd to vss, 2 pF on the tap | vcmref = vdd/2 at every rspread, 3.5 uA (driver_common_mode.md) |
 | decap | 0 | 100 pF, and 200 pF with 1.3 ohm | 300 pF, die impedance peak near 445 MHz with Q 1.9 (tt), 1.5 (ss) and 2.6 (ff) behind bench/package.spice |
 | tcoil | 0 | L1 = L2 = 0.69 nH, k = 1/3, Cb = 92 fF, 3.5 ohm a half | constant-resistance coil for the tap's 735 fF (tcoil.md) |
 | esd | 0 | 150 fF | ESD at the coil's centre tap |
 | pad | 0 | 50 fF | bond pad at the pin |
 
-A lane carries 32 x (26 + 9) = 1120 transistors in the predrivers and bridge, and 79 in the rest of the driver.
+A lane carries 32 x (26 + 9) = 1120 transistors in the predrivers and bridge, and 69 in term, cmfb and bias_dac.
 
 ### Predriver
 
@@ -33,15 +34,15 @@ Data 1 (gp and gn low, gpb and gnb high) steers the PMOS source into ctrp and th
 
 Cbal (6 fF from bot to vddb) balances the displacement current that the top node's junctions draw from vddb. The bot node moves against the top node when the pads step, so the two currents partly cancel at tap code 11 (see bridge_current.md). It loads the low pad through the NMOS switches, about 0.19 pF over the 32 cells.
 
-### Termination and vcmref replica
+### Termination and vcmref
 
-Each term half is a fixed resistor and six binary legs, each leg's NMOS switch at the ctap end. zq_replica is the same network at 200 times a 50 ohm half with its switches at rep, and icm (35 uA) in it makes vcmref. Every term leg is exactly 0.93/200 of the replica leg, resistor and switch alike, so that both see the same switch share at every code. The term's own half is 46.5 ohm when the replica is calibrated to 10 kohm, which puts the driver's differential impedance at 100 ohm with the coils' series resistance and the bridge's output resistance (see driver_impedance.md and tcoil.md).
+Each term half is a fixed resistor and six binary legs, each leg's NMOS switch at the ctap end. zq_replica is the same network at 200 times a 50 ohm half with its switches at rep. It is no longer placed in the driver, but the term and cal_replica are drawn as exact ratios of it, and the benches sweep it to find the calibrated code. vcmref is vdd/2 from vcm_divider (driver_common_mode.md). Every term leg is exactly 0.93/200 of the replica leg, resistor and switch alike, so that both see the same switch share at every code. The term's own half is 46.5 ohm when the replica is calibrated to 10 kohm, which puts the driver's differential impedance at 100 ohm with the coils' series resistance and the bridge's output resistance (see driver_impedance.md and tcoil.md).
 
 The mid code is 32, where the replica is 10.00 kohm at rspread = 1 and the term half 46.8 ohm. Every step adds the same conductance, 1.25% of that of 10 kohm, which is a step of 2.1% in resistance at code 0 and 0.9% at code 63. Codes 0 to 63 span 16.98 to 7.09 kohm at rspread = 1, so calibration can reach 10 kohm for a resistor spread of 0.59 to 1.41.
 
 ### Bias
 
-The bench reference current is iref = 25 uA into a 25-fin stacked NMOS diode. NMOS legs of one fin per 0.25 mA step (8 fins always on, then 1, 2, 4 and 8 on b0 to b3) draw the replica current from a stacked PMOS diode of 24 fins, which is 1/256 of the 32 bridge PMOS stacks and sets vbp. The replica sits on vddb, the rail of the sources that it biases, so a difference between vdd and vddb does not move the bridge current. Cvbp (16 pF) holds vbp to vddb against the charge that the sources' gate-drain capacitance couples from the top nodes. It was sized from 6.8 fC a level step for about 0.5 mV, which is 1% of the current, and keeps 14.4 pF at ff. A second NMOS leg (10 uA) feeds the PMOS diode vpb for icm (35 uA), ibias (1 uA) and the two calibration legs (350 uA each). The calibration legs are steered by two NAND gates: with cal_en high and cal_swap low leg A drives icala and leg B icalb, cal_swap high exchanges them, and cal_en low opens all four steering switches.
+The bench reference current is iref = 25 uA into a 25-fin stacked NMOS diode. NMOS legs of one fin per 0.25 mA step (8 fins always on, then 1, 2, 4 and 8 on b0 to b3) draw the replica current from a stacked PMOS diode of 24 fins, which is 1/256 of the 32 bridge PMOS stacks and sets vbp. The replica sits on vddb, the rail of the sources that it biases, so a difference between vdd and vddb does not move the bridge current. Cvbp (16 pF) holds vbp to vddb against the charge that the sources' gate-drain capacitance couples from the top nodes. It was sized from 6.8 fC a level step for about 0.5 mV, which is 1% of the current, and keeps 14.4 pF at ff. A second NMOS leg (10 uA) feeds the PMOS diode vpb for ibias (1 uA) and the two calibration legs (350 uA each). The calibration legs are steered by two NAND gates: with cal_en high and cal_swap low leg A drives icala and leg B icalb, cal_swap high exchanges them, and cal_en low opens all four steering switches.
 
 | Port | Direction | Use |
 |---|---|---|
@@ -50,7 +51,6 @@ The bench reference current is iref = 25 uA into a 25-fin stacked NMOS diode. NM
 | cal_en, cal_swap | in | calibration currents on, legs exchanged |
 | vbp | out | gate of the bridge PMOS sources |
 | icala, icalb | out | 350 uA each while cal_en is high |
-| icm | out | 35 uA into the vcmref replica |
 | ibias | out | 1 uA OTA bias, a port added to the plan's list |
 | vdd, vss | supply | |
 | vddb | supply | the vbp replica and Cvbp, a port added to the plan's list |
@@ -67,7 +67,7 @@ With `--prbs` the bench also runs PRBS7 at tap codes 0 and 12 and prints the UI-
 
 The corner parameter vddb_split (SIGNOFF_VDDB_SPLIT, 0 when unset) holds vddb that many volts above the die rail that feeds vdd, through the series source of the vddb current probe. The rows swing_supply_split, common_mode_supply_split and bridge_current_supply_split run it at -35 and +35 mV at every corner, and top_stack_mv then counts from vddb.
 
-The trim code is the one that calibration would reach at the corner. A DC sweep of all 64 codes over zq_replica, with the common mode across it, picks the code nearest 10 kohm. This is code 32 at tt. The mid code cannot be used at ss and ff, because vcmref follows the trim by design and would sit near 420 mV and 280 mV there.
+The trim code is the one that calibration would reach at the corner. A DC sweep of all 64 codes over zq_replica, with the common mode across it, picks the code nearest 10 kohm. This is code 32 at tt, 49 at ss and 16 at ff, and the term's impedance depends on it.
 
 The saturation margins are |Vds| - |Vdsat| of the drain-side device of every source stack in all 32 cells, in both data states, and the worst is printed. Vdsat is the model's own saturation voltage (the BSIM-CMG operating-point value vdssat), saved during the transient. The device at the supply end of each stack runs in the linear region by design, and its drop is counted in the headroom of the drain-side device.
 
