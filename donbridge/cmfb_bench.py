@@ -87,8 +87,8 @@ def run_load(header, netlist, folder, trim, load):
 
 # COMMON-MODE RECOVERY
 # At cal_done the trim code steps from the reset code to the calibrated one, which moves the term
-# under the loop, while cal_en, cal_swap and tc fall. vcmref comes from a divider and should not
-# step, and vcmref_step_mv shows that it does not.
+# under the loop, while cal_en, cal_swap and tc fall. vcmref comes from a divider, and
+# vcmref_step_mv shows that it stays put.
 # Data stays in state 1, which lets the run take long steps, and the 32 segments, all at tap
 # code 0, run merged. Recovery ends when ctap stays within CM_TOLERANCE and the bridge current
 # within CURRENT_SHARE of their final values.

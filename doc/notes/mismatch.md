@@ -4,7 +4,7 @@ ASAP7 has no mismatch models, so the mismatch bench (`donbridge/mismatch_bench.p
 
 ## Offsets
 
-- The device list comes from the netlist that signoff hands the bench and from spice/driver.spice. The bench walks the hierarchy below `xdrv` depth first, in netlist order, and finds 1251 transistors (1120 in the predrivers and bridge cells). An element it has no rule for, a model other than nmos_lvt or pmos_lvt, a device without nfin, or any m other than 1 stops the bench, since one offset must stand for exactly one device.
+- The device list comes from the netlist that signoff hands the bench and from spice/driver.spice. The bench walks the hierarchy below `xdrv` depth first, in netlist order, and finds 1241 transistors (1120 in the predrivers and bridge cells). It found 1251 before vcmref came from vcm_divider. An element it has no rule for, a model other than nmos_lvt or pmos_lvt, a device without nfin, or any m other than 1 stops the bench, since one offset must stand for exactly one device.
 - Each device gets delvtrand = z × vt_sigma / √nfin, with vt_sigma from SIGNOFF_VT_SIGMA (0.025 V for the rows) and z a normal draw of numpy's `default_rng` seeded with the seed and a key made from the device's path. A device therefore keeps its offset when others are added, removed or resized.
 - The seeds are seed01 to seed20 (1 to 20) in tests/cases/mismatch_seeds.toml. A file with another count, a repeated seed or a name that cannot name a figure stops the bench.
 - The offsets are set with `alter @n.PATH[delvtrand]`. A scratch operating point of one 2-fin nmos_lvt and one 2-fin pmos_lvt at tt showed that delvtrand = +20 mV gives exactly the drain current of 20 mV more |Vgs|, so it is a threshold offset of that size. Its sign does not matter for a symmetric draw.
@@ -14,7 +14,7 @@ ASAP7 has no mismatch models, so the mismatch bench (`donbridge/mismatch_bench.p
 
 The sequencer sweeps tc up from 0 in each cal_swap state and keeps the first code that reads below after at least one that read above, then takes floor((CODE_A + CODE_B) / 2) (doc/notes/calibration.md). The bench reproduces this in three steps.
 
-1. Replica sweep. bias_dac, cal_replica and the vcmref replica run with the bench's iref and rext, cal_en high and the seed's offsets in all three blocks. A DC sweep of a code source drives tc through one behavioural bit source a pin and gives rep and rext at all 64 codes in both cal_swap states. zq_comp's inputs draw no DC current and are left out of this deck.
+1. Replica sweep. bias_dac and cal_replica run with the bench's iref and rext, cal_en high and the seed's offsets in all three blocks. A DC sweep of a code source drives tc through one behavioural bit source a pin and gives rep and rext at all 64 codes in both cal_swap states. zq_comp's inputs draw no DC current and are left out of this deck.
 2. Comparator walk. zq_comp with the seed's offsets runs in the zqcomp bench's deck and strobe timing (16 ns a strobe, inputs changed 12.5 ns before it), with rep and rext driven to the seed's levels from the sweep. The deck reads cmp_out after each strobe and moves one code up or down until two neighbouring codes read differently, starting where rep first falls below rext (cal_swap 0) or where the first state's trip point, reversed, falls (cal_swap 1). The bench checks every decision against cmp_out in the raw file, that the decisions fall with the code, and that no lower code lies closer to rext than the last code that read above, since the sweep from 0 could stop there first.
 3. The trim is the floor of the mean of the two codes. The comparator offset in the table below is half the difference of the two trip points, each taken at the middle of its bracket, so its resolution is about half a trim step (2.2 mV at tt).
 
@@ -37,7 +37,7 @@ For the slow corner the bench writes a header of its own from $SIGNOFF_HEADER an
 
 ## Results
 
-Schematic, `signoff sim signoff/tx.toml mismatch --corner tt --at vt_sigma=0.025 -j 1` at 39f4a44. The bench took 186.9 CPU seconds: 11.6 for the replica sweeps, 63.4 for 40 comparator walks (109 strobes), 50.5 for the driver and 61.5 for the slow corner.
+These are the figures with vcmref from the trimmed replica, before attempt 4 below. Schematic, `signoff sim signoff/tx.toml mismatch --corner tt --at vt_sigma=0.025 -j 1` at 39f4a44. The bench took 186.9 CPU seconds: 11.6 for the replica sweeps, 63.4 for 40 comparator walks (109 strobes), 50.5 for the driver and 61.5 for the slow corner.
 
 | Seed | Code A | Code B | Trim | Comparator offset (mV) | Common mode (mV) | Impedance (ohm) | Swing (mVppd) |
 |---|---|---|---|---|---|---|---|
@@ -75,7 +75,7 @@ Schematic, `signoff sim signoff/tx.toml mismatch --corner tt --at vt_sigma=0.025
 
 ## Why the common mode misses
 
-vcmref is icm (35 uA) in the 10 kohm replica. Calibration trims the replica against rext, and cal_swap cancels the ratio of the two ical legs, but nothing trims icm itself. icm is iref mirrored twice, into the 10 uA leg (Mref and Mref2 of 25 fins against Mlegm to Mlegm4 of 20) and then from the PMOS diode (Mpda and Mpdb of 10 fins) to Micma to Micmd (70 fins). These devices run near weak inversion, where by estimate each millivolt of threshold difference moves icm by about 2.5%.
+vcmref was icm (35 uA) in the 10 kohm replica. Calibration trims the replica against rext, and cal_swap cancels the ratio of the two ical legs, but nothing trims icm itself. icm is iref mirrored twice, into the 10 uA leg (Mref and Mref2 of 25 fins against Mlegm to Mlegm4 of 20) and then from the PMOS diode (Mpda and Mpdb of 10 fins) to Micma to Micmd (70 fins). These devices run near weak inversion, where by estimate each millivolt of threshold difference moves icm by about 2.5%.
 
 A scratch run of the bench's driver deck at 93e8745, in state 1 at each seed's trim, kept the offsets in one group of devices at a time. The standard deviations of the common mode over the 20 seeds were:
 
@@ -92,15 +92,56 @@ A scratch run of the bench's driver deck at 93e8745, in state 1 at each seed's t
 
 ## Attempts
 
-Each attempt changed the fin counts in a copy of the project, kept every mirror ratio and current, and ran the whole bench with the command above. These changes are not in the design.
+Attempts 1 to 3 changed the fin counts in a copy of the project, kept every mirror ratio and current, and ran the whole bench with the command above. These changes are not in the design. Attempt 4 changed the reference itself and is in the design.
 
 | Attempt | What was changed | Worst common mode (mV) | Mean, standard deviation (mV) | Seeds outside | Without mismatch (mV) | Top margin at ss (mV) |
 |---|---|---|---|---|---|---|
 | 1 (d40bd60) | Mpda and Mpdb 10 to 40 fins, Mlegm to Mlegm4 20 to 80 and Mswm 40 to 160, so the vpb diode takes 40 uA | 275.2 | 338.8, 36.6 | 11 | 347.7 | -38.1 (seed03) |
 | 2 (d40bd60) | 1, and every NMOS device that mirrors iref four times wider again (Mref and Mref2 100, Mrefsw 200, bias legs 4 to 32, Mlegm 320) | 283.9 | 336.8, 28.8 | 7 | 345.0 | -28.1 (seed03) |
 | 3 (39f4a44) | 2, and every PMOS mirror from vpb four times wider (Mpda and Mpdb 160, Micm 280, Mibs 4, Mcala and Mcalb 1400), and in cmfb Mld1 and Mld2 64 fins, Mmr, Moutp, Mdn and Moutn 16 | 395.1 | 348.3, 24.8 | 6 | 356.1 | -40.4 (seed03) |
+| 4 (cd51540) | vcmref from vcm_divider (vdd/2) instead of icm in the replica, every mirror at its size before attempt 1 | 279.0 (seed20) | 346.4, 18.6 (349.9, 9.9 without seed20) | 1 | 350.9 | +5.9 (seed18) |
 
 The spread fell from 47.5 to 36.6, 28.8 and 24.8 mV, less than 1/√area predicts from the table above for the widened groups (about 32, 24 and 17 mV, taking half the cmfb share for its wider mirrors in attempt 3). The specification's ±25 mV over 20 seeds needs a standard deviation near 10 mV. Going by these attempts, the iref, vpb and icm mirrors would need far more than 16 times their area, and the OTA a smaller offset. Attempt 3 also moved the common mode without mismatch by 8 mV. The row stays missed. A vcmref that does not rest on a mirrored copy of iref, or a trim of icm against rext, would remove the largest terms.
+
+### Attempt 4: vcmref from a divider
+
+Attempt 4 is in the design (cd51540). vcmref is vdd/2 from vcm_divider, two 100 kohm resistors with 2 pF (driver_common_mode.md), and the icm mirror (Micma to Micmd) and the vcmref replica are gone. Every other device is as before, and each keeps its offset, since the offsets are keyed by path. Schematic, `signoff sim signoff/tx.toml mismatch --corner tt --at vt_sigma=0.025 -j 1` at cd51540. The bench took 308.8 CPU seconds: 12.1 for the replica sweeps, 115.2 for the walks (109 strobes, 5 solver retries), 109.2 for the driver and 72.3 for the slow corner.
+
+| Seed | Code A | Code B | Trim | Comparator offset (mV) | Common mode (mV) | Impedance (ohm) | Swing (mVppd) |
+|---|---|---|---|---|---|---|---|
+| seed01 | 29 | 38 | 33 | -9.7 | 351.3 | 98.1 | 440.5 |
+| seed02 | 33 | 35 | 34 | -9.0 | 357.4 | 97.6 | 430.6 |
+| seed03 | 31 | 35 | 33 | -22.2 | 358.0 | 99.5 | 402.4 |
+| seed04 | 31 | 35 | 33 | -7.3 | 353.9 | 100.0 | 368.6 |
+| seed05 | 33 | 33 | 33 | -0.6 | 343.1 | 100.5 | 337.8 |
+| seed06 | 31 | 35 | 33 | -7.8 | 355.9 | 99.7 | 382.9 |
+| seed07 | 33 | 31 | 32 | 5.3 | 358.4 | 101.6 | 357.8 |
+| seed08 | 31 | 35 | 33 | 8.0 | 352.1 | 98.4 | 431.5 |
+| seed09 | 34 | 37 | 35 | 1.7 | 336.5 | 96.7 | 411.3 |
+| seed10 | 36 | 29 | 32 | 10.7 | 333.2 | 100.8 | 372.3 |
+| seed11 | 36 | 27 | 31 | 18.9 | 345.7 | 102.6 | 355.6 |
+| seed12 | 41 | 25 | 33 | 16.1 | 352.3 | 99.1 | 411.9 |
+| seed13 | 32 | 32 | 32 | -1.0 | 342.2 | 101.7 | 332.7 |
+| seed14 | 35 | 30 | 32 | -0.6 | 360.0 | 101.5 | 365.4 |
+| seed15 | 33 | 30 | 31 | -0.9 | 337.8 | 102.0 | 379.2 |
+| seed16 | 29 | 35 | 32 | -7.5 | 342.1 | 100.5 | 384.9 |
+| seed17 | 32 | 33 | 32 | -4.8 | 347.6 | 100.8 | 377.4 |
+| seed18 | 32 | 33 | 32 | -1.5 | 374.5 | 101.2 | 385.2 |
+| seed19 | 35 | 31 | 33 | -2.4 | 346.3 | 100.3 | 361.8 |
+| seed20 | 36 | 30 | 33 | -11.1 | 279.0 | 96.4 | 421.8 |
+
+| Row | Worst seed | Figure | Limit | Result |
+|---|---|---|---|---|
+| common_mode_mismatch | seed20 | 279.0 mV | 325 to 375 mV | missed (1 of 20 seeds outside) |
+| impedance_mismatch | seed20 | 96.4 ohm | 90 to 110 ohm | met |
+| swing_mismatch | seed13 | 332.7 mVppd | at least 300 mVppd | met |
+
+- Nineteen seeds lie within 333.2 to 374.5 mV, with a mean of 349.9 mV and a standard deviation of 9.9 mV. With seed20 the mean is 346.4 mV and the standard deviation 18.6 mV, against 47.5 mV with the icm reference.
+- Without mismatch the bench gives 350.9 mV and a top-source margin of +90.1 mV at tt.
+- The seed with the highest common mode at tt is now seed18 (374.5 mV). At ss it calibrates to trim 49 and sits at 353.6 mV, where the top-source margin is +5.9 mV. With the icm reference the worst seed at ss (seed09) had -18.9 mV.
+- seed11 and seed12 now trim to 31 and 33 instead of 32, with code A one code away from before. The cause was not looked into. The impedance and swing rows barely move.
+
+seed20 gave 278.3 mV with the icm reference and gives 279.0 mV now, so it does not follow vcmref. A scratch operating point of seed20 in data state 0, from the bench's own deck and nodesets, shows vcmref at 349.9 mV and ctap at 279.0 mV, with the OTA's first stage fully steered: n1 sits 4 mV above the tail, so Min1 is in the triode region, and n2 is 131 mV above n1. The seed's offsets in the OTA are +36.8 mV on Moutp (4 fins, 2.9 sigma) and +11.3 and -10.9 mV on the load diodes Mld1 and Mld2, all of which weaken the side that raises vbn. The first stage's gain is only about 4 (15 uS into the degenerated diode of about 250 kohm, by estimate), so an offset in the output mirrors is divided by little before it reaches the input, and this seed's offsets exceed what the input pair can correct. The row stays missed. The next step is in the OTA alone: wider output mirrors (attempt 3 used 16 fins for Mmr, Moutp, Mdn and Moutn) or more gain in the first stage. That was not simulated here.
 
 ## What failed on the way
 
