@@ -161,7 +161,7 @@ module tx_seq #(
         end
 
         // CALIBRATION
-        // The sweep moves only tc. trim, which the termination and the vcmref replica take,
+        // The sweep moves only tc. trim, which the termination takes,
         // keeps its value until the result.
         CAL_SETTLE, CAL_STROBE, CAL_DECIDE: begin
           cal_cycles <= cal_cycles + 16'd1;

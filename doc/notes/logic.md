@@ -26,7 +26,7 @@ The word is PRBS7 with bit 0 the earliest bit, the same sequence as `donbridge/p
 | d8[7:0] | out | d0..d7 to the serializer |
 | chk_word[31:0], chk_valid | in | words into the PRBS checker, on clk500 |
 | tap[11:0] | out | thermometer, cells 0 to n-1 join the post tap |
-| trim[5:0], bias[3:0] | out | trim code of the termination and the vcmref replica, bias code |
+| trim[5:0], bias[3:0] | out | trim code of the termination, bias code |
 | tc[5:0] | out | code of the calibration replica, which the sweep drives |
 | cal_en, cal_swap, cal_strobe | out | calibration currents on, legs and comparator inputs exchanged, comparator strobe |
 | cmp_out | in | asynchronous, 1 when rep is above rext in both swap states |
@@ -63,7 +63,7 @@ Writes to the read-only registers are ignored, and addresses 0x11 to 0x1F read 0
 
 Writing 1 to CONTROL bit 0 clears the status and starts calibration with cal_en high.
 
-- The sweeps drive tc, the code of the 1 kohm calibration replica. trim, which the termination and the vcmref replica take, keeps its value through calibration and takes the result only at its end, so vcmref does not ride the sweep.
+- The sweeps drive tc, the code of the 1 kohm calibration replica. trim, which the termination takes, keeps its value through calibration and takes the result only at its end, so vcmref does not ride the sweep.
 - Each sweep starts at tc = 0, the highest resistance, and steps the code up by one. The first sweep runs with cal_swap low and the second with cal_swap high.
 - At every code the sequencer waits SETTLE + 1 cycles, raises cal_strobe for one cycle, then waits DECIDE + 2 cycles and one more before it uses the synchronised cmp_out. cmp_out passes two flops, so the comparator has (DECIDE + 2) clk500 cycles from the rising strobe to decide, 6 ns with the reset values. The previous decision is never read. One code takes SETTLE + DECIDE + 5 cycles, 14 with the reset values.
 - A crossing is the first code that reads below (0) after a code that read above (1). The result is floor((CODE_A + CODE_B) / 2), which always lands on one of the two codes that bracket the offset-free crossing. Rounding up can land a step beyond them.
