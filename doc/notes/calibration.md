@@ -1,6 +1,6 @@
 # Impedance calibration
 
-Calibration trims a 1 kohm replica of the termination against the bench's 1 kohm reference resistor on pin rext. During calibration (cal_en high) `bias_dac` sends one ical of 350 uA into the replica's node rep and another into rext, so both sit near the 350 mV common mode and the replica's switches work where the termination's do. `zq_comp` compares rep with rext on every cal_strobe, and the sequencer sweeps the replica's code tc[5:0] until the comparison turns. The termination takes trim[5:0], which keeps its value through the sweeps and takes the result at cal_done.
+Calibration trims a 1 kohm replica of the termination against the bench's 1 kohm reference resistor on pin rext. During calibration (cal_en high) `bias_dac` sends one ical of 350 uA into the replica's node rep and another into rext, so both sit near 350 mV, the common mode at 0.70 V, and the replica's switches work where the termination's do. The termination itself sits at vdd/2, 332 to 368 mV over the supply. `zq_comp` compares rep with rext on every cal_strobe, and the sequencer sweeps the replica's code tc[5:0] until the comparison turns. The termination takes trim[5:0], which keeps its value through the sweeps and takes the result at cal_done.
 
 cal_swap exchanges the two ical sources inside `bias_dac` and the two inputs of `zq_comp`, which undoes the exchange at its output. cmp_out = 1 therefore means rep above rext in both states, while the comparator's offset and the ical mismatch change sign. The sequencer sweeps once in each state and keeps floor((CODE_A + CODE_B) / 2) (`doc/notes/logic.md`).
 

@@ -70,7 +70,7 @@ Writing 1 to CONTROL bit 0 clears the status and starts calibration with cal_en 
 - A first code that already reads below (rext high or open), a sweep that reaches code 63 still above (rext low), or CAL_LIMIT × 256 cycles since the start ends calibration with cal_timeout and TRIM_DEFAULT on trim. Two full sweeps take 1792 cycles with the reset values, against a limit of 8192. A larger SETTLE needs a larger CAL_LIMIT.
 - tc returns to 0 at either ending.
 
-vcmref steps with trim at the end of calibration (from about 440 to 355 mV at ss), and the common-mode loop takes microseconds to follow. The search therefore starts CM_WAIT × 256 cycles after either ending of calibration, 16.4 us with the reset value, about twice the recovery that the cmfb bench measures at ss (`doc/notes/calibration.md`).
+When vcmref rode on the trim code it stepped at the end of calibration (from about 440 to 355 mV at ss), and the common-mode loop took microseconds to follow. vcmref is now vdd/2 from vcm_divider and does not move at cal_done (doc/notes/driver_common_mode.md), but the term still takes the new trim there. The search therefore still starts CM_WAIT × 256 cycles after either ending of calibration, 16.4 us with the reset value, which is far longer than the recovery that the cmfb bench now measures (under 0.2 us at every corner). The loop's start from rest after power-up has not been simulated, and the wait is kept for it.
 
 The search follows the wait. For each tap code from 0 to 12 it sets the code and waits TAP_SETTLE + 1 cycles. It then waits until both flops of the fe_valid synchroniser read low, so that an answer still standing from the settling code is never taken, and raises fe_req. It samples fe_metric while the synchronised fe_valid is high, drops fe_req, and waits for fe_valid to fall. Each of the three waits has its own limit of FE_LIMIT × 16 cycles. A missed limit ends the search with seq_timeout, fe_req low and TAP_DEFAULT on the tap. Otherwise the highest metric wins, and a tie keeps the lower code, which has the larger main cursor. The tap code is clamped at 12 at every write (TAP, TAP_DEFAULT and the search), and the decoder turns it into tap[11:0].
 
@@ -80,7 +80,7 @@ The cocotb bench in `tests/logic/` runs the RTL in Icarus with the link model's 
 
 - The comparator decides only on the rising cal_strobe, decision_delay_ps later, holds the decision, and starts at 0 from reset.
 - The calibration replica follows a new tc replica_settle_ps late.
-- The far end answers 0 (a closed eye) until cm_recovery_ps after cal_en falls, as the driver's common mode recovers from the vcmref step.
+- The far end answers 0 (a closed eye) until cm_recovery_ps after cal_en falls, as the driver's common mode recovers after the trim change.
 - The far end answers each fe_req 40 ns later with fe_metric = min(255, eye rounded half up), and drops fe_valid 10 ns after fe_req falls. Between answers it drives 0xA5 on fe_metric, so a read outside the handshake shows.
 
 Every calibration case also checks R3 and T4, and that trim holds still through calibration. cal_swap must be low at every strobe of the first sweep and high at every strobe of the second, and cal_en must be high at each strobe. Exactly one strobe must come between two reads of cmp_out, the read must be late enough for that strobe's decision to pass both flops, and the value read must be that decision.
