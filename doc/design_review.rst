@@ -7,6 +7,7 @@ The plan was corrected for every finding, and no limit was eased. A second readi
 added R11 to R14. The first transistor lane and the training plan were then reviewed in the same
 way, which added L1 to L7 (the lane) and T1 to T5 (training and the link model). The trained
 lane at three corners added V1 to V9, and the plan change that answered them added W1 to W5.
+The mismatch bench added M1, and the review of the change that answered it added X1 to X5.
 The last column says what covers each finding today. Where nothing covers it
 yet, it says so and why, and the part stands in ``signoff/pending``.
 
@@ -364,6 +365,59 @@ yet, it says so and why, and the part stands in ``signoff/pending``.
        the 150 allowed.
      - The pad run has one operating point for both codes (3.7 to 4.6 CPU minutes a corner).
        Run G took 142.3 CPU minutes and 22.2 minutes of wall time (README).
+   * - M1
+     - The mismatch bench (20 seeds at tt, vt_sigma 25 mV for one fin) puts the output common
+       mode at 252.5 mV on its worst seed, with a sigma of 47.5 mV and 11 seeds outside 325 to
+       375 mV. vcmref was icm times the trimmed vcmref replica, and icm is iref mirrored twice
+       near weak inversion. Mirror areas four times larger still leave a sigma of 24.8 mV.
+     - major
+     - vcmref is vdd/2 from an equal-resistor divider on vdd (``vcm_divider``), and icm and the
+       vcmref replica are gone. vddb would put the ss split at 315 mV.
+     - common_mode and common_mode_supply_split at tt, ss and ff, and common_mode_mismatch:
+       one seed of 20 outside at 0.70 V (279.0 mV, the OTA's own offset). It stays unmet in
+       ``signoff/pending`` (``doc/notes/mismatch.md``, attempts 1 to 4).
+   * - X1
+     - vcmref now follows vdd, so the supply alone moves the common mode by 17.4 mV either way,
+       and only 6.6 to 8.4 mV is left for the OTA's offset. The 20 seeds shifted by that amount
+       put 10 outside the limits at one end of the supply.
+     - major
+     - Take the supply term out of vcmref, for example by trimming the common mode at
+       calibration against ical times 1 kohm, which zq_comp can compare under cal_swap.
+     - Not fixed. The mismatch bench at 0.665 and 0.735 V (recorded runs, ``doc/notes/mismatch.md``)
+       gives 249.4 and 391.4 mV on its worst seeds, with 6 and 4 seeds outside. It stands in
+       ``signoff/pending`` (``common_mode_mismatch_supply``).
+   * - X2
+     - The mismatch bench runs only at 0.70 V, the one supply point where the divider's error is
+       zero, so its row cannot show X1.
+     - major
+     - Run the seeds at the ends of the supply too.
+     - The recorded runs of X1. They stay outside CI, which has about 10 CPU minutes to spare for
+       them, and the row common_mode_mismatch holds 0.70 V as the specification locks it.
+   * - X3
+     - The top source is out of saturation at ss with vddb 35 mV below vdd (-7.4 mV), and no
+       headroom row runs the supply split. The divider also moves the bottom stack's margin from
+       +52 to +30 mV at ss and 0.665 V.
+     - minor
+     - Headroom rows with the split. A lower top-source Vdsat in the bridge is the design fix.
+     - The project rows ``headroom_top_supply_split`` (unmet at ss, pending) and
+       ``headroom_bottom_supply_split``.
+   * - X4
+     - With vcmref off the trim code the cal_done step is under the recovery bench's bands, so
+       cmfb_recovery no longer stresses anything, and the loop is never started from rest,
+       where the OTA slews vbn at about 5.7 mV/us at ss.
+     - minor
+     - A cmfb transient from vbn = 0 at ss, against the sequencer's calibration and wait time.
+     - Not built. It stands in ``signoff/pending`` (``cmfb_power_up``), and CM_WAIT keeps its
+       16.4 us.
+   * - X5
+     - The pending entry, the logic note and the calibration note still described vcmref on the
+       trim code, and the term sweeps of the train bench and of ``stimulus.calibrated_trim``
+       still hold the term at 350 mV at every supply.
+     - minor
+     - Correct the records, and bias the term sweeps at vdd/2.
+     - The records are corrected. The term sweeps still sit at 350 mV. They feed only the
+       figures term_ratio, term_ratio_spread_pct and term_half_ohm, which no row reads, and the
+       impedance row comes from the closed-loop static run.
 
 Crossed corners
 ---------------

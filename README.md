@@ -9,8 +9,9 @@ cells between the main and the inverted post-cursor stream, so the bridge is bui
 same current for every bit and every code. The lane does not show that yet within the
 specification's 5% (see the results). Each output reaches its pin through a T-coil, with the
 bridge and the ESD at the coil's centre tap and one half of the trimmed 100 ohm termination at
-its far end. The termination's centre tap closes a common-mode loop around a symmetrical OTA, and
-a bias DAC sets the bridge current from the bench reference. The RTL sequencer calibrates the
+its far end. The termination's centre tap closes a common-mode loop around a symmetrical OTA that
+holds it at vdd/2 from a resistor divider, and a bias DAC sets the bridge current from the bench
+reference. The RTL sequencer calibrates the
 trim against a transistor comparator and a 1 kohm replica, and trains the de-emphasis code on a
 bit-by-bit link model fitted to transistor runs of the driver's pads. The transistor lane then
 runs at the codes it found, through a 14 dB stripline channel to a far-end slicer.
@@ -23,7 +24,7 @@ runs at the codes it found, through a 14 dB stripline channel to a far-end slice
                  ^ clk2g               |                ^ k0..k3, kb0..kb3              | tap code            |         |      (esd)      | termp, termn
   ck0..ck270 --> clkbuf --> clkdiv ----+----------------+                  tx_seq, tx_regs, tx_prbs      bias_dac    cmfb <-- ctap <-- term (trim t0..t5)
   (4 GHz)                                                                  (RTL): trim, tc, tap, bias    b0..b3       ^
-                                                                                ^ cmp_out                    |        vcmref <-- zq_replica (icm, t0..t5)
+                                                                                ^ cmp_out                    |        vcmref <-- vcm_divider (vdd/2)
                                                                                 +------ zq_comp <-- rep <-- cal_replica (tc0..tc5), rext pin
 ```
 
