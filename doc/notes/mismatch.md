@@ -143,6 +143,26 @@ Attempt 4 is in the design (cd51540). vcmref is vdd/2 from vcm_divider, two 100 
 
 seed20 gave 278.3 mV with the icm reference and gives 279.0 mV now, so it does not follow vcmref. A scratch operating point of seed20 in data state 0, from the bench's own deck and nodesets, shows vcmref at 349.9 mV and ctap at 279.0 mV, with the OTA's first stage fully steered: n1 sits 4 mV above the tail, so Min1 is in the triode region, and n2 is 131 mV above n1. The seed's offsets in the OTA are +36.8 mV on Moutp (4 fins, 2.9 sigma) and +11.3 and -10.9 mV on the load diodes Mld1 and Mld2, all of which weaken the side that raises vbn. The first stage's gain is only about 4 (15 uS into the degenerated diode of about 250 kohm, by estimate), so an offset in the output mirrors is divided by little before it reaches the input, and this seed's offsets exceed what the input pair can correct. The row stays missed. The next step is in the OTA alone: wider output mirrors (attempt 3 used 16 fins for Mmr, Moutp, Mdn and Moutn) or more gain in the first stage. That was not simulated here.
 
+### The seeds at the ends of the supply
+
+vcmref = vdd/2 moves the common mode with the supply, 333.5 and 368.2 mV at 0.665 and 0.735 V
+without mismatch, so the seeds keep only 8.5 and 6.8 mV of room at the two ends. We ran the
+bench there too (schematic, `signoff sim signoff/tx.toml mismatch --corner tt --at vt_sigma=0.025
+--at vdd=V -j 1` at ce4ede7, 280 and 314 CPU seconds). The locked row holds 0.70 V only, so these
+runs are recorded here and not in CI.
+
+| Supply | Worst seed | Common mode (mV) | Seeds outside 325 to 375 mV | Impedance, worst (ohm) | Swing, lowest (mVppd) |
+|---|---|---|---|---|---|
+| 0.665 V | seed20 | 249.4 | 6 (seed09, 10, 13, 15, 16, 20) | 94.9 | 328.9 |
+| 0.70 V | seed20 | 279.0 | 1 (seed20) | 96.4 | 332.7 |
+| 0.735 V | seed18 | 391.4 | 4 (seed03, 14, 18, 20) | 102.7 | 339.0 |
+
+Over the three supplies 9 of the 20 seeds leave the limits somewhere. The divider removed the
+mirrors' spread but spends 17.4 of the 25 mV on the supply, so the OTA's offset (sigma about
+10 mV) must fall to about 2 mV, or the supply term must leave vcmref, for example by trimming the
+common mode at calibration against ical times 1 kohm, which does not move with the supply. Neither
+is built.
+
 ## What failed on the way
 
 These are properties of the circuit that the bench met, not of the bench.
