@@ -9,7 +9,36 @@ The locked corners move process, supply, temperature and passives together. We a
 | ss_low_rc | ss | 0.665 (driver also 0.70 and 0.735) | 100 | 0.8 | 0.9 |
 | ff_high_rc | ff | 0.735 (driver also 0.665 and 0.70) | 0 | 1.2 | 1.1 |
 
-Since the output T-coils (tcoil.md), ss_low_rc and ff_high_rc also put the inductors at the other end of their spread (lspread 0.9 and 1.1). The results below predate that.
+Since the output T-coils (tcoil.md), ss_low_rc and ff_high_rc also put the inductors at the same end of their spread as the capacitors (lspread 0.9 and 1.1). The results below predate that. Two further crossings put the inductors at the opposite end from the capacitors (next section).
+
+## T-coils against the capacitors
+
+The coils compensate the capacitance at their centre taps, so the crossing that stresses them
+puts the inductors at the other end of their spread from every capacitor: ss_short_coil (ss with
+lspread 0.9, capacitors at 1.1) and ff_long_coil (ff with lspread 1.1, capacitors at 0.9). `make
+crossed` runs them on the driver, cmfb and train benches, the last for the return loss after
+calibration. Schematic, at commit 7575547 (`make -j4` of the six `build/crossed/BENCH.CROSSING.txt`
+targets).
+
+| Figure | ss (lspread 1.1) | ss_short_coil | ff (lspread 0.9) | ff_long_coil | Limit |
+|---|---|---|---|---|---|
+| return loss to 4 GHz (dB) | 26.8 | 30.8 | 25.1 | 28.1 | >= 10 |
+| return loss from 4 to 8 GHz (dB) | 16.4 | 24.0 | 25.0 | 20.5 | >= 7 |
+| same, wire loads doubled (dB) | 17.3 | 26.3 | | 21.8 | >= 7 (stretch) |
+| impedance after calibration (ohm) | 99.6 | 99.5 | 96.1 | 96.5 | 90 to 110 |
+| model eye at the trained codes (mV) | 67.7 | 65.8 | 77.5 | 77.7 | >= 30 |
+| swing at 0.665 V (mVppd) | 393 | 393 | 405 | 405 | >= 300 |
+| common mode over the supplies (mV) | 333.8 to 368.4 | 333.8 to 368.5 | 333.4 to 368.2 | 333.4 to 368.2 | 325 to 375 |
+| top / bottom source margin (mV) | 22.3 / 29.8 | 22.3 / 29.8 | 129.2 / 118.5 | 129.3 / 118.4 | >= 0 |
+| CMFB phase margin, driver / lane (deg) | 89.4 / 88.6 | 89.4 / 88.6 | 86.8 / 81.3 | 86.8 / 81.3 | >= 60 |
+
+The nominal columns are from the sign-off run of 99e77bb (return loss, impedance and model eye)
+and from the driver and cmfb runs of cd51540 (swing, common mode, margins, phase margin), which
+have the same coils. Every row that the three benches hold at the locked corners holds at both
+crossings, except the two already missed there: bridge_current_driver (6.7% and 10.8%) and
+headroom_top_supply_split at ss (-7.4 mV). The return loss from 4 to 8 GHz keeps at least 13 dB
+above its limit. With the capacitors high and the inductors low it rises at ss (16.4 to 24.0 dB),
+and with the capacitors low and the inductors high it falls at ff (25.0 to 20.5 dB).
 
 ## Serializer bench stopped at ff with slow passives
 
