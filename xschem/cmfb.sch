@@ -34,8 +34,8 @@ C {devices/lab_pin.sym} 1400 30 0 1 {name=l13 lab=n2}
 C {devices/lab_pin.sym} 1360 60 0 0 {name=l14 lab=ctap}
 C {devices/lab_pin.sym} 1400 90 0 1 {name=l15 lab=tail}
 C {devices/lab_pin.sym} 1400 60 0 1 {name=l16 lab=vss}
-C {devices/pmos4.sym} 120 220 0 0 {name=Mld1 model=pmos_lvt w=1 l=20n extra="nfin=16" m=1}
-T {16 fins, saturated diode at ss} 180 175 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 120 220 0 0 {name=Mld1 model=pmos_lvt w=1 l=20n extra="nfin=256" m=1}
+T {256 fins, 1.6 mV sigma, lifts n1 for Min1} 180 175 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 140 190 0 1 {name=l17 lab=r1}
 C {devices/lab_pin.sym} 100 220 0 0 {name=l18 lab=n1}
 C {devices/lab_pin.sym} 140 250 0 1 {name=l19 lab=n1}
@@ -44,8 +44,8 @@ C {devices/res.sym} 540 220 0 0 {name=Rld1 value="'200k*rspread'" m=1}
 T {degeneration, 0.1 V} 600 175 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 540 190 0 0 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} 540 250 0 0 {name=l22 lab=r1}
-C {devices/pmos4.sym} 960 220 0 0 {name=Mld2 model=pmos_lvt w=1 l=20n extra="nfin=16" m=1}
-T {16 fins, saturated diode at ss} 1020 175 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 960 220 0 0 {name=Mld2 model=pmos_lvt w=1 l=20n extra="nfin=256" m=1}
+T {256 fins, 1.6 mV sigma, lifts n1 for Min1} 1020 175 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 980 190 0 1 {name=l23 lab=r2}
 C {devices/lab_pin.sym} 940 220 0 0 {name=l24 lab=n2}
 C {devices/lab_pin.sym} 980 250 0 1 {name=l25 lab=n2}
@@ -54,8 +54,8 @@ C {devices/res.sym} 1380 220 0 0 {name=Rld2 value="'200k*rspread'" m=1}
 T {degeneration, 0.1 V} 1440 175 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1380 190 0 0 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} 1380 250 0 0 {name=l28 lab=r2}
-C {devices/pmos4.sym} 120 380 0 0 {name=Mmr model=pmos_lvt w=1 l=20n extra="nfin=4" m=1}
-T {4 fins, B = 1/4} 180 335 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 120 380 0 0 {name=Mmr model=pmos_lvt w=1 l=20n extra="nfin=64" m=1}
+T {64 fins, B = 1/4, 3.1 mV sigma} 180 335 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 140 350 0 1 {name=l29 lab=r3}
 C {devices/lab_pin.sym} 100 380 0 0 {name=l30 lab=n1}
 C {devices/lab_pin.sym} 140 410 0 1 {name=l31 lab=n3}
@@ -64,8 +64,8 @@ C {devices/res.sym} 540 380 0 0 {name=Rmr value="'800k*rspread'" m=1}
 T {4 x, B = 1/4} 600 335 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 540 350 0 0 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 540 410 0 0 {name=l34 lab=r3}
-C {devices/pmos4.sym} 960 380 0 0 {name=Moutp model=pmos_lvt w=1 l=20n extra="nfin=4" m=1}
-T {4 fins, B = 1/4} 1020 335 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 960 380 0 0 {name=Moutp model=pmos_lvt w=1 l=20n extra="nfin=64" m=1}
+T {64 fins, B = 1/4, 3.1 mV sigma} 1020 335 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 980 350 0 1 {name=l35 lab=r4}
 C {devices/lab_pin.sym} 940 380 0 0 {name=l36 lab=n2}
 C {devices/lab_pin.sym} 980 410 0 1 {name=l37 lab=vbn}
@@ -74,8 +74,8 @@ C {devices/res.sym} 1380 380 0 0 {name=Routp value="'800k*rspread'" m=1}
 T {4 x, B = 1/4} 1440 335 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1380 350 0 0 {name=l39 lab=vdd}
 C {devices/lab_pin.sym} 1380 410 0 0 {name=l40 lab=r4}
-C {devices/nmos4.sym} 120 540 0 0 {name=Mdn model=nmos_lvt w=1 l=20n extra="nfin=4" m=1}
-T {4 fins, matches Moutn} 180 495 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 120 540 0 0 {name=Mdn model=nmos_lvt w=1 l=20n extra="nfin=64" m=1}
+T {64 fins, matches Moutn, 3.1 mV sigma} 180 495 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 140 510 0 1 {name=l41 lab=n3}
 C {devices/lab_pin.sym} 100 540 0 0 {name=l42 lab=n3}
 C {devices/lab_pin.sym} 140 570 0 1 {name=l43 lab=r5}
@@ -84,8 +84,8 @@ C {devices/res.sym} 540 540 0 0 {name=Rdn value="'800k*rspread'" m=1}
 T {degeneration, 0.1 V} 600 495 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 540 510 0 0 {name=l45 lab=r5}
 C {devices/lab_pin.sym} 540 570 0 0 {name=l46 lab=vss}
-C {devices/nmos4.sym} 960 540 0 0 {name=Moutn model=nmos_lvt w=1 l=20n extra="nfin=4" m=1}
-T {4 fins, matches Mdn} 1020 495 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 960 540 0 0 {name=Moutn model=nmos_lvt w=1 l=20n extra="nfin=64" m=1}
+T {64 fins, matches Mdn, 3.1 mV sigma} 1020 495 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 980 510 0 1 {name=l47 lab=vbn}
 C {devices/lab_pin.sym} 940 540 0 0 {name=l48 lab=n3}
 C {devices/lab_pin.sym} 980 570 0 1 {name=l49 lab=r6}
