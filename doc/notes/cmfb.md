@@ -13,11 +13,11 @@ A Miller capacitor from vbn to ctap would need only about 2 pF, but by estimate 
 | Device | Size | Current |
 |---|---|---|
 | input pair | 192 fins | 0.5 uA each |
-| diode loads | 16 fins over 200 kohm | 0.5 uA each |
-| output mirrors (PMOS and NMOS) | 4 fins over 800 kohm | 0.125 uA each, B = 1/4 |
+| diode loads | 256 fins over 200 kohm | 0.5 uA each |
+| output mirrors (PMOS and NMOS) | 64 fins over 800 kohm | 0.125 uA each, B = 1/4 |
 | tail | 4 fins, 1:1 from ibias | 1 uA |
 
-The resistors degenerate the mirrors by about 0.1 V, which cuts their share of the offset by (1 + gm R), about 3.8, and raises the output resistance to an estimated 20 Mohm. The ratio B = 1/4 keeps the crossover under 1 MHz at ff with a 40 pF capacitor. From the device areas (25 mV for one fin, over the square root of the fins) the input-referred random offset is about 7 mV, one sigma: 2.6 mV from the input pair and 3.7, 3.7 and 4.7 mV from the three mirror pairs. This is above the plan's 3 mV and was not simulated. Larger or longer mirror devices would bring it down.
+The resistors degenerate the mirrors by about 0.1 V, which cuts their share of the offset by (1 + gm R), about 3.8, and raises the output resistance to an estimated 20 Mohm. The ratio B = 1/4 keeps the crossover under 1 MHz at ff with a 40 pF capacitor. From the device areas (25 mV for one fin, over the square root of the fins) the input-referred random offset is about 3.1 mV, one sigma: 2.6 mV from the input pair and 0.9, 0.9 and 1.2 mV from the three mirror pairs. With 16-fin loads and 4-fin mirrors it was about 7 mV, and one of the 20 mismatch seeds steered the first stage fully and left ctap at 279 mV. The loads and mirrors are now 16 times wider at the same currents (mismatch.md, attempt 5). At 2 nA a fin the loads run at the density of the first OTA's diodes below, and the systematic offset of the pad above vcmref rose from 1.4 to 4.2 mV at ss and 0.665 V.
 
 ## Loop-gain bench
 

@@ -52,7 +52,7 @@ The common-mode loop, from `signoff sim signoff/tx.toml cmfb --corner C --at wir
 
 The loop margins are within 1 degree and 1 dB of those with the icm reference, since the divider is outside the loop. The recovery at cal_done was 7.9 us at ss and 1.1 us at ff while vcmref stepped by 86 mV and -71 mV. Now only the term moves. At ss, ctap moves by 1.3 mV and the bridge current by 0.55%, both inside the recovery run's bands of 2 mV and 1%, so only the edge's own glitch of about 80 ps is counted. Before cal_done the bridge already draws 4.05 mA at ss, where the reset code's vcmref used to leave it at 3.4 mA.
 
-Over the 20 mismatch seeds at tt the common mode now has a standard deviation of 18.6 mV, and 9.9 mV without the one seed that the OTA cannot hold (mismatch.md, attempt 4).
+Over the 20 mismatch seeds at tt the common mode had a standard deviation of 18.6 mV with the divider alone, and 9.9 mV without the one seed that the OTA could not hold (mismatch.md, attempt 4). With the wider OTA loads and mirrors of attempt 5 it is 5.3 mV, and every seed lies within 339.3 to 364.3 mV.
 
 signoff holds a figure as misprinted when it looks like a missing unit prefix, so the cmfb bench lists recovery_us in as_printed. The limit is unchanged.
 

@@ -92,7 +92,7 @@ A scratch run of the bench's driver deck at 93e8745, in state 1 at each seed's t
 
 ## Attempts
 
-Attempts 1 to 3 changed the fin counts in a copy of the project, kept every mirror ratio and current, and ran the whole bench with the command above. These changes are not in the design. Attempt 4 changed the reference itself and is in the design.
+Attempts 1 to 3 changed the fin counts in a copy of the project, kept every mirror ratio and current, and ran the whole bench with the command above. These changes are not in the design. Attempt 4 changed the reference itself, attempt 5 the CMFB OTA, and both are in the design.
 
 | Attempt | What was changed | Worst common mode (mV) | Mean, standard deviation (mV) | Seeds outside | Without mismatch (mV) | Top margin at ss (mV) |
 |---|---|---|---|---|---|---|
@@ -100,6 +100,7 @@ Attempts 1 to 3 changed the fin counts in a copy of the project, kept every mirr
 | 2 (d40bd60) | 1, and every NMOS device that mirrors iref four times wider again (Mref and Mref2 100, Mrefsw 200, bias legs 4 to 32, Mlegm 320) | 283.9 | 336.8, 28.8 | 7 | 345.0 | -28.1 (seed03) |
 | 3 (39f4a44) | 2, and every PMOS mirror from vpb four times wider (Mpda and Mpdb 160, Micm 280, Mibs 4, Mcala and Mcalb 1400), and in cmfb Mld1 and Mld2 64 fins, Mmr, Moutp, Mdn and Moutn 16 | 395.1 | 348.3, 24.8 | 6 | 356.1 | -40.4 (seed03) |
 | 4 (cd51540) | vcmref from vcm_divider (vdd/2) instead of icm in the replica, every mirror at its size before attempt 1 | 279.0 (seed20) | 346.4, 18.6 (349.9, 9.9 without seed20) | 1 | 350.9 | +5.9 (seed18) |
+| 5 (33d96a8) | 4, and in cmfb Mld1 and Mld2 256 fins, Mmr, Moutp, Mdn and Moutn 64 | 364.3 (seed18) | 352.3, 5.3 | 0 | 351.9 | +6.8 (seed18) |
 
 The spread fell from 47.5 to 36.6, 28.8 and 24.8 mV, less than 1/√area predicts from the table above for the widened groups (about 32, 24 and 17 mV, taking half the cmfb share for its wider mirrors in attempt 3). The specification's ±25 mV over 20 seeds needs a standard deviation near 10 mV. Going by these attempts, the iref, vpb and icm mirrors would need far more than 16 times their area, and the OTA a smaller offset. Attempt 3 also moved the common mode without mismatch by 8 mV. The row stays missed. A vcmref that does not rest on a mirrored copy of iref, or a trim of icm against rext, would remove the largest terms.
 
@@ -141,7 +142,66 @@ Attempt 4 is in the design (cd51540). vcmref is vdd/2 from vcm_divider, two 100 
 - The seed with the highest common mode at tt is now seed18 (374.5 mV). At ss it calibrates to trim 49 and sits at 353.6 mV, where the top-source margin is +5.9 mV. With the icm reference the worst seed at ss (seed09) had -18.9 mV.
 - seed11 and seed12 now trim to 31 and 33 instead of 32, with code A one code away from before. The cause was not looked into. The impedance and swing rows barely move.
 
-seed20 gave 278.3 mV with the icm reference and gives 279.0 mV now, so it does not follow vcmref. A scratch operating point of seed20 in data state 0, from the bench's own deck and nodesets, shows vcmref at 349.9 mV and ctap at 279.0 mV, with the OTA's first stage fully steered: n1 sits 4 mV above the tail, so Min1 is in the triode region, and n2 is 131 mV above n1. The seed's offsets in the OTA are +36.8 mV on Moutp (4 fins, 2.9 sigma) and +11.3 and -10.9 mV on the load diodes Mld1 and Mld2, all of which weaken the side that raises vbn. The first stage's gain is only about 4 (15 uS into the degenerated diode of about 250 kohm, by estimate), so an offset in the output mirrors is divided by little before it reaches the input, and this seed's offsets exceed what the input pair can correct. The row stays missed. The next step is in the OTA alone: wider output mirrors (attempt 3 used 16 fins for Mmr, Moutp, Mdn and Moutn) or more gain in the first stage. That was not simulated here.
+seed20 gave 278.3 mV with the icm reference and gives 279.0 mV now, so it does not follow vcmref. A scratch operating point of seed20 in data state 0, from the bench's own deck and nodesets, shows vcmref at 349.9 mV and ctap at 279.0 mV, with the OTA's first stage fully steered: n1 sits 4 mV above the tail, so Min1 is in the triode region, and n2 is 131 mV above n1. The seed's offsets in the OTA are +36.8 mV on Moutp (4 fins, 2.9 sigma) and +11.3 and -10.9 mV on the load diodes Mld1 and Mld2, all of which weaken the side that raises vbn. The first stage's gain is only about 4 (15 uS into the degenerated diode of about 250 kohm, by estimate), so an offset in the output mirrors is divided by little before it reaches the input, and this seed's offsets exceed what the input pair can correct. The row stays missed. The next step is in the OTA alone: wider output mirrors (attempt 3 used 16 fins for Mmr, Moutp, Mdn and Moutn) or more gain in the first stage. That was not simulated here. Attempt 5 below takes the first of these.
+
+### Attempt 5: the OTA's own offset
+
+Attempt 5 is in the design (33d96a8). The first stage of the OTA can move n2 against n1 by only about 130 mV, the full tail current of 1 uA through one degenerated diode load, and seed20's offsets in the loads and output mirrors needed more than that. Every offset-critical device of the second stage and the loads is therefore 16 times wider: Mld1 and Mld2 256 fins, and Mmr, Moutp, Mdn and Moutn 64 fins. Each keeps its current (0.5 uA in a load, 0.125 uA in a mirror), so the current densities, B = 1/4 and the resistors are unchanged, and the offset of each device falls by 4. The input pair stays at 192 fins. The lower current density lowers the load diodes' |Vgs|, which by estimate raises n1 and n2 by a few tens of millivolts and gives Min1 and Min2 more drain voltage. That was not measured.
+
+Schematic, `signoff sim signoff/tx.toml mismatch --corner tt --at vt_sigma=0.025 --at wire_scale=1 -j 1` on the tree of 33d96a8. The bench took 269.2 CPU seconds: 16.4 for the replica sweeps, 128.3 for the walks (109 strobes, 4 solver retries), 59.3 for the driver and 65.2 for the slow corner.
+
+| Seed | Code A | Code B | Trim | Comparator offset (mV) | Common mode (mV) | Impedance (ohm) | Swing (mVppd) |
+|---|---|---|---|---|---|---|---|
+| seed01 | 29 | 38 | 33 | -9.7 | 351.3 | 98.0 | 440.5 |
+| seed02 | 33 | 35 | 34 | -9.0 | 358.7 | 97.7 | 430.4 |
+| seed03 | 31 | 35 | 33 | -22.2 | 358.0 | 99.5 | 402.4 |
+| seed04 | 31 | 35 | 33 | -7.3 | 353.7 | 100.0 | 368.6 |
+| seed05 | 33 | 33 | 33 | -0.6 | 347.9 | 100.6 | 337.5 |
+| seed06 | 31 | 35 | 33 | -7.8 | 356.4 | 99.7 | 382.9 |
+| seed07 | 33 | 31 | 32 | 5.3 | 350.8 | 101.1 | 358.3 |
+| seed08 | 31 | 35 | 33 | 8.0 | 352.8 | 98.4 | 431.4 |
+| seed09 | 34 | 37 | 35 | 1.7 | 346.4 | 96.9 | 410.4 |
+| seed10 | 36 | 29 | 32 | 10.7 | 351.7 | 101.3 | 370.9 |
+| seed11 | 36 | 27 | 31 | 18.9 | 350.9 | 102.6 | 355.2 |
+| seed12 | 41 | 25 | 33 | 16.1 | 355.3 | 99.2 | 411.7 |
+| seed13 | 32 | 32 | 32 | -1.0 | 349.8 | 101.9 | 332.3 |
+| seed14 | 35 | 30 | 32 | -0.6 | 357.7 | 101.4 | 365.6 |
+| seed15 | 33 | 30 | 31 | -0.9 | 350.8 | 102.3 | 378.1 |
+| seed16 | 29 | 35 | 32 | -7.5 | 348.6 | 100.6 | 384.4 |
+| seed17 | 32 | 33 | 32 | -4.8 | 347.9 | 100.8 | 377.4 |
+| seed18 | 32 | 33 | 32 | -1.5 | 364.3 | 101.1 | 385.8 |
+| seed19 | 35 | 31 | 33 | -2.4 | 352.9 | 100.4 | 361.3 |
+| seed20 | 36 | 30 | 33 | -11.1 | 339.3 | 98.7 | 416.0 |
+
+| Row | Worst seed | Figure | Limit | Result |
+|---|---|---|---|---|
+| common_mode_mismatch | seed18 | 364.3 mV | 325 to 375 mV | met (20 of 20 seeds inside) |
+| impedance_mismatch | seed09 | 96.9 ohm | 90 to 110 ohm | met |
+| swing_mismatch | seed13 | 332.3 mVppd | at least 300 mVppd | met |
+
+- Every seed lies within 339.3 to 364.3 mV, with a mean of 352.3 mV and a standard deviation of 5.3 mV. seed20 rose from 279.0 to 339.3 mV.
+- Codes and trims are those of attempt 4 for every seed, since the OTA is not part of the calibration. The impedance and swing move by at most 2.3 ohm (seed20) and 5.8 mVppd (seed20).
+- Without mismatch the bench gives 351.9 mV and a top-source margin of +89.2 mV at tt.
+- seed18 still has the highest common mode at tt. At ss it calibrates to trim 49 and sits at 352.5 mV, with a top-source margin of +6.8 mV.
+- The same area rule as in cmfb.md now gives about 3.1 mV input-referred for the OTA, one sigma, against about 7 mV before. The 20 seeds include every other device of the driver, so their 5.3 mV is not the OTA alone.
+
+The wider devices add capacitance on n1, n2 and n3, so the loop was run again with `signoff sim signoff/tx.toml cmfb --corner C --at wire_scale=1 -j 1` on the same tree. The crossovers and phase margins move by less than 1 degree and 0.01 MHz from those of attempt 4 (driver_common_mode.md). The gain margins fall by 5 to 10 dB and stay above 35 dB. The tt run was not timed, and the ss figure was sampled from the process tree every half second.
+
+| Corner | Crossover, driver / lane (MHz) | Phase margin, driver / lane (deg) | Gain margin, driver / lane (dB) | Recovery (us) | CPU seconds |
+|---|---|---|---|---|---|
+| tt | 0.419 / 0.412 | 86.9 / 83.0 | 41.4 / 37.5 | 0 | not recorded |
+| ss | 0.147 / 0.142 | 89.2 / 88.3 | 51.2 / 46.4 | 0.00008 | 138 |
+| ff | 0.604 / 0.595 | 85.9 / 80.4 | 39.6 / 35.8 | 0.150 | 154 |
+
+The driver bench, `signoff sim signoff/tx.toml driver --corner C --at wire_scale=1 -j 1` on the same tree, meets every row at the three corners. It took 242, 227 and 354 CPU seconds at tt, ss and ff, against 279, 233 and 292 at cd51540.
+
+| Corner | Common mode over 0.665, 0.7, 0.735 V (mV) | Common mode with split -35 / +35 mV (mV) | Swing (mVppd) | Top margin (mV) | Bottom margin (mV) |
+|---|---|---|---|---|---|
+| tt | 334.6, 351.9, 369.2 | 351.9 / 351.9 | 397.7 | 88.6 | 84.8 |
+| ss | 336.6, 353.8, 371.0 | 336.4 / 336.6 | 393.0 | 20.0 | 32.5 |
+| ff | 334.6, 351.9, 369.3 | 369.2 / 369.3 | 405.2 | 128.3 | 119.5 |
+
+The swing and the margins are at each corner's own supply. The pad now sits 1.8 to 2.2 mV above vcmref at tt and ff and 3.6 to 4.2 mV above it at ss, against 1.0 to 1.4 mV with the narrower OTA devices. The loads now run at 2 nA a fin, the density of the first OTA's diodes in cmfb.md, and at ss and 100 C they are the likely source of the larger systematic offset. That was not traced. The highest common mode of the nine supply points is 371.0 mV at ss and 0.735 V, 4 mV inside the limit, where it was 368.4 mV. At ss and 0.665 V the top margin falls from 22.3 to 20.0 mV and the bottom margin rises from 29.8 to 32.5 mV.
 
 ## What failed on the way
 
