@@ -373,9 +373,10 @@ yet, it says so and why, and the part stands in ``signoff/pending``.
      - major
      - vcmref is vdd/2 from an equal-resistor divider on vdd (``vcm_divider``), and icm and the
        vcmref replica are gone. vddb would put the ss split at 315 mV.
-     - common_mode and common_mode_supply_split at tt, ss and ff, and common_mode_mismatch:
-       one seed of 20 outside at 0.70 V (279.0 mV, the OTA's own offset). It stays unmet in
-       ``signoff/pending`` (``doc/notes/mismatch.md``, attempts 1 to 4).
+     - common_mode and common_mode_supply_split at tt, ss and ff, and common_mode_mismatch. The
+       divider left one seed of 20 outside at 0.70 V (279.0 mV, the CMFB OTA's own offset), and
+       the OTA's loads and output mirrors 16 times wider put every seed within 339.3 to
+       364.3 mV (``doc/notes/mismatch.md``, attempts 4 and 5).
    * - X1
      - vcmref now follows vdd, so the supply alone moves the common mode by 17.4 mV either way,
        and only 6.6 to 8.4 mV is left for the OTA's offset. The 20 seeds shifted by that amount
