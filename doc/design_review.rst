@@ -385,7 +385,8 @@ yet, it says so and why, and the part stands in ``signoff/pending``.
      - Take the supply term out of vcmref, for example by trimming the common mode at
        calibration against ical times 1 kohm, which zq_comp can compare under cal_swap.
      - Not fixed. The mismatch bench at 0.665 and 0.735 V (recorded runs, ``doc/notes/mismatch.md``)
-       gives 249.4 and 391.4 mV on its worst seeds, with 6 and 4 seeds outside. It stands in
+       gave 249.4 and 391.4 mV on its worst seeds, with 6 and 4 seeds outside, and 319.5 and
+       381.3 mV, with 1 and 3 outside, after the OTA's widening. It stands in
        ``signoff/pending`` (``common_mode_mismatch_supply``).
    * - X2
      - The mismatch bench runs only at 0.70 V, the one supply point where the divider's error is

@@ -223,6 +223,17 @@ mirrors' spread but spends 17.4 of the 25 mV on the supply, so the OTA's offset 
 common mode at calibration against ical times 1 kohm, which does not move with the supply. Neither
 is built.
 
+With attempt 5 in the design the same two runs (at 319719a, 343 and 388 CPU seconds) give:
+
+| Supply | Worst seed | Common mode (mV) | Seeds outside 325 to 375 mV | Impedance, worst (ohm) | Swing, lowest (mVppd) |
+|---|---|---|---|---|---|
+| 0.665 V | seed20 | 319.5 | 1 (seed20) | 95.1 | 328.5 |
+| 0.70 V | seed18 | 364.3 | 0 | 96.9 | 332.3 |
+| 0.735 V | seed18 | 381.3 | 3 (seed02, 03, 18) | 102.9 | 338.4 |
+
+Four seeds still leave the limits at one end of the supply. Without mismatch the common mode is
+334.7 and 369.3 mV there, so 5.7 mV is left at the top, less than two sigma of the 5.3 mV spread.
+
 ## What failed on the way
 
 These are properties of the circuit that the bench met, not of the bench.
