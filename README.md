@@ -6,7 +6,7 @@ cycle to an 8:4 latch-mux stage and two quarter-rate 4:1 muxes on four 4 GHz pha
 predrivers steer 32 unit cells of a segmented constant-current bridged-switch current-source
 (BSCS) bridge. Every unit cell steers its current all the time, and a de-emphasis code only moves
 cells between the main and the inverted post-cursor stream, so the bridge is built to draw the
-same current for every bit and every code. The lane does not show that yet within the
+same current for every bit and every code (0 to 12 cells on the post tap). The lane does not show that yet within the
 specification's 5% (see the results). Each output reaches its pin through a T-coil, with the
 bridge and the ESD at the coil's centre tap and one half of the trimmed 100 ohm termination at
 its far end. The termination's centre tap closes a common-mode loop around a symmetrical OTA that
@@ -42,7 +42,7 @@ built yet, it stands in `signoff/pending`. All figures are from run G (below).
 | Far-end eye width at the trained codes | >= 0.45 UI | 0.71 | 0.65 | 0.75 |
 | Ripple on the die supply | <= 35 mVpp | 8.0 | 7.0 | 10.0 |
 | Bridge current, UI-average variation in the lane | <= 5% | 13.8 (unmet) | 8.7 (unmet) | 16.7 (unmet) |
-| Bridge current, driver PRBS7 at tap codes 0 and 11 (project row) | <= 5% | 14.2 (unmet) | 7.5 (unmet) | 10.1 (unmet) |
+| Bridge current, driver PRBS7 at tap codes 0 and 11 (project row, now 0 and 12) | <= 5% | 14.2 (unmet) | 7.5 (unmet) | 10.1 (unmet) |
 | Energy, 8:4 stage to pad | <= 0.7 pJ/bit (stretch 0.5) | 0.314 | 0.285 | 0.353 |
 | Swing at the pad, de-emphasis off | >= 300 mVppd | 398 | 391 | 408 |
 | Common mode, vdd 0.665 to 0.735 V | 325 to 375 mV | 343.8 to 348.1 | 356.6 to 361.3 | 340.1 to 349.0 |
@@ -58,6 +58,33 @@ built yet, it stands in `signoff/pending`. All figures are from run G (below).
 | zq_comp decision delay / offset | <= 3 ns / 10 mV | 94 ps / -0.26 mV | 123 ps / 0.00 mV | 74 ps / 0.01 mV |
 | Logic bench: failed cases, rext cases in cal_timeout, unknown bits after reset | 0, >= 3, 0 | 0 of 55, 3, 0 | | |
 | Channel loss at 8 GHz (model) | 14 dB | 14.0 | | |
+
+Run G predates the tap range of 0 to 12, vcmref from vcm_divider, the wider CMFB OTA, the
+deemph and mismatch benches and the supply-split headroom rows. The rows that those changes
+moved or added were run since on single benches, each at the commit named (schematic,
+`signoff sim signoff/tx.toml BENCH --corner C --at wire_scale=1 -j 1`).
+
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| Swing at the pad, de-emphasis off | >= 300 mVppd | 397.7 | 393.0 | 405.2 | driver, 33d96a8 |
+| Common mode, vdd 0.665 to 0.735 V | 325 to 375 mV | 334.6 to 369.2 | 336.6 to 371.0 | 334.6 to 369.3 | driver, 33d96a8 |
+| Top / bottom source margin, vddb 35 mV below and above vdd | >= 0 mV | 58.2 / 80.6 | -7.4 (unmet) / 25.9 | 97.9 / 115.2 | driver, cd51540 |
+| CMFB phase margin, driver / lane load | >= 60 deg (design target) | 86.9 / 83.0 | 89.2 / 88.3 | 85.9 / 80.4 | cmfb, 33d96a8 |
+| Common-mode recovery after cal_done | <= 16.4 us (CM_WAIT) | 0 | 0.00008 | 0.150 | cmfb, 33d96a8 |
+| De-emphasis at code 0 | -0.5 to 0.5 dB | -0.0005 | -0.0010 | -0.0008 | deemph, e111176 |
+| De-emphasis range, codes 0 to 11 | >= 9 dB | 10.03 | 9.98 | 10.03 | deemph, e111176 |
+| De-emphasis, largest step / reversals | <= 2 dB / 0 | 1.581 / 0 | 1.577 / 0 | 1.580 / 0 | deemph, e111176 |
+| Common mode under mismatch, worst of 20 seeds at 0.70 V | 325 to 375 mV | 364.3 | | | mismatch, 33d96a8 |
+| Impedance under mismatch, worst seed | 90 to 110 ohm | 96.9 | | | mismatch, 33d96a8 |
+| Swing under mismatch, lowest seed | >= 300 mVppd | 332.3 | | | mismatch, 33d96a8 |
+
+The margins with the supply split are the worst of the two splits at each corner's own supply.
+The deemph bench at e111176 ran the driver with tap pins tap0 to tap10. Code 12 gives 11.94,
+11.83 and 11.93 dB at tt, ss and ff, a step of 1.93 dB, in DC operating points of the driver of
+c6c7c2f run outside the bench (`doc/notes/tap_range.md`). The mismatch runs add `--at
+vt_sigma=0.025`. At 0.665 and 0.735 V the seeds leave the common-mode window (worst 249.4 and
+391.4 mV at ce4ede7, before the wider OTA), which stands in `signoff/pending`
+(`doc/notes/mismatch.md`).
 
 Run G is `signoff run signoff/tx.toml`, run whole by `.ci/run` on a clean clone of commit
 99e77bb; it ended in SIGNOFF OPEN, with every miss listed in `signoff/pending`. The signoff
@@ -106,13 +133,17 @@ bridge_current"). `make lane` exits 0 when every row of the lane at that corner 
 row is missed or the bench stopped with an error, `signoff sim` exits 1, make adds its own error
 line and exits 2, so a lane whose only misses are the listed ones still fails.
 
-Other targets: `make signoff` runs the whole sign-off, `make bench-lane` records the CPU seconds
-per simulated bit, the operating point's CPU seconds and the peak memory of one tt lane,
-`make crossed` runs the serializer, cmfb, driver and zqcomp benches at the crossed corners
-(`doc/notes/crossed_corners.md`), `make plots` remakes the PNG plots in `doc/img`, `make plants`
-reruns the train bench's block runs at tt, ss and ff and rewrites the logic bench's plant files
-`tests/cases/plant_*.json`, and `make channel` regenerates `bench/channel.spice` from its RLGC
-model.
+Other targets:
+
+| Command | What it does |
+|---|---|
+| `make signoff` | runs the whole sign-off |
+| `make bench-lane` | records the CPU seconds per simulated bit, the operating point's CPU seconds and the peak memory of one tt lane |
+| `make crossed` | runs the serializer, cmfb, driver and zqcomp benches at the crossed corners, and the driver, cmfb and train benches at the two coil crossings, where the inductors sit at the other end of their spread from the capacitors (`doc/notes/crossed_corners.md`) |
+| `make tapscan` | runs the tt lane at the trained tap code, one code above it and one and two codes below it, and tabulates the lane's and the model's eyes (`doc/notes/tap_scan.md`) |
+| `make plots` | remakes the PNG plots in `doc/img` |
+| `make plants` | reruns the train bench's block runs at tt, ss and ff and rewrites the logic bench's plant files `tests/cases/plant_*.json` |
+| `make channel` | regenerates `bench/channel.spice` from its RLGC model |
 
 The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with
 OSDI, xschem, Icarus Verilog 13, GNU make and Python 3.11, with the ASAP7 kit in
@@ -125,11 +156,11 @@ in `signoff/pending`.
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells (clkbuf, clkdiv, mux84, mux41, predrv, bridge_cell, tcoil, esd, pad, term, cmfb, bias_dac, zq_replica, cal_replica, zq_comp, decap) |
+| `xschem/` | leaf cells (clkbuf, clkdiv, mux84, mux41, predrv, bridge_cell, tcoil, esd, pad, term, cmfb, vcm_divider, bias_dac, zq_replica, cal_replica, zq_comp, decap) |
 | `spice/` | hand-written levels: serializer, driver and the lane top |
 | `rtl/` | the logic: tx_gearbox, tx_prbs, tx_seq, tx_regs and tx_top |
 | `bench/` | channel (generated by `donbridge/channel.py`), package, far end, and the serializer's stand-in for the lane's operating point |
-| `donbridge/` | benches, measurements, the link model, the stimulus pieces, the merged-segment driver netlist, the channel model and the RTL runner |
+| `donbridge/` | benches (lane, train, serializer, cmfb, driver, deemph, zqcomp, mismatch, logic), measurements, the link model, the stimulus pieces, the merged-segment driver netlist, the channel model, the RTL runner and the tap scan's table (`tapscan.py`) |
 | `signoff/` | `tx.toml`, the locked `tx.limits.toml` and `pending` |
 | `doc/` | datasheet, design review, design notes and plots |
-| `tests/` | unit tests, the cocotb cases of the logic (`tests/logic`), plant files (`tests/cases`) and planted faults (`tests/faults`) |
+| `tests/` | unit tests, the cocotb cases of the logic (`tests/logic`), plant files and the mismatch seeds (`tests/cases`) and planted faults (`tests/faults`) |

@@ -3,7 +3,8 @@
 The lane is a 16 Gb/s NRZ transmitter on ASAP7 LVT FinFETs at 0.7 V. It takes eight bits per
 2 GHz cycle from the gearbox, serializes them on four 4 GHz phases and sends them through a
 32-cell constant-current BSCS bridge with a calibrated 100 ohm termination and de-emphasis on
-one post-cursor tap. Every figure here is marked with where it comes from: the transistor
+one post-cursor tap of up to 12 cells. The termination's centre tap is held at vdd/2 by a
+common-mode loop. Every figure here is marked with where it comes from: the transistor
 schematic in ngspice (schematic) or the Python model of the channel (model). Nothing is drawn on
 ASAP7, so no figure comes from an extracted layout.
 
@@ -14,8 +15,8 @@ ASAP7, so no figure comes from an extracted layout.
 | ck0, ck90, ck180, ck270 | in | four 4 GHz clock phases |
 | rstb | in | synchronous reset of the clock divider, active low |
 | d0..d7 | in | eight data bits per 2 GHz cycle, d0 sent first, launched 0 to 200 ps after the rising clk2g |
-| tap0..tap11 | in | thermometer de-emphasis code, cells 0 to 11 on the inverted post tap |
-| t0..t5 | in | trim code of the termination and the vcmref replica, changed only at the end of calibration |
+| tap0..tap11 | in | thermometer de-emphasis code, cells 0 to 11 on the inverted post tap (codes 0 to 12) |
+| t0..t5 | in | trim code of the termination, changed only at the end of calibration |
 | tc0..tc5 | in | trim code of the 1 kohm calibration replica, swept during calibration |
 | b0..b3 | in | bias code, 2.0 mA + 0.25 mA a step, default 8 (4.0 mA) |
 | cal_en, cal_swap | in | calibration currents on, and their legs and the comparator's inputs exchanged |
@@ -25,9 +26,10 @@ ASAP7, so no figure comes from an extracted layout.
 | clk2g | out | 2 GHz clock for the gearbox |
 | cmp_out | out | 1 when the calibration replica is above rext, in both cal_swap states |
 | txp, txn | out | differential output, each through a T-coil to its 50 fF bond pad |
-| vdd, vddb, vss | supply | clocks, serializer, predrivers, bias and comparator on vdd, bridge on vddb |
+| vdd, vddb, vss | supply | clocks, serializer, predrivers, bias, comparator, CMFB and vcm_divider on vdd, bridge on vddb |
 
-The bias DAC's vbp replica sits on vddb, the rail of the sources it biases.
+The bias DAC's vbp replica sits on vddb, the rail of the sources it biases. vcm_divider sits on
+vdd so that a split between vdd and vddb does not move vcmref.
 
 ## Operating conditions
 
@@ -39,7 +41,34 @@ The bias DAC's vbp replica sits on vddb, the rail of the sources it biases.
 
 Every local net carries 0.15 fF of estimated wire, scaled with the capacitors, and nets that
 span the cells carry 0.15 fF for each device they reach. The channel, package, reference
-resistor and far end are bench parts and do not move with the corner.
+resistor and far end are bench parts and do not move with the corner. The common-mode row also
+runs every corner at 0.665, 0.70 and 0.735 V, and the supply-split rows hold vddb 35 mV below
+and above vdd at the corner's own supply.
+
+The benches drive the lane as follows (`donbridge/stimulus.py`).
+
+| Input | Bench source |
+|---|---|
+| vdd, vddb | one quiet source at vdd through the package (0.5 nH, 50 mohm) onto the on-die decap, then separate probes to each rail |
+| ck0..ck270 | pulse sources of 250 ps period, 10 ps linear edges and 50% duty, rising 62.5 ps apart from 100 ps (ck0 first), each through a BUFx4_ASAP7_75t_L on a bench rail at vdd |
+| rstb | low until 2 ns (1 ns in the pad run), then a 10 ps edge, through the same kit buffer |
+| d0..d7 | PWL sources with 10 ps edges through the same kit buffer, timed so that each pin crosses mid-rail at its launch time |
+| iref | ideal 25 uA source from the bench rail |
+| rext | 1 kohm to vss |
+
+The four phases carry no skew at their sources, so the skew at the lane pins is that of the kit
+buffers. The serializer bench measures it after clkbuf (see Serializer).
+
+The driver bench gives the supply currents of the driver with the data held still (schematic,
+`signoff sim signoff/tx.toml driver --corner C --at wire_scale=1 -j 1` at cd51540,
+`notes/driver_common_mode.md`). vdd feeds the OTA, the term switches, the bias legs and the
+divider here, and the 3.5 uA of the divider are part of it. The serializer and the clocks are
+not in this bench, and their share of the lane's energy is under Lane.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| vdd current of the driver at rest, at the corner's own supply (uA) | 26.4 | 35.0 | 26.4 |
+| vddb current, default bias code (mA) | 4.12 | 4.08 | 4.20 |
 
 ## Output network
 
@@ -48,8 +77,8 @@ on to one termination half, coupled at k = 1/3, with 92 fF bridging the pair and
 series resistance in each half. The 32 bridge cells and 150 fF of ESD (`esd`) sit at the centre
 tap and 50 fF of bond pad (`pad`) at the pin. The coil is sized by the constant-resistance design
 for 50 ohm from the driver's own tap capacitance, 735 fF at 8 GHz at tt (`notes/tcoil.md`). Each
-termination leg is 0.93/200 of its vcmref replica leg, which puts the pins at 100 ohm at tt with
-the coil's resistance in the path.
+termination leg is 0.93/20 of the matching leg of the 1 kohm calibration replica, which puts the
+pins at 100 ohm at tt with the coil's resistance in the path.
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
@@ -57,9 +86,8 @@ the coil's resistance in the path.
 | differential impedance after calibration (ohm) | 100.4 | 99.6 | 96.1 | schematic, run G |
 | return loss to 4 GHz / 4 to 8 GHz (dB) | 39.4 / 21.4 | 26.8 / 16.4 | 25.1 / 25.0 | schematic, run G |
 
-With the inductance at the other end of its spread the return loss from 4 to 8 GHz was 24.4 dB
-at ss (lspread 0.9) and 20.3 dB at ff (lspread 1.1), in single train-bench runs outside CI at
-0e5be5f (`notes/tcoil.md`).
+With the inductors at the other end of their spread from the capacitors the return loss from
+4 to 8 GHz is 24.0 dB at ss and 20.5 dB at ff (see Crossed corners).
 
 ## Lane
 
@@ -92,6 +120,13 @@ benches run the driver's segments merged: the cells at one tap level run as one,
 device multiplied by their number (`notes/ngspice_lane_speed.md`). The bridge-current row is not
 met at any corner (`notes/bridge_current.md`). The peak memory of a lane bench is 368 MB.
 
+Run G predates the tap range of 0 to 12, vcm_divider, the wider CMFB OTA and the 120-bit pad
+run, and its training stopped at the top code of that time (11). Since then the tt lane has been
+run at codes 9 to 12 (see Tap code), where it trained 11 again with 73.9 mV of eye. With the
+shorter pad run (b531aee) the tt and ss lanes kept every bit and their eyes to 0.01 mV
+(`notes/pad_run.md`). The ff lane and the lane with doubled wire loads have not been run on the
+present design.
+
 ## Training and the link model
 
 The train bench measures the driver at the corner (the output admittance at the pins and the
@@ -99,10 +134,11 @@ coil's transfer from the bridge current to the pins, the code-0 levels, supply s
 calibration replica on every code of tc, zq_comp's offset and decision delay, and PRBS7 runs at
 tap codes 0 and 12), and fits the pattern-keyed levels, edge delays and slow edge parts of the
 bridge current on a serializer-fed run of the lane top into 100 ohm that switches from tap code 8
-to 12 halfway (the pad run). It builds the bit-by-bit link model on the channel's own RLGC line,
-runs the RTL sequencer on it in Icarus, and prints the codes it found with the model's eye and
-the sequencer's flags (`notes/link_model.md`, `notes/calibration.md`). The training trace at tt
-is in `img/training_tt.png`.
+to 12 halfway (the pad run, 120 bits, `notes/pad_run.md`). It builds the bit-by-bit link model on
+the channel's own RLGC line, runs the RTL sequencer on it in Icarus, and prints the codes it
+found with the model's eye and the sequencer's flags (`notes/link_model.md`,
+`notes/calibration.md`). The training trace at tt, with the far end's metric against the tap
+code beside the search, is in `img/training_tt.png`.
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
@@ -111,13 +147,20 @@ is in `img/training_tt.png`.
 | levels at code 11, L(0,0) / L(0,1) (uA) | -1345 / 4563 | -1507 / 5955 | -1312 / 4551 | fit of the schematic, run G |
 | edge t_e at code 7 / 11 (ps) | 8.7 / 14.1 | 15.8 / 21.8 | 9.6 / 12.9 | fit of the schematic, run G |
 | pad fit rms error at code 7 / 11 (mV) | 5.8 / 6.0 | 7.5 / 7.6 | 4.6 / 4.8 | fit of the schematic, run G |
+| pad fit rms error at code 8 / 12, 144-bit pad run (mV) | 5.68 / 5.96 | 7.40 / 7.56 | 4.53 / 4.73 | fit of the schematic, 80f8d54 |
 | termination half against the calibration replica / 20, at the trained code | 0.939 | 0.953 | 0.933 | schematic, run G |
 | that ratio's spread over the 64 codes (%) | 6.3 | 11.4 | 2.7 | schematic, run G |
 | die ripple, driver PRBS7 (mVpp) | 6.1 | 5.2 | 7.4 | schematic, run G |
 | bridge current variation, driver PRBS7 at tap 0 / 11 (%) | 9.5 / 14.2 | 1.6 / 7.5 | 8.3 / 10.1 | schematic, run G |
+| bridge current variation, driver PRBS7 at tap 0 / 12 (%) | 9.47 / 14.46 | 1.62 / 7.66 | 8.30 / 10.68 | schematic, 80f8d54 |
 | model eye at the trained codes (mV) | 76.2 | 67.7 | 77.5 | model, run G |
 | eye at 1e-12 with 300 fs rms jitter and the ripple (mV) | 74.8 | 66.5 | 76.0 | model estimate, run G |
 | CPU seconds of the bench's ngspice runs | 418 | 390 | 477 | run G |
+
+The rows at 80f8d54 are from `make plants` (`signoff sim signoff/tx.toml train --corner C --at
+wire_scale=1 -j 1`), which trained trim and tap codes 32 and 11 at tt, 50 and 11 at ss and 17
+and 11 at ff with the range at 12, and a model eye that turns over at 11 at every corner
+(`notes/tap_range.md`). The row bridge_current_driver reads the worst of the two tap codes.
 
 The ratio's spread over the codes is not within the 2% that the termination's tracking budget
 assumes, and stands in `signoff/pending`. Near the codes that calibration reaches it moves the
@@ -126,45 +169,137 @@ impedance by the figures above.
 ## Calibration
 
 A 1 kohm calibration replica (`cal_replica`, whose every leg is 20/0.93 times a termination
-half's) on its own code tc is compared with rext by `zq_comp`, a StrongARM latch behind an input exchange, with
-a hold latch and an output that undoes the exchange. The sequencer sweeps tc once in each
-cal_swap state and keeps floor((CODE_A + CODE_B) / 2), which the termination and the vcmref
-replica take at cal_done. vcmref then steps from the reset code's level to the calibrated one,
-and the sequencer waits CM_WAIT x 256 clk500 cycles (16.4 us at reset) before the tap search
-(`notes/calibration.md`).
+half's) on its own code tc is compared with rext by `zq_comp`, a StrongARM latch behind an input
+exchange, with a hold latch and an output that undoes the exchange. The sequencer sweeps tc once
+in each cal_swap state and keeps floor((CODE_A + CODE_B) / 2), which the termination takes at
+cal_done. vcmref comes from vcm_divider and does not move at cal_done, so only the termination
+steps. The sequencer then waits CM_WAIT x 256 clk500 cycles (16.4 us at reset) before the tap
+search (`notes/calibration.md`).
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
 | wrong decisions at half a trim step, both cal_swap states | 0 | 0 | 0 | schematic, run G |
 | decision delay at half a trim step (ps) | 94 | 123 | 74 | schematic, run G |
 | offset / residual after the exchange (mV) | -0.26 / 0.00 | 0.00 / 0.01 | 0.01 / 0.00 | schematic, run G |
-| vcmref step at cal_done (mV) | 0 | 86 | -71 | schematic, run G |
-| common-mode recovery after cal_done (us) | 0 | 7.9 | 1.1 | schematic, run G |
+| common-mode recovery after cal_done (us) | 0 | 0.00008 | 0.150 | schematic, 33d96a8 |
 
-The cmfb bench steps the trim to the code whose vcmref replica is nearest 10 kohm (32, 49 and 16
-at tt, ss and ff), which differs from the calibrated code by one at ss and ff. The input pair's
-random offset is an estimate (no mismatch model in the kit), about 8.8 mV at one sigma, and the
-exchange cancels it in the mean.
+The recovery is from the cmfb bench (`signoff sim signoff/tx.toml cmfb --corner C --at
+wire_scale=1 -j 1` on the tree of 33d96a8, `notes/mismatch.md`). It ends when ctap stays within
+2 mV and the vddb current within 1% of their final values, and at ss the trim step moves them by
+1.3 mV and 0.55%, so only the edge's own glitch is counted. The cmfb bench steps the trim to the
+code whose 10 kohm zq_replica leg is nearest 10 kohm (32, 49 and 16 at tt, ss and ff), which
+differs from the calibrated code by one at ss and ff. The input pair's random offset is an
+estimate (no mismatch model in the kit), about 8.8 mV at one sigma, and the exchange cancels it
+in the mean. The mismatch bench measures it seed by seed (see Mismatch).
 
 ## Driver and common-mode loop
 
+vcmref is vdd/2 from vcm_divider (two 100 kohm resistors with 2 pF on the tap), and the OTA holds
+the termination's centre tap there. The common mode therefore follows vdd, 17.5 mV either way
+over the supply range (`notes/driver_common_mode.md`). The OTA's loads are 256 fins and its
+output mirrors 64 fins at the currents of the narrower devices before them (`notes/cmfb.md`).
+
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| swing at the pad, de-emphasis off (mVppd) | 398 | 391 | 408 | schematic, run G |
-| common mode at 0.665 / 0.735 V (mV) | 343.8 / 348.1 | 356.6 / 361.3 | 340.1 / 349.0 | schematic, run G |
-| top source saturation margin (mV) | 92 | 3.4 | 146 | schematic, run G |
-| bottom source saturation margin (mV) | 81 | 52 | 99 | schematic, run G |
-| top and bottom stack at the coils' taps (mV) | 245 / 241 | 201 / 251 | 277 / 241 | schematic, run G |
-| bridge current, default code (mA) | 4.13 | 4.02 | 4.24 | schematic, run G |
-| swing with vddb 35 mV below / above vdd (mVppd) | 389 / 406 | 375 / 402 | 399 / 417 | schematic, run G |
-| bridge current with vddb 35 mV below / above vdd (mA) | 4.04 / 4.21 | 3.86 / 4.13 | 4.14 / 4.33 | schematic, run G |
-| CMFB crossover, driver / lane load (MHz) | 0.41 / 0.40 | 0.14 / 0.13 | 0.58 / 0.57 | schematic, run G |
-| CMFB phase margin, driver / lane load (deg) | 87.7 / 83.9 | 89.5 / 88.8 | 86.9 / 81.8 | schematic, run G |
-| CMFB gain margin, driver / lane load (dB) | 48.1 / 46.7 | 57.5 / 55.8 | 46.6 / 45.2 | schematic, run G |
+| swing at the pad, de-emphasis off (mVppd) | 397.7 | 393.0 | 405.2 | schematic, 33d96a8 |
+| common mode at 0.665 / 0.70 / 0.735 V (mV) | 334.6 / 351.9 / 369.2 | 336.6 / 353.8 / 371.0 | 334.6 / 351.9 / 369.3 | schematic, 33d96a8 |
+| common mode with vddb 35 mV below / above vdd (mV) | 351.9 / 351.9 | 336.4 / 336.6 | 369.2 / 369.3 | schematic, 33d96a8 |
+| top source saturation margin (mV) | 88.6 | 20.0 | 128.3 | schematic, 33d96a8 |
+| bottom source saturation margin (mV) | 84.8 | 32.5 | 119.5 | schematic, 33d96a8 |
+| bridge current, default code (mA) | 4.12 | 4.08 | 4.20 | schematic, cd51540 |
+| swing with vddb 35 mV below / above vdd (mVppd) | 389 / 406 | 381 / 403 | 396 / 415 | schematic, cd51540 |
+| bridge current with vddb 35 mV below / above vdd (mA) | 4.03 / 4.21 | 3.95 / 4.17 | 4.11 / 4.30 | schematic, cd51540 |
+| top / bottom source margin with vddb 35 mV below vdd (mV) | 58.2 / 87.2 | -7.4 / 34.9 | 97.9 / 121.8 | schematic, cd51540 |
+| top / bottom source margin with vddb 35 mV above vdd (mV) | 121.1 / 80.6 | 53.2 / 25.9 | 160.7 / 115.2 | schematic, cd51540 |
+| CMFB crossover, driver / lane load (MHz) | 0.419 / 0.412 | 0.147 / 0.142 | 0.604 / 0.595 | schematic, 33d96a8 |
+| CMFB phase margin, driver / lane load (deg) | 86.9 / 83.0 | 89.2 / 88.3 | 85.9 / 80.4 | schematic, 33d96a8 |
+| CMFB gain margin, driver / lane load (dB) | 41.4 / 37.5 | 51.2 / 46.4 | 39.6 / 35.8 | schematic, 33d96a8 |
 
-The nominal supply of each corner is given for the margins and the bridge current (ss at
-0.665 V is the worst point). With vddb 35 mV below vdd at ss the top source's margin is -25.2 mV,
-and no row holds that margin.
+The driver figures are from `signoff sim signoff/tx.toml driver --corner C --at wire_scale=1 -j 1`
+and the loop's from the cmfb bench with the same options, on the trees of cd51540 (before the
+wider OTA) and 33d96a8. The margins, the swing and the bridge current are at each corner's own
+supply, so ss at 0.665 V is the worst point. The highest common mode of the nine supply points is
+371.0 mV at ss and 0.735 V, 4 mV inside the limit, and the pad sits 3.6 to 4.2 mV above vcmref at
+ss. With vddb 35 mV below vdd at ss the top source leaves saturation (-7.4 mV). The row
+headroom_top_supply_split holds that point and is not met, and a lower top-source Vdsat in the
+bridge is the fix still open.
+
+## De-emphasis
+
+The deemph bench (`donbridge/deemph_bench.py`) runs the calibrated driver with its pads, T-coils
+and 100 ohm load, and holds the four states of (main, post) at every tap code. Each level is half
+the difference of the two polarities, and the de-emphasis is the transition level over the
+de-emphasized level in dB (`notes/deemph_bench.md`).
+
+| Code | tt (dB) | ss (dB) | ff (dB) |
+|---|---|---|---|
+| 0 | -0.001 | -0.001 | -0.001 |
+| 1 | 0.551 | 0.544 | 0.550 |
+| 2 | 1.139 | 1.126 | 1.139 |
+| 3 | 1.775 | 1.757 | 1.774 |
+| 4 | 2.461 | 2.437 | 2.460 |
+| 5 | 3.211 | 3.183 | 3.209 |
+| 6 | 4.031 | 3.997 | 4.030 |
+| 7 | 4.941 | 4.904 | 4.939 |
+| 8 | 5.959 | 5.916 | 5.957 |
+| 9 | 7.115 | 7.069 | 7.112 |
+| 10 | 8.449 | 8.400 | 8.448 |
+| 11 | 10.030 | 9.977 | 10.028 |
+
+| Row | tt | ss | ff | Limit | Result |
+|---|---|---|---|---|---|
+| deemph_zero, code 0 (dB) | -0.0005 | -0.0010 | -0.0008 | -0.5 to 0.5 | met |
+| deemph_range, largest (dB) | 10.03 | 9.98 | 10.03 | >= 9 | met |
+| deemph_step, largest step (dB) | 1.581 | 1.577 | 1.580 | <= 2 | met |
+| deemph_monotonic, reversals | 0 | 0 | 0 | 0 | met |
+| transition swing at code 0 (mVppd) | 398.2 | 391.2 | 408.0 | | |
+| CPU seconds | 61.4 | 58.5 | 68.9 | | |
+
+These are schematic figures from `signoff sim signoff/tx.toml deemph --corner C --at wire_scale=1
+-j 1` at e111176, with trim codes 32, 49 and 16. That driver had tap pins tap0 to tap10, so the
+bench ran codes 0 to 11. Code 12 was measured on the driver of c6c7c2f by DC operating points
+outside the bench: 11.94, 11.83 and 11.93 dB at tt, ss and ff, a step of 1.93 dB from code 11
+at every corner (`notes/tap_range.md`). With tap11 in the driver the deemph bench runs codes 0 to
+12, and no run of it at 12 is recorded here yet.
+
+The planted fault post_swap exchanges post and postb on predriver 6. It drops code 7 below
+code 6 (3.48 against 4.03 dB at tt), so deemph_monotonic and deemph_range fail at every corner.
+
+## Mismatch
+
+ASAP7 has no mismatch models, so the mismatch bench (`donbridge/mismatch_bench.py`) gives each of
+the driver's 1241 transistors a threshold offset of z x 25 mV / sqrt(nfin) and runs 20 fixed
+seeds at tt. Each seed is calibrated with its own replica and comparator, as the sequencer would
+do it, and the driver then runs at that trim code with all 32 segments apart
+(`notes/mismatch.md`). The rows take the worst seed.
+
+| Row | Worst seed | Figure | Limit | Result |
+|---|---|---|---|---|
+| common_mode_mismatch | seed18 | 364.3 mV | 325 to 375 mV | met (20 of 20 seeds inside) |
+| impedance_mismatch | seed09 | 96.9 ohm | 90 to 110 ohm | met |
+| swing_mismatch | seed13 | 332.3 mVppd | >= 300 mVppd | met |
+
+Schematic, `signoff sim signoff/tx.toml mismatch --corner tt --at vt_sigma=0.025 --at
+wire_scale=1 -j 1` on the tree of 33d96a8, 269.2 CPU seconds. Over the seeds the common mode
+has a mean of 352.3 mV and a standard deviation of 5.3 mV. The comparator offsets have a standard
+deviation of 9.7 mV, and the exchange keeps every trim code within 31 to 35. The seed with the
+highest common mode (seed18), calibrated again and run at ss, keeps +6.8 mV on its top sources.
+
+The row holds 0.70 V only. At the ends of the supply the seeds were run once outside CI, before
+the OTA's loads and mirrors were widened:
+
+| Supply | Worst seed | Common mode (mV) | Seeds outside 325 to 375 mV | Impedance, worst (ohm) | Swing, lowest (mVppd) | Source |
+|---|---|---|---|---|---|---|
+| 0.665 V | seed20 | 249.4 | 6 | 94.9 | 328.9 | schematic, ce4ede7 |
+| 0.70 V | seed20 | 279.0 | 1 | 96.4 | 332.7 | schematic, cd51540 |
+| 0.735 V | seed18 | 391.4 | 4 | 102.7 | 339.0 | schematic, ce4ede7 |
+
+The runs at the ends are `signoff sim signoff/tx.toml mismatch --corner tt --at vt_sigma=0.025
+--at vdd=V -j 1` (280 and 314 CPU seconds). vcmref at vdd/2 spends 17.4 mV of the 25 mV window
+on the supply, so the common mode under mismatch at 0.665 and 0.735 V is not met. They have not
+been run with the wider OTA. The bench also showed that zq_comp's hold latch can start high with
+5 mV of offset on one device, so the bench sets the offsets 1 ps into its run. Both stand in
+`signoff/pending`.
 
 ## Serializer
 
@@ -185,16 +320,76 @@ margin is 53.3 ps.
 Beyond the three locked corners, the serializer bench was run once at ss with 0 C, at ff with
 100 C and 0.665 V, and at ss with fast passives (schematic, commit c30d47d, `notes/serializer.md`):
 the least margins were 54.3, 60.6 and 52.9 ps with no errors. zq_comp was run at ss with 0 C and
-at ff with 100 C and 0.665 V (schematic, 90cb3d0) with no wrong decision. The cmfb and driver
-benches were last run at the crossings before the junction areas and the present driver (run C in
-`notes/crossed_corners.md`), and the lane was not run at the crossings.
+at ff with 100 C and 0.665 V (schematic, 90cb3d0) with no wrong decision.
+
+The T-coils compensate the capacitance at their centre taps, so the crossing that stresses them
+puts the inductors at the other end of their spread from every capacitor: ss_short_coil (ss with
+lspread 0.9 and the capacitors at 1.1) and ff_long_coil (ff with lspread 1.1 and the capacitors
+at 0.9). `make crossed` runs them on the driver, cmfb and train benches (schematic, commit
+7575547, `notes/crossed_corners.md`).
+
+| Figure | ss | ss_short_coil | ff | ff_long_coil | Limit |
+|---|---|---|---|---|---|
+| return loss to 4 GHz (dB) | 26.8 | 30.8 | 25.1 | 28.1 | >= 10 |
+| return loss from 4 to 8 GHz (dB) | 16.4 | 24.0 | 25.0 | 20.5 | >= 7 |
+| same, wire loads doubled (dB) | 17.3 | 26.3 | | 21.8 | >= 7 (stretch) |
+| impedance after calibration (ohm) | 99.6 | 99.5 | 96.1 | 96.5 | 90 to 110 |
+| model eye at the trained codes (mV) | 67.7 | 65.8 | 77.5 | 77.7 | >= 30 |
+| swing at 0.665 V (mVppd) | 393 | 393 | 405 | 405 | >= 300 |
+| common mode over the supplies (mV) | 333.8 to 368.4 | 333.8 to 368.5 | 333.4 to 368.2 | 333.4 to 368.2 | 325 to 375 |
+| top / bottom source margin (mV) | 22.3 / 29.8 | 22.3 / 29.8 | 129.2 / 118.5 | 129.3 / 118.4 | >= 0 |
+| CMFB phase margin, driver / lane (deg) | 89.4 / 88.6 | 89.4 / 88.6 | 86.8 / 81.3 | 86.8 / 81.3 | >= 60 |
+
+The ss and ff columns are run G (return loss, impedance and model eye) and the driver and cmfb
+runs of cd51540 (the rest). Every row that the three benches hold at the locked corners holds at
+both coil crossings, except the two already missed there: bridge_current_driver (6.7% and 10.8%)
+and headroom_top_supply_split at ss (-7.4 mV). The cmfb and driver benches were last run at the
+four process, supply and temperature crossings before the junction areas and the present driver
+(run C in `notes/crossed_corners.md`), and the lane was not run at any crossing.
 
 ## Wire loads
 
 Every device carries junction areas from its fin count, and every net that spans the cells
-carries 0.15 fF for each device it reaches (`notes/junction_and_wire_loads.md`). Doubling the
-wire loads on the bridge and the predrivers at ss moves the far-end eye from 66.7 to 58.0 mV and
-the return loss from 4 to 8 GHz from 16.4 to 17.3 dB (run G).
+carries 0.15 fF for each device it reaches (`notes/junction_and_wire_loads.md`). The study
+doubles every wire load on the bridge, its output nets and the predrivers (wire_scale = 2) and
+reruns the whole lane bench (`notes/wire_load_study.md`). Schematic, `signoff sim
+signoff/tx.toml lane --corner C --at wire_scale=S -j 1` at 39975a9, one run a point, every run
+208 bits simulated and 142 compared with no error.
+
+| Figure | tt, x1 | tt, x2 | ss, x1 | ss, x2 |
+|---|---|---|---|---|
+| far-end eye height (mV) | 73.9 | 69.5 | 66.7 | 58.0 |
+| far-end eye width (UI) | 0.71 | 0.75 | 0.65 | 0.57 |
+| return loss to 4 GHz (dB) | 39.4 | 35.4 | 26.8 | 29.0 |
+| return loss from 4 to 8 GHz (dB) | 21.4 | 23.0 | 16.4 | 17.3 |
+| trained trim and tap codes | 32, 11 | 32, 12 | 50, 11 | 50, 11 |
+| ripple on the die supply (mVpp) | 8.0 | 8.5 | 7.0 | 7.5 |
+| energy (pJ/bit) | 0.314 | 0.324 | 0.285 | 0.294 |
+| model against lane, eye height (%) | 0.7 | 1.0 | 0.4 | 3.5 |
+
+Doubling the loads costs 4.4 mV of far-end eye at tt and 8.7 mV at ss (6% and 13%), and the
+return loss moves by 4 dB at most. At tt the training moves to code 12 with the doubled loads.
+The rows eye_height_wire2x and return_loss_8g_wire2x print the ss figures in every sign-off run
+as stretch rows.
+
+## Tap code
+
+Training picks the tap code with the largest far-end eye on the link model. `make tapscan` runs
+the tt lane at the trained code, one code above it and one and two codes below it
+(`notes/tap_scan.md`). Schematic, `signoff sim signoff/tx.toml lane --corner tt --at wire_scale=1
+-j 1` with DONBRIDGE_TAP_OFFSET of 1, 0, -1 and -2, at 434bd50 and 21b09ed (offset +1). Every run
+trained trim 32 and tap 11, simulated 208 bits and compared 142.
+
+| Tap code | Lane eye (mV) | Lane width (UI) | Bits wrong / compared | Model eye (mV) | Model error (%) |
+|---|---|---|---|---|---|
+| 12 | 71.6 | 0.78 | 0 / 142 | 71.7 | 0.1 |
+| 11 (trained) | 73.9 | 0.71 | 0 / 142 | 75.3 | 1.9 |
+| 10 | 66.6 | 0.66 | 0 / 142 | 67.3 | 1.0 |
+| 9 | 59.4 | 0.59 | 0 / 142 | 59.2 | 0.3 |
+
+The lane's eye is largest at the trained code, and the model turns over at the same code. The
+model keeps within 1.9% at codes 9 to 11, which it interpolates between the pad run's fits at 8
+and 12. Each run took about 15 CPU minutes.
 
 ## Channel
 
@@ -209,15 +404,28 @@ Run G took 22.2 minutes of wall time for `signoff run` and 142.3 CPU minutes sum
 bench and fault, as `/usr/bin/time` counts them, against 150 allowed. The four lane benches (tt,
 ss, ff and ss with doubled wire loads) took 3.4 to 3.7 CPU seconds a simulated bit over 208 bits,
 about 50 CPU minutes in all, and the four train benches 6.5 to 8.0 CPU minutes each by their
-ngspice runs. The pad run takes 4.3 to 5.3 CPU minutes of each train and lane bench, and the
-planted fault replica_fins reruns the train bench at three corners. Run F of 31703e6, before the
-T-coil, zq_comp and the pad run, took 59.9 CPU minutes.
+ngspice runs. The planted fault replica_fins reruns the train bench at three corners. Run F of
+31703e6, before the T-coil, zq_comp and the pad run, took 59.9 CPU minutes.
+
+Since run G the sign-off gained the deemph bench (about 1 CPU minute a corner), its fault
+post_swap (three more deemph runs) and the mismatch bench (4.5 CPU minutes at tt). The 120-bit
+pad run, one serializer start run and the tap AC at the corner's own supply save about 21 CPU
+minutes by estimate (`notes/pad_run.md`). No whole sign-off has been timed since run G.
 
 ## Not yet characterized
 
-The de-emphasis bench on the driver, the mismatch bench, the 200 mV common-mode study and the
-logic's flow are not built yet. They are listed in `signoff/pending`, with the rows above that
-are not met.
+These stand in `signoff/pending`, beside the rows above that are not met (bridge_current,
+bridge_current_driver and headroom_top_supply_split) and the termination ratio's spread:
+
+- the logic's OpenROAD flow (setup_slack, hold_slack, route_violations) and the layout fault that
+  comes with it,
+- the bridge at a 200 mV common mode and the record of why mid-rail was chosen,
+- the plan's top stack of 140 mV at ss, which one cell cannot meet (headroom_budget),
+- the common mode under mismatch at 0.665 and 0.735 V, and zq_comp's start state under mismatch,
+- a start of the common-mode loop from vbn = 0 against the sequencer's calibration and wait time,
+- the trim code of the driver and cmfb benches, which comes from a DC sweep and not from the RTL,
+- the PRBS checker's lock, a check that the training ports end idle, and an input for the user's
+  32-bit word.
 
 ## Registers
 
