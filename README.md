@@ -32,87 +32,78 @@ runs at the codes it found, through a 14 dB stripline channel to a far-end slice
 
 Every figure below comes from the transistor schematics in ngspice (no layout is extracted on
 ASAP7), except those marked model, which come from the link model fed by transistor block runs
-at the same corner. Limits are the specification's. Where a row is not met, or its bench is not
-built yet, it stands in `signoff/pending`. All figures are from run G (below).
+at the same corner. Limits are the specification's, and the project rows and design targets are
+marked. Where a row is not met, or its bench is not built yet, it stands in `signoff/pending`.
+All figures are from run H (below).
 
-| Row | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| PRBS7 bits wrong / bits compared at the far-end slicer | 0 / >= 127 | 0 / 142 | 0 / 142 | 0 / 143 |
-| Far-end eye height at the trained codes | >= 30 mV | 73.9 | 66.7 | 75.9 |
-| Far-end eye width at the trained codes | >= 0.45 UI | 0.71 | 0.65 | 0.75 |
-| Ripple on the die supply | <= 35 mVpp | 8.0 | 7.0 | 10.0 |
-| Bridge current, UI-average variation in the lane | <= 5% | 13.8 (unmet) | 8.7 (unmet) | 16.7 (unmet) |
-| Bridge current, driver PRBS7 at tap codes 0 and 11 (project row, now 0 and 12) | <= 5% | 14.2 (unmet) | 7.5 (unmet) | 10.1 (unmet) |
-| Energy, 8:4 stage to pad | <= 0.7 pJ/bit (stretch 0.5) | 0.314 | 0.285 | 0.353 |
-| Swing at the pad, de-emphasis off | >= 300 mVppd | 398 | 391 | 408 |
-| Common mode, vdd 0.665 to 0.735 V | 325 to 375 mV | 343.8 to 348.1 | 356.6 to 361.3 | 340.1 to 349.0 |
-| Differential impedance after calibration | 90 to 110 ohm | 100.4 | 99.6 | 96.1 |
-| Return loss to 4 GHz / 4 to 8 GHz | >= 10 / >= 7 dB | 39.4 / 21.4 | 26.8 / 16.4 | 25.1 / 25.0 |
-| Trim and tap codes found by the RTL against zq_comp and the model | | 32, 11 | 50, 11 | 17, 11 |
-| Far-end eye height, model, at the trained codes | >= 30 mV | 76.2 | 67.7 | 77.5 |
-| Eye height at 1e-12, model estimate | >= 20 mV (stretch) | 74.7 | 66.4 | 75.9 |
-| Model against lane, eye height | <= 20% | 3.2 | 1.6 | 2.2 |
-| Serializer handover margin | >= 40 ps (design target) | 65.2 | 47.9 | 50.9 |
-| CMFB phase margin, driver / lane load | >= 60 deg (design target) | 87.7 / 83.9 | 89.5 / 88.8 | 86.9 / 81.8 |
-| Common-mode recovery after cal_done | <= 16.4 us (CM_WAIT) | 0 | 7.9 | 1.1 |
-| zq_comp decision delay / offset | <= 3 ns / 10 mV | 94 ps / -0.26 mV | 123 ps / 0.00 mV | 74 ps / 0.01 mV |
-| Logic bench: failed cases, rext cases in cal_timeout, unknown bits after reset | 0, >= 3, 0 | 0 of 55, 3, 0 | | |
-| Channel loss at 8 GHz (model) | 14 dB | 14.0 | | |
-
-Run G predates the tap range of 0 to 12, vcmref from vcm_divider, the wider CMFB OTA, the
-deemph and mismatch benches and the supply-split headroom rows. The rows that those changes
-moved or added were run since on single benches, each at the commit named (schematic,
-`signoff sim signoff/tx.toml BENCH --corner C --at wire_scale=1 -j 1`).
-
-| Row | Limit | tt | ss | ff | Run |
+| Row | Limit | tt | ss | ff | Result |
 |---|---|---|---|---|---|
-| Swing at the pad, de-emphasis off | >= 300 mVppd | 397.7 | 393.0 | 405.2 | driver, 33d96a8 |
-| Common mode, vdd 0.665 to 0.735 V | 325 to 375 mV | 334.6 to 369.2 | 336.6 to 371.0 | 334.6 to 369.3 | driver, 33d96a8 |
-| Top / bottom source margin, vddb 35 mV below and above vdd | >= 0 mV | 58.2 / 80.6 | -7.4 (unmet) / 25.9 | 97.9 / 115.2 | driver, cd51540 |
-| CMFB phase margin, driver / lane load | >= 60 deg (design target) | 86.9 / 83.0 | 89.2 / 88.3 | 85.9 / 80.4 | cmfb, 33d96a8 |
-| Common-mode recovery after cal_done | <= 16.4 us (CM_WAIT) | 0 | 0.00008 | 0.150 | cmfb, 33d96a8 |
-| De-emphasis at code 0 | -0.5 to 0.5 dB | -0.0005 | -0.0010 | -0.0008 | deemph, e111176 |
-| De-emphasis range, codes 0 to 11 | >= 9 dB | 10.03 | 9.98 | 10.03 | deemph, e111176 |
-| De-emphasis, largest step / reversals | <= 2 dB / 0 | 1.581 / 0 | 1.577 / 0 | 1.580 / 0 | deemph, e111176 |
-| Common mode under mismatch, worst of 20 seeds at 0.70 V | 325 to 375 mV | 364.3 | | | mismatch, 33d96a8 |
-| Impedance under mismatch, worst seed | 90 to 110 ohm | 96.9 | | | mismatch, 33d96a8 |
-| Swing under mismatch, lowest seed | >= 300 mVppd | 332.3 | | | mismatch, 33d96a8 |
+| PRBS7 bits wrong / bits compared at the far-end slicer | 0 / >= 127 | 0 / 142 | 0 / 142 | 0 / 143 | met |
+| Far-end eye height at the trained codes | >= 30 mV | 73.9 | 66.7 | 75.5 | met |
+| Far-end eye width at the trained codes | >= 0.45 UI | 0.72 | 0.65 | 0.74 | met |
+| Ripple on the die supply | <= 35 mVpp | 8.0 | 7.0 | 10.0 | met |
+| Bridge current, UI-average variation in the lane | <= 5% | 14.0 | 8.4 | 16.9 | missed at tt, ss, ff |
+| Bridge current, driver PRBS7 at tap codes 0 and 12 (project row) | <= 5% | 14.5 | 7.3 | 10.6 | missed at tt, ss, ff |
+| Energy, 8:4 stage to pad | <= 0.7 pJ/bit (stretch 0.5) | 0.312 | 0.284 | 0.350 | met |
+| Swing at the pad, de-emphasis off | >= 300 mVppd | 398 | 393 | 405 | met |
+| Common mode, vdd 0.665 to 0.735 V | 325 to 375 mV | 334.6 to 369.2 | 336.6 to 371.0 | 334.6 to 369.3 | met |
+| Common mode, vddb 35 mV below / above vdd (project row) | 325 to 375 mV | 351.9 / 351.9 | 336.4 / 336.6 | 369.2 / 369.3 | met |
+| Top / bottom source saturation margin (project rows) | >= 0 mV | 88.6 / 84.8 | 20.0 / 32.5 | 128.3 / 119.5 | met |
+| Top source margin, vddb 35 mV below / above vdd (project row) | >= 0 mV | 57.2 / 120.1 | -9.6 / 50.8 | 97.0 / 159.7 | missed at ss (vddb below) |
+| Bottom source margin, vddb 35 mV below / above vdd (project row) | >= 0 mV | 88.2 / 81.6 | 37.6 / 28.6 | 122.9 / 116.2 | met |
+| Differential impedance after calibration | 90 to 110 ohm | 100.5 | 99.5 | 96.5 | met |
+| Return loss to 4 GHz / 4 to 8 GHz | >= 10 / >= 7 dB | 39.1 / 21.4 | 26.2 / 16.2 | 24.9 / 24.9 | met |
+| De-emphasis at code 0 | -0.5 to 0.5 dB | -0.001 | -0.001 | no value | not measured at ff |
+| De-emphasis range, largest over codes 0 to 12 | >= 9 dB | 11.97 | 11.92 | no value | not measured at ff |
+| De-emphasis, largest step between codes | <= 2 dB | 1.94 | 1.93 | no value | not measured at ff |
+| De-emphasis, codes not above the previous | 0 | 0 | 0 | no value | not measured at ff |
+| Trim and tap codes found by the RTL against zq_comp and the model |  | 32, 11 | 50, 11 | 17, 11 |  |
+| Far-end eye height, model, at the trained codes | >= 30 mV | 74.5 | 66.7 | 76.0 | met |
+| Eye height at 1e-12, model estimate | >= 20 mV (stretch) | 73.3 | 66.0 | 75.3 | met (stretch) |
+| Model against lane, eye height | <= 20% | 0.8 | 0.02 | 0.7 | met |
+| Serializer handover margin | >= 40 ps (design target) | 65.2 | 47.9 | 50.9 | met |
+| CMFB phase margin, driver / lane load | >= 60 deg (design target) | 86.9 / 83.0 | 89.2 / 88.3 | 85.9 / 80.4 | met |
+| Common-mode recovery after cal_done | <= 16.4 us (CM_WAIT) | 0 | 0.00008 | 0.150 | met |
+| zq_comp decision delay / offset | <= 3 ns / 10 mV | 94 ps / -0.26 mV | 123 ps / 0.00 mV | 74 ps / 0.01 mV | met |
+| Common mode, impedance and swing, worst of 20 mismatch seeds at 0.70 V | 325 to 375 mV, 90 to 110 ohm, >= 300 mVppd | 364.3 mV, 96.9 ohm, 332.3 mVppd |  |  | met |
+| Logic bench: failed cases, rext cases in cal_timeout, unknown bits after reset | 0, >= 3, 0 | 0 of 56, 3, 0 |  |  | met |
 
-The margins with the supply split are the worst of the two splits at each corner's own supply.
-The deemph bench at e111176 ran the driver with tap pins tap0 to tap10. Code 12 gives 11.94,
-11.83 and 11.93 dB at tt, ss and ff, a step of 1.93 dB, in DC operating points of the driver of
-c6c7c2f run outside the bench (`doc/notes/tap_range.md`). The mismatch runs add `--at
-vt_sigma=0.025`. At 0.665 and 0.735 V the seeds leave the common-mode window (worst 249.4 and
-391.4 mV at ce4ede7, before the wider OTA), which stands in `signoff/pending`
-(`doc/notes/mismatch.md`).
+Run H is `signoff run signoff/tx.toml`, run whole by `.ci/run` on a clean clone of commit
+699c085. It ended in SIGNOFF FAIL. The deemph bench stopped at ff, where the transient's
+operating point failed ("timestep too small", trouble with node xpackage.mid), so its four rows
+have no value at ff, and the planted fault post_swap failed with them, because a row that fails
+without the fault can catch nothing. Every other miss is listed in `signoff/pending`. CI's
+pytest run reported 890 passed. The signoff run took 30.1 minutes of wall time on this 8-core machine and
+147.9 CPU minutes summed over every bench and fault (from `/usr/bin/time`, which `.ci/run`
+prints), against 142.3 CPU minutes for run G of 99e77bb, which had no deemph or mismatch bench.
+The lane bench simulates 208 bits of PRBS7 and compares 142 or 143 at the far end, which proves
+no error rate, and the model's 1e-12 figure is an estimate with 300 fs rms random jitter and the
+measured ripple as a bounded supply term (`doc/notes/link_model.md`).
 
-Run G is `signoff run signoff/tx.toml`, run whole by `.ci/run` on a clean clone of commit
-99e77bb; it ended in SIGNOFF OPEN, with every miss listed in `signoff/pending`. The signoff
-run took 22.2 minutes of wall time on this 8-core machine and 142.3 CPU minutes summed over every
-bench and fault (from `/usr/bin/time`, which `.ci/run` prints), against 59.9 CPU minutes for run F
-of 31703e6 before the T-coil, zq_comp and the pad run. The lane bench simulates 208 bits of PRBS7
-and compares 142 or 143 at the far end, which proves no error rate, and the model's 1e-12 figure
-is an estimate with 300 fs rms random jitter and the measured ripple as a bounded supply term
-(`doc/notes/link_model.md`).
-
-The logic bench runs once, in Icarus, with no transistor corner. With the wire loads on the
-bridge and the predrivers doubled, the ss lane keeps every bit with an eye of 58.0 mV and 0.57 UI,
-and its return loss from 4 to 8 GHz is 17.3 dB (`doc/notes/junction_and_wire_loads.md` has the
-rule for the loads). Energy splits into 0.131 pJ/bit on vdd and 0.183 pJ/bit on vddb at tt. The
-tt lane bench (block runs, the pad run, training and lane, every ngspice run counted) took 3.7 CPU
-seconds a simulated bit over 208 bits with a peak of 367 MB, and its operating point 30 CPU
-seconds (29 to 35 at the other corners), while the whole sign-off shared the machine. The pad
-run that the model is fitted on took 4.3 to 5.3 CPU minutes in each train and lane bench. The lane and
-train benches run the driver's 32 segments as one group for each tap level, every device
-multiplied by the group's size (`doc/notes/ngspice_lane_speed.md`). The driver and cmfb benches
-run all 32 segments.
+The logic bench runs once, in Icarus, with no transistor corner. The mismatch rows run 20 fixed
+seeds at tt and 0.70 V only (`doc/notes/mismatch.md`). At 0.665 and 0.735 V, in recorded runs
+at 319719a outside CI, the worst seeds give 319.5 and 381.3 mV with 1 and 3 seeds outside the
+window, which stands in `signoff/pending`. With the wire loads on the bridge and the predrivers
+doubled, the ss lane keeps every bit with an eye of 58.2 mV and 0.57 UI, and its return loss
+from 4 to 8 GHz is 17.2 dB (run H, `doc/notes/wire_load_study.md`). Energy splits into
+0.130 pJ/bit on vdd and 0.183 pJ/bit on vddb at tt. The tt lane bench (block runs, the pad run,
+training and lane, every ngspice run counted) took 3.1 CPU seconds a simulated bit over 208 bits
+with a peak of 365 MB, and its operating point 10 CPU seconds (7 to 10 at the other points),
+while the whole sign-off shared the machine. The pad run that the model is fitted on took 3.7 to
+4.1 CPU minutes in each train and lane bench. The lane and train benches run the driver's 32 segments
+grouped by tap level, every device multiplied by the group's size
+(`doc/notes/ngspice_lane_speed.md`). The driver, cmfb and mismatch benches run all 32 segments,
+and the deemph bench merges only the segments that never join the post tap.
 
 ![far-end eye at tt](doc/img/eye_tt.png)
 
-The eye above is the far end at tt at the trained codes (trim 32, tap 11), 142 bits, from the
-schematic lane of `signoff sim signoff/tx.toml lane --corner tt --at wire_scale=1` (`make plots`)
-at commit 99e77bb (eye 73.9 mV, 0.71 UI). The training trace of the same run (both calibration sweeps and
-the tap search on the model) is in `doc/img/training_tt.png`.
+The eye above is the far end at tt at the trained codes (trim 32, tap 11), 142 bits compared of
+208 simulated, from the schematic lane of run H (eye 73.9 mV, 0.72 UI). The training trace of the
+same lane bench (both calibration sweeps, the tap search on the model and the far end's metric
+against the tap code) is in `doc/img/training_tt.png`, and the link model's eye height against
+the sampling phase at ss, bare and at 1e-12, is in `doc/img/margin_ss.png` (model, run H). The
+three plots were made by `python -m donbridge.plots` with `--eye`, `--training` and `--margin`
+from the lane bench's folders of run H (`build/signoff/tx/spec/lane/tt` and `lane/ss`).
 
 ## Use
 

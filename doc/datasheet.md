@@ -60,15 +60,14 @@ The four phases carry no skew at their sources, so the skew at the lane pins is 
 buffers. The serializer bench measures it after clkbuf (see Serializer).
 
 The driver bench gives the supply currents of the driver with the data held still (schematic,
-`signoff sim signoff/tx.toml driver --corner C --at wire_scale=1 -j 1` at cd51540,
-`notes/driver_common_mode.md`). vdd feeds the OTA, the term switches, the bias legs and the
+run H, see Lane). vdd feeds the OTA, the term switches, the bias legs and the
 divider here, and the 3.5 uA of the divider are part of it. The serializer and the clocks are
 not in this bench, and their share of the lane's energy is under Lane.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| vdd current of the driver at rest, at the corner's own supply (uA) | 26.4 | 35.0 | 26.4 |
-| vddb current, default bias code (mA) | 4.12 | 4.08 | 4.20 |
+| vdd current of the driver at rest, at the corner's own supply (uA) | 26.5 | 35.1 | 26.4 |
+| vddb current, default bias code (mA) | 4.12 | 4.07 | 4.20 |
 
 ## Output network
 
@@ -82,9 +81,9 @@ pins at 100 ohm at tt with the coil's resistance in the path.
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| tap capacitance at 8 GHz, one side (fF) | 732 | 718 | 746 | schematic, run G |
-| differential impedance after calibration (ohm) | 100.4 | 99.6 | 96.1 | schematic, run G |
-| return loss to 4 GHz / 4 to 8 GHz (dB) | 39.4 / 21.4 | 26.8 / 16.4 | 25.1 / 25.0 | schematic, run G |
+| tap capacitance at 8 GHz, one side (fF) | 732 | 719 | 747 | schematic, run H |
+| differential impedance after calibration (ohm) | 100.5 | 99.5 | 96.5 | schematic, run H |
+| return loss to 4 GHz / 4 to 8 GHz (dB) | 39.1 / 21.4 | 26.2 / 16.2 | 24.9 / 24.9 | schematic, run H |
 
 With the inductors at the other end of their spread from the capacitors the return loss from
 4 to 8 GHz is 24.0 dB at ss and 20.5 dB at ff (see Crossed corners).
@@ -100,32 +99,28 @@ best phase. These are simulated bit counts: a run of 142 bits proves no error ra
 
 | Figure | tt | ss | ss, wire loads x2 | ff | Source |
 |---|---|---|---|---|---|
-| trim and tap code, from the RTL against zq_comp and the model | 32, 11 | 50, 11 | 50, 11 | 17, 11 | model, run G |
-| bits wrong / bits compared | 0 / 142 | 0 / 142 | 0 / 142 | 0 / 143 | schematic, run G |
-| latency from word launch (UI) | 34.11 | 34.42 | 34.56 | 33.94 | schematic, run G |
-| eye height (mV) | 73.9 | 66.7 | 58.0 | 75.9 | schematic, run G |
-| eye width (UI) | 0.71 | 0.65 | 0.57 | 0.75 | schematic, run G |
-| ripple on the die supply (mVpp) | 8.0 | 7.0 | 7.5 | 10.0 | schematic, run G |
-| bridge current, UI-average variation (%) | 13.8 | 8.7 | 7.0 | 16.7 | schematic, run G |
-| energy, vdd + vddb (pJ/bit) | 0.131 + 0.183 = 0.314 | 0.114 + 0.171 = 0.285 | 0.294 | 0.155 + 0.198 = 0.353 | schematic, run G |
-| model eye over the lane's bits (mV) | 76.2 | 67.7 | 60.6 | 77.5 | model, run G |
-| model against lane (%) | 3.2 | 1.6 | 4.5 | 2.2 | model and schematic, run G |
-| eye at 1e-12 with 300 fs rms jitter and the lane's ripple (mV) | 74.7 | 66.4 | 60.3 | 75.9 | model estimate, run G |
-| operating point (CPU s) | 30 | 34 | 29 | 35 | run G |
-| CPU seconds a simulated bit, every run of the bench | 3.7 | 3.5 | 3.4 | 3.7 | run G |
+| trim and tap code, from the RTL against zq_comp and the model | 32, 11 | 50, 11 | 50, 11 | 17, 11 | model, run H |
+| bits wrong / bits compared | 0 / 142 | 0 / 142 | 0 / 142 | 0 / 143 | schematic, run H |
+| bits simulated | 208 | 208 | 208 | 208 | schematic, run H |
+| latency from word launch (UI) | 34.12 | 34.42 | 34.55 | 33.94 | schematic, run H |
+| eye height (mV) | 73.9 | 66.7 | 58.2 | 75.5 | schematic, run H |
+| eye width (UI) | 0.72 | 0.65 | 0.57 | 0.74 | schematic, run H |
+| ripple on the die supply (mVpp) | 8.0 | 7.0 | 7.6 | 10.0 | schematic, run H |
+| bridge current, UI-average variation (%) | 14.0 | 8.4 | 7.2 | 16.9 | schematic, run H |
+| energy, vdd + vddb (pJ/bit) | 0.130 + 0.183 = 0.312 | 0.113 + 0.172 = 0.284 | 0.122 + 0.172 = 0.294 | 0.154 + 0.196 = 0.350 | schematic, run H |
+| model eye over the lane's bits (mV) | 74.5 | 66.7 | 60.1 | 76.0 | model, run H |
+| model against lane (%) | 0.8 | 0.02 | 3.4 | 0.7 | model and schematic, run H |
+| eye at 1e-12 with 300 fs rms jitter and the lane's ripple (mV) | 73.2 | 66.0 | 60.0 | 75.2 | model estimate, run H |
+| operating point (CPU s) | 10 | 8 | 7 | 10 | run H |
+| CPU seconds a simulated bit, every run of the bench | 3.1 | 2.8 | 3.0 | 3.2 | run H |
+| peak memory (MB) | 365 | 364 | 364 | 364 | run H |
 
-Run G is `signoff run signoff/tx.toml`, run whole by `.ci/run` on a clean clone of commit
-99e77bb, on this 8-core machine with every bench of the sign-off sharing it. The lane and train
+Run H is `signoff run signoff/tx.toml`, run whole by `.ci/run` on a clean clone of commit
+699c085, on this 8-core machine with every bench of the sign-off sharing it. The lane and train
 benches run the driver's segments merged: the cells at one tap level run as one, with every
 device multiplied by their number (`notes/ngspice_lane_speed.md`). The bridge-current row is not
-met at any corner (`notes/bridge_current.md`). The peak memory of a lane bench is 368 MB.
-
-Run G predates the tap range of 0 to 12, vcm_divider, the wider CMFB OTA and the 120-bit pad
-run, and its training stopped at the top code of that time (11). Since then the tt lane has been
-run at codes 9 to 12 (see Tap code), where it trained 11 again with 73.9 mV of eye. With the
-shorter pad run (b531aee) the tt and ss lanes kept every bit and their eyes to 0.01 mV
-(`notes/pad_run.md`). The ff lane and the lane with doubled wire loads have not been run on the
-present design.
+met at any corner (`notes/bridge_current.md`). Training picks tap code 11 at every corner, one
+below the top of the range, where the model's eye turns over.
 
 ## Training and the link model
 
@@ -142,25 +137,22 @@ code beside the search, is in `img/training_tt.png`.
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| cal_done, cal_timeout, seq_timeout | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 | model, run G |
-| bridge current at code 0, both states (uA) | 4272 | 4266 | 4395 | schematic, run G |
-| levels at code 11, L(0,0) / L(0,1) (uA) | -1345 / 4563 | -1507 / 5955 | -1312 / 4551 | fit of the schematic, run G |
-| edge t_e at code 7 / 11 (ps) | 8.7 / 14.1 | 15.8 / 21.8 | 9.6 / 12.9 | fit of the schematic, run G |
-| pad fit rms error at code 7 / 11 (mV) | 5.8 / 6.0 | 7.5 / 7.6 | 4.6 / 4.8 | fit of the schematic, run G |
-| pad fit rms error at code 8 / 12, 144-bit pad run (mV) | 5.68 / 5.96 | 7.40 / 7.56 | 4.53 / 4.73 | fit of the schematic, 80f8d54 |
-| termination half against the calibration replica / 20, at the trained code | 0.939 | 0.953 | 0.933 | schematic, run G |
-| that ratio's spread over the 64 codes (%) | 6.3 | 11.4 | 2.7 | schematic, run G |
-| die ripple, driver PRBS7 (mVpp) | 6.1 | 5.2 | 7.4 | schematic, run G |
-| bridge current variation, driver PRBS7 at tap 0 / 11 (%) | 9.5 / 14.2 | 1.6 / 7.5 | 8.3 / 10.1 | schematic, run G |
-| bridge current variation, driver PRBS7 at tap 0 / 12 (%) | 9.47 / 14.46 | 1.62 / 7.66 | 8.30 / 10.68 | schematic, 80f8d54 |
-| model eye at the trained codes (mV) | 76.2 | 67.7 | 77.5 | model, run G |
-| eye at 1e-12 with 300 fs rms jitter and the ripple (mV) | 74.8 | 66.5 | 76.0 | model estimate, run G |
-| CPU seconds of the bench's ngspice runs | 418 | 390 | 477 | run G |
+| cal_done, cal_timeout, seq_timeout | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 | model, run H |
+| trim and tap code | 32, 11 | 50, 11 | 17, 11 | model, run H |
+| bridge current at code 0, both states (uA) | 4269 | 4288 | 4349 | schematic, run H |
+| levels at code 12, L(0,0) / L(0,1) (uA) | -1051 / 4527 | -1270 / 6119 | -1066 / 4520 | fit of the schematic, run H |
+| edge t_e at code 8 / 12 (ps) | 10.3 / 13.9 | 19.3 / 23.5 | 4.4 / 8.8 | fit of the schematic, run H |
+| pad fit rms error at code 8 / 12 (mV) | 6.5 / 6.4 | 8.3 / 8.0 | 5.4 / 5.0 | fit of the schematic, run H |
+| termination half against the calibration replica / 20, at the trained code | 0.939 | 0.953 | 0.933 | schematic, run H |
+| that ratio's spread over the 64 codes (%) | 6.3 | 11.4 | 2.7 | schematic, run H |
+| die ripple, driver PRBS7 (mVpp) | 6.2 | 5.2 | 7.4 | schematic, run H |
+| bridge current variation, driver PRBS7 at tap 0 / 12 (%) | 9.5 / 14.5 | 2.1 / 7.3 | 5.2 / 10.6 | schematic, run H |
+| model eye at the trained codes (mV) | 74.5 | 66.7 | 76.0 | model, run H |
+| eye at 1e-12 with 300 fs rms jitter and the ripple (mV) | 73.3 | 66.0 | 75.3 | model estimate, run H |
+| pad run (CPU s) | 239 | 227 | 236 | run H |
+| CPU seconds of the bench's ngspice runs | 350 | 326 | 377 | run H |
 
-The rows at 80f8d54 are from `make plants` (`signoff sim signoff/tx.toml train --corner C --at
-wire_scale=1 -j 1`), which trained trim and tap codes 32 and 11 at tt, 50 and 11 at ss and 17
-and 11 at ff with the range at 12, and a model eye that turns over at 11 at every corner
-(`notes/tap_range.md`). The row bridge_current_driver reads the worst of the two tap codes.
+The row bridge_current_driver reads the worst of the two tap codes.
 
 The ratio's spread over the codes is not within the 2% that the termination's tracking budget
 assumes, and stands in `signoff/pending`. Near the codes that calibration reaches it moves the
@@ -178,15 +170,15 @@ search (`notes/calibration.md`).
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| wrong decisions at half a trim step, both cal_swap states | 0 | 0 | 0 | schematic, run G |
-| decision delay at half a trim step (ps) | 94 | 123 | 74 | schematic, run G |
-| offset / residual after the exchange (mV) | -0.26 / 0.00 | 0.00 / 0.01 | 0.01 / 0.00 | schematic, run G |
-| common-mode recovery after cal_done (us) | 0 | 0.00008 | 0.150 | schematic, 33d96a8 |
+| wrong decisions at half a trim step, both cal_swap states | 0 | 0 | 0 | schematic, run H |
+| start state of cmp_out | 0 | 0 | 0 | schematic, run H |
+| decision delay at half a trim step (ps) | 94 | 123 | 74 | schematic, run H |
+| offset / residual after the exchange (mV) | -0.26 / 0.00 | 0.00 / 0.01 | 0.01 / 0.00 | schematic, run H |
+| common-mode recovery after cal_done (us) | 0 | 0.00008 | 0.150 | schematic, run H |
 
-The recovery is from the cmfb bench (`signoff sim signoff/tx.toml cmfb --corner C --at
-wire_scale=1 -j 1` on the tree of 33d96a8, `notes/mismatch.md`). It ends when ctap stays within
-2 mV and the vddb current within 1% of their final values, and at ss the trim step moves them by
-1.3 mV and 0.55%, so only the edge's own glitch is counted. The cmfb bench steps the trim to the
+The recovery is from the cmfb bench. It ends when ctap stays within
+2 mV and the vddb current within 1% of their final values. At ss the trim step moved them by
+1.3 mV and 0.55% in the cmfb run of cd51540, so only the edge's own glitch is counted. The cmfb bench steps the trim to the
 code whose 10 kohm zq_replica leg is nearest 10 kohm (32, 49 and 16 at tt, ss and ff), which
 differs from the calibrated code by one at ss and ff. The input pair's random offset is an
 estimate (no mismatch model in the kit), about 8.8 mV at one sigma, and the exchange cancels it
@@ -201,69 +193,74 @@ output mirrors 64 fins at the currents of the narrower devices before them (`not
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| swing at the pad, de-emphasis off (mVppd) | 397.7 | 393.0 | 405.2 | schematic, 33d96a8 |
-| common mode at 0.665 / 0.70 / 0.735 V (mV) | 334.6 / 351.9 / 369.2 | 336.6 / 353.8 / 371.0 | 334.6 / 351.9 / 369.3 | schematic, 33d96a8 |
-| common mode with vddb 35 mV below / above vdd (mV) | 351.9 / 351.9 | 336.4 / 336.6 | 369.2 / 369.3 | schematic, 33d96a8 |
-| top source saturation margin (mV) | 88.6 | 20.0 | 128.3 | schematic, 33d96a8 |
-| bottom source saturation margin (mV) | 84.8 | 32.5 | 119.5 | schematic, 33d96a8 |
-| bridge current, default code (mA) | 4.12 | 4.08 | 4.20 | schematic, cd51540 |
-| swing with vddb 35 mV below / above vdd (mVppd) | 389 / 406 | 381 / 403 | 396 / 415 | schematic, cd51540 |
-| bridge current with vddb 35 mV below / above vdd (mA) | 4.03 / 4.21 | 3.95 / 4.17 | 4.11 / 4.30 | schematic, cd51540 |
-| top / bottom source margin with vddb 35 mV below vdd (mV) | 58.2 / 87.2 | -7.4 / 34.9 | 97.9 / 121.8 | schematic, cd51540 |
-| top / bottom source margin with vddb 35 mV above vdd (mV) | 121.1 / 80.6 | 53.2 / 25.9 | 160.7 / 115.2 | schematic, cd51540 |
-| CMFB crossover, driver / lane load (MHz) | 0.419 / 0.412 | 0.147 / 0.142 | 0.604 / 0.595 | schematic, 33d96a8 |
-| CMFB phase margin, driver / lane load (deg) | 86.9 / 83.0 | 89.2 / 88.3 | 85.9 / 80.4 | schematic, 33d96a8 |
-| CMFB gain margin, driver / lane load (dB) | 41.4 / 37.5 | 51.2 / 46.4 | 39.6 / 35.8 | schematic, 33d96a8 |
+| swing at the pad, de-emphasis off (mVppd) | 397.7 | 393.0 | 405.2 | schematic, run H |
+| common mode at 0.665 / 0.70 / 0.735 V (mV) | 334.6 / 351.9 / 369.2 | 336.6 / 353.8 / 371.0 | 334.6 / 351.9 / 369.3 | schematic, run H |
+| vcmref at 0.665 / 0.70 / 0.735 V (mV) | 332.4 / 349.9 / 367.4 | 332.4 / 349.9 / 367.4 | 332.4 / 349.9 / 367.4 | schematic, run H |
+| common mode with vddb 35 mV below / above vdd (mV) | 351.9 / 351.9 | 336.4 / 336.6 | 369.2 / 369.3 | schematic, run H |
+| top source saturation margin (mV) | 88.6 | 20.0 | 128.3 | schematic, run H |
+| bottom source saturation margin (mV) | 84.8 | 32.5 | 119.5 | schematic, run H |
+| top and bottom stack at the coils' taps (mV) | 241 / 245 | 221 / 230 | 258 / 262 | schematic, run H |
+| bridge current, default code (mA) | 4.12 | 4.07 | 4.20 | schematic, run H |
+| vdd current of the driver at rest (uA) | 26.5 | 35.1 | 26.4 | schematic, run H |
+| swing with vddb 35 mV below / above vdd (mVppd) | 389 / 406 | 380 / 403 | 396 / 414 | schematic, run H |
+| bridge current with vddb 35 mV below / above vdd (mA) | 4.03 / 4.21 | 3.94 / 4.17 | 4.11 / 4.30 | schematic, run H |
+| top / bottom source margin with vddb 35 mV below vdd (mV) | 57.2 / 88.2 | -9.6 / 37.6 | 97.0 / 122.9 | schematic, run H |
+| top / bottom source margin with vddb 35 mV above vdd (mV) | 120.1 / 81.6 | 50.8 / 28.6 | 159.7 / 116.2 | schematic, run H |
+| CMFB crossover, driver / lane load (MHz) | 0.419 / 0.412 | 0.147 / 0.142 | 0.604 / 0.595 | schematic, run H |
+| CMFB phase margin, driver / lane load (deg) | 86.9 / 83.0 | 89.2 / 88.3 | 85.9 / 80.4 | schematic, run H |
+| CMFB gain margin, driver / lane load (dB) | 41.4 / 37.5 | 51.2 / 46.4 | 39.6 / 35.8 | schematic, run H |
 
-The driver figures are from `signoff sim signoff/tx.toml driver --corner C --at wire_scale=1 -j 1`
-and the loop's from the cmfb bench with the same options, on the trees of cd51540 (before the
-wider OTA) and 33d96a8. The margins, the swing and the bridge current are at each corner's own
-supply, so ss at 0.665 V is the worst point. The highest common mode of the nine supply points is
-371.0 mV at ss and 0.735 V, 4 mV inside the limit, and the pad sits 3.6 to 4.2 mV above vcmref at
-ss. With vddb 35 mV below vdd at ss the top source leaves saturation (-7.4 mV). The row
+The margins, the swing and the bridge current are at each corner's own supply, so ss at 0.665 V
+is the worst point. The highest common mode of the nine supply points is 371.0 mV at ss and
+0.735 V, 4 mV inside the limit, and the pad sits 3.6 to 4.2 mV above vcmref at ss. With vddb
+35 mV below vdd at ss the top source leaves saturation (-9.6 mV). The row
 headroom_top_supply_split holds that point and is not met, and a lower top-source Vdsat in the
 bridge is the fix still open.
 
 ## De-emphasis
 
 The deemph bench (`donbridge/deemph_bench.py`) runs the calibrated driver with its pads, T-coils
-and 100 ohm load, and holds the four states of (main, post) at every tap code. Each level is half
-the difference of the two polarities, and the de-emphasis is the transition level over the
-de-emphasized level in dB (`notes/deemph_bench.md`).
+and 100 ohm load, and holds the four states of (main, post) at every tap code from 0 to 12. Each
+level is half the difference of the two polarities, and the de-emphasis is the transition level
+over the de-emphasized level in dB (`notes/deemph_bench.md`). The figures are from the schematic
+in run H.
 
 | Code | tt (dB) | ss (dB) | ff (dB) |
 |---|---|---|---|
-| 0 | -0.001 | -0.001 | -0.001 |
-| 1 | 0.551 | 0.544 | 0.550 |
-| 2 | 1.139 | 1.126 | 1.139 |
-| 3 | 1.775 | 1.757 | 1.774 |
-| 4 | 2.461 | 2.437 | 2.460 |
-| 5 | 3.211 | 3.183 | 3.209 |
-| 6 | 4.031 | 3.997 | 4.030 |
-| 7 | 4.941 | 4.904 | 4.939 |
-| 8 | 5.959 | 5.916 | 5.957 |
-| 9 | 7.115 | 7.069 | 7.112 |
-| 10 | 8.449 | 8.400 | 8.448 |
-| 11 | 10.030 | 9.977 | 10.028 |
+| 0 | -0.001 | -0.001 | no value |
+| 1 | 0.551 | 0.544 | no value |
+| 2 | 1.139 | 1.127 | no value |
+| 3 | 1.775 | 1.758 | no value |
+| 4 | 2.462 | 2.440 | no value |
+| 5 | 3.211 | 3.186 | no value |
+| 6 | 4.032 | 4.003 | no value |
+| 7 | 4.942 | 4.910 | no value |
+| 8 | 5.959 | 5.925 | no value |
+| 9 | 7.115 | 7.079 | no value |
+| 10 | 8.450 | 8.411 | no value |
+| 11 | 10.030 | 9.991 | no value |
+| 12 | 11.966 | 11.924 | no value |
 
 | Row | tt | ss | ff | Limit | Result |
 |---|---|---|---|---|---|
-| deemph_zero, code 0 (dB) | -0.0005 | -0.0010 | -0.0008 | -0.5 to 0.5 | met |
-| deemph_range, largest (dB) | 10.03 | 9.98 | 10.03 | >= 9 | met |
-| deemph_step, largest step (dB) | 1.581 | 1.577 | 1.580 | <= 2 | met |
-| deemph_monotonic, reversals | 0 | 0 | 0 | 0 | met |
-| transition swing at code 0 (mVppd) | 398.2 | 391.2 | 408.0 | | |
-| CPU seconds | 61.4 | 58.5 | 68.9 | | |
+| deemph_zero, code 0 (dB) | -0.0006 | -0.0009 | no value | -0.5 to 0.5 | met at tt and ss, not measured at ff |
+| deemph_range, largest (dB) | 11.97 | 11.92 | no value | >= 9 | met at tt and ss, not measured at ff |
+| deemph_step, largest step (dB) | 1.935 | 1.934 | no value | <= 2 | met at tt and ss, not measured at ff |
+| deemph_monotonic, reversals | 0 | 0 | no value | 0 | met at tt and ss, not measured at ff |
+| transition swing at code 0 (mVppd) | 397.8 | 393.5 | no value | | |
+| CPU seconds | 112.6 | 105.5 | | | |
 
-These are schematic figures from `signoff sim signoff/tx.toml deemph --corner C --at wire_scale=1
--j 1` at e111176, with trim codes 32, 49 and 16. That driver had tap pins tap0 to tap10, so the
-bench ran codes 0 to 11. Code 12 was measured on the driver of c6c7c2f by DC operating points
-outside the bench: 11.94, 11.83 and 11.93 dB at tt, ss and ff, a step of 1.93 dB from code 11
-at every corner (`notes/tap_range.md`). With tap11 in the driver the deemph bench runs codes 0 to
-12, and no run of it at 12 is recorded here yet.
+At ff the bench stopped before its first level: the transient's operating point failed with
+"timestep too small" and trouble with node xpackage.mid, the node where the bench's step had
+collapsed before its breakpoints were added. Its rows therefore have no value at ff, and the
+sign-off ended in SIGNOFF FAIL. At e111176, before tap11, the same bench ran at ff (codes 0 to 11, largest step
+1.580 dB, no reversal, `notes/deemph_bench.md`). The largest step in run H is the one from
+code 11 to code 12 at tt and ss.
 
-The planted fault post_swap exchanges post and postb on predriver 6. It drops code 7 below
-code 6 (3.48 against 4.03 dB at tt), so deemph_monotonic and deemph_range fail at every corner.
+The planted fault post_swap exchanges post and postb on predriver 6. At e111176 it dropped
+code 7 below code 6 (3.48 against 4.03 dB at tt), so deemph_monotonic and deemph_range failed at
+every corner. In run H the fault check itself failed, because deemph_monotonic already has no
+value at ff without the fault.
 
 ## Mismatch
 
@@ -275,45 +272,43 @@ do it, and the driver then runs at that trim code with all 32 segments apart
 
 | Row | Worst seed | Figure | Limit | Result |
 |---|---|---|---|---|
-| common_mode_mismatch | seed18 | 364.3 mV | 325 to 375 mV | met (20 of 20 seeds inside) |
+| common_mode_mismatch | seed18 | 364.3 mV | 325 to 375 mV | met, 20 of 20 seeds inside |
 | impedance_mismatch | seed09 | 96.9 ohm | 90 to 110 ohm | met |
 | swing_mismatch | seed13 | 332.3 mVppd | >= 300 mVppd | met |
 
-Schematic, `signoff sim signoff/tx.toml mismatch --corner tt --at vt_sigma=0.025 --at
-wire_scale=1 -j 1` on the tree of 33d96a8, 269.2 CPU seconds. Over the seeds the common mode
-has a mean of 352.3 mV and a standard deviation of 5.3 mV. The comparator offsets have a standard
+Schematic, run H (the bench at tt with vt_sigma = 0.025), 268.2 CPU seconds. Over the seeds the
+common mode has a mean of 352.3 mV and a standard deviation of 5.3 mV. The comparator offsets have a standard
 deviation of 9.7 mV, and the exchange keeps every trim code within 31 to 35. The seed with the
 highest common mode (seed18), calibrated again and run at ss, keeps +6.8 mV on its top sources.
 
-The row holds 0.70 V only. At the ends of the supply the seeds were run once outside CI, before
-the OTA's loads and mirrors were widened:
+The row holds 0.70 V only. At the ends of the supply the seeds were run once outside CI, with
+`--at vdd=V` added to the bench's command, on the tree of 319719a, which has the present driver
+(343 and 388 CPU seconds, `notes/mismatch.md`):
 
 | Supply | Worst seed | Common mode (mV) | Seeds outside 325 to 375 mV | Impedance, worst (ohm) | Swing, lowest (mVppd) | Source |
 |---|---|---|---|---|---|---|
-| 0.665 V | seed20 | 249.4 | 6 | 94.9 | 328.9 | schematic, ce4ede7 |
-| 0.70 V | seed20 | 279.0 | 1 | 96.4 | 332.7 | schematic, cd51540 |
-| 0.735 V | seed18 | 391.4 | 4 | 102.7 | 339.0 | schematic, ce4ede7 |
+| 0.665 V | seed20 | 319.5 | 1 | 95.1 | 328.5 | schematic, 319719a |
+| 0.70 V | seed18 | 364.3 | 0 | 96.9 | 332.3 | schematic, run H |
+| 0.735 V | seed18 | 381.3 | 3 | 102.9 | 338.4 | schematic, 319719a |
 
-The runs at the ends are `signoff sim signoff/tx.toml mismatch --corner tt --at vt_sigma=0.025
---at vdd=V -j 1` (280 and 314 CPU seconds). vcmref at vdd/2 spends 17.4 mV of the 25 mV window
-on the supply, so the common mode under mismatch at 0.665 and 0.735 V is not met. They have not
-been run with the wider OTA. The bench also showed that zq_comp's hold latch can start high with
-5 mV of offset on one device, so the bench sets the offsets 1 ps into its run. Both stand in
-`signoff/pending`.
+vcmref at vdd/2 spends about 17 mV of the 25 mV window on the supply, so the common mode under
+mismatch at 0.665 and 0.735 V is not met. The bench also showed that zq_comp's hold latch can
+start high with 5 mV of offset on one device, so the bench sets the offsets 1 ps into its run.
+Both stand in `signoff/pending`.
 
 ## Serializer
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| least handover margin (ps) | 65.2 | 47.9 | 50.9 | schematic, run G |
-| serial order, post and complement errors | 0 | 0 | 0 | schematic, run G |
-| mux41 20-80% edge into 32 predrivers and their wire load (ps) | 10.1 | 14.2 | 7.8 | schematic, run G |
-| clock skew after clkbuf (ps) | 0.37 | 0.39 | 0.37 | schematic, run G |
-| latency, clk2g to d0 on main (UI) | 7.30 | 7.43 | 7.23 | schematic, run G |
+| least handover margin (ps) | 65.2 | 47.9 | 50.9 | schematic, run H |
+| serial order, post and complement errors | 0 | 0 | 0 | schematic, run H |
+| mux41 20-80% edge into 32 predrivers and their wire load (ps) | 10.0 | 14.2 | 7.8 | schematic, run H |
+| clock skew after clkbuf (ps) | 0.37 | 0.39 | 0.37 | schematic, run H |
+| latency, clk2g to d0 on main (UI) | 7.29 | 7.43 | 7.23 | schematic, run H |
 
 The data may be launched 0 to 200 ps after the rising clk2g at the lane pins, and the bench runs
 alternate words at both ends of that window. At ff with the slow corner's passives the least
-margin is 53.3 ps.
+margin is 53.3 ps (run H).
 
 ## Crossed corners
 
@@ -340,7 +335,7 @@ at 0.9). `make crossed` runs them on the driver, cmfb and train benches (schemat
 | top / bottom source margin (mV) | 22.3 / 29.8 | 22.3 / 29.8 | 129.2 / 118.5 | 129.3 / 118.4 | >= 0 |
 | CMFB phase margin, driver / lane (deg) | 89.4 / 88.6 | 89.4 / 88.6 | 86.8 / 81.3 | 86.8 / 81.3 | >= 60 |
 
-The ss and ff columns are run G (return loss, impedance and model eye) and the driver and cmfb
+The ss and ff columns are from the sign-off run of 99e77bb (return loss, impedance and model eye) and the driver and cmfb
 runs of cd51540 (the rest). Every row that the three benches hold at the locked corners holds at
 both coil crossings, except the two already missed there: bridge_current_driver (6.7% and 10.8%)
 and headroom_top_supply_split at ss (-7.4 mV). The cmfb and driver benches were last run at the
@@ -370,7 +365,8 @@ signoff/tx.toml lane --corner C --at wire_scale=S -j 1` at 39975a9, one run a po
 Doubling the loads costs 4.4 mV of far-end eye at tt and 8.7 mV at ss (6% and 13%), and the
 return loss moves by 4 dB at most. At tt the training moves to code 12 with the doubled loads.
 The rows eye_height_wire2x and return_loss_8g_wire2x print the ss figures in every sign-off run
-as stretch rows.
+as stretch rows. In run H they were 58.2 mV (0.57 UI, 142 bits compared with no error) and
+17.2 dB, with the return loss to 4 GHz at 28.2 dB and codes 50 and 11.
 
 ## Tap code
 
@@ -400,22 +396,22 @@ compliance with a standard is claimed.
 
 ## Cost of a sign-off
 
-Run G took 22.2 minutes of wall time for `signoff run` and 142.3 CPU minutes summed over every
+Run H took 30.1 minutes of wall time for `signoff run` and 147.9 CPU minutes summed over every
 bench and fault, as `/usr/bin/time` counts them, against 150 allowed. The four lane benches (tt,
-ss, ff and ss with doubled wire loads) took 3.4 to 3.7 CPU seconds a simulated bit over 208 bits,
-about 50 CPU minutes in all, and the four train benches 6.5 to 8.0 CPU minutes each by their
-ngspice runs. The planted fault replica_fins reruns the train bench at three corners. Run F of
-31703e6, before the T-coil, zq_comp and the pad run, took 59.9 CPU minutes.
-
-Since run G the sign-off gained the deemph bench (about 1 CPU minute a corner), its fault
-post_swap (three more deemph runs) and the mismatch bench (4.5 CPU minutes at tt). The 120-bit
-pad run, one serializer start run and the tap AC at the corner's own supply save about 21 CPU
-minutes by estimate (`notes/pad_run.md`). No whole sign-off has been timed since run G.
+ss, ff and ss with doubled wire loads) took 2.8 to 3.2 CPU seconds a simulated bit over 208 bits,
+and the four train benches 5.4 to 6.3 CPU minutes each by their ngspice runs. The pad run takes
+3.7 to 4.1 CPU minutes of each train and lane bench. The deemph bench took 1.9 and 1.8 CPU
+minutes at tt and ss, and the mismatch bench 4.5 CPU minutes at tt. The planted faults rerun
+their benches at three corners (replica_fins the train bench, post_swap the deemph bench). Run G
+of 99e77bb, with codes 0 to 11, vcmref from the trimmed replica and no deemph or mismatch bench,
+took 142.3 CPU minutes and 22.2 minutes of wall time.
 
 ## Not yet characterized
 
-These stand in `signoff/pending`, beside the rows above that are not met (bridge_current,
-bridge_current_driver and headroom_top_supply_split) and the termination ratio's spread:
+The deemph bench has no figures at ff in run H (see De-emphasis), so its four rows and the fault
+post_swap are not signed off. These stand in `signoff/pending`, beside the rows above that are not
+met (bridge_current, bridge_current_driver and headroom_top_supply_split) and the termination
+ratio's spread:
 
 - the logic's OpenROAD flow (setup_slack, hold_slack, route_violations) and the layout fault that
   comes with it,
