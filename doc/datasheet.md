@@ -133,7 +133,8 @@ to 12 halfway (the pad run, 120 bits, `notes/pad_run.md`). It builds the bit-by-
 the channel's own RLGC line, runs the RTL sequencer on it in Icarus, and prints the codes it
 found with the model's eye and the sequencer's flags (`notes/link_model.md`,
 `notes/calibration.md`). The training trace at tt, with the far end's metric against the tap
-code beside the search, is in `img/training_tt.png`.
+code beside the search, is in `img/training_tt.png`, and the model's eye height at ss against
+the sampling phase, bare and at 1e-12, in `img/margin_ss.png` (both from the lane bench of run H).
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
