@@ -28,6 +28,7 @@ DEEMPHASIZED = ((1, 1), (0, 0))
 # CPU minutes a corner. Where the step could grow to 20 ps while the predrivers switched, it
 # collapsed at the package (timestep too small) about 70 ps after a change, so every change
 # carries breakpoints at MARKS that restart the step small through the switching.
+UNSHUNTED_OPTIONS = OPTIONS.replace(" rshunt=1e12", "")
 HOLD = 0.6e-9
 WINDOW = 0.25e-9
 MAX_STEP = 25e-12
@@ -199,12 +200,25 @@ def main(argv=None):
     driver.write_text(merged)
     includes = [driver if path == CORE else path for path in LEVELS]
 
+    # The 1 Tohm shunt stops the operating point at ff (gmin and source stepping both fail, then
+    # the transient operating point), and without it the point converges by gmin stepping, so
+    # the shunt is only the second try.
     order = schedule(taps)
-    text = spice.deck("de-emphasis over the tap codes", bench_body(trim, vdd, taps), header, netlist, includes)
-    _, data = spice.run("deemph", text, folder, tstop=len(order) * HOLD, raw="deemph.raw")
+    body = bench_body(trim, vdd, taps)
+    retries = 0
+    for options in (UNSHUNTED_OPTIONS, OPTIONS):
+        text = spice.deck("de-emphasis over the tap codes", body.replace(OPTIONS, options), header, netlist, includes)
+        try:
+            _, data = spice.run("deemph", text, folder, tstop=len(order) * HOLD, raw="deemph.raw")
+            break
+        except SimulationError:
+            if options == OPTIONS:
+                raise
+            retries += 1
 
     found = figures(settled_states(data, order), taps)
     found["trim_code"] = trim
+    found["solver_retries"] = retries
     found["deemph_cpu_s"] = spice.usage["cpu_s"]
     for name, value in found.items():
         print(f"{name} = {value:.6g}")

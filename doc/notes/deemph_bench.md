@@ -78,3 +78,12 @@ The largest step is the one from code 10 to code 11 at every corner. The top of 
 | ff | 4.030 | 3.480 | 7.90 | 1 | 69.8 |
 
 deemph_monotonic fails at every corner, and deemph_range fails with it. deemph_zero and deemph_step are still met.
+
+## Operating point at ff
+
+The sign-off run of 699c085 stopped the bench at ff: the transient's operating point failed gmin
+and source stepping and then ngspice's transient operating point ("timestep too small" at
+xpackage.mid), with the driver options' 1 Tohm shunt. The same deck without the shunt converges
+by gmin stepping at tt, ss and ff (solver_retries 0, 102 to 113 CPU seconds a corner under load,
+`signoff sim signoff/tx.toml deemph --corner C --at wire_scale=1 -j 1`). The bench now runs
+without the shunt first and with it second, and prints solver_retries.
