@@ -364,7 +364,7 @@ yet, it says so and why, and the part stands in ``signoff/pending``.
      - One fit transient that switches the code halfway, and CI's CPU minutes recorded against
        the 150 allowed.
      - The pad run has one operating point for both codes (3.7 to 4.6 CPU minutes a corner).
-       Run G took 142.3 CPU minutes and 22.2 minutes of wall time (README).
+       Run I took 148.7 CPU minutes and 29.8 minutes of wall time (README).
    * - M1
      - The mismatch bench (20 seeds at tt, vt_sigma 25 mV for one fin) puts the output common
        mode at 252.5 mV on its worst seed, with a sigma of 47.5 mV and 11 seeds outside 325 to

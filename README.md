@@ -34,7 +34,7 @@ Every figure below comes from the transistor schematics in ngspice (no layout is
 ASAP7), except those marked model, which come from the link model fed by transistor block runs
 at the same corner. Limits are the specification's, and the project rows and design targets are
 marked. Where a row is not met, or its bench is not built yet, it stands in `signoff/pending`.
-All figures are from run H (below).
+All figures are from run H, except the de-emphasis at ff, which is from run I (below).
 
 | Row | Limit | tt | ss | ff | Result |
 |---|---|---|---|---|---|
@@ -53,10 +53,10 @@ All figures are from run H (below).
 | Bottom source margin, vddb 35 mV below / above vdd (project row) | >= 0 mV | 88.2 / 81.6 | 37.6 / 28.6 | 122.9 / 116.2 | met |
 | Differential impedance after calibration | 90 to 110 ohm | 100.5 | 99.5 | 96.5 | met |
 | Return loss to 4 GHz / 4 to 8 GHz | >= 10 / >= 7 dB | 39.1 / 21.4 | 26.2 / 16.2 | 24.9 / 24.9 | met |
-| De-emphasis at code 0 | -0.5 to 0.5 dB | -0.001 | -0.001 | no value | not measured at ff |
-| De-emphasis range, largest over codes 0 to 12 | >= 9 dB | 11.97 | 11.92 | no value | not measured at ff |
-| De-emphasis, largest step between codes | <= 2 dB | 1.94 | 1.93 | no value | not measured at ff |
-| De-emphasis, codes not above the previous | 0 | 0 | 0 | no value | not measured at ff |
+| De-emphasis at code 0 | -0.5 to 0.5 dB | -0.001 | -0.001 | -0.001 | met |
+| De-emphasis range, largest over codes 0 to 12 | >= 9 dB | 11.97 | 11.92 | 11.97 | met |
+| De-emphasis, largest step between codes | <= 2 dB | 1.94 | 1.93 | 1.94 | met |
+| De-emphasis, codes not above the previous | 0 | 0 | 0 | 0 | met |
 | Trim and tap codes found by the RTL against zq_comp and the model |  | 32, 11 | 50, 11 | 17, 11 |  |
 | Far-end eye height, model, at the trained codes | >= 30 mV | 74.5 | 66.7 | 76.0 | met |
 | Eye height at 1e-12, model estimate | >= 20 mV (stretch) | 73.3 | 66.0 | 75.3 | met (stretch) |
@@ -69,13 +69,16 @@ All figures are from run H (below).
 | Logic bench: failed cases, rext cases in cal_timeout, unknown bits after reset | 0, >= 3, 0 | 0 of 56, 3, 0 |  |  | met |
 
 Run H is `signoff run signoff/tx.toml`, run whole by `.ci/run` on a clean clone of commit
-699c085. It ended in SIGNOFF FAIL. The deemph bench stopped at ff, where the transient's
-operating point failed ("timestep too small", trouble with node xpackage.mid), so its four rows
-have no value at ff, and the planted fault post_swap failed with them, because a row that fails
-without the fault can catch nothing. Every other miss is listed in `signoff/pending`. CI's
-pytest run reported 890 passed. The signoff run took 30.1 minutes of wall time on this 8-core machine and
-147.9 CPU minutes summed over every bench and fault (from `/usr/bin/time`, which `.ci/run`
-prints), against 142.3 CPU minutes for run G of 99e77bb, which had no deemph or mismatch bench.
+699c085. Its deemph bench stopped at ff, where the transient's operating point failed with the
+driver options' 1 Tohm shunt, so the four de-emphasis rows had no value there, the planted fault
+post_swap could catch nothing, and the run ended in SIGNOFF FAIL. The bench now tries the
+operating point without the shunt first (`doc/notes/deemph_bench.md`). Run I is `.ci/run` on a
+clean clone of 6a326f2, which differs from 699c085 in that bench, the docs and `signoff/pending`
+alone. It ended in SIGNOFF OPEN, with every miss listed in `signoff/pending`, and printed the same
+value as run H for every row that run H measured. CI's pytest run reported 890 passed. Run I's
+signoff run took 29.8 minutes of wall time on this 8-core machine and 148.7 CPU minutes summed
+over every bench and fault (from `/usr/bin/time`, which `.ci/run` prints), against 147.9 for run H
+and 142.3 for run G of 99e77bb, which had no deemph or mismatch bench.
 The lane bench simulates 208 bits of PRBS7 and compares 142 or 143 at the far end, which proves
 no error rate, and the model's 1e-12 figure is an estimate with 300 fs rms random jitter and the
 measured ripple as a bounded supply term (`doc/notes/link_model.md`).

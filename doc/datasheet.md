@@ -223,45 +223,44 @@ bridge is the fix still open.
 The deemph bench (`donbridge/deemph_bench.py`) runs the calibrated driver with its pads, T-coils
 and 100 ohm load, and holds the four states of (main, post) at every tap code from 0 to 12. Each
 level is half the difference of the two polarities, and the de-emphasis is the transition level
-over the de-emphasized level in dB (`notes/deemph_bench.md`). The figures are from the schematic
-in run H.
+over the de-emphasized level in dB (`notes/deemph_bench.md`). The figures are from the schematic,
+at tt and ss in run H and at ff in run I.
 
 | Code | tt (dB) | ss (dB) | ff (dB) |
 |---|---|---|---|
-| 0 | -0.001 | -0.001 | no value |
-| 1 | 0.551 | 0.544 | no value |
-| 2 | 1.139 | 1.127 | no value |
-| 3 | 1.775 | 1.758 | no value |
-| 4 | 2.462 | 2.440 | no value |
-| 5 | 3.211 | 3.186 | no value |
-| 6 | 4.032 | 4.003 | no value |
-| 7 | 4.942 | 4.910 | no value |
-| 8 | 5.959 | 5.925 | no value |
-| 9 | 7.115 | 7.079 | no value |
-| 10 | 8.450 | 8.411 | no value |
-| 11 | 10.030 | 9.991 | no value |
-| 12 | 11.966 | 11.924 | no value |
+| 0 | -0.001 | -0.001 | -0.001 |
+| 1 | 0.551 | 0.544 | 0.551 |
+| 2 | 1.139 | 1.127 | 1.140 |
+| 3 | 1.775 | 1.758 | 1.776 |
+| 4 | 2.462 | 2.440 | 2.463 |
+| 5 | 3.211 | 3.186 | 3.211 |
+| 6 | 4.032 | 4.003 | 4.033 |
+| 7 | 4.942 | 4.910 | 4.942 |
+| 8 | 5.959 | 5.925 | 5.960 |
+| 9 | 7.115 | 7.079 | 7.116 |
+| 10 | 8.450 | 8.411 | 8.451 |
+| 11 | 10.030 | 9.991 | 10.031 |
+| 12 | 11.966 | 11.924 | 11.967 |
 
 | Row | tt | ss | ff | Limit | Result |
 |---|---|---|---|---|---|
-| deemph_zero, code 0 (dB) | -0.0006 | -0.0009 | no value | -0.5 to 0.5 | met at tt and ss, not measured at ff |
-| deemph_range, largest (dB) | 11.97 | 11.92 | no value | >= 9 | met at tt and ss, not measured at ff |
-| deemph_step, largest step (dB) | 1.935 | 1.934 | no value | <= 2 | met at tt and ss, not measured at ff |
-| deemph_monotonic, reversals | 0 | 0 | no value | 0 | met at tt and ss, not measured at ff |
-| transition swing at code 0 (mVppd) | 397.8 | 393.5 | no value | | |
-| CPU seconds | 112.6 | 105.5 | | | |
+| deemph_zero, code 0 (dB) | -0.0006 | -0.0009 | -0.0008 | -0.5 to 0.5 | met |
+| deemph_range, largest (dB) | 11.97 | 11.92 | 11.97 | >= 9 | met |
+| deemph_step, largest step (dB) | 1.935 | 1.934 | 1.936 | <= 2 | met |
+| deemph_monotonic, reversals | 0 | 0 | 0 | 0 | met |
+| transition swing at code 0 (mVppd) | 397.8 | 393.5 | 405.3 | | |
+| CPU seconds | 112.6 | 105.5 | 98.6 | | |
 
-At ff the bench stopped before its first level: the transient's operating point failed with
-"timestep too small" and trouble with node xpackage.mid, the node where the bench's step had
-collapsed before its breakpoints were added. Its rows therefore have no value at ff, and the
-sign-off ended in SIGNOFF FAIL. At e111176, before tap11, the same bench ran at ff (codes 0 to 11, largest step
-1.580 dB, no reversal, `notes/deemph_bench.md`). The largest step in run H is the one from
-code 11 to code 12 at tt and ss.
+In run H the bench stopped at ff before its first level: the transient's operating point failed
+with the driver options' 1 Tohm shunt ("timestep too small" at xpackage.mid). Without the shunt
+it converges by gmin stepping, and the bench now tries that first. The ff column is from run I
+(6a326f2), where the bench needed no retry. The largest step is the one from code 11 to code 12
+at every corner.
 
 The planted fault post_swap exchanges post and postb on predriver 6. At e111176 it dropped
 code 7 below code 6 (3.48 against 4.03 dB at tt), so deemph_monotonic and deemph_range failed at
-every corner. In run H the fault check itself failed, because deemph_monotonic already has no
-value at ff without the fault.
+every corner. In run H the fault check failed, because deemph_monotonic had no value at ff
+without the fault. In run I the fault was caught (`.ci/run` prints the faults check).
 
 ## Mismatch
 
@@ -397,20 +396,20 @@ compliance with a standard is claimed.
 
 ## Cost of a sign-off
 
-Run H took 30.1 minutes of wall time for `signoff run` and 147.9 CPU minutes summed over every
-bench and fault, as `/usr/bin/time` counts them, against 150 allowed. The four lane benches (tt,
-ss, ff and ss with doubled wire loads) took 2.8 to 3.2 CPU seconds a simulated bit over 208 bits,
-and the four train benches 5.4 to 6.3 CPU minutes each by their ngspice runs. The pad run takes
-3.7 to 4.1 CPU minutes of each train and lane bench. The deemph bench took 1.9 and 1.8 CPU
-minutes at tt and ss, and the mismatch bench 4.5 CPU minutes at tt. The planted faults rerun
-their benches at three corners (replica_fins the train bench, post_swap the deemph bench). Run G
-of 99e77bb, with codes 0 to 11, vcmref from the trimmed replica and no deemph or mismatch bench,
-took 142.3 CPU minutes and 22.2 minutes of wall time.
+Run I (6a326f2) took 29.8 minutes of wall time for `signoff run` and 148.7 CPU minutes summed
+over every bench and fault, as `/usr/bin/time` counts them, against 150 allowed. The bench
+figures below are from run H, which ran the same benches except the deemph bench at ff. The four
+lane benches (tt, ss, ff and ss with doubled wire loads) took 2.8 to 3.2 CPU seconds a simulated
+bit over 208 bits, and the four train benches 5.4 to 6.3 CPU minutes each by their ngspice runs.
+The pad run takes 3.7 to 4.1 CPU minutes of each train and lane bench. The deemph bench took 1.9
+and 1.8 CPU minutes at tt and ss, and the mismatch bench 4.5 CPU minutes at tt. The planted
+faults rerun their benches at three corners (replica_fins the train bench, post_swap the deemph
+bench). Run G of 99e77bb, with codes 0 to 11, vcmref from the trimmed replica and no deemph or
+mismatch bench, took 142.3 CPU minutes and 22.2 minutes of wall time.
 
 ## Not yet characterized
 
-The deemph bench has no figures at ff in run H (see De-emphasis), so its four rows and the fault
-post_swap are not signed off. These stand in `signoff/pending`, beside the rows above that are not
+These stand in `signoff/pending`, beside the rows above that are not
 met (bridge_current, bridge_current_driver and headroom_top_supply_split) and the termination
 ratio's spread:
 
