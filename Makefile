@@ -3,7 +3,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNER ?= tt
 
-.PHONY: setup netlist test lane bench-lane plots plants channel signoff crossed tapscan clean
+.PHONY: rows setup netlist test lane bench-lane plots plants channel signoff crossed tapscan clean
 
 setup: .venv/done netlist
 
@@ -52,6 +52,13 @@ plots: setup
 	.venv/bin/python -m donbridge.plots --training build/signoff/tx.sim.lane/spec/lane/tt_wire_scale_1.0/rtl/train.json --output doc/img/training_tt.png
 	.venv/bin/python -m donbridge.plots --margin build/signoff/tx/spec/lane/ss/model.json --output doc/img/margin_ss.png \
 	  --title "margin scan at ss, link model of the sign-off run's lane bench"
+
+# Every sign-off row with its figure at each point, from a whole signoff run's folder.
+# make rows RUN=build/signoff/tx LABEL="run J, signoff run of commit abc1234"
+RUN ?= build/signoff/tx
+rows: setup
+	@test -n "$(LABEL)" || { echo "rows: name the run with LABEL=..."; exit 1; }
+	.venv/bin/python -m donbridge.rows_table --run $(RUN) --label "$(LABEL)" --output doc/rows.md
 
 # PLANTS FOR THE LOGIC BENCH
 # The train bench's block runs at each corner, kept as tests/cases/plant_CORNER.json. signoff sim
