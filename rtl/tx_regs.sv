@@ -11,7 +11,7 @@ module tx_regs #(
   input  logic       wen,
   output logic [7:0] rdata,            // valid the cycle after addr
   output logic       start,
-  output logic       pattern_sel,
+  output logic [1:0] source,           // 0 PRBS7, 1 pattern, 2 data input, 3 PRBS7
   output logic       chk_clear,
   output logic       tap_write,
   output logic [7:0] tap_wdata,
@@ -58,14 +58,14 @@ module tx_regs #(
   localparam logic [4:0] CM_WAIT      = 5'h10;
 
   function automatic logic [3:0] clamp_tap(input logic [7:0] value);
-    return (value > 8'd12) ? 4'd12 : value[3:0];
+    clamp_tap = (value > 8'd12) ? 4'd12 : value[3:0];
   endfunction
 
   // WRITES
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       start            <= 1'b0;
-      pattern_sel      <= 1'b0;
+      source           <= 2'd0;
       chk_clear        <= 1'b0;
       tap_write        <= 1'b0;
       tap_wdata        <= 8'd0;
@@ -85,7 +85,7 @@ module tx_regs #(
       tap_write <= wen && addr == TAP;
       if (wen) begin
         case (addr)
-          CONTROL:      pattern_sel      <= wdata[1];
+          CONTROL:      source           <= wdata[4:3];
           TAP:          tap_wdata        <= wdata;
           BIAS:         bias             <= wdata[3:0];
           TRIM_DEFAULT: trim_default     <= wdata[5:0];
@@ -109,7 +109,7 @@ module tx_regs #(
       rdata <= 8'd0;
     end else begin
       case (addr)
-        CONTROL:      rdata <= {6'd0, pattern_sel, 1'b0};
+        CONTROL:      rdata <= {3'd0, source, 3'd0};
         STATUS:       rdata <= {2'd0, chk_locked, busy, seq_timeout, seq_done, cal_timeout, cal_done};
         TRIM:         rdata <= {2'd0, trim};
         TAP:          rdata <= {4'd0, tap_code};

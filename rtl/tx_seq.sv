@@ -51,7 +51,7 @@ module tx_seq #(
   } state_t;
 
   function automatic logic [3:0] clamp_tap(input logic [7:0] value);
-    return (value > 8'd12) ? 4'd12 : value[3:0];
+    clamp_tap = (value > 8'd12) ? 4'd12 : value[3:0];
   endfunction
 
   // SYNCHRONISERS

@@ -3,7 +3,8 @@ module tx_top (
   input  logic        clk2g,
   input  logic        rstb,
   output logic        clk500,
-  output logic [31:0] word,        // PRBS7 or the pattern register, to the gearbox
+  input  logic [31:0] data,        // user word on clk500, bit 0 sent first
+  output logic [31:0] word,        // to the gearbox
   output logic [7:0]  d8,          // d0..d7 to the serializer
   input  logic        chk_valid,
   input  logic [31:0] chk_word,    // words into the PRBS checker, on clk500
@@ -60,7 +61,8 @@ module tx_top (
   assign clk500 = divider[1];
 
   // REGISTERS
-  logic       start, pattern_sel, chk_clear, tap_write;
+  logic       start, chk_clear, tap_write;
+  logic [1:0] source;
   logic [7:0] tap_wdata;
   logic [5:0] trim_default;
   logic [3:0] tap_default;
@@ -73,7 +75,7 @@ module tx_top (
   tx_regs #(.TRIM_RESET(TRIM_RESET), .TAP_RESET(TAP_RESET)) u_regs (
     .clk(clk500), .rst_n(rst_n_500),
     .addr, .wdata, .wen, .rdata,
-    .start, .pattern_sel, .chk_clear, .tap_write, .tap_wdata,
+    .start, .source, .chk_clear, .tap_write, .tap_wdata,
     .bias, .trim_default, .tap_default,
     .settle_count, .decide_count, .tap_settle_count, .cal_limit, .fe_limit, .cm_wait, .pattern,
     .cal_done, .cal_timeout, .seq_done, .seq_timeout, .busy, .chk_locked,
@@ -97,6 +99,12 @@ module tx_top (
 
   // DATA PATH
   logic [31:0] prbs_word;
+  logic [31:0] data_word;
+
+  always_ff @(posedge clk500 or negedge rst_n_500) begin
+    if (!rst_n_500) data_word <= 32'd0;
+    else            data_word <= data;
+  end
 
   tx_prbs u_prbs (
     .clk(clk500), .rst_n(rst_n_500),
@@ -104,7 +112,17 @@ module tx_top (
     .chk_valid, .chk_word, .chk_clear, .chk_locked, .chk_errors
   );
 
-  assign word = pattern_sel ? {4{pattern}} : prbs_word;
+  // Training ranks eyes on PRBS7 whatever the source, because an idle user word shows no eye.
+  always_comb begin
+    if (busy)
+      word = prbs_word;
+    else
+      case (source)
+        2'd1:    word = {4{pattern}};
+        2'd2:    word = data_word;
+        default: word = prbs_word;
+      endcase
+  end
 
   tx_gearbox u_gearbox (.clk2g, .rst_n(rst_n_2g), .word, .d8);
 
