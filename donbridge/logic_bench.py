@@ -8,6 +8,7 @@ MODULES = {
     "training_cases": [case["name"] for case in logic_cases.CASES],
     "reset_cases": list(logic_cases.RESET_CASES),
 }
+OUT_OF_RANGE = {case["name"] for case in logic_cases.CASES if case.get("out_of_range")}
 
 
 def tally(results, records):
@@ -33,7 +34,7 @@ def tally(results, records):
                 raise rtl.RtlError(f"{name}: its record and cocotb's result disagree")
             if not passed:
                 failures.append((name, message))
-            if entry is not None and entry.get("out_of_range") and entry.get("cal_timeout") == 1:
+            if passed and name in OUT_OF_RANGE and entry.get("cal_timeout") == 1:
                 cal_timeouts += 1
             if module == "reset_cases":
                 if entry is None or not isinstance(entry.get("unknown_bits"), int):

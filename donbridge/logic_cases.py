@@ -20,6 +20,14 @@ LONGEST_RECOVERY_PS = 16.0e6
 CROSSINGS = (20.1, 20.5, 20.6, 20.9)
 OFFSET_STEPS = (0.0, 0.45, -0.45, 3.0, -3.0)
 
+# Crossings near each end of the trim range. An offset of 1.5 steps still leaves both sweeps a
+# crossing (one of them at code 1 or 63), and one of 3 steps pushes a sweep off the range, which
+# must end in cal_timeout.
+RANGE_ENDS = {
+    "low": (1.6, {1.5: None, -1.5: None, 3.0: "b", -3.0: "a"}),
+    "high": (61.4, {1.5: None, -1.5: None, 3.0: "a", -3.0: "b"}),
+}
+
 CORNERS = ("tt", "ss", "ff")
 
 # reset values of TRIM_DEFAULT and TAP_DEFAULT, which a time-out must leave
@@ -51,14 +59,22 @@ def build():
 
     for name, rext in (("rext_high", 1600.0), ("rext_low", 700.0), ("rext_open", None)):
         cases.append({"name": name, "kind": "training", "rext_ohm": rext, "expect": "timeout",
-                      "out_of_range": True})
+                      "timeout_sweep": "a", "out_of_range": True})
     cases.append({"name": "cycle_limit", "kind": "training", "crossing": 20.6, "cal_limit": 1,
-                  "expect": "timeout"})
+                  "expect": "timeout", "timeout_sweep": "a"})
 
     for crossing in CROSSINGS:
         for steps in OFFSET_STEPS:
             cases.append({"name": _offset_name(crossing, steps), "kind": "training", "crossing": crossing,
                           "offset_steps": steps, "expect": "bracket"})
+
+    for end, (crossing, offsets) in RANGE_ENDS.items():
+        for steps, sweep in offsets.items():
+            case = {"name": _offset_name(crossing, steps).replace("offset", f"end_{end}"), "kind": "training",
+                    "crossing": crossing, "offset_steps": steps, "expect": "timeout" if sweep else "bracket"}
+            if sweep:
+                case["timeout_sweep"] = sweep
+            cases.append(case)
 
     for name, mismatch in (("mismatch_plus", 0.015), ("mismatch_minus", -0.015)):
         cases.append({"name": name, "kind": "training", "crossing": 20.6, "ical_mismatch": mismatch,
@@ -74,15 +90,26 @@ def build():
                       "eye_mv": SEARCH_TABLES["search_best_at_0"], "expect": "bracket"})
 
     cases.append({"name": "fe_valid_missing", "kind": "training", "crossing": 20.5, "far_end": "silent",
-                  "expect": "bracket"})
+                  "expect": "bracket", "requests": [0]})
+    cases.append({"name": "fe_valid_stuck_high", "kind": "training", "crossing": 20.5, "far_end": "stuck_high",
+                  "expect": "bracket", "requests": []})
+    cases.append({"name": "fe_valid_never_falls", "kind": "training", "crossing": 20.5, "far_end": "never_falls",
+                  "expect": "bracket", "requests": [0]})
+    cases.append({"name": "fe_valid_stale", "kind": "training", "crossing": 20.5, "far_end": "stale",
+                  "eye_mv": SEARCH_TABLES["search_best_at_12"], "expect": "bracket"})
     for mode in ("early_pulse", "early_held"):
         cases.append({"name": f"fe_valid_{mode}", "kind": "training", "crossing": 20.5, "far_end": mode,
                       "eye_mv": SEARCH_TABLES["search_best_at_12"], "expect": "bracket"})
     for name, table in SEARCH_TABLES.items():
         cases.append({"name": name, "kind": "training", "crossing": 20.5, "eye_mv": table, "expect": "bracket"})
 
-    for name in ("prbs_generator", "gearbox_order", "gearbox_pattern", "prbs_checker_count",
-                 "prbs_checker_saturate", "registers_defaults", "registers_write_read", "tap_clamp"):
+    cases.append({"name": "data_during_search", "kind": "training", "crossing": 20.5, "source": "data",
+                  "data_word": 0x0000FFFF, "expect": "bracket"})
+
+    for name in ("prbs_generator", "gearbox_order", "gearbox_pattern", "data_input_order",
+                 "prbs_checker_clean", "prbs_checker_single", "prbs_checker_dead", "prbs_checker_seed_error",
+                 "prbs_checker_slip", "prbs_checker_count", "prbs_checker_saturate",
+                 "registers_defaults", "registers_write_read", "tap_clamp"):
         cases.append({"name": name, "kind": name})
     return cases
 

@@ -36,8 +36,32 @@ def test_failed_and_missing_cases_are_counted_and_named():
 def test_only_out_of_range_timeouts_count():
     results, records = clean()
     records["training_cases"]["rext_open"]["cal_timeout"] = 0
-    records["training_cases"]["cycle_limit"].update(cal_timeout=1)
+    records["training_cases"]["cycle_limit"].update(cal_timeout=1, out_of_range=True)
     assert logic_bench.tally(results, records)[0]["cal_timeouts"] == 2
+
+
+def test_out_of_range_cases_are_the_three_rext_cases():
+    assert logic_bench.OUT_OF_RANGE == {"rext_high", "rext_low", "rext_open"}
+
+
+@pytest.mark.parametrize("name", ["rext_high", "rext_low", "rext_open"])
+def test_a_failed_timeout_case_does_not_count(name):
+    results, records = clean()
+    results["training_cases"][name] = (False, "tap 4 (port 4), the plant's best is 9")
+    records["training_cases"][name]["passed"] = False
+    figures, failures = logic_bench.tally(results, records)
+    assert (figures["cal_timeouts"], figures["failures"]) == (2, 1)
+    assert [failed for failed, _ in failures] == [name]
+
+
+def test_a_timeout_case_counts_only_while_it_passes():
+    results, records = clean()
+    results["training_cases"]["rext_low"] = (False, "ports still high")
+    records["training_cases"]["rext_low"]["passed"] = False
+    assert logic_bench.tally(results, records)[0]["cal_timeouts"] == 2
+    results["training_cases"]["rext_low"] = (True, "")
+    records["training_cases"]["rext_low"]["passed"] = True
+    assert logic_bench.tally(results, records)[0]["cal_timeouts"] == 3
 
 
 def test_unknown_bits_add_up():

@@ -15,6 +15,10 @@ FE_LATENCY_PS = 40_000
 FE_DROP_PS = 10_000
 FE_IDLE_METRIC = 0xA5    # driven while fe_valid is low, so a read outside the handshake shows
 CM_RECOVER_STATE = 4     # tx_seq's state_t value of CM_RECOVER
+STALE_HOLD_PS = 18_000_000   # a stale fe_valid clears this long after calibration ends
+SOURCE_SHIFT = 3         # CONTROL[4:3] selects the word's source
+SOURCES = {"prbs": 0, "pattern": 1, "data": 2}
+IDLE_PORTS = ("cal_en", "cal_swap", "cal_strobe", "fe_req")
 
 ADDRESS = {
     "CONTROL": 0x0, "STATUS": 0x1, "TRIM": 0x2, "TAP": 0x3, "BIAS": 0x4, "TRIM_DEFAULT": 0x5,
@@ -61,6 +65,7 @@ class Lane:
         dut.clk2g.value = 0
         dut.chk_valid.value = 0
         dut.chk_word.value = 0
+        dut.data.value = 0
         dut.cmp_out.value = 0
         dut.fe_valid.value = 0
         dut.fe_metric.value = FE_IDLE_METRIC
@@ -71,7 +76,10 @@ class Lane:
     async def reset(self):
         self.idle_inputs()
         await Timer(2, unit="ns")
-        self.clock = Clock(self.dut.clk2g, CLK2G_PS, unit="ps")
+        # The clock toggles in the GPI layer, not in a Python task, which halves the CPU time of a
+        # training case. Every input is written either half a clk500 cycle before the flops
+        # take it or through a synchroniser, so the order of writes within a time step is moot.
+        self.clock = Clock(self.dut.clk2g, CLK2G_PS, unit="ps", impl="gpi")
         self.clock.start(start_high=False)
         for _ in range(8):
             await RisingEdge(self.dut.clk2g)
@@ -199,7 +207,12 @@ class FarEnd:
     """The far end's eye metric behind a four-phase handshake.
 
     The eye stays closed (metric 0) until cm_recovery_ps after cal_en falls, as the driver's
-    common-mode loop settles after the new trim code steps the term."""
+    common-mode loop settles after the new trim code steps the term.
+
+    Modes other than normal: silent never answers; early_pulse and early_held raise a false
+    fe_valid while each new code settles; stale holds fe_valid high from before training until
+    STALE_HOLD_PS after calibration ends; stuck_high holds it high from before training on;
+    never_falls answers the first request and then never drops fe_valid."""
 
     def __init__(self, dut, plant, mode="normal"):
         self.dut = dut
@@ -218,6 +231,9 @@ class FarEnd:
         cocotb.start_soon(self._calibration_end())
         if self.mode in ("early_pulse", "early_held"):
             cocotb.start_soon(self._early())
+        if self.mode in ("stale", "stuck_high"):
+            self.dut.fe_metric.value = 255
+            self.dut.fe_valid.value = 1
 
     async def _serve(self):
         dut = self.dut
@@ -230,7 +246,7 @@ class FarEnd:
             if code is None:
                 self.errors.append(f"tap {int(dut.tap.value):012b} is no thermometer code")
                 continue
-            if self.mode == "silent":
+            if self.mode in ("silent", "stuck_high"):
                 continue
             await delay_ps(FE_LATENCY_PS)
             if not int(dut.fe_req.value):
@@ -246,6 +262,8 @@ class FarEnd:
             self.answers.append((code, metric))
             dut.fe_metric.value = metric
             dut.fe_valid.value = 1
+            if self.mode == "never_falls":
+                continue
             await FallingEdge(dut.fe_req)
             await delay_ps(FE_DROP_PS)
             dut.fe_valid.value = 0
@@ -255,6 +273,13 @@ class FarEnd:
         while True:
             await FallingEdge(self.dut.cal_en)
             self.calibration_end = now_ps()
+            if self.mode == "stale":
+                cocotb.start_soon(self._clear_stale())
+
+    async def _clear_stale(self):
+        await delay_ps(STALE_HOLD_PS)
+        self.dut.fe_valid.value = 0
+        self.dut.fe_metric.value = FE_IDLE_METRIC
 
     async def _early(self):
         # A false answer with the best possible metric while the new code settles.
@@ -276,17 +301,78 @@ class FarEnd:
 
 # TRAINING
 
-async def train(lane, plant, far_end_mode="normal", writes=(), cycle_limit=40_000):
-    """Reset, start both loops on the plant, start training and wait for its end."""
+class Flags:
+    """Clock times of every cal_en edge and of the rise of cal_done or cal_timeout."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.cal_en_rises = []
+        self.cal_en_falls = []
+        self.ends = []
+
+    def start(self):
+        cocotb.start_soon(self._cal_en())
+        for name in ("cal_done", "cal_timeout"):
+            cocotb.start_soon(self._end(name))
+
+    async def _cal_en(self):
+        while True:
+            await Edge(self.dut.cal_en)
+            (self.cal_en_rises if int(self.dut.cal_en.value) else self.cal_en_falls).append(now_ps())
+
+    async def _end(self, name):
+        while True:
+            await RisingEdge(getattr(self.dut, name))
+            self.ends.append((now_ps(), name))
+
+
+class SearchWords:
+    """The gearbox's word over the three clk500 cycles after each rising fe_req."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.groups = []
+
+    def start(self):
+        cocotb.start_soon(self._watch())
+
+    async def _watch(self):
+        while True:
+            await RisingEdge(self.dut.fe_req)
+            group = []
+            for _ in range(3):
+                await FallingEdge(self.dut.clk500)
+                group.append(int(self.dut.word.value))
+            self.groups.append(group)
+
+
+def idle_ports(lane, status):
+    """Training ports that are still high, named."""
+    dut = lane.dut
+    high = [name for name in IDLE_PORTS if int(getattr(dut, name).value)]
+    if int(dut.u_seq.busy.value) or (status >> STATUS_BITS["busy"]) & 1:
+        high.append("busy")
+    return high
+
+
+async def train(lane, plant, far_end_mode="normal", writes=(), cycle_limit=40_000, source="prbs", data=0):
+    """Reset, start both loops on the plant, start training and wait for its end.
+
+    The start is written with the source select, because every CONTROL write sets it."""
     await lane.reset()
+    lane.dut.data.value = data
     comparator = Comparator(lane.dut, plant)
     far_end = FarEnd(lane.dut, plant, far_end_mode)
+    flags = Flags(lane.dut)
+    search_words = SearchWords(lane.dut)
     comparator.start()
     far_end.start()
+    flags.start()
+    search_words.start()
     for name, value in writes:
         await lane.write(name, value)
     start = now_ps()
-    await lane.write("CONTROL", 0x01)
+    await lane.write("CONTROL", 0x01 | SOURCES[source] << SOURCE_SHIFT)
 
     trace = []
     phase = None
@@ -318,7 +404,18 @@ async def train(lane, plant, far_end_mode="normal", writes=(), cycle_limit=40_00
 
     status = await lane.read("STATUS")
     outcome = {name: (status >> bit) & 1 for name, bit in STATUS_BITS.items()}
+
+    def cycle_of(time):
+        return round((time - start) / CLK500_PS)
+
     outcome.update({
+        "ports_high": idle_ports(lane, status),
+        "tc_port": int(lane.dut.tc.value),
+        "cal_en_rises": [cycle_of(time) for time in flags.cal_en_rises],
+        "cal_en_falls": [cycle_of(time) for time in flags.cal_en_falls],
+        "cal_ends": [(cycle_of(time), name) for time, name in flags.ends],
+        "search_words": search_words.groups,
+        "word_after": int(lane.dut.word.value),
         "finished": finished,
         "trim_code": await lane.read("TRIM"),
         "tap_code": await lane.read("TAP"),

@@ -47,7 +47,7 @@ async def reset_clock_stopped_after_run(dut):
     lane = Lane(dut)
     await lane.reset()
     await lane.write("TAP", 4)
-    await lane.write("CONTROL", 0x03)
+    await lane.write("CONTROL", 0x09)
     await lane.cycles(40)
     await RisingEdge(dut.clk2g)
     lane.clock.stop()

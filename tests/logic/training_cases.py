@@ -1,12 +1,13 @@
 import random
 
 import cocotb
-from cocotb.triggers import FallingEdge
+from cocotb.triggers import FallingEdge, RisingEdge
 
 from donbridge import logic_cases
 from donbridge import plant as plant_model
 from donbridge.prbs import prbs7
-from lane_harness import ADDRESS, RESET_VALUES, Lane, record, train
+from lane_harness import (ADDRESS, CLK2G_PS, RESET_VALUES, SOURCE_SHIFT, SOURCES, STATUS_BITS, Lane, now_ps, record,
+                          train)
 
 WORD_BITS = 32
 
@@ -34,6 +35,18 @@ def judge_training(case, plant, outcome):
         if outcome["trim_code"] != logic_cases.TRIM_DEFAULT or outcome["trim_port"] != logic_cases.TRIM_DEFAULT:
             problems.append(f"trim {outcome['trim_code']} (port {outcome['trim_port']}) is not the default "
                             f"{logic_cases.TRIM_DEFAULT} after a time-out")
+        # sweep A's crossing stands when sweep B times out, and CODE_B is only set by a pass
+        in_b = case["timeout_sweep"] == "b"
+        code_a = plant.sweep(0) if in_b else 0
+        if "cal_limit" not in case and (plant.sweep(0) is None) == in_b:
+            problems.append(f"the case expects a time-out in sweep {case['timeout_sweep']}, but the plant's "
+                            f"sweeps cross at {plant.sweep(0)} and {plant.sweep(1)}")
+        if (outcome["code_a"], outcome["code_b"]) != (code_a, 0):
+            problems.append(f"CODE_A and CODE_B read {outcome['code_a']} and {outcome['code_b']} after a time-out "
+                            f"in sweep {case['timeout_sweep']}, not {code_a} and 0")
+        if outcome["swaps"] != ([0, 1] if in_b else [0]):
+            problems.append(f"cal_swap took {outcome['swaps']} over the strobes for a time-out in sweep "
+                            f"{case['timeout_sweep']}")
     else:
         low, high = plant.bracket()
         code_a, code_b = plant.sweep(0), plant.sweep(1)
@@ -49,14 +62,24 @@ def judge_training(case, plant, outcome):
         if outcome["swaps"] != [0, 1]:
             problems.append(f"cal_swap took {outcome['swaps']} over the strobes, not low then high")
 
+    # cal_en falls on the clock edge that raises cal_done or cal_timeout
+    ends = outcome["cal_ends"]
+    if len(outcome["cal_en_rises"]) != 1 or len(outcome["cal_en_falls"]) != 1 or len(ends) != 1:
+        problems.append(f"cal_en rose at cycles {outcome['cal_en_rises']} and fell at {outcome['cal_en_falls']}, "
+                        f"calibration ended at {ends}; each once expected")
+    elif outcome["cal_en_falls"][0] != ends[0][0]:
+        problems.append(f"cal_en fell at cycle {outcome['cal_en_falls'][0]}, {ends[0][1]} rose at {ends[0][0]}")
+
     # search
-    if case.get("far_end") == "silent":
+    if case.get("far_end", "normal") not in ("normal", "early_pulse", "early_held", "stale"):
         if not outcome["seq_timeout"] or outcome["seq_done"]:
             problems.append(f"expected seq_timeout, got seq_done={outcome['seq_done']} "
                             f"seq_timeout={outcome['seq_timeout']}")
         if outcome["tap_code"] != logic_cases.TAP_DEFAULT or outcome["tap_port"] != logic_cases.TAP_DEFAULT:
             problems.append(f"tap {outcome['tap_code']} (port {outcome['tap_port']}) is not the default "
                             f"{logic_cases.TAP_DEFAULT} after a time-out")
+        if outcome["requests"] != case["requests"]:
+            problems.append(f"fe_req came at tap codes {outcome['requests']}, not {case['requests']}")
     else:
         best = plant.best_tap()
         if outcome["seq_timeout"] or not outcome["seq_done"]:
@@ -71,6 +94,23 @@ def judge_training(case, plant, outcome):
     if outcome["closed_eyes"]:
         problems.append(f"the search ranked tap codes {outcome['closed_eyes']} before the common mode "
                         f"had recovered ({plant.cm_recovery_ps / 1e3:.1f} us after calibration)")
+
+    # ports left idle
+    if outcome["ports_high"]:
+        problems.append(f"{', '.join(outcome['ports_high'])} still high after training")
+    if outcome["tc_port"] != 0:
+        problems.append(f"tc is {outcome['tc_port']} after training, not 0")
+
+    # source during the search
+    if case.get("source", "prbs") != "prbs":
+        expected = prbs7_words(2 * PRBS7_WORDS)
+        for group in outcome["search_words"]:
+            if group[0] not in expected[:PRBS7_WORDS] or \
+                    group != expected[expected.index(group[0]):expected.index(group[0]) + len(group)]:
+                problems.append(f"words {[f'{word:08x}' for word in group]} at a request are no PRBS7 run")
+                break
+        if outcome["word_after"] != case.get("data_word", 0):
+            problems.append(f"word {outcome['word_after']:08x} after training, not the data input")
     problems += outcome["protocol"] + outcome["far_end_errors"]
     return problems
 
@@ -87,12 +127,15 @@ def training_case(case):
             record(entry)
             raise AssertionError(str(error)) from None
         writes = [("CAL_LIMIT", case["cal_limit"])] if "cal_limit" in case else []
-        outcome = await train(lane, plant, case.get("far_end", "normal"), writes)
+        outcome = await train(lane, plant, case.get("far_end", "normal"), writes, source=case.get("source", "prbs"),
+                              data=case.get("data_word", 0))
         problems = judge_training(case, plant, outcome)
         entry.update({"passed": not problems, "problems": problems, "cal_timeout": outcome["cal_timeout"],
                       "seq_timeout": outcome["seq_timeout"], "trim_code": outcome["trim_code"],
                       "tap_code": outcome["tap_code"], "code_a": outcome["code_a"], "code_b": outcome["code_b"],
-                      "cycles": outcome["cycles"], "plant_source": plant.source})
+                      "cycles": outcome["cycles"], "plant_source": plant.source,
+                      "cal_en_falls": outcome["cal_en_falls"], "cal_ends": outcome["cal_ends"],
+                      "ports_high": outcome["ports_high"]})
         record(entry)
         assert not problems, "; ".join(problems)
     return run
@@ -141,7 +184,7 @@ async def gearbox_order(lane):
 async def gearbox_pattern(lane):
     dut = lane.dut
     await lane.write("PATTERN", 0x2D)
-    await lane.write("CONTROL", 0x02)
+    await lane.write("CONTROL", SOURCES["pattern"] << SOURCE_SHIFT)
     await lane.cycles(3)
     problems = []
     for _ in range(32):
@@ -149,12 +192,63 @@ async def gearbox_pattern(lane):
         if int(dut.d8.value) != 0x2D or int(dut.word.value) != 0x2D2D2D2D:
             problems.append(f"d8 {int(dut.d8.value):02x} and word {int(dut.word.value):08x} with pattern 2d")
             break
+
+    # the unused source code 3 sends PRBS7
+    await lane.write("CONTROL", 3 << SOURCE_SHIFT)
+    words = []
+    for _ in range(6):
+        await FallingEdge(dut.clk500)
+        words.append(int(dut.word.value))
+    expected = prbs7_words(2 * PRBS7_WORDS)
+    if words[0] not in expected[:PRBS7_WORDS] or words != expected[expected.index(words[0]):][:len(words)]:
+        problems.append(f"source 3 sent {[f'{word:08x}' for word in words]}, no PRBS7 run")
     return problems
 
 
-async def drive_checker(lane, words, masks):
+# bits 0 and 31 alone, then words whose bytes and nibbles all differ
+DATA_WORDS = (0x00000001, 0x80000000, 0x12345678, 0x9ABCDEF0, 0xFFFF0000, 0x0F1E2D3C, 0xC3A5690F, 0x7E81BD42)
+DATA_LATENCY = 3    # clk2g cycles from the clk500 edge that samples data to d8 holding its bits 0 to 7
+
+
+async def data_input_order(lane):
     dut = lane.dut
-    for word, mask in zip(words, masks):
+    await lane.write("CONTROL", SOURCES["data"] << SOURCE_SHIFT)
+    serial = {}
+
+    async def watch():
+        while True:
+            await FallingEdge(dut.clk2g)
+            serial[round(now_ps())] = int(dut.d8.value)
+
+    watcher = cocotb.start_soon(watch())
+    sampled = []
+    for word in DATA_WORDS:
+        await FallingEdge(dut.clk500)
+        dut.data.value = word
+        await RisingEdge(dut.clk500)
+        sampled.append(round(now_ps()))
+    await FallingEdge(dut.clk500)
+    dut.data.value = 0
+    await lane.cycles(3)
+    watcher.cancel()
+
+    wrong = []
+    for word, time in zip(DATA_WORDS, sampled):
+        for byte in range(4):
+            at = time + (DATA_LATENCY + byte) * CLK2G_PS + CLK2G_PS // 2
+            if at not in serial:
+                return [f"no d8 sample at {at} ps"]
+            for bit in range(8):
+                if (serial[at] >> bit) & 1 != (word >> (8 * byte + bit)) & 1:
+                    wrong.append(f"bit {8 * byte + bit} of {word:08x} on d8[{bit}]")
+    if wrong:
+        return [f"{len(wrong)} of {32 * len(DATA_WORDS)} serial bits wrong, first {wrong[0]}"]
+    return []
+
+
+async def drive_checker(lane, words, masks=None):
+    dut = lane.dut
+    for word, mask in zip(words, masks or [0] * len(words)):
         await FallingEdge(dut.clk500)
         dut.chk_word.value = word ^ mask
         dut.chk_valid.value = 1
@@ -164,49 +258,143 @@ async def drive_checker(lane, words, masks):
 
 
 def checker_words(count, skip):
-    bits = prbs7(count * WORD_BITS + skip)[skip:]
-    return [word_of(bits[index * WORD_BITS:(index + 1) * WORD_BITS]) for index in range(count)]
+    return stream_words(prbs7(count * WORD_BITS + skip)[skip:])
+
+
+def stream_words(bits):
+    return [word_of(bits[index * WORD_BITS:(index + 1) * WORD_BITS]) for index in range(len(bits) // WORD_BITS)]
+
+
+async def checker_state(lane):
+    status = await lane.read("STATUS")
+    return (status >> STATUS_BITS["chk_locked"]) & 1, await lane.read("ERRORS")
+
+
+def expect_checker(problems, state, locked, errors, when):
+    if state != (locked, errors):
+        problems.append(f"{when}: locked {state[0]} with {state[1]} errors, not locked {locked} with {errors}")
+
+
+LOCK_WORDS = 4     # error-free words after the seed word
+SLIP_BITS = 8      # wrong bits in one word that drop lock
+
+
+async def prbs_checker_clean(lane):
+    problems = []
+    await drive_checker(lane, checker_words(40, 13))
+    expect_checker(problems, await checker_state(lane), 1, 0, "40 clean words")
+    return problems
+
+
+async def prbs_checker_single(lane):
+    masks = [0] * 40
+    masks[20] = 1 << 17
+    problems = []
+    await drive_checker(lane, checker_words(40, 29), masks)
+    expect_checker(problems, await checker_state(lane), 1, 1, "one wrong bit in 40 words")
+    return problems
+
+
+async def prbs_checker_dead(lane):
+    problems = []
+    await drive_checker(lane, [0] * 40)
+    expect_checker(problems, await checker_state(lane), 0, 0, "40 all-zero words")
+    await drive_checker(lane, checker_words(10, 51))
+    expect_checker(problems, await checker_state(lane), 1, 0, "10 clean words after the dead input")
+    return problems
+
+
+async def prbs_checker_seed_error(lane):
+    # a wrong bit inside the seed window (bits 25 to 31) costs one more word than one outside it
+    problems = []
+    for bit, lock_after in ((28, LOCK_WORDS + 2), (3, LOCK_WORDS + 1)):
+        await lane.write("CONTROL", 0x04)
+        words = checker_words(30, 70 + bit)
+        masks = [1 << bit] + [0] * (len(words) - 1)
+        await drive_checker(lane, words[:lock_after - 1], masks)
+        expect_checker(problems, await checker_state(lane), 0, 0, f"{lock_after - 1} words, seed bit {bit} wrong")
+        await drive_checker(lane, words[lock_after - 1:lock_after])
+        expect_checker(problems, await checker_state(lane), 1, 0, f"{lock_after} words, seed bit {bit} wrong")
+        await drive_checker(lane, words[lock_after:])
+        expect_checker(problems, await checker_state(lane), 1, 0, f"{len(words)} words, seed bit {bit} wrong")
+    return problems
+
+
+def wrong_bits(received, expected):
+    return bin(received ^ expected).count("1")
+
+
+async def prbs_checker_slip(lane):
+    problems = []
+    bits = list(prbs7(60 * WORD_BITS + 9))[9:]
+    await drive_checker(lane, stream_words(bits[:10 * WORD_BITS]))
+    expect_checker(problems, await checker_state(lane), 1, 0, "10 clean words")
+
+    # a bit lost at a word boundary: the first word after it is wrong throughout
+    boundary = 10 * WORD_BITS
+    lost = stream_words(bits[:boundary] + bits[boundary + 1:])
+    errors = wrong_bits(lost[10], stream_words(bits)[10])
+    if errors < SLIP_BITS:
+        return [f"the slipped word has only {errors} wrong bits, too few to test the slip"]
+    await drive_checker(lane, lost[10:11])
+    expect_checker(problems, await checker_state(lane), 0, errors, "the word after a lost bit")
+    await drive_checker(lane, lost[11:10 + LOCK_WORDS])
+    expect_checker(problems, await checker_state(lane), 0, errors, f"{LOCK_WORDS - 1} clean words after the slip")
+    await drive_checker(lane, lost[10 + LOCK_WORDS:11 + LOCK_WORDS])
+    expect_checker(problems, await checker_state(lane), 1, errors, f"{LOCK_WORDS} clean words after the slip")
+
+    # a bit repeated 20 bits into word 20: that word is wrong in its last 12 bits, the next throughout
+    repeat = 20 * WORD_BITS + 20
+    stream = bits[:boundary] + bits[boundary + 1:]
+    doubled = stream_words(stream[:repeat] + stream[repeat - 1:])
+    clean = stream_words(stream)
+    await drive_checker(lane, lost[11 + LOCK_WORDS:20])
+    first = wrong_bits(doubled[20], clean[20])
+    second = wrong_bits(doubled[21], clean[21])
+    drop = 20 if first >= SLIP_BITS else 21
+    errors += first if drop == 20 else first + second
+    await drive_checker(lane, doubled[20:drop + 1])
+    expect_checker(problems, await checker_state(lane), 0, errors, "the words after a repeated bit")
+    await drive_checker(lane, doubled[drop + 1:drop + 1 + LOCK_WORDS])
+    expect_checker(problems, await checker_state(lane), 1, errors, f"{LOCK_WORDS} clean words after the repeat")
+    return problems
 
 
 async def prbs_checker_count(lane):
     generator = random.Random(7)
     words = checker_words(40, 37)
     masks = [0] * len(words)
-    masks[3] = 1
-    masks[5] = 1 << 31
-    masks[6] = 0b111
-    masks[9] = sum(1 << index for index in generator.sample(range(32), 17))
-    masks[12] = (1 << 32) - 1
+    masks[5] = 1
+    masks[7] = 1 << 31
+    masks[8] = 0b111
+    masks[11] = sum(1 << index for index in generator.sample(range(32), SLIP_BITS - 1))
+    masks[14] = 0x7F << 25
     for index in range(20, 39, 3):
         masks[index] = 1 << generator.randrange(32)
     expected = sum(bin(mask).count("1") for mask in masks)
-    await drive_checker(lane, words, masks)
     problems = []
-    count = await lane.read("ERRORS")
-    if count != expected:
-        problems.append(f"the checker counted {count} of {expected} injected errors")
-    status = await lane.read("STATUS")
-    if not (status >> 5) & 1:
-        problems.append("the checker did not lock")
+    await drive_checker(lane, words, masks)
+    expect_checker(problems, await checker_state(lane), 1, expected, "words with up to 7 wrong bits")
+
+    # one more wrong bit in a word drops lock, and that word's errors still count
+    more = checker_words(41, 37)[40:]
+    mask = sum(1 << index for index in generator.sample(range(32), SLIP_BITS))
+    await drive_checker(lane, more, [mask])
+    expect_checker(problems, await checker_state(lane), 0, expected + SLIP_BITS, "a word with 8 wrong bits")
     return problems
 
 
 async def prbs_checker_saturate(lane):
-    words = checker_words(20, 5)
-    masks = [0] + [(1 << 32) - 1] * 10 + [0] * 9
-    await drive_checker(lane, words, masks)
+    words = checker_words(45, 5)
+    mask = 0x0101010F    # 7 wrong bits, one short of a slip
+    masks = [0] * (LOCK_WORDS + 1) + [mask] * (len(words) - LOCK_WORDS - 1)
     problems = []
-    count = await lane.read("ERRORS")
-    if count != 255:
-        problems.append(f"320 errors read {count}, not the saturated 255")
+    await drive_checker(lane, words, masks)
+    expect_checker(problems, await checker_state(lane), 1, 255, f"{7 * (len(words) - LOCK_WORDS - 1)} errors")
     await lane.write("CONTROL", 0x04)
-    count = await lane.read("ERRORS")
-    if count != 0:
-        problems.append(f"the count read {count} after a clear")
-    await drive_checker(lane, checker_words(10, 90), [0] * 10)
-    count = await lane.read("ERRORS")
-    if count != 0:
-        problems.append(f"a clean stream after the clear counted {count}")
+    expect_checker(problems, await checker_state(lane), 0, 0, "a clear")
+    await drive_checker(lane, checker_words(10, 90))
+    expect_checker(problems, await checker_state(lane), 1, 0, "a clean stream after the clear")
     return problems
 
 
@@ -235,7 +423,7 @@ async def registers_write_read(lane):
                 "SETTLE": (0xC4, 0xC4), "DECIDE": (0x3B, 0x3B), "TAP_SETTLE": (0x81, 0x81),
                 "CAL_LIMIT": (0x5A, 0x5A), "FE_LIMIT": (0xA5, 0xA5), "PATTERN": (0x96, 0x96),
                 "CM_WAIT": (0x5C, 0x5C),
-                "CONTROL": (0x02, 0x02)}
+                "CONTROL": (0xF2, 0x10)}
     for name, (value, expected) in writable.items():
         await lane.write(name, value)
         got = await lane.read(name)
@@ -277,6 +465,10 @@ async def tap_clamp(lane):
 
 CHECKS = {
     "prbs_generator": prbs_generator, "gearbox_order": gearbox_order, "gearbox_pattern": gearbox_pattern,
+    "data_input_order": data_input_order,
+    "prbs_checker_clean": prbs_checker_clean, "prbs_checker_single": prbs_checker_single,
+    "prbs_checker_dead": prbs_checker_dead, "prbs_checker_seed_error": prbs_checker_seed_error,
+    "prbs_checker_slip": prbs_checker_slip,
     "prbs_checker_count": prbs_checker_count, "prbs_checker_saturate": prbs_checker_saturate,
     "registers_defaults": registers_defaults, "registers_write_read": registers_write_read,
     "tap_clamp": tap_clamp,
