@@ -78,7 +78,7 @@ class Lane:
         await Timer(2, unit="ns")
         # The clock toggles in the GPI layer, not in a Python task, which halves the CPU time of a
         # training case. Every input is written either half a clk500 cycle before the flops
-        # take it or through a synchroniser, so the order of writes within a time step is moot.
+        # take it or through a synchroniser, so the order of writes within a time step does not matter.
         self.clock = Clock(self.dut.clk2g, CLK2G_PS, unit="ps", impl="gpi")
         self.clock.start(start_high=False)
         for _ in range(8):
@@ -209,10 +209,12 @@ class FarEnd:
     The eye stays closed (metric 0) until cm_recovery_ps after cal_en falls, as the driver's
     common-mode loop settles after the new trim code steps the term.
 
-    Modes other than normal: silent never answers; early_pulse and early_held raise a false
-    fe_valid while each new code settles; stale holds fe_valid high from before training until
-    STALE_HOLD_PS after calibration ends; stuck_high holds it high from before training on;
-    never_falls answers the first request and then never drops fe_valid."""
+    Other modes:
+      silent       never answers
+      early_pulse  a false fe_valid while each new code settles, early_held a longer one
+      stale        fe_valid high from before training until STALE_HOLD_PS after calibration
+      stuck_high   fe_valid high from before training on
+      never_falls  answers the first request and never drops fe_valid"""
 
     def __init__(self, dut, plant, mode="normal"):
         self.dut = dut

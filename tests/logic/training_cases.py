@@ -70,8 +70,8 @@ def judge_training(case, plant, outcome):
     elif outcome["cal_en_falls"][0] != ends[0][0]:
         problems.append(f"cal_en fell at cycle {outcome['cal_en_falls'][0]}, {ends[0][1]} rose at {ends[0][0]}")
 
-    # search
-    if case.get("far_end", "normal") not in ("normal", "early_pulse", "early_held", "stale"):
+    # search, which times out wherever a case lists its requests
+    if "requests" in case:
         if not outcome["seq_timeout"] or outcome["seq_done"]:
             problems.append(f"expected seq_timeout, got seq_done={outcome['seq_done']} "
                             f"seq_timeout={outcome['seq_timeout']}")
@@ -103,10 +103,10 @@ def judge_training(case, plant, outcome):
 
     # source during the search
     if case.get("source", "prbs") != "prbs":
-        expected = prbs7_words(2 * PRBS7_WORDS)
+        if len(outcome["search_words"]) != len(outcome["requests"]) or not outcome["requests"]:
+            problems.append(f"{len(outcome['search_words'])} words watched for {len(outcome['requests'])} requests")
         for group in outcome["search_words"]:
-            if group[0] not in expected[:PRBS7_WORDS] or \
-                    group != expected[expected.index(group[0]):expected.index(group[0]) + len(group)]:
+            if not prbs7_run(group):
                 problems.append(f"words {[f'{word:08x}' for word in group]} at a request are no PRBS7 run")
                 break
         if outcome["word_after"] != case.get("data_word", 0):
@@ -149,6 +149,15 @@ PRBS7_WORDS = 127    # 127 words of 32 bits make a whole number of PRBS7 periods
 def prbs7_words(count):
     bits = prbs7(count * WORD_BITS)
     return [word_of(bits[index * WORD_BITS:(index + 1) * WORD_BITS]) for index in range(count)]
+
+
+def prbs7_run(words):
+    """True when the words follow each other in PRBS7, from any whole word."""
+    expected = prbs7_words(2 * PRBS7_WORDS)
+    if words[0] not in expected[:PRBS7_WORDS]:
+        return False
+    first = expected.index(words[0])
+    return list(words) == expected[first:first + len(words)]
 
 
 async def prbs_generator(lane):
@@ -199,8 +208,7 @@ async def gearbox_pattern(lane):
     for _ in range(6):
         await FallingEdge(dut.clk500)
         words.append(int(dut.word.value))
-    expected = prbs7_words(2 * PRBS7_WORDS)
-    if words[0] not in expected[:PRBS7_WORDS] or words != expected[expected.index(words[0]):][:len(words)]:
+    if not prbs7_run(words):
         problems.append(f"source 3 sent {[f'{word:08x}' for word in words]}, no PRBS7 run")
     return problems
 
