@@ -427,11 +427,30 @@ ratio's spread:
 
 The lane logic has seventeen 8-bit registers on clk500 (clk2g / 4), on a 5-bit address. A read returns the register one
 cycle after its address, and every register has the reset value below. The sequencer and the
-bench that checks it are described in `notes/logic.md`.
+bench that checks it are described in `notes/logic.md`. The user's side of the logic has these
+ports:
+
+| Port | Direction | Function |
+|---|---|---|
+| clk500 | out | clk2g / 4, the clock of every port below |
+| data[31:0] | in | user word, registered on the rising clk500, bit 0 sent first |
+| chk_word[31:0], chk_valid | in | received words for the PRBS7 checker |
+| addr[4:0], wdata[7:0], wen, rdata[7:0] | in, out | register port |
+| cal_done, cal_timeout, seq_done, seq_timeout | out | training status, also in STATUS |
+
+SOURCE selects PRBS7 (0, the reset value, and 3), the PATTERN register (1) or `data` (2).
+Training sends PRBS7 whatever SOURCE says and returns to the selected source when it ends. The
+gearbox puts bits 0 to 7 of a user word on d0..d7 three clk2g cycles after the clk500 edge that
+samples it, and the rest on the next three cycles.
+Every CONTROL write also writes SOURCE, so a write that starts training or clears the checker
+must carry the source wanted afterwards. A TAP write while user data flows can corrupt a bit or
+two at the far end. The checker locks after a seed word and four clean words, never on an
+all-zero input, and drops lock and seeds again after a word with 8 or more wrong bits. ERRORS
+counts only while the checker is locked.
 
 | Address | Name | Access | Reset | Function |
 |---|---|---|---|---|
-| 0x0 | CONTROL | W, R | 0x00 | bit 0 starts training, bit 1 selects the pattern source over PRBS7, bit 2 clears the checker |
+| 0x0 | CONTROL | W, R | 0x00 | bit 0 starts training, bit 2 clears the checker, bits 4:3 select the word's source (SOURCE) |
 | 0x1 | STATUS | R | 0x00 | bits 0 to 5: cal_done, cal_timeout, seq_done, seq_timeout, busy, checker locked |
 | 0x2 | TRIM | R | 32 | trim code in use |
 | 0x3 | TAP | R, W | 9 | tap code in use, clamped at 12, written only while training is idle |
