@@ -292,19 +292,25 @@ yet, it says so and why, and the part stands in ``signoff/pending``.
        seed word.
      - major
      - Seed only from a non-zero window, lock after several clean words, re-seed while unlocked.
-     - Open, with the logic's repairs in ``signoff/pending`` (``prbs_checker_lock``).
+     - Logic-bench cases for a clean stream, one error, an all-zero stream (must read unlocked),
+       an errored seed word, a one-bit slip, the 8-bit drop threshold and saturation
+       (``doc/notes/logic.md``).
    * - V6
      - Holding cal_en or fe_req high after training passes every training case.
      - major
      - Every training case ends by checking that cal_en, cal_swap, cal_strobe, fe_req and busy
        are low, and logic_timeout asks for all three out-of-range cases that passed.
-     - Open (``training_ports_idle`` in ``signoff/pending``). The locked row logic_timeout now
-       asks for three cases, and the bench counts three.
+     - Every training case checks the five ports and busy low at its end, and that cal_en falls
+       on the edge that raises cal_done or cal_timeout. The bench counts only rext_high, rext_low
+       and rext_open when they passed (``tests/test_logic_bench.py``), and logic_timeout asks for
+       three. Cases at both ends of the trim range and with fe_valid high before fe_req.
    * - V7
      - The logic has no input for the user's 32-bit word, so the IP cannot send data.
      - blocker
      - A data input at clk500 with a select between it, the PRBS generator and the pattern.
-     - Open (``user_data_input`` in ``signoff/pending``).
+     - Port ``data[31:0]`` and the SOURCE field CONTROL[4:3]. A logic-bench case sends eight
+       known words and checks every bit on d8 at the gearbox's latency, and another checks that
+       training sends PRBS7 while data is selected.
    * - V8
      - The flow's stock synthesis reads the RTL with a front end that stops at a ``return`` in a
        function.
