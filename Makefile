@@ -3,7 +3,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNER ?= tt
 
-.PHONY: setup netlist test lane bench-lane plots plants channel signoff crossed tapscan clean
+.PHONY: setup netlist test lane bench-lane plots plants channel signoff crossed tapscan cm-study cm-plot clean
 
 setup: .venv/done netlist
 
@@ -114,3 +114,23 @@ build/tapscan/offset_%.txt: netlist
 	@mkdir -p build/tapscan
 	-DONBRIDGE_TAP_OFFSET=$* PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim signoff/tx.toml lane --corner tt \
 	  --at wire_scale=1 -j 1 --out build/tapscan/offset_$* > $@ 2>&1
+
+# COMMON MODE AGAINST VCMREF
+# The driver bench at 0.7 V with vcm_divider retapped for each vcmref (DONBRIDGE_VCMREF_MV), at tt
+# and at ss with its own temperature and passives. signoff sim exits 1 while a row is missed, which
+# the low vcmrefs do by design, so the figures are read whatever its verdict.
+CM_CORNERS := tt ss
+CM_VCMREFS := 200 250 300 350 400
+CM_RUNS := $(foreach corner,$(CM_CORNERS),$(foreach vcmref,$(CM_VCMREFS),build/cm_study/$(corner)_$(vcmref).txt))
+
+cm-study: setup $(CM_RUNS)
+	$(PYTHON) -m donbridge.cm_study $(CM_RUNS:%.txt=%) | tee build/cm_study/summary.md
+
+cm-plot: setup $(CM_RUNS)
+	$(PYTHON) -m donbridge.cm_study --plot doc/img/common_mode.png $(CM_RUNS:%.txt=%)
+
+build/cm_study/%.txt: netlist
+	@mkdir -p build/cm_study
+	-DONBRIDGE_VCMREF_MV=$(word 2,$(subst _, ,$*)) PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim signoff/tx.toml driver \
+	  --corner $(word 1,$(subst _, ,$*)) --at vdd=0.7 --at vddb_split=0 --at wire_scale=1 -j 1 \
+	  --out build/cm_study/$* > $@ 2>&1

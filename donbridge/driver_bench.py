@@ -54,6 +54,47 @@ PRBS_START = 50e-12
 PRBS_MAX_STEP = 2e-12
 PHASES = 8
 
+# COMMON-MODE STUDY
+# DONBRIDGE_VCMREF_MV moves vcmref by the ratio of vcm_divider itself: both resistors are
+# altered in the deck, their sum held at 200 kohm times rspread, so the reference keeps its
+# source resistance and its current. The study runs outside sign-off, so it skips the tap run.
+VCMREF_KNOB = "DONBRIDGE_VCMREF_MV"
+DIVIDER = "r.xdrv.xcore.xvcmref"
+DIVIDER_OHMS = 200e3
+
+
+def divider_resistors(vcmref, vdd, rspread):
+    """Top and bottom resistors of vcm_divider that put vcmref volts on its tap at vdd."""
+    values = [vcmref, vdd, rspread]
+    if not all(isinstance(value, (int, float)) and np.isfinite(value) for value in values):
+        raise SimulationError(f"the divider needs finite numbers, got {values!r}")
+    if rspread <= 0 or not 0 < vcmref < vdd:
+        raise SimulationError(f"vcmref {vcmref * 1e3:g} mV cannot be tapped from {vdd:g} V")
+    total = DIVIDER_OHMS * rspread
+    share = vcmref / vdd
+    return total * (1 - share), total * share
+
+
+def vcmref_target(text):
+    """The study's vcmref in volts from DONBRIDGE_VCMREF_MV, or None when it is unset."""
+    if text is None or text.strip() == "":
+        return None
+    try:
+        value = float(text)
+    except ValueError:
+        raise SimulationError(f"{VCMREF_KNOB} must be a number of millivolts, got {text!r}") from None
+    if not np.isfinite(value):
+        raise SimulationError(f"{VCMREF_KNOB} must be finite, got {text!r}")
+    return value * 1e-3
+
+
+def divider_lines(vcmref, vdd, rspread):
+    """alter lines for the control block that retap vcm_divider, or none for the drawn divider."""
+    if vcmref is None:
+        return []
+    top, bottom = divider_resistors(vcmref, vdd, rspread)
+    return [f"alter @{DIVIDER}.rtop[resistance] = {top:.6g}", f"alter @{DIVIDER}.rbottom[resistance] = {bottom:.6g}"]
+
 
 def probes():
     """Vectors for the margins: the drain-side device of both source stacks in every cell."""
@@ -89,12 +130,13 @@ def driven_lines(trim, vdd, split=0.0):
     return lines + data_lines(vdd)
 
 
-def bench_body(trim, vdd, split=0.0):
+def bench_body(trim, vdd, split=0.0, divider=()):
     lines = driven_lines(trim, vdd, split)
     lines.append(OPTIONS)
     lines.append(".control")
     vectors = ["v(txp)", "v(txn)", f"v({TAP}.ctrp)", f"v({TAP}.ctrn)", "v(die)", "v(xdrv.xcore.vcmref)",
-               "i(vmeas_vdd)", "i(vmeas_vddb)"] + probes()
+               "v(xdrv.vbn)", "i(vmeas_vdd)", "i(vmeas_vddb)"] + probes()
+    lines += list(divider)
     lines.append("save " + " ".join(vectors))
     lines.append(f"tran 1p {TSTOP:.4g} 0 {MAX_STEP:.4g}")
     lines.append("write driver.raw " + " ".join(vectors))
@@ -336,13 +378,15 @@ def main(argv=None):
     header, netlist, folder = spice.signoff_env()
     vdd = spice.corner_param("vdd")
     split = spice.corner_param("vddb_split", 0.0)
+    study = vcmref_target(os.environ.get(VCMREF_KNOB))
+    divider = divider_lines(study, vdd, spice.corner_param("rspread")) if study is not None else []
     for path in LEVELS:
         if not path.is_file():
             raise SimulationError(f"{path} is missing")
 
     trim, replica, half = calibrated_trim(header, netlist, folder, vdd)
 
-    text = spice.deck("driver bench", bench_body(trim, vdd, split), header, netlist, LEVELS)
+    text = spice.deck("driver bench", bench_body(trim, vdd, split, divider), header, netlist, LEVELS)
     _, data = spice.run("driver", text, folder, tstop=TSTOP, raw="driver.raw")
     time = data["time"]
 
@@ -357,8 +401,9 @@ def main(argv=None):
     bridge = [window_mean(time, data["i(vmeas_vddb)"], end, "bridge current")[0] for end in ends]
     bias = [window_mean(time, data["i(vmeas_vdd)"], end, "vdd current")[0] for end in ends]
     vcmref = window_mean(time, data["v(xdrv.xcore.vcmref)"], ends[0], "vcmref")[0]
+    vbn = [window_mean(time, data["v(xdrv.vbn)"], end, "vbn")[0] for end in ends]
     tap = {}
-    if runs_tap(vdd, split, corner_supply(os.environ.get("SIGNOFF_CORNER", ""))):
+    if study is None and runs_tap(vdd, split, corner_supply(os.environ.get("SIGNOFF_CORNER", ""))):
         tap = tap_capacitance(tap_run(header, netlist, folder, trim, vdd, split))
 
     figures = {
@@ -372,18 +417,22 @@ def main(argv=None):
         "top_stack_mv": top_stack * 1e3,
         "bottom_stack_mv": bottom_stack * 1e3,
         "vcmref_mv": vcmref * 1e3,
+        "vbn_mv": max(vbn) * 1e3,
         "trim_code": trim,
         "replica_kohm": replica / 1e3,
         "term_half_ohm": half,
         "vddb_split_mv": split * 1e3,
     }
     figures.update({f"tap_cap_{point / 1e9:g}g_ff": value * 1e15 for point, value in tap.items()})
+    if study is not None:
+        figures["vcmref_target_mv"] = study * 1e3
 
     if options.prbs:
         before = spice.usage["cpu_s"]
         results = {tap_code: prbs_run(header, netlist, folder, trim, tap_code, vdd, split) for tap_code in PRBS_TAPS}
         figures.update(prbs_figures(results))
         figures["prbs_cpu_s"] = spice.usage["cpu_s"] - before
+    figures["spice_cpu_s"] = spice.usage["cpu_s"]
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
