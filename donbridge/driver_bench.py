@@ -39,6 +39,7 @@ TAP = "xdrv.xcore"
 TAP_OPTIONS = (OPTIONS.replace(" rshunt=1e12", ""), OPTIONS)
 TAP_AC = "ac dec 20 100meg 20g"
 TAP_FREQUENCIES = (4e9, 8e9)
+RESOLVED_SHARE = 1e-6  # conductance below this share of |Y| is rounding
 TAP_VECTORS = [f"v({TAP}.ctrp)", f"v({TAP}.ctrn)"] + [f"i(l.{TAP}.xcoil{side}.l{half})" for side in "pn"
                                                       for half in (1, 2)]
 
@@ -57,7 +58,7 @@ PHASES = 8
 # COMMON-MODE STUDY
 # DONBRIDGE_VCMREF_MV moves vcmref by the ratio of vcm_divider itself: both resistors are
 # altered in the deck, their sum held at 200 kohm times rspread, so the reference keeps its
-# source resistance and its current. The study runs outside sign-off, so it skips the tap run.
+# source resistance and its current. The study runs the tap's AC at every point it visits.
 VCMREF_KNOB = "DONBRIDGE_VCMREF_MV"
 DIVIDER = "r.xdrv.xcore.xvcmref"
 DIVIDER_OHMS = 200e3
@@ -144,7 +145,7 @@ def bench_body(trim, vdd, split=0.0, divider=()):
     return "\n".join(lines)
 
 
-def tap_body(trim, vdd, split=0.0, options=TAP_OPTIONS[0]):
+def tap_body(trim, vdd, split=0.0, options=TAP_OPTIONS[0], divider=()):
     """The bench's driver at its operating point (data state 1) with the tap injection, for AC alone.
 
     An AC run after the transient in one deck lost its operating point (gmin and source
@@ -152,7 +153,8 @@ def tap_body(trim, vdd, split=0.0, options=TAP_OPTIONS[0]):
     lines = driven_lines(trim, vdd, split)
     lines.append(options)
     lines.append(f"iac_tap {TAP}.ctrn {TAP}.ctrp dc 0 ac 1")
-    lines += [".control", "save " + " ".join(TAP_VECTORS), TAP_AC, "write tap.raw " + " ".join(TAP_VECTORS), ".endc"]
+    lines += [".control"] + list(divider)
+    lines += ["save " + " ".join(TAP_VECTORS), TAP_AC, "write tap.raw " + " ".join(TAP_VECTORS), ".endc"]
     return "\n".join(lines)
 
 
@@ -227,13 +229,13 @@ def stack_headroom(die, taps, split=0.0):
     return top, bottom
 
 
-def tap_capacitance(data, frequencies=TAP_FREQUENCIES):
-    """Capacitance of each centre tap to ground, for the differential mode, at each frequency.
+def tap_admittance(data):
+    """Frequencies and the differential admittance of what sits at the coils' centre taps.
 
     The run injects 1 A into ctrp and out of ctrn. At each tap the coil brings in L1's current
     (pad half, pad to tap) and takes out L2's (term half, tap to term); the rest flows into what
     sits at the tap. Half the difference of the two taps' currents over their voltage difference
-    is the differential admittance, and one tap carries twice its susceptance over omega."""
+    is the differential admittance."""
     missing = [name for name in ["frequency"] + TAP_VECTORS if name not in data]
     if missing:
         raise SimulationError(f"the tap run gave no {', '.join(missing)}")
@@ -253,14 +255,34 @@ def tap_capacitance(data, frequencies=TAP_FREQUENCIES):
     difference = volts["p"] - volts["n"]
     if np.any(np.abs(difference) == 0):
         raise SimulationError("the taps show no differential voltage")
-    admittance = (load["p"] - load["n"]) / 2 / difference
-    capacitance = 2 * admittance.imag / (2 * np.pi * frequency)
+    return frequency, (load["p"] - load["n"]) / 2 / difference
+
+
+def at_points(frequency, values, frequencies):
     found = {}
     for point in frequencies:
         if not frequency[0] <= point <= frequency[-1]:
             raise SimulationError(f"the tap run does not reach {point / 1e9:g} GHz")
-        found[point] = float(np.interp(np.log(point), np.log(frequency), capacitance))
+        found[point] = float(np.interp(np.log(point), np.log(frequency), values))
     return found
+
+
+def tap_capacitance(data, frequencies=TAP_FREQUENCIES):
+    """Capacitance of each centre tap to ground, for the differential mode, at each frequency.
+
+    One tap carries twice the differential susceptance over omega."""
+    frequency, admittance = tap_admittance(data)
+    return at_points(frequency, 2 * admittance.imag / (2 * np.pi * frequency), frequencies)
+
+
+def tap_resistance(data, frequencies=TAP_FREQUENCIES):
+    """Differential resistance of the bridge and ESD between the two taps, from the real part of the admittance."""
+    frequency, admittance = tap_admittance(data)
+    found = at_points(frequency, admittance.real, frequencies)
+    size = at_points(frequency, np.abs(admittance), frequencies)
+    if any(found[point] <= RESOLVED_SHARE * size[point] for point in frequencies):
+        raise SimulationError("the taps show no positive differential conductance that the run resolves")
+    return {point: 1 / value for point, value in found.items()}
 
 
 def corner_supply(corner, limits=LIMITS):
@@ -280,9 +302,9 @@ def runs_tap(vdd, split, own_supply):
     return split == 0 and abs(vdd - own_supply) < 1e-6
 
 
-def tap_run(header, netlist, folder, trim, vdd, split):
+def tap_run(header, netlist, folder, trim, vdd, split, divider=()):
     for index, options in enumerate(TAP_OPTIONS):
-        text = spice.deck("driver tap admittance", tap_body(trim, vdd, split, options), header, netlist, LEVELS)
+        text = spice.deck("driver tap admittance", tap_body(trim, vdd, split, options, divider), header, netlist, LEVELS)
         try:
             return spice.run("tap", text, folder, raw="tap.raw")[1]
         except SimulationError:
@@ -402,9 +424,10 @@ def main(argv=None):
     bias = [window_mean(time, data["i(vmeas_vdd)"], end, "vdd current")[0] for end in ends]
     vcmref = window_mean(time, data["v(xdrv.xcore.vcmref)"], ends[0], "vcmref")[0]
     vbn = [window_mean(time, data["v(xdrv.vbn)"], end, "vbn")[0] for end in ends]
-    tap = {}
-    if study is None and runs_tap(vdd, split, corner_supply(os.environ.get("SIGNOFF_CORNER", ""))):
-        tap = tap_capacitance(tap_run(header, netlist, folder, trim, vdd, split))
+    tap, resistance = {}, {}
+    if study is not None or runs_tap(vdd, split, corner_supply(os.environ.get("SIGNOFF_CORNER", ""))):
+        tap_data = tap_run(header, netlist, folder, trim, vdd, split, divider)
+        tap, resistance = tap_capacitance(tap_data), tap_resistance(tap_data)
 
     figures = {
         "swing_mvppd": swing * 1e3,
@@ -424,6 +447,7 @@ def main(argv=None):
         "vddb_split_mv": split * 1e3,
     }
     figures.update({f"tap_cap_{point / 1e9:g}g_ff": value * 1e15 for point, value in tap.items()})
+    figures.update({f"tap_rdiff_{point / 1e9:g}g_ohm": value for point, value in resistance.items()})
     if study is not None:
         figures["vcmref_target_mv"] = study * 1e3
 

@@ -319,6 +319,43 @@ def test_garbled_tap_run_fails(garble):
         bench.tap_capacitance(data)
 
 
+def resistive_tap_run(r_diff):
+    """The tap run with a resistance r_diff between the taps beside 730 fF at each."""
+    data = tap_run(730e-15, 730e-15)
+    volts = data[f"v({bench.TAP}.ctrp)"] - data[f"v({bench.TAP}.ctrn)"]
+    data[f"i(l.{bench.TAP}.xcoilp.l2)"] = data[f"i(l.{bench.TAP}.xcoilp.l2)"] - volts / r_diff
+    data[f"i(l.{bench.TAP}.xcoiln.l2)"] = data[f"i(l.{bench.TAP}.xcoiln.l2)"] + volts / r_diff
+    return data
+
+
+@pytest.mark.parametrize("r_diff", [200.0, 900.0])
+def test_tap_resistance_known_answer(r_diff):
+    data = resistive_tap_run(r_diff)
+    found = bench.tap_resistance(data)
+    assert [found[point] for point in (4e9, 8e9)] == pytest.approx([r_diff, r_diff], rel=1e-6)
+    assert bench.tap_capacitance(data)[4e9] == pytest.approx(730e-15, rel=1e-6)
+
+
+def test_tap_resistance_without_conductance_or_of_the_wrong_sign_fails():
+    with pytest.raises(SimulationError, match="positive"):
+        bench.tap_resistance(tap_run(730e-15, 730e-15))
+    with pytest.raises(SimulationError, match="positive"):
+        bench.tap_resistance(resistive_tap_run(-200.0))
+
+
+def test_garbled_tap_run_fails_for_the_resistance_too():
+    data = resistive_tap_run(200.0)
+    del data[f"v({bench.TAP}.ctrn)"]
+    with pytest.raises(SimulationError):
+        bench.tap_resistance(data)
+
+
+def test_tap_deck_takes_the_divider_lines_before_the_ac():
+    lines = bench.tap_body(32, 0.7, divider=bench.divider_lines(0.2, 0.7, 1.0)).splitlines()
+    alters = [index for index, line in enumerate(lines) if line.startswith("alter ")]
+    assert len(alters) == 2 and lines.index(".control") < min(alters) and max(alters) < lines.index(bench.TAP_AC)
+
+
 def test_deck_injects_at_the_taps_and_saves_the_coil_currents():
     body = bench.tap_body(32, 0.7)
     assert f"iac_tap {bench.TAP}.ctrn {bench.TAP}.ctrp dc 0 ac 1" in body
