@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 FIGURES = ("vcmref_target_mv", "vcmref_mv", "vcm_mv", "bottom_sat_margin_mv", "top_sat_margin_mv", "swing_mvppd",
-           "bridge_current_ma", "vbn_mv", "trim_code", "spice_cpu_s")
+           "bridge_current_ma", "vbn_mv", "tap_rdiff_4g_ohm", "trim_code", "spice_cpu_s")
 LINE = re.compile(r"^([a-z0-9_]+) = (\S+)$")
 POINT = re.compile(r"^([a-z]+)_vdd_([0-9.]+)_")
 
@@ -116,13 +116,13 @@ def text_of(value):
 
 def report(groups):
     lines = ["| Corner | vcmref (mV) | Pad common mode (mV) | Bottom margin (mV) | Top margin (mV) | Swing (mVppd) "
-             "| Bridge (mA) | vbn (mV) | Trim code |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             "| Bridge (mA) | vbn (mV) | Tap resistance at 4 GHz (ohm) | Trim code |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for corner, group in groups.items():
         for row in group:
             lines.append(f"| {corner} | {row['vcmref_mv']:.1f} | {row['vcm_mv']:.1f} | {row['bottom_sat_margin_mv']:.1f} "
                          f"| {row['top_sat_margin_mv']:.1f} | {row['swing_mvppd']:.0f} | {row['bridge_current_ma']:.2f} "
-                         f"| {row['vbn_mv']:.0f} | {row['trim_code']:.0f} |")
+                         f"| {row['vbn_mv']:.0f} | {row['tap_rdiff_4g_ohm']:.0f} | {row['trim_code']:.0f} |")
     lines.append("")
     for corner, group in groups.items():
         found = corner_summary(group)

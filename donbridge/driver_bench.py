@@ -33,7 +33,8 @@ MAX_STEP = 4e-12
 # transient operating point of many minutes; without it, it converged. The deck therefore
 # starts without the shunt and keeps it for a second attempt.
 # No row reads the tap capacitance, so it runs only at the corner's own supply as the limits
-# file gives it, with no supply split, and not at the other supply points of the corner.
+# file gives it, with no supply split, and not at the other supply points of the corner. The
+# common-mode study runs it at each of its points for the taps' differential resistance.
 LIMITS = spice.ROOT / "signoff/tx.limits.toml"
 TAP = "xdrv.xcore"
 TAP_OPTIONS = (OPTIONS.replace(" rshunt=1e12", ""), OPTIONS)
@@ -58,7 +59,7 @@ PHASES = 8
 # COMMON-MODE STUDY
 # DONBRIDGE_VCMREF_MV moves vcmref by the ratio of vcm_divider itself: both resistors are
 # altered in the deck, their sum held at 200 kohm times rspread, so the reference keeps its
-# source resistance and its current. The study runs the tap's AC at every point it visits.
+# source resistance and its current.
 VCMREF_KNOB = "DONBRIDGE_VCMREF_MV"
 DIVIDER = "r.xdrv.xcore.xvcmref"
 DIVIDER_OHMS = 200e3

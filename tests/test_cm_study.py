@@ -94,7 +94,7 @@ POINT = "tt_vdd_0.7_vddb_split_0.0_wire_scale_1.0"
 def run(folder, target, bottom, top, swing=400.0, corner="tt", vcmref=None, point=None, drop=()):
     values = {"swing_mvppd": swing, "vcm_mv": target + 1.2, "top_sat_margin_mv": top, "bottom_sat_margin_mv": bottom,
               "bridge_current_ma": 4.1, "vcmref_mv": target - 0.1 if vcmref is None else vcmref, "vbn_mv": 300.0,
-              "trim_code": 32, "vcmref_target_mv": target, "spice_cpu_s": 30.0}
+              "tap_rdiff_4g_ohm": 900.0, "trim_code": 32, "vcmref_target_mv": target, "spice_cpu_s": 30.0}
     path = folder / "spec" / "driver" / (point or POINT.replace("tt", corner, 1))
     path.mkdir(parents=True)
     lines = [f"{name} = {value}" for name, value in values.items() if name not in drop]
