@@ -59,7 +59,9 @@ PHASES = 8
 # COMMON-MODE STUDY
 # DONBRIDGE_VCMREF_MV moves vcmref by the ratio of vcm_divider itself: both resistors are
 # altered in the deck, their sum held at 200 kohm times rspread, so the reference keeps its
-# source resistance and its current.
+# source resistance and its current. At tt with vcmref at 400 mV the tap deck without the shunt
+# fell back to a transient operating point that ran for over 8 minutes, where the deck with it
+# converged at once, so the study tries the shunt first.
 VCMREF_KNOB = "DONBRIDGE_VCMREF_MV"
 DIVIDER = "r.xdrv.xcore.xvcmref"
 DIVIDER_OHMS = 200e3
@@ -303,13 +305,13 @@ def runs_tap(vdd, split, own_supply):
     return split == 0 and abs(vdd - own_supply) < 1e-6
 
 
-def tap_run(header, netlist, folder, trim, vdd, split, divider=()):
-    for index, options in enumerate(TAP_OPTIONS):
+def tap_run(header, netlist, folder, trim, vdd, split, divider=(), attempts=TAP_OPTIONS):
+    for index, options in enumerate(attempts):
         text = spice.deck("driver tap admittance", tap_body(trim, vdd, split, options, divider), header, netlist, LEVELS)
         try:
             return spice.run("tap", text, folder, raw="tap.raw")[1]
         except SimulationError:
-            if index == len(TAP_OPTIONS) - 1:
+            if index == len(attempts) - 1:
                 raise
 
 
@@ -427,7 +429,8 @@ def main(argv=None):
     vbn = [window_mean(time, data["v(xdrv.vbn)"], end, "vbn")[0] for end in ends]
     tap, resistance = {}, {}
     if study is not None or runs_tap(vdd, split, corner_supply(os.environ.get("SIGNOFF_CORNER", ""))):
-        tap_data = tap_run(header, netlist, folder, trim, vdd, split, divider)
+        tap_data = tap_run(header, netlist, folder, trim, vdd, split, divider,
+                           TAP_OPTIONS[::-1] if study is not None else TAP_OPTIONS)
         tap, resistance = tap_capacitance(tap_data), tap_resistance(tap_data)
 
     figures = {
