@@ -118,18 +118,20 @@ build/tapscan/offset_%.txt: netlist
 # COMMON MODE AGAINST VCMREF
 # The driver bench at 0.7 V with vcm_divider retapped for each vcmref (DONBRIDGE_VCMREF_MV), at tt
 # and at ss with its own temperature and passives. signoff sim exits 1 while a row is missed, which
-# the low vcmrefs do by design, so the figures are read whatever its verdict.
+# the low vcmrefs do by design, so the figures are read whatever its verdict. A run is made again
+# when a netlist or the driver bench changes, so cm-plot reuses the runs of cm-study.
 CM_CORNERS := tt ss
 CM_VCMREFS := 200 250 300 350 400
 CM_RUNS := $(foreach corner,$(CM_CORNERS),$(foreach vcmref,$(CM_VCMREFS),build/cm_study/$(corner)_$(vcmref).txt))
 
 cm-study: setup $(CM_RUNS)
-	$(PYTHON) -m donbridge.cm_study $(CM_RUNS:%.txt=%) | tee build/cm_study/summary.md
+	$(PYTHON) -m donbridge.cm_study $(CM_RUNS:%.txt=%) > build/cm_study/summary.md
+	@cat build/cm_study/summary.md
 
 cm-plot: setup $(CM_RUNS)
 	$(PYTHON) -m donbridge.cm_study --plot doc/img/common_mode.png $(CM_RUNS:%.txt=%)
 
-build/cm_study/%.txt: netlist
+build/cm_study/%.txt: $(NETLISTS) donbridge/driver_bench.py
 	@mkdir -p build/cm_study
 	-DONBRIDGE_VCMREF_MV=$(word 2,$(subst _, ,$*)) PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim signoff/tx.toml driver \
 	  --corner $(word 1,$(subst _, ,$*)) --at vdd=0.7 --at vddb_split=0 --at wire_scale=1 -j 1 \

@@ -110,8 +110,11 @@ def grouped(rows):
     return groups
 
 
-def text_of(value):
-    return "none in range" if value is None else f"{value:.0f} mV"
+def limit_text(limit, margins, side):
+    """Where one source is saturated over the vcmrefs run, in words."""
+    if limit is not None:
+        return f"{side} {limit:.0f} mV"
+    return "over the whole range" if min(margins) > 0 else "nowhere in the range"
 
 
 def report(groups):
@@ -126,8 +129,10 @@ def report(groups):
     lines.append("")
     for corner, group in groups.items():
         found = corner_summary(group)
-        lines.append(f"{corner}: bottom source saturated above {text_of(found['bottom_limit'])}, top source saturated "
-                     f"below {text_of(found['top_limit'])}, margins equal at {text_of(found['balance'])}")
+        bottom = limit_text(found["bottom_limit"], [row["bottom_sat_margin_mv"] for row in group], "above")
+        top = limit_text(found["top_limit"], [row["top_sat_margin_mv"] for row in group], "below")
+        balance = "nowhere in the range" if found["balance"] is None else f"at {found['balance']:.0f} mV"
+        lines.append(f"{corner}: bottom source saturated {bottom}, top source saturated {top}, margins equal {balance}")
     cpu = sum(row["spice_cpu_s"] for group in groups.values() for row in group)
     lines.append(f"study_cpu_s = {cpu:.0f}")
     return "\n".join(lines)
@@ -140,7 +145,7 @@ def plot(groups, output):
     import matplotlib.pyplot as plt
 
     colors = {"tt": "tab:blue", "ss": "tab:red", "ff": "tab:green"}
-    figure, (margins, swing) = plt.subplots(1, 2, figsize=(7.5, 3.2), dpi=80)
+    figure, (margins, swing, resistance) = plt.subplots(1, 3, figsize=(10, 3.2), dpi=80)
     for corner, group in groups.items():
         color = colors.get(corner, "black")
         vcmref = [row["vcmref_mv"] for row in group]
@@ -148,6 +153,7 @@ def plot(groups, output):
                      label=f"bottom, {corner}")
         margins.plot(vcmref, [row["top_sat_margin_mv"] for row in group], "s--", color=color, label=f"top, {corner}")
         swing.plot(vcmref, [row["swing_mvppd"] for row in group], "o-", color=color, label=corner)
+        resistance.plot(vcmref, [row["tap_rdiff_4g_ohm"] for row in group], "o-", color=color, label=corner)
     margins.axhline(0, color="gray", linewidth=0.8)
     margins.set_xlabel("vcmref (mV)")
     margins.set_ylabel("saturation margin (mV)")
@@ -155,9 +161,13 @@ def plot(groups, output):
     swing.set_xlabel("vcmref (mV)")
     swing.set_ylabel("swing (mVppd)")
     swing.legend(fontsize=7)
-    for axes in (margins, swing):
-        axes.grid(True, linewidth=0.3)
+    resistance.set_xlabel("vcmref (mV)")
+    resistance.set_ylabel("tap resistance at 4 GHz (ohm)")
+    resistance.legend(fontsize=7)
     vdd = next(iter(groups.values()))[0]["vdd"]
+    for axes in (margins, swing, resistance):
+        axes.axvline(vdd / 2 * 1e3, color="gray", linewidth=0.8, linestyle=":")
+        axes.grid(True, linewidth=0.3)
     figure.suptitle(f"driver bench at {vdd:g} V, schematic", fontsize=9)
     figure.tight_layout()
     figure.savefig(output)

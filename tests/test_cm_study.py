@@ -119,6 +119,14 @@ def test_summary_finds_the_limits_and_the_balance(tmp_path):
     assert found["balance"] == pytest.approx(340.0 - 0.1, abs=1e-6)
     text = cm_study.report(groups)
     assert "study_cpu_s = 90" in text and "| tt | 199.9 |" in text
+    assert "bottom source saturated above 260 mV, top source saturated over the whole range" in text
+
+
+def test_report_says_where_a_source_is_never_saturated(tmp_path):
+    rows = [cm_study.run_figures(run(tmp_path / str(target), target, bottom, 50.0))
+            for target, bottom in ((200.0, -60.0), (250.0, -10.0))]
+    text = cm_study.report(cm_study.grouped(rows))
+    assert "bottom source saturated nowhere in the range" in text and "margins equal nowhere" in text
 
 
 def test_missing_or_garbled_runs_fail(tmp_path):
