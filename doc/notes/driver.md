@@ -63,6 +63,8 @@ In driver.spice icala goes to the rext pin and icalb goes to vss, until the 1 ko
 
 donbridge/driver_bench.py runs the driver with its two pads and a decap, supplied through bench/package.spice from a quiet {vdd}, into 100 ohm floating at the pads. main, mainb, post and postb come from PWL sources through BUFx4_ASAP7_75t_L on a separate bench supply, so the 32 predrivers load real buffers. The pattern is 1 from the operating point, 0 from 0.3 ns and 1 again from 0.65 ns. Each state is read over the last 150 ps of its span, and the bench fails if the pad still moves by more than 1% of the swing there. All tap pins are low and the bias code is 8.
 
+With DONBRIDGE_VCMREF_MV set, the bench retaps vcm_divider in its decks for that vcmref and runs the tap's AC at every point (common_mode_200mv.md). It then also prints vcmref_target_mv.
+
 With `--prbs` the bench also runs PRBS7 at tap codes 0 and 12 and prints the UI-average variation of the vddb current and the die ripple (see bridge_current.md). The signoff configuration runs the bench without it.
 
 At the corner's own supply, as signoff/tx.limits.toml gives it, and with no supply split, the bench ends with an AC run of the driver at its operating point that gives the capacitance at each coil's centre tap (tcoil.md). No row reads it, so the other supply points and the splits leave it out. Until bb6e2ca it ran at every point but the splits, 12 of the 18 points of a sign-off run. signoff runs the corner's own supply twice, once for the rows without a supply list and once as a point of the common_mode row, so the tap run now runs at 6 of the 18. In `signoff sim signoff/tx.toml driver --corner tt -j 1` at 7aa2283 it took 16 and 18 CPU seconds at those two points, and the bench's six points took 206 CPU seconds in all, with every figure as in the sign-off run of 99e77bb.
@@ -83,6 +85,9 @@ The saturation margins are |Vds| - |Vdsat| of the drain-side device of every sou
 | top_stack_mv, bottom_stack_mv | die supply minus the high pad, and the low pad, the room for each stack |
 | vcmref_mv, trim_code, replica_kohm, term_half_ohm | the calibration state that the figures were taken at |
 | tap_cap_4g_ff, tap_cap_8g_ff | capacitance of one coil's centre tap to ground, at the corner's own supply alone |
+| tap_rdiff_4g_ohm, tap_rdiff_8g_ohm | differential resistance of the bridge and ESD between the two taps, from the same AC run |
+| vbn_mv | gate of the NMOS sources, the higher of the two data states |
+| spice_cpu_s | CPU seconds of every ngspice run of the point |
 | vddb_split_mv | vddb minus the die rail of vdd |
 
 ## Results
