@@ -33,12 +33,14 @@ MAX_STEP = 4e-12
 # transient operating point of many minutes; without it, it converged. The deck therefore
 # starts without the shunt and keeps it for a second attempt.
 # No row reads the tap capacitance, so it runs only at the corner's own supply as the limits
-# file gives it, with no supply split, and not at the other supply points of the corner.
+# file gives it, with no supply split, and not at the other supply points of the corner. The
+# common-mode study runs it at each of its points for the taps' differential resistance.
 LIMITS = spice.ROOT / "signoff/tx.limits.toml"
 TAP = "xdrv.xcore"
 TAP_OPTIONS = (OPTIONS.replace(" rshunt=1e12", ""), OPTIONS)
 TAP_AC = "ac dec 20 100meg 20g"
 TAP_FREQUENCIES = (4e9, 8e9)
+RESOLVED_SHARE = 1e-6  # conductance below this share of |Y| is rounding
 TAP_VECTORS = [f"v({TAP}.ctrp)", f"v({TAP}.ctrn)"] + [f"i(l.{TAP}.xcoil{side}.l{half})" for side in "pn"
                                                       for half in (1, 2)]
 
@@ -53,6 +55,49 @@ PRBS_BITS = 48
 PRBS_START = 50e-12
 PRBS_MAX_STEP = 2e-12
 PHASES = 8
+
+# COMMON-MODE STUDY
+# DONBRIDGE_VCMREF_MV moves vcmref by the ratio of vcm_divider itself: both resistors are
+# altered in the deck, their sum held at 200 kohm times rspread, so the reference keeps its
+# source resistance and its current. At tt with vcmref at 400 mV the tap deck without the shunt
+# fell back to a transient operating point that ran for over 8 minutes, where the deck with it
+# converged at once, so the study tries the shunt first.
+VCMREF_KNOB = "DONBRIDGE_VCMREF_MV"
+DIVIDER = "r.xdrv.xcore.xvcmref"
+DIVIDER_OHMS = 200e3
+
+
+def divider_resistors(vcmref, vdd, rspread):
+    """Top and bottom resistors of vcm_divider that put vcmref volts on its tap at vdd."""
+    values = [vcmref, vdd, rspread]
+    if not all(isinstance(value, (int, float)) and np.isfinite(value) for value in values):
+        raise SimulationError(f"the divider needs finite numbers, got {values!r}")
+    if rspread <= 0 or not 0 < vcmref < vdd:
+        raise SimulationError(f"vcmref {vcmref * 1e3:g} mV cannot be tapped from {vdd:g} V")
+    total = DIVIDER_OHMS * rspread
+    share = vcmref / vdd
+    return total * (1 - share), total * share
+
+
+def vcmref_target(text):
+    """The study's vcmref in volts from DONBRIDGE_VCMREF_MV, or None when it is unset."""
+    if text is None or text.strip() == "":
+        return None
+    try:
+        value = float(text)
+    except ValueError:
+        raise SimulationError(f"{VCMREF_KNOB} must be a number of millivolts, got {text!r}") from None
+    if not np.isfinite(value):
+        raise SimulationError(f"{VCMREF_KNOB} must be finite, got {text!r}")
+    return value * 1e-3
+
+
+def divider_lines(vcmref, vdd, rspread):
+    """alter lines for the control block that retap vcm_divider, or none for the drawn divider."""
+    if vcmref is None:
+        return []
+    top, bottom = divider_resistors(vcmref, vdd, rspread)
+    return [f"alter @{DIVIDER}.rtop[resistance] = {top:.6g}", f"alter @{DIVIDER}.rbottom[resistance] = {bottom:.6g}"]
 
 
 def probes():
@@ -89,12 +134,13 @@ def driven_lines(trim, vdd, split=0.0):
     return lines + data_lines(vdd)
 
 
-def bench_body(trim, vdd, split=0.0):
+def bench_body(trim, vdd, split=0.0, divider=()):
     lines = driven_lines(trim, vdd, split)
     lines.append(OPTIONS)
     lines.append(".control")
     vectors = ["v(txp)", "v(txn)", f"v({TAP}.ctrp)", f"v({TAP}.ctrn)", "v(die)", "v(xdrv.xcore.vcmref)",
-               "i(vmeas_vdd)", "i(vmeas_vddb)"] + probes()
+               "v(xdrv.vbn)", "i(vmeas_vdd)", "i(vmeas_vddb)"] + probes()
+    lines += list(divider)
     lines.append("save " + " ".join(vectors))
     lines.append(f"tran 1p {TSTOP:.4g} 0 {MAX_STEP:.4g}")
     lines.append("write driver.raw " + " ".join(vectors))
@@ -102,7 +148,7 @@ def bench_body(trim, vdd, split=0.0):
     return "\n".join(lines)
 
 
-def tap_body(trim, vdd, split=0.0, options=TAP_OPTIONS[0]):
+def tap_body(trim, vdd, split=0.0, options=TAP_OPTIONS[0], divider=()):
     """The bench's driver at its operating point (data state 1) with the tap injection, for AC alone.
 
     An AC run after the transient in one deck lost its operating point (gmin and source
@@ -110,7 +156,8 @@ def tap_body(trim, vdd, split=0.0, options=TAP_OPTIONS[0]):
     lines = driven_lines(trim, vdd, split)
     lines.append(options)
     lines.append(f"iac_tap {TAP}.ctrn {TAP}.ctrp dc 0 ac 1")
-    lines += [".control", "save " + " ".join(TAP_VECTORS), TAP_AC, "write tap.raw " + " ".join(TAP_VECTORS), ".endc"]
+    lines += [".control"] + list(divider)
+    lines += ["save " + " ".join(TAP_VECTORS), TAP_AC, "write tap.raw " + " ".join(TAP_VECTORS), ".endc"]
     return "\n".join(lines)
 
 
@@ -185,13 +232,13 @@ def stack_headroom(die, taps, split=0.0):
     return top, bottom
 
 
-def tap_capacitance(data, frequencies=TAP_FREQUENCIES):
-    """Capacitance of each centre tap to ground, for the differential mode, at each frequency.
+def tap_admittance(data):
+    """Frequencies and the differential admittance of what sits at the coils' centre taps.
 
     The run injects 1 A into ctrp and out of ctrn. At each tap the coil brings in L1's current
     (pad half, pad to tap) and takes out L2's (term half, tap to term); the rest flows into what
     sits at the tap. Half the difference of the two taps' currents over their voltage difference
-    is the differential admittance, and one tap carries twice its susceptance over omega."""
+    is the differential admittance."""
     missing = [name for name in ["frequency"] + TAP_VECTORS if name not in data]
     if missing:
         raise SimulationError(f"the tap run gave no {', '.join(missing)}")
@@ -211,14 +258,34 @@ def tap_capacitance(data, frequencies=TAP_FREQUENCIES):
     difference = volts["p"] - volts["n"]
     if np.any(np.abs(difference) == 0):
         raise SimulationError("the taps show no differential voltage")
-    admittance = (load["p"] - load["n"]) / 2 / difference
-    capacitance = 2 * admittance.imag / (2 * np.pi * frequency)
+    return frequency, (load["p"] - load["n"]) / 2 / difference
+
+
+def at_points(frequency, values, frequencies):
     found = {}
     for point in frequencies:
         if not frequency[0] <= point <= frequency[-1]:
             raise SimulationError(f"the tap run does not reach {point / 1e9:g} GHz")
-        found[point] = float(np.interp(np.log(point), np.log(frequency), capacitance))
+        found[point] = float(np.interp(np.log(point), np.log(frequency), values))
     return found
+
+
+def tap_capacitance(data, frequencies=TAP_FREQUENCIES):
+    """Capacitance of each centre tap to ground, for the differential mode, at each frequency.
+
+    One tap carries twice the differential susceptance over omega."""
+    frequency, admittance = tap_admittance(data)
+    return at_points(frequency, 2 * admittance.imag / (2 * np.pi * frequency), frequencies)
+
+
+def tap_resistance(data, frequencies=TAP_FREQUENCIES):
+    """Differential resistance of the bridge and ESD between the two taps, from the real part of the admittance."""
+    frequency, admittance = tap_admittance(data)
+    found = at_points(frequency, admittance.real, frequencies)
+    size = at_points(frequency, np.abs(admittance), frequencies)
+    if any(found[point] <= RESOLVED_SHARE * size[point] for point in frequencies):
+        raise SimulationError("the taps show no positive differential conductance that the run resolves")
+    return {point: 1 / value for point, value in found.items()}
 
 
 def corner_supply(corner, limits=LIMITS):
@@ -238,13 +305,13 @@ def runs_tap(vdd, split, own_supply):
     return split == 0 and abs(vdd - own_supply) < 1e-6
 
 
-def tap_run(header, netlist, folder, trim, vdd, split):
-    for index, options in enumerate(TAP_OPTIONS):
-        text = spice.deck("driver tap admittance", tap_body(trim, vdd, split, options), header, netlist, LEVELS)
+def tap_run(header, netlist, folder, trim, vdd, split, divider=(), attempts=TAP_OPTIONS):
+    for index, options in enumerate(attempts):
+        text = spice.deck("driver tap admittance", tap_body(trim, vdd, split, options, divider), header, netlist, LEVELS)
         try:
             return spice.run("tap", text, folder, raw="tap.raw")[1]
         except SimulationError:
-            if index == len(TAP_OPTIONS) - 1:
+            if index == len(attempts) - 1:
                 raise
 
 
@@ -336,13 +403,15 @@ def main(argv=None):
     header, netlist, folder = spice.signoff_env()
     vdd = spice.corner_param("vdd")
     split = spice.corner_param("vddb_split", 0.0)
+    study = vcmref_target(os.environ.get(VCMREF_KNOB))
+    divider = divider_lines(study, vdd, spice.corner_param("rspread")) if study is not None else []
     for path in LEVELS:
         if not path.is_file():
             raise SimulationError(f"{path} is missing")
 
     trim, replica, half = calibrated_trim(header, netlist, folder, vdd)
 
-    text = spice.deck("driver bench", bench_body(trim, vdd, split), header, netlist, LEVELS)
+    text = spice.deck("driver bench", bench_body(trim, vdd, split, divider), header, netlist, LEVELS)
     _, data = spice.run("driver", text, folder, tstop=TSTOP, raw="driver.raw")
     time = data["time"]
 
@@ -357,9 +426,12 @@ def main(argv=None):
     bridge = [window_mean(time, data["i(vmeas_vddb)"], end, "bridge current")[0] for end in ends]
     bias = [window_mean(time, data["i(vmeas_vdd)"], end, "vdd current")[0] for end in ends]
     vcmref = window_mean(time, data["v(xdrv.xcore.vcmref)"], ends[0], "vcmref")[0]
-    tap = {}
-    if runs_tap(vdd, split, corner_supply(os.environ.get("SIGNOFF_CORNER", ""))):
-        tap = tap_capacitance(tap_run(header, netlist, folder, trim, vdd, split))
+    vbn = [window_mean(time, data["v(xdrv.vbn)"], end, "vbn")[0] for end in ends]
+    tap, resistance = {}, {}
+    if study is not None or runs_tap(vdd, split, corner_supply(os.environ.get("SIGNOFF_CORNER", ""))):
+        tap_data = tap_run(header, netlist, folder, trim, vdd, split, divider,
+                           TAP_OPTIONS[::-1] if study is not None else TAP_OPTIONS)
+        tap, resistance = tap_capacitance(tap_data), tap_resistance(tap_data)
 
     figures = {
         "swing_mvppd": swing * 1e3,
@@ -372,18 +444,23 @@ def main(argv=None):
         "top_stack_mv": top_stack * 1e3,
         "bottom_stack_mv": bottom_stack * 1e3,
         "vcmref_mv": vcmref * 1e3,
+        "vbn_mv": max(vbn) * 1e3,
         "trim_code": trim,
         "replica_kohm": replica / 1e3,
         "term_half_ohm": half,
         "vddb_split_mv": split * 1e3,
     }
     figures.update({f"tap_cap_{point / 1e9:g}g_ff": value * 1e15 for point, value in tap.items()})
+    figures.update({f"tap_rdiff_{point / 1e9:g}g_ohm": value for point, value in resistance.items()})
+    if study is not None:
+        figures["vcmref_target_mv"] = study * 1e3
 
     if options.prbs:
         before = spice.usage["cpu_s"]
         results = {tap_code: prbs_run(header, netlist, folder, trim, tap_code, vdd, split) for tap_code in PRBS_TAPS}
         figures.update(prbs_figures(results))
         figures["prbs_cpu_s"] = spice.usage["cpu_s"] - before
+    figures["spice_cpu_s"] = spice.usage["cpu_s"]
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
