@@ -218,6 +218,19 @@ is the worst point. The highest common mode of the nine supply points is 371.0 m
 headroom_top_supply_split holds that point and is not met, and a lower top-source Vdsat in the
 bridge is the fix still open.
 
+## Common mode against vcmref
+
+The bridge was run at 0.7 V with vcmref moved from 200 to 400 mV by the ratio of vcm_divider
+itself (schematic, `make cm-study` at 62c1078, notes/common_mode_200mv.md). At a 200 mV common
+mode the bottom NMOS sources leave saturation (-65.6 mV at tt and -105.9 mV at ss). The PMOS
+sources still set the current, so the swing (410 mVppd) and the bridge current (4.31 mA at tt)
+hold, and the common-mode loop still regulates. The cost is output resistance. The bridge's
+differential resistance between the coils' taps at 4 GHz falls from 912 to 194 ohm at tt, and it
+loads the termination. The two sources' saturation margins are equal at 352 mV at tt and 344 mV
+at ss, and at ss both stay saturated from 301 to 392 mV, so vcmref is set to vdd/2.
+The margins, the swing and the tap resistance against vcmref at tt and ss are plotted in
+`img/common_mode.png` (same run).
+
 ## De-emphasis
 
 The deemph bench (`donbridge/deemph_bench.py`) runs the calibrated driver with its pads, T-coils
@@ -415,7 +428,6 @@ ratio's spread:
 
 - the logic's OpenROAD flow (setup_slack, hold_slack, route_violations) and the layout fault that
   comes with it,
-- the bridge at a 200 mV common mode and the record of why mid-rail was chosen,
 - the plan's top stack of 140 mV at ss, which one cell cannot meet (headroom_budget),
 - the common mode under mismatch at 0.665 and 0.735 V, and zq_comp's start state under mismatch,
 - a start of the common-mode loop from vbn = 0 against the sequencer's calibration and wait time,
