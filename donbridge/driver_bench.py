@@ -5,7 +5,7 @@ import tomllib
 
 import numpy as np
 
-from donbridge import measure, spice
+from donbridge import measure, segments, spice
 from donbridge.prbs import prbs7
 from donbridge.spice import SimulationError
 from donbridge.stimulus import (CELLS, DRIVER_LEVELS as LEVELS, DRIVER_OPTIONS as OPTIONS, EDGE, UI, VCM_TARGET,
@@ -55,10 +55,10 @@ PRBS_MAX_STEP = 2e-12
 PHASES = 8
 
 
-def probes():
+def probes(cells=range(CELLS)):
     """Vectors for the margins: the drain-side device of both source stacks in every cell."""
     names = []
-    for cell in range(CELLS):
+    for cell in cells:
         path = f"xdrv.xcore.xcell{cell}"
         names += [f"v({path}.ps)", f"v({path}.top)", f"@n.{path}.nmsrcpb[vdssat]",
                   f"v({path}.bot)", f"v({path}.ns)", f"@n.{path}.nmsrcnb[vdssat]"]
@@ -89,12 +89,12 @@ def driven_lines(trim, vdd, split=0.0):
     return lines + data_lines(vdd)
 
 
-def bench_body(trim, vdd, split=0.0):
+def bench_body(trim, vdd, split=0.0, cells=range(CELLS)):
     lines = driven_lines(trim, vdd, split)
     lines.append(OPTIONS)
     lines.append(".control")
     vectors = ["v(txp)", "v(txn)", f"v({TAP}.ctrp)", f"v({TAP}.ctrn)", "v(die)", "v(xdrv.xcore.vcmref)",
-               "i(vmeas_vdd)", "i(vmeas_vddb)"] + probes()
+               "i(vmeas_vdd)", "i(vmeas_vddb)"] + probes(cells)
     lines.append("save " + " ".join(vectors))
     lines.append(f"tran 1p {TSTOP:.4g} 0 {MAX_STEP:.4g}")
     lines.append("write driver.raw " + " ".join(vectors))
@@ -155,10 +155,10 @@ def opvar(data, name):
     raise SimulationError(f"{name} is missing from the raw file")
 
 
-def saturation_margins(time, data, ends):
+def saturation_margins(time, data, ends, cells=range(CELLS)):
     """Worst |Vds| - |Vdsat| of the drain-side device of every PMOS and NMOS source stack."""
     top, bottom = np.inf, np.inf
-    for cell in range(CELLS):
+    for cell in cells:
         path = f"xdrv.xcore.xcell{cell}"
         for end in ends:
             mask = (time > end - WINDOW) & (time <= end)
@@ -238,9 +238,9 @@ def runs_tap(vdd, split, own_supply):
     return split == 0 and abs(vdd - own_supply) < 1e-6
 
 
-def tap_run(header, netlist, folder, trim, vdd, split):
+def tap_run(header, netlist, folder, trim, vdd, split, levels=LEVELS):
     for index, options in enumerate(TAP_OPTIONS):
-        text = spice.deck("driver tap admittance", tap_body(trim, vdd, split, options), header, netlist, LEVELS)
+        text = spice.deck("driver tap admittance", tap_body(trim, vdd, split, options), header, netlist, levels)
         try:
             return spice.run("tap", text, folder, raw="tap.raw")[1]
         except SimulationError:
@@ -342,14 +342,17 @@ def main(argv=None):
 
     trim, replica, half = calibrated_trim(header, netlist, folder, vdd)
 
-    text = spice.deck("driver bench", bench_body(trim, vdd, split), header, netlist, LEVELS)
+    # With de-emphasis off every segment sits at the same tap level, so the 32 merge into one.
+    levels, groups = segments.includes(folder, netlist, 0, LEVELS)
+    cells = [members[0] for members in groups]
+    text = spice.deck("driver bench", bench_body(trim, vdd, split, cells), header, netlist, levels)
     _, data = spice.run("driver", text, folder, tstop=TSTOP, raw="driver.raw")
     time = data["time"]
 
     states = settled_states(time, data)
     swing, vcm = swing_and_common_mode(states)
     ends = [states["one"]["end"], states["zero"]["end"]]
-    top_margin, bottom_margin = saturation_margins(time, data, ends)
+    top_margin, bottom_margin = saturation_margins(time, data, ends, cells)
 
     die = [window_mean(time, data["v(die)"], end, "die supply")[0] for end in ends]
     taps = [[window_mean(time, data[f"v({TAP}.ctr{side})"], end, f"tap {side}")[0] for side in "pn"] for end in ends]
@@ -359,7 +362,7 @@ def main(argv=None):
     vcmref = window_mean(time, data["v(xdrv.xcore.vcmref)"], ends[0], "vcmref")[0]
     tap = {}
     if runs_tap(vdd, split, corner_supply(os.environ.get("SIGNOFF_CORNER", ""))):
-        tap = tap_capacitance(tap_run(header, netlist, folder, trim, vdd, split))
+        tap = tap_capacitance(tap_run(header, netlist, folder, trim, vdd, split, levels))
 
     figures = {
         "swing_mvppd": swing * 1e3,
@@ -385,6 +388,7 @@ def main(argv=None):
         figures.update(prbs_figures(results))
         figures["prbs_cpu_s"] = spice.usage["cpu_s"] - before
 
+    figures["driver_cpu_s"] = spice.usage["cpu_s"]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

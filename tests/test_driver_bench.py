@@ -97,6 +97,18 @@ def test_margin_uses_vds_minus_vdsat():
     assert bottom == pytest.approx(0.06, abs=1e-9)
 
 
+def test_merged_run_reads_the_cells_it_holds():
+    data = margin_data({0: 0.030, 5: -0.010}, {})
+    for cell in range(1, bench.CELLS):
+        for name in [key for key in data if f"xcell{cell}." in key]:
+            del data[name]
+    top, _ = bench.saturation_margins(TIME, data, [bench.TSTOP], cells=[0])
+    assert top == pytest.approx(0.030, abs=1e-9)
+    assert bench.probes([0]) == [name for name in bench.probes() if ".xcell0." in name]
+    with pytest.raises((KeyError, SimulationError)):
+        bench.saturation_margins(TIME, data, [bench.TSTOP], cells=[0, 5])
+
+
 def test_missing_device_vector_fails():
     data = margin_data({}, {})
     del data["v(@n.xdrv.xcore.xcell7.nmsrcnb[vdssat])"]
