@@ -63,8 +63,8 @@ def loop_gain(voltage, current):
     return frequency, double_injection(voltage_ratio, current_ratio)
 
 
-def run_load(header, netlist, folder, trim, load):
-    includes = LEVELS + (LANE_PARTS if load == "lane" else [])
+def run_load(header, netlist, folder, trim, load, levels=LEVELS):
+    includes = levels + (LANE_PARTS if load == "lane" else [])
     for path in includes:
         if not path.is_file():
             raise SimulationError(f"{path.relative_to(ROOT)} is missing")
@@ -94,7 +94,9 @@ def run_load(header, netlist, folder, trim, load):
 # within CURRENT_SHARE of their final values.
 RESET_TRIM = 32
 STEP_AT = 0.2e-6
-RECOVERY_STOP = 40e-6
+# The run ends 24 us in, so that a recovery beyond the sequencer's 16.4 us still ends before
+# the final window and reads as a figure. Runs to 40 us were flat from 10 us on at every corner.
+RECOVERY_STOP = 24e-6
 RECOVERY_MAX_STEP = 5e-9
 FINAL_WINDOW = 4e-6
 CM_TOLERANCE = 2e-3
@@ -164,9 +166,11 @@ def main():
     vdd = spice.corner_param("vdd")
     trim, _, _ = calibrated_trim(header, netlist, folder, vdd)
 
+    # Without mismatch the 32 segments at tap code 0 merge into one.
+    levels, _ = segments.includes(folder, netlist, 0, LEVELS)
     figures = {}
     for load in LOADS:
-        crossover, phase_margin, gain_margin = run_load(header, netlist, folder, trim, load)
+        crossover, phase_margin, gain_margin = run_load(header, netlist, folder, trim, load, levels)
         figures[f"crossover_mhz_{load}"] = crossover / 1e6
         figures[f"pm_deg_{load}"] = phase_margin
         figures[f"gm_db_{load}"] = gain_margin
@@ -175,6 +179,7 @@ def main():
     figures["vcmref_step_mv"] = vcmref_step * 1e3
     figures["solver_retries"] = len(retries)
     figures["trim_code"] = trim
+    figures["cmfb_cpu_s"] = spice.usage["cpu_s"]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -35,7 +35,7 @@ The random offset of the input pair is an estimate from the device areas (25 mV 
 
 The zqcomp bench (`donbridge/zqcomp_bench.py`, measurements in `donbridge/comparator.py`) feeds rep from a current source into 1 kohm with 15 fF and rext with ical into 1 kohm with 200 fF. cal_swap and cal_strobe come from PWL sources through kit buffers, and a kit buffer loads cmp_out. One transient strobes four times, 16 ns apart, with rep half a trim step above and below rext in both cal_swap states, ordered so that cmp_out moves at every strobe. Half a trim step is 0.5 × 1.25% × 350 mV / rspread. The bench counts wrong decisions, checks that cmp_out is low before the first strobe, and takes the longest delay from the strobe's rising mid-rail crossing to cmp_out's. The offset comes from a bisection of rep minus rext over ±20 mV in 11 steps (20 uV) in each swap state, one short transient a step, after both ends of the range have been checked. With the trip points T0 (cal_swap low) and T1 (high), the offset is (T1 - T0) / 2 and the residual, which the mean does not cancel, is (T0 + T1) / 2. The train bench runs the same code at its own corner and writes the offset and the delay into the plant. It stops on a wrong decision at half a trim step, so its bisection searches only within half a step, to 20 uV or finer (10 runs a swap state at tt and ss, 11 at ff, since 7aa2283).
 
-The cmfb bench adds a transient of cal_done: the trim code steps from 32 to the calibrated code while cal_en, cal_swap and tc fall, with the data held in state 1 and the 32 segments merged at tap code 0. Recovery ends when ctap stays within 2 mV and the vddb current within 1% of their values over the last 4 us of a 40 us run.
+The cmfb bench adds a transient of cal_done: the trim code steps from 32 to the calibrated code while cal_en, cal_swap and tc fall, with the data held in state 1 and the 32 segments merged at tap code 0. Recovery ends when ctap stays within 2 mV and the vddb current within 1% of their values over the last 4 us of a 24 us run.
 
 ## Results
 

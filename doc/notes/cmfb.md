@@ -25,7 +25,7 @@ donbridge/cmfb_bench.py runs the driver in data state 1 at the corner's calibrat
 
 ## Recovery after calibration
 
-At cal_done the trim code steps from the reset code (32) to the calibrated one while cal_en, cal_swap and tc fall. The cmfb bench runs that step as a 40 us transient with the data held still and reports the recovery time. The sequencer waits CM_WAIT × 256 clk500 cycles (16.4 us at reset) before the tap search, and the row cmfb_recovery holds the recovery under that wait at every corner. While vcmref came from the trimmed replica it stepped with the code, by 86 mV at ss, and the loop, which crosses over at 0.14 MHz there, took 7.9 us to recover. vcmref is now vdd/2 from vcm_divider and does not step, and the recovery is under 0.2 us at every corner (driver_common_mode.md). The run and its criterion are in `doc/notes/calibration.md`.
+At cal_done the trim code steps from the reset code (32) to the calibrated one while cal_en, cal_swap and tc fall. The cmfb bench runs that step as a 24 us transient with the data held still and reports the recovery time. The sequencer waits CM_WAIT × 256 clk500 cycles (16.4 us at reset) before the tap search, and the row cmfb_recovery holds the recovery under that wait at every corner. While vcmref came from the trimmed replica it stepped with the code, by 86 mV at ss, and the loop, which crosses over at 0.14 MHz there, took 7.9 us to recover. vcmref is now vdd/2 from vcm_divider and does not step, and the recovery is under 0.2 us at every corner (driver_common_mode.md). The run and its criterion are in `doc/notes/calibration.md`.
 
 ## What failed
 
