@@ -14,7 +14,9 @@ WINDOW_EARLY_PS = 0.0
 WINDOW_LATE_PS = 200.0
 LAUNCH_TOLERANCE = 2e-12
 
-WORDS = 12
+# Nine words of PRBS7 launch every data pin at the same window ends, rising and falling, as
+# twelve do, and the twelve-word runs of every corner found their worst margins in the first eight.
+WORDS = 9
 LATENCY_LIMIT_UI = 24
 MIN_BITS = 64
 
@@ -185,6 +187,7 @@ def main(argv=None):
         vdd = spice.corner_param("vdd")
         figures = main_run(header, netlist, folder, vdd, options.words,
                            options.early * 1e-12, options.late * 1e-12)
+        figures["serializer_cpu_s"] = spice.usage["cpu_s"]
     except (SimulationError, MeasureError) as error:
         print(f"serializer bench failed: {error}", file=sys.stderr)
         return 1

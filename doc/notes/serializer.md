@@ -63,7 +63,7 @@ The four cells and the wrap-around flop hold 315 transistors: clkbuf 24, clkdiv 
 
 ## Testbench
 
-`donbridge/serializer_bench.py` runs under `signoff sim signoff/tx.toml serializer --corner tt|ss|ff`. The clocks, rstb and d0..d7 come from PULSE and PWL sources through BUFx4_ASAP7_75t_L on a bench supply. Each output carries 32 predriver inputs (a 2-fin NMOS and a 2-fin PMOS each, written as one device line with m=32) and 32 wire loads, and clk2g drives one BUFx4_ASAP7_75t_L. A short first run finds the first clk2g edge after reset and the delays of the data buffers. The second run sends 12 words of PRBS7 with the launches described above.
+`donbridge/serializer_bench.py` runs under `signoff sim signoff/tx.toml serializer --corner tt|ss|ff`. The clocks, rstb and d0..d7 come from PULSE and PWL sources through BUFx4_ASAP7_75t_L on a bench supply. Each output carries 32 predriver inputs (a 2-fin NMOS and a 2-fin PMOS each, written as one device line with m=32) and 32 wire loads, and clk2g drives one BUFx4_ASAP7_75t_L. A short first run finds the first clk2g edge after reset and the delays of the data buffers. The second run sends 9 words of PRBS7 (72 bits) with the launches described above. The runs in the tables below sent 12 words.
 
 | Figure | Meaning |
 |---|---|
