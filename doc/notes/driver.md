@@ -71,7 +71,7 @@ The corner parameter vddb_split (SIGNOFF_VDDB_SPLIT, 0 when unset) holds vddb th
 
 The trim code is the one that calibration would reach at the corner. A DC sweep of all 64 codes over zq_replica, with the common mode across it, picks the code nearest 10 kohm. This is code 32 at tt, 49 at ss and 16 at ff, and the term's impedance depends on it.
 
-The saturation margins are |Vds| - |Vdsat| of the drain-side device of every source stack in all 32 cells, in both data states, and the worst is printed. Vdsat is the model's own saturation voltage (the BSIM-CMG operating-point value vdssat), saved during the transient. The device at the supply end of each stack runs in the linear region by design, and its drop is counted in the headroom of the drain-side device.
+The saturation margins are |Vds| - |Vdsat| of the drain-side device of every source stack, in both data states, and the worst is printed. Vdsat is the model's own saturation voltage (the BSIM-CMG operating-point value vdssat), saved during the transient. The device at the supply end of each stack runs in the linear region by design, and its drop is counted in the headroom of the drain-side device.
 
 | Figure | Meaning |
 |---|---|
