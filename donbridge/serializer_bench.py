@@ -14,6 +14,13 @@ WINDOW_EARLY_PS = 0.0
 WINDOW_LATE_PS = 200.0
 LAUNCH_TOLERANCE = 2e-12
 
+# The bench starts from zero and releases the reset at 1 ns, not at the lane's 2 ns, which gave
+# the same margins within 0.01 ps. Four clock periods keep clk2g's phase. The launch run toggles
+# the data pins under that reset.
+RESET_END = 1e-9
+LAUNCH_RISE = 0.3e-9
+LAUNCH_FALL = 0.6e-9
+
 # Nine words of PRBS7 launch every data pin at the same window ends, rising and falling, as
 # twelve do, and the twelve-word runs of every corner found their worst margins in the first eight.
 WORDS = 9
@@ -86,14 +93,15 @@ def bit_grid(data, half, start, stop):
 
 def main_run(header, netlist, folder, vdd, words, early, late):
     half = vdd / 2
-    first_edge, delays = launch_timing(header, netlist, folder, half)
+    first_edge, delays = launch_timing(header, netlist, folder, half, RESET_END, LAUNCH_RISE, LAUNCH_FALL)
     sent_words = pattern(words)
     launches = [early if index % 2 == 0 else late for index in range(words)]
     tstop = np.ceil((first_edge + (words + 2) * WORD_PERIOD + 4 * UI) * 1e12) * 1e-12
     vectors = (OUTPUTS + ["clk2g"] + [f"d{bit}" for bit in range(8)]
                + [f"xser.q{lane}" for lane in range(4)] + ["xser.q3d"] + [f"xser.{net}" for net in CLOCK_NETS])
     data_lines = data_sources(sent_words, first_edge, launches, delays)
-    title, body = serializer_deck("serializer order and handover", data_lines, tstop, vectors, "serializer.raw")
+    title, body = serializer_deck("serializer order and handover", data_lines, tstop, vectors, "serializer.raw",
+                                  RESET_END)
     text = spice.deck(title, body, header, netlist, [ROOT / "spice/serializer.spice"])
     data = simulate("serializer", text, folder, tstop)
     return measure(data, first_edge, sent_words, early, late, vdd)

@@ -103,7 +103,7 @@ def data_sources(words, first_edge, launches, delays):
     return lines
 
 
-def serializer_deck(title, data_lines, tstop, vectors, raw):
+def serializer_deck(title, data_lines, tstop, vectors, raw, reset_end=RESET_END):
     """The serializer with its 32 predriver loads on each output, clocks, data and clk2g's tree."""
     loads = []
     for net in SERIALIZER_OUTPUTS:
@@ -116,7 +116,7 @@ vsupply vdd 0 {{vdd}}
 vbench vbench 0 {{vdd}}
 
 * CLOCKS AND RESET
-{chr(10).join(clock_sources())}
+{chr(10).join(clock_sources(reset_end))}
 
 * DATA
 {chr(10).join(data_lines)}
@@ -149,37 +149,38 @@ def simulate(name, text, folder, tstop):
     return {key[2:-1] if key.startswith("v(") else key: values for key, values in data.items()}
 
 
-def launch_deck(header, netlist, rise=LAUNCH_RISE, fall=LAUNCH_FALL, raw="launch.raw", every_net=False):
+def launch_deck(header, netlist, rise=LAUNCH_RISE, fall=LAUNCH_FALL, raw="launch.raw", every_net=False,
+                reset_end=RESET_END):
     """Serializer under reset to the first clk2g edge after it, every data pin toggled once up and once down.
 
     Returns the deck and its stop time. The raw file holds clk2g and the data pins, or every
     net with every_net."""
-    tstop = RESET_END + 0.7e-9
+    tstop = reset_end + 0.7e-9
     toggle = [(0.0, "0"), (rise, "0"), (rise + EDGE, "{vdd}"), (fall, "{vdd}"), (fall + EDGE, "0")]
     data_lines = []
     for bit in range(8):
         data_lines.append(f"vd{bit} src_d{bit} 0 {pwl(toggle)}")
         data_lines.append(f"xbufd{bit} 0 vbench src_d{bit} d{bit} BUFx4_ASAP7_75t_L")
     vectors = [] if every_net else ["clk2g"] + [f"d{bit}" for bit in range(8)]
-    title, body = serializer_deck("serializer launch timing", data_lines, tstop, vectors, raw)
+    title, body = serializer_deck("serializer launch timing", data_lines, tstop, vectors, raw, reset_end)
     return spice.deck(title, body, header, netlist, [ROOT / "spice/serializer.spice"]), tstop
 
 
-def launch_timing(header, netlist, folder, half):
+def launch_timing(header, netlist, folder, half, reset_end=RESET_END, rise=LAUNCH_RISE, fall=LAUNCH_FALL):
     """Short serializer run: clk2g's first rising edge after reset and the delay of each data buffer.
 
     Every data pin toggles once up and once down, and each must cross mid-rail on both edges."""
-    text, tstop = launch_deck(header, netlist)
+    text, tstop = launch_deck(header, netlist, rise, fall, reset_end=reset_end)
     data = simulate("launch", text, folder, tstop)
-    return launch_delays(data, half, LAUNCH_RISE, LAUNCH_FALL)
+    return launch_delays(data, half, rise, fall, reset_end)
 
 
-def launch_delays(data, half, rise, fall):
+def launch_delays(data, half, rise, fall, reset_end=RESET_END):
     time = data["time"]
     for name in ["clk2g"] + [f"d{bit}" for bit in range(8)]:
         if name not in data:
             raise SimulationError(f"vector {name} is missing from the launch run")
-    first_edge = timing.crossings(time, data["clk2g"], half, "rise", start=RESET_END)[0]
+    first_edge = timing.crossings(time, data["clk2g"], half, "rise", start=reset_end)[0]
     delays = {"rise": [], "fall": []}
     for bit in range(8):
         pin = data[f"d{bit}"]

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from donbridge import serializer_bench as bench
+from donbridge import stimulus
 from donbridge.measure import MeasureError
 from donbridge.stimulus import CLOCK_PERIOD, CLOCK_START, EDGE, UI, WORD_PERIOD, pattern
 
@@ -462,3 +463,43 @@ def test_time_out_of_order_fails(damage):
     data["time"] = time
     with pytest.raises(MeasureError):
         run_measure(data, sent)
+
+
+# RESET AND LAUNCH RUN
+
+def launch_waves(reset_end, delay=12 * PS):
+    """clk2g rising once under reset and once after reset_end, and pins that follow the launch toggles."""
+    time = np.arange(0, reset_end + 700 * PS, STEP)
+    clk2g = np.where((time > 0.2e-9) & (time < 0.3e-9), VDD, 0.0)
+    clk2g = np.where(time > reset_end + 180 * PS, VDD, clk2g)
+    data = {"time": time, "clk2g": clk2g}
+    for bit in range(8):
+        rise = bench.LAUNCH_RISE + EDGE / 2 + delay + bit * PS
+        fall = bench.LAUNCH_FALL + EDGE / 2 + delay + bit * PS
+        data[f"d{bit}"] = np.where((time > rise) & (time < fall), VDD, 0.0)
+    return data
+
+
+@pytest.mark.parametrize("reset_end", [1e-9, 2e-9])
+def test_first_edge_comes_after_the_given_reset(reset_end):
+    data = launch_waves(reset_end)
+    first_edge, delays = stimulus.launch_delays(data, HALF, bench.LAUNCH_RISE, bench.LAUNCH_FALL, reset_end)
+    assert first_edge == pytest.approx(reset_end + 180 * PS, abs=STEP)
+    assert delays["rise"][3] == pytest.approx(15 * PS, abs=STEP)
+    assert delays["fall"][0] == pytest.approx(12 * PS, abs=STEP)
+
+
+def test_bench_reset_keeps_the_phase_and_the_toggles_lie_under_it():
+    shift = stimulus.RESET_END - bench.RESET_END
+    assert shift > 0
+    assert shift / (2 * CLOCK_PERIOD) == pytest.approx(round(shift / (2 * CLOCK_PERIOD)), abs=1e-9)
+    assert 0 < bench.LAUNCH_RISE < bench.LAUNCH_FALL and bench.LAUNCH_FALL + EDGE < bench.RESET_END
+
+
+def test_launch_deck_releases_the_reset_it_is_given():
+    text, tstop = stimulus.launch_deck("header.spice", "cells.spice", bench.LAUNCH_RISE, bench.LAUNCH_FALL,
+                                       reset_end=bench.RESET_END)
+    assert tstop == pytest.approx(bench.RESET_END + 0.7e-9)
+    rstb = next(line for line in text.splitlines() if line.startswith("vrstb"))
+    assert f" {bench.RESET_END * 1e12:.0f}p 0 " in rstb
+    assert f"{stimulus.RESET_END * 1e12:.0f}p" not in rstb
