@@ -95,8 +95,9 @@ with a peak of 365 MB, and its operating point 10 CPU seconds (7 to 10 at the ot
 while the whole sign-off shared the machine. The pad run that the model is fitted on took 3.7 to
 4.1 CPU minutes in each train and lane bench. The lane and train benches run the driver's 32 segments
 grouped by tap level, every device multiplied by the group's size
-(`doc/notes/ngspice_lane_speed.md`). The driver and cmfb benches merge all 32 segments into one at tap code 0,
-the mismatch bench runs them apart, and the deemph bench merges only the segments that never join the post tap.
+(`doc/notes/ngspice_lane_speed.md`). The driver and cmfb benches merge all 32 segments into one
+at tap code 0, the mismatch bench runs them apart, and the deemph bench merges only the segments
+that never join the post tap.
 
 ![far-end eye at tt](doc/img/eye_tt.png)
 

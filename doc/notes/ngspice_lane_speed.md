@@ -68,7 +68,9 @@ by the group's size (donbridge/segments.py): one group at tap code 0, two (11 an
 tap code 11. ngspice does not pass an instance's m to the OSDI devices inside it (a predriver
 instance with m=2 drew 0.53 times the charge of two instances), so the scaled copies are written
 out element by element. A cell whose line differs from the others stays in a group of its own.
-The driver and cmfb benches ran all 32 cells until they too were merged (cpu_budget.md). At tap code 0 all 32 form one group, and a cell whose lines differed would keep a group of its own, so the worst-cell margins still cover every distinct cell.
+The driver and cmfb benches ran all 32 cells until they too were merged (cpu_budget.md). At tap
+code 0 all 32 form one group, and a cell whose lines differed would keep a group of its own, so
+the worst-cell margins still cover every distinct cell.
 
 The same tt runs with all 32 cells (sign-off run of 7417d4a) and with merged segments (`signoff
 sim signoff/tx.toml lane --corner tt` and `train --corner tt` on the code of ea7500b):
