@@ -66,6 +66,7 @@ by up to 0.002 points and vdd_current_ua by up to 0.5%.
 |---|---|---|
 | 18 points, ngspice (driver_cpu_s, signoff sim) | 895 (run I, wall) | 164 |
 | tt point with the tap run, whole process, back to back | 63.6 | 20.6 |
+| tt point at 0.665 V, whole process, side by side | 42.9 | 9.1 |
 
 ### CMFB
 
@@ -138,14 +139,13 @@ lower saving where two ratios disagree.
 
 | Bench | Run I (s) | Ratio after to before | Saving (s) |
 |---|---|---|---|
-| driver | 895 | 0.32 (tt point with the tap run) | 605 |
+| driver, the 6 points with the tap run | 405 | 0.32 (tt) | 274 |
+| driver, the other 12 points | 490 | 0.21 (tt at 0.665 V) | 387 |
 | cmfb | 534 | 0.47 and 0.60 (tt) | 215 |
 | serializer | 1045 | 0.70 (tt) | 309 |
-| all three | 2474 | | 1129 |
+| all three | 2474 | | 1185 |
 
-The points of the driver bench without the tap run gain more than the one we paired: in the
-signoff sim runs all 18 points took 164 CPU seconds of ngspice. At run I's ratio of CPU to wall
-time (0.9) the three benches give back about 17 CPU minutes, so the whole run should take about
-132 CPU minutes before the flow bench is added. The faults are not changed, since none of them
+At run I's ratio of CPU to wall time (0.9) the three benches give back about 18 CPU minutes, so
+the whole run should take about 131 CPU minutes before the flow bench is added. The faults are not changed, since none of them
 reruns the driver, cmfb or serializer bench. A whole sign-off run has not been made on these
 commits.
