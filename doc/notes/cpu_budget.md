@@ -62,6 +62,12 @@ solutions differ by about the default reltol of 1e-3 (0.4 mV of a 398 mV swing).
 bench to 0.5 mV on every figure in mV. The unjudged bridge_current_step_pct (about 0.05%) moved
 by up to 0.002 points and vdd_current_ua by up to 0.5%.
 
+Each point still measures every figure. A point at the corner's own supply (tt with vdd = 0.7,
+for example) gets the same SIGNOFF_* variables as the corner's plain point, and only its folder
+and the first line of its header differ, so the bench cannot tell from its environment which rows
+will read it. The merged points cost 4 to 18 CPU seconds, which leaves little to gain by
+skipping figures.
+
 | Driver bench, CPU seconds | Before | After |
 |---|---|---|
 | 18 points, ngspice (driver_cpu_s, signoff sim) | 895 (run I, wall) | 164 |
