@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 FIGURES = ("vcmref_target_mv", "vcmref_mv", "vcm_mv", "bottom_sat_margin_mv", "top_sat_margin_mv", "swing_mvppd",
-           "bridge_current_ma", "vbn_mv", "tap_rdiff_4g_ohm", "trim_code", "spice_cpu_s")
+           "bridge_current_ma", "vbn_mv", "tap_rdiff_4g_ohm", "trim_code", "driver_cpu_s")
 LINE = re.compile(r"^([a-z0-9_]+) = (\S+)$")
 POINT = re.compile(r"^([a-z]+)_vdd_([0-9.]+)_")
 
@@ -133,7 +133,7 @@ def report(groups):
         top = limit_text(found["top_limit"], [row["top_sat_margin_mv"] for row in group], "below")
         balance = "nowhere in the range" if found["balance"] is None else f"at {found['balance']:.0f} mV"
         lines.append(f"{corner}: bottom source saturated {bottom}, top source saturated {top}, margins equal {balance}")
-    cpu = sum(row["spice_cpu_s"] for group in groups.values() for row in group)
+    cpu = sum(row["driver_cpu_s"] for group in groups.values() for row in group)
     lines.append(f"study_cpu_s = {cpu:.0f}")
     return "\n".join(lines)
 

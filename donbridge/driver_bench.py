@@ -5,7 +5,7 @@ import tomllib
 
 import numpy as np
 
-from donbridge import measure, spice
+from donbridge import measure, segments, spice
 from donbridge.prbs import prbs7
 from donbridge.spice import SimulationError
 from donbridge.stimulus import (CELLS, DRIVER_LEVELS as LEVELS, DRIVER_OPTIONS as OPTIONS, EDGE, UI, VCM_TARGET,
@@ -100,10 +100,10 @@ def divider_lines(vcmref, vdd, rspread):
     return [f"alter @{DIVIDER}.rtop[resistance] = {top:.6g}", f"alter @{DIVIDER}.rbottom[resistance] = {bottom:.6g}"]
 
 
-def probes():
+def probes(cells=range(CELLS)):
     """Vectors for the margins: the drain-side device of both source stacks in every cell."""
     names = []
-    for cell in range(CELLS):
+    for cell in cells:
         path = f"xdrv.xcore.xcell{cell}"
         names += [f"v({path}.ps)", f"v({path}.top)", f"@n.{path}.nmsrcpb[vdssat]",
                   f"v({path}.bot)", f"v({path}.ns)", f"@n.{path}.nmsrcnb[vdssat]"]
@@ -134,12 +134,12 @@ def driven_lines(trim, vdd, split=0.0):
     return lines + data_lines(vdd)
 
 
-def bench_body(trim, vdd, split=0.0, divider=()):
+def bench_body(trim, vdd, split=0.0, divider=(), cells=range(CELLS)):
     lines = driven_lines(trim, vdd, split)
     lines.append(OPTIONS)
     lines.append(".control")
     vectors = ["v(txp)", "v(txn)", f"v({TAP}.ctrp)", f"v({TAP}.ctrn)", "v(die)", "v(xdrv.xcore.vcmref)",
-               "v(xdrv.vbn)", "i(vmeas_vdd)", "i(vmeas_vddb)"] + probes()
+               "v(xdrv.vbn)", "i(vmeas_vdd)", "i(vmeas_vddb)"] + probes(cells)
     lines += list(divider)
     lines.append("save " + " ".join(vectors))
     lines.append(f"tran 1p {TSTOP:.4g} 0 {MAX_STEP:.4g}")
@@ -202,10 +202,10 @@ def opvar(data, name):
     raise SimulationError(f"{name} is missing from the raw file")
 
 
-def saturation_margins(time, data, ends):
+def saturation_margins(time, data, ends, cells=range(CELLS)):
     """Worst |Vds| - |Vdsat| of the drain-side device of every PMOS and NMOS source stack."""
     top, bottom = np.inf, np.inf
-    for cell in range(CELLS):
+    for cell in cells:
         path = f"xdrv.xcore.xcell{cell}"
         for end in ends:
             mask = (time > end - WINDOW) & (time <= end)
@@ -305,9 +305,9 @@ def runs_tap(vdd, split, own_supply):
     return split == 0 and abs(vdd - own_supply) < 1e-6
 
 
-def tap_run(header, netlist, folder, trim, vdd, split, divider=(), attempts=TAP_OPTIONS):
+def tap_run(header, netlist, folder, trim, vdd, split, divider=(), attempts=TAP_OPTIONS, levels=LEVELS):
     for index, options in enumerate(attempts):
-        text = spice.deck("driver tap admittance", tap_body(trim, vdd, split, options, divider), header, netlist, LEVELS)
+        text = spice.deck("driver tap admittance", tap_body(trim, vdd, split, options, divider), header, netlist, levels)
         try:
             return spice.run("tap", text, folder, raw="tap.raw")[1]
         except SimulationError:
@@ -411,14 +411,17 @@ def main(argv=None):
 
     trim, replica, half = calibrated_trim(header, netlist, folder, vdd)
 
-    text = spice.deck("driver bench", bench_body(trim, vdd, split, divider), header, netlist, LEVELS)
+    # With de-emphasis off every segment sits at the same tap level, so the 32 merge into one.
+    levels, groups = segments.includes(folder, netlist, 0, LEVELS)
+    cells = [members[0] for members in groups]
+    text = spice.deck("driver bench", bench_body(trim, vdd, split, divider, cells), header, netlist, levels)
     _, data = spice.run("driver", text, folder, tstop=TSTOP, raw="driver.raw")
     time = data["time"]
 
     states = settled_states(time, data)
     swing, vcm = swing_and_common_mode(states)
     ends = [states["one"]["end"], states["zero"]["end"]]
-    top_margin, bottom_margin = saturation_margins(time, data, ends)
+    top_margin, bottom_margin = saturation_margins(time, data, ends, cells)
 
     die = [window_mean(time, data["v(die)"], end, "die supply")[0] for end in ends]
     taps = [[window_mean(time, data[f"v({TAP}.ctr{side})"], end, f"tap {side}")[0] for side in "pn"] for end in ends]
@@ -430,7 +433,7 @@ def main(argv=None):
     tap, resistance = {}, {}
     if study is not None or runs_tap(vdd, split, corner_supply(os.environ.get("SIGNOFF_CORNER", ""))):
         tap_data = tap_run(header, netlist, folder, trim, vdd, split, divider,
-                           TAP_OPTIONS[::-1] if study is not None else TAP_OPTIONS)
+                           TAP_OPTIONS[::-1] if study is not None else TAP_OPTIONS, levels)
         tap, resistance = tap_capacitance(tap_data), tap_resistance(tap_data)
 
     figures = {
@@ -460,8 +463,8 @@ def main(argv=None):
         results = {tap_code: prbs_run(header, netlist, folder, trim, tap_code, vdd, split) for tap_code in PRBS_TAPS}
         figures.update(prbs_figures(results))
         figures["prbs_cpu_s"] = spice.usage["cpu_s"] - before
-    figures["spice_cpu_s"] = spice.usage["cpu_s"]
 
+    figures["driver_cpu_s"] = spice.usage["cpu_s"]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
