@@ -31,6 +31,29 @@ ASAP7, so no figure comes from an extracted layout.
 The bias DAC's vbp replica sits on vddb, the rail of the sources it biases. vcm_divider sits on
 vdd so that a split between vdd and vddb does not move vcmref.
 
+## Pins of the logic top
+
+`tx_top` (rtl/) runs on clk2g from the lane and on clk500, which it divides from clk2g by four.
+Every input and output below except clk2g, rstb and d8 is on clk500.
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk2g | in | 2 GHz clock from the lane's clk2g |
+| rstb | in | asynchronous reset, active low, released on each clock through two flops |
+| clk500 | out | clk2g / 4, the clock of the user's side |
+| data[31:0] | in | user word, registered on the rising clk500, bit 0 sent first |
+| word[31:0] | out | the word the gearbox takes (PRBS7, PATTERN or data) |
+| d8[7:0] | out | d0..d7 to the lane, on the rising clk2g |
+| chk_word[31:0], chk_valid | in | received words for the PRBS7 checker |
+| tap[11:0] | out | thermometer tap code to tap0..tap11 |
+| trim[5:0], tc[5:0], bias[3:0] | out | to t0..t5, tc0..tc5 and b0..b3 |
+| cal_en, cal_swap, cal_strobe | out | to the lane's pins of the same names |
+| cmp_out | in | from the lane, asynchronous, taken through two flops |
+| fe_req | out | request for the far end's eye metric |
+| fe_valid, fe_metric[7:0] | in | the far end's answer, metric held while fe_valid is high |
+| cal_done, cal_timeout, seq_done, seq_timeout | out | training status, also in STATUS |
+| addr[4:0], wdata[7:0], wen, rdata[7:0] | in, out | register port (see Registers) |
+
 ## Operating conditions
 
 | Corner | Process | vdd | Temperature | Resistors | Capacitors | Inductors |
@@ -44,6 +67,27 @@ span the cells carry 0.15 fF for each device they reach. The channel, package, r
 resistor and far end are bench parts and do not move with the corner. The common-mode row also
 runs every corner at 0.665, 0.70 and 0.735 V, and the supply-split rows hold vddb 35 mV below
 and above vdd at the corner's own supply.
+
+The lane's supplies, references and clocks, as the benches ran them:
+
+| Condition | Value | Source |
+|---|---|---|
+| vdd and vddb | 0.665 to 0.735 V, vddb within 35 mV of vdd | corners and split rows |
+| vdd current of the whole lane (clocks, serializer, predrivers, bias, CMFB) at 16 Gb/s | 2.97 mA at tt, 2.72 mA at ss, 3.35 mA at ff | lane energy of run H, schematic |
+| vddb current of the bridge at bias code 8 | 4.18 mA at tt, 4.14 mA at ss, 4.27 mA at ff | lane energy of run H, schematic |
+| iref | 25 uA into the bias DAC, sunk by an ideal bench source | every bench; other values not simulated |
+| rext | 1 kohm to vss, 1% or better (the impedance follows rext one for one) | calibration |
+| rext that calibration can reach | 861 to 1358 ohm at every corner (701 to 1698 at tt) | calibration replica sweep of the plants at ac06383, schematic |
+| ck0..ck270 | 4 GHz, 50% duty, 62.5 ps apart with no skew at the sources, 10 ps edges | every transistor bench |
+| phase skew after clkbuf | 0.37 to 0.39 ps | serializer bench, run H |
+| clock jitter | none in the transistor runs (ngspice is noiseless); 300 fs rms random in the model's 1e-12 eye | model |
+| temperature | 0 C (ff) to 100 C (ss), 25 C at tt | corners |
+
+After power-up, hold rstb low until clk2g runs, then release it. Training starts with a CONTROL
+write of bit 0 and runs without further writes: calibration (two sweeps, about 1792 clk500
+cycles or 3.6 us at the reset values), the common-mode wait CM_WAIT (16.4 us at reset), and the
+search of tap codes 0 to 12 (`notes/logic.md`). STATUS then shows seq_done, or a time-out flag
+with the default code in use. The user's data source returns when training ends.
 
 The benches drive the lane as follows (`donbridge/stimulus.py`).
 
@@ -439,16 +483,7 @@ ratio's spread:
 
 The lane logic has seventeen 8-bit registers on clk500 (clk2g / 4), on a 5-bit address. A read returns the register one
 cycle after its address, and every register has the reset value below. The sequencer and the
-bench that checks it are described in `notes/logic.md`. The user's side of the logic has these
-ports:
-
-| Port | Direction | Function |
-|---|---|---|
-| clk500 | out | clk2g / 4, the clock of every port below |
-| data[31:0] | in | user word, registered on the rising clk500, bit 0 sent first |
-| chk_word[31:0], chk_valid | in | received words for the PRBS7 checker |
-| addr[4:0], wdata[7:0], wen, rdata[7:0] | in, out | register port |
-| cal_done, cal_timeout, seq_done, seq_timeout | out | training status, also in STATUS |
+bench that checks it are described in `notes/logic.md`.
 
 SOURCE selects PRBS7 (0, the reset value, and 3), the PATTERN register (1) or `data` (2).
 Training sends PRBS7 whatever SOURCE says and returns to the selected source when it ends. The
