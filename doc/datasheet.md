@@ -83,7 +83,8 @@ The lane's supplies, references and clocks, as the benches ran them:
 | clock jitter | none in the transistor runs (ngspice is noiseless); 300 fs rms random in the model's 1e-12 eye | model |
 | temperature | 0 C (ff) to 100 C (ss), 25 C at tt | corners |
 
-After power-up, hold rstb low until clk2g runs, then release it. Training starts with a CONTROL
+After power-up, hold rstb low while the four phases run, then release it. The lane's clkdiv holds
+clk2g still during reset, and the logic leaves reset on each of its clocks through two flops. Training starts with a CONTROL
 write of bit 0 and runs without further writes: calibration (two sweeps, about 1792 clk500
 cycles or 3.6 us at the reset values), the common-mode wait CM_WAIT (16.4 us at reset), and the
 search of tap codes 0 to 12 (`notes/logic.md`). STATUS then shows seq_done, or a time-out flag
