@@ -1,5 +1,6 @@
 import itertools
 import math
+from pathlib import Path
 
 import numpy as np
 
@@ -26,6 +27,10 @@ FIRST = 2e-9
 EDGE = 10e-12
 READ = 3.5e-9
 
+# cal_en starts low, so the operating point finds the hold latch in reset as the sequencer
+# leaves it, and rises a nanosecond before the first strobe.
+ENABLE = 1e-9
+
 # Each check decides the other way from the decision that zq_comp holds, so cmp_out moves at
 # every strobe and every strobe gives a delay. The start state (0) precedes the first.
 CHECKS = ((0, 1), (0, -1), (1, -1), (1, 1))
@@ -40,13 +45,33 @@ RESOLUTION = 2 * OFFSET_RANGE / 2 ** OFFSET_STEPS
 # Near the trip point the latch regenerates slowly, and a run can still stop on "timestep too
 # small". Any of the other settings below ran such a deck through, so a run that stops is
 # repeated with the next one, and the repeats are counted.
-OPTIONS = (
+# The operating point is fragile too, through the kit buffers: with the bisection's rep at +20 mV
+# every solver step failed under each of these settings and went through when plain Newton was
+# skipped (noopiter). Each setting is therefore followed by its noopiter twin, which a run tries
+# only when its operating point failed.
+TRANSIENT_OPTIONS = (
     ".option method=gear reltol=1e-4 abstol=1e-10 trtol=1",
     ".option method=gear reltol=1e-4 abstol=1e-10 trtol=1 chgtol=1e-16",
     ".option method=trap reltol=1e-4 abstol=1e-10 trtol=1",
 )
+OPTIONS = tuple(variant for option in TRANSIENT_OPTIONS
+                for variant in (option, option.replace(".option", ".option noopiter", 1)))
 MAX_STEP = "20p"
 retries = []
+
+# START UNDER MISMATCH
+# The hold latch is bistable once cal_en is high, so the start state is checked again from
+# power-up, with every latch device offset by START_SIGMAS sigma, once towards q high and once
+# towards q low. sigma is VT_SIGMA over the square root of the device's fins. A positive
+# delvtrand makes a device stronger, so +1 below marks a device that pulls q up or qb down.
+# These runs ramp both supplies from 0 with every node at 0 (uic), not from an operating point:
+# with a bistable latch the operating point was whichever state the solver met first, and with
+# offsets it often failed to converge at all.
+VT_SIGMA = 0.025
+START_SIGMAS = 4
+RAMP = 0.5e-9
+TOWARDS_HIGH = {"mqp1": 1, "mqp2": 1, "mqbn1": 1, "mqbn2": 1,
+                "mqn1": -1, "mqn2": -1, "mstart": -1, "mqbp1": -1, "mqbp2": -1, "mreset": -1}
 
 
 class ComparatorError(MeasureError):
@@ -82,8 +107,16 @@ def schedule(checks, first=FIRST, period=PERIOD):
     return [first + index * period for index in range(len(checks))]
 
 
-def deck_body(checks, name):
-    """zq_comp between the two 1 kohm nodes, strobed once for each (swap, volts) check."""
+def enable_lines():
+    return [f"v_enable enable_src 0 {pwl([(0.0, 0), (ENABLE, 0), (ENABLE + EDGE, 1)])}",
+            "x_enable_buf 0 bench enable_src cal_en BUFx4_ASAP7_75t_L"]
+
+
+def deck_body(checks, name, alters=(), power_up=False):
+    """zq_comp between the two 1 kohm nodes, strobed once for each (swap, volts) check.
+
+    alters are control lines that run before the transient. With power_up the supplies ramp
+    from 0 over RAMP and the run starts with every node at 0."""
     times = schedule(checks)
     rep, swap, strobe = [(0.0, ICAL + checks[0][1] / REXT)], [(0.0, checks[0][0])], [(0.0, 0)]
     for index, (time, (state, delta)) in enumerate(zip(times, checks)):
@@ -93,10 +126,11 @@ def deck_body(checks, name):
             swap += [(change, swap[-1][1]), (change + EDGE, state)]
         strobe += [(time, 0), (time + EDGE, 1), (time + STROBE_HIGH, 1), (time + STROBE_HIGH + EDGE, 0)]
     stop = times[-1] + READ + 0.5e-9
+    supply = f"pwl(0 0 {RAMP * 1e12:.3f}p {{vdd}})" if power_up else "{vdd}"
     lines = [
         "* SUPPLIES",
-        "vsupply vdd 0 {vdd}",
-        "vbench bench 0 {vdd}",
+        f"vsupply vdd 0 {supply}",
+        f"vbench bench 0 {supply}",
         "* REP AND REXT",
         f"irep 0 rep {pwl(rep, None)}",
         f"rrep rep 0 {REXT:g}",
@@ -104,17 +138,19 @@ def deck_body(checks, name):
         f"irext 0 rext {ICAL:g}",
         f"rrext rext 0 {REXT:g}",
         f"crext rext 0 {PIN_CAP:g}",
-        "* SWAP AND STROBE THROUGH KIT BUFFERS",
+        "* SWAP, STROBE AND ENABLE THROUGH KIT BUFFERS",
         f"v_swap swap_src 0 {pwl(swap)}",
         "x_swap_buf 0 bench swap_src cal_swap BUFx4_ASAP7_75t_L",
         f"v_strobe strobe_src 0 {pwl(strobe)}",
         "x_strobe_buf 0 bench strobe_src cal_strobe BUFx4_ASAP7_75t_L",
+        *enable_lines(),
         "* COMPARATOR AND ITS LOAD",
-        "xcomp rep rext cal_swap cal_strobe cmp_out vdd 0 zq_comp",
+        "xcomp rep rext cal_en cal_swap cal_strobe cmp_out vdd 0 zq_comp",
         "x_load 0 bench cmp_out cmp_load BUFx4_ASAP7_75t_L",
         OPTIONS[0],
         ".control",
-        f"tran 10p {stop * 1e12:.0f}p 0 {MAX_STEP}",
+        *alters,
+        f"tran 10p {stop * 1e12:.0f}p 0 {MAX_STEP}{' uic' if power_up else ''}",
         f"write {name}.raw v(cal_strobe) v(cmp_out) v(rep) v(rext)",
         ".endc",
     ]
@@ -153,12 +189,43 @@ def strobe_results(time, strobe, out, vdd, times):
     return results
 
 
-def start_state(time, out, vdd, first):
-    """cmp_out before the first strobe (1 when high anywhere from the start), to be 0."""
+def latch_offsets(netlist_text, direction, sigmas=START_SIGMAS, sigma=VT_SIGMA):
+    """delvtrand of each hold-latch device, sigmas sigma towards q high (direction 1) or low (-1).
+
+    The fins come from the zq_comp subcircuit of the converted netlist."""
+    if direction not in (1, -1):
+        raise ComparatorError(f"direction must be 1 or -1, got {direction!r}")
+    fins, inside = {}, False
+    for line in netlist_text.splitlines():
+        fields = line.split()
+        if fields[:2] == [".subckt", "zq_comp"]:
+            inside = True
+        elif inside and fields[:1] and fields[0].lower().startswith(".ends"):
+            break
+        elif inside and fields and fields[0].lower().startswith("nm"):
+            found = [field.split("=", 1)[1] for field in fields if field.lower().startswith("nfin=")]
+            if len(found) == 1:
+                fins[fields[0].lower()[1:]] = found[0]
+    offsets = {}
+    for device, sign in TOWARDS_HIGH.items():
+        if device not in fins:
+            raise ComparatorError(f"zq_comp in the netlist has no device {device} with one nfin")
+        try:
+            count = float(fins[device])
+        except ValueError:
+            raise ComparatorError(f"{device} has nfin={fins[device]}, not a number") from None
+        if not math.isfinite(count) or count < 1:
+            raise ComparatorError(f"{device} has nfin={fins[device]}")
+        offsets[device] = direction * sign * sigmas * sigma / math.sqrt(count)
+    return offsets
+
+
+def start_state(time, out, vdd, first, begin=0.0):
+    """cmp_out before the first strobe (1 when high anywhere from begin), to be 0."""
     time, out = timing._waveform(time, out)
-    early = time < first
+    early = (time >= begin) & (time < first)
     if not np.any(early):
-        raise ComparatorError("the run holds no point before the first strobe")
+        raise ComparatorError("the run holds no point between its start and the first strobe")
     return int(np.any(out[early] > vdd / 2))
 
 
@@ -209,23 +276,31 @@ def offsets(trip_low, trip_high):
 
 # RUNS
 
-def run_checks(name, checks, header, netlist, folder, vdd):
-    body, stop = deck_body(checks, name)
-    for index, option in enumerate(OPTIONS):
+def run_checks(name, checks, header, netlist, folder, vdd, alters=(), power_up=False):
+    body, stop = deck_body(checks, name, alters, power_up)
+    failure = None
+    for option in OPTIONS:
+        if "noopiter" in option and "operating point" not in str(failure).lower():
+            continue
         text = spice.deck(f"zq_comp, {len(checks)} strobes", body.replace(OPTIONS[0], option), header, netlist)
         try:
             _, data = spice.run(name, text, folder, tstop=stop, raw=f"{name}.raw")
             break
         except SimulationError as error:
-            if index == len(OPTIONS) - 1 or "timestep too small" not in str(error).lower():
+            if "timestep too small" not in str(error).lower():
                 raise
+            failure = error
             retries.append(name)
+    else:
+        raise failure
     for vector in ("v(cal_strobe)", "v(cmp_out)"):
         if vector not in data:
             raise SimulationError(f"{name}: {vector} is missing from the raw file")
     times = schedule(checks)
     time, strobe, out = data["time"], data["v(cal_strobe)"], data["v(cmp_out)"]
-    return strobe_results(time, strobe, out, vdd, times), start_state(time, out, vdd, times[0])
+    # While the supplies ramp, cmp_out is no logic level yet and can follow them part of the way.
+    begin = RAMP if power_up else 0.0
+    return strobe_results(time, strobe, out, vdd, times), start_state(time, out, vdd, times[0], begin)
 
 
 def halvings(search, resolution=RESOLUTION):
@@ -243,6 +318,12 @@ def measure(header, netlist, folder, vdd, rspread, search=OFFSET_RANGE):
     half = half_step(rspread)
     checks = [(swap, sign * half) for swap, sign in CHECKS]
     results, start = run_checks("zq_checks", checks, header, netlist, folder, vdd)
+    starts = {}
+    for direction, label in ((1, "high"), (-1, "low")):
+        latch = latch_offsets(Path(netlist).read_text(), direction)
+        alters = [f"alter @n.xcomp.n{device}[delvtrand] = {value:.6g}" for device, value in latch.items()]
+        _, starts[label] = run_checks(f"zq_start_{label}", checks[:1], header, netlist, folder, vdd, alters,
+                                      power_up=True)
     counter = itertools.count()
 
     def reads_above(swap):
@@ -255,7 +336,10 @@ def measure(header, netlist, folder, vdd, rspread, search=OFFSET_RANGE):
     offset, residual = offsets(*trips)
     return {
         "wrong_decisions": wrong_decisions(checks, results),
-        "start_state": start,
+        "start_state": max(start, *starts.values()),
+        "start_state_nominal": start,
+        "start_state_towards_high": starts["high"],
+        "start_state_towards_low": starts["low"],
         "decision_delay": worst_delay(results),
         "offset": offset,
         "residual": residual,

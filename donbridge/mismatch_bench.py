@@ -318,12 +318,11 @@ def trip_estimate(rep, rext, code):
 # Between strobes the nodes only settle, so the step may grow to 300 ps; the strobe edges are
 # source breakpoints.
 # The comparator's operating point is fragile: with its nominal devices and one seed's levels at
-# cal_swap 1 it failed every solver step under the zqcomp bench's options, and went through when
-# plain Newton was skipped (noopiter). Those options follow the bench's own.
+# cal_swap 1 it failed every solver step under the zqcomp bench's transient options, and went
+# through when plain Newton was skipped (noopiter). The walk tries the bench's options in turn.
 WALK_LIMIT = 16
 WALK_MAX_STEP = "300p"
-WALK_OPTIONS = comparator.OPTIONS + tuple(option.replace(".option", ".option noopiter", 1)
-                                          for option in comparator.OPTIONS)
+WALK_OPTIONS = comparator.OPTIONS
 UNSOLVED = ("solution failed", "could not be simulated")
 WALK_VECTORS = ("v(cal_strobe)", "v(cmp_out)")
 
@@ -335,16 +334,14 @@ def walk_stop():
 def walk_script(rep, start, swap, vdd, name, alters):
     """ngspice control lines for the walk in one cal_swap state, strobe after strobe.
 
-    The operating point of the hold latch is bistable, and its 1-fin start device holds it
-    only in part: with one seed's offsets every solver step of the operating point failed, and
-    5 mV on one latch PMOS started q high. The offsets are therefore set 1 ps into the run,
-    2 ns before the first strobe. Nodesets instead made the run stop at its first resume."""
+    The offsets are set before the transient, so its operating point has them. cal_en holds the
+    hold latch in reset there. Nodesets made the run stop at its first resume."""
     currents = np.asarray(rep) / comparator.REXT
     step = (f"alter @irep[pwl] = [ 0 $&old $&change $&old $&settled $&amps {walk_stop():.6e} $&amps ]")
     return [
         "compose currents values " + " ".join(f"{value:.9e}" for value in currents),
         f"let code = {start}", f"let amps = currents[{start}]", "let direction = 0", "let found = -1",
-        "let strobe = 0", "stop when time > 1p", f"tran 10p {walk_stop():.6e} 0 {WALK_MAX_STEP}"] + alters + [
+        "let strobe = 0"] + alters + ["stop when time > 1p", f"tran 10p {walk_stop():.6e} 0 {WALK_MAX_STEP}",
         "while found lt 0",
         "  let old = amps", "  let amps = currents[code]",
         f"  let change = {comparator.FIRST - comparator.LEAD:.6e} + strobe * {comparator.PERIOD:.6e}",
@@ -378,8 +375,8 @@ def comparator_lines(rep, rext, swap):
         f"rrext rext 0 {comparator.REXT:g}", f"crext rext 0 {comparator.PIN_CAP:g}",
         "* SWAP AND STROBE THROUGH KIT BUFFERS", f"v_swap swap_src 0 {'{vdd}' if swap else 0}",
         "x_swap_buf 0 bench swap_src cal_swap BUFx4_ASAP7_75t_L", f"v_strobe strobe_src 0 {strobe}",
-        "x_strobe_buf 0 bench strobe_src cal_strobe BUFx4_ASAP7_75t_L",
-        "* COMPARATOR AND ITS LOAD", "xcomp rep rext cal_swap cal_strobe cmp_out vdd 0 zq_comp",
+        "x_strobe_buf 0 bench strobe_src cal_strobe BUFx4_ASAP7_75t_L"] + comparator.enable_lines() + [
+        "* COMPARATOR AND ITS LOAD", "xcomp rep rext cal_en cal_swap cal_strobe cmp_out vdd 0 zq_comp",
         "x_load 0 bench cmp_out cmp_load BUFx4_ASAP7_75t_L"]
 
 

@@ -9,6 +9,8 @@ def figures(found):
     return {
         "wrong_decisions": found["wrong_decisions"],
         "start_state": found["start_state"],
+        "start_state_towards_high": found["start_state_towards_high"],
+        "start_state_towards_low": found["start_state_towards_low"],
         "decision_delay_ps": found["decision_delay"] * 1e12,
         "offset_mv": found["offset"] * 1e3,
         "residual_offset_mv": found["residual"] * 1e3,

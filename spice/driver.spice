@@ -91,7 +91,7 @@ Xbias iref b0 b1 b2 b3 cal_en cal_swap vbp rep rext ibias vdd vddb vss bias_dac
 * bias_dac exchanges its two ical sources between rep and rext with cal_swap, and zq_comp
 * exchanges its inputs with the same signal and undoes that at cmp_out.
 Xcalrep tc0 tc1 tc2 tc3 tc4 tc5 rep vdd vss cal_replica
-Xcomp rep rext cal_swap cal_strobe cmp_out vdd vss zq_comp
+Xcomp rep rext cal_en cal_swap cal_strobe cmp_out vdd vss zq_comp
 
 * WIRE LOADS
 * Nets that span the 32 cells carry 0.15 fF for each device that they reach.

@@ -91,6 +91,17 @@ def test_start_state():
         comparator.start_state(time, out, VDD, 0.0)
 
 
+def test_start_state_from_the_end_of_the_ramp():
+    time = np.linspace(0, 3e-9, 301)
+    out = np.where((time > 0.2e-9) & (time < 0.4e-9), 0.6 * VDD, 0.0)
+    assert comparator.start_state(time, out, VDD, 2e-9) == 1
+    assert comparator.start_state(time, out, VDD, 2e-9, begin=0.5e-9) == 0
+    late = np.where((time > 1.0e-9) & (time < 1.2e-9), 0.6 * VDD, 0.0)
+    assert comparator.start_state(time, late, VDD, 2e-9, begin=0.5e-9) == 1
+    with pytest.raises(ComparatorError):
+        comparator.start_state(time, out, VDD, 2e-9, begin=2.5e-9)
+
+
 # OFFSET
 
 @pytest.mark.parametrize("trip", [1.234e-3, -0.4e-3, 7.5e-3])
@@ -172,7 +183,94 @@ def test_deck_strobes_once_for_each_check_and_exchanges_with_swap():
     rep = next(line for line in body.splitlines() if line.startswith("irep"))
     assert f"{comparator.ICAL + 2e-3 / comparator.REXT:.9g}" in rep
     assert f"{comparator.ICAL - 2e-3 / comparator.REXT:.9g}" in rep
-    assert "xcomp rep rext cal_swap cal_strobe cmp_out vdd 0 zq_comp" in body
+    assert "xcomp rep rext cal_en cal_swap cal_strobe cmp_out vdd 0 zq_comp" in body
+
+
+def test_deck_releases_the_latch_reset_before_the_first_strobe():
+    body, _ = comparator.deck_body([(0, 2e-3)], "deck")
+    enable = next(line for line in body.splitlines() if line.startswith("v_enable"))
+    points = enable.split("pwl(")[1].rstrip(")").split()
+    levels = dict(zip(points[::2], points[1::2]))
+    assert levels["0.000p"] == "0"
+    rise = max(float(time.rstrip("p")) for time, level in levels.items() if level == "0") * 1e-12
+    assert 0 < rise < comparator.FIRST
+    assert points[-1] == "{vdd}"
+
+
+def test_alters_come_before_the_transient():
+    body, _ = comparator.deck_body([(0, 2e-3)], "deck", ["alter @n.xcomp.nmqp2[delvtrand] = 0.005"])
+    lines = body.splitlines()
+    alter = lines.index("alter @n.xcomp.nmqp2[delvtrand] = 0.005")
+    assert lines.index(".control") < alter < next(index for index, line in enumerate(lines) if line.startswith("tran"))
+
+
+def test_power_up_deck_ramps_both_supplies_from_zero():
+    body, _ = comparator.deck_body([(0, 2e-3)], "deck", power_up=True)
+    lines = body.splitlines()
+    for name in ("vsupply", "vbench"):
+        supply = next(line for line in lines if line.startswith(name))
+        points = supply.split("pwl(")[1].rstrip(")").split()
+        assert points[:2] == ["0", "0"] and points[-1] == "{vdd}"
+        assert float(points[-2].rstrip("p")) * 1e-12 == pytest.approx(comparator.RAMP)
+    assert next(line for line in lines if line.startswith("tran")).endswith(" uic")
+    plain, _ = comparator.deck_body([(0, 2e-3)], "deck")
+    assert "vsupply vdd 0 {vdd}" in plain and " uic" not in plain
+
+
+# START UNDER MISMATCH
+
+LATCH_NETLIST = """* cells
+.subckt other a b
+NMqp1 x y z w pmos_lvt l=20n nfin=32
+.ends
+.subckt zq_comp rep rext cal_en cal_swap cal_strobe cmp_out vdd vss
+NMqp1 qa r vdd vdd pmos_lvt l=20n nfin=8 m=1
+NMqp2 q qb qa vdd pmos_lvt l=20n nfin=8 m=1
+NMqn1 q r vss vss nmos_lvt l=20n nfin=2 m=1
+NMqn2 q qb vss vss nmos_lvt l=20n nfin=2 m=1
+NMqbp1 qba s vdd vdd pmos_lvt l=20n nfin=8 m=1
+NMqbp2 qb q qba vdd pmos_lvt l=20n nfin=8 m=1
+NMqbn1 qb s vss vss nmos_lvt l=20n nfin=2 m=1
+NMqbn2 qb q vss vss nmos_lvt l=20n nfin=2 m=1
+NMstart q vdd vss vss nmos_lvt l=20n nfin=1 m=1
+NMreset qb cal_en vdd vdd pmos_lvt l=20n nfin=4 m=1
+.ends zq_comp
+"""
+
+
+def test_latch_offsets_known_answer():
+    high = comparator.latch_offsets(LATCH_NETLIST, 1, sigmas=3, sigma=0.025)
+    assert high["mqp2"] == pytest.approx(0.075 / math.sqrt(8))
+    assert high["mqbn2"] == pytest.approx(0.075 / math.sqrt(2))
+    assert high["mstart"] == pytest.approx(-0.075)
+    assert high["mreset"] == pytest.approx(-0.0375)
+    assert high["mqp1"] == pytest.approx(0.075 / math.sqrt(8))
+    low = comparator.latch_offsets(LATCH_NETLIST, -1, sigmas=3, sigma=0.025)
+    assert low == {device: pytest.approx(-value) for device, value in high.items()}
+    assert set(high) == set(comparator.TOWARDS_HIGH)
+
+
+def test_latch_offsets_scale_with_sigmas():
+    one = comparator.latch_offsets(LATCH_NETLIST, 1, sigmas=1)
+    two = comparator.latch_offsets(LATCH_NETLIST, 1, sigmas=2)
+    assert two["mqp2"] == pytest.approx(2 * one["mqp2"])
+
+
+@pytest.mark.parametrize("text", [
+    LATCH_NETLIST.replace("NMreset", "* NMreset"),
+    LATCH_NETLIST.replace("nfin=4 m=1\n.ends zq_comp", "nfin=four m=1\n.ends zq_comp"),
+    LATCH_NETLIST.replace(".subckt zq_comp", ".subckt zq_other"),
+    "",
+])
+def test_latch_offsets_of_a_missing_or_garbled_latch_fail(text):
+    with pytest.raises(ComparatorError):
+        comparator.latch_offsets(text, 1)
+
+
+@pytest.mark.parametrize("direction", [0, 2, "1"])
+def test_latch_offsets_need_a_direction(direction):
+    with pytest.raises(ComparatorError):
+        comparator.latch_offsets(LATCH_NETLIST, direction)
 
 
 def test_empty_or_garbled_schedule_fails():
@@ -198,3 +296,57 @@ def test_halvings_keep_the_resolution():
 def test_halvings_of_an_empty_search_fail(search):
     with pytest.raises(comparator.ComparatorError):
         comparator.halvings(search)
+
+
+# SOLVER RETRIES
+
+OP_FAILURE = ("zq: ngspice failed (exit 1); Error: Transient op failed, timestep too small; "
+              "Error: The operating point could not be simulated successfully.")
+STEP_FAILURE = "zq: ngspice failed (exit 1); doAnalyses: TRAN:  Timestep too small; time = 2.1e-09"
+
+
+def fake_runs(monkeypatch, failures):
+    """spice.run that raises the given failures in turn, then returns a run that decides high."""
+    tried = []
+
+    def run(name, text, folder, tstop=None, raw=None):
+        tried.append(next(line for line in text.splitlines() if line.startswith(".option")))
+        if len(tried) <= len(failures):
+            raise comparator.SimulationError(failures[len(tried) - 1])
+        time, strobe, out = waveform([comparator.FIRST], [(comparator.FIRST + 0.1e-9, 1)], 6e-9)
+        return "", {"time": time, "v(cal_strobe)": strobe, "v(cmp_out)": out}
+
+    monkeypatch.setattr(comparator.spice, "run", run)
+    return tried
+
+
+def test_a_failed_operating_point_is_retried_without_plain_newton(monkeypatch, tmp_path):
+    tried = fake_runs(monkeypatch, [OP_FAILURE])
+    (results, start) = comparator.run_checks("zq", [(0, 2e-3)], "h", "n", tmp_path, VDD)
+    assert tried == [comparator.OPTIONS[0], comparator.OPTIONS[1]]
+    assert "noopiter" in tried[1] and "noopiter" not in tried[0]
+    assert results[0][0] == 1 and start == 0
+
+
+def test_a_failed_transient_moves_to_the_next_setting(monkeypatch, tmp_path):
+    tried = fake_runs(monkeypatch, [STEP_FAILURE])
+    comparator.run_checks("zq", [(0, 2e-3)], "h", "n", tmp_path, VDD)
+    assert tried == [comparator.OPTIONS[0], comparator.OPTIONS[2]]
+
+
+def test_every_setting_failing_fails(monkeypatch, tmp_path):
+    tried = fake_runs(monkeypatch, [OP_FAILURE] * len(comparator.OPTIONS))
+    with pytest.raises(comparator.SimulationError):
+        comparator.run_checks("zq", [(0, 2e-3)], "h", "n", tmp_path, VDD)
+    assert tried == list(comparator.OPTIONS)
+    tried = fake_runs(monkeypatch, [STEP_FAILURE] * 3)
+    with pytest.raises(comparator.SimulationError):
+        comparator.run_checks("zq", [(0, 2e-3)], "h", "n", tmp_path, VDD)
+    assert tried == list(comparator.OPTIONS[::2])
+
+
+def test_another_failure_is_not_retried(monkeypatch, tmp_path):
+    tried = fake_runs(monkeypatch, ["zq: ngspice failed (exit 1); Error: no such vector"])
+    with pytest.raises(comparator.SimulationError):
+        comparator.run_checks("zq", [(0, 2e-3)], "h", "n", tmp_path, VDD)
+    assert len(tried) == 1

@@ -6,11 +6,12 @@ S {}
 E {}
 C {devices/ipin.sym} -200 0 0 0 {name=p1 lab=rep}
 C {devices/ipin.sym} -200 40 0 0 {name=p2 lab=rext}
-C {devices/ipin.sym} -200 80 0 0 {name=p3 lab=cal_swap}
-C {devices/ipin.sym} -200 120 0 0 {name=p4 lab=cal_strobe}
-C {devices/opin.sym} -200 160 0 0 {name=p5 lab=cmp_out}
-C {devices/iopin.sym} -200 200 0 0 {name=p6 lab=vdd}
-C {devices/iopin.sym} -200 240 0 0 {name=p7 lab=vss}
+C {devices/ipin.sym} -200 80 0 0 {name=p3 lab=cal_en}
+C {devices/ipin.sym} -200 120 0 0 {name=p4 lab=cal_swap}
+C {devices/ipin.sym} -200 160 0 0 {name=p5 lab=cal_strobe}
+C {devices/opin.sym} -200 200 0 0 {name=p6 lab=cmp_out}
+C {devices/iopin.sym} -200 240 0 0 {name=p7 lab=vdd}
+C {devices/iopin.sym} -200 280 0 0 {name=p8 lab=vss}
 C {devices/pmos4.sym} 120 60 0 0 {name=Mswp model=pmos_lvt w=1 l=20n extra="nfin=2" m=1}
 T {2 fins, cal_swap inverse for the exchange gates} 180 15 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 140 30 0 1 {name=l1 lab=vdd}
@@ -247,6 +248,12 @@ C {devices/lab_pin.sym} 1400 1470 0 1 {name=l153 lab=q}
 C {devices/lab_pin.sym} 1360 1500 0 0 {name=l154 lab=vdd}
 C {devices/lab_pin.sym} 1400 1530 0 1 {name=l155 lab=vss}
 C {devices/lab_pin.sym} 1400 1500 0 1 {name=l156 lab=vss}
+C {devices/pmos4.sym} 1380 2620 0 0 {name=Mreset model=pmos_lvt w=1 l=20n extra="nfin=4" m=1}
+T {4 fins, holds qb high and so q low while cal_en is low, against any offset in the hold latch} 1440 2575 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1400 2590 0 1 {name=l227 lab=vdd}
+C {devices/lab_pin.sym} 1360 2620 0 0 {name=l228 lab=cal_en}
+C {devices/lab_pin.sym} 1400 2650 0 1 {name=l229 lab=qb}
+C {devices/lab_pin.sym} 1400 2620 0 1 {name=l230 lab=vdd}
 C {devices/nmos4.sym} 120 1660 0 0 {name=Mmqn model=nmos_lvt w=1 l=20n extra="nfin=2" m=1}
 T {2 fins, q to the output with cal_swap low} 180 1615 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 140 1630 0 1 {name=l157 lab=m}
