@@ -7,7 +7,7 @@ from donbridge.loopgain import double_injection, margins
 from donbridge.measure import MeasureError, settling_time
 from donbridge.spice import ROOT, SimulationError
 from donbridge.stimulus import (BIAS_CODE, DRIVER_LEVELS as LEVELS, DRIVER_OPTIONS as OPTIONS, EDGE, TAP_CELLS, bits,
-                                calibrated_trim, driver_lines, static_driver_lines, supply_lines)
+                                calibrated_trim, driver_lines, static_driver_lines, static_pins, supply_lines)
 
 LANE_PARTS = [ROOT / "bench/channel.spice", ROOT / "bench/farend.spice"]
 START_HZ = 1.0
@@ -159,6 +159,55 @@ def recovery(header, netlist, folder, trim):
     return settle, before - float(vcmref[-1])
 
 
+# POWER-UP
+# The loop also starts from rest, with the supply up: .ic holds vbn at 0 for the operating point
+# and lets it go at the start of the run. The driver sits at the calibrated trim with calibration
+# off and the data still, and power_up_us uses the recovery's bands from time 0.
+# Nothing switches, so the steps may be long: 50 ns steps gave the time of 5 ns steps within
+# 0.01 us at ss, for a tenth of the CPU.
+POWER_UP_STOP = 90e-6
+POWER_UP_MAX_STEP = 50e-9
+REST_LIMIT = 1e-3
+
+
+def power_up_body(trim):
+    lines = supply_lines()
+    lines.append("* DATA STATE 1")
+    lines += ["v_main main 0 {vdd}", "v_mainb mainb 0 0", "v_post post 0 0", "v_postb postb 0 {vdd}"]
+    lines += static_driver_lines(static_pins(trim), " ".join(["0"] * TAP_CELLS), "driver")
+    lines += ["rfar txp txn 100", ".ic v(xdrv.vbn)=0", OPTIONS, ".control",
+              f"tran 10p {POWER_UP_STOP * 1e12:.0f}p 0 {POWER_UP_MAX_STEP * 1e12:.0f}p",
+              "write power_up.raw v(xdrv.xcore.ctap) v(xdrv.vbn) i(vmeas_vddb)", ".endc"]
+    return "\n".join(lines)
+
+
+def power_up(header, netlist, folder, trim):
+    """Time from vbn = 0 until ctap and the bridge current stay in their bands, and its CPU seconds."""
+    includes, _ = segments.includes(folder, netlist, 0, LEVELS)
+    body = power_up_body(trim)
+    before = spice.usage["cpu_s"]
+    for index, option in enumerate(RECOVERY_OPTIONS):
+        text = spice.deck(f"cmfb power-up from vbn = 0, trim {trim}", body.replace(OPTIONS, option), header,
+                          netlist, includes)
+        try:
+            _, data = spice.run("power_up", text, folder, tstop=POWER_UP_STOP, raw="power_up.raw")
+            break
+        except SimulationError as error:
+            if index == len(RECOVERY_OPTIONS) - 1 or "timestep too small" not in str(error).lower():
+                raise
+            retries.append("power_up")
+    time, ctap, vbn = data["time"], data["v(xdrv.xcore.ctap)"], data["v(xdrv.vbn)"]
+    if abs(vbn[0]) > REST_LIMIT:
+        raise SimulationError(f"vbn starts at {vbn[0] * 1e3:.3g} mV, not at rest")
+    current = data["i(vmeas_vddb)"]
+    final_current = float(np.mean(current[time >= time[-1] - FINAL_WINDOW]))
+    if final_current <= 0:
+        raise SimulationError(f"the bridge draws {final_current:.4g} A at the end of the power-up run")
+    settle = settling_time(time, [(ctap, CM_TOLERANCE), (current, CURRENT_SHARE * final_current)], 0.0,
+                           FINAL_WINDOW)
+    return settle, spice.usage["cpu_s"] - before
+
+
 def main():
     header, netlist, folder = spice.signoff_env()
     vdd = spice.corner_param("vdd")
@@ -173,6 +222,9 @@ def main():
     settle, vcmref_step = recovery(header, netlist, folder, trim)
     figures["recovery_us"] = settle * 1e6
     figures["vcmref_step_mv"] = vcmref_step * 1e3
+    settle, cpu = power_up(header, netlist, folder, trim)
+    figures["power_up_us"] = settle * 1e6
+    figures["power_up_cpu_s"] = cpu
     figures["solver_retries"] = len(retries)
     figures["trim_code"] = trim
     for name, value in figures.items():
