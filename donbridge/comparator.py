@@ -28,8 +28,11 @@ EDGE = 10e-12
 READ = 3.5e-9
 
 # cal_en starts low, so the operating point finds the hold latch in reset as the sequencer
-# leaves it, and rises a nanosecond before the first strobe.
+# leaves it, and rises a nanosecond before the first strobe. It comes through 1 kohm and not a
+# kit buffer: with a fourth kit buffer on the deck the operating point failed in 14 of 22
+# scratch runs at ff (rep - rext from -20 to +20 mV, both swap states), and in 1 with the resistor.
 ENABLE = 1e-9
+ENABLE_OHMS = 1e3
 
 # Each check decides the other way from the decision that zq_comp holds, so cmp_out moves at
 # every strobe and every strobe gives a delay. The start state (0) precedes the first.
@@ -47,15 +50,16 @@ RESOLUTION = 2 * OFFSET_RANGE / 2 ** OFFSET_STEPS
 # repeated with the next one, and the repeats are counted.
 # The operating point is fragile too, through the kit buffers: with the bisection's rep at +20 mV
 # every solver step failed under each of these settings and went through when plain Newton was
-# skipped (noopiter). Each setting is therefore followed by its noopiter twin, which a run tries
-# only when its operating point failed.
+# skipped (noopiter), and a 10 Gohm shunt on every node let the scratch runs at ff converge that
+# failed otherwise. Each setting is therefore followed by a twin with both, which a run tries only
+# when its operating point failed. The shunt moves rep by less than 0.1 uV.
 TRANSIENT_OPTIONS = (
     ".option method=gear reltol=1e-4 abstol=1e-10 trtol=1",
     ".option method=gear reltol=1e-4 abstol=1e-10 trtol=1 chgtol=1e-16",
     ".option method=trap reltol=1e-4 abstol=1e-10 trtol=1",
 )
 OPTIONS = tuple(variant for option in TRANSIENT_OPTIONS
-                for variant in (option, option.replace(".option", ".option noopiter", 1)))
+                for variant in (option, option.replace(".option", ".option noopiter rshunt=1e10", 1)))
 MAX_STEP = "20p"
 retries = []
 
@@ -109,7 +113,7 @@ def schedule(checks, first=FIRST, period=PERIOD):
 
 def enable_lines():
     return [f"v_enable enable_src 0 {pwl([(0.0, 0), (ENABLE, 0), (ENABLE + EDGE, 1)])}",
-            "x_enable_buf 0 bench enable_src cal_en BUFx4_ASAP7_75t_L"]
+            f"r_enable enable_src cal_en {ENABLE_OHMS:g}"]
 
 
 def deck_body(checks, name, alters=(), power_up=False):
@@ -138,7 +142,7 @@ def deck_body(checks, name, alters=(), power_up=False):
         f"irext 0 rext {ICAL:g}",
         f"rrext rext 0 {REXT:g}",
         f"crext rext 0 {PIN_CAP:g}",
-        "* SWAP, STROBE AND ENABLE THROUGH KIT BUFFERS",
+        "* SWAP AND STROBE THROUGH KIT BUFFERS, ENABLE THROUGH 1 KOHM",
         f"v_swap swap_src 0 {pwl(swap)}",
         "x_swap_buf 0 bench swap_src cal_swap BUFx4_ASAP7_75t_L",
         f"v_strobe strobe_src 0 {pwl(strobe)}",

@@ -334,14 +334,17 @@ def walk_stop():
 def walk_script(rep, start, swap, vdd, name, alters):
     """ngspice control lines for the walk in one cal_swap state, strobe after strobe.
 
-    The offsets are set before the transient, so its operating point has them. cal_en holds the
-    hold latch in reset there. Nodesets made the run stop at its first resume."""
+    The offsets are set 1 ps into the run, while cal_en holds the hold latch in reset until 1 ns,
+    so the latch leaves reset in the state that the reset gives under the seed's offsets. The
+    operating point with the offsets failed every solver setting of the zqcomp bench for seed05
+    at cal_swap 1, at about 28 CPU seconds an attempt. Nodesets made the run stop at its first
+    resume."""
     currents = np.asarray(rep) / comparator.REXT
     step = (f"alter @irep[pwl] = [ 0 $&old $&change $&old $&settled $&amps {walk_stop():.6e} $&amps ]")
     return [
         "compose currents values " + " ".join(f"{value:.9e}" for value in currents),
         f"let code = {start}", f"let amps = currents[{start}]", "let direction = 0", "let found = -1",
-        "let strobe = 0"] + alters + ["stop when time > 1p", f"tran 10p {walk_stop():.6e} 0 {WALK_MAX_STEP}",
+        "let strobe = 0", "stop when time > 1p", f"tran 10p {walk_stop():.6e} 0 {WALK_MAX_STEP}"] + alters + [
         "while found lt 0",
         "  let old = amps", "  let amps = currents[code]",
         f"  let change = {comparator.FIRST - comparator.LEAD:.6e} + strobe * {comparator.PERIOD:.6e}",
@@ -373,7 +376,7 @@ def comparator_lines(rep, rext, swap):
         "* REP AND REXT", f"irep 0 rep pwl(0 {rep / comparator.REXT:.9e})", f"rrep rep 0 {comparator.REXT:g}",
         f"crep rep 0 {comparator.REP_CAP:g}", f"irext 0 rext {rext / comparator.REXT:.9e}",
         f"rrext rext 0 {comparator.REXT:g}", f"crext rext 0 {comparator.PIN_CAP:g}",
-        "* SWAP AND STROBE THROUGH KIT BUFFERS", f"v_swap swap_src 0 {'{vdd}' if swap else 0}",
+        "* SWAP AND STROBE THROUGH KIT BUFFERS, ENABLE THROUGH 1 KOHM", f"v_swap swap_src 0 {'{vdd}' if swap else 0}",
         "x_swap_buf 0 bench swap_src cal_swap BUFx4_ASAP7_75t_L", f"v_strobe strobe_src 0 {strobe}",
         "x_strobe_buf 0 bench strobe_src cal_strobe BUFx4_ASAP7_75t_L"] + comparator.enable_lines() + [
         "* COMPARATOR AND ITS LOAD", "xcomp rep rext cal_en cal_swap cal_strobe cmp_out vdd 0 zq_comp",

@@ -22,18 +22,19 @@ The two replicas have the same shape, so the calibration replica's sweep at ical
 | StrongARM | tail 16, input pair 16, cross-coupled NMOS 8 and PMOS 8, reset PMOS 4 fins | input pair sized for about 8.8 mV sigma by area, which the exchange cancels |
 | output buffers | two 2-fin inverters on outp and outn | equal loads on the latch whatever the hold latch holds |
 | hold latch | NOR pair, PMOS 8 + 8 in series, NMOS 2 fins | keeps the decision until the next strobe |
-| start device | 1-fin NMOS from q to vss, gate at vdd | the operating point finds q low, so cmp_out starts at 0 |
+| start device | 1-fin NMOS from q to vss, gate at vdd | tips an operating point taken with cal_en high (as in the cmfb bench's recovery run) towards q low |
+| reset | 4-fin PMOS from vdd to qb, gate at cal_en | holds qb high and q low while cal_en is low, so cmp_out starts at 0 whatever the latch's offsets |
 | output | transmission-gate mux of q and qb on cal_swap, inverters of 2 and 4 fins | undoes the exchange and drives the pin |
 
 Every internal net carries the 0.15 fF wire load, and every device has junction areas.
 
-The start device draws about 30 uA at ss and 60 uA at ff while the hold latch holds q high, which it does after every calibration (the last decision of the swapped sweep). That is under 3 fJ a bit at 16 Gb/s.
+The start device draws about 30 uA at ss and 60 uA at ff while the hold latch holds q high during calibration. The last decision of the swapped sweep leaves q high, but cal_en falls at the end of calibration and the reset clears q. In a scratch run of the zqcomp deck at ss, where a strobe set q to 0.58 V and cal_en then fell, q was back at 0 within 2 ns and the cell drew 0.1 uA from vdd.
 
 The random offset of the input pair is an estimate from the device areas (25 mV for one fin), since the kit has no mismatch models. The exchange cancels it in the mean, and 5 sigma (44 mV) still keeps both sweeps inside the trim range at ss, where the crossing sits near code 50 and a step is 3.6 mV.
 
 ## Benches
 
-The zqcomp bench (`donbridge/zqcomp_bench.py`, measurements in `donbridge/comparator.py`) feeds rep from a current source into 1 kohm with 15 fF and rext with ical into 1 kohm with 200 fF. cal_swap and cal_strobe come from PWL sources through kit buffers, and a kit buffer loads cmp_out. One transient strobes four times, 16 ns apart, with rep half a trim step above and below rext in both cal_swap states, ordered so that cmp_out moves at every strobe. Half a trim step is 0.5 × 1.25% × 350 mV / rspread. The bench counts wrong decisions, checks that cmp_out is low before the first strobe, and takes the longest delay from the strobe's rising mid-rail crossing to cmp_out's. The offset comes from a bisection of rep minus rext over ±20 mV in 11 steps (20 uV) in each swap state, one short transient a step, after both ends of the range have been checked. With the trip points T0 (cal_swap low) and T1 (high), the offset is (T1 - T0) / 2 and the residual, which the mean does not cancel, is (T0 + T1) / 2. The train bench runs the same code at its own corner and writes the offset and the delay into the plant. It stops on a wrong decision at half a trim step, so its bisection searches only within half a step, to 20 uV or finer (10 runs a swap state at tt and ss, 11 at ff, since 7aa2283).
+The zqcomp bench (`donbridge/zqcomp_bench.py`, measurements in `donbridge/comparator.py`) feeds rep from a current source into 1 kohm with 15 fF and rext with ical into 1 kohm with 200 fF. cal_swap and cal_strobe come from PWL sources through kit buffers, and a kit buffer loads cmp_out. cal_en comes from a PWL source through 1 kohm. It is low at the operating point, as the sequencer leaves it, and rises 1 ns before the first strobe. One transient strobes four times, 16 ns apart, with rep half a trim step above and below rext in both cal_swap states, ordered so that cmp_out moves at every strobe. Half a trim step is 0.5 × 1.25% × 350 mV / rspread. The bench counts wrong decisions, checks that cmp_out is low before the first strobe (also in the start runs below), and takes the longest delay from the strobe's rising mid-rail crossing to cmp_out's. The offset comes from a bisection of rep minus rext over ±20 mV in 11 steps (20 uV) in each swap state, one short transient a step, after both ends of the range have been checked. With the trip points T0 (cal_swap low) and T1 (high), the offset is (T1 - T0) / 2 and the residual, which the mean does not cancel, is (T0 + T1) / 2. The train bench runs the same code at its own corner and writes the offset and the delay into the plant. It stops on a wrong decision at half a trim step, so its bisection searches only within half a step, to 20 uV or finer (10 runs a swap state at tt and ss, 11 at ff, since 7aa2283).
 
 The cmfb bench adds a transient of cal_done: the trim code steps from 32 to the calibrated code while cal_en, cal_swap and tc fall, with the data held in state 1 and the 32 segments merged at tap code 0. Recovery ends when ctap stays within 2 mV and the vddb current within 1% of their values over the last 4 us of a 40 us run.
 
