@@ -233,7 +233,7 @@ NMqbp2 qb q qba vdd pmos_lvt l=20n nfin=8 m=1
 NMqbn1 qb s vss vss nmos_lvt l=20n nfin=2 m=1
 NMqbn2 qb q vss vss nmos_lvt l=20n nfin=2 m=1
 NMstart q vdd vss vss nmos_lvt l=20n nfin=1 m=1
-NMreset qb cal_en vdd vdd pmos_lvt l=20n nfin=4 m=1
+NMreset qb cal_en vdd vdd pmos_lvt l=20n nfin=8 m=1
 .ends zq_comp
 """
 
@@ -243,7 +243,7 @@ def test_latch_offsets_known_answer():
     assert high["mqp2"] == pytest.approx(0.075 / math.sqrt(8))
     assert high["mqbn2"] == pytest.approx(0.075 / math.sqrt(2))
     assert high["mstart"] == pytest.approx(-0.075)
-    assert high["mreset"] == pytest.approx(-0.0375)
+    assert high["mreset"] == pytest.approx(-0.075 / math.sqrt(8))
     assert high["mqp1"] == pytest.approx(0.075 / math.sqrt(8))
     low = comparator.latch_offsets(LATCH_NETLIST, -1, sigmas=3, sigma=0.025)
     assert low == {device: pytest.approx(-value) for device, value in high.items()}
@@ -258,7 +258,7 @@ def test_latch_offsets_scale_with_sigmas():
 
 @pytest.mark.parametrize("text", [
     LATCH_NETLIST.replace("NMreset", "* NMreset"),
-    LATCH_NETLIST.replace("nfin=4 m=1\n.ends zq_comp", "nfin=four m=1\n.ends zq_comp"),
+    LATCH_NETLIST.replace("nfin=8 m=1\n.ends zq_comp", "nfin=eight m=1\n.ends zq_comp"),
     LATCH_NETLIST.replace(".subckt zq_comp", ".subckt zq_other"),
     "",
 ])

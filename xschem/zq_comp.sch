@@ -243,13 +243,13 @@ C {devices/lab_pin.sym} 940 1500 0 0 {name=l150 lab=q}
 C {devices/lab_pin.sym} 980 1530 0 1 {name=l151 lab=vss}
 C {devices/lab_pin.sym} 980 1500 0 1 {name=l152 lab=vss}
 C {devices/nmos4.sym} 1380 1500 0 0 {name=Mstart model=nmos_lvt w=1 l=20n extra="nfin=1" m=1}
-T {1 fin, always on: the operating point finds q low, so cmp_out starts at 0} 1440 1455 0 0 0.2 0.2 {}
+T {1 fin, always on: tips an operating point taken with cal_en high towards q low} 1440 1455 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1400 1470 0 1 {name=l153 lab=q}
 C {devices/lab_pin.sym} 1360 1500 0 0 {name=l154 lab=vdd}
 C {devices/lab_pin.sym} 1400 1530 0 1 {name=l155 lab=vss}
 C {devices/lab_pin.sym} 1400 1500 0 1 {name=l156 lab=vss}
-C {devices/pmos4.sym} 1380 2620 0 0 {name=Mreset model=pmos_lvt w=1 l=20n extra="nfin=4" m=1}
-T {4 fins, holds qb high and so q low while cal_en is low, against any offset in the hold latch} 1440 2575 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 1380 2620 0 0 {name=Mreset model=pmos_lvt w=1 l=20n extra="nfin=8" m=1}
+T {8 fins, holds qb high and q low while cal_en is low, against 8 sigma on every latch device at ss} 1440 2575 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1400 2590 0 1 {name=l227 lab=vdd}
 C {devices/lab_pin.sym} 1360 2620 0 0 {name=l228 lab=cal_en}
 C {devices/lab_pin.sym} 1400 2650 0 1 {name=l229 lab=qb}

@@ -23,7 +23,7 @@ The two replicas have the same shape, so the calibration replica's sweep at ical
 | output buffers | two 2-fin inverters on outp and outn | equal loads on the latch whatever the hold latch holds |
 | hold latch | NOR pair, PMOS 8 + 8 in series, NMOS 2 fins | keeps the decision until the next strobe |
 | start device | 1-fin NMOS from q to vss, gate at vdd | tips an operating point taken with cal_en high (as in the cmfb bench's recovery run) towards q low |
-| reset | 4-fin PMOS from vdd to qb, gate at cal_en | holds qb high and q low while cal_en is low, so cmp_out starts at 0 whatever the latch's offsets |
+| reset | 8-fin PMOS from vdd to qb, gate at cal_en | holds qb high and q low while cal_en is low, so cmp_out starts at 0 whatever the latch's offsets |
 | output | transmission-gate mux of q and qb on cal_swap, inverters of 2 and 4 fins | undoes the exchange and drives the pin |
 
 Every internal net carries the 0.15 fF wire load, and every device has junction areas.
@@ -62,6 +62,47 @@ The offset and delay are the same in the train bench's runs at tt and ss. The bi
 
 The cmfb runs step the trim to the code whose zq_replica leg is nearest 10 kohm (32 at tt, 49 at ss, 16 at ff), not to the code that the RTL finds, which is one code apart at ss (`signoff/pending`, calibration_in_lane). ss is the slowest corner, and CM_WAIT's reset value of 32 (16.4 us) is about twice its recovery. The row cmfb_recovery holds every corner to that wait. At tt the calibrated code is the reset code, so vcmref does not step and the recovery is 0. These figures are from the replica reference. vcmref now comes from vcm_divider and does not step at any corner (driver_common_mode.md). Before cal_done at ss, the reset code's vcmref of 441 mV holds ctap at 443 mV, where the bridge draws 3.4 mA, and the bridge is back at 4.0 mA once ctap has followed vcmref to 356 mV.
 
+## Start state
+
+The hold latch is bistable whenever cal_en is high, since its inputs s and r are both low between strobes. Before the reset was added, only the 1-fin start device chose its state at the operating point, and the state that the operating point found depended on the solver's path. With 20 mV of threshold offset on Mqp2 alone, a scratch run of the zqcomp bench's check deck at tt found q and cmp_out high, and in the mismatch bench's walk 5 mV did the same. With seed08's offsets every solver step failed. The reset holds qb high and q low while cal_en is low, which is where the sequencer leaves it after reset and after every calibration, so the latch has one state there. cal_en rises with the first settle count, 18 ns before the first strobe, and the latch keeps q low until the strobe decides.
+
+The zqcomp bench checks the start in three runs, and zqcomp.start_state is the highest of the three:
+
+- the check run, from its operating point with cal_en low
+- two runs from power-up, with every hold-latch device offset by 4 sigma (25 mV over the square root of its fins) towards q high in one and towards q low in the other
+
+A power-up run ramps vdd and the bench supply from 0 to the corner's supply in 0.5 ns with every node at 0 (uic), and cmp_out must stay below vdd/2 from the end of the ramp to the first strobe. During the ramp cmp_out can follow the supply part of the way (to about 0.25 V at ss), which is no logic level yet. A positive delvtrand makes a device stronger, so towards q high means stronger Mqp1, Mqp2, Mqbn1 and Mqbn2 and weaker Mqn1, Mqn2, Mstart, Mqbp1, Mqbp2 and Mreset. The power-up runs need no operating point, which with offsets on the latch failed to converge in many scratch runs.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| cmp_out before the first strobe, from the operating point | 0 | 0 | 0 |
+| the same from power-up, 4 sigma towards q high / towards q low | 0 / 0 | 0 / 0 | 0 / 0 |
+| wrong decisions at half a trim step | 0 | 0 | 0 |
+| decision delay at half a trim step (ps) | 95.1 | 124.7 | 75.3 |
+| offset (mV) | -0.264 | 0.000 | 0.010 |
+| residual offset (mV) | 0.000 | 0.010 | 0.000 |
+| solver retries | 0 | 2 | 2 |
+| CPU seconds of the bench | 53.0 | 54.9 | 73.1 |
+
+Schematic, `signoff sim signoff/tx.toml zqcomp --corner C --at wire_scale=1 -j 1` on the tree of eb49f4b. The same command at fafed87, before the reset, gave a delay of 94.0 ps and the same offset at tt in 54.4 CPU seconds. The delay grows by about 1 ps at tt and 1.5 ps at ss, from the reset's drain on qb.
+
+We ran the two cases of the note above, and the pattern of offsets at several sizes, in the zqcomp bench's check deck (scratch runs, not kept, a single strobe at half a trim step above rext with cal_swap low). "Operating point" is the bench's start from an operating point, and "power-up" the start of the power-up runs. A 1 in the table means that cmp_out was high before the first strobe.
+
+| Offsets | Before the reset, tt | Reset of 4 fins, tt / ss / ff | Reset of 8 fins, tt / ss / ff |
+|---|---|---|---|
+| Mqp2 +5 mV or -5 mV, operating point | 0, 0 | 0, 0 at each | R8_MQP2_OP |
+| Mqp2 +20 mV, operating point | 1 | 0 at each | R8_MQP2_20 |
+| Mqp2 ±5 and ±20 mV, power-up | 0 | 0 at each | R8_MQP2_PU |
+| every latch device 3 sigma towards q high, power-up | 1 | 0 / 0 / 0 | R8_3 |
+| the same at 4 sigma | 1 | 0 / 0 / 0 | R8_4 |
+| the same at 6 sigma | 1 | 0 / 1 / not solved | R8_6 |
+| the same at 8 sigma | 1 | 1 / 1 / 1 | R8_8 |
+| the same at 10 sigma | 1 | 1 / 1 / 1 | R8_10 |
+| every latch device 2 to 10 sigma towards q low, power-up | 0 | 0 at each | R8_LOW |
+
+The 5 mV case of the mismatch walk did not put q high in this deck, and 20 mV did, so the operating point's outcome depends on the deck as well as on the offset. With the 4-fin reset the margin at ss was between 4 and 6 sigma on every latch device at once, and the reset is now 8 fins. MARGIN_8
+
+
 ## What failed
 
 The first five items below come from scratch runs of the cell alone, which are not kept in the project.
@@ -71,4 +112,6 @@ The first five items below come from scratch runs of the cell alone, which are n
 - With ngspice's default truncation tolerance, the steps across the 20 ps decision were long enough to turn a 2 mV input into a wrong decision. A bare latch tripped 0.48 mV off with 20 ps steps and within 0.2 uV with 0.5 ps steps. The benches set trtol=1, which trips within about 10 uV.
 - Runs stopped on "timestep too small" 22 ps after PWL edges while the comparator had no wire loads or junction areas, and the kit buffers stopped with a TSTEP of 1 ps. With the loads, the areas and a TSTEP of 10 ps the check runs go through, and the few bisection runs near the trip point that still stop are repeated with chgtol=1e-16 or the trapezoidal method (`solver_retries`).
 - With no skew the hold latch had no operating point at all, and with weak skews (a 4-fin NMOS gated by qb, or stacks of two or four 1-fin devices) the operating point landed high at one corner or another. The 1-fin start device put it low at tt, ss and ff.
+- The hold latch's start state depended on the solver (Start state above). Attempt 1 added a 4-fin reset from cal_en, which held the start at 4 sigma on every latch device at all three corners but not at 6 sigma at ss. Attempt 2 widened it to 8 fins.
+- With cal_en from a fourth kit buffer, the comparator deck's operating point failed in 14 of 22 scratch runs at ff (rep - rext from -20 to +20 mV, both swap states, the first solver setting), and in 1 with cal_en through 1 kohm. The benches drive cal_en through 1 kohm, and an operating point that fails is repeated with noopiter and a 10 Gohm shunt before the next transient setting.
 - The cmfb recovery run stopped at tt on "timestep too small" 49 ps after the code edge with 5 ns steps. It runs again with trtol=1, which went through.

@@ -241,6 +241,12 @@ These are properties of the circuit that the bench met, not of the bench.
 - The hold latch of zq_comp is bistable at DC, and the 1-fin start device holds it low only in part. With 5 mV on Mqp2 alone the operating point put q high, and cmp_out with it, which is the start state that the zqcomp_start row rejects. With seed08's offsets every solver step of the operating point failed. The walk therefore starts without offsets and sets them 1 ps into the run, 2 ns before the first strobe.
 - At ss, seed09's calibration replica rises by 0.35 mV from code 31 to code 32 (0.27 mV with cal_swap high), which is a non-monotonic step at the MSB. Its crossing lies near code 50, so calibration does not meet it. A seed whose crossing lies at the MSB would stop the bench there, by the check in step 2.
 
+### With the reset of zq_comp's hold latch
+
+zq_comp now holds its hold latch in reset while cal_en is low (calibration.md, Start state). The walk drives cal_en low at its operating point and high 1 ns before the first strobe, and it still sets the seed's offsets 1 ps into the run. The latch therefore leaves reset in the state that the reset gives under the seed's offsets, not the one that a solver happened to find. An operating point with the offsets in place was tried for seed05 at cal_swap 1, and it failed under every solver setting of the zqcomp bench, at about 28 CPU seconds an attempt, while the same deck without offsets converged. It converged with a 10 Gohm shunt or under KLU. That is a weakness of the solver on this deck with its kit buffers, and the walk keeps the offsets out of its operating point for it.
+
+Schematic, `signoff sim signoff/tx.toml mismatch --corner tt --at vt_sigma=0.025 --at wire_scale=1 -j 1` on the tree of eb49f4b. Every seed gives the figures of attempt 5 except seed11, whose code A moved from 36 to 37 (trim 32 instead of 31, offset 20.4 instead of 18.9 mV, 101.4 ohm, 353.0 mVppd), as in the runs at 39f4a44. seed08 calibrates to codes 31 and 35 and trim 33 as before. The rows stay met: 364.3 mV (seed18), 96.9 ohm (seed09) and 332.3 mVppd (seed13), with +6.8 mV of top-source margin at ss. The bench took 522.7 CPU seconds, of which 15.5 for the sweeps, 98.7 for the walks (109 strobes, 6 solver retries), 314.7 for the driver and 93.8 for the slow corner. The driver's share was 59.3 seconds in attempt 5. Afterwards its two decks (the operating point without mismatch and the 20 seeds in data state 0) took 12.9 and 22.0 CPU seconds when run alone, and the seeds deck took 22.3 seconds with the zq_comp of fafed87, so the cell does not explain the difference. It was not traced further.
+
 ## Bench notes
 
 - An operating point of the driver from scratch takes dynamic gmin stepping, about 17 CPU seconds under SPARSE and 9 under KLU at tt. From nodesets of the operating point without mismatch, on every net including those inside the kit buffers, each seed's AC run and operating point took about 0.4 CPU seconds each. Without the buffers' nets every one fell back to gmin stepping, and so did an AC run that followed an operating point.
