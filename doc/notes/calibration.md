@@ -28,7 +28,7 @@ The two replicas have the same shape, so the calibration replica's sweep at ical
 
 Every internal net carries the 0.15 fF wire load, and every device has junction areas.
 
-The start device draws about 30 uA at ss and 60 uA at ff while the hold latch holds q high during calibration. The last decision of the swapped sweep leaves q high, but cal_en falls at the end of calibration and the reset clears q. In a scratch run of the zqcomp deck at ss, where a strobe set q to 0.58 V and cal_en then fell, q was back at 0 within 2 ns and the cell drew 0.1 uA from vdd.
+The start device draws about 30 uA at ss and 60 uA at ff while the hold latch holds q high during calibration. The last decision of the swapped sweep leaves q high, but cal_en falls at the end of calibration and the reset clears q. In scratch runs of the zqcomp deck at ss and ff, where a strobe set q to 0.58 and 0.65 V and cal_en then fell, q was back at 0 within 1 ns, and the cell then drew 0.1 uA and 8 nA from vdd.
 
 The random offset of the input pair is an estimate from the device areas (25 mV for one fin), since the kit has no mismatch models. The exchange cancels it in the mean, and 5 sigma (44 mV) still keeps both sweeps inside the trim range at ss, where the crossing sits near code 50 and a step is 3.6 mV.
 
@@ -78,29 +78,29 @@ A power-up run ramps vdd and the bench supply from 0 to the corner's supply in 0
 | cmp_out before the first strobe, from the operating point | 0 | 0 | 0 |
 | the same from power-up, 4 sigma towards q high / towards q low | 0 / 0 | 0 / 0 | 0 / 0 |
 | wrong decisions at half a trim step | 0 | 0 | 0 |
-| decision delay at half a trim step (ps) | 95.1 | 124.7 | 75.3 |
-| offset (mV) | -0.264 | 0.000 | 0.010 |
-| residual offset (mV) | 0.000 | 0.010 | 0.000 |
-| solver retries | 0 | 2 | 2 |
-| CPU seconds of the bench | 53.0 | 54.9 | 73.1 |
+| decision delay at half a trim step (ps) | 96.2 | 126.0 | 76.0 |
+| offset (mV) | -0.264 | -0.039 | 0.000 |
+| residual offset (mV) | 0.000 | 0.049 | -0.010 |
+| solver retries | 0 | 1 | 5 |
+| CPU seconds of the bench | 62.8 | 61.9 | 80.0 |
 
-Schematic, `signoff sim signoff/tx.toml zqcomp --corner C --at wire_scale=1 -j 1` on the tree of eb49f4b. The same command at fafed87, before the reset, gave a delay of 94.0 ps and the same offset at tt in 54.4 CPU seconds. The delay grows by about 1 ps at tt and 1.5 ps at ss, from the reset's drain on qb.
+Schematic, `signoff sim signoff/tx.toml zqcomp --corner C --at wire_scale=1 -j 1` on the tree of 4543407. At fafed87, before the reset, the same command gave 94.0 ps and -0.264 mV at tt in 54.4 CPU seconds, and the Results below (41bb895) have 123.1 and 74.5 ps at ss and ff. The delay is 1.5 to 2.9 ps longer with the reset, which adds its drain to qb. That cause was not checked. With the 4-fin reset the delays were 95.1, 124.7 and 75.3 ps.
 
-We ran the two cases of the note above, and the pattern of offsets at several sizes, in the zqcomp bench's check deck (scratch runs, not kept, a single strobe at half a trim step above rext with cal_swap low). "Operating point" is the bench's start from an operating point, and "power-up" the start of the power-up runs. A 1 in the table means that cmp_out was high before the first strobe.
+We ran the offsets that had failed (5 and 20 mV on Mqp2, both signs) and the bench's pattern at several sizes in the zqcomp bench's check deck, with a single strobe at half a trim step above rext and cal_swap low. These were scratch runs, not kept in the project, on the headers and netlists of the bench runs above and of the run at fafed87. "Operating point" is the bench's start from an operating point, and "power-up" the start of its power-up runs. A 1 means that cmp_out was high before the first strobe.
 
 | Offsets | Before the reset, tt | Reset of 4 fins, tt / ss / ff | Reset of 8 fins, tt / ss / ff |
 |---|---|---|---|
-| Mqp2 +5 mV or -5 mV, operating point | 0, 0 | 0, 0 at each | R8_MQP2_OP |
-| Mqp2 +20 mV, operating point | 1 | 0 at each | R8_MQP2_20 |
-| Mqp2 ±5 and ±20 mV, power-up | 0 | 0 at each | R8_MQP2_PU |
-| every latch device 3 sigma towards q high, power-up | 1 | 0 / 0 / 0 | R8_3 |
-| the same at 4 sigma | 1 | 0 / 0 / 0 | R8_4 |
-| the same at 6 sigma | 1 | 0 / 1 / not solved | R8_6 |
-| the same at 8 sigma | 1 | 1 / 1 / 1 | R8_8 |
-| the same at 10 sigma | 1 | 1 / 1 / 1 | R8_10 |
-| every latch device 2 to 10 sigma towards q low, power-up | 0 | 0 at each | R8_LOW |
+| Mqp2 +5 mV or -5 mV, operating point | 0, 0 | 0, 0 at each | 0, 0 at each |
+| Mqp2 +20 mV, operating point | 1 | 0 at each | 0 at each |
+| Mqp2 ±5 and ±20 mV, power-up | 0 | 0 at each | 0 at each |
+| every latch device 3 sigma towards q high, power-up | 1 | 0 / 0 / 0 | 0 / 0 / 0 |
+| the same at 4 sigma | 1 | 0 / 0 / 0 | 0 / 0 / 0 |
+| the same at 6 sigma | 1 | 0 / 1 / not solved | 0 / 0 / 0 |
+| the same at 8 sigma | 1 | 1 / 1 / 1 | 0 / 0 / 0 |
+| the same at 10 sigma | 1 | 1 / 1 / 1 | 0 / 1 / 0 |
+| every latch device 2 to 10 sigma towards q low, power-up | 0 | 0 at each | 0 at each |
 
-The 5 mV case of the mismatch walk did not put q high in this deck, and 20 mV did, so the operating point's outcome depends on the deck as well as on the offset. With the 4-fin reset the margin at ss was between 4 and 6 sigma on every latch device at once, and the reset is now 8 fins. MARGIN_8
+The 5 mV case of the mismatch walk did not put q high in this deck, and 20 mV did, so the operating point's outcome depends on the deck as well as on the offset. With the 4-fin reset the margin at ss lay between 4 and 6 sigma on every latch device at once, so the reset is now 8 fins. It holds the start at 8 sigma at every corner and at 10 sigma at tt and ff, which leaves a factor of 2 over the bench's 4 sigma at ss, the weakest corner. The pattern puts every one of the ten devices at its limit in the worst direction at once, so a random draw reaches it far less often than a single device reaches 8 sigma. The reset costs 1.5 to 2.9 ps of decision delay.
 
 
 ## What failed

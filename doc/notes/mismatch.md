@@ -245,7 +245,7 @@ These are properties of the circuit that the bench met, not of the bench.
 
 zq_comp now holds its hold latch in reset while cal_en is low (calibration.md, Start state). The walk drives cal_en low at its operating point and high 1 ns before the first strobe, and it still sets the seed's offsets 1 ps into the run. The latch therefore leaves reset in the state that the reset gives under the seed's offsets, not the one that a solver happened to find. An operating point with the offsets in place was tried for seed05 at cal_swap 1, and it failed under every solver setting of the zqcomp bench, at about 28 CPU seconds an attempt, while the same deck without offsets converged. It converged with a 10 Gohm shunt or under KLU. That is a weakness of the solver on this deck with its kit buffers, and the walk keeps the offsets out of its operating point for it.
 
-Schematic, `signoff sim signoff/tx.toml mismatch --corner tt --at vt_sigma=0.025 --at wire_scale=1 -j 1` on the tree of eb49f4b. Every seed gives the figures of attempt 5 except seed11, whose code A moved from 36 to 37 (trim 32 instead of 31, offset 20.4 instead of 18.9 mV, 101.4 ohm, 353.0 mVppd), as in the runs at 39f4a44. seed08 calibrates to codes 31 and 35 and trim 33 as before. The rows stay met: 364.3 mV (seed18), 96.9 ohm (seed09) and 332.3 mVppd (seed13), with +6.8 mV of top-source margin at ss. The bench took 522.7 CPU seconds, of which 15.5 for the sweeps, 98.7 for the walks (109 strobes, 6 solver retries), 314.7 for the driver and 93.8 for the slow corner. The driver's share was 59.3 seconds in attempt 5. Afterwards its two decks (the operating point without mismatch and the 20 seeds in data state 0) took 12.9 and 22.0 CPU seconds when run alone, and the seeds deck took 22.3 seconds with the zq_comp of fafed87, so the cell does not explain the difference. It was not traced further.
+Schematic, `signoff sim signoff/tx.toml mismatch --corner tt --at vt_sigma=0.025 --at wire_scale=1 -j 1` on the tree of 4543407 (reset of 8 fins). Every seed gives the figures of attempt 5 except seed11, whose code A moved from 36 to 37 (trim 32 instead of 31, offset 20.4 instead of 18.9 mV, 101.4 ohm, 353.0 mVppd), as in the runs at 39f4a44. seed08 calibrates to codes 31 and 35 and trim 33 as before. The rows stay met: 364.3 mV (seed18), 96.9 ohm (seed09) and 332.3 mVppd (seed13), with +6.8 mV of top-source margin at ss. The bench took 259.0 CPU seconds, of which 15.9 for the sweeps, 93.2 for the walks (109 strobes, 2 solver retries), 72.2 for the driver and 77.6 for the slow corner. A run with the 4-fin reset of attempt 1 (eb49f4b) gave the same figures in 522.7 CPU seconds, 314.7 of them for the driver. Its two driver decks took 12.9 and 22.0 CPU seconds when run again alone, so that run's driver time was not the circuit's, and it was not traced further.
 
 ## Bench notes
 
