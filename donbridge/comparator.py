@@ -48,11 +48,11 @@ RESOLUTION = 2 * OFFSET_RANGE / 2 ** OFFSET_STEPS
 # Near the trip point the latch regenerates slowly, and a run can still stop on "timestep too
 # small". Any of the other settings below ran such a deck through, so a run that stops is
 # repeated with the next one, and the repeats are counted.
-# The operating point is fragile too, through the kit buffers: with the bisection's rep at +20 mV
-# every solver step failed under each of these settings and went through when plain Newton was
-# skipped (noopiter), and a 10 Gohm shunt on every node let the scratch runs at ff converge that
-# failed otherwise. Each setting is therefore followed by a twin with both, which a run tries only
-# when its operating point failed. The shunt moves rep by less than 0.1 uV.
+# The operating point is fragile too, through the kit buffers. In scratch runs at ff it failed
+# under the first setting at 1 of 22 rep levels, and it converged at all 22 with plain Newton
+# skipped (noopiter) and a 10 Gohm shunt on every node. Each setting is therefore followed by a
+# twin with both, which a run tries only when its operating point failed. The shunt moves rep by
+# less than 0.1 uV.
 TRANSIENT_OPTIONS = (
     ".option method=gear reltol=1e-4 abstol=1e-10 trtol=1",
     ".option method=gear reltol=1e-4 abstol=1e-10 trtol=1 chgtol=1e-16",

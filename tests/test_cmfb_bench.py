@@ -214,3 +214,66 @@ def test_recovery_fails_on_other_errors(tmp_path, monkeypatch):
     monkeypatch.setattr(cmfb_bench.segments, "includes", lambda *args: (cmfb_bench.LEVELS, []))
     with pytest.raises(SimulationError, match="singular"):
         cmfb_bench.recovery(spice.ROOT / "no_header", spice.ROOT / "no_cells", tmp_path, 49)
+
+
+# START FROM REST
+
+def test_power_up_holds_vbn_at_zero_with_calibration_off():
+    body = cmfb_bench.power_up_body(49)
+    lines = body.splitlines()
+    assert ".ic v(xdrv.vbn)=0" in lines
+    assert lines.index(".ic v(xdrv.vbn)=0") < lines.index(".control")
+    drive = next(line for line in lines if line.startswith("xdrv "))
+    assert " 0 0 0 0 0 0 b0 b1 b2 b3 0 0 0 iref rext cmp_out " in drive
+    for bit in range(6):
+        level = "{vdd}" if (49 >> bit) & 1 else "0"
+        assert f"v_t{bit} t{bit} 0 {level}" in lines
+    assert "write power_up.raw v(xdrv.xcore.ctap) v(xdrv.vbn) i(vmeas_vddb)" in body
+
+
+def power_up_data(slew, stop=cmfb_bench.POWER_UP_STOP):
+    """vbn rises at slew V/s to 0.334 V; ctap falls from 0.665 V and the current rises with it."""
+    time = np.linspace(0, stop, 18001)
+    vbn = np.minimum(slew * time, 0.334)
+    share = np.clip((vbn - 0.234) / 0.1, 0, 1)
+    ctap = 0.665 - (0.665 - 0.336) * share
+    current = 4.07e-3 * share
+    return {"time": time, "v(xdrv.xcore.ctap)": ctap, "v(xdrv.vbn)": vbn, "i(vmeas_vddb)": current}
+
+
+@pytest.mark.parametrize("slew", [5e3, 10e3])
+def test_power_up_known_answer(tmp_path, monkeypatch, slew):
+    # ctap enters its 2 mV band when vbn is 0.6 mV short of 0.334 V, after the current's 1%
+    data = power_up_data(slew)
+    monkeypatch.setattr(spice, "run", lambda *args, **kwargs: ("", data))
+    monkeypatch.setattr(cmfb_bench.segments, "includes", lambda *args: (cmfb_bench.LEVELS, []))
+    settle, _ = cmfb_bench.power_up(spice.ROOT / "no_header", spice.ROOT / "no_cells", tmp_path, 49)
+    expected = (0.334 - 0.1 * 2e-3 / (0.665 - 0.336)) / slew
+    assert settle == pytest.approx(expected, rel=2e-3)
+
+
+def test_power_up_that_does_not_start_at_rest_fails(tmp_path, monkeypatch):
+    data = power_up_data(5e3)
+    data["v(xdrv.vbn)"] = data["v(xdrv.vbn)"] + 0.2
+    monkeypatch.setattr(spice, "run", lambda *args, **kwargs: ("", data))
+    monkeypatch.setattr(cmfb_bench.segments, "includes", lambda *args: (cmfb_bench.LEVELS, []))
+    with pytest.raises(SimulationError, match="not at rest"):
+        cmfb_bench.power_up(spice.ROOT / "no_header", spice.ROOT / "no_cells", tmp_path, 49)
+
+
+def test_power_up_that_never_settles_fails(tmp_path, monkeypatch):
+    # vbn slews at 3.8 mV/us and reaches its value only inside the final window
+    data = power_up_data(3.8e3)
+    monkeypatch.setattr(spice, "run", lambda *args, **kwargs: ("", data))
+    monkeypatch.setattr(cmfb_bench.segments, "includes", lambda *args: (cmfb_bench.LEVELS, []))
+    with pytest.raises(Exception, match="before it settled"):
+        cmfb_bench.power_up(spice.ROOT / "no_header", spice.ROOT / "no_cells", tmp_path, 49)
+
+
+def test_power_up_with_no_bridge_current_fails(tmp_path, monkeypatch):
+    data = power_up_data(5e3)
+    data["i(vmeas_vddb)"] = np.zeros_like(data["time"])
+    monkeypatch.setattr(spice, "run", lambda *args, **kwargs: ("", data))
+    monkeypatch.setattr(cmfb_bench.segments, "includes", lambda *args: (cmfb_bench.LEVELS, []))
+    with pytest.raises(SimulationError, match="draws"):
+        cmfb_bench.power_up(spice.ROOT / "no_header", spice.ROOT / "no_cells", tmp_path, 49)
