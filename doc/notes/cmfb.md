@@ -36,10 +36,10 @@ The cmfb bench runs this start as power_up_us. It has the driver at the calibrat
 | Corner | Start to settled (us) | vbn at the end (mV) | CPU seconds of the run |
 |---|---|---|---|
 | tt | 47.72 | 327.6 | 8.7 |
-| ss | 69.06 | 333.7 | 5.2 |
+| ss | 69.06 | 333.7 | 8.5 |
 | ff | 36.70 | 315.9 | 8.1 |
 
-Schematic, `signoff sim signoff/tx.toml cmfb --corner C --at wire_scale=1 -j 1` on the tree of a92ab46. The whole cmfb bench took 167 and 192 CPU seconds at tt and ff, and 111 at ss. The row cmfb_power_up holds the figure under 19.96 us at every corner, and it is missed at all three. At 20 us vbn has reached 144, 113 and 178 mV at tt, ss and ff, ctap still sits within 3 mV of the supply, and the bridge draws 37, 42 and 81 uA of its 4.1 to 4.2 mA.
+Schematic, `signoff sim signoff/tx.toml cmfb --corner C --at wire_scale=1 -j 1`, at tt and ff on the tree of a92ab46 and at ss on the tree of bca6a85, whose zq_comp has the 8-fin reset. At ss the tree of a92ab46 gave the same 69.06 us in 5.2 CPU seconds. The whole cmfb bench took 167, 148 and 192 CPU seconds at tt, ss and ff, and at ss it took 123 at fafed87, without this run. The row cmfb_power_up holds the figure under 19.96 us at every corner, and it is missed at all three. At 20 us vbn has reached 144, 113 and 178 mV at tt, ss and ff, ctap still sits within 3 mV of the supply, and the bridge draws 37, 42 and 81 uA of its 4.1 to 4.2 mA.
 
 The start is slow because the loop is slew-limited, not because of its bandwidth (crossover 0.14 MHz at ss). What would fix it was not simulated here. A CM_WAIT of about 150 at reset (77 us) would cover ss with some margin, but the sequencer waits that long after every calibration. A start-up path that charges Cc while cal_en is high, or a larger output current in the OTA only while ctap lies far above vcmref, would keep the wait and the loop's small-signal design, but each needs its own loop and mismatch runs.
 
