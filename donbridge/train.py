@@ -69,9 +69,13 @@ PRBS_TAPS = (0, 12)
 # the segments merged, the static run's gmin and source stepping failed at ss with the 1 Tohm
 # shunt on every node, after about 100 CPU seconds, and converged without it at tt, ss and ff.
 # The static run therefore starts without the shunt, and every run has a second set of options.
+# With zq_comp's reset device the static run's SPARSE operating point failed at tt too (trouble at
+# xpackage.mid), and the shunted one took about 230 CPU seconds of gmin stepping over its three AC
+# analyses; under KLU it converges at once to the same levels, so the static run tries KLU first.
 OPTIONS = stimulus.DRIVER_OPTIONS
 KLU_OPTIONS = OPTIONS.replace(".option", ".option klu", 1)
 UNSHUNTED_OPTIONS = OPTIONS.replace(" rshunt=1e12", "")
+KLU_UNSHUNTED_OPTIONS = KLU_OPTIONS.replace(" rshunt=1e12", "")
 LEVELS = stimulus.DRIVER_LEVELS
 solver_retries = []
 # A set of options that failed once is not tried first again in the same bench, as the later
@@ -277,7 +281,7 @@ def static_run(header, netlist, folder, trim):
               f"ac {BRIDGE_POINTS}", f"write bridge.raw {' '.join(bridge_vectors())}", ".endc"]
     (Path(folder) / "bridge.raw").unlink(missing_ok=True)
     output, ac = attempts("static", f"driver static, trim {trim}", lines, header, netlist, folder, 0,
-                          (UNSHUNTED_OPTIONS, OPTIONS), raw="static.raw")
+                          (KLU_UNSHUNTED_OPTIONS, UNSHUNTED_OPTIONS, OPTIONS), raw="static.raw")
     static = echoed(output, "static", 2)
     supply = echoed(output, "supply", 2)
     network = output_network(ac["frequency"], ac["v(txp)"] - ac["v(txn)"])
