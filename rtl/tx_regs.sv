@@ -2,7 +2,7 @@
 module tx_regs #(
   parameter logic [5:0] TRIM_RESET    = 6'd32,
   parameter logic [3:0] TAP_RESET     = 4'd9,
-  parameter logic [7:0] CM_WAIT_RESET = 8'd32
+  parameter logic [7:0] CM_WAIT_RESET = 8'd160
 ) (
   input  logic       clk,              // clk500
   input  logic       rst_n,

@@ -29,8 +29,9 @@ module tx_top (
   output logic [7:0]  rdata
 );
 
-  localparam logic [5:0] TRIM_RESET = 6'd32;
-  localparam logic [3:0] TAP_RESET  = 4'd9;
+  localparam logic [5:0] TRIM_RESET    = 6'd32;
+  localparam logic [3:0] TAP_RESET     = 4'd9;
+  localparam logic [7:0] CM_WAIT_RESET = 8'd160;
 
   // RESETS
   // Each domain asserts with rstb at once, clock or no clock, and releases on its own clock.
@@ -72,7 +73,7 @@ module tx_top (
   logic [7:0] chk_errors;
   logic [5:0] code_a, code_b;
 
-  tx_regs #(.TRIM_RESET(TRIM_RESET), .TAP_RESET(TAP_RESET)) u_regs (
+  tx_regs #(.TRIM_RESET(TRIM_RESET), .TAP_RESET(TAP_RESET), .CM_WAIT_RESET(CM_WAIT_RESET)) u_regs (
     .clk(clk500), .rst_n(rst_n_500),
     .addr, .wdata, .wen, .rdata,
     .start, .source, .chk_clear, .tap_write, .tap_wdata,
