@@ -13,9 +13,14 @@ DECISION_DELAY_PS = plant_model.REFERENCE_DECISION_DELAY_PS
 LONGEST_DECISION_PS = 5900.0
 
 # Common-mode recovery after cal_done, measured at ss (the slowest corner) by the cmfb bench,
-# and one just inside the default CM_WAIT of 32 x 256 clk500 cycles (16.38 us).
+# and one just inside the default CM_WAIT of 160 x 256 clk500 cycles (81.92 us).
 CM_RECOVERY_PS = plant_model.REFERENCE_CM_RECOVERY_PS
-LONGEST_RECOVERY_PS = 16.0e6
+LONGEST_RECOVERY_PS = 80.0e6
+
+# Training cases that do not test the wait write the old reset value of CM_WAIT at their start to
+# keep the bench short, since the default wait adds 32768 clk500 cycles to every training.
+SHORT_CM_WAIT = 32
+WAIT_CASES = ("plant_tt", "plant_ss", "plant_ff", "cm_recovery_measured", "cm_recovery_longest")
 
 CROSSINGS = (20.1, 20.5, 20.6, 20.9)
 OFFSET_STEPS = (0.0, 0.45, -0.45, 3.0, -3.0)
@@ -111,6 +116,10 @@ def build():
                  "prbs_checker_slip", "prbs_checker_count", "prbs_checker_saturate",
                  "registers_defaults", "registers_write_read", "tap_clamp"):
         cases.append({"name": name, "kind": name})
+
+    for case in cases:
+        if case["kind"] == "training" and case["name"] not in WAIT_CASES:
+            case["cm_wait"] = SHORT_CM_WAIT
     return cases
 
 

@@ -28,7 +28,7 @@ ADDRESS = {
 RESET_VALUES = {
     "CONTROL": 0x00, "STATUS": 0x00, "TRIM": 32, "TAP": 9, "BIAS": 8, "TRIM_DEFAULT": 32,
     "TAP_DEFAULT": 9, "SETTLE": 8, "DECIDE": 1, "TAP_SETTLE": 16, "CAL_LIMIT": 32,
-    "FE_LIMIT": 64, "ERRORS": 0, "CODE_A": 0, "CODE_B": 0, "PATTERN": 0x55, "CM_WAIT": 32,
+    "FE_LIMIT": 64, "ERRORS": 0, "CODE_A": 0, "CODE_B": 0, "PATTERN": 0x55, "CM_WAIT": 160,
 }
 
 STATUS_BITS = {"cal_done": 0, "cal_timeout": 1, "seq_done": 2, "seq_timeout": 3, "busy": 4, "chk_locked": 5}
@@ -357,7 +357,7 @@ def idle_ports(lane, status):
     return high
 
 
-async def train(lane, plant, far_end_mode="normal", writes=(), cycle_limit=40_000, source="prbs", data=0):
+async def train(lane, plant, far_end_mode="normal", writes=(), cycle_limit=60_000, source="prbs", data=0):
     """Reset, start both loops on the plant, start training and wait for its end.
 
     The start is written with the source select, because every CONTROL write sets it."""

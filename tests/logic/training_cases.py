@@ -126,7 +126,8 @@ def training_case(case):
             entry["problems"] = [str(error)]
             record(entry)
             raise AssertionError(str(error)) from None
-        writes = [("CAL_LIMIT", case["cal_limit"])] if "cal_limit" in case else []
+        writes = [(name, case[key]) for name, key in (("CAL_LIMIT", "cal_limit"), ("CM_WAIT", "cm_wait"))
+                  if key in case]
         outcome = await train(lane, plant, case.get("far_end", "normal"), writes, source=case.get("source", "prbs"),
                               data=case.get("data_word", 0))
         problems = judge_training(case, plant, outcome)
