@@ -86,9 +86,15 @@ The lane's supplies, references and clocks, as the benches ran them:
 After power-up, hold rstb low while the four phases run, then release it. The lane's clkdiv holds
 clk2g still during reset, and the logic leaves reset on each of its clocks through two flops. Training starts with a CONTROL
 write of bit 0 and runs without further writes: calibration (two sweeps, about 1792 clk500
-cycles or 3.6 us at the reset values), the common-mode wait CM_WAIT (16.4 us at reset), and the
-search of tap codes 0 to 12 (`notes/logic.md`). STATUS then shows seq_done, or a time-out flag
-with the default code in use. The user's data source returns when training ends.
+cycles or 3.6 us at the reset values), the common-mode wait CM_WAIT (81.9 us at reset), and the
+search of tap codes 0 to 12 (`notes/logic.md`). Training therefore takes about 90 us. STATUS then
+shows seq_done, or a time-out flag with the default code in use. The user's data source returns
+when training ends.
+
+The reset wait covers the common-mode loop's start from rest, which settles 69.1 us after the
+supply comes up at ss (`notes/cmfb.md`). When training is started again later with the loop
+settled, CM_WAIT can be written lower before the start, since the recovery after cal_done is
+under 0.2 us at every corner.
 
 The benches drive the lane as follows (`donbridge/stimulus.py`).
 
@@ -211,7 +217,7 @@ half's) on its own code tc is compared with rext by `zq_comp`, a StrongARM latch
 exchange, with a hold latch and an output that undoes the exchange. The sequencer sweeps tc once
 in each cal_swap state and keeps floor((CODE_A + CODE_B) / 2), which the termination takes at
 cal_done. vcmref comes from vcm_divider and does not move at cal_done, so only the termination
-steps. The sequencer then waits CM_WAIT x 256 clk500 cycles (16.4 us at reset) before the tap
+steps. The sequencer then waits CM_WAIT x 256 clk500 cycles (81.9 us at reset) before the tap
 search (`notes/calibration.md`).
 
 | Figure | tt | ss | ff | Source |
@@ -514,4 +520,4 @@ counts only while the checker is locked.
 | 0xD | CODE_A | R | 0 | crossing code of the sweep with cal_swap low |
 | 0xE | CODE_B | R | 0 | crossing code of the sweep with cal_swap high |
 | 0xF | PATTERN | R, W | 0x55 | pattern byte, sent four times a word |
-| 0x10 | CM_WAIT | R, W | 32 | wait after calibration before the tap search, units of 256 clk500 cycles |
+| 0x10 | CM_WAIT | R, W | 160 | wait after calibration before the tap search, units of 256 clk500 cycles |

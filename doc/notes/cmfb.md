@@ -25,11 +25,11 @@ donbridge/cmfb_bench.py runs the driver in data state 1 at the corner's calibrat
 
 ## Recovery after calibration
 
-At cal_done the trim code steps from the reset code (32) to the calibrated one while cal_en, cal_swap and tc fall. The cmfb bench runs that step as a 24 us transient with the data held still and reports the recovery time. The sequencer waits CM_WAIT × 256 clk500 cycles (16.4 us at reset) before the tap search, and the row cmfb_recovery holds the recovery under that wait at every corner. While vcmref came from the trimmed replica it stepped with the code, by 86 mV at ss, and the loop, which crosses over at 0.14 MHz there, took 7.9 us to recover. vcmref is now vdd/2 from vcm_divider and does not step, and the recovery is under 0.2 us at every corner (driver_common_mode.md). The run and its criterion are in `doc/notes/calibration.md`.
+At cal_done the trim code steps from the reset code (32) to the calibrated one while cal_en, cal_swap and tc fall. The cmfb bench runs that step as a 24 us transient with the data held still and reports the recovery time. The row cmfb_recovery holds the recovery at every corner under 16.38 us, the reset wait of CM_WAIT before it was raised for the start from rest. While vcmref came from the trimmed replica it stepped with the code, by 86 mV at ss, and the loop, which crosses over at 0.14 MHz there, took 7.9 us to recover. vcmref is now vdd/2 from vcm_divider and does not step, and the recovery is under 0.2 us at every corner (driver_common_mode.md). The run and its criterion are in `doc/notes/calibration.md`.
 
 ## Start from rest
 
-After power-up nothing has charged Cc, so vbn starts at 0 with the bridge's NMOS sources off, and ctap sits near the supply. The OTA's first stage is then fully steered, and its output can deliver only B times the tail current, 0.25 uA into Cc (44 pF at ss), so vbn slews at about 5.7 mV/us towards its operating value of about 334 mV at ss. The sequencer reaches the tap search after the two calibration sweeps (1792 clk500 cycles, 3.6 us) and CM_WAIT × 256 cycles (16.4 us at reset), 19.97 us after a calibration that starts at power-up.
+After power-up nothing has charged Cc, so vbn starts at 0 with the bridge's NMOS sources off, and ctap sits near the supply. The OTA's first stage is then fully steered, and its output can deliver only B times the tail current, 0.25 uA into Cc (44 pF at ss), so vbn slews at about 5.7 mV/us towards its operating value of about 334 mV at ss. The sequencer reaches the tap search after the two calibration sweeps (1792 clk500 cycles, 3.6 us) and CM_WAIT × 256 cycles (40960 cycles or 81.9 us at reset), 85.5 us after a calibration that starts at power-up.
 
 The cmfb bench runs this start as power_up_us. It has the driver at the calibrated trim with calibration off and the data in state 1. vbn is held at 0 by .ic for the operating point and let go at the start of a 90 us transient. The figure is the time after which ctap stays within 2 mV and the bridge current within 1% of their final values, the bands of the recovery run. Nothing switches, so the run takes steps of up to 50 ns. A scratch run at ss with 5 ns steps (120 us, 221 CPU seconds) gave 69.06 us, and 50 ns steps gave 69.06 us as well.
 
@@ -39,9 +39,9 @@ The cmfb bench runs this start as power_up_us. It has the driver at the calibrat
 | ss | 69.06 | 333.7 | 8.5 |
 | ff | 36.70 | 315.9 | 8.1 |
 
-Schematic, `signoff sim signoff/tx.toml cmfb --corner C --at wire_scale=1 -j 1`, at tt and ff on the tree of a92ab46 and at ss on the tree of bca6a85, whose zq_comp has the 8-fin reset. At ss the tree of a92ab46 gave the same 69.06 us in 5.2 CPU seconds. The whole cmfb bench took 167, 148 and 192 CPU seconds at tt, ss and ff, and at ss it took 123 at fafed87, without this run. The row cmfb_power_up holds the figure under 19.96 us at every corner, and it is missed at all three. At 20 us vbn has reached 144, 113 and 178 mV at tt, ss and ff, ctap still sits within 3 mV of the supply, and the bridge draws 37, 42 and 81 uA of its 4.1 to 4.2 mA.
+Schematic, `signoff sim signoff/tx.toml cmfb --corner C --at wire_scale=1 -j 1`, at tt and ff on the tree of a92ab46 and at ss on the tree of bca6a85, whose zq_comp has the 8-fin reset. At ss the tree of a92ab46 gave the same 69.06 us in 5.2 CPU seconds. The whole cmfb bench took 167, 148 and 192 CPU seconds at tt, ss and ff, and at ss it took 123 at fafed87, without this run. With the earlier reset value of CM_WAIT (32) the search started 19.97 us after power-up, and the row cmfb_power_up, then at 19.96 us, was missed at all three corners. At 20 us vbn has reached 144, 113 and 178 mV at tt, ss and ff, ctap still sits within 3 mV of the supply, and the bridge draws 37, 42 and 81 uA of its 4.1 to 4.2 mA.
 
-The start is slow because the loop is slew-limited, not because of its bandwidth (crossover 0.14 MHz at ss). What would fix it was not simulated here. A CM_WAIT of about 150 at reset (77 us) would cover ss with some margin, but the sequencer waits that long after every calibration. A start-up path that charges Cc while cal_en is high, or a larger output current in the OTA only while ctap lies far above vcmref, would keep the wait and the loop's small-signal design, but each needs its own loop and mismatch runs.
+The start is slow because the loop is slew-limited, not because of its bandwidth (crossover 0.14 MHz at ss). We kept the loop and raised CM_WAIT's reset value to 160 (0xA0), so the search starts 85.5 us after power-up and the row now holds the start under 85.5 us. The ss start (69.06 us) meets it with 24% of margin, and tt (47.72 us) and ff (36.70 us) with more. The same command at ss on the tree of 74fbbf0 gave 69.06 us again and printed the row as met. The whole bench took 76.1 CPU seconds there and the start 8.9. The cost is that the sequencer waits 81.9 us after every calibration, although the recovery after cal_done needs under 0.2 us. A training started with the loop already settled can write a smaller CM_WAIT first. A start-up path that charges Cc while cal_en is high, or a larger output current in the OTA only while ctap lies far above vcmref, would allow a short reset wait and keep the loop's small-signal design, but each needs its own loop and mismatch runs, and neither was simulated.
 
 ## What failed
 
