@@ -83,7 +83,7 @@ The checker compares each word on chk_word, taken on clk500 while chk_valid is h
 | 0xD | CODE_A | R | 0 | crossing of the sweep with cal_swap low |
 | 0xE | CODE_B | R | 0 | crossing of the sweep with cal_swap high |
 | 0xF | PATTERN | R, W | 0x55 | pattern byte, sent as a 32-bit word of four copies |
-| 0x10 | CM_WAIT | R, W | 32 | common-mode recovery after calibration in units of 256 clk500 cycles |
+| 0x10 | CM_WAIT | R, W | 160 | common-mode recovery after calibration in units of 256 clk500 cycles |
 
 Writes to the read-only registers are ignored, and addresses 0x11 to 0x1F read 0. Bits 1 and 5 to 7 of CONTROL are not stored and read 0. Writes take one clk500 cycle, and a read returns the register one cycle after its address. A CONTROL write always writes SOURCE along with its pulses.
 
@@ -100,7 +100,9 @@ Writing 1 to CONTROL bit 0 clears the status and starts calibration with cal_en 
 
 The offset moves the two sweeps' crossings in opposite directions, so a crossing near either end of the range can push one sweep off it. With the crossing at code 1.6, an offset of 1.5 steps still leaves one sweep crossing at code 1, but an offset of 3 steps makes the first code of the other sweep read below, which ends in cal_timeout. At code 61.4 the same offsets put one crossing at code 63, or take that sweep to code 63 still above. The usable range of rext therefore shrinks by the comparator's offset, in trim steps, at each end.
 
-When vcmref rode on the trim code it stepped at the end of calibration (from about 440 to 355 mV at ss), and the common-mode loop took microseconds to follow. vcmref is now vdd/2 from vcm_divider and does not move at cal_done (doc/notes/driver_common_mode.md), but the term still takes the new trim there. The search therefore still starts CM_WAIT × 256 cycles after either ending of calibration, 16.4 us with the reset value, which is far longer than the recovery that the cmfb bench now measures (under 0.2 us at every corner). The loop's start from rest after power-up has not been simulated, and the wait is kept for it.
+The search starts CM_WAIT × 256 cycles after either ending of calibration, 81.9 us with the reset value of 160. The wait is set by the common-mode loop's start from rest. After power-up vbn starts at 0 and the OTA slews it at about 5.7 mV/us, so ctap settles 69.1 us after the supply comes up at ss, against 47.7 us at tt and 36.7 us at ff (doc/notes/cmfb.md). A training that starts at power-up reaches the search after the two sweeps (1792 cycles) and the wait (40960 cycles), 42752 cycles or 85.5 us, which leaves 24% of margin over ss. The row cmfb_power_up holds the start under that sum. The reset value of 32 (16.4 us) covered only the recovery after cal_done.
+
+The wait also covers that recovery. When vcmref rode on the trim code it stepped at the end of calibration (from about 440 to 355 mV at ss), and the loop took 7.9 us to follow. vcmref is now vdd/2 from vcm_divider and does not move at cal_done (doc/notes/driver_common_mode.md), and the recovery from the new trim is under 0.2 us at every corner. A training started later, with the loop already settled, can therefore run with a shorter CM_WAIT.
 
 The search follows the wait. busy stays high through calibration, the wait and the search, and falls with seq_done or seq_timeout, so fe_req and busy are low whenever training is not running. For each tap code from 0 to 12 it sets the code and waits TAP_SETTLE + 1 cycles. It then waits until both flops of the fe_valid synchroniser read low, so that an answer still standing from the settling code is never taken, and raises fe_req. It samples fe_metric while the synchronised fe_valid is high, drops fe_req, and waits for fe_valid to fall. Each of the three waits has its own limit of FE_LIMIT × 16 cycles. A missed limit ends the search with seq_timeout, fe_req low and TAP_DEFAULT on the tap. A fe_valid that is high before the request and stays high keeps fe_req from ever rising, and one that never falls after an answer runs out the third wait. Both end in this way. Otherwise the highest metric wins, and a tie keeps the lower code, which has the larger main cursor. The tap code is clamped at 12 at every write (TAP, TAP_DEFAULT and the search), and the decoder turns it into tap[11:0].
 
@@ -129,7 +131,7 @@ The corner cases read `tests/cases/plant_tt.json`, `plant_ss.json` and `plant_ff
 | crossing at 1.6 and at 61.4 with offsets of ±3 steps | 4 | cal_timeout in the sweep that the offset pushes off the range, trim 32, CODE_A the plant's when the second sweep times out |
 | ical mismatch of ±1.5% at 20.6 | 2 | trim is one of the two bracketing codes |
 | decision delay of 123 ps (measured at ss), 246 ps and 5.9 ns at 20.6 with +0.45 step | 3 | as above |
-| common-mode recovery of 7.9 us (measured at ss) and 16.0 us, eye best at code 0 | 2 | tap is the plant's best, no metric taken before the recovery |
+| common-mode recovery of 7.9 us (measured at ss) and 80.0 us, eye best at code 0 | 2 | tap is the plant's best, no metric taken before the recovery |
 | fe_valid never comes | 1 | seq_timeout, tap 9, one fe_req at code 0 |
 | fe_valid high from before training on | 1 | seq_timeout, tap 9, fe_req never raised |
 | fe_valid never falls after the answer at code 0 | 1 | seq_timeout, tap 9 |
@@ -150,11 +152,13 @@ The corner cases read `tests/cases/plant_tt.json`, `plant_ss.json` and `plant_ff
 
 The 5.9 ns delay sits just inside the default wait of 6 ns. At 6.1 ns the same case times out, so the case stresses the wait.
 
+The corner cases and the two recovery cases run with CM_WAIT at its reset value of 160, and the 80.0 us recovery sits just inside that wait (81.92 us). Every other training case writes CM_WAIT = 32 before the start to keep the bench short.
+
 ## Results
 
-The logic bench (`signoff sim signoff/tx.toml logic -j 1`, commit 64a0f20) ran the RTL in Icarus 13 under cocotb 2.1 on the plant model. It printed `failures = 0`, `cal_timeouts = 3` and `reset_unknown_bits = 0` over 74 cases, with the committed plant files of 699c085 in the corner cases. It took 61 s of one core. The same command at fafed87 took 146 s for 56 cases, most of it in a clock that toggled from Python through the 16.4 us common-mode wait of each training case. The clock now toggles in cocotb's GPI layer. The train bench's RTL run shares the harness (`python -m donbridge.rtl tests/cases/plant_tt.json`) and gave trim 32 and tap 11 on the tt plant in 2.6 s.
+The logic bench (`signoff sim signoff/tx.toml logic -j 1`, commit b840884, CM_WAIT 160 at reset) ran the RTL in Icarus 13 under cocotb 2.1 on the plant model. It printed `failures = 0`, `cal_timeouts = 3` and `reset_unknown_bits = 0` over 74 cases, with the committed plant files of 699c085 in the corner cases. The corner cases ran 42118 to 43042 clk500 cycles and the two recovery cases 42230. It took 77.7 s of one core, against 69.6 s for the tree of d15e0bc (CM_WAIT 32) in the same conditions, and each of the five cases at the reset wait takes 5 to 7.5 s. The same command at fafed87 took 146 s for 56 cases, most of it in a clock that toggled from Python through the common-mode wait of each training case. The clock now toggles in cocotb's GPI layer. The train bench's RTL run shares the harness (`python -m donbridge.rtl tests/cases/plant_tt.json`) and gave trim 32 and tap 11 on the tt plant in 5.7 s, against 2.8 s with CM_WAIT 32. On the ss and ff plants it gave trim 50 and 17, tap 11 at both, in 6.7 and 6.1 s.
 
-The fault `tests/faults/cmp_read_early.patch` makes the sequencer read cmp_out right after the strobe pulse. In a copy of 64a0f20 with the patch the bench missed 58 of 74 cases, since each read returns the previous decision, and `cal_timeouts` fell to 0 because the three out-of-range cases failed.
+The fault `tests/faults/cmp_read_early.patch` makes the sequencer read cmp_out right after the strobe pulse. In a copy of b840884 with the patch the bench missed 58 of 74 cases, since each read returns the previous decision, and `cal_timeouts` fell to 0 because the three out-of-range cases failed. That run took 72.0 s, against 59.8 s on d15e0bc.
 
 We also ran the following slips in copies of a62a1d0 (the RTL of 64a0f20), each against the cases named, not the whole bench. Every one failed at least one of its cases.
 
