@@ -156,7 +156,7 @@ The corner cases and the two recovery cases run with CM_WAIT at its reset value 
 
 ## Results
 
-The logic bench (`signoff sim signoff/tx.toml logic -j 1`, commit b840884, CM_WAIT 160 at reset) ran the RTL in Icarus 13 under cocotb 2.1 on the plant model. It printed `failures = 0`, `cal_timeouts = 3` and `reset_unknown_bits = 0` over 74 cases, with the committed plant files of 699c085 in the corner cases. The corner cases ran 42118 to 43042 clk500 cycles and the two recovery cases 42230. It took 77.7 s of one core, against 69.6 s for the tree of d15e0bc (CM_WAIT 32) in the same conditions, and each of the five cases at the reset wait takes 5 to 7.5 s. The same command at fafed87 took 146 s for 56 cases, most of it in a clock that toggled from Python through the common-mode wait of each training case. The clock now toggles in cocotb's GPI layer. The train bench's RTL run shares the harness (`python -m donbridge.rtl tests/cases/plant_tt.json`) and gave trim 32 and tap 11 on the tt plant in 5.7 s, against 2.8 s with CM_WAIT 32. On the ss and ff plants it gave trim 50 and 17, tap 11 at both, in 6.7 and 6.1 s.
+The logic bench (`signoff sim signoff/tx.toml logic -j 1`, commit b840884, CM_WAIT 160 at reset) ran the RTL in Icarus 13 under cocotb 2.1 on the plant model. It printed `failures = 0`, `cal_timeouts = 3` and `reset_unknown_bits = 0` over 74 cases, with the committed plant files of 699c085 in the corner cases. The corner cases ran 42118 to 43042 clk500 cycles and the two recovery cases 42230. It took 77.7 s of one core, against 69.6 s for the tree of d15e0bc (CM_WAIT 32) in the same conditions, and each of the five cases at the reset wait took 3.5 to 5.6 s (wall time in the results file) against 1.5 s or less for the others. The same command at fafed87 took 146 s for 56 cases, most of it in a clock that toggled from Python through the common-mode wait of each training case. The clock now toggles in cocotb's GPI layer. The train bench's RTL run shares the harness (`python -m donbridge.rtl tests/cases/plant_tt.json`) and gave trim 32 and tap 11 on the tt plant in 5.7 s, against 2.8 s with CM_WAIT 32. On the ss and ff plants it gave trim 50 and 17, tap 11 at both, in 6.7 and 6.1 s.
 
 The fault `tests/faults/cmp_read_early.patch` makes the sequencer read cmp_out right after the strobe pulse. In a copy of b840884 with the patch the bench missed 58 of 74 cases, since each read returns the previous decision, and `cal_timeouts` fell to 0 because the three out-of-range cases failed. That run took 72.0 s, against 59.8 s on d15e0bc.
 
