@@ -87,8 +87,9 @@ After power-up, hold rstb low while the four phases run, then release it. The la
 clk2g still during reset, and the logic leaves reset on each of its clocks through two flops. Training starts with a CONTROL
 write of bit 0 and runs without further writes: calibration (two sweeps, about 1792 clk500
 cycles or 3.6 us at the reset values), the common-mode wait CM_WAIT (81.9 us at reset), and the
-search of tap codes 0 to 12 (`notes/logic.md`). Training therefore takes about 90 us. STATUS then
-shows seq_done, or a time-out flag with the default code in use. The user's data source returns
+search of tap codes 0 to 12 (`notes/logic.md`). Training therefore takes about 86 us (42118 to
+43042 clk500 cycles on the three corner plants in the logic bench). STATUS then shows seq_done, or
+a time-out flag with the default code in use. The user's data source returns
 when training ends.
 
 The reset wait covers the common-mode loop's start from rest, which settles 69.1 us after the
