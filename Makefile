@@ -3,7 +3,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNER ?= tt
 
-.PHONY: setup netlist test lane bench-lane plots plants channel signoff crossed tapscan clean
+.PHONY: setup netlist test lane bench-lane plots plants channel signoff crossed tapscan clean flow layout-image
 
 setup: .venv/done netlist
 
@@ -114,3 +114,15 @@ build/tapscan/offset_%.txt: netlist
 	@mkdir -p build/tapscan
 	-DONBRIDGE_TAP_OFFSET=$* PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim signoff/tx.toml lane --corner tt \
 	  --at wire_scale=1 -j 1 --out build/tapscan/offset_$* > $@ 2>&1
+
+# LOGIC FLOW
+# The stock ORFS flow of asap7 on tx_top, from RTL to detailed routing, in FLOW_WORK.
+FLOW_WORK ?= $(CURDIR)/build/flow
+ORFS = $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk PROJECT_ROOT=$(CURDIR) WORK_HOME=$(FLOW_WORK)
+
+flow:
+	$(ORFS) $(or $(FLOW_STAGE),finish)
+
+# doc/img/layout.png: the routed layout of the last `make flow`, drawn by flow/layout_image.py.
+layout-image:
+	$(PYTHON_EXE) flow/layout_image.py $(FLOW_WORK)/results/asap7/tx_top/base/6_final.gds doc/img/layout.png 600

@@ -57,7 +57,14 @@ module tx_top (
     if (!rst_n_2g) divider <= 2'd0;
     else           divider <= divider + 2'd1;
   end
+
+  // The flow defines clk500 on this buffer's output, since a generated clock on the divider
+  // register's own output stops the clock tree builder.
+`ifdef SYNTHESIS
+  BUFx4_ASAP7_75t_L u_clk500_buf (.A(divider[1]), .Y(clk500));
+`else
   assign clk500 = divider[1];
+`endif
 
   // REGISTERS
   logic       start, pattern_sel, chk_clear, tap_write;
