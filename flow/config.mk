@@ -5,6 +5,7 @@ export DESIGN_NICKNAME = tx_top
 export VERILOG_FILES = $(sort $(wildcard $(PROJECT_ROOT)/rtl/*.sv))
 export SDC_FILE      = $(PROJECT_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
+export VERILOG_DEFINES = -D KIT_CELLS
 
 # The RVT flop that launches d8 misses the serializer's 200 ps window at the slow corner.
 export ASAP7_USE_VT = LVT

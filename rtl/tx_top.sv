@@ -60,7 +60,7 @@ module tx_top (
 
   // The flow defines clk500 on this buffer's output, since a generated clock on the divider
   // register's own output stops the clock tree builder.
-`ifdef SYNTHESIS
+`ifdef KIT_CELLS
   BUFx4_ASAP7_75t_L u_clk500_buf (.A(divider[1]), .Y(clk500));
 `else
   assign clk500 = divider[1];
