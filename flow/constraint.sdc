@@ -32,7 +32,7 @@ set_output_delay -clock clk2g -min 0 $d8_ports
 # PORTS ON CLK500
 # The outside times these ports on clk500 as it leaves at the clk500 port, a leaf of the
 # same tree, so their delays count from the mean clock arrival at the clk500 registers.
-set clk500_inputs [get_ports {addr[*] wdata[*] wen chk_word[*] chk_valid fe_valid fe_metric[*] cmp_out}]
+set clk500_inputs [get_ports {addr[*] wdata[*] wen chk_word[*] chk_valid fe_valid fe_metric[*] cmp_out data[*]}]
 set clk500_outputs [get_ports {word[*] rdata[*] tap[*] trim[*] tc[*] bias[*] cal_en cal_swap cal_strobe fe_req
                                cal_done cal_timeout seq_done seq_timeout}]
 set_load 4 [all_outputs]
