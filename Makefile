@@ -3,7 +3,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNER ?= tt
 
-.PHONY: setup netlist test lane bench-lane plots plants channel signoff crossed tapscan clean flow layout-image
+.PHONY: rows setup netlist test lane bench-lane plots plants channel signoff crossed tapscan cm-study cm-plot clean flow layout-image
 
 setup: .venv/done netlist
 
@@ -52,6 +52,13 @@ plots: setup
 	.venv/bin/python -m donbridge.plots --training build/signoff/tx.sim.lane/spec/lane/tt_wire_scale_1.0/rtl/train.json --output doc/img/training_tt.png
 	.venv/bin/python -m donbridge.plots --margin build/signoff/tx/spec/lane/ss/model.json --output doc/img/margin_ss.png \
 	  --title "margin scan at ss, link model of the sign-off run's lane bench"
+
+# Every sign-off row with its figure at each point, from a whole signoff run's folder.
+# make rows RUN=build/signoff/tx LABEL="run J, signoff run of commit abc1234"
+RUN ?= build/signoff/tx
+rows: setup
+	@test -n "$(LABEL)" || { echo "rows: name the run with LABEL=..."; exit 1; }
+	.venv/bin/python -m donbridge.rows_table --run $(RUN) --label "$(LABEL)" --output doc/rows.md
 
 # PLANTS FOR THE LOGIC BENCH
 # The train bench's block runs at each corner, kept as tests/cases/plant_CORNER.json. signoff sim
@@ -126,3 +133,25 @@ flow:
 # doc/img/layout.png: the routed layout of the last `make flow`, drawn by flow/layout_image.py.
 layout-image:
 	$(PYTHON_EXE) flow/layout_image.py $(FLOW_WORK)/results/asap7/tx_top/base/6_final.gds doc/img/layout.png 600
+
+# COMMON MODE AGAINST VCMREF
+# The driver bench at 0.7 V with vcm_divider retapped for each vcmref (DONBRIDGE_VCMREF_MV), at tt
+# and at ss with its own temperature and passives. signoff sim exits 1 while a row is missed, which
+# the low vcmrefs do by design, so the figures are read whatever its verdict. A run is made again
+# when a netlist or the driver bench changes, so cm-plot reuses the runs of cm-study.
+CM_CORNERS := tt ss
+CM_VCMREFS := 200 250 300 350 400
+CM_RUNS := $(foreach corner,$(CM_CORNERS),$(foreach vcmref,$(CM_VCMREFS),build/cm_study/$(corner)_$(vcmref).txt))
+
+cm-study: setup $(CM_RUNS)
+	$(PYTHON) -m donbridge.cm_study $(CM_RUNS:%.txt=%) > build/cm_study/summary.md
+	@cat build/cm_study/summary.md
+
+cm-plot: setup $(CM_RUNS)
+	$(PYTHON) -m donbridge.cm_study --plot doc/img/common_mode.png $(CM_RUNS:%.txt=%)
+
+build/cm_study/%.txt: $(NETLISTS) donbridge/driver_bench.py
+	@mkdir -p build/cm_study
+	-DONBRIDGE_VCMREF_MV=$(word 2,$(subst _, ,$*)) PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim signoff/tx.toml driver \
+	  --corner $(word 1,$(subst _, ,$*)) --at vdd=0.7 --at vddb_split=0 --at wire_scale=1 -j 1 \
+	  --out build/cm_study/$* > $@ 2>&1
