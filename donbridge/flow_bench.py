@@ -162,7 +162,7 @@ def main():
     found["flow_cpu_s"] = cpu
     found["flow_wall_s"] = wall
     for name, value in found.items():
-        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+        print(f"{name} = {value:.6f}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
 
