@@ -61,7 +61,7 @@ The bench is run with `signoff sim signoff/tx.toml flow --corner tt -j 1`, since
 - B and C ran the ORFS target `finish` on the same RTL with the settings of 29ca393, C with CORE_UTILIZATION and PLACE_DENSITY changed in a configuration that includes flow/config.mk.
 - D and E are the bench itself, on the RTL with the data port and the new checker. E follows the merge of main, which left the RTL and the flow unchanged, and its final DEF is the same as that of D.
 
-CPU is the flow's own (flow_cpu_s of the bench, or the sum of the stage logs for A to C), and D and E took 1866 s and 1529 s of wall time. Detailed routing takes most of it. Pin access costs about 100 s in global routing and again in detailed routing, and the first two detailed-routing iterations 5 to 6 minutes each. In D and E three violations remained after the fourth iteration, and a stubborn-tiles iteration cleared them, which brought detailed routing to 21.8 and 16.8 minutes of CPU against 12 to 13 in A to C. The same routing took 5 minutes more in D, which ran beside other jobs. C shows that a larger die does not shorten the iterations.
+CPU is the flow's own (flow_cpu_s of the bench, or the sum of the stage logs for A to C), and D and E took 1866 s and 1529 s of wall time. Detailed routing takes most of it. Pin access costs about 100 s in global routing and again in detailed routing, and the first two detailed-routing iterations 5 to 6 minutes each. In D and E three violations remained after the fourth iteration, and a stubborn-tiles iteration cleared them, which brought detailed routing to 21.8 and 16.8 minutes of CPU against 12 to 13 in A to C. The same routing took 5 minutes more in D, which ran at the same time as the fault run. C shows that a larger die does not shorten the iterations.
 
 The routed layout of D and E is in `doc/img/layout.png`, drawn by `make layout-image FLOW_WORK=...` (`flow/layout_image.py`, KLayout) from the flow's `6_final.gds`. It shows metal 1 to 7.
 
