@@ -317,8 +317,9 @@ yet, it says so and why, and the part stands in ``signoff/pending``.
      - major
      - SYNTH_HDL_FRONTEND = slang, clk500 as a generated clock and the word-to-gearbox path as a
        multicycle path.
-     - Open, with the flow's rows setup_slack, hold_slack and route_violations in
-       ``signoff/pending``.
+     - SYNTH_HDL_FRONTEND = slang in ``flow/config.mk``, and the functions no longer use
+       ``return``. The flow bench's rows setup_slack, hold_slack and route_violations, and the
+       layout fault clk500_divide_by_2 (``doc/notes/flow.md``).
    * - V9
      - ``make lane`` shows nothing for minutes and ends in make's "Error 1" when a listed row is
        missed.
@@ -344,7 +345,8 @@ yet, it says so and why, and the part stands in ``signoff/pending``.
      - major
      - The sweep drives only the calibration replica on tc, the termination and vcmref take the
        result at cal_done, and the sequencer waits a recovery time measured at ss.
-     - ``cal_replica`` on tc0..tc5 and the sequencer's CM_WAIT (16.4 us at reset). The cmfb bench
+     - ``cal_replica`` on tc0..tc5 and the sequencer's CM_WAIT (16.4 us at reset then, 81.9 us
+       since the start from rest was simulated, X4). The cmfb bench
        steps the trim at cal_done at every corner and holds the recovery within that wait (row
        cmfb_recovery, 7.9 us at ss). Logic-bench plants whose far end gives no eye until 7.9 or
        16.0 us after cal_done must still train to the right code.
@@ -415,8 +417,9 @@ yet, it says so and why, and the part stands in ``signoff/pending``.
        where the OTA slews vbn at about 5.7 mV/us at ss.
      - minor
      - A cmfb transient from vbn = 0 at ss, against the sequencer's calibration and wait time.
-     - Not built. It stands in ``signoff/pending`` (``cmfb_power_up``), and CM_WAIT keeps its
-       16.4 us.
+     - The cmfb bench starts the loop from vbn = 0 at every corner (row cmfb_power_up). It took
+       47.7, 69.1 and 36.7 us at tt, ss and ff, against 20.0 us of calibration and wait, so
+       CM_WAIT's reset value went from 32 to 160 (81.9 us), and the sum is 85.5 us.
    * - X5
      - The pending entry, the logic note and the calibration note still described vcmref on the
        trim code, and the term sweeps of the train bench and of ``stimulus.calibrated_trim``

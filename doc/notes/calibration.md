@@ -60,7 +60,7 @@ All figures are schematic, from ngspice at commit 41bb895 (the cmfb run at ff at
 
 The offset and delay are the same in the train bench's runs at tt and ss. The bisection's resolution is 20 uV, so offsets of 0 and 0.01 mV mean below it.
 
-The cmfb runs step the trim to the code whose zq_replica leg is nearest 10 kohm (32 at tt, 49 at ss, 16 at ff), not to the code that the RTL finds, which is one code apart at ss (`signoff/pending`, calibration_in_lane). ss is the slowest corner, and CM_WAIT's reset value of 32 (16.4 us) is about twice its recovery. The row cmfb_recovery holds every corner to that wait. At tt the calibrated code is the reset code, so vcmref does not step and the recovery is 0. These figures are from the replica reference. vcmref now comes from vcm_divider and does not step at any corner (driver_common_mode.md). Before cal_done at ss, the reset code's vcmref of 441 mV holds ctap at 443 mV, where the bridge draws 3.4 mA, and the bridge is back at 4.0 mA once ctap has followed vcmref to 356 mV.
+The cmfb runs step the trim to the code whose zq_replica leg is nearest 10 kohm (32 at tt, 49 at ss, 16 at ff), not to the code that the RTL finds, which is one code apart at ss (`signoff/pending`, calibration_in_lane). ss is the slowest corner. The row cmfb_recovery holds every corner to 16.4 us, CM_WAIT's reset value of 32 at the time, which was about twice that recovery. CM_WAIT now resets to 160 for the loop's start from rest (logic.md). At tt the calibrated code is the reset code, so vcmref does not step and the recovery is 0. These figures are from the replica reference. vcmref now comes from vcm_divider and does not step at any corner (driver_common_mode.md). Before cal_done at ss, the reset code's vcmref of 441 mV holds ctap at 443 mV, where the bridge draws 3.4 mA, and the bridge is back at 4.0 mA once ctap has followed vcmref to 356 mV.
 
 ## Start state
 

@@ -77,7 +77,7 @@ skipping figures.
 ### CMFB
 
 Both loop-gain decks take the merged driver that the recovery run already used. The recovery run
-now stops at 24 us. That still places the 4 us final window after the sequencer's 16.4 us wait,
+now stops at 24 us. That still places the 4 us final window after the 16.4 us that the row cmfb_recovery allows,
 so a recovery beyond the row's limit reads as a figure. In run I the ctap and vddb current of
 the recovery runs did not move between 10 us and 40 us at any corner (less than 1 uV and 0.001%).
 The time step stays at 5 ns, which sets the resolution of recovery_us.

@@ -176,4 +176,4 @@ We also ran the following slips in copies of a62a1d0 (the RTL of 64a0f20), each 
 | halves of the user word exchanged | as above | data_input_order, data_during_search |
 | fe_req raised without waiting for fe_valid to clear | fe_valid_stale, fe_valid_stuck_high, fe_valid_early_held | all three |
 
-Yosys 0.69 reads and synthesises the five files with `read_slang rtl/*.sv --top tx_top; synth -top tx_top` and infers no latch, and its `check` finds no problem. The functions assign their names in place of `return`, so Yosys's own front end (`read_verilog -sv`) reads and synthesises them too. The only warnings are ABC's remarks that a network is combinational (one with slang, one a module with the stock front end). We have not run the OpenROAD flow.
+Yosys 0.69 reads and synthesises the five files with `read_slang rtl/*.sv --top tx_top; synth -top tx_top` and infers no latch, and its `check` finds no problem. The functions assign their names in place of `return`, so Yosys's own front end (`read_verilog -sv`) reads and synthesises them too. The only warnings are ABC's remarks that a network is combinational (one with slang, one a module with the stock front end). The OpenROAD flow of the logic is described in flow.md.
