@@ -36,6 +36,11 @@ MAX_STEP = 4e-12
 # file gives it, with no supply split, and not at the other supply points of the corner. The
 # common-mode study runs it at each of its points for the taps' differential resistance.
 LIMITS = spice.ROOT / "signoff/tx.limits.toml"
+
+# With zq_comp's reset device the transient's operating point failed at ff at 0.70 V and with
+# vddb 35 mV above vdd (trouble at xpackage.mid after gmin and source stepping), and converged
+# without the 1 Tohm shunt in 6 CPU seconds, so that is the second attempt.
+TRANSIENT_OPTIONS = (OPTIONS, OPTIONS.replace(" rshunt=1e12", ""))
 TAP = "xdrv.xcore"
 TAP_OPTIONS = (OPTIONS.replace(" rshunt=1e12", ""), OPTIONS)
 TAP_AC = "ac dec 20 100meg 20g"
@@ -414,8 +419,17 @@ def main(argv=None):
     # With de-emphasis off every segment sits at the same tap level, so the 32 merge into one.
     levels, groups = segments.includes(folder, netlist, 0, LEVELS)
     cells = [members[0] for members in groups]
-    text = spice.deck("driver bench", bench_body(trim, vdd, split, divider, cells), header, netlist, levels)
-    _, data = spice.run("driver", text, folder, tstop=TSTOP, raw="driver.raw")
+    body = bench_body(trim, vdd, split, divider, cells)
+    retries = 0
+    for solver in TRANSIENT_OPTIONS:
+        text = spice.deck("driver bench", body.replace(OPTIONS, solver), header, netlist, levels)
+        try:
+            _, data = spice.run("driver", text, folder, tstop=TSTOP, raw="driver.raw")
+            break
+        except SimulationError:
+            if solver == TRANSIENT_OPTIONS[-1]:
+                raise
+            retries += 1
     time = data["time"]
 
     states = settled_states(time, data)
@@ -464,6 +478,7 @@ def main(argv=None):
         figures.update(prbs_figures(results))
         figures["prbs_cpu_s"] = spice.usage["cpu_s"] - before
 
+    figures["solver_retries"] = retries
     figures["driver_cpu_s"] = spice.usage["cpu_s"]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
