@@ -35,11 +35,12 @@ checker that locks by itself. It goes through the stock OpenROAD flow of the ASA
 
 ## Results
 
-Every figure below comes from the transistor schematics in ngspice (no layout is extracted on
-ASAP7), except those marked model, which come from the link model fed by transistor block runs
-at the same corner. Limits are the specification's, and the project rows and design targets are
-marked. Where a row is not met, or its bench is not built yet, it stands in `signoff/pending`.
-All figures are from run H, except the de-emphasis at ff, which is from run I (below).
+Every figure below comes from the transistor schematics in ngspice, except those marked model,
+which come from the link model fed by transistor block runs at the same corner, and the logic's
+slack, which comes from its routed layout with OpenRCX extraction. Nothing analog is drawn on
+ASAP7. Limits are the specification's, and the project rows and design targets are marked. Where
+a row is not met it stands in `signoff/pending`. All figures are from run K, and
+`doc/rows.md` lists every sign-off row with its figure at each point of that run.
 
 | Row | Limit | tt | ss | ff | Result |
 |---|---|---|---|---|---|
@@ -49,11 +50,11 @@ All figures are from run H, except the de-emphasis at ff, which is from run I (b
 | Ripple on the die supply | <= 35 mVpp | 8.0 | 7.0 | 10.0 | met |
 | Bridge current, UI-average variation in the lane | <= 5% | 14.0 | 8.4 | 16.9 | missed at tt, ss, ff |
 | Bridge current, driver PRBS7 at tap codes 0 and 12 (project row) | <= 5% | 14.5 | 7.3 | 10.6 | missed at tt, ss, ff |
-| Energy, 8:4 stage to pad | <= 0.7 pJ/bit (stretch 0.5) | 0.312 | 0.284 | 0.350 | met |
+| Energy, 8:4 stage to pad | <= 0.7 pJ/bit (stretch 0.5) | 0.312 | | | met |
 | Swing at the pad, de-emphasis off | >= 300 mVppd | 398 | 393 | 405 | met |
-| Common mode, vdd 0.665 to 0.735 V | 325 to 375 mV | 334.6 to 369.2 | 336.6 to 371.0 | 334.6 to 369.3 | met |
+| Common mode, vdd 0.665 to 0.735 V | 325 to 375 mV | 334.6 to 369.2 | 336.5 to 371.0 | 334.5 to 369.3 | met |
 | Common mode, vddb 35 mV below / above vdd (project row) | 325 to 375 mV | 351.9 / 351.9 | 336.4 / 336.6 | 369.2 / 369.3 | met |
-| Top / bottom source saturation margin (project rows) | >= 0 mV | 88.6 / 84.8 | 20.0 / 32.5 | 128.3 / 119.5 | met |
+| Top / bottom source saturation margin (project rows) | >= 0 mV | 88.5 / 84.7 | 20.0 / 32.5 | 128.3 / 119.5 | met |
 | Top source margin, vddb 35 mV below / above vdd (project row) | >= 0 mV | 57.2 / 120.1 | -9.6 / 50.8 | 97.0 / 159.7 | missed at ss (vddb below) |
 | Bottom source margin, vddb 35 mV below / above vdd (project row) | >= 0 mV | 88.2 / 81.6 | 37.6 / 28.6 | 122.9 / 116.2 | met |
 | Differential impedance after calibration | 90 to 110 ohm | 100.5 | 99.5 | 96.5 | met |
@@ -63,46 +64,60 @@ All figures are from run H, except the de-emphasis at ff, which is from run I (b
 | De-emphasis, largest step between codes | <= 2 dB | 1.94 | 1.93 | 1.94 | met |
 | De-emphasis, codes not above the previous | 0 | 0 | 0 | 0 | met |
 | Trim and tap codes found by the RTL against zq_comp and the model |  | 32, 11 | 50, 11 | 17, 11 |  |
-| Far-end eye height, model, at the trained codes | >= 30 mV | 74.5 | 66.7 | 76.0 | met |
-| Eye height at 1e-12, model estimate | >= 20 mV (stretch) | 73.3 | 66.0 | 75.3 | met (stretch) |
-| Model against lane, eye height | <= 20% | 0.8 | 0.02 | 0.7 | met |
+| Far-end eye height, model, at the trained codes | >= 30 mV | 74.3 | 66.7 | 76.0 | met |
+| Eye height at 1e-12, model estimate | >= 20 mV (stretch) | 73.1 | 66.0 | 75.3 | met (stretch) |
+| Model against lane, eye height | <= 20% | 0.5 | 0.02 | 0.7 | met |
 | Serializer handover margin | >= 40 ps (design target) | 65.2 | 47.9 | 50.9 | met |
 | CMFB phase margin, driver / lane load | >= 60 deg (design target) | 86.9 / 83.0 | 89.2 / 88.3 | 85.9 / 80.4 | met |
-| Common-mode recovery after cal_done | <= 16.4 us (CM_WAIT) | 0 | 0.00008 | 0.150 | met |
-| zq_comp decision delay / offset | <= 3 ns / 10 mV | 94 ps / -0.26 mV | 123 ps / 0.00 mV | 74 ps / 0.01 mV | met |
+| Common-mode loop from rest (vbn = 0) until settled (project row) | <= 85.5 us (calibration and CM_WAIT) | 47.7 | 69.1 | 36.7 | met |
+| Common-mode recovery after cal_done (project row) | <= 16.38 us | 0 | 0.00008 | 0.150 | met |
+| zq_comp decision delay / offset | <= 3 ns / 10 mV | 96 ps / -0.26 mV | 126 ps / -0.04 mV | 76 ps / 0.00 mV | met |
 | Common mode, impedance and swing, worst of 20 mismatch seeds at 0.70 V | 325 to 375 mV, 90 to 110 ohm, >= 300 mVppd | 364.3 mV, 96.9 ohm, 332.3 mVppd |  |  | met |
-| Logic bench: failed cases, rext cases in cal_timeout, unknown bits after reset | 0, >= 3, 0 | 0 of 56, 3, 0 |  |  | met |
+| Logic bench: failed cases, rext cases in cal_timeout, unknown bits after reset | 0, >= 3, 0 | 0 of 74, 3, 0 |  |  | met |
+| Logic flow: worst setup / hold slack over the slow and fast corners, extracted layout | >= 0 / >= 0 ns | 0.0432 / 0.0096 |  |  | met |
+| Logic flow: detailed-route violations | 0 | 0 |  |  | met |
 
-Run H is `signoff run signoff/tx.toml`, run whole by `.ci/run` on a clean clone of commit
-699c085. Its deemph bench stopped at ff, where the transient's operating point failed with the
-driver options' 1 Tohm shunt, so the four de-emphasis rows had no value there, the planted fault
-post_swap could catch nothing, and the run ended in SIGNOFF FAIL. The bench now tries the
-operating point without the shunt first (`doc/notes/deemph_bench.md`). Run I is `.ci/run` on a
-clean clone of 6a326f2, which differs from 699c085 in that bench, the docs and `signoff/pending`
-alone. It ended in SIGNOFF OPEN, with every miss listed in `signoff/pending`, and printed the same
-value as run H for every row that run H measured. CI's pytest run reported 890 passed. Run I's
-signoff run took 29.8 minutes of wall time on this 8-core machine and 148.7 CPU minutes summed
-over every bench and fault (from `/usr/bin/time`, which `.ci/run` prints), against 147.9 for run H
-and 142.3 for run G of 99e77bb, which had no deemph or mismatch bench.
+Run K is `signoff run signoff/tx.toml`, run whole by `.ci/run` on a clean clone of commit
+47f4feb on this 8-core machine. It ended in SIGNOFF OPEN with exit 0, with every miss listed in
+`signoff/pending`, and CI's pytest run reported 1007 passed. Its signoff run took 61.8
+minutes of wall time and 161.2 CPU minutes summed over every bench and fault (from
+`/usr/bin/time`, which `.ci/run` prints). That is over the 150 CPU minutes that
+CI is held to and twice the specification's 30-minute aim. The flow bench took 21.1 CPU minutes
+and the rerun of it under the planted fault 31.3, each on one thread and mostly in detailed
+routing, and everything else 108.8 (`signoff/pending`, ci_cost). For its first 25 minutes run K
+shared the machine with the last fault run of run J. The run before it, run J of a6bd93f, ended
+in SIGNOFF FAIL, because the driver bench's transient found no operating point at ff at 0.70 V
+and with vddb 35 mV above vdd once zq_comp had its reset device. The bench now retries those
+without the 1 Tohm shunt, and runs J and K gave the same value for every row that run J measured.
 The lane bench simulates 208 bits of PRBS7 and compares 142 or 143 at the far end, which proves
 no error rate, and the model's 1e-12 figure is an estimate with 300 fs rms random jitter and the
 measured ripple as a bounded supply term (`doc/notes/link_model.md`).
 
-The logic bench runs once, in Icarus, with no transistor corner. The mismatch rows run 20 fixed
-seeds at tt and 0.70 V only (`doc/notes/mismatch.md`). At 0.665 and 0.735 V, in recorded runs
-at 319719a outside CI, the worst seeds give 319.5 and 381.3 mV with 1 and 3 seeds outside the
-window, which stands in `signoff/pending`. With the wire loads on the bridge and the predrivers
-doubled, the ss lane keeps every bit with an eye of 58.2 mV and 0.57 UI, and its return loss
-from 4 to 8 GHz is 17.2 dB (run H, `doc/notes/wire_load_study.md`). Energy splits into
-0.130 pJ/bit on vdd and 0.183 pJ/bit on vddb at tt. The tt lane bench (block runs, the pad run,
-training and lane, every ngspice run counted) took 3.1 CPU seconds a simulated bit over 208 bits
-with a peak of 365 MB, and its operating point 10 CPU seconds (7 to 10 at the other points),
-while the whole sign-off shared the machine. The pad run that the model is fitted on took 3.7 to
-4.1 CPU minutes in each train and lane bench. The lane and train benches run the driver's 32 segments
-grouped by tap level, every device multiplied by the group's size
+The logic bench runs once, in Icarus, with no transistor corner, and the flow bench once, with
+the slow and fast Liberty corners of the ASAP7 cells and a 5% derate (`doc/notes/flow.md`). The
+four planted faults each turn a passing row into a failing one: replica_fins (calibration
+replica fins, the model eye at ss), post_swap (post and postb exchanged on one predriver,
+de-emphasis reversals at tt), cmp_read_early (the sequencer reads the comparator a cycle early,
+the logic bench) and clk500_divide_by_2 (clk500 declared as clk2g / 2 in the constraints, setup
+slack of the routed logic). The mismatch rows run 20 fixed seeds at tt and 0.70 V only
+(`doc/notes/mismatch.md`). At 0.665 and 0.735 V, in recorded runs at 319719a outside CI, the worst
+seeds give 319.5 and 381.3 mV with 1 and 3 seeds outside the window, which stands in
+`signoff/pending`. With the wire loads on the bridge and the predrivers doubled, the ss lane keeps
+every bit with an eye of 58.2 mV and 0.57 UI, and its return loss from 4 to 8 GHz is 17.2 dB
+(run K, `doc/notes/wire_load_study.md`). Energy splits into 0.130 pJ/bit on vdd and 0.183 pJ/bit
+on vddb at tt. At a 200 mV common mode the bottom sources leave saturation (-65.6 mV at tt and
+-105.9 mV at ss), and the two sources' margins are equal near 350 mV, which is why vcmref is
+vdd/2 (`doc/notes/common_mode_200mv.md`, `make cm-study` at 62c1078). The lane and train benches
+run the driver's 32 segments grouped by tap level, every device multiplied by the group's size
 (`doc/notes/ngspice_lane_speed.md`). The driver and cmfb benches merge all 32 segments into one
 at tap code 0, the mismatch bench runs them apart, and the deemph bench merges only the segments
 that never join the post tap.
+
+![routed layout of the logic](doc/img/layout.png)
+
+The routed layout of tx_top above (metal 1 to 7) is from the flow bench's run at 026fe85, drawn by
+`make layout-image`. Run K's flow gave 43.2 ps of setup slack at the slow corner and 9.6 ps of
+hold slack at the fast corner with no route violation.
 
 ![far-end eye at tt](doc/img/eye_tt.png)
 

@@ -5,8 +5,10 @@ The lane is a 16 Gb/s NRZ transmitter on ASAP7 LVT FinFETs at 0.7 V. It takes ei
 32-cell constant-current BSCS bridge with a calibrated 100 ohm termination and de-emphasis on
 one post-cursor tap of up to 12 cells. The termination's centre tap is held at vdd/2 by a
 common-mode loop. Every figure here is marked with where it comes from: the transistor
-schematic in ngspice (schematic) or the Python model of the channel (model). Nothing is drawn on
-ASAP7, so no figure comes from an extracted layout.
+schematic in ngspice (schematic), the Python model of the channel (model) or an extracted
+layout. The logic's setup and hold slack come from its routed layout, with parasitics that
+OpenRCX extracted from it. Nothing analog is drawn on ASAP7, so every figure of the lane itself
+comes from the schematic or the model.
 
 ## Pins of the lane top
 
@@ -19,7 +21,7 @@ ASAP7, so no figure comes from an extracted layout.
 | t0..t5 | in | trim code of the termination, changed only at the end of calibration |
 | tc0..tc5 | in | trim code of the 1 kohm calibration replica, swept during calibration |
 | b0..b3 | in | bias code, 2.0 mA + 0.25 mA a step, default 8 (4.0 mA) |
-| cal_en, cal_swap | in | calibration currents on, and their legs and the comparator's inputs exchanged |
+| cal_en, cal_swap | in | calibration currents on (cal_en low also resets zq_comp's hold latch), and their legs and the comparator's inputs exchanged |
 | cal_strobe | in | the comparator decides on its rising edge and holds the decision until the next |
 | iref | in | bench reference current, 25 uA |
 | rext | in/out | 1 kohm calibration reference (one ical of 350 uA flows out here during calibration) |
@@ -73,13 +75,13 @@ The lane's supplies, references and clocks, as the benches ran them:
 | Condition | Value | Source |
 |---|---|---|
 | vdd and vddb | 0.665 to 0.735 V, vddb within 35 mV of vdd | corners and split rows |
-| vdd current of the whole lane (clocks, serializer, predrivers, bias, CMFB) at 16 Gb/s | 2.97 mA at tt, 2.72 mA at ss, 3.35 mA at ff | lane energy of run H, schematic |
-| vddb current of the bridge at bias code 8 | 4.18 mA at tt, 4.14 mA at ss, 4.27 mA at ff | lane energy of run H, schematic |
+| vdd current of the whole lane (clocks, serializer, predrivers, bias, CMFB) at 16 Gb/s | 2.96 mA at tt, 2.71 mA at ss, 3.35 mA at ff | lane energy of run K, schematic |
+| vddb current of the bridge at bias code 8 | 4.17 mA at tt, 4.14 mA at ss, 4.27 mA at ff | lane energy of run K, schematic |
 | iref | 25 uA into the bias DAC, sunk by an ideal bench source | every bench; other values not simulated |
 | rext | 1 kohm to vss, 1% or better (the impedance follows rext one for one) | calibration |
 | rext that calibration can reach | 861 to 1358 ohm at every corner (701 to 1698 at tt) | calibration replica sweep of the plants at ac06383, schematic |
 | ck0..ck270 | 4 GHz, 50% duty, 62.5 ps apart with no skew at the sources, 10 ps edges | every transistor bench |
-| phase skew after clkbuf | 0.37 to 0.39 ps | serializer bench, run H |
+| phase skew after clkbuf | 0.35 to 0.38 ps | serializer bench, run K |
 | clock jitter | none in the transistor runs (ngspice is noiseless); 300 fs rms random in the model's 1e-12 eye | model |
 | temperature | 0 C (ff) to 100 C (ss), 25 C at tt | corners |
 
@@ -112,7 +114,7 @@ The four phases carry no skew at their sources, so the skew at the lane pins is 
 buffers. The serializer bench measures it after clkbuf (see Serializer).
 
 The driver bench gives the supply currents of the driver with the data held still (schematic,
-run H, see Lane). vdd feeds the OTA, the term switches, the bias legs and the
+run K, see Lane). vdd feeds the OTA, the term switches, the bias legs and the
 divider here, and the 3.5 uA of the divider are part of it. The serializer and the clocks are
 not in this bench, and their share of the lane's energy is under Lane.
 
@@ -133,9 +135,9 @@ pins at 100 ohm at tt with the coil's resistance in the path.
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| tap capacitance at 8 GHz, one side (fF) | 732 | 719 | 747 | schematic, run H |
-| differential impedance after calibration (ohm) | 100.5 | 99.5 | 96.5 | schematic, run H |
-| return loss to 4 GHz / 4 to 8 GHz (dB) | 39.1 / 21.4 | 26.2 / 16.2 | 24.9 / 24.9 | schematic, run H |
+| tap capacitance at 8 GHz, one side (fF) | 732 | 719 | 747 | schematic, run K |
+| differential impedance after calibration (ohm) | 100.5 | 99.5 | 96.5 | schematic, run K |
+| return loss to 4 GHz / 4 to 8 GHz (dB) | 39.1 / 21.4 | 26.2 / 16.2 | 24.9 / 24.9 | schematic, run K |
 
 With the inductors at the other end of their spread from the capacitors the return loss from
 4 to 8 GHz is 24.0 dB at ss and 20.5 dB at ff (see Crossed corners).
@@ -151,28 +153,31 @@ best phase. These are simulated bit counts: a run of 142 bits proves no error ra
 
 | Figure | tt | ss | ss, wire loads x2 | ff | Source |
 |---|---|---|---|---|---|
-| trim and tap code, from the RTL against zq_comp and the model | 32, 11 | 50, 11 | 50, 11 | 17, 11 | model, run H |
-| bits wrong / bits compared | 0 / 142 | 0 / 142 | 0 / 142 | 0 / 143 | schematic, run H |
-| bits simulated | 208 | 208 | 208 | 208 | schematic, run H |
-| latency from word launch (UI) | 34.12 | 34.42 | 34.55 | 33.94 | schematic, run H |
-| eye height (mV) | 73.9 | 66.7 | 58.2 | 75.5 | schematic, run H |
-| eye width (UI) | 0.72 | 0.65 | 0.57 | 0.74 | schematic, run H |
-| ripple on the die supply (mVpp) | 8.0 | 7.0 | 7.6 | 10.0 | schematic, run H |
-| bridge current, UI-average variation (%) | 14.0 | 8.4 | 7.2 | 16.9 | schematic, run H |
-| energy, vdd + vddb (pJ/bit) | 0.130 + 0.183 = 0.312 | 0.113 + 0.172 = 0.284 | 0.122 + 0.172 = 0.294 | 0.154 + 0.196 = 0.350 | schematic, run H |
-| model eye over the lane's bits (mV) | 74.5 | 66.7 | 60.1 | 76.0 | model, run H |
-| model against lane (%) | 0.8 | 0.02 | 3.4 | 0.7 | model and schematic, run H |
-| eye at 1e-12 with 300 fs rms jitter and the lane's ripple (mV) | 73.2 | 66.0 | 60.0 | 75.2 | model estimate, run H |
-| operating point (CPU s) | 10 | 8 | 7 | 10 | run H |
-| CPU seconds a simulated bit, every run of the bench | 3.1 | 2.8 | 3.0 | 3.2 | run H |
-| peak memory (MB) | 365 | 364 | 364 | 364 | run H |
+| trim and tap code, from the RTL against zq_comp and the model | 32, 11 | 50, 11 | 50, 11 | 17, 11 | model, run K |
+| bits wrong / bits compared | 0 / 142 | 0 / 142 | 0 / 142 | 0 / 143 | schematic, run K |
+| bits simulated | 208 | 208 | 208 | 208 | schematic, run K |
+| latency from word launch (UI) | 34.12 | 34.42 | 34.55 | 33.94 | schematic, run K |
+| eye height (mV) | 73.9 | 66.7 | 58.2 | 75.5 | schematic, run K |
+| eye width (UI) | 0.72 | 0.65 | 0.57 | 0.74 | schematic, run K |
+| ripple on the die supply (mVpp) | 8.0 | 7.0 | 7.6 | 10.0 | schematic, run K |
+| bridge current, UI-average variation (%) | 14.0 | 8.4 | 7.2 | 16.9 | schematic, run K |
+| energy, vdd + vddb (pJ/bit) | 0.130 + 0.183 = 0.312 | 0.113 + 0.172 = 0.284 | 0.122 + 0.172 = 0.294 | 0.154 + 0.196 = 0.350 | schematic, run K |
+| model eye over the lane's bits (mV) | 74.3 | 66.7 | 60.1 | 76.0 | model, run K |
+| model against lane (%) | 0.5 | 0.02 | 3.4 | 0.7 | model and schematic, run K |
+| eye at 1e-12 with 300 fs rms jitter and the lane's ripple (mV) | 73.0 | 66.0 | 60.0 | 75.2 | model estimate, run K |
+| operating point (CPU s) | 6 | 6 | 9 | 8 | run J |
+| CPU seconds a simulated bit, every run of the bench | 2.8 | 2.6 | 2.5 | 3.3 | run J |
+| peak memory (MB) | 365 | 365 | 364 | 365 | run J |
 
-Run H is `signoff run signoff/tx.toml`, run whole by `.ci/run` on a clean clone of commit
-699c085, on this 8-core machine with every bench of the sign-off sharing it. The lane and train
-benches run the driver's segments merged: the cells at one tap level run as one, with every
-device multiplied by their number (`notes/ngspice_lane_speed.md`). The bridge-current row is not
-met at any corner (`notes/bridge_current.md`). Training picks tap code 11 at every corner, one
-below the top of the range, where the model's eye turns over.
+Run K is `signoff run signoff/tx.toml`, run whole by `.ci/run` on a clean clone of commit 47f4feb,
+on this 8-core machine with every bench of the sign-off sharing it. The CPU and memory figures are
+from run J (a6bd93f), which ran the same benches on a commit without the driver bench's retry at
+ff, since they change from run to run. The lane, train, driver and cmfb benches run the driver's
+segments merged: the cells at one tap level run as one, with every device multiplied by their
+number (`notes/ngspice_lane_speed.md`). `doc/rows.md`, generated by `make rows`, lists every
+sign-off row with its figure at each point of run K. The bridge-current row is not met at any
+corner (`notes/bridge_current.md`). Training picks tap code 11 at every corner, one below the top
+of the range, where the model's eye turns over.
 
 ## Training and the link model
 
@@ -186,24 +191,25 @@ the channel's own RLGC line, runs the RTL sequencer on it in Icarus, and prints 
 found with the model's eye and the sequencer's flags (`notes/link_model.md`,
 `notes/calibration.md`). The training trace at tt, with the far end's metric against the tap
 code beside the search, is in `img/training_tt.png`, and the model's eye height at ss against
-the sampling phase, bare and at 1e-12, in `img/margin_ss.png` (both from the lane bench of run H).
+the sampling phase, bare and at 1e-12, in `img/margin_ss.png` (both from the lane bench of run H,
+699c085).
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| cal_done, cal_timeout, seq_timeout | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 | model, run H |
-| trim and tap code | 32, 11 | 50, 11 | 17, 11 | model, run H |
-| bridge current at code 0, both states (uA) | 4269 | 4288 | 4349 | schematic, run H |
-| levels at code 12, L(0,0) / L(0,1) (uA) | -1051 / 4527 | -1270 / 6119 | -1066 / 4520 | fit of the schematic, run H |
-| edge t_e at code 8 / 12 (ps) | 10.3 / 13.9 | 19.3 / 23.5 | 4.4 / 8.8 | fit of the schematic, run H |
-| pad fit rms error at code 8 / 12 (mV) | 6.5 / 6.4 | 8.3 / 8.0 | 5.4 / 5.0 | fit of the schematic, run H |
-| termination half against the calibration replica / 20, at the trained code | 0.939 | 0.953 | 0.933 | schematic, run H |
-| that ratio's spread over the 64 codes (%) | 6.3 | 11.4 | 2.7 | schematic, run H |
-| die ripple, driver PRBS7 (mVpp) | 6.2 | 5.2 | 7.4 | schematic, run H |
-| bridge current variation, driver PRBS7 at tap 0 / 12 (%) | 9.5 / 14.5 | 2.1 / 7.3 | 5.2 / 10.6 | schematic, run H |
-| model eye at the trained codes (mV) | 74.5 | 66.7 | 76.0 | model, run H |
-| eye at 1e-12 with 300 fs rms jitter and the ripple (mV) | 73.3 | 66.0 | 75.3 | model estimate, run H |
-| pad run (CPU s) | 239 | 227 | 236 | run H |
-| CPU seconds of the bench's ngspice runs | 350 | 326 | 377 | run H |
+| cal_done, cal_timeout, seq_timeout | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 | model, run K |
+| trim and tap code | 32, 11 | 50, 11 | 17, 11 | model, run K |
+| bridge current at code 0, both states (uA) | 4266 | 4288 | 4349 | schematic, run K |
+| levels at code 12, L(0,0) / L(0,1) (uA) | -1045 / 4508 | -1270 / 6119 | -1066 / 4520 | fit of the schematic, run K |
+| edge t_e at code 8 / 12 (ps) | 10.3 / 13.8 | 19.3 / 23.5 | 4.4 / 8.8 | fit of the schematic, run K |
+| pad fit rms error at code 8 / 12 (mV) | 6.5 / 6.4 | 8.3 / 8.0 | 5.4 / 5.0 | fit of the schematic, run K |
+| termination half against the calibration replica / 20, at the trained code | 0.939 | 0.953 | 0.933 | schematic, run K |
+| that ratio's spread over the 64 codes (%) | 6.3 | 11.4 | 2.7 | schematic, run K |
+| die ripple, driver PRBS7 (mVpp) | 6.2 | 5.2 | 7.4 | schematic, run K |
+| bridge current variation, driver PRBS7 at tap 0 / 12 (%) | 9.5 / 14.5 | 2.1 / 7.3 | 5.2 / 10.6 | schematic, run K |
+| model eye at the trained codes (mV) | 74.3 | 66.7 | 76.0 | model, run K |
+| eye at 1e-12 with 300 fs rms jitter and the ripple (mV) | 73.1 | 66.0 | 75.3 | model estimate, run K |
+| pad run (CPU s) | 211 | 196 | 206 | run J |
+| CPU seconds of the bench's ngspice runs | 307 | 284 | 398 | run J |
 
 The row bridge_current_driver reads the worst of the two tap codes.
 
@@ -215,27 +221,41 @@ impedance by the figures above.
 
 A 1 kohm calibration replica (`cal_replica`, whose every leg is 20/0.93 times a termination
 half's) on its own code tc is compared with rext by `zq_comp`, a StrongARM latch behind an input
-exchange, with a hold latch and an output that undoes the exchange. The sequencer sweeps tc once
-in each cal_swap state and keeps floor((CODE_A + CODE_B) / 2), which the termination takes at
-cal_done. vcmref comes from vcm_divider and does not move at cal_done, so only the termination
-steps. The sequencer then waits CM_WAIT x 256 clk500 cycles (81.9 us at reset) before the tap
-search (`notes/calibration.md`).
+exchange, with a hold latch and an output that undoes the exchange. The hold latch has a reset
+device on cal_en, which holds it with cmp_out low while cal_en is low, as the sequencer leaves it
+after reset and after every calibration. The sequencer sweeps tc once in each cal_swap state and
+keeps floor((CODE_A + CODE_B) / 2), which the termination takes at cal_done. vcmref comes from
+vcm_divider and does not move at cal_done, so only the termination steps. The sequencer then waits
+CM_WAIT x 256 clk500 cycles (81.9 us at reset) before the tap search (`notes/calibration.md`).
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| wrong decisions at half a trim step, both cal_swap states | 0 | 0 | 0 | schematic, run H |
-| start state of cmp_out | 0 | 0 | 0 | schematic, run H |
-| decision delay at half a trim step (ps) | 94 | 123 | 74 | schematic, run H |
-| offset / residual after the exchange (mV) | -0.26 / 0.00 | 0.00 / 0.01 | 0.01 / 0.00 | schematic, run H |
-| common-mode recovery after cal_done (us) | 0 | 0.00008 | 0.150 | schematic, run H |
+| wrong decisions at half a trim step, both cal_swap states | 0 | 0 | 0 | schematic, run K |
+| start state of cmp_out | 0 | 0 | 0 | schematic, run K |
+| start state from power-up, hold-latch offsets of 4 sigma towards q high / q low | 0 / 0 | 0 / 0 | 0 / 0 | schematic, run K |
+| decision delay at half a trim step (ps) | 96 | 126 | 76 | schematic, run K |
+| offset / residual after the exchange (mV) | -0.26 / 0.00 | -0.04 / 0.05 | 0.00 / -0.01 | schematic, run K |
+| common-mode recovery after cal_done (us) | 0 | 0.00008 | 0.150 | schematic, run K |
+| common-mode loop's start from rest (us), limit 85.5 | 47.7 | 69.1 | 36.7 | schematic, run K |
 
-The recovery is from the cmfb bench. It ends when ctap stays within
-2 mV and the vddb current within 1% of their final values. At ss the trim step moved them by
-1.3 mV and 0.55% in the cmfb run of cd51540, so only the edge's own glitch is counted. The cmfb bench steps the trim to the
+The start-state runs begin at power-up with every hold-latch device offset by 25 mV over the
+square root of its fins, towards q high in one run and towards q low in the other
+(`notes/calibration.md`).
+
+The recovery is from the cmfb bench. It ends when ctap stays within 2 mV and the vddb current
+within 1% of their final values. At ss the trim step moved them by 1.3 mV and 0.55% in the cmfb
+run of cd51540, so only the edge's own glitch is counted. The cmfb bench steps the trim to the
 code whose 10 kohm zq_replica leg is nearest 10 kohm (32, 49 and 16 at tt, ss and ff), which
 differs from the calibrated code by one at ss and ff. The input pair's random offset is an
 estimate (no mismatch model in the kit), about 8.8 mV at one sigma, and the exchange cancels it
 in the mean. The mismatch bench measures it seed by seed (see Mismatch).
+
+The start from rest is the cmfb bench's power_up_us, the row cmfb_power_up. After power-up vbn
+starts at 0 with the bridge's NMOS sources off, and the OTA's output slews it towards its
+operating point. The figure is the time until ctap and the bridge current stay within the bands
+of the recovery run. The sequencer reaches the tap search 85.5 us after a calibration that starts
+at power-up (3.6 us of sweeps and 81.9 us of CM_WAIT at its reset value of 160), so the start
+must end before that. At ss it ends with 16.4 us to spare (`notes/cmfb.md`).
 
 ## Driver and common-mode loop
 
@@ -246,29 +266,32 @@ output mirrors 64 fins at the currents of the narrower devices before them (`not
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| swing at the pad, de-emphasis off (mVppd) | 397.7 | 393.0 | 405.2 | schematic, run H |
-| common mode at 0.665 / 0.70 / 0.735 V (mV) | 334.6 / 351.9 / 369.2 | 336.6 / 353.8 / 371.0 | 334.6 / 351.9 / 369.3 | schematic, run H |
-| vcmref at 0.665 / 0.70 / 0.735 V (mV) | 332.4 / 349.9 / 367.4 | 332.4 / 349.9 / 367.4 | 332.4 / 349.9 / 367.4 | schematic, run H |
-| common mode with vddb 35 mV below / above vdd (mV) | 351.9 / 351.9 | 336.4 / 336.6 | 369.2 / 369.3 | schematic, run H |
-| top source saturation margin (mV) | 88.6 | 20.0 | 128.3 | schematic, run H |
-| bottom source saturation margin (mV) | 84.8 | 32.5 | 119.5 | schematic, run H |
-| top and bottom stack at the coils' taps (mV) | 241 / 245 | 221 / 230 | 258 / 262 | schematic, run H |
-| bridge current, default code (mA) | 4.12 | 4.07 | 4.20 | schematic, run H |
-| vdd current of the driver at rest (uA) | 26.5 | 35.1 | 26.4 | schematic, run H |
-| swing with vddb 35 mV below / above vdd (mVppd) | 389 / 406 | 380 / 403 | 396 / 414 | schematic, run H |
-| bridge current with vddb 35 mV below / above vdd (mA) | 4.03 / 4.21 | 3.94 / 4.17 | 4.11 / 4.30 | schematic, run H |
-| top / bottom source margin with vddb 35 mV below vdd (mV) | 57.2 / 88.2 | -9.6 / 37.6 | 97.0 / 122.9 | schematic, run H |
-| top / bottom source margin with vddb 35 mV above vdd (mV) | 120.1 / 81.6 | 50.8 / 28.6 | 159.7 / 116.2 | schematic, run H |
-| CMFB crossover, driver / lane load (MHz) | 0.419 / 0.412 | 0.147 / 0.142 | 0.604 / 0.595 | schematic, run H |
-| CMFB phase margin, driver / lane load (deg) | 86.9 / 83.0 | 89.2 / 88.3 | 85.9 / 80.4 | schematic, run H |
-| CMFB gain margin, driver / lane load (dB) | 41.4 / 37.5 | 51.2 / 46.4 | 39.6 / 35.8 | schematic, run H |
+| swing at the pad, de-emphasis off (mVppd) | 397.9 | 393.0 | 405.2 | schematic, run K |
+| common mode at 0.665 / 0.70 / 0.735 V (mV) | 334.6 / 351.9 / 369.2 | 336.5 / 353.8 / 371.0 | 334.5 / 351.9 / 369.3 | schematic, run K |
+| vcmref at 0.665 / 0.70 / 0.735 V (mV) | 332.4 / 349.9 / 367.4 | 332.4 / 349.9 / 367.4 | 332.4 / 349.9 / 367.4 | schematic, run K |
+| common mode with vddb 35 mV below / above vdd (mV) | 351.9 / 351.9 | 336.4 / 336.6 | 369.2 / 369.3 | schematic, run K |
+| top source saturation margin (mV) | 88.5 | 20.0 | 128.3 | schematic, run K |
+| bottom source saturation margin (mV) | 84.7 | 32.5 | 119.5 | schematic, run K |
+| top and bottom stack at the coils' taps (mV) | 241 / 245 | 221 / 230 | 258 / 262 | schematic, run K |
+| bridge current, default code (mA) | 4.12 | 4.07 | 4.20 | schematic, run K |
+| vdd current of the driver at rest (uA) | 26.5 | 35.1 | 26.4 | schematic, run K |
+| swing with vddb 35 mV below / above vdd (mVppd) | 389 / 406 | 380 / 403 | 396 / 414 | schematic, run K |
+| bridge current with vddb 35 mV below / above vdd (mA) | 4.03 / 4.21 | 3.94 / 4.17 | 4.11 / 4.30 | schematic, run K |
+| top / bottom source margin with vddb 35 mV below vdd (mV) | 57.2 / 88.2 | -9.6 / 37.6 | 97.0 / 122.9 | schematic, run K |
+| top / bottom source margin with vddb 35 mV above vdd (mV) | 120.1 / 81.6 | 50.8 / 28.6 | 159.7 / 116.2 | schematic, run K |
+| CMFB crossover, driver / lane load (MHz) | 0.419 / 0.412 | 0.147 / 0.142 | 0.604 / 0.595 | schematic, run K |
+| CMFB phase margin, driver / lane load (deg) | 86.9 / 83.0 | 89.2 / 88.3 | 85.9 / 80.4 | schematic, run K |
+| CMFB gain margin, driver / lane load (dB) | 41.4 / 37.5 | 51.2 / 46.4 | 39.6 / 35.8 | schematic, run K |
+
+At ff, 0.70 V and with vddb 35 mV above vdd the transient's operating point needs the driver
+bench's retry without the driver options' 1 Tohm shunt, since zq_comp has its reset device
+(`donbridge/driver_bench.py`).
 
 The margins, the swing and the bridge current are at each corner's own supply, so ss at 0.665 V
-is the worst point. The highest common mode of the nine supply points is 371.0 mV at ss and
-0.735 V, 4 mV inside the limit, and the pad sits 3.6 to 4.2 mV above vcmref at ss. With vddb
-35 mV below vdd at ss the top source leaves saturation (-9.6 mV). The row
-headroom_top_supply_split holds that point and is not met, and a lower top-source Vdsat in the
-bridge is the fix still open.
+is the worst point. The highest common mode is 371.0 mV at ss and 0.735 V, 4 mV inside the
+limit, and the pad sits 3.6 to 4.2 mV above vcmref at ss. With vddb 35 mV below vdd at ss the
+top source leaves saturation (-9.6 mV). The row headroom_top_supply_split holds that point and
+is not met, and a lower top-source Vdsat in the bridge is the fix still open.
 
 ## Common mode against vcmref
 
@@ -289,7 +312,7 @@ The deemph bench (`donbridge/deemph_bench.py`) runs the calibrated driver with i
 and 100 ohm load, and holds the four states of (main, post) at every tap code from 0 to 12. Each
 level is half the difference of the two polarities, and the de-emphasis is the transition level
 over the de-emphasized level in dB (`notes/deemph_bench.md`). The figures are from the schematic,
-at tt and ss in run H and at ff in run I.
+run K.
 
 | Code | tt (dB) | ss (dB) | ff (dB) |
 |---|---|---|---|
@@ -314,23 +337,20 @@ at tt and ss in run H and at ff in run I.
 | deemph_step, largest step (dB) | 1.935 | 1.934 | 1.936 | <= 2 | met |
 | deemph_monotonic, reversals | 0 | 0 | 0 | 0 | met |
 | transition swing at code 0 (mVppd) | 397.8 | 393.5 | 405.3 | | |
-| CPU seconds | 112.6 | 105.5 | 98.6 | | |
+| CPU seconds (run J) | 106.5 | 98.8 | 106.9 | | |
 
-In run H the bench stopped at ff before its first level: the transient's operating point failed
-with the driver options' 1 Tohm shunt ("timestep too small" at xpackage.mid). Without the shunt
-it converges by gmin stepping, and the bench now tries that first. The ff column is from run I
-(6a326f2), where the bench needed no retry. The largest step is the one from code 11 to code 12
-at every corner.
+At ff the transient's operating point can fail with the driver options' 1 Tohm shunt ("timestep
+too small" at xpackage.mid). Without the shunt it converges by gmin stepping, so the bench tries
+that first. The largest step is the one from code 11 to code 12 at every corner.
 
 The planted fault post_swap exchanges post and postb on predriver 6. At e111176 it dropped
 code 7 below code 6 (3.48 against 4.03 dB at tt), so deemph_monotonic and deemph_range failed at
-every corner. In run H the fault check failed, because deemph_monotonic had no value at ff
-without the fault. In run I the fault was caught (`.ci/run` prints the faults check).
+every corner. The fault run reruns the row deemph_monotonic_tt, the same count held at tt only.
 
 ## Mismatch
 
 ASAP7 has no mismatch models, so the mismatch bench (`donbridge/mismatch_bench.py`) gives each of
-the driver's 1241 transistors a threshold offset of z x 25 mV / sqrt(nfin) and runs 20 fixed
+the driver's 1242 transistors a threshold offset of z x 25 mV / sqrt(nfin) and runs 20 fixed
 seeds at tt. Each seed is calibrated with its own replica and comparator, as the sequencer would
 do it, and the driver then runs at that trim code with all 32 segments apart
 (`notes/mismatch.md`). The rows take the worst seed.
@@ -341,10 +361,11 @@ do it, and the driver then runs at that trim code with all 32 segments apart
 | impedance_mismatch | seed09 | 96.9 ohm | 90 to 110 ohm | met |
 | swing_mismatch | seed13 | 332.3 mVppd | >= 300 mVppd | met |
 
-Schematic, run H (the bench at tt with vt_sigma = 0.025), 268.2 CPU seconds. Over the seeds the
-common mode has a mean of 352.3 mV and a standard deviation of 5.3 mV. The comparator offsets have a standard
-deviation of 9.7 mV, and the exchange keeps every trim code within 31 to 35. The seed with the
-highest common mode (seed18), calibrated again and run at ss, keeps +6.8 mV on its top sources.
+Schematic, run K (the bench at tt with vt_sigma = 0.025), 225.0 CPU seconds in run J. Over the
+seeds the common mode has a mean of 352.3 mV and a standard deviation of 5.3 mV. The comparator
+offsets have a standard deviation of 9.9 mV, and the exchange keeps every trim code within 31 to
+35. The seed with the highest common mode (seed18), calibrated again and run at ss, keeps +6.8 mV
+on its top sources.
 
 The row holds 0.70 V only. At the ends of the supply the seeds were run once outside CI, with
 `--at vdd=V` added to the bench's command, on the tree of 319719a, which has the present driver
@@ -353,27 +374,29 @@ The row holds 0.70 V only. At the ends of the supply the seeds were run once out
 | Supply | Worst seed | Common mode (mV) | Seeds outside 325 to 375 mV | Impedance, worst (ohm) | Swing, lowest (mVppd) | Source |
 |---|---|---|---|---|---|---|
 | 0.665 V | seed20 | 319.5 | 1 | 95.1 | 328.5 | schematic, 319719a |
-| 0.70 V | seed18 | 364.3 | 0 | 96.9 | 332.3 | schematic, run H |
+| 0.70 V | seed18 | 364.3 | 0 | 96.9 | 332.3 | schematic, run K |
 | 0.735 V | seed18 | 381.3 | 3 | 102.9 | 338.4 | schematic, 319719a |
 
 vcmref at vdd/2 spends about 17 mV of the 25 mV window on the supply, so the common mode under
-mismatch at 0.665 and 0.735 V is not met. The bench also showed that zq_comp's hold latch can
-start high with 5 mV of offset on one device, so the bench sets the offsets 1 ps into its run.
-Both stand in `signoff/pending`.
+mismatch at 0.665 and 0.735 V is not met, and stands in `signoff/pending`. Before zq_comp had
+its reset device, the bench showed that the hold latch could start high with 5 mV of offset on
+one device. The bench still sets the offsets 1 ps into its run, while cal_en holds the latch in
+reset.
 
 ## Serializer
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| least handover margin (ps) | 65.2 | 47.9 | 50.9 | schematic, run H |
-| serial order, post and complement errors | 0 | 0 | 0 | schematic, run H |
-| mux41 20-80% edge into 32 predrivers and their wire load (ps) | 10.0 | 14.2 | 7.8 | schematic, run H |
-| clock skew after clkbuf (ps) | 0.37 | 0.39 | 0.37 | schematic, run H |
-| latency, clk2g to d0 on main (UI) | 7.29 | 7.43 | 7.23 | schematic, run H |
+| least handover margin (ps) | 65.2 | 47.9 | 50.9 | schematic, run K |
+| serial order, post and complement errors | 0 | 0 | 0 | schematic, run K |
+| mux41 20-80% edge into 32 predrivers and their wire load (ps) | 10.0 | 14.2 | 7.8 | schematic, run K |
+| clock skew after clkbuf (ps) | 0.35 | 0.38 | 0.36 | schematic, run K |
+| latency, clk2g to d0 on main (UI) | 7.29 | 7.42 | 7.22 | schematic, run K |
+| CPU seconds (run J) | 137 | 129 | 145 | |
 
-The data may be launched 0 to 200 ps after the rising clk2g at the lane pins, and the bench runs
-alternate words at both ends of that window. At ff with the slow corner's passives the least
-margin is 53.3 ps (run H).
+The bench sends 9 words (72 bits checked at each corner). The data may be launched 0 to 200 ps
+after the rising clk2g at the lane pins, and the bench runs alternate words at both ends of that
+window. At ff with the slow corner's passives the least margin is 53.3 ps (run K).
 
 ## Crossed corners
 
@@ -430,7 +453,7 @@ signoff/tx.toml lane --corner C --at wire_scale=S -j 1` at 39975a9, one run a po
 Doubling the loads costs 4.4 mV of far-end eye at tt and 8.7 mV at ss (6% and 13%), and the
 return loss moves by 4 dB at most. At tt the training moves to code 12 with the doubled loads.
 The rows eye_height_wire2x and return_loss_8g_wire2x print the ss figures in every sign-off run
-as stretch rows. In run H they were 58.2 mV (0.57 UI, 142 bits compared with no error) and
+as stretch rows. In run K they were 58.2 mV (0.57 UI, 142 bits compared with no error) and
 17.2 dB, with the return loss to 4 GHz at 28.2 dB and codes 50 and 11.
 
 ## Tap code
@@ -461,31 +484,52 @@ compliance with a standard is claimed.
 
 ## Cost of a sign-off
 
-Run I (6a326f2) took 29.8 minutes of wall time for `signoff run` and 148.7 CPU minutes summed
-over every bench and fault, as `/usr/bin/time` counts them, against 150 allowed. The bench
-figures below are from run H, which ran the same benches except the deemph bench at ff. The four
-lane benches (tt, ss, ff and ss with doubled wire loads) took 2.8 to 3.2 CPU seconds a simulated
-bit over 208 bits, and the four train benches 5.4 to 6.3 CPU minutes each by their ngspice runs.
-The pad run takes 3.7 to 4.1 CPU minutes of each train and lane bench. The deemph bench took 1.9
-and 1.8 CPU minutes at tt and ss, and the mismatch bench 4.5 CPU minutes at tt. The planted
-faults rerun their benches at three corners (replica_fins the train bench, post_swap the deemph
-bench). Run G of 99e77bb, with codes 0 to 11, vcmref from the trimmed replica and no deemph or
-mismatch bench, took 142.3 CPU minutes and 22.2 minutes of wall time.
+Run K took 61.8 minutes of wall time for `signoff run` and 161.2 CPU minutes summed
+over every bench and fault, as `/usr/bin/time` counts them, against 150 allowed and the
+specification's aim of 30 minutes, so neither is met. The flow bench took 1266 CPU seconds and
+its rerun under the fault clk500_divide_by_2 1876, both in run K, and the rest of the run 108.8
+CPU minutes. The benches'
+own CPU figures below are from run J (a6bd93f), which ran the same benches. The driver bench's
+two ff points that failed there (0.70 V, and vddb 35 mV above vdd) are not in its sum.
+
+| Bench | Points | CPU seconds | Figure summed |
+|---|---|---|---|
+| lane | tt, ss, ss with wire loads x2, ff | 587, 550, 517, 677 | cpu_s_per_bit x 208 bits |
+| train | tt, ss, ss with wire loads x2, ff | 307, 284, 289, 398 | train_cpu_s |
+| flow | tt | 1142 (1145 s of wall time) | flow_cpu_s |
+| serializer | tt, ss, ff, ff with slow passives | 137, 129, 145, 145 | serializer_cpu_s |
+| deemph | tt, ss, ff | 106, 99, 107 | deemph_cpu_s |
+| driver | 14 of 16 points | 306 in all, 82 and 83 at ff's own supply, 7 to 16 elsewhere | driver_cpu_s |
+| mismatch | tt, 20 seeds | 225 | mismatch_cpu_s |
+| cmfb | tt, ss, ff | 74, 58, 76, of which the start from rest 7, 7, 10 | cmfb_cpu_s |
+| zqcomp | tt, ss, ff | 50, 53, 76 | zqcomp_cpu_s |
+| logic | tt | not printed by the bench | |
+
+The lane's figure covers every run of the bench, including the train bench's block runs that it
+repeats. The pad run takes 3.2 to 3.8 CPU minutes of each train and lane bench. The flow is the
+largest single bench, and detailed routing takes most of its time (`notes/flow.md`).
+
+Each planted fault reruns only the row it must fail, at that row's own points:
+
+| Fault | Row | Bench rerun |
+|---|---|---|
+| replica_fins | model_eye_ss | train at ss |
+| post_swap | deemph_monotonic_tt | deemph at tt |
+| cmp_read_early | logic_bench | logic |
+| clk500_divide_by_2 | setup_slack | flow |
 
 ## Not yet characterized
 
-These stand in `signoff/pending`, beside the rows above that are not
-met (bridge_current, bridge_current_driver and headroom_top_supply_split) and the termination
-ratio's spread:
+These rows stand in `signoff/pending`:
 
-- the logic's OpenROAD flow (setup_slack, hold_slack, route_violations) and the layout fault that
-  comes with it,
-- the plan's top stack of 140 mV at ss, which one cell cannot meet (headroom_budget),
-- the common mode under mismatch at 0.665 and 0.735 V, and zq_comp's start state under mismatch,
-- a start of the common-mode loop from vbn = 0 against the sequencer's calibration and wait time,
-- the trim code of the driver and cmfb benches, which comes from a DC sweep and not from the RTL,
-- the PRBS checker's lock, a check that the training ports end idle, and an input for the user's
-  32-bit word.
+- bridge_current, the lane's UI-average bridge current variation, not met at any corner (`notes/bridge_current.md`),
+- bridge_current_driver, the same variation in the train bench's driver PRBS7 runs, not met for the same cause,
+- headroom_budget, the plan's top stack of 140 mV at ss, which one cell cannot meet,
+- calibration_in_lane, the trim code of the driver and cmfb benches, which comes from a DC sweep and not from the RTL,
+- term_ratio_spread, the termination ratio's spread over the 64 codes against the 2% budget,
+- headroom_top_supply_split, the top source at ss with vddb 35 mV below vdd,
+- common_mode_mismatch_supply, the common mode under mismatch at 0.665 and 0.735 V,
+- ci_cost, the sign-off run's 161.2 CPU minutes and 61.8 minutes of wall time in run K (see Cost of a sign-off).
 
 ## Registers
 
@@ -522,3 +566,50 @@ counts only while the checker is locked.
 | 0xE | CODE_B | R | 0 | crossing code of the sweep with cal_swap high |
 | 0xF | PATTERN | R, W | 0x55 | pattern byte, sent four times a word |
 | 0x10 | CM_WAIT | R, W | 160 | wait after calibration before the tap search, units of 256 clk500 cycles |
+
+## Logic bench
+
+The logic bench runs the RTL of `tx_top` in Icarus against the link model's plant files, in 74
+cases that include the data input, the PRBS checker's lock and the check that the training ports
+end idle (`notes/logic.md`).
+
+| Row | Figure | Limit | Result |
+|---|---|---|---|
+| logic_bench, failed cases | 0 of 74 | 0 | met, run K |
+| logic_timeout, out-of-range rext cases ending in the time-out flag | 3 | >= 3 | met, run K |
+| logic_reset, output bits unknown after reset | 0 | 0 | met, run K |
+
+## Logic flow
+
+`tx_top` goes through the OpenROAD flow of the asap7 platform with LVT cells, from synthesis to
+detailed routing (`notes/flow.md`). The flow bench times the routed layout at the slow and fast
+Liberty corners with parasitics that OpenRCX extracted from it, and prints the worst of the two.
+Setup is set by the slow corner and hold by the fast one. The figures are from the extracted
+layout in run K.
+
+| Figure | Slow corner | Fast corner | Row | Limit | Result |
+|---|---|---|---|---|---|
+| setup slack (ps) | 43.2 | 119.1 | setup_slack, 43.2 | >= 0 | met |
+| hold slack (ps) | 19.0 | 9.6 | hold_slack, 9.6 | >= 0 | met |
+| detailed-router violations | | | route_violations, 0 | 0 | met |
+
+The flow's reports give the size of the routed logic:
+
+| Figure | Value |
+|---|---|
+| cells after synthesis | 1987 (293.8 um2), 352 of them flops (133.4 um2) |
+| placed instances, fill excluded | 2680 (328.6 um2) |
+| of which tap and tie cells | 248 and 354 |
+| of which timing repair buffers | 187 |
+| of which clock buffers and inverters | 28 and 13 |
+| fill cells | 3295 |
+| core and die area (um2) | 721.7 and 967.3 |
+| utilization of the core | 45.5% |
+| flow CPU and wall time (run J) | 1142 s and 1145 s |
+
+The routed layout is drawn in `img/layout.png` (metal 1 to 7). It was drawn by `make
+layout-image` from the final GDS of the flow bench's run at 026fe85, whose slack was 44.2 ps for
+setup and 5.8 ps for hold (`notes/flow.md`). Run K did not redraw it.
+
+The planted fault clk500_divide_by_2 declares clk500 as clk2g divided by 2, so every clk500 path
+is timed against 1000 ps, and it must fail setup_slack.
