@@ -1,14 +1,14 @@
 import argparse
-import math
 import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from . import tapscan
+
 FIGURES = ("vcmref_target_mv", "vcmref_mv", "vcm_mv", "bottom_sat_margin_mv", "top_sat_margin_mv", "swing_mvppd",
            "bridge_current_ma", "vbn_mv", "tap_rdiff_4g_ohm", "trim_code", "driver_cpu_s")
-LINE = re.compile(r"^([a-z0-9_]+) = (\S+)$")
 POINT = re.compile(r"^([a-z]+)_vdd_([0-9.]+)_")
 
 # The die sits a few millivolts under the 0.7 V source, so the tap lands a little under its target.
@@ -20,19 +20,11 @@ class StudyError(Exception):
 
 
 def figures(text):
-    """Every "name = number" line of a bench's output."""
-    found = {}
-    for line in text.splitlines():
-        match = LINE.match(line.strip())
-        if match:
-            try:
-                value = float(match[2])
-            except ValueError:
-                raise StudyError(f"{match[1]} is not a number: {match[2]!r}") from None
-            if not math.isfinite(value):
-                raise StudyError(f"{match[1]} is {match[2]}")
-            found[match[1]] = value
-    return found
+    """Every "name = number" line of a bench's output, read as the tap scan reads them."""
+    try:
+        return tapscan.figures(text)
+    except tapscan.ScanError as error:
+        raise StudyError(str(error)) from None
 
 
 def run_figures(folder):
