@@ -124,6 +124,7 @@ build/tapscan/offset_%.txt: netlist
 
 # LOGIC FLOW
 # The stock ORFS flow of asap7 on tx_top, from RTL to detailed routing, in FLOW_WORK.
+# FLOW_STAGE names the ORFS target it stops at (grt after global routing).
 FLOW_WORK ?= $(CURDIR)/build/flow
 ORFS = $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk PROJECT_ROOT=$(CURDIR) WORK_HOME=$(FLOW_WORK)
 

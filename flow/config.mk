@@ -34,9 +34,12 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(PROJECT_ROOT)/flow/post_cts.tcl
 export TX_SDC_FILE  = $(SDC_FILE)
 
-# FINAL REPORT
+# SLACK REPORTS
+export POST_GLOBAL_ROUTE_TCL = $(PROJECT_ROOT)/flow/grt_slack.tcl
 export POST_FINAL_REPORT_TCL = $(PROJECT_ROOT)/flow/corner_slack.tcl
 export PWR_NETS_VOLTAGES =
 export GND_NETS_VOLTAGES =
 
-export NUM_CORES = 1
+# Every step gives the same routed database at one and four threads. The override keeps a
+# NUM_CORES from the make command line, which ORFS would otherwise take, from changing it.
+override export NUM_CORES = 4
