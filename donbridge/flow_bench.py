@@ -1,3 +1,4 @@
+import argparse
 import json
 import math
 import os
@@ -9,7 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("slow", "fast")
-CHECKS = {"setup": "finish__timing__setup__ws", "hold": "finish__timing__hold__ws"}
+CHECKS = ("setup", "hold")
 DRC_METRIC = "detailedroute__route__drc_errors"
 STAGE_PATH = Path("asap7") / "tx_top" / "base"
 
@@ -89,9 +90,10 @@ def metric(metrics, key, where):
     return value
 
 
-def check_agreement(slack, metrics, unit_s, where):
-    """The flow's own worst slack must be the least of the corner figures."""
-    for check, key in CHECKS.items():
+def check_agreement(slack, metrics, unit_s, where, stage="finish"):
+    """The flow's own worst slack of a stage must be the least of the corner figures."""
+    for check in CHECKS:
+        key = f"{stage}__timing__{check}__ws"
         flow_ns = metric(metrics, key, where) * unit_s * 1e9
         least, _ = worst(slack, check)
         if abs(flow_ns - least) > AGREEMENT_NS:
@@ -116,11 +118,14 @@ def route_violations(metrics, drc_report, where):
     return int(count)
 
 
+def folders(work):
+    work = Path(work)
+    return work / "reports" / STAGE_PATH, work / "logs" / STAGE_PATH
+
+
 def figures(work):
     """setup_slack_ns, hold_slack_ns and route_violations from a finished flow in work."""
-    work = Path(work)
-    reports = work / "reports" / STAGE_PATH
-    logs = work / "logs" / STAGE_PATH
+    reports, logs = folders(work)
     slack, unit_s = read_corner_slack(reports / "6_corner_slack.rpt")
     final = read_metrics(logs / "6_report.json")
     check_agreement(slack, final, unit_s, "6_report.json")
@@ -134,12 +139,25 @@ def figures(work):
     return found
 
 
-def run_flow(work, log):
-    """Run the project's flow target into work; returns CPU and wall seconds."""
+def grt_figures(work):
+    """setup_slack_ns after global routing, from a flow that stopped there in work."""
+    reports, logs = folders(work)
+    slack, unit_s = read_corner_slack(reports / "5_1_corner_slack.rpt")
+    check_agreement(slack, read_metrics(logs / "5_1_grt.json"), unit_s, "5_1_grt.json", "globalroute")
+    value, corner = worst(slack, "setup")
+    return {"setup_slack_ns": value, "setup_corner": corner}
+
+
+# ORFS target and reader of each stage that a bench stops at
+STAGES = {"finish": figures, "grt": grt_figures}
+
+
+def run_flow(work, log, stage="finish"):
+    """Run the project's flow target into work up to stage; returns CPU and wall seconds."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.monotonic()
     with open(log, "w") as stream:
-        result = subprocess.run(["make", "-C", str(ROOT), "flow", f"FLOW_WORK={work}"],
+        result = subprocess.run(["make", "-C", str(ROOT), "flow", f"FLOW_WORK={work}", f"FLOW_STAGE={stage}"],
                                 stdout=stream, stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
@@ -149,16 +167,20 @@ def run_flow(work, log):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--stage", choices=STAGES, default="finish", help="the ORFS target the flow stops at")
+    stage = parser.parse_args().stage
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise FlowError("SIGNOFF_DIR is unset (run through `signoff sim signoff/tx.toml flow`)")
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     work = folder / "flow"
-    cpu, wall = run_flow(work, folder / "flow.log")
-    found = figures(work)
-    print(f"flow: worst setup at the {found.pop('setup_corner')} corner, "
-          f"worst hold at the {found.pop('hold_corner')} corner", file=sys.stderr)
+    cpu, wall = run_flow(work, folder / "flow.log", stage)
+    found = STAGES[stage](work)
+    corners = [f"worst {check} at the {found.pop(f'{check}_corner')} corner"
+               for check in CHECKS if f"{check}_corner" in found]
+    print(f"flow up to {stage}: {', '.join(corners)}", file=sys.stderr)
     found["flow_cpu_s"] = cpu
     found["flow_wall_s"] = wall
     for name, value in found.items():

@@ -152,10 +152,108 @@ def test_garbled_route_metrics_fail(tmp_path, route):
         flow_bench.figures(work_tree(tmp_path, route=route))
 
 
-def test_flow_failure_fails(tmp_path, monkeypatch):
+@pytest.mark.parametrize("stage", ["finish", "grt"])
+def test_flow_failure_fails(tmp_path, monkeypatch, stage):
     class Stopped:
         returncode = 2
 
     monkeypatch.setattr(flow_bench.subprocess, "run", lambda *args, **kwargs: Stopped())
     with pytest.raises(FlowError, match="exit code 2"):
-        flow_bench.run_flow(tmp_path / "flow", tmp_path / "flow.log")
+        flow_bench.run_flow(tmp_path / "flow", tmp_path / "flow.log", stage)
+
+
+# SLACK AFTER GLOBAL ROUTING
+
+def grt_tree(tmp_path, corner_text=None, metrics=None):
+    """A flow stopped after global routing, with the known-answer reports, either replaced."""
+    reports, logs = flow_bench.folders(tmp_path)
+    reports.mkdir(parents=True)
+    logs.mkdir(parents=True)
+    shutil.copy(CASES / "5_1_corner_slack.rpt", reports)
+    shutil.copy(CASES / "5_1_grt.json", logs)
+    if corner_text is not None:
+        (reports / "5_1_corner_slack.rpt").write_text(corner_text)
+    if metrics is not None:
+        (logs / "5_1_grt.json").write_text(metrics if isinstance(metrics, str) else json.dumps(metrics))
+    return tmp_path
+
+
+def grt_metrics(setup, hold):
+    return {"globalroute__timing__setup__ws": setup, "globalroute__timing__hold__ws": hold}
+
+
+def test_grt_known_answer(tmp_path):
+    found = flow_bench.grt_figures(grt_tree(tmp_path))
+    assert found == {"setup_slack_ns": pytest.approx(0.03625, rel=1e-6), "setup_corner": "slow"}
+
+
+@pytest.mark.parametrize("slow, fast, expected, corner", [
+    (-568.5, 36.2, -0.5685, "slow"),
+    (36.2, -568.5, -0.5685, "fast"),
+    (90.0, 36.2, 0.0362, "fast"),
+    (36.2, 90.0, 0.0362, "slow"),
+])
+def test_grt_worst_corner_is_picked_in_either_order(tmp_path, slow, fast, expected, corner):
+    work = grt_tree(tmp_path, corner_text=corner_text(slow, 41.0, fast, 2.5),
+                    metrics=grt_metrics(min(slow, fast), 2.5))
+    found = flow_bench.grt_figures(work)
+    assert found == {"setup_slack_ns": pytest.approx(expected, rel=1e-6), "setup_corner": corner}
+
+
+def test_grt_reads_its_own_stage(tmp_path):
+    # The final report's metric names and file do not stand in for those of global routing.
+    work = grt_tree(tmp_path, metrics={"finish__timing__setup__ws": 36.25, "finish__timing__hold__ws": 2.5})
+    with pytest.raises(FlowError, match="globalroute__timing__setup__ws"):
+        flow_bench.grt_figures(work)
+
+
+@pytest.mark.parametrize("metrics", [grt_metrics(0.03625, 2.5), grt_metrics(187.5, 2.5),
+                                     grt_metrics(36.25, 41.0)])
+def test_grt_metric_that_disagrees_fails(tmp_path, metrics):
+    with pytest.raises(FlowError, match="globalroute"):
+        flow_bench.grt_figures(grt_tree(tmp_path, metrics=metrics))
+
+
+@pytest.mark.parametrize("name", ["reports/5_1_corner_slack.rpt", "logs/5_1_grt.json"])
+def test_grt_missing_report_fails(tmp_path, name):
+    work = grt_tree(tmp_path)
+    folder, file = name.split("/")
+    (work / folder / flow_bench.STAGE_PATH / file).unlink()
+    with pytest.raises(FlowError, match="missing"):
+        flow_bench.grt_figures(work)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    corner_text(36.25, 41.0, 187.5, 2.5).replace("slow setup 36.25\n", ""),
+    corner_text(36.25, 41.0, 187.5, 2.5).replace("fast setup 187.5\n", ""),
+    corner_text(36.25, 41.0, 187.5, 2.5).replace("fast", "typical"),
+    corner_text("INF", 41.0, 187.5, 2.5),
+    corner_text(36.25, 41.0, "-inf", 2.5),
+    corner_text("nan", 41.0, 187.5, 2.5),
+    corner_text(36.25, 41.0, "187.5ps", 2.5),
+    corner_text(36.25, 41.0, 187.5, 2.5, unit="ps"),
+])
+def test_grt_garbled_corner_report_fails(tmp_path, text):
+    with pytest.raises(FlowError):
+        flow_bench.grt_figures(grt_tree(tmp_path, corner_text=text))
+
+
+@pytest.mark.parametrize("metrics", ["", "{\"globalroute__timing__setup__ws\": 36.25",
+                                     {"globalroute__timing__setup__ws": "36.25",
+                                      "globalroute__timing__hold__ws": 2.5}])
+def test_grt_garbled_metrics_fail(tmp_path, metrics):
+    with pytest.raises(FlowError):
+        flow_bench.grt_figures(grt_tree(tmp_path, metrics=metrics))
+
+
+def test_flow_stops_at_the_stage_asked(tmp_path, monkeypatch):
+    commands = []
+
+    class Done:
+        returncode = 0
+
+    monkeypatch.setattr(flow_bench.subprocess, "run", lambda command, **kwargs: commands.append(command) or Done())
+    flow_bench.run_flow(tmp_path / "flow", tmp_path / "flow.log", "grt")
+    assert commands[0][-1] == "FLOW_STAGE=grt"
+    assert commands[0][2:4] == [str(flow_bench.ROOT), "flow"]
