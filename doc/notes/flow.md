@@ -1,6 +1,6 @@
 # Logic flow
 
-The logic top tx_top (gearbox, PRBS source and checker, sequencer and registers) goes through the stock ORFS flow of the asap7 platform in `$FLOW_HOME`: synthesis, floorplan, placement, clock tree, global and detailed routing and the final report. `make flow` runs it with `flow/config.mk` and `flow/constraint.sdc`, and keeps every work folder under `FLOW_WORK` (`build/flow` by default). The `flow` bench (`donbridge/flow_bench.py`) runs the same target in its own folder and prints the three rows from the flow's reports.
+The logic top tx_top (gearbox, PRBS source and checker, sequencer and registers) goes through the stock ORFS flow of the asap7 platform in `$FLOW_HOME`: synthesis, floorplan, placement, clock tree, global and detailed routing and the final report. `make flow` runs it with `flow/config.mk` and `flow/constraint.sdc`, and keeps every work folder under `FLOW_WORK` (`build/flow` by default). The `flow` bench (`donbridge/flow_bench.py`) runs the same target in its own folder and prints the three rows from the flow's reports. The `flow_grt` bench (`flow_bench.py --stage grt`) stops the flow after global routing (`make flow FLOW_STAGE=grt`) and prints the setup slack there, which the layout fault reads (below).
 
 ## Flow settings
 
@@ -15,9 +15,10 @@ The logic top tx_top (gearbox, PRBS source and checker, sequencer and registers)
 | CORE_UTILIZATION, PLACE_DENSITY | 40%, 0.60 | routes without violations, and a sparser die was no faster (run C) |
 | DONT_BUFFER_PORTS | 1 | a port buffer on clk500 makes the tree builder skip the clk500 net |
 | SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, `flow/post_cts.tcl` | the repair after the tree runs once the SDC has been read again with the tree built |
+| POST_GLOBAL_ROUTE_TCL | `flow/grt_slack.tcl` | writes the same report after global routing |
 | POST_FINAL_REPORT_TCL | `flow/corner_slack.tcl` | writes the worst setup and hold slack of each corner |
 | PWR_NETS_VOLTAGES, GND_NETS_VOLTAGES | empty | no IR-drop analysis in the final report |
-| NUM_CORES | 1 | one thread in every step |
+| NUM_CORES | 4, with `override` | the same results as one thread in half the wall time, whatever NUM_CORES the make command line gives |
 
 `flow/post_cts.tcl` sets `::clock_tree_built`, sources the SDC again (ORFS has unset SDC_FILE by then, so config.mk passes it as TX_SDC_FILE), repairs timing and legalises. With the tree built, the SDC propagates both clocks and the clk500 port delays take their reference pin from the tree.
 
@@ -56,14 +57,29 @@ The bench is run with `signoff sim signoff/tx.toml flow --corner tt -j 1`, since
 | C: LVT cells, 30% utilization, density 0.45 | 46.9 | 7.4 | 0 | 1291 |
 | D: the bench at 026fe85 | 44.2 | 5.8 | 0 | 1857 |
 | E: the bench at 736f2a0 | 44.2 | 5.8 | 0 | 1526 |
+| F: the bench at 86deed0, four threads | 43.2 | 9.6 | 0 | 569 |
 
 - A ran `make flow` on the settings of 29ca393 with RVT cells (no ASAP7_USE_VT, u_clk500_buf a BUFx4_ASAP7_75t_R), on the RTL before the data port.
 - B and C ran the ORFS target `finish` on the same RTL with the settings of 29ca393, C with CORE_UTILIZATION and PLACE_DENSITY changed in a configuration that includes flow/config.mk.
 - D and E are the bench itself, on the RTL with the data port and the new checker. E follows the merge of main, which left the RTL and the flow unchanged, and its final DEF is the same as that of D.
+- F is the bench on four threads, on the current RTL. It took 259 s of wall time.
 
-CPU is the flow's own (flow_cpu_s of the bench, or the sum of the stage logs for A to C), and D and E took 1866 s and 1529 s of wall time. Detailed routing takes most of it. Pin access costs about 100 s in global routing and again in detailed routing, and the first two detailed-routing iterations 5 to 6 minutes each. In D and E three violations remained after the fourth iteration, and a stubborn-tiles iteration cleared them, which brought detailed routing to 21.8 and 16.8 minutes of CPU against 12 to 13 in A to C. The same routing took 5 minutes more in D, which ran at the same time as the fault run. C shows that a larger die does not shorten the iterations.
+CPU is the flow's own (flow_cpu_s of the bench, or the sum of the stage logs for A to C). A to E ran on one thread on an earlier machine, where D and E took 1866 s and 1529 s of wall time. On the machine of F the flow takes 538 CPU seconds on one thread (below). Detailed routing takes most of it. Pin access costs about 100 s in global routing and again in detailed routing, and the first two detailed-routing iterations 5 to 6 minutes each. In D and E three violations remained after the fourth iteration, and a stubborn-tiles iteration cleared them, which brought detailed routing to 21.8 and 16.8 minutes of CPU against 12 to 13 in A to C. The same routing took 5 minutes more in D, which ran at the same time as the fault run. C shows that a larger die does not shorten the iterations.
 
-The routed layout of D and E is in `doc/img/layout.png`, drawn by `make layout-image FLOW_WORK=...` (`flow/layout_image.py`, KLayout) from the flow's `6_final.gds`. It shows metal 1 to 7.
+The routed layout of run F is in `doc/img/layout.png`, drawn by `make layout-image FLOW_WORK=...` (`flow/layout_image.py`, KLayout) from the flow's `6_final.gds`. It shows metal 1 to 7.
+
+## Threads
+
+ORFS takes NUM_CORES from the make command line over the design's config.mk, so config.mk sets it with `override`. `make flow`, both benches and a direct call of the ORFS makefile with flow/config.mk therefore run four threads.
+
+We ran the flow to `finish` on the files of 86deed0 once on one thread, calling ORFS directly with a configuration that includes flow/config.mk and overrides NUM_CORES to 1, and once on four threads (run F). Every file in the results folder but the GDS and the SPEF was the same byte for byte: the database of each step up to 6_final.odb, 6_final.def, 6_final.v, the SDC of each stage including 6_final.sdc, and route.guide. So was every report, the corner slack and the detailed router's markers among them. 6_final.gds (and 6_1_merged.gds, of which it is a copy) differed only in the time stamps of its library and structure records, and 6_final.spef only in its `*DATE` line.
+
+| Threads | Wall (s) | CPU (s) | Detailed routing, wall and CPU (s) |
+|---|---|---|---|
+| 1 | 538 | 538 | 367 and 367 |
+| 4 | 259 | 569 | 128 and 384 |
+
+CI's budget counts CPU seconds, not wall time. Four threads cost 6% more CPU than one and save half the wall time. The one-thread time is that of `/usr/bin/time` around the ORFS make, the four-thread time is the bench's flow_cpu_s, and each holds every stage.
 
 ## Problems met and their fixes
 
@@ -76,4 +92,17 @@ The routed layout of D and E is in `doc/img/layout.png`, drawn by `make layout-i
 
 ## Fault
 
-`tests/faults/clk500_divide_by_2.patch` declares clk500 as clk2g divided by 2, the width of the divider in place of its ratio, so every clk500 path is timed against 1000 ps. It must fail the row setup_slack. Applied to a copy of 861bc0d, the bench (`signoff sim signoff/tx.toml flow --corner tt -j 1`) printed a setup slack of -489.8 ps at the slow corner, a hold slack of 7.4 ps and no route violation, in 1558 s of CPU. Only setup_slack was missed.
+`tests/faults/clk500_divide_by_2.patch` declares clk500 as clk2g divided by 2, the width of the divider in place of its ratio, so every clk500 path is timed against 1000 ps. A fault reruns the bench of the row that it names. The whole flow under this fault took 1558 s of CPU on one thread in the run on 861bc0d below, most of it in detailed routing, so the fault is aimed at setup_slack_grt, a copy of setup_slack read after global routing by the `flow_grt` bench.
+
+That bench runs the flow to the ORFS target `grt`. There `flow/grt_slack.tcl` writes the worst slack of each corner (`5_1_corner_slack.rpt`), timed on the parasitics that the flow estimated from the global routes for its last repair, with the SDC's 5% derate. The bench prints the worst setup slack over both corners in ns, names the corner on its standard error, and fails if the flow stops, a corner is missing or a value is not a finite number, or if the flow's own globalroute metric disagrees with the least of the corners.
+
+| Run | Setup slack after global routing (ps) | Corner | CPU (s) | Wall (s) |
+|---|---|---|---|---|
+| G: flow_grt at 86deed0 | +36.2 | slow | 165 | 111 |
+| H: flow_grt on a copy of 86deed0 with the fault applied | -568.5 | slow | 191 | 122 |
+
+Both ran `signoff sim signoff/tx.toml flow_grt --corner tt -j 1`. G met setup_slack_grt and H missed it, with -16.3 ps at the fast corner too. On the clean design the slack after global routing is 7 ps below the routed one (36.2 against 43.2 ps in run F), and G's 5_1_grt.odb is the same as that of F.
+
+In CI the flow bench, flow_grt and the fault's rerun of flow_grt take 925 CPU seconds together on this machine (569, 165 and 191 s in runs F, G and H). The fault's rerun of the whole flow, which the rerun of flow_grt replaces, was not timed on this machine. It took 1558 s of CPU on the earlier one.
+
+Aimed at setup_slack itself, on a copy of 861bc0d, the flow bench printed a setup slack of -489.8 ps at the slow corner, a hold slack of 7.4 ps and no route violation under the fault, in 1558 s of CPU. Only setup_slack was missed.
