@@ -25,19 +25,19 @@ T {192 fins, drain side, wide for a low Vdsat at ss} 600 15 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 560 30 0 1 {name=l5 lab=ps}
 C {devices/lab_pin.sym} 520 60 0 0 {name=l6 lab=vbp}
 C {devices/lab_pin.sym} 560 90 0 1 {name=l7 lab=top}
-C {devices/lab_pin.sym} 560 60 0 1 {name=l8 lab=vddb}
+C {devices/lab_pin.sym} 560 60 0 1 {name=l8 lab=well}
 C {devices/pmos4.sym} 960 60 0 0 {name=Mswp model=pmos_lvt w=1 l=20n extra="nfin=64" m=1}
 T {64 fins, about 30 mV at 125 uA, ss} 1020 15 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 980 30 0 1 {name=l9 lab=top}
 C {devices/lab_pin.sym} 940 60 0 0 {name=l10 lab=gp}
 C {devices/lab_pin.sym} 980 90 0 1 {name=l11 lab=txp}
-C {devices/lab_pin.sym} 980 60 0 1 {name=l12 lab=vddb}
+C {devices/lab_pin.sym} 980 60 0 1 {name=l12 lab=well}
 C {devices/pmos4.sym} 1380 60 0 0 {name=Mswpb model=pmos_lvt w=1 l=20n extra="nfin=64" m=1}
 T {64 fins, about 30 mV at 125 uA, ss} 1440 15 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1400 30 0 1 {name=l13 lab=top}
 C {devices/lab_pin.sym} 1360 60 0 0 {name=l14 lab=gpb}
 C {devices/lab_pin.sym} 1400 90 0 1 {name=l15 lab=txn}
-C {devices/lab_pin.sym} 1400 60 0 1 {name=l16 lab=vddb}
+C {devices/lab_pin.sym} 1400 60 0 1 {name=l16 lab=well}
 C {devices/nmos4.sym} 120 220 0 0 {name=Mswn model=nmos_lvt w=1 l=20n extra="nfin=48" m=1}
 T {48 fins, about 30 mV at 125 uA, ss} 180 175 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 140 190 0 1 {name=l17 lab=txp}
@@ -96,7 +96,23 @@ C {devices/capa.sym} 1380 540 0 0 {name=Cw_txn value="'cwire*cspread*wire_scale'
 T {wire load} 1440 495 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1380 510 0 0 {name=l49 lab=txn}
 C {devices/lab_pin.sym} 1380 570 0 0 {name=l50 lab=vss}
-C {devices/capa.sym} 960 700 0 0 {name=Cbal value="'6f*cspread'" m=1}
-T {bot steps against top, so its vddb charge offsets part of the top junctions'} 1020 655 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 960 670 0 0 {name=l57 lab=vddb}
+C {devices/capa.sym} 960 700 0 0 {name=Cn value="'2.3f*cspread'" m=1}
+T {2.3 fF, Msrcpb's gate-drain 2.14 fF plus 0.16 fF through ps (tt op); bot steps against top, so the two charges on vbp cancel. No Cbal: from vddb it acts as Cn does} 1020 655 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 960 670 0 0 {name=l57 lab=vbp}
 C {devices/lab_pin.sym} 960 730 0 0 {name=l58 lab=bot}
+C {devices/res.sym} 120 700 0 0 {name=Rwell value="'3.2meg*rspread'" m=1}
+T {3.2 Mohm (100 kohm for the 32 cells), 1 us with Cwell: quiet from PRBS7's 126 MHz lines, settled long before the tap search} 180 655 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 120 670 0 0 {name=l51 lab=vddb}
+C {devices/lab_pin.sym} 120 730 0 0 {name=l52 lab=well}
+C {devices/capa.sym} 540 700 0 0 {name=Cwell value="'0.3p*cspread'" m=1}
+T {quiet well: the largest top step (8.3 fF x 140 mV) moves it by 4 mV, a tenth of ps's reverse bias} 600 655 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 540 670 0 0 {name=l53 lab=well}
+C {devices/lab_pin.sym} 540 730 0 0 {name=l54 lab=vss}
+C {devices/capa.sym} 120 860 0 0 {name=Cnwell value="'1.7f*cspread'" m=1}
+T {well to p-substrate, 1.7 um2 at 1.0 fF/um2, the top of the 0.25 to 1.0 bracket (bridge_current.md)} 180 815 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 120 830 0 0 {name=l55 lab=well}
+C {devices/lab_pin.sym} 120 890 0 0 {name=l56 lab=vss}
+C {devices/capa.sym} 540 860 0 0 {name=Cw_well value="'cwire*cspread*wire_scale'" m=1}
+T {wire load} 600 815 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 540 830 0 0 {name=l59 lab=well}
+C {devices/lab_pin.sym} 540 890 0 0 {name=l60 lab=vss}
