@@ -171,22 +171,88 @@ POWER_UP_STOP = 90e-6
 POWER_UP_MAX_STEP = 50e-9
 REST_LIMIT = 1e-3
 
+# QUIET WELL AT POWER-UP
+# Every cell's well starts at 0 V as well, which is what a supply that rises much faster than the
+# well's 1 us leaves. well_settle_us is the time until every well stays within WELL_TOLERANCE of
+# vddb, and well_forward_mv the largest forward bias over the run of a junction in the well: ps and
+# top, and the switch drains on ctrp and ctrn.
+WELL_TOLERANCE = 1e-3
+VDDB = "vddb_pin"
 
-def power_up_body(trim):
+
+def well_nets(cell):
+    """The well of a segment's bridge cell and the nets of the junctions in it."""
+    path = f"xdrv.xcore.xcell{cell}"
+    return f"{path}.well", [f"{path}.ps", f"{path}.top", "xdrv.xcore.ctrp", "xdrv.xcore.ctrn"]
+
+
+def power_up_vectors(cells):
+    vectors = ["v(xdrv.xcore.ctap)", "v(xdrv.vbn)", "i(vmeas_vddb)", f"v({VDDB})"]
+    for cell in cells:
+        well, junctions = well_nets(cell)
+        vectors += [f"v({net})" for net in [well] + junctions]
+    return list(dict.fromkeys(vectors))
+
+
+def power_up_body(trim, cells):
+    if not cells:
+        raise SimulationError("the power-up run needs at least one bridge cell")
     lines = supply_lines()
     lines.append("* DATA STATE 1")
     lines += ["v_main main 0 {vdd}", "v_mainb mainb 0 0", "v_post post 0 0", "v_postb postb 0 {vdd}"]
     lines += static_driver_lines(static_pins(trim), " ".join(["0"] * TAP_CELLS), "driver")
-    lines += ["rfar txp txn 100", ".ic v(xdrv.vbn)=0", OPTIONS, ".control",
+    lines += ["rfar txp txn 100", ".ic v(xdrv.vbn)=0",
+              ".ic " + " ".join(f"v({well_nets(cell)[0]})=0" for cell in cells), OPTIONS, ".control",
               f"tran 10p {POWER_UP_STOP * 1e12:.0f}p 0 {POWER_UP_MAX_STEP * 1e12:.0f}p",
-              "write power_up.raw v(xdrv.xcore.ctap) v(xdrv.vbn) i(vmeas_vddb)", ".endc"]
+              "write power_up.raw " + " ".join(power_up_vectors(cells)), ".endc"]
     return "\n".join(lines)
 
 
+def well_settling(time, supply, wells, tolerance=WELL_TOLERANCE):
+    """Time from the start after which every well stays within tolerance of the supply."""
+    time, supply = measure_series(time, supply)
+    if not wells:
+        raise SimulationError("no well to settle")
+    worst = 0.0
+    for well in wells:
+        gap = np.abs(supply - measure_series(time, well)[1]) - tolerance
+        if gap[-1] > 0:
+            raise SimulationError(f"a well is still {(gap[-1] + tolerance) * 1e3:.3g} mV from vddb when the run ends")
+        outside = np.flatnonzero(gap > 0)
+        if len(outside):
+            index = outside[-1]
+            share = gap[index] / (gap[index] - gap[index + 1])
+            worst = max(worst, time[index] + share * (time[index + 1] - time[index]) - time[0])
+    return float(worst)
+
+
+def forward_bias(time, junctions):
+    """Largest excess of a junction net over its well; junctions holds (well, [net, ...]) pairs."""
+    if not junctions or any(not nets for _, nets in junctions):
+        raise SimulationError("no junction to read")
+    worst = -np.inf
+    for well, nets in junctions:
+        well = measure_series(time, well)[1]
+        for net in nets:
+            worst = max(worst, float(np.max(measure_series(time, net)[1] - well)))
+    return worst
+
+
+def measure_series(time, values):
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    if time.ndim != 1 or len(time) < 2 or values.shape != time.shape:
+        raise SimulationError("a power-up vector does not match the run's time points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values)) and np.all(np.diff(time) > 0)):
+        raise SimulationError("a power-up vector is not finite, or time does not rise")
+    return time, values
+
+
 def power_up(header, netlist, folder, trim):
-    """Time from vbn = 0 until ctap and the bridge current stay in their bands, and its CPU seconds."""
-    includes, _ = segments.includes(folder, netlist, 0, LEVELS)
-    body = power_up_body(trim)
+    """Time from vbn = 0 until ctap and the bridge current stay in their bands, its CPU seconds, the time
+    until every well stays within WELL_TOLERANCE of vddb, and the largest forward bias in a well."""
+    includes, groups = segments.includes(folder, netlist, 0, LEVELS)
+    cells = [members[0] for members in groups]
+    body = power_up_body(trim, cells)
     before = spice.usage["cpu_s"]
     for index, option in enumerate(RECOVERY_OPTIONS):
         text = spice.deck(f"cmfb power-up from vbn = 0, trim {trim}", body.replace(OPTIONS, option), header,
@@ -207,7 +273,15 @@ def power_up(header, netlist, folder, trim):
         raise SimulationError(f"the bridge draws {final_current:.4g} A at the end of the power-up run")
     settle = settling_time(time, [(ctap, CM_TOLERANCE), (current, CURRENT_SHARE * final_current)], 0.0,
                            FINAL_WINDOW)
-    return settle, spice.usage["cpu_s"] - before
+
+    missing = [name for name in power_up_vectors(cells) if name not in data]
+    if missing:
+        raise SimulationError(f"the power-up run gave no {', '.join(missing)}")
+    wells = {cell: well_nets(cell) for cell in cells}
+    well_settle = well_settling(time, data[f"v({VDDB})"], [data[f"v({well})"] for well, _ in wells.values()])
+    forward = forward_bias(time, [(data[f"v({well})"], [data[f"v({net})"] for net in nets])
+                                  for well, nets in wells.values()])
+    return settle, spice.usage["cpu_s"] - before, well_settle, forward
 
 
 def main():
@@ -226,8 +300,10 @@ def main():
     settle, vcmref_step = recovery(header, netlist, folder, trim)
     figures["recovery_us"] = settle * 1e6
     figures["vcmref_step_mv"] = vcmref_step * 1e3
-    settle, cpu = power_up(header, netlist, folder, trim)
+    settle, cpu, well_settle, forward = power_up(header, netlist, folder, trim)
     figures["power_up_us"] = settle * 1e6
+    figures["well_settle_us"] = well_settle * 1e6
+    figures["well_forward_mv"] = forward * 1e3
     figures["power_up_cpu_s"] = cpu
     figures["solver_retries"] = len(retries)
     figures["trim_code"] = trim

@@ -218,27 +218,52 @@ def test_recovery_fails_on_other_errors(tmp_path, monkeypatch):
 
 # START FROM REST
 
+WELL_VECTORS = ["v(xdrv.xcore.xcell0.well)", "v(xdrv.xcore.xcell0.ps)", "v(xdrv.xcore.xcell0.top)",
+                "v(xdrv.xcore.ctrp)", "v(xdrv.xcore.ctrn)"]
+
+
+def one_group(*args):
+    return cmfb_bench.LEVELS, [list(range(32))]
+
+
 def test_power_up_holds_vbn_at_zero_with_calibration_off():
-    body = cmfb_bench.power_up_body(49)
+    body = cmfb_bench.power_up_body(49, [0])
     lines = body.splitlines()
     assert ".ic v(xdrv.vbn)=0" in lines
     assert lines.index(".ic v(xdrv.vbn)=0") < lines.index(".control")
+    assert lines.index(".ic v(xdrv.xcore.xcell0.well)=0") < lines.index(".control")
     drive = next(line for line in lines if line.startswith("xdrv "))
     assert " 0 0 0 0 0 0 b0 b1 b2 b3 0 0 0 iref rext cmp_out " in drive
     for bit in range(6):
         level = "{vdd}" if (49 >> bit) & 1 else "0"
         assert f"v_t{bit} t{bit} 0 {level}" in lines
-    assert "write power_up.raw v(xdrv.xcore.ctap) v(xdrv.vbn) i(vmeas_vddb)" in body
+    written = next(line for line in lines if line.startswith("write power_up.raw ")).split()[2:]
+    assert written[:4] == ["v(xdrv.xcore.ctap)", "v(xdrv.vbn)", "i(vmeas_vddb)", "v(vddb_pin)"]
+    assert set(WELL_VECTORS) <= set(written)
 
 
-def power_up_data(slew, stop=cmfb_bench.POWER_UP_STOP):
-    """vbn rises at slew V/s to 0.334 V; ctap falls from 0.665 V and the current rises with it."""
+def test_power_up_starts_the_well_of_every_group_at_zero():
+    body = cmfb_bench.power_up_body(49, [0, 12])
+    assert ".ic v(xdrv.xcore.xcell0.well)=0 v(xdrv.xcore.xcell12.well)=0" in body.splitlines()
+    assert "v(xdrv.xcore.xcell12.ps)" in body and "v(xdrv.xcore.xcell12.top)" in body
+    with pytest.raises(SimulationError):
+        cmfb_bench.power_up_body(49, [])
+
+
+def power_up_data(slew, stop=cmfb_bench.POWER_UP_STOP, well_tau=1e-6):
+    """vbn rises at slew V/s to 0.334 V; ctap falls from 0.665 V and the current rises with it.
+
+    The well rises from 0 to vddb with well_tau, under ps at 625 mV and top at 470 mV."""
     time = np.linspace(0, stop, 18001)
     vbn = np.minimum(slew * time, 0.334)
     share = np.clip((vbn - 0.234) / 0.1, 0, 1)
     ctap = 0.665 - (0.665 - 0.336) * share
     current = 4.07e-3 * share
-    return {"time": time, "v(xdrv.xcore.ctap)": ctap, "v(xdrv.vbn)": vbn, "i(vmeas_vddb)": current}
+    flat = np.ones_like(time)
+    return {"time": time, "v(xdrv.xcore.ctap)": ctap, "v(xdrv.vbn)": vbn, "i(vmeas_vddb)": current,
+            "v(vddb_pin)": 0.665 * flat, "v(xdrv.xcore.xcell0.well)": 0.665 * (1 - np.exp(-time / well_tau)),
+            "v(xdrv.xcore.xcell0.ps)": 0.625 * flat, "v(xdrv.xcore.xcell0.top)": 0.470 * flat,
+            "v(xdrv.xcore.ctrp)": 0.443 * flat, "v(xdrv.xcore.ctrn)": 0.230 * flat}
 
 
 @pytest.mark.parametrize("slew", [5e3, 10e3])
@@ -246,17 +271,90 @@ def test_power_up_known_answer(tmp_path, monkeypatch, slew):
     # ctap enters its 2 mV band when vbn is 0.6 mV short of 0.334 V, after the current's 1%
     data = power_up_data(slew)
     monkeypatch.setattr(spice, "run", lambda *args, **kwargs: ("", data))
-    monkeypatch.setattr(cmfb_bench.segments, "includes", lambda *args: (cmfb_bench.LEVELS, []))
-    settle, _ = cmfb_bench.power_up(spice.ROOT / "no_header", spice.ROOT / "no_cells", tmp_path, 49)
+    monkeypatch.setattr(cmfb_bench.segments, "includes", one_group)
+    settle, _, well, forward = cmfb_bench.power_up(spice.ROOT / "no_header", spice.ROOT / "no_cells", tmp_path, 49)
     expected = (0.334 - 0.1 * 2e-3 / (0.665 - 0.336)) / slew
     assert settle == pytest.approx(expected, rel=2e-3)
+    # 665 mV to 1 mV at 1 us, and ps 625 mV above the well at the start
+    assert well == pytest.approx(1e-6 * np.log(665), rel=2e-3)
+    assert forward == pytest.approx(0.625, abs=1e-9)
+
+
+def test_power_up_reads_the_well_of_every_group(tmp_path, monkeypatch):
+    data = power_up_data(5e3)
+    data["v(xdrv.xcore.xcell12.well)"] = 0.665 * (1 - np.exp(-data["time"] / 3e-6))
+    data["v(xdrv.xcore.xcell12.ps)"] = data["v(xdrv.xcore.xcell0.ps)"] + 0.01
+    data["v(xdrv.xcore.xcell12.top)"] = data["v(xdrv.xcore.xcell0.top)"]
+    decks = []
+
+    def run(name, text, *args, **kwargs):
+        decks.append(text)
+        return "", data
+
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(cmfb_bench.segments, "includes", lambda *args: (cmfb_bench.LEVELS, [[0, 1], [12, 13]]))
+    _, _, well, forward = cmfb_bench.power_up(spice.ROOT / "no_header", spice.ROOT / "no_cells", tmp_path, 49)
+    assert ".ic v(xdrv.xcore.xcell0.well)=0 v(xdrv.xcore.xcell12.well)=0" in decks[0]
+    assert well == pytest.approx(3e-6 * np.log(665), rel=2e-3)
+    assert forward == pytest.approx(0.635, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_slower_well_sets_the_time(order):
+    time = np.linspace(0, 40e-6, 40001)
+    wells = [0.7 * (1 - np.exp(-time / tau)) for tau in (1e-6, 2e-6)][::order]
+    settle = cmfb_bench.well_settling(time, 0.7 * np.ones_like(time), wells, tolerance=1e-3)
+    assert settle == pytest.approx(2e-6 * np.log(700), rel=1e-3)
+
+
+def test_a_well_below_vddb_for_good_fails():
+    time = np.linspace(0, 40e-6, 4001)
+    well = 0.69 * (1 - np.exp(-time / 1e-6))
+    with pytest.raises(SimulationError, match="still"):
+        cmfb_bench.well_settling(time, 0.7 * np.ones_like(time), [well])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_junction_sets_the_forward_bias(order):
+    time = np.linspace(0, 1e-6, 101)
+    well = 0.7 * np.ones_like(time)
+    low = 0.66 * np.ones_like(time)
+    high = np.where(time > 0.5e-6, 0.72, 0.66)
+    pairs = [(well, [low]), (well - 0.01, [high])][::order]
+    assert cmfb_bench.forward_bias(time, pairs) == pytest.approx(0.03)
+    assert cmfb_bench.forward_bias(time, [(well, [low, high][::order])]) == pytest.approx(0.02)
+
+
+def test_reverse_bias_reads_negative():
+    time = np.linspace(0, 1e-6, 11)
+    assert cmfb_bench.forward_bias(time, [(0.7 * np.ones(11), [0.66 * np.ones(11)])]) == pytest.approx(-0.04)
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "none"])
+def test_garbled_well_vectors_fail(garble):
+    time = np.linspace(0, 1e-6, 11)
+    well = 0.7 * np.ones(11)
+    net = {"nan": np.where(time > 0.5e-6, np.nan, 0.66), "short": 0.66 * np.ones(10), "none": None}[garble]
+    with pytest.raises(SimulationError):
+        cmfb_bench.forward_bias(time, [(well, [net] if net is not None else [])])
+    with pytest.raises(SimulationError):
+        cmfb_bench.well_settling(time, well, [net] if net is not None else [])
+
+
+def test_power_up_without_the_well_vectors_fails(tmp_path, monkeypatch):
+    data = power_up_data(5e3)
+    del data["v(xdrv.xcore.xcell0.well)"]
+    monkeypatch.setattr(spice, "run", lambda *args, **kwargs: ("", data))
+    monkeypatch.setattr(cmfb_bench.segments, "includes", one_group)
+    with pytest.raises(SimulationError, match="gave no v\\(xdrv.xcore.xcell0.well\\)"):
+        cmfb_bench.power_up(spice.ROOT / "no_header", spice.ROOT / "no_cells", tmp_path, 49)
 
 
 def test_power_up_that_does_not_start_at_rest_fails(tmp_path, monkeypatch):
     data = power_up_data(5e3)
     data["v(xdrv.vbn)"] = data["v(xdrv.vbn)"] + 0.2
     monkeypatch.setattr(spice, "run", lambda *args, **kwargs: ("", data))
-    monkeypatch.setattr(cmfb_bench.segments, "includes", lambda *args: (cmfb_bench.LEVELS, []))
+    monkeypatch.setattr(cmfb_bench.segments, "includes", one_group)
     with pytest.raises(SimulationError, match="not at rest"):
         cmfb_bench.power_up(spice.ROOT / "no_header", spice.ROOT / "no_cells", tmp_path, 49)
 
@@ -265,7 +363,7 @@ def test_power_up_that_never_settles_fails(tmp_path, monkeypatch):
     # vbn slews at 3.8 mV/us and reaches its value only inside the final window
     data = power_up_data(3.8e3)
     monkeypatch.setattr(spice, "run", lambda *args, **kwargs: ("", data))
-    monkeypatch.setattr(cmfb_bench.segments, "includes", lambda *args: (cmfb_bench.LEVELS, []))
+    monkeypatch.setattr(cmfb_bench.segments, "includes", one_group)
     with pytest.raises(Exception, match="before it settled"):
         cmfb_bench.power_up(spice.ROOT / "no_header", spice.ROOT / "no_cells", tmp_path, 49)
 
@@ -274,6 +372,6 @@ def test_power_up_with_no_bridge_current_fails(tmp_path, monkeypatch):
     data = power_up_data(5e3)
     data["i(vmeas_vddb)"] = np.zeros_like(data["time"])
     monkeypatch.setattr(spice, "run", lambda *args, **kwargs: ("", data))
-    monkeypatch.setattr(cmfb_bench.segments, "includes", lambda *args: (cmfb_bench.LEVELS, []))
+    monkeypatch.setattr(cmfb_bench.segments, "includes", one_group)
     with pytest.raises(SimulationError, match="draws"):
         cmfb_bench.power_up(spice.ROOT / "no_header", spice.ROOT / "no_cells", tmp_path, 49)
