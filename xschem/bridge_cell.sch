@@ -100,8 +100,8 @@ C {devices/capa.sym} 960 700 0 0 {name=Cn value="'2.3f*cspread'" m=1}
 T {2.3 fF, Msrcpb's gate-drain 2.14 fF plus 0.16 fF through ps (tt op); bot steps against top, so the two charges on vbp cancel. No Cbal: from vddb it acts as Cn does} 1020 655 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 960 670 0 0 {name=l57 lab=vbp}
 C {devices/lab_pin.sym} 960 730 0 0 {name=l58 lab=bot}
-C {devices/res.sym} 120 700 0 0 {name=Rwell value="'3.2meg*rspread'" m=1}
-T {3.2 Mohm (100 kohm for the 32 cells), 1 us with Cwell: quiet from PRBS7's 126 MHz lines, settled long before the tap search} 180 655 0 0 0.2 0.2 {}
+C {devices/res.sym} 120 700 0 0 {name=Rwell value="'320k*rspread'" m=1}
+T {320 kohm (10 kohm for the 32 cells), 0.1 us with Cwell: 80 times below PRBS7's 126 MHz lines, and a firm DC path (3.2 Mohm stopped the ff operating point)} 180 655 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 120 670 0 0 {name=l51 lab=vddb}
 C {devices/lab_pin.sym} 120 730 0 0 {name=l52 lab=well}
 C {devices/capa.sym} 540 700 0 0 {name=Cwell value="'0.3p*cspread'" m=1}
