@@ -20,8 +20,8 @@ C {devices/lab_pin.sym} 140 30 0 1 {name=l1 lab=vddb}
 C {devices/lab_pin.sym} 100 60 0 0 {name=l2 lab=vbp}
 C {devices/lab_pin.sym} 140 90 0 1 {name=l3 lab=ps}
 C {devices/lab_pin.sym} 140 60 0 1 {name=l4 lab=vddb}
-C {devices/pmos4.sym} 540 60 0 0 {name=Msrcpb model=pmos_lvt w=1 l=20n extra="nfin=384" m=1}
-T {384 fins, drain side, twice as wide for a lower Vdsat at ss now that its drain junction sits in the quiet well} 600 15 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 540 60 0 0 {name=Msrcpb model=pmos_lvt w=1 l=20n extra="nfin=192" m=1}
+T {192 fins, drain side, wide for a low Vdsat at ss} 600 15 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 560 30 0 1 {name=l5 lab=ps}
 C {devices/lab_pin.sym} 520 60 0 0 {name=l6 lab=vbp}
 C {devices/lab_pin.sym} 560 90 0 1 {name=l7 lab=top}
@@ -96,8 +96,8 @@ C {devices/capa.sym} 1380 540 0 0 {name=Cw_txn value="'cwire*cspread*wire_scale'
 T {wire load} 1440 495 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1380 510 0 0 {name=l49 lab=txn}
 C {devices/lab_pin.sym} 1380 570 0 0 {name=l50 lab=vss}
-C {devices/capa.sym} 960 700 0 0 {name=Cn value="'4.6f*cspread'" m=1}
-T {4.6 fF, twice the 2.3 fF of the 192-fin Msrcpb, whose gate-drain 2.14 fF and 0.16 fF through ps (tt op) it matched; bot steps against top, so the two charges on vbp cancel. No Cbal: from vddb it acts as Cn does} 1020 655 0 0 0.2 0.2 {}
+C {devices/capa.sym} 960 700 0 0 {name=Cn value="'2.3f*cspread'" m=1}
+T {2.3 fF, Msrcpb's gate-drain 2.14 fF plus 0.16 fF through ps (tt op); bot steps against top, so the two charges on vbp cancel. No Cbal: from vddb it acts as Cn does} 1020 655 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 960 670 0 0 {name=l57 lab=vbp}
 C {devices/lab_pin.sym} 960 730 0 0 {name=l58 lab=bot}
 C {devices/res.sym} 120 700 0 0 {name=Rwell value="'320k*rspread'" m=1}
