@@ -84,3 +84,138 @@ What limits it is the junction charge of the top nodes at each transition, not v
 ## With the output T-coils
 
 The T-coils put the bridge at each coil's centre tap (tcoil.md). In the sign-off run of 99e77bb (run G in the README, schematic) the lane reads 13.8% at tt, 8.7% at ss and 16.7% at ff at the trained codes, and the train bench's driver PRBS runs 14.2%, 7.5% and 10.1%, against 11.8%, 6.0% and 16.5% and 12.0%, 4.7% and 11.3% in the run of 31703e6 without the coils. The ss corner, which met the driver row before, now misses it too. The cause of the rise was not traced.
+
+## Quiet well
+
+Taking a driver PRBS7 run at tap code 12 (tt, 14.5%) apart by source showed that the junctions of the top-side PMOS devices to their n-well, which was vddb, carried 20.3% of the peak-to-peak, Cbal offset 13.4%, the source stack's channel current 4.4% and the bias block 5.2% (design-review Y1). BSIM-CMG puts the junction charges between source or drain and the body pin, so every top-node step drew about 8.3 fF of junction per cell through vddb.
+
+The drain-side source Msrcpb and the switches Mswp and Mswpb now sit in an n-well of their own, the net well. Rwell holds it at vddb for DC and Cwell holds it to vss for AC, so the charge of a top-node step returns through Cwell to vss and the vddb current no longer sees it. Msrcpa stays in the vddb well, since its drain ps moves by about 2% of top. Cn from vbp to bot cancels the charge that Msrcpb's gate-drain capacitance puts on vbp, because bot steps against top by the same amount. Cbal is gone, because seen from vddb it acts as Cn does, and the two together would cancel the gate-drain charge twice over.
+
+| Element | Value per cell | Reason |
+|---|---|---|
+| Rwell, vddb to well | 320 kohm (rspread) | 10 kohm for the 32 cells, 0.1 us with Cwell, a DC path firm enough for the operating point |
+| Cwell, well to vss | 0.3 pF (cspread) | the largest top step moves the well by 4 mV |
+| Cnwell, well to vss | 1.7 fF (cspread) | the well's own capacitance to the p-substrate, an estimate |
+| Cw_well | 0.15 fF (cspread, wire_scale) | wire load |
+| Cn, vbp to bot | 2.3 fF (cspread) | matched to the charge that top puts on vbp |
+
+### Well capacitance
+
+The kit has no well model, so the well's capacitance to the p-substrate is an estimate. Each device is one row of fins at the 27 nm fin pitch, as in the junction rule (junction_and_wire_loads.md), and takes two 54 nm gate pitches along its fins (its gate and a diffusion on each side). Msrcpb (192 fins, 5.18 um) fills one such column and the two 64-fin switches stacked fill a second, and the well tap takes one more gate pitch. With the design-rule manual's 27 nm enclosure of active by the well (rule ACTIVE.WELL.EN.1) on every side, the well is (5 x 54 + 54) nm by (5184 + 54) nm, that is 0.324 um by 5.238 um or 1.70 um². At 0.25 to 1.0 fF/um² it has 0.42 to 1.70 fF, and the cell takes the upper end. Either end is under 1% of Cwell, so the choice moves nothing that the benches read.
+
+### Cwell
+
+At tt the junctions on the well are 4.94 fF at Msrcpb's drain and 1.67 fF at each switch source on top, 5.22 fF at Msrcpb's source on ps, and 1.66 and 1.57 fF at the switch drains on the taps (`show` after `op` in the driver bench's deck, data state 1). A 140 mV top step, the largest at tap code 12, moves 8.3 fF x 140 mV = 1.16 fC, which shifts 0.3 pF by 3.9 mV. ps sits only 33 mV below vddb at tt (41 mV at ss and 30 mV at ff), and a well that fell with top would forward-bias that junction, so the well must move by a small part of it.
+
+### Rwell
+
+Rwell must be low enough for the well to follow vddb and high enough that an edge's charge goes through Cwell and not through vddb.
+
+- The charge of one step leaves the well through Rwell over 0.1 us. A 3.9 mV step of the well drives 12 nA through 320 kohm, and 32 cells 0.4 uA, 0.01% of the bridge current. The corner is at 1.6 MHz, 80 times below PRBS7's first line at 126 MHz.
+- The first choice, 3.2 Mohm (1 us), left the driver bench without an operating point at ff and 0.70 V under both of its option sets (gmin stepping, source stepping and the transient operating point failed at xpackage.mid). 1 Mohm failed in the same way, and 320 kohm and 32 kohm converged at the first set. We take the cause to be the stepping itself: its conductances pull the weakly held well towards vss, which forward-biases every junction in it. At 320 kohm every point of the driver bench converges, at ff with vddb 35 mV below vdd on the retry without the 1 Tohm shunt (the baseline took the retry at ff, 0.70 V).
+- At power-up the well follows vddb within 1 mV in 0.4 to 0.8 us (below), far inside the 85.5 us of calibration and CM_WAIT before the tap search.
+
+### Cn
+
+Cn must match all the charge that a top step puts on vbp, which is Msrcpb's gate-drain charge plus what ps couples through Msrcpb's gate-source and Msrcpa's gate-drain capacitance. ps follows top by gds_b / (gm_b + gds_b + gds_a) of its step. From `show` after `op` at each corner's own supply:
+
+| Corner | Msrcpb cgd | Msrcpb cgs + Msrcpa cgd | ps / top | Charge per volt of top |
+|---|---|---|---|---|
+| tt | 2.14 fF | 8.10 fF | 0.020 | 2.30 fF |
+| ss | 2.08 fF | 7.56 fF | 0.036 | 2.35 fF |
+| ff | 2.25 fF | 8.62 fF | 0.019 | 2.42 fF |
+
+Cn is 2.3 fF. Note that Cn spreads with cspread while the device capacitance barely moves, so at ss Cn is 8% above what it cancels and at ff 14% below.
+
+### Attempts
+
+Each attempt ran the driver bench with --prbs at each corner's own supply with no split, and at ss with vddb 35 mV below vdd, through a copy of the configuration as before:
+
+```
+sed 's|donbridge.driver_bench"|donbridge.driver_bench --prbs"|' signoff/tx.toml > build/prbs.toml
+PATH=$PWD/.venv/bin:$PATH signoff sim build/prbs.toml driver --corner ss --at vdd=0.665 --at vddb_split=0 -j 1 --out build/prbs_ss
+```
+
+The figures are from the schematic, worst window phase of eight over 48 bits, with the best phase in brackets. The baseline row is this command at 34a2275.
+
+| Attempt | Commit | Change | tt tap 0 | tt tap 12 | ss tap 0 | ss tap 12 | ff tap 0 | ff tap 12 | ss, vddb 35 mV low, tap 0 / 12 |
+|---|---|---|---|---|---|---|---|---|---|
+| baseline | 34a2275 | vddb well, Cbal 6 fF | 11.75 (1.10) | 14.51 (6.67) | | | | | |
+| 1 | d1268fc | quiet well with Rwell 3.2 Mohm, Cn 2.3 fF, no Cbal, coils for 600 fF | 3.93 (0.62) | 4.07 (3.85) | 4.47 (0.49) | 4.24 (3.85) | 4.35 (0.71) | 4.63 (4.34) | 4.86 / 5.37 |
+| 2 | 01c45c3 | Rwell 320 kohm | 3.93 (0.63) | 4.08 (3.86) | 4.48 (0.49) | 4.25 (3.86) | 4.35 (0.72) | 4.65 (4.35) | 4.86 / 5.37 |
+| 3 | b7fabab | Msrcpb 384 fins, Cn 4.6 fF | | | 7.90 (1.12) | 5.45 (4.77) | | | |
+
+What each attempt cost, from the same runs (top and bottom source margins, swing and tap capacitance at each corner's own supply), and the return loss from the train bench (`signoff sim signoff/tx.toml train --corner C --at wire_scale=1 -j 1`):
+
+| Attempt | Top margin tt / ss / ff (mV) | Bottom margin tt / ss / ff (mV) | Top margin, ss, vddb 35 mV low | Swing tt / ss / ff (mVppd) | Tap capacitance at 8 GHz tt / ss / ff | Return loss to 4 GHz tt / ss / ff | 4 to 8 GHz |
+|---|---|---|---|---|---|---|---|
+| baseline | 88.5 / 20.0 / 128.3 | 84.7 / 32.5 / 119.5 | -9.6 | 397.9 / 393.0 / 405.2 | 732.1 fF at tt | 39.1 at tt, 24.9 at ff | 21.4 at tt, 24.9 at ff |
+| 1 | 88.6 / 20.1 / 128.4 | 84.7 / 32.4 / 119.4 | -9.5 | 397.8 / 393.2 / 405.1 | 673.1 / 660.7 / 689.6 fF | 20.2 at ff | 19.1 at ff |
+| 2 | 88.6 / 20.1 / 128.4 | 84.7 / 32.4 / 119.4 | -9.5 | 397.8 / 393.2 / 405.1 | 673.1 / 660.7 / 689.6 fF | 25.5 / 38.9 / 20.2 | 25.4 / 25.2 / 19.1 |
+| 3 | 45.5 / -24.8 / 87.0 | 41.1 / -13.2 / 78.8 | -50.1 | 512.6 / 504.9 / 518.7 | 797.9 / 780.7 / 814.1 fF | 20.8 at ss | 20.6 at ss |
+
+The baseline's figures at tt are from the command above at 34a2275, its margins and swings at ss and ff from run K (datasheet, the same cell), and its return loss from the train bench at 34a2275. Attempt 1's train bench ran at ff only, because the driver bench had already shown its failure at ff and 0.70 V. Attempt 3 ran the PRBS and the train bench at ss only, since its driver bench at ss had already missed five rows.
+
+The train bench's own driver PRBS runs (one window phase, 40 bits), which the row bridge_current_driver reads, give at attempt 2 2.34 / 4.05% (tap codes 0 / 12) at tt, 0.68 / 3.91% at ss and 3.95 / 4.39% at ff, against 9.46 / 14.54% at tt and 5.20 / 10.58% at ff at 34a2275. With vddb 35 mV above vdd at ss the driver bench gives 4.26 (0.39) / 3.63 (3.21)%.
+
+The best phases at tap code 12 sit within 0.3% of the worst, so what is left there is the source stack's channel current following the mean top level, as the review's breakdown predicted, and no capacitor removes it. At tap code 0 the worst phase is the edge event cut by the window, about 4% at the worst phase and under 1% at the best. The ss point with vddb 35 mV below vdd reads 5.37%, because the drain-side source runs 9.5 mV out of saturation there and its output resistance collapses; no row holds the bridge current at that point.
+
+With every wire load on the bridge and the predrivers doubled (train bench at ss with `--at wire_scale=2`, no row), the train bench's PRBS runs give 8.72 / 4.51% at attempt 2 against 25.04 / 8.43% at 34a2275. The tap-code-0 figure is the edge event again: the slower predriver edges move it onto the train bench's single window boundary, and each pair of UI averages that it splits (3.85 and 4.21 mA) still sums to twice the mean.
+
+### Power-up and a supply step
+
+The cmfb bench's power-up run (the loop at rest with vbn at 0 and the supply up) also starts every cell's well at 0 V with a .ic, as a supply that rises much faster than the well would leave it. It prints well_settle_us, the time until every well stays within 1 mV of vddb, and well_forward_mv, the largest excess over the run of ps, top or a switch drain over its well. At attempt 2 (`signoff sim signoff/tx.toml cmfb --corner C -j 1` at 01c45c3, schematic):
+
+| Corner | well_settle_us | well_forward_mv | power_up_us |
+|---|---|---|---|
+| tt | 0.59 | 695.0 | 47.7 |
+| ss | 0.77 | 618.9 | 69.0 |
+| ff | 0.42 | 732.2 | 36.7 |
+
+The row cmfb_well_power_up holds well_settle_us to the 85.5 us that the sequencer spends on calibration and CM_WAIT before the tap search, the bar of cmfb_power_up. The largest forward bias is that of the first instant, the whole supply less ps's small drop with the bridge off, and no resistor changes it. The junctions first charge the well themselves (to 99 mV in 10 ns and 187 mV in 0.1 us at tt in attempt 1's run, the cmfb bench at 956f285), and Rwell does the rest. With 3.2 Mohm the well stayed more than 1 mV below vddb until 48.1, 66.5 and 37.2 us at tt, ss and ff, because the bridge's turn-on at the end of the loop's start pulled it down by about 6 mV through the top junctions, and it recovered with 1 us. At 320 kohm it follows within the start.
+
+A supply that ramps leaves the well behind vddb by the ramp rate times the well's time constant (0.10 us at tt, 0.13 us at ss with the spreads, 0.07 us at ff). The datasheet states no supply ramp. A ramp of 0.7 V in 3 us or slower keeps the lag under 31 mV at every corner, inside the 30 to 41 mV by which ps sits below vddb, so no junction forward-biases on the way up.
+
+A supply step was run once outside the benches: the quiet supply stepped by 35 mV in 100 ps at each corner's own supply with the data still (the driver bench's deck at 01c45c3, schematic). The die rail overshoots through the package to about 55 mV, ps follows it, and the well lags with Cwell. ps then rises above the well by at most 19.8 mV at tt, 10.6 mV at ss and 24.5 mV at ff for about 4 ns, and the well is back within 1 mV of vddb after 0.5 us. The worst of these is 1.04 thermal voltages (ff, 0 C), where a junction passes 1.8 times its saturation current (1.4e-17 A for Msrcpb's source at tt), so we count no junction as forward-biased there.
+
+### Drain-side source widened (attempt 3)
+
+With its drain junction in the quiet well, Msrcpb can be widened without moving the bridge current through its junction, for a lower Vdsat at ss where headroom_top_supply_split misses (-9.5 mV with vddb 35 mV below vdd at ss). Attempt 3 doubled it to 384 fins with Cn doubled. The bridge current rose by 28% at every corner (5.31, 5.22 and 5.37 mA), because vbp comes from bias_dac's replica, whose lower device stayed at 24 fins. So the stack ran at a higher current, its top margin fell to -24.8 mV at ss (-50.1 mV with vddb low), the bottom margin to -13.2 mV, the ss impedance to 89.8 ohm, and the tap capacitance rose to 781 fF at ss. Five driver rows and impedance missed at ss, bridge_current_supply_split at every corner, and the ff operating point at 0.70 V failed again, so the design went back to attempt 2 (580c514).
+
+Two variants were run on the driver bench at ss and 0.665 V with vddb 35 mV below vdd, in scratch copies of the netlist:
+
+| Stack (Msrcpa, Msrcpb fins) | Replica (Mrepa, Mrepb fins) | Top margin, vddb low | Top margin, no split | Bridge current, no split |
+|---|---|---|---|---|
+| 192, 192 (attempt 2) | 24, 24 | -9.5 mV | +20.1 mV | 4.07 mA |
+| 192, 384 | 24, 48 | -13.1 mV | +16.9 mV | 4.14 mA |
+| 144, 288 | 24, 24 | -18.8 mV | | 3.92 mA at vddb low |
+| 384, 192 | 48, 24 | +7.8 mV | +37.6 mV | 4.09 mA |
+
+With the replica's lower device widened in proportion the current holds, but the margin still falls. A wider drain-side source needs less gate drive at the same current, which lowers ps by more than its Vdsat falls, and at 100 C its Vdsat stays near 110 mV however wide it is (driver_headroom.md). The supply-side source, which runs in the linear region with 41 mV across it at ss, is the device to widen: at 384 fins with the replica's upper device at 48 fins it takes less of the stack, and the split margin becomes +7.8 mV. That needs bias_dac's Mrepa widened with it, and its cost in output resistance (a wider supply-side source has a higher drain conductance, which lowers the stack's output resistance) was not measured here, so it is not in the design.
+
+No output resistance was bought in the source stack. Attempt 3 lost some: its tap-code-12 best phase at ss rose from 3.86% to 4.77%.
+
+### What failed
+
+- Rwell at 3.2 Mohm (and 1 Mohm) left the driver bench without an operating point at ff and 0.70 V under both option sets, where the vddb well had converged on the retry. The stepping pulls the weakly held well towards vss and forward-biases every junction in it. Rwell is now 320 kohm, and every driver point converges.
+- The train bench's static run at tt no longer converges under KLU at its first option set and takes the SPARSE retry (about 10 CPU seconds more). Scratch runs of that deck converge under KLU with any element between vddb and bot (Cbal, 0.001 fF, or 1e15 ohm), and fail without one whatever Cn, Rwell or the bodies are, so we take it to be KLU's ordering without Cbal's matrix entries and not a second state. The SPARSE retry gives the same return loss to 0.01 dB, and the train bench's solver_retries reads 2 at tt, against 1 at 34a2275. It is left to the option-retry work of design-review Y3.
+- Widening the drain-side source raised the bridge current, as above.
+
+### Result
+
+The design keeps attempt 2 (01c45c3, with the cell restored at 580c514). The transistor lane at the trained codes (`signoff sim signoff/tx.toml lane --corner C --at wire_scale=1 -j 1` at 5803ee0, whose circuit is attempt 2's, schematic) gives:
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| bridge_current, lane (%) | 4.17 | 4.05 | 5.48 | <= 5 |
+| bridge_current_driver, train bench (%) | 4.05 | 3.91 | 4.39 | <= 5 |
+| ripple, lane (mVpp) | 8.08 | 7.03 | 10.15 | <= 35 |
+| far-end eye height (mV) | 74.4 | 67.6 | 75.8 | >= 30 |
+| bits checked, errors | 142, 0 | 142, 0 | 143, 0 | 0 errors |
+
+bridge_current_driver is met at every corner, against 14.5%, 7.3% and 10.6% in run H. The lane's row is met at tt and ss and missed at ff by 0.48%, after three recorded attempts of this design, so it stays unmet with 5.48% as its best figure at ff. The lane reads one window phase. Over eight phases its ff run spans 4.47 to 5.48% (a scratch reading of the lane's raw file), and the lane's own phase is the worst of them.
+
+What is left at ff is the stack's channel current following the top level, as at the other corners, and the part of the gate-drain charge that Cn misses there, since cspread takes Cn 14% below what it cancels. What is left to try:
+
+- a Cn that tracks the devices over the corners, for example a PMOS drawn to give the gate-drain overlap of Msrcpb, in place of an ideal capacitor that spreads with cspread;
+- the supply-side source widened together with bias_dac's replica, which frees about 17 mV of top stack at ss (table above) that a stack of higher output resistance could spend.

@@ -22,19 +22,34 @@ For a termination R and a capacitance C at the tap, the constant-resistance coil
 
 C is the driver's own capacitance at the tap. The driver bench now ends with an AC run of the driver at its operating point (calibrated trim code, data state 1, at the corner's own supply with no supply split), with 1 A of differential current into ctrp and out of ctrn. The coil's two branch currents are taken out of the injected current at each tap, which leaves the admittance of what sits at the tap alone (bridge cells, ESD and wire), and twice its differential susceptance over ω is the capacitance of one tap (`driver_bench.tap_capacitance`).
 
-| Corner | Tap capacitance at 4 GHz | at 8 GHz | Commit |
-|---|---|---|---|
-| tt, sizing run (term ratio 1.08) | 740.2 fF | 734.9 fF | 642a118 |
-| tt | 737.3 fF | 731.8 fF | 0e5be5f |
-| ss | 727.9 fF | 718.2 fF | 0e5be5f |
+The first coil was sized for 735 fF, the tap at tt when the top-side devices' well was vddb (0.69 nH and 92 fF, driver bench at 642a118 and 0e5be5f). The quiet well and Cn (bridge_current.md) lowered the tap, and so does the driver state. At tap code 12 with main equal to post (a run of equal bits) the twelve post cells drive against the others, and the tap is about 60 fF lower. The return-loss rows read data 1 at tap code 0 (design-review Y6), so we measured the second state with a scratch AC run of the same tap deck at tap code 12 with main = post = 1.
 
-The runs are `signoff sim signoff/tx.toml driver --corner C --at wire_scale=1 -j 1`, schematic. With R = 50 ohm and C = 735 fF, L1 = L2 = 0.69 nH (M = 0.23 nH, 1.84 nH end to end) and Cb = 92 fF. These values are in the cell, each beside its element.
+| Corner | Data 1, tap code 0 | Equal bits, tap code 12 |
+|---|---|---|
+| tt | 673.1 fF | 609.2 fF |
+| ss | 660.7 fF | 594.6 fF |
+| ff | 689.6 fF | 634.3 fF |
+
+These are at 8 GHz, and 4 to 7 fF higher at 4 GHz. The first column is the driver bench's tap_cap_8g_ff (`signoff sim build/prbs.toml driver --corner C --at vdd=V --at vddb_split=0 -j 1` at 01c45c3, schematic), the second the scratch run on the same netlist at the trim codes that the bench found (32, 49 and 16).
+
+The inductance spreads with lspread, so the two ends are ss in the second state (595 fF against an inductance 10% high) and ff in the first (690 fF against 10% low). A scratch sweep put the coil for each C into the netlist of cd5ff84 and ran the train bench's static AC deck (driver and pad, as the return-loss rows read it) in both states. The least return loss from 4 to 8 GHz, in dB:
+
+| C | tt, state 1 | tt, state 2 | ss, state 1 | ss, state 2 | ff, state 1 | ff, state 2 | Worst |
+|---|---|---|---|---|---|---|---|
+| 580 fF | | | | 20.8 | 17.8 | | 17.8 |
+| 600 fF | 25.6 | 27.7 | 25.3 | 18.8 | 18.8 | 22.1 | 18.8 |
+| 620 fF | 28.1 | 23.9 | 22.2 | 17.2 | 20.0 | 23.6 | 17.2 |
+| 640 fF | 30.0 | 21.2 | 20.0 | 15.8 | 21.3 | 25.4 | 15.8 |
+| 680 fF | 22.5 | 17.6 | 16.8 | 13.7 | 24.2 | 26.9 | 13.7 |
+| 735 fF, the first coil | 17.4 | 14.3 | 13.8 | 11.4 | 25.4 | 20.2 | 11.4 |
+
+We chose C = 600 fF, which balances the two ends at 18.8 dB. Its worst up to 4 GHz is 19.9 dB (ff, state 1). With R = 50 ohm, L1 = L2 = 3R²C/8 = 0.5625 nH, drawn as 0.56 nH (M = 0.19 nH, 1.49 nH end to end), and Cb = C/8 = 75 fF. These values are in the cell, each beside its element.
 
 The coil is ideal and scales with lspread (1.1 at ss, 0.9 at ff), and Cb with cspread. K is 0.3333. The dot of an ngspice inductor is its first node, so both halves are written from pad to term (L1 from a to ctr, L2 from ctr to b) and the coupling aids. tests/test_tcoil.py runs the netlisted cell in ngspice at the three corners' spreads and compares its input impedance with a nodal calculation of an aiding T-coil in numpy. They agree within 0.03 dB of return loss, and the same cell with L2's nodes swapped misses the calculation by more than 3 dB at 8 GHz.
 
 ## Series resistance
 
-Each half has 3.5 ohm in series (R1 and R2, rspread). That is a Q of 9.9 at 8 GHz for 0.69 nH, which we take as what a coil of this size in the top metal reaches with skin effect. One resistor stands for both the DC and the 8 GHz resistance, so the DC loss is on the high side.
+Each half has 3.5 ohm in series (R1 and R2, rspread). That was a Q of 9.9 at 8 GHz for the first coil's 0.69 nH, which we take as what a coil of this size in the top metal reaches with skin effect. The 0.56 nH coil keeps it (a Q of 8.0), because the termination ratio below was derived with it, and a smaller coil in the same metal would have less. One resistor stands for both the DC and the 8 GHz resistance, so the DC loss is on the high side.
 
 The coil's own capacitance to the substrate is not modelled, because no dielectric stack for the top metals was at hand (the kit's model cards and netlists give none, and its design-rule manual, a PDF, was not read). vss carries only the 0.15 fF wire loads of the coil's two internal nets. A nodal calculation of the coil with up to 40 fF to the substrate (a quarter at each end, half at the tap) raises the return loss slightly in both bands, so leaving it out is the pessimistic side (test_coil_capacitance_to_the_substrate_costs_little).
 
@@ -46,7 +61,7 @@ One side of the driver, seen from the pin at low frequency, is R1 + (R2 + Rt) �
 
 The top and bottom stacks are now measured at the taps, not at the pads (top_stack_mv and bottom_stack_mv of the driver bench), because the tap sits above the pad by the drop across R1 and above the termination by the drop across R2. The device margins of the rows headroom_top and headroom_bottom were always read on the devices themselves.
 
-## Results
+## Results of the first coil
 
 Before is the design at 43d5e0b: the train rows from the sign-off run of 31703e6 (run F, whose driver is the same), the driver and cmfb rows from `signoff sim signoff/tx.toml BENCH --corner C --at wire_scale=1 -j 1` on an export of 43d5e0b. After is the same command at the commit given. Every figure is from the schematic.
 
@@ -76,6 +91,20 @@ With every wire load on the bridge and the predrivers doubled, the ss return los
 With the inductors at the other end of their spread, the train bench gives 29.9 dB to 4 GHz and 24.4 dB from 4 to 8 GHz at ss with lspread 0.9, and 27.5 and 20.3 dB at ff with lspread 1.1 (`signoff sim signoff/tx.toml train --corner C --at wire_scale=1 --at lspread=L -j 1` at 0e5be5f, schematic). The locked ss corner stays the worst case of those run, since its tap capacitance is the lowest and its inductance the highest. `make crossed` now crosses lspread with the passives too, on the serializer, cmfb and driver benches.
 
 The driver PRBS runs of the train bench give a larger bridge current variation with the coil: 14.2%, 7.5% and 10.1% at tt, ss and ff (4986d24), against 12.0%, 4.7% and 11.3% in run F. The cause was not traced.
+
+## Results with the quiet well
+
+The train bench at 01c45c3 (`signoff sim signoff/tx.toml train --corner C --at wire_scale=1 -j 1`, and `--at wire_scale=2` at ss), schematic, against run K (34a2275) and, for the doubled wire loads, the same command at 34a2275:
+
+| Row | Limit | 34a2275, tt / ss / ff | 01c45c3, tt / ss / ff |
+|---|---|---|---|
+| return_loss_4g | >= 10 dB | 39.1 / 26.2 / 24.9 | 25.5 / 38.9 / 20.2 |
+| return_loss_8g | >= 7 dB | 21.4 / 16.2 / 24.9 | 25.4 / 25.2 / 19.1 |
+| return_loss_8g_wire2x (ss, wire_scale 2) | >= 7 dB | 17.2 | 28.4 |
+| impedance | 90 to 110 ohm | 100.5 / 99.5 / 96.5 | 100.6 / 99.7 / 96.7 |
+| model_eye | >= 30 mV | 74.3 / 66.7 / 76.0 | 75.2 / 68.5 / 75.8 |
+
+The rows read state 1 only. In state 2 the scratch sweep above gives 27.7, 18.8 and 22.1 dB from 4 to 8 GHz at tt, ss and ff, and 32.5, 28.4 and 22.7 dB up to 4 GHz, so the worse state at each corner still meets both rows with 8.8 dB to spare. With the inductors at the other end of their spread the same scratch deck gives 22.1 and 25.7 dB from 4 to 8 GHz at ss with lspread 0.9 (states 1 and 2), and 27.3 and 24.8 dB at ff with lspread 1.1. The coils' values follow from the tap capacitance, so tests/test_tcoil.py, which reads them from the cell, holds without change.
 
 ## What failed
 
