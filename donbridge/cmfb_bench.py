@@ -173,7 +173,7 @@ REST_LIMIT = 1e-3
 
 # QUIET WELL AT POWER-UP
 # Every cell's well starts at 0 V as well, which is what a supply that rises much faster than the
-# well's 1 us leaves. well_settle_us is the time until every well stays within WELL_TOLERANCE of
+# well's 0.1 us leaves. well_settle_us is the time until every well stays within WELL_TOLERANCE of
 # vddb, and well_forward_mv the largest forward bias over the run of a junction in the well: ps and
 # top, and the switch drains on ctrp and ctrn.
 WELL_TOLERANCE = 1e-3
