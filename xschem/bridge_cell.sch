@@ -105,7 +105,7 @@ T {320 kohm (10 kohm for the 32 cells), 0.1 us with Cwell: 80 times below PRBS7'
 C {devices/lab_pin.sym} 120 670 0 0 {name=l51 lab=vddb}
 C {devices/lab_pin.sym} 120 730 0 0 {name=l52 lab=well}
 C {devices/capa.sym} 540 700 0 0 {name=Cwell value="'0.3p*cspread'" m=1}
-T {quiet well: the largest top step (8.3 fF x 140 mV) moves it by 4 mV, a tenth of ps's reverse bias} 600 655 0 0 0.2 0.2 {}
+T {quiet well: the largest top step (8.3 fF x 140 mV) moves it by 4 mV, an eighth of the 33 mV by which ps sits below it at tt} 600 655 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 540 670 0 0 {name=l53 lab=well}
 C {devices/lab_pin.sym} 540 730 0 0 {name=l54 lab=vss}
 C {devices/capa.sym} 120 860 0 0 {name=Cnwell value="'1.7f*cspread'" m=1}
