@@ -308,6 +308,24 @@ def ui_average_variation_pct(time, amps, ui, t_start, t_stop):
     return float((averages.max() - averages.min()) / mean * 100)
 
 
+def ui_average_variation_by_phase(time, amps, ui, t_start, bits, phases=8):
+    """ui_average_variation_pct over bits whole UI from t_start + k * ui / phases, for k = 0 to phases - 1."""
+    ui = _number("ui", ui, positive=True)
+    t_start = _number("t_start", t_start)
+    bits = _count("bits", bits, 2)
+    phases = _count("phases", phases, 1)
+    variations = []
+    for step in range(phases):
+        begin = t_start + step * ui / phases
+        variations.append(ui_average_variation_pct(time, amps, ui, begin, begin + bits * ui))
+    return variations
+
+
+def worst_ui_average_variation_pct(time, amps, ui, t_start, bits, phases=8):
+    """Largest ui_average_variation_by_phase: the UI boundary at the bridge is not known from the source."""
+    return max(ui_average_variation_by_phase(time, amps, ui, t_start, bits, phases))
+
+
 # SETTLING
 
 def settling_time(time, signals, t_step, final_window):

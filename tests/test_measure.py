@@ -267,6 +267,82 @@ def test_ui_variation_ignores_a_glitch_inside_each_ui():
     assert ui_average_variation_pct(time, amps, UI, t_start, t_start + 100 * UI) == pytest.approx(0, abs=1e-9)
 
 
+# UI AVERAGES OVER THE WINDOW PHASES
+
+PHASE_START = 0.2e-9
+PHASE_TIME = np.linspace(0, PHASE_START + 50 * UI, 50 * 400 + 1)
+
+
+def pulsed(*pulses, base=4e-3):
+    """base plus (first UI, length in UI, amps) pulses, counted from PHASE_START."""
+    amps = np.full(PHASE_TIME.shape, base)
+    for first, length, height in pulses:
+        begin = PHASE_START + first * UI
+        amps[(PHASE_TIME >= begin) & (PHASE_TIME < begin + length * UI)] += height
+    return amps
+
+
+def test_aligned_pulse_gives_its_share_of_the_mean():
+    amps = pulsed((5, 1, 0.4e-3))
+    expected = 0.4e-3 / (4e-3 + 0.4e-3 / 48) * 100
+    assert measure.worst_ui_average_variation_pct(PHASE_TIME, amps, UI, PHASE_START, 48) == pytest.approx(
+        expected, rel=2e-3)
+
+
+def test_pulse_across_a_window_edge_is_found_by_sliding():
+    # At phase 0 the pulse is split over two UI averages, at phase 4 of 8 it fills one.
+    amps = pulsed((5.5, 1, 0.4e-3))
+    variations = measure.ui_average_variation_by_phase(PHASE_TIME, amps, UI, PHASE_START, 48)
+    assert len(variations) == 8
+    assert variations[0] == pytest.approx(5.0, rel=0.01)
+    assert variations[4] == pytest.approx(10.0, rel=0.01)
+    assert measure.worst_ui_average_variation_pct(PHASE_TIME, amps, UI, PHASE_START, 48) == pytest.approx(
+        10.0, rel=0.01)
+
+
+@pytest.mark.parametrize("rise, dip", [(3, 10), (10, 3)])
+def test_rise_and_dip_add_in_either_order(rise, dip):
+    amps = pulsed((rise, 1, 0.2e-3), (dip, 1, -0.2e-3))
+    assert measure.worst_ui_average_variation_pct(PHASE_TIME, amps, UI, PHASE_START, 48) == pytest.approx(
+        10.0, rel=2e-3)
+
+
+@pytest.mark.parametrize("early, late", [(0.2e-3, 0.4e-3), (0.4e-3, 0.2e-3)])
+def test_worst_phase_is_kept_in_either_order(early, late):
+    # The early pulse fills a UI at phase 0 and the late one at phase 4; each phase splits the other.
+    amps = pulsed((5, 1, early), (20.5, 1, late))
+    variations = measure.ui_average_variation_by_phase(PHASE_TIME, amps, UI, PHASE_START, 48)
+    expected = max(early, late) / 4e-3 * 100
+    assert max(variations) == pytest.approx(expected, rel=0.01)
+    assert measure.worst_ui_average_variation_pct(PHASE_TIME, amps, UI, PHASE_START, 48) == max(variations)
+    assert min(variations) < 0.8 * expected
+
+
+def test_constant_current_varies_at_no_phase():
+    variations = measure.ui_average_variation_by_phase(PHASE_TIME, pulsed(), UI, PHASE_START, 48)
+    assert variations == pytest.approx([0.0] * 8, abs=1e-9)
+
+
+@pytest.mark.parametrize("garble", ["nan", "past the data", "phases zero", "phases half", "one bit", "ui zero"])
+def test_garbled_phase_sweep_fails(garble):
+    amps = pulsed((5, 1, 0.4e-3))
+    arguments = dict(time=PHASE_TIME, amps=amps, ui=UI, t_start=PHASE_START, bits=48, phases=8)
+    if garble == "nan":
+        amps[300] = np.nan
+    elif garble == "past the data":
+        arguments["bits"] = 50
+    elif garble == "phases zero":
+        arguments["phases"] = 0
+    elif garble == "phases half":
+        arguments["phases"] = 4.5
+    elif garble == "one bit":
+        arguments["bits"] = 1
+    else:
+        arguments["ui"] = 0.0
+    with pytest.raises(MeasureError):
+        measure.worst_ui_average_variation_pct(**arguments)
+
+
 # GARBLED INPUTS
 
 def lane(**changes):
