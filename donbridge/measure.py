@@ -4,6 +4,11 @@ import numpy as np
 
 SEARCH_BITS = 32  # fewest bits that every latency in the search is scored on
 
+# The transition events in the bridge current last about 20 ps, and with 8 window phases the
+# worst phase fell between two steps (11.35% at 8 phases, 12.41% at 16 and 32 on one run), so
+# the windows move in steps of about 2 ps, the benches' largest time step.
+WINDOW_PHASES = 32
+
 
 class MeasureError(ValueError):
     pass
@@ -308,7 +313,7 @@ def ui_average_variation_pct(time, amps, ui, t_start, t_stop):
     return float((averages.max() - averages.min()) / mean * 100)
 
 
-def ui_average_variation_by_phase(time, amps, ui, t_start, bits, phases=8):
+def ui_average_variation_by_phase(time, amps, ui, t_start, bits, phases=WINDOW_PHASES):
     """ui_average_variation_pct over bits whole UI from t_start + k * ui / phases, for k = 0 to phases - 1."""
     ui = _number("ui", ui, positive=True)
     t_start = _number("t_start", t_start)
@@ -321,7 +326,7 @@ def ui_average_variation_by_phase(time, amps, ui, t_start, bits, phases=8):
     return variations
 
 
-def worst_ui_average_variation_pct(time, amps, ui, t_start, bits, phases=8):
+def worst_ui_average_variation_pct(time, amps, ui, t_start, bits, phases=WINDOW_PHASES):
     """Largest ui_average_variation_by_phase: the UI boundary at the bridge is not known from the source."""
     return max(ui_average_variation_by_phase(time, amps, ui, t_start, bits, phases))
 

@@ -290,12 +290,14 @@ def test_aligned_pulse_gives_its_share_of_the_mean():
 
 
 def test_pulse_across_a_window_edge_is_found_by_sliding():
-    # At phase 0 the pulse is split over two UI averages, at phase 4 of 8 it fills one.
+    # At phase 0 the pulse is split over two UI averages, half way through the sweep it fills one.
     amps = pulsed((5.5, 1, 0.4e-3))
     variations = measure.ui_average_variation_by_phase(PHASE_TIME, amps, UI, PHASE_START, 48)
-    assert len(variations) == 8
+    assert len(variations) == measure.WINDOW_PHASES
     assert variations[0] == pytest.approx(5.0, rel=0.01)
-    assert variations[4] == pytest.approx(10.0, rel=0.01)
+    assert variations[measure.WINDOW_PHASES // 2] == pytest.approx(10.0, rel=0.01)
+    assert measure.ui_average_variation_by_phase(PHASE_TIME, amps, UI, PHASE_START, 48, 2) == pytest.approx(
+        [variations[0], variations[measure.WINDOW_PHASES // 2]])
     assert measure.worst_ui_average_variation_pct(PHASE_TIME, amps, UI, PHASE_START, 48) == pytest.approx(
         10.0, rel=0.01)
 
@@ -320,7 +322,20 @@ def test_worst_phase_is_kept_in_either_order(early, late):
 
 def test_constant_current_varies_at_no_phase():
     variations = measure.ui_average_variation_by_phase(PHASE_TIME, pulsed(), UI, PHASE_START, 48)
-    assert variations == pytest.approx([0.0] * 8, abs=1e-9)
+    assert variations == pytest.approx([0.0] * measure.WINDOW_PHASES, abs=1e-9)
+
+
+def test_a_short_event_is_caught_between_coarse_phases():
+    # A dip and a peak of 10 ps each, as at a data edge: only a window edge close to where they
+    # meet puts each lobe whole into its own UI average.
+    amps = np.full(PHASE_TIME.shape, 4e-3)
+    meet = PHASE_START + 10.4 * UI
+    amps[(PHASE_TIME >= meet - 10e-12) & (PHASE_TIME < meet)] -= 2e-3
+    amps[(PHASE_TIME >= meet) & (PHASE_TIME < meet + 10e-12)] += 2e-3
+    whole = 2 * 2e-3 * 10e-12 / UI / 4e-3 * 100
+    assert max(measure.ui_average_variation_by_phase(PHASE_TIME, amps, UI, PHASE_START, 48, 4)) < 0.5 * whole
+    assert measure.worst_ui_average_variation_pct(PHASE_TIME, amps, UI, PHASE_START, 48) == pytest.approx(
+        whole, rel=0.05)
 
 
 @pytest.mark.parametrize("garble", ["nan", "past the data", "phases zero", "phases half", "one bit", "ui zero"])
