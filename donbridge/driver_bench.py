@@ -1,4 +1,3 @@
-import argparse
 import os
 import sys
 import tomllib
@@ -51,15 +50,16 @@ TAP_VECTORS = [f"v({TAP}.ctrp)", f"v({TAP}.ctrn)"] + [f"i(l.{TAP}.xcoil{side}.l{
 
 # PRBS RUN
 # The operating point holds main at 1, which is also the state of the run of seven ones that
-# PRBS7 starts with, so two bits settle the pattern. The windows of the UI averages are
-# slid across one UI in PHASES steps and the worst is kept, because the bit boundary at the
-# bridge lags the source by the buffer and predriver delays.
+# PRBS7 starts with, so two bits settle the pattern, and one whole period is measured so that
+# every run length of the pattern is in it. The bit boundary at the bridge lags the source by
+# the buffer and predriver delays, so the UI averages are read at every window phase over one
+# UI and the worst is kept. The runs are made at the corner's own supply, with and without the
+# supply split, and not at the other supply points.
 PRBS_TAPS = (0, 12)
 PRBS_SETTLE_BITS = 2
-PRBS_BITS = 48
+PRBS_BITS = 127
 PRBS_START = 50e-12
 PRBS_MAX_STEP = 2e-12
-PHASES = 8
 
 # COMMON-MODE STUDY
 # DONBRIDGE_VCMREF_MV moves vcmref by the ratio of vcm_divider itself: both resistors are
@@ -322,6 +322,11 @@ def tap_run(header, netlist, folder, trim, vdd, split, divider=(), attempts=TAP_
 
 # PRBS
 
+def runs_prbs(vdd, own_supply):
+    """Whether this point runs the PRBS transients: the corner's own supply, with or without a split."""
+    return abs(vdd - own_supply) < 1e-6
+
+
 def prbs_window():
     """Start of the measured bits, and the stop time that leaves room for the last window phase."""
     start = PRBS_START + PRBS_SETTLE_BITS * UI
@@ -346,17 +351,6 @@ def prbs_body(trim, tap_code, vdd, split=0.0):
     return "\n".join(lines)
 
 
-def phase_variations(time, amps, start, bits, phases=PHASES):
-    """UI-average variation (% of the mean) of amps over bits whole UI from start + k * UI / phases."""
-    if int(phases) != phases or phases < 1:
-        raise measure.MeasureError(f"phases must be a whole number >= 1, got {phases!r}")
-    variations = []
-    for step in range(int(phases)):
-        begin = start + step * UI / phases
-        variations.append(measure.ui_average_variation_pct(time, amps, UI, begin, begin + bits * UI))
-    return variations
-
-
 def prbs_figures(results):
     """Figures of the PRBS runs by tap code, and the worst of them."""
     if not results:
@@ -374,10 +368,21 @@ def prbs_figures(results):
 
 
 def prbs_run(header, netlist, folder, trim, tap_code, vdd, split=0.0):
+    """One PRBS7 transient at a tap code, its segments merged, and its figures.
+
+    Returns the figures and the number of option sets that failed before one ran through."""
     start, tstop = prbs_window()
-    text = spice.deck(f"driver prbs at tap code {tap_code}", prbs_body(trim, tap_code, vdd, split),
-                      header, netlist, LEVELS)
-    _, data = spice.run(f"prbs_tap{tap_code}", text, folder, tstop=tstop, raw=f"prbs_tap{tap_code}.raw")
+    levels, _ = segments.includes(folder, netlist, tap_code, LEVELS)
+    body = prbs_body(trim, tap_code, vdd, split)
+    for retries, solver in enumerate(TRANSIENT_OPTIONS):
+        text = spice.deck(f"driver prbs at tap code {tap_code}", body.replace(OPTIONS, solver), header, netlist,
+                          levels)
+        try:
+            _, data = spice.run(f"prbs_tap{tap_code}", text, folder, tstop=tstop, raw=f"prbs_tap{tap_code}.raw")
+            break
+        except SimulationError:
+            if solver == TRANSIENT_OPTIONS[-1]:
+                raise
     for name in ("time", "i(vmeas_vddb)", "v(die)", "v(xdrv.xcore.vbp)"):
         if name not in data:
             raise SimulationError(f"{name} is missing from the PRBS run at tap code {tap_code}")
@@ -386,25 +391,17 @@ def prbs_run(header, netlist, folder, trim, tap_code, vdd, split=0.0):
     amps = data["i(vmeas_vddb)"]
     mask = (time >= start) & (time <= stop)
     mean = np.trapezoid(amps[mask], time[mask]) / (time[mask][-1] - time[mask][0])
-    variations = phase_variations(time, amps, start, PRBS_BITS)
+    variations = measure.ui_average_variation_by_phase(time, amps, UI, start, PRBS_BITS)
     return {
         "variation": max(variations),
         "best_phase": min(variations),
         "ripple": measure.ripple_pp(time, data["v(die)"], start, stop),
         "gate": measure.ripple_pp(time, data["v(die)"] - data["v(xdrv.xcore.vbp)"], start, stop),
         "current": float(mean),
-    }
+    }, retries
 
 
-def arguments(argv):
-    parser = argparse.ArgumentParser(prog="donbridge.driver_bench")
-    parser.add_argument("--prbs", action="store_true",
-                        help="also run PRBS7 at tap codes 0 and 12 for the bridge current and the ripple")
-    return parser.parse_args(argv)
-
-
-def main(argv=None):
-    options = arguments(argv)
+def main():
     header, netlist, folder = spice.signoff_env()
     vdd = spice.corner_param("vdd")
     split = spice.corner_param("vddb_split", 0.0)
@@ -444,8 +441,9 @@ def main(argv=None):
     bias = [window_mean(time, data["i(vmeas_vdd)"], end, "vdd current")[0] for end in ends]
     vcmref = window_mean(time, data["v(xdrv.xcore.vcmref)"], ends[0], "vcmref")[0]
     vbn = [window_mean(time, data["v(xdrv.vbn)"], end, "vbn")[0] for end in ends]
+    own_supply = corner_supply(os.environ.get("SIGNOFF_CORNER", ""))
     tap, resistance = {}, {}
-    if study is not None or runs_tap(vdd, split, corner_supply(os.environ.get("SIGNOFF_CORNER", ""))):
+    if study is not None or runs_tap(vdd, split, own_supply):
         tap_data = tap_run(header, netlist, folder, trim, vdd, split, divider,
                            TAP_OPTIONS[::-1] if study is not None else TAP_OPTIONS, levels)
         tap, resistance = tap_capacitance(tap_data), tap_resistance(tap_data)
@@ -472,9 +470,12 @@ def main(argv=None):
     if study is not None:
         figures["vcmref_target_mv"] = study * 1e3
 
-    if options.prbs:
+    if study is None and runs_prbs(vdd, own_supply):
         before = spice.usage["cpu_s"]
-        results = {tap_code: prbs_run(header, netlist, folder, trim, tap_code, vdd, split) for tap_code in PRBS_TAPS}
+        results = {}
+        for tap_code in PRBS_TAPS:
+            results[tap_code], failed = prbs_run(header, netlist, folder, trim, tap_code, vdd, split)
+            retries += failed
         figures.update(prbs_figures(results))
         figures["prbs_cpu_s"] = spice.usage["cpu_s"] - before
 

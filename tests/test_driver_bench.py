@@ -120,54 +120,72 @@ def test_missing_device_vector_fails():
 
 UI = stimulus.UI
 START = 0.2e-9
-PRBS_TIME = np.linspace(0, START + 50 * UI, 50 * 400 + 1)
 
 
-def bridge(*pulses, base=4e-3):
-    """vddb current: base plus (first UI, length in UI, amps) pulses, measured from START."""
-    amps = np.full(PRBS_TIME.shape, base)
-    for first, length, height in pulses:
-        begin = START + first * UI
-        amps[(PRBS_TIME >= begin) & (PRBS_TIME < begin + length * UI)] += height
-    return amps
+def prbs_data(tap_code, pulse=0.0, moment=None):
+    """Raw vectors of a PRBS run: 4 mA with one UI of pulse amps from moment, and a quiet die."""
+    start, stop = bench.prbs_window()
+    time = np.linspace(0, stop, 20001)
+    amps = np.full(time.shape, 4e-3)
+    if moment is not None:
+        amps[(time >= moment) & (time < moment + UI)] += pulse
+    return {"time": time, "i(vmeas_vddb)": amps, "v(die)": np.full(time.shape, 0.7),
+            "v(xdrv.xcore.vbp)": np.full(time.shape, 0.3), "v(txp)": time * 0, "v(txn)": time * 0}
 
 
-def test_aligned_pulse_gives_its_share_of_the_mean():
-    amps = bridge((5, 1, 0.4e-3))
-    expected = 0.4e-3 / (4e-3 + 0.4e-3 / 48) * 100
-    assert max(bench.phase_variations(PRBS_TIME, amps, START, 48)) == pytest.approx(expected, rel=2e-3)
+def fake_prbs(monkeypatch, data, fail=0):
+    decks = []
+
+    def run(name, text, folder, tstop=None, raw=None):
+        decks.append(text)
+        if len(decks) <= fail:
+            raise SimulationError("no convergence")
+        return "", data
+
+    monkeypatch.setattr(bench.spice, "run", run)
+    monkeypatch.setattr(bench.segments, "includes", lambda folder, netlist, tap_code, levels: (
+        [f"merged_tap{tap_code}.spice"], [[0]]))
+    return decks
 
 
-def test_pulse_across_a_window_edge_is_found_by_sliding():
-    amps = bridge((5.5, 1, 0.4e-3))
-    variations = bench.phase_variations(PRBS_TIME, amps, START, 48)
-    assert variations[0] == pytest.approx(5.0, rel=0.01)
-    assert variations[4] == pytest.approx(10.0, rel=0.01)
-    assert max(bench.phase_variations(PRBS_TIME, amps, START, 48)) == pytest.approx(10.0, rel=0.01)
+def test_prbs_run_reads_the_worst_window_phase(monkeypatch):
+    # A pulse from the middle of a UI is split over two UI averages at phase 0 and fills one at phase 4.
+    start, _ = bench.prbs_window()
+    fake_prbs(monkeypatch, prbs_data(12, 0.4e-3, start + 10.5 * UI))
+    found, retries = bench.prbs_run("header", "netlist", "folder", 40, 12, 0.7)
+    assert retries == 0
+    assert found["variation"] == pytest.approx(0.4e-3 / 4e-3 * 100, rel=0.01)
+    assert found["best_phase"] == pytest.approx(0.2e-3 / 4e-3 * 100, rel=0.01)
+    assert found["current"] == pytest.approx(4e-3 + 0.4e-3 / bench.PRBS_BITS, rel=1e-3)
 
 
-@pytest.mark.parametrize("rise, dip", [(3, 10), (10, 3)])
-def test_rise_and_dip_add_in_either_order(rise, dip):
-    amps = bridge((rise, 1, 0.2e-3), (dip, 1, -0.2e-3))
-    assert max(bench.phase_variations(PRBS_TIME, amps, START, 48)) == pytest.approx(10.0, rel=2e-3)
+def test_prbs_deck_is_merged_at_its_tap_code_and_split(monkeypatch):
+    decks = fake_prbs(monkeypatch, prbs_data(12), fail=1)
+    _, retries = bench.prbs_run("header", "netlist", "folder", 40, 12, 0.7, -0.035)
+    assert retries == 1 and len(decks) == 2
+    assert bench.TRANSIENT_OPTIONS[0] in decks[0] and bench.TRANSIENT_OPTIONS[1] in decks[1]
+    assert "merged_tap12.spice" in decks[1]
+    assert "vmeas_vddb die vddb_pin dc 0.035" in decks[1]
+    assert all(f"v_tap{cell} tap{cell} 0 {{vdd}}" in decks[1] for cell in range(12))
 
 
-def test_constant_current_has_no_variation():
-    assert max(bench.phase_variations(PRBS_TIME, bridge(), START, 48)) == pytest.approx(0.0, abs=1e-9)
+def test_prbs_run_without_the_bridge_current_fails(monkeypatch):
+    data = prbs_data(0)
+    del data["i(vmeas_vddb)"]
+    fake_prbs(monkeypatch, data)
+    with pytest.raises(SimulationError, match="vmeas_vddb"):
+        bench.prbs_run("header", "netlist", "folder", 40, 0, 0.7)
 
 
-@pytest.mark.parametrize("garble", ["nan", "short", "phases"])
-def test_garbled_bridge_current_fails(garble):
-    amps = bridge((5, 1, 0.4e-3))
-    time, bits, phases = PRBS_TIME, 48, 8
-    if garble == "nan":
-        amps[300] = np.nan
-    elif garble == "short":
-        bits = 60
-    else:
-        phases = 0
-    with pytest.raises(bench.measure.MeasureError):
-        bench.phase_variations(time, amps, START, bits, phases)
+def test_prbs_run_that_never_converges_fails(monkeypatch):
+    fake_prbs(monkeypatch, prbs_data(0), fail=len(bench.TRANSIENT_OPTIONS))
+    with pytest.raises(SimulationError):
+        bench.prbs_run("header", "netlist", "folder", 40, 0, 0.7)
+
+
+@pytest.mark.parametrize("vdd, runs", [(0.70, True), (0.665, False), (0.735, False)])
+def test_prbs_runs_at_the_own_supply_alone(vdd, runs):
+    assert bench.runs_prbs(vdd, 0.70) is runs
 
 
 def result(variation, ripple):
