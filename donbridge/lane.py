@@ -293,7 +293,9 @@ def run(header, netlist, folder, vdd, trim, tap, start=None):
     energy_vdd = measure.energy_per_bit(time, die, data["i(vmeas_vdd)"], start, stop, PRBS_BITS)
     energy_vddb = measure.energy_per_bit(time, die, data["i(vmeas_vddb)"], start, stop, PRBS_BITS)
     ripple = measure.ripple_pp(time, die, start, stop)
-    variation = measure.ui_average_variation_pct(time, data["i(vmeas_vddb)"], UI, start, stop)
+    # The UI boundaries at the bridge lag the launch by the serializer and predriver delays, so the
+    # bridge current's windows are slid over one UI and the worst phase is kept.
+    variations = measure.ui_average_variation_by_phase(time, data["i(vmeas_vddb)"], UI, start, PRBS_BITS)
 
     figures = {
         "bit_errors": result["bit_errors"],
@@ -302,7 +304,8 @@ def run(header, netlist, folder, vdd, trim, tap, start=None):
         "eye_height_mv": eye["height"] * 1e3,
         "eye_width_ui": eye["width_ui"],
         "ripple_mvpp": ripple * 1e3,
-        "bridge_current_var_pct": variation,
+        "bridge_current_var_pct": max(variations),
+        "bridge_current_best_phase_pct": min(variations),
         "energy_pj": (energy_vdd + energy_vddb) * 1e12,
         "energy_vdd_pj": energy_vdd * 1e12,
         "energy_vddb_pj": energy_vddb * 1e12,
@@ -359,7 +362,7 @@ PAD_WINDOW_BITS = (40, 48)
 # PRBS7 from this state is the lane's sequence from its bit 16. It starts with three zeros, the
 # pads' level at rest, and puts at least four edges of every moving pattern in each window.
 PAD_STATE = 0x0C
-PAD_VECTORS = "v(txp) v(txn) v(clk2g)"
+PAD_VECTORS = "v(txp) v(txn) v(clk2g) v(die)"
 # The run starts, as the lane does, with the serializer in its reset state and the driver at its
 # operating point, so it holds the reset for 1 ns in place of the lane's 2 ns, and the data start
 # 1 ns earlier. The difference is four clock periods, so clk2g keeps its phase and its first edge
@@ -402,8 +405,8 @@ def pad_switch(windows):
 def pad_run(header, netlist, folder, vdd, trim, codes=PAD_CODES, start=None):
     """Serializer-fed driver into 100 ohm, PRBS7 with the tap code stepped once.
 
-    Returns the pads' difference, the bits, the first launch, the fit windows, the run's CPU
-    seconds and the serializer_start that it ran from, for the lane to reuse."""
+    Returns the pads' difference, the die supply, the bits, the first launch, the fit windows, the
+    run's CPU seconds and the serializer_start that it ran from, for the lane to reuse."""
     levels_needed = [path for path in LEVELS if path.name not in ("channel.spice", "farend.spice")]
     for path in levels_needed + [AT_REST]:
         if not path.is_file():
@@ -435,11 +438,11 @@ def pad_run(header, netlist, folder, vdd, trim, codes=PAD_CODES, start=None):
     body = transient_body(lines, initial, state, tstop, raw="pad.raw", vectors=PAD_VECTORS)
     output, data = spice.run("pad", spice.deck("pad run", body, header, netlist, levels), folder, tstop=tstop,
                              raw="pad.raw")
-    for vector in ("v(txp)", "v(txn)", "v(clk2g)"):
+    for vector in PAD_VECTORS.split():
         if vector not in data:
             raise spice.SimulationError(f"the pad run wrote no {vector}")
     analysis_times(output)
     measure_edges(data["time"], data["v(clk2g)"], vdd / 2, first_edge)
-    return dict(time=data["time"], diff=np.real(data["v(txp)"] - data["v(txn)"]), bits=sent,
-                first_launch=first_launch, windows=windows, groups=len(groups),
+    return dict(time=data["time"], diff=np.real(data["v(txp)"] - data["v(txn)"]), die=np.real(data["v(die)"]),
+                bits=sent, first_launch=first_launch, windows=windows, groups=len(groups),
                 cpu_s=spice.usage["cpu_s"] - before, start=start)

@@ -64,7 +64,7 @@ def fake_lane(monkeypatch, vectors):
 
 
 def test_pad_run_deck(monkeypatch, tmp_path):
-    decks = fake_lane(monkeypatch, ["v(txp)", "v(txn)", "v(clk2g)"])
+    decks = fake_lane(monkeypatch, ["v(txp)", "v(txn)", "v(clk2g)", "v(die)"])
     result = lane.pad_run("header", "netlist", tmp_path, 0.7, 32)
     text = decks[0]
     assert "rload txp txn 100" in text and "xchannel" not in text and "xfarend" not in text
@@ -86,15 +86,15 @@ def test_reset_shift_keeps_the_clk2g_phase():
             lane.reset_shift(reset_end)
 
 
-@pytest.mark.parametrize("missing", ["v(txp)", "v(txn)", "v(clk2g)"])
+@pytest.mark.parametrize("missing", ["v(txp)", "v(txn)", "v(clk2g)", "v(die)"])
 def test_pad_run_without_a_vector_fails(monkeypatch, tmp_path, missing):
-    fake_lane(monkeypatch, [vector for vector in ("v(txp)", "v(txn)", "v(clk2g)") if vector != missing])
+    fake_lane(monkeypatch, [vector for vector in ("v(txp)", "v(txn)", "v(clk2g)", "v(die)") if vector != missing])
     with pytest.raises(SimulationError, match=missing.replace("(", r"\(").replace(")", r"\)")):
         lane.pad_run("header", "netlist", tmp_path, 0.7, 32)
 
 
 def test_pad_run_with_an_unreadable_report_fails(monkeypatch, tmp_path):
-    fake_lane(monkeypatch, ["v(txp)", "v(txn)", "v(clk2g)"])
+    fake_lane(monkeypatch, ["v(txp)", "v(txn)", "v(clk2g)", "v(die)"])
     run = lane.spice.run
 
     def garbled(*args, **options):
@@ -107,7 +107,7 @@ def test_pad_run_with_an_unreadable_report_fails(monkeypatch, tmp_path):
 
 
 def test_pad_run_reuses_a_given_start(monkeypatch, tmp_path):
-    fake_lane(monkeypatch, ["v(txp)", "v(txn)", "v(clk2g)"])
+    fake_lane(monkeypatch, ["v(txp)", "v(txn)", "v(clk2g)", "v(die)"])
     given = lane.serializer_start()
 
     def again(*args):
