@@ -57,11 +57,11 @@ STEP_RISE = STEP_FALL + STEP_BITS * UI
 STEP_STOP = STEP_RISE + 250e-12
 LEVEL_WINDOW = 50e-12
 
-# PRBS RUN
-PRBS_BITS = 48
-PRBS_SETTLE = 8
-PRBS_START = 100e-12
-PRBS_TAPS = (0, 12)
+# RETURN LOSS
+# The static run reads the output network at tap code 0. At the top code with main equal to post
+# (a run of equal bits) the tap capacitance is lower and the coils are detuned the other way, so
+# the return-loss rows read the worse of the two states. The model keeps the first state's network.
+RETURN_LOSS_TAPS = (0, stimulus.TAP_CELLS)
 
 # SOLVER ATTEMPTS
 # The driver's transients take half the CPU time under KLU, but its operating point can fail
@@ -221,8 +221,35 @@ def cell_current(static, load_impedance):
     return static / load_impedance.real / CELLS
 
 
-def worst_variation(first, second):
-    return max(float(first), float(second))
+def return_loss_figures(states):
+    """Return loss in each band by tap code, and the worse state of each band.
+
+    states maps a tap code to its (up to 4 GHz, 4 to 8 GHz) return loss in dB."""
+    if sorted(states) != sorted(RETURN_LOSS_TAPS):
+        raise TrainError(f"return loss needs tap codes {RETURN_LOSS_TAPS}, got {sorted(states)}")
+    figures = {}
+    for band, label in enumerate(("4g", "8g")):
+        values = {code: float(states[code][band]) for code in RETURN_LOSS_TAPS}
+        if not all(math.isfinite(value) for value in values.values()):
+            raise TrainError(f"a return loss to {label} is not finite: {values}")
+        figures.update({f"rl_{label}_tap{code}_db": value for code, value in values.items()})
+        figures[f"rl_{label}_db"] = min(values.values())
+    return figures
+
+
+def pad_ripple(time, die, first_launch, windows, delays):
+    """Peak-to-peak of the die supply over each fit window of the pad run, the larger of the two.
+
+    Each window is taken as the pads see its bits, delays[code] after their launch."""
+    found = []
+    for first, last, code in windows:
+        if code not in delays:
+            raise TrainError(f"the pad run's ripple needs the delay at tap code {code}")
+        shift = first_launch + delays[code]
+        found.append(measure.ripple_pp(time, die, shift + first * UI, shift + (last + 1) * UI))
+    if not found:
+        raise TrainError("the pad run has no fit window to read the ripple over")
+    return max(found)
 
 
 # BLOCK RUNS
@@ -291,6 +318,19 @@ def static_run(header, netlist, folder, trim):
     return network, static[0] - static[1]
 
 
+def return_loss_run(header, netlist, folder, trim, tap_code):
+    """Return loss bands of the driver at a tap code with main and post at 1, from an impedance sweep alone."""
+    lines = (stimulus.supply_lines() + stimulus.tapped_driver_lines(trim, tap_code)
+             + stimulus.serial_data_lines([1], 0.0, spice.corner_param("vdd")))
+    lines += [f"rfar txp txn {FAR_LOAD:g}", "iac txn txp dc 0 ac 1", OPTIONS, ".control", f"ac {AC_POINTS}",
+              f"write rl_tap{tap_code}.raw v(txp) v(txn)", ".endc"]
+    _, ac = attempts(f"rl_tap{tap_code}", f"driver impedance, trim {trim}, tap code {tap_code}", lines, header,
+                     netlist, folder, tap_code, (KLU_UNSHUNTED_OPTIONS, UNSHUNTED_OPTIONS, OPTIONS),
+                     raw=f"rl_tap{tap_code}.raw")
+    network = output_network(ac["frequency"], ac["v(txp)"] - ac["v(txn)"])
+    return network["rl_4g"], network["rl_8g"]
+
+
 def bridge_vectors():
     return list(dict.fromkeys(["v(txp)", "v(txn)"] + [f"v({net})" for net in BRIDGE_NETS]))
 
@@ -345,22 +385,6 @@ def step_run(header, netlist, folder, trim):
               f"tran 1p {STEP_STOP * 1e12:.0f}p 0 2p", "write step.raw v(txp) v(txn)", ".endc"]
     data = transient("step", f"driver step, trim {trim}", lines, header, netlist, folder, STEP_STOP, 0)
     return data["time"], data["v(txp)"] - data["v(txn)"]
-
-
-def prbs_run(header, netlist, folder, trim, tap_code):
-    bits = prbs7(PRBS_BITS)
-    stop = PRBS_START + PRBS_BITS * UI
-    lines = (stimulus.supply_lines() + stimulus.tapped_driver_lines(trim, tap_code)
-             + stimulus.serial_data_lines(bits, PRBS_START, spice.corner_param("vdd")))
-    lines += [f"rfar txp txn {FAR_LOAD:g}", OPTIONS, ".control", "save v(die) i(vmeas_vddb)",
-              f"tran 1p {stop * 1e12:.0f}p 0 2p", f"write prbs{tap_code}.raw v(die) i(vmeas_vddb)", ".endc"]
-    data = transient(f"prbs{tap_code}", f"driver PRBS7, tap code {tap_code}", lines, header, netlist, folder, stop,
-                     tap_code)
-    start = PRBS_START + PRBS_SETTLE * UI
-    time = data["time"]
-    ripple = measure.ripple_pp(time, data["v(die)"], start, stop)
-    variation = measure.ui_average_variation_pct(time, data["i(vmeas_vddb)"], UI, start, stop)
-    return ripple, variation
 
 
 # MODEL AND PLANT
@@ -418,6 +442,9 @@ def driver_model(header, netlist, folder, trim):
     The step run's settled levels, over the bridge transfer at its lowest frequency, are the
     bridge current's levels at tap code 0, where a level depends on the present bit alone."""
     network, static = static_run(header, netlist, folder, trim)
+    low, high = RETURN_LOSS_TAPS
+    network["return_loss"] = {low: (network["rl_4g"], network["rl_8g"]),
+                              high: return_loss_run(header, netlist, folder, trim, high)}
     current = cell_current(static, network["load_impedance"])
     time, diff = step_run(header, netlist, folder, trim)
     one, zero, _ = step_levels(time, diff, (STEP_FALL, STEP_RISE, STEP_STOP))
@@ -445,8 +472,8 @@ def pad_network(driver):
 def pad_model(header, netlist, folder, vdd, trim, driver, start=None):
     """Bridge current terms at each code of the pad run, fitted through the bridge-to-pad transfer.
 
-    Returns {code: (terms, rms volts)}, the pad run's CPU seconds and the serializer start that
-    it ran from."""
+    Returns {code: (terms, rms volts)}, the pad run's CPU seconds, the serializer start that it
+    ran from and the die supply's ripple over the fit windows."""
     run = lane.pad_run(header, netlist, folder, vdd, trim, start=start)
     transfer, impedance = pad_network(driver)
     fits = {}
@@ -456,10 +483,12 @@ def pad_model(header, netlist, folder, vdd, trim, driver, start=None):
                                     impedance)
         except measure.MeasureError as error:
             raise TrainError(f"pad fit at tap code {code}: {error}") from None
-    np.savez_compressed(Path(folder) / "pad_waves.npz", time=run["time"], diff=run["diff"], bits=run["bits"],
-                        first_launch=run["first_launch"], windows=np.array(run["windows"]))
+    np.savez_compressed(Path(folder) / "pad_waves.npz", time=run["time"], diff=run["diff"], die=run["die"],
+                        bits=run["bits"], first_launch=run["first_launch"], windows=np.array(run["windows"]))
     check_tap_step(run["windows"], {code: terms for code, (terms, _) in fits.items()})
-    return fits, run["cpu_s"], run["start"]
+    delays = {code: float(np.mean(terms.delays)) for code, (terms, _) in fits.items()}
+    ripple = pad_ripple(run["time"], run["die"], run["first_launch"], run["windows"], delays)
+    return fits, run["cpu_s"], run["start"], ripple
 
 
 def check_tap_step(windows, terms, clearance=PAD_STEP_CLEARANCE):
@@ -501,10 +530,8 @@ def driver_figures(driver):
         "cout_8g_ff": driver["capacitance_8g"] * 1e15,
         "supply_sensitivity_pct_per_mv": driver["sensitivity"] * 0.1,
         "zdiff_ohm": driver["zdiff"],
-        "rl_4g_db": driver["rl_4g"],
-        "rl_8g_db": driver["rl_8g"],
         "bridge_transfer_ohm": driver["bridge_transfer"][0].real,
-    }
+    } | return_loss_figures(driver["return_loss"])
 
 
 def fit_figures(parameters, fits):
@@ -583,8 +610,6 @@ def main(argv=None):
             raise SimulationError(f"{path} is missing")
 
     # BLOCK RUNS
-    # The lane bench leaves out the driver's PRBS runs: it measures the ripple and the bridge
-    # current on the lane itself, and the ripple enters only the 1e-12 estimate, after the lane.
     figures = {}
     replica, ratios = replica_run(header, netlist, folder, vdd)
     figures["term_ratio_spread_pct"] = float((ratios.max() / ratios.min() - 1) * 100)
@@ -598,17 +623,7 @@ def main(argv=None):
         raise TrainError(f"zq_comp made {found['wrong_decisions']} wrong decisions at half a trim step and "
                          f"started at {found['start_state']}")
     driver = driver_model(header, netlist, folder, predicted)
-    fits, pad_cpu, start = pad_model(header, netlist, folder, vdd, predicted, driver)
-    if not options.lane:
-        ripples, variations = {}, {}
-        for tap in PRBS_TAPS:
-            ripples[tap], variations[tap] = prbs_run(header, netlist, folder, predicted, tap)
-        ripple = max(ripples.values())
-        low, high = PRBS_TAPS
-        figures.update({"ripple_mvpp": ripple * 1e3,
-                        f"bridge_var_tap{low}_pct": variations[low],
-                        f"bridge_var_tap{high}_pct": variations[high],
-                        "bridge_var_pct": worst_variation(variations[low], variations[high])})
+    fits, pad_cpu, start, ripple = pad_model(header, netlist, folder, vdd, predicted, driver)
     figures.update({"comparator_offset_mv": found["offset"] * 1e3,
                     "comparator_residual_mv": found["residual"] * 1e3,
                     "decision_delay_ps": found["decision_delay"] * 1e12,
@@ -643,12 +658,15 @@ def main(argv=None):
         tap += offset
     if trim != predicted:
         driver = driver_model(header, netlist, folder, trim)
-        fits, pad_cpu, _ = pad_model(header, netlist, folder, vdd, trim, driver, start)
+        fits, pad_cpu, _, ripple = pad_model(header, netlist, folder, vdd, trim, driver, start)
         parameters = parameters_of(corner, driver, fits, 0.0, driver["sensitivity"])
     eye = model.model_eye(parameters, bits, tap)
     figures.update(driver_figures(driver))
     figures.update(fit_figures(parameters, fits))
+    # The 1e-12 estimate takes the die ripple of the pad run, serializer-fed PRBS7 through the
+    # package onto the decap at tap codes 8 and 12, or the lane's own ripple in the lane bench.
     figures.update({
+        "ripple_mvpp": ripple * 1e3,
         "pad_run_cpu_s": pad_cpu,
         "trim_code": trim,
         "tap_code": tap,

@@ -4,7 +4,7 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from donbridge import lane, train
+from donbridge import lane, measure, train
 from donbridge.train import TrainError
 
 UI = train.UI
@@ -194,8 +194,10 @@ def test_step_levels_known_answer():
 
 
 def test_code0_levels_from_the_step_over_the_bridge_transfer(monkeypatch, tmp_path):
-    network = dict(load_impedance=complex(50.0, 0.0), bridge_transfer=np.array([40.0 + 0j, 30.0 - 1j]))
+    network = dict(load_impedance=complex(50.0, 0.0), bridge_transfer=np.array([40.0 + 0j, 30.0 - 1j]), rl_4g=30.0,
+                   rl_8g=20.0)
     monkeypatch.setattr(train, "static_run", lambda *args: (network, 0.4))
+    monkeypatch.setattr(train, "return_loss_run", lambda *args: (25.0, 15.0))
     time = np.linspace(0, train.STEP_STOP, 2001)
     diff = np.where((time > train.STEP_FALL) & (time < train.STEP_RISE), -0.18, 0.2)
     monkeypatch.setattr(train, "step_run", lambda *args: (time, diff))
@@ -307,7 +309,8 @@ def pad_run_of(terms_by_code):
         start = 0 if code == windows[0][2] else lane.pad_switch(windows) * model.STEPS_PER_UI
         volts[start:] = wave[start:]
     time = np.arange(len(volts)) * model.STEP
-    return dict(time=time, diff=volts, bits=bits, first_launch=0.0, windows=windows, groups=3, cpu_s=150.0,
+    die = 0.7 + 1e-3 * np.sin(2 * np.pi * time / 2e-9)
+    return dict(time=time, diff=volts, die=die, bits=bits, first_launch=0.0, windows=windows, groups=3, cpu_s=150.0,
                 start=(2.3e-9, {}, {}))
 
 
@@ -325,8 +328,10 @@ def known_terms(code):
 def test_pad_model_fits_each_window_at_its_code(monkeypatch, tmp_path):
     run = pad_run_of({LOW: known_terms(LOW), HIGH: known_terms(HIGH)})
     monkeypatch.setattr(train.lane, "pad_run", lambda *args, **options: run)
-    fits, cpu, start = train.pad_model("header", "netlist", tmp_path, 0.7, 32, pad_driver())
+    fits, cpu, start, ripple = train.pad_model("header", "netlist", tmp_path, 0.7, 32, pad_driver())
     assert cpu == 150.0 and sorted(fits) == [LOW, HIGH] and start == run["start"]
+    # each window spans 2.5 ns or more, more than a period of the 2 ns sine
+    assert ripple == pytest.approx(2e-3, rel=1e-3)
     for code in (LOW, HIGH):
         terms, rms = fits[code]
         assert terms.levels == pytest.approx(known_terms(code).levels, rel=0.03)
@@ -367,9 +372,104 @@ def test_parameters_and_figures_of_the_fits():
     assert figures["tap0_level_10_ua"] == pytest.approx(-4000.0)
 
 
-def test_worst_variation_both_orders():
-    assert train.worst_variation(3.0, 24.0) == 24.0
-    assert train.worst_variation(24.0, 3.0) == 24.0
+# RETURN LOSS IN BOTH DRIVER STATES
+
+@pytest.mark.parametrize("tap0, tap12", [((21.4, 16.6), (30.0, 24.0)), ((30.0, 24.0), (21.4, 16.6)),
+                                         ((21.4, 24.0), (30.0, 16.6))])
+def test_return_loss_rows_take_the_worse_state(tap0, tap12):
+    figures = train.return_loss_figures({0: tap0, 12: tap12})
+    assert figures["rl_4g_db"] == min(tap0[0], tap12[0])
+    assert figures["rl_8g_db"] == min(tap0[1], tap12[1])
+    assert figures["rl_4g_tap0_db"] == tap0[0] and figures["rl_8g_tap0_db"] == tap0[1]
+    assert figures["rl_4g_tap12_db"] == tap12[0] and figures["rl_8g_tap12_db"] == tap12[1]
+
+
+@pytest.mark.parametrize("states", [{0: (21.4, 16.6)}, {0: (21.4, 16.6), 11: (30.0, 24.0)},
+                                    {0: (21.4, float("nan")), 12: (30.0, 24.0)}, {}])
+def test_return_loss_with_a_state_missing_or_garbled_fails(states):
+    with pytest.raises(TrainError):
+        train.return_loss_figures(states)
+
+
+def test_driver_model_reads_return_loss_at_tap_codes_0_and_12(monkeypatch):
+    network = dict(rl_4g=21.4, rl_8g=16.6, load_impedance=50.0, bridge_transfer=np.array([100.0 + 0j]))
+    calls = []
+    monkeypatch.setattr(train, "static_run", lambda *args: (dict(network), 0.4))
+    monkeypatch.setattr(train, "return_loss_run", lambda *args: calls.append(args[-1]) or (30.0, 13.0))
+    monkeypatch.setattr(train, "step_run", lambda *args: (np.linspace(0, 1e-9, 10), np.zeros(10)))
+    monkeypatch.setattr(train, "step_levels", lambda *args: (0.2, -0.2, 0.2))
+    driver = train.driver_model("header", "netlist", "folder", 32)
+    assert calls == [12]
+    assert driver["return_loss"] == {0: (21.4, 16.6), 12: (30.0, 13.0)}
+    assert driver["rl_8g"] == 16.6
+
+
+def test_return_loss_run_holds_the_top_code_and_equal_bits(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    seen = {}
+
+    def attempts(name, title, lines, header, netlist, folder, tap_code, options, stop=None, raw=None):
+        seen.update(lines="\n".join(lines), tap_code=tap_code)
+        return "", {"frequency": FREQUENCY, "v(txp)": network_impedance(FREQUENCY, 80.0, 1e-18) / 2,
+                    "v(txn)": -network_impedance(FREQUENCY, 80.0, 1e-18) / 2}
+
+    monkeypatch.setattr(train, "attempts", attempts)
+    low, high = train.return_loss_run("header", "netlist", "folder", 32, 12)
+    assert low == pytest.approx(-20 * np.log10(20 / 180), abs=0.01) and high == pytest.approx(low, abs=0.01)
+    assert seen["tap_code"] == 12
+    for cell in range(12):
+        assert f"v_tap{cell} tap{cell} 0 {{vdd}}" in seen["lines"]
+    # main and post both at 1 from time zero, with no edge
+    for name, level in (("main", 0.7), ("post", 0.7), ("mainb", 0), ("postb", 0)):
+        assert f"v_{name}_src {name}_src 0 pwl(0 {level:g})" in seen["lines"]
+    assert "iac txn txp dc 0 ac 1" in seen["lines"]
+
+
+# RIPPLE FROM THE PAD RUN
+
+RIPPLE_TIME = np.linspace(0, 12e-9, 12001)
+RIPPLE_WINDOWS = [(8, 47, 8), (64, 111, 12)]
+RIPPLE_DELAYS = {8: 380e-12, 12: 380e-12}
+
+
+def bumped(*bumps):
+    """0.7 V with (time, volts) bumps of 50 ps."""
+    die = np.full(RIPPLE_TIME.shape, 0.7)
+    for moment, volts in bumps:
+        die[(RIPPLE_TIME >= moment) & (RIPPLE_TIME < moment + 50e-12)] += volts
+    return die
+
+
+def window_time(bit, first_launch=1e-9, delay=380e-12):
+    return first_launch + delay + bit * UI
+
+
+@pytest.mark.parametrize("first, second", [(2e-3, 5e-3), (5e-3, 2e-3)])
+def test_pad_ripple_takes_the_larger_window(first, second):
+    die = bumped((window_time(20), first), (window_time(90), -second))
+    assert train.pad_ripple(RIPPLE_TIME, die, 1e-9, RIPPLE_WINDOWS, RIPPLE_DELAYS) == pytest.approx(
+        max(first, second), rel=1e-9)
+
+
+def test_pad_ripple_leaves_out_the_gap_and_follows_the_delay():
+    # a 9 mV bump in the gap between the windows as the pads see them, and 1 mV in the first window
+    die = bumped((window_time(56), 9e-3), (window_time(20), 1e-3))
+    assert train.pad_ripple(RIPPLE_TIME, die, 1e-9, RIPPLE_WINDOWS, RIPPLE_DELAYS) == pytest.approx(1e-3, rel=1e-9)
+    # a bump at bit 10 of the launch, which the pads see before the first window opens
+    early = bumped((window_time(10, delay=0.0), 9e-3), (window_time(20), 1e-3))
+    assert train.pad_ripple(RIPPLE_TIME, early, 1e-9, RIPPLE_WINDOWS, RIPPLE_DELAYS) == pytest.approx(1e-3, rel=1e-9)
+
+
+def test_pad_ripple_garbled_fails():
+    die = bumped((window_time(20), 1e-3))
+    with pytest.raises(TrainError):
+        train.pad_ripple(RIPPLE_TIME, die, 1e-9, RIPPLE_WINDOWS, {8: 380e-12})
+    with pytest.raises(TrainError):
+        train.pad_ripple(RIPPLE_TIME, die, 1e-9, [], RIPPLE_DELAYS)
+    with pytest.raises(measure.MeasureError):
+        train.pad_ripple(RIPPLE_TIME, np.where(RIPPLE_TIME > 3e-9, np.nan, die), 1e-9, RIPPLE_WINDOWS, RIPPLE_DELAYS)
+    with pytest.raises(measure.MeasureError):
+        train.pad_ripple(RIPPLE_TIME[:5000], die[:5000], 1e-9, RIPPLE_WINDOWS, RIPPLE_DELAYS)
 
 
 def test_source_names_the_commit():
