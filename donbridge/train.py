@@ -237,19 +237,13 @@ def return_loss_figures(states):
     return figures
 
 
-def pad_ripple(time, die, first_launch, windows, delays):
-    """Peak-to-peak of the die supply over each fit window of the pad run, the larger of the two.
+def pad_ripple(time, die, first_launch, window, delay):
+    """Peak-to-peak of the die supply over one fit window of the pad run, as the pads see its bits.
 
-    Each window is taken as the pads see its bits, delays[code] after their launch."""
-    found = []
-    for first, last, code in windows:
-        if code not in delays:
-            raise TrainError(f"the pad run's ripple needs the delay at tap code {code}")
-        shift = first_launch + delays[code]
-        found.append(measure.ripple_pp(time, die, shift + first * UI, shift + (last + 1) * UI))
-    if not found:
-        raise TrainError("the pad run has no fit window to read the ripple over")
-    return max(found)
+    window is (first bit, last bit, tap code) and delay the time from a bit's launch to the pads."""
+    first, last, _ = window
+    start = first_launch + delay + first * UI
+    return measure.ripple_pp(time, die, start, start + (last - first + 1) * UI)
 
 
 # BLOCK RUNS
@@ -324,8 +318,10 @@ def return_loss_run(header, netlist, folder, trim, tap_code):
              + stimulus.serial_data_lines([1], 0.0, spice.corner_param("vdd")))
     lines += [f"rfar txp txn {FAR_LOAD:g}", "iac txn txp dc 0 ac 1", OPTIONS, ".control", f"ac {AC_POINTS}",
               f"write rl_tap{tap_code}.raw v(txp) v(txn)", ".endc"]
+    # At tap code 12 and tt the KLU operating point failed (trouble at xpackage.mid after gmin
+    # stepping, 11 CPU seconds) where SPARSE without the shunt converged in 4, so SPARSE goes first.
     _, ac = attempts(f"rl_tap{tap_code}", f"driver impedance, trim {trim}, tap code {tap_code}", lines, header,
-                     netlist, folder, tap_code, (KLU_UNSHUNTED_OPTIONS, UNSHUNTED_OPTIONS, OPTIONS),
+                     netlist, folder, tap_code, (UNSHUNTED_OPTIONS, KLU_UNSHUNTED_OPTIONS, OPTIONS),
                      raw=f"rl_tap{tap_code}.raw")
     network = output_network(ac["frequency"], ac["v(txp)"] - ac["v(txn)"])
     return network["rl_4g"], network["rl_8g"]
@@ -473,7 +469,7 @@ def pad_model(header, netlist, folder, vdd, trim, driver, start=None):
     """Bridge current terms at each code of the pad run, fitted through the bridge-to-pad transfer.
 
     Returns {code: (terms, rms volts)}, the pad run's CPU seconds, the serializer start that it
-    ran from and the die supply's ripple over the fit windows."""
+    ran from and the die supply's ripple over the second fit window."""
     run = lane.pad_run(header, netlist, folder, vdd, trim, start=start)
     transfer, impedance = pad_network(driver)
     fits = {}
@@ -486,8 +482,10 @@ def pad_model(header, netlist, folder, vdd, trim, driver, start=None):
     np.savez_compressed(Path(folder) / "pad_waves.npz", time=run["time"], diff=run["diff"], die=run["die"],
                         bits=run["bits"], first_launch=run["first_launch"], windows=np.array(run["windows"]))
     check_tap_step(run["windows"], {code: terms for code, (terms, _) in fits.items()})
-    delays = {code: float(np.mean(terms.delays)) for code, (terms, _) in fits.items()}
-    ripple = pad_ripple(run["time"], run["die"], run["first_launch"], run["windows"], delays)
+    # The die ripple is read over the second window alone. The first holds the die's ring as the
+    # data start from rest (8.3 mV at tt, against 6.0 mV over its bits from 16 on).
+    window = run["windows"][-1]
+    ripple = pad_ripple(run["time"], run["die"], run["first_launch"], window, np.mean(fits[window[2]][0].delays))
     return fits, run["cpu_s"], run["start"], ripple
 
 
@@ -663,8 +661,8 @@ def main(argv=None):
     eye = model.model_eye(parameters, bits, tap)
     figures.update(driver_figures(driver))
     figures.update(fit_figures(parameters, fits))
-    # The 1e-12 estimate takes the die ripple of the pad run, serializer-fed PRBS7 through the
-    # package onto the decap at tap codes 8 and 12, or the lane's own ripple in the lane bench.
+    # The 1e-12 estimate takes the die ripple of the pad run (serializer-fed PRBS7 through the
+    # package onto the decap) at tap code 12, or the lane's own ripple in the lane bench.
     figures.update({
         "ripple_mvpp": ripple * 1e3,
         "pad_run_cpu_s": pad_cpu,

@@ -428,8 +428,7 @@ def test_return_loss_run_holds_the_top_code_and_equal_bits(monkeypatch):
 # RIPPLE FROM THE PAD RUN
 
 RIPPLE_TIME = np.linspace(0, 12e-9, 12001)
-RIPPLE_WINDOWS = [(8, 47, 8), (64, 111, 12)]
-RIPPLE_DELAYS = {8: 380e-12, 12: 380e-12}
+RIPPLE_WINDOW = (64, 111, 12)
 
 
 def bumped(*bumps):
@@ -440,36 +439,35 @@ def bumped(*bumps):
     return die
 
 
-def window_time(bit, first_launch=1e-9, delay=380e-12):
-    return first_launch + delay + bit * UI
+def at_bit(bit, delay=380e-12):
+    return 1e-9 + delay + bit * UI
 
 
-@pytest.mark.parametrize("first, second", [(2e-3, 5e-3), (5e-3, 2e-3)])
-def test_pad_ripple_takes_the_larger_window(first, second):
-    die = bumped((window_time(20), first), (window_time(90), -second))
-    assert train.pad_ripple(RIPPLE_TIME, die, 1e-9, RIPPLE_WINDOWS, RIPPLE_DELAYS) == pytest.approx(
-        max(first, second), rel=1e-9)
+@pytest.mark.parametrize("rise, dip", [(2e-3, 5e-3), (5e-3, 2e-3)])
+def test_pad_ripple_spans_both_extremes(rise, dip):
+    die = bumped((at_bit(70), rise), (at_bit(100), -dip))
+    assert train.pad_ripple(RIPPLE_TIME, die, 1e-9, RIPPLE_WINDOW, 380e-12) == pytest.approx(rise + dip, rel=1e-9)
 
 
-def test_pad_ripple_leaves_out_the_gap_and_follows_the_delay():
-    # a 9 mV bump in the gap between the windows as the pads see them, and 1 mV in the first window
-    die = bumped((window_time(56), 9e-3), (window_time(20), 1e-3))
-    assert train.pad_ripple(RIPPLE_TIME, die, 1e-9, RIPPLE_WINDOWS, RIPPLE_DELAYS) == pytest.approx(1e-3, rel=1e-9)
-    # a bump at bit 10 of the launch, which the pads see before the first window opens
-    early = bumped((window_time(10, delay=0.0), 9e-3), (window_time(20), 1e-3))
-    assert train.pad_ripple(RIPPLE_TIME, early, 1e-9, RIPPLE_WINDOWS, RIPPLE_DELAYS) == pytest.approx(1e-3, rel=1e-9)
+def test_pad_ripple_reads_the_window_as_the_pads_see_it():
+    # 9 mV at launch bit 66, which the pads see before the window opens, and 1 mV inside it
+    die = bumped((at_bit(66, 0.0), 9e-3), (at_bit(80), 1e-3))
+    assert train.pad_ripple(RIPPLE_TIME, die, 1e-9, RIPPLE_WINDOW, 380e-12) == pytest.approx(1e-3, rel=1e-9)
+    assert train.pad_ripple(RIPPLE_TIME, die, 1e-9, RIPPLE_WINDOW, 0.0) == pytest.approx(9e-3, rel=1e-9)
+    # a bump in the pads' view of the last bit is in, one a bit later is out
+    assert train.pad_ripple(RIPPLE_TIME, bumped((at_bit(111.1), 3e-3)), 1e-9, RIPPLE_WINDOW, 380e-12) == \
+        pytest.approx(3e-3, rel=1e-9)
+    assert train.pad_ripple(RIPPLE_TIME, bumped((at_bit(112.1), 3e-3)), 1e-9, RIPPLE_WINDOW, 380e-12) == 0
 
 
 def test_pad_ripple_garbled_fails():
-    die = bumped((window_time(20), 1e-3))
-    with pytest.raises(TrainError):
-        train.pad_ripple(RIPPLE_TIME, die, 1e-9, RIPPLE_WINDOWS, {8: 380e-12})
-    with pytest.raises(TrainError):
-        train.pad_ripple(RIPPLE_TIME, die, 1e-9, [], RIPPLE_DELAYS)
+    die = bumped((at_bit(80), 1e-3))
     with pytest.raises(measure.MeasureError):
-        train.pad_ripple(RIPPLE_TIME, np.where(RIPPLE_TIME > 3e-9, np.nan, die), 1e-9, RIPPLE_WINDOWS, RIPPLE_DELAYS)
+        train.pad_ripple(RIPPLE_TIME, np.where(RIPPLE_TIME > 6e-9, np.nan, die), 1e-9, RIPPLE_WINDOW, 380e-12)
     with pytest.raises(measure.MeasureError):
-        train.pad_ripple(RIPPLE_TIME[:5000], die[:5000], 1e-9, RIPPLE_WINDOWS, RIPPLE_DELAYS)
+        train.pad_ripple(RIPPLE_TIME[:5000], die[:5000], 1e-9, RIPPLE_WINDOW, 380e-12)
+    with pytest.raises(measure.MeasureError):
+        train.pad_ripple(RIPPLE_TIME, die[:-1], 1e-9, RIPPLE_WINDOW, 380e-12)
 
 
 def test_source_names_the_commit():
