@@ -50,8 +50,8 @@ Figures are % of the mean, worst of the window phases named, or phase 0, where t
 
 What each cause moves, from the table:
 
-- Window phase. This is the whole disagreement. The train bench read one phase, with its windows on the source's edges, and at ss and ff that phase sits near the best one. The same run read at its worst of 8 phases gives the driver bench's figure within 0.1.
-- Bits measured and start state. Both benches start from the same operating point (main and post at 1) and send the same PRBS7 from the same state, so only the stretch of bits read differs. Bits 8 to 47 against 2 to 49 move the figure by at most 0.2, and the whole period against 48 bits by 0.05 to 0.54.
+- Window phase. This is the whole disagreement. The train bench read one phase, with its windows on the source's edges, and at ss and ff that phase gives about two thirds of the worst. The same run read at its worst of 8 phases gives the driver bench's figure within 0.1.
+- Bits measured and start state. Both benches start from the same operating point (main and post at 1) and send the same PRBS7 from the same state, so only the stretch of bits read differs. On one run, bits 8 to 47 against 2 to 49 move the figure by at most 0.2, and the whole period against 48 bits by 0.01 to 0.54 at 32 phases.
 - Tap state. Both set the tap pins from the same thermometer code with the data at 1 at the operating point, so there is no difference to measure.
 - Trim code. The train bench used the calibration replica's first code below rext (50 at ss, 17 at ff), the driver bench the zq_replica leg nearest 10 kohm (49, 16). The figure moves by at most 0.08.
 - Merged segments and solver. At ss the merged deck under KLU gives the 32-segment deck's figures to the digits shown. At ff the two differ by up to 0.26 at 8 phases and 0.19 at 32.
