@@ -4,6 +4,11 @@ import numpy as np
 
 SEARCH_BITS = 32  # fewest bits that every latency in the search is scored on
 
+# The transition events in the bridge current last about 20 ps, and with 8 window phases the
+# worst phase fell between two steps (11.35% at 8 phases, 12.41% at 16 and 32 on one run), so
+# the windows move in steps of about 2 ps, the benches' largest time step.
+WINDOW_PHASES = 32
+
 
 class MeasureError(ValueError):
     pass
@@ -306,6 +311,24 @@ def ui_average_variation_pct(time, amps, ui, t_start, t_stop):
     if mean <= 0:
         raise MeasureError(f"mean current {mean:.4g} A is not above 0; is amps drawn (positive) or returned?")
     return float((averages.max() - averages.min()) / mean * 100)
+
+
+def ui_average_variation_by_phase(time, amps, ui, t_start, bits, phases=WINDOW_PHASES):
+    """ui_average_variation_pct over bits whole UI from t_start + k * ui / phases, for k = 0 to phases - 1."""
+    ui = _number("ui", ui, positive=True)
+    t_start = _number("t_start", t_start)
+    bits = _count("bits", bits, 2)
+    phases = _count("phases", phases, 1)
+    variations = []
+    for step in range(phases):
+        begin = t_start + step * ui / phases
+        variations.append(ui_average_variation_pct(time, amps, ui, begin, begin + bits * ui))
+    return variations
+
+
+def worst_ui_average_variation_pct(time, amps, ui, t_start, bits, phases=WINDOW_PHASES):
+    """Largest ui_average_variation_by_phase: the UI boundary at the bridge is not known from the source."""
+    return max(ui_average_variation_by_phase(time, amps, ui, t_start, bits, phases))
 
 
 # SETTLING
