@@ -1,3 +1,4 @@
+import re
 import sys
 
 import numpy as np
@@ -284,6 +285,75 @@ def power_up(header, netlist, folder, trim):
     return settle, spice.usage["cpu_s"] - before, well_settle, forward
 
 
+# SUPPLY RAMP
+# From rest, with every node at 0 V, the supply and every pin tied to it rise together from 0 to
+# vdd in SUPPLY_RAMP, the fastest ramp that the datasheet allows. The wells lag vddb by the slope
+# times their 0.1 us while the sources, whose gates start at 0 V, hold ps and top at vddb, so
+# ramp_forward_mv is the largest forward bias of a junction in a well on the way up.
+# iref comes from a reference on the rising bench rail, whose current scales with the rail and
+# falls off within a thermal voltage of it. An ideal 25 uA into the unpowered bias DAC drove iref
+# to 3.1 V and vbp 0.7 V above vddb at 1.6 us, which no reference on a rising supply can do.
+SUPPLY_RAMP = 10e-6
+RAMP_STOP = SUPPLY_RAMP + 2e-6
+RAMP_MAX_STEP = 20e-9
+TIED_TO_SUPPLY = re.compile(r"^(v\S+ \S+ \S+) \{vdd\}$")
+
+
+def ramped(lines, ramp=SUPPLY_RAMP):
+    """Deck lines with every source at {vdd} rising from 0 over ramp, and iref following the bench rail.
+
+    At least the supply source must be there."""
+    out, count = [], 0
+    for line in lines:
+        found = TIED_TO_SUPPLY.match(line)
+        if found:
+            line = f"{found.group(1)} pwl(0 0 {ramp * 1e6:g}u {{vdd}})"
+            count += 1
+        elif line.split()[:3] == ["iref", "bench", "iref"] and len(line.split()) == 4:
+            line = (f"biref bench iref i = {line.split()[3]} * v(bench) / {{vdd}} "
+                    f"* (1 - exp(-max(v(bench) - v(iref), 0) / 0.026))")
+            count += 1
+        out.append(line)
+    if not any(line.startswith("vquiet ") and "pwl(" in line for line in out):
+        raise SimulationError("the ramp found no supply source at {vdd}")
+    return out, count
+
+
+def ramp_body(trim, cells):
+    if not cells:
+        raise SimulationError("the ramp run needs at least one bridge cell")
+    lines = supply_lines()
+    lines.append("* DATA STATE 1")
+    lines += ["v_main main 0 {vdd}", "v_mainb mainb 0 0", "v_post post 0 0", "v_postb postb 0 {vdd}"]
+    lines += static_driver_lines(static_pins(trim), " ".join(["0"] * TAP_CELLS), "driver")
+    lines, _ = ramped(lines)
+    lines += ["rfar txp txn 100", OPTIONS, ".control",
+              f"tran 10p {RAMP_STOP * 1e12:.0f}p 0 {RAMP_MAX_STEP * 1e12:.0f}p uic",
+              "write ramp.raw " + " ".join(power_up_vectors(cells)), ".endc"]
+    return "\n".join(lines)
+
+
+def supply_ramp(header, netlist, folder, trim):
+    """Largest forward bias of a junction in a well, and the largest lag of a well behind vddb, over a ramp from rest."""
+    includes, groups = segments.includes(folder, netlist, 0, LEVELS)
+    cells = [members[0] for members in groups]
+    text = spice.deck(f"supply ramp from rest in {SUPPLY_RAMP * 1e6:g} us, trim {trim}", ramp_body(trim, cells), header,
+                      netlist, includes)
+    _, data = spice.run("ramp", text, folder, tstop=RAMP_STOP, raw="ramp.raw")
+    missing = [name for name in power_up_vectors(cells) if name not in data]
+    if missing:
+        raise SimulationError(f"the ramp run gave no {', '.join(missing)}")
+    time, supply = measure_series(data["time"], data[f"v({VDDB})"])
+    if supply[0] > REST_LIMIT or abs(supply[-1] - np.max(supply)) > REST_LIMIT:
+        raise SimulationError(f"vddb runs from {supply[0] * 1e3:.3g} to {supply[-1] * 1e3:.4g} mV, not from rest to "
+                              f"its top")
+    wells = {cell: well_nets(cell) for cell in cells}
+    forward = forward_bias(time, [(data[f"v({well})"], [data[f"v({net})"] for net in nets])
+                                  for well, nets in wells.values()])
+    lag = max(float(np.max(supply - measure_series(time, data[f"v({well})"])[1])) for well, _ in wells.values())
+    return forward, lag
+
+
 def main():
     header, netlist, folder = spice.signoff_env()
     vdd = spice.corner_param("vdd")
@@ -305,6 +375,11 @@ def main():
     figures["well_settle_us"] = well_settle * 1e6
     figures["well_forward_mv"] = forward * 1e3
     figures["power_up_cpu_s"] = cpu
+    before = spice.usage["cpu_s"]
+    forward, lag = supply_ramp(header, netlist, folder, trim)
+    figures["ramp_forward_mv"] = forward * 1e3
+    figures["ramp_well_lag_mv"] = lag * 1e3
+    figures["ramp_cpu_s"] = spice.usage["cpu_s"] - before
     figures["solver_retries"] = len(retries)
     figures["trim_code"] = trim
     figures["cmfb_cpu_s"] = spice.usage["cpu_s"]

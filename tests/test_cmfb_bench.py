@@ -375,3 +375,84 @@ def test_power_up_with_no_bridge_current_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(cmfb_bench.segments, "includes", one_group)
     with pytest.raises(SimulationError, match="draws"):
         cmfb_bench.power_up(spice.ROOT / "no_header", spice.ROOT / "no_cells", tmp_path, 49)
+
+
+# SUPPLY RAMP
+
+def test_ramp_raises_every_source_at_the_supply_and_nothing_else():
+    lines, count = cmfb_bench.ramped(["vquiet quiet 0 {vdd}", "vbench bench 0 {vdd}", "v_t0 t0 0 {vdd}",
+                                      "iref bench iref 2.5e-05", "v_t1 t1 0 0", "vmeas_vdd die vdd_pin 0",
+                                      "rfar txp txn 100"], ramp=10e-6)
+    assert count == 4
+    assert lines[0] == "vquiet quiet 0 pwl(0 0 10u {vdd})"
+    assert lines[2] == "v_t0 t0 0 pwl(0 0 10u {vdd})"
+    assert lines[3] == ("biref bench iref i = 2.5e-05 * v(bench) / {vdd} "
+                        "* (1 - exp(-max(v(bench) - v(iref), 0) / 0.026))")
+    assert lines[4:] == ["v_t1 t1 0 0", "vmeas_vdd die vdd_pin 0", "rfar txp txn 100"]
+
+
+def test_ramp_without_a_supply_source_fails():
+    with pytest.raises(SimulationError):
+        cmfb_bench.ramped(["vbench bench 0 {vdd}", "vquiet quiet 0 0.7"])
+
+
+def test_ramp_body_starts_from_rest():
+    body = cmfb_bench.ramp_body(49, [0])
+    assert "vquiet quiet 0 pwl(0 0 10u {vdd})" in body.splitlines()
+    assert any(line.startswith("biref bench iref i = 2.5e-05 * v(bench)") for line in body.splitlines())
+    assert not any(line.startswith("iref ") for line in body.splitlines())
+    assert not any(line.endswith(" {vdd}") for line in body.splitlines() if line.startswith("v"))
+    assert next(line for line in body.splitlines() if line.startswith("tran ")).endswith(" uic")
+    with pytest.raises(SimulationError):
+        cmfb_bench.ramp_body(49, [])
+
+
+def ramp_data(tau, ps_drop=0.0, stop=cmfb_bench.RAMP_STOP):
+    """vddb rises at 70 mV/us to 0.7 V, and a well follows it with tau; ps sits ps_drop below vddb."""
+    time = np.linspace(0, stop, 24001)
+    slope = 0.7 / cmfb_bench.SUPPLY_RAMP
+    supply = np.minimum(slope * time, 0.7)
+    # the lag of a first-order follower of a ramp: slope * tau * (1 - exp(-t / tau)), then its decay
+    lag = np.where(time <= cmfb_bench.SUPPLY_RAMP, slope * tau * (1 - np.exp(-time / tau)),
+                   slope * tau * (1 - np.exp(-cmfb_bench.SUPPLY_RAMP / tau))
+                   * np.exp(-(time - cmfb_bench.SUPPLY_RAMP) / tau))
+    flat = np.ones_like(time)
+    return {"time": time, "v(vddb_pin)": supply, "v(xdrv.xcore.xcell0.well)": supply - lag,
+            "v(xdrv.xcore.xcell0.ps)": supply - ps_drop, "v(xdrv.xcore.xcell0.top)": supply - 0.2,
+            "v(xdrv.xcore.ctrp)": supply / 2, "v(xdrv.xcore.ctrn)": supply / 2,
+            "v(xdrv.xcore.ctap)": 0.3 * flat, "v(xdrv.vbn)": 0.3 * flat, "i(vmeas_vddb)": 4e-3 * flat}
+
+
+@pytest.mark.parametrize("tau", [0.1e-6, 0.2e-6])
+def test_ramp_known_answer(tmp_path, monkeypatch, tau):
+    # a ramp of 70 mV/us leaves the well 70 mV/us x tau behind, and ps at vddb that far above it
+    monkeypatch.setattr(spice, "run", lambda *args, **kwargs: ("", ramp_data(tau)))
+    monkeypatch.setattr(cmfb_bench.segments, "includes", one_group)
+    forward, lag = cmfb_bench.supply_ramp(spice.ROOT / "no_header", spice.ROOT / "no_cells", tmp_path, 49)
+    assert lag == pytest.approx(0.07 * tau * 1e6, rel=1e-3)
+    assert forward == pytest.approx(0.07 * tau * 1e6, rel=1e-3)
+
+
+def test_ramp_forward_bias_is_the_lag_less_the_drop(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run", lambda *args, **kwargs: ("", ramp_data(0.1e-6, ps_drop=0.004)))
+    monkeypatch.setattr(cmfb_bench.segments, "includes", one_group)
+    forward, _ = cmfb_bench.supply_ramp(spice.ROOT / "no_header", spice.ROOT / "no_cells", tmp_path, 49)
+    assert forward == pytest.approx(0.003, rel=1e-2)
+
+
+def test_ramp_that_does_not_start_from_rest_fails(tmp_path, monkeypatch):
+    data = ramp_data(0.1e-6)
+    data["v(vddb_pin)"] = data["v(vddb_pin)"] + 0.05
+    monkeypatch.setattr(spice, "run", lambda *args, **kwargs: ("", data))
+    monkeypatch.setattr(cmfb_bench.segments, "includes", one_group)
+    with pytest.raises(SimulationError):
+        cmfb_bench.supply_ramp(spice.ROOT / "no_header", spice.ROOT / "no_cells", tmp_path, 49)
+
+
+def test_ramp_missing_a_well_fails(tmp_path, monkeypatch):
+    data = ramp_data(0.1e-6)
+    del data["v(xdrv.xcore.xcell0.well)"]
+    monkeypatch.setattr(spice, "run", lambda *args, **kwargs: ("", data))
+    monkeypatch.setattr(cmfb_bench.segments, "includes", one_group)
+    with pytest.raises(SimulationError):
+        cmfb_bench.supply_ramp(spice.ROOT / "no_header", spice.ROOT / "no_cells", tmp_path, 49)
