@@ -11,19 +11,23 @@ from donbridge.junctions import JunctionError, junction, with_junctions
 ROOT = Path(__file__).resolve().parent.parent
 
 
+# Areas in m2 and capacitances in F sit far below pytest.approx's default absolute
+# tolerance of 1e-12, so every comparison of them gives abs=0.
+
+
 def test_known_device():
     # 48 fins: 1.296 um of diffusion width, 27 nm long
     values = junction(48)
-    assert values["asej"] == pytest.approx(1.296e-6 * 27e-9)
+    assert values["asej"] == pytest.approx(1.296e-6 * 27e-9, rel=1e-6, abs=0)
     assert values["adej"] == values["asej"]
-    assert values["psej"] == pytest.approx(2 * (1.296e-6 + 27e-9))
+    assert values["psej"] == pytest.approx(2 * (1.296e-6 + 27e-9), rel=1e-6, abs=0)
     assert values["pdej"] == values["psej"]
 
 
 def test_scales_with_fins():
     one, two = junction(1), junction(2)
-    assert two["asej"] == pytest.approx(2 * one["asej"])
-    assert two["psej"] - one["psej"] == pytest.approx(2 * 27e-9)
+    assert two["asej"] == pytest.approx(2 * one["asej"], rel=1e-6, abs=0)
+    assert two["psej"] - one["psej"] == pytest.approx(2 * 27e-9, rel=1e-6, abs=0)
 
 
 def test_line_gains_four_parameters():
@@ -59,7 +63,7 @@ def test_every_device_follows_the_rule():
         for key, value in junction(fins).items():
             found = re.search(rf"\b{key}=(\S+)", line)
             assert found, f"{name}: {line}"
-            assert float(found.group(1)) == pytest.approx(value, rel=1e-3), f"{name}: {line}"
+            assert float(found.group(1)) == pytest.approx(value, rel=1e-3, abs=0), f"{name}: {line}"
         count += 1
     assert count > 300
 
@@ -94,7 +98,7 @@ def test_top_side_devices_have_the_well_as_body():
         fins = int(re.search(r"\bnfin=(\d+)", " ".join(fields)).group(1))
         for key, value in junction(fins).items():
             given = [float(field.split("=")[1]) for field in fields if field.startswith(f"{key}=")]
-            assert given == [pytest.approx(value, rel=1e-3)], (name, key)
+            assert given == [pytest.approx(value, rel=1e-3, abs=0)], (name, key)
     assert found["Msrcpa"][4] == "vddb"
     bodies = {name: fields[4] for name, fields in found.items() if name[0] in "MN"}
     assert sorted(name for name, body in bodies.items() if body == "well") == sorted(WELL_DEVICES)
@@ -120,22 +124,20 @@ def value_of(expression):
 
 
 def well_network(folder, cell_text, name):
-    """R and C that ngspice sees from vddb into the well, and Cn, of one (possibly merged) cell.
+    """R and C that ngspice sees from vddb into the well of one (possibly merged) cell.
 
     The devices are left out: the deck holds the cell's resistors and capacitors alone."""
     kept = [line for line in cell_text.splitlines() if not line.split() or line.split()[0][0].upper() not in "MN"]
     frequency = 1e6
     deck = "\n".join(["* well network of a bridge cell",
                       ".param " + " ".join(f"{key}={value:g}" for key, value in PARAMS.items())] + kept + [
-        "vsupply vddb 0 dc 0 ac 1", "vbias vbp 0 dc 0 ac 0",
-        f"x1 0 0 0 0 vbp 0 0 0 vddb 0 {name}",
+        "vsupply vddb 0 dc 0 ac 1",
+        f"x1 0 0 0 0 0 0 0 0 vddb 0 {name}",
         ".control", f"ac lin 1 {frequency:g} {frequency:g}",
-        "print v(x1.well) i(vsupply)",
-        "alter vsupply acmag = 0", "alter vbias acmag = 1", f"ac lin 1 {frequency:g} {frequency:g}",
-        "print v(x1.bot) i(vbias)", ".endc", ".end", ""])
+        "print v(x1.well) i(vsupply)", ".endc", ".end", ""])
     output, _ = spice.run("well", deck, folder, models=False)
     numbers = {}
-    for key in ("v(x1.well)", "i(vsupply)", "v(x1.bot)", "i(vbias)"):
+    for key in ("v(x1.well)", "i(vsupply)"):
         match = re.search(rf"^{re.escape(key)} = ([-\d.e+]+),([-\d.e+]+)", output, re.MULTILINE)
         assert match, f"{key} missing from the ngspice output"
         numbers[key] = complex(float(match.group(1)), float(match.group(2)))
@@ -143,32 +145,97 @@ def well_network(folder, cell_text, name):
     current = -numbers["i(vsupply)"]
     resistance = ((1 - numbers["v(x1.well)"]) / current).real
     capacitance = (current / numbers["v(x1.well)"]).imag / omega
-    bias_current = -numbers["i(vbias)"]
-    coupling = (bias_current / (1 - numbers["v(x1.bot)"])).imag / omega
-    return resistance, capacitance, coupling
+    return resistance, capacitance
+
+
+def merged(count):
+    lines = segments.subckt("\n".join(segments.joined(bridge_cell())), "bridge_cell")
+    return "\n".join(segments.scaled(lines, f"bridge_cell_x{count}", count))
 
 
 @pytest.mark.parametrize("count", [1, 12, 20, 32])
 def test_merged_cells_scale_the_well_network(tmp_path, count):
-    text = bridge_cell()
-    found = elements(text)
-    lines = segments.subckt("\n".join(segments.joined(text)), "bridge_cell")
-    merged = "\n".join(segments.scaled(lines, f"bridge_cell_x{count}", count))
-    resistance, capacitance, coupling = well_network(tmp_path, merged, f"bridge_cell_x{count}")
+    found = elements(bridge_cell())
+    resistance, capacitance = well_network(tmp_path, merged(count), f"bridge_cell_x{count}")
     well_capacitance = sum(value_of(found[name][3]) for name in WELL_ELEMENTS if name[0] == "C")
     assert resistance == pytest.approx(value_of(found["Rwell"][3]) / count, rel=1e-3)
-    assert capacitance == pytest.approx(count * well_capacitance, rel=1e-3)
-    assert coupling == pytest.approx(count * value_of(found["Cn"][3]), rel=1e-3)
+    assert capacitance == pytest.approx(count * well_capacitance, rel=1e-3, abs=0)
 
 
 def test_a_merge_that_leaves_the_resistor_whole_is_caught(tmp_path):
-    text = bridge_cell()
-    lines = segments.subckt("\n".join(segments.joined(text)), "bridge_cell")
-    merged = "\n".join(segments.scaled(lines, "bridge_cell_x12", 12))
-    whole = re.sub(r"^(Rwell .*) m=12$", r"\1 m=1", merged, flags=re.MULTILINE)
-    assert whole != merged
-    resistance, _, _ = well_network(tmp_path, whole, "bridge_cell_x12")
-    assert resistance == pytest.approx(value_of(elements(text)["Rwell"][3]), rel=1e-3)
+    text = merged(12)
+    whole = re.sub(r"^(Rwell .*) m=12$", r"\1 m=1", text, flags=re.MULTILINE)
+    assert whole != text
+    resistance, _ = well_network(tmp_path, whole, "bridge_cell_x12")
+    assert resistance == pytest.approx(value_of(elements(bridge_cell())["Rwell"][3]), rel=1e-3)
+
+
+# CANCELLING DEVICE
+# Mcn is held off between vbp and bot, in a well of its own on bot. Its charge per volt of bot
+# must match what top puts on vbp through Msrcpb, 2.30 fF at tt (bridge_current.md), and since its
+# junctions sit between bot and bot, bot sees that charge and nothing more.
+
+CANCELLED = 2.30e-15
+TT_BIAS = {"vbp": 0.415, "bot": 0.225, "well": 0.70}
+
+
+def canceller(folder, device_line, bias=TT_BIAS):
+    """Charge per volt of bot drawn from vbp, from bot and from the well by one Mcn line, at 1 GHz."""
+    fields = device_line.split()
+    line = " ".join(["N1"] + fields[1:5] + [field for field in fields[5:] if field != "w=1"])
+    deck = "\n".join(["* cancelling device",
+                      f".include {Path(os.environ.get('PDK_ROOT', '/opt/pdk'))}/asap7/models/ngspice/7nm_TT.pm",
+                      line, f"vg vbp 0 dc {bias['vbp']}", f"vb bot 0 dc {bias['bot']} ac 1",
+                      f"vw well 0 dc {bias['well']}",
+                      ".control", "ac lin 1 1e9 1e9", "print i(vg) i(vb) i(vw)", ".endc", ".end", ""])
+    output, _ = spice.run("canceller", deck, folder)
+    found = {}
+    for key in ("i(vg)", "i(vb)", "i(vw)"):
+        match = re.search(rf"^{re.escape(key)} = ([-\d.e+]+),([-\d.e+]+)", output, re.MULTILINE)
+        assert match, f"{key} missing from the ngspice output"
+        found[key] = abs(float(match.group(2))) / (2 * math.pi * 1e9)
+    return found["i(vg)"], found["i(vb)"], found["i(vw)"]
+
+
+def mcn_line(text):
+    return next(line for line in text.splitlines() if line.split()[:1] == ["Mcn"])
+
+
+def test_cancelling_device_is_drawn_between_vbp_and_bot():
+    found = elements(bridge_cell())
+    assert found["Mcn"][1:6] == ["bot", "vbp", "bot", "bot", "pmos_lvt"], found["Mcn"]
+    # a capacitor beside it on vbp would cancel the charge twice
+    assert [name for name, fields in found.items() if name[0] == "C" and "vbp" in fields[1:3]] == []
+
+
+def test_cancelling_device_matches_the_gate_drain_charge(tmp_path):
+    gate, bot, well = canceller(tmp_path, mcn_line(bridge_cell()))
+    assert gate == pytest.approx(CANCELLED, rel=0.05, abs=0)
+    assert bot == pytest.approx(gate, rel=0.01, abs=0)
+    assert well < 0.01e-15
+
+
+def test_cancelling_device_scales_when_merged(tmp_path):
+    one, _, _ = canceller(tmp_path / "one", mcn_line(bridge_cell()))
+    twelve, _, _ = canceller(tmp_path / "twelve", mcn_line(merged(12)))
+    assert twelve == pytest.approx(12 * one, rel=1e-3, abs=0)
+
+
+@pytest.mark.parametrize("change", ["nfin=53", "nfin=212", "body", "gate"])
+def test_a_wrong_cancelling_device_is_caught(tmp_path, change):
+    line = mcn_line(bridge_cell())
+    if change == "body":
+        line = line.replace("Mcn bot vbp bot bot", "Mcn bot vbp bot well")
+    elif change == "gate":
+        line = line.replace("Mcn bot vbp bot bot", "Mcn vbp bot vbp bot")
+    else:
+        line = re.sub(r"nfin=\d+", change, line)
+        line = re.sub(r" asej=.*$", "", line)
+        line = with_junctions(line)
+    gate, bot, well = canceller(tmp_path, line)
+    matched = (gate == pytest.approx(CANCELLED, rel=0.05, abs=0) and bot == pytest.approx(gate, rel=0.01, abs=0)
+               and well < 0.01e-15)
+    assert not matched
 
 
 def drain_to_body(folder, device_line):
@@ -190,5 +257,5 @@ def test_junction_charge_returns_through_the_body_pin(tmp_path):
     bare = re.sub(r" (asej|adej|psej|pdej)=\S+", "", line)
     assert bare != line
     # about 4.9 fF of drain junction at 220 mV of reverse bias, and next to nothing without it
-    assert drain_to_body(tmp_path / "rule", line) == pytest.approx(4.9e-15, rel=0.1)
+    assert drain_to_body(tmp_path / "rule", line) == pytest.approx(4.9e-15, rel=0.1, abs=0)
     assert abs(drain_to_body(tmp_path / "bare", bare)) < 0.1e-15
