@@ -102,8 +102,8 @@ C {devices/lab_pin.sym} 980 670 0 1 {name=l57 lab=bot}
 C {devices/lab_pin.sym} 940 700 0 0 {name=l58 lab=vbp}
 C {devices/lab_pin.sym} 980 730 0 1 {name=l61 lab=bot}
 C {devices/lab_pin.sym} 980 700 0 1 {name=l62 lab=bot}
-C {devices/res.sym} 120 700 0 0 {name=Rwell value="'32k*rspread'" m=1}
-T {32 kohm (1 kohm for the 32 cells), 10 ns with Cwell: the largest well step sends 0.1% of the bridge current through it. 320 kohm and above left ff without an operating point} 180 655 0 0 0.2 0.2 {}
+C {devices/res.sym} 120 700 0 0 {name=Rwell value="'320k*rspread'" m=1}
+T {320 kohm (10 kohm for the 32 cells), 0.1 us with Cwell: 80 times below PRBS7's 126 MHz lines, and a firm DC path (3.2 Mohm stopped the ff operating point)} 180 655 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 120 670 0 0 {name=l51 lab=vddb}
 C {devices/lab_pin.sym} 120 730 0 0 {name=l52 lab=well}
 C {devices/capa.sym} 540 700 0 0 {name=Cwell value="'0.3p*cspread'" m=1}
