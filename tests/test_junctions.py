@@ -124,20 +124,22 @@ def value_of(expression):
 
 
 def well_network(folder, cell_text, name):
-    """R and C that ngspice sees from vddb into the well of one (possibly merged) cell.
+    """R and C that ngspice sees from vddb into the well, and Cn, of one (possibly merged) cell.
 
     The devices are left out: the deck holds the cell's resistors and capacitors alone."""
     kept = [line for line in cell_text.splitlines() if not line.split() or line.split()[0][0].upper() not in "MN"]
     frequency = 1e6
     deck = "\n".join(["* well network of a bridge cell",
                       ".param " + " ".join(f"{key}={value:g}" for key, value in PARAMS.items())] + kept + [
-        "vsupply vddb 0 dc 0 ac 1",
-        f"x1 0 0 0 0 0 0 0 0 vddb 0 {name}",
+        "vsupply vddb 0 dc 0 ac 1", "vbias vbp 0 dc 0 ac 0",
+        f"x1 0 0 0 0 vbp 0 0 0 vddb 0 {name}",
         ".control", f"ac lin 1 {frequency:g} {frequency:g}",
-        "print v(x1.well) i(vsupply)", ".endc", ".end", ""])
+        "print v(x1.well) i(vsupply)",
+        "alter vsupply acmag = 0", "alter vbias acmag = 1", f"ac lin 1 {frequency:g} {frequency:g}",
+        "print v(x1.bot) i(vbias)", ".endc", ".end", ""])
     output, _ = spice.run("well", deck, folder, models=False)
     numbers = {}
-    for key in ("v(x1.well)", "i(vsupply)"):
+    for key in ("v(x1.well)", "i(vsupply)", "v(x1.bot)", "i(vbias)"):
         match = re.search(rf"^{re.escape(key)} = ([-\d.e+]+),([-\d.e+]+)", output, re.MULTILINE)
         assert match, f"{key} missing from the ngspice output"
         numbers[key] = complex(float(match.group(1)), float(match.group(2)))
@@ -145,97 +147,32 @@ def well_network(folder, cell_text, name):
     current = -numbers["i(vsupply)"]
     resistance = ((1 - numbers["v(x1.well)"]) / current).real
     capacitance = (current / numbers["v(x1.well)"]).imag / omega
-    return resistance, capacitance
-
-
-def merged(count):
-    lines = segments.subckt("\n".join(segments.joined(bridge_cell())), "bridge_cell")
-    return "\n".join(segments.scaled(lines, f"bridge_cell_x{count}", count))
+    bias_current = -numbers["i(vbias)"]
+    coupling = (bias_current / (1 - numbers["v(x1.bot)"])).imag / omega
+    return resistance, capacitance, coupling
 
 
 @pytest.mark.parametrize("count", [1, 12, 20, 32])
 def test_merged_cells_scale_the_well_network(tmp_path, count):
-    found = elements(bridge_cell())
-    resistance, capacitance = well_network(tmp_path, merged(count), f"bridge_cell_x{count}")
+    text = bridge_cell()
+    found = elements(text)
+    lines = segments.subckt("\n".join(segments.joined(text)), "bridge_cell")
+    merged = "\n".join(segments.scaled(lines, f"bridge_cell_x{count}", count))
+    resistance, capacitance, coupling = well_network(tmp_path, merged, f"bridge_cell_x{count}")
     well_capacitance = sum(value_of(found[name][3]) for name in WELL_ELEMENTS if name[0] == "C")
     assert resistance == pytest.approx(value_of(found["Rwell"][3]) / count, rel=1e-3)
     assert capacitance == pytest.approx(count * well_capacitance, rel=1e-3, abs=0)
+    assert coupling == pytest.approx(count * value_of(found["Cn"][3]), rel=1e-3, abs=0)
 
 
 def test_a_merge_that_leaves_the_resistor_whole_is_caught(tmp_path):
-    text = merged(12)
-    whole = re.sub(r"^(Rwell .*) m=12$", r"\1 m=1", text, flags=re.MULTILINE)
-    assert whole != text
-    resistance, _ = well_network(tmp_path, whole, "bridge_cell_x12")
-    assert resistance == pytest.approx(value_of(elements(bridge_cell())["Rwell"][3]), rel=1e-3)
-
-
-# CANCELLING DEVICE
-# Mcn is held off between vbp and bot, in a well of its own on bot. Its charge per volt of bot
-# must match what top puts on vbp through Msrcpb, 2.30 fF at tt (bridge_current.md), and since its
-# junctions sit between bot and bot, bot sees that charge and nothing more.
-
-CANCELLED = 2.30e-15
-TT_BIAS = {"vbp": 0.415, "bot": 0.225, "well": 0.70}
-
-
-def canceller(folder, device_line, bias=TT_BIAS):
-    """Charge per volt of bot drawn from vbp, from bot and from the well by one Mcn line, at 1 GHz."""
-    fields = device_line.split()
-    line = " ".join(["N1"] + fields[1:5] + [field for field in fields[5:] if field != "w=1"])
-    deck = "\n".join(["* cancelling device",
-                      f".include {Path(os.environ.get('PDK_ROOT', '/opt/pdk'))}/asap7/models/ngspice/7nm_TT.pm",
-                      line, f"vg vbp 0 dc {bias['vbp']}", f"vb bot 0 dc {bias['bot']} ac 1",
-                      f"vw well 0 dc {bias['well']}",
-                      ".control", "ac lin 1 1e9 1e9", "print i(vg) i(vb) i(vw)", ".endc", ".end", ""])
-    output, _ = spice.run("canceller", deck, folder)
-    found = {}
-    for key in ("i(vg)", "i(vb)", "i(vw)"):
-        match = re.search(rf"^{re.escape(key)} = ([-\d.e+]+),([-\d.e+]+)", output, re.MULTILINE)
-        assert match, f"{key} missing from the ngspice output"
-        found[key] = abs(float(match.group(2))) / (2 * math.pi * 1e9)
-    return found["i(vg)"], found["i(vb)"], found["i(vw)"]
-
-
-def mcn_line(text):
-    return next(line for line in text.splitlines() if line.split()[:1] == ["Mcn"])
-
-
-def test_cancelling_device_is_drawn_between_vbp_and_bot():
-    found = elements(bridge_cell())
-    assert found["Mcn"][1:6] == ["bot", "vbp", "bot", "bot", "pmos_lvt"], found["Mcn"]
-    # a capacitor beside it on vbp would cancel the charge twice
-    assert [name for name, fields in found.items() if name[0] == "C" and "vbp" in fields[1:3]] == []
-
-
-def test_cancelling_device_matches_the_gate_drain_charge(tmp_path):
-    gate, bot, well = canceller(tmp_path, mcn_line(bridge_cell()))
-    assert gate == pytest.approx(CANCELLED, rel=0.05, abs=0)
-    assert bot == pytest.approx(gate, rel=0.01, abs=0)
-    assert well < 0.01e-15
-
-
-def test_cancelling_device_scales_when_merged(tmp_path):
-    one, _, _ = canceller(tmp_path / "one", mcn_line(bridge_cell()))
-    twelve, _, _ = canceller(tmp_path / "twelve", mcn_line(merged(12)))
-    assert twelve == pytest.approx(12 * one, rel=1e-3, abs=0)
-
-
-@pytest.mark.parametrize("change", ["nfin=53", "nfin=212", "body", "gate"])
-def test_a_wrong_cancelling_device_is_caught(tmp_path, change):
-    line = mcn_line(bridge_cell())
-    if change == "body":
-        line = line.replace("Mcn bot vbp bot bot", "Mcn bot vbp bot well")
-    elif change == "gate":
-        line = line.replace("Mcn bot vbp bot bot", "Mcn vbp bot vbp bot")
-    else:
-        line = re.sub(r"nfin=\d+", change, line)
-        line = re.sub(r" asej=.*$", "", line)
-        line = with_junctions(line)
-    gate, bot, well = canceller(tmp_path, line)
-    matched = (gate == pytest.approx(CANCELLED, rel=0.05, abs=0) and bot == pytest.approx(gate, rel=0.01, abs=0)
-               and well < 0.01e-15)
-    assert not matched
+    text = bridge_cell()
+    lines = segments.subckt("\n".join(segments.joined(text)), "bridge_cell")
+    merged = "\n".join(segments.scaled(lines, "bridge_cell_x12", 12))
+    whole = re.sub(r"^(Rwell .*) m=12$", r"\1 m=1", merged, flags=re.MULTILINE)
+    assert whole != merged
+    resistance, _, _ = well_network(tmp_path, whole, "bridge_cell_x12")
+    assert resistance == pytest.approx(value_of(elements(text)["Rwell"][3]), rel=1e-3)
 
 
 def drain_to_body(folder, device_line):

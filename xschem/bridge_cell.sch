@@ -96,12 +96,10 @@ C {devices/capa.sym} 1380 540 0 0 {name=Cw_txn value="'cwire*cspread*wire_scale'
 T {wire load} 1440 495 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1380 510 0 0 {name=l49 lab=txn}
 C {devices/lab_pin.sym} 1380 570 0 0 {name=l50 lab=vss}
-C {devices/pmos4.sym} 960 700 0 0 {name=Mcn model=pmos_lvt w=1 l=20n extra="nfin=106" m=1}
-T {106 fins held off, 0.0226 fF a fin from vbp to bot at tt: Msrcpb's charge on vbp per volt of top within 5% at every corner. In a well of its own on bot, so its junctions carry no charge and the taps see no more load} 1020 655 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 980 670 0 1 {name=l57 lab=bot}
-C {devices/lab_pin.sym} 940 700 0 0 {name=l58 lab=vbp}
-C {devices/lab_pin.sym} 980 730 0 1 {name=l61 lab=bot}
-C {devices/lab_pin.sym} 980 700 0 1 {name=l62 lab=bot}
+C {devices/capa.sym} 960 700 0 0 {name=Cn value="'2.3f*cspread'" m=1}
+T {2.3 fF, Msrcpb's gate-drain 2.14 fF plus 0.16 fF through ps (tt op); bot steps against top, so the two charges on vbp cancel. No Cbal: from vddb it acts as Cn does} 1020 655 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 960 670 0 0 {name=l57 lab=vbp}
+C {devices/lab_pin.sym} 960 730 0 0 {name=l58 lab=bot}
 C {devices/res.sym} 120 700 0 0 {name=Rwell value="'320k*rspread'" m=1}
 T {320 kohm (10 kohm for the 32 cells), 0.1 us with Cwell: 80 times below PRBS7's 126 MHz lines, and a firm DC path (3.2 Mohm stopped the ff operating point)} 180 655 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 120 670 0 0 {name=l51 lab=vddb}
@@ -118,7 +116,3 @@ C {devices/capa.sym} 540 860 0 0 {name=Cw_well value="'cwire*cspread*wire_scale'
 T {wire load} 600 815 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 540 830 0 0 {name=l59 lab=well}
 C {devices/lab_pin.sym} 540 890 0 0 {name=l60 lab=vss}
-C {devices/capa.sym} 960 860 0 0 {name=Cnwell_cn value="'0.63f*cspread'" m=1}
-T {Mcn's well to p-substrate, 0.63 um2 at 1.0 fF/um2 (bridge_current.md)} 1020 815 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 960 830 0 0 {name=l63 lab=bot}
-C {devices/lab_pin.sym} 960 890 0 0 {name=l64 lab=vss}
