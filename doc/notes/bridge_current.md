@@ -144,6 +144,10 @@ The figures are from the schematic, worst window phase of eight over 48 bits, wi
 | 1 | d1268fc | quiet well with Rwell 3.2 Mohm, Cn 2.3 fF, no Cbal, coils for 600 fF | 3.93 (0.62) | 4.07 (3.85) | 4.47 (0.49) | 4.24 (3.85) | 4.35 (0.71) | 4.63 (4.34) | 4.86 / 5.37 |
 | 2 | 01c45c3 | Rwell 320 kohm | 3.93 (0.63) | 4.08 (3.86) | 4.48 (0.49) | 4.25 (3.86) | 4.35 (0.72) | 4.65 (4.35) | 4.86 / 5.37 |
 | 3 | b7fabab | Msrcpb 384 fins, Cn 4.6 fF | | | 7.90 (1.12) | 5.45 (4.77) | | | |
+| 4 | 345e774 | Mcn, a 106-fin PMOS held off in a well of its own on bot, in place of Cn | 3.99 (0.63) | 4.01 (3.82) | 3.95 (0.49) | 4.21 (3.89) | no operating point | | 4.35 / 5.34 |
+| 4, body on the quiet well | scratch | Mcn in the quiet well | 3.61 (0.62) | 3.80 (3.71) | 3.48 (0.51) | 3.98 (3.84) | no operating point | | 3.89 / 5.12 |
+| 4, without Mcn's well | scratch | as 4 without Cnwell_cn | 4.06 (0.64) | 4.06 (3.84) | 4.05 (0.48) | 4.26 (3.91) | 5.08 (0.85) | 4.38 (4.06) | 4.45 / 5.38 |
+| 5 | scratch | as 2 with Msrcpa at 384 fins and Mrepa at 48 | 4.05 (0.71) | 5.23 (4.95) | 4.53 (0.55) | 4.90 (4.54) | 4.56 (0.81) | 6.05 (5.70) | 4.86 / 5.87 |
 
 What each attempt cost, from the same runs (top and bottom source margins, swing and tap capacitance at each corner's own supply), and the return loss from the train bench (`signoff sim signoff/tx.toml train --corner C --at wire_scale=1 -j 1`):
 
@@ -153,8 +157,12 @@ What each attempt cost, from the same runs (top and bottom source margins, swing
 | 1 | 88.6 / 20.1 / 128.4 | 84.7 / 32.4 / 119.4 | -9.5 | 397.8 / 393.2 / 405.1 | 673.1 / 660.7 / 689.6 fF | 20.2 at ff | 19.1 at ff |
 | 2 | 88.6 / 20.1 / 128.4 | 84.7 / 32.4 / 119.4 | -9.5 | 397.8 / 393.2 / 405.1 | 673.1 / 660.7 / 689.6 fF | 25.5 / 38.9 / 20.2 | 25.4 / 25.2 / 19.1 |
 | 3 | 45.5 / -24.8 / 87.0 | 41.1 / -13.2 / 78.8 | -50.1 | 512.6 / 504.9 / 518.7 | 797.9 / 780.7 / 814.1 fF | 20.8 at ss | 20.6 at ss |
+| 4 | 88.6 / 20.1 / 128.4 | 84.7 / 32.4 / 119.4 | -9.5 | 397.8 / 393.2 / 405.1 | 684.8 / 666.6 / 707.3 fF | 24.6 / 37.5 / 19.5 | 24.4 / 26.0 / 18.2 |
+| 4, body on the quiet well | 88.6 / 20.1 / 128.4 | 84.7 / 32.4 / 119.4 | -9.5 | 397.8 / 393.2 / 405.1 | 752.7 / 728.4 / 779.7 fF | | |
+| 4, without Mcn's well | 88.6 / 20.1 / 128.3 | 84.7 / 32.4 / 119.4 | -9.5 | 397.8 / 393.3 / 405.3 | 674.6 / 656.2 / 697.9 fF | 19.9 at ff | 18.7 at ff |
+| 5 | 103.0 / 37.6 / 140.9 | 84.4 / 31.6 / 118.9 | +7.8 | 398.3 / 395.3 / 406.4 | 671.7 / 658.5 / 688.3 fF | 25.6 / 39.7 / no figure | 25.5 / 25.0 / no figure |
 
-The baseline's figures at tt are from the command above at 34a2275, its margins and swings at ss and ff from run K (datasheet, the same cell), and its return loss from the train bench at 34a2275. Attempt 1's train bench ran at ff only, because the driver bench had already shown its failure at ff and 0.70 V. Attempt 3 ran the PRBS and the train bench at ss only, since its driver bench at ss had already missed five rows.
+The baseline's figures at tt are from the command above at 34a2275, its margins and swings at ss and ff from run K (datasheet, the same cell), and its return loss from the train bench at 34a2275. Attempt 1's train bench ran at ff only, because the driver bench had already shown its failure at ff and 0.70 V. Attempt 3 ran the PRBS and the train bench at ss only, since its driver bench at ss had already missed five rows. The rows of attempts 4 and 5 are described in their own sections below. Those marked scratch ran on copies of the committed netlists with the change named, the variants of attempt 4 on 345e774's and attempt 5 on 33d2ea8's, whose cell is attempt 2's. Their margins, swings and tap capacitances are from the driver bench without --prbs (`signoff sim signoff/tx.toml driver --corner C -j 1`), which also gives the supply-split points, and the ff return loss of the variant without Mcn's well is from its lane run.
 
 The train bench's own driver PRBS runs (one window phase, 40 bits), which the row bridge_current_driver reads, give at attempt 2 2.34 / 4.05% (tap codes 0 / 12) at tt, 0.68 / 3.91% at ss and 3.95 / 4.39% at ff, against 9.46 / 14.54% at tt and 5.20 / 10.58% at ff at 34a2275. With vddb 35 mV above vdd at ss the driver bench gives 4.26 (0.39) / 3.63 (3.21)%.
 
@@ -191,19 +199,79 @@ Two variants were run on the driver bench at ss and 0.665 V with vddb 35 mV belo
 | 144, 288 | 24, 24 | -18.8 mV | | 3.92 mA at vddb low |
 | 384, 192 | 48, 24 | +7.8 mV | +37.6 mV | 4.09 mA |
 
-With the replica's lower device widened in proportion the current holds, but the margin still falls. A wider drain-side source needs less gate drive at the same current, which lowers ps by more than its Vdsat falls, and at 100 C its Vdsat stays near 110 mV however wide it is (driver_headroom.md). The supply-side source, which runs in the linear region with 41 mV across it at ss, is the device to widen: at 384 fins with the replica's upper device at 48 fins it takes less of the stack, and the split margin becomes +7.8 mV. That needs bias_dac's Mrepa widened with it, and its cost in output resistance (a wider supply-side source has a higher drain conductance, which lowers the stack's output resistance) was not measured here, so it is not in the design.
+With the replica's lower device widened in proportion the current holds, but the margin still falls. A wider drain-side source needs less gate drive at the same current, which lowers ps by more than its Vdsat falls, and at 100 C its Vdsat stays near 110 mV however wide it is (driver_headroom.md). The supply-side source, which runs in the linear region with 41 mV across it at ss, is the device to widen: at 384 fins with the replica's upper device at 48 fins it takes less of the stack, and the split margin becomes +7.8 mV. That needs bias_dac's Mrepa widened with it, and its cost in output resistance (a wider supply-side source has a higher drain conductance, which lowers the stack's output resistance) was measured as attempt 5 below.
 
 No output resistance was bought in the source stack. Attempt 3 lost some: its tap-code-12 best phase at ss rose from 3.86% to 4.77%.
+
+### Mcn, a canceller that tracks (attempt 4)
+
+Cn is an ideal capacitor and spreads with cspread, while the charge that it cancels comes from Msrcpb's gate overlap and fringe and moves with the devices. Attempt 4 replaced it by Mcn, a PMOS with its gate on vbp and its source and drain on bot. vbp sits 0.190, 0.200 and 0.202 V above bot at tt, ss and ff, so Mcn is held off (its drain current is below 1e-24 A) and its gate charge is overlap and fringe, as Msrcpb's gate-drain charge is. `show` after `op` in the driver bench's deck gives 0.0226, 0.0211 and 0.0240 fF a fin from vbp to bot at tt, ss and ff. The largest bot step (140 mV at tap code 11) leaves Mcn at least 0.27 V short of conducting.
+
+| Corner | Mcn, 106 fins | Charge per volt of top to cancel | Cn (2.3 fF with cspread) |
+|---|---|---|---|
+| tt | 2.39 fF (+4.0%) | 2.30 fF | 2.30 fF (0%) |
+| ss | 2.24 fF (-4.7%) | 2.35 fF | 2.53 fF (+7.7%) |
+| ff | 2.54 fF (+5.1%) | 2.42 fF | 2.07 fF (-14.5%) |
+
+106 fins is the count that keeps the worst of the three errors smallest. The device tracks the overlap but not the share that ps couples (0.16 fF at tt and ff, 0.27 fF at ss), which is why ss falls short.
+
+Mcn's junctions need a place to return. In the quiet well with Msrcpb and the switches, its source and drain put 4.9 fF a cell of junction on bot, which the on NMOS switch hands to the low tap, and the tap capacitance rose by 12% at tt (752.7 fF), 10% at ss and 13% at ff. Attempt 4 therefore draws Mcn in an n-well of its own tied to bot. Its source, drain and body are one net, so its junctions carry no charge, and bot sees only the gate charge and the well's capacitance to the p-substrate, estimated as Cnwell is (one column of two gate pitches and a tap, 0.216 by 2.916 um, 0.63 fF at 1.0 fF/um², Cnwell_cn). The taps rose by 1.7%, 0.9% and 2.6% at tt, ss and ff, within the 3% that leaves the coils' sizing alone (tcoil.md).
+
+The lane met the row at every corner with attempt 4 (`signoff sim signoff/tx.toml lane --corner C --at wire_scale=1 -j 1` at 345e774, schematic):
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| bridge_current, lane (%) | 4.15 | 4.07 | 4.89 | <= 5 |
+| bridge_current_driver, train bench, tap 0 / 12 (%) | 2.37 / 3.99 | 0.68 / 3.94 | 4.58 / 4.05 | <= 5 |
+| ripple, lane (mVpp) | 8.08 | 7.03 | 10.16 | <= 35 |
+| far-end eye height (mV) | 73.8 | 67.2 | 74.9 | >= 30 |
+| bits checked, errors | 142, 0 | 142, 0 | 143, 0 | 0 errors |
+| impedance, train bench (ohm) | 100.6 | 99.7 | 96.7 | 90 to 110 |
+
+Each lane run took 299 to 312 CPU seconds, each train bench run 172 to 185 and each driver PRBS run 335 to 470, on a machine shared with other simulations. With the wire loads doubled (train bench at ss with `--at wire_scale=2`) the return loss is 33.5 dB to 4 GHz and 29.5 dB from 4 to 8 GHz, and the train bench's PRBS runs give 8.14 / 4.31%. The variant without Mcn's well capacitor read 4.89% in the lane at ff too. Both scratch variants also gave the quiet well 2.3 fF for Cnwell, which moves nothing that the benches read.
+
+At the driver bench the canceller helps at tap code 12 and costs at tap code 0, where the first lobe of an edge lifts top and bot together and the canceller adds to the charge rather than cancelling it. In the variant without Mcn's well, the 0.47 fF more than Cn gives at ff raised tap code 0 from 4.35 to 5.08% and lowered tap code 12 from 4.65 to 4.38%, and 0.29 fF less at ss lowered tap code 0 from 4.48 to 4.05% and left tap code 12 where it was. The lane runs at tap code 11 and moved as tap code 12 did.
+
+Attempt 4 was not kept. Every deck that holds Mcn prints singular-matrix warnings at Mcn's internal drain and thermal nodes during gmin stepping, whichever its body is, and none of the driver bench's decks at 33d2ea8 prints any. At ff the driver bench found no operating point with vddb 35 mV below vdd under either option set (gmin stepping, source stepping and the transient operating point failed, with the trouble at xpackage.mid), so the five supply-split rows at ff had no figure, and the --prbs run at ff failed at tap code 0. The body-on-well variant failed the --prbs run at tap code 12 in the same way. The variant without Mcn's well converged at every driver point and in the --prbs run at ff, though its netlist differs from 345e774 only in two capacitors, which are open at DC. We take this to be the solver's path of design-review Y3 and not a second state of the circuit, but the rows at ff are lost either way.
+
+Rwell at 32 kohm (ffe1476), which converged where 320 kohm had failed in scratch runs of the failing decks, lost the operating point at tt and 0.665 V and in the --prbs run at ff at tap code 12 instead, and raised the lane at ff to 5.11%. Rwell went back to 320 kohm (3fcb572) and the cell back to attempt 2 (b9a112d).
+
+### Supply-side source widened (attempt 5)
+
+Attempt 5 widened Msrcpa to 384 fins and bias_dac's Mrepa to 48 fins, as in the last row of the table above, on attempt 2's cell. The current holds (4.13, 4.09 and 4.21 mA at tt, ss and ff), the top margin rises at every corner and headroom_top_supply_split is met at every corner and point:
+
+| Corner | vddb 35 mV below vdd | no split | vddb 35 mV above vdd |
+|---|---|---|---|
+| tt | +72.0 mV | +103.0 mV | +134.3 mV |
+| ss | +7.8 mV | +37.6 mV | +68.3 mV |
+| ff | +110.0 mV | +140.9 mV | +171.9 mV |
+
+The bottom margin falls by at most 1.3 mV (27.2 mV at ss with vddb 35 mV above vdd is the lowest), the swing moves by -0.8 to +3.4 mVppd over the driver bench's points, the tap capacitance falls by at most 0.3% and the bridge current with the supplies split stays within 3.8 to 4.4 mA (4.02 to 4.23, 3.95 to 4.20 and 4.10 to 4.33 mA at tt, ss and ff).
+
+It costs output resistance. A scratch DC sweep of one stack's drain as in the output conductance bullet above (gate from a 1/8-size replica of the same widths carrying 15.6 uA, with the headers of the driver bench's runs at 33d2ea8 at each corner's own supply) gives:
+
+| Corner | Drain at 0.45 V, 192 / 384 fins | Drain at 0.48 V, 192 / 384 fins |
+|---|---|---|
+| tt | 20.3 / 15.1 kohm | 18.5 / 14.2 kohm |
+| ss | 16.5 / 13.9 kohm | 12.1 / 11.0 kohm |
+| ff | 18.0 / 13.0 kohm | 17.5 / 12.8 kohm |
+| ss, vddb 35 mV low | 11.3 / 10.4 kohm | 7.1 / 7.2 kohm |
+
+The stack loses a quarter of its output resistance at tt and ff and 9 to 16% at ss. The bridge current follows the top level more, so tap code 12 rose to 5.23% at tt, 4.90% at ss and 6.05% at ff in the driver PRBS runs. The train bench's PRBS runs read 2.42 / 5.13% at tt, so bridge_current_driver misses there, and 0.73 / 4.59% at ss. Its return loss is 25.6 and 25.5 dB at tt and 39.7 and 25.0 dB at ss, and 35.0 and 28.0 dB at ss with the wire loads doubled. At ff the train bench stopped at its check that the bridge transfer is a resistance at 1 MHz (46.05 + 0.46j ohm, 1.01% imaginary against its 1%), and the driver bench found no operating point at ff and 0.70 V under either option set, so common_mode had no figure there. Attempt 5 was not kept, and no lane was run with it. Its driver PRBS runs took 157 to 180 CPU seconds each and its train bench runs 173 to 231.
 
 ### What failed
 
 - Rwell at 3.2 Mohm (and 1 Mohm) left the driver bench without an operating point at ff and 0.70 V under both option sets, where the vddb well had converged on the retry. The stepping pulls the weakly held well towards vss and forward-biases every junction in it. Rwell is now 320 kohm, and every driver point converges.
 - The train bench's static run at tt no longer converges under KLU at its first option set and takes the SPARSE retry (about 10 CPU seconds more). Scratch runs of that deck converge under KLU with any element between vddb and bot (Cbal, 0.001 fF, or 1e15 ohm), and fail without one whatever Cn, Rwell or the bodies are, so we take it to be KLU's ordering without Cbal's matrix entries and not a second state. The SPARSE retry gives the same return loss to 0.01 dB, and the train bench's solver_retries reads 2 at tt, against 1 at 34a2275. It is left to the option-retry work of design-review Y3.
 - Widening the drain-side source raised the bridge current, as above.
+- Mcn, the canceller drawn as a device, left the driver bench without an operating point at ff with vddb 35 mV below vdd and in the --prbs run at ff, as above. Its internal nodes give singular-matrix warnings during gmin stepping in every deck that holds it. The cell went back to Cn.
+- Mcn in the quiet well put 4.9 fF of junction a cell on bot and raised the tap capacitance by 10 to 13%. Its own well on bot keeps the taps within 3%.
+- Rwell at 32 kohm moved the lost operating points instead of curing them and raised the lane at ff to 5.11%.
+- Widening the supply-side source met headroom_top_supply_split but cost a quarter of the stack's output resistance at tt and ff, and bridge_current_driver missed at tt.
 
 ### Result
 
-The design keeps attempt 2 (01c45c3, with the cell restored at 580c514). The transistor lane at the trained codes (`signoff sim signoff/tx.toml lane --corner C --at wire_scale=1 -j 1` at 5803ee0, whose circuit is attempt 2's, schematic) gives:
+The design keeps attempt 2 (01c45c3, with the cell restored at 580c514 and again at b9a112d). The transistor lane at the trained codes (`signoff sim signoff/tx.toml lane --corner C --at wire_scale=1 -j 1` at 5803ee0, whose circuit is attempt 2's, schematic) gives:
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -213,9 +281,11 @@ The design keeps attempt 2 (01c45c3, with the cell restored at 580c514). The tra
 | far-end eye height (mV) | 74.4 | 67.6 | 75.8 | >= 30 |
 | bits checked, errors | 142, 0 | 142, 0 | 143, 0 | 0 errors |
 
-bridge_current_driver is met at every corner, against 14.5%, 7.3% and 10.6% in run H. The lane's row is met at tt and ss and missed at ff by 0.48%, after three recorded attempts of this design, so it stays unmet with 5.48% as its best figure at ff. The lane reads one window phase. Over eight phases its ff run spans 4.47 to 5.48% (a scratch reading of the lane's raw file), and the lane's own phase is the worst of them.
+bridge_current_driver is met at every corner, against 14.5%, 7.3% and 10.6% in run H. The lane's row is met at tt and ss and missed at ff by 0.48%, after five recorded attempts of this design, so it stays unmet with 5.48% as its figure at ff. The lane reads one window phase. Over eight phases its ff run spans 4.47 to 5.48% (a scratch reading of the lane's raw file), and the lane's own phase is the worst of them.
+
+The best figure at ff is attempt 4's 4.89%, which met the row at every corner (4.15, 4.07 and 4.89%) and kept every other row of the lane and the train bench. It is not in the design, because with Mcn the driver bench lost its operating point at ff with vddb 35 mV below vdd, and with it five supply-split rows at ff.
 
 What is left at ff is the stack's channel current following the top level, as at the other corners, and the part of the gate-drain charge that Cn misses there, since cspread takes Cn 14% below what it cancels. What is left to try:
 
-- a Cn that tracks the devices over the corners, for example a PMOS drawn to give the gate-drain overlap of Msrcpb, in place of an ideal capacitor that spreads with cspread;
-- the supply-side source widened together with bias_dac's replica, which frees about 17 mV of top stack at ss (table above) that a stack of higher output resistance could spend.
+- Mcn again (345e774) once the operating points no longer hang on the solver's path (design-review Y3), since its charge tracks Msrcpb's within 5% at every corner and the lane meets the row with it;
+- the supply-side source widened with the top stack's headroom spent on output resistance, since attempt 5 alone frees about 17 mV at ss but loses a quarter of the stack's output resistance at tt and ff.

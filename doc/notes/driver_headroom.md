@@ -28,4 +28,13 @@ With the output T-coils the bridge sits at the coils' centre taps, which lie abo
 
 ## Supply split
 
-With vddb 35 mV below vdd at ss and 0.665 V, the top stack has 171 mV and the margin is -25 mV, so the bridge current falls by 3.9% (driver.md). The plan joins vdd and vddb behind the package, so the split is a test of the replica's rail and not an operating point, and no row holds the margin there.
+With vddb 35 mV below vdd at ss and 0.665 V the top stack has 189 mV at the taps and the top source's margin is -9.5 mV (`signoff sim signoff/tx.toml driver --corner ss -j 1` at 33d2ea8, schematic), so the project's row headroom_top_supply_split misses there. The plan joins vdd and vddb behind the package, so the split is a test of the replica's rail rather than an operating point.
+
+The supply-side source is the device to widen for it, since it runs in the linear region and a wider drain-side source lowers ps by more than its Vdsat falls (bridge_current.md, attempt 3). With Msrcpa at 384 fins and bias_dac's Mrepa at 48 fins, so that the replica keeps its 1/8 ratio and the current holds, the same run on a scratch copy gives +7.8 mV, and the row is met at every corner and point. The stack then loses output resistance, measured by a scratch DC sweep of one stack's drain at each corner's own supply:
+
+| Stack (Msrcpa, Msrcpb fins) | tt, drain at 0.45 V | ss, drain at 0.45 V | ff, drain at 0.45 V | Top margin at ss, vddb 35 mV low |
+|---|---|---|---|---|
+| 192, 192 | 20.3 kohm | 16.5 kohm | 18.0 kohm | -9.5 mV |
+| 384, 192 | 15.1 kohm | 13.9 kohm | 13.0 kohm | +7.8 mV |
+
+The bridge current's variation rose with it (train bench 5.13% at tt, driver PRBS 6.05% at ff), so the stack stays at two devices of 192 fins (bridge_current.md, attempt 5).
