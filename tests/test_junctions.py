@@ -11,19 +11,23 @@ from donbridge.junctions import JunctionError, junction, with_junctions
 ROOT = Path(__file__).resolve().parent.parent
 
 
+# Areas in m2 and capacitances in F sit far below pytest.approx's default absolute
+# tolerance of 1e-12, so every comparison of them gives abs=0.
+
+
 def test_known_device():
     # 48 fins: 1.296 um of diffusion width, 27 nm long
     values = junction(48)
-    assert values["asej"] == pytest.approx(1.296e-6 * 27e-9)
+    assert values["asej"] == pytest.approx(1.296e-6 * 27e-9, rel=1e-6, abs=0)
     assert values["adej"] == values["asej"]
-    assert values["psej"] == pytest.approx(2 * (1.296e-6 + 27e-9))
+    assert values["psej"] == pytest.approx(2 * (1.296e-6 + 27e-9), rel=1e-6, abs=0)
     assert values["pdej"] == values["psej"]
 
 
 def test_scales_with_fins():
     one, two = junction(1), junction(2)
-    assert two["asej"] == pytest.approx(2 * one["asej"])
-    assert two["psej"] - one["psej"] == pytest.approx(2 * 27e-9)
+    assert two["asej"] == pytest.approx(2 * one["asej"], rel=1e-6, abs=0)
+    assert two["psej"] - one["psej"] == pytest.approx(2 * 27e-9, rel=1e-6, abs=0)
 
 
 def test_line_gains_four_parameters():
@@ -59,7 +63,7 @@ def test_every_device_follows_the_rule():
         for key, value in junction(fins).items():
             found = re.search(rf"\b{key}=(\S+)", line)
             assert found, f"{name}: {line}"
-            assert float(found.group(1)) == pytest.approx(value, rel=1e-3), f"{name}: {line}"
+            assert float(found.group(1)) == pytest.approx(value, rel=1e-3, abs=0), f"{name}: {line}"
         count += 1
     assert count > 300
 
@@ -94,7 +98,7 @@ def test_top_side_devices_have_the_well_as_body():
         fins = int(re.search(r"\bnfin=(\d+)", " ".join(fields)).group(1))
         for key, value in junction(fins).items():
             given = [float(field.split("=")[1]) for field in fields if field.startswith(f"{key}=")]
-            assert given == [pytest.approx(value, rel=1e-3)], (name, key)
+            assert given == [pytest.approx(value, rel=1e-3, abs=0)], (name, key)
     assert found["Msrcpa"][4] == "vddb"
     bodies = {name: fields[4] for name, fields in found.items() if name[0] in "MN"}
     assert sorted(name for name, body in bodies.items() if body == "well") == sorted(WELL_DEVICES)
@@ -157,8 +161,8 @@ def test_merged_cells_scale_the_well_network(tmp_path, count):
     resistance, capacitance, coupling = well_network(tmp_path, merged, f"bridge_cell_x{count}")
     well_capacitance = sum(value_of(found[name][3]) for name in WELL_ELEMENTS if name[0] == "C")
     assert resistance == pytest.approx(value_of(found["Rwell"][3]) / count, rel=1e-3)
-    assert capacitance == pytest.approx(count * well_capacitance, rel=1e-3)
-    assert coupling == pytest.approx(count * value_of(found["Cn"][3]), rel=1e-3)
+    assert capacitance == pytest.approx(count * well_capacitance, rel=1e-3, abs=0)
+    assert coupling == pytest.approx(count * value_of(found["Cn"][3]), rel=1e-3, abs=0)
 
 
 def test_a_merge_that_leaves_the_resistor_whole_is_caught(tmp_path):
@@ -190,5 +194,5 @@ def test_junction_charge_returns_through_the_body_pin(tmp_path):
     bare = re.sub(r" (asej|adej|psej|pdej)=\S+", "", line)
     assert bare != line
     # about 4.9 fF of drain junction at 220 mV of reverse bias, and next to nothing without it
-    assert drain_to_body(tmp_path / "rule", line) == pytest.approx(4.9e-15, rel=0.1)
+    assert drain_to_body(tmp_path / "rule", line) == pytest.approx(4.9e-15, rel=0.1, abs=0)
     assert abs(drain_to_body(tmp_path / "bare", bare)) < 0.1e-15
