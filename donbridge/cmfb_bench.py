@@ -105,7 +105,10 @@ CURRENT_SHARE = 0.01
 # With 5 ns steps the run stopped at tt on "timestep too small" 49 ps after the code edge, in
 # the package; a tighter truncation tolerance ran it through, so it is the second attempt.
 RECOVERY_OPTIONS = (OPTIONS, OPTIONS + " trtol=1")
-retries = []
+
+
+def stopped(error, options):
+    return "timestep too small" in str(error).lower()
 
 
 def stepped_pin(name, before, after):
@@ -139,17 +142,9 @@ def recovery_body(trim):
 def recovery(header, netlist, folder, trim):
     """Time from cal_done until ctap and the bridge current have settled, and the vcmref step."""
     includes, _ = segments.includes(folder, netlist, 0, LEVELS)
-    body = recovery_body(trim)
-    for index, option in enumerate(RECOVERY_OPTIONS):
-        text = spice.deck(f"cmfb recovery, trim {RESET_TRIM} to {trim}", body.replace(OPTIONS, option), header,
-                          netlist, includes)
-        try:
-            _, data = spice.run("recovery", text, folder, tstop=RECOVERY_STOP, raw="recovery.raw")
-            break
-        except SimulationError as error:
-            if index == len(RECOVERY_OPTIONS) - 1 or "timestep too small" not in str(error).lower():
-                raise
-            retries.append("recovery")
+    _, data = spice.run_with_options("recovery", recovery_body(trim), RECOVERY_OPTIONS, header, netlist, folder,
+                                     title=f"cmfb recovery, trim {RESET_TRIM} to {trim}", includes=includes,
+                                     tstop=RECOVERY_STOP, raw="recovery.raw", retry=stopped)
     time, ctap, vcmref = data["time"], data["v(xdrv.xcore.ctap)"], data["v(xdrv.xcore.vcmref)"]
     current = data["i(vmeas_vddb)"]
     final_current = float(np.mean(current[time >= time[-1] - FINAL_WINDOW]))
@@ -186,18 +181,10 @@ def power_up_body(trim):
 def power_up(header, netlist, folder, trim):
     """Time from vbn = 0 until ctap and the bridge current stay in their bands, and its CPU seconds."""
     includes, _ = segments.includes(folder, netlist, 0, LEVELS)
-    body = power_up_body(trim)
     before = spice.usage["cpu_s"]
-    for index, option in enumerate(RECOVERY_OPTIONS):
-        text = spice.deck(f"cmfb power-up from vbn = 0, trim {trim}", body.replace(OPTIONS, option), header,
-                          netlist, includes)
-        try:
-            _, data = spice.run("power_up", text, folder, tstop=POWER_UP_STOP, raw="power_up.raw")
-            break
-        except SimulationError as error:
-            if index == len(RECOVERY_OPTIONS) - 1 or "timestep too small" not in str(error).lower():
-                raise
-            retries.append("power_up")
+    _, data = spice.run_with_options("power_up", power_up_body(trim), RECOVERY_OPTIONS, header, netlist, folder,
+                                     title=f"cmfb power-up from vbn = 0, trim {trim}", includes=includes,
+                                     tstop=POWER_UP_STOP, raw="power_up.raw", retry=stopped)
     time, ctap, vbn = data["time"], data["v(xdrv.xcore.ctap)"], data["v(xdrv.vbn)"]
     if abs(vbn[0]) > REST_LIMIT:
         raise SimulationError(f"vbn starts at {vbn[0] * 1e3:.3g} mV, not at rest")
@@ -229,7 +216,7 @@ def main():
     settle, cpu = power_up(header, netlist, folder, trim)
     figures["power_up_us"] = settle * 1e6
     figures["power_up_cpu_s"] = cpu
-    figures["solver_retries"] = len(retries)
+    figures["solver_retries"] = len(spice.retries)
     figures["trim_code"] = trim
     figures["cmfb_cpu_s"] = spice.usage["cpu_s"]
     for name, value in figures.items():

@@ -61,7 +61,6 @@ TRANSIENT_OPTIONS = (
 OPTIONS = tuple(variant for option in TRANSIENT_OPTIONS
                 for variant in (option, option.replace(".option", ".option noopiter rshunt=1e10", 1)))
 MAX_STEP = "20p"
-retries = []
 
 # START UNDER MISMATCH
 # The hold latch is bistable once cal_en is high, so the start state is checked again from
@@ -280,23 +279,18 @@ def offsets(trip_low, trip_high):
 
 # RUNS
 
+def stopped(error, options):
+    """Whether a run that failed goes on to these options: only a run that stopped does, and a twin
+    without plain Newton only after a failed operating point."""
+    text = str(error).lower()
+    return "timestep too small" in text and ("noopiter" not in options or "operating point" in text)
+
+
 def run_checks(name, checks, header, netlist, folder, vdd, alters=(), power_up=False):
     body, stop = deck_body(checks, name, alters, power_up)
-    failure = None
-    for option in OPTIONS:
-        if "noopiter" in option and "operating point" not in str(failure).lower():
-            continue
-        text = spice.deck(f"zq_comp, {len(checks)} strobes", body.replace(OPTIONS[0], option), header, netlist)
-        try:
-            _, data = spice.run(name, text, folder, tstop=stop, raw=f"{name}.raw")
-            break
-        except SimulationError as error:
-            if "timestep too small" not in str(error).lower():
-                raise
-            failure = error
-            retries.append(name)
-    else:
-        raise failure
+    _, data = spice.run_with_options(name, body, OPTIONS, header, netlist, folder,
+                                     title=f"zq_comp, {len(checks)} strobes", tstop=stop, raw=f"{name}.raw",
+                                     retry=stopped)
     for vector in ("v(cal_strobe)", "v(cmp_out)"):
         if vector not in data:
             raise SimulationError(f"{name}: {vector} is missing from the raw file")

@@ -29,6 +29,7 @@ DEEMPHASIZED = ((1, 1), (0, 0))
 # collapsed at the package (timestep too small) about 70 ps after a change, so every change
 # carries breakpoints at MARKS that restart the step small through the switching.
 UNSHUNTED_OPTIONS = OPTIONS.replace(" rshunt=1e12", "")
+ATTEMPTS = (UNSHUNTED_OPTIONS, OPTIONS)
 HOLD = 0.6e-9
 WINDOW = 0.25e-9
 MAX_STEP = 25e-12
@@ -204,21 +205,13 @@ def main(argv=None):
     # the transient operating point), and without it the point converges by gmin stepping, so
     # the shunt is only the second try.
     order = schedule(taps)
-    body = bench_body(trim, vdd, taps)
-    retries = 0
-    for options in (UNSHUNTED_OPTIONS, OPTIONS):
-        text = spice.deck("de-emphasis over the tap codes", body.replace(OPTIONS, options), header, netlist, includes)
-        try:
-            _, data = spice.run("deemph", text, folder, tstop=len(order) * HOLD, raw="deemph.raw")
-            break
-        except SimulationError:
-            if options == OPTIONS:
-                raise
-            retries += 1
+    _, data = spice.run_with_options("deemph", bench_body(trim, vdd, taps), ATTEMPTS, header, netlist, folder,
+                                     title="de-emphasis over the tap codes", includes=includes, marker=OPTIONS,
+                                     tstop=len(order) * HOLD, raw="deemph.raw")
 
     found = figures(settled_states(data, order), taps)
     found["trim_code"] = trim
-    found["solver_retries"] = retries
+    found["solver_retries"] = len(spice.retries)
     found["deemph_cpu_s"] = spice.usage["cpu_s"]
     for name, value in found.items():
         print(f"{name} = {value:.6g}")

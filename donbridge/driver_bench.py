@@ -311,13 +311,9 @@ def runs_tap(vdd, split, own_supply):
 
 
 def tap_run(header, netlist, folder, trim, vdd, split, divider=(), attempts=TAP_OPTIONS, levels=LEVELS):
-    for index, options in enumerate(attempts):
-        text = spice.deck("driver tap admittance", tap_body(trim, vdd, split, options, divider), header, netlist, levels)
-        try:
-            return spice.run("tap", text, folder, raw="tap.raw")[1]
-        except SimulationError:
-            if index == len(attempts) - 1:
-                raise
+    body = tap_body(trim, vdd, split, attempts[0], divider)
+    return spice.run_with_options("tap", body, attempts, header, netlist, folder, title="driver tap admittance",
+                                  includes=levels, raw="tap.raw")[1]
 
 
 # PRBS
@@ -420,16 +416,8 @@ def main(argv=None):
     levels, groups = segments.includes(folder, netlist, 0, LEVELS)
     cells = [members[0] for members in groups]
     body = bench_body(trim, vdd, split, divider, cells)
-    retries = 0
-    for solver in TRANSIENT_OPTIONS:
-        text = spice.deck("driver bench", body.replace(OPTIONS, solver), header, netlist, levels)
-        try:
-            _, data = spice.run("driver", text, folder, tstop=TSTOP, raw="driver.raw")
-            break
-        except SimulationError:
-            if solver == TRANSIENT_OPTIONS[-1]:
-                raise
-            retries += 1
+    _, data = spice.run_with_options("driver", body, TRANSIENT_OPTIONS, header, netlist, folder, title="driver bench",
+                                     includes=levels, marker=OPTIONS, tstop=TSTOP, raw="driver.raw")
     time = data["time"]
 
     states = settled_states(time, data)
@@ -478,7 +466,7 @@ def main(argv=None):
         figures.update(prbs_figures(results))
         figures["prbs_cpu_s"] = spice.usage["cpu_s"] - before
 
-    figures["solver_retries"] = retries
+    figures["solver_retries"] = len(spice.retries)
     figures["driver_cpu_s"] = spice.usage["cpu_s"]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -59,8 +59,8 @@ USAGE = "time trantime totiter traniter tranpoints accept rejected"
 # operating point, so each attempt cuts that fallback to 2 ps (optran) and counts as failed if
 # it started. The first three optran flags replace noopiter, gmin and source stepping.
 OP_ATTEMPTS = (
-    (".option abstol=1e-10", "optran 0 1 1 1p 2p 0"),
-    (".option abstol=1e-10 rshunt=1e12", "optran 1 1 1 1p 2p 0"),
+    ".option abstol=1e-10\n.control\noptran 0 1 1 1p 2p 0",
+    ".option abstol=1e-10 rshunt=1e12\n.control\noptran 1 1 1 1p 2p 0",
 )
 FALLBACK = "Transient op started"
 
@@ -171,25 +171,25 @@ def check_at_rest(time, data, moment, vdd, levels=AT_REST_LEVELS):
                                         f"not {'high' if high else 'low'} as the serializer's stand-in holds it")
 
 
+def fell_back(output, data):
+    if FALLBACK in output:
+        raise spice.SimulationError("gmin and source stepping failed, and the transient operating point started")
+
+
 def operating_point(header, netlist, folder, lane_lines, levels, name="lane"):
     """Node voltages of the lane at t = 0, solved with the default solver and the serializer's stand-in."""
     levels = [AT_REST if path.name == "serializer.spice" else path for path in levels]
-    for attempt, (options, optran) in enumerate(OP_ATTEMPTS, start=1):
-        body = "\n".join(lane_lines + [options, ".control", optran, "op", f"write {name}_op{attempt}.raw all",
-                                       f"rusage {USAGE}", ".endc"])
-        text = spice.deck(f"{name} operating point", body, header, netlist, levels)
-        output, data = spice.run(f"{name}_op{attempt}", text, folder, raw=f"{name}_op{attempt}.raw")
-        if FALLBACK not in output:
-            break
-    else:
-        raise spice.SimulationError(f"gmin and source stepping failed in all {len(OP_ATTEMPTS)} operating point attempts")
+    body = "\n".join(lane_lines + ["OPTIONS", "op", f"write {name}_op.raw all", f"rusage {USAGE}", ".endc"])
+    output, data = spice.run_with_options(f"{name}_op", body, OP_ATTEMPTS, header, netlist, folder,
+                                          title=f"{name} operating point", includes=levels, marker="OPTIONS",
+                                          raw=f"{name}_op.raw", check=fell_back)
     initial = {}
     for name, values in data.items():
         if name.startswith("v(") and name.endswith(")") and "#" not in name and "%" not in name:
             initial[name[2:-1]] = float(np.real(values[0]))
     if len([net for net in initial if net.startswith("xlane.xdriver.")]) < 100:
         raise spice.SimulationError(f"the operating point gave only {len(initial)} nets")
-    return initial, dict(analysis_times(output, transient=False), op_attempts=attempt)
+    return initial, analysis_times(output, transient=False)
 
 
 def analysis_times(output, transient=True):
@@ -314,7 +314,6 @@ def run(header, netlist, folder, vdd, trim, tap, start=None):
         "cpu_s_per_bit": spice.usage["cpu_s"] / total_bits,
         "op_cpu_s": op_cpu,
         "op_iterations": op_times["op_iterations"] + times["op_iterations"],
-        "op_attempts": op_times["op_attempts"],
         "tran_iterations": times["tran_iterations"],
         "peak_mem_mb": spice.usage["peak_mb"],
     }

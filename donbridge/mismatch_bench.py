@@ -422,6 +422,12 @@ def check_walk(found, data, vdd):
             raise MismatchError(f"strobe {strobe} at code {code}: the deck read {above}, cmp_out shows {decision}")
 
 
+def unsolved(output, data):
+    lines = [line for line in output.splitlines() if any(words in line.lower() for words in UNSOLVED)]
+    if lines:
+        raise SimulationError(lines[0].strip())
+
+
 def comparator_walk(name, drawn, levels, header, netlist, folder, vdd):
     """Codes A and B that the sequencer reaches with this seed's comparator and levels, and the strobes used."""
     codes, strobes, trip = [], 0, 0.0
@@ -430,19 +436,10 @@ def comparator_walk(name, drawn, levels, header, netlist, folder, vdd):
         # reversed, falls.
         start = first_below(*levels[swap], -trip)
         run = f"walk_{name}_{swap}"
-        for index, options in enumerate(WALK_OPTIONS):
-            body = walk_body(levels[swap], start, swap, drawn, vdd, run, options)
-            text = spice.deck(f"zq_comp walk, {name}, cal_swap {swap}", body, header, netlist)
-            try:
-                output, data = spice.run(run, text, folder, raw=f"{run}.raw")
-                unsolved = [line for line in output.splitlines() if any(words in line.lower() for words in UNSOLVED)]
-                if unsolved:
-                    raise SimulationError(f"{run}: {unsolved[0].strip()}")
-                break
-            except SimulationError:
-                if index == len(WALK_OPTIONS) - 1:
-                    raise
-                comparator.retries.append(run)
+        body = walk_body(levels[swap], start, swap, drawn, vdd, run, WALK_OPTIONS[0])
+        output, data = spice.run_with_options(run, body, WALK_OPTIONS, header, netlist, folder,
+                                              title=f"zq_comp walk, {name}, cal_swap {swap}", raw=f"{run}.raw",
+                                              check=unsolved)
         found = walk_decisions(output, swap)
         check_walk(found, data, vdd)
         codes.append(sequencer_code([(code, above) for _, code, above in found]))
@@ -481,19 +478,10 @@ def trim_alters(trim, vdd):
     return [f"alter v_t{bit} dc = {level * vdd:.6g}" for bit, level in enumerate(stimulus.bits(trim, 6))]
 
 
-solver_retries = []
-
-
 def attempts(name, title, body, header, netlist, folder, options, raw=None):
-    """Run a driver deck with each options line in turn, until one runs through."""
-    for index, option in enumerate(options):
-        text = spice.deck(title, body.replace("OPTIONS", option), header, netlist, stimulus.DRIVER_LEVELS)
-        try:
-            return spice.run(name, text, folder, raw=raw)
-        except SimulationError:
-            if index == len(options) - 1:
-                raise
-            solver_retries.append(name)
+    """Run a driver deck with each options line in turn in place of OPTIONS, until one runs through."""
+    return spice.run_with_options(name, body, options, header, netlist, folder, title=title,
+                                  includes=stimulus.DRIVER_LEVELS, marker="OPTIONS", raw=raw)
 
 
 def operating_point(state, header, netlist, folder, vdd, label, drawn=None, trim=TRIM_RESET,
@@ -774,7 +762,7 @@ def main():
             f"{name}_swing_mvppd": found[name]["swing"] * 1e3,
         })
     figures.update({"devices": len(devices), "seeds": len(names), "walk_strobes": strobes,
-                    "solver_retries": len(comparator.retries) + len(solver_retries)})
+                    "solver_retries": len(spice.retries)})
     figures.update({f"{stage}_cpu_s": seconds for stage, seconds in cpu.items()})
     figures["mismatch_cpu_s"] = spice.usage["cpu_s"]
     for name, value in figures.items():

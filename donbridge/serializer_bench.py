@@ -195,6 +195,7 @@ def main(argv=None):
         vdd = spice.corner_param("vdd")
         figures = main_run(header, netlist, folder, vdd, options.words,
                            options.early * 1e-12, options.late * 1e-12)
+        figures["solver_retries"] = len(spice.retries)
         figures["serializer_cpu_s"] = spice.usage["cpu_s"]
     except (SimulationError, MeasureError) as error:
         print(f"serializer bench failed: {error}", file=sys.stderr)

@@ -1,6 +1,8 @@
 import os
+import re
 import resource
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -111,6 +113,75 @@ def run(name, text, folder, tstop=None, raw=None, minutes=60, models=True):
         if end < tstop * (1 - 1e-6):
             raise SimulationError(f"{name}: transient stopped at {end:.4g} s of {tstop:.4g} s; see {log}")
     return output, data
+
+
+# SOLVER RETRIES
+# A deck that carries a set of solver options runs through run_with_options. The first set must
+# run it. Each further set that a run needed is a solver retry, kept with the node that ngspice
+# blamed, and every bench prints their count as solver_retries.
+retries = []
+BLAME = (re.compile(r'trouble with node "([^"]+)"'), re.compile(r"node (\S+) is nan"),
+         re.compile(r"singular matrix:\s+check nodes? (\S+)"))
+
+
+def reported_node(text):
+    """The node that ngspice blamed in the log of a failed run, or None."""
+    for pattern in BLAME:
+        found = pattern.findall(text)
+        if found:
+            return found[-1]
+    return None
+
+
+def option_sets(options):
+    """The options texts in order: a non-empty list of distinct texts, each opening with an .option line."""
+    if isinstance(options, str) or not isinstance(options, (list, tuple)) or not options:
+        raise SimulationError(f"solver options must be a non-empty list of .option texts, got {options!r}")
+    for text in options:
+        if not isinstance(text, str) or not text.strip().lower().startswith(".option"):
+            raise SimulationError(f"solver options must each open with an .option line, got {text!r}")
+    if len(set(options)) != len(options):
+        raise SimulationError("a set of solver options is listed twice")
+    return list(options)
+
+
+def run_with_options(name, body, options, header, netlist, folder, title=None, includes=(), marker=None,
+                     tstop=None, raw=None, retry=None, check=None):
+    """Run body once for each options text in turn, in place of its marker line, until a run goes through.
+
+    marker is the line of body that the options replace, the first options text when None.
+    retry(error, options) says whether a failed run goes on to those options next (always when
+    None), and check(output, data) may reject a run that ngspice finished by raising
+    SimulationError. Every run after the first counts one retry. When no run goes through, the
+    last error is raised."""
+    options = option_sets(options)
+    marker = options[0] if marker is None else marker
+    if body.splitlines().count(marker) != 1:
+        raise SimulationError(f"{name}: the deck must hold the line {marker!r} exactly once")
+    error = None
+    for index, text in enumerate(options):
+        if error is not None:
+            if retry is not None and not retry(error, text):
+                continue
+            node = reported_node(str(error)) or reported_node(log_text(folder, name)) or "no node"
+            retries.append((name, node))
+            progress(f"{name}: solver retry after trouble at {node}")
+            print(f"{name}: solver retry after trouble at {node}", file=sys.stderr)
+        lines = [text if line == marker else line for line in body.splitlines()]
+        deck_text = deck(title or name, "\n".join(lines), header, netlist, includes)
+        try:
+            output, data = run(name, deck_text, folder, tstop=tstop, raw=raw)
+            if check is not None:
+                check(output, data)
+            return output, data
+        except SimulationError as failure:
+            error = failure
+    raise error
+
+
+def log_text(folder, name):
+    path = Path(folder) / f"{name}.log"
+    return path.read_text(errors="replace") if path.is_file() else ""
 
 
 def read_raw(path):

@@ -77,10 +77,6 @@ KLU_OPTIONS = OPTIONS.replace(".option", ".option klu", 1)
 UNSHUNTED_OPTIONS = OPTIONS.replace(" rshunt=1e12", "")
 KLU_UNSHUNTED_OPTIONS = KLU_OPTIONS.replace(" rshunt=1e12", "")
 LEVELS = stimulus.DRIVER_LEVELS
-solver_retries = []
-# A set of options that failed once is not tried first again in the same bench, as the later
-# runs fail the same way (KLU at ff took about 7 CPU seconds to fail in each driver transient).
-failed_options = set()
 
 
 class TrainError(RuntimeError):
@@ -230,17 +226,8 @@ def worst_variation(first, second):
 def attempts(name, title, lines, header, netlist, folder, tap_code, options, stop=None, raw=None):
     """Run a driver deck with each options line in turn in place of OPTIONS, until one runs through."""
     includes, _ = segments.includes(folder, netlist, tap_code, LEVELS)
-    options = [option for option in options[:-1] if option not in failed_options] + [options[-1]]
-    for index, option in enumerate(options):
-        body = "\n".join(line if line != OPTIONS else option for line in lines)
-        text = spice.deck(title, body, header, netlist, includes)
-        try:
-            return spice.run(name, text, folder, tstop=stop, raw=raw)
-        except SimulationError:
-            failed_options.add(option)
-            if index == len(options) - 1:
-                raise
-            solver_retries.append(name)
+    return spice.run_with_options(name, "\n".join(lines), options, header, netlist, folder, title=title,
+                                  includes=includes, marker=OPTIONS, tstop=stop, raw=raw)
 
 
 def transient(name, title, lines, header, netlist, folder, stop, tap_code):
@@ -654,7 +641,6 @@ def main(argv=None):
         "tap_code": tap,
         "model_eye_mv": eye["height"] * 1e3,
         "model_eye_width_ui": eye["width_ui"],
-        "solver_retries": len(solver_retries) + len(comparator.retries),
         "train_cpu_s": spice.usage["cpu_s"],
     })
 
@@ -680,6 +666,7 @@ def main(argv=None):
     parameters = replace(parameters, ripple=ripple)
     parameters.save(Path(folder) / "model.json")
     figures["eye_1e12_mv"] = model.eye_at_ber(parameters, bits, tap)["height"] * 1e3
+    figures["solver_retries"] = len(spice.retries)
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -22,7 +22,7 @@ def main():
     header, netlist, folder = spice.signoff_env()
     found = comparator.measure(header, netlist, folder, spice.corner_param("vdd"), spice.corner_param("rspread"))
     values = figures(found)
-    values["solver_retries"] = len(comparator.retries)
+    values["solver_retries"] = len(spice.retries)
     values["zqcomp_cpu_s"] = spice.usage["cpu_s"]
     for name, value in values.items():
         print(f"{name} = {value:.6g}")

@@ -384,7 +384,7 @@ def test_the_last_attempt_drops_only_the_shunt():
     assert train.KLU_OPTIONS.split()[1] == "klu"
 
 
-def test_attempts_go_on_until_one_runs_and_fail_after_the_last(monkeypatch, tmp_path):
+def test_attempts_go_on_until_one_runs_and_count_each_retry(monkeypatch, tmp_path):
     tried = []
 
     def fake_run(name, text, folder, tstop=None, raw=None):
@@ -395,42 +395,19 @@ def test_attempts_go_on_until_one_runs_and_fail_after_the_last(monkeypatch, tmp_
         return "output", {"time": [0.0]}
 
     monkeypatch.setattr(train.spice, "run", fake_run)
+    monkeypatch.setattr(train.spice, "retries", [])
     monkeypatch.setattr(train.segments, "includes", lambda folder, netlist, tap_code, levels: ([], []))
-    monkeypatch.setattr(train, "solver_retries", [])
-    monkeypatch.setattr(train, "failed_options", set())
     lines = ["* deck", train.OPTIONS, ".tran 1p 10p"]
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
     result = train.attempts("run", "title", lines, header, netlist, tmp_path, 0,
                             (train.KLU_OPTIONS, train.OPTIONS, train.UNSHUNTED_OPTIONS))
     assert result[0] == "output"
     assert tried == [train.KLU_OPTIONS, train.OPTIONS, train.UNSHUNTED_OPTIONS]
-    assert train.solver_retries == ["run", "run"]
-    # options that failed before are left out, except the last, which is always tried
+    assert [name for name, _ in train.spice.retries] == ["run", "run"]
     tried.clear()
     with pytest.raises(train.SimulationError):
         train.attempts("run", "title", lines, header, netlist, tmp_path, 0, (train.KLU_OPTIONS, train.OPTIONS))
-    assert tried == [train.OPTIONS]
-    tried.clear()
-    train.attempts("run", "title", lines, header, netlist, tmp_path, 0,
-                   (train.KLU_OPTIONS, train.OPTIONS, train.UNSHUNTED_OPTIONS))
-    assert tried == [train.UNSHUNTED_OPTIONS]
-
-
-def test_attempts_keep_their_order_until_one_fails(monkeypatch, tmp_path):
-    tried = []
-
-    def fake_run(name, text, folder, tstop=None, raw=None):
-        tried.append(next(line for line in text.splitlines() if line.startswith(".option")))
-        return "output", {"time": [0.0]}
-
-    monkeypatch.setattr(train.spice, "run", fake_run)
-    monkeypatch.setattr(train.segments, "includes", lambda folder, netlist, tap_code, levels: ([], []))
-    monkeypatch.setattr(train, "failed_options", set())
-    lines = ["* deck", train.OPTIONS, ".tran 1p 10p"]
-    for _ in range(2):
-        train.attempts("run", "title", lines, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 0,
-                       (train.KLU_OPTIONS, train.OPTIONS))
-    assert tried == [train.KLU_OPTIONS, train.KLU_OPTIONS]
+    assert tried == [train.KLU_OPTIONS, train.OPTIONS]
 
 
 def test_a_tap_step_inside_a_window_fails():
