@@ -109,6 +109,7 @@ def test_package_values():
     shared = set(inductors[0].nodes) & set(resistors[0].nodes)
     ends = set(inductors[0].nodes) ^ set(resistors[0].nodes)
     assert len(shared) == 1 and ends == {"quiet", "die"}, "package is not one series path from quiet to die"
+    assert "quiet" in resistors[0].nodes, "the resistor must sit at quiet, so that quiet has a conductance at DC"
 
 
 def test_farend_values():

@@ -81,17 +81,29 @@ T {takes the kickback, so the unequal capacitance of rep and rext makes no offse
 C {devices/lab_pin.sym} 1380 350 0 0 {name=l43 lab=inn}
 C {devices/lab_pin.sym} 1380 410 0 0 {name=l44 lab=vss}
 C {devices/pmos4.sym} 120 540 0 0 {name=Mstbp model=pmos_lvt w=1 l=20n extra="nfin=2" m=1}
-T {2 fins, first of the strobe buffer} 180 495 0 0 0.2 0.2 {}
+T {2 fins, first of the strobe NAND with cal_en} 180 495 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 140 510 0 1 {name=l45 lab=vdd}
 C {devices/lab_pin.sym} 100 540 0 0 {name=l46 lab=cal_strobe}
 C {devices/lab_pin.sym} 140 570 0 1 {name=l47 lab=strb}
 C {devices/lab_pin.sym} 140 540 0 1 {name=l48 lab=vdd}
-C {devices/nmos4.sym} 540 540 0 0 {name=Mstbn model=nmos_lvt w=1 l=20n extra="nfin=2" m=1}
-T {2 fins, first of the strobe buffer} 600 495 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 540 540 0 0 {name=Mstbn model=nmos_lvt w=1 l=20n extra="nfin=4" m=1}
+T {4 fins, in series with the cal_en device} 600 495 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 560 510 0 1 {name=l49 lab=strb}
 C {devices/lab_pin.sym} 520 540 0 0 {name=l50 lab=cal_strobe}
-C {devices/lab_pin.sym} 560 570 0 1 {name=l51 lab=vss}
+C {devices/lab_pin.sym} 560 570 0 1 {name=l51 lab=sn}
 C {devices/lab_pin.sym} 560 540 0 1 {name=l52 lab=vss}
+C {devices/pmos4.sym} 1800 540 0 0 {name=Mstbp2 model=pmos_lvt w=1 l=20n extra="nfin=2" m=1}
+T {2 fins, holds strb high while cal_en is low, so the latch stays in reset whatever cal_strobe does} 1860 495 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1820 510 0 1 {name=l231 lab=vdd}
+C {devices/lab_pin.sym} 1780 540 0 0 {name=l232 lab=cal_en}
+C {devices/lab_pin.sym} 1820 570 0 1 {name=l233 lab=strb}
+C {devices/lab_pin.sym} 1820 540 0 1 {name=l234 lab=vdd}
+C {devices/nmos4.sym} 1800 700 0 0 {name=Mstbn2 model=nmos_lvt w=1 l=20n extra="nfin=4" m=1}
+T {4 fins, the strobe reaches the latch only while cal_en is high} 1860 655 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1820 670 0 1 {name=l235 lab=sn}
+C {devices/lab_pin.sym} 1780 700 0 0 {name=l236 lab=cal_en}
+C {devices/lab_pin.sym} 1820 730 0 1 {name=l237 lab=vss}
+C {devices/lab_pin.sym} 1820 700 0 1 {name=l238 lab=vss}
 C {devices/pmos4.sym} 960 540 0 0 {name=Mclkp model=pmos_lvt w=1 l=20n extra="nfin=6" m=1}
 T {6 fins, drives the tail and four reset gates} 1020 495 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 980 510 0 1 {name=l53 lab=vdd}
@@ -374,6 +386,10 @@ C {devices/capa.sym} 540 2620 0 0 {name=Cw_mb value="'cwire*cspread'" m=1}
 T {wire load} 600 2575 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 540 2590 0 0 {name=l223 lab=mb}
 C {devices/lab_pin.sym} 540 2650 0 0 {name=l224 lab=vss}
+C {devices/capa.sym} 1800 2620 0 0 {name=Cw_sn value="'cwire*cspread'" m=1}
+T {wire load} 1860 2575 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1800 2590 0 0 {name=l239 lab=sn}
+C {devices/lab_pin.sym} 1800 2650 0 0 {name=l240 lab=vss}
 C {devices/capa.sym} 960 2620 0 0 {name=Cw_cmp_out value="'cwire*cspread'" m=1}
 T {wire load} 1020 2575 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 960 2590 0 0 {name=l225 lab=cmp_out}
