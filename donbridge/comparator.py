@@ -45,17 +45,17 @@ RESOLUTION = 2 * OFFSET_RANGE / 2 ** OFFSET_STEPS
 # A decision takes about 20 ps after the strobe's edge. With ngspice's default truncation
 # tolerance the steps across it were long enough to turn a 2 mV input into a wrong decision
 # (a trip point 0.48 mV off on a bare latch); trtol=1 brings that to about 10 uV.
-# Near the trip point the latch regenerates slowly, and a run can still stop on "timestep too
-# small". Any of the other settings below ran such a deck through, so a run that stops is
-# repeated with the next one, and the repeats are counted.
-# The operating point is fragile too, through the kit buffers. In scratch runs at ff it failed
-# under the first setting at 1 of 22 rep levels, and it converged at all 22 with plain Newton
-# skipped (noopiter) and a 10 Gohm shunt on every node. Each setting is therefore followed by a
-# twin with both, which a run tries only when its operating point failed. The shunt moves rep by
+# The latch's nodes hold well under 1 fC, and ngspice's default charge tolerance (chgtol) is
+# 10 fC, so the step control did not act on them while the latch regenerated. Near the trip
+# point a run could then take a step that Newton could not follow, and stop on "timestep too
+# small" (about one bisection run in 22 at a corner). chgtol=1e-16 puts those nodes under step
+# control. The other settings stay as retries, and each counts.
+# Each setting is followed by a twin with plain Newton skipped (noopiter) and a 10 Gohm shunt
+# on every node, which a run tries only when its operating point failed. The shunt moves rep by
 # less than 0.1 uV.
 TRANSIENT_OPTIONS = (
-    ".option method=gear reltol=1e-4 abstol=1e-10 trtol=1",
     ".option method=gear reltol=1e-4 abstol=1e-10 trtol=1 chgtol=1e-16",
+    ".option method=gear reltol=1e-4 abstol=1e-10 trtol=1",
     ".option method=trap reltol=1e-4 abstol=1e-10 trtol=1",
 )
 OPTIONS = tuple(variant for option in TRANSIENT_OPTIONS

@@ -8,8 +8,8 @@ import numpy as np
 from donbridge import segments, spice
 from donbridge.measure import MeasureError
 from donbridge.spice import ROOT, SimulationError
-from donbridge.stimulus import (DRIVER_LEVELS as LEVELS, DRIVER_OPTIONS as OPTIONS, EDGE, calibrated_trim,
-                                static_driver_lines, static_pins, supply_lines)
+from donbridge.stimulus import (DRIVER_ATTEMPTS, DRIVER_LEVELS as LEVELS, DRIVER_OPTIONS as OPTIONS, EDGE,
+                                calibrated_trim, static_driver_lines, static_pins, supply_lines)
 
 CORE = ROOT / "spice/driver.spice"
 CORE_CELL = "driver_core"
@@ -28,8 +28,6 @@ DEEMPHASIZED = ((1, 1), (0, 0))
 # CPU minutes a corner. Where the step could grow to 20 ps while the predrivers switched, it
 # collapsed at the package (timestep too small) about 70 ps after a change, so every change
 # carries breakpoints at MARKS that restart the step small through the switching.
-UNSHUNTED_OPTIONS = OPTIONS.replace(" rshunt=1e12", "")
-ATTEMPTS = (UNSHUNTED_OPTIONS, OPTIONS)
 HOLD = 0.6e-9
 WINDOW = 0.25e-9
 MAX_STEP = 25e-12
@@ -201,11 +199,8 @@ def main(argv=None):
     driver.write_text(merged)
     includes = [driver if path == CORE else path for path in LEVELS]
 
-    # The 1 Tohm shunt stops the operating point at ff (gmin and source stepping both fail, then
-    # the transient operating point), and without it the point converges by gmin stepping, so
-    # the shunt is only the second try.
     order = schedule(taps)
-    _, data = spice.run_with_options("deemph", bench_body(trim, vdd, taps), ATTEMPTS, header, netlist, folder,
+    _, data = spice.run_with_options("deemph", bench_body(trim, vdd, taps), DRIVER_ATTEMPTS, header, netlist, folder,
                                      title="de-emphasis over the tap codes", includes=includes, marker=OPTIONS,
                                      tstop=len(order) * HOLD, raw="deemph.raw")
 

@@ -8,9 +8,9 @@ import numpy as np
 from donbridge import measure, segments, spice
 from donbridge.prbs import prbs7
 from donbridge.spice import SimulationError
-from donbridge.stimulus import (CELLS, DRIVER_LEVELS as LEVELS, DRIVER_OPTIONS as OPTIONS, EDGE, UI, VCM_TARGET,
-                                calibrated_trim, driver_lines, serial_data_lines, split_supply_lines, supply_lines,
-                                tapped_driver_lines)
+from donbridge.stimulus import (CELLS, DRIVER_ATTEMPTS, DRIVER_LEVELS as LEVELS, DRIVER_OPTIONS as OPTIONS, EDGE, UI,
+                                VCM_TARGET, calibrated_trim, driver_lines, serial_data_lines, split_supply_lines,
+                                supply_lines, tapped_driver_lines)
 
 # SLOW PATTERN
 # main is 1 from the operating point, 0 from FALL to RISE, then 1 again. Each state is read
@@ -28,21 +28,15 @@ MAX_STEP = 4e-12
 # TAP ADMITTANCE
 # A differential AC current into the coils' centre taps at the operating point (data state 1).
 # The coils' branch currents are taken out of the injected current, so what is left is the
-# admittance of what sits at the taps alone. With the 1 Tohm shunt the tap deck's operating
-# point failed gmin and source stepping at tt with vddb 35 mV above vdd, and fell back to a
-# transient operating point of many minutes; without it, it converged. The deck therefore
-# starts without the shunt and keeps it for a second attempt.
+# admittance of what sits at the taps alone.
 # No row reads the tap capacitance, so it runs only at the corner's own supply as the limits
 # file gives it, with no supply split, and not at the other supply points of the corner. The
 # common-mode study runs it at each of its points for the taps' differential resistance.
 LIMITS = spice.ROOT / "signoff/tx.limits.toml"
 
-# With zq_comp's reset device the transient's operating point failed at ff at 0.70 V and with
-# vddb 35 mV above vdd (trouble at xpackage.mid after gmin and source stepping), and converged
-# without the 1 Tohm shunt in 6 CPU seconds, so that is the second attempt.
-TRANSIENT_OPTIONS = (OPTIONS, OPTIONS.replace(" rshunt=1e12", ""))
+TRANSIENT_OPTIONS = DRIVER_ATTEMPTS
 TAP = "xdrv.xcore"
-TAP_OPTIONS = (OPTIONS.replace(" rshunt=1e12", ""), OPTIONS)
+TAP_OPTIONS = DRIVER_ATTEMPTS
 TAP_AC = "ac dec 20 100meg 20g"
 TAP_FREQUENCIES = (4e9, 8e9)
 RESOLVED_SHARE = 1e-6  # conductance below this share of |Y| is rounding

@@ -456,7 +456,6 @@ def comparator_walk(name, drawn, levels, header, netlist, folder, vdd):
 LOAD = 100.0
 ZDIFF_TARGET = 100.0
 AC_FREQUENCY = 1e6
-KLU = stimulus.DRIVER_OPTIONS.replace(".option", ".option klu", 1)
 UNSHUNTED = stimulus.DRIVER_OPTIONS.replace(" rshunt=1e12", "")
 
 
@@ -485,7 +484,7 @@ def attempts(name, title, body, header, netlist, folder, options, raw=None):
 
 
 def operating_point(state, header, netlist, folder, vdd, label, drawn=None, trim=TRIM_RESET,
-                    options=(KLU, stimulus.DRIVER_OPTIONS, UNSHUNTED)):
+                    options=stimulus.DRIVER_ATTEMPTS):
     """Operating point from scratch in one data state: every node voltage, and the source margins' vectors."""
     lines = driver_lines(state, vdd) + ["OPTIONS", ".control"]
     if drawn is not None:
@@ -569,7 +568,7 @@ def driver_runs(runs, header, netlist, folder, vdd):
         held = nodesets(nodes, {"quiet", "die", "bench"} | set(stimulus.static_pins(TRIM_RESET)), "xdrv.")
         body = seed_body(state, runs, vdd, held)
         output, _ = attempts(f"seeds_{state}", f"driver with mismatch, data {state}", body, header, netlist, folder,
-                             (KLU, stimulus.DRIVER_OPTIONS))
+                             stimulus.DRIVER_ATTEMPTS)
         results[state] = read_driver(output, [name for name, _, _ in runs])
     return results, {"top_margin": lowest(margins), "vcm": farthest(common, stimulus.VCM_TARGET)}
 

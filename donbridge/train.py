@@ -64,18 +64,8 @@ PRBS_START = 100e-12
 PRBS_TAPS = (0, 12)
 
 # SOLVER ATTEMPTS
-# The driver's transients take half the CPU time under KLU, but its operating point can fail
-# under KLU at some corners, so a transient that fails under KLU runs again with SPARSE. With
-# the segments merged, the static run's gmin and source stepping failed at ss with the 1 Tohm
-# shunt on every node, after about 100 CPU seconds, and converged without it at tt, ss and ff.
-# The static run therefore starts without the shunt, and every run has a second set of options.
-# With zq_comp's reset device the static run's SPARSE operating point failed at tt too (trouble at
-# xpackage.mid), and the shunted one took about 230 CPU seconds of gmin stepping over its three AC
-# analyses; under KLU it converges at once to the same levels, so the static run tries KLU first.
+# Every driver deck holds OPTIONS, and stimulus.DRIVER_ATTEMPTS take its place in turn.
 OPTIONS = stimulus.DRIVER_OPTIONS
-KLU_OPTIONS = OPTIONS.replace(".option", ".option klu", 1)
-UNSHUNTED_OPTIONS = OPTIONS.replace(" rshunt=1e12", "")
-KLU_UNSHUNTED_OPTIONS = KLU_OPTIONS.replace(" rshunt=1e12", "")
 LEVELS = stimulus.DRIVER_LEVELS
 
 
@@ -231,9 +221,8 @@ def attempts(name, title, lines, header, netlist, folder, tap_code, options, sto
 
 
 def transient(name, title, lines, header, netlist, folder, stop, tap_code):
-    """A driver transient under KLU, then SPARSE, then SPARSE without the shunt."""
-    return attempts(name, title, lines, header, netlist, folder, tap_code,
-                    (KLU_OPTIONS, OPTIONS, UNSHUNTED_OPTIONS), stop, f"{name}.raw")[1]
+    return attempts(name, title, lines, header, netlist, folder, tap_code, stimulus.DRIVER_ATTEMPTS, stop,
+                    f"{name}.raw")[1]
 
 
 def replica_run(header, netlist, folder, vdd):
@@ -268,7 +257,7 @@ def static_run(header, netlist, folder, trim):
               f"ac {BRIDGE_POINTS}", f"write bridge.raw {' '.join(bridge_vectors())}", ".endc"]
     (Path(folder) / "bridge.raw").unlink(missing_ok=True)
     output, ac = attempts("static", f"driver static, trim {trim}", lines, header, netlist, folder, 0,
-                          (KLU_UNSHUNTED_OPTIONS, UNSHUNTED_OPTIONS, OPTIONS), raw="static.raw")
+                          stimulus.DRIVER_ATTEMPTS, raw="static.raw")
     static = echoed(output, "static", 2)
     supply = echoed(output, "supply", 2)
     network = output_network(ac["frequency"], ac["v(txp)"] - ac["v(txn)"])

@@ -4,7 +4,7 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from donbridge import lane, train
+from donbridge import lane, stimulus, train
 from donbridge.train import TrainError
 
 UI = train.UI
@@ -378,10 +378,15 @@ def test_source_names_the_commit():
     assert re.search(r" at [0-9a-f]{40}", text)
 
 
-def test_the_last_attempt_drops_only_the_shunt():
-    assert "rshunt" in train.OPTIONS and "rshunt" not in train.UNSHUNTED_OPTIONS
-    assert train.UNSHUNTED_OPTIONS.split() == [word for word in train.OPTIONS.split() if not word.startswith("rshunt")]
-    assert train.KLU_OPTIONS.split()[1] == "klu"
+def test_klu_comes_first_without_the_shunt_and_the_driver_options_follow():
+    first, second = stimulus.DRIVER_ATTEMPTS
+    assert second == train.OPTIONS == stimulus.DRIVER_OPTIONS and "rshunt=1e12" in second
+    assert first.split()[1] == "klu" and "rshunt" not in first
+    assert [word for word in first.split() if word != "klu"] == [word for word in second.split() if "rshunt" not in word]
+
+
+KLU = stimulus.DRIVER_KLU
+UNSHUNTED = stimulus.DRIVER_OPTIONS.replace(" rshunt=1e12", "")
 
 
 def test_attempts_go_on_until_one_runs_and_count_each_retry(monkeypatch, tmp_path):
@@ -390,7 +395,7 @@ def test_attempts_go_on_until_one_runs_and_count_each_retry(monkeypatch, tmp_pat
     def fake_run(name, text, folder, tstop=None, raw=None):
         option = next(line for line in text.splitlines() if line.startswith(".option"))
         tried.append(option)
-        if option != train.UNSHUNTED_OPTIONS:
+        if option != UNSHUNTED:
             raise train.SimulationError("no operating point")
         return "output", {"time": [0.0]}
 
@@ -399,15 +404,14 @@ def test_attempts_go_on_until_one_runs_and_count_each_retry(monkeypatch, tmp_pat
     monkeypatch.setattr(train.segments, "includes", lambda folder, netlist, tap_code, levels: ([], []))
     lines = ["* deck", train.OPTIONS, ".tran 1p 10p"]
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    result = train.attempts("run", "title", lines, header, netlist, tmp_path, 0,
-                            (train.KLU_OPTIONS, train.OPTIONS, train.UNSHUNTED_OPTIONS))
+    result = train.attempts("run", "title", lines, header, netlist, tmp_path, 0, (KLU, train.OPTIONS, UNSHUNTED))
     assert result[0] == "output"
-    assert tried == [train.KLU_OPTIONS, train.OPTIONS, train.UNSHUNTED_OPTIONS]
+    assert tried == [KLU, train.OPTIONS, UNSHUNTED]
     assert [name for name, _ in train.spice.retries] == ["run", "run"]
     tried.clear()
     with pytest.raises(train.SimulationError):
-        train.attempts("run", "title", lines, header, netlist, tmp_path, 0, (train.KLU_OPTIONS, train.OPTIONS))
-    assert tried == [train.KLU_OPTIONS, train.OPTIONS]
+        train.attempts("run", "title", lines, header, netlist, tmp_path, 0, (KLU, train.OPTIONS))
+    assert tried == [KLU, train.OPTIONS]
 
 
 def test_a_tap_step_inside_a_window_fails():
