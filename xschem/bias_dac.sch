@@ -37,7 +37,7 @@ C {devices/lab_pin.sym} 940 60 0 0 {name=l10 lab=vdd}
 C {devices/lab_pin.sym} 980 90 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 980 60 0 1 {name=l12 lab=vss}
 C {devices/nmos4.sym} 1800 60 0 0 {name=Mrefon model=nmos_lvt w=1 l=20n extra="nfin=1" m=1}
-T {1 fin, gate on iref: a path for iref while vdd is low, where Mrefsw is off; 0.3% of iref beside Mrefsw in operation} 1860 15 0 0 0.2 0.2 {}
+T {1 fin, gate on iref: a path for iref while vdd is low and Mrefsw is off; it takes 0.4 to 0.5% of iref in operation, which moves the legs by 0.03%} 1860 15 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l281 lab=sref}
 C {devices/lab_pin.sym} 1780 60 0 0 {name=l282 lab=iref}
 C {devices/lab_pin.sym} 1820 90 0 1 {name=l283 lab=vss}
