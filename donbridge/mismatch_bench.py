@@ -317,12 +317,13 @@ def trip_estimate(rep, rext, code):
 # which took four times as long, so each state has its own run.
 # Between strobes the nodes only settle, so the step may grow to 300 ps; the strobe edges are
 # source breakpoints.
-# The comparator's operating point is fragile: with its nominal devices and one seed's levels at
-# cal_swap 1 it failed every solver step under the zqcomp bench's transient options, and went
-# through when plain Newton was skipped (noopiter). The walk tries the bench's options in turn.
+# The walk tries the zqcomp bench's settings in turn, with the charge tolerance of the first
+# moved to the second. Its inputs sit a trim step or more apart, so the latch never lingers near
+# balance as in a bisection, and the tighter tolerance tripled the walks' CPU time without a
+# stop to save.
 WALK_LIMIT = 16
 WALK_MAX_STEP = "300p"
-WALK_OPTIONS = comparator.OPTIONS
+WALK_OPTIONS = comparator.OPTIONS[2:4] + comparator.OPTIONS[:2] + comparator.OPTIONS[4:]
 UNSOLVED = ("solution failed", "could not be simulated")
 WALK_VECTORS = ("v(cal_strobe)", "v(cmp_out)")
 
