@@ -102,8 +102,10 @@ FINAL_WINDOW = 4e-6
 CM_TOLERANCE = 2e-3
 CURRENT_SHARE = 0.01
 
-# With 5 ns steps the run stopped at tt on "timestep too small" 49 ps after the code edge, in
-# the package; a tighter truncation tolerance ran it through, so it is the second attempt.
+# With 5 ns steps the run stopped at tt and ff on "timestep too small" 49 ps after the code edge,
+# blamed on the package, and a tighter truncation tolerance ran it through. With the changes of
+# doc/notes/operating_point.md the first set ran it at tt, ss and ff, and the tighter one stays
+# as a retry.
 RECOVERY_OPTIONS = (OPTIONS, OPTIONS + " trtol=1")
 
 

@@ -1,33 +1,29 @@
-# KLU lost the operating point at ff
+# KLU and the operating point
 
-The driver bench found no operating point at ff (all three supplies) and at tt with 0.665 V in
-the first whole sign-off run: gmin stepping, source stepping and the transient operating point
-all failed, the last at the package's inner node. The same deck with the default SPARSE solver
-converged at every point in about the same time, so the driver bench no longer sets KLU. The
-lane deck keeps KLU for its transient, where SPARSE needed eight times the Newton iterations.
+The driver, deemph, train and mismatch benches find their operating points under KLU, without the
+1 Tohm shunt, and fall back on SPARSE with the shunt (`stimulus.DRIVER_ATTEMPTS`). KLU takes about
+half the CPU time of SPARSE on these decks. The lane deck keeps KLU for its transient, where
+SPARSE needed eight times the Newton iterations, and finds its own operating point with SPARSE
+and the serializer's stand-in (lane_operating_point.md).
 
-## The lane
+## How KLU lost the point and got it back
 
-The lane's operating point now runs with the default solver as well, in its own run with the
-serializer held at its reset state (lane_operating_point.md). KLU stays in the lane transient,
-whose own operating point starts with every lane net held at the default solver's answer and
-only settles the devices' internal nodes, the bench buffers and the channel. At tt the two took
-804 and 35 Newton iterations (commit 6bef7c4). The serializer bench and the lane's short
-serializer runs start with `uic` and keep KLU, since they have no operating point.
+In the first whole sign-off run the driver bench found no operating point under KLU at ff (all
+three supplies) and at tt with 0.665 V: gmin stepping, source stepping and the transient operating
+point all failed, the last at the package's inner node. SPARSE converged at every point in about
+the same time, so the driver bench left KLU, and later the train bench's static run went back to
+KLU first because its SPARSE point failed at tt once zq_comp had gained its reset device
+(calibration.md). The driver bench's transient kept the shunt and retried without it, since the
+shunted point failed at ff at 0.70 V and with vddb 35 mV above vdd (run J, a6bd93f).
 
-## zq_comp's reset device
+These were solver paths, not answers: every converged run gave the same levels. The package's
+supply node quiet then had no conductance of its own at DC, iref had no path to vss while vdd was
+low, and zq_comp's latch could evaluate with cal_en low. With the three mended (operating_point.md),
+KLU without the shunt found every point of the driver bench at tt, ss and ff, all supplies and
+both supply splits, and every point of the deemph, train and mismatch benches, at the first try.
 
-The 8-fin reset device that zq_comp gained on cal_en (calibration.md) moved two more operating
-points over the edge, both with trouble at the package's inner node xpackage.mid after gmin and
-source stepping had failed.
-
-| Deck | Failed with | Converged with | CPU s |
+| Deck | Failed with, before | Converged with, before | First try since |
 |---|---|---|---|
-| train bench static run, tt | SPARSE without the shunt | KLU without the shunt, same levels to six digits | 8, against about 230 for SPARSE with the shunt |
-| driver bench transient, ff at 0.70 V and ff with vddb 35 mV above vdd (run J, a6bd93f) | SPARSE with the 1 Tohm shunt | SPARSE without the shunt | 6 (operating point and 1 ns) |
-
-With the reset device taken out of the netlist, the static run's SPARSE operating point
-converged again in 4.5 CPU seconds. The static run therefore tries KLU without the shunt first,
-and the driver bench's transient keeps the shunt and retries without it. The other 16 driver
-points converged at the first attempt in run J. Both are solver choices, and neither changes
-the circuit.
+| train bench static run, tt | SPARSE without the shunt | KLU without the shunt | KLU without the shunt |
+| driver bench transient, ff at 0.70 V and with vddb 35 mV above vdd (run J, a6bd93f) | SPARSE with the 1 Tohm shunt | SPARSE without the shunt | KLU without the shunt |
+| driver bench tap deck, ff | SPARSE without the shunt | SPARSE with the shunt | KLU without the shunt |

@@ -90,7 +90,9 @@ run for more than ten CPU minutes when it was stopped. On the same decks, going 
 stepping worked at tt and ff and failed at ss, and a Newton start with a 1 Tohm shunt on every
 node worked at ss and failed at tt and ff. The lane now tries the two starts in that order. Each
 cuts ngspice's transient fallback to 2 ps (`optran`), and a run whose log shows that the fallback
-started counts as failed, so the next start runs. The lane prints op_attempts.
+started counts as failed, so the next start runs. The lane then printed op_attempts, and since
+the starts went through `spice.run_with_options` a second start counts in the bench's
+solver_retries with every other retry of its runs (operating_point.md).
 
 | Corner | op_attempts | op_cpu_s |
 |---|---|---|
