@@ -317,13 +317,12 @@ def trip_estimate(rep, rext, code):
 # which took four times as long, so each state has its own run.
 # Between strobes the nodes only settle, so the step may grow to 300 ps; the strobe edges are
 # source breakpoints.
-# The walk tries the zqcomp bench's settings in turn, with the charge tolerance of the first
-# moved to the second. Its inputs sit a trim step or more apart, so the latch never lingers near
-# balance as in a bisection, and the tighter tolerance tripled the walks' CPU time without a
-# stop to save.
+# The walk tries the zqcomp bench's settings in turn. Its first setting's charge tolerance
+# triples the walks' CPU time (36 to 108 CPU seconds at tt), but without it the two walks of
+# seed07 stopped where the latch regenerated (doc/notes/operating_point.md).
 WALK_LIMIT = 16
 WALK_MAX_STEP = "300p"
-WALK_OPTIONS = comparator.OPTIONS[2:4] + comparator.OPTIONS[:2] + comparator.OPTIONS[4:]
+WALK_OPTIONS = comparator.OPTIONS
 UNSOLVED = ("solution failed", "could not be simulated")
 WALK_VECTORS = ("v(cal_strobe)", "v(cmp_out)")
 

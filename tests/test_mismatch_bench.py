@@ -414,8 +414,6 @@ def test_a_corner_it_cannot_build_fails():
 
 
 def test_walk_options_keep_the_comparator_benchs_accuracy():
-    assert sorted(bench.WALK_OPTIONS) == sorted(comparator.OPTIONS)
-    assert "chgtol" not in bench.WALK_OPTIONS[0] and "noopiter" not in bench.WALK_OPTIONS[0]
-    assert "chgtol" in bench.WALK_OPTIONS[2]
+    assert bench.WALK_OPTIONS[:len(comparator.OPTIONS)] == comparator.OPTIONS
     assert all("trtol=1" in option for option in bench.WALK_OPTIONS)
     assert len(set(bench.WALK_OPTIONS)) == len(bench.WALK_OPTIONS)
