@@ -34,10 +34,10 @@ SERIALIZER_MAX_STEP = 2e-12
 # and the nanoampere OTA branches take four to five times as many Newton iterations.
 # The 1 Tohm shunt on every node lets the operating point converge with the lines of the
 # lane load attached, where gmin and source stepping both fail at tt. A deck holds this line,
-# and DRIVER_ATTEMPTS are put in its place in turn. KLU without the shunt comes first: since
-# the package's resistor sits at the supply side it found the operating point at every corner
-# and supply point of the driver, deemph and train benches, in about half the CPU time of
-# SPARSE (doc/notes/operating_point.md).
+# and DRIVER_ATTEMPTS are put in its place in turn. KLU without the shunt comes first: with the
+# changes of doc/notes/operating_point.md it found the operating point at every corner and
+# supply point of the driver, deemph, train and mismatch benches, where SPARSE still failed at
+# some points at ff.
 DRIVER_OPTIONS = ".option method=gear abstol=1e-11 rshunt=1e12"
 DRIVER_KLU = ".option klu method=gear abstol=1e-11"
 DRIVER_ATTEMPTS = (DRIVER_KLU, DRIVER_OPTIONS)

@@ -1,8 +1,9 @@
 # KLU and the operating point
 
 The driver, deemph, train and mismatch benches find their operating points under KLU, without the
-1 Tohm shunt, and fall back on SPARSE with the shunt (`stimulus.DRIVER_ATTEMPTS`). KLU takes about
-half the CPU time of SPARSE on these decks. The lane deck keeps KLU for its transient, where
+1 Tohm shunt, and fall back on SPARSE with the shunt (`stimulus.DRIVER_ATTEMPTS`). KLU took about
+half the CPU time of SPARSE on the driver bench's points at ff, and about as long on the deemph
+bench's run. The lane deck keeps KLU for its transient, where
 SPARSE needed eight times the Newton iterations, and finds its own operating point with SPARSE
 and the serializer's stand-in (lane_operating_point.md).
 

@@ -1,0 +1,174 @@
+# Operating points
+
+Every bench now runs each of its decks with its first set of solver options, at every corner and
+supply point where it was run (the lane at tt and ff). Three parts of the design made the answer
+hang on the solver's path: iref had no path to vss while vdd was low, zq_comp's StrongARM could
+evaluate with cal_en low, and the package's supply node carried no conductance of its own. Each is
+mended in its cell. A fourth, the predriver's cross-gated final stage fed by the benches' kit
+buffers, is left as it is and described below.
+
+## How ngspice looks for the point
+
+ngspice tries plain Newton first, then dynamic gmin stepping, true gmin stepping, source stepping
+and last a transient operating point. The kit's BSIM-CMG Verilog-A has no `$limit`, so a Newton step
+is never clipped. A node whose conductance is small when the step is taken moves by volts, the next
+device evaluation overflows, and every node of the matrix reads NaN. ngspice then blames the first
+node of its matrix that is not held by a source. In the driver decks that is `xpackage.mid`, the
+node after `quiet`, and in the zq_comp decks it is `rep`. With the decap instantiated ahead of the
+package in a scratch copy of the failing ff deck, the same run blamed `die`, with the same gmin
+trail. The name in "trouble with node" therefore says where the NaN was first noticed, not where it
+came from.
+
+Plain Newton fails on every driver deck for this reason, so gmin stepping does the work. Where gmin
+stepping meets a fold it fails, and the point then depends on source stepping, which ramps every
+source from zero and needs a DC path for every node at every supply level.
+
+## iref while vdd is low (bias_dac)
+
+iref runs through Mref, Mref2 and Mrefsw to vss. Mrefsw copies a leg switch, so its gate sits on
+vdd, and while vdd is low nothing in bias_dac takes the bench's 25 uA. A DC sweep of bias_dac alone
+(tt, iref held at 25 uA, vdd from 0.7 V down to 0) shows it: iref climbs to 2.52 V and the sweep
+stops at vdd = 0.15 V with "Timestep too small ... trouble with node iref". The same happens inside
+source stepping and the transient operating point, which scale vdd down. In the ff driver deck at
+0.70 V source stepping stalled at 0.047% of the supplies, and an emulated source stepping of that
+deck (every source scaled by one control voltage, swept in steps of 0.2%) took iref to 2.85 V and
+moved the legs' switch nodes and the calibration sources' middle nodes by up to 0.5 V from one step
+to the next. The mismatch bench's calibration sweeps with transmission-gate trims, which stopped at
+iref once their points fell back to the transient operating point (term_ratio.md), most likely met
+the same thing; they were not run again.
+
+Mrefon, a 1-fin NMOS from sref to vss with its gate on iref, now carries iref whenever vdd is too
+low for Mrefsw. The same sweep runs to vdd = 0 with iref at 0.566 V or less, and in the emulated
+source stepping iref stays under 0.18 V at zero supply and no node moves by more than 30 mV from one
+step to the next after the first. In operation Mrefon takes 0.44%, 0.49% and 0.39% of iref at tt, ss
+and ff, and the current of the vbp replica moves by -0.023%, -0.029% and -0.019% (bias_dac alone, op
+at each corner).
+
+## zq_comp with cal_en low
+
+The strobe reached the StrongARM whatever cal_en was, and cal_strobe comes through a kit buffer,
+whose output is weak under gmin stepping. With cal_en low and inputs a few millivolts apart the
+latch then has a metastable solution as well as its two stable ones. A DC sweep of cal_strobe on
+zq_comp alone (ff, cal_en low, rep 1.25 mV below rext) took outn down to 0.38 V with outp 0.3 mV
+above it, and needed gmin stepping twice. In the zqcomp bench at ff the operating points of
+bisection runs 6 to 9 (rep 0.16 to 1.25 mV below rext) failed every solver step under the first
+setting, and two comparator walks of the mismatch bench at tt needed the setting without plain
+Newton.
+
+The strobe's first stage is now a NAND of cal_strobe and cal_en (Mstbp2 and Mstbn2, Mstbn widened to
+4 fins against the series device), so with cal_en low the latch sits in reset for any strobe level.
+The same sweep keeps outn at vdd, and the four bisection decks converge by gmin stepping.
+
+## The package
+
+The package was the inductor from quiet to mid and the resistor from mid to die. At DC quiet was
+reached only by the supply source and the inductor, and neither puts a conductance on the matrix
+diagonal, so gmin stepping, which adds gmin where the diagonal has an entry, had nothing to hold
+there, and the lane note records KLU refusing a .nodeset on quiet for the same reason. Under KLU the
+driver bench lost its operating point at ff (klu_operating_point.md). The resistor now sits at quiet
+and the inductor at die. Both keep their values, 50 mohm and 0.5 nH from the specification, and in
+series their order changes nothing between quiet and die.
+
+## Effect on the operating points
+
+Scratch operating points (not kept) of nine decks that `signoff sim` wrote at 34a2275 (the driver
+bench's six ff points and its ff tap deck, the train bench's static run at tt, the deemph bench at
+ff), each with its analysis replaced by `op` and the netlist edited as listed. The count is of runs
+that found no point.
+
+| Netlist | SPARSE | SPARSE, 1 Tohm shunt | KLU | KLU, 1 Tohm shunt |
+|---|---|---|---|---|
+| as at 34a2275 | 4 of 9 | 2 of 9 | 6 of 9 | 5 of 9 |
+| resistor at quiet | 2 of 9 | 0 of 9 | 1 of 9 | 3 of 9 |
+| Mrefon | 1 of 9 | 2 of 9 | 0 of 9 | 0 of 9 |
+| both | 0 of 9 | 0 of 9 | 0 of 9 | 0 of 9 |
+
+With zq_comp's NAND as well (commit 80dc050), the driver bench's seven ff decks, run as the bench
+runs them, still failed at one deck under SPARSE, at two with the shunt and at three under KLU with
+the shunt, while KLU without the shunt found every point, most of them by source stepping after gmin
+stepping had failed. On the twelve tt and ss driver decks and the four train decks at tt, KLU and
+SPARSE with the shunt found every point. The driver, deemph, train and mismatch benches therefore
+try KLU without the shunt first and SPARSE with it second (`stimulus.DRIVER_ATTEMPTS`).
+
+## The predriver's final stage (not changed)
+
+In the ff driver deck at 0.70 V, dynamic gmin stepping stalls near 3.2e-5 S and 2.9e-5 S and fails
+at 4.41e-6 S. The trail is the same before and after the three fixes above, and with iref held by a
+voltage source. An emulated gmin sweep of that deck (a conductance of 10^-x S from every node to
+ground, x swept from 2 to 11) shows where: only predriver nodes jump, at 7.3e-5, 6.6e-5 and 9.2e-6
+S. The kit buffers on main, mainb, post and postb spread each output over about 30 extracted nodes,
+each with its own gmin, so at 1e-4 S main and mainb sit at 0.26 and 0.24 V. With both inputs near
+mid-rail the cross-gated final stage (driver_predriver.md) takes a state of its own and flips as
+gmin falls. With the data pins on ideal sources the jumps vanish and the point takes 1300 Newton
+iterations instead of 3900. The DC answer itself is unique: nodesets that put gp, gn, gpb and gnb in
+each of four other states all led back to the same point.
+
+The fold is on the solver's path, not in the circuit's answer, and with the fixes above source
+stepping completes where gmin stepping stops. A predriver whose final stage cannot latch with its
+inputs at mid-rail, or bench buffers that are not extracted, would remove it.
+
+## Comparator transients
+
+A strobe decision regenerates in about 20 ps. The latch's nodes hold well under 1 fC, while
+ngspice's default charge tolerance (chgtol) is 10 fC, so the step control did not act on them: about
+one bisection run in 22 at a corner stopped on "timestep too small" at the regeneration (blamed on
+rep, the first node), and went through with chgtol=1e-16. That setting now comes first
+(`comparator.TRANSIENT_OPTIONS`). The trip points and delays agree with the old setting within 0.3
+mV and 1 ps. The mismatch bench's walks, whose inputs sit a trim step or more apart, were tried with
+the old setting first (04dd7a5): both walks of seed07 stopped about 75 ps after a strobe, so the
+walks keep the same order.
+
+## Solver retries
+
+`spice.run_with_options` runs a deck once for each set of options in turn, counts every run after
+the first as a retry, and names the node that ngspice blamed. Every bench prints the count as
+solver_retries, and the rows in "PROJECT ROWS: SOLVER" of signoff/tx.toml hold it at 0.
+
+## Runs
+
+Schematic runs of `signoff sim signoff/tx.toml BENCH --corner C -j 1`, which runs every point of the
+bench at that corner, before at 34a2275 and after at 5f27fb2, whose cells and benches are those of
+fa4a9a8 but for comments. The serializer ran at 04dd7a5 (the same serializer bench and cells), the
+train bench at tt at 96e6031 (the same netlists and benches), and the lane as `signoff sim
+signoff/tx.toml lane --corner C --at wire_scale=1 -j 1` at 83ccc5f (tt) and fa4a9a8 (ff). CPU
+seconds are the bench's own count of ngspice's time (`*_cpu_s`, for the lane cpu_s_per_bit times
+bits_simulated). The machine was shared with other runs, and the same deck's CPU time moved by up to
+40% from one run to the next with its iterations unchanged, so only large differences mean anything.
+
+| Bench | Points | solver_retries before | after | CPU s before | after |
+|---|---|---|---|---|---|
+| driver | tt: own supply, 0.665, 0.70, 0.735 V, vddb -35 and +35 mV | 0 at every point | 0 at every point | 3 to 5 a point | 5 to 12 a point |
+| driver | ss: the same six points | 0 at every point | 0 at every point | 3 to 5 a point | 3 to 5 a point |
+| driver | ff, own supply (0.735 V) | 0, and 1 that the old loop did not count (tap deck) | 0 | 40 | 6 |
+| driver | ff, 0.665 V | 0 | 0 | 3 | 5 |
+| driver | ff, 0.70 V | 1 | 0 | 10 | 2 |
+| driver | ff, 0.735 V | 0, and 1 not counted (tap deck) | 0 | 36 | 5 |
+| driver | ff, vddb 35 mV below vdd | 0 | 0 | 6 | 3 |
+| driver | ff, vddb 35 mV above vdd | 1 | 0 | 12 | 5 |
+| deemph | tt, ss, ff | 0, 0, 0 | 0, 0, 0 | 43, 41, 52 | 51, 55, 69 |
+| zqcomp | tt, ss, ff | 0, 1, 5 | 0, 0, 0 | 22, 22, 32 | 50, 40, 56 |
+| cmfb | tt, ss, ff | 1, 0, 1 | 0, 0, 0 | 28, 22, 29 | 46, 38, 36 |
+| mismatch | tt, vt_sigma = 0.025 | 2 | 0 | 117 | 217 |
+| serializer | tt, ss, ff | not printed | 0, 0, 0 | 76, 61, 57 | 76, 73, 73 |
+| serializer | ff, rspread 1.2, cspread 1.1 | not printed | 0 | 71 | 89 |
+| train | tt, ss, ff | 1, 0, 4 | 0, 0, 0 | 143, 127, 188 | 211, 147, 231 |
+| train | wire loads x2 at tt, ss, ff | 1, 0, 4 | 0, 0, 0 | 141, 136, 200 | 206, 162, 224 |
+| lane | tt | not run (1 in design review Y3) | 0 | | 378 |
+| lane | ff | not run | 0 | | 375 |
+
+The driver bench was also run at ff with `--at vdd=0.70` and with `--at vddb_split=0.035`. The four
+combinations of supply and split among those points that are not in the table (0.70 V with vddb 35
+mV below and above vdd, 0.665 V and 0.735 V with vddb 35 mV above) gave 1, 1, 0 and 1 retries before
+and 0 after. Every row that was met before is met after, and every judged figure moved by at most
+0.3 mV, 0.01 dB or 0.01 ohm, the comparator's offset excepted (-0.26 to 0 mV at tt). The lane at ss,
+with and without doubled wire loads, was not run.
+
+Before, the train bench's retries at tt came from one bisection run of zq_comp that stopped at the
+regeneration, and at ff from the static run and three transients, which failed under KLU with the
+shunt. The zqcomp retries at ff were four operating points (bisection runs 6 to 9) and one stop at
+the regeneration, and the mismatch retries two comparator walks whose operating points failed.
+
+The comparator's charge tolerance costs CPU time wherever zq_comp runs: 1.5 to 1.8 times the time
+points of each run, 18 to 28 CPU seconds a corner in the zqcomp bench, the same 22 bisection runs
+again in every train and lane point, and about 70 CPU seconds in the mismatch bench's walks (36 to
+108).
