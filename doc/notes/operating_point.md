@@ -1,11 +1,11 @@
 # Operating points
 
 Every bench now runs each of its decks with its first set of solver options, at every corner and
-supply point where it was run (the lane at tt and ff). Three parts of the design made the answer
-hang on the solver's path: iref had no path to vss while vdd was low, zq_comp's StrongARM could
-evaluate with cal_en low, and the package's supply node carried no conductance of its own. Each is
-mended in its cell. A fourth, the predriver's cross-gated final stage fed by the benches' kit
-buffers, is left as it is and described below.
+supply point where it was run (the lane at tt and ff). Three parts of the design made the search for
+the point hang on the solver's path: iref had no path to vss while vdd was low, zq_comp's StrongARM
+could evaluate with cal_en low, and the package's supply node carried no conductance of its own.
+Each is mended in its cell. A fourth, the predriver's cross-gated final stage fed by the benches'
+kit buffers, is left as it is and described below.
 
 ## How ngspice looks for the point
 
