@@ -7,9 +7,9 @@ import numpy as np
 from donbridge import measure, segments, spice
 from donbridge.prbs import prbs7
 from donbridge.spice import SimulationError
-from donbridge.stimulus import (CELLS, DRIVER_LEVELS as LEVELS, DRIVER_OPTIONS as OPTIONS, EDGE, UI, VCM_TARGET,
-                                calibrated_trim, driver_lines, serial_data_lines, split_supply_lines, supply_lines,
-                                tapped_driver_lines)
+from donbridge.stimulus import (CELLS, DRIVER_ATTEMPTS, DRIVER_LEVELS as LEVELS, DRIVER_OPTIONS as OPTIONS, EDGE, UI,
+                                VCM_TARGET, calibrated_trim, driver_lines, serial_data_lines, split_supply_lines,
+                                supply_lines, tapped_driver_lines)
 
 # SLOW PATTERN
 # main is 1 from the operating point, 0 from FALL to RISE, then 1 again. Each state is read
@@ -27,21 +27,15 @@ MAX_STEP = 4e-12
 # TAP ADMITTANCE
 # A differential AC current into the coils' centre taps at the operating point (data state 1).
 # The coils' branch currents are taken out of the injected current, so what is left is the
-# admittance of what sits at the taps alone. With the 1 Tohm shunt the tap deck's operating
-# point failed gmin and source stepping at tt with vddb 35 mV above vdd, and fell back to a
-# transient operating point of many minutes; without it, it converged. The deck therefore
-# starts without the shunt and keeps it for a second attempt.
+# admittance of what sits at the taps alone.
 # No row reads the tap capacitance, so it runs only at the corner's own supply as the limits
 # file gives it, with no supply split, and not at the other supply points of the corner. The
 # common-mode study runs it at each of its points for the taps' differential resistance.
 LIMITS = spice.ROOT / "signoff/tx.limits.toml"
 
-# With zq_comp's reset device the transient's operating point failed at ff at 0.70 V and with
-# vddb 35 mV above vdd (trouble at xpackage.mid after gmin and source stepping), and converged
-# without the 1 Tohm shunt in 6 CPU seconds, so that is the second attempt.
-TRANSIENT_OPTIONS = (OPTIONS, OPTIONS.replace(" rshunt=1e12", ""))
+TRANSIENT_OPTIONS = DRIVER_ATTEMPTS
 TAP = "xdrv.xcore"
-TAP_OPTIONS = (OPTIONS.replace(" rshunt=1e12", ""), OPTIONS)
+TAP_OPTIONS = DRIVER_ATTEMPTS
 TAP_AC = "ac dec 20 100meg 20g"
 TAP_FREQUENCIES = (4e9, 8e9)
 RESOLVED_SHARE = 1e-6  # conductance below this share of |Y| is rounding
@@ -311,13 +305,9 @@ def runs_tap(vdd, split, own_supply):
 
 
 def tap_run(header, netlist, folder, trim, vdd, split, divider=(), attempts=TAP_OPTIONS, levels=LEVELS):
-    for index, options in enumerate(attempts):
-        text = spice.deck("driver tap admittance", tap_body(trim, vdd, split, options, divider), header, netlist, levels)
-        try:
-            return spice.run("tap", text, folder, raw="tap.raw")[1]
-        except SimulationError:
-            if index == len(attempts) - 1:
-                raise
+    body = tap_body(trim, vdd, split, attempts[0], divider)
+    return spice.run_with_options("tap", body, attempts, header, netlist, folder, title="driver tap admittance",
+                                  includes=levels, raw="tap.raw")[1]
 
 
 # PRBS
@@ -368,21 +358,12 @@ def prbs_figures(results):
 
 
 def prbs_run(header, netlist, folder, trim, tap_code, vdd, split=0.0):
-    """One PRBS7 transient at a tap code, its segments merged, and its figures.
-
-    Returns the figures and the number of option sets that failed before one ran through."""
+    """One PRBS7 transient at a tap code, its segments merged, and its figures."""
     start, tstop = prbs_window()
     levels, _ = segments.includes(folder, netlist, tap_code, LEVELS)
-    body = prbs_body(trim, tap_code, vdd, split)
-    for retries, solver in enumerate(TRANSIENT_OPTIONS):
-        text = spice.deck(f"driver prbs at tap code {tap_code}", body.replace(OPTIONS, solver), header, netlist,
-                          levels)
-        try:
-            _, data = spice.run(f"prbs_tap{tap_code}", text, folder, tstop=tstop, raw=f"prbs_tap{tap_code}.raw")
-            break
-        except SimulationError:
-            if solver == TRANSIENT_OPTIONS[-1]:
-                raise
+    _, data = spice.run_with_options(f"prbs_tap{tap_code}", prbs_body(trim, tap_code, vdd, split), TRANSIENT_OPTIONS,
+                                     header, netlist, folder, title=f"driver prbs at tap code {tap_code}",
+                                     includes=levels, marker=OPTIONS, tstop=tstop, raw=f"prbs_tap{tap_code}.raw")
     for name in ("time", "i(vmeas_vddb)", "v(die)", "v(xdrv.xcore.vbp)"):
         if name not in data:
             raise SimulationError(f"{name} is missing from the PRBS run at tap code {tap_code}")
@@ -398,7 +379,7 @@ def prbs_run(header, netlist, folder, trim, tap_code, vdd, split=0.0):
         "ripple": measure.ripple_pp(time, data["v(die)"], start, stop),
         "gate": measure.ripple_pp(time, data["v(die)"] - data["v(xdrv.xcore.vbp)"], start, stop),
         "current": float(mean),
-    }, retries
+    }
 
 
 def main():
@@ -417,16 +398,8 @@ def main():
     levels, groups = segments.includes(folder, netlist, 0, LEVELS)
     cells = [members[0] for members in groups]
     body = bench_body(trim, vdd, split, divider, cells)
-    retries = 0
-    for solver in TRANSIENT_OPTIONS:
-        text = spice.deck("driver bench", body.replace(OPTIONS, solver), header, netlist, levels)
-        try:
-            _, data = spice.run("driver", text, folder, tstop=TSTOP, raw="driver.raw")
-            break
-        except SimulationError:
-            if solver == TRANSIENT_OPTIONS[-1]:
-                raise
-            retries += 1
+    _, data = spice.run_with_options("driver", body, TRANSIENT_OPTIONS, header, netlist, folder, title="driver bench",
+                                     includes=levels, marker=OPTIONS, tstop=TSTOP, raw="driver.raw")
     time = data["time"]
 
     states = settled_states(time, data)
@@ -474,12 +447,11 @@ def main():
         before = spice.usage["cpu_s"]
         results = {}
         for tap_code in PRBS_TAPS:
-            results[tap_code], failed = prbs_run(header, netlist, folder, trim, tap_code, vdd, split)
-            retries += failed
+            results[tap_code] = prbs_run(header, netlist, folder, trim, tap_code, vdd, split)
         figures.update(prbs_figures(results))
         figures["prbs_cpu_s"] = spice.usage["cpu_s"] - before
 
-    figures["solver_retries"] = retries
+    figures["solver_retries"] = len(spice.retries)
     figures["driver_cpu_s"] = spice.usage["cpu_s"]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

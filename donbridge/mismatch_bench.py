@@ -317,9 +317,9 @@ def trip_estimate(rep, rext, code):
 # which took four times as long, so each state has its own run.
 # Between strobes the nodes only settle, so the step may grow to 300 ps; the strobe edges are
 # source breakpoints.
-# The comparator's operating point is fragile: with its nominal devices and one seed's levels at
-# cal_swap 1 it failed every solver step under the zqcomp bench's transient options, and went
-# through when plain Newton was skipped (noopiter). The walk tries the bench's options in turn.
+# The walk tries the zqcomp bench's settings in turn. Its first setting's charge tolerance
+# triples the walks' CPU time (36 to 108 CPU seconds at tt), but without it the two walks of
+# seed07 stopped where the latch regenerated (doc/notes/operating_point.md).
 WALK_LIMIT = 16
 WALK_MAX_STEP = "300p"
 WALK_OPTIONS = comparator.OPTIONS
@@ -422,6 +422,12 @@ def check_walk(found, data, vdd):
             raise MismatchError(f"strobe {strobe} at code {code}: the deck read {above}, cmp_out shows {decision}")
 
 
+def unsolved(output, data):
+    lines = [line for line in output.splitlines() if any(words in line.lower() for words in UNSOLVED)]
+    if lines:
+        raise SimulationError(lines[0].strip())
+
+
 def comparator_walk(name, drawn, levels, header, netlist, folder, vdd):
     """Codes A and B that the sequencer reaches with this seed's comparator and levels, and the strobes used."""
     codes, strobes, trip = [], 0, 0.0
@@ -430,19 +436,10 @@ def comparator_walk(name, drawn, levels, header, netlist, folder, vdd):
         # reversed, falls.
         start = first_below(*levels[swap], -trip)
         run = f"walk_{name}_{swap}"
-        for index, options in enumerate(WALK_OPTIONS):
-            body = walk_body(levels[swap], start, swap, drawn, vdd, run, options)
-            text = spice.deck(f"zq_comp walk, {name}, cal_swap {swap}", body, header, netlist)
-            try:
-                output, data = spice.run(run, text, folder, raw=f"{run}.raw")
-                unsolved = [line for line in output.splitlines() if any(words in line.lower() for words in UNSOLVED)]
-                if unsolved:
-                    raise SimulationError(f"{run}: {unsolved[0].strip()}")
-                break
-            except SimulationError:
-                if index == len(WALK_OPTIONS) - 1:
-                    raise
-                comparator.retries.append(run)
+        body = walk_body(levels[swap], start, swap, drawn, vdd, run, WALK_OPTIONS[0])
+        output, data = spice.run_with_options(run, body, WALK_OPTIONS, header, netlist, folder,
+                                              title=f"zq_comp walk, {name}, cal_swap {swap}", raw=f"{run}.raw",
+                                              check=unsolved)
         found = walk_decisions(output, swap)
         check_walk(found, data, vdd)
         codes.append(sequencer_code([(code, above) for _, code, above in found]))
@@ -459,7 +456,6 @@ def comparator_walk(name, drawn, levels, header, netlist, folder, vdd):
 LOAD = 100.0
 ZDIFF_TARGET = 100.0
 AC_FREQUENCY = 1e6
-KLU = stimulus.DRIVER_OPTIONS.replace(".option", ".option klu", 1)
 UNSHUNTED = stimulus.DRIVER_OPTIONS.replace(" rshunt=1e12", "")
 
 
@@ -481,23 +477,14 @@ def trim_alters(trim, vdd):
     return [f"alter v_t{bit} dc = {level * vdd:.6g}" for bit, level in enumerate(stimulus.bits(trim, 6))]
 
 
-solver_retries = []
-
-
 def attempts(name, title, body, header, netlist, folder, options, raw=None):
-    """Run a driver deck with each options line in turn, until one runs through."""
-    for index, option in enumerate(options):
-        text = spice.deck(title, body.replace("OPTIONS", option), header, netlist, stimulus.DRIVER_LEVELS)
-        try:
-            return spice.run(name, text, folder, raw=raw)
-        except SimulationError:
-            if index == len(options) - 1:
-                raise
-            solver_retries.append(name)
+    """Run a driver deck with each options line in turn in place of OPTIONS, until one runs through."""
+    return spice.run_with_options(name, body, options, header, netlist, folder, title=title,
+                                  includes=stimulus.DRIVER_LEVELS, marker="OPTIONS", raw=raw)
 
 
 def operating_point(state, header, netlist, folder, vdd, label, drawn=None, trim=TRIM_RESET,
-                    options=(KLU, stimulus.DRIVER_OPTIONS, UNSHUNTED)):
+                    options=stimulus.DRIVER_ATTEMPTS):
     """Operating point from scratch in one data state: every node voltage, and the source margins' vectors."""
     lines = driver_lines(state, vdd) + ["OPTIONS", ".control"]
     if drawn is not None:
@@ -581,7 +568,7 @@ def driver_runs(runs, header, netlist, folder, vdd):
         held = nodesets(nodes, {"quiet", "die", "bench"} | set(stimulus.static_pins(TRIM_RESET)), "xdrv.")
         body = seed_body(state, runs, vdd, held)
         output, _ = attempts(f"seeds_{state}", f"driver with mismatch, data {state}", body, header, netlist, folder,
-                             (KLU, stimulus.DRIVER_OPTIONS))
+                             stimulus.DRIVER_ATTEMPTS)
         results[state] = read_driver(output, [name for name, _, _ in runs])
     return results, {"top_margin": lowest(margins), "vcm": farthest(common, stimulus.VCM_TARGET)}
 
@@ -774,7 +761,7 @@ def main():
             f"{name}_swing_mvppd": found[name]["swing"] * 1e3,
         })
     figures.update({"devices": len(devices), "seeds": len(names), "walk_strobes": strobes,
-                    "solver_retries": len(comparator.retries) + len(solver_retries)})
+                    "solver_retries": len(spice.retries)})
     figures.update({f"{stage}_cpu_s": seconds for stage, seconds in cpu.items()})
     figures["mismatch_cpu_s"] = spice.usage["cpu_s"]
     for name, value in figures.items():

@@ -64,23 +64,9 @@ LEVEL_WINDOW = 50e-12
 RETURN_LOSS_TAPS = (0, stimulus.TAP_CELLS)
 
 # SOLVER ATTEMPTS
-# The driver's transients take half the CPU time under KLU, but its operating point can fail
-# under KLU at some corners, so a transient that fails under KLU runs again with SPARSE. With
-# the segments merged, the static run's gmin and source stepping failed at ss with the 1 Tohm
-# shunt on every node, after about 100 CPU seconds, and converged without it at tt, ss and ff.
-# The static run therefore starts without the shunt, and every run has a second set of options.
-# With zq_comp's reset device the static run's SPARSE operating point failed at tt too (trouble at
-# xpackage.mid), and the shunted one took about 230 CPU seconds of gmin stepping over its three AC
-# analyses; under KLU it converges at once to the same levels, so the static run tries KLU first.
+# Every driver deck holds OPTIONS, and stimulus.DRIVER_ATTEMPTS take its place in turn.
 OPTIONS = stimulus.DRIVER_OPTIONS
-KLU_OPTIONS = OPTIONS.replace(".option", ".option klu", 1)
-UNSHUNTED_OPTIONS = OPTIONS.replace(" rshunt=1e12", "")
-KLU_UNSHUNTED_OPTIONS = KLU_OPTIONS.replace(" rshunt=1e12", "")
 LEVELS = stimulus.DRIVER_LEVELS
-solver_retries = []
-# A set of options that failed once is not tried first again in the same bench, as the later
-# runs fail the same way (KLU at ff took about 7 CPU seconds to fail in each driver transient).
-failed_options = set()
 
 
 class TrainError(RuntimeError):
@@ -251,23 +237,13 @@ def pad_ripple(time, die, first_launch, window, delay):
 def attempts(name, title, lines, header, netlist, folder, tap_code, options, stop=None, raw=None):
     """Run a driver deck with each options line in turn in place of OPTIONS, until one runs through."""
     includes, _ = segments.includes(folder, netlist, tap_code, LEVELS)
-    options = [option for option in options[:-1] if option not in failed_options] + [options[-1]]
-    for index, option in enumerate(options):
-        body = "\n".join(line if line != OPTIONS else option for line in lines)
-        text = spice.deck(title, body, header, netlist, includes)
-        try:
-            return spice.run(name, text, folder, tstop=stop, raw=raw)
-        except SimulationError:
-            failed_options.add(option)
-            if index == len(options) - 1:
-                raise
-            solver_retries.append(name)
+    return spice.run_with_options(name, "\n".join(lines), options, header, netlist, folder, title=title,
+                                  includes=includes, marker=OPTIONS, tstop=stop, raw=raw)
 
 
 def transient(name, title, lines, header, netlist, folder, stop, tap_code):
-    """A driver transient under KLU, then SPARSE, then SPARSE without the shunt."""
-    return attempts(name, title, lines, header, netlist, folder, tap_code,
-                    (KLU_OPTIONS, OPTIONS, UNSHUNTED_OPTIONS), stop, f"{name}.raw")[1]
+    return attempts(name, title, lines, header, netlist, folder, tap_code, stimulus.DRIVER_ATTEMPTS, stop,
+                    f"{name}.raw")[1]
 
 
 def replica_run(header, netlist, folder, vdd):
@@ -302,7 +278,7 @@ def static_run(header, netlist, folder, trim):
               f"ac {BRIDGE_POINTS}", f"write bridge.raw {' '.join(bridge_vectors())}", ".endc"]
     (Path(folder) / "bridge.raw").unlink(missing_ok=True)
     output, ac = attempts("static", f"driver static, trim {trim}", lines, header, netlist, folder, 0,
-                          (KLU_UNSHUNTED_OPTIONS, UNSHUNTED_OPTIONS, OPTIONS), raw="static.raw")
+                          stimulus.DRIVER_ATTEMPTS, raw="static.raw")
     static = echoed(output, "static", 2)
     supply = echoed(output, "supply", 2)
     network = output_network(ac["frequency"], ac["v(txp)"] - ac["v(txn)"])
@@ -318,11 +294,8 @@ def return_loss_run(header, netlist, folder, trim, tap_code):
              + stimulus.serial_data_lines([1], 0.0, spice.corner_param("vdd")))
     lines += [f"rfar txp txn {FAR_LOAD:g}", "iac txn txp dc 0 ac 1", OPTIONS, ".control", f"ac {AC_POINTS}",
               f"write rl_tap{tap_code}.raw v(txp) v(txn)", ".endc"]
-    # At tap code 12 and tt the KLU operating point failed (trouble at xpackage.mid after gmin
-    # stepping, 11 CPU seconds) where SPARSE without the shunt converged in 4, so SPARSE goes first.
     _, ac = attempts(f"rl_tap{tap_code}", f"driver impedance, trim {trim}, tap code {tap_code}", lines, header,
-                     netlist, folder, tap_code, (UNSHUNTED_OPTIONS, KLU_UNSHUNTED_OPTIONS, OPTIONS),
-                     raw=f"rl_tap{tap_code}.raw")
+                     netlist, folder, tap_code, stimulus.DRIVER_ATTEMPTS, raw=f"rl_tap{tap_code}.raw")
     network = output_network(ac["frequency"], ac["v(txp)"] - ac["v(txn)"])
     return network["rl_4g"], network["rl_8g"]
 
@@ -670,7 +643,6 @@ def main(argv=None):
         "tap_code": tap,
         "model_eye_mv": eye["height"] * 1e3,
         "model_eye_width_ui": eye["width_ui"],
-        "solver_retries": len(solver_retries) + len(comparator.retries),
         "train_cpu_s": spice.usage["cpu_s"],
     })
 
@@ -696,6 +668,7 @@ def main(argv=None):
     parameters = replace(parameters, ripple=ripple)
     parameters.save(Path(folder) / "model.json")
     figures["eye_1e12_mv"] = model.eye_at_ber(parameters, bits, tap)["height"] * 1e3
+    figures["solver_retries"] = len(spice.retries)
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -152,8 +152,9 @@ def test_prbs_run_reads_the_worst_window_phase(monkeypatch):
     # A pulse from the middle of a UI is split over two UI averages at phase 0 and fills one at phase 4.
     start, _ = bench.prbs_window()
     fake_prbs(monkeypatch, prbs_data(12, 0.4e-3, start + 10.5 * UI))
-    found, retries = bench.prbs_run("header", "netlist", "folder", 40, 12, 0.7)
-    assert retries == 0
+    monkeypatch.setattr(bench.spice, "retries", [])
+    found = bench.prbs_run("header", "netlist", "folder", 40, 12, 0.7)
+    assert bench.spice.retries == []
     assert found["variation"] == pytest.approx(0.4e-3 / 4e-3 * 100, rel=0.01)
     assert found["best_phase"] == pytest.approx(0.2e-3 / 4e-3 * 100, rel=0.01)
     assert found["current"] == pytest.approx(4e-3 + 0.4e-3 / bench.PRBS_BITS, rel=1e-3)
@@ -161,8 +162,9 @@ def test_prbs_run_reads_the_worst_window_phase(monkeypatch):
 
 def test_prbs_deck_is_merged_at_its_tap_code_and_split(monkeypatch):
     decks = fake_prbs(monkeypatch, prbs_data(12), fail=1)
-    _, retries = bench.prbs_run("header", "netlist", "folder", 40, 12, 0.7, -0.035)
-    assert retries == 1 and len(decks) == 2
+    monkeypatch.setattr(bench.spice, "retries", [])
+    bench.prbs_run("header", "netlist", "folder", 40, 12, 0.7, -0.035)
+    assert len(bench.spice.retries) == 1 and len(decks) == 2
     assert bench.TRANSIENT_OPTIONS[0] in decks[0] and bench.TRANSIENT_OPTIONS[1] in decks[1]
     assert "merged_tap12.spice" in decks[1]
     assert "vmeas_vddb die vddb_pin dc 0.035" in decks[1]
