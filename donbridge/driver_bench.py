@@ -4,7 +4,7 @@ import tomllib
 
 import numpy as np
 
-from donbridge import measure, segments, spice
+from donbridge import measure, segments, spice, switch_gates
 from donbridge.prbs import prbs7
 from donbridge.spice import SimulationError
 from donbridge.stimulus import (CELLS, DRIVER_LEVELS as LEVELS, DRIVER_OPTIONS as OPTIONS, EDGE, UI, VCM_TARGET,
@@ -60,6 +60,15 @@ PRBS_SETTLE_BITS = 2
 PRBS_BITS = 127
 PRBS_START = 50e-12
 PRBS_MAX_STEP = 2e-12
+
+# SWITCH GATES
+# At tap code 0 the 32 segments form one group, named after its first cell, so the tap-0 run
+# also gives the crossings of both switch pairs and the excursions of the inner bridge nodes
+# at the data edges.
+GATE_TAP = 0
+CORE = "xdrv.xcore"
+GATE_NETS = ("gp", "gpb", "gn", "gnb")
+INNER_NODES = ("top", "bot")
 
 # COMMON-MODE STUDY
 # DONBRIDGE_VCMREF_MV moves vcmref by the ratio of vcm_divider itself: both resistors are
@@ -333,7 +342,7 @@ def prbs_window():
     return start, start + (PRBS_BITS + 1) * UI
 
 
-def prbs_body(trim, tap_code, vdd, split=0.0):
+def prbs_body(trim, tap_code, vdd, split=0.0, saved=()):
     _, tstop = prbs_window()
     sent = prbs7(PRBS_SETTLE_BITS + PRBS_BITS + 2)
     lines = split_supply_lines(split) if split else supply_lines()
@@ -343,12 +352,45 @@ def prbs_body(trim, tap_code, vdd, split=0.0):
     lines += serial_data_lines(sent, PRBS_START, vdd)
     lines.append(OPTIONS)
     lines.append(".control")
-    vectors = ["v(txp)", "v(txn)", "v(die)", "v(xdrv.xcore.vbp)", "i(vmeas_vddb)"]
+    vectors = ["v(txp)", "v(txn)", "v(die)", "v(xdrv.xcore.vbp)", "i(vmeas_vddb)"] + list(saved)
     lines.append("save " + " ".join(vectors))
     lines.append(f"tran 1p {tstop:.6g} 0 {PRBS_MAX_STEP:.4g}")
     lines.append(f"write prbs_tap{tap_code}.raw " + " ".join(vectors))
     lines.append(".endc")
     return "\n".join(lines)
+
+
+def gate_vectors(cell):
+    """Gate nets of a segment's switches and the inner nodes of its bridge cell."""
+    return ([f"v({CORE}.{net}{cell})" for net in GATE_NETS]
+            + [f"v({CORE}.xcell{cell}.{node})" for node in INNER_NODES])
+
+
+def gate_figures(data, cell, start, stop):
+    """Crossings of both switch pairs, the slowest gate edge, and how far top, bot and their mean leave their levels."""
+    names = ["time", "v(die)"] + gate_vectors(cell)
+    missing = [name for name in names if name not in data]
+    if missing:
+        raise SimulationError(f"{', '.join(missing)} missing from the PRBS run")
+    time = data["time"]
+    gp, gpb, gn, gnb, top, bot = (data[name] for name in gate_vectors(cell))
+    supply = switch_gates.settled_level(time, data["v(die)"], start, stop)
+    pmos = switch_gates.crossing_levels(time, gp, gpb, start, stop)
+    nmos = switch_gates.crossing_levels(time, gn, gnb, start, stop)
+    edge = max(switch_gates.worst_edge(time, net, 0.2 * supply, 0.8 * supply, start, stop)
+               for net in (gp, gpb, gn, gnb))
+    figures = {
+        "pmos_crossing_low_v": float(np.min(pmos)),
+        "pmos_crossing_high_v": float(np.max(pmos)),
+        "nmos_crossing_low_v": float(np.min(nmos)),
+        "nmos_crossing_high_v": float(np.max(nmos)),
+        "gate_edge_2080_ps": edge * 1e12,
+    }
+    for name, node in (("top", top), ("bot", bot), ("inner_cm", (top + bot) / 2)):
+        rise, fall = switch_gates.excursions(time, node, start, stop)
+        figures[f"{name}_rise_mv"] = rise * 1e3
+        figures[f"{name}_fall_mv"] = fall * 1e3
+    return figures
 
 
 def prbs_figures(results):
@@ -364,6 +406,8 @@ def prbs_figures(results):
         figures[f"bridge_prbs_tap{tap_code}_ma"] = result["current"] * 1e3
     figures["bridge_var_pct"] = max(result["variation"] for result in results.values())
     figures["ripple_mvpp"] = max(result["ripple"] for result in results.values()) * 1e3
+    for result in results.values():
+        figures.update(result.get("switch_gates", {}))
     return figures
 
 
@@ -372,8 +416,9 @@ def prbs_run(header, netlist, folder, trim, tap_code, vdd, split=0.0):
 
     Returns the figures and the number of option sets that failed before one ran through."""
     start, tstop = prbs_window()
-    levels, _ = segments.includes(folder, netlist, tap_code, LEVELS)
-    body = prbs_body(trim, tap_code, vdd, split)
+    levels, groups = segments.includes(folder, netlist, tap_code, LEVELS)
+    saved = gate_vectors(groups[0][0]) if tap_code == GATE_TAP else []
+    body = prbs_body(trim, tap_code, vdd, split, saved)
     for retries, solver in enumerate(TRANSIENT_OPTIONS):
         text = spice.deck(f"driver prbs at tap code {tap_code}", body.replace(OPTIONS, solver), header, netlist,
                           levels)
@@ -392,13 +437,16 @@ def prbs_run(header, netlist, folder, trim, tap_code, vdd, split=0.0):
     mask = (time >= start) & (time <= stop)
     mean = np.trapezoid(amps[mask], time[mask]) / (time[mask][-1] - time[mask][0])
     variations = measure.ui_average_variation_by_phase(time, amps, UI, start, PRBS_BITS)
-    return {
+    result = {
         "variation": max(variations),
         "best_phase": min(variations),
         "ripple": measure.ripple_pp(time, data["v(die)"], start, stop),
         "gate": measure.ripple_pp(time, data["v(die)"] - data["v(xdrv.xcore.vbp)"], start, stop),
         "current": float(mean),
-    }, retries
+    }
+    if tap_code == GATE_TAP:
+        result["switch_gates"] = gate_figures(data, groups[0][0], start, stop)
+    return result, retries
 
 
 def main():

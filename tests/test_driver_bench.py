@@ -207,6 +207,99 @@ def test_prbs_figures_need_a_run():
         bench.prbs_figures({})
 
 
+# SWITCH GATES
+
+def ramp(time, begin, length, low, high):
+    return low + (high - low) * np.clip((time - begin) / length, 0, 1)
+
+
+def pulse(time, moment, late, low, high):
+    """low to high from moment and back from moment + 80 ps, 10 ps edges, each late by 6 ps where asked."""
+    first, second = (6e-12, 0.0) if late else (0.0, 6e-12)
+    return ramp(time, moment + first, 10e-12, low, high) - ramp(time, moment + 80e-12 + second, 10e-12, 0, high - low)
+
+
+def gate_data(time, moment, top_bump=0.020, bot_bump=0.040, cell=0):
+    """Two data edges from moment: at each the switch that turns on moves first and the other 6 ps later.
+
+    The pairs cross at 0.14 V and 0.56 V of a 0.7 V supply, and top and bot carry one bump each."""
+    core = "xdrv.xcore"
+    bump = np.where(abs(time - moment - 8e-12) < 1e-12, 1.0, 0.0)
+    return {
+        "time": time, "v(die)": np.full(time.shape, 0.7),
+        f"v({core}.gp{cell})": pulse(time, moment, True, 0.0, 0.7),
+        f"v({core}.gpb{cell})": pulse(time, moment, False, 0.7, 0.0),
+        f"v({core}.gn{cell})": pulse(time, moment, False, 0.0, 0.7),
+        f"v({core}.gnb{cell})": pulse(time, moment, True, 0.7, 0.0),
+        f"v({core}.xcell{cell}.top)": 0.48 + top_bump * bump,
+        f"v({core}.xcell{cell}.bot)": 0.23 + bot_bump * bump,
+    }
+
+
+def test_gate_figures_known_answer():
+    time = np.linspace(0, 200e-12, 4001)
+    figures = bench.gate_figures(gate_data(time, 50e-12), 0, 0, 200e-12)
+    assert figures["pmos_crossing_low_v"] == pytest.approx(0.14, abs=1e-3)
+    assert figures["pmos_crossing_high_v"] == pytest.approx(0.14, abs=1e-3)
+    assert figures["nmos_crossing_low_v"] == pytest.approx(0.56, abs=1e-3)
+    assert figures["gate_edge_2080_ps"] == pytest.approx(6.0, rel=1e-3)
+    assert figures["top_rise_mv"] == pytest.approx(20.0, abs=1e-6)
+    assert figures["bot_rise_mv"] == pytest.approx(40.0, abs=1e-6)
+    assert figures["inner_cm_rise_mv"] == pytest.approx(30.0, abs=1e-6)
+    assert figures["top_fall_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_opposite_excursions_leave_the_mean_still():
+    time = np.linspace(0, 200e-12, 4001)
+    figures = bench.gate_figures(gate_data(time, 50e-12, top_bump=-0.030, bot_bump=0.030), 0, 0, 200e-12)
+    assert figures["top_fall_mv"] == pytest.approx(30.0, abs=1e-6)
+    assert figures["bot_rise_mv"] == pytest.approx(30.0, abs=1e-6)
+    assert figures["inner_cm_rise_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["inner_cm_fall_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_gate_figures_read_the_named_cell():
+    time = np.linspace(0, 200e-12, 4001)
+    data = gate_data(time, 50e-12, cell=12)
+    assert bench.gate_figures(data, 12, 0, 200e-12)["bot_rise_mv"] == pytest.approx(40.0, abs=1e-6)
+    with pytest.raises(SimulationError, match="gp0"):
+        bench.gate_figures(data, 0, 0, 200e-12)
+
+
+@pytest.mark.parametrize("net", ["v(die)", "v(xdrv.xcore.gnb0)", "v(xdrv.xcore.xcell0.bot)"])
+def test_gate_figures_without_a_vector_fail(net):
+    time = np.linspace(0, 200e-12, 4001)
+    data = gate_data(time, 50e-12)
+    del data[net]
+    with pytest.raises(SimulationError):
+        bench.gate_figures(data, 0, 0, 200e-12)
+
+
+def test_tap0_prbs_run_saves_the_gates_and_reads_them(monkeypatch):
+    start, _ = bench.prbs_window()
+    data = prbs_data(0)
+    data.update({name: values for name, values in gate_data(data["time"], start + 10 * UI).items() if name != "time"})
+    decks = fake_prbs(monkeypatch, data)
+    found, _ = bench.prbs_run("header", "netlist", "folder", 40, 0, 0.7)
+    assert "v(xdrv.xcore.gn0)" in decks[0] and "v(xdrv.xcore.xcell0.top)" in decks[0]
+    figures = bench.prbs_figures({0: found})
+    assert figures["nmos_crossing_high_v"] == pytest.approx(0.56, abs=2e-3)
+    assert figures["bot_rise_mv"] == pytest.approx(40.0, abs=0.5)
+
+
+def test_tap12_prbs_run_saves_no_gates(monkeypatch):
+    decks = fake_prbs(monkeypatch, prbs_data(12))
+    found, _ = bench.prbs_run("header", "netlist", "folder", 40, 12, 0.7)
+    assert "gn0" not in decks[0]
+    assert "nmos_crossing_low_v" not in bench.prbs_figures({12: found})
+
+
+def test_tap0_prbs_run_without_the_gates_fails(monkeypatch):
+    fake_prbs(monkeypatch, prbs_data(0))
+    with pytest.raises(SimulationError):
+        bench.prbs_run("header", "netlist", "folder", 40, 0, 0.7)
+
+
 # PRBS STIMULUS
 
 def edges(points):
