@@ -9,15 +9,105 @@ The predriver must turn the new switch of each pair on before it turns the old o
 
 ## Fix
 
-Two inverters (P4/N6) now taper the multiplexer outputs into the cross-gated final stage (P20/N12, pass devices P10/N5). The sizes were set on a one-cell bench (one predriver, one bridge cell, a 1/32 load) and checked on the full driver:
+Two inverters (P4/N6) taper the multiplexer outputs into the cross-gated final stage (P20/N12, pass devices P10/N5). The sizes were set on a one-cell bench (one predriver, one bridge cell, a 1/32 load) and checked on the full driver.
+
+The driver bench now reads the crossings itself, over its tap-0 PRBS run, where the 32 segments form one group (figures `pmos_crossing_low_v` to `gate_edge_2080_ps`, from `donbridge/switch_gates.py`). The edge is the slowest 20-80% transition of gp, gpb, gn or gnb over the run, between 20% and 80% of the die supply. It is gp's rise, which stalls near 0.15 V until gpb has fallen, so it reads longer than the one-cell bench did. The table is from `signoff sim signoff/tx.toml driver --corner C -j 1` at c52077b, schematic, at each corner's own supply.
 
 | Corner | PMOS-pair crossing | NMOS-pair crossing | Worst 20-80% edge |
 |---|---|---|---|
-| tt | 0.15 to 0.19 V | 0.60 to 0.64 V | 9.8 ps |
-| ss | 0.11 to 0.13 V | 0.52 to 0.57 V | 13.9 ps |
-| ff | 0.17 to 0.25 V | 0.64 to 0.69 V | 9.7 ps |
+| tt | 0.197 to 0.213 V | 0.622 to 0.638 V | 15.6 ps |
+| ss | 0.150 to 0.199 V | 0.541 to 0.593 V | 21.6 ps |
+| ff | 0.217 to 0.238 V | 0.656 to 0.669 V | 12.4 ps |
 
-The top node now stays within 0.42 to 0.52 V. The cost is 26 transistors a predriver, where 14 were aimed for: 14 for the static multiplexer of both polarities at the input budget, 4 for the taper and 8 for the cross-gated stage.
+The cost is 26 transistors a predriver, where 14 were aimed for: 14 for the static multiplexer of both polarities at the input budget, 4 for the taper and 8 for the cross-gated stage.
+
+## Crossings for a quiet vddb
+
+While both NMOS switches of a cell conduct, bot is pulled towards the high pad, and while both PMOS switches conduct, top is pulled towards the low pad. Both excursions couple onto vbp, top through Msrcpb's gate-drain capacitance (about 68 fF for 32 cells) and bot through Cn (74 fF). vbp is held to vddb by its decoupling, so the charge of both flows through vddb. At a level step top and bot move against each other and Cn cancels the charge (bridge_current.md). At a data edge only their mean moves charge, so the crossings should make the bot rise of the NMOS overlap and the top dip of the PMOS overlap equal in size and time. The worst window phase of `bridge_var_tap0_pct` lands on that charge.
+
+With the present sizes the NMOS pair crosses at 0.62 to 0.64 V at tt and both NMOS switches stay fully on for about 15 ps. bot rises by 66 mV while top dips by only 21 mV, after first rising by 30 mV, and the mean of the two rises by 38 mV.
+
+| Readout, tap code 0, own supply | tt | ss | ff |
+|---|---|---|---|
+| top rise / fall (mV) | 30.3 / 20.6 | 24.6 / 43.6 | 36.8 / 23.0 |
+| bot rise / fall (mV) | 65.7 / 1.8 | 64.1 / 2.9 | 68.7 / 2.7 |
+| mean of top and bot, rise / fall (mV) | 37.9 / 3.3 | 31.3 / 2.8 | 43.2 / 2.9 |
+
+Each excursion is the largest departure from the node's settled level (its time-weighted median) over the 127 measured bits. The figures are the bench's own readout at c52077b.
+
+### Search
+
+Scratch copies of the driver bench's PRBS decks (from `signoff sim signoff/tx.toml driver --corner C -j 1` at 11386d2, merged segments, mostly the tap-0 deck at the corner's own supply) were run with the fins of the final stage, the pass devices and the taper changed in the merged predriver, and read with `measure.ui_average_variation_by_phase` as the bench reads them. About 250 such runs were made, 15 to 25 CPU seconds each, at tap codes 0 and 12. The gn and gnb pull-ups (Mgnp, Mgnbp) set the NMOS overlap, and alone they move the figure most (worst phase at tap code 0, %):
+
+| Pull-up fins | 6 | 8 | 10 | 11 | 12 | 13 | 14 | 20 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 6.53 | 3.95 | 2.27 | 1.92 | 2.08 | 2.48 | 2.99 | 5.00 |
+| ss | | | 5.58 | 4.52 | 3.70 | 3.08 | | 4.81 |
+| ff | | | 1.91 | 2.09 | 2.39 | 2.90 | | 5.24 |
+
+Blank cells were not run. The best size moves with the corner: ss needs more NMOS overlap and ff less. We take the cause to be the gates' speed against the pads' edges, since the slowest gate edge is 1.7 times longer at ss than at ff (21.6 against 12.4 ps). A grid over the pull-ups (11 to 14 fins), the gp and gpb pull-downs (10 to 14) and the gn pass devices (4 to 8) at all three corners gave a worst corner of about 3.1% along a broad ridge with the pull-ups about 1.1 times the pull-downs. The PMOS pass devices (7 and 13 fins) and the taper (3 to 5 fins P, 5 to 8 fins N) did not lower it. The limit is ss, where the top dip of the PMOS overlap (about 60 mV) outgrows the bot rise.
+
+### Attempts
+
+Each attempt was run as `signoff sim signoff/tx.toml driver --corner C -j 1` for tt, ss and ff, which runs all six points of a corner. Figures are from the schematic, worst phase with the best phase in parentheses, in % of the mean.
+
+| Sizes: pull-up, pull-down, pass P/N | Before, 11386d2 | Attempt 1, 464d54f | Attempt 2, 932a0ea | Attempt 3, 4f4a5f4 |
+|---|---|---|---|---|
+| fins | 20, 12, 10/5 | 13, 12, 10/5 | 12, 11, 10/5 | 11, 10, 10/5 |
+| tt, tap 0 | 5.00 (0.75) | 2.48 (0.33) | 2.39 (0.34) | no operating point |
+| tt, tap 12 | 4.32 (4.09) | 3.89 (3.66) | 3.90 (3.67) | no operating point |
+| ss, tap 0 | 4.81 (0.64) | 3.08 (0.69) | 3.16 (0.68) | 3.36 (0.67) |
+| ss, tap 12 | 4.47 (4.02) | 4.15 (3.52) | 4.19 (3.51) | 4.23 (3.50) |
+| ff, tap 0 | 5.24 (0.84) | 2.90 (0.60) | 2.80 (0.59) | 2.71 (0.58) |
+| ff, tap 12 | 5.12 (4.68) | 4.60 (4.23) | 4.63 (4.26) | 4.67 (4.30) |
+| ss, vddb 35 mV low, tap 0 | 5.31 (0.89) | 3.62 (0.84) | 3.56 (0.85) | 3.67 (0.87) |
+| ss, vddb 35 mV low, tap 12 | 5.71 (5.30) | 5.33 (4.72) | 5.37 (4.71) | 5.41 (4.71) |
+| driver bench CPU s, tt / ss / ff | 162 / 168 / 178 | 246 / 183 / 192 | 202 / 201 / 302 | 93 / 173 / 181 |
+
+Attempt 1 ran on the bench of dea2190, which adds the readouts and nothing else. At tt and ss its points also ran on 464d54f and gave the same bridge figures to the digits shown. Its ff CPU seconds cover the four points that ran, attempt 3's tt those of the two split points. The CPU seconds moved with the machine's load by more than the change: the scratch tap-0 deck took 17 to 19 CPU seconds for every size.
+
+The readouts at tap code 0 and the corner's own supply, in mV for the excursions and V for the crossings:
+
+| Attempt, corner | PMOS crossing | NMOS crossing | Edge (ps) | top rise / fall | bot rise / fall | mean rise / fall |
+|---|---|---|---|---|---|---|
+| 1, tt | 0.151 to 0.168 | 0.561 to 0.582 | 14.5 | 22.2 / 38.9 | 43.2 / 3.5 | 16.7 / 2.1 |
+| 1, ss | 0.099 to 0.155 | 0.465 to 0.536 | 20.6 | 16.5 / 63.4 | 37.4 / 21.6 | 10.1 / 24.9 |
+| 1, ff | 0.164 to 0.184 | 0.593 to 0.614 | 11.3 | 27.1 / 40.4 | 48.4 / 3.3 | 19.6 / 0.9 |
+| 2, tt | 0.152 to 0.171 | 0.556 to 0.578 | 15.4 | 22.6 / 37.5 | 41.4 / 5.0 | 16.1 / 2.6 |
+| 2, ss | 0.099 to 0.155 | 0.459 to 0.531 | 21.3 | 16.9 / 63.1 | 34.9 / 23.5 | 9.2 / 26.4 |
+| 2, ff | 0.165 to 0.185 | 0.588 to 0.608 | 11.9 | 27.3 / 37.9 | 47.0 / 3.3 | 18.8 / 0.9 |
+| 3, ss | 0.100 to 0.156 | 0.453 to 0.526 | 22.2 | 17.3 / 62.7 | 32.3 / 25.5 | 8.3 / 28.3 |
+| 3, ff | 0.168 to 0.188 | 0.583 to 0.603 | 12.8 | 27.8 / 35.4 | 45.4 / 3.6 | 18.3 / 0.9 |
+
+Each attempt halves the rise of the mean at tt and ff where it ran, and attempts 1 and 2 bring `bridge_current_driver` under 5% at all three corners. `bridge_current_driver_supply_split` would still miss at ss with vddb 35 mV low, where the best phase at tap code 12 is already 4.7%. That point is dominated by the level steps, with the drain-side PMOS source 9.6 mV out of saturation (headroom_top_supply_split).
+
+The other rows, where they were run with attempt 2:
+
+| Bench, run at 932a0ea | Figures | Before |
+|---|---|---|
+| deemph, tt / ss / ff | min_db -0.0009 / -0.0011 / -0.0013, max_db 11.997 / 11.947 / 12.005, max_step_db 1.937 / 1.935 / 1.937, reversals 0 | the same to the digits shown (11386d2) |
+| train, ss | zdiff 99.70 ohm, rl_4g 28.42 dB, rl_8g 18.78 dB, rl_8g at wire_scale 2 20.21 dB | |
+| train, ff | zdiff 96.66 ohm, rl_4g 20.18 dB, rl_8g 19.08 dB, rl_8g at wire_scale 2 18.27 dB | |
+| train, tt | no operating point for the tap-12 impedance sweep | zdiff 100.64 ohm, rl 25.47 / 25.36 dB (11386d2) |
+| cmfb, tt / ss / ff | every row met | |
+| mismatch, tt | vcm 364.3 mV, zdiff 97.05 ohm, swing 332.3 mV | |
+| serializer, tt | margin_min 65.20 ps, edge_2080 10.05 ps, clk_skew 0.35 ps, no order, post or complement errors, 98.7 CPU s | |
+
+The serializer bench loads mux41 with a 2-fin NMOS and PMOS pair per predriver input and holds no predriver, and no attempt changed the input devices, so its figures cannot move with these sizes. The lane was not run at tt, so the energy row was not read for the attempts. Their smaller final stages switch less capacitance than the present ones.
+
+### Operating points
+
+None of the three attempts is kept, because each left a bench without a settled operating point where the present sizes have one.
+
+- Attempt 1: the driver bench's slow-pattern deck at ff with vdd at 0.70 V, and at ff with vddb 35 mV above vdd. Gmin stepping, source stepping and the transient operating point all failed (trouble at xpackage.mid), with and without the 1 Tohm shunt.
+- Attempt 2: the train bench's tap-12 impedance sweep at tt, under all three of its option sets.
+- Attempt 3: the driver bench's plain point at tt. Gmin and source stepping failed, and the transient operating point ended with the pads at 0.70 and 0.68 V and vbn at 0.21 V, a state in which the common-mode loop had not settled. The bench stopped on its own check (pad still moving in state one). A plain `op` on the same deck converged to the right state (pads at 0.451 and 0.252 V).
+
+The failures do not follow the size. In the scratch grid 9 of 48 size sets had no operating point for the tap-0 PRBS deck at ff, scattered over the grid. We then tried the operating points of 14 size sets on the decks of the driver bench (all 18 points) and of the train, deemph and cmfb benches (36 decks), each set until its first failure. Only attempt 3 converged on all, and it then failed as above, because the check found no error where the transient operating point ended unsettled. The present sizes converge on all of them, one driver point with the second option set.
+
+On five failing decks we tried three changes, each for diagnosis only. Leaving zq_comp out, holding vbn_ota with a source (which opens the common-mode loop), or tying the predriver's gated rails (vpa, vpb, vna, vnb) to their supplies through 100 Mohm each made three or four of them converge, and two changes together converged on the fifth. 100 Mohm on other nodes of the predriver (a, ab, a2, ab2) made one of three converge. The predriver's gated rails float when their half of the multiplexer is off and are held only by leakage, but no single change cures the failures, so we take the cause to be the weak DC paths of the driver as a whole (design-review finding Y3) rather than the predriver's sizes.
+
+The crossings should be set again once every bench converges at its first option set at every corner. Attempt 1 has the lowest worst corner (3.08% at tap code 0 and 4.60% at tap code 12).
 
 ## Simulation speed
 
