@@ -37,10 +37,14 @@ SERIALIZER_MAX_STEP = 2e-12
 # and DRIVER_ATTEMPTS are put in its place in turn. KLU without the shunt comes first: with the
 # changes of doc/notes/operating_point.md it found the operating point at every corner and
 # supply point of the driver, deemph, train and mismatch benches, where SPARSE still failed at
-# some points at ff.
+# some points at ff. With the quiet well and the predriver's quiet crossings in the same netlist,
+# both sets failed at some ff and 0.665 V points (singular matrices at the devices' internal
+# nodes during gmin stepping), where SPARSE without the shunt and KLU with a 10 Gohm shunt each
+# converged, so those two follow. Every set after the first counts as a solver retry.
 DRIVER_OPTIONS = ".option method=gear abstol=1e-11 rshunt=1e12"
 DRIVER_KLU = ".option klu method=gear abstol=1e-11"
-DRIVER_ATTEMPTS = (DRIVER_KLU, DRIVER_OPTIONS)
+DRIVER_ATTEMPTS = (DRIVER_KLU, DRIVER_OPTIONS, ".option method=gear abstol=1e-11",
+                   ".option klu method=gear abstol=1e-11 rshunt=1e10")
 DRIVER_LEVELS = [ROOT / "spice/driver.spice", ROOT / "bench/package.spice"]
 
 

@@ -477,10 +477,13 @@ def test_source_names_the_commit():
 
 
 def test_klu_comes_first_without_the_shunt_and_the_driver_options_follow():
-    first, second = stimulus.DRIVER_ATTEMPTS
+    first, second, third, fourth = stimulus.DRIVER_ATTEMPTS
     assert second == train.OPTIONS == stimulus.DRIVER_OPTIONS and "rshunt=1e12" in second
     assert first.split()[1] == "klu" and "rshunt" not in first
     assert [word for word in first.split() if word != "klu"] == [word for word in second.split() if "rshunt" not in word]
+    # then SPARSE bare and KLU with a lighter shunt, each otherwise the same options
+    assert third == second.replace(" rshunt=1e12", "")
+    assert fourth == first + " rshunt=1e10"
 
 
 KLU = stimulus.DRIVER_KLU
