@@ -8,6 +8,8 @@ added R11 to R14. The first transistor lane and the training plan were then revi
 way, which added L1 to L7 (the lane) and T1 to T5 (training and the link model). The trained
 lane at three corners added V1 to V9, and the plan change that answered them added W1 to W5.
 The mismatch bench added M1, and the review of the change that answered it added X1 to X5.
+The built specification was then reviewed at three corners, which added Y1 to Y10, and the plan
+change that answered them added Z1 to Z5.
 The last column says what covers each finding today. Where nothing covers it
 yet, it says so and why, and the part stands in ``signoff/pending``.
 
@@ -145,9 +147,11 @@ yet, it says so and why, and the part stands in ``signoff/pending``.
      - blocker
      - The vbp replica on vddb, about 13 pF from vbp to vddb, more output resistance in the source
        stack, and a driver-bench PRBS7 run at tap codes 0 and 11 at every corner.
-     - The train bench's 48-bit driver PRBS7 runs at tap codes 0 and 11 print
-       ``train.bridge_var_pct`` at every corner (project row ``bridge_current_driver``), and the
-       lane prints ``bridge_current_var_pct``. Both are unmet and pending.
+     - The driver bench's PRBS7 runs at tap codes 0 and 12 print ``driver.bridge_var_pct`` at
+       every corner and supply split (project rows ``bridge_current_driver`` and
+       ``bridge_current_driver_supply_split``), and the lane prints ``bridge_current_var_pct``
+       (see Y1 and Y2). The driver row is met. The lane's row and the ss split point are unmet and
+       pending.
    * - L2
      - The lane's operating point runs under KLU with the serializer's dynamic nodes floating, takes
        about 10 CPU minutes at tt and fails at ff.
@@ -207,8 +211,9 @@ yet, it says so and why, and the part stands in ``signoff/pending``.
      - blocker
      - About 13 pF on vbp, and 1.5 times the stack's output resistance within the ss headroom, or
        bridge_current carried as unmet after three recorded attempts.
-     - The project row ``bridge_current_driver`` (train bench, tap codes 0 and 11, every corner),
-       unmet and pending (see L1).
+     - 16 pF from vbp to vddb in bias_dac, and Cn in each cell (Z1). The project row
+       ``bridge_current_driver`` (driver bench, tap codes 0 and 12, every corner) is met, and
+       ``bridge_current`` is unmet and pending (see L1 and Y1).
    * - T2
      - The lane measured 6.1 CPU seconds a bit, and two 10 ns driver runs in the train bench would
        take 18 minutes.
@@ -429,6 +434,117 @@ yet, it says so and why, and the part stands in ``signoff/pending``.
      - The records are corrected. The term sweeps still sit at 350 mV. They feed only the
        figures term_ratio, term_ratio_spread_pct and term_half_ohm, which no row reads, and the
        impedance row comes from the closed-loop static run.
+   * - Y1
+     - The junctions of the top-side PMOS devices return to their n-well, vddb, so every top-node
+       step moves about 8.7 fF of junction per cell through vddb (20.3% of a 14.5% figure at tt).
+     - blocker
+     - The drain-side source and both PMOS switches in a well of their own, held at vddb by
+       Rwell (320 kohm) and to vss by Cwell (0.3 pF) in each cell, Cbal removed, and the T-coils
+       sized again for the lower tap capacitance (L1 = L2 = 0.56 nH, Cb = 75 fF).
+     - Rows ``bridge_current``, ``bridge_current_driver`` and
+       ``bridge_current_driver_supply_split`` at tt, ss and ff, the return-loss rows, and the
+       well's start from 0 V and a 10 us supply ramp in the cmfb bench (rows
+       ``cmfb_well_power_up`` and ``cmfb_well_ramp``). ``tests/test_junctions.py`` checks that each
+       device's junctions sit on its own body pin. ``doc/notes/bridge_current.md`` records five
+       attempts. The driver row is met. The lane's row (5.25% at ss, 5.05% at ff) and the ss
+       point with vddb 35 mV below vdd (5.33%) are unmet and pending.
+   * - Y2
+     - The driver bench's own PRBS runs and the train bench's runs, which the row read, disagreed
+       (11.35 against 7.34% at ss).
+     - major
+     - One figure, read by one measurement: the worst of 32 window phases over one whole PRBS7
+       period (``measure.ui_average_variation_by_phase``).
+     - The row ``bridge_current_driver`` reads the driver bench, and the train bench no longer
+       runs PRBS. ``doc/notes/bridge_current_figure.md`` records the comparison (the window phase
+       was the whole disagreement), and ``tests/test_measure.py`` tests the phase sweep.
+   * - Y3
+     - Operating points hung on the solver's path: option retries in the train, driver and deemph
+       benches, a retry in the lane, stopped calibration sweeps at iref.
+     - major
+     - A DC path for iref at every supply level (Mrefon in bias_dac), zq_comp's strobe gated by
+       cal_en, the package's resistor at the supply node, and one retry helper
+       (``spice.run_with_options``) that counts every retry.
+     - Every bench prints ``solver_retries``, and the rows under "PROJECT ROWS: SOLVER" hold it
+       at 0 at every corner and point (``doc/notes/operating_point.md``). Three decks of the driver
+       bench's supply-split points still take a retry, so
+       ``solver_retries_driver_supply_split`` is pending with its node.
+   * - Y4
+     - The calibration compares the replica far from the termination's operating point, so the
+       term-to-replica ratio spreads by 6.3, 11.4 and 2.7% over the codes.
+     - major
+     - Read the ratio with rep at the common mode, and transmission gates where ss needs them.
+     - Open. ``term_ratio_spread`` stands in ``signoff/pending`` until the row and the gates are
+       built.
+   * - Y5
+     - vcmref = vdd/2 spends most of the common-mode window on the supply, and mismatch seeds
+       leave it at the supply ends.
+     - major
+     - A common-mode trim inside the OTA after the impedance calibration (Z3, Z4).
+     - Open. ``common_mode_mismatch_supply`` stands in ``signoff/pending``.
+   * - Y6
+     - The return loss was read in one driver state, while at the top code with main equal to
+       post the tap capacitance moves.
+     - minor
+     - Read each return-loss row as the worse of the two states.
+     - ``train.return_loss_figures`` takes the worse of tap code 0 and tap code 12 with main equal
+       to post for ``return_loss_4g``, ``return_loss_8g`` and ``return_loss_8g_wire2x``, with tests
+       in both orders (``doc/notes/return_loss_states.md``).
+   * - Y7
+     - The flow's fast corner is timed without its own parasitics.
+     - major
+     - Read the parasitics for each corner.
+     - Open. hold_slack is still read from the flow's final report.
+   * - Y8
+     - clk500 leaves tx_top at the root of its tree, while the SDC times its ports against the
+       mean leaf arrival.
+     - major
+     - Drive the port from a balanced leaf, or time the ports against the port's own edge.
+     - Open. The datasheet does not yet state the port's timing.
+   * - Y9
+     - The logic bench leaves integrator behaviours unchecked (register writes during training,
+       time-outs away from reset values, reset mid-training and more).
+     - major
+     - A case for each behaviour, written from the register map.
+     - Open. ``logic_bench`` holds the cases it has.
+   * - Y10
+     - The flow and its rerun under the layout fault took most of CI's wall time on one thread.
+     - minor
+     - NUM_CORES = 4, and the fault ``clk500_divide_by_2`` aimed at a copy of setup_slack read
+       after global routing.
+     - The bench ``flow_grt`` and the row ``setup_slack_grt`` (+36.2 ps clean, -568.5 ps under the
+       fault, ``doc/notes/flow.md``), and CI's recorded wall time and CPU minutes (README).
+   * - Z1
+     - Moving vbp's decoupling off vddb would make the sources follow the supply near the
+       package resonance.
+     - blocker
+     - vbp stays decoupled to vddb, and Cn (2.3 fF) in each cell from vbp to bot cancels the
+       drain-side source's gate-drain charge.
+     - The ripple and supply-split rows, and the bridge-current rows as in Y1. Cn's size and its
+       cost at the data edges are in ``doc/notes/bridge_current.md``.
+   * - Z2
+     - A longer source stack cannot buy much output resistance within the ss headroom.
+     - major
+     - Rest the figure on the quiet well and Cn, and record the headroom that any output
+       resistance costs.
+     - No output resistance was bought. Attempts 3 and 5 of ``doc/notes/bridge_current.md``
+       record the drain-side and supply-side sources widened, with their top-stack and
+       supply-split margins. ``headroom_top_supply_split`` is pending at ss (-9.5 mV).
+   * - Z3
+     - A supply-independent vcmref alone leaves the OTA's offset in the window.
+     - major
+     - A larger OTA input pair, or the offset trim of Z4.
+     - Open, with Y5.
+   * - Z4
+     - An offset trim must keep the comparator's swap and sit inside the OTA.
+     - major
+     - The trim inside the OTA, read against the untrimmed vcmref in two swapped sweeps.
+     - Open, with Y5.
+   * - Z5
+     - The term-to-replica spread is read where the calibration never works.
+     - minor
+     - Keep ical fixed, and read the spread with rep at the common mode over the codes that the
+       corners cross at.
+     - Open, with Y4.
 
 Crossed corners
 ---------------

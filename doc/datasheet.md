@@ -95,7 +95,11 @@ a time-out flag with the default code in use. The user's data source returns
 when training ends.
 
 The reset wait covers the common-mode loop's start from rest, which settles 69.1 us after the
-supply comes up at ss (`notes/cmfb.md`). When training is started again later with the loop
+supply comes up at ss (`notes/cmfb.md`), and the bridge's quiet well, which follows vddb within
+1 mV in under 0.8 us (`notes/bridge_current.md`). vdd and vddb must ramp from 0 to their level in
+10 us or longer, with iref drawn from a reference that rises with the supply, as the cmfb bench
+runs them. No junction in a quiet well is then forward-biased by more than 8.5 mV at any corner
+on the way up (row cmfb_well_ramp, at most one thermal voltage, 25.7 mV). When training is started again later with the loop
 settled, CM_WAIT can be written lower before the start, since the recovery after cal_done is
 under 0.2 us at every corner.
 
@@ -125,11 +129,13 @@ not in this bench, and their share of the lane's energy is under Lane.
 
 ## Output network
 
-Each output has a symmetric T-coil (`tcoil`): 0.69 nH from the pin to the centre tap and 0.69 nH
-on to one termination half, coupled at k = 1/3, with 92 fF bridging the pair and 3.5 ohm of
+Each output has a symmetric T-coil (`tcoil`): 0.56 nH from the pin to the centre tap and 0.56 nH
+on to one termination half, coupled at k = 1/3, with 75 fF bridging the pair and 3.5 ohm of
 series resistance in each half. The 32 bridge cells and 150 fF of ESD (`esd`) sit at the centre
 tap and 50 fF of bond pad (`pad`) at the pin. The coil is sized by the constant-resistance design
-for 50 ohm from the driver's own tap capacitance, 735 fF at 8 GHz at tt (`notes/tcoil.md`). Each
+for 50 ohm from the driver's own tap capacitance with the quiet well, about 600 fF at 8 GHz at tt
+(`notes/tcoil.md`). The return-loss rows read the worse of two driver states, tap code 0 and tap
+code 12 with main equal to post (`notes/return_loss_states.md`). Each
 termination leg is 0.93/20 of the matching leg of the 1 kohm calibration replica, which puts the
 pins at 100 ohm at tt with the coil's resistance in the path.
 

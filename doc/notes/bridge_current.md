@@ -1,10 +1,10 @@
 # Bridge current during PRBS
 
-Every bridge cell steers its 125 uA all the time, so the vddb current should not depend on the data or on the tap code. The specification's bridge_current row holds the peak-to-peak of the vddb current averaged over each UI within 5% of its mean during PRBS. The lane reads it at its own window phase. The driver bench reads it on the driver alone, at tap codes 0 and 12 (0 and 11 before the tap range reached 12, see tap_range.md), at every window phase.
+Every bridge cell steers its 125 uA all the time, so the vddb current should not depend on the data or on the tap code. The specification's bridge_current row holds the peak-to-peak of the vddb current averaged over each UI within 5% of its mean during PRBS. The lane reads it on its own PRBS7 bits, and the driver bench on the driver alone at tap codes 0 and 12 (0 and 11 before the tap range reached 12, see tap_range.md). Both now read the worst of 32 window phases over one whole PRBS7 period (bridge_current_figure.md). The attempts below ran before that change and name the bits and phases that they read.
 
 ## Driver PRBS run
 
-`python -m donbridge.driver_bench --prbs` adds two transients to the driver bench, one at tap code 0 and one at the top code, 12, with the tap pins set by the thermometer code. PRBS7 drives main, and post carries the same stream one UI later, each from a PWL source through a kit buffer. The run starts from the operating point with main at 1, which is also the state of the run of seven ones that PRBS7 begins with, so two bits settle it and the next 48 bits are measured. The load is the bench's 100 ohm at the pads, and the supply comes through the package onto the decap.
+At the time of the first attempts, `python -m donbridge.driver_bench --prbs` added two transients to the driver bench, one at tap code 0 and one at the top code, 12, with the tap pins set by the thermometer code. PRBS7 drives main, and post carries the same stream one UI later, each from a PWL source through a kit buffer. The run starts from the operating point with main at 1, which is also the state of the run of seven ones that PRBS7 begins with, so two bits settle it and the next 48 bits are measured. The load is the bench's 100 ohm at the pads, and the supply comes through the package onto the decap.
 
 | Figure | Meaning |
 |---|---|
@@ -182,7 +182,7 @@ The cmfb bench's power-up run (the loop at rest with vbn at 0 and the supply up)
 
 The row cmfb_well_power_up holds well_settle_us to the 85.5 us that the sequencer spends on calibration and CM_WAIT before the tap search, the bar of cmfb_power_up. The largest forward bias is that of the first instant, the whole supply less ps's small drop with the bridge off, and no resistor changes it. The junctions first charge the well themselves (to 99 mV in 10 ns and 187 mV in 0.1 us at tt in attempt 1's run, the cmfb bench at 956f285), and Rwell does the rest. With 3.2 Mohm the well stayed more than 1 mV below vddb until 48.1, 66.5 and 37.2 us at tt, ss and ff, because the bridge's turn-on at the end of the loop's start pulled it down by about 6 mV through the top junctions, and it recovered with 1 us. At 320 kohm it follows within the start.
 
-A supply that ramps leaves the well behind vddb by the ramp rate times the well's time constant (0.10 us at tt, 0.13 us at ss with the spreads, 0.07 us at ff). The datasheet states no supply ramp. A ramp of 0.7 V in 3 us or slower keeps the lag under 31 mV at every corner, inside the 30 to 41 mV by which ps sits below vddb, so no junction forward-biases on the way up.
+A supply that ramps leaves the well behind vddb by the ramp rate times the well's time constant (0.10 us at tt, 0.13 us at ss with the spreads, 0.07 us at ff). A ramp of 0.7 V in 3 us or slower keeps the lag under 31 mV at every corner, inside the 30 to 41 mV by which ps sits below vddb. The cmfb bench now also runs the supply up from rest in 10 us, with iref from a source that follows the bench rail and cannot exceed it, and prints the largest forward bias of a junction in a well over the ramp (ramp_forward_mv). The row cmfb_well_ramp holds it to one thermal voltage at 25 C (25.7 mV). At 11386d2 it read 6.75, 8.45 and 5.10 mV at tt, ss and ff (`signoff sim signoff/tx.toml cmfb --corner C -j 1`, schematic), and the datasheet states the 10 us ramp as the least.
 
 A supply step was run once outside the benches: the quiet supply stepped by 35 mV in 100 ps at each corner's own supply with the data still (the driver bench's deck at 01c45c3, schematic). The die rail overshoots through the package to about 55 mV, ps follows it, and the well lags with Cwell. ps then rises above the well by at most 19.8 mV at tt, 10.6 mV at ss and 24.5 mV at ff for about 4 ns, and the well is back within 1 mV of vddb after 0.5 us. The worst of these is 1.04 thermal voltages (ff, 0 C), where a junction passes 1.8 times its saturation current (1.4e-17 A for Msrcpb's source at tt), so we count no junction as forward-biased there.
 
@@ -269,9 +269,9 @@ The stack loses a quarter of its output resistance at tt and ff and 9 to 16% at 
 - Rwell at 32 kohm moved the lost operating points instead of curing them and raised the lane at ff to 5.11%.
 - Widening the supply-side source met headroom_top_supply_split but cost a quarter of the stack's output resistance at tt and ff, and bridge_current_driver missed at tt.
 
-### Result
+### Lane at 5803ee0
 
-The design keeps attempt 2 (01c45c3, with the cell restored at 580c514 and again at b9a112d). The transistor lane at the trained codes (`signoff sim signoff/tx.toml lane --corner C --at wire_scale=1 -j 1` at 5803ee0, whose circuit is attempt 2's, schematic) gives:
+Before the figure moved to 32 window phases and the predriver to 13-fin pull-ups, the cell of attempt 2 (01c45c3, restored at 580c514 and again at b9a112d) was run in the transistor lane at the trained codes (`signoff sim signoff/tx.toml lane --corner C --at wire_scale=1 -j 1` at 5803ee0, whose circuit is attempt 2's, schematic) and gave:
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -281,11 +281,40 @@ The design keeps attempt 2 (01c45c3, with the cell restored at 580c514 and again
 | far-end eye height (mV) | 74.4 | 67.6 | 75.8 | >= 30 |
 | bits checked, errors | 142, 0 | 142, 0 | 143, 0 | 0 errors |
 
-bridge_current_driver is met at every corner, against 14.5%, 7.3% and 10.6% in run H. The lane's row is met at tt and ss and missed at ff by 0.48%, after five recorded attempts of this design, so it stays unmet with 5.48% as its figure at ff. The lane reads one window phase. Over eight phases its ff run spans 4.47 to 5.48% (a scratch reading of the lane's raw file), and the lane's own phase is the worst of them.
+The train bench's figure, which the driver row read then, was one window phase over 40 bits, and the lane read one window phase as well. Over eight phases its ff run spans 4.47 to 5.48% (a scratch reading of the lane's raw file), and the lane's own phase is the worst of them.
 
-The best figure at ff is attempt 4's 4.89%, which met the row at every corner (4.15, 4.07 and 4.89%) and kept every other row of the lane and the train bench. It is not in the design, because with Mcn the driver bench lost its operating point at ff with vddb 35 mV below vdd, and with it five supply-split rows at ff.
+Attempt 4's lane read 4.89% at ff on the same single phase and met the row at every corner (4.15, 4.07 and 4.89%). It was not kept, because with Mcn the driver bench lost its operating point at ff with vddb 35 mV below vdd, and with it five supply-split rows at ff.
 
-What is left at ff is the stack's channel current following the top level, as at the other corners, and the part of the gate-drain charge that Cn misses there, since cspread takes Cn 14% below what it cancels. What is left to try:
+### The edge event and the predriver
 
-- Mcn again (345e774) once the operating points no longer hang on the solver's path (design-review Y3), since its charge tracks Msrcpb's within 5% at every corner and the lane meets the row with it;
-- the supply-side source widened with the top stack's headroom spent on output resistance, since attempt 5 alone frees about 17 mV at ss but loses a quarter of the stack's output resistance at tt and ff.
+With the well quiet, two parts are left in the driver bench's figure. At tap code 12 the best window phase sits within a few tenths of the worst, so that figure is the stack's channel current following the mean top level. At tap code 0 the best phase is under 1% and the worst is the edge event cut by a window boundary. At an edge bot rises by about 65 mV and top by about 23 mV together, and their charge through Msrcpb's gate-drain capacitance and Cn lands on vbp, whose 16 pF returns it through vddb (about 6 fC an edge at tt). Cn therefore helps the level steps at tap code 12 and adds to the edge event at tap code 0. Scratch copies of the tap-0 and tap-12 PRBS decks at tt (the driver bench's decks at 11386d2, 20-fin predriver pull-ups, worst of 32 phases over 127 bits) gave:
+
+| Cn per cell | tap 0 | tap 12 |
+|---|---|---|
+| 2.3 fF | 5.00 | 4.32 |
+| 1.15 fF | 3.36 | 5.16 |
+| none | 2.15 | 7.09 |
+
+A capacitor from vbp to vss in place of Cn read 11.5%. Cn stays at 2.3 fF, and the edge event is taken down at its source, the predriver's crossings, which set how far top and bot move together. The predriver's gn and gnb pull-ups went from 20 to 13 fins (driver_predriver.md, "Crossings for a quiet vddb", attempt 1), which halves the rise of the mean at tt and ff.
+
+### Result
+
+The design is attempt 2's cell (quiet well, Rwell 320 kohm, Cn 2.3 fF, no Cbal) with the predriver's pull-ups at 13 fins, at d1bb824. Every bench was run as `signoff sim signoff/tx.toml BENCH --corner C -j 1` at d1bb824, which runs every point of the bench at that corner (schematic). The lane ran at the trained codes (trim 32, 50 and 17, tap code 11) and checked 142, 142 and 143 bits with 0 errors. Figures in % of the mean, worst of 32 window phases over 127 bits, best phase in parentheses:
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| bridge_current, lane | 4.51 (3.45) | 5.25 (3.47) | 5.05 (4.20) | <= 5 |
+| bridge_current_driver, tap 0 | 2.48 (0.33) | 3.08 (0.69) | 2.90 (0.60) | <= 5 |
+| bridge_current_driver, tap 12 | 3.89 (3.66) | 4.15 (3.52) | 4.60 (4.23) | <= 5 |
+| driver, vddb 35 mV below vdd, tap 12 | 4.24 (4.00) | 5.33 (4.71) | 4.74 (4.35) | <= 5 |
+| driver, vddb 35 mV above vdd, tap 12 | 3.69 (3.47) | 3.51 (2.88) | 4.51 (4.15) | <= 5 |
+| ripple, lane (mVpp) | 7.67 | 6.66 | 9.71 | <= 35 |
+| far-end eye height, lane (mV) | 76.7 | 69.9 | 77.4 | >= 30 |
+
+bridge_current_driver is met at every corner. bridge_current_driver_supply_split misses at ss with vddb 35 mV below vdd, where the drain-side source runs 9.5 mV out of saturation (headroom_top_supply_split) and the stack's output resistance falls, so the level term at tap code 12 grows. The lane's row is met at tt and missed at ss by 0.25 and at ff by 0.05 points. In the lane the best phase is 3.5 to 4.2%, so the level term alone would meet the row, and the worst phase is again an edge event that a window boundary splits. The lane runs at tap code 11 and is fed by the serializer, whose edges at the predriver are not the bench buffers' edges, so its crossings differ from the driver bench's.
+
+After five recorded attempts of the quiet-well design and three of the predriver's crossings, the row stays unmet with 5.25% at ss as its figure. What is left to try:
+
+- Mcn again (345e774) once every driver deck converges at its first option set, since its charge tracks Msrcpb's within 5% at every corner;
+- output resistance in the source stack paid for with the top headroom that attempt 5 frees at ss;
+- the predriver's crossings set on the serializer-fed edges of the lane rather than on the bench buffers' edges.

@@ -8,15 +8,15 @@ spice/driver.spice holds two levels. `driver_core` brings the CMFB loop out on t
 
 | Cell | Transistors | Key sizes | Why |
 |---|---|---|---|
-| predrv | 26 | inputs 2 fins, rail gates 6, taper P4/N6, final P20/N12, pass P10/N5 | input load budget, and a final stage that overlaps each switch pair |
-| bridge_cell | 9 | PMOS source 2 x 192 fins, NMOS source 3 x 96, PMOS switch 64, NMOS switch 48, Cbal 6 fF from bot to vddb | 125 uA with the sources saturated at ss, about 30 mV per switch, vddb charge of the top node balanced |
+| predrv | 26 | inputs 2 fins, rail gates 6, taper P4/N6, final P13/N12, pass P10/N5 | input load budget, and a final stage that overlaps each switch pair with crossings set for a quiet vddb |
+| bridge_cell | 9 | PMOS source 2 x 192 fins, NMOS source 3 x 96, PMOS switch 64, NMOS switch 48, drain-side source and PMOS switches in a well on 320 kohm and 0.3 pF, Cn 2.3 fF from vbp to bot | 125 uA with the sources saturated at ss, about 30 mV per switch, top-node junction charge kept off vddb, vbp charge cancelled |
 | term | 12 | fixed 78.96 ohm, legs 3655 to 100 ohm, NMOS switches 215 to 860 fins at ctap, 20 pF | 0.93/200 of the replica, switch share equal to the replica's |
 | cmfb | 10 | input pair 192 fins, degenerated mirrors, B = 1/4, Cc = 40 pF | offset, diodes saturated at ss, crossover under 1 MHz |
 | bias_dac | 47 | iref 25 uA, 1 fin per 0.25 mA step, vbp replica 1/256 of the bridge on vddb, 16 pF from vbp to vddb | code steps by fin count, vbp held against the top-node steps |
 | zq_replica | 6 | fixed 16.98 kohm, legs 786 to 21.5 kohm, switches 1 to 4 fins at rep | 200 x a 50 ohm half, the reference leg for term and cal_replica, not placed in the driver |
 | vcm_divider | 0 | 2 x 100 kohm from vdd to vss, 2 pF on the tap | vcmref = vdd/2 at every rspread, 3.5 uA (driver_common_mode.md) |
 | decap | 0 | 100 pF, and 200 pF with 1.3 ohm | 300 pF, die impedance peak near 445 MHz with Q 1.9 (tt), 1.5 (ss) and 2.6 (ff) behind bench/package.spice |
-| tcoil | 0 | L1 = L2 = 0.69 nH, k = 1/3, Cb = 92 fF, 3.5 ohm a half | constant-resistance coil for the tap's 735 fF (tcoil.md) |
+| tcoil | 0 | L1 = L2 = 0.56 nH, k = 1/3, Cb = 75 fF, 3.5 ohm a half | constant-resistance coil for the tap's 600 fF (tcoil.md) |
 | esd | 0 | 150 fF | ESD at the coil's centre tap |
 | pad | 0 | 50 fF | bond pad at the pin |
 
@@ -26,13 +26,13 @@ A lane carries 32 x (26 + 9) = 1120 transistors in the predrivers and bridge, an
 
 The first stage is a static 2:1 multiplexer built from four 2-fin inverters on switched rails. Rails A (gated by sel low) feed the inverters of main and mainb, rails B (sel high) those of postb and post, so each input pin presents exactly one 2-fin NMOS and one 2-fin PMOS gate. Two inverters (P4/N6) taper the complementary outputs into the final stage.
 
-The final stage has two halves, one for the switches on txp (gp, gn) and one for txn (gpb, gnb). In each half the input inverter pulls gp down and gn up directly. The opposite edges pass through a gate device driven by the other half: gp can only rise once gpb is low, and gn can only fall once gnb is high. Each switch pair therefore turns its new switch on before the old one turns off, so neither source ever sees both of its switches open. Simulated gate crossings are 0.11 to 0.25 V for the PMOS pair and 0.52 to 0.69 V for the NMOS pair over tt, ss and ff, with 20-80% edges of at most 14 ps at ss.
+The final stage has two halves, one for the switches on txp (gp, gn) and one for txn (gpb, gnb). In each half the input inverter pulls gp down and gn up directly. The opposite edges pass through a gate device driven by the other half: gp can only rise once gpb is low, and gn can only fall once gnb is high. Each switch pair therefore turns its new switch on before the old one turns off, so neither source ever sees both of its switches open. The pull-ups of gn and gnb are sized so that the NMOS pair overlaps about as long as the PMOS pair, which keeps the mean of top and bot still at an edge (driver_predriver.md). The driver bench prints the crossings over its tap-0 PRBS run.
 
 ### Bridge cell
 
 Data 1 (gp and gn low, gpb and gnb high) steers the PMOS source into ctrp and the NMOS source out of ctrn, so current leaves txp through the load. The cells' outputs are the centre taps of the two output coils (tcoil.md). The sources are stacks because the bridge's output resistance sits across the termination. A scratch run of one cell with single-device sources gave about 25 kohm at 125 uA, which across 32 cells would pull the differential impedance to about 89 ohm. The PMOS stack is wide so that its drain-side device stays saturated in the headroom left at ss (see driver_headroom.md).
 
-Cbal (6 fF from bot to vddb) balances the displacement current that the top node's junctions draw from vddb. The bot node moves against the top node when the pads step, so the two currents partly cancel at tap code 11 (see bridge_current.md). It loads the low pad through the NMOS switches, about 0.19 pF over the 32 cells.
+The drain-side PMOS source and both PMOS switches sit in an n-well of their own (net well), held at vddb through Rwell and to vss through Cwell, so the junction charge of each top-node step returns to vss and not through vddb. Cn from vbp to bot cancels the charge that the drain-side source's gate-drain capacitance puts on vbp at a level step, because bot steps against top by the same amount (see bridge_current.md).
 
 ### Termination and vcmref
 
@@ -65,7 +65,7 @@ donbridge/driver_bench.py runs the driver with its two pads and a decap, supplie
 
 With DONBRIDGE_VCMREF_MV set, the bench retaps vcm_divider in its decks for that vcmref and runs the tap's AC at every point (common_mode_200mv.md). It then also prints vcmref_target_mv.
 
-With `--prbs` the bench also runs PRBS7 at tap codes 0 and 12 and prints the UI-average variation of the vddb current and the die ripple (see bridge_current.md). The signoff configuration runs the bench without it.
+At the corner's own supply and at both supply splits the bench also runs PRBS7 at tap codes 0 and 12, one whole period, and prints the UI-average variation of the vddb current at the worst of 32 window phases, the die ripple and the predriver's crossings (see bridge_current_figure.md).
 
 At the corner's own supply, as signoff/tx.limits.toml gives it, and with no supply split, the bench ends with an AC run of the driver at its operating point that gives the capacitance at each coil's centre tap (tcoil.md). No row reads it, so the other supply points and the splits leave it out. Until bb6e2ca it ran at every point but the splits, 12 of the 18 points of a sign-off run. signoff runs the corner's own supply twice, once for the rows without a supply list and once as a point of the common_mode row, so the tap run now runs at 6 of the 18. In `signoff sim signoff/tx.toml driver --corner tt -j 1` at 7aa2283 it took 16 and 18 CPU seconds at those two points, and the bench's six points took 206 CPU seconds in all, with every figure as in the sign-off run of 99e77bb.
 
@@ -152,5 +152,5 @@ The loads carry no DC current, so the settled figures hardly move. The replica's
 
 - The top stack does not work in the 140 mV that the plan allows at ss (see driver_headroom.md). At ss and 0.665 V the bench gives it 202 mV and a margin of +4 mV.
 - The predrivers have 26 transistors against the 14 aimed for (see driver_predriver.md).
-- The UI-average variation of the vddb current during PRBS is above 5% at the worst window phase at every corner (see bridge_current.md).
-- Cbal and the junctions of the top and bot nodes load the pads beyond the 80 fF a side of the return-loss budget. The return loss is measured by the train bench, which is not built yet.
+- The UI-average variation of the vddb current is within 5% on the driver bench at every corner, and above it with vddb 35 mV below vdd at ss and in the lane at ss and ff (see bridge_current.md).
+- The junctions of the top and bot nodes load the coils' taps with about 660 to 690 fF, far beyond the 80 fF a side of the plan's return-loss budget. The T-coils absorb it, and the train bench measures the return loss in both tap states (return_loss_states.md).

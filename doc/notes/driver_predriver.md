@@ -9,9 +9,9 @@ The predriver must turn the new switch of each pair on before it turns the old o
 
 ## Fix
 
-Two inverters (P4/N6) taper the multiplexer outputs into the cross-gated final stage (P20/N12, pass devices P10/N5). The sizes were set on a one-cell bench (one predriver, one bridge cell, a 1/32 load) and checked on the full driver.
+Two inverters (P4/N6) taper the multiplexer outputs into the cross-gated final stage (pass devices P10/N5). The final stage was first P20/N12 and now has 13-fin pull-ups on gn and gnb and 12-fin pull-downs on gp and gpb, which set the crossings for a quiet vddb (below). The sizes were set on a one-cell bench (one predriver, one bridge cell, a 1/32 load) and checked on the full driver.
 
-The driver bench now reads the crossings itself, over its tap-0 PRBS run, where the 32 segments form one group (figures `pmos_crossing_low_v` to `gate_edge_2080_ps`, from `donbridge/switch_gates.py`). The edge is the slowest 20-80% transition of gp, gpb, gn or gnb over the run, between 20% and 80% of the die supply. It is gp's rise, which stalls near 0.15 V until gpb has fallen, so it reads longer than the one-cell bench did. The table is from `signoff sim signoff/tx.toml driver --corner C -j 1` at c52077b, schematic, at each corner's own supply.
+The driver bench now reads the crossings itself, over its tap-0 PRBS run, where the 32 segments form one group (figures `pmos_crossing_low_v` to `gate_edge_2080_ps`, from `donbridge/switch_gates.py`). The edge is the slowest 20-80% transition of gp, gpb, gn or gnb over the run, between 20% and 80% of the die supply. It is gp's rise, which stalls near 0.15 V until gpb has fallen, so it reads longer than the one-cell bench did. The table is from `signoff sim signoff/tx.toml driver --corner C -j 1` at c52077b, schematic, at each corner's own supply, with the 20-fin pull-ups. The present sizes are attempt 1 below.
 
 | Corner | PMOS-pair crossing | NMOS-pair crossing | Worst 20-80% edge |
 |---|---|---|---|
@@ -25,7 +25,7 @@ The cost is 26 transistors a predriver, where 14 were aimed for: 14 for the stat
 
 While both NMOS switches of a cell conduct, bot is pulled towards the high pad, and while both PMOS switches conduct, top is pulled towards the low pad. Both excursions couple onto vbp, top through Msrcpb's gate-drain capacitance (about 68 fF for 32 cells) and bot through Cn (74 fF). vbp is held to vddb by its decoupling, so the charge of both flows through vddb. At a level step top and bot move against each other and Cn cancels the charge (bridge_current.md). At a data edge only their mean moves charge, so the crossings should make the bot rise of the NMOS overlap and the top dip of the PMOS overlap equal in size and time. The worst window phase of `bridge_var_tap0_pct` lands on that charge.
 
-With the present sizes the NMOS pair crosses at 0.62 to 0.64 V at tt and both NMOS switches stay fully on for about 15 ps. bot rises by 66 mV while top dips by only 21 mV, after first rising by 30 mV, and the mean of the two rises by 38 mV.
+With the 20-fin pull-ups the NMOS pair crossed at 0.62 to 0.64 V at tt and both NMOS switches stayed fully on for about 15 ps. bot rose by 66 mV while top dipped by only 21 mV, after first rising by 30 mV, and the mean of the two rose by 38 mV.
 
 | Readout, tap code 0, own supply | tt | ss | ff |
 |---|---|---|---|
@@ -97,17 +97,17 @@ The serializer bench loads mux41 with a 2-fin NMOS and PMOS pair per predriver i
 
 ### Operating points
 
-None of the three attempts is kept, because each left a bench without a settled operating point where the present sizes have one.
+Each attempt first left a bench without a settled operating point where the 20-fin pull-ups had one, and the branch went back to the 20-fin stage (c52077b).
 
 - Attempt 1: the driver bench's slow-pattern deck at ff with vdd at 0.70 V, and at ff with vddb 35 mV above vdd. Gmin stepping, source stepping and the transient operating point all failed (trouble at xpackage.mid), with and without the 1 Tohm shunt.
 - Attempt 2: the train bench's tap-12 impedance sweep at tt, under all three of its option sets.
 - Attempt 3: the driver bench's plain point at tt. Gmin and source stepping failed, and the transient operating point ended with the pads at 0.70 and 0.68 V and vbn at 0.21 V, a state in which the common-mode loop had not settled. The bench stopped on its own check (pad still moving in state one). A plain `op` on the same deck converged to the right state (pads at 0.451 and 0.252 V).
 
-The failures do not follow the size. In the scratch grid 9 of 48 size sets had no operating point for the tap-0 PRBS deck at ff, scattered over the grid. We then tried the operating points of 14 size sets on the decks of the driver bench (all 18 points) and of the train, deemph and cmfb benches (36 decks), each set until its first failure. Only attempt 3 converged on all, and it then failed as above, because the check found no error where the transient operating point ended unsettled. The present sizes converge on all of them, one driver point with the second option set.
+The failures do not follow the size. In the scratch grid 9 of 48 size sets had no operating point for the tap-0 PRBS deck at ff, scattered over the grid. We then tried the operating points of 14 size sets on the decks of the driver bench (all 18 points) and of the train, deemph and cmfb benches (36 decks), each set until its first failure. Only attempt 3 converged on all, and it then failed as above, because the check found no error where the transient operating point ended unsettled.
 
 On five failing decks we tried three changes, each for diagnosis only. Leaving zq_comp out, holding vbn_ota with a source (which opens the common-mode loop), or tying the predriver's gated rails (vpa, vpb, vna, vnb) to their supplies through 100 Mohm each made three or four of them converge, and two changes together converged on the fifth. 100 Mohm on other nodes of the predriver (a, ab, a2, ab2) made one of three converge. The predriver's gated rails float when their half of the multiplexer is off and are held only by leakage, but no single change cures the failures, so we take the cause to be the weak DC paths of the driver as a whole (design-review finding Y3) rather than the predriver's sizes.
 
-The crossings should be set again once every bench converges at its first option set at every corner. Attempt 1 has the lowest worst corner (3.08% at tap code 0 and 4.60% at tap code 12).
+Attempt 1 has the lowest worst corner (3.08% at tap code 0 and 4.60% at tap code 12), and it is now the design (d1bb824). The decks that had failed converge under SPARSE without the shunt or under KLU with a 10 Gohm shunt, which the driver, deemph, train and mismatch benches now try third and fourth (`stimulus.DRIVER_ATTEMPTS`). Every set after the first counts as a solver retry and the rows of "PROJECT ROWS: SOLVER" hold the count at 0, so a deck that needs one shows as a missed row. At d1bb824 (`signoff sim signoff/tx.toml BENCH --corner C -j 1`, every bench at tt, ss and ff, schematic) every deck converged, and three of them at their second set: the tap-12 PRBS deck at tt with vddb 35 mV below vdd, and both PRBS decks at ff with vddb 35 mV above vdd (row solver_retries_driver_supply_split, operating_point.md). The bridge figures of attempt 1 above were read again on d1bb824 to the digits shown.
 
 ## Simulation speed
 

@@ -59,7 +59,7 @@ compared, and that figure enters model_error_pct.
 | Y_out(f) | static run: the existing AC current into the pads, with the 100 ohm load taken out |
 | L at code 0 | step run: the settled one and zero levels over T at 1 MHz |
 | L, tau_p, sigma_p, t_e, T_s, C_x at codes 8 and 12 | pad run, fitted |
-| ripple | driver PRBS runs at tap codes 0 and 12 (the lane's own ripple in the lane bench) |
+| ripple | pad run, die supply over the second fit window at tap code 12 (the lane's own ripple in the lane bench, bridge_current_figure.md) |
 | supply sensitivity | static run: AC on the quiet supply at 1 kHz over the static output |
 
 The static run's first AC sweep and its return-loss figures are unchanged. With the T-coil the

@@ -175,5 +175,6 @@ above and of the sign-off run of 99e77bb, so the retry that link_model.md record
 no longer occurs. Its operating points still need gmin stepping: a `.nodeset` of every node at
 the converged solution left direct Newton failing and gmin stepping at about the same 3400
 iterations, and the 1 Tohm shunt made gmin and source stepping fail at tt (40000 iterations).
-The lane transient (208 bits), the driver's PRBS runs at codes 0 and 11, which the row
-bridge_current_driver reads its worst from, and the step and replica runs are as they were.
+The lane transient (208 bits) and the step and replica runs are as they were. The train bench's
+driver PRBS runs were dropped later, when the row bridge_current_driver moved to the driver bench
+(bridge_current_figure.md).

@@ -90,7 +90,7 @@ With every wire load on the bridge and the predrivers doubled, the ss return los
 
 With the inductors at the other end of their spread, the train bench gives 29.9 dB to 4 GHz and 24.4 dB from 4 to 8 GHz at ss with lspread 0.9, and 27.5 and 20.3 dB at ff with lspread 1.1 (`signoff sim signoff/tx.toml train --corner C --at wire_scale=1 --at lspread=L -j 1` at 0e5be5f, schematic). The locked ss corner stays the worst case of those run, since its tap capacitance is the lowest and its inductance the highest. `make crossed` now crosses lspread with the passives too, on the serializer, cmfb and driver benches.
 
-The driver PRBS runs of the train bench give a larger bridge current variation with the coil: 14.2%, 7.5% and 10.1% at tt, ss and ff (4986d24), against 12.0%, 4.7% and 11.3% in run F. The cause was not traced.
+The driver PRBS runs that the train bench then made gave a larger bridge current variation with the coil: 14.2%, 7.5% and 10.1% at tt, ss and ff (4986d24), against 12.0%, 4.7% and 11.3% in run F, at one window phase. The cause was not traced. The train bench no longer makes those runs (bridge_current_figure.md).
 
 ## Results with the quiet well
 
@@ -104,7 +104,7 @@ The train bench at 01c45c3 (`signoff sim signoff/tx.toml train --corner C --at w
 | impedance | 90 to 110 ohm | 100.5 / 99.5 / 96.5 | 100.6 / 99.7 / 96.7 |
 | model_eye | >= 30 mV | 74.3 / 66.7 / 76.0 | 75.2 / 68.5 / 75.8 |
 
-The rows read state 1 only. In state 2 the scratch sweep above gives 27.7, 18.8 and 22.1 dB from 4 to 8 GHz at tt, ss and ff, and 32.5, 28.4 and 22.7 dB up to 4 GHz, so the worse state at each corner still meets both rows with 8.8 dB to spare. With the inductors at the other end of their spread the same scratch deck gives 22.1 and 25.7 dB from 4 to 8 GHz at ss with lspread 0.9 (states 1 and 2), and 27.3 and 24.8 dB at ff with lspread 1.1. The coils' values follow from the tap capacitance, so tests/test_tcoil.py, which reads them from the cell, holds without change.
+The rows then read state 1 only, and now read the worse of both states (return_loss_states.md). In state 2 the scratch sweep above gives 27.7, 18.8 and 22.1 dB from 4 to 8 GHz at tt, ss and ff, and 32.5, 28.4 and 22.7 dB up to 4 GHz, so the worse state at each corner still meets both rows with 8.8 dB to spare. With the inductors at the other end of their spread the same scratch deck gives 22.1 and 25.7 dB from 4 to 8 GHz at ss with lspread 0.9 (states 1 and 2), and 27.3 and 24.8 dB at ff with lspread 1.1. The coils' values follow from the tap capacitance, so tests/test_tcoil.py, which reads them from the cell, holds without change.
 
 ## What failed
 
