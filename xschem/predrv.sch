@@ -123,8 +123,8 @@ C {devices/lab_pin.sym} 560 670 0 1 {name=l69 lab=ab2}
 C {devices/lab_pin.sym} 520 700 0 0 {name=l70 lab=ab}
 C {devices/lab_pin.sym} 560 730 0 1 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 560 700 0 1 {name=l72 lab=vss}
-C {devices/pmos4.sym} 960 700 0 0 {name=Mgnp model=pmos_lvt w=1 l=20n extra="nfin=13" m=1}
-T {13 fins, gn rise, makes first} 1020 655 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 960 700 0 0 {name=Mgnp model=pmos_lvt w=1 l=20n extra="nfin=16" m=1}
+T {16 fins, gn rise, makes first} 1020 655 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 980 670 0 1 {name=l73 lab=vdd}
 C {devices/lab_pin.sym} 940 700 0 0 {name=l74 lab=a2}
 C {devices/lab_pin.sym} 980 730 0 1 {name=l75 lab=gn}
@@ -147,8 +147,8 @@ C {devices/lab_pin.sym} 560 830 0 1 {name=l85 lab=gn}
 C {devices/lab_pin.sym} 520 860 0 0 {name=l86 lab=gnb}
 C {devices/lab_pin.sym} 560 890 0 1 {name=l87 lab=gp}
 C {devices/lab_pin.sym} 560 860 0 1 {name=l88 lab=vss}
-C {devices/pmos4.sym} 960 860 0 0 {name=Mgnbp model=pmos_lvt w=1 l=20n extra="nfin=13" m=1}
-T {13 fins, gnb rise, makes first} 1020 815 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 960 860 0 0 {name=Mgnbp model=pmos_lvt w=1 l=20n extra="nfin=16" m=1}
+T {16 fins, gnb rise, makes first} 1020 815 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 980 830 0 1 {name=l89 lab=vdd}
 C {devices/lab_pin.sym} 940 860 0 0 {name=l90 lab=ab2}
 C {devices/lab_pin.sym} 980 890 0 1 {name=l91 lab=gnb}
