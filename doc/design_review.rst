@@ -446,8 +446,8 @@ yet, it says so and why, and the part stands in ``signoff/pending``.
        well's start from 0 V and a 10 us supply ramp in the cmfb bench (rows
        ``cmfb_well_power_up`` and ``cmfb_well_ramp``). ``tests/test_junctions.py`` checks that each
        device's junctions sit on its own body pin. ``doc/notes/bridge_current.md`` records five
-       attempts. The driver row is met. The lane's row (5.25% at ss, 5.05% at ff) and the ss
-       point with vddb 35 mV below vdd (5.33%) are unmet and pending.
+       attempts. The driver row is met. The lane's row (5.08% at ff) and the ss point with vddb
+       35 mV below vdd (5.36%) are unmet and pending.
    * - Y2
      - The driver bench's own PRBS runs and the train bench's runs, which the row read, disagreed
        (11.35 against 7.34% at ss).

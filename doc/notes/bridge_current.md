@@ -295,26 +295,25 @@ With the well quiet, two parts are left in the driver bench's figure. At tap cod
 | 1.15 fF | 3.36 | 5.16 |
 | none | 2.15 | 7.09 |
 
-A capacitor from vbp to vss in place of Cn read 11.5%. Cn stays at 2.3 fF, and the edge event is taken down at its source, the predriver's crossings, which set how far top and bot move together. The predriver's gn and gnb pull-ups went from 20 to 13 fins (driver_predriver.md, "Crossings for a quiet vddb", attempt 1), which halves the rise of the mean at tt and ff.
+A capacitor from vbp to vss in place of Cn read 11.5%. Cn stays at 2.3 fF, and the edge event is taken down at its source, the predriver's crossings, which set how far top and bot move together. The predriver's gn and gnb pull-ups went from 20 to 13 fins (driver_predriver.md, "Crossings for a quiet vddb", attempt 1), which halves the rise of the mean at tt and ff on the driver bench, and then to 16 fins, set on the lane's own edges (attempt 4).
 
 ### Result
 
-The design is attempt 2's cell (quiet well, Rwell 320 kohm, Cn 2.3 fF, no Cbal) with the predriver's pull-ups at 13 fins, at d1bb824. Every bench was run as `signoff sim signoff/tx.toml BENCH --corner C -j 1` at d1bb824, which runs every point of the bench at that corner (schematic). The lane ran at the trained codes (trim 32, 50 and 17, tap code 11) and checked 142, 142 and 143 bits with 0 errors. Figures in % of the mean, worst of 32 window phases over 127 bits, best phase in parentheses:
+The design is attempt 2's cell (quiet well, Rwell 320 kohm, Cn 2.3 fF, no Cbal) with the predriver's pull-ups at 16 fins, set on the lane (driver_predriver.md, attempt 4, 718baa7). The benches were run as `signoff sim signoff/tx.toml BENCH --corner C -j 1` at d1bb824 with the pull-ups at 13 fins and on the same netlist with them at 16 fins (the lane with `--at wire_scale=1`), schematic. The lane ran at the trained codes (trim 32, 50 and 17, tap code 11) and checked 142, 142 and 143 bits with 0 errors in every run. Figures in % of the mean, worst of 32 window phases over 127 bits, best phase in parentheses:
 
-| Figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| bridge_current, lane | 4.51 (3.45) | 5.25 (3.47) | 5.05 (4.20) | <= 5 |
-| bridge_current_driver, tap 0 | 2.48 (0.33) | 3.08 (0.69) | 2.90 (0.60) | <= 5 |
-| bridge_current_driver, tap 12 | 3.89 (3.66) | 4.15 (3.52) | 4.60 (4.23) | <= 5 |
-| driver, vddb 35 mV below vdd, tap 12 | 4.24 (4.00) | 5.33 (4.71) | 4.74 (4.35) | <= 5 |
-| driver, vddb 35 mV above vdd, tap 12 | 3.69 (3.47) | 3.51 (2.88) | 4.51 (4.15) | <= 5 |
-| ripple, lane (mVpp) | 7.67 | 6.66 | 9.71 | <= 35 |
-| far-end eye height, lane (mV) | 76.7 | 69.9 | 77.4 | >= 30 |
+| Figure | 13 fins, tt | ss | ff | 16 fins, tt | ss | ff | Limit |
+|---|---|---|---|---|---|---|---|
+| bridge_current, lane | 4.51 (3.45) | 5.25 (3.47) | 5.05 (4.20) | 4.22 (3.61) | 4.45 (3.74) | 5.08 (4.33) | <= 5 |
+| bridge_current_driver, tap 0 | 2.48 (0.33) | 3.08 (0.69) | 2.90 (0.60) | 3.83 (0.54) | 3.90 (0.56) | 4.10 (0.71) | <= 5 |
+| bridge_current_driver, tap 12 | 3.89 (3.66) | 4.15 (3.52) | 4.60 (4.23) | 4.12 (3.89) | 4.19 (3.78) | 4.80 (4.42) | <= 5 |
+| driver, vddb 35 mV below vdd, worse tap | 4.24 | 5.33 | 4.74 | 4.48 | 5.36 | 4.94 | <= 5 |
+| driver, vddb 35 mV above vdd, worse tap | 3.69 | 3.51 | 4.51 | 3.91 | 3.62 | 4.70 | <= 5 |
+| ripple, lane (mVpp) | 7.67 | 6.66 | 9.71 | 7.86 | 6.83 | 9.91 | <= 35 |
+| far-end eye height, lane (mV) | 76.7 | 69.9 | 77.4 | 75.7 | 69.1 | 76.6 | >= 30 |
 
-bridge_current_driver is met at every corner. bridge_current_driver_supply_split misses at ss with vddb 35 mV below vdd, where the drain-side source runs 9.5 mV out of saturation (headroom_top_supply_split) and the stack's output resistance falls, so the level term at tap code 12 grows. The lane's row is met at tt and missed at ss by 0.25 and at ff by 0.05 points. In the lane the best phase is 3.5 to 4.2%, so the level term alone would meet the row, and the worst phase is again an edge event that a window boundary splits. The lane runs at tap code 11 and is fed by the serializer, whose edges at the predriver are not the bench buffers' edges, so its crossings differ from the driver bench's.
+bridge_current_driver is met at every corner. bridge_current_driver_supply_split misses at ss with vddb 35 mV below vdd, where the drain-side source runs 9.5 mV out of saturation (headroom_top_supply_split) and the stack's output resistance falls, so the level term at tap code 12 grows. The lane's row is met at tt and ss and missed at ff by 0.08 points. In the lane the best phase is 3.6 to 4.3%, so the level term alone would meet the row, and the worst phase is an edge event that a window boundary splits. At ff the level term is the largest of the corners, because cspread takes Cn 14% below the charge that it cancels there.
 
-After five recorded attempts of the quiet-well design and three of the predriver's crossings, the row stays unmet with 5.25% at ss as its figure. What is left to try:
+After five recorded attempts of the quiet-well design and four of the predriver's crossings, the row stays unmet with 5.08% at ff as its figure. What is left to try:
 
-- Mcn again (345e774) once every driver deck converges at its first option set, since its charge tracks Msrcpb's within 5% at every corner;
-- output resistance in the source stack paid for with the top headroom that attempt 5 frees at ss;
-- the predriver's crossings set on the serializer-fed edges of the lane rather than on the bench buffers' edges.
+- Mcn again (345e774) once every driver deck converges at its first option set, since its charge tracks Msrcpb's within 5% at every corner and so cancels the level term at ff as well as at tt;
+- output resistance in the source stack paid for with the top headroom that attempt 5 frees at ss.

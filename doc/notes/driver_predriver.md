@@ -9,9 +9,9 @@ The predriver must turn the new switch of each pair on before it turns the old o
 
 ## Fix
 
-Two inverters (P4/N6) taper the multiplexer outputs into the cross-gated final stage (pass devices P10/N5). The final stage was first P20/N12 and now has 13-fin pull-ups on gn and gnb and 12-fin pull-downs on gp and gpb, which set the crossings for a quiet vddb (below). The sizes were set on a one-cell bench (one predriver, one bridge cell, a 1/32 load) and checked on the full driver.
+Two inverters (P4/N6) taper the multiplexer outputs into the cross-gated final stage (pass devices P10/N5). The final stage was first P20/N12 and now has 16-fin pull-ups on gn and gnb and 12-fin pull-downs on gp and gpb, which set the crossings for a quiet vddb (below). The sizes were set on a one-cell bench (one predriver, one bridge cell, a 1/32 load) and checked on the full driver.
 
-The driver bench now reads the crossings itself, over its tap-0 PRBS run, where the 32 segments form one group (figures `pmos_crossing_low_v` to `gate_edge_2080_ps`, from `donbridge/switch_gates.py`). The edge is the slowest 20-80% transition of gp, gpb, gn or gnb over the run, between 20% and 80% of the die supply. It is gp's rise, which stalls near 0.15 V until gpb has fallen, so it reads longer than the one-cell bench did. The table is from `signoff sim signoff/tx.toml driver --corner C -j 1` at c52077b, schematic, at each corner's own supply, with the 20-fin pull-ups. The present sizes are attempt 1 below.
+The driver bench now reads the crossings itself, over its tap-0 PRBS run, where the 32 segments form one group (figures `pmos_crossing_low_v` to `gate_edge_2080_ps`, from `donbridge/switch_gates.py`). The edge is the slowest 20-80% transition of gp, gpb, gn or gnb over the run, between 20% and 80% of the die supply. It is gp's rise, which stalls near 0.15 V until gpb has fallen, so it reads longer than the one-cell bench did. The table is from `signoff sim signoff/tx.toml driver --corner C -j 1` at c52077b, schematic, at each corner's own supply, with the 20-fin pull-ups. The present sizes are attempt 4 below.
 
 | Corner | PMOS-pair crossing | NMOS-pair crossing | Worst 20-80% edge |
 |---|---|---|---|
@@ -107,7 +107,29 @@ The failures do not follow the size. In the scratch grid 9 of 48 size sets had n
 
 On five failing decks we tried three changes, each for diagnosis only. Leaving zq_comp out, holding vbn_ota with a source (which opens the common-mode loop), or tying the predriver's gated rails (vpa, vpb, vna, vnb) to their supplies through 100 Mohm each made three or four of them converge, and two changes together converged on the fifth. 100 Mohm on other nodes of the predriver (a, ab, a2, ab2) made one of three converge. The predriver's gated rails float when their half of the multiplexer is off and are held only by leakage, but no single change cures the failures, so we take the cause to be the weak DC paths of the driver as a whole (design-review finding Y3) rather than the predriver's sizes.
 
-Attempt 1 has the lowest worst corner (3.08% at tap code 0 and 4.60% at tap code 12), and it is now the design (d1bb824). The decks that had failed converge under SPARSE without the shunt or under KLU with a 10 Gohm shunt, which the driver, deemph, train and mismatch benches now try third and fourth (`stimulus.DRIVER_ATTEMPTS`). Every set after the first counts as a solver retry and the rows of "PROJECT ROWS: SOLVER" hold the count at 0, so a deck that needs one shows as a missed row. At d1bb824 (`signoff sim signoff/tx.toml BENCH --corner C -j 1`, every bench at tt, ss and ff, schematic) every deck converged, and three of them at their second set: the tap-12 PRBS deck at tt with vddb 35 mV below vdd, and both PRBS decks at ff with vddb 35 mV above vdd (row solver_retries_driver_supply_split, operating_point.md). The bridge figures of attempt 1 above were read again on d1bb824 to the digits shown.
+Attempt 1 has the lowest worst corner (3.08% at tap code 0 and 4.60% at tap code 12), and it became the design at d1bb824, until attempt 4 below. The decks that had failed converge under SPARSE without the shunt or under KLU with a 10 Gohm shunt, which the driver, deemph, train and mismatch benches now try third and fourth (`stimulus.DRIVER_ATTEMPTS`). Every set after the first counts as a solver retry and the rows of "PROJECT ROWS: SOLVER" hold the count at 0, so a deck that needs one shows as a missed row. At d1bb824 (`signoff sim signoff/tx.toml BENCH --corner C -j 1`, every bench at tt, ss and ff, schematic) every deck converged, and three of them at their second set: the tap-12 PRBS deck at tt with vddb 35 mV below vdd, and both PRBS decks at ff with vddb 35 mV above vdd (row solver_retries_driver_supply_split, operating_point.md). The bridge figures of attempt 1 above were read again on d1bb824 to the digits shown.
+
+### Attempt 4, set on the lane
+
+The sizes above were set on the driver bench, whose predrivers are fed by kit buffers. In the lane the serializer's mux41 feeds them, so the gates' edges and the crossings differ, and at d1bb824 the lane missed bridge_current at ss and ff while the driver bench met its row at every corner. The lane was run with the pull-ups at 13, 16 and 20 fins, on d1bb824 with Mgnp and Mgnbp changed (`signoff sim signoff/tx.toml lane --corner C --at wire_scale=1 -j 1`, schematic, at the trained codes, 142 or 143 bits with 0 errors in every run; 13 fins is the integrated run at d1bb824). Worst of 32 window phases in % of the mean, best phase in parentheses:
+
+| Pull-up fins | tt | ss | ff |
+|---|---|---|---|
+| 13 | 4.51 (3.45) | 5.25 (3.47) | 5.05 (4.20) |
+| 16 | 4.22 (3.61) | 4.45 (3.74) | 5.08 (4.33) |
+| 20 | 4.33 (3.77) | 4.50 (3.99) | 5.48 (4.47) |
+
+The lane's ss corner wants the larger pull-ups and its ff corner the smaller, and 16 fins has the lowest worst corner. The driver bench at 16 fins (`signoff sim signoff/tx.toml driver --corner C -j 1`, every point, on the same netlist):
+
+| Point | tt, tap 0 / 12 | ss, tap 0 / 12 | ff, tap 0 / 12 |
+|---|---|---|---|
+| own supply (row bridge_current_driver) | 3.83 / 4.12 | 3.90 / 4.19 | 4.10 / 4.80 |
+| vddb 35 mV below vdd | 3.96 / 4.48 | 4.42 / 5.36 | 4.19 / 4.94 |
+| vddb 35 mV above vdd | 3.75 / 3.91 | 3.62 / 3.56 | 4.03 / 4.70 |
+
+The gate crossings at tap code 0 and the corner's own supply are 0.173 to 0.191 V (PMOS pair) and 0.593 to 0.611 V (NMOS pair) at tt, 0.123 to 0.177 and 0.503 to 0.566 V at ss, and 0.187 to 0.210 and 0.627 to 0.646 V at ff, with the slowest 20-80% gate edge at 15.3, 21.1 and 12.1 ps.
+
+The design takes 16 fins (718baa7). bridge_current_driver stays met at every corner, the split point at ss with vddb 35 mV below vdd still misses (5.36% against 5.33% at 13 fins), and the lane misses only at ff, by 0.08 points. Every other row of the driver, train, deemph, cmfb and mismatch benches was met at 16 fins at every corner where they ran (train, deemph and cmfb at tt, ss and ff, mismatch at tt), with the return loss, impedance, de-emphasis and mismatch figures within 0.01 dB, 0.01 ohm and 0.2 mV of d1bb824's. The energy at tt is 0.310 pJ/bit against 0.307. Two decks took a solver retry at their first option set, with the trouble at xpackage.mid: the driver bench's tap-12 PRBS deck at tt with vddb 35 mV above vdd, and the cmfb bench's recovery run at ff. At 13 fins it was three other decks of the driver bench, so the retries move with the size, as the scratch grid above found.
 
 ## Simulation speed
 
