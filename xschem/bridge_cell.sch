@@ -96,8 +96,8 @@ C {devices/capa.sym} 1380 540 0 0 {name=Cw_txn value="'cwire*cspread*wire_scale'
 T {wire load} 1440 495 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1380 510 0 0 {name=l49 lab=txn}
 C {devices/lab_pin.sym} 1380 570 0 0 {name=l50 lab=vss}
-C {devices/capa.sym} 960 700 0 0 {name=Cn value="'2.3f*cspread'" m=1}
-T {2.3 fF, Msrcpb's gate-drain 2.14 fF plus 0.16 fF through ps (tt op); bot steps against top, so the two charges on vbp cancel. No Cbal: from vddb it acts as Cn does} 1020 655 0 0 0.2 0.2 {}
+C {devices/capa.sym} 960 700 0 0 {name=Cn value="'2.5f*cspread'" m=1}
+T {2.5 fF against 2.30 to 2.42 fF of charge on vbp per volt of top (Msrcpb's gate-drain plus ps), so that ff, with cspread at 0.9, is 7% short and not 14%; bot steps against top, so the two charges cancel. No Cbal: from vddb it acts as Cn does} 1020 655 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 960 670 0 0 {name=l57 lab=vbp}
 C {devices/lab_pin.sym} 960 730 0 0 {name=l58 lab=bot}
 C {devices/res.sym} 120 700 0 0 {name=Rwell value="'320k*rspread'" m=1}
