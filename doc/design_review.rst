@@ -150,8 +150,8 @@ yet, it says so and why, and the part stands in ``signoff/pending``.
      - The driver bench's PRBS7 runs at tap codes 0 and 12 print ``driver.bridge_var_pct`` at
        every corner and supply split (project rows ``bridge_current_driver`` and
        ``bridge_current_driver_supply_split``), and the lane prints ``bridge_current_var_pct``
-       (see Y1 and Y2). The driver row is met. The lane's row and the ss split point are unmet and
-       pending.
+       (see Y1 and Y2). Both rows are met. The ss split point with vddb 35 mV below vdd is unmet
+       and pending.
    * - L2
      - The lane's operating point runs under KLU with the serializer's dynamic nodes floating, takes
        about 10 CPU minutes at tt and fails at ff.
@@ -212,8 +212,8 @@ yet, it says so and why, and the part stands in ``signoff/pending``.
      - About 13 pF on vbp, and 1.5 times the stack's output resistance within the ss headroom, or
        bridge_current carried as unmet after three recorded attempts.
      - 16 pF from vbp to vddb in bias_dac, and Cn in each cell (Z1). The project row
-       ``bridge_current_driver`` (driver bench, tap codes 0 and 12, every corner) is met, and
-       ``bridge_current`` is unmet and pending (see L1 and Y1).
+       ``bridge_current_driver`` (driver bench, tap codes 0 and 12, every corner) and
+       ``bridge_current`` are met (see L1 and Y1).
    * - T2
      - The lane measured 6.1 CPU seconds a bit, and two 10 ns driver runs in the train bench would
        take 18 minutes.
@@ -446,8 +446,8 @@ yet, it says so and why, and the part stands in ``signoff/pending``.
        well's start from 0 V and a 10 us supply ramp in the cmfb bench (rows
        ``cmfb_well_power_up`` and ``cmfb_well_ramp``). ``tests/test_junctions.py`` checks that each
        device's junctions sit on its own body pin. ``doc/notes/bridge_current.md`` records five
-       attempts. The driver row is met. The lane's row (5.08% at ff) and the ss point with vddb
-       35 mV below vdd (5.36%) are unmet and pending.
+       attempts. The lane's and the driver's rows are met at every corner (4.20 / 4.48 / 4.90%
+       in the lane). The ss point with vddb 35 mV below vdd (5.35%) is unmet and pending.
    * - Y2
      - The driver bench's own PRBS runs and the train bench's runs, which the row read, disagreed
        (11.35 against 7.34% at ss).
@@ -517,7 +517,7 @@ yet, it says so and why, and the part stands in ``signoff/pending``.
      - Moving vbp's decoupling off vddb would make the sources follow the supply near the
        package resonance.
      - blocker
-     - vbp stays decoupled to vddb, and Cn (2.3 fF) in each cell from vbp to bot cancels the
+     - vbp stays decoupled to vddb, and Cn (2.5 fF) in each cell from vbp to bot cancels the
        drain-side source's gate-drain charge.
      - The ripple and supply-split rows, and the bridge-current rows as in Y1. Cn's size and its
        cost at the data edges are in ``doc/notes/bridge_current.md``.

@@ -97,7 +97,7 @@ The drain-side source Msrcpb and the switches Mswp and Mswpb now sit in an n-wel
 | Cwell, well to vss | 0.3 pF (cspread) | the largest top step moves the well by 4 mV |
 | Cnwell, well to vss | 1.7 fF (cspread) | the well's own capacitance to the p-substrate, an estimate |
 | Cw_well | 0.15 fF (cspread, wire_scale) | wire load |
-| Cn, vbp to bot | 2.3 fF (cspread) | matched to the charge that top puts on vbp |
+| Cn, vbp to bot | 2.5 fF (cspread) | matched to the charge that top puts on vbp (2.3 fF until attempt 6) |
 
 ### Well capacitance
 
@@ -125,7 +125,7 @@ Cn must match all the charge that a top step puts on vbp, which is Msrcpb's gate
 | ss | 2.08 fF | 7.56 fF | 0.036 | 2.35 fF |
 | ff | 2.25 fF | 8.62 fF | 0.019 | 2.42 fF |
 
-Cn is 2.3 fF. Note that Cn spreads with cspread while the device capacitance barely moves, so at ss Cn is 8% above what it cancels and at ff 14% below.
+Cn was 2.3 fF until attempt 6 below, and is now 2.5 fF. Note that Cn spreads with cspread while the device capacitance barely moves, so at 2.3 fF Cn was 8% above what it cancels at ss and 14% below at ff, and at 2.5 fF it is 17% above at ss and 7% below at ff.
 
 ### Attempts
 
@@ -295,25 +295,33 @@ With the well quiet, two parts are left in the driver bench's figure. At tap cod
 | 1.15 fF | 3.36 | 5.16 |
 | none | 2.15 | 7.09 |
 
-A capacitor from vbp to vss in place of Cn read 11.5%. Cn stays at 2.3 fF, and the edge event is taken down at its source, the predriver's crossings, which set how far top and bot move together. The predriver's gn and gnb pull-ups went from 20 to 13 fins (driver_predriver.md, "Crossings for a quiet vddb", attempt 1), which halves the rise of the mean at tt and ff on the driver bench, and then to 16 fins, set on the lane's own edges (attempt 4).
+A capacitor from vbp to vss in place of Cn read 11.5%. Cn stayed at 2.3 fF at first, and the edge event is taken down at its source, the predriver's crossings, which set how far top and bot move together. The predriver's gn and gnb pull-ups went from 20 to 13 fins (driver_predriver.md, "Crossings for a quiet vddb", attempt 1), which halves the rise of the mean at tt and ff on the driver bench, and then to 16 fins, set on the lane's own edges (attempt 4).
+
+### Cn at 2.5 fF (attempt 6)
+
+With the pull-ups at 16 fins the lane's last miss was ff, whose best phase (4.33%) is the level term, and ff is where cspread takes Cn 14% below the charge that it cancels. Attempt 6 raised Cn to 2.5 fF, so that ff is 7% short, tt 9% over and ss 17% over (the charge per volt of top in the Cn table). A larger Cn adds to the edge event at tap code 0, which the 2.3 to 1.15 fF scan above puts at about 1.4 points a femtofarad at tt, so 0.2 fF was the step taken.
 
 ### Result
 
-The design is attempt 2's cell (quiet well, Rwell 320 kohm, Cn 2.3 fF, no Cbal) with the predriver's pull-ups at 16 fins, set on the lane (driver_predriver.md, attempt 4, 718baa7). The benches were run as `signoff sim signoff/tx.toml BENCH --corner C -j 1` at d1bb824 with the pull-ups at 13 fins and on the same netlist with them at 16 fins (the lane with `--at wire_scale=1`), schematic. The lane ran at the trained codes (trim 32, 50 and 17, tap code 11) and checked 142, 142 and 143 bits with 0 errors in every run. Figures in % of the mean, worst of 32 window phases over 127 bits, best phase in parentheses:
+The design is attempt 2's cell with Cn at 2.5 fF (attempt 6, 56d01a7) and the predriver's pull-ups at 16 fins, set on the lane (driver_predriver.md, attempt 4, 718baa7). Every bench was run as `signoff sim signoff/tx.toml BENCH --corner C -j 1` (the lane with `--at wire_scale=1`), schematic, at d1bb824 (pull-ups 13 fins, Cn 2.3 fF), on the same netlist with the pull-ups at 16 fins, and with Cn at 2.5 fF as well. The lane ran at the trained codes (trim 32, 50 and 17, tap code 11) and checked 142, 142 and 143 bits with 0 errors in every run. Figures in % of the mean, worst of 32 window phases over 127 bits, best phase in parentheses where it was read:
 
-| Figure | 13 fins, tt | ss | ff | 16 fins, tt | ss | ff | Limit |
-|---|---|---|---|---|---|---|---|
-| bridge_current, lane | 4.51 (3.45) | 5.25 (3.47) | 5.05 (4.20) | 4.22 (3.61) | 4.45 (3.74) | 5.08 (4.33) | <= 5 |
-| bridge_current_driver, tap 0 | 2.48 (0.33) | 3.08 (0.69) | 2.90 (0.60) | 3.83 (0.54) | 3.90 (0.56) | 4.10 (0.71) | <= 5 |
-| bridge_current_driver, tap 12 | 3.89 (3.66) | 4.15 (3.52) | 4.60 (4.23) | 4.12 (3.89) | 4.19 (3.78) | 4.80 (4.42) | <= 5 |
-| driver, vddb 35 mV below vdd, worse tap | 4.24 | 5.33 | 4.74 | 4.48 | 5.36 | 4.94 | <= 5 |
-| driver, vddb 35 mV above vdd, worse tap | 3.69 | 3.51 | 4.51 | 3.91 | 3.62 | 4.70 | <= 5 |
-| ripple, lane (mVpp) | 7.67 | 6.66 | 9.71 | 7.86 | 6.83 | 9.91 | <= 35 |
-| far-end eye height, lane (mV) | 76.7 | 69.9 | 77.4 | 75.7 | 69.1 | 76.6 | >= 30 |
+| Figure | Corner | 13 fins, Cn 2.3 fF | 16 fins, Cn 2.3 fF | 16 fins, Cn 2.5 fF | Limit |
+|---|---|---|---|---|---|
+| bridge_current, lane | tt | 4.51 (3.45) | 4.22 (3.61) | 4.20 | <= 5 |
+| | ss | 5.25 (3.47) | 4.45 (3.74) | 4.48 | |
+| | ff | 5.05 (4.20) | 5.08 (4.33) | 4.90 | |
+| bridge_current_driver, tap 0 / 12 | tt | 2.48 / 3.89 | 3.83 / 4.12 | 4.04 / 4.07 | <= 5 |
+| | ss | 3.08 / 4.15 | 3.90 / 4.19 | 4.09 / 4.18 | |
+| | ff | 2.90 / 4.60 | 4.10 / 4.80 | 4.28 / 4.73 | |
+| driver, vddb 35 mV below vdd, worse tap | tt | 4.24 | 4.48 | 4.43 | <= 5 |
+| | ss | 5.33 | 5.36 | 5.35 | |
+| | ff | 4.74 | 4.94 | 4.88 | |
+| driver, vddb 35 mV above vdd, worse tap | tt | 3.69 | 3.91 | 3.96 | <= 5 |
+| | ss | 3.51 | 3.62 | 3.81 | |
+| | ff | 4.51 | 4.70 | 4.63 | |
+| ripple, lane (mVpp) | tt | 7.67 | 7.86 | 7.86 | <= 35 |
+| far-end eye height, lane (mV) | tt | 76.7 | 75.7 | 75.5 | >= 30 |
 
-bridge_current_driver is met at every corner. bridge_current_driver_supply_split misses at ss with vddb 35 mV below vdd, where the drain-side source runs 9.5 mV out of saturation (headroom_top_supply_split) and the stack's output resistance falls, so the level term at tap code 12 grows. The lane's row is met at tt and ss and missed at ff by 0.08 points. In the lane the best phase is 3.6 to 4.3%, so the level term alone would meet the row, and the worst phase is an edge event that a window boundary splits. At ff the level term is the largest of the corners, because cspread takes Cn 14% below the charge that it cancels there.
+bridge_current and bridge_current_driver are met at every corner. bridge_current_driver_supply_split misses at ss with vddb 35 mV below vdd (5.35%, 4.96% at the best phase), where the drain-side source runs 9.5 mV out of saturation (headroom_top_supply_split) and the stack's output resistance falls, so the level term at tap code 12 grows. The margins are thin: the lane keeps 0.10 points at ff and the driver bench 0.27 at ff. What is left in the figure is the source stack's channel current following the top level (the best phase, 3.6 to 4.5%) and the edge event that a window boundary splits.
 
-After five recorded attempts of the quiet-well design and four of the predriver's crossings, the row stays unmet with 5.08% at ff as its figure. What is left to try:
-
-- Mcn again (345e774) once every driver deck converges at its first option set, since its charge tracks Msrcpb's within 5% at every corner and so cancels the level term at ff as well as at tt;
-- output resistance in the source stack paid for with the top headroom that attempt 5 frees at ss.
+With Cn at 2.5 fF every other row of the driver, train, deemph, cmfb, mismatch and lane benches was met at every corner where they ran (train, deemph and cmfb at tt, ss and ff, mismatch at tt). The return loss moved by at most 0.3 dB (train bench, worse state, up to 4 GHz / 4 to 8 GHz: 25.21 / 25.08 dB at tt, 28.66 / 18.95 dB at ss, 20.05 / 18.92 dB at ff), the impedance by at most 0.02 ohm, and the energy at tt is 0.310 pJ/bit. One deck still takes a solver retry, the driver bench's slow-pattern deck at tt with vddb 35 mV above vdd (operating_point.md).

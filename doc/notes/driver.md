@@ -9,7 +9,7 @@ spice/driver.spice holds two levels. `driver_core` brings the CMFB loop out on t
 | Cell | Transistors | Key sizes | Why |
 |---|---|---|---|
 | predrv | 26 | inputs 2 fins, rail gates 6, taper P4/N6, final P16/N12, pass P10/N5 | input load budget, and a final stage that overlaps each switch pair with crossings set for a quiet vddb |
-| bridge_cell | 9 | PMOS source 2 x 192 fins, NMOS source 3 x 96, PMOS switch 64, NMOS switch 48, drain-side source and PMOS switches in a well on 320 kohm and 0.3 pF, Cn 2.3 fF from vbp to bot | 125 uA with the sources saturated at ss, about 30 mV per switch, top-node junction charge kept off vddb, vbp charge cancelled |
+| bridge_cell | 9 | PMOS source 2 x 192 fins, NMOS source 3 x 96, PMOS switch 64, NMOS switch 48, drain-side source and PMOS switches in a well on 320 kohm and 0.3 pF, Cn 2.5 fF from vbp to bot | 125 uA with the sources saturated at ss, about 30 mV per switch, top-node junction charge kept off vddb, vbp charge cancelled |
 | term | 12 | fixed 78.96 ohm, legs 3655 to 100 ohm, NMOS switches 215 to 860 fins at ctap, 20 pF | 0.93/200 of the replica, switch share equal to the replica's |
 | cmfb | 10 | input pair 192 fins, degenerated mirrors, B = 1/4, Cc = 40 pF | offset, diodes saturated at ss, crossover under 1 MHz |
 | bias_dac | 47 | iref 25 uA, 1 fin per 0.25 mA step, vbp replica 1/256 of the bridge on vddb, 16 pF from vbp to vddb | code steps by fin count, vbp held against the top-node steps |

@@ -129,7 +129,7 @@ The lane's ss corner wants the larger pull-ups and its ff corner the smaller, an
 
 The gate crossings at tap code 0 and the corner's own supply are 0.173 to 0.191 V (PMOS pair) and 0.593 to 0.611 V (NMOS pair) at tt, 0.123 to 0.177 and 0.503 to 0.566 V at ss, and 0.187 to 0.210 and 0.627 to 0.646 V at ff, with the slowest 20-80% gate edge at 15.3, 21.1 and 12.1 ps.
 
-The design takes 16 fins (718baa7). bridge_current_driver stays met at every corner, the split point at ss with vddb 35 mV below vdd still misses (5.36% against 5.33% at 13 fins), and the lane misses only at ff, by 0.08 points. Every other row of the driver, train, deemph, cmfb and mismatch benches was met at 16 fins at every corner where they ran (train, deemph and cmfb at tt, ss and ff, mismatch at tt), with the return loss, impedance, de-emphasis and mismatch figures within 0.01 dB, 0.01 ohm and 0.2 mV of d1bb824's. The energy at tt is 0.310 pJ/bit against 0.307. Two decks took a solver retry at their first option set, with the trouble at xpackage.mid: the driver bench's tap-12 PRBS deck at tt with vddb 35 mV above vdd, and the cmfb bench's recovery run at ff. At 13 fins it was three other decks of the driver bench, so the retries move with the size, as the scratch grid above found.
+The design takes 16 fins (718baa7). bridge_current_driver stays met at every corner, the split point at ss with vddb 35 mV below vdd still misses (5.36% against 5.33% at 13 fins), and the lane misses only at ff, by 0.08 points. With Cn at 2.5 fF as well (bridge_current.md, attempt 6) the lane meets the row at every corner. Every other row of the driver, train, deemph, cmfb and mismatch benches was met at 16 fins at every corner where they ran (train, deemph and cmfb at tt, ss and ff, mismatch at tt), with the return loss, impedance, de-emphasis and mismatch figures within 0.01 dB, 0.01 ohm and 0.2 mV of d1bb824's. The energy at tt is 0.310 pJ/bit against 0.307. Two decks took a solver retry at their first option set, with the trouble at xpackage.mid: the driver bench's slow-pattern deck at tt with vddb 35 mV above vdd, and the cmfb bench's recovery run at ff. At 13 fins it was three other decks of the driver bench, so the retries move with the size, as the scratch grid above found.
 
 ## Simulation speed
 
