@@ -6,10 +6,12 @@ cycle to an 8:4 latch-mux stage and two quarter-rate 4:1 muxes on four 4 GHz pha
 predrivers steer 32 unit cells of a segmented constant-current bridged-switch current-source
 (BSCS) bridge. Every unit cell steers its current all the time, and a de-emphasis code only moves
 cells between the main and the inverted post-cursor stream, so the bridge is built to draw the
-same current for every bit and every code (0 to 12 cells on the post tap). The lane does not show that yet within the
-specification's 5% (see the results). Each output reaches its pin through a T-coil, with the
-bridge and the ESD at the coil's centre tap and one half of the trimmed 100 ohm termination at
-its far end. The termination's centre tap closes a common-mode loop around a symmetrical OTA that
+same current for every bit and every code (0 to 12 cells on the post tap). The top-side devices
+of each cell sit in a quiet n-well of their own, and a small capacitor from vbp to each cell's
+bottom node cancels the charge that the top node puts on vbp, so the UI-average current stays
+within the specification's 5% at every corner (see the results). Each output reaches its pin
+through a T-coil, with the bridge and the ESD at the coil's centre tap and one half of the
+trimmed 100 ohm termination at its far end. The termination's centre tap closes a common-mode loop around a symmetrical OTA that
 holds it at vdd/2 from a resistor divider, and a bias DAC sets the bridge current from the bench
 reference. The RTL sequencer calibrates the
 trim against a transistor comparator and a 1 kohm replica, and trains the de-emphasis code on a
@@ -39,56 +41,57 @@ Every figure below comes from the transistor schematics in ngspice, except those
 which come from the link model fed by transistor block runs at the same corner, and the logic's
 slack, which comes from its routed layout with OpenRCX extraction. Nothing analog is drawn on
 ASAP7. Limits are the specification's, and the project rows and design targets are marked. Where
-a row is not met it stands in `signoff/pending`. All figures are from run K, and
+a row is not met it stands in `signoff/pending`. All figures are from run L, and
 `doc/rows.md` lists every sign-off row with its figure at each point of that run.
 
 | Row | Limit | tt | ss | ff | Result |
 |---|---|---|---|---|---|
 | PRBS7 bits wrong / bits compared at the far-end slicer | 0 / >= 127 | 0 / 142 | 0 / 142 | 0 / 143 | met |
-| Far-end eye height at the trained codes | >= 30 mV | 73.9 | 66.7 | 75.5 | met |
-| Far-end eye width at the trained codes | >= 0.45 UI | 0.72 | 0.65 | 0.74 | met |
-| Ripple on the die supply | <= 35 mVpp | 8.0 | 7.0 | 10.0 | met |
-| Bridge current, UI-average variation in the lane | <= 5% | 14.0 | 8.4 | 16.9 | missed at tt, ss, ff |
-| Bridge current, driver PRBS7 at tap codes 0 and 12 (project row) | <= 5% | 14.5 | 7.3 | 10.6 | missed at tt, ss, ff |
-| Energy, 8:4 stage to pad | <= 0.7 pJ/bit (stretch 0.5) | 0.312 | | | met |
+| Far-end eye height at the trained codes | >= 30 mV | 75.5 | 69.0 | 76.5 | met |
+| Far-end eye width at the trained codes | >= 0.45 UI | 0.73 | 0.66 | 0.76 | met |
+| Ripple on the die supply | <= 35 mVpp | 7.9 | 6.8 | 9.9 | met |
+| Bridge current, UI-average variation in the lane, worst of 32 window phases | <= 5% | 4.20 | 4.48 | 4.90 | met |
+| Bridge current, driver PRBS7 at tap codes 0 and 12 (project row) | <= 5% | 4.07 | 4.18 | 4.73 | met |
+| Bridge current, driver PRBS7, vddb 35 mV below / above vdd (project row) | <= 5% | 4.43 / 3.96 | 5.35 / 3.81 | 4.88 / 4.63 | missed at ss (vddb below) |
+| Energy, 8:4 stage to pad | <= 0.7 pJ/bit (stretch 0.5) | 0.310 | | | met |
 | Swing at the pad, de-emphasis off | >= 300 mVppd | 398 | 393 | 405 | met |
-| Common mode, vdd 0.665 to 0.735 V | 325 to 375 mV | 334.6 to 369.2 | 336.5 to 371.0 | 334.5 to 369.3 | met |
-| Common mode, vddb 35 mV below / above vdd (project row) | 325 to 375 mV | 351.9 / 351.9 | 336.4 / 336.6 | 369.2 / 369.3 | met |
-| Top / bottom source saturation margin (project rows) | >= 0 mV | 88.5 / 84.7 | 20.0 / 32.5 | 128.3 / 119.5 | met |
-| Top source margin, vddb 35 mV below / above vdd (project row) | >= 0 mV | 57.2 / 120.1 | -9.6 / 50.8 | 97.0 / 159.7 | missed at ss (vddb below) |
-| Bottom source margin, vddb 35 mV below / above vdd (project row) | >= 0 mV | 88.2 / 81.6 | 37.6 / 28.6 | 122.9 / 116.2 | met |
-| Differential impedance after calibration | 90 to 110 ohm | 100.5 | 99.5 | 96.5 | met |
-| Return loss to 4 GHz / 4 to 8 GHz | >= 10 / >= 7 dB | 39.1 / 21.4 | 26.2 / 16.2 | 24.9 / 24.9 | met |
+| Common mode, vdd 0.665 to 0.735 V | 325 to 375 mV | 334.5 to 369.2 | 336.6 to 371.0 | 334.5 to 369.2 | met |
+| Common mode, vddb 35 mV below / above vdd (project row) | 325 to 375 mV | 351.8 / 351.9 | 336.5 / 336.7 | 369.2 / 369.2 | met |
+| Top / bottom source saturation margin (project rows) | >= 0 mV | 88.7 / 84.8 | 20.1 / 32.5 | 128.4 / 119.5 | met |
+| Top source margin, vddb 35 mV below / above vdd (project row) | >= 0 mV | 57.4 / 120.2 | -9.5 / 50.9 | 97.1 / 159.9 | missed at ss (vddb below) |
+| Bottom source margin, vddb 35 mV below / above vdd (project row) | >= 0 mV | 88.2 / 81.6 | 37.7 / 28.6 | 122.9 / 116.2 | met |
+| Differential impedance after calibration | 90 to 110 ohm | 100.7 | 99.7 | 96.7 | met |
+| Return loss to 4 GHz / 4 to 8 GHz, worse of two driver states | >= 10 / >= 7 dB | 25.2 / 25.1 | 28.7 / 18.9 | 20.1 / 18.9 | met |
 | De-emphasis at code 0 | -0.5 to 0.5 dB | -0.001 | -0.001 | -0.001 | met |
-| De-emphasis range, largest over codes 0 to 12 | >= 9 dB | 11.97 | 11.92 | 11.97 | met |
-| De-emphasis, largest step between codes | <= 2 dB | 1.94 | 1.93 | 1.94 | met |
+| De-emphasis range, largest over codes 0 to 12 | >= 9 dB | 12.00 | 11.95 | 12.01 | met |
+| De-emphasis, largest step between codes | <= 2 dB | 1.94 | 1.94 | 1.94 | met |
 | De-emphasis, codes not above the previous | 0 | 0 | 0 | 0 | met |
 | Trim and tap codes found by the RTL against zq_comp and the model |  | 32, 11 | 50, 11 | 17, 11 |  |
-| Far-end eye height, model, at the trained codes | >= 30 mV | 74.3 | 66.7 | 76.0 | met |
-| Eye height at 1e-12, model estimate | >= 20 mV (stretch) | 73.1 | 66.0 | 75.3 | met (stretch) |
-| Model against lane, eye height | <= 20% | 0.5 | 0.02 | 0.7 | met |
+| Far-end eye height, model, at the trained codes | >= 30 mV | 74.4 | 68.8 | 77.8 | met |
+| Eye height at 1e-12, model estimate | >= 20 mV (stretch) | 73.9 | 68.5 | 77.3 | met (stretch) |
+| Model against lane, eye height | <= 20% | 1.5 | 0.2 | 1.7 | met |
 | Serializer handover margin | >= 40 ps (design target) | 65.2 | 47.9 | 50.9 | met |
-| CMFB phase margin, driver / lane load | >= 60 deg (design target) | 86.9 / 83.0 | 89.2 / 88.3 | 85.9 / 80.4 | met |
-| Common-mode loop from rest (vbn = 0) until settled (project row) | <= 85.5 us (calibration and CM_WAIT) | 47.7 | 69.1 | 36.7 | met |
-| Common-mode recovery after cal_done (project row) | <= 16.38 us | 0 | 0.00008 | 0.150 | met |
-| zq_comp decision delay / offset | <= 3 ns / 10 mV | 96 ps / -0.26 mV | 126 ps / -0.04 mV | 76 ps / 0.00 mV | met |
-| Common mode, impedance and swing, worst of 20 mismatch seeds at 0.70 V | 325 to 375 mV, 90 to 110 ohm, >= 300 mVppd | 364.3 mV, 96.9 ohm, 332.3 mVppd |  |  | met |
+| CMFB phase margin, driver / lane load | >= 60 deg (design target) | 85.9 / 82.1 | 88.9 / 88.1 | 84.6 / 79.3 | met |
+| Common-mode loop from rest (vbn = 0) until settled (project row) | <= 85.5 us (calibration and CM_WAIT) | 47.7 | 69.0 | 36.7 | met |
+| Quiet well from 0 V until within 1 mV of vddb (project row) | <= 85.5 us | 0.59 | 0.77 | 0.42 | met |
+| Forward bias in a quiet well, supply ramp from rest in 10 us (project row) | <= 25.7 mV | 6.7 | 8.5 | 5.1 | met |
+| Common-mode recovery after cal_done (project row) | <= 16.38 us | 0 | 0 | 0.172 | met |
+| zq_comp decision delay / offset | <= 3 ns / 10 mV | 96 ps / 0.00 mV | 127 ps / 0.00 mV | 76 ps / 0.00 mV | met |
+| Solver retries, every bench and point (project rows) | 0 | 1 (driver, vddb 35 mV above vdd) | 0 | 0 | missed at tt (vddb above) |
+| Common mode, impedance and swing, worst of 20 mismatch seeds at 0.70 V | 325 to 375 mV, 90 to 110 ohm, >= 300 mVppd | 364.3 mV, 97.1 ohm, 332.2 mVppd |  |  | met |
 | Logic bench: failed cases, rext cases in cal_timeout, unknown bits after reset | 0, >= 3, 0 | 0 of 74, 3, 0 |  |  | met |
 | Logic flow: worst setup / hold slack over the slow and fast corners, extracted layout | >= 0 / >= 0 ns | 0.0432 / 0.0096 |  |  | met |
 | Logic flow: detailed-route violations | 0 | 0 |  |  | met |
 
-Run K is `signoff run signoff/tx.toml`, run whole by `.ci/run` on a clean clone of commit
-47f4feb on this 8-core machine. It ended in SIGNOFF OPEN with exit 0, with every miss listed in
-`signoff/pending`, and CI's pytest run reported 1007 passed. Its signoff run took 61.8
-minutes of wall time and 161.2 CPU minutes summed over every bench and fault (from
-`/usr/bin/time`, which `.ci/run` prints). That is over the 150 CPU minutes that
-CI is held to and twice the specification's 30-minute aim. The flow bench took 21.1 CPU minutes
-and the rerun of it under the planted fault 31.3, each on one thread and mostly in detailed
-routing, and everything else 108.8 (`signoff/pending`, ci_cost). For its first 25 minutes run K
-shared the machine with the last fault run of run J. The run before it, run J of a6bd93f, ended
-in SIGNOFF FAIL, because the driver bench's transient found no operating point at ff at 0.70 V
-and with vddb 35 mV above vdd once zq_comp had its reset device. The bench now retries those
-without the 1 Tohm shunt, and runs J and K gave the same value for every row that run J measured.
+Run L is `signoff run signoff/tx.toml`, run whole by `.ci/run` on a clean clone of commit
+32886f6 on this 8-core machine, with an empty HOME. It ended in SIGNOFF OPEN with exit 0, with
+every miss listed in `signoff/pending`, and CI's pytest run reported 1125 passed. Its signoff run
+took 13.8 minutes of wall time and 76.6 CPU minutes summed over every bench and fault (from
+`/usr/bin/time`, which `.ci/run` prints), and the whole of `.ci/run` 14.9 minutes. The flow bench
+took 628 CPU seconds on four threads (347 s wall) and the flow to global routing, which the
+layout fault reruns, 193. The machine also ran up to three other ngspice runs of one thread each
+during run L. The run of 61.8 minutes and 161.2 CPU minutes recorded before (run K, 47f4feb) ran
+the flow and its fault on one thread each.
 The lane bench simulates 208 bits of PRBS7 and compares 142 or 143 at the far end, which proves
 no error rate, and the model's 1e-12 figure is an estimate with 300 fs rms random jitter and the
 measured ripple as a bounded supply term (`doc/notes/link_model.md`).
@@ -103,8 +106,8 @@ slack of the routed logic). The mismatch rows run 20 fixed seeds at tt and 0.70 
 (`doc/notes/mismatch.md`). At 0.665 and 0.735 V, in recorded runs at 319719a outside CI, the worst
 seeds give 319.5 and 381.3 mV with 1 and 3 seeds outside the window, which stands in
 `signoff/pending`. With the wire loads on the bridge and the predrivers doubled, the ss lane keeps
-every bit with an eye of 58.2 mV and 0.57 UI, and its return loss from 4 to 8 GHz is 17.2 dB
-(run K, `doc/notes/wire_load_study.md`). Energy splits into 0.130 pJ/bit on vdd and 0.183 pJ/bit
+every bit with an eye of 60.4 mV and 0.59 UI, and its return loss from 4 to 8 GHz is 20.4 dB
+(run L, `doc/notes/wire_load_study.md`). Energy splits into 0.126 pJ/bit on vdd and 0.183 pJ/bit
 on vddb at tt. At a 200 mV common mode the bottom sources leave saturation (-65.6 mV at tt and
 -105.9 mV at ss), and the two sources' margins are equal near 350 mV, which is why vcmref is
 vdd/2 (`doc/notes/common_mode_200mv.md`, `make cm-study` at 62c1078). The lane and train benches
@@ -116,7 +119,7 @@ that never join the post tap.
 ![routed layout of the logic](doc/img/layout.png)
 
 The routed layout of tx_top above (metal 1 to 7) is from the flow bench's run at 026fe85, drawn by
-`make layout-image`. Run K's flow gave 43.2 ps of setup slack at the slow corner and 9.6 ps of
+`make layout-image`. Run L's flow gave 43.2 ps of setup slack at the slow corner and 9.6 ps of
 hold slack at the fast corner with no route violation.
 
 ![far-end eye at tt](doc/img/eye_tt.png)
@@ -157,7 +160,7 @@ Other targets:
 | `make crossed` | runs the serializer, cmfb, driver and zqcomp benches at the crossed corners, and the driver, cmfb and train benches at the two coil crossings, where the inductors sit at the other end of their spread from the capacitors (`doc/notes/crossed_corners.md`) |
 | `make tapscan` | runs the tt lane at the trained tap code, one code above it and one and two codes below it, and tabulates the lane's and the model's eyes (`doc/notes/tap_scan.md`) |
 | `make plots` | remakes the PNG plots in `doc/img` |
-| `make flow` | runs the logic through the OpenROAD flow into `build/flow` (about 25 CPU minutes on one thread) |
+| `make flow` | runs the logic through the OpenROAD flow into `build/flow` (about 10 CPU minutes on four threads) |
 | `make layout-image` | draws `doc/img/layout.png` from the routed layout of the last `make flow` |
 | `make cm-study` | runs the driver with vcmref from 200 to 400 mV at tt and ss (`doc/notes/common_mode_200mv.md`) |
 | `make rows RUN=... LABEL=...` | writes `doc/rows.md`, every sign-off row with its figure at each point, from a whole run's folder |
