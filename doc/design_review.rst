@@ -465,8 +465,8 @@ yet, it says so and why, and the part stands in ``signoff/pending``.
        cal_en, the package's resistor at the supply node, and one retry helper
        (``spice.run_with_options``) that counts every retry.
      - Every bench prints ``solver_retries``, and the rows under "PROJECT ROWS: SOLVER" hold it
-       at 0 at every corner and point (``doc/notes/operating_point.md``). Three decks of the driver
-       bench's supply-split points still take a retry, so
+       at 0 at every corner and point (``doc/notes/operating_point.md``). In run L one deck still
+       takes a retry, the driver bench's slow-pattern deck at tt with vddb 35 mV above vdd, so
        ``solver_retries_driver_supply_split`` is pending with its node.
    * - Y4
      - The calibration compares the replica far from the termination's operating point, so the
