@@ -83,10 +83,6 @@ Xesdn ctrn vss esd
 Xterm t0 t1 t2 t3 t4 t5 termp termn ctap vdd vss term
 Xcmfb ctap vcmref ibias vbn_ota vdd vss cmfb
 Xvcmref vcmref vdd vss vcm_divider
-* The output network reaches no supply at DC except through the bridge, so Rcmhold gives
-* ctap a path to the reference. The CMFB holds ctap at vcmref, so it carries no current
-* in operation.
-Rcmhold ctap vcmref '1meg*rspread'
 
 * bias
 Xbias iref b0 b1 b2 b3 cal_en cal_swap vbp rep rext ibias vdd vddb vss bias_dac
