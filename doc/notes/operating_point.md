@@ -1,11 +1,13 @@
 # Operating points
 
-Every bench now runs each of its decks with its first set of solver options, at every corner and
-supply point where it was run (the lane at tt and ff). Three parts of the design made the search for
-the point hang on the solver's path: iref had no path to vss while vdd was low, zq_comp's StrongARM
-could evaluate with cal_en low, and the package's supply node carried no conductance of its own.
-Each is mended in its cell. A fourth, the predriver's cross-gated final stage fed by the benches'
-kit buffers, is left as it is and described below.
+At 5f27fb2 every bench ran each of its decks with its first set of solver options, at every corner
+and supply point where it was run (the lane at tt and ff). Since the predriver's quiet crossings
+(d1bb824) three driver decks at the supply-split points need the second set, and the first set fails
+at random on about one driver deck in 27 (see Supply-split points). Three parts of the design made
+the search for the point hang on the solver's path: iref had no path to vss while vdd was low,
+zq_comp's StrongARM could evaluate with cal_en low, and the package's supply node carried no
+conductance of its own. Each is mended in its cell. A fourth, the predriver's cross-gated final
+stage fed by the benches' kit buffers, is left as it is and described below.
 
 ## How ngspice looks for the point
 
@@ -172,3 +174,133 @@ The comparator's charge tolerance costs CPU time wherever zq_comp runs: 1.5 to 1
 points of each run, 18 to 28 CPU seconds a corner in the zqcomp bench, the same 22 bisection runs
 again in every train and lane point, and about 70 CPU seconds in the mismatch bench's walks (36 to
 108).
+
+## Supply-split points
+
+At d1bb824 the driver bench takes three solver retries, all on PRBS decks: tap code 12 at tt with
+vddb 35 mV below vdd, and tap codes 0 and 12 at ff with vddb 35 mV above vdd. Under the first set
+each of these decks fails every step of the operating point, and the second set converges. We found
+no node that these decks have and their neighbours lack. The first set fails on about one driver
+deck in 27 wherever the bench's points fall, and which decks fail changes when the split moves by
+0.3 mV. Nothing in the circuit is changed, and the retries stay.
+
+### Solver trail
+
+The decks are those that `signoff sim signoff/tx.toml driver --corner C -j 1` wrote at d1bb824
+(schematic). Scratch copies were run with the first set, the analysis cut to a 10 ps transient and
+`set ngdebug` for the trail of the operating point.
+
+| Deck | Gmin stepping stalls at | Source stepping | Transient operating point |
+|---|---|---|---|
+| tt, vddb 35 mV low, tap code 12 | 2.20e-5 S | converges at 25.8% of the supplies, fails at 38.8% and then again at 25.8% | NaN at its first time point |
+| ff, vddb 35 mV high, tap code 0 | 4.87e-6 S | converges at 19.9%, fails at 29.7% and then again at 19.9% | the same |
+| ff, vddb 35 mV high, tap code 12 | 3.21e-5 S | the same as tap code 0 | the same |
+
+Plain Newton and true gmin stepping fail on every driver deck. The decks that pass at the same
+points by source stepping (the slow-pattern decks, the splits of 0 and of the other sign) fail the
+same large source step too, but there the Newton iteration stops on a singular matrix before any
+node overflows. The step at the last converged level then goes through, and source stepping
+completes in steps of 1 to 25%. In the three failing decks the large step runs on until every node
+reads NaN, and the repeat at the last converged level, which starts from its own stored solution,
+fails as well. Source stepping alone (`optran 0 0 1`) and the transient operating point alone
+(`optran 0 0 0`) fail in the same way on the three decks, so the failure is not carried over from
+gmin stepping. We did not find what keeps the NaN after ngspice has restored the node voltages and
+the state vector. The node named in "trouble with node" is xpackage.mid, the first node of the
+matrix, as before.
+
+### Where each step stalls
+
+Gmin stepping was emulated on the tt tap-12 deck with a conductance of 10^-x S from every circuit
+node to ground, x swept from 2 to 12 under SPARSE. The kit buffers on main, mainb, post and postb
+lose their levels under it, because each buffer's 2-fin first stage drives a net of about 60
+extracted nodes. At 3e-5 S main and mainb read 0.31 and 0.29 V with their sources at 0.7 V and 0,
+and the predrivers see nearly equal inputs. In the tap group gn and gnb then sit at 0.70 V and gp
+and gpb at 0.52 V. Between 2.95e-5 and 2.88e-5 S they flip to the data state and the pads jump from
+0.15 to 0.65 V. Swept back from the answer, the same deck falls at 3.2e-6 S into a state with all
+four gates low, through the idle half of the predriver, whose shared rail vna joins a (through
+Mmainn) and ab (through Mmainbn). The stalls of real gmin stepping on 18 decks fall into the same
+two groups, 2.2e-5 to 3.5e-5 S and 3.3e-6 to 4.9e-6 S. Note that the fold needs neither the final
+stage's cross-gating nor the shared rail: with both taken out in a scratch copy the stalls stayed
+where they were.
+
+Source stepping has no second state on its path. A sweep of every source scaled together (SPARSE,
+0.2% steps) is smooth both ways. From the slopes at 25.8% the first Newton iterate of the step to
+38.8% lifts vbn by 0.35 V, where the answer moves it by 0.13 V, to above the scaled supply of 0.27
+V. No node's first iterate is larger, and bot in every cell falls by 0.23 V where the answer moves
+it by 0.03 V. At 30% of the supplies vbn's driving-point resistance is 2.9 Mohm, against 6.2 kohm at
+full supply, and the output network behind the NMOS sources reaches no supply at DC except through
+the bridge (the pads and ESD are capacitors, and ctap drives only the CMFB's input gate). The other
+high driving-point resistances at 30% are stack nodes with both devices off (bias_dac gc1 342 Mohm,
+zq_comp sn 85 Mohm and tail 21 Mohm), cmfb n3 (2.9 Mohm) and the idle predriver halves' gated rails
+(1.4 to 2.6 Mohm), each from `tf` at that node with every source at 30%.
+
+### Failure rate
+
+The three attempts each cleared the three decks, so every change was also run on 162 decks: the two
+PRBS decks and the slow-pattern deck at tt, ss and ff, each with the split set to 18 values within
+0.6 mV of -35, 0 and +35 mV, with the corner's trim code and pattern as the bench made them. The
+count is of decks that failed every step under the first set.
+
+| Netlist | Decks failed | Gmin stepping completed |
+|---|---|---|
+| d1bb824 | 6 of 162 | 82 |
+| attempt 1, Rcmhold | 6 | 78 |
+| attempt 2, enable devices of their own for each gated inverter | 8 | 68 |
+| attempt 3, gated rails tied to their supplies through 100 Mohm | 8 | 76 |
+| attempts 1 and 2 together | 10 | 75 |
+| stack nodes of bias_dac and zq_comp to vss through 10 Mohm (diagnosis) | 17 | 64 |
+| vbn through 100 kohm to 325 mV (diagnosis) | 13 | 65 |
+| each pad through 100 kohm to 350 mV (diagnosis, bench) | 11 | 60 |
+| data pins on ideal sources (diagnosis, bench) | 60 | 92 |
+| d1bb824 with the third set (SPARSE, no shunt) first | 13 | 125 |
+
+At d1bb824 the six are the three decks of the bench, the slow-pattern deck at tt 0.3 mV above vdd,
+and at ss the tap-0 deck 0.2 mV below and the tap-12 deck 35.6 mV above. Every attempt, and the
+holds on vbn and on the pads, cleared the bench's three decks and failed as many others or more.
+With the data pins on ideal sources the gmin folds go, but all 54 tap-12 decks fail. Source stepping
+stalls between half and full supply (at 64.8% in the tt deck with no split) on singular pivots at
+devices of bias_dac (Mref), of the idle predriver half (Mpwrpa) and of zq_comp (Mx4p), where the
+SPARSE sweep of the same deck shows nothing.
+
+### Attempts
+
+Attempt 1 (a26b921, taken out at a1cd584) put Rcmhold, 1 Mohm with rspread, from ctap to vcmref in
+driver_core, a DC path for the output network that carries no current once the CMFB holds ctap at
+vcmref. On 54 decks (tt and ff, nine splits each) it failed none, against 5 for d1bb824 (3 with 10
+Mohm, 6 with 100 Mohm, 5 with 100 kohm), but on the 162 it failed 6. The driver bench, run at both
+commits with the commands given after the table, still took two retries, at other decks:
+
+| Figure | d1bb824 | Attempt 1 |
+|---|---|---|
+| solver_retries | 1 at tt with vddb low (tap 12), 2 at ff with vddb high (taps 0 and 12), 0 elsewhere | 1 at tt 0.735 V (slow pattern), 1 at ff with vddb high (tap 12), 0 elsewhere |
+| bridge_current_driver, tt / ss / ff | 3.89 / 4.15 / 4.60% | 3.89 / 4.15 / 4.60% |
+| bridge_current_driver_supply_split, worst | 5.33% (ss, vddb low) | 5.34% (ss, vddb low) |
+| swing, tt / ss / ff | 397.6 / 393.1 / 405.0 mVppd | 397.6 / 393.1 / 405.0 mVppd |
+| top margin, tt / ss / ff | 88.67 / 20.11 / 128.42 mV | 88.59 / 19.94 / 128.34 mV |
+| bottom margin, tt / ss / ff | 84.82 / 32.59 / 119.52 mV | 84.91 / 32.78 / 119.61 mV |
+| headroom_top_supply_split | -9.52 mV (ss, vddb low) | -9.67 mV (ss, vddb low) |
+| term_half_ohm, tt / ss / ff | 46.81 / 47.48 / 46.66 ohm | 46.81 / 47.48 / 46.66 ohm |
+| tap_rdiff_4g_ohm, tt / ss / ff | 1056.8 / 728.4 / 1049.6 ohm | 1056.9 / 728.6 / 1049.7 ohm |
+| driver bench CPU s, tt / ss / ff | 171 / 152 / 194 | 172 / 152 / 191 |
+
+The runs are `signoff sim signoff/tx.toml driver --corner C -j 1` for each corner, schematic, at
+a1cd584 (whose tree is that of d1bb824) and at a26b921. The train bench (impedance row) and the
+deemph bench were not run for attempt 1.
+
+Attempt 2 (scratch) gave each of the four gated inverters of the predriver's multiplexer enable
+devices of its own (eight in place of four, each at the 6 fins of the shared ones), so the idle half
+no longer joins a and ab through a shared rail. Attempt 3 (scratch) tied the gated rails vpa, vpb to
+vdd and vna, vnb to vss through 100 Mohm, as the predriver note had tried on five decks. Both
+cleared the three decks and failed 8 of the 162, and neither was committed.
+
+### What is left
+
+The retries are not caused by the supply split. The failing step is source stepping's first large
+step (25.8% to 38.8% of the supplies at tt, 19.9% to 29.7% at ff), whose Newton iteration overflows
+to NaN in every node, after which the repeat at the last converged level and the transient operating
+point fail too. Its first iterate moves vbn, which sits behind 2.9 Mohm there, 0.35 V past the
+answer, and the output network behind the NMOS sources reaches no supply except through the bridge.
+Before that step, gmin stepping stalls at the folds that the kit buffers cause when they lose their
+levels. No circuit change we tried, including holds on each of the nodes named here, lowered the
+rate of about one failing deck in 27, so the rows solver_retries_driver,
+solver_retries_driver_supply and solver_retries_driver_supply_split stay pending with this cause.
