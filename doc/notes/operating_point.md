@@ -2,8 +2,9 @@
 
 At 5f27fb2 every bench ran each of its decks with its first set of solver options, at every corner
 and supply point where it was run (the lane at tt and ff). Since the predriver's quiet crossings
-(d1bb824) three driver decks at the supply-split points need the second set, and the first set fails
-at random on about one driver deck in 27 (see Supply-split points). Three parts of the design made
+(d1bb824) three driver decks at the supply-split points needed the second set, and in run L
+(32886f6, pull-ups at 16 fins, Cn 2.5 fF) one. The first set fails at random on about one driver
+deck in 27 (see Supply-split points). Three parts of the design made
 the search for the point hang on the solver's path: iref had no path to vss while vdd was low,
 zq_comp's StrongARM could evaluate with cal_en low, and the package's supply node carried no
 conductance of its own. Each is mended in its cell. A fourth, the predriver's cross-gated final
@@ -303,4 +304,11 @@ answer, and the output network behind the NMOS sources reaches no supply except 
 Before that step, gmin stepping stalls at the folds that the kit buffers cause when they lose their
 levels. No circuit change we tried, including holds on each of the nodes named here, lowered the
 rate of about one failing deck in 27, so the rows solver_retries_driver,
-solver_retries_driver_supply and solver_retries_driver_supply_split stay pending with this cause.
+solver_retries_driver_supply and solver_retries_driver_supply_split stay pending with this cause
+wherever they miss.
+
+The decks that take the retry moved with every later change of the circuit, as that rate predicts.
+With the predriver's pull-ups at 16 fins (Cn 2.3 fF) they were the driver bench's slow-pattern deck
+at tt with vddb 35 mV above vdd and the cmfb bench's recovery run at ff, and with Cn at 2.5 fF as
+well (run L) only the first of them, so only solver_retries_driver_supply_split misses there. The
+lane bench took no retry at any corner in any of these runs, and its row now holds tt, ss and ff.
