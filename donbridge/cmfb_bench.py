@@ -192,13 +192,17 @@ def power_up_vectors(cells):
     return list(dict.fromkeys(vectors))
 
 
-def power_up_body(trim, cells):
-    if not cells:
-        raise SimulationError("the power-up run needs at least one bridge cell")
+def data_state_one(trim):
     lines = supply_lines()
     lines.append("* DATA STATE 1")
     lines += ["v_main main 0 {vdd}", "v_mainb mainb 0 0", "v_post post 0 0", "v_postb postb 0 {vdd}"]
-    lines += static_driver_lines(static_pins(trim), " ".join(["0"] * TAP_CELLS), "driver")
+    return lines + static_driver_lines(static_pins(trim), " ".join(["0"] * TAP_CELLS), "driver")
+
+
+def power_up_body(trim, cells):
+    if not cells:
+        raise SimulationError("the power-up run needs at least one bridge cell")
+    lines = data_state_one(trim)
     lines += ["rfar txp txn 100", ".ic v(xdrv.vbn)=0",
               ".ic " + " ".join(f"v({well_nets(cell)[0]})=0" for cell in cells), OPTIONS, ".control",
               f"tran 10p {POWER_UP_STOP * 1e12:.0f}p 0 {POWER_UP_MAX_STEP * 1e12:.0f}p",
@@ -311,11 +315,7 @@ def ramped(lines, ramp=SUPPLY_RAMP):
 def ramp_body(trim, cells):
     if not cells:
         raise SimulationError("the ramp run needs at least one bridge cell")
-    lines = supply_lines()
-    lines.append("* DATA STATE 1")
-    lines += ["v_main main 0 {vdd}", "v_mainb mainb 0 0", "v_post post 0 0", "v_postb postb 0 {vdd}"]
-    lines += static_driver_lines(static_pins(trim), " ".join(["0"] * TAP_CELLS), "driver")
-    lines, _ = ramped(lines)
+    lines, _ = ramped(data_state_one(trim))
     lines += ["rfar txp txn 100", OPTIONS, ".control",
               f"tran 10p {RAMP_STOP * 1e12:.0f}p 0 {RAMP_MAX_STEP * 1e12:.0f}p uic",
               "write ramp.raw " + " ".join(power_up_vectors(cells)), ".endc"]
