@@ -155,3 +155,34 @@ At run I's ratio of CPU to wall time (0.9) the three benches give back about 18 
 the whole run should take about 131 CPU minutes before the flow bench is added. The faults are not changed, since none of them
 reruns the driver, cmfb or serializer bench. A whole sign-off run has not been made on these
 commits.
+
+## Run L
+
+Run L (`.ci/run` on a clean clone of 32886f6, with the flow on four threads and the layout fault on
+the flow to global routing) took 76.6 CPU minutes and 13.8 minutes wall for `signoff run`, and 14.9
+minutes for the whole of `.ci/run`. The machine also ran up to three single-thread ngspice runs of
+other work at the time. The spec checks took 650 s wall and the four faults 178 s after them. The
+table gives each bench's points and the sum of their spans, from the first to the last file that
+each point's folder holds, which leaves out each point's start and overstates nothing.
+
+| Bench | Points | Seconds, sum of spans |
+|---|---|---|
+| lane | 4 | 1583 |
+| train | 4 | 797 |
+| driver | 18 | 538 |
+| serializer | 4 | 355 |
+| flow (four threads) | 1 | 348 |
+| mismatch | 1 | 260 |
+| flow_grt (four threads) | 1 | 159 |
+| zqcomp | 3 | 137 |
+| deemph | 3 | 134 |
+| cmfb | 3 | 119 |
+| logic | 1 | 74 |
+| fault replica_fins | 1 | 174 |
+| fault clk500_divide_by_2 | 1 | 139 |
+| fault post_swap | 1 | 45 |
+| fault cmp_read_early | 1 | 40 |
+
+The lane's four points end at 479 s and the flow at 649 s, so the flow, which starts once a thread
+set is free, sets the end of the spec checks, and replica_fins the end of the faults. On a machine
+three times slower the run would take about 42 minutes.
