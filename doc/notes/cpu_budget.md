@@ -163,7 +163,7 @@ the flow to global routing) took 76.6 CPU minutes and 13.8 minutes wall for `sig
 minutes for the whole of `.ci/run`. The machine also ran up to three single-thread ngspice runs of
 other work at the time. The spec checks took 650 s wall and the four faults 178 s after them. The
 table gives each bench's points and the sum of their spans, from the first to the last file that
-each point's folder holds, which leaves out each point's start and overstates nothing.
+each point's folder holds, so each figure leaves out the time before the point's first file.
 
 | Bench | Points | Seconds, sum of spans |
 |---|---|---|
