@@ -75,13 +75,13 @@ The lane's supplies, references and clocks, as the benches ran them:
 | Condition | Value | Source |
 |---|---|---|
 | vdd and vddb | 0.665 to 0.735 V, vddb within 35 mV of vdd | corners and split rows |
-| vdd current of the whole lane (clocks, serializer, predrivers, bias, CMFB) at 16 Gb/s | 2.96 mA at tt, 2.71 mA at ss, 3.35 mA at ff | lane energy of run K, schematic |
-| vddb current of the bridge at bias code 8 | 4.17 mA at tt, 4.14 mA at ss, 4.27 mA at ff | lane energy of run K, schematic |
+| vdd current of the whole lane (clocks, serializer, predrivers, bias, CMFB) at 16 Gb/s | 2.89 mA at tt, 2.64 mA at ss, 3.27 mA at ff | lane energy of run L, schematic |
+| vddb current of the bridge at bias code 8 | 4.19 mA at tt, 4.15 mA at ss, 4.29 mA at ff | lane energy of run L, schematic |
 | iref | 25 uA into the bias DAC, sunk by an ideal bench source | every bench; other values not simulated |
 | rext | 1 kohm to vss, 1% or better (the impedance follows rext one for one) | calibration |
 | rext that calibration can reach | 861 to 1358 ohm at every corner (701 to 1698 at tt) | calibration replica sweep of the plants at ac06383, schematic |
 | ck0..ck270 | 4 GHz, 50% duty, 62.5 ps apart with no skew at the sources, 10 ps edges | every transistor bench |
-| phase skew after clkbuf | 0.35 to 0.38 ps | serializer bench, run K |
+| phase skew after clkbuf | 0.35 to 0.38 ps | serializer bench, run L |
 | clock jitter | none in the transistor runs (ngspice is noiseless); 300 fs rms random in the model's 1e-12 eye | model |
 | temperature | 0 C (ff) to 100 C (ss), 25 C at tt | corners |
 
@@ -94,14 +94,14 @@ search of tap codes 0 to 12 (`notes/logic.md`). Training therefore takes about 8
 a time-out flag with the default code in use. The user's data source returns
 when training ends.
 
-The reset wait covers the common-mode loop's start from rest, which settles 69.1 us after the
-supply comes up at ss (`notes/cmfb.md`), and the bridge's quiet well, which follows vddb within
-1 mV in under 0.8 us (`notes/bridge_current.md`). vdd and vddb must ramp from 0 to their level in
-10 us or longer, with iref drawn from a reference that rises with the supply, as the cmfb bench
-runs them. No junction in a quiet well is then forward-biased by more than 8.5 mV at any corner
-on the way up (row cmfb_well_ramp, at most one thermal voltage, 25.7 mV). When training is started again later with the loop
-settled, CM_WAIT can be written lower before the start, since the recovery after cal_done is
-under 0.2 us at every corner.
+The reset wait covers the common-mode loop's start from rest, which settles 69.0 us after the
+supply comes up at ss in run L (`notes/cmfb.md`), and the bridge's quiet well, which follows vddb
+within 1 mV in under 0.8 us (`notes/bridge_current.md`). vdd and vddb must ramp from 0 to their
+level in 10 us or longer, with iref drawn from a reference that rises with the supply, as the cmfb
+bench runs them. No junction in a quiet well is then forward-biased by more than 8.5 mV at any
+corner on the way up (row cmfb_well_ramp, at most one thermal voltage, 25.7 mV). When training is
+started again later with the loop settled, CM_WAIT can be written lower before the start, since the
+recovery after cal_done is under 0.2 us at every corner.
 
 The benches drive the lane as follows (`donbridge/stimulus.py`).
 
@@ -118,13 +118,13 @@ The four phases carry no skew at their sources, so the skew at the lane pins is 
 buffers. The serializer bench measures it after clkbuf (see Serializer).
 
 The driver bench gives the supply currents of the driver with the data held still (schematic,
-run K, see Lane). vdd feeds the OTA, the term switches, the bias legs and the
+run L, see Lane). vdd feeds the OTA, the term switches, the bias legs and the
 divider here, and the 3.5 uA of the divider are part of it. The serializer and the clocks are
 not in this bench, and their share of the lane's energy is under Lane.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| vdd current of the driver at rest, at the corner's own supply (uA) | 26.5 | 35.1 | 26.4 |
+| vdd current of the driver at rest, at the corner's own supply (uA) | 26.3 | 34.3 | 26.2 |
 | vddb current, default bias code (mA) | 4.12 | 4.07 | 4.20 |
 
 ## Output network
@@ -133,91 +133,102 @@ Each output has a symmetric T-coil (`tcoil`): 0.56 nH from the pin to the centre
 on to one termination half, coupled at k = 1/3, with 75 fF bridging the pair and 3.5 ohm of
 series resistance in each half. The 32 bridge cells and 150 fF of ESD (`esd`) sit at the centre
 tap and 50 fF of bond pad (`pad`) at the pin. The coil is sized by the constant-resistance design
-for 50 ohm from the driver's own tap capacitance with the quiet well, about 600 fF at 8 GHz at tt
-(`notes/tcoil.md`). The return-loss rows read the worse of two driver states, tap code 0 and tap
-code 12 with main equal to post (`notes/return_loss_states.md`). Each
-termination leg is 0.93/20 of the matching leg of the 1 kohm calibration replica, which puts the
-pins at 100 ohm at tt with the coil's resistance in the path.
+for 50 ohm and 600 fF, which lies between the driver's tap capacitance in its two states and
+balances the return loss of ss and ff (`notes/tcoil.md`). The return-loss rows read the worse of
+two driver states, tap code 0 and tap code 12 with main equal to post
+(`notes/return_loss_states.md`). Each termination leg is 0.93/20 of the matching leg of the
+1 kohm calibration replica, which puts the pins at 100 ohm at tt with the coil's resistance in
+the path.
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| tap capacitance at 8 GHz, one side (fF) | 732 | 719 | 747 | schematic, run K |
-| differential impedance after calibration (ohm) | 100.5 | 99.5 | 96.5 | schematic, run K |
-| return loss to 4 GHz / 4 to 8 GHz (dB) | 39.1 / 21.4 | 26.2 / 16.2 | 24.9 / 24.9 | schematic, run K |
+| tap capacitance at 8 GHz, one side, tap code 0 (fF) | 676 | 664 | 693 | schematic, run L |
+| differential impedance after calibration (ohm) | 100.7 | 99.7 | 96.7 | schematic, run L |
+| return loss to 4 GHz, tap code 0 / 12 (dB) | 25.2 / 31.8 | 38.1 / 28.7 | 20.1 / 22.9 | schematic, run L |
+| return loss from 4 to 8 GHz, tap code 0 / 12 (dB) | 25.1 / 28.7 | 25.7 / 18.9 | 18.9 / 22.2 | schematic, run L |
+| return loss to 4 GHz / 4 to 8 GHz, worse state (dB) | 25.2 / 25.1 | 28.7 / 18.9 | 20.1 / 18.9 | schematic, run L |
 
-With the inductors at the other end of their spread from the capacitors the return loss from
-4 to 8 GHz is 24.0 dB at ss and 20.5 dB at ff (see Crossed corners).
+The tap capacitance is the driver bench's, and the impedance and return loss are the train
+bench's. The coil crossings under Crossed corners were run on the first coil, before the quiet
+well, and were not rerun. For the present coil a scratch sweep of the train bench's static AC
+deck on the netlist of cd5ff84 gave 22.1 dB from 4 to 8 GHz at ss with lspread 0.9 and 24.8 dB at
+ff with lspread 1.1, in the worse state (`notes/tcoil.md`).
 
 ## Lane
 
-The lane bench first repeats the train bench's block runs, except its driver PRBS runs, and the
-RTL's training on the link model at the corner, and then sends 208 bits of PRBS7 (32 settling
-bits, one whole period of 127, and a tail that covers the far-end latency) through the package,
-the T-coils, the pads, the 250 mm channel and the far-end pads into 100 ohm floating, at the trim
-and tap codes that the RTL found and bias code 8. It slices the far-end difference at 0 V at its
-best phase. These are simulated bit counts: a run of 142 bits proves no error rate.
+The lane bench first repeats the train bench's block runs and the RTL's training on the link model
+at the corner, and then sends 208 bits of PRBS7 (32 settling bits, one whole period of 127, and a
+tail that covers the far-end latency) through the package, the T-coils, the pads, the 250 mm
+channel and the far-end pads into 100 ohm floating, at the trim and tap codes that the RTL found
+and bias code 8. It slices the far-end difference at 0 V at its best phase. These are simulated bit
+counts: a run of 142 bits proves no error rate. The bridge current is the vddb current averaged
+over each UI of the 127-bit period, as peak-to-peak in % of the mean, with the windows slid over
+one UI in 32 steps and the worst step kept (`notes/bridge_current_figure.md`).
 
 | Figure | tt | ss | ss, wire loads x2 | ff | Source |
 |---|---|---|---|---|---|
-| trim and tap code, from the RTL against zq_comp and the model | 32, 11 | 50, 11 | 50, 11 | 17, 11 | model, run K |
-| bits wrong / bits compared | 0 / 142 | 0 / 142 | 0 / 142 | 0 / 143 | schematic, run K |
-| bits simulated | 208 | 208 | 208 | 208 | schematic, run K |
-| latency from word launch (UI) | 34.12 | 34.42 | 34.55 | 33.94 | schematic, run K |
-| eye height (mV) | 73.9 | 66.7 | 58.2 | 75.5 | schematic, run K |
-| eye width (UI) | 0.72 | 0.65 | 0.57 | 0.74 | schematic, run K |
-| ripple on the die supply (mVpp) | 8.0 | 7.0 | 7.6 | 10.0 | schematic, run K |
-| bridge current, UI-average variation (%) | 14.0 | 8.4 | 7.2 | 16.9 | schematic, run K |
-| energy, vdd + vddb (pJ/bit) | 0.130 + 0.183 = 0.312 | 0.113 + 0.172 = 0.284 | 0.122 + 0.172 = 0.294 | 0.154 + 0.196 = 0.350 | schematic, run K |
-| model eye over the lane's bits (mV) | 74.3 | 66.7 | 60.1 | 76.0 | model, run K |
-| model against lane (%) | 0.5 | 0.02 | 3.4 | 0.7 | model and schematic, run K |
-| eye at 1e-12 with 300 fs rms jitter and the lane's ripple (mV) | 73.0 | 66.0 | 60.0 | 75.2 | model estimate, run K |
-| operating point (CPU s) | 6 | 6 | 9 | 8 | run J |
-| CPU seconds a simulated bit, every run of the bench | 2.8 | 2.6 | 2.5 | 3.3 | run J |
-| peak memory (MB) | 365 | 365 | 364 | 365 | run J |
+| trim and tap code, from the RTL against zq_comp and the model | 32, 11 | 50, 11 | 50, 11 | 17, 11 | model, run L |
+| bits wrong / bits compared | 0 / 142 | 0 / 142 | 0 / 142 | 0 / 143 | schematic, run L |
+| bits simulated | 208 | 208 | 208 | 208 | schematic, run L |
+| latency from word launch (UI) | 34.09 | 34.39 | 34.53 | 33.94 | schematic, run L |
+| eye height (mV) | 75.5 | 69.0 | 60.4 | 76.5 | schematic, run L |
+| eye width (UI) | 0.73 | 0.66 | 0.59 | 0.76 | schematic, run L |
+| ripple on the die supply (mVpp) | 7.9 | 6.8 | 7.4 | 9.9 | schematic, run L |
+| bridge current, UI-average variation, worst of 32 window phases (%) | 4.2 | 4.5 | 4.2 | 4.9 | schematic, run L |
+| the same at the best window phase (%) | 3.6 | 3.7 | 3.7 | 4.3 | schematic, run L |
+| energy, vdd + vddb (pJ/bit) | 0.126 + 0.183 = 0.310 | 0.110 + 0.172 = 0.282 | 0.119 + 0.172 = 0.292 | 0.150 + 0.197 = 0.347 | schematic, run L |
+| model eye over the lane's bits (mV) | 74.4 | 68.8 | 62.6 | 77.8 | model, run L |
+| model against lane (%) | 1.5 | 0.2 | 3.8 | 1.7 | model and schematic, run L |
+| eye at 1e-12 with 300 fs rms jitter and the lane's ripple (mV) | 73.9 | 68.5 | 62.4 | 77.3 | model estimate, run L |
+| operating point (CPU s) | 5 | 4 | 4 | 4 | run L |
+| CPU seconds a simulated bit, every run of the bench | 1.6 | 1.5 | 1.4 | 1.6 | run L |
+| peak memory (MB) | 365 | 365 | 365 | 366 | run L |
 
-Run K is `signoff run signoff/tx.toml`, run whole by `.ci/run` on a clean clone of commit 47f4feb,
-on this 8-core machine with every bench of the sign-off sharing it. The CPU and memory figures are
-from run J (a6bd93f), which ran the same benches on a commit without the driver bench's retry at
-ff, since they change from run to run. The lane, train, driver and cmfb benches run the driver's
+Run L is `signoff run signoff/tx.toml`, run whole by `.ci/run` on a clean clone of commit 32886f6,
+on this 8-core machine with every bench of the sign-off sharing it. The machine also ran up to
+three other ngspice runs of one thread each during run L. The CPU and memory figures are from the
+same run and move from run to run. The lane, train, driver and cmfb benches run the driver's
 segments merged: the cells at one tap level run as one, with every device multiplied by their
 number (`notes/ngspice_lane_speed.md`). `doc/rows.md`, generated by `make rows`, lists every
-sign-off row with its figure at each point of run K. The bridge-current row is not met at any
-corner (`notes/bridge_current.md`). Training picks tap code 11 at every corner, one below the top
-of the range, where the model's eye turns over.
+sign-off row with its figure at each point of run L. The bridge-current row is met at every
+corner, and ff keeps the least margin (4.90% against 5%, `notes/bridge_current.md`). Training
+picks tap code 11 at every corner, one below the top of the range, where the model's eye turns
+over.
 
 ## Training and the link model
 
-The train bench measures the driver at the corner (the output admittance at the pins and the
-coil's transfer from the bridge current to the pins, the code-0 levels, supply sensitivity, the
-calibration replica on every code of tc, zq_comp's offset and decision delay, and PRBS7 runs at
-tap codes 0 and 12), and fits the pattern-keyed levels, edge delays and slow edge parts of the
-bridge current on a serializer-fed run of the lane top into 100 ohm that switches from tap code 8
-to 12 halfway (the pad run, 120 bits, `notes/pad_run.md`). It builds the bit-by-bit link model on
-the channel's own RLGC line, runs the RTL sequencer on it in Icarus, and prints the codes it
-found with the model's eye and the sequencer's flags (`notes/link_model.md`,
-`notes/calibration.md`). The training trace at tt, with the far end's metric against the tap
-code beside the search, is in `img/training_tt.png`, and the model's eye height at ss against
-the sampling phase, bare and at 1e-12, in `img/margin_ss.png` (both from the lane bench of run H,
-699c085).
+The train bench measures the driver at the corner (the output admittance at the pins and the coil's
+transfer from the bridge current to the pins, the code-0 levels, supply sensitivity, the
+calibration replica on every code of tc, zq_comp's offset and decision delay, and the return loss
+at tap code 0 and at tap code 12 with main equal to post), and fits the pattern-keyed levels, edge
+delays and slow edge parts of the bridge current on a serializer-fed run of the lane top into 100
+ohm that switches from tap code 8 to 12 halfway (the pad run, 120 bits, `notes/pad_run.md`). It
+builds the bit-by-bit link model on the channel's own RLGC line, runs the RTL sequencer on it in
+Icarus, and prints the codes it found with the model's eye and the sequencer's flags
+(`notes/link_model.md`, `notes/calibration.md`). The training trace at tt, with the far end's
+metric against the tap code beside the search, is in `img/training_tt.png`, and the model's eye
+height at ss against the sampling phase, bare and at 1e-12, in `img/margin_ss.png`. Both are from
+the lane bench of run H (699c085), before the quiet well, and were not redrawn.
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| cal_done, cal_timeout, seq_timeout | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 | model, run K |
-| trim and tap code | 32, 11 | 50, 11 | 17, 11 | model, run K |
-| bridge current at code 0, both states (uA) | 4266 | 4288 | 4349 | schematic, run K |
-| levels at code 12, L(0,0) / L(0,1) (uA) | -1045 / 4508 | -1270 / 6119 | -1066 / 4520 | fit of the schematic, run K |
-| edge t_e at code 8 / 12 (ps) | 10.3 / 13.8 | 19.3 / 23.5 | 4.4 / 8.8 | fit of the schematic, run K |
-| pad fit rms error at code 8 / 12 (mV) | 6.5 / 6.4 | 8.3 / 8.0 | 5.4 / 5.0 | fit of the schematic, run K |
-| termination half against the calibration replica / 20, at the trained code | 0.939 | 0.953 | 0.933 | schematic, run K |
-| that ratio's spread over the 64 codes (%) | 6.3 | 11.4 | 2.7 | schematic, run K |
-| die ripple, driver PRBS7 (mVpp) | 6.2 | 5.2 | 7.4 | schematic, run K |
-| bridge current variation, driver PRBS7 at tap 0 / 12 (%) | 9.5 / 14.5 | 2.1 / 7.3 | 5.2 / 10.6 | schematic, run K |
-| model eye at the trained codes (mV) | 74.3 | 66.7 | 76.0 | model, run K |
-| eye at 1e-12 with 300 fs rms jitter and the ripple (mV) | 73.1 | 66.0 | 75.3 | model estimate, run K |
-| pad run (CPU s) | 211 | 196 | 206 | run J |
-| CPU seconds of the bench's ngspice runs | 307 | 284 | 398 | run J |
+| cal_done, cal_timeout, seq_timeout | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 | model, run L |
+| trim and tap code | 32, 11 | 50, 11 | 17, 11 | model, run L |
+| bridge current at code 0, both states (uA) | 4261 | 4282 | 4343 | schematic, run L |
+| levels at code 12, L(0,0) / L(0,1) (uA) | -1045 / 4373 | -1221 / 5897 | -1093 / 4461 | fit of the schematic, run L |
+| edge t_e at code 8 / 12 (ps) | 8.2 / 11.4 | 16.3 / 20.1 | 1.3 / 6.9 | fit of the schematic, run L |
+| pad fit rms error at code 8 / 12 (mV) | 6.7 / 6.6 | 8.6 / 8.3 | 5.6 / 5.2 | fit of the schematic, run L |
+| termination half against the calibration replica / 20, at the trained code | 0.939 | 0.953 | 0.933 | schematic, run L |
+| that ratio's spread over the 64 codes (%) | 6.3 | 11.4 | 2.7 | schematic, run L |
+| die ripple over the pad run's tap-12 window (mVpp) | 6.6 | 5.6 | 8.4 | schematic, run L |
+| model eye at the trained codes (mV) | 74.4 | 68.8 | 77.8 | model, run L |
+| eye at 1e-12 with 300 fs rms jitter and the ripple (mV) | 73.9 | 68.5 | 77.3 | model estimate, run L |
+| pad run (CPU s) | 115 | 104 | 116 | run L |
+| CPU seconds of the bench's ngspice runs | 157 | 140 | 161 | run L |
 
-The row bridge_current_driver reads the worst of the two tap codes.
+The train bench no longer runs the driver on PRBS7. The 1e-12 estimate takes its ripple from the
+pad run, which carries the serializer's current as well, and the bridge-current rows of the
+driver are read by the driver bench (see Driver and common-mode loop).
 
 The ratio's spread over the codes is not within the 2% that the termination's tracking budget
 assumes, and stands in `signoff/pending`. Near the codes that calibration reaches it moves the
@@ -236,13 +247,15 @@ CM_WAIT x 256 clk500 cycles (81.9 us at reset) before the tap search (`notes/cal
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| wrong decisions at half a trim step, both cal_swap states | 0 | 0 | 0 | schematic, run K |
-| start state of cmp_out | 0 | 0 | 0 | schematic, run K |
-| start state from power-up, hold-latch offsets of 4 sigma towards q high / q low | 0 / 0 | 0 / 0 | 0 / 0 | schematic, run K |
-| decision delay at half a trim step (ps) | 96 | 126 | 76 | schematic, run K |
-| offset / residual after the exchange (mV) | -0.26 / 0.00 | -0.04 / 0.05 | 0.00 / -0.01 | schematic, run K |
-| common-mode recovery after cal_done (us) | 0 | 0.00008 | 0.150 | schematic, run K |
-| common-mode loop's start from rest (us), limit 85.5 | 47.7 | 69.1 | 36.7 | schematic, run K |
+| wrong decisions at half a trim step, both cal_swap states | 0 | 0 | 0 | schematic, run L |
+| start state of cmp_out | 0 | 0 | 0 | schematic, run L |
+| start state from power-up, hold-latch offsets of 4 sigma towards q high / q low | 0 / 0 | 0 / 0 | 0 / 0 | schematic, run L |
+| decision delay at half a trim step (ps) | 96 | 127 | 76 | schematic, run L |
+| offset / residual after the exchange (mV) | 0.00 / 0.01 | 0.00 / 0.01 | 0.00 / 0.01 | schematic, run L |
+| common-mode recovery after cal_done (us) | 0 | 0 | 0.172 | schematic, run L |
+| common-mode loop's start from rest (us), limit 85.5 | 47.7 | 69.0 | 36.7 | schematic, run L |
+| quiet well from 0 V until within 1 mV of vddb (us), limit 85.5 | 0.59 | 0.77 | 0.42 | schematic, run L |
+| forward bias in a quiet well, supply ramp from rest in 10 us (mV), limit 25.7 | 6.7 | 8.5 | 5.1 | schematic, run L |
 
 The start-state runs begin at power-up with every hold-latch device offset by 25 mV over the
 square root of its fins, towards q high in one run and towards q low in the other
@@ -261,7 +274,9 @@ starts at 0 with the bridge's NMOS sources off, and the OTA's output slews it to
 operating point. The figure is the time until ctap and the bridge current stay within the bands
 of the recovery run. The sequencer reaches the tap search 85.5 us after a calibration that starts
 at power-up (3.6 us of sweeps and 81.9 us of CM_WAIT at its reset value of 160), so the start
-must end before that. At ss it ends with 16.4 us to spare (`notes/cmfb.md`).
+must end before that. At ss it ends with 16.5 us to spare in run L (`notes/cmfb.md`). The
+quiet wells start at 0 V in the same run and follow vddb within the loop's start
+(`notes/bridge_current.md`).
 
 ## Driver and common-mode loop
 
@@ -270,34 +285,58 @@ the termination's centre tap there. The common mode therefore follows vdd, 17.5 
 over the supply range (`notes/driver_common_mode.md`). The OTA's loads are 256 fins and its
 output mirrors 64 fins at the currents of the narrower devices before them (`notes/cmfb.md`).
 
+In each bridge cell the drain-side PMOS source and the two PMOS switches sit in a quiet n-well of
+their own. Rwell (320 kohm) holds the well at vddb for DC and Cwell (0.3 pF) holds it to vss for
+AC, beside Cnwell (1.7 fF), an estimate of the well's own capacitance to the substrate. The
+junction charge of each top-node step then returns to vss and not through vddb. Cn (2.5 fF) from
+vbp to bot cancels the charge that the drain-side source's gate-drain capacitance puts on vbp,
+because bot steps against top (`notes/bridge_current.md`). The predriver's final stage has 16-fin
+pull-ups on gn and gnb. They set where the switch gates cross, and were chosen on the lane's own
+edges (`notes/driver_predriver.md`).
+
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| swing at the pad, de-emphasis off (mVppd) | 397.9 | 393.0 | 405.2 | schematic, run K |
-| common mode at 0.665 / 0.70 / 0.735 V (mV) | 334.6 / 351.9 / 369.2 | 336.5 / 353.8 / 371.0 | 334.5 / 351.9 / 369.3 | schematic, run K |
-| vcmref at 0.665 / 0.70 / 0.735 V (mV) | 332.4 / 349.9 / 367.4 | 332.4 / 349.9 / 367.4 | 332.4 / 349.9 / 367.4 | schematic, run K |
-| common mode with vddb 35 mV below / above vdd (mV) | 351.9 / 351.9 | 336.4 / 336.6 | 369.2 / 369.3 | schematic, run K |
-| top source saturation margin (mV) | 88.5 | 20.0 | 128.3 | schematic, run K |
-| bottom source saturation margin (mV) | 84.7 | 32.5 | 119.5 | schematic, run K |
-| top and bottom stack at the coils' taps (mV) | 241 / 245 | 221 / 230 | 258 / 262 | schematic, run K |
-| bridge current, default code (mA) | 4.12 | 4.07 | 4.20 | schematic, run K |
-| vdd current of the driver at rest (uA) | 26.5 | 35.1 | 26.4 | schematic, run K |
-| swing with vddb 35 mV below / above vdd (mVppd) | 389 / 406 | 380 / 403 | 396 / 414 | schematic, run K |
-| bridge current with vddb 35 mV below / above vdd (mA) | 4.03 / 4.21 | 3.94 / 4.17 | 4.11 / 4.30 | schematic, run K |
-| top / bottom source margin with vddb 35 mV below vdd (mV) | 57.2 / 88.2 | -9.6 / 37.6 | 97.0 / 122.9 | schematic, run K |
-| top / bottom source margin with vddb 35 mV above vdd (mV) | 120.1 / 81.6 | 50.8 / 28.6 | 159.7 / 116.2 | schematic, run K |
-| CMFB crossover, driver / lane load (MHz) | 0.419 / 0.412 | 0.147 / 0.142 | 0.604 / 0.595 | schematic, run K |
-| CMFB phase margin, driver / lane load (deg) | 86.9 / 83.0 | 89.2 / 88.3 | 85.9 / 80.4 | schematic, run K |
-| CMFB gain margin, driver / lane load (dB) | 41.4 / 37.5 | 51.2 / 46.4 | 39.6 / 35.8 | schematic, run K |
+| swing at the pad, de-emphasis off (mVppd) | 397.6 | 393.1 | 405.0 | schematic, run L |
+| common mode at 0.665 / 0.70 / 0.735 V (mV) | 334.5 / 351.8 / 369.2 | 336.6 / 353.8 / 371.0 | 334.5 / 351.8 / 369.2 | schematic, run L |
+| vcmref at 0.665 / 0.70 / 0.735 V (mV) | 332.4 / 349.9 / 367.4 | 332.4 / 349.9 / 367.4 | 332.4 / 349.9 / 367.4 | schematic, run L |
+| common mode with vddb 35 mV below / above vdd (mV) | 351.8 / 351.9 | 336.5 / 336.7 | 369.2 / 369.2 | schematic, run L |
+| top source saturation margin (mV) | 88.7 | 20.1 | 128.4 | schematic, run L |
+| bottom source saturation margin (mV) | 84.8 | 32.5 | 119.5 | schematic, run L |
+| top and bottom stack at the coils' taps (mV) | 241 / 245 | 221 / 230 | 258 / 262 | schematic, run L |
+| bridge current, default code (mA) | 4.12 | 4.07 | 4.20 | schematic, run L |
+| vdd current of the driver at rest (uA) | 26.3 | 34.3 | 26.2 | schematic, run L |
+| swing with vddb 35 mV below / above vdd (mVppd) | 389 / 406 | 381 / 403 | 396 / 414 | schematic, run L |
+| bridge current with vddb 35 mV below / above vdd (mA) | 4.03 / 4.21 | 3.94 / 4.16 | 4.10 / 4.29 | schematic, run L |
+| top / bottom source margin with vddb 35 mV below vdd (mV) | 57.4 / 88.2 | -9.5 / 37.7 | 97.1 / 122.9 | schematic, run L |
+| top / bottom source margin with vddb 35 mV above vdd (mV) | 120.2 / 81.6 | 50.9 / 28.6 | 159.9 / 116.2 | schematic, run L |
+| bridge current variation, driver PRBS7 at tap code 0 / 12 (%) | 4.0 / 4.1 | 4.1 / 4.2 | 4.3 / 4.7 | schematic, run L |
+| the same, worse tap code, vddb 35 mV below / above vdd (%) | 4.4 / 4.0 | 5.4 / 3.8 | 4.9 / 4.6 | schematic, run L |
+| die ripple, driver PRBS7 (mVpp) | 6.9 | 5.9 | 8.7 | schematic, run L |
+| CMFB crossover, driver / lane load (MHz) | 0.418 / 0.410 | 0.147 / 0.142 | 0.602 / 0.591 | schematic, run L |
+| CMFB phase margin, driver / lane load (deg) | 85.9 / 82.1 | 88.9 / 88.1 | 84.6 / 79.3 | schematic, run L |
+| CMFB gain margin, driver / lane load (dB) | 42.7 / 38.5 | 52.0 / 47.0 | 41.1 / 36.9 | schematic, run L |
 
-At ff, 0.70 V and with vddb 35 mV above vdd the transient's operating point needs the driver
-bench's retry without the driver options' 1 Tohm shunt, since zq_comp has its reset device
-(`donbridge/driver_bench.py`).
+The driver bench runs two PRBS7 transients, at tap code 0 and at tap code 12, at every point at
+the corner's own supply, with no split and with vddb 35 mV below and above vdd. Main carries
+PRBS7 and post the same stream one UI later. The bench reads the bridge current over one whole
+period of 127 bits at the worst of 32 window phases, as the lane does
+(`notes/bridge_current_figure.md`). The row bridge_current_driver takes the worse tap code at the
+corner's own supply and is met at every corner. bridge_current_driver_supply_split takes it at
+the split points.
 
 The margins, the swing and the bridge current are at each corner's own supply, so ss at 0.665 V
 is the worst point. The highest common mode is 371.0 mV at ss and 0.735 V, 4 mV inside the
 limit, and the pad sits 3.6 to 4.2 mV above vcmref at ss. With vddb 35 mV below vdd at ss the
-top source leaves saturation (-9.6 mV). The row headroom_top_supply_split holds that point and
-is not met, and a lower top-source Vdsat in the bridge is the fix still open.
+top source leaves saturation (-9.5 mV), and the stack's output resistance falls with it, so the
+bridge current varies by 5.35% there at tap code 12. The rows headroom_top_supply_split and
+bridge_current_driver_supply_split hold that point and are not met. A lower top-source Vdsat in
+the bridge is the fix still open, and the attempts so far are in `notes/bridge_current.md`.
+
+Every bench prints solver_retries, which counts every run of a deck after its first set of
+solver options, and the rows hold it at 0. In run L one deck took a retry: the driver bench's
+slow-pattern deck at tt with vddb 35 mV above vdd, whose first set (KLU without the 1 Tohm shunt)
+found no operating point (`notes/operating_point.md`). The row
+solver_retries_driver_supply_split holds that point and is not met.
 
 ## Common mode against vcmref
 
@@ -310,7 +349,8 @@ differential resistance between the coils' taps at 4 GHz falls from 912 to 194 o
 loads the termination. The two sources' saturation margins are equal at 352 mV at tt and 344 mV
 at ss, and at ss both stay saturated from 301 to 392 mV, so vcmref is set to vdd/2.
 The margins, the swing and the tap resistance against vcmref at tt and ss are plotted in
-`img/common_mode.png` (same run).
+`img/common_mode.png` (same run). The study ran before the quiet well, Cn and the present coils
+and was not rerun, so its figures describe the design of 62c1078.
 
 ## De-emphasis
 
@@ -318,32 +358,32 @@ The deemph bench (`donbridge/deemph_bench.py`) runs the calibrated driver with i
 and 100 ohm load, and holds the four states of (main, post) at every tap code from 0 to 12. Each
 level is half the difference of the two polarities, and the de-emphasis is the transition level
 over the de-emphasized level in dB (`notes/deemph_bench.md`). The figures are from the schematic,
-run K.
+run L.
 
 | Code | tt (dB) | ss (dB) | ff (dB) |
 |---|---|---|---|
 | 0 | -0.001 | -0.001 | -0.001 |
-| 1 | 0.551 | 0.544 | 0.551 |
-| 2 | 1.139 | 1.127 | 1.140 |
-| 3 | 1.775 | 1.758 | 1.776 |
-| 4 | 2.462 | 2.440 | 2.463 |
-| 5 | 3.211 | 3.186 | 3.211 |
-| 6 | 4.032 | 4.003 | 4.033 |
-| 7 | 4.942 | 4.910 | 4.942 |
-| 8 | 5.959 | 5.925 | 5.960 |
-| 9 | 7.115 | 7.079 | 7.116 |
-| 10 | 8.450 | 8.411 | 8.451 |
-| 11 | 10.030 | 9.991 | 10.031 |
-| 12 | 11.966 | 11.924 | 11.967 |
+| 1 | 0.555 | 0.547 | 0.556 |
+| 2 | 1.147 | 1.132 | 1.150 |
+| 3 | 1.787 | 1.767 | 1.790 |
+| 4 | 2.477 | 2.450 | 2.481 |
+| 5 | 3.230 | 3.199 | 3.235 |
+| 6 | 4.053 | 4.018 | 4.059 |
+| 7 | 4.966 | 4.928 | 4.972 |
+| 8 | 5.986 | 5.944 | 5.993 |
+| 9 | 7.144 | 7.100 | 7.151 |
+| 10 | 8.481 | 8.434 | 8.488 |
+| 11 | 10.063 | 10.014 | 10.071 |
+| 12 | 12.000 | 11.949 | 12.008 |
 
 | Row | tt | ss | ff | Limit | Result |
 |---|---|---|---|---|---|
-| deemph_zero, code 0 (dB) | -0.0006 | -0.0009 | -0.0008 | -0.5 to 0.5 | met |
-| deemph_range, largest (dB) | 11.97 | 11.92 | 11.97 | >= 9 | met |
-| deemph_step, largest step (dB) | 1.935 | 1.934 | 1.936 | <= 2 | met |
+| deemph_zero, code 0 (dB) | -0.0010 | -0.0012 | -0.0014 | -0.5 to 0.5 | met |
+| deemph_range, largest (dB) | 12.00 | 11.95 | 12.01 | >= 9 | met |
+| deemph_step, largest step (dB) | 1.937 | 1.935 | 1.937 | <= 2 | met |
 | deemph_monotonic, reversals | 0 | 0 | 0 | 0 | met |
-| transition swing at code 0 (mVppd) | 397.8 | 393.5 | 405.3 | | |
-| CPU seconds (run J) | 106.5 | 98.8 | 106.9 | | |
+| transition swing at code 0 (mVppd) | 397.7 | 393.4 | 405.2 | | |
+| CPU seconds (run L) | 43.3 | 43.6 | 46.9 | | |
 
 At ff the transient's operating point can fail with the driver options' 1 Tohm shunt ("timestep
 too small" at xpackage.mid). Without the shunt it converges by gmin stepping, so the bench tries
@@ -351,12 +391,13 @@ that first. The largest step is the one from code 11 to code 12 at every corner.
 
 The planted fault post_swap exchanges post and postb on predriver 6. At e111176 it dropped
 code 7 below code 6 (3.48 against 4.03 dB at tt), so deemph_monotonic and deemph_range failed at
-every corner. The fault run reruns the row deemph_monotonic_tt, the same count held at tt only.
+every corner. The fault run reruns the row deemph_monotonic_tt, the same count held at tt only,
+and in run L it read one reversal.
 
 ## Mismatch
 
 ASAP7 has no mismatch models, so the mismatch bench (`donbridge/mismatch_bench.py`) gives each of
-the driver's 1242 transistors a threshold offset of z x 25 mV / sqrt(nfin) and runs 20 fixed
+the driver's 1245 transistors a threshold offset of z x 25 mV / sqrt(nfin) and runs 20 fixed
 seeds at tt. Each seed is calibrated with its own replica and comparator, as the sequencer would
 do it, and the driver then runs at that trim code with all 32 segments apart
 (`notes/mismatch.md`). The rows take the worst seed.
@@ -364,23 +405,24 @@ do it, and the driver then runs at that trim code with all 32 segments apart
 | Row | Worst seed | Figure | Limit | Result |
 |---|---|---|---|---|
 | common_mode_mismatch | seed18 | 364.3 mV | 325 to 375 mV | met, 20 of 20 seeds inside |
-| impedance_mismatch | seed09 | 96.9 ohm | 90 to 110 ohm | met |
-| swing_mismatch | seed13 | 332.3 mVppd | >= 300 mVppd | met |
+| impedance_mismatch | seed09 | 97.1 ohm | 90 to 110 ohm | met |
+| swing_mismatch | seed13 | 332.2 mVppd | >= 300 mVppd | met |
 
-Schematic, run K (the bench at tt with vt_sigma = 0.025), 225.0 CPU seconds in run J. Over the
-seeds the common mode has a mean of 352.3 mV and a standard deviation of 5.3 mV. The comparator
-offsets have a standard deviation of 9.9 mV, and the exchange keeps every trim code within 31 to
+Schematic, run L (the bench at tt with vt_sigma = 0.025), 198.7 CPU seconds. Over the seeds the
+common mode has a mean of 352.3 mV and a standard deviation of 5.3 mV. The comparator offsets
+have a standard deviation of 9.6 mV, and the exchange keeps every trim code within 31 to
 35. The seed with the highest common mode (seed18), calibrated again and run at ss, keeps +6.8 mV
 on its top sources.
 
 The row holds 0.70 V only. At the ends of the supply the seeds were run once outside CI, with
-`--at vdd=V` added to the bench's command, on the tree of 319719a, which has the present driver
-(343 and 388 CPU seconds, `notes/mismatch.md`):
+`--at vdd=V` added to the bench's command, on the tree of 319719a (343 and 388 CPU seconds,
+`notes/mismatch.md`). That tree is from before the quiet well, Cn, the present coils and the
+present predriver, and these two points were not rerun.
 
 | Supply | Worst seed | Common mode (mV) | Seeds outside 325 to 375 mV | Impedance, worst (ohm) | Swing, lowest (mVppd) | Source |
 |---|---|---|---|---|---|---|
 | 0.665 V | seed20 | 319.5 | 1 | 95.1 | 328.5 | schematic, 319719a |
-| 0.70 V | seed18 | 364.3 | 0 | 96.9 | 332.3 | schematic, run K |
+| 0.70 V | seed18 | 364.3 | 0 | 97.1 | 332.2 | schematic, run L |
 | 0.735 V | seed18 | 381.3 | 3 | 102.9 | 338.4 | schematic, 319719a |
 
 vcmref at vdd/2 spends about 17 mV of the 25 mV window on the supply, so the common mode under
@@ -393,23 +435,25 @@ reset.
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| least handover margin (ps) | 65.2 | 47.9 | 50.9 | schematic, run K |
-| serial order, post and complement errors | 0 | 0 | 0 | schematic, run K |
-| mux41 20-80% edge into 32 predrivers and their wire load (ps) | 10.0 | 14.2 | 7.8 | schematic, run K |
-| clock skew after clkbuf (ps) | 0.35 | 0.38 | 0.36 | schematic, run K |
-| latency, clk2g to d0 on main (UI) | 7.29 | 7.42 | 7.22 | schematic, run K |
-| CPU seconds (run J) | 137 | 129 | 145 | |
+| least handover margin (ps) | 65.2 | 47.9 | 50.9 | schematic, run L |
+| serial order, post and complement errors | 0 | 0 | 0 | schematic, run L |
+| mux41 20-80% edge into 32 predrivers and their wire load (ps) | 10.0 | 14.2 | 7.8 | schematic, run L |
+| clock skew after clkbuf (ps) | 0.35 | 0.38 | 0.36 | schematic, run L |
+| latency, clk2g to d0 on main (UI) | 7.29 | 7.42 | 7.22 | schematic, run L |
+| CPU seconds (run L) | 68 | 61 | 70 | |
 
 The bench sends 9 words (72 bits checked at each corner). The data may be launched 0 to 200 ps
 after the rising clk2g at the lane pins, and the bench runs alternate words at both ends of that
-window. At ff with the slow corner's passives the least margin is 53.3 ps (run K).
+window. At ff with the slow corner's passives the least margin is 53.3 ps (run L).
 
 ## Crossed corners
 
 Beyond the three locked corners, the serializer bench was run once at ss with 0 C, at ff with
 100 C and 0.665 V, and at ss with fast passives (schematic, commit c30d47d, `notes/serializer.md`):
 the least margins were 54.3, 60.6 and 52.9 ps with no errors. zq_comp was run at ss with 0 C and
-at ff with 100 C and 0.665 V (schematic, 90cb3d0) with no wrong decision.
+at ff with 100 C and 0.665 V (schematic, 90cb3d0) with no wrong decision. These runs came before
+mux41's output stage was widened and before zq_comp gained its reset device and its strobe gate,
+and they were not rerun.
 
 The T-coils compensate the capacitance at their centre taps, so the crossing that stresses them
 puts the inductors at the other end of their spread from every capacitor: ss_short_coil (ss with
@@ -429,12 +473,20 @@ at 0.9). `make crossed` runs them on the driver, cmfb and train benches (schemat
 | top / bottom source margin (mV) | 22.3 / 29.8 | 22.3 / 29.8 | 129.2 / 118.5 | 129.3 / 118.4 | >= 0 |
 | CMFB phase margin, driver / lane (deg) | 89.4 / 88.6 | 89.4 / 88.6 | 86.8 / 81.3 | 86.8 / 81.3 | >= 60 |
 
-The ss and ff columns are from the sign-off run of 99e77bb (return loss, impedance and model eye) and the driver and cmfb
-runs of cd51540 (the rest). Every row that the three benches hold at the locked corners holds at
-both coil crossings, except the two already missed there: bridge_current_driver (6.7% and 10.8%)
-and headroom_top_supply_split at ss (-7.4 mV). The cmfb and driver benches were last run at the
-four process, supply and temperature crossings before the junction areas and the present driver
-(run C in `notes/crossed_corners.md`), and the lane was not run at any crossing.
+The ss and ff columns are from the sign-off run of 99e77bb (return loss, impedance and model eye)
+and the driver and cmfb runs of cd51540 (the rest). Every row that the three benches hold at the
+locked corners holds at both coil crossings, except the two already missed there:
+bridge_current_driver (6.7% and 10.8%) and headroom_top_supply_split at ss (-7.4 mV). The cmfb and
+driver benches were last run at the four process, supply and temperature crossings before the
+junction areas and the present driver (run C in `notes/crossed_corners.md`), and the lane was not
+run at any crossing.
+
+The coil crossings and the ss and ff columns beside them are from before the quiet well, Cn, the
+present coils (they ran the first coil, 0.69 nH with 92 fF, sized for 735 fF) and the present
+predriver, and were not rerun, so the table describes the design of 7575547. Its
+bridge_current_driver figures were read in the train bench's driver PRBS runs at one window
+phase, a figure that no row reads now. The present coil's return loss at the two crossings is
+given under Output network.
 
 ## Wire loads
 
@@ -443,7 +495,8 @@ carries 0.15 fF for each device it reaches (`notes/junction_and_wire_loads.md`).
 doubles every wire load on the bridge, its output nets and the predrivers (wire_scale = 2) and
 reruns the whole lane bench (`notes/wire_load_study.md`). Schematic, `signoff sim
 signoff/tx.toml lane --corner C --at wire_scale=S -j 1` at 39975a9, one run a point, every run
-208 bits simulated and 142 compared with no error.
+208 bits simulated and 142 compared with no error. The study ran before the quiet well, Cn, the
+present coils and the present predriver, and was not rerun, so its table describes that design.
 
 | Figure | tt, x1 | tt, x2 | ss, x1 | ss, x2 |
 |---|---|---|---|---|
@@ -459,8 +512,9 @@ signoff/tx.toml lane --corner C --at wire_scale=S -j 1` at 39975a9, one run a po
 Doubling the loads costs 4.4 mV of far-end eye at tt and 8.7 mV at ss (6% and 13%), and the
 return loss moves by 4 dB at most. At tt the training moves to code 12 with the doubled loads.
 The rows eye_height_wire2x and return_loss_8g_wire2x print the ss figures in every sign-off run
-as stretch rows. In run K they were 58.2 mV (0.57 UI, 142 bits compared with no error) and
-17.2 dB, with the return loss to 4 GHz at 28.2 dB and codes 50 and 11.
+as stretch rows. In run L they were 60.4 mV (0.59 UI, 142 bits compared with no error) and
+20.4 dB, with the return loss to 4 GHz at 30.3 dB and codes 50 and 11. Against the ss lane with
+the loads as drawn in the same run (69.0 mV), doubling the loads cost 8.6 mV of far-end eye.
 
 ## Tap code
 
@@ -479,7 +533,9 @@ trained trim 32 and tap 11, simulated 208 bits and compared 142.
 
 The lane's eye is largest at the trained code, and the model turns over at the same code. The
 model keeps within 1.9% at codes 9 to 11, which it interpolates between the pad run's fits at 8
-and 12. Each run took about 15 CPU minutes.
+and 12. Each run took about 15 CPU minutes. The scan ran before the quiet well, Cn, the present
+coils and the present predriver, and was not rerun. Training still picks tap code 11 at every
+corner in run L.
 
 ## Channel
 
@@ -490,52 +546,53 @@ compliance with a standard is claimed.
 
 ## Cost of a sign-off
 
-Run K took 61.8 minutes of wall time for `signoff run` and 161.2 CPU minutes summed
-over every bench and fault, as `/usr/bin/time` counts them, against 150 allowed and the
-specification's aim of 30 minutes, so neither is met. The flow bench took 1266 CPU seconds and
-its rerun under the fault clk500_divide_by_2 1876, both in run K, and the rest of the run 108.8
-CPU minutes. The benches'
-own CPU figures below are from run J (a6bd93f), which ran the same benches. The driver bench's
-two ff points that failed there (0.70 V, and vddb 35 mV above vdd) are not in its sum.
+Run L took 13.8 minutes of wall time for `signoff run` (827.96 s) and 76.6 CPU minutes summed
+over every bench and fault, as `/usr/bin/time` counts them, against 150 CPU minutes allowed and
+the specification's aim of 30 minutes, so both are met. The whole of `.ci/run`, with the set-up
+and the 1125 unit tests, took 891 s. The flow bench took 628 CPU seconds on four threads (347 s
+of wall time), flow_grt 193 and the rerun of flow_grt under the fault clk500_divide_by_2 216, and
+the rest of the run 59.3 CPU minutes. The machine also ran up to three other ngspice runs of one
+thread each during run L, so these are the times of a shared machine. The benches' own CPU
+figures below are from run L as well.
 
 | Bench | Points | CPU seconds | Figure summed |
 |---|---|---|---|
-| lane | tt, ss, ss with wire loads x2, ff | 587, 550, 517, 677 | cpu_s_per_bit x 208 bits |
-| train | tt, ss, ss with wire loads x2, ff | 307, 284, 289, 398 | train_cpu_s |
-| flow | tt | 1142 (1145 s of wall time) | flow_cpu_s |
-| serializer | tt, ss, ff, ff with slow passives | 137, 129, 145, 145 | serializer_cpu_s |
-| deemph | tt, ss, ff | 106, 99, 107 | deemph_cpu_s |
-| driver | 14 of 16 points | 306 in all, 82 and 83 at ff's own supply, 7 to 16 elsewhere | driver_cpu_s |
-| mismatch | tt, 20 seeds | 225 | mismatch_cpu_s |
-| cmfb | tt, ss, ff | 74, 58, 76, of which the start from rest 7, 7, 10 | cmfb_cpu_s |
-| zqcomp | tt, ss, ff | 50, 53, 76 | zqcomp_cpu_s |
+| lane | tt, ss, ss with wire loads x2, ff | 325, 302, 295, 334 | cpu_s_per_bit x 208 bits |
+| train | tt, ss, ss with wire loads x2, ff | 157, 140, 144, 161 | train_cpu_s |
+| flow | tt | 628 on four threads (347 s of wall time) | flow_cpu_s |
+| flow_grt | tt | 193 on four threads (159 s of wall time) | flow_cpu_s |
+| serializer | tt, ss, ff, ff with slow passives | 68, 61, 70, 70 | serializer_cpu_s |
+| deemph | tt, ss, ff | 43, 44, 47 | deemph_cpu_s |
+| driver | 18 points | 495 in all, 33 to 45 at each of the 12 points that run PRBS7 (420 in those runs), 2 to 4 elsewhere | driver_cpu_s |
+| mismatch | tt, 20 seeds | 199 | mismatch_cpu_s |
+| cmfb | tt, ss, ff | 28, 28, 32, of which the start from rest 3, 3, 5 | cmfb_cpu_s |
+| zqcomp | tt, ss, ff | 41, 37, 42 | zqcomp_cpu_s |
 | logic | tt | not printed by the bench | |
 
 The lane's figure covers every run of the bench, including the train bench's block runs that it
-repeats. The pad run takes 3.2 to 3.8 CPU minutes of each train and lane bench. The flow is the
-largest single bench, and detailed routing takes most of its time (`notes/flow.md`).
+repeats. The pad run takes 1.7 to 2.0 CPU minutes of each train and lane bench. The flow is still
+the largest single bench, and detailed routing takes most of its time (`notes/flow.md`).
 
 Each planted fault reruns only the row it must fail, at that row's own points:
 
-| Fault | Row | Bench rerun |
-|---|---|---|
-| replica_fins | model_eye_ss | train at ss |
-| post_swap | deemph_monotonic_tt | deemph at tt |
-| cmp_read_early | logic_bench | logic |
-| clk500_divide_by_2 | setup_slack | flow |
+| Fault | Row | Bench rerun | Figure in run L |
+|---|---|---|---|
+| replica_fins | model_eye_ss | train at ss | 18.2 mV (158 CPU s) |
+| post_swap | deemph_monotonic_tt | deemph at tt | 1 reversal (44 CPU s) |
+| cmp_read_early | logic_bench | logic | 58 of 74 cases failed |
+| clk500_divide_by_2 | setup_slack_grt | flow_grt | -568.5 ps (216 CPU s) |
 
 ## Not yet characterized
 
 These rows stand in `signoff/pending`:
 
-- bridge_current, the lane's UI-average bridge current variation, not met at any corner (`notes/bridge_current.md`),
-- bridge_current_driver, the same variation in the train bench's driver PRBS7 runs, not met for the same cause,
+- bridge_current_driver_supply_split, the driver bench's bridge current variation at ss with vddb 35 mV below vdd (5.35% in run L, `notes/bridge_current.md`),
+- headroom_top_supply_split, the top source at the same point (-9.5 mV in run L),
+- solver_retries_driver_supply_split, one solver retry in the driver bench's slow-pattern deck at tt with vddb 35 mV above vdd (`notes/operating_point.md`),
 - headroom_budget, the plan's top stack of 140 mV at ss, which one cell cannot meet,
 - calibration_in_lane, the trim code of the driver and cmfb benches, which comes from a DC sweep and not from the RTL,
 - term_ratio_spread, the termination ratio's spread over the 64 codes against the 2% budget,
-- headroom_top_supply_split, the top source at ss with vddb 35 mV below vdd,
-- common_mode_mismatch_supply, the common mode under mismatch at 0.665 and 0.735 V,
-- ci_cost, the sign-off run's 161.2 CPU minutes and 61.8 minutes of wall time in run K (see Cost of a sign-off).
+- common_mode_mismatch_supply, the common mode under mismatch at 0.665 and 0.735 V.
 
 ## Registers
 
@@ -581,17 +638,18 @@ end idle (`notes/logic.md`).
 
 | Row | Figure | Limit | Result |
 |---|---|---|---|
-| logic_bench, failed cases | 0 of 74 | 0 | met, run K |
-| logic_timeout, out-of-range rext cases ending in the time-out flag | 3 | >= 3 | met, run K |
-| logic_reset, output bits unknown after reset | 0 | 0 | met, run K |
+| logic_bench, failed cases | 0 of 74 | 0 | met, run L |
+| logic_timeout, out-of-range rext cases ending in the time-out flag | 3 | >= 3 | met, run L |
+| logic_reset, output bits unknown after reset | 0 | 0 | met, run L |
 
 ## Logic flow
 
 `tx_top` goes through the OpenROAD flow of the asap7 platform with LVT cells, from synthesis to
-detailed routing (`notes/flow.md`). The flow bench times the routed layout at the slow and fast
-Liberty corners with parasitics that OpenRCX extracted from it, and prints the worst of the two.
-Setup is set by the slow corner and hold by the fast one. The figures are from the extracted
-layout in run K.
+detailed routing, on four threads (`notes/flow.md`). The flow bench times the routed layout at the
+slow and fast Liberty corners with parasitics that OpenRCX extracted from it, and prints the worst
+of the two. Setup is set by the slow corner and hold by the fast one. The figures are from the
+extracted layout in run L, and the corner figures from the flow's own corner report of that
+run.
 
 | Figure | Slow corner | Fast corner | Row | Limit | Result |
 |---|---|---|---|---|---|
@@ -611,11 +669,15 @@ The flow's reports give the size of the routed logic:
 | fill cells | 3295 |
 | core and die area (um2) | 721.7 and 967.3 |
 | utilization of the core | 45.5% |
-| flow CPU and wall time (run J) | 1142 s and 1145 s |
+| flow CPU and wall time, four threads (run L) | 628 s and 347 s |
 
 The routed layout is drawn in `img/layout.png` (metal 1 to 7). It was drawn by `make
-layout-image` from the final GDS of the flow bench's run at 026fe85, whose slack was 44.2 ps for
-setup and 5.8 ps for hold (`notes/flow.md`). Run K did not redraw it.
+layout-image` from the final GDS of the flow bench's four-thread run at 86deed0 (run F in
+`notes/flow.md`), whose slack was 43.2 ps for setup and 9.6 ps for hold. Run L did not redraw it.
 
-The planted fault clk500_divide_by_2 declares clk500 as clk2g divided by 2, so every clk500 path
-is timed against 1000 ps, and it must fail setup_slack.
+The flow_grt bench runs the same flow only to global routing and prints the worst setup slack
+there, timed on the parasitics that the flow estimated from the global routes. The row
+setup_slack_grt holds it, and in run L it read 36.2 ps in 193 CPU seconds. The planted fault
+clk500_divide_by_2 declares clk500 as clk2g divided by 2, so every clk500 path is timed against
+1000 ps, and it must fail setup_slack_grt. In run L it read -568.5 ps. The fault reruns flow_grt
+and not the whole flow, which saves detailed routing.
