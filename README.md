@@ -118,7 +118,8 @@ that never join the post tap.
 
 ![routed layout of the logic](doc/img/layout.png)
 
-The routed layout of tx_top above (metal 1 to 7) is from the flow bench's run at 026fe85, drawn by
+The routed layout of tx_top above (metal 1 to 7) is from the flow's four-thread run at 86deed0
+(run F in `doc/notes/flow.md`, whose logic and flow files are those of run L), drawn by
 `make layout-image`. Run L's flow gave 43.2 ps of setup slack at the slow corner and 9.6 ps of
 hold slack at the fast corner with no route violation.
 

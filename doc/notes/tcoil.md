@@ -94,7 +94,7 @@ The driver PRBS runs that the train bench then made gave a larger bridge current
 
 ## Results with the quiet well
 
-The train bench at 01c45c3 (`signoff sim signoff/tx.toml train --corner C --at wire_scale=1 -j 1`, and `--at wire_scale=2` at ss), schematic, against run K (34a2275) and, for the doubled wire loads, the same command at 34a2275:
+The train bench at 01c45c3 (`signoff sim signoff/tx.toml train --corner C --at wire_scale=1 -j 1`, and `--at wire_scale=2` at ss), schematic, against run K (47f4feb, whose circuits and benches are those of 34a2275) and, for the doubled wire loads, the same command at 34a2275:
 
 | Row | Limit | 34a2275, tt / ss / ff | 01c45c3, tt / ss / ff |
 |---|---|---|---|
