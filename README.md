@@ -91,7 +91,11 @@ took 13.8 minutes of wall time and 76.6 CPU minutes summed over every bench and 
 took 628 CPU seconds on four threads (347 s wall) and the flow to global routing, which the
 layout fault reruns, 193. The machine also ran up to three other ngspice runs of one thread each
 during run L. The run of 61.8 minutes and 161.2 CPU minutes recorded before (run K, 47f4feb) ran
-the flow and its fault on one thread each.
+the flow and its fault on one thread each. Run M, `.ci/run` on a clean clone of 24f097d on the idle
+machine, has the same circuits and benches and holds the lane's solver_retries row at ss as well.
+It gave every figure of run L to the last digit, with 0 retries in the lane at ss, and ended in
+SIGNOFF OPEN with exit 0. Its signoff run took 11.6 minutes of wall time (695.9 s) and 70.8 CPU
+minutes, and the whole of `.ci/run` 12.6 minutes.
 The lane bench simulates 208 bits of PRBS7 and compares 142 or 143 at the far end, which proves
 no error rate, and the model's 1e-12 figure is an estimate with 300 fs rms random jitter and the
 measured ripple as a bounded supply term (`doc/notes/link_model.md`).

@@ -553,7 +553,9 @@ and the 1125 unit tests, took 891 s. The flow bench took 628 CPU seconds on four
 of wall time), flow_grt 193 and the rerun of flow_grt under the fault clk500_divide_by_2 216, and
 the rest of the run 59.3 CPU minutes. The machine also ran up to three other ngspice runs of one
 thread each during run L, so these are the times of a shared machine. The benches' own CPU
-figures below are from run L as well.
+figures below are from run L as well. Run M (`.ci/run` on a clean clone of 24f097d, the same circuits
+and benches, the machine otherwise idle) gave every figure of run L to the last digit, and its
+signoff run took 695.9 s of wall time and 70.8 CPU minutes, the whole of `.ci/run` 754 s.
 
 | Bench | Points | CPU seconds | Figure summed |
 |---|---|---|---|

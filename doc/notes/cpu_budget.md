@@ -186,3 +186,7 @@ each point's folder holds, so each figure leaves out the time before the point's
 The lane's four points end at 479 s and the flow at 649 s, so the flow, which starts once a thread
 set is free, sets the end of the spec checks, and replica_fins the end of the faults. On a machine
 three times slower the run would take about 42 minutes.
+
+Run M, the same circuits and benches on a clean clone of 24f097d with the machine otherwise idle,
+took 70.8 CPU minutes and 11.6 minutes wall for `signoff run` (spec checks 558 s, faults 137 s)
+and 12.6 minutes for `.ci/run`, and gave every figure of run L.
