@@ -5,7 +5,7 @@ import numpy as np
 
 from donbridge import segments, spice
 from donbridge.loopgain import double_injection, margins
-from donbridge.measure import MeasureError, settling_time
+from donbridge.measure import MeasureError, _series, settling_time
 from donbridge.spice import ROOT, SimulationError
 from donbridge.stimulus import (BIAS_CODE, DRIVER_LEVELS as LEVELS, DRIVER_OPTIONS as OPTIONS, EDGE, TAP_CELLS, bits,
                                 calibrated_trim, driver_lines, static_driver_lines, static_pins, supply_lines)
@@ -241,12 +241,19 @@ def forward_bias(time, junctions):
 
 
 def measure_series(time, values):
-    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
-    if time.ndim != 1 or len(time) < 2 or values.shape != time.shape:
-        raise SimulationError("a power-up vector does not match the run's time points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values)) and np.all(np.diff(time) > 0)):
-        raise SimulationError("a power-up vector is not finite, or time does not rise")
-    return time, values
+    try:
+        return _series(time, values)
+    except MeasureError as error:
+        raise SimulationError(f"a well run's vector: {error}") from None
+
+
+def well_forward_bias(time, data, cells):
+    """forward_bias over the wells of the named cells, read from a run's vectors."""
+    pairs = []
+    for cell in cells:
+        well, nets = well_nets(cell)
+        pairs.append((data[f"v({well})"], [data[f"v({net})"] for net in nets]))
+    return forward_bias(time, pairs)
 
 
 def power_up(header, netlist, folder, trim):
@@ -271,10 +278,9 @@ def power_up(header, netlist, folder, trim):
     missing = [name for name in power_up_vectors(cells) if name not in data]
     if missing:
         raise SimulationError(f"the power-up run gave no {', '.join(missing)}")
-    wells = {cell: well_nets(cell) for cell in cells}
-    well_settle = well_settling(time, data[f"v({VDDB})"], [data[f"v({well})"] for well, _ in wells.values()])
-    forward = forward_bias(time, [(data[f"v({well})"], [data[f"v({net})"] for net in nets])
-                                  for well, nets in wells.values()])
+    wells = [data[f"v({well_nets(cell)[0]})"] for cell in cells]
+    well_settle = well_settling(time, data[f"v({VDDB})"], wells)
+    forward = well_forward_bias(time, data, cells)
     return settle, spice.usage["cpu_s"] - before, well_settle, forward
 
 
@@ -336,10 +342,8 @@ def supply_ramp(header, netlist, folder, trim):
     if supply[0] > REST_LIMIT or abs(supply[-1] - np.max(supply)) > REST_LIMIT:
         raise SimulationError(f"vddb runs from {supply[0] * 1e3:.3g} to {supply[-1] * 1e3:.4g} mV, not from rest to "
                               f"its top")
-    wells = {cell: well_nets(cell) for cell in cells}
-    forward = forward_bias(time, [(data[f"v({well})"], [data[f"v({net})"] for net in nets])
-                                  for well, nets in wells.values()])
-    lag = max(float(np.max(supply - measure_series(time, data[f"v({well})"])[1])) for well, _ in wells.values())
+    forward = well_forward_bias(time, data, cells)
+    lag = max(float(np.max(supply - measure_series(time, data[f"v({well_nets(cell)[0]})"])[1])) for cell in cells)
     return forward, lag
 
 

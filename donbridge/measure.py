@@ -326,11 +326,6 @@ def ui_average_variation_by_phase(time, amps, ui, t_start, bits, phases=WINDOW_P
     return variations
 
 
-def worst_ui_average_variation_pct(time, amps, ui, t_start, bits, phases=WINDOW_PHASES):
-    """Largest ui_average_variation_by_phase: the UI boundary at the bridge is not known from the source."""
-    return max(ui_average_variation_by_phase(time, amps, ui, t_start, bits, phases))
-
-
 # SETTLING
 
 def settling_time(time, signals, t_step, final_window):

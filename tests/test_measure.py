@@ -282,10 +282,14 @@ def pulsed(*pulses, base=4e-3):
     return amps
 
 
+def worst(amps):
+    return max(measure.ui_average_variation_by_phase(PHASE_TIME, amps, UI, PHASE_START, 48))
+
+
 def test_aligned_pulse_gives_its_share_of_the_mean():
     amps = pulsed((5, 1, 0.4e-3))
     expected = 0.4e-3 / (4e-3 + 0.4e-3 / 48) * 100
-    assert measure.worst_ui_average_variation_pct(PHASE_TIME, amps, UI, PHASE_START, 48) == pytest.approx(
+    assert worst(amps) == pytest.approx(
         expected, rel=2e-3)
 
 
@@ -298,14 +302,14 @@ def test_pulse_across_a_window_edge_is_found_by_sliding():
     assert variations[measure.WINDOW_PHASES // 2] == pytest.approx(10.0, rel=0.01)
     assert measure.ui_average_variation_by_phase(PHASE_TIME, amps, UI, PHASE_START, 48, 2) == pytest.approx(
         [variations[0], variations[measure.WINDOW_PHASES // 2]])
-    assert measure.worst_ui_average_variation_pct(PHASE_TIME, amps, UI, PHASE_START, 48) == pytest.approx(
+    assert worst(amps) == pytest.approx(
         10.0, rel=0.01)
 
 
 @pytest.mark.parametrize("rise, dip", [(3, 10), (10, 3)])
 def test_rise_and_dip_add_in_either_order(rise, dip):
     amps = pulsed((rise, 1, 0.2e-3), (dip, 1, -0.2e-3))
-    assert measure.worst_ui_average_variation_pct(PHASE_TIME, amps, UI, PHASE_START, 48) == pytest.approx(
+    assert worst(amps) == pytest.approx(
         10.0, rel=2e-3)
 
 
@@ -316,7 +320,6 @@ def test_worst_phase_is_kept_in_either_order(early, late):
     variations = measure.ui_average_variation_by_phase(PHASE_TIME, amps, UI, PHASE_START, 48)
     expected = max(early, late) / 4e-3 * 100
     assert max(variations) == pytest.approx(expected, rel=0.01)
-    assert measure.worst_ui_average_variation_pct(PHASE_TIME, amps, UI, PHASE_START, 48) == max(variations)
     assert min(variations) < 0.8 * expected
 
 
@@ -334,7 +337,7 @@ def test_a_short_event_is_caught_between_coarse_phases():
     amps[(PHASE_TIME >= meet) & (PHASE_TIME < meet + 10e-12)] += 2e-3
     whole = 2 * 2e-3 * 10e-12 / UI / 4e-3 * 100
     assert max(measure.ui_average_variation_by_phase(PHASE_TIME, amps, UI, PHASE_START, 48, 4)) < 0.5 * whole
-    assert measure.worst_ui_average_variation_pct(PHASE_TIME, amps, UI, PHASE_START, 48) == pytest.approx(
+    assert worst(amps) == pytest.approx(
         whole, rel=0.05)
 
 
@@ -355,7 +358,7 @@ def test_garbled_phase_sweep_fails(garble):
     else:
         arguments["ui"] = 0.0
     with pytest.raises(MeasureError):
-        measure.worst_ui_average_variation_pct(**arguments)
+        max(measure.ui_average_variation_by_phase(**arguments))
 
 
 # GARBLED INPUTS
