@@ -7,9 +7,9 @@ import numpy as np
 from donbridge import measure, segments, spice, switch_gates
 from donbridge.prbs import prbs7
 from donbridge.spice import SimulationError
-from donbridge.stimulus import (CELLS, DRIVER_ATTEMPTS, DRIVER_LEVELS as LEVELS, DRIVER_OPTIONS as OPTIONS, EDGE, UI,
-                                VCM_TARGET, calibrated_trim, driver_lines, serial_data_lines, split_supply_lines,
-                                supply_lines, tapped_driver_lines)
+from donbridge.stimulus import (BIAS_CODE, CELLS, DRIVER_ATTEMPTS, DRIVER_LEVELS as LEVELS, DRIVER_OPTIONS as OPTIONS,
+                                EDGE, UI, VCM_TARGET, calibrated_trim, driver_lines, serial_data_lines,
+                                split_supply_lines, supply_lines, tapped_driver_lines)
 
 # SLOW PATTERN
 # main is 1 from the operating point, 0 from FALL to RISE, then 1 again. Each state is read
@@ -28,9 +28,10 @@ MAX_STEP = 4e-12
 # A differential AC current into the coils' centre taps at the operating point (data state 1).
 # The coils' branch currents are taken out of the injected current, so what is left is the
 # admittance of what sits at the taps alone.
-# No row reads the tap capacitance, so it runs only at the corner's own supply as the limits
-# file gives it, with no supply split, and not at the other supply points of the corner. The
-# common-mode study runs it at each of its points for the taps' differential resistance.
+# No row reads the tap capacitance, so it runs only at the corner's own supply and temperature
+# as the limits file gives them, at the default bias code with no supply split, and not at the
+# other points of the corner. The common-mode study runs it at each of its points for the taps'
+# differential resistance.
 LIMITS = spice.ROOT / "signoff/tx.limits.toml"
 
 TRANSIENT_OPTIONS = DRIVER_ATTEMPTS
@@ -47,8 +48,8 @@ TAP_VECTORS = [f"v({TAP}.ctrp)", f"v({TAP}.ctrn)"] + [f"i(l.{TAP}.xcoil{side}.l{
 # PRBS7 starts with, so two bits settle the pattern, and one whole period is measured so that
 # every run length of the pattern is in it. The bit boundary at the bridge lags the source by
 # the buffer and predriver delays, so the UI averages are read at every window phase over one
-# UI and the worst is kept. The runs are made at the corner's own supply, with and without the
-# supply split, and not at the other supply points.
+# UI and the worst is kept. The runs are made at the corner's own supply and temperature and the
+# default bias code, with and without the supply split, and not at the other points.
 PRBS_TAPS = (0, 12)
 PRBS_SETTLE_BITS = 2
 PRBS_BITS = 127
@@ -133,17 +134,17 @@ def data_lines(vdd):
     return lines
 
 
-def driven_lines(trim, vdd, split=0.0):
+def driven_lines(trim, vdd, split=0.0, bias=BIAS_CODE):
     """Supplies, the driver into 100 ohm and its slow data pattern, shared by the transient and tap decks."""
     lines = split_supply_lines(split) if split else supply_lines()
-    lines += driver_lines(trim)
+    lines += driver_lines(trim, bias=bias)
     lines.append("rfar txp txn 100")
     lines.append("* DATA")
     return lines + data_lines(vdd)
 
 
-def bench_body(trim, vdd, split=0.0, divider=(), cells=range(CELLS)):
-    lines = driven_lines(trim, vdd, split)
+def bench_body(trim, vdd, split=0.0, divider=(), cells=range(CELLS), bias=BIAS_CODE):
+    lines = driven_lines(trim, vdd, split, bias)
     lines.append(OPTIONS)
     lines.append(".control")
     vectors = ["v(txp)", "v(txn)", f"v({TAP}.ctrp)", f"v({TAP}.ctrn)", "v(die)", "v(xdrv.xcore.vcmref)",
@@ -296,16 +297,28 @@ def tap_resistance(data, frequencies=TAP_FREQUENCIES):
     return {point: 1 / value for point, value in found.items()}
 
 
-def corner_supply(corner, limits=LIMITS):
-    """The corner's own supply in volts, from the [[corner]] tables of the limits file."""
+def corner_value(corner, key, limits=LIMITS):
+    """The corner's own supply (vdd) or temperature (temp), from the [[corner]] tables of the limits file."""
     try:
         tables = tomllib.loads(limits.read_text()).get("corner", [])
     except (OSError, tomllib.TOMLDecodeError) as error:
-        raise SimulationError(f"no corner supply from {limits}: {error}") from None
-    found = [table.get("vdd") for table in tables if table.get("name") == corner]
+        raise SimulationError(f"no corner {key} from {limits}: {error}") from None
+    found = [table.get(key) for table in tables if table.get("name") == corner]
     if len(found) != 1 or isinstance(found[0], bool) or not isinstance(found[0], (int, float)):
-        raise SimulationError(f"{limits} gives no single supply for corner {corner!r}")
+        raise SimulationError(f"{limits} gives no single {key} for corner {corner!r}")
     return float(found[0])
+
+
+def bias_code(value):
+    """The BIAS register code of a point, 0 to 15."""
+    if value != int(value) or not 0 <= value <= 15:
+        raise SimulationError(f"bias code {value:g} is not a whole code from 0 to 15")
+    return int(value)
+
+
+def at_home(temp, bias, own_temp):
+    """Whether a point sits at the corner's own temperature and the default bias code."""
+    return abs(temp - own_temp) < 1e-6 and bias == BIAS_CODE
 
 
 def runs_tap(vdd, split, own_supply):
@@ -435,6 +448,8 @@ def main():
     header, netlist, folder = spice.signoff_env()
     vdd = spice.corner_param("vdd")
     split = spice.corner_param("vddb_split", 0.0)
+    code = bias_code(spice.corner_param("bias_code", BIAS_CODE))
+    temp = spice.corner_param("temp")
     study = vcmref_target(os.environ.get(VCMREF_KNOB))
     divider = divider_lines(study, vdd, spice.corner_param("rspread")) if study is not None else []
     for path in LEVELS:
@@ -446,7 +461,7 @@ def main():
     # With de-emphasis off every segment sits at the same tap level, so the 32 merge into one.
     levels, groups = segments.includes(folder, netlist, 0, LEVELS)
     cells = [members[0] for members in groups]
-    body = bench_body(trim, vdd, split, divider, cells)
+    body = bench_body(trim, vdd, split, divider, cells, code)
     _, data = spice.run_with_options("driver", body, TRANSIENT_OPTIONS, header, netlist, folder, title="driver bench",
                                      includes=levels, marker=OPTIONS, tstop=TSTOP, raw="driver.raw")
     time = data["time"]
@@ -463,9 +478,11 @@ def main():
     bias = [window_mean(time, data["i(vmeas_vdd)"], end, "vdd current")[0] for end in ends]
     vcmref = window_mean(time, data["v(xdrv.xcore.vcmref)"], ends[0], "vcmref")[0]
     vbn = [window_mean(time, data["v(xdrv.vbn)"], end, "vbn")[0] for end in ends]
-    own_supply = corner_supply(os.environ.get("SIGNOFF_CORNER", ""))
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    own_supply = corner_value(corner, "vdd")
+    home = at_home(temp, code, corner_value(corner, "temp"))
     tap, resistance = {}, {}
-    if study is not None or runs_tap(vdd, split, own_supply):
+    if study is not None or (home and runs_tap(vdd, split, own_supply)):
         tap_data = tap_run(header, netlist, folder, trim, vdd, split, divider,
                            TAP_OPTIONS[::-1] if study is not None else TAP_OPTIONS, levels)
         tap, resistance = tap_capacitance(tap_data), tap_resistance(tap_data)
@@ -486,13 +503,14 @@ def main():
         "replica_kohm": replica / 1e3,
         "term_half_ohm": half,
         "vddb_split_mv": split * 1e3,
+        "bias_code": code,
     }
     figures.update({f"tap_cap_{point / 1e9:g}g_ff": value * 1e15 for point, value in tap.items()})
     figures.update({f"tap_rdiff_{point / 1e9:g}g_ohm": value for point, value in resistance.items()})
     if study is not None:
         figures["vcmref_target_mv"] = study * 1e3
 
-    if study is None and runs_prbs(vdd, own_supply):
+    if study is None and home and runs_prbs(vdd, own_supply):
         before = spice.usage["cpu_s"]
         results = {}
         for tap_code in PRBS_TAPS:

@@ -218,9 +218,9 @@ def supply_lines():
     ]
 
 
-def driver_lines(trim, instance="driver", vbn_pins=""):
+def driver_lines(trim, instance="driver", vbn_pins="", bias=BIAS_CODE):
     """Static codes on bench rails, iref, rext and the driver; tap pins low, calibration off."""
-    return static_driver_lines(static_pins(trim), " ".join(["0"] * TAP_CELLS), instance, vbn_pins)
+    return static_driver_lines(static_pins(trim, bias), " ".join(["0"] * TAP_CELLS), instance, vbn_pins)
 
 
 def static_driver_lines(levels, taps, instance, vbn_pins="", calibration_nets=False):

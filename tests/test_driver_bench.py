@@ -495,41 +495,88 @@ LIMITS_TEXT = """
 [[corner]]
 name = "tt"
 vdd = 0.70
+temp = 25
 
 [[corner]]
 name = "ss"
 vdd = 0.665
+temp = 100
 """
 
 
-def test_corner_supply_known_answer(tmp_path):
+def test_corner_value_known_answer(tmp_path):
     limits = tmp_path / "limits.toml"
     limits.write_text(LIMITS_TEXT)
-    assert bench.corner_supply("tt", limits) == pytest.approx(0.70)
-    assert bench.corner_supply("ss", limits) == pytest.approx(0.665)
+    assert bench.corner_value("tt", "vdd", limits) == pytest.approx(0.70)
+    assert bench.corner_value("ss", "vdd", limits) == pytest.approx(0.665)
+    assert bench.corner_value("tt", "temp", limits) == pytest.approx(25)
+    assert bench.corner_value("ss", "temp", limits) == pytest.approx(100)
 
 
-@pytest.mark.parametrize("corner, text", [
-    ("ff", LIMITS_TEXT),
-    ("", LIMITS_TEXT),
-    ("tt", LIMITS_TEXT + '\n[[corner]]\nname = "tt"\nvdd = 0.72\n'),
-    ("tt", LIMITS_TEXT.replace("vdd = 0.70", 'vdd = "0.70"')),
-    ("tt", LIMITS_TEXT.replace("[[corner]]", "[[corner]", 1)),
+@pytest.mark.parametrize("corner, key, text", [
+    ("ff", "vdd", LIMITS_TEXT),
+    ("", "vdd", LIMITS_TEXT),
+    ("tt", "vdd", LIMITS_TEXT + '\n[[corner]]\nname = "tt"\nvdd = 0.72\n'),
+    ("tt", "vdd", LIMITS_TEXT.replace("vdd = 0.70", 'vdd = "0.70"')),
+    ("tt", "vdd", LIMITS_TEXT.replace("[[corner]]", "[[corner]", 1)),
+    ("tt", "temp", LIMITS_TEXT.replace("temp = 25", "")),
+    ("ss", "temp", LIMITS_TEXT.replace("temp = 100", "temp = true")),
 ])
-def test_corner_supply_missing_or_garbled_fails(tmp_path, corner, text):
+def test_corner_value_missing_or_garbled_fails(tmp_path, corner, key, text):
     limits = tmp_path / "limits.toml"
     limits.write_text(text)
     with pytest.raises(SimulationError):
-        bench.corner_supply(corner, limits)
+        bench.corner_value(corner, key, limits)
 
 
-def test_corner_supply_without_a_file_fails(tmp_path):
+def test_corner_value_without_a_file_fails(tmp_path):
     with pytest.raises(SimulationError):
-        bench.corner_supply("tt", tmp_path / "none.toml")
+        bench.corner_value("tt", "vdd", tmp_path / "none.toml")
 
 
 def test_the_project_limits_give_every_corner():
-    assert [bench.corner_supply(corner) for corner in ("tt", "ss", "ff")] == pytest.approx([0.70, 0.665, 0.735])
+    corners = ("tt", "ss", "ff")
+    assert [bench.corner_value(corner, "vdd") for corner in corners] == pytest.approx([0.70, 0.665, 0.735])
+    assert [bench.corner_value(corner, "temp") for corner in corners] == pytest.approx([25, 100, 0])
+
+
+# BIAS CODE AND POINTS AWAY FROM THE CORNER
+
+@pytest.mark.parametrize("value, code", [(0.0, 0), (8.0, 8), (15.0, 15)])
+def test_bias_code_known_answer(value, code):
+    assert bench.bias_code(value) == code
+
+
+@pytest.mark.parametrize("value", [-1.0, 16.0, 7.5])
+def test_bias_code_out_of_range_fails(value):
+    with pytest.raises(SimulationError):
+        bench.bias_code(value)
+
+
+def bias_levels(body):
+    levels = {}
+    for line in body.splitlines():
+        fields = line.split()
+        if fields and fields[0] in {f"v_b{bit}" for bit in range(4)}:
+            levels[fields[1]] = fields[3] != "0"
+    return levels
+
+
+@pytest.mark.parametrize("code, levels", [(8, [False, False, False, True]), (15, [True] * 4),
+                                          (1, [True, False, False, False])])
+def test_bench_body_sets_the_bias_pins(code, levels):
+    found = bias_levels(bench.bench_body(32, 0.735, bias=code))
+    assert [found[f"b{bit}"] for bit in range(4)] == levels
+
+
+def test_bench_body_keeps_the_default_bias_code():
+    assert bias_levels(bench.bench_body(32, 0.70)) == bias_levels(bench.bench_body(32, 0.70, bias=8))
+
+
+@pytest.mark.parametrize("temp, bias, home", [(0.0, 8, True), (100.0, 8, False), (0.0, 15, False),
+                                              (100.0, 15, False)])
+def test_only_the_corner_temperature_and_default_code_are_home(temp, bias, home):
+    assert bench.at_home(temp, bias, 0.0) is home
 
 
 @pytest.mark.parametrize("vdd, split, runs", [(0.70, 0.0, True), (0.665, 0.0, False), (0.735, 0.0, False),
