@@ -86,7 +86,7 @@ C {devices/lab_pin.sym} 540 510 0 0 {name=l45 lab=r5}
 C {devices/lab_pin.sym} 540 570 0 0 {name=l46 lab=vss}
 C {devices/nmos4.sym} 960 540 0 0 {name=Moutn model=nmos_lvt w=1 l=20n extra="nfin=64" m=1}
 T {64 fins, matches Mdn, 3.1 mV sigma} 1020 495 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 980 510 0 1 {name=l47 lab=vbn}
+C {devices/lab_pin.sym} 980 510 0 1 {name=l47 lab=y}
 C {devices/lab_pin.sym} 940 540 0 0 {name=l48 lab=n3}
 C {devices/lab_pin.sym} 980 570 0 1 {name=l49 lab=r6}
 C {devices/lab_pin.sym} 980 540 0 1 {name=l50 lab=vss}
@@ -142,3 +142,55 @@ C {devices/capa.sym} 1380 1020 0 0 {name=Cw_vbn value="'cwire*cspread'" m=1}
 T {wire load} 1440 975 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1380 990 0 0 {name=l75 lab=vbn}
 C {devices/lab_pin.sym} 1380 1050 0 0 {name=l76 lab=vss}
+C {devices/pmos4.sym} 1800 60 0 0 {name=Mmrc model=pmos_lvt w=1 l=20n extra="nfin=64" m=1}
+T {64 fins, copy of Mmr for the cascode bias} 1860 15 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1820 30 0 1 {name=l77 lab=r7}
+C {devices/lab_pin.sym} 1780 60 0 0 {name=l78 lab=n1}
+C {devices/lab_pin.sym} 1820 90 0 1 {name=l79 lab=vcas}
+C {devices/lab_pin.sym} 1820 60 0 1 {name=l80 lab=vdd}
+C {devices/res.sym} 1800 220 0 0 {name=Rmrc value="'800k*rspread'" m=1}
+T {as Rmr} 1860 175 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1800 190 0 0 {name=l81 lab=vdd}
+C {devices/lab_pin.sym} 1800 250 0 0 {name=l82 lab=r7}
+C {devices/nmos4.sym} 1800 380 0 0 {name=Mcb model=nmos_lvt w=1 l=20n extra="nfin=16" m=1}
+T {16 fins, as Mcas, puts vcas one Vgs of Mcas above nc} 1860 335 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1820 350 0 1 {name=l83 lab=vcas}
+C {devices/lab_pin.sym} 1780 380 0 0 {name=l84 lab=vcas}
+C {devices/lab_pin.sym} 1820 410 0 1 {name=l85 lab=nc}
+C {devices/lab_pin.sym} 1820 380 0 1 {name=l86 lab=vss}
+C {devices/nmos4.sym} 1800 540 0 0 {name=Mdc model=nmos_lvt w=1 l=20n extra="nfin=64" m=1}
+T {64 fins, copy of Mdn, so nc sits at n3} 1860 495 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1820 510 0 1 {name=l87 lab=nc}
+C {devices/lab_pin.sym} 1780 540 0 0 {name=l88 lab=nc}
+C {devices/lab_pin.sym} 1820 570 0 1 {name=l89 lab=r8}
+C {devices/lab_pin.sym} 1820 540 0 1 {name=l90 lab=vss}
+C {devices/res.sym} 2220 540 0 0 {name=Rdc value="'800k*rspread'" m=1}
+T {as Rdn} 2280 495 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2220 510 0 0 {name=l91 lab=r8}
+C {devices/lab_pin.sym} 2220 570 0 0 {name=l92 lab=vss}
+C {devices/nmos4.sym} 2220 380 0 0 {name=Mcas model=nmos_lvt w=1 l=20n extra="nfin=16" m=1}
+T {16 fins, holds Moutn's drain at Mdn's} 2280 335 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2240 350 0 1 {name=l93 lab=vbn}
+C {devices/lab_pin.sym} 2200 380 0 0 {name=l94 lab=vcas}
+C {devices/lab_pin.sym} 2240 410 0 1 {name=l95 lab=y}
+C {devices/lab_pin.sym} 2240 380 0 1 {name=l96 lab=vss}
+C {devices/capa.sym} 1800 700 0 0 {name=Cw_r7 value="'cwire*cspread'" m=1}
+T {wire load} 1860 655 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1800 670 0 0 {name=l97 lab=r7}
+C {devices/lab_pin.sym} 1800 730 0 0 {name=l98 lab=vss}
+C {devices/capa.sym} 1800 860 0 0 {name=Cw_vcas value="'cwire*cspread'" m=1}
+T {wire load} 1860 815 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1800 830 0 0 {name=l99 lab=vcas}
+C {devices/lab_pin.sym} 1800 890 0 0 {name=l100 lab=vss}
+C {devices/capa.sym} 1800 1020 0 0 {name=Cw_nc value="'cwire*cspread'" m=1}
+T {wire load} 1860 975 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1800 990 0 0 {name=l101 lab=nc}
+C {devices/lab_pin.sym} 1800 1050 0 0 {name=l102 lab=vss}
+C {devices/capa.sym} 2220 700 0 0 {name=Cw_r8 value="'cwire*cspread'" m=1}
+T {wire load} 2280 655 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2220 670 0 0 {name=l103 lab=r8}
+C {devices/lab_pin.sym} 2220 730 0 0 {name=l104 lab=vss}
+C {devices/capa.sym} 2220 860 0 0 {name=Cw_y value="'cwire*cspread'" m=1}
+T {wire load} 2280 815 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2220 830 0 0 {name=l105 lab=y}
+C {devices/lab_pin.sym} 2220 890 0 0 {name=l106 lab=vss}
