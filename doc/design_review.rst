@@ -545,6 +545,11 @@ yet, it says so and why, and the part stands in ``signoff/pending``.
      - Keep ical fixed, and read the spread with rep at the common mode over the codes that the
        corners cross at.
      - Open, with Y4.
+   * - Z6
+     - ctap 7.6 mV above vcmref at ff, 0.735 V and 100 C (375.0 mV, bias code 15).
+     - minor
+     - Cascode on the NMOS output mirror, biased by a copy of its diode side.
+     - Row common_mode_hot_bias, 369.6 mV (``doc/notes/cmfb_offset.md``).
 
 Crossed corners
 ---------------

@@ -283,7 +283,9 @@ quiet wells start at 0 V in the same run and follow vddb within the loop's start
 vcmref is vdd/2 from vcm_divider (two 100 kohm resistors with 2 pF on the tap), and the OTA holds
 the termination's centre tap there. The common mode therefore follows vdd, 17.5 mV either way
 over the supply range (`notes/driver_common_mode.md`). The OTA's loads are 256 fins and its
-output mirrors 64 fins at the currents of the narrower devices before them (`notes/cmfb.md`).
+output mirrors 64 fins at the currents of the narrower devices before them. A cascode holds the
+NMOS output device at the drain voltage of its diode, with its gate biased by a copy of the diode
+side (`notes/cmfb.md`).
 
 In each bridge cell the drain-side PMOS source and the two PMOS switches sit in a quiet n-well of
 their own. Rwell (320 kohm) holds the well at vddb for DC and Cwell (0.3 pF) holds it to vss for
@@ -296,28 +298,29 @@ edges (`notes/driver_predriver.md`).
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| swing at the pad, de-emphasis off (mVppd) | 397.6 | 393.1 | 405.0 | schematic, run L |
-| common mode at 0.665 / 0.70 / 0.735 V (mV) | 334.5 / 351.8 / 369.2 | 336.6 / 353.8 / 371.0 | 334.5 / 351.8 / 369.2 | schematic, run L |
-| vcmref at 0.665 / 0.70 / 0.735 V (mV) | 332.4 / 349.9 / 367.4 | 332.4 / 349.9 / 367.4 | 332.4 / 349.9 / 367.4 | schematic, run L |
-| common mode with vddb 35 mV below / above vdd (mV) | 351.8 / 351.9 | 336.5 / 336.7 | 369.2 / 369.2 | schematic, run L |
-| top source saturation margin (mV) | 88.7 | 20.1 | 128.4 | schematic, run L |
-| bottom source saturation margin (mV) | 84.8 | 32.5 | 119.5 | schematic, run L |
-| top and bottom stack at the coils' taps (mV) | 241 / 245 | 221 / 230 | 258 / 262 | schematic, run L |
-| bridge current, default code (mA) | 4.12 | 4.07 | 4.20 | schematic, run L |
-| vdd current of the driver at rest (uA) | 26.3 | 34.3 | 26.2 | schematic, run L |
-| swing with vddb 35 mV below / above vdd (mVppd) | 389 / 406 | 381 / 403 | 396 / 414 | schematic, run L |
-| bridge current with vddb 35 mV below / above vdd (mA) | 4.03 / 4.21 | 3.94 / 4.16 | 4.10 / 4.29 | schematic, run L |
-| top / bottom source margin with vddb 35 mV below vdd (mV) | 57.4 / 88.2 | -9.5 / 37.7 | 97.1 / 122.9 | schematic, run L |
-| top / bottom source margin with vddb 35 mV above vdd (mV) | 120.2 / 81.6 | 50.9 / 28.6 | 159.9 / 116.2 | schematic, run L |
-| bridge current variation, driver PRBS7 at tap code 0 / 12 (%) | 4.0 / 4.1 | 4.1 / 4.2 | 4.3 / 4.7 | schematic, run L |
-| the same, worse tap code, vddb 35 mV below / above vdd (%) | 4.4 / 4.0 | 5.4 / 3.8 | 4.9 / 4.6 | schematic, run L |
-| die ripple, driver PRBS7 (mVpp) | 6.9 | 5.9 | 8.7 | schematic, run L |
-| CMFB crossover, driver / lane load (MHz) | 0.418 / 0.410 | 0.147 / 0.142 | 0.602 / 0.591 | schematic, run L |
-| CMFB phase margin, driver / lane load (deg) | 85.9 / 82.1 | 88.9 / 88.1 | 84.6 / 79.3 | schematic, run L |
-| CMFB gain margin, driver / lane load (dB) | 42.7 / 38.5 | 52.0 / 47.0 | 41.1 / 36.9 | schematic, run L |
+| swing at the pad, de-emphasis off (mVppd) | 397.6 | 393.5 | 405.2 | schematic, 4014e67 |
+| common mode at 0.665 / 0.70 / 0.735 V (mV) | 333.5 / 350.9 / 368.3 | 333.8 / 351.1 / 368.5 | 333.5 / 351.0 / 368.4 | schematic, 4014e67 |
+| vcmref at 0.665 / 0.70 / 0.735 V (mV) | 332.4 / 349.9 / 367.4 | 332.4 / 349.9 / 367.4 | 332.4 / 349.9 / 367.4 | schematic, 4014e67 |
+| common mode with vddb 35 mV below / above vdd (mV) | 350.9 / 350.9 | 333.7 / 333.8 | 368.4 / 368.4 | schematic, 4014e67 |
+| top source saturation margin (mV) | 89.5 | 22.4 | 129.2 | schematic, 4014e67 |
+| bottom source saturation margin (mV) | 83.9 | 29.8 | 118.6 | schematic, 4014e67 |
+| top and bottom stack at the coils' taps (mV) | 242 / 244 | 224 / 227 | 259 / 261 | schematic, 4014e67 |
+| bridge current, default code (mA) | 4.12 | 4.07 | 4.20 | schematic, 4014e67 |
+| vdd current of the driver at rest (uA) | 26.5 | 34.5 | 26.3 | schematic, 4014e67 |
+| swing with vddb 35 mV below / above vdd (mVppd) | 389 / 406 | 381 / 403 | 396 / 414 | schematic, 4014e67 |
+| bridge current with vddb 35 mV below / above vdd (mA) | 4.03 / 4.21 | 3.95 / 4.17 | 4.10 / 4.30 | schematic, 4014e67 |
+| top / bottom source margin with vddb 35 mV below vdd (mV) | 58.2 / 87.3 | -7.3 / 34.9 | 97.8 / 122.0 | schematic, 4014e67 |
+| top / bottom source margin with vddb 35 mV above vdd (mV) | 121.1 / 80.7 | 53.3 / 25.9 | 160.6 / 115.3 | schematic, 4014e67 |
+| bridge current variation, driver PRBS7 at tap code 0 / 12 (%) | 4.1 / 4.1 | 4.1 / 4.1 | 4.3 / 4.7 | schematic, 4014e67 |
+| the same, worse tap code, vddb 35 mV below / above vdd (%) | 4.4 / 4.0 | 5.3 / 3.8 | 4.9 / 4.6 | schematic, 4014e67 |
+| die ripple, driver PRBS7 (mVpp) | 6.9 | 5.9 | 8.7 | schematic, 4014e67 |
+| CMFB crossover, driver / lane load (MHz) | 0.422 / 0.414 | 0.149 / 0.145 | 0.607 / 0.597 | schematic, 4014e67 |
+| CMFB phase margin, driver / lane load (deg) | 86.0 / 82.2 | 88.9 / 88.1 | 84.8 / 79.4 | schematic, 4014e67 |
+| CMFB gain margin, driver / lane load (dB) | 43.6 / 40.0 | 52.6 / 48.1 | 42.0 / 38.4 | schematic, 4014e67 |
 
 The driver bench runs two PRBS7 transients, at tap code 0 and at tap code 12, at every point at
-the corner's own supply, with no split and with vddb 35 mV below and above vdd. Main carries
+the corner's own supply and temperature and the default bias code, with no split and with vddb
+35 mV below and above vdd. Main carries
 PRBS7 and post the same stream one UI later. The bench reads the bridge current over one whole
 period of 127 bits at the worst of 32 window phases, as the lane does
 (`notes/bridge_current_figure.md`). The row bridge_current_driver takes the worse tap code at the
@@ -325,18 +328,20 @@ corner's own supply and is met at every corner. bridge_current_driver_supply_spl
 the split points.
 
 The margins, the swing and the bridge current are at each corner's own supply, so ss at 0.665 V
-is the worst point. The highest common mode is 371.0 mV at ss and 0.735 V, 4 mV inside the
-limit, and the pad sits 3.6 to 4.2 mV above vcmref at ss. With vddb 35 mV below vdd at ss the
-top source leaves saturation (-9.5 mV), and the stack's output resistance falls with it, so the
-bridge current varies by 5.35% there at tap code 12. The rows headroom_top_supply_split and
+is the worst point. The pads sit 0.9 to 1.4 mV above vcmref at the corners' own temperatures.
+The common mode is highest with fast devices at 0.735 V and 100 C, where the row
+common_mode_hot_bias reads 369.2 mV at bias code 8 and 369.6 mV at bias code 15, 5.4 mV inside the
+limit (schematic, 4014e67). With vddb 35 mV below vdd at ss the top source leaves saturation
+(-7.3 mV), and the stack's output resistance falls with it, so the bridge current varies by 5.25%
+there at tap code 12. The rows headroom_top_supply_split and
 bridge_current_driver_supply_split hold that point and are not met. A lower top-source Vdsat in
 the bridge is the fix still open, and the attempts so far are in `notes/bridge_current.md`.
 
 Every bench prints solver_retries, which counts every run of a deck after its first set of
-solver options, and the rows hold it at 0. In run L one deck took a retry: the driver bench's
-slow-pattern deck at tt with vddb 35 mV above vdd, whose first set (KLU without the 1 Tohm shunt)
-found no operating point (`notes/operating_point.md`). The row
-solver_retries_driver_supply_split holds that point and is not met.
+solver options, and the rows hold it at 0. At 4014e67 one deck took a retry: the driver bench's
+PRBS7 deck at tap code 12 at tt, whose first set (KLU without the 1 Tohm shunt) found no operating
+point (`notes/operating_point.md`). The rows solver_retries_driver and
+solver_retries_driver_supply hold that point and are not met.
 
 ## Common mode against vcmref
 
@@ -397,33 +402,31 @@ and in run L it read one reversal.
 ## Mismatch
 
 ASAP7 has no mismatch models, so the mismatch bench (`donbridge/mismatch_bench.py`) gives each of
-the driver's 1245 transistors a threshold offset of z x 25 mV / sqrt(nfin) and runs 20 fixed
+the driver's 1249 transistors a threshold offset of z x 25 mV / sqrt(nfin) and runs 20 fixed
 seeds at tt. Each seed is calibrated with its own replica and comparator, as the sequencer would
 do it, and the driver then runs at that trim code with all 32 segments apart
 (`notes/mismatch.md`). The rows take the worst seed.
 
 | Row | Worst seed | Figure | Limit | Result |
 |---|---|---|---|---|
-| common_mode_mismatch | seed18 | 364.3 mV | 325 to 375 mV | met, 20 of 20 seeds inside |
+| common_mode_mismatch | seed20 | 337.7 mV | 325 to 375 mV | met, 20 of 20 seeds inside |
 | impedance_mismatch | seed09 | 97.1 ohm | 90 to 110 ohm | met |
 | swing_mismatch | seed13 | 332.2 mVppd | >= 300 mVppd | met |
 
-Schematic, run L (the bench at tt with vt_sigma = 0.025), 198.7 CPU seconds. Over the seeds the
-common mode has a mean of 352.3 mV and a standard deviation of 5.3 mV. The comparator offsets
-have a standard deviation of 9.6 mV, and the exchange keeps every trim code within 31 to
-35. The seed with the highest common mode (seed18), calibrated again and run at ss, keeps +6.8 mV
-on its top sources.
+Schematic, on the tree of 4014e67 (the bench at tt with vt_sigma = 0.025). Over the seeds the
+common mode has a mean of 350.7 mV and a standard deviation of 4.8 mV, and the highest is
+360.3 mV (seed18). The exchange keeps every trim code within 31 to 35. The seed with the highest
+common mode (seed18), calibrated again and run at ss, keeps +13.7 mV on its top sources.
 
-The row holds 0.70 V only. At the ends of the supply the seeds were run once outside CI, with
-`--at vdd=V` added to the bench's command, on the tree of 319719a (343 and 388 CPU seconds,
-`notes/mismatch.md`). That tree is from before the quiet well, Cn, the present coils and the
-present predriver, and these two points were not rerun.
+The row holds 0.70 V only. At the ends of the supply, and at 0.70 V with the OTA's cascode, the
+seeds were run outside CI, with `--at vdd=V` added to the bench's command, on the tree of 4014e67
+(`notes/cmfb_offset.md`).
 
 | Supply | Worst seed | Common mode (mV) | Seeds outside 325 to 375 mV | Impedance, worst (ohm) | Swing, lowest (mVppd) | Source |
 |---|---|---|---|---|---|---|
-| 0.665 V | seed20 | 319.5 | 1 | 95.1 | 328.5 | schematic, 319719a |
-| 0.70 V | seed18 | 364.3 | 0 | 97.1 | 332.2 | schematic, run L |
-| 0.735 V | seed18 | 381.3 | 3 | 102.9 | 338.4 | schematic, 319719a |
+| 0.665 V | seed20 | 316.9 | 1 | 95.2 | 328.4 | schematic, 4014e67 |
+| 0.70 V | seed20 | 337.7 | 0 | 97.1 | 332.2 | schematic, 4014e67 |
+| 0.735 V | seed18 | 377.5 | 1 | 103.1 | 338.3 | schematic, 4014e67 |
 
 vcmref at vdd/2 spends about 17 mV of the 25 mV window on the supply, so the common mode under
 mismatch at 0.665 and 0.735 V is not met, and stands in `signoff/pending`. Before zq_comp had

@@ -312,3 +312,11 @@ With the predriver's pull-ups at 16 fins (Cn 2.3 fF) they were the driver bench'
 at tt with vddb 35 mV above vdd and the cmfb bench's recovery run at ff, and with Cn at 2.5 fF as
 well (run L) only the first of them, so only solver_retries_driver_supply_split misses there. The
 lane bench took no retry at any corner in any of these runs, and its row now holds tt, ss and ff.
+
+With the CMFB OTA's output cascode (4014e67) the retry moved again, to the driver bench's PRBS7
+deck at tap code 12 at tt and 0.70 V, which is also the 0.70 V point of
+solver_retries_driver_supply. Its first set fails gmin and source stepping and then the transient
+operating point (`signoff sim signoff/tx.toml driver --corner C -j 1` at tt, ss and ff, with the
+deck rerun alone under the first set). The split points took no retry at any corner. A first
+version of that cascode, with a diode stacked on Mdn, made the cmfb bench's recovery run at ff take
+one (cmfb_offset.md).
