@@ -550,6 +550,12 @@ yet, it says so and why, and the part stands in ``signoff/pending``.
      - minor
      - Cascode on the NMOS output mirror, biased by a copy of its diode side.
      - Row common_mode_hot_bias, 369.6 mV (``doc/notes/cmfb_offset.md``).
+   * - Z7
+     - The documents read the bridge current's 5% as every bias code's, and the ripple's window as
+       opening at the driver.
+     - minor
+     - State bias code 8, and where the window opens.
+     - README, datasheet and the lane bench's comment.
 
 Crossed corners
 ---------------

@@ -286,7 +286,9 @@ def run(header, netlist, folder, vdd, trim, tap, start=None):
     eye = measure.eye(time, diff, sent, UI, first_launch, result["latency_ui_whole"],
                       result["first_bit"], result["last_bit"])
 
-    # SUPPLY FIGURES OVER THE PRBS BITS AS THEY LEAVE THE DRIVER
+    # SUPPLY FIGURES
+    # The window opens at the launch of bit SETTLE_BITS + 1 at the lane's data pins, which is ahead
+    # of that bit at the driver by the serializer's latency, and spans PRBS_BITS UI.
     start = first_launch + SETTLE_BITS * UI
     stop = start + PRBS_BITS * UI
     die = data["v(die)"]

@@ -8,8 +8,9 @@ predrivers steer 32 unit cells of a segmented constant-current bridged-switch cu
 cells between the main and the inverted post-cursor stream, so the bridge is built to draw the
 same current for every bit and every code (0 to 12 cells on the post tap). The top-side devices
 of each cell sit in a quiet n-well of their own, and a small capacitor from vbp to each cell's
-bottom node cancels the charge that the top node puts on vbp, so the UI-average current stays
-within the specification's 5% at every corner (see the results). Each output reaches its pin
+bottom node cancels the charge that the top node puts on vbp, so at the default bias code the
+UI-average current stays within the specification's 5% at every corner (see the results). At bias
+code 15 it exceeds 5% at ss and at ff hot. Each output reaches its pin
 through a T-coil, with the bridge and the ESD at the coil's centre tap and one half of the
 trimmed 100 ohm termination at its far end. The termination's centre tap closes a common-mode loop around a symmetrical OTA that
 holds it at vdd/2 from a resistor divider, and a bias DAC sets the bridge current from the bench
@@ -49,7 +50,7 @@ a row is not met it stands in `signoff/pending`. All figures are from run L, and
 | PRBS7 bits wrong / bits compared at the far-end slicer | 0 / >= 127 | 0 / 142 | 0 / 142 | 0 / 143 | met |
 | Far-end eye height at the trained codes | >= 30 mV | 75.5 | 69.0 | 76.5 | met |
 | Far-end eye width at the trained codes | >= 0.45 UI | 0.73 | 0.66 | 0.76 | met |
-| Ripple on the die supply | <= 35 mVpp | 7.9 | 6.8 | 9.9 | met |
+| Ripple on the die supply, over the first PRBS7 period after 32 settling bits, from their launch at the lane's pins; later periods read higher | <= 35 mVpp | 7.9 | 6.8 | 9.9 | met |
 | Bridge current, UI-average variation in the lane, worst of 32 window phases | <= 5% | 4.20 | 4.48 | 4.90 | met |
 | Bridge current, driver PRBS7 at tap codes 0 and 12 (project row) | <= 5% | 4.07 | 4.18 | 4.73 | met |
 | Bridge current, driver PRBS7, vddb 35 mV below / above vdd (project row) | <= 5% | 4.43 / 3.96 | 5.35 / 3.81 | 4.88 / 4.63 | missed at ss (vddb below) |
@@ -68,7 +69,7 @@ a row is not met it stands in `signoff/pending`. All figures are from run L, and
 | De-emphasis, codes not above the previous | 0 | 0 | 0 | 0 | met |
 | Trim and tap codes found by the RTL against zq_comp and the model |  | 32, 11 | 50, 11 | 17, 11 |  |
 | Far-end eye height, model, at the trained codes | >= 30 mV | 74.4 | 68.8 | 77.8 | met |
-| Eye height at 1e-12, model estimate | >= 20 mV (stretch) | 73.9 | 68.5 | 77.3 | met (stretch) |
+| Eye height at 1e-12, model estimate, with the die ripple over the first PRBS7 period after 32 settling bits, from their launch at the lane's pins; later periods read higher | >= 20 mV (stretch) | 73.9 | 68.5 | 77.3 | met (stretch) |
 | Model against lane, eye height | <= 20% | 1.5 | 0.2 | 1.7 | met |
 | Serializer handover margin | >= 40 ps (design target) | 65.2 | 47.9 | 50.9 | met |
 | CMFB phase margin, driver / lane load | >= 60 deg (design target) | 85.9 / 82.1 | 88.9 / 88.1 | 84.6 / 79.3 | met |

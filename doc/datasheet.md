@@ -20,7 +20,7 @@ comes from the schematic or the model.
 | tap0..tap11 | in | thermometer de-emphasis code, cells 0 to 11 on the inverted post tap (codes 0 to 12) |
 | t0..t5 | in | trim code of the termination, changed only at the end of calibration |
 | tc0..tc5 | in | trim code of the 1 kohm calibration replica, swept during calibration |
-| b0..b3 | in | bias code, 2.0 mA + 0.25 mA a step, default 8 (4.0 mA) |
+| b0..b3 | in | bias code, 2.0 mA + 0.25 mA a step, default 8 (4.0 mA), bridge-current figures at code 8 only |
 | cal_en, cal_swap | in | calibration currents on (cal_en low also resets zq_comp's hold latch), and their legs and the comparator's inputs exchanged |
 | cal_strobe | in | the comparator decides on its rising edge and holds the decision until the next |
 | iref | in | bench reference current, 25 uA |
@@ -173,13 +173,13 @@ one UI in 32 steps and the worst step kept (`notes/bridge_current_figure.md`).
 | latency from word launch (UI) | 34.09 | 34.39 | 34.53 | 33.94 | schematic, run L |
 | eye height (mV) | 75.5 | 69.0 | 60.4 | 76.5 | schematic, run L |
 | eye width (UI) | 0.73 | 0.66 | 0.59 | 0.76 | schematic, run L |
-| ripple on the die supply (mVpp) | 7.9 | 6.8 | 7.4 | 9.9 | schematic, run L |
+| ripple on the die supply, over the first PRBS7 period after 32 settling bits, from their launch at the lane's pins; later periods read higher (mVpp) | 7.9 | 6.8 | 7.4 | 9.9 | schematic, run L |
 | bridge current, UI-average variation, worst of 32 window phases (%) | 4.2 | 4.5 | 4.2 | 4.9 | schematic, run L |
 | the same at the best window phase (%) | 3.6 | 3.7 | 3.7 | 4.3 | schematic, run L |
 | energy, vdd + vddb (pJ/bit) | 0.126 + 0.183 = 0.310 | 0.110 + 0.172 = 0.282 | 0.119 + 0.172 = 0.292 | 0.150 + 0.197 = 0.347 | schematic, run L |
 | model eye over the lane's bits (mV) | 74.4 | 68.8 | 62.6 | 77.8 | model, run L |
 | model against lane (%) | 1.5 | 0.2 | 3.8 | 1.7 | model and schematic, run L |
-| eye at 1e-12 with 300 fs rms jitter and the lane's ripple (mV) | 73.9 | 68.5 | 62.4 | 77.3 | model estimate, run L |
+| eye at 1e-12 with 300 fs rms jitter and the lane's ripple, over the first PRBS7 period after 32 settling bits, from their launch at the lane's pins; later periods read higher (mV) | 73.9 | 68.5 | 62.4 | 77.3 | model estimate, run L |
 | operating point (CPU s) | 5 | 4 | 4 | 4 | run L |
 | CPU seconds a simulated bit, every run of the bench | 1.6 | 1.5 | 1.4 | 1.6 | run L |
 | peak memory (MB) | 365 | 365 | 365 | 366 | run L |
@@ -621,7 +621,7 @@ counts only while the checker is locked.
 | 0x1 | STATUS | R | 0x00 | bits 0 to 5: cal_done, cal_timeout, seq_done, seq_timeout, busy, checker locked |
 | 0x2 | TRIM | R | 32 | trim code in use |
 | 0x3 | TAP | R, W | 9 | tap code in use, clamped at 12, written only while training is idle |
-| 0x4 | BIAS | R, W | 8 | bias code, 2.0 mA + 0.25 mA a step |
+| 0x4 | BIAS | R, W | 8 | bias code, 2.0 mA + 0.25 mA a step, bridge-current figures at code 8 only |
 | 0x5 | TRIM_DEFAULT | R, W | 32 | trim code after a calibration time-out |
 | 0x6 | TAP_DEFAULT | R, W | 9 | tap code after a search time-out, clamped at 12 |
 | 0x7 | SETTLE | R, W | 8 | clk500 cycles after each trim code change |
