@@ -42,61 +42,59 @@ Every figure below comes from the transistor schematics in ngspice, except those
 which come from the link model fed by transistor block runs at the same corner, and the logic's
 slack, which comes from its routed layout with OpenRCX extraction. Nothing analog is drawn on
 ASAP7. Limits are the specification's, and the project rows and design targets are marked. Where
-a row is not met it stands in `signoff/pending`. All figures are from run L, and
+a row is not met it stands in `signoff/pending`. All figures are from run O, and
 `doc/rows.md` lists every sign-off row with its figure at each point of that run.
 
 | Row | Limit | tt | ss | ff | Result |
 |---|---|---|---|---|---|
 | PRBS7 bits wrong / bits compared at the far-end slicer | 0 / >= 127 | 0 / 142 | 0 / 142 | 0 / 143 | met |
 | Far-end eye height at the trained codes | >= 30 mV | 75.5 | 69.0 | 76.5 | met |
-| Far-end eye width at the trained codes | >= 0.45 UI | 0.73 | 0.66 | 0.76 | met |
+| Far-end eye width at the trained codes | >= 0.45 UI | 0.73 | 0.66 | 0.75 | met |
 | Ripple on the die supply, over the first PRBS7 period after 32 settling bits, from their launch at the lane's pins; later periods read higher | <= 35 mVpp | 7.9 | 6.8 | 9.9 | met |
-| Bridge current, UI-average variation in the lane, worst of 32 window phases | <= 5% | 4.20 | 4.48 | 4.90 | met |
-| Bridge current, driver PRBS7 at tap codes 0 and 12 (project row) | <= 5% | 4.07 | 4.18 | 4.73 | met |
-| Bridge current, driver PRBS7, vddb 35 mV below / above vdd (project row) | <= 5% | 4.43 / 3.96 | 5.35 / 3.81 | 4.88 / 4.63 | missed at ss (vddb below) |
+| Bridge current, UI-average variation in the lane, worst of 32 window phases | <= 5% | 4.19 | 4.37 | 4.90 | met |
+| Bridge current, driver PRBS7 at tap codes 0 and 12 (project row) | <= 5% | 4.07 | 4.13 | 4.73 | met |
+| Bridge current, driver PRBS7, vddb 35 mV below / above vdd (project row) | <= 5% | 4.42 / 3.99 | 5.25 / 3.85 | 4.87 / 4.63 | missed at ss (vddb below) |
 | Energy, 8:4 stage to pad | <= 0.7 pJ/bit (stretch 0.5) | 0.310 | | | met |
-| Swing at the pad, de-emphasis off | >= 300 mVppd | 398 | 393 | 405 | met |
-| Common mode, vdd 0.665 to 0.735 V | 325 to 375 mV | 334.5 to 369.2 | 336.6 to 371.0 | 334.5 to 369.2 | met |
-| Common mode, vddb 35 mV below / above vdd (project row) | 325 to 375 mV | 351.8 / 351.9 | 336.5 / 336.7 | 369.2 / 369.2 | met |
-| Top / bottom source saturation margin (project rows) | >= 0 mV | 88.7 / 84.8 | 20.1 / 32.5 | 128.4 / 119.5 | met |
-| Top source margin, vddb 35 mV below / above vdd (project row) | >= 0 mV | 57.4 / 120.2 | -9.5 / 50.9 | 97.1 / 159.9 | missed at ss (vddb below) |
-| Bottom source margin, vddb 35 mV below / above vdd (project row) | >= 0 mV | 88.2 / 81.6 | 37.7 / 28.6 | 122.9 / 116.2 | met |
-| Differential impedance after calibration | 90 to 110 ohm | 100.7 | 99.7 | 96.7 | met |
+| Swing at the pad, de-emphasis off | >= 300 mVppd | 398 | 394 | 405 | met |
+| Common mode, vdd 0.665 to 0.735 V | 325 to 375 mV | 333.5 to 368.3 | 333.8 to 368.5 | 333.5 to 368.4 | met |
+| Common mode at 0.735 V and 100 C, bias code 8 / 15 (project row) | 325 to 375 mV | | | 369.2 / 369.6 | met |
+| Common mode, vddb 35 mV below / above vdd (project row) | 325 to 375 mV | 350.9 / 350.9 | 333.7 / 333.8 | 368.3 / 368.4 | met |
+| Top / bottom source saturation margin (project rows) | >= 0 mV | 89.5 / 83.9 | 22.4 / 29.8 | 129.2 / 118.6 | met |
+| Top source margin, vddb 35 mV below / above vdd (project row) | >= 0 mV | 58.2 / 121.1 | -7.3 / 53.3 | 97.8 / 160.6 | missed at ss (vddb below) |
+| Bottom source margin, vddb 35 mV below / above vdd (project row) | >= 0 mV | 87.3 / 80.7 | 34.9 / 25.9 | 122.0 / 115.3 | met |
+| Differential impedance after calibration | 90 to 110 ohm | 100.6 | 99.7 | 96.7 | met |
 | Return loss to 4 GHz / 4 to 8 GHz, worse of two driver states | >= 10 / >= 7 dB | 25.2 / 25.1 | 28.7 / 18.9 | 20.1 / 18.9 | met |
 | De-emphasis at code 0 | -0.5 to 0.5 dB | -0.001 | -0.001 | -0.001 | met |
 | De-emphasis range, largest over codes 0 to 12 | >= 9 dB | 12.00 | 11.95 | 12.01 | met |
 | De-emphasis, largest step between codes | <= 2 dB | 1.94 | 1.94 | 1.94 | met |
 | De-emphasis, codes not above the previous | 0 | 0 | 0 | 0 | met |
 | Trim and tap codes found by the RTL against zq_comp and the model |  | 32, 11 | 50, 11 | 17, 11 |  |
-| Far-end eye height, model, at the trained codes | >= 30 mV | 74.4 | 68.8 | 77.8 | met |
-| Eye height at 1e-12, model estimate, with the die ripple over the first PRBS7 period after 32 settling bits, from their launch at the lane's pins; later periods read higher | >= 20 mV (stretch) | 73.9 | 68.5 | 77.3 | met (stretch) |
-| Model against lane, eye height | <= 20% | 1.5 | 0.2 | 1.7 | met |
+| Far-end eye height, model, at the trained codes | >= 30 mV | 74.4 | 68.9 | 77.8 | met |
+| Eye height at 1e-12, model estimate, with the die ripple over the first PRBS7 period after 32 settling bits, from their launch at the lane's pins; later periods read higher | >= 20 mV (stretch) | 73.9 | 68.5 | 77.4 | met (stretch) |
+| Model against lane, eye height | <= 20% | 1.4 | 0.2 | 1.7 | met |
 | Serializer handover margin | >= 40 ps (design target) | 65.2 | 47.9 | 50.9 | met |
-| CMFB phase margin, driver / lane load | >= 60 deg (design target) | 85.9 / 82.1 | 88.9 / 88.1 | 84.6 / 79.3 | met |
-| Common-mode loop from rest (vbn = 0) until settled (project row) | <= 85.5 us (calibration and CM_WAIT) | 47.7 | 69.0 | 36.7 | met |
+| CMFB phase margin, driver / lane load | >= 60 deg (design target) | 86.0 / 82.2 | 88.9 / 88.1 | 84.8 / 79.4 | met |
+| Common-mode loop from rest (vbn = 0) until settled (project row) | <= 85.5 us (calibration and CM_WAIT) | 47.1 | 66.0 | 36.4 | met |
 | Quiet well from 0 V until within 1 mV of vddb (project row) | <= 85.5 us | 0.59 | 0.77 | 0.42 | met |
 | Forward bias in a quiet well, supply ramp from rest in 10 us (project row) | <= 25.7 mV | 6.7 | 8.5 | 5.1 | met |
-| Common-mode recovery after cal_done (project row) | <= 16.38 us | 0 | 0 | 0.172 | met |
+| Common-mode recovery after cal_done (project row) | <= 16.38 us | 0 | 0 | 0.168 | met |
 | zq_comp decision delay / offset | <= 3 ns / 10 mV | 96 ps / 0.00 mV | 127 ps / 0.00 mV | 76 ps / 0.00 mV | met |
-| Solver retries, every bench and point (project rows) | 0 | 1 (driver, vddb 35 mV above vdd) | 0 | 0 | missed at tt (vddb above) |
-| Common mode, impedance and swing, worst of 20 mismatch seeds at 0.70 V | 325 to 375 mV, 90 to 110 ohm, >= 300 mVppd | 364.3 mV, 97.1 ohm, 332.2 mVppd |  |  | met |
+| Solver retries, every bench and point (project rows) | 0 | 1 (driver, PRBS7 at tap code 12) | 0 | 0 | missed at tt |
+| Common mode, impedance and swing, worst of 20 mismatch seeds at 0.70 V | 325 to 375 mV, 90 to 110 ohm, >= 300 mVppd | 337.7 mV, 97.1 ohm, 332.2 mVppd |  |  | met |
 | Logic bench: failed cases, rext cases in cal_timeout, unknown bits after reset | 0, >= 3, 0 | 0 of 74, 3, 0 |  |  | met |
 | Logic flow: worst setup / hold slack over the slow and fast corners, extracted layout | >= 0 / >= 0 ns | 0.0432 / 0.0096 |  |  | met |
 | Logic flow: detailed-route violations | 0 | 0 |  |  | met |
 
-Run L is `signoff run signoff/tx.toml`, run whole by `.ci/run` on a clean clone of commit
-32886f6 on this 8-core machine, with an empty HOME. It ended in SIGNOFF OPEN with exit 0, with
-every miss listed in `signoff/pending`, and CI's pytest run reported 1125 passed. Its signoff run
-took 13.8 minutes of wall time and 76.6 CPU minutes summed over every bench and fault (from
-`/usr/bin/time`, which `.ci/run` prints), and the whole of `.ci/run` 14.9 minutes. The flow bench
-took 628 CPU seconds on four threads (347 s wall) and the flow to global routing, which the
-layout fault reruns, 193. The machine also ran up to three other ngspice runs of one thread each
-during run L. The run of 61.8 minutes and 161.2 CPU minutes recorded before (run K, 47f4feb) ran
-the flow and its fault on one thread each. Run M, `.ci/run` on a clean clone of 24f097d on the idle
-machine, has the same circuits and benches and holds the lane's solver_retries row at ss as well.
-It gave every figure of run L to the last digit, with 0 retries in the lane at ss, and ended in
-SIGNOFF OPEN with exit 0. Its signoff run took 11.6 minutes of wall time (695.9 s) and 70.8 CPU
-minutes, and the whole of `.ci/run` 12.6 minutes.
+Run O is `signoff run signoff/tx.toml`, run whole by `.ci/run` on a clean clone of commit
+333f75a on this 8-core machine, with an empty HOME. It ended in SIGNOFF OPEN with exit 0, with
+every miss listed in `signoff/pending`, and CI's pytest run reported 1141 passed. Its signoff run
+took 30.6 minutes of wall time (1837 s) and 186.6 CPU minutes summed over every bench and fault
+(from `/usr/bin/time`, which `.ci/run` prints), and the whole of `.ci/run` 32.7 minutes. The
+machine ran about 2.7 times slower than in the runs before: the serializer bench, whose circuit
+and deck did not change, took 181 CPU seconds at tt against 68 in run L (32886f6), and the flow
+bench 1621 CPU seconds on four threads against 628. Run L took 13.8 minutes of wall time and
+76.6 CPU minutes for its signoff run, and run M, the same tree as run L on the idle machine, 11.6
+minutes and 70.8 CPU minutes.
 The lane bench simulates 208 bits of PRBS7 and compares 142 or 143 at the far end, which proves
 no error rate, and the model's 1e-12 figure is an estimate with 300 fs rms random jitter and the
 measured ripple as a bounded supply term (`doc/notes/link_model.md`).
@@ -108,11 +106,11 @@ replica fins, the model eye at ss), post_swap (post and postb exchanged on one p
 de-emphasis reversals at tt), cmp_read_early (the sequencer reads the comparator a cycle early,
 the logic bench) and clk500_divide_by_2 (clk500 declared as clk2g / 2 in the constraints, setup
 slack of the routed logic). The mismatch rows run 20 fixed seeds at tt and 0.70 V only
-(`doc/notes/mismatch.md`). At 0.665 and 0.735 V, in recorded runs at 319719a outside CI, the worst
-seeds give 319.5 and 381.3 mV with 1 and 3 seeds outside the window, which stands in
-`signoff/pending`. With the wire loads on the bridge and the predrivers doubled, the ss lane keeps
-every bit with an eye of 60.4 mV and 0.59 UI, and its return loss from 4 to 8 GHz is 20.4 dB
-(run L, `doc/notes/wire_load_study.md`). Energy splits into 0.126 pJ/bit on vdd and 0.183 pJ/bit
+(`doc/notes/mismatch.md`). At 0.665 and 0.735 V, in recorded runs on the tree of 4014e67 outside CI,
+the worst seeds give 316.9 and 377.5 mV with 1 seed outside the window at each end, which stands
+in `signoff/pending` (`doc/notes/cmfb_offset.md`). With the wire loads on the bridge and the predrivers doubled, the ss lane keeps
+every bit with an eye of 60.4 mV and 0.58 UI, and its return loss from 4 to 8 GHz is 20.4 dB
+(run O, `doc/notes/wire_load_study.md`). Energy splits into 0.126 pJ/bit on vdd and 0.183 pJ/bit
 on vddb at tt. At a 200 mV common mode the bottom sources leave saturation (-65.6 mV at tt and
 -105.9 mV at ss), and the two sources' margins are equal near 350 mV, which is why vcmref is
 vdd/2 (`doc/notes/common_mode_200mv.md`, `make cm-study` at 62c1078). The lane and train benches
@@ -125,7 +123,7 @@ that never join the post tap.
 
 The routed layout of tx_top above (metal 1 to 7) is from the flow's four-thread run at 86deed0
 (run F in `doc/notes/flow.md`, whose logic and flow files are those of run L), drawn by
-`make layout-image`. Run L's flow gave 43.2 ps of setup slack at the slow corner and 9.6 ps of
+`make layout-image`. Run O's flow gave 43.2 ps of setup slack at the slow corner and 9.6 ps of
 hold slack at the fast corner with no route violation.
 
 ![far-end eye at tt](doc/img/eye_tt.png)

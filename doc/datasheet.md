@@ -94,8 +94,8 @@ search of tap codes 0 to 12 (`notes/logic.md`). Training therefore takes about 8
 a time-out flag with the default code in use. The user's data source returns
 when training ends.
 
-The reset wait covers the common-mode loop's start from rest, which settles 69.0 us after the
-supply comes up at ss in run L (`notes/cmfb.md`), and the bridge's quiet well, which follows vddb
+The reset wait covers the common-mode loop's start from rest, which settles 66.0 us after the
+supply comes up at ss in run O (`notes/cmfb.md`), and the bridge's quiet well, which follows vddb
 within 1 mV in under 0.8 us (`notes/bridge_current.md`). vdd and vddb must ramp from 0 to their
 level in 10 us or longer, with iref drawn from a reference that rises with the supply, as the cmfb
 bench runs them. No junction in a quiet well is then forward-biased by more than 8.5 mV at any
@@ -167,30 +167,35 @@ one UI in 32 steps and the worst step kept (`notes/bridge_current_figure.md`).
 
 | Figure | tt | ss | ss, wire loads x2 | ff | Source |
 |---|---|---|---|---|---|
-| trim and tap code, from the RTL against zq_comp and the model | 32, 11 | 50, 11 | 50, 11 | 17, 11 | model, run L |
-| bits wrong / bits compared | 0 / 142 | 0 / 142 | 0 / 142 | 0 / 143 | schematic, run L |
-| bits simulated | 208 | 208 | 208 | 208 | schematic, run L |
-| latency from word launch (UI) | 34.09 | 34.39 | 34.53 | 33.94 | schematic, run L |
-| eye height (mV) | 75.5 | 69.0 | 60.4 | 76.5 | schematic, run L |
-| eye width (UI) | 0.73 | 0.66 | 0.59 | 0.76 | schematic, run L |
-| ripple on the die supply, over the first PRBS7 period after 32 settling bits, from their launch at the lane's pins; later periods read higher (mVpp) | 7.9 | 6.8 | 7.4 | 9.9 | schematic, run L |
-| bridge current, UI-average variation, worst of 32 window phases (%) | 4.2 | 4.5 | 4.2 | 4.9 | schematic, run L |
-| the same at the best window phase (%) | 3.6 | 3.7 | 3.7 | 4.3 | schematic, run L |
-| energy, vdd + vddb (pJ/bit) | 0.126 + 0.183 = 0.310 | 0.110 + 0.172 = 0.282 | 0.119 + 0.172 = 0.292 | 0.150 + 0.197 = 0.347 | schematic, run L |
-| model eye over the lane's bits (mV) | 74.4 | 68.8 | 62.6 | 77.8 | model, run L |
-| model against lane (%) | 1.5 | 0.2 | 3.8 | 1.7 | model and schematic, run L |
-| eye at 1e-12 with 300 fs rms jitter and the lane's ripple, over the first PRBS7 period after 32 settling bits, from their launch at the lane's pins; later periods read higher (mV) | 73.9 | 68.5 | 62.4 | 77.3 | model estimate, run L |
-| operating point (CPU s) | 5 | 4 | 4 | 4 | run L |
-| CPU seconds a simulated bit, every run of the bench | 1.6 | 1.5 | 1.4 | 1.6 | run L |
-| peak memory (MB) | 365 | 365 | 365 | 366 | run L |
+| trim and tap code, from the RTL against zq_comp and the model | 32, 11 | 50, 11 | 50, 11 | 17, 11 | model, run O |
+| bits wrong / bits compared | 0 / 142 | 0 / 142 | 0 / 142 | 0 / 143 | schematic, run O |
+| bits simulated | 208 | 208 | 208 | 208 | schematic, run O |
+| latency from word launch (UI) | 34.09 | 34.39 | 34.53 | 33.94 | schematic, run O |
+| eye height (mV) | 75.5 | 69.0 | 60.4 | 76.5 | schematic, run O |
+| eye width (UI) | 0.73 | 0.66 | 0.58 | 0.75 | schematic, run O |
+| ripple on the die supply, over the first PRBS7 period after 32 settling bits, from their launch at the lane's pins; later periods read higher (mVpp) | 7.9 | 6.8 | 7.4 | 9.9 | schematic, run O |
+| bridge current, UI-average variation, worst of 32 window phases (%) | 4.2 | 4.4 | 4.1 | 4.9 | schematic, run O |
+| the same at the best window phase (%) | 3.6 | 3.7 | 3.7 | 4.3 | schematic, run O |
+| energy, vdd + vddb (pJ/bit) | 0.126 + 0.183 = 0.310 | 0.110 + 0.173 = 0.282 | 0.119 + 0.173 = 0.292 | 0.150 + 0.197 = 0.347 | schematic, run O |
+| model eye over the lane's bits (mV) | 74.4 | 68.9 | 62.7 | 77.8 | model, run O |
+| model against lane (%) | 1.4 | 0.2 | 3.7 | 1.7 | model and schematic, run O |
+| eye at 1e-12 with 300 fs rms jitter and the lane's ripple, over the first PRBS7 period after 32 settling bits, from their launch at the lane's pins; later periods read higher (mV) | 73.9 | 68.5 | 62.4 | 77.4 | model estimate, run O |
+| operating point (CPU s) | 11 | 8 | 11 | 8 | run O |
+| CPU seconds a simulated bit, every run of the bench | 3.5 | 3.2 | 3.3 | 3.5 | run O |
+| peak memory (MB) | 367 | 366 | 366 | 367 | run O |
 
-Run L is `signoff run signoff/tx.toml`, run whole by `.ci/run` on a clean clone of commit 32886f6,
-on this 8-core machine with every bench of the sign-off sharing it. The machine also ran up to
-three other ngspice runs of one thread each during run L. The CPU and memory figures are from the
-same run and move from run to run. The lane, train, driver and cmfb benches run the driver's
+Run O is `signoff run signoff/tx.toml`, run whole by `.ci/run` on a clean clone of commit 333f75a,
+on this 8-core machine with every bench of the sign-off sharing it. The machine ran about 2.7
+times slower than in run L (32886f6), so the CPU figures are high, and they move from run to run.
+Tables marked run L are from run L, on the tree before the CMFB OTA's output cascode, and were not
+redrawn. Of the sign-off rows that both runs read, those of the common-mode loop, the driver's
+margins and the mismatch seeds moved most, and this datasheet gives them from run O or from the
+benches' runs on the tree of 4014e67. Among the others the largest moves were the lane's
+bridge-current variation at ss (4.48 to 4.37%), the driver's at ss (4.18 to 4.13%) and the lane's
+eye width at ff (0.758 to 0.750 UI, one step of the eye's phase grid). The lane, train, driver and cmfb benches run the driver's
 segments merged: the cells at one tap level run as one, with every device multiplied by their
 number (`notes/ngspice_lane_speed.md`). `doc/rows.md`, generated by `make rows`, lists every
-sign-off row with its figure at each point of run L. The bridge-current row is met at every
+sign-off row with its figure at each point of run O. The bridge-current row is met at every
 corner, and ff keeps the least margin (4.90% against 5%, `notes/bridge_current.md`). Training
 picks tap code 11 at every corner, one below the top of the range, where the model's eye turns
 over.
@@ -252,9 +257,9 @@ CM_WAIT x 256 clk500 cycles (81.9 us at reset) before the tap search (`notes/cal
 | start state from power-up, hold-latch offsets of 4 sigma towards q high / q low | 0 / 0 | 0 / 0 | 0 / 0 | schematic, run L |
 | decision delay at half a trim step (ps) | 96 | 127 | 76 | schematic, run L |
 | offset / residual after the exchange (mV) | 0.00 / 0.01 | 0.00 / 0.01 | 0.00 / 0.01 | schematic, run L |
-| common-mode recovery after cal_done (us) | 0 | 0 | 0.172 | schematic, run L |
-| common-mode loop's start from rest (us), limit 85.5 | 47.7 | 69.0 | 36.7 | schematic, run L |
-| quiet well from 0 V until within 1 mV of vddb (us), limit 85.5 | 0.59 | 0.77 | 0.42 | schematic, run L |
+| common-mode recovery after cal_done (us) | 0 | 0 | 0.168 | schematic, run O |
+| common-mode loop's start from rest (us), limit 85.5 | 47.1 | 66.0 | 36.4 | schematic, run O |
+| quiet well from 0 V until within 1 mV of vddb (us), limit 85.5 | 0.59 | 0.77 | 0.42 | schematic, run O |
 | forward bias in a quiet well, supply ramp from rest in 10 us (mV), limit 25.7 | 6.7 | 8.5 | 5.1 | schematic, run L |
 
 The start-state runs begin at power-up with every hold-latch device offset by 25 mV over the
@@ -274,7 +279,7 @@ starts at 0 with the bridge's NMOS sources off, and the OTA's output slews it to
 operating point. The figure is the time until ctap and the bridge current stay within the bands
 of the recovery run. The sequencer reaches the tap search 85.5 us after a calibration that starts
 at power-up (3.6 us of sweeps and 81.9 us of CM_WAIT at its reset value of 160), so the start
-must end before that. At ss it ends with 16.5 us to spare in run L (`notes/cmfb.md`). The
+must end before that. At ss it ends with 19.5 us to spare in run O (`notes/cmfb.md`). The
 quiet wells start at 0 V in the same run and follow vddb within the loop's start
 (`notes/bridge_current.md`).
 

@@ -190,3 +190,13 @@ three times slower the run would take about 42 minutes.
 Run M, the same circuits and benches on a clean clone of 24f097d with the machine otherwise idle,
 took 70.8 CPU minutes and 11.6 minutes wall for `signoff run` (spec checks 558 s, faults 137 s)
 and 12.6 minutes for `.ci/run`, and gave every figure of run L.
+
+## Run O
+
+Run O (`.ci/run` on a clean clone of 333f75a, with the CMFB OTA's output cascode and the driver
+bench's two points at ff and 100 C) took 186.6 CPU minutes and 30.6 minutes wall for `signoff
+run`, and 32.7 minutes for the whole of `.ci/run`. The machine ran about 2.7 times slower than in
+run L. Benches whose circuits and decks did not change took that much longer: the serializer 181,
+172 and 188 CPU seconds at tt, ss and ff against 68, 61 and 70, zq_comp 106, 93 and 112 against
+41, 37 and 42, and the flow 1621 CPU seconds against 628. The driver bench's two new points took 6
+and 7 CPU seconds, since they run the calibration sweep and the slow pattern alone.
