@@ -21,7 +21,7 @@ A Miller capacitor from vbn to ctap would need only about 2 pF, but by estimate 
 
 The resistors degenerate the mirrors by about 0.1 V, which cuts their share of the offset by (1 + gm R), about 3.8, and raises the output resistance to an estimated 20 Mohm. The ratio B = 1/4 keeps the crossover under 1 MHz at ff with a 40 pF capacitor. From the device areas (25 mV for one fin, over the square root of the fins) the input-referred random offset is about 3.1 mV, one sigma: 2.6 mV from the input pair and 0.9, 0.9 and 1.2 mV from the three mirror pairs. With 16-fin loads and 4-fin mirrors it was about 7 mV, and one of the 20 mismatch seeds steered the first stage fully and left ctap at 279 mV. The loads and mirrors are now 16 times wider at the same currents (mismatch.md, attempt 5). At 2 nA a fin the loads run at the density of the first OTA's diodes below, and the systematic offset of the pad above vcmref rose from 1.4 to 4.2 mV at ss and 0.665 V.
 
-The NMOS mirror runs in weak inversion, and at ff and 100 C its diode Mdn has only about 35 mV, about one thermal voltage, from drain to source. Its current there still depends strongly on that voltage. Moutn's drain therefore sits under the cascode Mcas, whose gate vcas comes from a bias branch that copies the diode side (Mmrc into the diode Mcb on top of the diode Mdc). vcas sits one Vgs of Mcas above a copy of n3, so Moutn works at Mdn's drain voltage and not at vbn's. Without the cascode the OTA held ctap 7.0 to 7.6 mV above vcmref at ff, 0.735 V and 100 C (cmfb_offset.md). The bias branch, and not a diode stacked on Mdn, carries the cascode's Vgs, so the diode side keeps its headroom when the tail current is high at 0.665 V. The PMOS mirrors still work at different drain voltages (n3 against vbn), which leaves about 1 to 2 mV of systematic offset at hot corners.
+The NMOS mirror runs in weak inversion, and at ff and 100 C its diode Mdn has only about 35 mV, about one thermal voltage, from drain to source. Its current there still depends strongly on that voltage. Moutn's drain therefore sits under the cascode Mcas, whose gate vcas comes from a bias branch that copies the diode side (Mmrc into the diode Mcb on top of the diode Mdc). vcas sits one Vgs of Mcas above a copy of n3, so Moutn works at Mdn's drain voltage and not at vbn's. The bias branch, and not a diode stacked on Mdn, carries the cascode's Vgs, so the diode side keeps its headroom when the tail current is high at 0.665 V. The PMOS mirrors still work at different drain voltages (n3 against vbn), which leaves about 1 to 2 mV of systematic offset at hot corners.
 
 ## Loop-gain bench
 
